@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Whole-deck lock bench: acquisition and injection with tracking, side by side on transistors."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from risinj.lock import LockError, judge  # noqa: E402
+from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
+
+UPPER = ["spice/coil.spice", "spice/osc.spice", "spice/div16.spice", "spice/risinj.spice"]
+
+# band for 4 GHz with the control at vcm, from the oscillator bench at each corner
+PRESET_BAND = {"tt": 3, "ss_hot": 3, "ff_cold": 3}
+
+REF_PERIOD = 4e-9
+RELEASE = 60e-9
+HOLD = 40e-9
+STOP = {"acq": 1.2e-6, "inj": 1.0e-6}
+REF_DELAY = {"acq": 0.6e-9, "inj": 0.0}
+STEP = 5e-12
+
+PROBES = ["v(ref)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(out_p)", "v(out_n)",
+          "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.fb_i)", "v(xdut.refc)", "v(pol)", "v(lock_smp)"]
+
+
+def level(name, value, vdd, at=None, after=None):
+    """A control input from a source through 1 kOhm, with a 100 ps edge at time at."""
+    start = vdd if value else 0.0
+    if at is None:
+        wave = f"dc {start}"
+    else:
+        end = vdd if after else 0.0
+        wave = f"pwl(0 {start} {at:.4g} {start} {at + 100e-12:.4g} {end})"
+    return f"v{name} {name}_src 0 {wave}\nr{name} {name}_src {name} 1k\n"
+
+
+def deck(run, header, netlist, vdd, band):
+    inj = run == "inj"
+    lines = [f"* risinj lock bench, {run}",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in UPPER]
+    lines += [
+        "vsup vdd_src 0 {vdd}",
+        "rsup vdd_src vdd 0.2",
+        "csup vdd 0 200p",
+        f"vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY[run]:.4g} 50p 50p {REF_PERIOD / 2 - 50e-12:.4g} {REF_PERIOD:.4g})",
+        "rref ref_src ref 50",
+    ]
+    controls = [
+        level("en", 1, vdd),
+        level("band0", band & 1, vdd), level("band1", band >> 1 & 1, vdd), level("band2", band >> 2 & 1, vdd),
+        level("lf_preset", 1, vdd, RELEASE, 0),
+        level("pump_en", 0, vdd, RELEASE + (HOLD if inj else 0.0), 1),
+        level("mode_trk", 1 if inj else 0, vdd),
+        level("inj_en", 0, vdd, RELEASE, 1) if inj else level("inj_en", 0, vdd),
+        level("gm_sel0", 1, vdd), level("gm_sel1", 0, vdd),
+    ]
+    lines += controls
+    lines += [
+        "cout_p out_p 0 150f", "cout_n out_n 0 150f", "cclk clk_ctrl 0 50f",
+        "cvthi vt_hi 0 5f", "cvtlo vt_lo 0 5f", "ctrkhi trk_hi 0 5f", "ctrklo trk_lo 0 5f",
+        "clock lock_smp 0 5f", "cpol pol 0 5f",
+        "xdut vdd 0 ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk",
+        "+ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo lock_smp pol risinj",
+        "* start-up kick on the tank",
+        ".ic v(xdut.tank_p)=0.75 v(xdut.tank_n)=0.45",
+        ".option method=trap",
+        f".save {' '.join(PROBES)}",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.3g} {STOP[run]:.4g} 0 {STEP:.3g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata wave.txt {' '.join(PROBES)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start(run, folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "lock.sp").write_text(text)
+    log = open(folder / "ngspice.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "lock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process):
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def measure(run, folder, vdd):
+    data = read_wrdata(folder / "wave.txt")
+    time = data["time"]
+    if time[-1] < STOP[run] * 0.999:
+        raise WaveError(f"{run}: the run stopped at {time[-1]:.4g} s")
+    after = time > RELEASE
+    ref = crossings(time, data["v(ref)"], vdd / 2)
+    ref = ref[ref > RELEASE]
+    out = crossings(time, data["v(out_p)"] - data["v(out_n)"], 0.0)
+    tank = crossings(time, data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"], 0.0)
+    result = judge(ref, out)
+    at_tank = judge(ref, tank)
+    control = (data["v(xdut.vtune_p)"] - data["v(xdut.vtune_n)"])[after]
+    figures = {
+        "locked": int(result.locked),
+        "settle_ns": result.settle_s * 1e9,
+        "error_ps": at_tank.error_s * 1e12,
+        "spread_ps": result.spread_s * 1e12,
+        "drift_ps": result.drift_s * 1e12,
+        "count_ok": int(result.counts_ok),
+        "vtune_start_mv": control[0] * 1e3,
+        "vtune_end_mv": control[-1] * 1e3,
+    }
+    if run == "acq":
+        feedback = crossings(time, data["v(xdut.fb_i)"], vdd / 2)
+        refc = crossings(time, data["v(xdut.refc)"], vdd / 2)
+        first = feedback[feedback > RELEASE][0]
+        nearest = refc[np.argmin(np.abs(refc - first))]
+        figures["start_error_ns"] = (first - nearest) * 1e9
+    else:
+        first = ref[0]
+        raw = tank[tank >= first][0] - first
+        period = REF_PERIOD / 16
+        figures["start_error_ps"] = (np.mod(raw - at_tank.error_s + period / 2, period) - period / 2) * 1e12
+    return figures
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    band = PRESET_BAND[corner]
+
+    processes = {run: start(run, folder / run, deck(run, header, netlist, vdd, band)) for run in STOP}
+    failed = False
+    figures = {}
+    for run, process in processes.items():
+        code, cpu = finish(process)
+        log = (folder / run / "ngspice.log").read_text(errors="replace")
+        if code != 0 or "simulation(s) aborted" in log or "Timestep too small" in log:
+            print(f"{run}: ngspice failed (exit {code}), see {folder / run / 'ngspice.log'}")
+            failed = True
+            continue
+        figures[f"{run}_cpu_s_per_ns"] = cpu / (STOP[run] * 1e9)
+        try:
+            for name, value in measure(run, folder / run, vdd).items():
+                figures[f"{run}_{name}"] = value
+        except (WaveError, LockError, IndexError) as error:
+            print(f"{run}: {error}")
+            failed = True
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if failed:
+        return 1
+    print(f"locked = {int(figures['acq_locked'] and figures['inj_locked'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

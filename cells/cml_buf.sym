@@ -1,0 +1,19 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+B 4 -60 -100 60 100 {}
+B 5 -62.5 -82.5 -57.5 -77.5 {name=tank_p dir=in}
+T {tank_p} -55 -86 0 0 0.15 0.15 {}
+B 5 -62.5 -62.5 -57.5 -57.5 {name=tank_n dir=in}
+T {tank_n} -55 -66 0 0 0.15 0.15 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=out_p dir=out}
+T {out_p} -55 -46 0 0 0.15 0.15 {}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=out_n dir=out}
+T {out_n} -55 -16 0 0 0.15 0.15 {}
+B 5 -62.5 7.5 -57.5 12.5 {name=vbn dir=in}
+T {vbn} -55 4 0 0 0.15 0.15 {}
+B 5 -62.5 27.5 -57.5 32.5 {name=en dir=in}
+T {en} -55 24 0 0 0.15 0.15 {}
+B 5 -62.5 47.5 -57.5 52.5 {name=vdd dir=inout}
+T {vdd} -55 44 0 0 0.15 0.15 {}
+B 5 -62.5 67.5 -57.5 72.5 {name=vss dir=inout}
+T {vss} -55 64 0 0 0.15 0.15 {}

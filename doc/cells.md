@@ -1,0 +1,25 @@
+# Leaf cells and ports
+
+Every leaf cell is one xschem schematic in cells/, netlisted by `make netlists` into build/xschem/CELL.spice as a subcircuit whose ports are in the order below. The upper levels are hand-written SPICE in spice/ (osc, div16, risinj) and include the leaves. The coil is a pi model in spice/coil.spice and stays outside every cell that will be drawn.
+
+All cells take vdd (1.8 V ±5%) and vss. Logic levels are full swing. The bias cell sets every current: a nfet_01v8 of L = 1 µm with its gate on vbn and its source on vss sinks 5 µA per µm of width, and a pfet_01v8 of L = 1 µm with its gate on vbp and its source on vdd sources 2.5 µA per µm of width.
+
+| cell | ports, in order | function |
+|---|---|---|
+| ref_rx | ref refc vdd vss | receives the 250 MHz reference from a 50 Ω source, refc is the full-swing reference for pulse_gen, pfd, lock_smp and ref_div4 |
+| pulse_gen | refc inj_en inj_g trk vdd vss | inj_g is a pulse of 35 to 45 ps from every rising refc while inj_en is high, trk is high for about 100 ps and falls at the centre of inj_g in every mode |
+| inj_switch | tank_p tank_n inj_g vss | one NMOS across the tank with half-size dummies |
+| vco_core | tank_p tank_n tail vbp en vdd vss | cross-coupled nfet_01v8_lvt pair, PMOS tail of 2.5 mA into the coil centre tap (tail), off when en is low |
+| tank_tune | tank_p tank_n vtune_p vtune_n band0 band1 band2 vdd vss | varactors behind MIM coupling capacitors with res_high_po bias, and the 3-bit MIM bank, a higher code removes capacitance |
+| tank_buf | tank_p tank_n ck_p ck_n vdd vss | AC-coupled self-biased inverters, ck_p is the divider clock and ck_n goes to the sampler's polarity latch |
+| tspc_div2 | clk q vdd vss | q toggles on every rising clk |
+| div4_iq | clk fb_i fb_q vdd vss | Johnson counter, fb_i and fb_q at clk/4 with fb_q one clk period after fb_i |
+| pfd | ref fb up upb dn dnb vdd vss | two sky130_fd_sc_hd__dfrtp_1 with a delayed NAND reset, up is high while ref leads |
+| lock_smp | refc fb_q lock_smp vdd vss | one kit flip-flop taking fb_q at the rising refc |
+| ref_div4 | refc clk_ctrl vdd vss | two kit flip-flops, clk_ctrl is refc divided by 4 |
+| sampler | tank_p tank_n trk ck_n vs_p vs_n pol vdd vss | tracks the tank while trk is high on 10 fF per side, the polarity latch takes ck_n as trk falls, the chopper flips the held voltage by pol, vs_p and vs_n sit at the tank's common mode |
+| cpump | up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss | 100 µA PFD pump, tracking transconductor with a PMOS input, common-mode feedback to vcm, holds when pump_en is low |
+| lpf | vtune_p vtune_n vcm lf_preset vdd vss | R 20 kΩ in series with C1 10 pF, C2 0.7 pF across, both sides switched to vcm while lf_preset is high |
+| vt_window | vtune_p vcm vt_hi vt_lo trk_hi trk_lo vbn vdd vss | four comparators of vtune_p against vcm ± 0.13 V (vt_hi, vt_lo) and vcm ± 0.42 V (trk_hi, trk_lo) |
+| bias | en vbn vbp vcm vdd vss | constant-gm beta multiplier on res_high_po with start-up, and vcm at half the supply |
+| cml_buf | tank_p tank_n out_p out_n vbn en vdd vss | two CML stages with poly resistor loads, 150 fF per side |
