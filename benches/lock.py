@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from risinj.lock import LockError, judge  # noqa: E402
+from risinj.lock import LockError, cycles, judge  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
 UPPER = ["spice/coil.spice", "spice/osc.spice", "spice/div16.spice", "spice/risinj.spice"]
@@ -71,7 +71,7 @@ def deck(run, header, netlist, vdd, band):
         "+ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo lock_smp pol risinj",
         "* start-up kick on the tank",
         ".ic v(xdut.tank_p)=0.75 v(xdut.tank_n)=0.45",
-        ".option method=trap",
+        ".option method=trap klu",
         f".save {' '.join(PROBES)}",
         ".control",
         "set num_threads=1",
@@ -100,7 +100,7 @@ def finish(process):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def measure(run, folder, vdd):
+def measure(run, folder, vdd, traces):
     data = read_wrdata(folder / "wave.txt")
     time = data["time"]
     if time[-1] < STOP[run] * 0.999:
@@ -113,6 +113,9 @@ def measure(run, folder, vdd):
     result = judge(ref, out)
     at_tank = judge(ref, tank)
     control = (data["v(xdut.vtune_p)"] - data["v(xdut.vtune_n)"])[after]
+    _, _, raw = cycles(ref, tank)
+    period = REF_PERIOD / 16
+    traces[run] = (time[after], control, ref[:-1], np.mod(raw - at_tank.error_s + period / 2, period) - period / 2 + at_tank.error_s)
     figures = {
         "locked": int(result.locked),
         "settle_ns": result.settle_s * 1e9,
@@ -130,11 +133,27 @@ def measure(run, folder, vdd):
         nearest = refc[np.argmin(np.abs(refc - first))]
         figures["start_error_ns"] = (first - nearest) * 1e9
     else:
-        first = ref[0]
-        raw = tank[tank >= first][0] - first
-        period = REF_PERIOD / 16
-        figures["start_error_ps"] = (np.mod(raw - at_tank.error_s + period / 2, period) - period / 2) * 1e12
+        figures["start_error_ps"] = (np.mod(raw[0] - at_tank.error_s + period / 2, period) - period / 2) * 1e12
     return figures
+
+
+def plot(traces, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for run, (time, control, edges, error) in traces.items():
+        label = {"acq": "acquisition", "inj": "injection with tracking"}[run]
+        axes[0].plot(time * 1e9, control * 1e3, label=label, linewidth=0.8)
+        axes[1].plot(edges * 1e9, error * 1e12, ".", markersize=2, label=label)
+    axes[0].set_ylabel("vtune_p - vtune_n (mV)")
+    axes[1].set_ylabel("tank crossing - ref edge (ps)")
+    axes[1].set_xlabel("time (ns)")
+    axes[0].legend(fontsize=8)
+    axes[0].set_title(f"lock bench, whole transistor deck, {corner} (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
 
 
 def main():
@@ -148,6 +167,7 @@ def main():
     processes = {run: start(run, folder / run, deck(run, header, netlist, vdd, band)) for run in STOP}
     failed = False
     figures = {}
+    traces = {}
     for run, process in processes.items():
         code, cpu = finish(process)
         log = (folder / run / "ngspice.log").read_text(errors="replace")
@@ -157,7 +177,7 @@ def main():
             continue
         figures[f"{run}_cpu_s_per_ns"] = cpu / (STOP[run] * 1e9)
         try:
-            for name, value in measure(run, folder / run, vdd).items():
+            for name, value in measure(run, folder / run, vdd, traces).items():
                 figures[f"{run}_{name}"] = value
         except (WaveError, LockError, IndexError) as error:
             print(f"{run}: {error}")
@@ -165,6 +185,8 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if traces:
+        plot(traces, folder / "lock.png", corner)
     if failed:
         return 1
     print(f"locked = {int(figures['acq_locked'] and figures['inj_locked'])}")

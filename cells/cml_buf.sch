@@ -15,10 +15,11 @@ C {iopin.sym} 20 320 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CP model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} 200 230 0 0 {name=l2 lab=g_p}
-T {45 ff, 5x the pair gate} 230 140 0 0 0.2 0.2 {}
+T {50 ff, 5x the pair gate} 230 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 200 0 0 {name=CN model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 170 0 0 {name=l3 lab=tank_n}
 C {lab_pin.sym} 500 230 0 0 {name=l4 lab=g_n}
+T {same as cp} 530 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RP W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 170 0 0 {name=l5 lab=vb}
 C {lab_pin.sym} 800 230 0 0 {name=l6 lab=g_p}
@@ -28,6 +29,7 @@ C {sky130_fd_pr/res_high_po.sym} 1100 200 0 0 {name=RN W=0.35 L=40 model=res_hig
 C {lab_pin.sym} 1100 170 0 0 {name=l8 lab=vb}
 C {lab_pin.sym} 1100 230 0 0 {name=l9 lab=g_n}
 C {lab_pin.sym} 1080 200 0 0 {name=l10 lab=vss}
+T {same as rp} 1130 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=RB1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1400 230 0 0 {name=l12 lab=vb}
@@ -37,6 +39,7 @@ C {sky130_fd_pr/res_high_po.sym} 1700 200 0 0 {name=RB2 W=0.35 L=70 model=res_hi
 C {lab_pin.sym} 1700 170 0 0 {name=l14 lab=vb}
 C {lab_pin.sym} 1700 230 0 0 {name=l15 lab=vb_s}
 C {lab_pin.sym} 1680 200 0 0 {name=l16 lab=vss}
+T {lower leg, 18 ua in the divider} 1730 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=MB L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 420 0 0 {name=l17 lab=vb_s}
 C {lab_pin.sym} 180 450 0 0 {name=l18 lab=en}
@@ -54,22 +57,25 @@ C {lab_pin.sym} 820 420 0 0 {name=l25 lab=m_s}
 C {lab_pin.sym} 780 450 0 0 {name=l26 lab=en}
 C {lab_pin.sym} 820 480 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 820 450 0 0 {name=l28 lab=vss}
+T {enable switch, wide for little drop} 830 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 450 0 0 {name=MP1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 480 0 0 {name=l29 lab=m_in}
 C {lab_pin.sym} 1080 450 0 0 {name=l30 lab=m_in}
 C {lab_pin.sym} 1120 420 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1120 450 0 0 {name=l32 lab=vdd}
+T {turns the reference current around} 1130 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 450 0 0 {name=MP2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 480 0 0 {name=l33 lab=vt}
 C {lab_pin.sym} 1380 450 0 0 {name=l34 lab=m_in}
 C {lab_pin.sym} 1420 420 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1420 450 0 0 {name=l36 lab=vdd}
+T {1:1 with mp1} 1430 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 450 0 0 {name=MT0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 420 0 0 {name=l37 lab=vt}
 C {lab_pin.sym} 1680 450 0 0 {name=l38 lab=vt}
 C {lab_pin.sym} 1720 480 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1720 450 0 0 {name=l40 lab=vss}
-T {local diode, 20 ua} 1730 390 0 0 0.2 0.2 {}
+T {20 ua diode at l 0.5 like the tails} 1730 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MOFF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 0 {name=l41 lab=vt}
 C {lab_pin.sym} 180 700 0 0 {name=l42 lab=en_b}
@@ -81,58 +87,66 @@ C {lab_pin.sym} 520 730 0 0 {name=l45 lab=en_b}
 C {lab_pin.sym} 480 700 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 520 670 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 520 700 0 0 {name=l48 lab=vdd}
+T {enable inverter, minimum} 530 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 670 0 0 {name=l49 lab=en_b}
 C {lab_pin.sym} 780 700 0 0 {name=l50 lab=en}
 C {lab_pin.sym} 820 730 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 820 700 0 0 {name=l52 lab=vss}
+T {enable inverter, minimum} 830 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=M1P L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 670 0 0 {name=l53 lab=o1_n}
 C {lab_pin.sym} 1080 700 0 0 {name=l54 lab=g_p}
 C {lab_pin.sym} 1120 730 0 0 {name=l55 lab=t1}
 C {lab_pin.sym} 1120 700 0 0 {name=l56 lab=vss}
-T {1 ma stage} 1130 640 0 0 0.2 0.2 {}
+T {switches 1 ma, 9 ff on the tank} 1130 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=M1N L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l57 lab=o1_p}
 C {lab_pin.sym} 1380 700 0 0 {name=l58 lab=g_n}
 C {lab_pin.sym} 1420 730 0 0 {name=l59 lab=t1}
 C {lab_pin.sym} 1420 700 0 0 {name=l60 lab=vss}
+T {same as m1p} 1430 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 700 0 0 {name=MT1 L=0.5 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 670 0 0 {name=l61 lab=t1}
 C {lab_pin.sym} 1680 700 0 0 {name=l62 lab=vt}
 C {lab_pin.sym} 1720 730 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1720 700 0 0 {name=l64 lab=vss}
 T {50x the local diode} 1730 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 950 0 0 {name=R1P W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 950 0 0 {name=R1P W=2.85 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 920 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 200 980 0 0 {name=l66 lab=o1_n}
 C {lab_pin.sym} 180 950 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 950 0 0 {name=R1N W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
+T {600 ohm, 0.6 v swing at 1 ma} 230 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 950 0 0 {name=R1N W=2.85 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 920 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 500 980 0 0 {name=l69 lab=o1_p}
 C {lab_pin.sym} 480 950 0 0 {name=l70 lab=vss}
+T {same as r1p} 530 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 950 0 0 {name=M2P L=0.15 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 920 0 0 {name=l71 lab=out_n}
 C {lab_pin.sym} 780 950 0 0 {name=l72 lab=o1_p}
 C {lab_pin.sym} 820 980 0 0 {name=l73 lab=t2}
 C {lab_pin.sym} 820 950 0 0 {name=l74 lab=vss}
-T {2.5 ma output stage} 830 890 0 0 0.2 0.2 {}
+T {switches 2.5 ma on 0.6 v of input} 830 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 950 0 0 {name=M2N L=0.15 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 920 0 0 {name=l75 lab=out_p}
 C {lab_pin.sym} 1080 950 0 0 {name=l76 lab=o1_n}
 C {lab_pin.sym} 1120 980 0 0 {name=l77 lab=t2}
 C {lab_pin.sym} 1120 950 0 0 {name=l78 lab=vss}
+T {same as m2p} 1130 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 950 0 0 {name=MT2 L=0.5 W=125 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 920 0 0 {name=l79 lab=t2}
 C {lab_pin.sym} 1380 950 0 0 {name=l80 lab=vt}
 C {lab_pin.sym} 1420 980 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1420 950 0 0 {name=l82 lab=vss}
 T {125x the local diode} 1430 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 950 0 0 {name=R2P W=2.85 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 950 0 0 {name=R2P W=5.73 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 920 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1700 980 0 0 {name=l84 lab=out_n}
 C {lab_pin.sym} 1680 950 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R2N W=2.85 L=4 model=res_high_po spiceprefix=X mult=1}
+T {240 ohm, pole near 4 ghz with 150 ff} 1730 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R2N W=5.73 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 200 1230 0 0 {name=l87 lab=out_p}
 C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=vss}
+T {same as r2p} 230 1140 0 0 0.2 0.2 {}

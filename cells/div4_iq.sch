@@ -18,7 +18,8 @@ C {sky130_stdcells/dfxtp_1.sym} 500 200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 410 190 0 0 {name=l4 lab=clk}
 C {lab_pin.sym} 410 210 0 0 {name=l5 lab=fb_i}
 C {lab_pin.sym} 590 190 0 0 {name=l6 lab=fb_q}
+T {fb_q one clk period after fb_i} 530 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 200 0 0 {name=l7 lab=fb_q}
 C {lab_pin.sym} 840 200 0 0 {name=l8 lab=d_i}
-T {johnson feedback} 830 140 0 0 0.2 0.2 {}
+T {johnson feedback, one gate load} 830 140 0 0 0.2 0.2 {}

@@ -13,3 +13,4 @@ C {sky130_stdcells/dfxtp_1.sym} 200 200 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 110 190 0 0 {name=l1 lab=refc}
 C {lab_pin.sym} 110 210 0 0 {name=l2 lab=fb_q}
 C {lab_pin.sym} 290 190 0 0 {name=l3 lab=lock_smp}
+T {smallest kit flip-flop, feeds a synchroniser} 230 140 0 0 0.2 0.2 {}

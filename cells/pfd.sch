@@ -17,34 +17,42 @@ C {lab_pin.sym} 110 180 0 0 {name=l1 lab=ref}
 C {lab_pin.sym} 110 200 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 110 220 0 0 {name=l3 lab=rst_b}
 C {lab_pin.sym} 290 180 0 0 {name=l4 lab=q_up}
+T {up flip-flop} 230 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 500 200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 410 180 0 0 {name=l5 lab=fb}
 C {lab_pin.sym} 410 200 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 410 220 0 0 {name=l7 lab=rst_b}
 C {lab_pin.sym} 590 180 0 0 {name=l8 lab=q_dn}
+T {down flip-flop} 530 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 800 200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 740 180 0 0 {name=l9 lab=q_up}
 C {lab_pin.sym} 740 220 0 0 {name=l10 lab=q_dn}
 C {lab_pin.sym} 860 200 0 0 {name=l11 lab=both_b}
+T {light load on q} 830 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1100 200 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1060 200 0 0 {name=l12 lab=both_b}
-C {lab_pin.sym} 1140 200 0 0 {name=l13 lab=d1}
-T {reset delay against the dead zone} 1130 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1140 200 0 0 {name=l13 lab=delay}
+T {four stages hold rst_b low past the flip-flop minimum pulse} 1130 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1400 200 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 200 0 0 {name=l14 lab=d1}
-C {lab_pin.sym} 1440 200 0 0 {name=l15 lab=d2}
+C {lab_pin.sym} 1360 200 0 0 {name=l14 lab=delay}
+C {lab_pin.sym} 1440 200 0 0 {name=l15 lab=delay_b}
+T {reset delay stage} 1430 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1700 200 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1660 200 0 0 {name=l16 lab=d2}
-C {lab_pin.sym} 1740 200 0 0 {name=l17 lab=d3}
+C {lab_pin.sym} 1660 200 0 0 {name=l16 lab=delay_b}
+C {lab_pin.sym} 1740 200 0 0 {name=l17 lab=delay_c}
+T {reset delay stage} 1730 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 200 450 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 160 450 0 0 {name=l18 lab=d3}
+C {lab_pin.sym} 160 450 0 0 {name=l18 lab=delay_c}
 C {lab_pin.sym} 240 450 0 0 {name=l19 lab=rst_b}
+T {drives both reset_b pins} 230 390 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 500 450 0 0 {name=xup1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 460 450 0 0 {name=l20 lab=q_up}
 C {lab_pin.sym} 540 450 0 0 {name=l21 lab=up_a}
+T {small, light load on q} 530 390 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 800 450 0 0 {name=xup2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 450 0 0 {name=l22 lab=up_a}
 C {lab_pin.sym} 840 450 0 0 {name=l23 lab=up}
+T {drives two pump switch gates} 830 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 450 0 0 {name=Mup1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 420 0 0 {name=l24 lab=up_c}
 C {lab_pin.sym} 1080 450 0 0 {name=l25 lab=vdd}
@@ -56,15 +64,19 @@ C {lab_pin.sym} 1420 480 0 0 {name=l28 lab=up_c}
 C {lab_pin.sym} 1380 450 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1420 420 0 0 {name=l30 lab=q_up}
 C {lab_pin.sym} 1420 450 0 0 {name=l31 lab=vdd}
+T {pmos half of the pass gate} 1430 390 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 1700 450 0 0 {name=xup3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1660 450 0 0 {name=l32 lab=up_c}
 C {lab_pin.sym} 1740 450 0 0 {name=l33 lab=upb}
+T {same drive as the true output} 1730 390 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 200 700 0 0 {name=xdn1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 160 700 0 0 {name=l34 lab=q_dn}
 C {lab_pin.sym} 240 700 0 0 {name=l35 lab=dn_a}
+T {small, light load on q} 230 640 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 500 700 0 0 {name=xdn2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 460 700 0 0 {name=l36 lab=dn_a}
 C {lab_pin.sym} 540 700 0 0 {name=l37 lab=dn}
+T {drives two pump switch gates} 530 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=Mdn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 670 0 0 {name=l38 lab=dn_c}
 C {lab_pin.sym} 780 700 0 0 {name=l39 lab=vdd}
@@ -76,6 +88,8 @@ C {lab_pin.sym} 1120 730 0 0 {name=l42 lab=dn_c}
 C {lab_pin.sym} 1080 700 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 670 0 0 {name=l44 lab=q_dn}
 C {lab_pin.sym} 1120 700 0 0 {name=l45 lab=vdd}
+T {pmos half of the pass gate} 1130 640 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 1400 700 0 0 {name=xdn3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1360 700 0 0 {name=l46 lab=dn_c}
 C {lab_pin.sym} 1440 700 0 0 {name=l47 lab=dnb}
+T {same drive as the true output} 1430 640 0 0 0.2 0.2 {}

@@ -7,13 +7,13 @@ B 5 -62.5 -62.5 -57.5 -57.5 {name=fb dir=in}
 T {fb} -55 -66 0 0 0.15 0.15 {}
 B 5 -62.5 -42.5 -57.5 -37.5 {name=up dir=out}
 T {up} -55 -46 0 0 0.15 0.15 {}
-B 5 -62.5 -12.5 -57.5 -7.5 {name=upb dir=out}
-T {upb} -55 -16 0 0 0.15 0.15 {}
-B 5 -62.5 7.5 -57.5 12.5 {name=dn dir=out}
-T {dn} -55 4 0 0 0.15 0.15 {}
-B 5 -62.5 27.5 -57.5 32.5 {name=dnb dir=out}
-T {dnb} -55 24 0 0 0.15 0.15 {}
-B 5 -62.5 47.5 -57.5 52.5 {name=vdd dir=inout}
-T {vdd} -55 44 0 0 0.15 0.15 {}
-B 5 -62.5 67.5 -57.5 72.5 {name=vss dir=inout}
-T {vss} -55 64 0 0 0.15 0.15 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=upb dir=out}
+T {upb} -55 -26 0 0 0.15 0.15 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=dn dir=out}
+T {dn} -55 -6 0 0 0.15 0.15 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=dnb dir=out}
+T {dnb} -55 14 0 0 0.15 0.15 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=vdd dir=inout}
+T {vdd} -55 34 0 0 0.15 0.15 {}
+B 5 -62.5 57.5 -57.5 62.5 {name=vss dir=inout}
+T {vss} -55 54 0 0 0.15 0.15 {}

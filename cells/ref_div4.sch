@@ -17,9 +17,11 @@ C {sky130_stdcells/dfxtp_1.sym} 500 200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 410 190 0 0 {name=l4 lab=refc}
 C {lab_pin.sym} 410 210 0 0 {name=l5 lab=q_1}
 C {lab_pin.sym} 590 190 0 0 {name=l6 lab=q_2}
+T {second johnson stage} 530 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 200 0 0 {name=l7 lab=q_2}
 C {lab_pin.sym} 840 200 0 0 {name=l8 lab=d_1}
+T {johnson feedback} 830 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkbuf_4.sym} 1100 200 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1060 200 0 0 {name=l9 lab=q_1}
 C {lab_pin.sym} 1140 200 0 0 {name=l10 lab=clk_ctrl}

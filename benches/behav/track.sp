@@ -1,0 +1,22 @@
+risinj behavioural loop, injection with frequency tracking
+
+* tank 2 MHz above 4 GHz at vtune 0, first crossing 50 ps after the pulse centre
+* fcal is the free.sp value for 4.000 GHz at vtune 0 under the 5 ps step
+* il0 starts the tank at full swing, rising through zero at t = 0
+.param fcal=4.02275g detune=2meg fset={fcal+detune}
+.param tref=0.95n inj_en=1 mode_trk=1 pump_en=1 vtd0=0 count0=0
+.param kvco=145meg cfix=0.5p rloss=691 ineg=1.4m vlim=0.3 ron=75
+.param il0=-19m icp=100u gm=1u
+.include loop.sp
+.option method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p 1u 0 5p uic
+rusage trantime
+linearize v(ref) v(vdiff) v(vtd)
+wrdata track.txt v(ref) v(vdiff) v(vtd)
+.endc
+.end

@@ -1,0 +1,52 @@
+# risinj
+
+risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of a high-speed ADC on SKY130. It multiplies a 250 MHz reference by 16 and runs from 1.8 V ±5% over −40 to 125 °C. An NMOS cross-coupled LC oscillator is shorted by a 40 ps pulse on every rising reference edge, so it locks to the 16th harmonic of the reference. A plain charge-pump PLL chooses the band and pulls the oscillator to 4 GHz with injection off. With injection on, a frequency-tracking loop samples the tank at the injection instant and keeps the free-running frequency at the centre of the lock range.
+
+```
+ ref ─► ref_rx ─┬─► pulse_gen ─ inj_g ─► inj_switch ──┐
+                │        └─ trk ─► sampler ◄──────────┤  (pol ─► logic)
+                ├─► pfd ◄─ fb_i ◄─ div16 ◄─ tank_buf ◄┤
+                ├─► lock_smp ◄─ fb_q                  │  tank_p/tank_n
+                └─► ref_div4 ─► clk_ctrl ─► logic     │
+ pfd up/dn ──┐                                        │
+ sampler vs ─┴─► cpump ─► lpf ─ vtune_p/n ─► tank_tune┤
+ logic band[2:0] ───────────────────────────► tank_tune
+ vco_core + coil ─────────────────────────────────────┤
+                                   cml_buf ◄──────────┘ ─► out_p/out_n (150 fF each)
+ bias ─► every block      vt_window ◄─ vtune_p, vcm ─► vt_hi, vt_lo, trk_hi, trk_lo
+```
+
+## Results
+
+RESULTS
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the tools listed below:
+
+| command | what it does |
+|---|---|
+| `make lock` | builds every netlist and runs the closed loop on transistors at the typical corner (acquisition and injection with tracking, side by side), leaving the lock transient in doc/figures/lock_tt.png |
+| `make test` | builds every netlist and runs the tests of the project's measurement code |
+
+`make osc` runs the oscillator bench at the typical corner, and `make signoff` runs the whole sign-off.
+
+## Sign-off
+
+The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). It needs that tool. `signoff run signoff/risinj.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built.
+
+## Tools
+
+ngspice 45, xschem and the sky130A PDK under $PDK_ROOT, the `signoff` command, Python 3 with the packages in requirements.txt (installed by the make targets).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | xschem schematics and symbols of the leaf cells, one block a file |
+| spice | hand-written upper levels (osc, div16, risinj) and the coil's pi model |
+| benches | ngspice decks and bench scripts, and the behavioural loop in benches/behav |
+| model | Python measurement code |
+| signoff | the sign-off configuration, its locked limits and the pending list |
+| tests | tests of the measurement code, with inputs in tests/cases |
+| doc | ports of the cells, the design review, design notes and figures |

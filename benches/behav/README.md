@@ -1,0 +1,60 @@
+# Behavioural loop
+
+These decks close the risinj loop in ngspice with behavioural blocks. They are not the IP. Ideal sources, switches and gates are allowed here and nowhere else, because the decks stand in for the oscillator and dividers in the settling run, once fitted to the block benches at a corner.
+
+loop.sp holds the netlist and is included by every run deck after its `.param` lines. The tank is 2.5 nH differential with a 691 Ω loss (Q 11) and a tanh limiter of 1.4 mA, which gives 1.19 V peak differential. The tuning capacitance is computed from the wanted frequency `fset + kvco·(vtune_p − vtune_n)`, so Kvco is set directly. Injection is an S element across the tank, closed for 40 ps centred on every rising edge of `ref` while `inj_en` is high. The divider is an XSPICE `d_fdiv` behind an `adc_bridge`, and the PFD is two `d_dff` with a 200 ps AND reset. Every digital model has its delay written out. The pump drives the floating filter (20 kΩ, 10 pF, 0.7 pF across) with its common mode held at vcm. With `mode_trk` high the PFD stage is off and a 1 µS transconductor takes the held tank voltage, sampled at the pulse centre and multiplied by the sign of the tank slope.
+
+Node `ref` is the reference as seen at the injection instant, so its 50% crossing is the pulse centre and the timing error is read against it.
+
+## Decks
+
+| deck | run | prints or writes |
+|---|---|---|
+| free.sp | free-running tank at vtune 0 and 0.1 V, 200 ns each | f_vtd0, f_vtd100m, kvco_hz_per_v, amp_vtd0 |
+| beta.sp | injection without tracking at +2 and −2 MHz | error_fast_ps, error_slow_ps, beta |
+| acquire.sp | PLL acquisition, 1 µs | acquire.txt |
+| track.sp | injection with tracking, 1 µs | track.txt |
+
+Each deck is run from its own folder under build/run, which gets a `.spiceinit` with `set num_threads=1`:
+
+```
+cd build/run/behav/track && ngspice -b ../../../../benches/behav/track.sp
+python3 benches/behav/lock_check.py build/run/behav/track/track.txt --detune 2e6
+```
+
+The wave files hold `time`, `v(ref)`, `v(vdiff)` (tank_p − tank_n) and `v(vtd)` (vtune_p − vtune_n), interpolated to 2 ps over the whole run. lock_check.py applies the lock rule of model/risinj/lock.py to them. Given the starting detuning, it also converts vtd to the free-running detuning and fits an exponential with its own asymptote through 100, 500 and 900 ns to give the tracking bandwidth.
+
+## Calibration
+
+Trap integration pulls the oscillator down by an amount that depends on the step (0.66 MHz at 2 ps and 4.9 MHz at 5 ps, against a 1 ps run). `fcal` = 4.02275 GHz gives 4.000 GHz at vtune 0 with the 5 ps maximum step of these decks. A run at another step needs its own `fcal` from free.sp.
+
+The injection strength β is set by the switch resistance `ron`:
+
+| ron (Ω) | β |
+|---|---|
+| 75 | 0.71 |
+| 150 | 0.36 |
+| 200 | 0.26 |
+| 250 | 0.21 |
+| 300 | 0.17 |
+
+## Results
+
+Nominal behavioural parameters, trap, 5 ps maximum step, 1 µs runs. CPU time is user plus system for the whole ngspice run, two runs side by side.
+
+| run | start | locked | settling | final timing error | CPU |
+|---|---|---|---|---|---|
+| acquire.sp | +5 MHz, fb 0.5 ns ahead at the PFD | yes | 593 ns | 59.1 ps | 8.1 s |
+| track.sp, ron 75 Ω | +2 MHz, crossing 50 ps late | yes | 17 ns | 1.34 ps | 8.5 s |
+| track.sp, ron 200 Ω | +2 MHz, crossing 50 ps late | yes | 33 ns | −1.32 ps | 7.8 s |
+
+The acquisition error of 59 ps is the PLL's static offset from the divider and PFD delays. Two output cycles are slipped on the way in.
+
+In tracking the phase settles within a few reference cycles, and the detuning then falls exponentially:
+
+| time (ns) | 10 | 100 | 300 | 500 | 700 | 900 | 990 |
+|---|---|---|---|---|---|---|---|
+| ron 75 Ω, detuning (MHz) | 2.65 | 1.77 | 1.55 | 1.35 | 1.17 | 1.01 | 0.95 |
+| ron 200 Ω, detuning (MHz) | 3.05 | 1.60 | 1.28 | 1.02 | 0.81 | 0.64 | 0.59 |
+
+The fitted bandwidth is 84 kHz at ron 75 Ω (β 0.71) and 176 kHz at ron 200 Ω (β 0.26). The rise over the first 10 ns comes from the large held voltage while the initial 50 ps error is pulled in. The tracking gain goes as gm/β, so gm must be set from the β measured on the injection bench.
