@@ -1,0 +1,154 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=tank_p}
+C {ipin.sym} -300 60 0 0 {name=p2 lab=tank_n}
+C {ipin.sym} -300 120 0 0 {name=p3 lab=trk}
+C {ipin.sym} -300 180 0 0 {name=p4 lab=ck_n}
+C {opin.sym} -300 240 0 0 {name=p5 lab=vs_p}
+C {opin.sym} -300 300 0 0 {name=p6 lab=vs_n}
+C {opin.sym} -300 360 0 0 {name=p7 lab=pol}
+C {iopin.sym} -300 420 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -300 480 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNb1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=trk_b}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=trk}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {dummies and vs isolation} 30 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPb1 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=trk}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=trk_b}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
+T {p 2.5x n for equal edges} 330 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MSp L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tank_p}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=trk}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=hold_p}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
+T {track switch, lvt passes the common mode} 630 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MDp L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=hold_p}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=trk_b}
+C {lab_pin.sym} 920 30 0 0 {name=l15 lab=hold_p}
+C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
+T {half-size dummy takes back the channel charge} 930 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CHp model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=hold_p}
+C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
+T {10 fF hold} 1230 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MIp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=hold_p}
+C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=trk_b}
+C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=pass_p}
+C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
+T {keeps vs off the hold node while tracking} 1530 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSn L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=tank_n}
+C {lab_pin.sym} 1780 0 0 0 {name=l24 lab=trk}
+C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=hold_n}
+C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vss}
+T {track switch, lvt passes the common mode} 1830 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MDn L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l27 lab=hold_n}
+C {lab_pin.sym} 2080 0 0 0 {name=l28 lab=trk_b}
+C {lab_pin.sym} 2120 30 0 0 {name=l29 lab=hold_n}
+C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vss}
+T {half-size dummy takes back the channel charge} 2130 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CHn model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l31 lab=hold_n}
+C {lab_pin.sym} 0 330 0 0 {name=l32 lab=vss}
+T {10 fF hold} 30 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MIn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 270 0 0 {name=l33 lab=hold_n}
+C {lab_pin.sym} 280 300 0 0 {name=l34 lab=trk_b}
+C {lab_pin.sym} 320 330 0 0 {name=l35 lab=pass_n}
+C {lab_pin.sym} 320 300 0 0 {name=l36 lab=vss}
+T {keeps vs off the hold node while tracking} 330 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNk1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=l37 lab=ck_b}
+C {lab_pin.sym} 580 300 0 0 {name=l38 lab=ck_n}
+C {lab_pin.sym} 620 330 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 620 300 0 0 {name=l40 lab=vss}
+T {ck_n delayed to centre the latch window} 630 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MPk1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 880 300 0 0 {name=l42 lab=ck_n}
+C {lab_pin.sym} 920 330 0 0 {name=l43 lab=ck_b}
+C {lab_pin.sym} 920 300 0 0 {name=l44 lab=vdd}
+T {p 2.5x n for equal edges} 930 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNk2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l45 lab=ck_d}
+C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=ck_b}
+C {lab_pin.sym} 1220 330 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l48 lab=vss}
+T {second half of the ck_n delay} 1230 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPk2 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1480 300 0 0 {name=l50 lab=ck_b}
+C {lab_pin.sym} 1520 330 0 0 {name=l51 lab=ck_d}
+C {lab_pin.sym} 1520 300 0 0 {name=l52 lab=vdd}
+T {p 2.5x n for equal edges} 1530 240 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlxtp_1.sym} 1800 300 0 0 {name=xmaster VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1710 290 0 0 {name=l53 lab=ck_d}
+C {lab_pin.sym} 1710 310 0 0 {name=l54 lab=trk}
+C {lab_pin.sym} 1890 290 0 0 {name=l55 lab=pol_m}
+T {closes as trk falls, no clock buffer} 1830 240 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlxbn_1.sym} 2100 300 0 0 {name=xslave VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2010 290 0 0 {name=l56 lab=pol_m}
+C {lab_pin.sym} 2010 310 0 0 {name=l57 lab=trk}
+C {lab_pin.sym} 2190 290 0 0 {name=l58 lab=pol}
+C {lab_pin.sym} 2190 310 0 0 {name=l59 lab=pol_b}
+T {pol changes only while trk is low} 2130 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCsp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l60 lab=pass_p}
+C {lab_pin.sym} -20 600 0 0 {name=l61 lab=pol_b}
+C {lab_pin.sym} 20 630 0 0 {name=l62 lab=vs_p}
+C {lab_pin.sym} 20 600 0 0 {name=l63 lab=vss}
+T {chopper, static between slips} 30 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPsp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=l64 lab=vs_p}
+C {lab_pin.sym} 280 600 0 0 {name=l65 lab=pol}
+C {lab_pin.sym} 320 630 0 0 {name=l66 lab=pass_p}
+C {lab_pin.sym} 320 600 0 0 {name=l67 lab=vdd}
+T {complementary, flat at the common mode} 330 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MCsn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l68 lab=pass_n}
+C {lab_pin.sym} 580 600 0 0 {name=l69 lab=pol_b}
+C {lab_pin.sym} 620 630 0 0 {name=l70 lab=vs_n}
+C {lab_pin.sym} 620 600 0 0 {name=l71 lab=vss}
+T {chopper, static between slips} 630 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPsn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l72 lab=vs_n}
+C {lab_pin.sym} 880 600 0 0 {name=l73 lab=pol}
+C {lab_pin.sym} 920 630 0 0 {name=l74 lab=pass_n}
+C {lab_pin.sym} 920 600 0 0 {name=l75 lab=vdd}
+T {complementary, flat at the common mode} 930 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MCxp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l76 lab=pass_p}
+C {lab_pin.sym} 1180 600 0 0 {name=l77 lab=pol}
+C {lab_pin.sym} 1220 630 0 0 {name=l78 lab=vs_n}
+C {lab_pin.sym} 1220 600 0 0 {name=l79 lab=vss}
+T {chopper, static between slips} 1230 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPxp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l80 lab=vs_n}
+C {lab_pin.sym} 1480 600 0 0 {name=l81 lab=pol_b}
+C {lab_pin.sym} 1520 630 0 0 {name=l82 lab=pass_p}
+C {lab_pin.sym} 1520 600 0 0 {name=l83 lab=vdd}
+T {complementary, flat at the common mode} 1530 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MCxn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 0 {name=l84 lab=pass_n}
+C {lab_pin.sym} 1780 600 0 0 {name=l85 lab=pol}
+C {lab_pin.sym} 1820 630 0 0 {name=l86 lab=vs_p}
+C {lab_pin.sym} 1820 600 0 0 {name=l87 lab=vss}
+T {chopper, static between slips} 1830 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MPxn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l88 lab=vs_p}
+C {lab_pin.sym} 2080 600 0 0 {name=l89 lab=pol_b}
+C {lab_pin.sym} 2120 630 0 0 {name=l90 lab=pass_n}
+C {lab_pin.sym} 2120 600 0 0 {name=l91 lab=vdd}
+T {complementary, flat at the common mode} 2130 540 0 0 0.2 0.2 {}
