@@ -1,0 +1,92 @@
+"""Band coverage and overlap from an oscillator tuning table."""
+
+import math
+
+
+class TuningError(ValueError):
+    pass
+
+
+def _curves(rows):
+    curves = {}
+    for row in rows:
+        try:
+            band, vtune, freq = row
+            band, vtune, freq = int(band), float(vtune), float(freq)
+        except (TypeError, ValueError):
+            raise TuningError(f"unreadable row {row!r}") from None
+        if not (math.isfinite(vtune) and math.isfinite(freq)) or freq <= 0:
+            raise TuningError(f"band {band} at {vtune:+g} V has frequency {freq}")
+        points = curves.setdefault(band, {})
+        if round(vtune, 6) in points:
+            raise TuningError(f"band {band} has two rows at {vtune:+g} V")
+        points[round(vtune, 6)] = freq
+    if len(curves) < 2:
+        raise TuningError(f"{len(curves)} band(s) in the table")
+    return curves
+
+
+def _at(points, band, vtune):
+    try:
+        return points[round(vtune, 6)]
+    except KeyError:
+        raise TuningError(f"band {band} has no point at {vtune:+g} V") from None
+
+
+def _span(points, band, *vtunes):
+    values = [_at(points, band, v) for v in vtunes]
+    return min(values), max(values)
+
+
+def summarize(rows, target=4.0, limit=0.42, window=0.13):
+    """Coverage, overlap and gain from (band, vtune, freq) rows.
+
+    vtune is vtune_p - vcm in volts, so the differential control is twice it. Frequencies
+    are in GHz. Bands may come in any order; they are ranked by their centre frequency.
+    """
+    curves = _curves(rows)
+    ranked = sorted(curves, key=lambda band: _at(curves[band], band, 0.0))
+
+    # unbroken coverage holding the target, control inside the tracking limit
+    reach = [_span(curves[band], band, -limit, limit) for band in ranked]
+    home = [index for index, (low, high) in enumerate(reach) if low <= target <= high]
+    if not home:
+        raise TuningError(f"no band reaches {target} GHz")
+    first = last = home[0]
+    cover_low, cover_high = reach[first]
+    while first > 0 and reach[first - 1][1] >= cover_low:
+        first -= 1
+        cover_low = min(cover_low, reach[first][0])
+    while last < len(ranked) - 1 and reach[last + 1][0] <= cover_high:
+        last += 1
+        cover_high = max(cover_high, reach[last][1])
+
+    # overlap at the search window, as a share of the step between centres; a coverage
+    # of one band is judged against its neighbours, so a gap reads negative
+    if first == last:
+        pairs = [index for index in (first - 1, first) if 0 <= index < len(ranked) - 1]
+    else:
+        pairs = range(first, last)
+    overlaps = []
+    for index in pairs:
+        below, above = ranked[index], ranked[index + 1]
+        high_below = _span(curves[below], below, -window, window)[1]
+        low_above = _span(curves[above], above, -window, window)[0]
+        step = _at(curves[above], above, 0.0) - _at(curves[below], below, 0.0)
+        if step <= 0:
+            raise TuningError(f"bands {below} and {above} have the same centre")
+        overlaps.append(100.0 * (high_below - low_above) / step)
+    if not overlaps:
+        raise TuningError("no neighbouring band to judge the overlap")
+
+    # band nearest the target at zero control, and its gain per differential volt
+    nearest = min(ranked, key=lambda band: abs(_at(curves[band], band, 0.0) - target))
+    rise = _at(curves[nearest], nearest, window) - _at(curves[nearest], nearest, -window)
+    return {
+        "cover_low_ghz": cover_low,
+        "cover_high_ghz": cover_high,
+        "overlap_min_pct": min(overlaps),
+        "band_4g": nearest,
+        "f_center_ghz": _at(curves[nearest], nearest, 0.0),
+        "kvco_mhz_per_v": 1000.0 * rise / (4 * window),
+    }
