@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-deck lock bench: acquisition and injection with tracking, side by side on transistors."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -12,20 +13,28 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from risinj.lock import LockError, cycles, judge  # noqa: E402
-from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
+from risinj.tuning import TuningError, control_for, frequency_at  # noqa: E402
+from risinj.wave import WaveError, crossings, frequency, read_wrdata  # noqa: E402
 
 UPPER = ["spice/coil.spice", "spice/osc.spice", "spice/div16.spice", "spice/risinj.spice"]
 
-# band for 4 GHz with the control at vcm, from the oscillator bench at each corner
-PRESET_BAND = {"tt": 3, "ss_hot": 3, "ff_cold": 3}
+# band nearest 4 GHz with the control at vcm, from the oscillator bench at each corner
+PRESET_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 1}
+
+# free-running points that place the preset control, and the detuning each run starts from
+FREE_CONTROLS = (-0.2, 0.0, 0.2)
+FREE_STOP = 40e-9
+TARGET = 4.0e9
+DETUNE = {"acq": 5e6, "inj": 2e6}
 
 REF_PERIOD = 4e-9
 RELEASE = 60e-9
 HOLD = 40e-9
-STOP = {"acq": 1.2e-6, "inj": 1.0e-6}
+STOP = {"acq": 0.8e-6, "inj": 0.6e-6}
 REF_DELAY = {"acq": 0.6e-9, "inj": 0.0}
 STEP = 5e-12
 
+FREE_PROBES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 PROBES = ["v(ref)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(out_p)", "v(out_n)",
           "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.fb_i)", "v(xdut.refc)", "v(pol)", "v(lock_smp)"]
 
@@ -41,8 +50,10 @@ def level(name, value, vdd, at=None, after=None):
     return f"v{name} {name}_src 0 {wave}\nr{name} {name}_src {name} 1k\n"
 
 
-def deck(run, header, netlist, vdd, band):
+def deck(run, header, netlist, vdd, band, control, stop):
     inj = run == "inj"
+    free = run.startswith("free")
+    probes = FREE_PROBES if free else PROBES
     lines = [f"* risinj lock bench, {run}",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in UPPER]
@@ -50,14 +61,14 @@ def deck(run, header, netlist, vdd, band):
         "vsup vdd_src 0 {vdd}",
         "rsup vdd_src vdd 0.2",
         "csup vdd 0 200p",
-        f"vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY[run]:.4g} 50p 50p {REF_PERIOD / 2 - 50e-12:.4g} {REF_PERIOD:.4g})",
+        f"vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY.get(run, 0.0):.4g} 50p 50p {REF_PERIOD / 2 - 50e-12:.4g} {REF_PERIOD:.4g})",
         "rref ref_src ref 50",
     ]
     controls = [
         level("en", 1, vdd),
         level("band0", band & 1, vdd), level("band1", band >> 1 & 1, vdd), level("band2", band >> 2 & 1, vdd),
-        level("lf_preset", 1, vdd, RELEASE, 0),
-        level("pump_en", 0, vdd, RELEASE + (HOLD if inj else 0.0), 1),
+        level("lf_preset", 0, vdd),
+        level("pump_en", 0, vdd) if free else level("pump_en", 0, vdd, RELEASE + (HOLD if inj else 0.0), 1),
         level("mode_trk", 1 if inj else 0, vdd),
         level("inj_en", 0, vdd, RELEASE, 1) if inj else level("inj_en", 0, vdd),
         level("gm_sel0", 1, vdd), level("gm_sel1", 0, vdd),
@@ -69,16 +80,18 @@ def deck(run, header, netlist, vdd, band):
         "clock lock_smp 0 5f", "cpol pol 0 5f",
         "xdut vdd 0 ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk",
         "+ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo lock_smp pol risinj",
-        "* start-up kick on the tank",
+        "* preset control and a start-up kick on the tank",
+        f".ic v(xdut.vtune_p)={vdd / 2 + control / 2:.4f} v(xdut.vtune_n)={vdd / 2 - control / 2:.4f}",
+        f".ic v(xdut.xlpf.za)={vdd / 2 + control / 2:.4f} v(xdut.xlpf.zb)={vdd / 2 - control / 2:.4f}",
         ".ic v(xdut.tank_p)=0.75 v(xdut.tank_n)=0.45",
         ".option method=trap klu",
-        f".save {' '.join(PROBES)}",
+        f".save {' '.join(probes)}",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.3g} {STOP[run]:.4g} 0 {STEP:.3g}",
+        f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata wave.txt {' '.join(PROBES)}",
+        f"wrdata wave.txt {' '.join(probes)}",
         "quit",
         ".endc",
         ".end",
@@ -156,30 +169,78 @@ def plot(traces, path, corner):
     figure.savefig(path, dpi=80)
 
 
+def run_all(jobs, folder):
+    """Run the decks side by side, one ngspice thread each; CPU seconds of each, or None on a failure."""
+    processes = {name: start(name, folder / name, text) for name, text in jobs.items()}
+    cpu = {}
+    for name, process in processes.items():
+        code, seconds = finish(process)
+        log = (folder / name / "ngspice.log").read_text(errors="replace")
+        if code != 0 or "simulation(s) aborted" in log or "Timestep too small" in log:
+            print(f"{name}: ngspice failed (exit {code}), see {folder / name / 'ngspice.log'}")
+            cpu[name] = None
+        else:
+            cpu[name] = seconds
+    return cpu
+
+
+def free_running(folder, vdd):
+    data = read_wrdata(folder / "wave.txt")
+    tank = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
+    return frequency(data["time"], tank, 0.0, skip=FREE_STOP / 2)
+
+
 def main():
+    parser = argparse.ArgumentParser(description="signoff runs it with no arguments; the options serve design work")
+    parser.add_argument("--runs", default=",".join(STOP), help="comma-separated runs (acq, inj)")
+    parser.add_argument("--stop-ns", type=float, help="shorter runs while designing")
+    options = parser.parse_args()
+    runs = options.runs.split(",")
+    if options.stop_ns:
+        for run in runs:
+            STOP[run] = options.stop_ns * 1e-9
+
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ["SIGNOFF_VDD"])
     band = PRESET_BAND[corner]
-
-    processes = {run: start(run, folder / run, deck(run, header, netlist, vdd, band)) for run in STOP}
-    failed = False
     figures = {}
+
+    # free-running frequency of the whole deck at three held controls
+    jobs = {f"free{index}": deck(f"free{index}", header, netlist, vdd, band, control, FREE_STOP)
+            for index, control in enumerate(FREE_CONTROLS)}
+    cpu = run_all(jobs, folder)
+    if None in cpu.values():
+        return 1
+    try:
+        points = [(control, free_running(folder / f"free{index}", vdd)) for index, control in enumerate(FREE_CONTROLS)]
+        control = {run: control_for(points, TARGET + DETUNE[run]) for run in runs}
+    except (WaveError, TuningError) as error:
+        print(f"free-running: {error}")
+        return 1
+    figures["free_ghz"] = points[1][1] / 1e9
+    figures["kvco_mhz_per_v"] = (points[2][1] - points[0][1]) / (points[2][0] - points[0][0]) / 1e6
+
+    # the two whole-deck runs
+    jobs = {run: deck(run, header, netlist, vdd, band, control[run], STOP[run]) for run in runs}
+    cpu = run_all(jobs, folder)
+    failed = None in cpu.values()
     traces = {}
-    for run, process in processes.items():
-        code, cpu = finish(process)
-        log = (folder / run / "ngspice.log").read_text(errors="replace")
-        if code != 0 or "simulation(s) aborted" in log or "Timestep too small" in log:
-            print(f"{run}: ngspice failed (exit {code}), see {folder / run / 'ngspice.log'}")
-            failed = True
+    for run in runs:
+        if cpu[run] is None:
             continue
-        figures[f"{run}_cpu_s_per_ns"] = cpu / (STOP[run] * 1e9)
+        figures[f"{run}_cpu_s_per_ns"] = cpu[run] / (STOP[run] * 1e9)
+        figures[f"{run}_control_mv"] = control[run] * 1e3
         try:
             for name, value in measure(run, folder / run, vdd, traces).items():
                 figures[f"{run}_{name}"] = value
-        except (WaveError, LockError, IndexError) as error:
+            start_mhz = (frequency_at(points, control[run]) - TARGET) / 1e6
+            end_mhz = (frequency_at(points, figures[f"{run}_vtune_end_mv"] / 1e3) - TARGET) / 1e6
+            figures[f"{run}_detune_start_mhz"] = start_mhz
+            figures[f"{run}_detune_end_mhz"] = end_mhz
+        except (WaveError, LockError, TuningError, IndexError) as error:
             print(f"{run}: {error}")
             failed = True
 
@@ -189,7 +250,13 @@ def main():
         plot(traces, folder / "lock.png", corner)
     if failed:
         return 1
-    print(f"locked = {int(figures['acq_locked'] and figures['inj_locked'])}")
+
+    # tracking must shrink the detuning it started from, or its sign is wrong
+    if "inj" in runs:
+        figures["inj_locked"] = int(figures["inj_locked"] and
+                                    abs(figures["inj_detune_end_mhz"]) < abs(figures["inj_detune_start_mhz"]))
+        print(f"inj_tracked = {figures['inj_locked']}")
+    print(f"locked = {int(all(figures[f'{run}_locked'] for run in runs))}")
     return 0
 
 

@@ -265,191 +265,233 @@ C {lab_pin.sym} 1980 1800 0 0 {name=l158 lab=nb}
 C {lab_pin.sym} 2020 1830 0 0 {name=l159 lab=on}
 C {lab_pin.sym} 2020 1800 0 0 {name=l160 lab=vss}
 T {cascode} 2030 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=M34 L=8 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 0 {name=l161 lab=vtune_p}
-C {lab_pin.sym} -20 2100 0 0 {name=l162 lab=pb}
-C {lab_pin.sym} 20 2070 0 0 {name=l163 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=M67 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 0 {name=l161 lab=park}
+C {lab_pin.sym} -20 2100 0 0 {name=l162 lab=pfd_on}
+C {lab_pin.sym} 20 2070 0 0 {name=l163 lab=tp}
 C {lab_pin.sym} 20 2100 0 0 {name=l164 lab=vdd}
-T {fixed cm source for track and hold, above the largest transconductor sink} 30 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=M35 L=8 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2130 0 0 {name=l165 lab=vtune_n}
-C {lab_pin.sym} 380 2100 0 0 {name=l166 lab=pb}
-C {lab_pin.sym} 420 2070 0 0 {name=l167 lab=vdd}
+T {idle path keeps m5 saturated, so pb sees no kick at enable} 30 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=M68 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2130 0 0 {name=l165 lab=park}
+C {lab_pin.sym} 380 2100 0 0 {name=l166 lab=pfd_on}
+C {lab_pin.sym} 420 2070 0 0 {name=l167 lab=tn}
 C {lab_pin.sym} 420 2100 0 0 {name=l168 lab=vdd}
-T {matches m34} 430 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=M36 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2070 0 0 {name=l169 lab=smp}
-C {lab_pin.sym} 780 2100 0 0 {name=l170 lab=cmt}
-C {lab_pin.sym} 820 2130 0 0 {name=l171 lab=vss}
+T {matches m67} 430 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=M69 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 0 {name=l169 lab=an}
+C {lab_pin.sym} 780 2100 0 0 {name=l170 lab=pfd_onb}
+C {lab_pin.sym} 820 2130 0 0 {name=l171 lab=park}
 C {lab_pin.sym} 820 2100 0 0 {name=l172 lab=vss}
-T {cm sink for track and hold, 0.2 to 0.35 ua} 830 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=M53 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2070 0 0 {name=l173 lab=vtune_p}
-C {lab_pin.sym} 1180 2100 0 0 {name=l174 lab=nb}
-C {lab_pin.sym} 1220 2130 0 0 {name=l175 lab=smp}
+T {idle path for the up sink} 830 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=M70 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l173 lab=ap}
+C {lab_pin.sym} 1180 2100 0 0 {name=l174 lab=pfd_onb}
+C {lab_pin.sym} 1220 2130 0 0 {name=l175 lab=park}
 C {lab_pin.sym} 1220 2100 0 0 {name=l176 lab=vss}
-T {wide cascode, leaves 0.2 v to the sink} 1230 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=M37 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2070 0 0 {name=l177 lab=smn}
-C {lab_pin.sym} 1580 2100 0 0 {name=l178 lab=cmt}
-C {lab_pin.sym} 1620 2130 0 0 {name=l179 lab=vss}
+T {matches m69} 1230 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=M71 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 0 {name=l177 lab=bp}
+C {lab_pin.sym} 1580 2100 0 0 {name=l178 lab=pfd_onb}
+C {lab_pin.sym} 1620 2130 0 0 {name=l179 lab=park}
 C {lab_pin.sym} 1620 2100 0 0 {name=l180 lab=vss}
-T {matches m36} 1630 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=M54 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2070 0 0 {name=l181 lab=vtune_n}
-C {lab_pin.sym} 1980 2100 0 0 {name=l182 lab=nb}
-C {lab_pin.sym} 2020 2130 0 0 {name=l183 lab=smn}
+T {idle path for the down sink} 1630 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=M72 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 0 {name=l181 lab=bn}
+C {lab_pin.sym} 1980 2100 0 0 {name=l182 lab=pfd_onb}
+C {lab_pin.sym} 2020 2130 0 0 {name=l183 lab=park}
 C {lab_pin.sym} 2020 2100 0 0 {name=l184 lab=vss}
-T {matches m53} 2030 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M38 L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 0 {name=l185 lab=fb}
-C {lab_pin.sym} -20 2400 0 0 {name=l186 lab=vbp}
-C {lab_pin.sym} 20 2370 0 0 {name=l187 lab=vdd}
-C {lab_pin.sym} 20 2400 0 0 {name=l188 lab=vdd}
-T {4 ua for the follower bias} 30 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=M39 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 0 {name=l189 lab=fb}
-C {lab_pin.sym} 380 2400 0 0 {name=l190 lab=fb}
-C {lab_pin.sym} 420 2430 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 420 2400 0 0 {name=l192 lab=vss}
-T {weak inversion, low saturation voltage} 430 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=M40 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 0 {name=l193 lab=vdd}
-C {lab_pin.sym} 780 2400 0 0 {name=l194 lab=vtune_p}
-C {lab_pin.sym} 820 2430 0 0 {name=l195 lab=fp}
-C {lab_pin.sym} 820 2400 0 0 {name=l196 lab=fp}
-T {follower, low vgs keeps 0.45 v in range} 830 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M41 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 0 {name=l197 lab=fp}
-C {lab_pin.sym} 1180 2400 0 0 {name=l198 lab=fb}
+T {matches m71} 2030 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=M73 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l185 lab=park}
+C {lab_pin.sym} -20 2400 0 0 {name=l186 lab=park}
+C {lab_pin.sym} 20 2430 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 20 2400 0 0 {name=l188 lab=vss}
+T {takes the 20 ua by which the tops exceed the sinks} 30 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=M34 L=8 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2430 0 0 {name=l189 lab=vtune_p}
+C {lab_pin.sym} 380 2400 0 0 {name=l190 lab=pb}
+C {lab_pin.sym} 420 2370 0 0 {name=l191 lab=vdd}
+C {lab_pin.sym} 420 2400 0 0 {name=l192 lab=vdd}
+T {fixed cm source for track and hold, above the largest transconductor sink} 430 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=M35 L=8 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2430 0 0 {name=l193 lab=vtune_n}
+C {lab_pin.sym} 780 2400 0 0 {name=l194 lab=pb}
+C {lab_pin.sym} 820 2370 0 0 {name=l195 lab=vdd}
+C {lab_pin.sym} 820 2400 0 0 {name=l196 lab=vdd}
+T {matches m34} 830 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M36 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l197 lab=smp}
+C {lab_pin.sym} 1180 2400 0 0 {name=l198 lab=cmt}
 C {lab_pin.sym} 1220 2430 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 1220 2400 0 0 {name=l200 lab=vss}
-T {matches m39, 4 ua} 1230 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2400 0 0 {name=M42 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 0 {name=l201 lab=vdd}
-C {lab_pin.sym} 1580 2400 0 0 {name=l202 lab=vtune_n}
-C {lab_pin.sym} 1620 2430 0 0 {name=l203 lab=fn}
-C {lab_pin.sym} 1620 2400 0 0 {name=l204 lab=fn}
-T {matches m40} 1630 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=M43 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2370 0 0 {name=l205 lab=fn}
-C {lab_pin.sym} 1980 2400 0 0 {name=l206 lab=fb}
+T {cm sink for track and hold, 0.2 to 0.35 ua} 1230 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=M53 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 0 {name=l201 lab=vtune_p}
+C {lab_pin.sym} 1580 2400 0 0 {name=l202 lab=nb}
+C {lab_pin.sym} 1620 2430 0 0 {name=l203 lab=smp}
+C {lab_pin.sym} 1620 2400 0 0 {name=l204 lab=vss}
+T {wide cascode, leaves 0.2 v to the sink} 1630 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=M37 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 0 {name=l205 lab=smn}
+C {lab_pin.sym} 1980 2400 0 0 {name=l206 lab=cmt}
 C {lab_pin.sym} 2020 2430 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 2020 2400 0 0 {name=l208 lab=vss}
-T {matches m39} 2030 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2700 0 0 {name=M55 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2670 0 0 {name=l209 lab=vdd}
-C {lab_pin.sym} -20 2700 0 0 {name=l210 lab=vcm}
-C {lab_pin.sym} 20 2730 0 0 {name=l211 lab=fr}
-C {lab_pin.sym} 20 2700 0 0 {name=l212 lab=fr}
-T {replica on vcm} 30 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2700 0 0 {name=M56 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2670 0 0 {name=l213 lab=fr}
-C {lab_pin.sym} 380 2700 0 0 {name=l214 lab=fb}
-C {lab_pin.sym} 420 2730 0 0 {name=l215 lab=vss}
-C {lab_pin.sym} 420 2700 0 0 {name=l216 lab=vss}
-T {matches m39} 430 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2700 0 0 {name=R1 W=0.35 L=460 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 2670 0 0 {name=l217 lab=fp}
-C {lab_pin.sym} 800 2730 0 0 {name=l218 lab=fa}
-C {lab_pin.sym} 780 2700 0 0 {name=l219 lab=vss}
-T {averager, 460 kohm against the 4 ua followers} 830 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2700 0 0 {name=R2 W=0.35 L=460 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2670 0 0 {name=l220 lab=fa}
-C {lab_pin.sym} 1200 2730 0 0 {name=l221 lab=fn}
-C {lab_pin.sym} 1180 2700 0 0 {name=l222 lab=vss}
-T {matches r1} 1230 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2700 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2670 0 0 {name=l223 lab=fp}
-C {lab_pin.sym} 1600 2730 0 0 {name=l224 lab=fa}
-T {cancels the averager pole} 1630 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2700 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 2670 0 0 {name=l225 lab=fn}
-C {lab_pin.sym} 2000 2730 0 0 {name=l226 lab=fa}
-T {matches c1} 2030 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=M44 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3030 0 0 {name=l227 lab=ot}
-C {lab_pin.sym} -20 3000 0 0 {name=l228 lab=pb}
-C {lab_pin.sym} 20 2970 0 0 {name=l229 lab=vdd}
-C {lab_pin.sym} 20 3000 0 0 {name=l230 lab=vdd}
-T {5 ua tail from the tops' reference, so the cm sinks track them} 30 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3000 0 0 {name=M45 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 3030 0 0 {name=l231 lab=cmfb}
-C {lab_pin.sym} 380 3000 0 0 {name=l232 lab=fr}
-C {lab_pin.sym} 420 2970 0 0 {name=l233 lab=ot}
-C {lab_pin.sym} 420 3000 0 0 {name=l234 lab=vdd}
-T {lvt pair in weak inversion} 430 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3000 0 0 {name=M46 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 3030 0 0 {name=l235 lab=yd}
-C {lab_pin.sym} 780 3000 0 0 {name=l236 lab=fa}
-C {lab_pin.sym} 820 2970 0 0 {name=l237 lab=ot}
-C {lab_pin.sym} 820 3000 0 0 {name=l238 lab=vdd}
-T {matches m45} 830 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=M47 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2970 0 0 {name=l239 lab=yd}
-C {lab_pin.sym} 1180 3000 0 0 {name=l240 lab=yd}
-C {lab_pin.sym} 1220 3030 0 0 {name=l241 lab=vss}
-C {lab_pin.sym} 1220 3000 0 0 {name=l242 lab=vss}
-T {dummy diode, equal drain voltages} 1230 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=M48 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2970 0 0 {name=l243 lab=cmfb}
-C {lab_pin.sym} 1580 3000 0 0 {name=l244 lab=cmfb}
-C {lab_pin.sym} 1620 3030 0 0 {name=l245 lab=vss}
-C {lab_pin.sym} 1620 3000 0 0 {name=l246 lab=vss}
-T {cmfb diode, low impedance against wind-up} 1630 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3000 0 0 {name=M57 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3030 0 0 {name=l247 lab=ou}
-C {lab_pin.sym} 1980 3000 0 0 {name=l248 lab=pb}
-C {lab_pin.sym} 2020 2970 0 0 {name=l249 lab=vdd}
-C {lab_pin.sym} 2020 3000 0 0 {name=l250 lab=vdd}
-T {about 50 na, slow integrating loop for track and hold} 2030 2990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=M58 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 3330 0 0 {name=l251 lab=cmt}
-C {lab_pin.sym} -20 3300 0 0 {name=l252 lab=fr}
-C {lab_pin.sym} 20 3270 0 0 {name=l253 lab=ou}
-C {lab_pin.sym} 20 3300 0 0 {name=l254 lab=vdd}
-T {weak inversion, sets the track loop gain} 30 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3300 0 0 {name=M59 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 3330 0 0 {name=l255 lab=ud}
-C {lab_pin.sym} 380 3300 0 0 {name=l256 lab=fa}
-C {lab_pin.sym} 420 3270 0 0 {name=l257 lab=ou}
+T {matches m36} 2030 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=M54 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l209 lab=vtune_n}
+C {lab_pin.sym} -20 2700 0 0 {name=l210 lab=nb}
+C {lab_pin.sym} 20 2730 0 0 {name=l211 lab=smn}
+C {lab_pin.sym} 20 2700 0 0 {name=l212 lab=vss}
+T {matches m53} 30 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=M38 L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2730 0 0 {name=l213 lab=fb}
+C {lab_pin.sym} 380 2700 0 0 {name=l214 lab=vbp}
+C {lab_pin.sym} 420 2670 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 420 2700 0 0 {name=l216 lab=vdd}
+T {4 ua for the follower bias} 430 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=M39 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2670 0 0 {name=l217 lab=fb}
+C {lab_pin.sym} 780 2700 0 0 {name=l218 lab=fb}
+C {lab_pin.sym} 820 2730 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 820 2700 0 0 {name=l220 lab=vss}
+T {weak inversion, low saturation voltage} 830 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2700 0 0 {name=M40 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 1180 2700 0 0 {name=l222 lab=vtune_p}
+C {lab_pin.sym} 1220 2730 0 0 {name=l223 lab=fp}
+C {lab_pin.sym} 1220 2700 0 0 {name=l224 lab=fp}
+T {follower, low vgs keeps 0.45 v in range} 1230 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=M41 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 0 {name=l225 lab=fp}
+C {lab_pin.sym} 1580 2700 0 0 {name=l226 lab=fb}
+C {lab_pin.sym} 1620 2730 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 1620 2700 0 0 {name=l228 lab=vss}
+T {matches m39, 4 ua} 1630 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2700 0 0 {name=M42 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2670 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 1980 2700 0 0 {name=l230 lab=vtune_n}
+C {lab_pin.sym} 2020 2730 0 0 {name=l231 lab=fn}
+C {lab_pin.sym} 2020 2700 0 0 {name=l232 lab=fn}
+T {matches m40} 2030 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=M43 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l233 lab=fn}
+C {lab_pin.sym} -20 3000 0 0 {name=l234 lab=fb}
+C {lab_pin.sym} 20 3030 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 20 3000 0 0 {name=l236 lab=vss}
+T {matches m39} 30 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3000 0 0 {name=M55 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 0 {name=l237 lab=vdd}
+C {lab_pin.sym} 380 3000 0 0 {name=l238 lab=vcm}
+C {lab_pin.sym} 420 3030 0 0 {name=l239 lab=fr}
+C {lab_pin.sym} 420 3000 0 0 {name=l240 lab=fr}
+T {replica on vcm} 430 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=M56 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 0 {name=l241 lab=fr}
+C {lab_pin.sym} 780 3000 0 0 {name=l242 lab=fb}
+C {lab_pin.sym} 820 3030 0 0 {name=l243 lab=vss}
+C {lab_pin.sym} 820 3000 0 0 {name=l244 lab=vss}
+T {matches m39} 830 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 3000 0 0 {name=R1 W=0.35 L=460 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2970 0 0 {name=l245 lab=fp}
+C {lab_pin.sym} 1200 3030 0 0 {name=l246 lab=fa}
+C {lab_pin.sym} 1180 3000 0 0 {name=l247 lab=vss}
+T {averager, 460 kohm against the 4 ua followers} 1230 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 3000 0 0 {name=R2 W=0.35 L=460 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2970 0 0 {name=l248 lab=fa}
+C {lab_pin.sym} 1600 3030 0 0 {name=l249 lab=fn}
+C {lab_pin.sym} 1580 3000 0 0 {name=l250 lab=vss}
+T {matches r1} 1630 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3000 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2970 0 0 {name=l251 lab=fp}
+C {lab_pin.sym} 2000 3030 0 0 {name=l252 lab=fa}
+T {cancels the averager pole} 2030 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3300 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3270 0 0 {name=l253 lab=fn}
+C {lab_pin.sym} 0 3330 0 0 {name=l254 lab=fa}
+T {matches c1} 30 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3300 0 0 {name=M44 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3330 0 0 {name=l255 lab=ot}
+C {lab_pin.sym} 380 3300 0 0 {name=l256 lab=pb}
+C {lab_pin.sym} 420 3270 0 0 {name=l257 lab=vdd}
 C {lab_pin.sym} 420 3300 0 0 {name=l258 lab=vdd}
-T {matches m58} 430 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3300 0 0 {name=M60 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3270 0 0 {name=l259 lab=ud}
-C {lab_pin.sym} 780 3300 0 0 {name=l260 lab=ud}
-C {lab_pin.sym} 820 3330 0 0 {name=l261 lab=vss}
-C {lab_pin.sym} 820 3300 0 0 {name=l262 lab=vss}
-T {mirror load} 830 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3300 0 0 {name=M61 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 3270 0 0 {name=l263 lab=cmt}
-C {lab_pin.sym} 1180 3300 0 0 {name=l264 lab=ud}
-C {lab_pin.sym} 1220 3330 0 0 {name=l265 lab=vss}
-C {lab_pin.sym} 1220 3300 0 0 {name=l266 lab=vss}
-T {matches m60} 1230 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3300 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 3270 0 0 {name=l267 lab=vtune_p}
-C {lab_pin.sym} 1600 3330 0 0 {name=l268 lab=cmt}
-T {miller compensation, 0.2 pf} 1630 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3300 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 3270 0 0 {name=l269 lab=vtune_n}
-C {lab_pin.sym} 2000 3330 0 0 {name=l270 lab=cmt}
-T {matches c3} 2030 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=M62 L=8 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3630 0 0 {name=l271 lab=tref}
-C {lab_pin.sym} -20 3600 0 0 {name=l272 lab=pb}
-C {lab_pin.sym} 20 3570 0 0 {name=l273 lab=vdd}
-C {lab_pin.sym} 20 3600 0 0 {name=l274 lab=vdd}
-T {replica of the fixed cm source} 30 3590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3600 0 0 {name=M63 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3570 0 0 {name=l275 lab=tref}
-C {lab_pin.sym} 380 3600 0 0 {name=l276 lab=tref}
-C {lab_pin.sym} 420 3630 0 0 {name=l277 lab=vss}
-C {lab_pin.sym} 420 3600 0 0 {name=l278 lab=vss}
-T {replica of the cm sink} 430 3590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3600 0 0 {name=M64 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3570 0 0 {name=l279 lab=cmt}
-C {lab_pin.sym} 780 3600 0 0 {name=l280 lab=pfd_on}
-C {lab_pin.sym} 820 3630 0 0 {name=l281 lab=tref}
-C {lab_pin.sym} 820 3600 0 0 {name=l282 lab=vss}
-T {parks the integrator in pfd mode, no wind-up} 830 3590 0 0 0.2 0.2 {}
+T {5 ua tail from the tops' reference, so the cm sinks track them} 430 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3300 0 0 {name=M45 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 3330 0 0 {name=l259 lab=cmfb}
+C {lab_pin.sym} 780 3300 0 0 {name=l260 lab=fr}
+C {lab_pin.sym} 820 3270 0 0 {name=l261 lab=ot}
+C {lab_pin.sym} 820 3300 0 0 {name=l262 lab=vdd}
+T {lvt pair in weak inversion} 830 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3300 0 0 {name=M46 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 3330 0 0 {name=l263 lab=yd}
+C {lab_pin.sym} 1180 3300 0 0 {name=l264 lab=fa}
+C {lab_pin.sym} 1220 3270 0 0 {name=l265 lab=ot}
+C {lab_pin.sym} 1220 3300 0 0 {name=l266 lab=vdd}
+T {matches m45} 1230 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3300 0 0 {name=M47 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3270 0 0 {name=l267 lab=yd}
+C {lab_pin.sym} 1580 3300 0 0 {name=l268 lab=yd}
+C {lab_pin.sym} 1620 3330 0 0 {name=l269 lab=vss}
+C {lab_pin.sym} 1620 3300 0 0 {name=l270 lab=vss}
+T {dummy diode, equal drain voltages} 1630 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3300 0 0 {name=M48 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3270 0 0 {name=l271 lab=cmfb}
+C {lab_pin.sym} 1980 3300 0 0 {name=l272 lab=cmfb}
+C {lab_pin.sym} 2020 3330 0 0 {name=l273 lab=vss}
+C {lab_pin.sym} 2020 3300 0 0 {name=l274 lab=vss}
+T {cmfb diode, low impedance against wind-up} 2030 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=M57 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3630 0 0 {name=l275 lab=ou}
+C {lab_pin.sym} -20 3600 0 0 {name=l276 lab=pb}
+C {lab_pin.sym} 20 3570 0 0 {name=l277 lab=vdd}
+C {lab_pin.sym} 20 3600 0 0 {name=l278 lab=vdd}
+T {about 50 na, slow integrating loop for track and hold} 30 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3600 0 0 {name=M58 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 3630 0 0 {name=l279 lab=cmt}
+C {lab_pin.sym} 380 3600 0 0 {name=l280 lab=fr}
+C {lab_pin.sym} 420 3570 0 0 {name=l281 lab=ou}
+C {lab_pin.sym} 420 3600 0 0 {name=l282 lab=vdd}
+T {weak inversion, sets the track loop gain} 430 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3600 0 0 {name=M59 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 3630 0 0 {name=l283 lab=ud}
+C {lab_pin.sym} 780 3600 0 0 {name=l284 lab=fa}
+C {lab_pin.sym} 820 3570 0 0 {name=l285 lab=ou}
+C {lab_pin.sym} 820 3600 0 0 {name=l286 lab=vdd}
+T {matches m58} 830 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3600 0 0 {name=M60 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3570 0 0 {name=l287 lab=ud}
+C {lab_pin.sym} 1180 3600 0 0 {name=l288 lab=ud}
+C {lab_pin.sym} 1220 3630 0 0 {name=l289 lab=vss}
+C {lab_pin.sym} 1220 3600 0 0 {name=l290 lab=vss}
+T {mirror load} 1230 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3600 0 0 {name=M61 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3570 0 0 {name=l291 lab=cmt}
+C {lab_pin.sym} 1580 3600 0 0 {name=l292 lab=ud}
+C {lab_pin.sym} 1620 3630 0 0 {name=l293 lab=vss}
+C {lab_pin.sym} 1620 3600 0 0 {name=l294 lab=vss}
+T {matches m60} 1630 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3600 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3570 0 0 {name=l295 lab=vtune_p}
+C {lab_pin.sym} 2000 3630 0 0 {name=l296 lab=cmt}
+T {miller compensation, 0.2 pf} 2030 3590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3900 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3870 0 0 {name=l297 lab=vtune_n}
+C {lab_pin.sym} 0 3930 0 0 {name=l298 lab=cmt}
+T {matches c3} 30 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3900 0 0 {name=M62 L=8 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3930 0 0 {name=l299 lab=tref}
+C {lab_pin.sym} 380 3900 0 0 {name=l300 lab=pb}
+C {lab_pin.sym} 420 3870 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 420 3900 0 0 {name=l302 lab=vdd}
+T {replica of the fixed cm source} 430 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3900 0 0 {name=M63 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3870 0 0 {name=l303 lab=tref}
+C {lab_pin.sym} 780 3900 0 0 {name=l304 lab=tref}
+C {lab_pin.sym} 820 3930 0 0 {name=l305 lab=vss}
+C {lab_pin.sym} 820 3900 0 0 {name=l306 lab=vss}
+T {replica of the cm sink} 830 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3900 0 0 {name=M64 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3870 0 0 {name=l307 lab=cmt}
+C {lab_pin.sym} 1180 3900 0 0 {name=l308 lab=pfd_on}
+C {lab_pin.sym} 1220 3930 0 0 {name=l309 lab=tref}
+C {lab_pin.sym} 1220 3900 0 0 {name=l310 lab=vss}
+T {parks the integrator in pfd mode, no wind-up} 1230 3890 0 0 0.2 0.2 {}

@@ -90,3 +90,49 @@ def summarize(rows, target=4.0, limit=0.42, window=0.13):
         "f_center_ghz": _at(curves[nearest], nearest, 0.0),
         "kvco_mhz_per_v": 1000.0 * rise / (4 * window),
     }
+
+
+def frequency_at(points, control):
+    """Free-running frequency at a control voltage, by the parabola through three measured points."""
+    controls, frequencies = _three(points)
+    return sum(frequencies[i] * _basis(controls, i, control) for i in range(3))
+
+
+def control_for(points, target):
+    """The control voltage inside the measured span at which the parabola gives the target frequency."""
+    controls, frequencies = _three(points)
+    low, high = controls[0], controls[-1]
+    f_low, f_high = frequency_at(points, low), frequency_at(points, high)
+    if (f_low - target) * (f_high - target) > 0:
+        raise TuningError(f"{target:g} lies outside {f_low:g} to {f_high:g}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (frequency_at(points, middle) - target) * (f_low - target) > 0:
+            low, f_low = middle, frequency_at(points, middle)
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _three(points):
+    try:
+        pairs = sorted((float(control), float(freq)) for control, freq in points)
+    except (TypeError, ValueError):
+        raise TuningError(f"unreadable points {points!r}") from None
+    if len(pairs) != 3 or len({control for control, _ in pairs}) != 3:
+        raise TuningError(f"three distinct control points are needed, got {len(pairs)}")
+    if not all(math.isfinite(freq) and freq > 0 for _, freq in pairs):
+        raise TuningError(f"a frequency is not a positive number: {pairs}")
+    controls = [control for control, _ in pairs]
+    frequencies = [freq for _, freq in pairs]
+    if not (frequencies[0] < frequencies[1] < frequencies[2] or frequencies[0] > frequencies[1] > frequencies[2]):
+        raise TuningError(f"frequency is not monotonic in the control: {pairs}")
+    return controls, frequencies
+
+
+def _basis(controls, index, control):
+    value = 1.0
+    for other in range(3):
+        if other != index:
+            value *= (control - controls[other]) / (controls[index] - controls[other])
+    return value
