@@ -25,13 +25,13 @@ PRESET_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 1}
 FREE_CONTROLS = (-0.2, 0.0, 0.2)
 FREE_STOP = 40e-9
 TARGET = 4.0e9
-DETUNE = {"acq": 5e6, "inj": 2e6}
+DETUNE = {"acq": 1e6, "inj": 2e6}
 
 REF_PERIOD = 4e-9
 RELEASE = 60e-9
 HOLD = 40e-9
-STOP = {"acq": 0.8e-6, "inj": 0.6e-6}
-REF_DELAY = {"acq": 0.6e-9, "inj": 0.0}
+STOP = {"acq": 1.0e-6, "inj": 0.6e-6}
+REF_DELAY = {"acq": 1.8e-9, "inj": 3.967e-9}
 STEP = 5e-12
 
 FREE_PROBES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
@@ -236,10 +236,10 @@ def main():
         try:
             for name, value in measure(run, folder / run, vdd, traces).items():
                 figures[f"{run}_{name}"] = value
-            start_mhz = (frequency_at(points, control[run]) - TARGET) / 1e6
-            end_mhz = (frequency_at(points, figures[f"{run}_vtune_end_mv"] / 1e3) - TARGET) / 1e6
-            figures[f"{run}_detune_start_mhz"] = start_mhz
-            figures[f"{run}_detune_end_mhz"] = end_mhz
+            if run == "inj":
+                for end in ("start", "end"):
+                    held = figures[f"inj_vtune_{end}_mv"] / 1e3
+                    figures[f"inj_detune_{end}_mhz"] = (frequency_at(points, held) - TARGET) / 1e6
         except (WaveError, LockError, TuningError, IndexError) as error:
             print(f"{run}: {error}")
             failed = True
