@@ -105,3 +105,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C1 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 1600 570 0 0 {name=l60 lab=vcm}
 C {lab_pin.sym} 1600 630 0 0 {name=l61 lab=vss}
 T {vcm filter, 1.8 pf} 1630 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 930 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 900 0 0 {name=lw1a lab=enb}
+C {lab_pin.sym} 0 960 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 930 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 900 0 0 {name=lw2a lab=nr}
+C {lab_pin.sym} 120 960 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 930 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 900 0 0 {name=lw3a lab=su}
+C {lab_pin.sym} 240 960 0 0 {name=lw3b lab=vss}
+C {devices/capa.sym} 360 930 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 360 900 0 0 {name=lw4a lab=vcmt}
+C {lab_pin.sym} 360 960 0 0 {name=lw4b lab=vss}
+C {devices/capa.sym} 480 930 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 480 900 0 0 {name=lw5a lab=vcmb}
+C {lab_pin.sym} 480 960 0 0 {name=lw5b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 840 0 0 0.2 0.2 {}

@@ -150,3 +150,40 @@ C {lab_pin.sym} 200 1170 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 200 1230 0 0 {name=l87 lab=out_p}
 C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=vss}
 T {same as r2p} 230 1140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1530 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 1500 0 0 {name=lw1a lab=g_p}
+C {lab_pin.sym} 0 1560 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 1530 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 1500 0 0 {name=lw2a lab=g_n}
+C {lab_pin.sym} 120 1560 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 1530 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 1500 0 0 {name=lw3a lab=vb}
+C {lab_pin.sym} 240 1560 0 0 {name=lw3b lab=vss}
+C {devices/capa.sym} 360 1530 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 360 1500 0 0 {name=lw4a lab=vb_s}
+C {lab_pin.sym} 360 1560 0 0 {name=lw4b lab=vss}
+C {devices/capa.sym} 480 1530 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 480 1500 0 0 {name=lw5a lab=m_in}
+C {lab_pin.sym} 480 1560 0 0 {name=lw5b lab=vss}
+C {devices/capa.sym} 600 1530 0 0 {name=Cw6 m=1 value=1f}
+C {lab_pin.sym} 600 1500 0 0 {name=lw6a lab=m_s}
+C {lab_pin.sym} 600 1560 0 0 {name=lw6b lab=vss}
+C {devices/capa.sym} 720 1530 0 0 {name=Cw7 m=1 value=1f}
+C {lab_pin.sym} 720 1500 0 0 {name=lw7a lab=vt}
+C {lab_pin.sym} 720 1560 0 0 {name=lw7b lab=vss}
+C {devices/capa.sym} 840 1530 0 0 {name=Cw8 m=1 value=1f}
+C {lab_pin.sym} 840 1500 0 0 {name=lw8a lab=en_b}
+C {lab_pin.sym} 840 1560 0 0 {name=lw8b lab=vss}
+C {devices/capa.sym} 960 1530 0 0 {name=Cw9 m=1 value=1f}
+C {lab_pin.sym} 960 1500 0 0 {name=lw9a lab=o1_n}
+C {lab_pin.sym} 960 1560 0 0 {name=lw9b lab=vss}
+C {devices/capa.sym} 1080 1530 0 0 {name=Cw10 m=1 value=1f}
+C {lab_pin.sym} 1080 1500 0 0 {name=lw10a lab=t1}
+C {lab_pin.sym} 1080 1560 0 0 {name=lw10b lab=vss}
+C {devices/capa.sym} 0 1680 0 0 {name=Cw11 m=1 value=1f}
+C {lab_pin.sym} 0 1650 0 0 {name=lw11a lab=o1_p}
+C {lab_pin.sym} 0 1710 0 0 {name=lw11b lab=vss}
+C {devices/capa.sym} 120 1680 0 0 {name=Cw12 m=1 value=1f}
+C {lab_pin.sym} 120 1650 0 0 {name=lw12a lab=t2}
+C {lab_pin.sym} 120 1710 0 0 {name=lw12b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 1440 0 0 0.2 0.2 {}

@@ -495,3 +495,127 @@ C {lab_pin.sym} 1180 3900 0 0 {name=l308 lab=pfd_on}
 C {lab_pin.sym} 1220 3930 0 0 {name=l309 lab=tref}
 C {lab_pin.sym} 1220 3900 0 0 {name=l310 lab=vss}
 T {parks the integrator in pfd mode, no wind-up} 1230 3890 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 4230 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 4200 0 0 {name=lw1a lab=pfd_on}
+C {lab_pin.sym} 0 4260 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 4230 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 4200 0 0 {name=lw2a lab=pfd_onb}
+C {lab_pin.sym} 120 4260 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 4230 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 4200 0 0 {name=lw3a lab=trk_on}
+C {lab_pin.sym} 240 4260 0 0 {name=lw3b lab=vss}
+C {devices/capa.sym} 360 4230 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 360 4200 0 0 {name=lw4a lab=sel0b}
+C {lab_pin.sym} 360 4260 0 0 {name=lw4b lab=vss}
+C {devices/capa.sym} 480 4230 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 480 4200 0 0 {name=lw5a lab=sel1b}
+C {lab_pin.sym} 480 4260 0 0 {name=lw5b lab=vss}
+C {devices/capa.sym} 600 4230 0 0 {name=Cw6 m=1 value=1f}
+C {lab_pin.sym} 600 4200 0 0 {name=lw6a lab=pb}
+C {lab_pin.sym} 600 4260 0 0 {name=lw6b lab=vss}
+C {devices/capa.sym} 720 4230 0 0 {name=Cw7 m=1 value=1f}
+C {lab_pin.sym} 720 4200 0 0 {name=lw7a lab=nb}
+C {lab_pin.sym} 720 4260 0 0 {name=lw7b lab=vss}
+C {devices/capa.sym} 840 4230 0 0 {name=Cw8 m=1 value=1f}
+C {lab_pin.sym} 840 4200 0 0 {name=lw8a lab=tp}
+C {lab_pin.sym} 840 4260 0 0 {name=lw8b lab=vss}
+C {devices/capa.sym} 960 4230 0 0 {name=Cw9 m=1 value=1f}
+C {lab_pin.sym} 960 4200 0 0 {name=lw9a lab=tn}
+C {lab_pin.sym} 960 4260 0 0 {name=lw9b lab=vss}
+C {devices/capa.sym} 1080 4230 0 0 {name=Cw10 m=1 value=1f}
+C {lab_pin.sym} 1080 4200 0 0 {name=lw10a lab=ba}
+C {lab_pin.sym} 1080 4260 0 0 {name=lw10b lab=vss}
+C {devices/capa.sym} 0 4380 0 0 {name=Cw11 m=1 value=1f}
+C {lab_pin.sym} 0 4350 0 0 {name=lw11a lab=an}
+C {lab_pin.sym} 0 4410 0 0 {name=lw11b lab=vss}
+C {devices/capa.sym} 120 4380 0 0 {name=Cw12 m=1 value=1f}
+C {lab_pin.sym} 120 4350 0 0 {name=lw12a lab=ap}
+C {lab_pin.sym} 120 4410 0 0 {name=lw12b lab=vss}
+C {devices/capa.sym} 240 4380 0 0 {name=Cw13 m=1 value=1f}
+C {lab_pin.sym} 240 4350 0 0 {name=lw13a lab=bb}
+C {lab_pin.sym} 240 4410 0 0 {name=lw13b lab=vss}
+C {devices/capa.sym} 360 4380 0 0 {name=Cw14 m=1 value=1f}
+C {lab_pin.sym} 360 4350 0 0 {name=lw14a lab=bp}
+C {lab_pin.sym} 360 4410 0 0 {name=lw14b lab=vss}
+C {devices/capa.sym} 480 4380 0 0 {name=Cw15 m=1 value=1f}
+C {lab_pin.sym} 480 4350 0 0 {name=lw15a lab=bn}
+C {lab_pin.sym} 480 4410 0 0 {name=lw15b lab=vss}
+C {devices/capa.sym} 600 4380 0 0 {name=Cw16 m=1 value=1f}
+C {lab_pin.sym} 600 4350 0 0 {name=lw16a lab=cp}
+C {lab_pin.sym} 600 4410 0 0 {name=lw16b lab=vss}
+C {devices/capa.sym} 720 4380 0 0 {name=Cw17 m=1 value=1f}
+C {lab_pin.sym} 720 4350 0 0 {name=lw17a lab=cmfb}
+C {lab_pin.sym} 720 4410 0 0 {name=lw17b lab=vss}
+C {devices/capa.sym} 840 4380 0 0 {name=Cw18 m=1 value=1f}
+C {lab_pin.sym} 840 4350 0 0 {name=lw18a lab=cn}
+C {lab_pin.sym} 840 4410 0 0 {name=lw18b lab=vss}
+C {devices/capa.sym} 960 4380 0 0 {name=Cw19 m=1 value=1f}
+C {lab_pin.sym} 960 4350 0 0 {name=lw19a lab=ts}
+C {lab_pin.sym} 960 4410 0 0 {name=lw19b lab=vss}
+C {devices/capa.sym} 1080 4380 0 0 {name=Cw20 m=1 value=1f}
+C {lab_pin.sym} 1080 4350 0 0 {name=lw20a lab=tl0}
+C {lab_pin.sym} 1080 4410 0 0 {name=lw20b lab=vss}
+C {devices/capa.sym} 0 4530 0 0 {name=Cw21 m=1 value=1f}
+C {lab_pin.sym} 0 4500 0 0 {name=lw21a lab=tl1}
+C {lab_pin.sym} 0 4560 0 0 {name=lw21b lab=vss}
+C {devices/capa.sym} 120 4530 0 0 {name=Cw22 m=1 value=1f}
+C {lab_pin.sym} 120 4500 0 0 {name=lw22a lab=dip}
+C {lab_pin.sym} 120 4560 0 0 {name=lw22b lab=vss}
+C {devices/capa.sym} 240 4530 0 0 {name=Cw23 m=1 value=1f}
+C {lab_pin.sym} 240 4500 0 0 {name=lw23a lab=din}
+C {lab_pin.sym} 240 4560 0 0 {name=lw23b lab=vss}
+C {devices/capa.sym} 360 4530 0 0 {name=Cw24 m=1 value=1f}
+C {lab_pin.sym} 360 4500 0 0 {name=lw24a lab=op}
+C {lab_pin.sym} 360 4560 0 0 {name=lw24b lab=vss}
+C {devices/capa.sym} 480 4530 0 0 {name=Cw25 m=1 value=1f}
+C {lab_pin.sym} 480 4500 0 0 {name=lw25a lab=on}
+C {lab_pin.sym} 480 4560 0 0 {name=lw25b lab=vss}
+C {devices/capa.sym} 600 4530 0 0 {name=Cw26 m=1 value=1f}
+C {lab_pin.sym} 600 4500 0 0 {name=lw26a lab=opc}
+C {lab_pin.sym} 600 4560 0 0 {name=lw26b lab=vss}
+C {devices/capa.sym} 720 4530 0 0 {name=Cw27 m=1 value=1f}
+C {lab_pin.sym} 720 4500 0 0 {name=lw27a lab=onc}
+C {lab_pin.sym} 720 4560 0 0 {name=lw27b lab=vss}
+C {devices/capa.sym} 840 4530 0 0 {name=Cw28 m=1 value=1f}
+C {lab_pin.sym} 840 4500 0 0 {name=lw28a lab=park}
+C {lab_pin.sym} 840 4560 0 0 {name=lw28b lab=vss}
+C {devices/capa.sym} 960 4530 0 0 {name=Cw29 m=1 value=1f}
+C {lab_pin.sym} 960 4500 0 0 {name=lw29a lab=smp}
+C {lab_pin.sym} 960 4560 0 0 {name=lw29b lab=vss}
+C {devices/capa.sym} 1080 4530 0 0 {name=Cw30 m=1 value=1f}
+C {lab_pin.sym} 1080 4500 0 0 {name=lw30a lab=cmt}
+C {lab_pin.sym} 1080 4560 0 0 {name=lw30b lab=vss}
+C {devices/capa.sym} 0 4680 0 0 {name=Cw31 m=1 value=1f}
+C {lab_pin.sym} 0 4650 0 0 {name=lw31a lab=smn}
+C {lab_pin.sym} 0 4710 0 0 {name=lw31b lab=vss}
+C {devices/capa.sym} 120 4680 0 0 {name=Cw32 m=1 value=1f}
+C {lab_pin.sym} 120 4650 0 0 {name=lw32a lab=fb}
+C {lab_pin.sym} 120 4710 0 0 {name=lw32b lab=vss}
+C {devices/capa.sym} 240 4680 0 0 {name=Cw33 m=1 value=1f}
+C {lab_pin.sym} 240 4650 0 0 {name=lw33a lab=fp}
+C {lab_pin.sym} 240 4710 0 0 {name=lw33b lab=vss}
+C {devices/capa.sym} 360 4680 0 0 {name=Cw34 m=1 value=1f}
+C {lab_pin.sym} 360 4650 0 0 {name=lw34a lab=fn}
+C {lab_pin.sym} 360 4710 0 0 {name=lw34b lab=vss}
+C {devices/capa.sym} 480 4680 0 0 {name=Cw35 m=1 value=1f}
+C {lab_pin.sym} 480 4650 0 0 {name=lw35a lab=fr}
+C {lab_pin.sym} 480 4710 0 0 {name=lw35b lab=vss}
+C {devices/capa.sym} 600 4680 0 0 {name=Cw36 m=1 value=1f}
+C {lab_pin.sym} 600 4650 0 0 {name=lw36a lab=fa}
+C {lab_pin.sym} 600 4710 0 0 {name=lw36b lab=vss}
+C {devices/capa.sym} 720 4680 0 0 {name=Cw37 m=1 value=1f}
+C {lab_pin.sym} 720 4650 0 0 {name=lw37a lab=ot}
+C {lab_pin.sym} 720 4710 0 0 {name=lw37b lab=vss}
+C {devices/capa.sym} 840 4680 0 0 {name=Cw38 m=1 value=1f}
+C {lab_pin.sym} 840 4650 0 0 {name=lw38a lab=yd}
+C {lab_pin.sym} 840 4710 0 0 {name=lw38b lab=vss}
+C {devices/capa.sym} 960 4680 0 0 {name=Cw39 m=1 value=1f}
+C {lab_pin.sym} 960 4650 0 0 {name=lw39a lab=ou}
+C {lab_pin.sym} 960 4710 0 0 {name=lw39b lab=vss}
+C {devices/capa.sym} 1080 4680 0 0 {name=Cw40 m=1 value=1f}
+C {lab_pin.sym} 1080 4650 0 0 {name=lw40a lab=ud}
+C {lab_pin.sym} 1080 4710 0 0 {name=lw40b lab=vss}
+C {devices/capa.sym} 0 4830 0 0 {name=Cw41 m=1 value=1f}
+C {lab_pin.sym} 0 4800 0 0 {name=lw41a lab=tref}
+C {lab_pin.sym} 0 4860 0 0 {name=lw41b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 4140 0 0 0.2 0.2 {}

@@ -23,3 +23,7 @@ C {sky130_stdcells/inv_1.sym} 800 200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR
 C {lab_pin.sym} 760 200 0 0 {name=l7 lab=fb_q}
 C {lab_pin.sym} 840 200 0 0 {name=l8 lab=d_i}
 T {johnson feedback, one gate load} 830 140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 510 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 480 0 0 {name=lw1a lab=d_i}
+C {lab_pin.sym} 0 540 0 0 {name=lw1b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 420 0 0 0.2 0.2 {}

@@ -88,3 +88,13 @@ C {lab_pin.sym} 780 600 0 0 {name=l46 lab=presetb}
 C {lab_pin.sym} 820 570 0 0 {name=l47 lab=vcm}
 C {lab_pin.sym} 820 600 0 0 {name=l48 lab=vdd}
 T {2x the nmos, conducts near mid-rail} 830 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 930 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 900 0 0 {name=lw1a lab=za}
+C {lab_pin.sym} 0 960 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 930 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 900 0 0 {name=lw2a lab=zb}
+C {lab_pin.sym} 120 960 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 930 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 900 0 0 {name=lw3a lab=presetb}
+C {lab_pin.sym} 240 960 0 0 {name=lw3b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 840 0 0 0.2 0.2 {}

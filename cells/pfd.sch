@@ -93,3 +93,37 @@ C {sky130_stdcells/inv_2.sym} 1400 700 0 0 {name=xdn3 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} 1360 700 0 0 {name=l46 lab=dn_c}
 C {lab_pin.sym} 1440 700 0 0 {name=l47 lab=dnb}
 T {same drive as the true output} 1430 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1030 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 1000 0 0 {name=lw1a lab=rst_b}
+C {lab_pin.sym} 0 1060 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 1030 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 1000 0 0 {name=lw2a lab=q_up}
+C {lab_pin.sym} 120 1060 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 1030 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 1000 0 0 {name=lw3a lab=q_dn}
+C {lab_pin.sym} 240 1060 0 0 {name=lw3b lab=vss}
+C {devices/capa.sym} 360 1030 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 360 1000 0 0 {name=lw4a lab=both_b}
+C {lab_pin.sym} 360 1060 0 0 {name=lw4b lab=vss}
+C {devices/capa.sym} 480 1030 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 480 1000 0 0 {name=lw5a lab=delay}
+C {lab_pin.sym} 480 1060 0 0 {name=lw5b lab=vss}
+C {devices/capa.sym} 600 1030 0 0 {name=Cw6 m=1 value=1f}
+C {lab_pin.sym} 600 1000 0 0 {name=lw6a lab=delay_b}
+C {lab_pin.sym} 600 1060 0 0 {name=lw6b lab=vss}
+C {devices/capa.sym} 720 1030 0 0 {name=Cw7 m=1 value=1f}
+C {lab_pin.sym} 720 1000 0 0 {name=lw7a lab=delay_c}
+C {lab_pin.sym} 720 1060 0 0 {name=lw7b lab=vss}
+C {devices/capa.sym} 840 1030 0 0 {name=Cw8 m=1 value=1f}
+C {lab_pin.sym} 840 1000 0 0 {name=lw8a lab=up_a}
+C {lab_pin.sym} 840 1060 0 0 {name=lw8b lab=vss}
+C {devices/capa.sym} 960 1030 0 0 {name=Cw9 m=1 value=1f}
+C {lab_pin.sym} 960 1000 0 0 {name=lw9a lab=up_c}
+C {lab_pin.sym} 960 1060 0 0 {name=lw9b lab=vss}
+C {devices/capa.sym} 1080 1030 0 0 {name=Cw10 m=1 value=1f}
+C {lab_pin.sym} 1080 1000 0 0 {name=lw10a lab=dn_a}
+C {lab_pin.sym} 1080 1060 0 0 {name=lw10b lab=vss}
+C {devices/capa.sym} 0 1180 0 0 {name=Cw11 m=1 value=1f}
+C {lab_pin.sym} 0 1150 0 0 {name=lw11a lab=dn_c}
+C {lab_pin.sym} 0 1210 0 0 {name=lw11b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 940 0 0 0.2 0.2 {}

@@ -358,3 +358,82 @@ C {lab_pin.sym} 280 2100 0 0 {name=l230 lab=h}
 C {lab_pin.sym} 320 2130 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 320 2100 0 0 {name=l232 lab=vss}
 T {cut device, outruns the pull-up} 330 2040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2430 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 2400 0 0 {name=lw1a lab=tap1}
+C {lab_pin.sym} 0 2460 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 2430 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 2400 0 0 {name=lw2a lab=tap2}
+C {lab_pin.sym} 120 2460 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 2430 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 2400 0 0 {name=lw3a lab=tap3}
+C {lab_pin.sym} 240 2460 0 0 {name=lw3b lab=vss}
+C {devices/capa.sym} 360 2430 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 360 2400 0 0 {name=lw4a lab=tap4}
+C {lab_pin.sym} 360 2460 0 0 {name=lw4b lab=vss}
+C {devices/capa.sym} 480 2430 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 480 2400 0 0 {name=lw5a lab=tap5}
+C {lab_pin.sym} 480 2460 0 0 {name=lw5b lab=vss}
+C {devices/capa.sym} 600 2430 0 0 {name=Cw6 m=1 value=1f}
+C {lab_pin.sym} 600 2400 0 0 {name=lw6a lab=tap6}
+C {lab_pin.sym} 600 2460 0 0 {name=lw6b lab=vss}
+C {devices/capa.sym} 720 2430 0 0 {name=Cw7 m=1 value=1f}
+C {lab_pin.sym} 720 2400 0 0 {name=lw7a lab=tap7}
+C {lab_pin.sym} 720 2460 0 0 {name=lw7b lab=vss}
+C {devices/capa.sym} 840 2430 0 0 {name=Cw8 m=1 value=1f}
+C {lab_pin.sym} 840 2400 0 0 {name=lw8a lab=tap8}
+C {lab_pin.sym} 840 2460 0 0 {name=lw8b lab=vss}
+C {devices/capa.sym} 960 2430 0 0 {name=Cw9 m=1 value=1f}
+C {lab_pin.sym} 960 2400 0 0 {name=lw9a lab=en_b}
+C {lab_pin.sym} 960 2460 0 0 {name=lw9b lab=vss}
+C {devices/capa.sym} 1080 2430 0 0 {name=Cw10 m=1 value=1f}
+C {lab_pin.sym} 1080 2400 0 0 {name=lw10a lab=a}
+C {lab_pin.sym} 1080 2460 0 0 {name=lw10b lab=vss}
+C {devices/capa.sym} 0 2580 0 0 {name=Cw11 m=1 value=1f}
+C {lab_pin.sym} 0 2550 0 0 {name=lw11a lab=c1}
+C {lab_pin.sym} 0 2610 0 0 {name=lw11b lab=vss}
+C {devices/capa.sym} 120 2580 0 0 {name=Cw12 m=1 value=1f}
+C {lab_pin.sym} 120 2550 0 0 {name=lw12a lab=c}
+C {lab_pin.sym} 120 2610 0 0 {name=lw12b lab=vss}
+C {devices/capa.sym} 240 2580 0 0 {name=Cw13 m=1 value=1f}
+C {lab_pin.sym} 240 2550 0 0 {name=lw13a lab=c_b}
+C {lab_pin.sym} 240 2610 0 0 {name=lw13b lab=vss}
+C {devices/capa.sym} 360 2580 0 0 {name=Cw14 m=1 value=1f}
+C {lab_pin.sym} 360 2550 0 0 {name=lw14a lab=g_m}
+C {lab_pin.sym} 360 2610 0 0 {name=lw14b lab=vss}
+C {devices/capa.sym} 480 2580 0 0 {name=Cw15 m=1 value=1f}
+C {lab_pin.sym} 480 2550 0 0 {name=lw15a lab=pg}
+C {lab_pin.sym} 480 2610 0 0 {name=lw15b lab=vss}
+C {devices/capa.sym} 600 2580 0 0 {name=Cw16 m=1 value=1f}
+C {lab_pin.sym} 600 2550 0 0 {name=lw16a lab=p_s}
+C {lab_pin.sym} 600 2610 0 0 {name=lw16b lab=vss}
+C {devices/capa.sym} 720 2580 0 0 {name=Cw17 m=1 value=1f}
+C {lab_pin.sym} 720 2550 0 0 {name=lw17a lab=b1}
+C {lab_pin.sym} 720 2610 0 0 {name=lw17b lab=vss}
+C {devices/capa.sym} 840 2580 0 0 {name=Cw18 m=1 value=1f}
+C {lab_pin.sym} 840 2550 0 0 {name=lw18a lab=b}
+C {lab_pin.sym} 840 2610 0 0 {name=lw18b lab=vss}
+C {devices/capa.sym} 960 2580 0 0 {name=Cw19 m=1 value=1f}
+C {lab_pin.sym} 960 2550 0 0 {name=lw19a lab=e_b1}
+C {lab_pin.sym} 960 2610 0 0 {name=lw19b lab=vss}
+C {devices/capa.sym} 1080 2580 0 0 {name=Cw20 m=1 value=1f}
+C {lab_pin.sym} 1080 2550 0 0 {name=lw20a lab=e_b2}
+C {lab_pin.sym} 1080 2610 0 0 {name=lw20b lab=vss}
+C {devices/capa.sym} 0 2730 0 0 {name=Cw21 m=1 value=1f}
+C {lab_pin.sym} 0 2700 0 0 {name=lw21a lab=e_b}
+C {lab_pin.sym} 0 2760 0 0 {name=lw21b lab=vss}
+C {devices/capa.sym} 120 2730 0 0 {name=Cw22 m=1 value=1f}
+C {lab_pin.sym} 120 2700 0 0 {name=lw22a lab=qg}
+C {lab_pin.sym} 120 2760 0 0 {name=lw22b lab=vss}
+C {devices/capa.sym} 240 2730 0 0 {name=Cw23 m=1 value=1f}
+C {lab_pin.sym} 240 2700 0 0 {name=lw23a lab=q_s}
+C {lab_pin.sym} 240 2760 0 0 {name=lw23b lab=vss}
+C {devices/capa.sym} 360 2730 0 0 {name=Cw24 m=1 value=1f}
+C {lab_pin.sym} 360 2700 0 0 {name=lw24a lab=h1}
+C {lab_pin.sym} 360 2760 0 0 {name=lw24b lab=vss}
+C {devices/capa.sym} 480 2730 0 0 {name=Cw25 m=1 value=1f}
+C {lab_pin.sym} 480 2700 0 0 {name=lw25a lab=h2}
+C {lab_pin.sym} 480 2760 0 0 {name=lw25b lab=vss}
+C {devices/capa.sym} 600 2730 0 0 {name=Cw26 m=1 value=1f}
+C {lab_pin.sym} 600 2700 0 0 {name=lw26a lab=h}
+C {lab_pin.sym} 600 2760 0 0 {name=lw26b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 2340 0 0 0.2 0.2 {}

@@ -26,3 +26,13 @@ C {sky130_stdcells/clkbuf_4.sym} 1100 200 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 1060 200 0 0 {name=l9 lab=q_1}
 C {lab_pin.sym} 1140 200 0 0 {name=l10 lab=clk_ctrl}
 T {drives 50 ff of logic clock} 1130 140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 510 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 480 0 0 {name=lw1a lab=d_1}
+C {lab_pin.sym} 0 540 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 510 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 480 0 0 {name=lw2a lab=q_1}
+C {lab_pin.sym} 120 540 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 510 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 480 0 0 {name=lw3a lab=q_2}
+C {lab_pin.sym} 240 540 0 0 {name=lw3b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 420 0 0 0.2 0.2 {}

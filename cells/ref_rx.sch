@@ -32,3 +32,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=refb}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=refc}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
 T {p 2x n} 930 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 480 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 450 0 0 {name=lw1a lab=refb}
+C {lab_pin.sym} 0 510 0 0 {name=lw1b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 390 0 0 0.2 0.2 {}

@@ -152,3 +152,31 @@ C {lab_pin.sym} 2080 600 0 0 {name=l89 lab=pol_b}
 C {lab_pin.sym} 2120 630 0 0 {name=l90 lab=pass_n}
 C {lab_pin.sym} 2120 600 0 0 {name=l91 lab=vdd}
 T {complementary, flat at the common mode} 2130 540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 930 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 900 0 0 {name=lw1a lab=trk_b}
+C {lab_pin.sym} 0 960 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 930 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 900 0 0 {name=lw2a lab=hold_p}
+C {lab_pin.sym} 120 960 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 930 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 900 0 0 {name=lw3a lab=pass_p}
+C {lab_pin.sym} 240 960 0 0 {name=lw3b lab=vss}
+C {devices/capa.sym} 360 930 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 360 900 0 0 {name=lw4a lab=hold_n}
+C {lab_pin.sym} 360 960 0 0 {name=lw4b lab=vss}
+C {devices/capa.sym} 480 930 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 480 900 0 0 {name=lw5a lab=pass_n}
+C {lab_pin.sym} 480 960 0 0 {name=lw5b lab=vss}
+C {devices/capa.sym} 600 930 0 0 {name=Cw6 m=1 value=1f}
+C {lab_pin.sym} 600 900 0 0 {name=lw6a lab=ck_b}
+C {lab_pin.sym} 600 960 0 0 {name=lw6b lab=vss}
+C {devices/capa.sym} 720 930 0 0 {name=Cw7 m=1 value=1f}
+C {lab_pin.sym} 720 900 0 0 {name=lw7a lab=ck_d}
+C {lab_pin.sym} 720 960 0 0 {name=lw7b lab=vss}
+C {devices/capa.sym} 840 930 0 0 {name=Cw8 m=1 value=1f}
+C {lab_pin.sym} 840 900 0 0 {name=lw8a lab=pol_m}
+C {lab_pin.sym} 840 960 0 0 {name=lw8b lab=vss}
+C {devices/capa.sym} 960 930 0 0 {name=Cw9 m=1 value=1f}
+C {lab_pin.sym} 960 900 0 0 {name=lw9a lab=pol_b}
+C {lab_pin.sym} 960 960 0 0 {name=lw9b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 840 0 0 0.2 0.2 {}

@@ -406,3 +406,88 @@ C {sky130_stdcells/inv_1.sym} 1000 5000 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 960 5000 0 0 {name=l226 lab=on2}
 C {lab_pin.sym} 1040 5000 0 1 {name=l227 lab=off2}
 T {switch bias, high while the bit is high} 1030 4940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 5330 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 5300 0 0 {name=lw1a lab=ga1_p}
+C {lab_pin.sym} 0 5360 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 5330 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 5300 0 0 {name=lw2a lab=wa1}
+C {lab_pin.sym} 120 5360 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 5330 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 5300 0 0 {name=lw3a lab=ga1_n}
+C {lab_pin.sym} 240 5360 0 0 {name=lw3b lab=vss}
+C {devices/capa.sym} 360 5330 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 360 5300 0 0 {name=lw4a lab=vlo1}
+C {lab_pin.sym} 360 5360 0 0 {name=lw4b lab=vss}
+C {devices/capa.sym} 480 5330 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 480 5300 0 0 {name=lw5a lab=gb1_p}
+C {lab_pin.sym} 480 5360 0 0 {name=lw5b lab=vss}
+C {devices/capa.sym} 600 5330 0 0 {name=Cw6 m=1 value=1f}
+C {lab_pin.sym} 600 5300 0 0 {name=lw6a lab=wb1}
+C {lab_pin.sym} 600 5360 0 0 {name=lw6b lab=vss}
+C {devices/capa.sym} 720 5330 0 0 {name=Cw7 m=1 value=1f}
+C {lab_pin.sym} 720 5300 0 0 {name=lw7a lab=vhi1}
+C {lab_pin.sym} 720 5360 0 0 {name=lw7b lab=vss}
+C {devices/capa.sym} 840 5330 0 0 {name=Cw8 m=1 value=1f}
+C {lab_pin.sym} 840 5300 0 0 {name=lw8a lab=gb1_n}
+C {lab_pin.sym} 840 5360 0 0 {name=lw8b lab=vss}
+C {devices/capa.sym} 960 5330 0 0 {name=Cw9 m=1 value=1f}
+C {lab_pin.sym} 960 5300 0 0 {name=lw9a lab=ga2_p}
+C {lab_pin.sym} 960 5360 0 0 {name=lw9b lab=vss}
+C {devices/capa.sym} 1080 5330 0 0 {name=Cw10 m=1 value=1f}
+C {lab_pin.sym} 1080 5300 0 0 {name=lw10a lab=wa2}
+C {lab_pin.sym} 1080 5360 0 0 {name=lw10b lab=vss}
+C {devices/capa.sym} 0 5480 0 0 {name=Cw11 m=1 value=1f}
+C {lab_pin.sym} 0 5450 0 0 {name=lw11a lab=ga2_n}
+C {lab_pin.sym} 0 5510 0 0 {name=lw11b lab=vss}
+C {devices/capa.sym} 120 5480 0 0 {name=Cw12 m=1 value=1f}
+C {lab_pin.sym} 120 5450 0 0 {name=lw12a lab=vlo2}
+C {lab_pin.sym} 120 5510 0 0 {name=lw12b lab=vss}
+C {devices/capa.sym} 240 5480 0 0 {name=Cw13 m=1 value=1f}
+C {lab_pin.sym} 240 5450 0 0 {name=lw13a lab=gb2_p}
+C {lab_pin.sym} 240 5510 0 0 {name=lw13b lab=vss}
+C {devices/capa.sym} 360 5480 0 0 {name=Cw14 m=1 value=1f}
+C {lab_pin.sym} 360 5450 0 0 {name=lw14a lab=wb2}
+C {lab_pin.sym} 360 5510 0 0 {name=lw14b lab=vss}
+C {devices/capa.sym} 480 5480 0 0 {name=Cw15 m=1 value=1f}
+C {lab_pin.sym} 480 5450 0 0 {name=lw15a lab=vhi2}
+C {lab_pin.sym} 480 5510 0 0 {name=lw15b lab=vss}
+C {devices/capa.sym} 600 5480 0 0 {name=Cw16 m=1 value=1f}
+C {lab_pin.sym} 600 5450 0 0 {name=lw16a lab=gb2_n}
+C {lab_pin.sym} 600 5510 0 0 {name=lw16b lab=vss}
+C {devices/capa.sym} 720 5480 0 0 {name=Cw17 m=1 value=1f}
+C {lab_pin.sym} 720 5450 0 0 {name=lw17a lab=sp0}
+C {lab_pin.sym} 720 5510 0 0 {name=lw17b lab=vss}
+C {devices/capa.sym} 840 5480 0 0 {name=Cw18 m=1 value=1f}
+C {lab_pin.sym} 840 5450 0 0 {name=lw18a lab=sn0}
+C {lab_pin.sym} 840 5510 0 0 {name=lw18b lab=vss}
+C {devices/capa.sym} 960 5480 0 0 {name=Cw19 m=1 value=1f}
+C {lab_pin.sym} 960 5450 0 0 {name=lw19a lab=on0}
+C {lab_pin.sym} 960 5510 0 0 {name=lw19b lab=vss}
+C {devices/capa.sym} 1080 5480 0 0 {name=Cw20 m=1 value=1f}
+C {lab_pin.sym} 1080 5450 0 0 {name=lw20a lab=off0}
+C {lab_pin.sym} 1080 5510 0 0 {name=lw20b lab=vss}
+C {devices/capa.sym} 0 5630 0 0 {name=Cw21 m=1 value=1f}
+C {lab_pin.sym} 0 5600 0 0 {name=lw21a lab=sp1}
+C {lab_pin.sym} 0 5660 0 0 {name=lw21b lab=vss}
+C {devices/capa.sym} 120 5630 0 0 {name=Cw22 m=1 value=1f}
+C {lab_pin.sym} 120 5600 0 0 {name=lw22a lab=sn1}
+C {lab_pin.sym} 120 5660 0 0 {name=lw22b lab=vss}
+C {devices/capa.sym} 240 5630 0 0 {name=Cw23 m=1 value=1f}
+C {lab_pin.sym} 240 5600 0 0 {name=lw23a lab=on1}
+C {lab_pin.sym} 240 5660 0 0 {name=lw23b lab=vss}
+C {devices/capa.sym} 360 5630 0 0 {name=Cw24 m=1 value=1f}
+C {lab_pin.sym} 360 5600 0 0 {name=lw24a lab=off1}
+C {lab_pin.sym} 360 5660 0 0 {name=lw24b lab=vss}
+C {devices/capa.sym} 480 5630 0 0 {name=Cw25 m=1 value=1f}
+C {lab_pin.sym} 480 5600 0 0 {name=lw25a lab=sp2}
+C {lab_pin.sym} 480 5660 0 0 {name=lw25b lab=vss}
+C {devices/capa.sym} 600 5630 0 0 {name=Cw26 m=1 value=1f}
+C {lab_pin.sym} 600 5600 0 0 {name=lw26a lab=sn2}
+C {lab_pin.sym} 600 5660 0 0 {name=lw26b lab=vss}
+C {devices/capa.sym} 720 5630 0 0 {name=Cw27 m=1 value=1f}
+C {lab_pin.sym} 720 5600 0 0 {name=lw27a lab=on2}
+C {lab_pin.sym} 720 5660 0 0 {name=lw27b lab=vss}
+C {devices/capa.sym} 840 5630 0 0 {name=Cw28 m=1 value=1f}
+C {lab_pin.sym} 840 5600 0 0 {name=lw28a lab=off2}
+C {lab_pin.sym} 840 5660 0 0 {name=lw28b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 5240 0 0 0.2 0.2 {}

@@ -73,3 +73,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C2 model=cap_mim_m3_1 W=20 L
 C {lab_pin.sym} 200 770 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} 200 830 0 0 {name=l40 lab=vss}
 T {shorts the 2f0 common mode at the tap} 230 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1130 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 1100 0 0 {name=lw1a lab=nref}
+C {lab_pin.sym} 0 1160 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 1130 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 1100 0 0 {name=lw2a lab=nsw}
+C {lab_pin.sym} 120 1160 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 1130 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 1100 0 0 {name=lw3a lab=pgate}
+C {lab_pin.sym} 240 1160 0 0 {name=lw3b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 1040 0 0 0.2 0.2 {}

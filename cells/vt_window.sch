@@ -239,3 +239,67 @@ C {sky130_stdcells/inv_1.sym} 1200 1800 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 1160 1800 0 0 {name=l145 lab=b_trklo}
 C {lab_pin.sym} 1240 1800 0 0 {name=l146 lab=trk_lo}
 T {full-swing output} 1230 1790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2130 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 0 2100 0 0 {name=lw1a lab=th_trkhi}
+C {lab_pin.sym} 0 2160 0 0 {name=lw1b lab=vss}
+C {devices/capa.sym} 120 2130 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 120 2100 0 0 {name=lw2a lab=th_hi}
+C {lab_pin.sym} 120 2160 0 0 {name=lw2b lab=vss}
+C {devices/capa.sym} 240 2130 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 240 2100 0 0 {name=lw3a lab=th_lo}
+C {lab_pin.sym} 240 2160 0 0 {name=lw3b lab=vss}
+C {devices/capa.sym} 360 2130 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 360 2100 0 0 {name=lw4a lab=th_trklo}
+C {lab_pin.sym} 360 2160 0 0 {name=lw4b lab=vss}
+C {devices/capa.sym} 480 2130 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 480 2100 0 0 {name=lw5a lab=t_vthi}
+C {lab_pin.sym} 480 2160 0 0 {name=lw5b lab=vss}
+C {devices/capa.sym} 600 2130 0 0 {name=Cw6 m=1 value=1f}
+C {lab_pin.sym} 600 2100 0 0 {name=lw6a lab=a_vthi}
+C {lab_pin.sym} 600 2160 0 0 {name=lw6b lab=vss}
+C {devices/capa.sym} 720 2130 0 0 {name=Cw7 m=1 value=1f}
+C {lab_pin.sym} 720 2100 0 0 {name=lw7a lab=o_vthi}
+C {lab_pin.sym} 720 2160 0 0 {name=lw7b lab=vss}
+C {devices/capa.sym} 840 2130 0 0 {name=Cw8 m=1 value=1f}
+C {lab_pin.sym} 840 2100 0 0 {name=lw8a lab=b_vthi}
+C {lab_pin.sym} 840 2160 0 0 {name=lw8b lab=vss}
+C {devices/capa.sym} 960 2130 0 0 {name=Cw9 m=1 value=1f}
+C {lab_pin.sym} 960 2100 0 0 {name=lw9a lab=t_trkhi}
+C {lab_pin.sym} 960 2160 0 0 {name=lw9b lab=vss}
+C {devices/capa.sym} 1080 2130 0 0 {name=Cw10 m=1 value=1f}
+C {lab_pin.sym} 1080 2100 0 0 {name=lw10a lab=a_trkhi}
+C {lab_pin.sym} 1080 2160 0 0 {name=lw10b lab=vss}
+C {devices/capa.sym} 0 2280 0 0 {name=Cw11 m=1 value=1f}
+C {lab_pin.sym} 0 2250 0 0 {name=lw11a lab=o_trkhi}
+C {lab_pin.sym} 0 2310 0 0 {name=lw11b lab=vss}
+C {devices/capa.sym} 120 2280 0 0 {name=Cw12 m=1 value=1f}
+C {lab_pin.sym} 120 2250 0 0 {name=lw12a lab=b_trkhi}
+C {lab_pin.sym} 120 2310 0 0 {name=lw12b lab=vss}
+C {devices/capa.sym} 240 2280 0 0 {name=Cw13 m=1 value=1f}
+C {lab_pin.sym} 240 2250 0 0 {name=lw13a lab=pbw}
+C {lab_pin.sym} 240 2310 0 0 {name=lw13b lab=vss}
+C {devices/capa.sym} 360 2280 0 0 {name=Cw14 m=1 value=1f}
+C {lab_pin.sym} 360 2250 0 0 {name=lw14a lab=t_vtlo}
+C {lab_pin.sym} 360 2310 0 0 {name=lw14b lab=vss}
+C {devices/capa.sym} 480 2280 0 0 {name=Cw15 m=1 value=1f}
+C {lab_pin.sym} 480 2250 0 0 {name=lw15a lab=a_vtlo}
+C {lab_pin.sym} 480 2310 0 0 {name=lw15b lab=vss}
+C {devices/capa.sym} 600 2280 0 0 {name=Cw16 m=1 value=1f}
+C {lab_pin.sym} 600 2250 0 0 {name=lw16a lab=o_vtlo}
+C {lab_pin.sym} 600 2310 0 0 {name=lw16b lab=vss}
+C {devices/capa.sym} 720 2280 0 0 {name=Cw17 m=1 value=1f}
+C {lab_pin.sym} 720 2250 0 0 {name=lw17a lab=b_vtlo}
+C {lab_pin.sym} 720 2310 0 0 {name=lw17b lab=vss}
+C {devices/capa.sym} 840 2280 0 0 {name=Cw18 m=1 value=1f}
+C {lab_pin.sym} 840 2250 0 0 {name=lw18a lab=t_trklo}
+C {lab_pin.sym} 840 2310 0 0 {name=lw18b lab=vss}
+C {devices/capa.sym} 960 2280 0 0 {name=Cw19 m=1 value=1f}
+C {lab_pin.sym} 960 2250 0 0 {name=lw19a lab=a_trklo}
+C {lab_pin.sym} 960 2310 0 0 {name=lw19b lab=vss}
+C {devices/capa.sym} 1080 2280 0 0 {name=Cw20 m=1 value=1f}
+C {lab_pin.sym} 1080 2250 0 0 {name=lw20a lab=o_trklo}
+C {lab_pin.sym} 1080 2310 0 0 {name=lw20b lab=vss}
+C {devices/capa.sym} 0 2430 0 0 {name=Cw21 m=1 value=1f}
+C {lab_pin.sym} 0 2400 0 0 {name=lw21a lab=b_trklo}
+C {lab_pin.sym} 0 2460 0 0 {name=lw21b lab=vss}
+T {estimated wire loads, 1 ff on each inner net} 0 2040 0 0 0.2 0.2 {}
