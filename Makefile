@@ -32,7 +32,7 @@ test: setup netlists
 
 # closed loop at typical on transistors, with its lock transient
 lock: setup netlists
-	signoff sim $(CONFIG) lock --corner tt | tee build/lock_tt.txt
+	set -o pipefail; signoff sim $(CONFIG) lock --corner tt | tee build/lock_tt.txt
 	cp build/signoff/risinj.sim.lock/spec/lock/tt/lock.png doc/figures/lock_tt.png
 
 osc: setup netlists

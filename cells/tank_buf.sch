@@ -19,7 +19,7 @@ C {lab_pin.sym} 500 170 0 0 {name=l3 lab=a_p}
 C {lab_pin.sym} 500 230 0 0 {name=l4 lab=g_p}
 C {lab_pin.sym} 480 200 0 0 {name=l5 lab=vss}
 T {37 k self-bias, corner near 50 mhz} 530 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MP1 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MP1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l6 lab=a_p}
 C {lab_pin.sym} 780 200 0 0 {name=l7 lab=g_p}
 C {lab_pin.sym} 820 230 0 0 {name=l8 lab=vss}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 500 420 0 0 {name=l24 lab=a_n}
 C {lab_pin.sym} 500 480 0 0 {name=l25 lab=g_n}
 C {lab_pin.sym} 480 450 0 0 {name=l26 lab=vss}
 T {37 k self-bias, corner near 50 mhz} 530 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 450 0 0 {name=MN1 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 450 0 0 {name=MN1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 420 0 0 {name=l27 lab=a_n}
 C {lab_pin.sym} 780 450 0 0 {name=l28 lab=g_n}
 C {lab_pin.sym} 820 480 0 0 {name=l29 lab=vss}

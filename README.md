@@ -18,6 +18,8 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `signoff run signoff/risinj.toml` at the corners of the specification. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
+
 RESULTS
 
 ## Use
