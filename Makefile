@@ -37,6 +37,7 @@ lock: setup netlists
 
 osc: setup netlists
 	signoff sim $(CONFIG) osc --corner tt
+	cp build/signoff/risinj.sim.osc/spec/osc/tt/tuning.png doc/figures/tuning_tt.png
 
 signoff: setup netlists
 	signoff run $(CONFIG)

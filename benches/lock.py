@@ -22,7 +22,7 @@ UPPER = ["spice/coil.spice", "spice/osc.spice", "spice/div16.spice", "spice/risi
 PRESET_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 1}
 
 # free-running points that place the preset control, and the detuning each run starts from
-FREE_CONTROLS = (-0.2, 0.0, 0.2)
+FREE_CONTROLS = (-0.4, 0.0, 0.4)
 FREE_STOP = 40e-9
 TARGET = 4.0e9
 DETUNE = {"acq": 1e6, "inj": 2e6}
@@ -80,10 +80,10 @@ def deck(run, header, netlist, vdd, band, control, stop):
         "clock lock_smp 0 5f", "cpol pol 0 5f",
         "xdut vdd 0 ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk",
         "+ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo lock_smp pol risinj",
-        "* preset control and a start-up kick on the tank",
+        "* preset control, and a small start-up kick because the coil shorts a large one at DC",
         f".ic v(xdut.vtune_p)={vdd / 2 + control / 2:.4f} v(xdut.vtune_n)={vdd / 2 - control / 2:.4f}",
         f".ic v(xdut.xlpf.za)={vdd / 2 + control / 2:.4f} v(xdut.xlpf.zb)={vdd / 2 - control / 2:.4f}",
-        ".ic v(xdut.tank_p)=0.75 v(xdut.tank_n)=0.45",
+        ".ic v(xdut.tank_p)=0.62 v(xdut.tank_n)=0.58",
         ".option method=trap klu",
         f".save {' '.join(probes)}",
         ".control",

@@ -125,6 +125,29 @@ def deck(header, netlist, text, runs):
     return "\n".join(lines)
 
 
+def plot(rows, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    curves = {}
+    for band, vtune, freq in rows:
+        curves.setdefault(band, []).append((2 * vtune, freq))
+    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=100)
+    for band, points in sorted(curves.items()):
+        points.sort()
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=3, linewidth=1, label=str(band))
+    axes.axhspan(3.90, 4.10, color="0.9", zorder=0)
+    axes.axvspan(-0.26, 0.26, color="0.8", alpha=0.4, zorder=0)
+    axes.set_xlabel("vtune_p - vtune_n (V)", fontsize=8)
+    axes.set_ylabel("frequency (GHz)", fontsize=8)
+    axes.set_title(f"oscillator bench, every tank load, {corner} (schematic)", fontsize=9)
+    axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="upper left")
+    axes.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -185,6 +208,8 @@ def main():
     figures["tail_ma"] = 1e3 * np.trapezoid(tail, time_axis) / (time_axis[-1] - time_axis[0])
     figures["swing_v"] = 0.5 * np.ptp(diff)
     figures["cpu_s"] = cpu
+
+    plot(rows, os.path.join(folder, "tuning.png"), os.environ.get("SIGNOFF_CORNER", "tt"))
 
     for key in ("cover_low_ghz", "cover_high_ghz", "overlap_min_pct", "kvco_mhz_per_v", "band_4g",
                 "f_center_ghz", "tail_ma", "swing_v", "cpu_s"):
