@@ -31,10 +31,12 @@ REF_PERIOD = 4e-9
 RELEASE = 60e-9
 HOLD = 40e-9
 STOP = {"acq": 1.0e-6, "inj": 0.6e-6}
-REF_DELAY = {"acq": 1.8e-9, "inj": 3.967e-9}
+# acquisition starts with the divider this far ahead of the reference at the PFD
+PFD_ERROR = -0.4e-9
+REF_DELAY = {"inj": 3.967e-9}
 STEP = 5e-12
 
-FREE_PROBES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
+FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.fb_i)", "v(xdut.tank_p)", "v(xdut.tank_n)"]
 PROBES = ["v(ref)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(out_p)", "v(out_n)",
           "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.fb_i)", "v(xdut.refc)", "v(pol)", "v(lock_smp)"]
 
@@ -190,6 +192,25 @@ def free_running(folder, vdd):
     return frequency(data["time"], tank, 0.0, skip=FREE_STOP / 2)
 
 
+def reference_delay(folder, vdd):
+    """Delay of the reference source that puts the PFD error at PFD_ERROR when the pump starts.
+
+    The divider runs free until then, so its phase is read from the free-running run at zero
+    control, and the receiver's delay from the same run.
+    """
+    data = read_wrdata(folder / "wave.txt")
+    time = data["time"]
+    pad = crossings(time, data["v(ref)"], vdd / 2)
+    refc = crossings(time, data["v(xdut.refc)"], vdd / 2)
+    feedback = crossings(time, data["v(xdut.fb_i)"], vdd / 2)
+    receiver = np.median(refc[-4:] - pad[-4:])
+    if not 0 < receiver < REF_PERIOD / 2:
+        raise WaveError(f"reference receiver delay of {receiver * 1e12:.0f} ps")
+    period = np.median(np.diff(feedback[-4:]))
+    ahead = feedback[-1] + period * np.ceil((RELEASE - feedback[-1]) / period)
+    return float(np.mod(ahead - PFD_ERROR - receiver, REF_PERIOD))
+
+
 def main():
     parser = argparse.ArgumentParser(description="signoff runs it with no arguments; the options serve design work")
     parser.add_argument("--runs", default=",".join(STOP), help="comma-separated runs (acq, inj)")
@@ -217,6 +238,7 @@ def main():
     try:
         points = [(control, free_running(folder / f"free{index}", vdd)) for index, control in enumerate(FREE_CONTROLS)]
         control = {run: control_for(points, TARGET + DETUNE[run]) for run in runs}
+        REF_DELAY["acq"] = reference_delay(folder / "free1", vdd)
     except (WaveError, TuningError) as error:
         print(f"free-running: {error}")
         return 1
