@@ -20,7 +20,35 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `signoff run signoff/risinj.toml` at the corners of the specification. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
 
-RESULTS
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.740 | 3.600 | 3.898 | schematic, oscillator bench |
+| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.294 | 4.120 | 4.457 | schematic, oscillator bench |
+| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 63.4 | 17.8 | 67.0 | schematic, oscillator bench |
+| whole deck locked (lock.locked) | 1 | LOCKTT | LOCKSS | LOCKFF | schematic, lock bench |
+
+Further figures of the same run:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Kvco at 4 GHz, oscillator bench (MHz/V, differential) | 157.5 | 128.5 | 140.5 |
+| band holding 4 GHz at zero control | 4 | 6 | 1 |
+| tail current (mA) | 2.48 | 2.53 | 2.45 |
+| tank swing, differential peak (V) | 0.84 | 0.81 | 0.88 |
+LOCKROWS
+
+The other rows of the specification (jitter, spur, tracking bandwidth and margin, detector offset, temperature ramp, handover, power, model agreement, logic and flow) have no bench yet and are listed in signoff/pending.
+
+ngspice is noiseless in transient, so none of these runs says anything about random jitter. The lock bench's timing errors are deterministic phase errors of the loop.
+
+## Benches
+
+| bench | what it runs | figures |
+|---|---|---|
+| osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, tail current, swing |
+| lock | the whole transistor deck: first three 40 ns free-running runs that place the preset control, then acquisition and injection with tracking side by side | locked, settling time, timing error, CPU time per simulated nanosecond |
+
+Both runs of the lock bench start from a preset band and a preset differential control voltage with no logic acting. Acquisition starts 1 MHz above 4 GHz with the divider 0.4 ns ahead of the reference at the PFD. Injection with tracking starts 2 MHz above 4 GHz with the tank's zero crossing 50 ps after the first injection instant, and holds the pump for 40 ns after injection starts. The control for each run comes from the three free-running runs, and the delay of the reference source from a free-running preroll of that run up to the release, so both starting errors are measured, not assumed. A run is locked when, over its last 50 reference cycles, every cycle holds exactly 16 output cycles, the timing error stays within ±5 ps of its mean, and that mean moves by less than 1 ps between the two halves. The injection run must also end with a smaller free-running detuning than it started with, which fails a tracking loop of the wrong sign.
 
 ## Use
 
