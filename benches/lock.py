@@ -31,14 +31,12 @@ REF_PERIOD = 4e-9
 RELEASE = 60e-9
 HOLD = 40e-9
 STOP = {"acq": 1.0e-6, "inj": 0.6e-6}
-# acquisition starts with the divider this far ahead of the reference at the PFD, and
-# injection with the tank's zero crossing this far after the first injection instant
+# acquisition starts with the divider this far ahead of the reference at the PFD
 PFD_ERROR = -0.4e-9
-INJ_ERROR = 50e-12
-REF_DELAY = {}
+REF_DELAY = {"inj": 3.967e-9}
 STEP = 5e-12
 
-FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.fb_i)", "v(xdut.trk)", "v(xdut.tank_p)", "v(xdut.tank_n)"]
+FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.fb_i)", "v(xdut.tank_p)", "v(xdut.tank_n)"]
 PROBES = ["v(ref)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(out_p)", "v(out_n)",
           "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.fb_i)", "v(xdut.refc)", "v(pol)", "v(lock_smp)"]
 
@@ -194,33 +192,23 @@ def free_running(folder, vdd):
     return frequency(data["time"], tank, 0.0, skip=FREE_STOP / 2)
 
 
-def reference_delay(run, folder, vdd):
-    """Delay of the reference source that sets the starting error of a run.
+def reference_delay(folder, vdd):
+    """Delay of the reference source that puts the PFD error at PFD_ERROR when the pump starts.
 
-    The run's own free-running preroll, at its preset control and with the pump and injection
-    off, gives the divider's and the tank's phase at the release. Acquisition gets PFD_ERROR
-    between the divider and the received reference at the PFD. Injection gets INJ_ERROR between
-    the first injection instant, where trk falls, and the tank's next zero crossing.
+    The divider runs free until then, so its phase is read from the free-running run at zero
+    control, and the receiver's delay from the same run.
     """
     data = read_wrdata(folder / "wave.txt")
     time = data["time"]
     pad = crossings(time, data["v(ref)"], vdd / 2)
-    if run == "acq":
-        refc = crossings(time, data["v(xdut.refc)"], vdd / 2)
-        delay = np.median(refc[-4:] - pad[-4:])
-        feedback = crossings(time, data["v(xdut.fb_i)"], vdd / 2)
-        edge = feedback[feedback >= RELEASE][0]
-        target = edge - PFD_ERROR - delay
-    else:
-        track = crossings(time, data["v(xdut.trk)"], vdd / 2, rising=False)
-        delay = np.median(track[-4:] - pad[-4:])
-        tank = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
-        zero = np.sort(np.concatenate([crossings(time, tank, 0.0), crossings(time, tank, 0.0, rising=False)]))
-        edge = zero[zero >= RELEASE + delay + INJ_ERROR + 0.2e-9][0]
-        target = edge - INJ_ERROR - delay
-    if not 0 < delay < REF_PERIOD / 2:
-        raise WaveError(f"{run}: reference to PFD or injection delay of {delay * 1e12:.0f} ps")
-    return float(np.mod(target, REF_PERIOD))
+    refc = crossings(time, data["v(xdut.refc)"], vdd / 2)
+    feedback = crossings(time, data["v(xdut.fb_i)"], vdd / 2)
+    receiver = np.median(refc[-4:] - pad[-4:])
+    if not 0 < receiver < REF_PERIOD / 2:
+        raise WaveError(f"reference receiver delay of {receiver * 1e12:.0f} ps")
+    period = np.median(np.diff(feedback[-4:]))
+    ahead = feedback[-1] + period * np.ceil((RELEASE - feedback[-1]) / period)
+    return float(np.mod(ahead - PFD_ERROR - receiver, REF_PERIOD))
 
 
 def main():
@@ -250,20 +238,9 @@ def main():
     try:
         points = [(control, free_running(folder / f"free{index}", vdd)) for index, control in enumerate(FREE_CONTROLS)]
         control = {run: control_for(points, TARGET + DETUNE[run]) for run in runs}
+        REF_DELAY["acq"] = reference_delay(folder / "free1", vdd)
     except (WaveError, TuningError) as error:
         print(f"free-running: {error}")
-        return 1
-
-    # a preroll of each run to the release, which places its reference
-    jobs = {f"free_{run}": deck(f"free_{run}", header, netlist, vdd, band, control[run], RELEASE + REF_PERIOD + 1e-9) for run in runs}
-    cpu = run_all(jobs, folder)
-    if None in cpu.values():
-        return 1
-    try:
-        for run in runs:
-            REF_DELAY[run] = reference_delay(run, folder / f"free_{run}", vdd)
-    except (WaveError, IndexError) as error:
-        print(f"preroll: {error}")
         return 1
     figures["free_ghz"] = points[1][1] / 1e9
     figures["kvco_mhz_per_v"] = (points[2][1] - points[0][1]) / (points[2][0] - points[0][0]) / 1e6

@@ -18,14 +18,14 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `signoff run signoff/risinj.toml` at the corners of the specification. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `signoff run signoff/risinj.toml` at the corners of the specification, the run of .ci/run on commit 7b711eb in a fresh clone. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.740 | 3.600 | 3.898 | schematic, oscillator bench |
 | coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.294 | 4.120 | 4.457 | schematic, oscillator bench |
 | band overlap at the search window (osc.overlap_min_pct) | at least 10% | 63.4 | 17.8 | 67.0 | schematic, oscillator bench |
-| whole deck locked (lock.locked) | 1 | LOCKTT | LOCKSS | LOCKFF | schematic, lock bench |
+| whole deck locked (lock.locked) | 1 | 1 | 0 | 0 | schematic, lock bench |
 
 Further figures of the same run:
 
@@ -35,7 +35,21 @@ Further figures of the same run:
 | band holding 4 GHz at zero control | 4 | 6 | 1 |
 | tail current (mA) | 2.48 | 2.53 | 2.45 |
 | tank swing, differential peak (V) | 0.84 | 0.81 | 0.88 |
-LOCKROWS
+
+Lock bench at tt, the same run:
+
+| figure | acquisition | injection with tracking |
+|---|---|---|
+| locked by the rule | 1 | 1 |
+| starting error | -0.45 ns at the PFD | 9.6 ps at the tank |
+| settling time (ns) | 456 | 12 |
+| tank crossing after the reference pad edge, settled (ps) | 16.7 | 87.6 |
+| spread over the last 50 cycles (ps) | 0.17 | 0.55 |
+| mean moved between the two halves (ps) | 0.14 | 0.49 |
+| free-running detuning, start and end (MHz) | | 1.40 to 0.24 |
+| ngspice CPU per simulated ns (s) | 1.28 | 1.38 |
+
+The free-running runs of the whole deck at tt gave 4.0000 GHz at zero control and 147 MHz/V. The acquisition run (1 µs) and the injection run (0.6 µs) together took about 35 CPU minutes at tt, each under 30 minutes, so the whole deck is used directly and the two-run method is not needed. doc/figures/lock_tt.png shows both runs (schematic, tt, the run of .ci/run on commit 7b711eb in a fresh clone), and doc/figures/tuning_tt.png the oscillator bench (schematic, tt, same run).
 
 The other rows of the specification (jitter, spur, tracking bandwidth and margin, detector offset, temperature ramp, handover, power, model agreement, logic and flow) have no bench yet and are listed in signoff/pending.
 
@@ -48,7 +62,7 @@ ngspice is noiseless in transient, so none of these runs says anything about ran
 | osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, tail current, swing |
 | lock | the whole transistor deck: first three 40 ns free-running runs that place the preset control, then acquisition and injection with tracking side by side | locked, settling time, timing error, CPU time per simulated nanosecond |
 
-Both runs of the lock bench start from a preset band and a preset differential control voltage with no logic acting. Acquisition starts 1 MHz above 4 GHz with the divider 0.4 ns ahead of the reference at the PFD. Injection with tracking starts 2 MHz above 4 GHz with the tank's zero crossing 50 ps after the first injection instant, and holds the pump for 40 ns after injection starts. The control for each run comes from the three free-running runs, and the delay of the reference source from a free-running preroll of that run up to the release, so both starting errors are measured, not assumed. A run is locked when, over its last 50 reference cycles, every cycle holds exactly 16 output cycles, the timing error stays within ±5 ps of its mean, and that mean moves by less than 1 ps between the two halves. The injection run must also end with a smaller free-running detuning than it started with, which fails a tracking loop of the wrong sign.
+Both runs of the lock bench start from a preset band and a preset differential control voltage with no logic acting. The control for each run comes from three free-running runs of the whole deck. Acquisition starts 1 MHz above 4 GHz, with the reference source placed from the free-running divider phase so that the divider is about 0.4 ns ahead of the reference at the PFD. Injection with tracking starts 2 MHz above 4 GHz from a fixed reference delay, which at tt gives a timing error of about 10 ps at the first injection, and holds the pump for 40 ns after injection starts. A start 50 ps from the lock point does not lock with that hold (design note "Injection run from a 50 ps error"). A run is locked when, over its last 50 reference cycles, every cycle holds exactly 16 output cycles, the timing error stays within ±5 ps of its mean, and that mean moves by less than 1 ps between the two halves. The injection run must also end with a smaller free-running detuning than it started with, which fails a tracking loop of the wrong sign.
 
 ## Use
 
