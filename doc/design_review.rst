@@ -84,7 +84,7 @@ These cases were found by reading the plan. Each was worked through with the pla
      - With pol or the chopper inverted, a 0.5 MHz starting detuning grows only to 1.6 MHz in 1 µs, still inside the lock range, so a 1 µs injection run reports lock with a tracking loop of the wrong sign.
      - high
      - The injection run starts detuned by about 2 MHz and must show the control moving to remove it. A short run in the other lock state checks the sign of the correction.
-     - The lock bench's injection run starts 2 MHz above 4 GHz, placed by a free-running measurement of the whole deck, and counts as locked only when the detuning at its end is smaller than at its start (built). The run in the other lock state is not built yet.
+     - The lock bench's injection run is preset 2 MHz above 4 GHz by a free-running measurement of the whole deck (1.4 MHz measured at its start at tt), and counts as locked only when the detuning at its end is smaller than at its start (built). The run in the other lock state is not built yet.
    * - S3
      - Kvco is budgeted to ±10% only over the search window. At the tracking limits a MOS varactor's slope can be 25% lower, which takes a 160 kHz crossover at balance to 120 kHz, below the 140 kHz minimum.
      - medium

@@ -62,7 +62,7 @@ ngspice is noiseless in transient, so none of these runs says anything about ran
 | osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, tail current, swing |
 | lock | the whole transistor deck: first three 40 ns free-running runs that place the preset control, then acquisition and injection with tracking side by side | locked, settling time, timing error, CPU time per simulated nanosecond |
 
-Both runs of the lock bench start from a preset band and a preset differential control voltage with no logic acting. The control for each run comes from three free-running runs of the whole deck. Acquisition starts 1 MHz above 4 GHz, with the reference source placed from the free-running divider phase so that the divider is about 0.4 ns ahead of the reference at the PFD. Injection with tracking starts 2 MHz above 4 GHz from a fixed reference delay, which at tt gives a timing error of about 10 ps at the first injection, and holds the pump for 40 ns after injection starts. A start 50 ps from the lock point does not lock with that hold (design note "Injection run from a 50 ps error"). A run is locked when, over its last 50 reference cycles, every cycle holds exactly 16 output cycles, the timing error stays within ±5 ps of its mean, and that mean moves by less than 1 ps between the two halves. The injection run must also end with a smaller free-running detuning than it started with, which fails a tracking loop of the wrong sign.
+Both runs of the lock bench start from a preset band and a preset differential control voltage with no logic acting. The control for each run comes from three free-running runs of the whole deck. Acquisition is preset 1 MHz above 4 GHz, with the reference source placed from the free-running divider phase so that the divider is about 0.4 ns ahead of the reference at the PFD. Injection with tracking is preset 2 MHz above 4 GHz (1.4 MHz at its start at tt, once the held control has settled) with a fixed reference delay, which at tt gives a timing error of about 10 ps at the first injection, and holds the pump for 40 ns after injection starts. A start 50 ps from the lock point does not lock with that hold (design note "Injection run from a 50 ps error"). A run is locked when, over its last 50 reference cycles, every cycle holds exactly 16 output cycles, the timing error stays within ±5 ps of its mean, and that mean moves by less than 1 ps between the two halves. The injection run must also end with a smaller free-running detuning than it started with, which fails a tracking loop of the wrong sign.
 
 ## Use
 
