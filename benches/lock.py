@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from risinj.lock import LockError, cycles, judge  # noqa: E402
+from risinj.lock import LockError, cycles, deviation, judge  # noqa: E402
 from risinj.tuning import TuningError, control_for, frequency_at  # noqa: E402
 from risinj.wave import WaveError, crossings, frequency, read_wrdata  # noqa: E402
 
@@ -130,7 +130,8 @@ def measure(run, folder, vdd, traces):
     control = (data["v(xdut.vtune_p)"] - data["v(xdut.vtune_n)"])[after]
     _, _, raw = cycles(ref, tank)
     period = REF_PERIOD / 16
-    traces[run] = (time[after], control, ref[:-1], np.mod(raw - at_tank.error_s + period / 2, period) - period / 2 + at_tank.error_s)
+    offsets = deviation(raw, at_tank.error_s, period)
+    traces[run] = (time[after], control, ref[:-1], offsets + at_tank.error_s)
     figures = {
         "locked": int(result.locked),
         "settle_ns": result.settle_s * 1e9,
@@ -148,7 +149,7 @@ def measure(run, folder, vdd, traces):
         nearest = refc[np.argmin(np.abs(refc - first))]
         figures["start_error_ns"] = (first - nearest) * 1e9
     else:
-        figures["start_error_ps"] = (np.mod(raw[0] - at_tank.error_s + period / 2, period) - period / 2) * 1e12
+        figures["start_error_ps"] = offsets[0] * 1e12
     return figures
 
 

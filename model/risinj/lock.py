@@ -56,6 +56,11 @@ def wrap(raw, period):
     return mean + offset * period / (2 * np.pi)
 
 
+def deviation(raw, mean, period):
+    """Raw errors less the mean, each taken into [-period/2, period/2)."""
+    return np.mod(np.asarray(raw) - mean + period / 2, period) - period / 2
+
+
 def judge(ref_edges, out_edges, ratio=RATIO, window=50, spread=5e-12, drift=1e-12):
     """The lock rule over the last window reference cycles.
 
@@ -78,8 +83,7 @@ def judge(ref_edges, out_edges, ratio=RATIO, window=50, spread=5e-12, drift=1e-1
     locked = counts_ok and worst <= spread and moved < drift
 
     # settling: the earliest cycle from which every later one keeps the rule's spread about the final mean
-    deviation = np.mod(raw - mean + period / 2, period) - period / 2
-    good = (counts == ratio) & (np.abs(deviation) <= spread)
+    good = (counts == ratio) & (np.abs(deviation(raw, mean, period)) <= spread)
     bad = np.nonzero(~good)[0]
     if not len(bad):
         settle = 0.0
