@@ -7,7 +7,7 @@ CONFIG := signoff/risinj.toml
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test lock osc signoff clean
+.PHONY: all setup netlists test lock osc signoff crossings clean
 
 all: netlists
 
@@ -41,6 +41,12 @@ osc: setup netlists
 
 signoff: setup netlists
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_low,tt_rc_high,tt_rc_low,ss_hot_rc_low,ff_cold_rc_high
+crossings: setup netlists
+	set -o pipefail; signoff sim benches/crossings.toml osc det pump inj clk --corner $(CROSSINGS) \
+	  --samples 0 -j $(or $(JOBS),8) --out build/crossings | tee build/crossings.txt
 
 clean:
 	rm -rf build
