@@ -212,7 +212,7 @@ def main():
     plot(rows, os.path.join(folder, "tuning.png"), os.environ.get("SIGNOFF_CORNER", "tt"))
 
     for key in ("cover_low_ghz", "cover_high_ghz", "overlap_min_pct", "kvco_mhz_per_v", "band_4g",
-                "f_center_ghz", "tail_ma", "swing_v", "cpu_s"):
+                "f_center_ghz", "drift_room_low_mhz", "drift_room_high_mhz", "tail_ma", "swing_v", "cpu_s"):
         value = figures[key]
         print(f"{key} = {value}" if key == "band_4g" else f"{key} = {value:.4g}")
 

@@ -82,6 +82,7 @@ def summarize(rows, target=4.0, limit=0.42, window=0.13):
     # band nearest the target at zero control, and its gain per differential volt
     nearest = min(ranked, key=lambda band: abs(_at(curves[band], band, 0.0) - target))
     rise = _at(curves[nearest], nearest, window) - _at(curves[nearest], nearest, -window)
+    room_low, room_high = drift_room(curves[nearest], nearest, limit, window)
     return {
         "cover_low_ghz": cover_low,
         "cover_high_ghz": cover_high,
@@ -89,7 +90,20 @@ def summarize(rows, target=4.0, limit=0.42, window=0.13):
         "band_4g": nearest,
         "f_center_ghz": _at(curves[nearest], nearest, 0.0),
         "kvco_mhz_per_v": 1000.0 * rise / (4 * window),
+        "drift_room_low_mhz": room_low,
+        "drift_room_high_mhz": room_high,
     }
+
+
+def drift_room(points, band, limit, window):
+    """Tuning left beyond the search window up to the tracking limit, in MHz, on the side
+    of lower and of higher frequency. A curve that folds back gives a negative room."""
+    edge_low, edge_high = (_at(points, band, -window), _at(points, band, window))
+    stop_low, stop_high = (_at(points, band, -limit), _at(points, band, limit))
+    if edge_high < edge_low:
+        edge_low, edge_high = edge_high, edge_low
+        stop_low, stop_high = stop_high, stop_low
+    return 1000.0 * (edge_low - stop_low), 1000.0 * (stop_high - edge_high)
 
 
 def frequency_at(points, control):
