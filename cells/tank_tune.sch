@@ -17,12 +17,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=Ca1p model=cap_mim_m3_1 W=7 
 C {lab_pin.sym} 200 170 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} 200 230 0 0 {name=l2 lab=ga1_p}
 T {couples the varactors, about 3x their cmax} 230 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 600 200 0 0 {name=Ca1p0 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 600 200 0 0 {name=Ca1p0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l3 lab=ga1_p}
 C {lab_pin.sym} 600 230 0 0 {name=l4 lab=wa1}
 C {lab_pin.sym} 560 220 0 0 {name=l5 lab=vss}
 T {narrow finger, wide ones lose q in the gate poly} 630 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1000 200 0 0 {name=Ca1p1 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1000 200 0 0 {name=Ca1p1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l6 lab=ga1_p}
 C {lab_pin.sym} 1000 230 0 0 {name=l7 lab=wa1}
 C {lab_pin.sym} 960 220 0 0 {name=l8 lab=vss}
@@ -36,12 +36,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 500 0 0 {name=Ca1n model=cap_mim_m3_1 W=7 
 C {lab_pin.sym} 600 470 0 0 {name=l18 lab=tank_n}
 C {lab_pin.sym} 600 530 0 0 {name=l19 lab=ga1_n}
 T {couples the varactors, about 3x their cmax} 630 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1000 500 0 0 {name=Ca1n0 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1000 500 0 0 {name=Ca1n0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 0 {name=l20 lab=ga1_n}
 C {lab_pin.sym} 1000 530 0 0 {name=l21 lab=wa1}
 C {lab_pin.sym} 960 520 0 0 {name=l22 lab=vss}
 T {narrow finger, wide ones lose q in the gate poly} 1030 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1400 500 0 0 {name=Ca1n1 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1400 500 0 0 {name=Ca1n1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1400 470 0 0 {name=l23 lab=ga1_n}
 C {lab_pin.sym} 1400 530 0 0 {name=l24 lab=wa1}
 C {lab_pin.sym} 1360 520 0 0 {name=l25 lab=vss}
@@ -60,12 +60,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 800 0 0 {name=Cb1p model=cap_mim_m3_1 W=7
 C {lab_pin.sym} 1400 770 0 0 {name=l38 lab=tank_p}
 C {lab_pin.sym} 1400 830 0 0 {name=l39 lab=gb1_p}
 T {couples the varactors, about 3x their cmax} 1430 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1800 800 0 0 {name=Cb1p0 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1800 800 0 0 {name=Cb1p0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1800 770 0 0 {name=l40 lab=gb1_p}
 C {lab_pin.sym} 1800 830 0 0 {name=l41 lab=wb1}
 C {lab_pin.sym} 1760 820 0 0 {name=l42 lab=vss}
 T {narrow finger, wide ones lose q in the gate poly} 1830 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 200 1100 0 0 {name=Cb1p1 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 200 1100 0 0 {name=Cb1p1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 200 1070 0 0 {name=l43 lab=gb1_p}
 C {lab_pin.sym} 200 1130 0 0 {name=l44 lab=wb1}
 C {lab_pin.sym} 160 1120 0 0 {name=l45 lab=vss}
@@ -79,12 +79,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=Cb1n model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1800 1070 0 0 {name=l55 lab=tank_n}
 C {lab_pin.sym} 1800 1130 0 0 {name=l56 lab=gb1_n}
 T {couples the varactors, about 3x their cmax} 1830 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 200 1400 0 0 {name=Cb1n0 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 200 1400 0 0 {name=Cb1n0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l57 lab=gb1_n}
 C {lab_pin.sym} 200 1430 0 0 {name=l58 lab=wb1}
 C {lab_pin.sym} 160 1420 0 0 {name=l59 lab=vss}
 T {narrow finger, wide ones lose q in the gate poly} 230 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 600 1400 0 0 {name=Cb1n1 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 600 1400 0 0 {name=Cb1n1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 600 1370 0 0 {name=l60 lab=gb1_n}
 C {lab_pin.sym} 600 1430 0 0 {name=l61 lab=wb1}
 C {lab_pin.sym} 560 1420 0 0 {name=l62 lab=vss}
@@ -103,12 +103,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1700 0 0 {name=Ca2p model=cap_mim_m3_1 W=7
 C {lab_pin.sym} 600 1670 0 0 {name=l75 lab=tank_p}
 C {lab_pin.sym} 600 1730 0 0 {name=l76 lab=ga2_p}
 T {couples the varactors, about 3x their cmax} 630 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1000 1700 0 0 {name=Ca2p0 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1000 1700 0 0 {name=Ca2p0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1670 0 0 {name=l77 lab=ga2_p}
 C {lab_pin.sym} 1000 1730 0 0 {name=l78 lab=wa2}
 C {lab_pin.sym} 960 1720 0 0 {name=l79 lab=vss}
 T {narrow finger, wide ones lose q in the gate poly} 1030 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1400 1700 0 0 {name=Ca2p1 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1400 1700 0 0 {name=Ca2p1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1670 0 0 {name=l80 lab=ga2_p}
 C {lab_pin.sym} 1400 1730 0 0 {name=l81 lab=wa2}
 C {lab_pin.sym} 1360 1720 0 0 {name=l82 lab=vss}
@@ -122,12 +122,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2000 0 0 {name=Ca2n model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1000 1970 0 0 {name=l92 lab=tank_n}
 C {lab_pin.sym} 1000 2030 0 0 {name=l93 lab=ga2_n}
 T {couples the varactors, about 3x their cmax} 1030 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1400 2000 0 0 {name=Ca2n0 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1400 2000 0 0 {name=Ca2n0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1970 0 0 {name=l94 lab=ga2_n}
 C {lab_pin.sym} 1400 2030 0 0 {name=l95 lab=wa2}
 C {lab_pin.sym} 1360 2020 0 0 {name=l96 lab=vss}
 T {narrow finger, wide ones lose q in the gate poly} 1430 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1800 2000 0 0 {name=Ca2n1 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1800 2000 0 0 {name=Ca2n1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1970 0 0 {name=l97 lab=ga2_n}
 C {lab_pin.sym} 1800 2030 0 0 {name=l98 lab=wa2}
 C {lab_pin.sym} 1760 2020 0 0 {name=l99 lab=vss}
@@ -146,12 +146,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2300 0 0 {name=Cb2p model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1800 2270 0 0 {name=l112 lab=tank_p}
 C {lab_pin.sym} 1800 2330 0 0 {name=l113 lab=gb2_p}
 T {couples the varactors, about 3x their cmax} 1830 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 200 2600 0 0 {name=Cb2p0 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 200 2600 0 0 {name=Cb2p0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 200 2570 0 0 {name=l114 lab=gb2_p}
 C {lab_pin.sym} 200 2630 0 0 {name=l115 lab=wb2}
 C {lab_pin.sym} 160 2620 0 0 {name=l116 lab=vss}
 T {narrow finger, wide ones lose q in the gate poly} 230 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 600 2600 0 0 {name=Cb2p1 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 600 2600 0 0 {name=Cb2p1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 600 2570 0 0 {name=l117 lab=gb2_p}
 C {lab_pin.sym} 600 2630 0 0 {name=l118 lab=wb2}
 C {lab_pin.sym} 560 2620 0 0 {name=l119 lab=vss}
@@ -165,12 +165,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2900 0 0 {name=Cb2n model=cap_mim_m3_1 W=7
 C {lab_pin.sym} 200 2870 0 0 {name=l129 lab=tank_n}
 C {lab_pin.sym} 200 2930 0 0 {name=l130 lab=gb2_n}
 T {couples the varactors, about 3x their cmax} 230 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 600 2900 0 0 {name=Cb2n0 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 600 2900 0 0 {name=Cb2n0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 600 2870 0 0 {name=l131 lab=gb2_n}
 C {lab_pin.sym} 600 2930 0 0 {name=l132 lab=wb2}
 C {lab_pin.sym} 560 2920 0 0 {name=l133 lab=vss}
 T {narrow finger, wide ones lose q in the gate poly} 630 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1000 2900 0 0 {name=Cb2n1 model=cap_var_lvt W=3.9 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1000 2900 0 0 {name=Cb2n1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2870 0 0 {name=l134 lab=gb2_n}
 C {lab_pin.sym} 1000 2930 0 0 {name=l135 lab=wb2}
 C {lab_pin.sym} 960 2920 0 0 {name=l136 lab=vss}

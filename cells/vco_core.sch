@@ -52,8 +52,8 @@ C {lab_pin.sym} 620 530 0 1 {name=l25 lab=pgate}
 C {lab_pin.sym} 580 500 0 0 {name=l26 lab=pgate}
 C {lab_pin.sym} 620 470 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 620 500 0 1 {name=l28 lab=vdd}
-T {tail diode, 1/18 of the tail} 630 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=M8 L=0.5 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail diode, 1/19 of the tail} 630 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=M8 L=0.5 W=190 nf=19 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 980 500 0 0 {name=l30 lab=pgate}
 C {lab_pin.sym} 1020 470 0 1 {name=l31 lab=vdd}
