@@ -58,7 +58,7 @@ C {lab_pin.sym} 1020 530 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 980 500 0 0 {name=l30 lab=pgate}
 C {lab_pin.sym} 1020 470 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 500 0 1 {name=l32 lab=vdd}
-T {0.9 ma tail, long l against flicker} 1030 440 0 0 0.2 0.2 {}
+T {0.95 ma tail, long l against flicker} 1030 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 530 0 1 {name=l33 lab=pgate}
 C {lab_pin.sym} 1380 500 0 0 {name=l34 lab=en}

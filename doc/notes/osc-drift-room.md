@@ -1,0 +1,18 @@
+# Drift room against the oscillator's temperature drift
+
+With injection on, the band is fixed and the tracking loop follows temperature with the control alone. The room it has is the tuning of the band that holds 4 GHz between the edge of the search window (vtune_p − vcm = ±0.13 V) and the tracking limit (±0.42 V). The oscillator bench prints it as drift_room_low_mhz (toward lower frequency) and drift_room_high_mhz (toward higher frequency).
+
+| figure (MHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| drift_room_low_mhz | 71.8 | 79.1 | 52.7 |
+| drift_room_high_mhz | 94.5 | 68.5 | 85.0 |
+
+These come from `signoff sim signoff/risinj.toml osc --corner C` on commit 49f3d33 (schematic).
+
+The oscillator's own drift was measured once in a plain deck of the bench (every load on the tank, the tt process, 1.8 V, band 4, zero control), run at six temperatures:
+
+| temperature (°C) | −40 | 0 | 27 | 60 | 90 | 125 |
+|---|---|---|---|---|---|---|
+| frequency (GHz) | 3.9832 | 3.9809 | 3.9791 | 3.9789 | 3.9793 | 3.9801 |
+
+The frequency moves by 4.3 MHz over the range, against at least 52.7 MHz of room. The kit's cap_mim_m3_1 model has no temperature coefficient, and the coil model is fixed, so this drift holds only the transistors and the varactors. The drift was not measured at the ss or ff process.
