@@ -18,8 +18,9 @@ from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
 BANDS = range(8)
 VTUNES = (-0.42, -0.13, 0.0, 0.13, 0.42)
+# one trk period after settling, so the sampler loads the tank at its real rate
 SETTLE = 4e-9
-STOP = 10e-9
+STOP = 8e-9
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
@@ -186,7 +187,7 @@ def main():
             edges = crossings(time_axis, diff, 0.0)
         except (WaveError, KeyError) as error:
             fail(f"band {band} at {vtune:+g} V: {error}")
-        if len(edges) < 21 or np.ptp(diff) < 0.2:
+        if len(edges) < 12 or np.ptp(diff) < 0.2:
             fail(f"band {band} at {vtune:+g} V does not oscillate ({len(edges)} edges)")
         freq = (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
         rows.append((band, vtune, freq))

@@ -21,9 +21,9 @@ N 200 100 300 100 {lab=ga1_p}
 N 300 100 400 100 {lab=ga1_p}
 N 400 100 450 100 {lab=ga1_p}
 N 450 100 600 100 {lab=ga1_p}
-C {sky130_fd_pr/cap_var_lvt.sym} 300 130 0 0 {name=Ca1p0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 300 130 0 0 {name=Ca1p0 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 260 150 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 400 130 0 0 {name=Ca1p1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 400 130 0 0 {name=Ca1p1 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 360 150 0 0 {name=l2 sig_type=std_logic lab=vss}
 N 300 160 400 160 {lab=wa1}
 C {sky130_fd_pr/res_high_po.sym} 600 130 0 0 {name=Ra1p W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -33,9 +33,9 @@ N 200 300 300 300 {lab=ga1_n}
 N 300 300 400 300 {lab=ga1_n}
 N 400 300 450 300 {lab=ga1_n}
 N 450 300 600 300 {lab=ga1_n}
-C {sky130_fd_pr/cap_var_lvt.sym} 300 270 2 0 {name=Ca1n0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 300 270 2 0 {name=Ca1n0 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 340 250 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 400 270 2 0 {name=Ca1n1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 400 270 2 0 {name=Ca1n1 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 440 250 0 1 {name=l6 sig_type=std_logic lab=vss}
 N 300 240 400 240 {lab=wa1}
 C {sky130_fd_pr/res_high_po.sym} 600 270 2 0 {name=Ra1n W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -52,7 +52,7 @@ N 450 200 500 200 {lab=wa1}
 C {sky130_fd_pr/res_high_po.sym} 500 230 0 0 {name=Ra1w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 260 0 1 {name=l12 sig_type=std_logic lab=vlo1}
 C {lab_pin.sym} 480 230 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {couples the varactors, about 3x their cmax} 220 -60 0 0 0.2 0.2 {}
+T {couples the varactors, about 2.5x their cmax} 220 -60 0 0 0.2 0.2 {}
 T {narrow fingers, wide ones lose q in the gate poly} 320 -30 0 0 0.2 0.2 {}
 T {20 kohm gate bias, far above the coupling impedance} 620 60 0 0 0.2 0.2 {}
 T {10 kohm well bias, half the gate bias for equal common-mode impedance} 520 420 0 0 0.2 0.2 {}
@@ -62,9 +62,9 @@ N 760 100 860 100 {lab=gb1_p}
 N 860 100 960 100 {lab=gb1_p}
 N 960 100 1010 100 {lab=gb1_p}
 N 1010 100 1160 100 {lab=gb1_p}
-C {sky130_fd_pr/cap_var_lvt.sym} 860 130 0 0 {name=Cb1p0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 860 130 0 0 {name=Cb1p0 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 820 150 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 960 130 0 0 {name=Cb1p1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 960 130 0 0 {name=Cb1p1 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 920 150 0 0 {name=l15 sig_type=std_logic lab=vss}
 N 860 160 960 160 {lab=wb1}
 C {sky130_fd_pr/res_high_po.sym} 1160 130 0 0 {name=Rb1p W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -74,9 +74,9 @@ N 760 300 860 300 {lab=gb1_n}
 N 860 300 960 300 {lab=gb1_n}
 N 960 300 1010 300 {lab=gb1_n}
 N 1010 300 1160 300 {lab=gb1_n}
-C {sky130_fd_pr/cap_var_lvt.sym} 860 270 2 0 {name=Cb1n0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 860 270 2 0 {name=Cb1n0 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 900 250 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 960 270 2 0 {name=Cb1n1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 960 270 2 0 {name=Cb1n1 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1000 250 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 860 240 960 240 {lab=wb1}
 C {sky130_fd_pr/res_high_po.sym} 1160 270 2 0 {name=Rb1n W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -99,9 +99,9 @@ N 1320 100 1420 100 {lab=ga2_p}
 N 1420 100 1520 100 {lab=ga2_p}
 N 1520 100 1570 100 {lab=ga2_p}
 N 1570 100 1720 100 {lab=ga2_p}
-C {sky130_fd_pr/cap_var_lvt.sym} 1420 130 0 0 {name=Ca2p0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1420 130 0 0 {name=Ca2p0 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1380 150 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 1520 130 0 0 {name=Ca2p1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1520 130 0 0 {name=Ca2p1 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1480 150 0 0 {name=l28 sig_type=std_logic lab=vss}
 N 1420 160 1520 160 {lab=wa2}
 C {sky130_fd_pr/res_high_po.sym} 1720 130 0 0 {name=Ra2p W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -111,9 +111,9 @@ N 1320 300 1420 300 {lab=ga2_n}
 N 1420 300 1520 300 {lab=ga2_n}
 N 1520 300 1570 300 {lab=ga2_n}
 N 1570 300 1720 300 {lab=ga2_n}
-C {sky130_fd_pr/cap_var_lvt.sym} 1420 270 2 0 {name=Ca2n0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1420 270 2 0 {name=Ca2n0 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1460 250 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 1520 270 2 0 {name=Ca2n1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1520 270 2 0 {name=Ca2n1 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1560 250 0 1 {name=l32 sig_type=std_logic lab=vss}
 N 1420 240 1520 240 {lab=wa2}
 C {sky130_fd_pr/res_high_po.sym} 1720 270 2 0 {name=Ra2n W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -136,9 +136,9 @@ N 1880 100 1980 100 {lab=gb2_p}
 N 1980 100 2080 100 {lab=gb2_p}
 N 2080 100 2130 100 {lab=gb2_p}
 N 2130 100 2280 100 {lab=gb2_p}
-C {sky130_fd_pr/cap_var_lvt.sym} 1980 130 0 0 {name=Cb2p0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1980 130 0 0 {name=Cb2p0 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1940 150 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 2080 130 0 0 {name=Cb2p1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 2080 130 0 0 {name=Cb2p1 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 2040 150 0 0 {name=l41 sig_type=std_logic lab=vss}
 N 1980 160 2080 160 {lab=wb2}
 C {sky130_fd_pr/res_high_po.sym} 2280 130 0 0 {name=Rb2p W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -148,9 +148,9 @@ N 1880 300 1980 300 {lab=gb2_n}
 N 1980 300 2080 300 {lab=gb2_n}
 N 2080 300 2130 300 {lab=gb2_n}
 N 2130 300 2280 300 {lab=gb2_n}
-C {sky130_fd_pr/cap_var_lvt.sym} 1980 270 2 0 {name=Cb2n0 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 1980 270 2 0 {name=Cb2n0 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 2020 250 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 2080 270 2 0 {name=Cb2n1 model=cap_var_lvt W=4.05 L=0.5 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 2080 270 2 0 {name=Cb2n1 model=cap_var_lvt W=4.2 L=0.5 VM=1 spiceprefix=X}
 C {lab_pin.sym} 2120 250 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1980 240 2080 240 {lab=wb2}
 C {sky130_fd_pr/res_high_po.sym} 2280 270 2 0 {name=Rb2n W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
