@@ -4,15 +4,15 @@ With injection on, the band is fixed and the tracking loop follows temperature w
 
 | figure (MHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| drift_room_low_mhz | 71.8 | 79.1 | 52.7 |
-| drift_room_high_mhz | 94.5 | 68.5 | 85.0 |
+| drift_room_low_mhz | 78.3 | 81.4 | 53.8 |
+| drift_room_high_mhz | 100.4 | 70.7 | 87.1 |
 
-These come from `signoff sim signoff/risinj.toml osc --corner C` on commit 49f3d33 (schematic).
+These come from `signoff sim signoff/risinj.toml osc --corner C` on commit 839b450 (schematic).
 
-The oscillator's own drift was measured once in a plain deck of the bench (every load on the tank, the tt process, 1.8 V, band 4, zero control), run at six temperatures:
+The oscillator's own drift was measured once in a plain deck of the bench (every load on the tank, the tt process, 1.8 V, band 5, zero control, measured over 4 to 8 ns like the bench), run at six temperatures:
 
 | temperature (°C) | −40 | 0 | 27 | 60 | 90 | 125 |
 |---|---|---|---|---|---|---|
-| frequency (GHz) | 3.9832 | 3.9809 | 3.9791 | 3.9789 | 3.9793 | 3.9801 |
+| frequency (GHz) | 4.0211 | 4.0185 | 4.0177 | 4.0176 | 4.0183 | 4.0196 |
 
-The frequency moves by 4.3 MHz over the range, against at least 52.7 MHz of room. The kit's cap_mim_m3_1 model has no temperature coefficient, and the coil model is fixed, so this drift holds only the transistors and the varactors. The drift was not measured at the ss or ff process.
+The frequency moves by 3.5 MHz over the range, against at least 53.8 MHz of room. The kit's cap_mim_m3_1 model has no temperature coefficient, and the coil model is fixed, so this drift holds only the transistors and the varactors. The drift was not measured at the ss or ff process.
