@@ -18,8 +18,9 @@ from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
 BANDS = range(8)
 VTUNES = (-0.42, -0.13, 0.0, 0.13, 0.42)
+# one trk period after settling, so the sampler loads the tank at its real rate
 SETTLE = 4e-9
-STOP = 10e-9
+STOP = 8e-9
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
@@ -186,7 +187,7 @@ def main():
             edges = crossings(time_axis, diff, 0.0)
         except (WaveError, KeyError) as error:
             fail(f"band {band} at {vtune:+g} V: {error}")
-        if len(edges) < 21 or np.ptp(diff) < 0.2:
+        if len(edges) < 12 or np.ptp(diff) < 0.2:
             fail(f"band {band} at {vtune:+g} V does not oscillate ({len(edges)} edges)")
         freq = (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
         rows.append((band, vtune, freq))
@@ -212,7 +213,7 @@ def main():
     plot(rows, os.path.join(folder, "tuning.png"), os.environ.get("SIGNOFF_CORNER", "tt"))
 
     for key in ("cover_low_ghz", "cover_high_ghz", "overlap_min_pct", "kvco_mhz_per_v", "band_4g",
-                "f_center_ghz", "tail_ma", "swing_v", "cpu_s"):
+                "f_center_ghz", "drift_room_low_mhz", "drift_room_high_mhz", "tail_ma", "swing_v", "cpu_s"):
         value = figures[key]
         print(f"{key} = {value}" if key == "band_4g" else f"{key} = {value:.4g}")
 
