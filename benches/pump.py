@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Pump bench: PFD current over the control range, tracking transconductance and leakage, with the control held."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from risinj.pump import PumpError, cycle_average, flatness, offset_ps, transconductance, worst_magnitude  # noqa: E402
+from risinj.wave import WaveError, read_wrdata  # noqa: E402
+
+PERIOD = 4e-9
+START = 1e-9
+# two cycles bring the pfd averages within about 2% of their settled values; tracking is steady from the start
+PFD_CYCLES = (2, 6)
+TRACK_CYCLES = (1, 2)
+# feedback lags the reference by one output period
+LAG = 250e-12
+CONTROLS = (-0.84, -0.42, 0.0, 0.42, 0.84)
+TRACK_INPUT = 0.02
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def fail(message):
+    print(f"pump bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def netlist_text(path):
+    text = open(path).read()
+    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
+        name = os.path.join(os.path.dirname(path), name)
+        if os.path.exists(name) and name.endswith((".spice", ".sp", ".cir")):
+            text += open(name).read()
+    return text
+
+
+def defines(text, cell):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
+def runs():
+    """Name, held control (V), feedback lag (s), tracking mode, tracking input (V), cycles to settle and to average."""
+    table = [(f"pfd_{index}", control, LAG, 0, 0.0, PFD_CYCLES) for index, control in enumerate(CONTROLS)]
+    table += [("trk_plus", 0.0, 0.0, 1, TRACK_INPUT, TRACK_CYCLES),
+              ("trk_minus", 0.0, 0.0, 1, -TRACK_INPUT, TRACK_CYCLES)]
+    table += [(f"leak_{name}", control, 0.0, 1, 0.0, TRACK_CYCLES)
+              for name, control in (("minus", -CONTROLS[-1]), ("plus", CONTROLS[-1]))]
+    return table
+
+
+def level(name, value):
+    return [f"v{name} {name}_src 0 {{{value}*vdd}}", f"r{name} {name}_src {name} 1k"]
+
+
+def deck(header, netlist, text, table):
+    lines = ["* pump bench",
+             f'.include "{header}"',
+             f'.include "{netlist}"']
+    if not defines(text, "sky130_fd_sc_hd__inv_1"):
+        lines.append(f'.include "{STDCELLS}"')
+    lines += [".param vd=0 lag=0 trk=0 vsd=0",
+              ".option method=trap",
+              "",
+              "vsup vdd_src 0 {vdd}",
+              "rsup vdd_src vdd 0.2",
+              "csup vdd 0 100p",
+              "",
+              "* reference and feedback clocks, 50 ps edges through the divider's output impedance",
+              f"vref ref_src 0 pulse(0 {{vdd}} {START:g} 50p 50p {PERIOD / 2 - 50e-12:g} {PERIOD:g})",
+              "rref ref_src ref 200",
+              f"vfb fb_src 0 pulse(0 {{vdd}} {{{START:g}+lag}} 50p 50p {PERIOD / 2 - 50e-12:g} {PERIOD:g})",
+              "rfb fb_src fb 200",
+              ""]
+    lines += level("en", 1) + level("pump_en", 1) + level("lf_preset", 0) + level("mode_trk", "trk")
+    lines += level("gm_sel0", 1) + level("gm_sel1", 0)
+    lines += ["",
+              "* held sampler outputs, 0.6 V common mode, through the sampler's output resistance",
+              "vvsp vsp_src 0 {0.6+vsd/2}",
+              "rvsp vsp_src vs_p 10k",
+              "vvsn vsn_src 0 {0.6-vsd/2}",
+              "rvsn vsn_src vs_n 10k",
+              "",
+              "xbias en vbn vbp vcm vdd 0 bias",
+              "xpfd ref fb up upb dn dnb vdd 0 pfd",
+              "xcp up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd 0 cpump",
+              "xlf vtune_p vtune_n vcm lf_preset vdd 0 lpf",
+              "xvw vtune_p vcm vt_hi vt_lo trk_hi trk_lo vbn vdd 0 vt_window",
+              "",
+              "* held control: a floating source sets vtune_p - vtune_n and leaves the common mode to the pump",
+              "rflp vtune_p fla 100",
+              "vfl fla flb {vd}",
+              "rfln flb vtune_n 100",
+              "",
+              "* tank_tune stand-in: bias resistor and varactor-side capacitance per side",
+              "xrtp vtune_p tt_p 0 sky130_fd_pr__res_high_po W=0.35 L=40 mult=1 m=1",
+              "xctp tt_p 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
+              "xrtn vtune_n tt_n 0 sky130_fd_pr__res_high_po W=0.35 L=40 mult=1 m=1",
+              "xctn tt_n 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
+              "",
+              "* synchroniser inputs on the window outputs",
+              "xs1 vt_hi 0 0 vdd vdd s1 sky130_fd_sc_hd__inv_1",
+              "xs2 vt_lo 0 0 vdd vdd s2 sky130_fd_sc_hd__inv_1",
+              "xs3 trk_hi 0 0 vdd vdd s3 sky130_fd_sc_hd__inv_1",
+              "xs4 trk_lo 0 0 vdd vdd s4 sky130_fd_sc_hd__inv_1",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save i(vfl)"]
+    for name, control, lag, trk, vsd, (settle, count) in table:
+        stop = START + (settle + count) * PERIOD
+        lines += [f"alterparam vd={control}",
+                  f"alterparam lag={lag:g}",
+                  f"alterparam trk={trk}",
+                  f"alterparam vsd={vsd}",
+                  "reset",
+                  f"tran 5p {stop:g} 0 20p",
+                  f"wrdata {name}.txt i(vfl)",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def average(folder, name, count):
+    try:
+        wave = read_wrdata(os.path.join(folder, f"{name}.txt"))
+        return cycle_average(wave["time"], wave["i(vfl)"], PERIOD, count)
+    except (WaveError, PumpError, KeyError) as error:
+        fail(f"{name}: {error}")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        fail(f"{missing} is not set")
+    text = netlist_text(netlist)
+    for cell in ("bias", "pfd", "cpump", "lpf", "vt_window"):
+        if not defines(text, cell):
+            fail(f"the netlist has no {cell}")
+
+    table = runs()
+    with open(os.path.join(folder, "pump.sp"), "w") as handle:
+        handle.write(deck(header, netlist, text, table))
+    for name, *_ in table:
+        if os.path.exists(os.path.join(folder, f"{name}.txt")):
+            os.remove(os.path.join(folder, f"{name}.txt"))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+
+    start = time.process_time()
+    result = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "pump.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    cpu = time.process_time() - start + sum(os.times()[2:4])
+    if result.returncode != 0:
+        fail(f"ngspice exited {result.returncode}, see pump.log")
+
+    currents = {name: average(folder, name, cycles[1]) for name, *_, cycles in table}
+    pfd = {control: currents[f"pfd_{index}"] for index, control in enumerate(CONTROLS)}
+    try:
+        center, worst_pct, worst_control = flatness(pfd)
+        gm = transconductance([TRACK_INPUT, -TRACK_INPUT], [currents["trk_plus"], currents["trk_minus"]])
+        zero = (currents["trk_plus"] + currents["trk_minus"]) / 2
+        leak = worst_magnitude([zero, currents["leak_minus"], currents["leak_plus"]])
+        offset = offset_ps(leak, gm)
+    except PumpError as error:
+        fail(str(error))
+    conductance = max(abs(pfd[control] - center) / abs(control) for control in CONTROLS if control != 0.0)
+
+    print(f"pfd_lag_ps = {LAG * 1e12:.0f}")
+    print(f"pfd_ua_0 = {center * 1e6:.4g}")
+    for index, control in enumerate(CONTROLS):
+        if control != 0.0:
+            print(f"pfd_ua_{'m' if control < 0 else 'p'}{abs(control) * 100:03.0f} = {pfd[control] * 1e6:.4g}")
+    print(f"pfd_flat_pct = {worst_pct:+.3g}")
+    print(f"pfd_worst_v = {worst_control:+.2f}")
+    print(f"pfd_leak_us = {conductance * 1e6:.3g}")
+    print(f"trk_gm_ns = {gm * 1e9:.4g}")
+    print(f"trk_leak_na = {leak * 1e9:+.3g}")
+    print(f"trk_leak_ps = {offset:+.3g}")
+    print(f"cpu_s = {cpu:.3g}")
+
+
+if __name__ == "__main__":
+    main()

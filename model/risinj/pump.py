@@ -1,0 +1,88 @@
+"""Charge pump figures from held-control runs: PFD flatness, tracking transconductance, leakage."""
+
+import numpy as np
+
+# detector slope at tt, mV/ps
+DETECTOR_SLOPE = 16.5
+
+
+class PumpError(Exception):
+    pass
+
+
+def cycle_average(time, current, period, cycles):
+    """Mean of current over the last whole reference cycles of a run."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise PumpError("time and current must be equal, one-dimensional and at least two long")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise PumpError("a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise PumpError("time does not increase")
+    if period <= 0 or cycles < 1:
+        raise PumpError("period and cycle count must be positive")
+    stop = time[-1]
+    start = stop - cycles * period
+    if start < time[0]:
+        raise PumpError(f"the run is {time[-1] - time[0]:.3g} s long, {cycles} cycles need {cycles * period:.3g} s")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
+
+
+def flatness(currents):
+    """Average current at zero control and the worst deviation from it, in percent.
+
+    currents maps the differential control (V) to the average current at that control.
+    The worst is the largest deviation in magnitude, its sign kept.
+    """
+    if not currents:
+        raise PumpError("no control points")
+    points = {}
+    for control, current in currents.items():
+        control, current = float(control), float(current)
+        if not (np.isfinite(control) and np.isfinite(current)):
+            raise PumpError(f"control {control} gives a current that is not finite")
+        points[round(control, 6)] = current
+    if 0.0 not in points:
+        raise PumpError("no point at zero control")
+    others = {control: current for control, current in points.items() if control != 0.0}
+    if not others:
+        raise PumpError("no point away from zero control")
+    center = points[0.0]
+    if center == 0.0:
+        raise PumpError("the current at zero control is zero")
+    deviations = {control: 100.0 * (current / center - 1.0) for control, current in others.items()}
+    worst = max(deviations, key=lambda control: abs(deviations[control]))
+    return center, deviations[worst], worst
+
+
+def transconductance(inputs, currents):
+    """Least-squares slope of output current over input voltage."""
+    inputs = np.asarray(inputs, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != currents.shape:
+        raise PumpError("inputs and currents must be equal and one-dimensional")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(currents))):
+        raise PumpError("a point is not finite")
+    if len(np.unique(inputs)) < 2:
+        raise PumpError("two different inputs are needed")
+    return np.polyfit(inputs, currents, 1)[0]
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, its sign kept."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise PumpError("no values, or a value that is not finite")
+    return max(values, key=abs)
+
+
+def offset_ps(leakage, gm, slope_mv_per_ps=DETECTOR_SLOPE):
+    """Timing offset that the tracking loop needs to cancel a leakage current.
+
+    leakage in A, gm in S, slope in mV/ps.
+    """
+    if not gm > 0 or not slope_mv_per_ps > 0:
+        raise PumpError("transconductance and detector slope must be positive")
+    return leakage / (gm * slope_mv_per_ps * 1e-3)
