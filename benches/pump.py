@@ -127,10 +127,11 @@ def deck(header, netlist, text, table):
     return "\n".join(lines)
 
 
-def average(folder, name, count):
+def average(folder, name, cycles):
+    settle, count = cycles
     try:
         wave = read_wrdata(os.path.join(folder, f"{name}.txt"))
-        return cycle_average(wave["time"], wave["i(vfl)"], PERIOD, count)
+        return cycle_average(wave["time"], wave["i(vfl)"], PERIOD, count, START + (settle + count) * PERIOD)
     except (WaveError, PumpError, KeyError) as error:
         fail(f"{name}: {error}")
 
@@ -164,7 +165,7 @@ def main():
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see pump.log")
 
-    currents = {name: average(folder, name, cycles[1]) for name, *_, cycles in table}
+    currents = {name: average(folder, name, cycles) for name, *_, cycles in table}
     pfd = {control: currents[f"pfd_{index}"] for index, control in enumerate(CONTROLS)}
     try:
         center, worst_pct, worst_control = flatness(pfd)

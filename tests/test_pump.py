@@ -41,6 +41,13 @@ def test_more_cycles_than_the_run_fails():
         cycle_average(*pulse_wave(), PERIOD, 6)
 
 
+def test_run_cut_short_fails():
+    time, current = pulse_wave()
+    assert cycle_average(time, current, PERIOD, 3, stop=20e-9) == pytest.approx(6.925e-6, rel=0.005)
+    with pytest.raises(PumpError):
+        cycle_average(time[:-50], current[:-50], PERIOD, 3, stop=20e-9)
+
+
 def test_unequal_lengths_fail():
     time, current = pulse_wave()
     with pytest.raises(PumpError):

@@ -10,8 +10,8 @@ class PumpError(Exception):
     pass
 
 
-def cycle_average(time, current, period, cycles):
-    """Mean of current over the last whole reference cycles of a run."""
+def cycle_average(time, current, period, cycles, stop=None):
+    """Mean of current over the last whole reference cycles of a run that must reach stop."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
@@ -22,6 +22,8 @@ def cycle_average(time, current, period, cycles):
         raise PumpError("time does not increase")
     if period <= 0 or cycles < 1:
         raise PumpError("period and cycle count must be positive")
+    if stop is not None and time[-1] < stop - 1e-3 * period:
+        raise PumpError(f"the run ends at {time[-1]:.4g} s, before {stop:.4g} s")
     stop = time[-1]
     start = stop - cycles * period
     if start < time[0]:
