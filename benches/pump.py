@@ -127,6 +127,23 @@ def deck(header, netlist, text, table):
     return "\n".join(lines)
 
 
+def plot(pfd, center, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    controls = sorted(pfd)
+    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=100)
+    axes.axhspan(0.9 * center * 1e6, 1.1 * center * 1e6, color="0.9", zorder=0)
+    axes.plot(controls, [pfd[control] * 1e6 for control in controls], marker="o", markersize=3, linewidth=1)
+    axes.set_xlabel("vtune_p - vtune_n (V)", fontsize=8)
+    axes.set_ylabel("average current (uA)", fontsize=8)
+    axes.set_title(f"pump bench, feedback {LAG * 1e12:.0f} ps late, {corner} (schematic)", fontsize=9)
+    axes.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def average(folder, name, cycles):
     settle, count = cycles
     try:
@@ -175,6 +192,7 @@ def main():
         offset = offset_ps(leak, gm)
     except PumpError as error:
         fail(str(error))
+    plot(pfd, center, os.path.join(folder, "pfd.png"), os.environ.get("SIGNOFF_CORNER", "tt"))
     conductance = max(abs(pfd[control] - center) / abs(control) for control in CONTROLS if control != 0.0)
 
     print(f"pfd_lag_ps = {LAG * 1e12:.0f}")
