@@ -36,6 +36,9 @@ Every attempt was run on a copy of the netlist with the pump bench's deck at thr
 | as above with L = 0.5, W = 20 switches, ideal 1.12 V | 2.3 | | | at 1.05 V the sinks leave saturation and the current at zero control doubles |
 | L = 0.5 switches, rail from a diode replica on 40 µA | 12 to 21 | | | the drivers draw about 90 µA from the rail and pull it down |
 | L = 0.3, W = 10 switches, rail from a 160 µA diode replica over res_high_po with 3.2 pF of MIM | 2.8 | 5.9 | 2.0 | a 75 ps offset between up and dn at ff_cold, and no headroom at ss_hot |
+| L = 0.5 switches, sinks (W 160) on their own diode, rail regulated from a replica sink and switch held at vdd/6.6, 9.8 pF of MIM | 1.1 | | | see below |
+
+The last variant was run at tt only, for 100 ns, because its rail takes about 100 ns to settle after the drivers start. Its conductance is close to the limit, but its current at zero control is 0.09, 13.3 and 21.0 µA with the feedback 0, 250 and 500 ps late, so the gain near zero phase error is about twice the gain further out. That nonlinearity was not traced, and the variant was not kept.
 
 ## Fix
 
