@@ -38,7 +38,7 @@ Every attempt was run on a copy of the netlist with the pump bench's deck at thr
 | L = 0.3, W = 10 switches, rail from a 160 µA diode replica over res_high_po with 3.2 pF of MIM | 2.8 | 5.9 | 2.0 | a 75 ps offset between up and dn at ff_cold, and no headroom at ss_hot |
 | L = 0.5 switches, sinks (W 160) on their own diode, rail regulated from a replica sink and switch held at vdd/6.6, 9.8 pF of MIM | 1.1 | | | see below |
 
-The last variant was run at tt only, for 100 ns, because its rail takes about 100 ns to settle after the drivers start. Its conductance is close to the limit, but its current at zero control is 0.09, 13.3 and 21.0 µA with the feedback 0, 250 and 500 ps late, so the gain near zero phase error is about twice the gain further out. That nonlinearity was not traced, and the variant was not kept.
+The last variant was run at tt only, for 100 ns, because its rail takes about 100 ns to settle after the drivers start. Its conductance is close to the limit, but its current at zero control is 0.09, 13.3 and 21.0 µA with the feedback 0, 250 and 500 ps late, so the gain near zero phase error is about twice the gain further out. The same variant with an ideal 1.09 V rail gives 0.04, 13.2 and 20.7 µA, so the rail is not the cause. With drivers of W 12 and 2 (the switches overlap at each crossing) in place of W 8 and 4, it gives 10.3 µA at 250 ps and 2.3 µS. With the original sinks on vbn and those drivers the current at 250 ps was 6.3 to 6.5 µA, as in the schematic, so the larger sinks are at least part of the cause. The variant was not kept.
 
 ## Fix
 
