@@ -20,7 +20,7 @@ Each steered sink feeds a node (ba, bb) through two switches whose gates swing t
 
 This was confirmed on a copy of the netlist in which the steering switches were driven from a lower rail, so that the conducting switch is saturated and the node sits at the rail less one gate-source voltage whatever the output is. The equivalent conductance at tt fell from 16 to 2.3 to 2.9 µS. The same runs showed what remains:
 
-- The static conductance of the stage, mostly the PMOS tops (L = 4) whose drains follow the outputs through the enable switches. It is about 0.6 µS at tt and larger at ss_hot, where a top at the high end of the range has only about 0.3 V across it.
+- The static conductance of the stage: 1.5 µS at tt and 2.1 µS at ss_hot in the schematic (DC, pump idle), and 0.6 µS at tt once the enable switches were removed. The PMOS tops (L = 4), whose drains follow the outputs, are the likely main part, and at ss_hot a top at the high end of the range has only about 0.3 V across it.
 - DIBL of the steering switches. With L = 0.15 the steered node moved by 48 mV between an output at 0.50 V and one at 1.34 V (5.7 µS in total). L = 0.3 or 0.5 reduced that to about 19 mV.
 - The share of current taken by each switch while both conduct at a crossing. The low-side switch leaves saturation there, so the share depends on the control.
 
@@ -30,7 +30,7 @@ Every attempt was run on a copy of the netlist with the pump bench's deck at thr
 
 | variant | tt (µS) | ss_hot (µS) | ff_cold (µS) | result |
 |---|---|---|---|---|
-| schematic | 15.9 | 19.8 | 14.4 | |
+| schematic | 16.0 | 19.8 | 14.4 | |
 | switch gates from an ideal 1.0 to 1.2 V source, enable switches kept | 2.8 to 2.9 | | | confirms the cause |
 | gating moved ahead of the drivers, enable switches removed, L = 0.15 switches, ideal 1.1 V | 5.7 | | | DIBL of the switches |
 | as above with L = 0.5, W = 20 switches, ideal 1.12 V | 2.3 | | | at 1.05 V the sinks leave saturation and the current at zero control doubles |
@@ -46,6 +46,6 @@ Not fixed yet. The PLL still locks, as a loop with a leaky integrator, with a st
 
 A stage that meets the limit needs all of the following:
 
-- A rail for the steering gates regulated by a replica of one sink and one switch, which holds the replica's source between the sink's saturation voltage and the lowest output less the switch's saturation voltage. At ss_hot that window is about 0.27 to 0.31 V with the present sinks.
+- A rail for the steering gates regulated by a replica of one sink and one switch, which holds the replica's source between the sink's saturation voltage and the lowest output less the switch's saturation voltage. At ss_hot that window is about 0.27 to 0.31 V with the present sinks (an estimate from the runs above).
 - Sinks at a lower overdrive (their own diode rather than vbn's), to widen that window.
 - Tops with more headroom or a cascode, so that their static conductance falls well below 0.75 µS at ss_hot.
