@@ -10,7 +10,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from risinj.pump import PumpError, cycle_average, flatness, offset_ps, transconductance, worst_magnitude  # noqa: E402
+from risinj.pump import PumpError, cycle_average, flatness, gain_change, offset_ps, transconductance, worst_magnitude  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 
 PERIOD = 4e-9
@@ -20,6 +20,8 @@ PFD_CYCLES = (2, 6)
 TRACK_CYCLES = (1, 2)
 # feedback lags the reference by one output period
 LAG = 250e-12
+# a shorter lag at zero control, for the gain near zero phase error
+NEAR_LAG = 100e-12
 CONTROLS = (-0.84, -0.42, 0.0, 0.42, 0.84)
 TRACK_INPUT = 0.02
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -46,6 +48,7 @@ def defines(text, cell):
 def runs():
     """Name, held control (V), feedback lag (s), tracking mode, tracking input (V), cycles to settle and to average."""
     table = [(f"pfd_{index}", control, LAG, 0, 0.0, PFD_CYCLES) for index, control in enumerate(CONTROLS)]
+    table += [("pfd_near", 0.0, NEAR_LAG, 0, 0.0, PFD_CYCLES)]
     table += [("trk_plus", 0.0, 0.0, 1, TRACK_INPUT, TRACK_CYCLES),
               ("trk_minus", 0.0, 0.0, 1, -TRACK_INPUT, TRACK_CYCLES)]
     table += [(f"leak_{name}", control, 0.0, 1, 0.0, TRACK_CYCLES)
@@ -190,6 +193,7 @@ def main():
         zero = (currents["trk_plus"] + currents["trk_minus"]) / 2
         leak = worst_magnitude([zero, currents["leak_minus"], currents["leak_plus"]])
         offset = offset_ps(leak, gm)
+        near_pct = gain_change(currents["pfd_near"], NEAR_LAG, center, LAG)
     except PumpError as error:
         fail(str(error))
     plot(pfd, center, os.path.join(folder, "pfd.png"), os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -203,6 +207,9 @@ def main():
     print(f"pfd_flat_pct = {worst_pct:+.3g}")
     print(f"pfd_worst_v = {worst_control:+.2f}")
     print(f"pfd_leak_us = {conductance * 1e6:.3g}")
+    print(f"pfd_near_lag_ps = {NEAR_LAG * 1e12:.0f}")
+    print(f"pfd_near_ua = {currents['pfd_near'] * 1e6:.4g}")
+    print(f"pfd_near_gain_pct = {near_pct:+.3g}")
     print(f"trk_gm_ns = {gm * 1e9:.4g}")
     print(f"trk_leak_na = {leak * 1e9:+.3g}")
     print(f"trk_leak_ps = {offset:+.3g}")

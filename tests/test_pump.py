@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.pump import PumpError, cycle_average, flatness, offset_ps, transconductance, worst_magnitude  # noqa: E402
+from risinj.pump import PumpError, cycle_average, flatness, gain_change, offset_ps, transconductance, worst_magnitude  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -157,3 +157,25 @@ def test_offset_needs_positive_gain():
         offset_ps(1e-9, 0.0)
     with pytest.raises(PumpError):
         offset_ps(1e-9, 1e-6, -16.5)
+
+
+def test_gain_change_known():
+    # 2 uA at 100 ps against 5 uA at 250 ps is the same gain
+    assert gain_change(2e-6, 100e-12, 5e-6, 250e-12) == pytest.approx(0.0)
+    assert gain_change(1e-6, 100e-12, 5e-6, 250e-12) == pytest.approx(-50.0)
+    assert gain_change(4e-6, 100e-12, 5e-6, 250e-12) == pytest.approx(100.0)
+
+
+def test_gain_change_keeps_the_sign_of_the_current():
+    assert gain_change(-1.6e-6, 100e-12, -5e-6, 250e-12) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("arguments", [
+    (2e-6, 250e-12, 5e-6, 100e-12),
+    (2e-6, 0.0, 5e-6, 250e-12),
+    (2e-6, 100e-12, 0.0, 250e-12),
+    (float("nan"), 100e-12, 5e-6, 250e-12),
+])
+def test_gain_change_bad_points_fail(arguments):
+    with pytest.raises(PumpError):
+        gain_change(*arguments)

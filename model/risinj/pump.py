@@ -88,3 +88,16 @@ def offset_ps(leakage, gm, slope_mv_per_ps=DETECTOR_SLOPE):
     if not gm > 0 or not slope_mv_per_ps > 0:
         raise PumpError("transconductance and detector slope must be positive")
     return leakage / (gm * slope_mv_per_ps * 1e-3)
+
+
+def gain_change(near_current, near_lag, far_current, far_lag):
+    """Change of the PFD gain (current per lag) at the near lag against the far lag, in percent."""
+    values = [float(near_current), float(near_lag), float(far_current), float(far_lag)]
+    if not all(np.isfinite(values)):
+        raise PumpError("a current or lag is not finite")
+    if not 0 < near_lag < far_lag:
+        raise PumpError("the lags must be positive and the near lag the shorter")
+    far_gain = far_current / far_lag
+    if far_gain == 0:
+        raise PumpError("no current at the far lag")
+    return (near_current / near_lag / far_gain - 1) * 100
