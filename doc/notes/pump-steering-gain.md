@@ -6,13 +6,13 @@ On a pump-only testbench at tt (bias, pfd, cpump and lpf, the feedback clock lag
 
 The pump bench measures the same effect with the control held. It holds vtune_p − vtune_n with a floating source, drives the real pfd with a feedback clock 250 ps behind the reference, and averages the current into the held control over whole reference cycles. With the schematic as it stands, `signoff sim signoff/risinj.toml pump --corner CORNER` gives:
 
-| corner | current at zero control (µA) | at −0.84 V (µA) | at +0.84 V (µA) | worst deviation | equivalent conductance (µS) |
-|---|---|---|---|---|---|
-| tt | 6.40 | 19.87 | −6.77 | +210% | 16.0 |
-| ss_hot | 6.54 | 23.14 | −9.64 | +254% | 19.8 |
-| ff_cold | 6.58 | 18.71 | −5.42 | +184% | 14.4 |
+| corner | current at zero control (µA) | at −0.84 V (µA) | at +0.84 V (µA) | worst deviation | equivalent conductance (µS) | at 100 ps, zero control (µA) | gain at 100 ps against 250 ps |
+|---|---|---|---|---|---|---|---|
+| tt | 6.40 | 19.87 | −6.77 | +210% | 16.0 | 2.75 | +7.5% |
+| ss_hot | 6.54 | 23.14 | −9.64 | +254% | 19.8 | 2.84 | +8.3% |
+| ff_cold | 6.58 | 18.71 | −5.42 | +184% | 14.4 | 2.86 | +8.8% |
 
-The limit is ±10% at every corner. At a 250 ps lag that allows about 0.75 µS.
+The limit is ±10% at every corner. At a 250 ps lag that allows about 0.75 µS. The bench also runs the feedback 100 ps late at zero control (pfd_near_ua) and prints how far the gain there (current per lag) is from the gain at 250 ps (pfd_near_gain_pct), so that the loop gain near lock is known.
 
 ## Cause
 
@@ -40,12 +40,53 @@ Every attempt was run on a copy of the netlist with the pump bench's deck at thr
 
 The last variant was run at tt only, for 100 ns, because its rail takes about 100 ns to settle after the drivers start. Its conductance is close to the limit, but its current at zero control is 0.09, 13.3 and 21.0 µA with the feedback 0, 250 and 500 ps late, so the gain near zero phase error is about twice the gain further out. The same variant with an ideal 1.09 V rail gives 0.04, 13.2 and 20.7 µA, so the rail is not the cause. With drivers of W 12 and 2 (the switches overlap at each crossing) in place of W 8 and 4, it gives 10.3 µA at 250 ps and 2.3 µS. With the original sinks on vbn and those drivers the current at 250 ps was 6.3 to 6.5 µA, as in the schematic, so the larger sinks are at least part of the cause. The variant was not kept.
 
+## Cascoded steering
+
+The variant that removes the cause puts an NMOS cascode (W 40, L 1) between each steering switch and its enable switch. The switch pair and the sink then sit at a fixed node, about 0.2 to 0.25 V, whatever the outputs are, and only the cascode's drain follows the output. Its gate (vcas) comes from a diode at the cascodes' current density on 17 µA over res_high_po (L 55), decoupled by 0.8 pF of MIM. The sinks are W 160, L 2 on their own diode (W 32, L 2, 20 µA from pb), which lowers their saturation voltage from 0.24 to 0.18 V at ss_hot so that the window of the steered node stays open at the lowest output (0.435 V at ss_hot).
+
+`signoff sim signoff/risinj.toml pump --corner CORNER` on cells/cpump.sch with this variant drawn gives:
+
+| corner | current at zero control (µA) | at −0.84 V (µA) | at +0.84 V (µA) | worst deviation | equivalent conductance (µS) | gain at 100 ps against 250 ps | trk_gm (nS) | tracking leakage (nA) | timing offset (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.66 | 5.63 | 3.73 | +20.8% | 1.15 | −9.4% | 982 | −1.35 | −0.083 |
+| ss_hot | 5.05 | 7.05 | 3.26 | +39.8% | 2.39 | −5.3% | 854 | −2.01 | −0.142 |
+| ff_cold | 4.61 | 5.33 | 3.88 | −15.8% | 0.87 | −9.5% | 1228 | −1.38 | −0.068 |
+
+The same command on the schematic as committed gives −1.21, −1.76 and −1.28 nA (−0.074, −0.125 and −0.063 ps) of tracking leakage and the transconductance above, unchanged. The conductance falls by a factor of 8 to 17, but the variant is not committed, for two reasons:
+
+- The tracking leakage rises by 0.1 to 0.25 nA at every corner. With the reference and feedback held still, the variant gives the same symmetric ±1.76 nA at ss_hot as the schematic, so the extra part comes from the PFD pulses steering the parked sinks. Its path was not found.
+- The current at 250 ps is 23 to 30% lower than in the schematic (4.66 against 6.40 µA at tt), so the PFD gain falls by that much. Its cause was not analysed.
+
+The enable step was compared on a plain deck (pump bench sources, control free, feedback on time, pump_en rising at 60 ns, 40 ns after it). The variant does not make it worse:
+
+| corner | differential step, schematic (mV) | differential step, variant (mV) | common mode min and max, schematic (V) | common mode min and max, variant (V) |
+|---|---|---|---|---|
+| tt | +7.9 / −5.2 | +7.6 / −4.9 | 0.13 / 0.95 | 0.18 / 1.01 |
+| ss_hot | +7.0 / −4.8 | +6.6 / −4.2 | 0.13 / 0.90 | 0.18 / 0.95 |
+| ff_cold | +9.4 / −5.5 | +9.2 / −6.0 | 0.13 / 0.99 | 0.18 / 1.07 |
+
+Held (pump_en low) at tt, the differential control of the variant settles to 3.4 µV in the first 100 ns after the clocks start and then drifts by 0.07 µV in 200 ns, against 0.08 µV and 0.005 µV in the schematic. A longer hold was not run on this variant.
+
+What remains of the conductance was split in the operating point at ±0.84 V (pump enabled, ss_hot). With the first cascoded variant (sinks W 80, cascodes L 0.5), the PMOS tops give 1.78 µS, the common-mode sinks 0.34 µS and the sinks through their cascodes 0.17 µS. The tops have 0.25 to 0.37 V across them at the high output, close to their saturation voltage of 0.28 V.
+
+### Further variants
+
+Each was run on a copy of the netlist with the pump bench's deck at −0.84, 0 and +0.84 V (three cycles to settle, eight to average), as the conductance between the two ends.
+
+| variant | tt (µS) | ss_hot (µS) | ff_cold (µS) | result |
+|---|---|---|---|---|
+| NMOS cascodes W 40, L 0.5, sinks W 80, L 2 on their own diode | 1.41 | 2.99 | | first cascoded steering |
+| as above, sinks W 160 (the variant above) | 1.11 | 2.23 | | |
+| enable PMOS turned into a cascode of the top (gate at a replica bias while enabled, at vdd while idle), W 160, L 1, common-mode sinks cascoded | 0.59 | 1.55 | | |
+| as above, top cascode W 160, L 0.5 | | 1.38 | | |
+| as above, top cascode W 320, L 1 | 0.44 | 1.16 | 0.46 | see below |
+| separate top cascodes (W 320, L 1) on a fixed gate, enable switches W 80 kept | | 1.39 | | see below |
+| top cascode W 320, L 1, and 3 µA drawn from each NMOS cascode source so that none turns off | | 8.7 | | much worse |
+
+The top cascode that doubles as the enable switch came closest (+8.1% at tt, −9.0% on the pump bench at tt, +21% at ss_hot), but its 5 pF of gate has to swing from vdd to the bias at enable through the replica's 21 µA. The common mode then fell to 0.01 V and had not recovered 40 ns after enable. Its gain at 50 ps was also 21% below its gain at 250 ps. With separate top cascodes on a fixed gate and the enable switches kept, the common mode rose to 1.23 V after enable and was still 0.13 V high after 40 ns, and the differential step grew to −9.5 mV. Neither was kept.
+
 ## Fix
 
-Not fixed yet. The PLL still locks, as a loop with a leaky integrator, with a static phase error at the PFD that grows with the control voltage. The whole-deck acquisition at tt therefore starts from a control placed near 4 GHz by the free-running measurement.
+Not fixed yet. The schematic is unchanged. The PLL still locks, as a loop with a leaky integrator, with a static phase error at the PFD that grows with the control voltage. The whole-deck acquisition at tt therefore starts from a control placed near 4 GHz by the free-running measurement.
 
-A stage that meets the limit needs all of the following:
-
-- A rail for the steering gates regulated by a replica of one sink and one switch, which holds the replica's source between the sink's saturation voltage and the lowest output less the switch's saturation voltage. At ss_hot that window is about 0.27 to 0.31 V with the present sinks (an estimate from the runs above).
-- Sinks at a lower overdrive (their own diode rather than vbn's), to widen that window.
-- Tops with more headroom or a cascode, so that their static conductance falls well below 0.75 µS at ss_hot.
+The cascoded steering above is the step to take once the extra tracking leakage is traced and the lost PFD gain is explained or restored. After it, the tops set the remaining conductance at ss_hot, and a top cascode needs an enable path that does not move its gate.
