@@ -52,20 +52,19 @@ The variant that removes the cause puts an NMOS cascode (W 40, L 1) between each
 | ss_hot | 5.05 | 7.05 | 3.26 | +39.8% | 2.39 | −5.3% | 854 | −2.01 | −0.142 |
 | ff_cold | 4.61 | 5.33 | 3.88 | −15.8% | 0.87 | −9.5% | 1228 | −1.38 | −0.068 |
 
-The same command on the schematic as committed gives −1.21, −1.76 and −1.28 nA (−0.074, −0.125 and −0.063 ps) of tracking leakage and the transconductance above, unchanged. The conductance falls by a factor of 8 to 17, but the variant is not committed, for two reasons:
+The same command on the schematic as committed gives −1.21, −1.76 and −1.28 nA (−0.074, −0.125 and −0.063 ps) of tracking leakage and the same transconductance. The conductance falls by a factor of 8 to 17, but the variant is not committed, because its cascode sources give it a slow memory:
 
-- The tracking leakage rises by 0.1 to 0.25 nA at every corner. With the reference and feedback held still, the variant gives the same symmetric ±1.76 nA at ss_hot as the schematic, so the extra part comes from the PFD pulses steering the parked sinks. Its path was not found.
-- The current at 250 ps is 23 to 30% lower than in the schematic (4.66 against 6.40 µA at tt), so the PFD gain falls by that much. Its cause was not analysed.
+- An off cascode leaves its source node (with the cascode's gate capacitance, about 0.25 pF) floating. The node is pulled down by the sink when its switch turns on and recharged from the output in subthreshold when it turns off, which takes many reference cycles. At tt the current at 250 ps is 4.69, 4.80 and 4.91 µA after 3, 15 and 60 cycles of settling (ss_hot 5.07 and 5.23 µA after 3 and 30), against 6.40 µA in the schematic, so the PFD gain is 23 to 30% low and still creeping. Cascodes of W 10, L 0.5 bring it to 5.55 µA at tt, but the conductance at ss_hot rises to 3.8 µS because the steered node has less headroom.
+- The higher tracking leakage above is the same effect in the bench, not a steady leakage. Its tracking runs average two cycles after one cycle of settling. With 5 or 12 cycles of settling the variant gives ±1.7 to 1.8 nA at ±0.84 V and 17.1 nA for ±20 mV at ss_hot, as the schematic does, and with the clocks held still it gives the same from the start.
+- Held (pump_en low, clocks running), the differential control of the variant settles to 3.5 µV (tt) and 4.9 µV (ss_hot) in the first 400 ns after the clocks start and then drifts by 0.007 and 0.015 µV from 400 to 800 ns. The schematic settles to 0.08 and 0.27 µV and drifts by 0.003 µV. The drift was not followed further.
 
-The enable step was compared on a plain deck (pump bench sources, control free, feedback on time, pump_en rising at 60 ns, 40 ns after it). The variant does not make it worse:
+The enable step was compared on a plain deck (pump bench sources, control free, feedback on time, pump_en rising at 60 ns, extremes over the 40 ns that follow). The variant does not make it worse:
 
 | corner | differential step, schematic (mV) | differential step, variant (mV) | common mode min and max, schematic (V) | common mode min and max, variant (V) |
 |---|---|---|---|---|
 | tt | +7.9 / −5.2 | +7.6 / −4.9 | 0.13 / 0.95 | 0.18 / 1.01 |
 | ss_hot | +7.0 / −4.8 | +6.6 / −4.2 | 0.13 / 0.90 | 0.18 / 0.95 |
 | ff_cold | +9.4 / −5.5 | +9.2 / −6.0 | 0.13 / 0.99 | 0.18 / 1.07 |
-
-Held (pump_en low) at tt, the differential control of the variant settles to 3.4 µV in the first 100 ns after the clocks start and then drifts by 0.07 µV in 200 ns, against 0.08 µV and 0.005 µV in the schematic. A longer hold was not run on this variant.
 
 What remains of the conductance was split in the operating point at ±0.84 V (pump enabled, ss_hot). With the first cascoded variant (sinks W 80, cascodes L 0.5), the PMOS tops give 1.78 µS, the common-mode sinks 0.34 µS and the sinks through their cascodes 0.17 µS. The tops have 0.25 to 0.37 V across them at the high output, close to their saturation voltage of 0.28 V.
 
@@ -89,4 +88,4 @@ The top cascode that doubles as the enable switch came closest (+8.1% at tt, −
 
 Not fixed yet. The schematic is unchanged. The PLL still locks, as a loop with a leaky integrator, with a static phase error at the PFD that grows with the control voltage. The whole-deck acquisition at tt therefore starts from a control placed near 4 GHz by the free-running measurement.
 
-The cascoded steering above is the step to take once the extra tracking leakage is traced and the lost PFD gain is explained or restored. After it, the tops set the remaining conductance at ss_hot, and a top cascode needs an enable path that does not move its gate.
+The cascoded steering above is the step to take once its cascode sources are kept from floating, so that the PFD gain and the hold are restored. The one try at a keep-alive current (3 µA per cascode, above) made the conductance worse and was not analysed, and smaller cascodes cost headroom. After it, the tops set the remaining conductance at ss_hot, and a top cascode needs an enable path that does not move its gate.
