@@ -81,6 +81,7 @@ Each was run on a copy of the netlist with the pump bench's deck at −0.84, 0 a
 | as above, top cascode W 320, L 1 | 0.44 | 1.16 | 0.46 | see below |
 | separate top cascodes (W 320, L 1) on a fixed gate, enable switches W 80 kept | | 1.39 | | see below |
 | top cascode W 320, L 1, and 3 µA drawn from each NMOS cascode source so that none turns off | | 8.7 | | much worse |
+| the variant above with 1.5 µA drawn from each cascode source (W 2.4, L 2 on the sink diode) | | 2.62 | | current at 250 ps 4.91 µA at tt, so the floating sources are not the whole loss |
 
 The top cascode that doubles as the enable switch came closest (+8.1% at tt, −9.0% on the pump bench at tt, +21% at ss_hot), but its 5 pF of gate has to swing from vdd to the bias at enable through the replica's 21 µA. The common mode then fell to 0.01 V and had not recovered 40 ns after enable. Its gain at 50 ps was also 21% below its gain at 250 ps. With separate top cascodes on a fixed gate and the enable switches kept, the common mode rose to 1.23 V after enable and was still 0.13 V high after 40 ns, and the differential step grew to −9.5 mV. Neither was kept.
 
@@ -88,4 +89,4 @@ The top cascode that doubles as the enable switch came closest (+8.1% at tt, −
 
 Not fixed yet. The schematic is unchanged. The PLL still locks, as a loop with a leaky integrator, with a static phase error at the PFD that grows with the control voltage. The whole-deck acquisition at tt therefore starts from a control placed near 4 GHz by the free-running measurement.
 
-The cascoded steering above is the step to take once its cascode sources are kept from floating, so that the PFD gain and the hold are restored. The one try at a keep-alive current (3 µA per cascode, above) made the conductance worse and was not analysed, and smaller cascodes cost headroom. After it, the tops set the remaining conductance at ss_hot, and a top cascode needs an enable path that does not move its gate.
+The cascoded steering above is the step to take once its loss of PFD gain and its slow settling are understood and removed. A keep-alive current of 1.5 µA per cascode restored only a little of the gain (4.91 µA at tt) and raised the conductance, so part of the loss has another cause, not found yet. Smaller cascodes cost headroom. After it, the tops set the remaining conductance at ss_hot, and a top cascode needs an enable path that does not move its gate.
