@@ -74,7 +74,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l37 lab=ck_b}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=ck_n}
 C {lab_pin.sym} 620 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l40 lab=vss}
-T {ck_n delayed to centre the latch window} 630 240 0 0 0.2 0.2 {}
+T {ck_n delayed to centre its stable window on the strobe} 630 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MPk1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l42 lab=ck_n}
@@ -93,11 +93,6 @@ C {lab_pin.sym} 1480 300 0 0 {name=l50 lab=ck_b}
 C {lab_pin.sym} 1520 330 0 0 {name=l51 lab=ck_d}
 C {lab_pin.sym} 1520 300 0 0 {name=l52 lab=vdd}
 T {p 2.5x n for equal edges} 1530 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlxtp_1.sym} 1800 300 0 0 {name=xmaster VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1710 290 0 0 {name=l53 lab=ck_d}
-C {lab_pin.sym} 1710 310 0 0 {name=l54 lab=trk}
-C {lab_pin.sym} 1890 290 0 0 {name=l55 lab=pol_m}
-T {closes as trk falls, no clock buffer} 1830 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxbn_1.sym} 2100 300 0 0 {name=xslave VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2010 290 0 0 {name=l56 lab=pol_m}
 C {lab_pin.sym} 2010 310 0 0 {name=l57 lab=trk}
@@ -176,7 +171,34 @@ C {lab_pin.sym} 720 960 0 0 {name=lw7b lab=vss}
 C {devices/capa.sym} 840 930 0 0 {name=Cw8 m=1 value=1f}
 C {lab_pin.sym} 840 900 0 0 {name=lw8a lab=pol_m}
 C {lab_pin.sym} 840 960 0 0 {name=lw8b lab=vss}
+C {devices/capa.sym} 1080 930 0 0 {name=Cw10 m=1 value=1f}
+C {lab_pin.sym} 1080 900 0 0 {name=lw10a lab=pol_s}
+C {lab_pin.sym} 1080 960 0 0 {name=lw10b lab=vss}
 C {devices/capa.sym} 960 930 0 0 {name=Cw9 m=1 value=1f}
 C {lab_pin.sym} 960 900 0 0 {name=lw9a lab=pol_b}
 C {lab_pin.sym} 960 960 0 0 {name=lw9b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MTn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l100 lab=ck_d}
+C {lab_pin.sym} 1780 1200 0 0 {name=l101 lab=trk}
+C {lab_pin.sym} 1820 1230 0 0 {name=l102 lab=pol_s}
+C {lab_pin.sym} 1820 1200 0 0 {name=l103 lab=vss}
+T {samples ck_d, opens as trk falls, small load for a short lag} 1830 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MTp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 0 {name=l104 lab=pol_s}
+C {lab_pin.sym} 2080 1200 0 0 {name=l105 lab=trk_b}
+C {lab_pin.sym} 2120 1230 0 0 {name=l106 lab=ck_d}
+C {lab_pin.sym} 2120 1200 0 0 {name=l107 lab=vdd}
+T {transmission gate, no latch delay} 2130 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNk3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=pol_m}
+C {lab_pin.sym} 1180 1200 0 0 {name=l109 lab=pol_s}
+C {lab_pin.sym} 1220 1230 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 1220 1200 0 0 {name=l111 lab=vss}
+T {restores the held level} 1230 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=MPk3 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 1480 1200 0 0 {name=l113 lab=pol_s}
+C {lab_pin.sym} 1520 1230 0 0 {name=l114 lab=pol_m}
+C {lab_pin.sym} 1520 1200 0 0 {name=l115 lab=vdd}
+T {p 2.5x n for equal edges} 1530 1140 0 0 0.2 0.2 {}
 T {estimated wire loads, 1 ff on each inner net} 0 840 0 0 0.2 0.2 {}
