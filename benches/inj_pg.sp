@@ -27,13 +27,19 @@ let half = v(vdd)[0]/2
 let high = v(vdd)[0]*0.8
 let low = v(vdd)[0]*0.2
 meas tran refc_edge when v(refc)=$&half rise=1
-meas tran inj_rise when v(inj_g)=$&half rise=1
-meas tran inj_fall when v(inj_g)=$&half fall=1
+meas tran inj_start when v(inj_g)=0.2 rise=1
+let peak_end = inj_start + 100e-12
+meas tran inj_top max v(inj_g) from=$&inj_start to=$&peak_end
+let level = inj_top/2
+meas tran inj_rise when v(inj_g)=$&level rise=1
+meas tran inj_fall when v(inj_g)=$&level fall=1
 meas tran trk_rise when v(trk)=$&half rise=1
 meas tran trk_fall when v(trk)=$&half fall=1
 meas tran inj_peak max v(inj_g) from=$&inj_rise to=$&inj_fall
-meas tran inj_r20 when v(inj_g)=$&low rise=1
-meas tran inj_r80 when v(inj_g)=$&high rise=1
+let inj_low = inj_top*0.2
+let inj_high = inj_top*0.8
+meas tran inj_r20 when v(inj_g)=$&inj_low rise=1
+meas tran inj_r80 when v(inj_g)=$&inj_high rise=1
 meas tran trk_f80 when v(trk)=$&high fall=1
 meas tran trk_f20 when v(trk)=$&low fall=1
 
@@ -50,5 +56,7 @@ echo "trk_width_ps = $&trk_width_ps"
 echo "trk_fall_ps = $&trk_fall_ps"
 echo "skew_ps = $&skew_ps"
 echo "refc_to_inj_ps = $&refc_to_inj_ps"
+meas tran vreg_v avg v(xpg.vreg) from=0 to=0.4n
+echo "vreg_v = $&vreg_v"
 .endc
 .end

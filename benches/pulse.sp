@@ -1,6 +1,6 @@
 pulse generator and sampler, timing and held voltage
 
-.param fref=250e6 ftank=4e9 tedge=50p tz=12.9n ckdelay=40p
+.param fref=250e6 ftank=4e9 tedge=50p tz=12.9n ckr=40p ckf=40p state=0
 .option method=trap
 
 vsup vdd 0 {vdd}
@@ -24,14 +24,15 @@ xsw swd inj_g swd 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 vsw swcm 0 0.6
 rsw swcm swd 50
 
-* tank stand-in, zero crossing of tank_p - tank_n rising at tz
-vtp tpsrc 0 sin(0.6 0.6 {ftank} 0 0 {-360*ftank*tz})
-vtn tnsrc 0 sin(0.6 -0.6 {ftank} 0 0 {-360*ftank*tz})
+* tank stand-in, zero crossing of tank_p - tank_n at tz, rising in state 0 and falling in state 1
+vtp tpsrc 0 sin(0.6 {0.6-1.2*state} {ftank} 0 0 {-360*ftank*tz})
+vtn tnsrc 0 sin(0.6 {-0.6+1.2*state} {ftank} 0 0 {-360*ftank*tz})
 rtp tpsrc tank_p 50
 rtn tnsrc tank_n 50
 
-* ck_n from tank_buf, rising ckdelay after the rising crossing
-vck cksrc 0 pulse(0 {vdd} {tz+ckdelay-10p} 20p 20p {0.5/ftank-20p} {1/ftank})
+* ck_n from tank_buf follows tank_n, so it rises ckr after a falling crossing of
+* tank_p - tank_n and falls ckf after a rising one; it starts a few cycles early
+vck cksrc 0 pulse(0 {vdd} {tz+ckr-10p+125p-125p*state-12n} 20p 20p {125p+ckf-ckr-20p} {1/ftank})
 rck cksrc ck_n 100
 
 xsmp tank_p tank_n trk ck_n vs_p vs_n pol vdd 0 sampler
@@ -44,15 +45,18 @@ set num_threads=1
 
 * the hold and vs nodes start from an arbitrary operating point, so the
 * fourth reference edge is measured, by which time the sample has settled
-tran 0.5p 13.5n 0 1p
+tran 0.5p 14.5n 0 1p
 let half = v(vdd)[0]/2
 meas tran ref_edge when v(ref)=$&half rise=4
-meas tran inj_rise when v(inj_g)=$&half rise=4
-meas tran inj_fall when v(inj_g)=$&half fall=4
+meas tran inj_start when v(inj_g)=0.2 rise=4
+let peak_end = inj_start + 100e-12
+meas tran inj_peak max v(inj_g) from=$&inj_start to=$&peak_end
+let level = inj_peak/2
+meas tran inj_rise when v(inj_g)=$&level rise=4
+meas tran inj_fall when v(inj_g)=$&level fall=4
 meas tran trk_rise when v(trk)=$&half rise=4
 meas tran trk_fall when v(trk)=$&half fall=4
 let centre = (inj_rise + inj_fall)/2
-meas tran inj_peak max v(inj_g) from=$&inj_rise to=$&inj_fall
 let inj_width_ps = (inj_fall - inj_rise)*1e12
 let trk_width_ps = (trk_fall - trk_rise)*1e12
 let skew_ps = (trk_fall - centre)*1e12
@@ -69,13 +73,15 @@ let zero = centre - 8e-12
 set lead = "$&zero"
 let zero = centre + 8e-12
 set lag = "$&zero"
-let zero = centre + 300e-12
+let zero = centre + 1e-9
 set probe = "$&zero"
 set half = "$&half"
 
+* state 0: rising crossing on the pulse centre
+alterparam state = 0
 alterparam tz = $lead
 reset
-tran 0.5p 13.5n 0 1p
+tran 0.5p 14.5n 0 1p
 let vdiff = v(vs_p) - v(vs_n)
 meas tran held_lead find vdiff at=$probe
 meas tran pol_lead find v(pol) at=$probe
@@ -86,7 +92,7 @@ set pol_lead = "$&value"
 
 alterparam tz = $lag
 reset
-tran 0.5p 13.5n 0 1p
+tran 0.5p 14.5n 0 1p
 let vdiff = v(vs_p) - v(vs_n)
 meas tran held_lag find vdiff at=$probe
 meas tran pol_lag find v(pol) at=$probe
@@ -98,10 +104,41 @@ let offset_ps = -held_mv/slope_mv_ps
 
 echo "held_lead_mv = $held_lead_mv"
 echo "held_lag_mv = $&held_lag_mv"
-echo "held_mv = $&held_mv"
 echo "slope_mv_ps = $&slope_mv_ps"
 echo "offset_ps = $&offset_ps"
 echo "pol_lead = $pol_lead"
 echo "pol_lag = $&pol"
+
+* state 1, 125 ps away: falling crossing on the centre, where pol must flip the held voltage
+alterparam state = 1
+alterparam tz = $lead
+reset
+tran 0.5p 14.5n 0 1p
+let vdiff = v(vs_p) - v(vs_n)
+meas tran held_lead find vdiff at=$probe
+meas tran pol_lead find v(pol) at=$probe
+let value = held_lead*1e3
+set held_lead_mv = "$&value"
+let value = pol_lead > $half
+set pol_lead = "$&value"
+
+alterparam tz = $lag
+reset
+tran 0.5p 14.5n 0 1p
+let vdiff = v(vs_p) - v(vs_n)
+meas tran held_lag find vdiff at=$probe
+meas tran pol_lag find v(pol) at=$probe
+let held_lag_mv = held_lag*1e3
+let pol = pol_lag > $half
+let slope_mv_ps = (held_lag_mv - $held_lead_mv)/16
+let held_mv = (held_lag_mv + $held_lead_mv)/2
+let offset_ps = -held_mv/slope_mv_ps
+
+echo "held_lead_other_mv = $held_lead_mv"
+echo "held_lag_other_mv = $&held_lag_mv"
+echo "slope_other_mv_ps = $&slope_mv_ps"
+echo "offset_other_ps = $&offset_ps"
+echo "pol_lead_other = $pol_lead"
+echo "pol_lag_other = $&pol"
 .endc
 .end
