@@ -214,8 +214,8 @@ C {devices/capa.sym} 1200 930 0 0 {name=Cw11 m=1 value=1f}
 C {lab_pin.sym} 1200 900 0 0 {name=lw11a lab=trk_t}
 C {lab_pin.sym} 1200 960 0 0 {name=lw11b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNk2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l150 lab=ck_d}
-C {lab_pin.sym} 1180 300 0 0 {name=l151 lab=ck_b}
+C {lab_pin.sym} 1220 270 0 0 {name=l160 lab=ck_d}
+C {lab_pin.sym} 1180 300 0 0 {name=l161 lab=ck_b}
 C {lab_pin.sym} 1220 330 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l143 lab=vss}
 T {second half of the ck_n delay} 1230 240 0 0 0.2 0.2 {}
