@@ -16,4 +16,22 @@ The switches are nfet_01v8_lvt (W 16 µm), and trk is placed 20 ps after the inj
 | ss_hot | 26.0 | 3.5 | -23.4 |
 | ff_cold | 18.0 | -3.2 | -16.2 |
 
-The offset is still 3.5 ps at ss_hot and -3.2 ps at ff_cold, because the designed skew scales with the inverter delay while the sampler's lead does not. A skew built from a replica of the track switch would track better. The slope is 57% of the ideal 30 mV/ps at tt, because the channel charge of the switch depends on the side voltage and acts as a gain error.
+The offset is still 3.5 ps at ss_hot and -3.2 ps at ff_cold, because the designed skew scales with the inverter delay while the sampler's lead does not. The slope is 57% of the ideal 30 mV/ps at tt, because the channel charge of the switch depends on the side voltage and acts as a gain error.
+
+## Skew recentred
+
+Not fixed. The lead (skew less offset) is 19.6, 22.0 and 21.9 ps at tt, ss_hot and ff_cold, about 12% over tt at both ends, while the skew from the h chain moves by 1.29 and 0.89 times its tt value. No skew built from inverter delays follows the lead, so the h chain was only resized (MNh1 1.8 µm, MPh1 4.5 µm) to share the error between the two ends. A skew that is the same at every corner would leave about ±1.2 ps, and only a replica of the track switch, or a loop that measures the sampling instant, gives that.
+
+benches/pulse.sp now drives ck_n with the sense tank_buf gives it (rising after a falling crossing), reads the inj_g edges at half its own peak and pol 1 ns after the centre, and repeats the lead and lag runs in the second lock state, where a falling crossing sits on the centre.
+
+| corner | skew_ps before | offset_ps before | skew_ps | offset_ps | offset_other_ps | slope_mv_ps | slope_other_mv_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 22.3 | +3.4 | 20.9 | +1.12 | +1.12 | −16.6 | −17.3 |
+| ss_hot | 28.6 | +6.7 | 27.0 | +4.35 | +4.03 | −22.5 | −23.6 |
+| ff_cold | 19.8 | −1.3 | 18.5 | −3.04 | −3.02 | −16.0 | −16.2 |
+
+The held voltage has the same sign against the crossing offset in both lock states at every corner, so tracking keeps negative feedback in either state. pol is low in the first state and high in the second.
+
+The slope at ss_hot is 1.35 times its tt value, against the ±10% that the tracking gain needs, and it was not worked on.
+
+The "before" columns are the committed design on the earlier bench, and the others are the present schematic on the present bench. Each figure comes from `ngspice -b pulse_CORNER.sp` in a run folder under build/run, where the deck is the corner's model section of libs.tech/combined/sky130.lib.spice (with res and cap high at ss_hot and low at ff_cold), `.temp`, `.param vdd`, the kit's standard cells and the build/xschem netlists, followed by benches/pulse.sp from its second line. The stand-in tank is 0.6 V about a 0.6 V common mode, while the oscillator's common mode is 0.62 to 0.73 V, so the det bench on the real tank will read other offsets.
