@@ -56,7 +56,5 @@ echo "trk_width_ps = $&trk_width_ps"
 echo "trk_fall_ps = $&trk_fall_ps"
 echo "skew_ps = $&skew_ps"
 echo "refc_to_inj_ps = $&refc_to_inj_ps"
-meas tran vreg_v avg v(xpg.vreg) from=0 to=0.4n
-echo "vreg_v = $&vreg_v"
 .endc
 .end

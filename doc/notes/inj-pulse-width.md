@@ -16,4 +16,4 @@ The figures are from benches/pulse.sp.
 
 Not fixed. The width needs a trim (a switched load on the delayed step, set from the logic per corner) or a stage starved by a current from the bias cell, which would add a port to pulse_gen. Note that the wider pulse at ss_hot partly offsets the weaker switch there, so β should be checked before the width is trimmed.
 
-A gate level regulated against a replica of the switch was tried and not kept (see inj-gate-level.md).
+A gate level regulated against a replica of the switch was tried and not kept (see the note "Injection strength from a regulated gate level").

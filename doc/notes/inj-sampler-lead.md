@@ -4,7 +4,7 @@
 
 With trk falling at the inj_g centre, the held voltage nulled about 16 ps before the centre. Three effects add up. The hold node lags the tank by the switch time constant (about 5 ps), which hardly changes with the switch width because the channel and junctions of the switch load the node as much as the 10 fF MIM does. The switch stops conducting when trk is still near 1.2 V, before its 50% point. The first NMOS-only switch could not pass a tank side above about 1.1 V, so the hold node also started each window far from the tank.
 
-Two bench faults hid the cause at first. The polarity latch resolved late (see inj-polarity-latch.md) and flipped the chopper, and a single sample read the isolated vs nodes' arbitrary start value.
+Two bench faults hid the cause at first. The polarity latch resolved late (see the note "Polarity latch") and flipped the chopper, and a single sample read the isolated vs nodes' arbitrary start value.
 
 ## Fix
 
