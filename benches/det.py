@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Detector and pump bench: static timing offset of the sampler and the tracking pump."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from risinj.detector import DetectorError, analyse, read_sweep  # noqa: E402
+from risinj.wave import WaveError, read_wrdata  # noqa: E402
+
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+F_TANK = 4e9
+REF_PERIOD = 4e-9
+REF_DELAY = 0.5e-9
+# tank swing (differential peak) and common mode of the loaded tank at the band for 4 GHz,
+# from the oscillator bench (schematic) at each corner
+SWING = {"tt": 0.84, "ss_hot": 0.81, "ff_cold": 0.88}
+COMMON = {"tt": 0.72, "ss_hot": 0.75, "ff_cold": 0.70}
+TANK_SOURCE = 50
+# tank crossing against the pulse centre at the three points (ps)
+PHASES = (-4.0, 0.0, 4.0)
+CYCLES = 4
+# held voltage range of the pump sweep (V)
+SWEEP = 0.2
+STEP = 5e-12
+PROBES = ["v(inj_g)", "v(vs_p)", "v(vs_n)"]
+
+
+def fail(message):
+    print(f"det bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def netlist_text(path):
+    text = open(path).read()
+    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
+        name = os.path.join(os.path.dirname(path), name)
+        if os.path.exists(name) and name.endswith((".spice", ".sp", ".cir")):
+            text += open(name).read()
+    return text
+
+
+def defines(text, cell):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
+def deck(header, netlist, text, swing, common):
+    stop = REF_DELAY + CYCLES * REF_PERIOD + 0.2e-9
+    lines = ["* det bench: ref_rx, pulse_gen, sampler and cpump on a sinusoidal tank",
+             f'.include "{header}"',
+             f'.include "{netlist}"']
+    if not defines(text, "sky130_fd_sc_hd__inv_1"):
+        lines.append(f'.include "{STDCELLS}"')
+    lines += [
+        f".param tz=0 amp={swing / 2:.4f} vcmt={common:.4f}",
+        ".option method=trap klu",
+        "",
+        "* supplies",
+        "vsup vdd 0 {vdd}",
+        "vgnd vss 0 0",
+        "",
+        "* reference from a 50 ohm source",
+        f"vref refsrc vss pulse(0 {{vdd}} {REF_DELAY:.4g} 50p 50p {REF_PERIOD / 2 - 50e-12:.4g} {REF_PERIOD:.4g})",
+        "rref refsrc ref 50",
+        "xrx ref refc vdd vss ref_rx",
+        "",
+        "* refc loads: the clock pins of pfd, lock_smp and ref_div4, one kit inverter each",
+        "xrl1 refc vss vss vdd vdd rl1 sky130_fd_sc_hd__inv_1",
+        "xrl2 refc vss vss vdd vdd rl2 sky130_fd_sc_hd__inv_1",
+        "xrl3 refc vss vss vdd vdd rl3 sky130_fd_sc_hd__inv_1",
+        "xrl4 refc vss vss vdd vdd rl4 sky130_fd_sc_hd__inv_1",
+        "",
+        "* pfd outputs idle, as between reference edges in lock",
+        "vup upsrc vss 0", "rup upsrc up 1k",
+        "vupb upbsrc vss {vdd}", "rupb upbsrc upb 1k",
+        "vdn dnsrc vss 0", "rdn dnsrc dn 1k",
+        "vdnb dnbsrc vss {vdd}", "rdnb dnbsrc dnb 1k",
+        "",
+        "* controls through 1 kohm",
+        "ven ensrc vss {vdd}", "ren ensrc en 1k",
+        "vinjen injsrc vss {vdd}", "rinjen injsrc inj_en 1k",
+        "vmode modesrc vss {vdd}", "rmode modesrc mode_trk 1k",
+        "vpen pensrc vss {vdd}", "rpen pensrc pump_en 1k",
+        "vsel0 sel0src vss {vdd}", "rsel0 sel0src gm_sel0 1k",
+        "vsel1 sel1src vss 0", "rsel1 sel1src gm_sel1 1k",
+        "",
+        "xbias en vbn vbp vcm vdd vss bias",
+        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "",
+        "* tank: differential sinusoid from a resistive source, rising crossing at tz",
+        f"vtp tpsrc vss sin({{vcmt}} {{amp}} {F_TANK:g} 0 0 {{-360*{F_TANK:g}*tz}})",
+        f"vtn tnsrc vss sin({{vcmt}} {{-amp}} {F_TANK:g} 0 0 {{-360*{F_TANK:g}*tz}})",
+        f"rtp tpsrc tank_p {TANK_SOURCE}",
+        f"rtn tnsrc tank_n {TANK_SOURCE}",
+        "",
+        "* the injection switch on a copy of the tank, so its gate sees the tank swing",
+        "* without shorting the sampler's input",
+        f"rsp tpsrc swp {TANK_SOURCE}",
+        f"rsn tnsrc swn {TANK_SOURCE}",
+        "xinj swp swn inj_g vss inj_switch",
+        "",
+        "* tank loads of the loop: tank_buf into the first divider stage, the sampler",
+        "xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf",
+        "* divider clock pin, a kit inverter",
+        "xckl ck_p vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1",
+        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "cpol pol vss 5f",
+        "",
+        "xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump",
+        "",
+        "* control nodes held at vcm, the ammeters read the pump's output current",
+        "ehp hp vss vcm vss 1",
+        "ehn hn vss vcm vss 1",
+        "vmp hp vtune_p 0",
+        "vmn hn vtune_n 0",
+        "",
+        "* held nodes forced only for the pump's DC sweep",
+        "vcmf cmsrc vss {vcmt}",
+        "vdf dsrc vss 0",
+        "bfp fpsrc vss v = v(cmsrc) + v(dsrc)/2",
+        "bfn fnsrc vss v = v(cmsrc) - v(dsrc)/2",
+        "rfp fpsrc vs_p 1e14",
+        "rfn fnsrc vs_n 1e14",
+        "",
+        "* wire loads as in the top level",
+        "cw_rl1 rl1 vss 1f", "cw_rl2 rl2 vss 1f", "cw_rl3 rl3 vss 1f", "cw_rl4 rl4 vss 1f", "cw_ckl ckl vss 1f",
+        "cw_refc refc vss 20f", "cw_injg inj_g vss 8f", "cw_trk trk vss 6f",
+        "cw_ckp ck_p vss 6f", "cw_ckn ck_n vss 6f",
+        "cw_up up vss 4f", "cw_upb upb vss 4f", "cw_dn dn vss 4f", "cw_dnb dnb vss 4f",
+        "cw_vsp vs_p vss 3f", "cw_vsn vs_n vss 3f", "cw_vtp vtune_p vss 15f", "cw_vtn vtune_n vss 15f",
+        "cw_vcm vcm vss 20f",
+        "",
+        "* held nodes start balanced",
+        ".ic v(vs_p)={vcmt} v(vs_n)={vcmt}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* pulse centre from the first reference edge",
+        f"tran {STEP:g} {REF_DELAY + REF_PERIOD:.4g} 0 {STEP:g}",
+        "let half = v(vdd)[0]/2",
+        "meas tran inj_rise when v(inj_g)=$&half rise=1",
+        "meas tran inj_fall when v(inj_g)=$&half fall=1",
+        "let centre = (inj_rise + inj_fall)/2",
+        "set centre = \"$&centre\"",
+        "echo \"centre = $centre\"",
+        "destroy all",
+    ]
+    # each point: the crossing placed at the centre plus its phase, held nodes preset
+    for index, phase in enumerate(PHASES):
+        lines += [f"let tzv = $centre + {phase * 1e-12:.4g}",
+                  "set tzs = \"$&tzv\"",
+                  "alterparam tz = $tzs",
+                  "reset",
+                  f"tran {STEP:g} {stop:.4g} 0 {STEP:g}",
+                  f"echo \"tz_{index} = $tzs\"",
+                  f"wrdata point{index}.txt {' '.join(PROBES)}"]
+        if index < len(PHASES) - 1:
+            lines.append("destroy all")
+    # pump alone: held nodes forced about their mean common mode, then the pump held
+    lines += ["meas tran cm_p avg v(vs_p)",
+              "meas tran cm_n avg v(vs_n)",
+              "let cmv = (cm_p + cm_n)/2",
+              "echo \"held_cm = $&cmv\"",
+              "alter vcmf dc = $&cmv",
+              "alter rfp = 1",
+              "alter rfn = 1",
+              f"dc vdf {-SWEEP:g} {SWEEP:g} {SWEEP / 20:g}",
+              "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
+              "alter vpen dc = 0",
+              "op",
+              "echo \"leak_p = $&i(vmp)\"",
+              "echo \"leak_n = $&i(vmn)\""]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_log(log):
+    values = {}
+    for key in ("leak_p", "leak_n", "centre", "held_cm", "tz_0", "tz_1", "tz_2"):
+        found = re.findall(rf"^{key} = (\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise DetectorError(f"{key} is not in the log once ({len(found)} times)")
+        try:
+            values[key] = float(found[0])
+        except ValueError:
+            raise DetectorError(f"{key} = {found[0]} is not a number") from None
+    return values
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        fail(f"{missing} is not set")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_VDD is not set to a number")
+    if corner not in SWING:
+        fail(f"no tank swing for corner {corner}")
+    text = netlist_text(netlist)
+
+    with open(os.path.join(folder, "det.sp"), "w") as handle:
+        handle.write(deck(header, netlist, text, SWING[corner], COMMON[corner]))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    for name in [f"point{index}.txt" for index in range(len(PHASES))] + ["sweep.txt"]:
+        name = os.path.join(folder, name)
+        if os.path.exists(name):
+            os.remove(name)
+
+    start = time.process_time()
+    result = subprocess.run(["ngspice", "-b", "det.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "det.log"), "w") as handle:
+        handle.write(log)
+    cpu = time.process_time() - start + sum(os.times()[2:4])
+    if result.returncode != 0:
+        fail(f"ngspice exited {result.returncode}, see det.log")
+    if re.search(r"^\s*Error|failed|no such vector|timestep too small", log, re.M | re.I):
+        fail("ngspice reported an error, see det.log")
+
+    try:
+        values = parse_log(log)
+        points = []
+        for index in range(len(PHASES)):
+            wave = read_wrdata(os.path.join(folder, f"point{index}.txt"))
+            points.append(wave)
+        sweep = read_sweep(os.path.join(folder, "sweep.txt"))
+        pump = -(sweep["i(vmp)"] - sweep["i(vmn)"]) / 2
+        figures = analyse(points, [values[f"tz_{index}"] for index in range(len(PHASES))],
+                          REF_PERIOD, F_TANK, (sweep["v(dsrc)"], pump),
+                          -(values["leak_p"] - values["leak_n"]) / 2, vdd)
+    except (DetectorError, WaveError, KeyError) as error:
+        fail(str(error))
+    figures["cpu_s"] = cpu
+    figures["held_cm"] = values["held_cm"]
+
+    for key in ("offset_ps", "slope_mv_per_ps", "gain_na_per_ps", "leak_na", "leak_ps",
+                "sampler_offset_ps", "pump_offset_ps", "gm_us", "settle_ratio", "held_mv_at_centre", "held_cm", "cpu_s"):
+        print(f"{key} = {figures[key]:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,147 @@
+"""Static offset of the sampling detector and tracking pump from a few phase points."""
+
+import warnings
+
+import numpy as np
+
+from risinj.wave import crossings
+
+
+class DetectorError(Exception):
+    pass
+
+
+def read_sweep(path):
+    """A DC sweep written by wrdata with wr_singlescale and wr_vecnames set."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            with warnings.catch_warnings():
+                warnings.simplefilter("error")
+                body = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError, UserWarning) as error:
+        raise DetectorError(f"{path}: {error}") from None
+    if len(header) < 2 or body.shape[0] < 3 or body.shape[1] != len(header):
+        raise DetectorError(f"{path}: {body.shape} values under {len(header)} names")
+    if not np.all(np.isfinite(body)):
+        raise DetectorError(f"{path}: a value is not finite")
+    return {name: body[:, index] for index, name in enumerate(header)}
+
+
+def pulse_centres(time, inj_g, level):
+    """Mean of the rising and falling crossings of every whole pulse."""
+    rises = crossings(time, inj_g, level, rising=True)
+    falls = crossings(time, inj_g, level, rising=False)
+    centres = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            centres.append(0.5 * (rise + after[0]))
+    return np.array(centres)
+
+
+def wrap(value, period):
+    """value folded into [-period/2, period/2)."""
+    return (np.asarray(value) + 0.5 * period) % period - 0.5 * period
+
+
+def settled(values, floor=0.3e-3):
+    """Settled value of a held voltage that creeps geometrically toward it, cycle by cycle.
+
+    The sampler shares its small hold capacitor with the pump's input every cycle, so the held
+    voltage approaches its settled value by a roughly constant ratio a cycle. The last three
+    cycles give that ratio (Aitken's extrapolation). A change under floor needs no correction.
+    """
+    values = np.asarray(values, dtype=float)
+    if len(values) < 3 or not np.all(np.isfinite(values)):
+        raise DetectorError(f"need three finite held values, got {list(values)}")
+    first, second = values[-2] - values[-3], values[-1] - values[-2]
+    if abs(second) < floor:
+        return values[-1], float("nan")
+    ratio = second / first if first != 0 else np.inf
+    if not 0.0 < ratio < 0.9:
+        raise DetectorError(f"held voltage does not settle, steps {first * 1e3:.3g} and {second * 1e3:.3g} mV")
+    return values[-1] + second * ratio / (1.0 - ratio), ratio
+
+
+def line_fit(x, y, what):
+    """Slope and intercept of three or more points that must be strictly monotonic."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 3 or len(x) != len(y) or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise DetectorError(f"{what}: need three or more finite points")
+    order = np.argsort(x)
+    if np.any(np.diff(x[order]) <= 0):
+        raise DetectorError(f"{what}: two points at the same phase")
+    steps = np.diff(y[order])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise DetectorError(f"{what}: not monotonic over the phase points {list(y[order])}")
+    slope, intercept = np.polyfit(x, y, 1)
+    return slope, intercept
+
+
+def null(x, y, what):
+    """Where the line through the points crosses zero."""
+    slope, intercept = line_fit(x, y, what)
+    return -intercept / slope, slope
+
+
+def analyse(points, tank_times, period, f_tank, sweep, leak, vdd):
+    """Offset, slope and gain from the phase points and the pump's DC sweep.
+
+    points: dicts with time, v(inj_g), v(vs_p) and v(vs_n), one for each phase point.
+    tank_times: rising tank crossing of each point. sweep: (held voltage, pump current) of the
+    pump's DC sweep with the held nodes forced. leak: pump current with the pump held (A).
+    """
+    if len(points) != len(tank_times) or len(points) < 3:
+        raise DetectorError("need three or more points, each with its tank crossing")
+    tank_period = 1.0 / f_tank
+    phases, held, ratios = [], [], []
+    for index, (wave, tank_time) in enumerate(zip(points, tank_times)):
+        time = wave["time"]
+        centres = pulse_centres(time, wave["v(inj_g)"], 0.5 * vdd)
+        if len(centres) < 4:
+            raise DetectorError(f"point {index}: only {len(centres)} injection pulses")
+        if np.any(np.abs(np.diff(centres) - period) > 0.02 * period):
+            raise DetectorError(f"point {index}: pulses are not one reference period apart")
+        phases.append(wrap(tank_time - centres[-1], tank_period))
+
+        # held voltage over each hold phase, the first cycle left out
+        diff = wave["v(vs_p)"] - wave["v(vs_n)"]
+        values = []
+        for begin, end in zip(centres[1:], np.append(centres[2:], centres[-1] + period)):
+            inside = (time >= begin + 0.1 * period) & (time <= end - 0.1 * period)
+            if np.count_nonzero(inside) < 5:
+                raise DetectorError(f"point {index}: the last hold phase is not in the waveform")
+            values.append(np.trapezoid(diff[inside], time[inside]) / np.ptp(time[inside]))
+        value, ratio = settled(values)
+        held.append(value)
+        ratios.append(ratio)
+
+    held_sweep, current_sweep = (np.asarray(column, dtype=float) for column in sweep)
+    if len(held_sweep) < 3 or not np.all(np.isfinite(current_sweep)):
+        raise DetectorError("the pump sweep has fewer than three finite points")
+    if not np.all(np.diff(held_sweep) > 0):
+        raise DetectorError("the pump sweep does not rise in held voltage")
+    if np.min(held) < held_sweep[0] or np.max(held) > held_sweep[-1]:
+        raise DetectorError(f"held voltages {held} fall outside the pump sweep")
+    current = np.interp(held, held_sweep, current_sweep)
+
+    phases_ps = np.array(phases) * 1e12
+    offset, gain = null(phases_ps, current, "pump current")
+    sampler_offset, slope = null(phases_ps, held, "held voltage")
+    return {
+        "offset_ps": offset,
+        "slope_mv_per_ps": slope * 1e3,
+        "gain_na_per_ps": gain * 1e9,
+        "leak_na": leak * 1e9,
+        "leak_ps": -leak / gain,
+        "sampler_offset_ps": sampler_offset,
+        "pump_offset_ps": offset - sampler_offset,
+        "held_mv_at_centre": -slope * sampler_offset * 1e3,
+        "gm_us": np.polyfit(held_sweep, current_sweep, 1)[0] * 1e6,
+        "settle_ratio": float(np.nanmean(ratios)) if not np.all(np.isnan(ratios)) else 0.0,
+        "phases_ps": phases_ps,
+        "held_mv": np.array(held) * 1e3,
+        "current_na": current * 1e9,
+    }
