@@ -98,6 +98,9 @@ def analyse(points, tank_times, period, f_tank, sweep, leak, vdd):
     tank_period = 1.0 / f_tank
     phases, held, ratios = [], [], []
     for index, (wave, tank_time) in enumerate(zip(points, tank_times)):
+        missing = [key for key in ("time", "v(inj_g)", "v(vs_p)", "v(vs_n)") if key not in wave]
+        if missing:
+            raise DetectorError(f"point {index}: no {', '.join(missing)}")
         time = wave["time"]
         centres = pulse_centres(time, wave["v(inj_g)"], 0.5 * vdd)
         if len(centres) < 4:

@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""Injection bench: beta, held voltage and reference spur of the loaded oscillator under injection."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from risinj.detector import DetectorError, pulse_centres, settled  # noqa: E402
+from risinj.injection import InjectionError, beta, cycle_errors, spur_at_offsets  # noqa: E402
+from risinj.spectrum import SpectrumError, spur  # noqa: E402
+from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
+
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+UPPER = ["spice/coil.spice", "spice/osc.spice"]
+
+TARGET = 4.0e9
+REF_PERIOD = 4e-9
+HARMONIC = 16
+STEP = 5e-12
+PARALLEL = 2
+
+# free-running runs: first reference edge, and the part of the run the frequency is read from
+REF_START = 10e-9
+FREE_STOP = 11e-9
+FREE_FROM = 4e-9
+KVCO_CONTROL = 0.15
+SEARCH_START = (2, 5)
+SEARCH_RUNS = 6
+
+# locked runs, in reference cycles: settling, spectrum window, each reference step
+DETUNE = (-3e6, 0.0, 3e6)
+SETTLE_CYCLES = 9
+FFT_CYCLES = 8
+STEP_CYCLES = 6
+REF_STEP = 20e-12
+OFFSET = 3e-12
+TRACK_LIMIT = 0.42
+
+FREE_PROBES = ["v(tank_p)", "v(tank_n)", "v(trk)"]
+LOCK_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)", "v(vs_p)", "v(vs_n)", "v(out_p)", "v(out_n)"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def netlist_text(path):
+    text = open(path).read()
+    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
+        name = os.path.join(os.path.dirname(path), name)
+        if os.path.exists(name) and name.endswith((".spice", ".sp", ".cir")):
+            text += open(name).read()
+    return text
+
+
+def defines(text, cell):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
+def reference(edges, vdd, stop):
+    """PWL of the reference source, rising at each of edges, 50 ps edges, half-period high."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + REF_PERIOD / 2, vdd),
+                   (edge + REF_PERIOD / 2 + 50e-12, 0.0)]
+    points.append((max(stop, points[-1][0] + 1e-12), 0.0))
+    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return f"vref refsrc vss pwl({body})"
+
+
+def deck(run, env, band, control, edges, inject, stop, probes):
+    vdd = env["vdd"]
+    lines = [f"* inj bench, {run}",
+             f'.include "{env["header"]}"',
+             f'.include "{env["netlist"]}"']
+    if not defines(env["text"], "sky130_fd_sc_hd__inv_1"):
+        lines.append(f'.include "{STDCELLS}"')
+    lines += [f'.include "{ROOT}/{path}"' for path in UPPER]
+    top, bottom = vdd / 2 + control / 2, vdd / 2 - control / 2
+    lines += [
+        ".option method=trap klu",
+        "",
+        "* supplies and bias",
+        "vsup vdd 0 {vdd}",
+        "vgnd vss 0 0",
+        "ven ensrc vss {vdd}", "ren ensrc en 1k",
+        "xbias en vbn vbp vcm vdd vss bias",
+        "",
+        "* reference from a 50 ohm source",
+        reference(edges, vdd, stop),
+        "rref refsrc ref 50",
+        "xrx ref refc vdd vss ref_rx",
+        "* refc loads: the clock pins of pfd, lock_smp and ref_div4, one kit inverter each",
+        "xrl1 refc vss vss vdd vdd rl1 sky130_fd_sc_hd__inv_1",
+        "xrl2 refc vss vss vdd vdd rl2 sky130_fd_sc_hd__inv_1",
+        "xrl3 refc vss vss vdd vdd rl3 sky130_fd_sc_hd__inv_1",
+        "xrl4 refc vss vss vdd vdd rl4 sky130_fd_sc_hd__inv_1",
+        f"vinjen injsrc vss {vdd if inject else 0}", "rinjen injsrc inj_en 1k",
+        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "",
+        "* control from sources through 2 kohm into the loop filter, band through 1 kohm",
+        f"vtp vtpsrc vss {top:.5f}", "rtp vtpsrc vtune_p 2k",
+        f"vtn vtnsrc vss {bottom:.5f}", "rtn vtnsrc vtune_n 2k",
+        "vpre presrc vss 0", "rpre presrc lf_preset 1k",
+        "xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf",
+    ]
+    for bit in range(3):
+        lines += [f"vb{bit} b{bit}src vss {vdd if band >> bit & 1 else 0}", f"rb{bit} b{bit}src band{bit} 1k"]
+    lines += [
+        "",
+        "xosc tank_p tank_n vtune_p vtune_n band0 band1 band2 inj_g vbp en vdd vss osc",
+        "",
+        "* tank loads: tank_buf into the divider clock pin, cml_buf into 150 fF, the sampler",
+        "xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf",
+        "xckl ck_p vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1",
+        "xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf",
+        "cout_p out_p vss 150f", "cout_n out_n vss 150f",
+        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "cpol pol vss 5f",
+        "* held nodes into the pump's input pair and its diode loads",
+        "xlt pts vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.5 nf=1",
+        "xlp lpd vs_p pts vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8",
+        "xln lnd vs_n pts vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8",
+        "xlpd lpd lpd vss vss sky130_fd_pr__nfet_01v8 L=4 W=40.32 nf=48",
+        "xlnd lnd lnd vss vss sky130_fd_pr__nfet_01v8 L=4 W=40.32 nf=48",
+        "",
+        "* wire loads as in the top level",
+        "cw_refc refc vss 20f", "cw_injg inj_g vss 8f", "cw_trk trk vss 6f",
+        "cw_ckp ck_p vss 6f", "cw_ckn ck_n vss 6f", "cw_vsp vs_p vss 3f", "cw_vsn vs_n vss 3f",
+        "cw_vtp vtune_p vss 15f", "cw_vtn vtune_n vss 15f", "cw_vcm vcm vss 20f",
+        "cw_rl rl1 vss 1f", "cw_ckl ckl vss 1f",
+        "",
+        "* start-up kick, a short current pulse across the tank",
+        "ikick tank_p tank_n pulse(0 1m 20p 20p 20p 60p 1)",
+        f".ic v(vtune_p)={top:.5f} v(vtune_n)={bottom:.5f} v(xlpf.za)={top:.5f} v(xlpf.zb)={bottom:.5f}",
+        ".ic v(vs_p)=0.75 v(vs_n)=0.75",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP:g} {stop:.5g} 0 {STEP:g}",
+        f"wrdata wave.txt {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_all(jobs, folder):
+    """Run decks, at most PARALLEL at once. jobs: (name, text). Returns CPU seconds."""
+    cpu = 0.0
+    pending = list(jobs)
+    running = []
+    while pending or running:
+        while pending and len(running) < PARALLEL:
+            name, text = pending.pop(0)
+            where = os.path.join(folder, name)
+            os.makedirs(where, exist_ok=True)
+            with open(os.path.join(where, ".spiceinit"), "w") as handle:
+                handle.write("set num_threads=1\n")
+            with open(os.path.join(where, "inj.sp"), "w") as handle:
+                handle.write(text)
+            if os.path.exists(os.path.join(where, "wave.txt")):
+                os.remove(os.path.join(where, "wave.txt"))
+            log = open(os.path.join(where, "ngspice.log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", "inj.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
+            running.append((name, process, log))
+        pid, status, usage = os.wait4(-1, 0)
+        for entry in running:
+            if entry[1].pid == pid:
+                running.remove(entry)
+                entry[2].close()
+                cpu += usage.ru_utime + usage.ru_stime
+                code = os.waitstatus_to_exitcode(status)
+                if code != 0:
+                    raise BenchError(f"{entry[0]}: ngspice exited {code}")
+                text = open(os.path.join(folder, entry[0], "ngspice.log")).read()
+                if re.search(r"^\s*Error|timestep too small", text, re.M | re.I):
+                    raise BenchError(f"{entry[0]}: ngspice reported an error")
+                break
+    return cpu
+
+
+def free_frequency(wave, start, stop):
+    diff = wave["v(tank_p)"] - wave["v(tank_n)"]
+    edges = crossings(wave["time"], diff, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 10 or np.ptp(diff[wave["time"] >= start]) < 0.2:
+        raise BenchError(f"the tank does not oscillate ({len(edges)} crossings)")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def tank_phase(wave, at):
+    """Offset of the tank crossing (either direction) nearest to time at, in (-T/4, T/4]."""
+    diff = wave["v(tank_p)"] - wave["v(tank_n)"]
+    times = np.concatenate([crossings(wave["time"], diff, 0.0, True), crossings(wave["time"], diff, 0.0, False)])
+    times = times[times < at]
+    if len(times) < 4:
+        raise BenchError("no tank crossings before the first reference edge")
+    half = 0.5 / TARGET
+    last = np.sort(times)[-1]
+    return (last - at + 0.5 * half) % half - 0.5 * half
+
+
+def locked_figures(wave, vdd, steps):
+    time_axis = wave["time"]
+    centres = pulse_centres(time_axis, wave["v(inj_g)"], 0.5 * vdd)
+    expected = SETTLE_CYCLES + FFT_CYCLES + (2 * STEP_CYCLES if steps else 0)
+    if len(centres) < expected:
+        raise BenchError(f"{len(centres)} injection pulses, expected {expected}")
+    tank = wave["v(tank_p)"] - wave["v(tank_n)"]
+    errors = cycle_errors(time_axis, tank, centres, 0.5 / TARGET)
+
+    held = []
+    diff = wave["v(vs_p)"] - wave["v(vs_n)"]
+    for begin in centres[:SETTLE_CYCLES + FFT_CYCLES]:
+        inside = (time_axis >= begin + 0.1 * REF_PERIOD) & (time_axis <= begin + 0.9 * REF_PERIOD)
+        held.append(np.trapezoid(diff[inside], time_axis[inside]) / np.ptp(time_axis[inside]))
+    held_settled, _ = settled(held)
+
+    window = slice(SETTLE_CYCLES, SETTLE_CYCLES + FFT_CYCLES)
+    steady = errors[window]
+    if np.ptp(steady) > 1e-12:
+        raise BenchError(f"not locked: the timing error moves {np.ptp(steady) * 1e12:.2f} ps over the spectrum window")
+    start = centres[SETTLE_CYCLES] - REF_PERIOD / 2
+    spectrum = spur(time_axis, wave["v(out_p)"] - wave["v(out_n)"], start, REF_PERIOD, FFT_CYCLES, TARGET)
+    figures = {"offset": float(np.mean(steady)), "held": held_settled, "spur": spectrum["spur_dbc"],
+               "upper": spectrum["upper_dbc"], "lower": spectrum["lower_dbc"]}
+    if steps:
+        first = SETTLE_CYCLES + FFT_CYCLES
+        figures["beta_up"] = beta(errors[first:first + STEP_CYCLES], figures["offset"])
+        figures["beta_down"] = beta(errors[first + STEP_CYCLES:first + 2 * STEP_CYCLES], figures["offset"])
+        figures["step_error"] = errors[first] - figures["offset"]
+    return figures
+
+
+def main():
+    try:
+        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+               "vdd": float(os.environ["SIGNOFF_VDD"])}
+        folder = os.environ["SIGNOFF_DIR"]
+    except (KeyError, ValueError) as error:
+        print(f"inj bench: environment: {error}", file=sys.stderr)
+        sys.exit(1)
+    env["text"] = netlist_text(env["netlist"])
+    vdd = env["vdd"]
+    free_edges = [REF_START]
+    cpu = 0.0
+
+    def free(band, control):
+        name = f"free_b{band}_{'p' if control > 0 else 'z'}"
+        return name, deck(name, env, band, control, free_edges, False, FREE_STOP, FREE_PROBES)
+
+    def read(name):
+        return read_wrdata(os.path.join(folder, name, "wave.txt"))
+
+    try:
+        # band nearest 4 GHz at zero control: two bands, then the one their step points to
+        measured, waves = {}, {}
+        queue = list(SEARCH_START)
+        for _ in range(SEARCH_RUNS):
+            queue = [band for band in queue if band not in measured and 0 <= band <= 7]
+            if not queue:
+                break
+            jobs = [free(band, 0.0) for band in queue[:PARALLEL]]
+            cpu += run_all(jobs, folder)
+            for name, _ in jobs:
+                band = int(name.split("_b")[1][0])
+                waves[band] = read(name)
+                measured[band] = free_frequency(waves[band], FREE_FROM, REF_START)
+            bands = sorted(measured)
+            if len(bands) >= 2:
+                step = (measured[bands[-1]] - measured[bands[0]]) / (bands[-1] - bands[0])
+                if step <= 0:
+                    raise BenchError("the frequency does not rise with the band code")
+                nearest = min(measured, key=lambda band: abs(measured[band] - TARGET))
+                guess = int(np.clip(round(nearest + (TARGET - measured[nearest]) / step), 0, 7))
+                side = guess + (1 if measured.get(guess, TARGET) < TARGET else -1)
+                queue = [guess, side]
+                if guess in measured and (side in measured or not 0 <= side <= 7):
+                    break
+        band = min(measured, key=lambda band: abs(measured[band] - TARGET))
+
+        # oscillator gain in that band, and the controls of the three points
+        name, text = free(band, KVCO_CONTROL)
+        cpu += run_all([(name, text)], folder)
+        upper = read(name)
+        kvco = (free_frequency(upper, FREE_FROM, REF_START) - measured[band]) / KVCO_CONTROL
+        if kvco <= 0:
+            raise BenchError(f"oscillator gain {kvco / 1e6:.1f} MHz/V in band {band}")
+        centre_control = (TARGET - measured[band]) / kvco
+        controls = [centre_control + detune / kvco for detune in DETUNE]
+        if max(abs(c) for c in controls) > TRACK_LIMIT:
+            raise BenchError(f"controls {controls} leave the tracking limits")
+
+        # reference placed so the first pulse lands near a tank crossing, from the free runs
+        trk = crossings(waves[band]["time"], waves[band]["v(trk)"], vdd / 2, rising=False)
+        if not len(trk):
+            raise BenchError("no strobe in the free-running run")
+        phase_zero = tank_phase(waves[band], trk[0])
+        phase_high = tank_phase(upper, trk[0])
+        half = 0.5 / TARGET
+        phase_high = phase_zero + ((phase_high - phase_zero + 0.5 * half) % half - 0.5 * half)
+
+        jobs = []
+        for index, control in enumerate(controls):
+            shift = phase_zero + (phase_high - phase_zero) * control / KVCO_CONTROL
+            cycles = SETTLE_CYCLES + FFT_CYCLES + (2 * STEP_CYCLES if index == 1 else 0)
+            edges = [REF_START + shift + k * REF_PERIOD for k in range(cycles + 1)]
+            if index == 1:
+                first = SETTLE_CYCLES + FFT_CYCLES
+                edges = [edge + (REF_STEP if first <= k < first + STEP_CYCLES else 0.0)
+                         for k, edge in enumerate(edges)]
+            stop = edges[-1] + 0.5e-9
+            name = f"lock{index}"
+            jobs.append((name, deck(name, env, band, control, edges, True, stop, LOCK_PROBES)))
+        # the longest run first, so the two processes end together
+        jobs.sort(key=lambda job: -len(job[1]))
+        cpu += run_all(jobs, folder)
+
+        points = []
+        for index in range(len(controls)):
+            wave = read(f"lock{index}")
+            figures = locked_figures(wave, vdd, index == 1)
+            figures["detune"] = free_frequency(wave, FREE_FROM, REF_START) - TARGET
+            points.append(figures)
+
+        offsets = np.array([point["offset"] for point in points])
+        helds = np.array([point["held"] for point in points])
+        slope = np.polyfit(offsets, helds, 1)[0]
+        worst = spur_at_offsets(helds, [point["spur"] for point in points], slope, OFFSET)
+        pull = np.polyfit(offsets * 1e12, [point["detune"] / 1e6 for point in points], 1)[0]
+    except (BenchError, WaveError, DetectorError, InjectionError, SpectrumError, OSError) as error:
+        print(f"inj bench: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    centre = points[1]
+    report = {
+        "spur_dbc": worst["worst"],
+        "spur_plus3_dbc": worst["plus"],
+        "spur_minus3_dbc": worst["minus"],
+        "beta": 0.5 * (centre["beta_up"] + centre["beta_down"]),
+        "beta_up": centre["beta_up"],
+        "beta_down": centre["beta_down"],
+        "slope_mv_per_ps": slope * 1e-9,
+        "detune_mhz_per_ps": pull,
+        "band": band,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "control_v": centre_control,
+    }
+    for index, point in enumerate(points):
+        report[f"detune{index}_mhz"] = point["detune"] / 1e6
+        report[f"offset{index}_ps"] = point["offset"] * 1e12
+        report[f"held{index}_mv"] = point["held"] * 1e3
+        report[f"spur{index}_dbc"] = point["spur"]
+    report["cpu_s"] = cpu
+    for key, value in report.items():
+        print(f"{key} = {value}" if key == "band" else f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

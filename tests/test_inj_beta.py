@@ -1,0 +1,72 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from risinj.injection import InjectionError, beta, cycle_errors, spur_at_offsets  # noqa: E402
+
+REF = 4e-9
+F0 = 4e9
+
+
+@pytest.mark.parametrize("error", [7e-12, -7e-12, 40e-12])
+def test_cycle_errors_sign_and_size(error):
+    centres = 1e-9 + REF * np.arange(5)
+    time = np.arange(0, 21e-9, 2e-12)
+    # the tank crosses error after every pulse centre
+    tank = np.sin(2 * np.pi * F0 * (time - centres[0] - error))
+    found = cycle_errors(time, tank, centres, 0.5 / F0)
+    assert found == pytest.approx(np.full(5, error), abs=0.02e-12)
+
+
+def test_cycle_errors_need_crossings():
+    time = np.arange(0, 21e-9, 2e-12)
+    with pytest.raises(InjectionError):
+        cycle_errors(time, np.ones_like(time), [5e-9], 0.5 / F0)
+
+
+@pytest.mark.parametrize("step", [20e-12, -20e-12])
+@pytest.mark.parametrize("known", [0.3, 0.6])
+def test_beta_from_a_decay(step, known):
+    settled = 1.5e-12
+    errors = settled + step * (1 - known) ** np.arange(6)
+    assert beta(errors, settled) == pytest.approx(known, abs=1e-9)
+
+
+def test_beta_refuses_growth_short_and_garbled_runs():
+    with pytest.raises(InjectionError):
+        beta([1e-12, 2e-12, 4e-12], 0.0)
+    with pytest.raises(InjectionError):
+        beta([1e-12, 0.5e-12], 0.0)
+    with pytest.raises(InjectionError):
+        beta([1e-12, np.nan, 0.2e-12], 0.0)
+    with pytest.raises(InjectionError):
+        beta([0.0, 0.0, 0.0], 0.0)
+
+
+HELD = [-0.06, 0.0, 0.06]
+SLOPE = -15e-3 / 1e-12
+
+
+def test_spur_at_both_offsets_larger_first():
+    result = spur_at_offsets(HELD, [-35.0, -50.0, -45.0], SLOPE, 3e-12)
+    # +3 ps reads -45 mV, three quarters of the way from 0 to -60 mV in amplitude
+    assert result["plus"] == pytest.approx(20 * np.log10(0.25 * 10 ** -2.5 + 0.75 * 10 ** -1.75), abs=0.01)
+    assert result["minus"] == pytest.approx(20 * np.log10(0.25 * 10 ** -2.5 + 0.75 * 10 ** -2.25), abs=0.01)
+    assert result["worst"] == result["plus"]
+
+
+def test_spur_at_both_offsets_larger_second():
+    result = spur_at_offsets(HELD, [-45.0, -50.0, -35.0], SLOPE, 3e-12)
+    assert result["worst"] == result["minus"]
+    assert result["worst"] == pytest.approx(-37.0, abs=0.05)
+
+
+def test_spur_outside_the_points_fails():
+    with pytest.raises(InjectionError):
+        spur_at_offsets(HELD, [-35.0, -50.0, -45.0], SLOPE, 5e-12)
+    with pytest.raises(InjectionError):
+        spur_at_offsets([-0.06, 0.06], [-40.0, float("nan")], SLOPE, 3e-12)
