@@ -29,6 +29,10 @@ TANK_SOURCE = 50
 # tank crossing against the pulse centre at the three points (ps)
 PHASES = (-4.0, 0.0, 4.0)
 CYCLES = 4
+# a first segment at the centre lets the held common mode settle before the points
+WARM_CYCLES = 3
+# each segment is read up to the end of the hold phase that the next segment's phase step cuts
+TAIL = 1.85e-9
 # held voltage range of the pump sweep (V)
 SWEEP = 0.2
 STEP = 5e-12
@@ -53,15 +57,33 @@ def defines(text, cell):
     return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
 
 
+def boundaries():
+    """Segment edges: the warm-up segment, then one for each phase point, in mid-hold."""
+    edges = [0.0]
+    cycles = 0
+    for count in [WARM_CYCLES] + [CYCLES] * len(PHASES):
+        cycles += count
+        edges.append(REF_DELAY + 2.5e-9 + (cycles - 1) * REF_PERIOD)
+    return edges
+
+
+def phase_source():
+    edges = boundaries()
+    points = ["0 {ph0}"]
+    for index, edge in enumerate(edges[1:-1]):
+        points += [f"{edge:.5e} {{ph{index}}}", f"{edge + 10e-12:.5e} {{ph{index + 1}}}"]
+    return f"vph phase vss pwl({' '.join(points)})"
+
+
 def deck(header, netlist, text, swing, common):
-    stop = REF_DELAY + CYCLES * REF_PERIOD + 0.2e-9
+    stop = boundaries()[-1] + TAIL
     lines = ["* det bench: ref_rx, pulse_gen, sampler and cpump on a sinusoidal tank",
              f'.include "{header}"',
              f'.include "{netlist}"']
     if not defines(text, "sky130_fd_sc_hd__inv_1"):
         lines.append(f'.include "{STDCELLS}"')
     lines += [
-        f".param tz=0 amp={swing / 2:.4f} vcmt={common:.4f}",
+        f".param amp={swing / 2:.4f} vcmt={common:.4f} " + " ".join(f"ph{k}=0" for k in range(len(PHASES) + 1)),
         ".option method=trap klu",
         "",
         "* supplies",
@@ -96,9 +118,11 @@ def deck(header, netlist, text, swing, common):
         "xbias en vbn vbp vcm vdd vss bias",
         "xpg refc inj_en inj_g trk vdd vss pulse_gen",
         "",
-        "* tank: differential sinusoid from a resistive source, rising crossing at tz",
-        f"vtp tpsrc vss sin({{vcmt}} {{amp}} {F_TANK:g} 0 0 {{-360*{F_TANK:g}*tz}})",
-        f"vtn tnsrc vss sin({{vcmt}} {{-amp}} {F_TANK:g} 0 0 {{-360*{F_TANK:g}*tz}})",
+        "* tank: differential sinusoid from a resistive source; its phase (radians) steps between",
+        "* the segments in mid-hold, the rising crossing falls at phase / (2 pi f)",
+        phase_source(),
+        f"btp tpsrc vss v = {{vcmt}} + {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
+        f"btn tnsrc vss v = {{vcmt}} - {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"rtp tpsrc tank_p {TANK_SOURCE}",
         f"rtn tnsrc tank_n {TANK_SOURCE}",
         "",
@@ -157,17 +181,15 @@ def deck(header, netlist, text, swing, common):
         "echo \"centre = $centre\"",
         "destroy all",
     ]
-    # each point: the crossing placed at the centre plus its phase, held nodes preset
-    for index, phase in enumerate(PHASES):
-        lines += [f"let tzv = $centre + {phase * 1e-12:.4g}",
-                  "set tzs = \"$&tzv\"",
-                  "alterparam tz = $tzs",
-                  "reset",
-                  f"tran {STEP:g} {stop:.4g} 0 {STEP:g}",
-                  f"echo \"tz_{index} = $tzs\"",
-                  f"wrdata point{index}.txt {' '.join(PROBES)}"]
-        if index < len(PHASES) - 1:
-            lines.append("destroy all")
+    # the segments in one run, each crossing placed at the centre plus its phase
+    for index, phase in enumerate((0.0,) + PHASES):
+        lines += [f"let phv = {2 * np.pi * F_TANK:.10e} * ($centre + {phase * 1e-12:.4g})",
+                  "set phs = \"$&phv\"",
+                  f"alterparam ph{index} = $phs"]
+    lines += ["reset",
+              f"tran {STEP:g} {stop:.4g} 0 {STEP:g}",
+              f"wrdata points.txt {' '.join(PROBES)}"]
+
     # pump alone: held nodes forced about their mean common mode, then the pump held
     lines += ["meas tran cm_p avg v(vs_p)",
               "meas tran cm_n avg v(vs_n)",
@@ -188,7 +210,7 @@ def deck(header, netlist, text, swing, common):
 
 def parse_log(log):
     values = {}
-    for key in ("leak_p", "leak_n", "centre", "held_cm", "tz_0", "tz_1", "tz_2"):
+    for key in ("leak_p", "leak_n", "centre", "held_cm"):
         found = re.findall(rf"^{key} = (\S+)\s*$", log, re.M)
         if len(found) != 1:
             raise DetectorError(f"{key} is not in the log once ({len(found)} times)")
@@ -219,7 +241,7 @@ def main():
         handle.write(deck(header, netlist, text, SWING[corner], COMMON[corner]))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
-    for name in [f"point{index}.txt" for index in range(len(PHASES))] + ["sweep.txt"]:
+    for name in ["points.txt", "sweep.txt"]:
         name = os.path.join(folder, name)
         if os.path.exists(name):
             os.remove(name)
@@ -232,18 +254,22 @@ def main():
     cpu = time.process_time() - start + sum(os.times()[2:4])
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see det.log")
-    if re.search(r"^\s*Error|failed|no such vector|timestep too small", log, re.M | re.I):
+    # gmin stepping may fail and source stepping still converge, so only hard errors count
+    if re.search(r"^\s*Error\b|no such vector|timestep too small|simulation\(s\) aborted", log, re.M | re.I):
         fail("ngspice reported an error, see det.log")
 
     try:
         values = parse_log(log)
+        wave = read_wrdata(os.path.join(folder, "points.txt"))
+        edges = boundaries()
         points = []
-        for index in range(len(PHASES)):
-            wave = read_wrdata(os.path.join(folder, f"point{index}.txt"))
-            points.append(wave)
+        for begin, end in zip(edges[1:-1], edges[2:]):
+            keep = (wave["time"] >= begin) & (wave["time"] <= end + TAIL)
+            points.append({key: column[keep] for key, column in wave.items()})
+        tank_times = [values["centre"] + phase * 1e-12 for phase in PHASES]
         sweep = read_sweep(os.path.join(folder, "sweep.txt"))
         pump = -(sweep["i(vmp)"] - sweep["i(vmn)"]) / 2
-        figures = analyse(points, [values[f"tz_{index}"] for index in range(len(PHASES))],
+        figures = analyse(points, tank_times,
                           REF_PERIOD, F_TANK, (sweep["v(dsrc)"], pump),
                           -(values["leak_p"] - values["leak_n"]) / 2, vdd)
     except (DetectorError, WaveError, KeyError) as error:

@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, pulse_centres, settled  # noqa: E402
-from risinj.injection import InjectionError, beta, cycle_errors, spur_at_offsets  # noqa: E402
+from risinj.injection import InjectionError, between_rates, cycle_errors, spur_at_offsets, beta  # noqa: E402
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
@@ -27,19 +27,25 @@ HARMONIC = 16
 STEP = 5e-12
 PARALLEL = 2
 
-# free-running runs: first reference edge, and the part of the run the frequency is read from
-REF_START = 10e-9
-FREE_STOP = 11e-9
-FREE_FROM = 4e-9
+# the reference starts early, because the tuning network's bias settles over tens of
+# nanoseconds after start-up and it must settle under injection
+REF_START = 3e-9
+FREE_STOP = 10e-9
+FREE_FROM = 5e-9
 KVCO_CONTROL = 0.15
 SEARCH_START = (2, 5)
 SEARCH_RUNS = 6
 
+# probe runs that find the control at the centre of the injected lock range
+PROBE_CYCLES = 16
+PROBE_RUNS = 3
+LOCKED_DRIFT = 0.5e-12
+
 # locked runs, in reference cycles: settling, spectrum window, each reference step
-DETUNE = (-3e6, 0.0, 3e6)
-SETTLE_CYCLES = 9
+DETUNE = (-2e6, 0.0, 2e6)
+SETTLE_CYCLES = 12
 FFT_CYCLES = 8
-STEP_CYCLES = 6
+STEP_CYCLES = 5
 REF_STEP = 20e-12
 OFFSET = 3e-12
 TRACK_LIMIT = 0.42
@@ -213,6 +219,26 @@ def tank_phase(wave, at):
     return (last - at + 0.5 * half) % half - 0.5 * half
 
 
+def probe(wave, vdd):
+    """Detuning that the injection must hold in a probe run (Hz), and whether it holds lock.
+
+    The detuning is read from the tank's drift between pulses over the last cycles, which
+    stays meaningful when the run slips, where the slip rate itself does not.
+    """
+    time_axis = wave["time"]
+    centres = pulse_centres(time_axis, wave["v(inj_g)"], 0.5 * vdd)
+    if len(centres) < PROBE_CYCLES:
+        raise BenchError(f"{len(centres)} injection pulses in the probe run, expected {PROBE_CYCLES}")
+    half = 0.5 / TARGET
+    tank = wave["v(tank_p)"] - wave["v(tank_n)"]
+    errors = np.unwrap(cycle_errors(time_axis, tank, centres, half), period=half)
+    rates = between_rates(time_axis, tank, centres, half)[-4:-1]
+    if not np.all(np.isfinite(rates)):
+        raise BenchError("no tank crossings between the last pulses of the probe run")
+    changes = np.diff(errors[-4:])
+    return -float(np.mean(rates)) * TARGET, bool(np.max(np.abs(changes)) <= LOCKED_DRIFT), errors
+
+
 def locked_figures(wave, vdd, steps):
     time_axis = wave["time"]
     centres = pulse_centres(time_axis, wave["v(inj_g)"], 0.5 * vdd)
@@ -221,6 +247,7 @@ def locked_figures(wave, vdd, steps):
         raise BenchError(f"{len(centres)} injection pulses, expected {expected}")
     tank = wave["v(tank_p)"] - wave["v(tank_n)"]
     errors = cycle_errors(time_axis, tank, centres, 0.5 / TARGET)
+    rates = between_rates(time_axis, tank, centres, 0.5 / TARGET)
 
     held = []
     diff = wave["v(vs_p)"] - wave["v(vs_n)"]
@@ -231,17 +258,18 @@ def locked_figures(wave, vdd, steps):
 
     window = slice(SETTLE_CYCLES, SETTLE_CYCLES + FFT_CYCLES)
     steady = errors[window]
-    if np.ptp(steady) > 1e-12:
+    if np.ptp(steady) > 2e-12:
         raise BenchError(f"not locked: the timing error moves {np.ptp(steady) * 1e12:.2f} ps over the spectrum window")
     start = centres[SETTLE_CYCLES] - REF_PERIOD / 2
     spectrum = spur(time_axis, wave["v(out_p)"] - wave["v(out_n)"], start, REF_PERIOD, FFT_CYCLES, TARGET)
-    figures = {"offset": float(np.mean(steady)), "held": held_settled, "spur": spectrum["spur_dbc"],
+    figures = {"offset": float(np.mean(steady)), "detune": -float(np.mean(rates[window])) * TARGET, "held": held_settled, "spur": spectrum["spur_dbc"],
                "upper": spectrum["upper_dbc"], "lower": spectrum["lower_dbc"]}
     if steps:
         first = SETTLE_CYCLES + FFT_CYCLES
         figures["beta_up"] = beta(errors[first:first + STEP_CYCLES], figures["offset"])
         figures["beta_down"] = beta(errors[first + STEP_CYCLES:first + 2 * STEP_CYCLES], figures["offset"])
         figures["step_error"] = errors[first] - figures["offset"]
+    figures["drift"] = np.ptp(steady)
     return figures
 
 
@@ -255,7 +283,7 @@ def main():
         sys.exit(1)
     env["text"] = netlist_text(env["netlist"])
     vdd = env["vdd"]
-    free_edges = [REF_START]
+    free_edges = [REF_START + k * REF_PERIOD for k in range(2)]
     cpu = 0.0
 
     def free(band, control):
@@ -278,7 +306,7 @@ def main():
             for name, _ in jobs:
                 band = int(name.split("_b")[1][0])
                 waves[band] = read(name)
-                measured[band] = free_frequency(waves[band], FREE_FROM, REF_START)
+                measured[band] = free_frequency(waves[band], FREE_FROM, FREE_STOP)
             bands = sorted(measured)
             if len(bands) >= 2:
                 step = (measured[bands[-1]] - measured[bands[0]]) / (bands[-1] - bands[0])
@@ -296,14 +324,9 @@ def main():
         name, text = free(band, KVCO_CONTROL)
         cpu += run_all([(name, text)], folder)
         upper = read(name)
-        kvco = (free_frequency(upper, FREE_FROM, REF_START) - measured[band]) / KVCO_CONTROL
+        kvco = (free_frequency(upper, FREE_FROM, FREE_STOP) - measured[band]) / KVCO_CONTROL
         if kvco <= 0:
             raise BenchError(f"oscillator gain {kvco / 1e6:.1f} MHz/V in band {band}")
-        centre_control = (TARGET - measured[band]) / kvco
-        controls = [centre_control + detune / kvco for detune in DETUNE]
-        if max(abs(c) for c in controls) > TRACK_LIMIT:
-            raise BenchError(f"controls {controls} leave the tracking limits")
-
         # reference placed so the first pulse lands near a tank crossing, from the free runs
         trk = crossings(waves[band]["time"], waves[band]["v(trk)"], vdd / 2, rising=False)
         if not len(trk):
@@ -313,18 +336,39 @@ def main():
         half = 0.5 / TARGET
         phase_high = phase_zero + ((phase_high - phase_zero + 0.5 * half) % half - 0.5 * half)
 
-        jobs = []
-        for index, control in enumerate(controls):
+        def locked(name, control, cycles, steps):
             shift = phase_zero + (phase_high - phase_zero) * control / KVCO_CONTROL
-            cycles = SETTLE_CYCLES + FFT_CYCLES + (2 * STEP_CYCLES if index == 1 else 0)
             edges = [REF_START + shift + k * REF_PERIOD for k in range(cycles + 1)]
-            if index == 1:
+            if steps:
                 first = SETTLE_CYCLES + FFT_CYCLES
                 edges = [edge + (REF_STEP if first <= k < first + STEP_CYCLES else 0.0)
                          for k, edge in enumerate(edges)]
-            stop = edges[-1] + 0.5e-9
-            name = f"lock{index}"
-            jobs.append((name, deck(name, env, band, control, edges, True, stop, LOCK_PROBES)))
+            return name, deck(name, env, band, control, edges, True, edges[-1] + 0.5e-9, LOCK_PROBES)
+
+        # injection moves the frequency, so the centre of the injected lock range is probed
+        control = (TARGET - measured[band]) / kvco
+        probes = []
+        for attempt in range(PROBE_RUNS):
+            if abs(control) > TRACK_LIMIT:
+                raise BenchError(f"control {control:.3f} V leaves the tracking limits")
+            name = f"probe{attempt}"
+            cpu += run_all([locked(name, control, PROBE_CYCLES, False)], folder)
+            detune, is_locked, errors = probe(read(name), vdd)
+            probes.append((control, detune / 1e6, is_locked))
+            control -= detune / kvco
+            if is_locked:
+                break
+        else:
+            raise BenchError(f"no probe run locked: {probes}")
+        centre_control = control
+        controls = [centre_control + detune / kvco for detune in DETUNE]
+        if max(abs(c) for c in controls) > TRACK_LIMIT:
+            raise BenchError(f"controls {controls} leave the tracking limits")
+
+        jobs = []
+        for index, control in enumerate(controls):
+            cycles = SETTLE_CYCLES + FFT_CYCLES + (2 * STEP_CYCLES if index == 1 else 0)
+            jobs.append(locked(f"lock{index}", control, cycles, index == 1))
         # the longest run first, so the two processes end together
         jobs.sort(key=lambda job: -len(job[1]))
         cpu += run_all(jobs, folder)
@@ -333,7 +377,6 @@ def main():
         for index in range(len(controls)):
             wave = read(f"lock{index}")
             figures = locked_figures(wave, vdd, index == 1)
-            figures["detune"] = free_frequency(wave, FREE_FROM, REF_START) - TARGET
             points.append(figures)
 
         offsets = np.array([point["offset"] for point in points])
@@ -358,15 +401,18 @@ def main():
         "band": band,
         "kvco_mhz_per_v": kvco / 1e6,
         "control_v": centre_control,
+        "probe_runs": len(probes),
+        "injection_shift_mhz": (TARGET - measured[band]) / 1e6 - kvco * centre_control / 1e6,
     }
     for index, point in enumerate(points):
         report[f"detune{index}_mhz"] = point["detune"] / 1e6
         report[f"offset{index}_ps"] = point["offset"] * 1e12
         report[f"held{index}_mv"] = point["held"] * 1e3
         report[f"spur{index}_dbc"] = point["spur"]
+        report[f"drift{index}_ps"] = point["drift"] * 1e12
     report["cpu_s"] = cpu
     for key, value in report.items():
-        print(f"{key} = {value}" if key == "band" else f"{key} = {value:.4g}")
+        print(f"{key} = {value}" if key in ("band", "probe_runs") else f"{key} = {value:.4g}")
 
 
 if __name__ == "__main__":

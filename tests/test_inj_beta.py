@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.injection import InjectionError, beta, cycle_errors, spur_at_offsets  # noqa: E402
+from risinj.injection import InjectionError, beta, between_rates, cycle_errors, spur_at_offsets  # noqa: E402
 
 REF = 4e-9
 F0 = 4e9
@@ -70,3 +70,12 @@ def test_spur_outside_the_points_fails():
         spur_at_offsets(HELD, [-35.0, -50.0, -45.0], SLOPE, 5e-12)
     with pytest.raises(InjectionError):
         spur_at_offsets([-0.06, 0.06], [-40.0, float("nan")], SLOPE, 3e-12)
+
+
+@pytest.mark.parametrize("detune", [3e6, -3e6])
+def test_rates_between_pulses(detune):
+    centres = 1e-9 + REF * np.arange(4)
+    time = np.arange(0, 17e-9, 2e-12)
+    tank = np.sin(2 * np.pi * (F0 + detune) * time)
+    rates = between_rates(time, tank, centres, 0.5 / F0)
+    assert -rates * F0 == pytest.approx(np.full(4, detune), rel=0.01)

@@ -29,6 +29,22 @@ def cycle_errors(time, tank, centres, half_period, lead=(1.0e-9, 0.15e-9)):
     return np.array(errors)
 
 
+def between_rates(time, tank, centres, half_period, window=(0.5e-9, 3.5e-9)):
+    """Drift of the tank crossings between pulses, seconds per second, positive when the tank
+    runs slower than the locked frequency. The detuning is minus this times the frequency."""
+    times = np.sort(np.concatenate([crossings(time, tank, 0.0, True), crossings(time, tank, 0.0, False)]))
+    rates = []
+    for centre in centres:
+        inside = times[(times >= centre + window[0]) & (times <= centre + window[1])]
+        if len(inside) < 3:
+            rates.append(np.nan)
+            continue
+        residual = np.unwrap((inside - centre + 0.5 * half_period) % half_period - 0.5 * half_period,
+                             period=half_period)
+        rates.append(np.polyfit(inside - centre, residual, 1)[0])
+    return np.array(rates)
+
+
 def beta(errors, settled, count=5):
     """Share of a timing error that one injection removes, from the decay after a step.
 
