@@ -21,10 +21,11 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 F_TANK = 4e9
 REF_PERIOD = 4e-9
 REF_DELAY = 0.5e-9
-# tank swing (differential peak) and common mode of the loaded tank at the band for 4 GHz,
-# from the oscillator bench (schematic) at each corner
-SWING = {"tt": 0.84, "ss_hot": 0.81, "ff_cold": 0.88}
-COMMON = {"tt": 0.72, "ss_hot": 0.75, "ff_cold": 0.70}
+# tank swing (differential peak) and common mode at the band for 4 GHz, schematic. tt is the
+# locked tank of the inj bench; ss_hot and ff_cold take the oscillator bench's free-running swing
+# and the tt common mode until the inj bench has run there.
+SWING = {"tt": 0.87, "ss_hot": 0.81, "ff_cold": 0.88}
+COMMON = {"tt": 0.67, "ss_hot": 0.67, "ff_cold": 0.67}
 TANK_SOURCE = 50
 # tank crossing against the pulse centre at the three points (ps)
 PHASES = (-4.0, 0.0, 4.0)
@@ -33,8 +34,11 @@ CYCLES = 4
 WARM_CYCLES = 3
 # each segment is read up to the end of the hold phase that the next segment's phase step cuts
 TAIL = 1.85e-9
-# held voltage range of the pump sweep (V)
-SWEEP = 0.2
+# held voltage range of the pump sweep (V), in SWEEP_STEPS steps either side
+SWEEP = 0.16
+SWEEP_STEPS = 8
+# a run that takes longer than this has stopped converging
+TIMEOUT = 900
 STEP = 5e-12
 PROBES = ["v(inj_g)", "v(vs_p)", "v(vs_n)"]
 
@@ -198,7 +202,7 @@ def deck(header, netlist, text, swing, common):
               "alter vcmf dc = $&cmv",
               "alter rfp = 1",
               "alter rfn = 1",
-              f"dc vdf {-SWEEP:g} {SWEEP:g} {SWEEP / 20:g}",
+              f"dc vdf {-SWEEP:g} {SWEEP:g} {SWEEP / SWEEP_STEPS:g}",
               "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
               "alter vpen dc = 0",
               "op",
@@ -247,7 +251,11 @@ def main():
             os.remove(name)
 
     start = time.process_time()
-    result = subprocess.run(["ngspice", "-b", "det.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "det.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        fail(f"ngspice did not finish in {TIMEOUT} s")
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "det.log"), "w") as handle:
         handle.write(log)

@@ -65,6 +65,14 @@ def test_spur_at_both_offsets_larger_second():
     assert result["worst"] == pytest.approx(-37.0, abs=0.05)
 
 
+def test_spur_where_the_held_voltage_turns_back():
+    # the held voltage passes -45 mV twice; the larger spur of the two places counts
+    held = [-0.06, 0.06, -0.09]
+    result = spur_at_offsets(held, [-50.0, -60.0, -40.0], SLOPE, 3e-12)
+    assert result["plus"] == pytest.approx(20 * np.log10(0.3 * 10 ** -3 + 0.7 * 10 ** -2), abs=0.01)
+    assert result["worst"] == result["plus"]
+
+
 def test_spur_outside_the_points_fails():
     with pytest.raises(InjectionError):
         spur_at_offsets(HELD, [-35.0, -50.0, -45.0], SLOPE, 5e-12)

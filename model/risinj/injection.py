@@ -64,33 +64,39 @@ def beta(errors, settled, count=5):
     return 1.0 - ratio
 
 
-def at_held(held, values, target, what):
-    """values linearly interpolated to where the held voltage equals target."""
-    held = np.asarray(held, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(held) < 2 or len(held) != len(values) or not (np.all(np.isfinite(held)) and np.all(np.isfinite(values))):
-        raise InjectionError(f"{what}: need two or more finite points")
-    order = np.argsort(held)
-    held, values = held[order], values[order]
-    if np.any(np.diff(held) <= 0):
-        raise InjectionError(f"{what}: two points at the same held voltage")
-    if not held[0] <= target <= held[-1]:
-        raise InjectionError(f"{what}: held voltage {target * 1e3:.1f} mV is outside the points "
-                             f"({held[0] * 1e3:.1f} to {held[-1] * 1e3:.1f} mV)")
-    return float(np.interp(target, held, values))
+def crossings_of(held, values, target):
+    """values interpolated wherever the held voltage, taken in the order of the points, passes target."""
+    found = []
+    for index in range(len(held) - 1):
+        low, high = held[index], held[index + 1]
+        if low != high and min(low, high) <= target <= max(low, high):
+            share = (target - low) / (high - low)
+            found.append(values[index] + share * (values[index + 1] - values[index]))
+    return found
 
 
 def spur_at_offsets(held, spur_dbc, slope, offset):
     """Spur where the held voltage equals that of a +offset and a -offset detector offset.
 
-    held: settled held voltage at each point (V). spur_dbc: reference spur there. slope: held
-    volts per second of crossing offset. The spur is interpolated as an amplitude, and the
-    larger of the two sides is the figure.
+    held and spur_dbc: settled held voltage (V) and reference spur at each point, in the order of
+    the control. slope: held volts per second of crossing offset. The held voltage need not be
+    monotonic, so every place where it passes a target counts. The spur is interpolated as an
+    amplitude, and the largest over both sides is the figure.
     """
-    amplitude = 10 ** (np.asarray(spur_dbc, dtype=float) / 20)
+    held = np.asarray(held, dtype=float)
+    spur_dbc = np.asarray(spur_dbc, dtype=float)
+    if len(held) < 2 or len(held) != len(spur_dbc) or not (np.all(np.isfinite(held)) and np.all(np.isfinite(spur_dbc))):
+        raise InjectionError("need two or more points with a finite held voltage and spur")
+    if not np.isfinite(slope) or slope == 0:
+        raise InjectionError(f"held voltage slope {slope} is unusable")
+    amplitude = 10 ** (spur_dbc / 20)
     result = {}
     for sign, name in ((1, "plus"), (-1, "minus")):
-        value = at_held(held, amplitude, sign * offset * slope, f"spur at {sign * offset * 1e12:+g} ps")
-        result[name] = 20 * np.log10(value)
+        target = sign * offset * slope
+        found = crossings_of(held, amplitude, target)
+        if not found:
+            raise InjectionError(f"spur at {sign * offset * 1e12:+g} ps: held voltage {target * 1e3:.1f} mV is "
+                                 f"outside the points ({held.min() * 1e3:.1f} to {held.max() * 1e3:.1f} mV)")
+        result[name] = 20 * np.log10(max(found))
     result["worst"] = max(result["plus"], result["minus"])
     return result
