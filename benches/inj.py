@@ -386,7 +386,6 @@ def main():
         offsets = np.array([point["offset"] for point in points])
         helds = np.array([point["held"] for point in points])
         slope = np.polyfit(offsets, helds, 1)[0]
-        worst = spur_at_offsets(helds, [point["spur"] for point in points], slope, OFFSET)
         pull = np.polyfit(offsets * 1e12, [point["detune"] / 1e6 for point in points], 1)[0]
     except (BenchError, WaveError, DetectorError, InjectionError, SpectrumError, OSError) as error:
         print(f"inj bench: {error}", file=sys.stderr)
@@ -394,9 +393,6 @@ def main():
 
     centre = points[1]
     report = {
-        "spur_dbc": worst["worst"],
-        "spur_plus3_dbc": worst["plus"],
-        "spur_minus3_dbc": worst["minus"],
         "beta": 0.5 * (centre["beta_up"] + centre["beta_down"]),
         "beta_up": centre["beta_up"],
         "beta_down": centre["beta_down"],
@@ -415,8 +411,21 @@ def main():
         report[f"spur{index}_dbc"] = point["spur"]
         report[f"drift{index}_ps"] = point["drift"] * 1e12
     report["cpu_s"] = cpu
+
+    # every other figure is printed first, so a spur that cannot be placed still leaves them
+    try:
+        worst = spur_at_offsets(helds, [point["spur"] for point in points], slope, OFFSET)
+    except InjectionError as error:
+        worst = None
+        failure = str(error)
+    if worst is not None:
+        report = {"spur_dbc": worst["worst"], "spur_plus3_dbc": worst["plus"],
+                  "spur_minus3_dbc": worst["minus"], **report}
     for key, value in report.items():
         print(f"{key} = {value}" if key in ("band", "probe_runs") else f"{key} = {value:.4g}")
+    if worst is None:
+        print(f"inj bench: {failure}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

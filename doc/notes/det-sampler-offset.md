@@ -2,16 +2,16 @@
 
 ## Symptom
 
-The det bench (schematic, tt, nominal devices, `signoff sim signoff/risinj.toml det --corner tt --samples 0`) gives det.offset_ps = +3.10 ps against the ±3 ps of the offset row. Nearly all of it is the sampler's own null (+3.16 ps), and the pump adds −0.06 ps. The first two mismatch samples at tt read +3.26 and +3.79 ps, so offset_mismatch cannot hold either while the systematic part stays at +3 ps.
+The det bench (schematic, nominal devices, `signoff sim signoff/risinj.toml det --corner tt,ss_hot,ff_cold --samples 0`) gives det.offset_ps outside or at the edge of the ±3 ps of the offset row. Nearly all of it is the sampler's own null, and the pump adds less than 0.1 ps. Two mismatch samples at tt, taken with an earlier version of the bench, read +3.26 and +3.79 ps, so offset_mismatch cannot hold while the systematic part stays near +3 ps.
 
-| figure | tt |
-|---|---|
-| det.offset_ps | +3.10 |
-| sampler null (ps) | +3.16 |
-| pump share (ps) | −0.06 |
-| held voltage at the pulse centre (mV) | +50.2 |
-| detector slope (mV/ps) | −15.9 |
-| pump gain (nA/ps) | −14.0 |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| det.offset_ps | +3.78 | +2.61 | FF_OFFSET |
+| sampler null (ps) | +3.82 | +2.64 | FF_SAMPLER |
+| pump share (ps) | −0.04 | −0.04 | FF_PUMP |
+| held voltage at the pulse centre (mV) | +56.8 | +45.5 | FF_HELD |
+| detector slope (mV/ps) | −14.9 | −17.2 | FF_SLOPE |
+| pump gain (nA/ps) | −13.0 | −13.7 | FF_GAIN |
 
 ## Cause
 

@@ -1,0 +1,22 @@
+# Held voltage on the injected tank
+
+## Symptom
+
+On the real tank under injection the sampler's held voltage is not a monotonic function of the timing error, so the spur cannot be placed at the held voltage of a ±3 ps detector offset and the inj bench exits with an error at tt. The four points of the inj bench (schematic, tt, band 4, `signoff sim signoff/risinj.toml inj --corner tt --samples 0`) read:
+
+| point | drift between pulses (MHz) | tank crossing after the pulse centre (ps) | held voltage (mV) | reference spur (dBc) |
+|---|---|---|---|---|
+| −1.5 MHz | −1.72 | +18.0 | −136 | −44.9 |
+| centre | −0.43 | +10.8 | −46 | −63.7 |
+| +2 MHz | +1.33 | +1.6 | −59 | −43.1 |
+| +4 MHz | +3.20 | −10.0 | −173 | −36.2 |
+
+The held voltage is most positive near the centre and falls on both sides. A straight line through the points gives a slope of only a few mV/ps, and a held voltage of ±3 ps at that slope is not reached anywhere. The det bench, whose tank is an undisturbed sinusoid, reads −14.9 mV/ps at tt.
+
+## Cause
+
+Not isolated yet. The likely cause is that the sampler strobes at the centre of inj_g, while the injection switch shorts the tank. The differential tank voltage at the strobe is then pulled toward zero whatever the phase, so the sample carries little of the timing error, and what remains is dominated by terms that grow with the error's magnitude (the tank's amplitude dip and the switch's charge). A flip of the polarity latch between points has not been ruled out. The reference spur itself rises steeply off the centre, from −63.7 dBc to −43 dBc within 2 MHz of drift and to −36 dBc at 3.2 MHz.
+
+## Fix
+
+Not fixed yet. The tracking loop needs a detector that reads the tank's phase outside the injection pulse (for example a sample just before the pulse, or two samples on either side of it), so that the held voltage is odd in the timing error on the injected tank. The det bench's sinusoidal tank cannot show this, so the inj bench's held voltage is the figure to design against.
