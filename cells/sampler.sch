@@ -69,13 +69,13 @@ C {lab_pin.sym} 280 300 0 0 {name=l34 lab=trk_b}
 C {lab_pin.sym} 320 330 0 0 {name=l35 lab=pass_n}
 C {lab_pin.sym} 320 300 0 0 {name=l36 lab=vss}
 T {keeps vs off the hold node while tracking} 330 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNk1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNk1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l37 lab=ck_b}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=ck_n}
 C {lab_pin.sym} 620 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l40 lab=vss}
-T {two inverters put the stable window of ck_n on the strobe} 630 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MPk1 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one inverter, tank_buf already delays ck_n by 55 to 80 ps} 630 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MPk1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l42 lab=ck_n}
 C {lab_pin.sym} 920 330 0 0 {name=l43 lab=ck_b}
@@ -84,9 +84,9 @@ T {p 2.5x n for equal edges} 930 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxbn_1.sym} 2100 300 0 0 {name=xslave VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2010 290 0 0 {name=l56 lab=pol_m}
 C {lab_pin.sym} 2010 310 0 0 {name=l57 lab=trk}
-C {lab_pin.sym} 2190 290 0 0 {name=l58 lab=pol}
-C {lab_pin.sym} 2190 310 0 0 {name=l59 lab=pol_b}
-T {pol changes only while trk is low} 2130 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2190 290 0 0 {name=l58 lab=pol_b}
+C {lab_pin.sym} 2190 310 0 0 {name=l59 lab=pol}
+T {pol from q_n, changes only while trk is low} 2130 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCsp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l60 lab=pass_p}
 C {lab_pin.sym} -20 600 0 0 {name=l61 lab=pol_b}
@@ -163,11 +163,11 @@ C {devices/capa.sym} 960 930 0 0 {name=Cw9 m=1 value=1f}
 C {lab_pin.sym} 960 900 0 0 {name=lw9a lab=pol_b}
 C {lab_pin.sym} 960 960 0 0 {name=lw9b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MTn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 0 {name=l100 lab=ck_d}
+C {lab_pin.sym} 1820 1170 0 0 {name=l100 lab=ck_b}
 C {lab_pin.sym} 1780 1200 0 0 {name=l101 lab=trk}
 C {lab_pin.sym} 1820 1230 0 0 {name=l102 lab=pol_s}
 C {lab_pin.sym} 1820 1200 0 0 {name=l103 lab=vss}
-T {samples ck_d, opens as trk falls} 1830 1140 0 0 0.2 0.2 {}
+T {samples ck_b, opens as trk falls} 1830 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNk3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=pol_m}
 C {lab_pin.sym} 1180 1200 0 0 {name=l109 lab=pol_s}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 920 1230 0 0 {name=l126 lab=pol_s}
 C {lab_pin.sym} 920 1200 0 0 {name=l127 lab=vdd}
 T {weak keeper, restores a passed high to vdd} 930 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MTp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1170 0 0 {name=l130 lab=ck_d}
+C {lab_pin.sym} 2120 1170 0 0 {name=l130 lab=ck_b}
 C {lab_pin.sym} 2080 1200 0 0 {name=l131 lab=trk_t}
 C {lab_pin.sym} 2120 1230 0 0 {name=l132 lab=pol_s}
 C {lab_pin.sym} 2120 1200 0 0 {name=l133 lab=vdd}
@@ -213,19 +213,4 @@ T {p 2.5x n for equal edges} 330 1440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 930 0 0 {name=Cw11 m=1 value=1f}
 C {lab_pin.sym} 1200 900 0 0 {name=lw11a lab=trk_t}
 C {lab_pin.sym} 1200 960 0 0 {name=lw11b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNk2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l160 lab=ck_d}
-C {lab_pin.sym} 1180 300 0 0 {name=l161 lab=ck_b}
-C {lab_pin.sym} 1220 330 0 0 {name=l142 lab=vss}
-C {lab_pin.sym} 1220 300 0 0 {name=l143 lab=vss}
-T {second half of the ck_n delay} 1230 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPk2 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 0 {name=l144 lab=vdd}
-C {lab_pin.sym} 1480 300 0 0 {name=l145 lab=ck_b}
-C {lab_pin.sym} 1520 330 0 0 {name=l146 lab=ck_d}
-C {lab_pin.sym} 1520 300 0 0 {name=l147 lab=vdd}
-T {p 2.5x n for equal edges} 1530 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 930 0 0 {name=Cw7 m=1 value=1f}
-C {lab_pin.sym} 720 900 0 0 {name=lw7a lab=ck_d}
-C {lab_pin.sym} 720 960 0 0 {name=lw7b lab=vss}
 T {estimated wire loads, 1 ff on each inner net} 0 840 0 0 0.2 0.2 {}

@@ -20,14 +20,16 @@ Three further faults were met while the fix was sized:
 
 ## Fix
 
-ck_n is delayed by two inverters (nfet 3 µm, pfet 7.5 µm) and sampled by a transmission gate (nfet 2 µm on trk, pfet 4 µm on trk_t from its own light inverter) onto pol_s, which opens as trk falls. An inverter (pol_m) and a weak keeper (0.42/1 µm) restore pol_s to a rail, and sky130_fd_sc_hd__dlxbn_1 passes pol_m to pol while trk is low, so pol changes only between track windows.
+ck_n goes through one inverter (nfet 2 µm, pfet 5 µm) and a transmission gate (nfet 2 µm on trk, pfet 4 µm on trk_t from its own light inverter) onto pol_s, which opens as trk falls, so the capture instant is the strobe with no latch delay. An inverter (pol_m) and a weak keeper (0.42/1 µm) restore pol_s to a rail, and sky130_fd_sc_hd__dlxbn_1 passes pol_m to its Q_N output, pol, while trk is low, so pol changes only between track windows. pol is low in the first lock state, which keeps the sign that tracking already had there, and high in the second.
 
-With the crossing on the pulse centre and tank_buf delays from 25 to 60 ps on either edge, the delayed ck_n is steady from about 65 ps before the centre to 25 ps after it, moved later by the two inverters. The gate opens about 30 ps after the centre, inside that window at every corner. pol is low in the first lock state, which keeps the sign that tracking already had there, and high in the second.
+tank_buf as loaded by the sampler delays ck_n by more than the 25 to 60 ps it was timed for. With tank_buf itself on a stand-in tank of 0.87 V differential peak at 0.67 V, ck_n follows a crossing by 67 to 75 ps at tt, 55 to 73 ps at ff_cold and 80 to 88 ps at ss_hot, and the delayed edge then lands close to the strobe. A version with two inverters on ck_n, timed for 20 to 65 ps from an ideal source, was right at every corner with that source but wrong in the second state at tt and in both states at ss_hot with tank_buf itself, so it was replaced by the single inverter.
 
-| corner | pol, state 0 (V) | pol, state 1 (V) |
-|---|---|---|
-| tt | 0.00 | 1.80 |
-| ss_hot | 0.00 | 1.71 |
-| ff_cold | 0.00 | 1.89 |
+| corner | pol, state 0 (V) | pol, state 1 (V) | ck_n after the crossing (ps) |
+|---|---|---|---|
+| tt | 0.00 | 1.80 | 67 to 75 |
+| ss_hot | 0.00 | 0.00, wrong | 80 to 88 |
+| ff_cold | 0.00 | 1.89 | 55 to 73 |
 
-pol is the same for all four ck_n delay pairs of a state (rise and fall delay each 20 or 65 ps, 20 ps edges) at every corner. The figures come from the schematic netlists, in a copy of the benches/pulse.sp set-up with the tank crossing on the pulse centre, each case run for 6.8 ns and pol read 1.2 ns after the strobe. The sign of the chopped held voltage in both states is in the sampler note.
+Not fixed at ss_hot, where the second state still gets the first state's pol. The ck_n edge that ends the stable window arrives about 40 ps after the centre there, against a strobe about 27 ps after it and the gate's own lag. A capture placed by a replica of tank_buf's delay, instead of fixed inverters, would follow it.
+
+The figures come from the schematic netlists, in a copy of the benches/pulse.sp set-up with tank_buf on the stand-in tank and the crossing on the pulse centre, each state run for 6.8 ns and pol read 1.2 ns after the strobe. The sign of the chopped held voltage in both states is in the sampler note.

@@ -26,12 +26,14 @@ benches/pulse.sp now drives ck_n with the sense tank_buf gives it (rising after 
 
 | corner | skew_ps before | offset_ps before | skew_ps | offset_ps | offset_other_ps | slope_mv_ps | slope_other_mv_ps |
 |---|---|---|---|---|---|---|---|
-| tt | 22.3 | +3.4 | 20.9 | +1.12 | +1.12 | −16.6 | −17.3 |
-| ss_hot | 28.6 | +6.7 | 27.0 | +4.35 | +4.03 | −22.5 | −23.6 |
-| ff_cold | 19.8 | −1.3 | 18.5 | −3.04 | −3.02 | −16.0 | −16.2 |
+| tt | 22.3 | +3.4 | 20.9 | +1.20 | +1.05 | −16.7 | −17.2 |
+| ss_hot | 28.6 | +6.7 | 26.9 | +4.20 | +4.20 | −22.7 | −23.2 |
+| ff_cold | 19.8 | −1.3 | 18.6 | −3.00 | −3.05 | −15.8 | −16.2 |
 
-The held voltage has the same sign against the crossing offset in both lock states at every corner, so tracking keeps negative feedback in either state. pol is low in the first state and high in the second.
+With ck_n from the bench's ideal source (40 ps after each crossing), the held voltage has the same sign against the crossing offset in both lock states at every corner, and pol is low in the first state and high in the second. With tank_buf's own ck_n this does not yet hold at ss_hot (see the note "Polarity latch").
 
-The slope at ss_hot is 1.35 times its tt value, against the ±10% that the tracking gain needs, and it was not worked on.
+The det bench (`signoff sim signoff/risinj.toml det --corner CORNER --samples 0`, tank_buf's ck_n and the pump on vs) gave det.offset_ps +1.90 and +0.60 ps and a slope of −15.4 and +17.5 mV/ps at tt and ss_hot with this schematic, against +3.78 and +2.61 ps before. The positive slope at ss_hot is the wrong pol of that note.
+
+The slope at ss_hot is 1.36 times its tt value, against the ±10% that the tracking gain needs, and it was not worked on.
 
 The "before" columns are the committed design on the earlier bench, and the others are the present schematic on the present bench. Each figure comes from `ngspice -b pulse_CORNER.sp` in a run folder under build/run, where the deck is the corner's model section of libs.tech/combined/sky130.lib.spice (with res and cap high at ss_hot and low at ff_cold), `.temp`, `.param vdd`, the kit's standard cells and the build/xschem netlists, followed by benches/pulse.sp from its second line. The stand-in tank is 0.6 V about a 0.6 V common mode, while the oscillator's common mode is 0.62 to 0.73 V, so the det bench on the real tank will read other offsets.
