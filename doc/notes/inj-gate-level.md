@@ -1,6 +1,6 @@
 # Injection strength from a regulated gate level
 
-Not fixed. pulse_gen and inj_switch are unchanged, and β is still 0.28, 0.20 and 0.40 at tt, ss_hot and ff_cold (design review, finding F2). This note records the attempt and what stopped it.
+Not fixed. inj_switch and the inj_g path of pulse_gen are unchanged, and β is still 0.28, 0.20 and 0.40 at tt, ss_hot and ff_cold (design review, finding F2). This note records the attempt and what stopped it.
 
 ## Design tried
 

@@ -32,7 +32,7 @@ benches/pulse.sp now drives ck_n with the sense tank_buf gives it (rising after 
 
 With ck_n from the bench's ideal source (40 ps after each crossing), the held voltage has the same sign against the crossing offset in both lock states at every corner, and pol is low in the first state and high in the second. With tank_buf's own ck_n this does not yet hold at ss_hot (see the note "Polarity latch").
 
-The det bench (`signoff sim signoff/risinj.toml det --corner CORNER --samples 0`, tank_buf's ck_n and the pump on vs) gave det.offset_ps +1.90 and +0.60 ps and a slope of −15.4 and +17.5 mV/ps at tt and ss_hot with this schematic, against +3.78 and +2.61 ps before. The positive slope at ss_hot is the wrong pol of that note.
+The det bench (`signoff sim signoff/risinj.toml det --corner CORNER --samples 0`, tank_buf's ck_n and the pump on vs) gave det.offset_ps +1.90, +0.60 and +0.51 ps and a slope of −15.4, +17.5 and −11.4 mV/ps at tt, ss_hot and ff_cold with this schematic, against +3.78, +2.61 and +2.07 ps before. The positive slope at ss_hot is the wrong pol of that note.
 
 The slope at ss_hot is 1.36 times its tt value, against the ±10% that the tracking gain needs, and it was not worked on.
 
