@@ -1,0 +1,102 @@
+"""Timing error of an injection-locked tank, its decay after a reference step, and the spur at a held voltage."""
+
+import numpy as np
+
+from risinj.wave import crossings
+
+
+class InjectionError(Exception):
+    pass
+
+
+def cycle_errors(time, tank, centres, half_period, lead=(1.0e-9, 0.15e-9)):
+    """Tank crossing offset from each pulse centre, positive when the tank crosses after it.
+
+    The crossings of tank (both directions) in the window lead[0] to lead[1] before each
+    centre are brought onto the nearest half period of the locked tank and extended to the
+    centre by a straight line, so the pulse's own disturbance of the tank is left out.
+    """
+    times = np.sort(np.concatenate([crossings(time, tank, 0.0, True), crossings(time, tank, 0.0, False)]))
+    errors = []
+    for centre in centres:
+        inside = times[(times >= centre - lead[0]) & (times <= centre - lead[1])]
+        if len(inside) < 3:
+            raise InjectionError(f"{len(inside)} tank crossings before the pulse at {centre:.4g} s")
+        residual = (inside - centre + 0.5 * half_period) % half_period - 0.5 * half_period
+        residual = np.unwrap(residual, period=half_period)
+        slope, intercept = np.polyfit(inside - centre, residual, 1)
+        errors.append(intercept - half_period * np.round(intercept / half_period))
+    return np.array(errors)
+
+
+def between_rates(time, tank, centres, half_period, window=(0.5e-9, 3.5e-9)):
+    """Drift of the tank crossings between pulses, seconds per second, positive when the tank
+    runs slower than the locked frequency. The detuning is minus this times the frequency."""
+    times = np.sort(np.concatenate([crossings(time, tank, 0.0, True), crossings(time, tank, 0.0, False)]))
+    rates = []
+    for centre in centres:
+        inside = times[(times >= centre + window[0]) & (times <= centre + window[1])]
+        if len(inside) < 3:
+            rates.append(np.nan)
+            continue
+        residual = np.unwrap((inside - centre + 0.5 * half_period) % half_period - 0.5 * half_period,
+                             period=half_period)
+        rates.append(np.polyfit(inside - centre, residual, 1)[0])
+    return np.array(rates)
+
+
+def beta(errors, settled, count=5):
+    """Share of a timing error that one injection removes, from the decay after a step.
+
+    errors: timing errors from the first cycle after the step on. settled: the error the
+    decay ends at. The least-squares ratio of successive deviations over count cycles gives 1 - beta.
+    """
+    errors = np.asarray(errors, dtype=float)[:count + 1]
+    if len(errors) < 3 or not np.all(np.isfinite(errors)) or not np.isfinite(settled):
+        raise InjectionError(f"need three finite errors after the step, got {list(errors)}")
+    deviation = errors - settled
+    before, after = deviation[:-1], deviation[1:]
+    if np.sum(before ** 2) == 0:
+        raise InjectionError("no deviation after the step")
+    ratio = np.sum(before * after) / np.sum(before ** 2)
+    if not 0.0 < ratio < 1.0:
+        raise InjectionError(f"the error does not decay (ratio {ratio:.3g} a cycle)")
+    return 1.0 - ratio
+
+
+def crossings_of(held, values, target):
+    """values interpolated wherever the held voltage, taken in the order of the points, passes target."""
+    found = []
+    for index in range(len(held) - 1):
+        low, high = held[index], held[index + 1]
+        if low != high and min(low, high) <= target <= max(low, high):
+            share = (target - low) / (high - low)
+            found.append(values[index] + share * (values[index + 1] - values[index]))
+    return found
+
+
+def spur_at_offsets(held, spur_dbc, slope, offset):
+    """Spur where the held voltage equals that of a +offset and a -offset detector offset.
+
+    held and spur_dbc: settled held voltage (V) and reference spur at each point, in the order of
+    the control. slope: held volts per second of crossing offset. The held voltage need not be
+    monotonic, so every place where it passes a target counts. The spur is interpolated as an
+    amplitude, and the largest over both sides is the figure.
+    """
+    held = np.asarray(held, dtype=float)
+    spur_dbc = np.asarray(spur_dbc, dtype=float)
+    if len(held) < 2 or len(held) != len(spur_dbc) or not (np.all(np.isfinite(held)) and np.all(np.isfinite(spur_dbc))):
+        raise InjectionError("need two or more points with a finite held voltage and spur")
+    if not np.isfinite(slope) or slope == 0:
+        raise InjectionError(f"held voltage slope {slope} is unusable")
+    amplitude = 10 ** (spur_dbc / 20)
+    result = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        target = sign * offset * slope
+        found = crossings_of(held, amplitude, target)
+        if not found:
+            raise InjectionError(f"spur at {sign * offset * 1e12:+g} ps: held voltage {target * 1e3:.1f} mV is "
+                                 f"outside the points ({held.min() * 1e3:.1f} to {held.max() * 1e3:.1f} mV)")
+        result[name] = 20 * np.log10(max(found))
+    result["worst"] = max(result["plus"], result["minus"])
+    return result
