@@ -11,7 +11,7 @@ On the real tank under injection the sampler's held voltage is not a monotonic f
 | +2 MHz | +1.33 | +1.6 | −59 | −43.1 |
 | +4 MHz | +3.20 | −10.0 | −173 | −36.2 |
 
-The held voltage is most positive near the centre and falls on both sides. A straight line through the points gives a slope of only a few mV/ps, and a held voltage of ±3 ps at that slope is not reached anywhere. The det bench, whose tank is an undisturbed sinusoid, reads −14.9 mV/ps at tt.
+The held voltage is most positive near the centre and falls on both sides. At ss_hot (band 6) the same bench reads a monotonic held voltage of −14.3 mV/ps and places the spur at −45.5 dBc for +3 ps and −42.3 dBc for −3 ps, so the fault shows at tt and not at the slow corner. A straight line through the points gives a slope of only a few mV/ps, and a held voltage of ±3 ps at that slope is not reached anywhere. The det bench, whose tank is an undisturbed sinusoid, reads −14.9 mV/ps at tt.
 
 ## Cause
 
