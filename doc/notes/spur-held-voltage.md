@@ -11,7 +11,7 @@ On the real tank under injection the sampler's held voltage is not a monotonic f
 | +2 MHz | +1.33 | +1.6 | −59 | −43.1 |
 | +4 MHz | +3.20 | −10.0 | −173 | −36.2 |
 
-The held voltage is most positive near the centre and falls on both sides. At ss_hot (band 6) the same bench reads a monotonic held voltage of −14.3 mV/ps and places the spur at −45.5 dBc for +3 ps and −42.3 dBc for −3 ps, so the fault shows at tt and not at the slow corner. A straight line through the points gives a slope of only a few mV/ps, and a held voltage of ±3 ps at that slope is not reached anywhere. The det bench, whose tank is an undisturbed sinusoid, reads −14.9 mV/ps at tt.
+The held voltage is most positive near the centre and falls on both sides. At ss_hot (band 6) the same bench reads a monotonic held voltage of −14.3 mV/ps and places the spur at −45.5 dBc for +3 ps and −42.3 dBc for −3 ps, so the fault shows at tt and not at the slow corner. At ff_cold (band 1) the held voltage is monotonic but offset, −6.5 mV/ps with its zero near −6.6 ps, where the drift between pulses is about +3.4 MHz. The points span −122 to +3 mV, so the −3 ps target (+19.4 mV) is not reached and the bench exits with an error. Read by hand from its printed points, the +3 ps target falls between the +2 and +4 MHz points at about −39 dBc, over the −40 dBc limit. A straight line through the points gives a slope of only a few mV/ps, and a held voltage of ±3 ps at that slope is not reached anywhere. The det bench, whose tank is an undisturbed sinusoid, reads −14.9 mV/ps at tt.
 
 ## Cause
 
