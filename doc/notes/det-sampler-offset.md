@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The det bench (schematic, nominal devices, `signoff sim signoff/risinj.toml det --corner CORNER --samples 0` at each corner) gives det.offset_ps above the +3 ps of the offset row at tt and within about 1 ps of it at ss_hot and ff_cold. Nearly all of it is the sampler's own null, and the pump adds less than 0.1 ps. Ten mismatch samples at tt (`--samples 10`) spread from +1.26 to +5.58 ps with σ = 1.28 ps, so mean ±3σ runs from +0.08 to +7.77 ps against the ±3 ps of offset_mismatch. The sampler's share has σ = 0.99 ps and the pump's σ = 0.73 ps. With the pump held, its differential output current under mismatch reaches ±20 nA at tt, worth ±1.7 ps. It is mostly the mismatch of the always-on current sources on the control nodes rather than junction leakage.
+The det bench (schematic, nominal devices, `signoff sim signoff/risinj.toml det --corner CORNER --samples 0` at each corner) gives det.offset_ps above the +3 ps of the offset row at tt and within about 1 ps of it at ss_hot and ff_cold. Nearly all of it is the sampler's own null, and the pump adds less than 0.1 ps. Ten mismatch samples at tt (`--samples 10`) spread from +1.26 to +5.58 ps with σ = 1.28 ps, so mean ±3σ runs from +0.08 to +7.77 ps against the ±3 ps of offset_mismatch. The sampler's share has σ = 0.99 ps and the pump's σ = 0.73 ps. With the pump held, its differential output current under mismatch reaches ±20 nA at tt, worth ±1.7 ps. It is probably the mismatch of the always-on current sources on the control nodes rather than junction leakage, which has not been separated.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
