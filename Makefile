@@ -7,7 +7,9 @@ CONFIG := signoff/risinj.toml
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test lock osc signoff clean
+.PHONY: all setup netlists test lock lock-deck lock-bench osc signoff clean
+
+CORNER ?= tt
 
 all: netlists
 
@@ -30,10 +32,18 @@ build/xschem/%.spice: cells/%.sch
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-# closed loop at typical on transistors, with its lock transient
+# closed loop at typical on the whole transistor deck, from a phase error
 lock: setup netlists
-	set -o pipefail; signoff sim $(CONFIG) lock --corner tt | tee build/lock_tt.txt
-	cp build/signoff/risinj.sim.lock/spec/lock/tt/lock.png doc/figures/lock_tt.png
+	set -o pipefail; $(PYTHON) benches/lock_whole.py --corner tt | tee build/lock_deck_tt.txt
+	cp build/run/lock_deck/tt/lock.png doc/figures/lock_tt.png
+
+# the same at any corner, outside CI
+lock-deck: setup netlists
+	set -o pipefail; $(PYTHON) benches/lock_whole.py --corner $(CORNER) | tee build/lock_deck_$(CORNER).txt
+
+# the lock bench of the sign-off (two-run method) at one corner
+lock-bench: setup netlists
+	set -o pipefail; signoff sim $(CONFIG) lock --corner $(CORNER) | tee build/lock_$(CORNER).txt
 
 osc: setup netlists
 	signoff sim $(CONFIG) osc --corner tt

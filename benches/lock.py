@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Whole-deck lock bench: acquisition and injection with tracking, side by side on transistors."""
+"""Lock bench by the two-run method: the settling run with behavioural oscillator and divider,
+then ten reference cycles on the whole transistor deck started in lock."""
 
 import argparse
+import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,146 +12,390 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from risinj.lock import LockError, cycles, deviation, judge  # noqa: E402
+from lock_decks import REF_PERIOD, DeckError, header, loop_deck, run_all  # noqa: E402
+from risinj.behav import FitError, scaled, shifted_delay, tank_fit  # noqa: E402
+from risinj.lock import LockError, judge  # noqa: E402
+from risinj.placement import (PlacementError, beta_from_decay, counts_per_cycle, edge_delay,  # noqa: E402
+                              injection_placement, nearest_band, pfd_placement, pulse_balance, right_sign,
+                              slope, tank_errors)
 from risinj.tuning import TuningError, control_for, frequency_at  # noqa: E402
-from risinj.wave import WaveError, crossings, frequency, read_wrdata  # noqa: E402
+from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
-UPPER = ["spice/coil.spice", "spice/osc.spice", "spice/div16.spice", "spice/risinj.spice"]
-
-# band nearest 4 GHz with the control at vcm, from the oscillator bench at each corner
-PRESET_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 1}
-
-# free-running points that place the preset control, and the detuning each run starts from
-FREE_CONTROLS = (-0.4, 0.0, 0.4)
-FREE_STOP = 40e-9
 TARGET = 4.0e9
-DETUNE = {"acq": 1e6, "inj": 2e6}
+OUT_PERIOD = REF_PERIOD / 16
+BANDS = range(8)
 
-REF_PERIOD = 4e-9
-RELEASE = 60e-9
-HOLD = 40e-9
-STOP = {"acq": 1.0e-6, "inj": 0.6e-6}
-# acquisition starts with the divider this far ahead of the reference at the PFD
-PFD_ERROR = -0.4e-9
-REF_DELAY = {"inj": 3.967e-9}
-STEP = 5e-12
+# free-running runs of the whole deck: frequency against control, swing, delays
+FREE_CONTROLS = (-0.4, 0.0, 0.4)
+FREE_STOP = 14e-9
+SKIP = 3e-9
 
-FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.fb_i)", "v(xdut.tank_p)", "v(xdut.tank_n)"]
-PROBES = ["v(ref)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(out_p)", "v(out_n)",
-          "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.fb_i)", "v(xdut.refc)", "v(pol)", "v(lock_smp)"]
+# beta from a pull-in at zero detuning, pump held
+BETA_RELEASE = 4e-9
+BETA_CYCLES = 12
 
+# settling run
+RELEASE = 20e-9
+ACQ_DETUNE = 1e6
+ACQ_ERROR = -0.45e-9
+ACQ_STOP = RELEASE + 700e-9
+INJ_DETUNE = 2e6
+INJ_ERROR = 55e-12
+# pump hold after injection starts, the pull-in time from the midpoint between the lock states
+# at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
+HOLD_CYCLES = 40
+INJ_TRACK = 300e-9
+PULL_IN_STOP = 320e-9
 
-def level(name, value, vdd, at=None, after=None):
-    """A control input from a source through 1 kOhm, with a 100 ps edge at time at."""
-    start = vdd if value else 0.0
-    if at is None:
-        wave = f"dc {start}"
-    else:
-        end = vdd if after else 0.0
-        wave = f"pwl(0 {start} {at:.4g} {start} {at + 100e-12:.4g} {end})"
-    return f"v{name} {name}_src 0 {wave}\nr{name} {name}_src {name} 1k\n"
+# ten reference cycles on the whole deck
+DECK_RELEASE = 14e-9
+DECK_PREROLL = 2
+DECK_CYCLES = 10
+DECK_ACQ_ERROR = -30e-12
+DECK_DETUNE = 1e6
 
+# behavioural starting point, scaled by the fit
+BEHAV_START = {"cload": 40e-15, "ineg": 1.0e-3, "swing": 0.878, "tedge": 30e-12}
 
-def deck(run, header, netlist, vdd, band, control, stop):
-    inj = run == "inj"
-    free = run.startswith("free")
-    probes = FREE_PROBES if free else PROBES
-    lines = [f"* risinj lock bench, {run}",
-             f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / path}" for path in UPPER]
-    lines += [
-        "vsup vdd_src 0 {vdd}",
-        "rsup vdd_src vdd 0.2",
-        "csup vdd 0 200p",
-        f"vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY.get(run, 0.0):.4g} 50p 50p {REF_PERIOD / 2 - 50e-12:.4g} {REF_PERIOD:.4g})",
-        "rref ref_src ref 50",
-    ]
-    controls = [
-        level("en", 1, vdd),
-        level("band0", band & 1, vdd), level("band1", band >> 1 & 1, vdd), level("band2", band >> 2 & 1, vdd),
-        level("lf_preset", 0, vdd),
-        level("pump_en", 0, vdd) if free else level("pump_en", 0, vdd, RELEASE + (HOLD if inj else 0.0), 1),
-        level("mode_trk", 1 if inj else 0, vdd),
-        level("inj_en", 0, vdd, RELEASE, 1) if inj else level("inj_en", 0, vdd),
-        level("gm_sel0", 1, vdd), level("gm_sel1", 0, vdd),
-    ]
-    lines += controls
-    lines += [
-        "cout_p out_p 0 150f", "cout_n out_n 0 150f", "cclk clk_ctrl 0 50f",
-        "cvthi vt_hi 0 5f", "cvtlo vt_lo 0 5f", "ctrkhi trk_hi 0 5f", "ctrklo trk_lo 0 5f",
-        "clock lock_smp 0 5f", "cpol pol 0 5f",
-        "xdut vdd 0 ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk",
-        "+ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo lock_smp pol risinj",
-        "* preset control, and a small start-up kick because the coil shorts a large one at DC",
-        f".ic v(xdut.vtune_p)={vdd / 2 + control / 2:.4f} v(xdut.vtune_n)={vdd / 2 - control / 2:.4f}",
-        f".ic v(xdut.xlpf.za)={vdd / 2 + control / 2:.4f} v(xdut.xlpf.zb)={vdd / 2 - control / 2:.4f}",
-        ".ic v(xdut.tank_p)=0.62 v(xdut.tank_n)=0.58",
-        ".option method=trap klu",
-        f".save {' '.join(probes)}",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata wave.txt {' '.join(probes)}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.ck_p)", "v(xdut.fb_i)",
+               "v(xdut.trk)"]
+PROBES = FREE_PROBES + ["v(out_p)", "v(out_n)", "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.vs_p)",
+                        "v(xdut.vs_n)", "v(xdut.up)", "v(xdut.dn)", "v(pol)"]
 
 
-def start(run, folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "lock.sp").write_text(text)
-    log = open(folder / "ngspice.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "lock.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+class BenchError(Exception):
+    pass
 
 
-def finish(process):
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+class Wave:
+    """Edges and levels of one run."""
+
+    def __init__(self, folder, vdd):
+        self.data = read_wrdata(folder / "wave.txt")
+        self.time = self.data["time"]
+        self.vdd = vdd
+        self.diff = self.data["v(xdut.tank_p)"] - self.data["v(xdut.tank_n)"]
+
+    def edges(self, name, rising=True):
+        return crossings(self.time, self.data[name], self.vdd / 2, rising)
+
+    def tank(self, rising=True):
+        return crossings(self.time, self.diff, 0.0, rising)
+
+    def control(self):
+        return self.data["v(xdut.vtune_p)"] - self.data["v(xdut.vtune_n)"]
+
+    def frequency(self, start, stop=None):
+        edges = self.tank()
+        edges = edges[(edges >= start) & (edges <= (stop or self.time[-1]))]
+        if len(edges) < 8:
+            raise BenchError(f"{len(edges)} tank crossings between {start * 1e9:.1f} ns and the end")
+        return (len(edges) - 1) / (edges[-1] - edges[0])
+
+    def swing(self, start):
+        return 0.5 * float(np.ptp(self.diff[self.time >= start]))
+
+    def middle(self, start):
+        keep = self.time >= start
+        return float(np.mean(self.data["v(xdut.tank_p)"][keep] + self.data["v(xdut.tank_n)"][keep]) / 2)
+
+    def centre(self):
+        """The injection pulse centre after the pad edge, from the fall of trk."""
+        return edge_delay(self.edges("v(ref)"), self.edges("v(xdut.trk)", rising=False), REF_PERIOD)
 
 
-def measure(run, folder, vdd, traces):
-    data = read_wrdata(folder / "wave.txt")
-    time = data["time"]
-    if time[-1] < STOP[run] * 0.999:
-        raise WaveError(f"{run}: the run stopped at {time[-1]:.4g} s")
-    after = time > RELEASE
-    ref = crossings(time, data["v(ref)"], vdd / 2)
-    ref = ref[ref > RELEASE]
-    out = crossings(time, data["v(out_p)"] - data["v(out_n)"], 0.0)
-    tank = crossings(time, data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"], 0.0)
-    result = judge(ref, out)
-    at_tank = judge(ref, tank)
-    control = (data["v(xdut.vtune_p)"] - data["v(xdut.vtune_n)"])[after]
-    _, _, raw = cycles(ref, tank)
-    period = REF_PERIOD / 16
-    offsets = deviation(raw, at_tank.error_s, period)
-    traces[run] = (time[after], control, ref[:-1], offsets + at_tank.error_s)
-    figures = {
-        "locked": int(result.locked),
-        "settle_ns": result.settle_s * 1e9,
-        "error_ps": at_tank.error_s * 1e12,
-        "spread_ps": result.spread_s * 1e12,
-        "drift_ps": result.drift_s * 1e12,
-        "count_ok": int(result.counts_ok),
-        "vtune_start_mv": control[0] * 1e3,
-        "vtune_end_mv": control[-1] * 1e3,
-    }
-    if run == "acq":
-        feedback = crossings(time, data["v(xdut.fb_i)"], vdd / 2)
-        refc = crossings(time, data["v(xdut.refc)"], vdd / 2)
+def wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+class Bench:
+    def __init__(self, folder, header_path, netlist, vdd, corner, width):
+        self.folder, self.header, self.netlist = folder, header_path, netlist
+        self.vdd, self.corner, self.width = vdd, corner, width
+        self.figures, self.cpu, self.traces = {}, {}, {}
+
+    def run(self, jobs):
+        cpu = run_all(jobs, self.folder, self.width)
+        self.cpu.update(cpu)
+        return {name: Wave(self.folder / name, self.vdd) for name in jobs}
+
+    def deck(self, title, band, control, stop, probes, **options):
+        return loop_deck(title, self.header, self.netlist, self.vdd, band, control, stop, probes, **options)
+
+    # band nearest 4 GHz, real oscillator with every tank load
+    def choose_band(self):
+        jobs = {f"band{band}": self.deck(f"band {band}", band, 0.0, 6e-9, ["v(xdut.tank_p)", "v(xdut.tank_n)"])
+                for band in BANDS}
+        waves = self.run(jobs)
+        found = {band: waves[f"band{band}"].frequency(2e-9) for band in BANDS}
+        self.band = nearest_band(found, TARGET)
+        self.figures["band"] = self.band
+        self.figures["band_free_ghz"] = found[self.band] / 1e9
+
+    # the whole deck free running at three controls
+    def free_running(self):
+        jobs = {f"free{index}": self.deck("free running", self.band, control, FREE_STOP, FREE_PROBES)
+                for index, control in enumerate(FREE_CONTROLS)}
+        waves = self.run(jobs)
+        self.points = [(control, waves[f"free{index}"].frequency(SKIP)) for index, control in enumerate(FREE_CONTROLS)]
+        zero = waves["free1"]
+        self.free = zero
+        self.pad_lag = float(np.median(np.mod(zero.edges("v(ref)"), REF_PERIOD)))
+        period = 1 / self.points[1][1]
+        self.real = {
+            "swing": zero.swing(SKIP),
+            "middle": zero.middle(SKIP),
+            "ck_to_fb": edge_delay(zero.edges("v(xdut.ck_p)"), zero.edges("v(xdut.fb_i)"), period),
+            "tank_to_fb": edge_delay(zero.tank(), zero.edges("v(xdut.fb_i)"), period),
+            "centre": zero.centre(),
+        }
+        self.figures["deck_free_ghz"] = self.points[1][1] / 1e9
+        self.figures["deck_kvco_mhz_per_v"] = (self.points[2][1] - self.points[0][1]) / 0.8e6
+        self.figures["deck_swing_v"] = self.real["swing"]
+        self.figures["deck_tank_middle_v"] = self.real["middle"]
+        self.figures["deck_tank_to_fb_ps"] = self.real["tank_to_fb"] * 1e12
+        self.figures["deck_pulse_centre_ps"] = self.real["centre"] * 1e12
+
+    def beta_job(self, name, free, free_hz, control, behav=None):
+        """Injection from the pulse centre with the reference at 16 free-running periods, pump held."""
+        period = 16 / free_hz
+        delay = injection_placement(free.tank(), BETA_RELEASE, self.centre + self.pad_lag, 0.0, period)
+        stop = BETA_RELEASE + BETA_CYCLES * period
+        return {name: self.deck("beta, pull-in from the pulse centre", self.band, control, stop, FREE_PROBES,
+                                ref_delay=delay, ref_period=period, inj_at=BETA_RELEASE - 1e-9, behav=behav)}
+
+    def beta(self, wave):
+        """Beta and the lock point (tank crossing after the pad edge) from the pull-in."""
+        ref = wave.edges("v(ref)")
+        ref = ref[(ref > BETA_RELEASE - self.centre) & (ref < wave.time[-1] - self.centre - OUT_PERIOD)]
+        found = tank_errors(ref, wave.tank(), wave.tank(False), self.centre, OUT_PERIOD)
+        value, final = beta_from_decay(found)
+        return value, self.centre + final
+
+    def behav_params(self, target, cload, ineg, tdiv):
+        return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "cload": cload, "vct": self.real["middle"],
+                "ineg": ineg, "tdiv": tdiv, "tedge": BEHAV_START["tedge"]}
+
+    # real beta, and one run of the behavioural tank at three controls to fit it
+    def fit(self):
+        self.centre = self.real["centre"]
+        start = np.polyfit([c for c, _ in self.points], [f for _, f in self.points], 2)[::-1]
+        ineg = BEHAV_START["ineg"] * self.real["swing"] / BEHAV_START["swing"]
+        first = self.behav_params(start, BEHAV_START["cload"], ineg, self.real["ck_to_fb"] + 4 * OUT_PERIOD)
+        jobs = self.beta_job("beta_deck", self.free, self.points[1][1], 0.0)
+        for index, control in enumerate(FREE_CONTROLS):
+            jobs[f"fit{index}"] = self.deck("behavioural fit", self.band, control, FREE_STOP, FREE_PROBES, behav=first)
+        waves = self.run(jobs)
+        self.beta_real, self.lock_real = self.beta(waves["beta_deck"])
+        self.figures["deck_beta_lock_offset_ps"] = self.lock_real * 1e12
+        self.figures["deck_beta"] = self.beta_real
+
+        measured = {control: waves[f"fit{index}"].frequency(SKIP) for index, control in enumerate(FREE_CONTROLS)}
+        wanted = dict(self.points)
+        target = tank_fit(start, measured, wanted, BEHAV_START["cload"])
+        zero = waves["fit1"]
+        period = 1 / measured[0.0]
+        ck_to_fb = edge_delay(zero.edges("v(xdut.ck_p)"), zero.edges("v(xdut.fb_i)"), period)
+        self.behav = self.behav_params(target, BEHAV_START["cload"],
+                                       scaled(ineg, self.real["swing"], zero.swing(SKIP)),
+                                       shifted_delay(first["tdiv"], self.real["ck_to_fb"], ck_to_fb, period))
+
+    def check_fit(self, wave, control, name):
+        """Behavioural against real at one control: frequency, swing and tank to fb_i delay."""
+        freq = wave.frequency(SKIP)
+        self.figures[f"settle_{name}_fit_error_mhz"] = (freq - frequency_at(self.points, control)) / 1e6
+        self.figures[f"settle_{name}_swing_v"] = wave.swing(SKIP)
+        self.figures[f"settle_{name}_tank_to_fb_ps"] = edge_delay(wave.tank(), wave.edges("v(xdut.fb_i)"), 1 / freq) * 1e12
+        return freq
+
+    # prerolls of the settling runs, then behavioural beta, then the settling runs
+    def settle(self, pull_in=False):
+        self.control = {"acq": control_for(self.points, TARGET + ACQ_DETUNE),
+                        "inj": control_for(self.points, TARGET + INJ_DETUNE)}
+        jobs = {f"pre_{run}": self.deck(f"{run} preroll", self.band, self.control[run], RELEASE, FREE_PROBES,
+                                        behav=self.behav) for run in ("acq", "inj")}
+        pre = self.run(jobs)
+        free_hz = {run: self.check_fit(pre[f"pre_{run}"], self.control[run], run) for run in ("acq", "inj")}
+
+        waves = self.run(self.beta_job("beta_settle", pre["pre_inj"], free_hz["inj"], self.control["inj"], self.behav))
+        self.beta_behav, self.lock_offset = self.beta(waves["beta_settle"])
+        self.figures["settle_beta"] = self.beta_behav
+        self.figures["settle_beta_error_pct"] = 100 * (self.beta_behav / self.beta_real - 1)
+        self.figures["settle_beta_lock_offset_ps"] = self.lock_offset * 1e12
+
+        wave = pre["pre_acq"]
+        acq_delay, _ = pfd_placement(wave.edges("v(ref)"), wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)"),
+                                     RELEASE, ACQ_ERROR, REF_PERIOD)
+        acq_delay = float(np.mod(acq_delay - self.pad_lag, REF_PERIOD))
+        inj_delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + self.pad_lag, INJ_ERROR,
+                                        REF_PERIOD)
+        hold = HOLD_CYCLES * REF_PERIOD
+        jobs = {}
+        jobs["settle_acq"] = self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
+                                       ref_delay=acq_delay, pump_at=RELEASE, behav=self.behav)
+        jobs["settle_inj"] = self.deck("settling, injection with tracking", self.band, self.control["inj"],
+                                       RELEASE + hold + INJ_TRACK, PROBES, ref_delay=inj_delay,
+                                       inj_at=RELEASE - 1e-9, pump_at=RELEASE + hold, tracking=True,
+                                       behav=self.behav)
+        if pull_in:
+            delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + self.pad_lag,
+                                        OUT_PERIOD / 4, REF_PERIOD)
+            jobs["pull_in"] = self.deck("pull-in from the midpoint, pump held", self.band, self.control["inj"],
+                                        RELEASE + PULL_IN_STOP, FREE_PROBES, ref_delay=delay, inj_at=RELEASE - 1e-9,
+                                        tracking=True, behav=self.behav)
+        return self.run(jobs)
+
+    def measure_pull_in(self, wave):
+        ref = wave.edges("v(ref)")
+        ref = ref[(ref > RELEASE) & (ref < wave.time[-1] - self.lock_offset - OUT_PERIOD)]
+        errors = tank_errors(ref, wave.tank(), wave.tank(False), self.lock_offset, OUT_PERIOD)
+        final = float(np.mean(errors[-20:]))
+        self.figures["pull_in_start_error_ps"] = (errors[0] - final) * 1e12
+        self.figures["pull_in_ns"] = self.pull_in(wave, ref, errors, final)
+        if not math.isfinite(self.figures["pull_in_ns"]):
+            raise BenchError("no pull-in from the midpoint within the run")
+        self.figures["pull_in_cycles"] = math.ceil(self.figures["pull_in_ns"] / (REF_PERIOD * 1e9))
+
+    def judge_settle(self, waves):
+        results = {}
+        wave = waves["settle_acq"]
+        ref = wave.edges("v(ref)")
+        ref = ref[ref > RELEASE]
+        out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
+        lock = judge(ref, out)
+        refc, feedback = wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)")
         first = feedback[feedback > RELEASE][0]
-        nearest = refc[np.argmin(np.abs(refc - first))]
-        figures["start_error_ns"] = (first - nearest) * 1e9
-    else:
-        figures["start_error_ps"] = offsets[0] * 1e12
-    return figures
+        self.figures["settle_acq_start_error_ns"] = wrap(first - refc[np.argmin(np.abs(refc - first))], REF_PERIOD) * 1e9
+        self.pfd_offset = float(np.median([wrap(edge - refc[np.argmin(np.abs(refc - edge))], REF_PERIOD)
+                                           for edge in feedback[-10:]]))
+        control = wave.control()
+        self.settled = {"acq": float(np.mean(control[wave.time > wave.time[-1] - 40e-9]))}
+        self.record("settle_acq", lock, control[wave.time > RELEASE])
+        self.figures["settle_acq_pfd_offset_ps"] = self.pfd_offset * 1e12
+        self.figures["settle_acq_control_mv"] = self.settled["acq"] * 1e3
+        self.traces["settling, acquisition"] = (wave.time, control)
+        results["settle_acq"] = lock.locked
+
+        wave = waves["settle_inj"]
+        hold = HOLD_CYCLES * REF_PERIOD
+        ref = wave.edges("v(ref)")
+        ref = ref[ref > RELEASE]
+        out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
+        lock = judge(ref, out)
+        inside = ref[ref < wave.time[-1] - self.lock_offset - OUT_PERIOD]
+        errors = tank_errors(inside, wave.tank(), wave.tank(False), self.lock_offset, OUT_PERIOD)
+        final = float(np.mean(errors[-20:]))
+        self.figures["settle_inj_start_error_ps"] = (errors[0] - final) * 1e12
+        self.figures["settle_inj_lock_offset_ps"] = (self.lock_offset + final) * 1e12
+        self.inj_lock = self.lock_offset + final
+        control = wave.control()
+        start = float(np.mean(control[(wave.time > RELEASE + hold - 8e-9) & (wave.time < RELEASE + hold)]))
+        end = float(np.mean(control[wave.time > wave.time[-1] - 20e-9]))
+        self.settled["inj"] = end
+        detune = [(frequency_at(self.points, value) - TARGET) / 1e6 for value in (start, end)]
+        self.figures["settle_inj_detune_start_mhz"], self.figures["settle_inj_detune_end_mhz"] = detune
+        self.record("settle_inj", lock, control[wave.time > RELEASE])
+        self.figures["settle_inj_pull_in_ns"] = self.pull_in(wave, inside, errors, final)
+        self.traces["settling, injection"] = (wave.time, control)
+        results["settle_inj"] = lock.locked and abs(detune[1]) < abs(detune[0])
+        self.figures["settle_inj_tracked"] = int(abs(detune[1]) < abs(detune[0]))
+        return results
+
+    @staticmethod
+    def pull_in(wave, ref, errors, final):
+        """Time from injection start to the last reference cycle outside 5 ps of the final error."""
+        outside = np.nonzero(np.abs(errors - final) > 5e-12)[0]
+        if not len(outside):
+            return 0.0
+        if outside[-1] + 1 >= len(ref):
+            return float("nan")
+        return (ref[outside[-1] + 1] - ref[0]) * 1e9
+
+    def record(self, name, lock, control):
+        self.figures[f"{name}_locked"] = int(lock.locked)
+        self.figures[f"{name}_settle_ns"] = lock.settle_s * 1e9
+        self.figures[f"{name}_spread_ps"] = lock.spread_s * 1e12
+        self.figures[f"{name}_drift_ps"] = lock.drift_s * 1e12
+        self.figures[f"{name}_control_start_mv"] = control[0] * 1e3
+        self.figures[f"{name}_control_end_mv"] = control[-1] * 1e3
+
+    # ten reference cycles on the whole deck, started in lock
+    def deck_runs(self):
+        acq_control = self.settled["acq"]
+        step = control_for(self.points, frequency_at(self.points, self.settled["inj"]) + DECK_DETUNE) - self.settled["inj"]
+        inj_control = self.settled["inj"] + step
+        free = self.run({"deck_free": self.deck("free running at the settled control", self.band, acq_control,
+                                                DECK_RELEASE, FREE_PROBES)})["deck_free"]
+        pad, refc, feedback = free.edges("v(ref)"), free.edges("v(xdut.refc)"), free.edges("v(xdut.fb_i)")
+        acq_delay, receiver = pfd_placement(pad, refc, feedback, DECK_RELEASE, self.pfd_offset + DECK_ACQ_ERROR,
+                                            REF_PERIOD)
+        acq_delay = float(np.mod(acq_delay - self.pad_lag, REF_PERIOD))
+        self.figures["deck_receiver_ps"] = receiver * 1e12
+
+        # the free run is at the acquisition control, so its crossings are stretched to the injection control
+        ratio = frequency_at(self.points, acq_control) / frequency_at(self.points, inj_control)
+        tank = free.tank() * ratio
+        end = DECK_RELEASE + (DECK_PREROLL + DECK_CYCLES + 1.25) * REF_PERIOD
+        pump = DECK_RELEASE + DECK_PREROLL * REF_PERIOD
+        jobs = {"deck_acq": self.deck("ten cycles, acquisition", self.band, acq_control, end, PROBES,
+                                      ref_delay=acq_delay, pump_at=DECK_RELEASE)}
+        for state, shift in (("a", 0.0), ("b", OUT_PERIOD / 2)):
+            delay = injection_placement(tank, DECK_RELEASE, self.inj_lock + shift + self.pad_lag, 0.0, REF_PERIOD)
+            jobs[f"deck_inj_{state}"] = self.deck(f"ten cycles, injection with tracking, state {state}", self.band,
+                                                  inj_control, end, PROBES, ref_delay=delay,
+                                                  inj_at=DECK_RELEASE - 1e-9, pump_at=pump, tracking=True)
+        waves = self.run(jobs)
+
+        results = {}
+        first, last = pump, pump + DECK_CYCLES * REF_PERIOD
+        wave = waves["deck_acq"]
+        ref = wave.edges("v(ref)")
+        out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
+        counts = counts_per_cycle(ref, out, first, DECK_CYCLES)
+        refc, feedback = wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)")
+        edge = feedback[feedback > DECK_RELEASE][0]
+        placed = wrap(edge - refc[np.argmin(np.abs(refc - edge))], REF_PERIOD) - self.pfd_offset
+        movement = slope(wave.time, wave.control(), first, last)
+        balance = pulse_balance(wave.time, wave.data["v(xdut.up)"], wave.data["v(xdut.dn)"], self.vdd / 2, first, last)
+        # the divider ahead of its settled offset means the oscillator leads, so the control must fall
+        sign = right_sign(-placed, movement) and right_sign(-placed, balance)
+        self.figures["deck_acq_count_min"] = int(counts.min())
+        self.figures["deck_acq_count_max"] = int(counts.max())
+        self.figures["deck_acq_placed_error_ps"] = placed * 1e12
+        self.figures["deck_acq_up_minus_down_ps"] = balance * REF_PERIOD * 1e12
+        self.figures["deck_acq_control_mv_per_us"] = movement * 1e-3
+        self.figures["deck_acq_sign_ok"] = int(sign)
+        self.traces["deck, acquisition"] = (wave.time, wave.control())
+        results["deck_acq"] = bool(np.all(counts == 16) and sign)
+
+        detune = (frequency_at(self.points, inj_control) - TARGET) / 1e6
+        self.figures["deck_inj_detune_mhz"] = detune
+        held = {}
+        for state in ("a", "b"):
+            wave = waves[f"deck_inj_{state}"]
+            ref = wave.edges("v(ref)")
+            out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
+            counts = counts_per_cycle(ref, out, first, DECK_CYCLES)
+            inside = ref[(ref > DECK_RELEASE) & (ref < wave.time[-1] - self.inj_lock - OUT_PERIOD)]
+            errors = tank_errors(inside, wave.tank(), wave.tank(False), self.inj_lock, OUT_PERIOD)
+            movement = slope(wave.time, wave.control(), first, last)
+            window = (wave.time >= first) & (wave.time <= last)
+            held[state] = float(np.mean(wave.data["v(xdut.vs_p)"][window] - wave.data["v(xdut.vs_n)"][window]))
+            sign = right_sign(detune, movement)
+            name = f"deck_inj_{state}"
+            self.figures[f"{name}_count_min"] = int(counts.min())
+            self.figures[f"{name}_count_max"] = int(counts.max())
+            self.figures[f"{name}_start_error_ps"] = errors[0] * 1e12
+            self.figures[f"{name}_end_error_ps"] = errors[-1] * 1e12
+            self.figures[f"{name}_held_mv"] = held[state] * 1e3
+            self.figures[f"{name}_control_mv_per_us"] = movement * 1e-3
+            self.figures[f"{name}_sign_ok"] = int(sign)
+            self.traces[f"deck, injection state {state}"] = (wave.time, wave.control())
+            results[name] = bool(np.all(counts == 16) and sign)
+        self.figures["deck_inj_held_chopped"] = int(np.sign(held["a"]) == np.sign(held["b"]) != 0)
+        return results
 
 
 def plot(traces, path, corner):
@@ -158,128 +403,71 @@ def plot(traces, path, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    for run, (time, control, edges, error) in traces.items():
-        label = {"acq": "acquisition", "inj": "injection with tracking"}[run]
-        axes[0].plot(time * 1e9, control * 1e3, label=label, linewidth=0.8)
-        axes[1].plot(edges * 1e9, error * 1e12, ".", markersize=2, label=label)
-    axes[0].set_ylabel("vtune_p - vtune_n (mV)")
-    axes[1].set_ylabel("tank crossing - ref edge (ps)")
-    axes[1].set_xlabel("time (ns)")
-    axes[0].legend(fontsize=8)
-    axes[0].set_title(f"lock bench, whole transistor deck, {corner} (schematic)", fontsize=9)
+    groups = {"settling": f"lock bench at {corner}: settling runs, behavioural oscillator and divider (schematic)",
+              "deck": f"lock bench at {corner}: whole transistor deck (schematic)"}
+    groups = {key: title for key, title in groups.items() if any(label.startswith(key) for label in traces)}
+    figure, axes = plt.subplots(len(groups), 1, figsize=(6.4, 2.8 * len(groups)), squeeze=False)
+    for axis, (key, title) in zip(axes[:, 0], groups.items()):
+        for label, (time, control) in traces.items():
+            if label.startswith(key):
+                axis.plot(time * 1e9, control * 1e3, label=label, linewidth=0.8)
+        axis.set_ylabel("vtune_p - vtune_n (mV)")
+        axis.set_xlabel("time (ns)")
+        axis.set_title(title, fontsize=8)
+        axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
-def run_all(jobs, folder):
-    """Run the decks side by side, one ngspice thread each; CPU seconds of each, or None on a failure."""
-    processes = {name: start(name, folder / name, text) for name, text in jobs.items()}
-    cpu = {}
-    for name, process in processes.items():
-        code, seconds = finish(process)
-        log = (folder / name / "ngspice.log").read_text(errors="replace")
-        if code != 0 or "simulation(s) aborted" in log or "Timestep too small" in log:
-            print(f"{name}: ngspice failed (exit {code}), see {folder / name / 'ngspice.log'}")
-            cpu[name] = None
-        else:
-            cpu[name] = seconds
-    return cpu
-
-
-def free_running(folder, vdd):
-    data = read_wrdata(folder / "wave.txt")
-    tank = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
-    return frequency(data["time"], tank, 0.0, skip=FREE_STOP / 2)
-
-
-def reference_delay(folder, vdd):
-    """Delay of the reference source that puts the PFD error at PFD_ERROR when the pump starts.
-
-    The divider runs free until then, so its phase is read from the free-running run at zero
-    control, and the receiver's delay from the same run.
-    """
-    data = read_wrdata(folder / "wave.txt")
-    time = data["time"]
-    pad = crossings(time, data["v(ref)"], vdd / 2)
-    refc = crossings(time, data["v(xdut.refc)"], vdd / 2)
-    feedback = crossings(time, data["v(xdut.fb_i)"], vdd / 2)
-    receiver = np.median(refc[-4:] - pad[-4:])
-    if not 0 < receiver < REF_PERIOD / 2:
-        raise WaveError(f"reference receiver delay of {receiver * 1e12:.0f} ps")
-    period = np.median(np.diff(feedback[-4:]))
-    ahead = feedback[-1] + period * np.ceil((RELEASE - feedback[-1]) / period)
-    return float(np.mod(ahead - PFD_ERROR - receiver, REF_PERIOD))
-
-
 def main():
     parser = argparse.ArgumentParser(description="signoff runs it with no arguments; the options serve design work")
-    parser.add_argument("--runs", default=",".join(STOP), help="comma-separated runs (acq, inj)")
-    parser.add_argument("--stop-ns", type=float, help="shorter runs while designing")
+    parser.add_argument("--corner", help="a plain run at this corner, outside signoff")
+    parser.add_argument("--folder", default="build/run/lock", help="run folder of a plain run")
+    parser.add_argument("--width", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--pull-in", action="store_true", help="measure the pull-in time from the midpoint, pump held")
     options = parser.parse_args()
-    runs = options.runs.split(",")
-    if options.stop_ns:
-        for run in runs:
-            STOP[run] = options.stop_ns * 1e-9
 
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    band = PRESET_BAND[corner]
-    figures = {}
+    if options.corner:
+        folder = Path(options.folder).resolve() / options.corner
+        header_path, netlist, vdd = header(options.corner, folder)
+        corner = options.corner
+    else:
+        header_path, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # free-running frequency of the whole deck at three held controls
-    jobs = {f"free{index}": deck(f"free{index}", header, netlist, vdd, band, control, FREE_STOP)
-            for index, control in enumerate(FREE_CONTROLS)}
-    cpu = run_all(jobs, folder)
-    if None in cpu.values():
-        return 1
+    bench = Bench(folder, header_path, netlist, vdd, corner, options.width)
+    results = {}
+    failed = None
     try:
-        points = [(control, free_running(folder / f"free{index}", vdd)) for index, control in enumerate(FREE_CONTROLS)]
-        control = {run: control_for(points, TARGET + DETUNE[run]) for run in runs}
-        REF_DELAY["acq"] = reference_delay(folder / "free1", vdd)
-    except (WaveError, TuningError) as error:
-        print(f"free-running: {error}")
-        return 1
-    figures["free_ghz"] = points[1][1] / 1e9
-    figures["kvco_mhz_per_v"] = (points[2][1] - points[0][1]) / (points[2][0] - points[0][0]) / 1e6
+        bench.choose_band()
+        bench.free_running()
+        bench.fit()
+        waves = bench.settle(options.pull_in)
+        if options.pull_in:
+            bench.measure_pull_in(waves["pull_in"])
+        results.update(bench.judge_settle(waves))
+        results.update(bench.deck_runs())
+    except (DeckError, WaveError, LockError, PlacementError, FitError, TuningError, BenchError, KeyError,
+            IndexError) as error:
+        failed = f"{type(error).__name__}: {error}"
 
-    # the two whole-deck runs
-    jobs = {run: deck(run, header, netlist, vdd, band, control[run], STOP[run]) for run in runs}
-    cpu = run_all(jobs, folder)
-    failed = None in cpu.values()
-    traces = {}
-    for run in runs:
-        if cpu[run] is None:
-            continue
-        figures[f"{run}_cpu_s_per_ns"] = cpu[run] / (STOP[run] * 1e9)
-        figures[f"{run}_control_mv"] = control[run] * 1e3
-        try:
-            for name, value in measure(run, folder / run, vdd, traces).items():
-                figures[f"{run}_{name}"] = value
-            if run == "inj":
-                for end in ("start", "end"):
-                    held = figures[f"inj_vtune_{end}_mv"] / 1e3
-                    figures[f"inj_detune_{end}_mhz"] = (frequency_at(points, held) - TARGET) / 1e6
-        except (WaveError, LockError, TuningError, IndexError) as error:
-            print(f"{run}: {error}")
-            failed = True
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if traces:
-        plot(traces, folder / "lock.png", corner)
+    for name, value in bench.figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    total = 0.0
+    for name, seconds in bench.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+        total += seconds
+    print(f"cpu_total_s = {total:.1f}")
+    if bench.traces:
+        plot(bench.traces, folder / "lock.png", corner)
     if failed:
+        print(f"lock bench: {failed}", file=sys.stderr)
         return 1
-
-    # tracking must shrink the detuning it started from, or its sign is wrong
-    if "inj" in runs:
-        figures["inj_locked"] = int(figures["inj_locked"] and
-                                    abs(figures["inj_detune_end_mhz"]) < abs(figures["inj_detune_start_mhz"]))
-        print(f"inj_tracked = {figures['inj_locked']}")
-    print(f"locked = {int(all(figures[f'{run}_locked'] for run in runs))}")
+    for name, value in results.items():
+        print(f"{name}_ok = {int(value)}")
+    print(f"locked = {int(all(results.values()) and len(results) == 5)}")
     return 0
 
 

@@ -1,0 +1,91 @@
+* risinj with its oscillator and dividers behavioural, for the settling run of the lock bench
+* every other block is the transistor cell; needs the leaf cells and spice/coil.spice
+* parameters, set by the run deck from the fit at its corner:
+*   ft0 ft1 ft2  target frequency ft0 + ft1*x + ft2*x^2 of the expression, x = vtune_p - vtune_n
+*   cload        load capacitance assumed by the expression
+*   vct          coil centre tap, the real tank's common mode
+*   ineg         limiter current, sets the swing
+*   tdiv tedge   ck_p to fb_i delay of the divider, and its output edge
+
+.subckt tank_behav tank_p tank_n vtune_p vtune_n vss
+
+* the real coil, its centre tap held at the real tank's common mode
+xcoil tank_p tank_n ct vss coil
+vct ct vss {vct}
+
+* negative resistance of the core, a tanh limiter
+bneg tank_p tank_n i = -{ineg}*tanh(v(tank_p,tank_n)/0.05)
+
+* tuning capacitance for the target frequency; the charge sits on a real capacitor scaled
+* in and out by the same gain, because a ddt() in a b-source feeds energy into the tank
+.param cunit=0.1p
+.func ctot(x) {1/(2.5n*(6.283185307*(ft0+ft1*x+ft2*x*x))**2)}
+.func kvar(x) {sqrt(max(ctot(x)-cload, 1f)/cunit)}
+bvar_x var_x vss v = kvar(v(vtune_p,vtune_n))*v(tank_p,tank_n)
+vvar var_x var_y 0
+cvar var_y vss {cunit}
+bvar tank_p tank_n i = kvar(v(vtune_p,vtune_n))*i(vvar)
+
+.ends tank_behav
+
+.subckt div16_behav ck fb_i vdd vss
+aclk [ck] [ck_d] adc_ck
+.model adc_ck adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
+adiv ck_d fb_d div16
+.model div16 d_fdiv(div_factor=16 high_cycles=8 i_count=0 rise_delay={tdiv} fall_delay={tdiv})
+aout [fb_d] [fb_s] dac_fb
+.model dac_fb dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise={tedge} t_fall={tedge})
+bfb fb_i vss v = v(fb_s)*v(vdd)/1.8
+
+* tspc_div2 clock pin
+cck ck vss 6f
+.ends div16_behav
+
+.subckt risinj_settle vdd vss ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk
++ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo pol
+
+* bias and reference
+xbias en vbn vbp vcm vdd vss bias
+xrefrx ref refc vdd vss ref_rx
+xpulse refc inj_en inj_g trk vdd vss pulse_gen
+
+* oscillator behavioural, the injection switch on transistors across it
+xtank tank_p tank_n vtune_p vtune_n vss tank_behav
+xinj tank_p tank_n inj_g vss inj_switch
+cw_tank_p tank_p vss 4f
+cw_tank_n tank_n vss 4f
+
+* buffers on transistors, the divider behavioural
+xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf
+xdiv ck_p fb_i vdd vss div16_behav
+xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf
+
+* acquisition and tracking
+xpfd refc fb_i up upb dn dnb vdd vss pfd
+xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler
+xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump
+xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
+
+* status; the clock pins of lock_smp and ref_div4 stand in for those cells, which act on nothing in the loop
+xwindow vtune_p vcm vt_hi vt_lo trk_hi trk_lo vbn vdd vss vt_window
+clocksmp refc vss 2f
+cdivclk refc vss 4f
+rclk_ctrl clk_ctrl vss 100k
+
+* estimated wire loads between blocks, as in risinj
+cw_refc refc vss 20f
+cw_injg inj_g vss 8f
+cw_trk trk vss 6f
+cw_ckp ck_p vss 6f
+cw_ckn ck_n vss 6f
+cw_fbi fb_i vss 8f
+cw_up up vss 4f
+cw_upb upb vss 4f
+cw_dn dn vss 4f
+cw_dnb dnb vss 4f
+cw_vsp vs_p vss 3f
+cw_vsn vs_n vss 3f
+cw_vtp vtune_p vss 15f
+cw_vtn vtune_n vss 15f
+cw_vcm vcm vss 20f
+.ends risinj_settle

@@ -1,0 +1,181 @@
+"""Decks of the lock benches, and running them side by side."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+UPPER = ["spice/coil.spice", "spice/osc.spice", "spice/div16.spice", "spice/risinj.spice"]
+SETTLE = "benches/behav/settle.spice"
+
+REF_PERIOD = 4e-9
+STEP = 5e-12
+
+CORNERS = {
+    "tt": ("tt", 1.80, 27, "nom", "nom"),
+    "ss_hot": ("ss", 1.71, 125, "high", "high"),
+    "ff_cold": ("ff", 1.89, -40, "low", "low"),
+}
+
+
+class DeckError(Exception):
+    pass
+
+
+def header(corner, folder):
+    """Model header and cell netlist of a plain run, laid out as signoff lays them out."""
+    process, vdd, temp, res, cap = CORNERS[corner]
+    models = PDK_ROOT / "sky130A/libs.tech/combined"
+    rescap = {"nom": "typical"}.get(res, res), {"nom": "typical"}.get(cap, cap)
+    lines = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {models}/continuous/parameters_fet_{process}.spice",
+             f".include {models}/continuous/parameters_res_{res}.spice",
+             f".include {models}/continuous/parameters_cap_{cap}.spice"]
+    lines += [f".include {models}/continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {models}/corners/{process}.spice",
+              f".include {models}/corners/{process}/specialized_cells.spice",
+              f".include {models}/rescap/res_{rescap[0]}__cap_{rescap[1]}.spice",
+              f".include {models}/rescap/res_{rescap[0]}__cap_{rescap[1]}__lin.spice",
+              ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+    cells = sorted((ROOT / "build/xschem").glob("*.spice"))
+    if not cells:
+        raise DeckError("no netlists in build/xschem, run make netlists")
+    text = [f".include {STDCELLS}"] + [f".include {path}" for path in cells]
+    (folder / "cells.spice").write_text("\n".join(text) + "\n")
+    return folder / "header.spice", folder / "cells.spice", vdd
+
+
+def defines(netlist, cell):
+    """Whether the netlist, or a file it includes, defines the subcircuit."""
+    text = Path(netlist).read_text()
+    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
+        path = Path(netlist).parent / name
+        if path.exists() and path.suffix in (".spice", ".sp", ".cir") and path.stat().st_size < 2e6:
+            text += path.read_text()
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
+def level(name, value, vdd, at=None, after=None):
+    """A control input from a source through 1 kOhm, with a 100 ps edge at time at."""
+    start = vdd if value else 0.0
+    if at is None:
+        wave = f"dc {start}"
+    else:
+        end = vdd if after else 0.0
+        wave = f"pwl(0 {start} {at:.6g} {start} {at + 100e-12:.6g} {end})"
+    return f"v{name} {name}_src 0 {wave}\nr{name} {name}_src {name} 1k\n"
+
+
+def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_delay=0.0,
+              ref_period=REF_PERIOD, inj_at=None, pump_at=None, tracking=False, behav=None, step=STEP):
+    """One run of the loop: the whole deck, or with behav the settling deck of the given fit.
+
+    inj_at and pump_at are the times at which inj_en and pump_en rise; None keeps them low.
+    """
+    lines = [f"* risinj lock bench, {title}", f".include {header}", f".include {netlist}"]
+    if not defines(netlist, "sky130_fd_sc_hd__dfrtp_1"):
+        lines.append(f".include {STDCELLS}")
+    if behav is None:
+        lines += [f".include {ROOT / path}" for path in UPPER]
+        top, extra = "risinj", " lock_smp"
+    else:
+        lines += [f".include {ROOT / 'spice/coil.spice'}", f".include {ROOT / SETTLE}"]
+        lines += [f".param {name}={value:.9g}" for name, value in behav.items()]
+        top, extra = "risinj_settle", ""
+    lines += [
+        "vsup vdd_src 0 {vdd}",
+        "rsup vdd_src vdd 0.2",
+        "csup vdd 0 200p",
+        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 50p 50p {ref_period / 2 - 50e-12:.6g} {ref_period:.6g})",
+        "rref ref_src ref 50",
+        level("en", 1, vdd),
+        level("band0", band & 1, vdd), level("band1", band >> 1 & 1, vdd), level("band2", band >> 2 & 1, vdd),
+        level("lf_preset", 0, vdd),
+        level("pump_en", 0, vdd) if pump_at is None else level("pump_en", 0, vdd, pump_at, 1),
+        level("mode_trk", int(tracking), vdd),
+        level("inj_en", 0, vdd) if inj_at is None else level("inj_en", 0, vdd, inj_at, 1),
+        level("gm_sel0", 1, vdd), level("gm_sel1", 0, vdd),
+        "cout_p out_p 0 150f", "cout_n out_n 0 150f", "cclk clk_ctrl 0 50f",
+        "cvthi vt_hi 0 5f", "cvtlo vt_lo 0 5f", "ctrkhi trk_hi 0 5f", "ctrklo trk_lo 0 5f",
+        "cpol pol 0 5f",
+        "xdut vdd 0 ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk",
+        f"+ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo{extra} pol {top}",
+    ]
+    if behav is None:
+        lines.append("clock lock_smp 0 5f")
+    # a small start-up kick, because the coil shorts a large one at dc
+    middle = behav["vct"] if behav else 0.6
+    lines += [
+        f".ic v(xdut.vtune_p)={vdd / 2 + control / 2:.5f} v(xdut.vtune_n)={vdd / 2 - control / 2:.5f}",
+        f".ic v(xdut.xlpf.za)={vdd / 2 + control / 2:.5f} v(xdut.xlpf.zb)={vdd / 2 - control / 2:.5f}",
+        f".ic v(xdut.tank_p)={middle + 0.02:.4f} v(xdut.tank_n)={middle - 0.02:.4f}",
+        ".option method=trap klu",
+        f".save {' '.join(probes)}",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata wave.txt {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "run.sp").write_text(text)
+    wave = folder / "wave.txt"
+    if wave.exists():
+        wave.unlink()
+    log = open(folder / "ngspice.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process):
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_all(jobs, folder, width=2):
+    """Run the decks, at most width at once, one ngspice thread each.
+
+    Returns the CPU seconds of each run; a failed run raises DeckError after all have ended.
+    """
+    waiting = list(jobs.items())
+    running, cpu, failed = {}, {}, []
+    while waiting or running:
+        while waiting and len(running) < width:
+            name, text = waiting.pop(0)
+            running[os.fspath(name)] = start(folder / name, text)
+        pid, status, usage = os.wait4(-1, 0)
+        name = next((key for key, process in running.items() if process.pid == pid), None)
+        if name is None:
+            continue
+        process = running.pop(name)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu[name] = usage.ru_utime + usage.ru_stime
+        log = (folder / name / "ngspice.log").read_text(errors="replace")
+        if (process.returncode != 0 or "simulation(s) aborted" in log or "Timestep too small" in log
+                or not (folder / name / "wave.txt").exists()):
+            failed.append(f"{name} (exit {process.returncode}, see {folder / name / 'ngspice.log'})")
+    if failed:
+        raise DeckError("ngspice failed: " + ", ".join(failed))
+    return cpu
+
+
+def stamp():
+    return time.strftime("%H:%M:%S")
