@@ -35,6 +35,7 @@ SKIP = 3e-9
 # beta from a pull-in at zero detuning, pump held
 BETA_RELEASE = 4e-9
 BETA_CYCLES = 12
+BETA_AGREE = 0.1
 
 # settling run
 RELEASE = 20e-9
@@ -45,7 +46,7 @@ INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
-HOLD_CYCLES = 40
+HOLD_CYCLES = 12
 INJ_TRACK = 300e-9
 PULL_IN_STOP = 320e-9
 
@@ -57,12 +58,15 @@ DECK_ACQ_ERROR = -30e-12
 DECK_DETUNE = 1e6
 
 # behavioural starting point, scaled by the fit
-BEHAV_START = {"cload": 40e-15, "ineg": 1.0e-3, "swing": 0.878, "tedge": 30e-12}
+BEHAV_START = {"cload": 40e-15, "ineg": 1.0e-3, "vlim": 0.05, "swing": 0.878, "tedge": 30e-12}
 
 FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.ck_p)", "v(xdut.fb_i)",
                "v(xdut.trk)"]
 PROBES = FREE_PROBES + ["v(out_p)", "v(out_n)", "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.vs_p)",
                         "v(xdut.vs_n)", "v(xdut.up)", "v(xdut.dn)", "v(pol)"]
+
+
+PARTS = {"settle_beta", "settle_acq", "settle_inj", "deck_acq", "deck_inj_rising", "deck_inj_falling"}
 
 
 class BenchError(Exception):
@@ -176,7 +180,7 @@ class Bench:
 
     def behav_params(self, target, cload, ineg, tdiv):
         return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "cload": cload, "vct": self.real["middle"],
-                "ineg": ineg, "tdiv": tdiv, "tedge": BEHAV_START["tedge"]}
+                "ineg": ineg, "vlim": BEHAV_START["vlim"], "tdiv": tdiv, "tedge": BEHAV_START["tedge"]}
 
     # real beta, and one run of the behavioural tank at three controls to fit it
     def fit(self):
@@ -224,13 +228,16 @@ class Bench:
         self.figures["settle_beta"] = self.beta_behav
         self.figures["settle_beta_error_pct"] = 100 * (self.beta_behav / self.beta_real - 1)
         self.figures["settle_beta_lock_offset_ps"] = self.lock_offset * 1e12
+        self.beta_ok = abs(self.beta_behav / self.beta_real - 1) <= BETA_AGREE
 
         wave = pre["pre_acq"]
         acq_delay, _ = pfd_placement(wave.edges("v(ref)"), wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)"),
                                      RELEASE, ACQ_ERROR, REF_PERIOD)
         acq_delay = float(np.mod(acq_delay - self.pad_lag, REF_PERIOD))
-        inj_delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + self.pad_lag, INJ_ERROR,
-                                        REF_PERIOD)
+        # the settling run locks with the falling crossing on the pulse centre, the state of the first lock;
+        # the deck runs cover both states
+        inj_delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + OUT_PERIOD / 2 + self.pad_lag,
+                                        INJ_ERROR, REF_PERIOD)
         hold = HOLD_CYCLES * REF_PERIOD
         jobs = {}
         jobs["settle_acq"] = self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
@@ -324,8 +331,9 @@ class Bench:
     # ten reference cycles on the whole deck, started in lock
     def deck_runs(self):
         acq_control = self.settled["acq"]
-        step = control_for(self.points, frequency_at(self.points, self.settled["inj"]) + DECK_DETUNE) - self.settled["inj"]
-        inj_control = self.settled["inj"] + step
+        inj_control = self.settled["inj"]
+        if abs(frequency_at(self.points, inj_control) - TARGET) < DECK_DETUNE / 2:
+            inj_control = control_for(self.points, TARGET + DECK_DETUNE)
         free = self.run({"deck_free": self.deck("free running at the settled control", self.band, acq_control,
                                                 DECK_RELEASE, FREE_PROBES)})["deck_free"]
         pad, refc, feedback = free.edges("v(ref)"), free.edges("v(xdut.refc)"), free.edges("v(xdut.fb_i)")
@@ -338,18 +346,20 @@ class Bench:
         ratio = frequency_at(self.points, acq_control) / frequency_at(self.points, inj_control)
         tank = free.tank() * ratio
         end = DECK_RELEASE + (DECK_PREROLL + DECK_CYCLES + 1.25) * REF_PERIOD
-        pump = DECK_RELEASE + DECK_PREROLL * REF_PERIOD
+        # the pump runs from the operating point on, because enabling it kicks the control by about
+        # 100 mV in acquisition, ten times the correction that the placed error gives in ten cycles
         jobs = {"deck_acq": self.deck("ten cycles, acquisition", self.band, acq_control, end, PROBES,
-                                      ref_delay=acq_delay, pump_at=DECK_RELEASE)}
-        for state, shift in (("a", 0.0), ("b", OUT_PERIOD / 2)):
+                                      ref_delay=acq_delay, pump_at=0.0)}
+        for state, shift in (("rising", 0.0), ("falling", OUT_PERIOD / 2)):
             delay = injection_placement(tank, DECK_RELEASE, self.inj_lock + shift + self.pad_lag, 0.0, REF_PERIOD)
-            jobs[f"deck_inj_{state}"] = self.deck(f"ten cycles, injection with tracking, state {state}", self.band,
-                                                  inj_control, end, PROBES, ref_delay=delay,
-                                                  inj_at=DECK_RELEASE - 1e-9, pump_at=pump, tracking=True)
+            title = f"ten cycles, injection with tracking, {state} crossing on the pulse"
+            jobs[f"deck_inj_{state}"] = self.deck(title, self.band, inj_control, end, PROBES, ref_delay=delay,
+                                                  inj_at=DECK_RELEASE - 1e-9, pump_at=0.0, tracking=True)
         waves = self.run(jobs)
 
         results = {}
-        first, last = pump, pump + DECK_CYCLES * REF_PERIOD
+        first = DECK_RELEASE + DECK_PREROLL * REF_PERIOD
+        last = first + DECK_CYCLES * REF_PERIOD
         wave = waves["deck_acq"]
         ref = wave.edges("v(ref)")
         out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
@@ -373,7 +383,7 @@ class Bench:
         detune = (frequency_at(self.points, inj_control) - TARGET) / 1e6
         self.figures["deck_inj_detune_mhz"] = detune
         held = {}
-        for state in ("a", "b"):
+        for state in ("rising", "falling"):
             wave = waves[f"deck_inj_{state}"]
             ref = wave.edges("v(ref)")
             out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
@@ -392,9 +402,9 @@ class Bench:
             self.figures[f"{name}_held_mv"] = held[state] * 1e3
             self.figures[f"{name}_control_mv_per_us"] = movement * 1e-3
             self.figures[f"{name}_sign_ok"] = int(sign)
-            self.traces[f"deck, injection state {state}"] = (wave.time, wave.control())
+            self.traces[f"deck, injection, {state} crossing"] = (wave.time, wave.control())
             results[name] = bool(np.all(counts == 16) and sign)
-        self.figures["deck_inj_held_chopped"] = int(np.sign(held["a"]) == np.sign(held["b"]) != 0)
+        self.figures["deck_inj_held_chopped"] = int(np.sign(held["rising"]) == np.sign(held["falling"]) != 0)
         return results
 
 
@@ -447,6 +457,7 @@ def main():
         waves = bench.settle(options.pull_in)
         if options.pull_in:
             bench.measure_pull_in(waves["pull_in"])
+        results["settle_beta"] = bench.beta_ok
         results.update(bench.judge_settle(waves))
         results.update(bench.deck_runs())
     except (DeckError, WaveError, LockError, PlacementError, FitError, TuningError, BenchError, KeyError,
@@ -467,7 +478,7 @@ def main():
         return 1
     for name, value in results.items():
         print(f"{name}_ok = {int(value)}")
-    print(f"locked = {int(all(results.values()) and len(results) == 5)}")
+    print(f"locked = {int(all(results.values()) and set(results) == PARTS)}")
     return 0
 
 

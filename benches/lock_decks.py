@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,7 +78,8 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
               ref_period=REF_PERIOD, inj_at=None, pump_at=None, tracking=False, behav=None, step=STEP):
     """One run of the loop: the whole deck, or with behav the settling deck of the given fit.
 
-    inj_at and pump_at are the times at which inj_en and pump_en rise; None keeps them low.
+    inj_at and pump_at are the times at which inj_en and pump_en rise; None keeps them low, and a
+    pump_at of zero holds pump_en high from the operating point on.
     """
     lines = [f"* risinj lock bench, {title}", f".include {header}", f".include {netlist}"]
     if not defines(netlist, "sky130_fd_sc_hd__dfrtp_1"):
@@ -100,7 +100,8 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
         level("en", 1, vdd),
         level("band0", band & 1, vdd), level("band1", band >> 1 & 1, vdd), level("band2", band >> 2 & 1, vdd),
         level("lf_preset", 0, vdd),
-        level("pump_en", 0, vdd) if pump_at is None else level("pump_en", 0, vdd, pump_at, 1),
+        level("pump_en", 0, vdd) if pump_at is None else level("pump_en", 1, vdd) if pump_at == 0 else
+        level("pump_en", 0, vdd, pump_at, 1),
         level("mode_trk", int(tracking), vdd),
         level("inj_en", 0, vdd) if inj_at is None else level("inj_en", 0, vdd, inj_at, 1),
         level("gm_sel0", 1, vdd), level("gm_sel1", 0, vdd),
@@ -144,12 +145,6 @@ def start(folder, text):
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish(process):
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
 def run_all(jobs, folder, width=2):
     """Run the decks, at most width at once, one ngspice thread each.
 
@@ -175,7 +170,3 @@ def run_all(jobs, folder, width=2):
     if failed:
         raise DeckError("ngspice failed: " + ", ".join(failed))
     return cpu
-
-
-def stamp():
-    return time.strftime("%H:%M:%S")

@@ -39,8 +39,9 @@ def whole(bench, runs):
         jobs["acq"] = bench.deck("whole deck, acquisition", bench.band, control["acq"], STOP["acq"], PROBES,
                                  ref_delay=float(np.mod(delay - bench.pad_lag, REF_PERIOD)), pump_at=RELEASE)
     if "inj" in runs:
-        delay = injection_placement(waves["pre_inj"].tank(), RELEASE, lock_offset + bench.pad_lag, INJ_ERROR,
-                                    REF_PERIOD)
+        # falling crossing on the pulse centre, the state of the first lock
+        delay = injection_placement(waves["pre_inj"].tank(), RELEASE, lock_offset + OUT_PERIOD / 2 + bench.pad_lag,
+                                    INJ_ERROR, REF_PERIOD)
         jobs["inj"] = bench.deck("whole deck, injection with tracking", bench.band, control["inj"], STOP["inj"],
                                  PROBES, ref_delay=delay, inj_at=RELEASE - 1e-9, pump_at=RELEASE + hold,
                                  tracking=True)

@@ -4,8 +4,10 @@
 *   ft0 ft1 ft2  target frequency ft0 + ft1*x + ft2*x^2 of the expression, x = vtune_p - vtune_n
 *   cload        load capacitance assumed by the expression
 *   vct          coil centre tap, the real tank's common mode
-*   ineg         limiter current, sets the swing
+*   ineg vlim    limiter current, which sets the swing, and its knee
 *   tdiv tedge   ck_p to fb_i delay of the divider, and its output edge
+
+.param vlim=0.05
 
 .subckt tank_behav tank_p tank_n vtune_p vtune_n vss
 
@@ -14,7 +16,7 @@ xcoil tank_p tank_n ct vss coil
 vct ct vss {vct}
 
 * negative resistance of the core, a tanh limiter
-bneg tank_p tank_n i = -{ineg}*tanh(v(tank_p,tank_n)/0.05)
+bneg tank_p tank_n i = -{ineg}*tanh(v(tank_p,tank_n)/{vlim})
 
 * tuning capacitance for the target frequency; the charge sits on a real capacitor scaled
 * in and out by the same gain, because a ddt() in a b-source feeds energy into the tank
