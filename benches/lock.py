@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lock_decks import REF_PERIOD, DeckError, header, loop_deck, run_all  # noqa: E402
-from risinj.behav import FitError, scaled, shifted_delay, tank_fit  # noqa: E402
+from risinj.behav import FitError, knee_for, scaled, shifted_delay, tank_fit  # noqa: E402
 from risinj.lock import LockError, judge  # noqa: E402
 from risinj.placement import (PlacementError, beta_from_decay, counts_per_cycle, edge_delay,  # noqa: E402
                               injection_placement, nearest_band, pfd_placement, pulse_balance, right_sign,
@@ -36,6 +36,7 @@ SKIP = 3e-9
 BETA_RELEASE = 4e-9
 BETA_CYCLES = 12
 BETA_AGREE = 0.1
+KNEES = (0.02, 0.15)
 
 # settling run
 RELEASE = 20e-9
@@ -162,10 +163,10 @@ class Bench:
         self.figures["deck_tank_to_fb_ps"] = self.real["tank_to_fb"] * 1e12
         self.figures["deck_pulse_centre_ps"] = self.real["centre"] * 1e12
 
-    def beta_job(self, name, free, free_hz, control, behav=None):
+    def beta_job(self, name, tank, free_hz, control, behav=None):
         """Injection from the pulse centre with the reference at 16 free-running periods, pump held."""
         period = 16 / free_hz
-        delay = injection_placement(free.tank(), BETA_RELEASE, self.centre + self.pad_lag, 0.0, period)
+        delay = injection_placement(tank, BETA_RELEASE, self.centre + self.pad_lag, 0.0, period)
         stop = BETA_RELEASE + BETA_CYCLES * period
         return {name: self.deck("beta, pull-in from the pulse centre", self.band, control, stop, FREE_PROBES,
                                 ref_delay=delay, ref_period=period, inj_at=BETA_RELEASE - 1e-9, behav=behav)}
@@ -188,7 +189,7 @@ class Bench:
         start = np.polyfit([c for c, _ in self.points], [f for _, f in self.points], 2)[::-1]
         ineg = BEHAV_START["ineg"] * self.real["swing"] / BEHAV_START["swing"]
         first = self.behav_params(start, BEHAV_START["cload"], ineg, self.real["ck_to_fb"] + 4 * OUT_PERIOD)
-        jobs = self.beta_job("beta_deck", self.free, self.points[1][1], 0.0)
+        jobs = self.beta_job("beta_deck", self.free.tank(), self.points[1][1], 0.0)
         for index, control in enumerate(FREE_CONTROLS):
             jobs[f"fit{index}"] = self.deck("behavioural fit", self.band, control, FREE_STOP, FREE_PROBES, behav=first)
         waves = self.run(jobs)
@@ -205,6 +206,19 @@ class Bench:
         self.behav = self.behav_params(target, BEHAV_START["cload"],
                                        scaled(ineg, self.real["swing"], zero.swing(SKIP)),
                                        shifted_delay(first["tdiv"], self.real["ck_to_fb"], ck_to_fb, period))
+
+        # knee of the limiter for the real beta, from two runs at zero control placed from the first
+        # fit run, its crossings stretched to the fitted frequency
+        tank = zero.tank() * measured[0.0] / wanted[0.0]
+        jobs = {}
+        for index, knee in enumerate(KNEES):
+            jobs.update(self.beta_job(f"knee{index}", tank, wanted[0.0], 0.0, dict(self.behav, vlim=knee)))
+        waves = self.run(jobs)
+        points = [(knee, self.beta(waves[f"knee{index}"])[0]) for index, knee in enumerate(KNEES)]
+        for index, (knee, value) in enumerate(points):
+            self.figures[f"settle_knee{index}_beta"] = value
+        self.behav["vlim"] = knee_for(points, self.beta_real)
+        self.figures["settle_knee_v"] = self.behav["vlim"]
 
     def check_fit(self, wave, control, name):
         """Behavioural against real at one control: frequency, swing and tank to fb_i delay."""
@@ -223,7 +237,8 @@ class Bench:
         pre = self.run(jobs)
         free_hz = {run: self.check_fit(pre[f"pre_{run}"], self.control[run], run) for run in ("acq", "inj")}
 
-        waves = self.run(self.beta_job("beta_settle", pre["pre_inj"], free_hz["inj"], self.control["inj"], self.behav))
+        waves = self.run(self.beta_job("beta_settle", pre["pre_inj"].tank(), free_hz["inj"], self.control["inj"],
+                                       self.behav))
         self.beta_behav, self.lock_offset = self.beta(waves["beta_settle"])
         self.figures["settle_beta"] = self.beta_behav
         self.figures["settle_beta_error_pct"] = 100 * (self.beta_behav / self.beta_real - 1)
@@ -435,6 +450,7 @@ def main():
     parser.add_argument("--folder", default="build/run/lock", help="run folder of a plain run")
     parser.add_argument("--width", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--pull-in", action="store_true", help="measure the pull-in time from the midpoint, pump held")
+    parser.add_argument("--fit-only", action="store_true", help="stop after the behavioural fit; judges nothing")
     options = parser.parse_args()
 
     if options.corner:
@@ -454,6 +470,8 @@ def main():
         bench.choose_band()
         bench.free_running()
         bench.fit()
+        if options.fit_only:
+            raise BenchError("stopped after the fit, as asked; no lock is judged")
         waves = bench.settle(options.pull_in)
         if options.pull_in:
             bench.measure_pull_in(waves["pull_in"])

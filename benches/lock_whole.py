@@ -22,7 +22,7 @@ STOP = {"acq": RELEASE + 1.0e-6, "inj": RELEASE + HOLD_CYCLES * REF_PERIOD + 0.6
 
 
 def whole(bench, runs):
-    jobs = bench.beta_job("beta_deck", bench.free, bench.points[1][1], 0.0)
+    jobs = bench.beta_job("beta_deck", bench.free.tank(), bench.points[1][1], 0.0)
     control = {"acq": control_for(bench.points, TARGET + ACQ_DETUNE), "inj": control_for(bench.points, TARGET + INJ_DETUNE)}
     for run in runs:
         jobs[f"pre_{run}"] = bench.deck(f"{run} preroll", bench.band, control[run], RELEASE, FREE_PROBES)

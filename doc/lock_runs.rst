@@ -45,13 +45,15 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - whole deck at the settled acquisition control, 14 ns
      - divider phase, receiver delay and tank crossings at the release
    * - deck, acquisition
-     - whole deck at the settled control, divider placed 30 ps ahead of the settled PFD offset, pump on at 14 ns
+     - whole deck at the settled control, divider placed 30 ps ahead of the settled PFD offset at 14 ns
      - count per cycle, control slope and up less down over ten cycles
-   * - deck, injection, states a and b
-     - whole deck at the settled tracking control moved by +1 MHz, the rising (a) or falling (b) tank crossing placed on the lock point, pump held two cycles, then tracking
+   * - deck, injection, rising and falling states
+     - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns
      - count per cycle, held voltage and control slope over ten cycles
 
 The behavioural oscillator (benches/behav/settle.spice) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is an XSPICE divide-by-16 clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
+
+In the deck runs the pump is enabled from the operating point on. Enabling it during the run kicks the control by about 100 mV in acquisition (the first tt run below), ten times what the placed error moves it in ten cycles. The settling run locks injection with the falling crossing on the pulse centre, the state of the first lock, and the deck runs cover both states.
 
 The placed start of each run is measured again in that run (``settle_acq_start_error_ns``, ``settle_inj_start_error_ps``, ``deck_acq_placed_error_ps``, ``deck_inj_a_start_error_ps``), so a placement that misses is seen.
 
@@ -77,9 +79,19 @@ The pump is held after injection starts for as long as injection takes to pull i
      - pull-in (ns)
      - reference cycles
    * - tt
-     - pending
-     - pending
-     - pending
+     - 58.6
+     - 48
+     - 12
+   * - ss_hot
+     - not run
+     - not run
+     - not run
+   * - ff_cold
+     - not run
+     - not run
+     - not run
+
+The hold is 12 reference cycles (48 ns), the largest measured so far. ss_hot, where β is lowest, and ff_cold are still to be measured, and the hold must follow the larger of them.
 
 Records
 -------
@@ -87,5 +99,49 @@ Records
 Two-run bench
 ~~~~~~~~~~~~~
 
+Each record gives the commit of the bench, the run and its figures. CPU time is user plus system time of ngspice, with other jobs sharing the machine (load of about 12 on 8 cores).
+
+**tt, commit fc16a49** (``python3 benches/lock.py --corner tt --pull-in``, plain run with the kit's combined models). The settling injection run locked with the rising crossing on the pulse centre and the hold at 40 cycles, and the deck injection runs were enabled two cycles after injection.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - part
+     - figures
+     - result
+   * - band choice, whole deck
+     - band 4 at 3.9991 GHz, Kvco 146.9 MHz/V, swing 0.869 V
+     -
+   * - β
+     - deck 0.115, settling 0.172 (+49%)
+     - fails the 10% agreement
+   * - behavioural fit at the presets
+     - −0.33 and −0.34 MHz, swing 0.882 V against 0.869, tank to fb_i 7.8 ps against 2.1
+     -
+   * - settling, acquisition (−0.45 ns at the PFD, 700 ns)
+     - spread 11.5 ps, drift 11.5 ps, PFD offset still falling (72 to 16 ps from 220 to 700 ns)
+     - not locked
+   * - settling, injection (51.7 ps from lock, +2.0 MHz, rising crossing)
+     - locked at 60 ns, spread 0.32 ps, drift 0.24 ps, detuning 2.00 to 2.67 MHz
+     - fails, tracking of the wrong sign
+   * - pull-in from the midpoint (58.6 ps), pump held
+     - 48 ns, 12 cycles
+     -
+   * - deck, acquisition (placed 34 ps ahead of the settled offset)
+     - 16 counts in every cycle, up less down +13.5 ps, control +1164 mV/µs after the enable kick
+     - fails, the kick swamps the correction
+   * - deck, injection, rising crossing (+3.67 MHz)
+     - counts 16 to 17, held +208 mV, control +60.7 mV/µs, error −3.0 to −25.5 ps
+     - fails, wrong sign and a slip
+   * - deck, injection, falling crossing (+3.67 MHz)
+     - 16 counts in every cycle, held −206 mV, control −39.0 mV/µs
+     - passes
+   * - CPU (s)
+     - bands 257, free running 183, deck β 197, fit 96, prerolls 79, settling β 81, settling acquisition 1096, settling injection 730, pull-in 546, deck free 57, deck acquisition 241, deck injection 241 and 235, total 4037
+     - over the 30 minutes a corner
+
 Whole-deck runs
 ~~~~~~~~~~~~~~~
+
+``make lock-deck CORNER=C`` (``python3 benches/lock_whole.py --corner C``) chooses the band, places the reference and measures β and the lock point from its own runs, then runs acquisition (1 µs from 0.45 ns at the PFD) and injection with tracking (55 ps from the lock point with the falling crossing, pump held for the hold, then 600 ns of tracking) side by side. No whole-deck run from a phase error has been made with this script yet.

@@ -127,3 +127,13 @@ def test_beta_from_decay_overshoot_fails():
 def test_beta_from_decay_garbled(errors):
     with pytest.raises(PlacementError):
         beta_from_decay(errors)
+
+
+def test_beta_from_a_deck_pull_in():
+    errors = np.loadtxt(Path(__file__).parent / "cases" / "lock_beta_deck_tt.txt")
+    found, settled = beta_from_decay(errors)
+    assert found == pytest.approx(0.115, abs=0.005)
+    assert settled == pytest.approx(-28.5e-12, abs=0.3e-12)
+    # the same pull-in read with the sign of the errors swapped still gives beta, about the mirrored point
+    mirrored, point = beta_from_decay(-errors)
+    assert mirrored == pytest.approx(found, rel=1e-9) and point == pytest.approx(-settled, rel=1e-9)

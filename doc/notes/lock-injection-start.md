@@ -10,4 +10,4 @@ A start near the midpoint between the two lock states, which lie 125 ps apart, p
 
 ## Fix
 
-Not fixed yet. The lock bench keeps a fixed reference delay, which starts the injection run about 10 ps from its lock point at tt, and the run locks. The handover of the architecture holds the pump for 64 cycles (1 µs) after injection starts, and that hold has to be built into the injection run, and checked from a 50 ps start, before the run meets its specified starting error.
+The two-run lock bench places the reference from its own runs and starts the settling injection run at least 50 ps from the lock point, with the pump held for the pull-in time from the midpoint between the lock states. At tt the settling run pulled in from 51.7 ps within 60 ns, and the pull-in from the midpoint (58.6 ps) took 48 ns, so the hold is 12 reference cycles until the other corners are measured. The whole-deck runs of `make lock-deck` start from 55 ps with the same hold, and have not been run yet.
