@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lock_decks import REF_PERIOD, DeckError, header, loop_deck, run_all  # noqa: E402
-from risinj.behav import FitError, knee_for, scaled, shifted_delay, tank_fit  # noqa: E402
+from risinj.behav import FitError, scaled, shifted_delay, tank_fit  # noqa: E402
 from risinj.lock import LockError, judge  # noqa: E402
 from risinj.placement import (PlacementError, beta_from_decay, counts_per_cycle, edge_delay,  # noqa: E402
                               injection_placement, nearest_band, pfd_placement, pulse_balance, right_sign,
@@ -34,9 +34,8 @@ SKIP = 3e-9
 
 # beta from a pull-in at zero detuning, pump held
 BETA_RELEASE = 4e-9
-BETA_CYCLES = 12
+BETA_CYCLES = 20
 BETA_AGREE = 0.1
-KNEES = (0.02, 0.15)
 
 # settling run
 RELEASE = 20e-9
@@ -48,7 +47,7 @@ INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
 HOLD_CYCLES = 12
-INJ_TRACK = 300e-9
+INJ_TRACK = 500e-9
 PULL_IN_STOP = 320e-9
 
 # ten reference cycles on the whole deck
@@ -207,18 +206,6 @@ class Bench:
                                        scaled(ineg, self.real["swing"], zero.swing(SKIP)),
                                        shifted_delay(first["tdiv"], self.real["ck_to_fb"], ck_to_fb, period))
 
-        # knee of the limiter for the real beta, from two runs at zero control placed from the first
-        # fit run, its crossings stretched to the fitted frequency
-        tank = zero.tank() * measured[0.0] / wanted[0.0]
-        jobs = {}
-        for index, knee in enumerate(KNEES):
-            jobs.update(self.beta_job(f"knee{index}", tank, wanted[0.0], 0.0, dict(self.behav, vlim=knee)))
-        waves = self.run(jobs)
-        points = [(knee, self.beta(waves[f"knee{index}"])[0]) for index, knee in enumerate(KNEES)]
-        for index, (knee, value) in enumerate(points):
-            self.figures[f"settle_knee{index}_beta"] = value
-        self.behav["vlim"] = knee_for(points, self.beta_real)
-        self.figures["settle_knee_v"] = self.behav["vlim"]
 
     def check_fit(self, wave, control, name):
         """Behavioural against real at one control: frequency, swing and tank to fb_i delay."""
@@ -361,10 +348,15 @@ class Bench:
         ratio = frequency_at(self.points, acq_control) / frequency_at(self.points, inj_control)
         tank = free.tank() * ratio
         end = DECK_RELEASE + (DECK_PREROLL + DECK_CYCLES + 1.25) * REF_PERIOD
-        # the pump runs from the operating point on, because enabling it kicks the control by about
-        # 100 mV in acquisition, ten times the correction that the placed error gives in ten cycles
+        # enabling the pump kicks the control by about 100 mV in acquisition, ten times the correction
+        # that the placed error gives in ten cycles, so a twin run placed at the settled offset is
+        # taken off; with the pump on from the start the PFD slips during the oscillator's start-up
+        zero_delay, _ = pfd_placement(pad, refc, feedback, DECK_RELEASE, self.pfd_offset, REF_PERIOD)
+        zero_delay = float(np.mod(zero_delay - self.pad_lag, REF_PERIOD))
         jobs = {"deck_acq": self.deck("ten cycles, acquisition", self.band, acq_control, end, PROBES,
-                                      ref_delay=acq_delay, pump_at=0.0)}
+                                      ref_delay=acq_delay, pump_at=DECK_RELEASE),
+                "deck_acq_zero": self.deck("ten cycles, acquisition at the settled offset", self.band, acq_control,
+                                           end, PROBES, ref_delay=zero_delay, pump_at=DECK_RELEASE)}
         for state, shift in (("rising", 0.0), ("falling", OUT_PERIOD / 2)):
             delay = injection_placement(tank, DECK_RELEASE, self.inj_lock + shift + self.pad_lag, 0.0, REF_PERIOD)
             title = f"ten cycles, injection with tracking, {state} crossing on the pulse"
@@ -382,8 +374,15 @@ class Bench:
         refc, feedback = wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)")
         edge = feedback[feedback > DECK_RELEASE][0]
         placed = wrap(edge - refc[np.argmin(np.abs(refc - edge))], REF_PERIOD) - self.pfd_offset
-        movement = slope(wave.time, wave.control(), first, last)
-        balance = pulse_balance(wave.time, wave.data["v(xdut.up)"], wave.data["v(xdut.dn)"], self.vdd / 2, first, last)
+        twin = waves["deck_acq_zero"]
+        movement = slope(wave.time, wave.control(), first, last) - slope(twin.time, twin.control(), first, last)
+        balance = (pulse_balance(wave.time, wave.data["v(xdut.up)"], wave.data["v(xdut.dn)"], self.vdd / 2, first, last)
+                   - pulse_balance(twin.time, twin.data["v(xdut.up)"], twin.data["v(xdut.dn)"], self.vdd / 2,
+                                   first, last))
+        twin_counts = counts_per_cycle(twin.edges("v(ref)"),
+                                       crossings(twin.time, twin.data["v(out_p)"] - twin.data["v(out_n)"], 0.0),
+                                       first, DECK_CYCLES)
+        counts = np.concatenate([counts, twin_counts])
         # the divider ahead of its settled offset means the oscillator leads, so the control must fall
         sign = right_sign(-placed, movement) and right_sign(-placed, balance)
         self.figures["deck_acq_count_min"] = int(counts.min())

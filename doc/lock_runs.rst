@@ -24,8 +24,8 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - whole deck in that band at −0.4, 0 and +0.4 V of control, 14 ns
      - f against control, tank swing and common mode, ck_p to fb_i and tank to fb_i delays, pulse centre (fall of trk) and the lag of the pad crossing behind the source
    * - deck β
-     - whole deck at zero control, pump held, reference at 16 free-running periods, injection from the pulse centre, 12 cycles
-     - β and the lock point of the real oscillator (``deck_beta``)
+     - whole deck at zero control, pump held, reference at 16 free-running periods, injection from the pulse centre, 20 cycles
+     - β and the lock point of the real oscillator (``deck_beta``), from the steps of the timing error after the largest, which shrink by 1 − β a pulse
    * - behavioural fit
      - settling deck at the three controls, from a first guess, 14 ns
      - the tuning expression, limiter current and divider delay that match the whole deck
@@ -39,21 +39,21 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - settling deck, pump on the PFD from 20 ns, 700 ns
      - lock by the rule, settled control and PFD offset
    * - settling, injection
-     - settling deck, injection from 20 ns, pump held for the hold, then tracking for 300 ns
+     - settling deck, injection from 20 ns, pump held for the hold, then tracking for 500 ns
      - lock by the rule, detuning at the release and at the end, pull-in time
    * - deck, free running
      - whole deck at the settled acquisition control, 14 ns
      - divider phase, receiver delay and tank crossings at the release
    * - deck, acquisition
-     - whole deck at the settled control, divider placed 30 ps ahead of the settled PFD offset at 14 ns
-     - count per cycle, control slope and up less down over ten cycles
+     - whole deck at the settled control, pump enabled at 14 ns, divider placed 30 ps ahead of the settled PFD offset, and a twin run placed at the settled offset
+     - count per cycle, and the control slope and up less down of the run less those of its twin, over ten cycles
    * - deck, injection, rising and falling states
      - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns
      - count per cycle, held voltage and control slope over ten cycles
 
 The behavioural oscillator (benches/behav/settle.spice) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is an XSPICE divide-by-16 clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
 
-In the deck runs the pump is enabled from the operating point on. Enabling it during the run kicks the control by about 100 mV in acquisition (the first tt run below), ten times what the placed error moves it in ten cycles. The settling run locks injection with the falling crossing on the pulse centre, the state of the first lock, and the deck runs cover both states.
+In the deck injection runs the pump is enabled from the operating point on. In acquisition that lets the PFD slip during the oscillator's start-up (the second tt run below), and enabling it during the run kicks the control by about 100 mV (the first tt run), ten times what the placed error moves it in ten cycles, so the twin run's movement is taken off. The settling run locks injection with the falling crossing on the pulse centre, the state of the first lock, and the deck runs cover both states.
 
 The placed start of each run is measured again in that run (``settle_acq_start_error_ns``, ``settle_inj_start_error_ps``, ``deck_acq_placed_error_ps``, ``deck_inj_a_start_error_ps``), so a placement that misses is seen.
 
@@ -64,7 +64,9 @@ A run locks when, over its last 50 reference cycles, every cycle holds 16 output
 
 A deck run passes when each of its ten cycles after the preroll of two reference cycles holds exactly 16 output cycles, and its correction has the right sign. In acquisition the divider is placed ahead of its settled offset, so the oscillator leads and both the control slope and the PFD's up less down must be negative. In injection the oscillator is placed above 4 GHz, so the control slope must be negative in both states. The held voltage is printed for both states, and ``deck_inj_held_chopped`` is 1 when it has the same sign in both.
 
-``locked`` is 1 only when both settling runs, the three deck runs and the β check hold at that corner.
+The behavioural tank must answer the transistor injection switch as the real tank does, so the β of the settling deck must lie within 10% of the whole deck's (``settle_beta_error_pct``).
+
+``locked`` is 1 only when the β check, both settling runs and the three deck runs hold at that corner.
 
 Pull-in time and the pump hold
 ------------------------------
@@ -140,6 +142,44 @@ Each record gives the commit of the bench, the run and its figures. CPU time is 
    * - CPU (s)
      - bands 257, free running 183, deck β 197, fit 96, prerolls 79, settling β 81, settling acquisition 1096, settling injection 730, pull-in 546, deck free 57, deck acquisition 241, deck injection 241 and 235, total 4037
      - over the 30 minutes a corner
+
+**tt, commit badd36b** (``python3 benches/lock.py --corner tt``). Settling injection with the falling crossing, hold 12 cycles, tracking 300 ns, deck runs with the pump on from the operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - part
+     - figures
+     - result
+   * - β
+     - deck 0.115, settling 0.172 (+49%)
+     - fails the 10% agreement
+   * - settling, acquisition (−0.45 ns at the PFD, 700 ns)
+     - spread 9.9 ps, drift 9.7 ps, PFD offset 17.2 ps
+     - not locked
+   * - settling, injection (47.4 ps from lock, +2.0 MHz, falling crossing)
+     - pulled in within 48 ns, spread 2.67 ps, drift 2.53 ps, detuning 2.00 to 1.61 MHz
+     - tracks with the right sign, not locked by the drift rule after 300 ns of tracking
+   * - deck, acquisition, pump on from the start
+     - counts 15 to 16, placed error 1129 ps (a slip during start-up)
+     - fails
+   * - deck, injection, rising crossing (+1.61 MHz)
+     - 16 counts in every cycle, held +133 mV, control +19.9 mV/µs, error −1.1 to −11.4 ps
+     - fails, wrong sign
+   * - deck, injection, falling crossing (+1.61 MHz)
+     - 16 counts in every cycle, held −131 mV, control −54.5 mV/µs, error −1.0 to −9.4 ps
+     - passes
+   * - CPU (s)
+     - bands 264, free running 172, deck β 192, fit 97, prerolls 80, settling β 88, settling acquisition 1176, settling injection 607, deck free 70, deck acquisition 255, deck injection 254 and 218, total 3525
+     - over the 30 minutes a corner
+   * - locked
+     - 0
+     -
+
+The held voltage has opposite signs in the two states, so the chopper does not follow the state and the rising state tracks away from lock (design note on tracking of the wrong sign). After this run the tracking time was raised to 500 ns, the deck acquisition given its twin run and the pump enabled at 14 ns, and β read over 20 cycles. That version has not been run.
+
+**ss_hot, commit ede9d7a** (``python3 benches/lock.py --corner ss_hot --width 1 --fit-only``, stopped after the fit by design). Band 6 is nearest 4 GHz at 3.9720 GHz (27.9 MHz below it), with Kvco 124.7 MHz/V, swing 0.842 V, tank common mode 0.742 V, tank to fb_i 149.6 ps and the pulse centre 625.3 ps after the pad edge. The deck β run from the pulse centre did not settle in 12 cycles: the error moved steadily from −9.8 to −45.7 ps, 3.6 ps a cycle at the end, so the lock point lies more than 50 ps before the pulse centre. β is since read from the steps after the largest, over 20 cycles, and has not been run again. CPU 702 s for the bands, free running, deck β and fit.
 
 Whole-deck runs
 ~~~~~~~~~~~~~~~

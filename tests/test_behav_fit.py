@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.behav import FitError, capacitance, knee_for, parabola, scaled, shifted_delay, tank_fit  # noqa: E402
+from risinj.behav import FitError, capacitance, parabola, scaled, shifted_delay, tank_fit  # noqa: E402
 
 CLOAD = 40e-15
 
@@ -71,21 +71,3 @@ def test_divider_delay_shift(wanted, measured, moved):
 def test_divider_delay_stays_positive():
     assert shifted_delay(30e-12, 10e-12, 100e-12, 250e-12) == pytest.approx(190e-12, abs=1e-15)
 
-
-@pytest.mark.parametrize("points", [[(0.02, 0.10), (0.15, 0.20)], [(0.15, 0.20), (0.02, 0.10)]])
-def test_knee_in_either_order(points):
-    knee = knee_for(points, 0.15)
-    assert knee == pytest.approx(math.sqrt(0.02 * 0.15), rel=1e-9)
-    assert knee_for(points, 0.10) == pytest.approx(0.02, rel=1e-9)
-
-
-def test_knee_kept_in_range():
-    assert knee_for([(0.02, 0.10), (0.15, 0.20)], 0.9) == 0.3
-    assert knee_for([(0.02, 0.10), (0.15, 0.20)], 0.01) == pytest.approx(5e-3)
-
-
-@pytest.mark.parametrize("points", [[(0.02, 0.1), (0.15, 0.1)], [(0.02, 0.1)], [(0.02, float("nan")), (0.1, 0.2)],
-                                    [(0.02, 0.1), (0.02, 0.2)], [(-0.02, 0.1), (0.1, 0.2)]])
-def test_knee_garbled(points):
-    with pytest.raises(FitError):
-        knee_for(points, 0.15)

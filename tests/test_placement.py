@@ -137,3 +137,12 @@ def test_beta_from_a_deck_pull_in():
     # the same pull-in read with the sign of the errors swapped still gives beta, about the mirrored point
     mirrored, point = beta_from_decay(-errors)
     assert mirrored == pytest.approx(found, rel=1e-9) and point == pytest.approx(-settled, rel=1e-9)
+
+
+def test_beta_from_a_start_near_the_midpoint():
+    # the pull-in speeds up away from the midpoint before the geometric tail; beta is read from the tail
+    head = np.array([0.0, -1.0, -3.0, -7.0, -14.0]) * 1e-12
+    tail = pull_in(0.2, -40e-12, -14e-12 - 8e-12, 16)
+    found, settled = beta_from_decay(np.concatenate([head, tail]))
+    assert found == pytest.approx(0.2, rel=1e-6)
+    assert settled == pytest.approx(-40e-12, abs=0.01e-12)

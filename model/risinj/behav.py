@@ -77,22 +77,3 @@ def shifted_delay(delay, wanted, measured, period):
     moved = delay + step
     return moved + period if moved < 20e-12 else moved
 
-
-def knee_for(points, wanted, low=5e-3, high=0.3):
-    """The limiter knee that gives the wanted beta, interpolated in the logarithm of the knee.
-
-    points holds two (knee, beta) pairs from runs of the behavioural tank; beta must change with
-    the knee, and the answer is kept within low to high.
-    """
-    try:
-        (knee_a, beta_a), (knee_b, beta_b) = [(float(k), float(b)) for k, b in points]
-    except (TypeError, ValueError):
-        raise FitError(f"two (knee, beta) pairs are needed, got {points!r}") from None
-    values = (knee_a, beta_a, knee_b, beta_b, wanted)
-    if not all(math.isfinite(v) and v > 0 for v in values) or knee_a == knee_b:
-        raise FitError(f"unusable knee points {points!r} for beta {wanted!r}")
-    if abs(beta_b - beta_a) < 1e-3:
-        raise FitError(f"beta does not follow the knee: {beta_a:.3f} and {beta_b:.3f}")
-    slope = (math.log(knee_b) - math.log(knee_a)) / (beta_b - beta_a)
-    knee = math.exp(math.log(knee_a) + slope * (wanted - beta_a))
-    return min(max(knee, low), high)

@@ -125,8 +125,9 @@ def beta_from_decay(errors, skip=2, floor=0.05e-12):
     """Share of a timing error removed by one pulse, and the error it settles to, from a pull-in.
 
     errors holds the timing error at each injection pulse, the reference at 16 output periods.
-    The steps between pulses shrink by 1 - beta each; the first skip steps are left out, and the
-    fit ends where a step falls under floor. Steps that grow or change sign fail.
+    The steps between pulses shrink by 1 - beta each; the first skip steps, and every step up to
+    the largest, are left out, and the fit ends where a step falls under floor. Steps that grow or
+    change sign fail.
     """
     try:
         errors = np.asarray(errors, dtype=float)
@@ -134,7 +135,11 @@ def beta_from_decay(errors, skip=2, floor=0.05e-12):
         raise PlacementError("errors: not a list of numbers") from None
     if errors.ndim != 1 or not np.all(np.isfinite(errors)):
         raise PlacementError("errors: not a list of finite numbers")
-    steps = np.diff(errors)[skip:]
+    steps = np.diff(errors)
+    # a start far from the lock point speeds up before it settles, so the fit starts after the largest step
+    if len(steps):
+        skip = max(skip, int(np.argmax(np.abs(steps))) + 1)
+    steps = steps[skip:]
     end = np.nonzero(np.abs(steps) < floor)[0]
     steps = steps[: end[0]] if len(end) else steps
     if len(steps) < 3:
