@@ -7,8 +7,6 @@
 *   ineg vlim    limiter current, which sets the swing, and its knee
 *   tdiv tedge   ck_p to fb_i delay of the divider, and its output edge
 
-.param vlim=0.05
-
 .subckt tank_behav tank_p tank_n vtune_p vtune_n vss
 
 * the real coil, its centre tap held at the real tank's common mode

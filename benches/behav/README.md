@@ -14,6 +14,7 @@ Node `ref` is the reference as seen at the injection instant, so its 50% crossin
 | beta.sp | injection without tracking at +2 and −2 MHz | error_fast_ps, error_slow_ps, beta |
 | acquire.sp | PLL acquisition, 1 µs | acquire.txt |
 | track.sp | injection with tracking, 1 µs | track.txt |
+| settle.spice | not a run deck: risinj with the oscillator and divider behavioural and every other block on transistors, included by the settling run of benches/lock.py with the parameters fitted at its corner | |
 
 Each deck is run from its own folder under build/run, which gets a `.spiceinit` with `set num_threads=1`:
 
