@@ -98,7 +98,8 @@ def tank_errors(ref, tank_rising, tank_falling, offset, period):
     lower, upper = both[index - 1], both[index]
     nearest = np.where(expected - lower < upper - expected, lower, upper)
     errors = nearest - expected
-    if np.any(np.abs(errors) > period / 4 + 1e-15):
+    # a free-running tank a few percent off 4 GHz puts its crossings a little more than a quarter period apart
+    if np.any(np.abs(errors) > period / 4 * 1.05):
         raise PlacementError("a reference edge has no tank crossing within a quarter period")
     return errors
 
