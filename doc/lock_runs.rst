@@ -179,7 +179,7 @@ Each record gives the commit of the bench, the run and its figures. CPU time is 
 
 The held voltage has opposite signs in the two states, so the chopper does not follow the state and the rising state tracks away from lock (design note on tracking of the wrong sign). After this run the tracking time was raised to 500 ns, the deck acquisition given its twin run and the pump enabled at 14 ns, and β read over 20 cycles. That version has not been run.
 
-**ss_hot, commit ede9d7a** (``python3 benches/lock.py --corner ss_hot --width 1 --fit-only``, stopped after the fit by design). Band 6 is nearest 4 GHz at 3.9720 GHz (27.9 MHz below it), with Kvco 124.7 MHz/V, swing 0.842 V, tank common mode 0.742 V, tank to fb_i 149.6 ps and the pulse centre 625.3 ps after the pad edge. The deck β run from the pulse centre did not settle in 12 cycles: the error moved steadily from −9.8 to −45.7 ps, 3.6 ps a cycle at the end, so the lock point lies more than 50 ps before the pulse centre. A second run on commit 949c7a9, with β over 20 cycles, gave the same band and free-running figures and stopped at the deck β run, because the error wandered more than a quarter of the nominal output period from the pulse centre while the tank ran 0.7% slow; the bound was then widened by 5%, and has not been run again. CPU 702 s and 692 s.
+**ss_hot, commit ede9d7a** (``python3 benches/lock.py --corner ss_hot --width 1 --fit-only``, stopped after the fit by design). Band 6 is nearest 4 GHz at 3.9720 GHz (27.9 MHz below it), with Kvco 124.7 MHz/V, swing 0.842 V, tank common mode 0.742 V, tank to fb_i 149.6 ps and the pulse centre 625.3 ps after the pad edge. The deck β run from the pulse centre did not settle in 12 cycles: the error moved steadily from −9.8 to −45.7 ps, 3.6 ps a cycle at the end, so the lock point lies more than 50 ps before the pulse centre. A second run on commit 949c7a9, with β over 20 cycles, gave the same band and free-running figures and stopped at the deck β run. The error moved from −9.8 to −62.8 ps at about 3.5 ps a cycle and passed the midpoint into the other state, so no β can be read from that start (the bench stopped there on the quarter-period bound, since widened by 5% for a tank 0.7% slow). Injection at ss_hot does not hold the tank at zero detuning from the pulse centre, and the cause is not known yet. CPU 702 s and 692 s.
 
 **ff_cold, commit ede9d7a** (``python3 benches/lock.py --corner ff_cold --width 1 --fit-only``, stopped after the fit by design). Band 1 is nearest 4 GHz at 4.0057 GHz, with Kvco 134.6 MHz/V, swing 0.939 V, tank common mode 0.607 V, tank to fb_i 149.3 ps and the pulse centre 391.3 ps after the pad edge. The deck β is 0.547 with the lock point 12.6 ps before the pulse centre (12 cycles). CPU 780 s for the bands, free running, deck β and fit.
 

@@ -11,3 +11,5 @@ Not known yet. The behavioural core is a tanh current across the tank, and its c
 ## Fix
 
 Not fixed yet. The bench prints both figures (deck_beta, settle_beta) and their difference, and the lock bench fails while they differ by more than 10%. A core built from two square-law devices on a tail current source, fitted to the common mode and swing, is the next thing to try.
+
+At ss_hot the whole deck's pull-in from the pulse centre, pump held and the reference at 16 free-running periods, drifted by about 3.5 ps a cycle from −9.8 ps through the midpoint into the other state within 17 cycles, so no β was read there. Not fixed yet.
