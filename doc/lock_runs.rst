@@ -1,0 +1,189 @@
+Lock runs
+=========
+
+The loop is shown to reach and hold lock at each corner by the specification's two-run method. The settling run closes the loop with the oscillator and the divider behavioural, fitted at that corner to runs of the whole transistor deck that the same bench makes, and every other block on transistors. Ten reference cycles on the whole transistor deck, started in lock, then show the right output count and a correction of the right sign. Both are made by benches/lock.py, which signoff runs as the lock bench. The whole-deck runs from a phase error are kept as ``make lock-deck``, outside CI.
+
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 with trap integration and a 5 ps maximum step, one thread a run.
+
+Runs of the lock bench
+----------------------
+
+The bench makes its runs in the order below, at most two at once. Every run is bounded by a simulated time fixed in the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - run
+     - deck
+     - what it gives
+   * - band choice
+     - whole deck, free running, each of the eight bands at zero control, 6 ns
+     - the band nearest 4 GHz (``band``)
+   * - free running
+     - whole deck in that band at −0.4, 0 and +0.4 V of control, 14 ns
+     - f against control, tank swing and common mode, ck_p to fb_i and tank to fb_i delays, pulse centre (fall of trk) and the lag of the pad crossing behind the source
+   * - deck β
+     - whole deck at zero control, pump held, reference at 16 free-running periods, injection from the pulse centre, 20 cycles
+     - β and the lock point of the real oscillator (``deck_beta``), from the steps of the timing error after the largest, which shrink by 1 − β a pulse
+   * - behavioural fit
+     - settling deck at the three controls, from a first guess, 14 ns
+     - the tuning expression, limiter current and divider delay that match the whole deck
+   * - prerolls
+     - settling deck free running at the acquisition and injection presets, 20 ns
+     - the phase of the behavioural tank and divider at the release, and the fit check at both presets
+   * - settling β
+     - as deck β, on the settling deck at the injection preset
+     - β and the lock point of the behavioural tank (``settle_beta``)
+   * - settling, acquisition
+     - settling deck, pump on the PFD from 20 ns, 700 ns
+     - lock by the rule, settled control and PFD offset
+   * - settling, injection
+     - settling deck, injection from 20 ns, pump held for the hold, then tracking for 500 ns
+     - lock by the rule, detuning at the release and at the end, pull-in time
+   * - deck, free running
+     - whole deck at the settled acquisition control, 14 ns
+     - divider phase, receiver delay and tank crossings at the release
+   * - deck, acquisition
+     - whole deck at the settled control, pump enabled at 14 ns, divider placed 30 ps ahead of the settled PFD offset, and a twin run placed at the settled offset
+     - count per cycle, and the control slope and up less down of the run less those of its twin, over ten cycles
+   * - deck, injection, rising and falling states
+     - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns
+     - count per cycle, held voltage and control slope over ten cycles
+
+The behavioural oscillator (benches/behav/settle.spice) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is an XSPICE divide-by-16 clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
+
+In the deck injection runs the pump is enabled from the operating point on. In acquisition that lets the PFD slip during the oscillator's start-up (the second tt run below), and enabling it during the run kicks the control by about 100 mV (the first tt run), ten times what the placed error moves it in ten cycles, so the twin run's movement is taken off. The settling run locks injection with the falling crossing on the pulse centre, the state of the first lock, and the deck runs cover both states.
+
+The placed start of each run is measured again in that run (``settle_acq_start_error_ns``, ``settle_inj_start_error_ps``, ``deck_acq_placed_error_ps``, ``deck_inj_a_start_error_ps``), so a placement that misses is seen.
+
+Judging
+-------
+
+A run locks when, over its last 50 reference cycles, every cycle holds 16 output cycles, the timing error stays within ±5 ps of its mean, and that mean moves by less than 1 ps between the two halves. The settling injection run must also end with a smaller free-running detuning than it started from, which fails a tracking loop of the wrong sign.
+
+A deck run passes when each of its ten cycles after the preroll of two reference cycles holds exactly 16 output cycles, and its correction has the right sign. In acquisition the divider is placed ahead of its settled offset, so the oscillator leads and both the control slope and the PFD's up less down must be negative. In injection the oscillator is placed above 4 GHz, so the control slope must be negative in both states. The held voltage is printed for both states, and ``deck_inj_held_chopped`` is 1 when it has the same sign in both.
+
+The behavioural tank must answer the transistor injection switch as the real tank does, so the β of the settling deck must lie within 10% of the whole deck's (``settle_beta_error_pct``).
+
+``locked`` is 1 only when the β check, both settling runs and the three deck runs hold at that corner.
+
+Pull-in time and the pump hold
+------------------------------
+
+The pump is held after injection starts for as long as injection takes to pull in from the midpoint between the two lock states (62.5 ps from the lock point) at the slowest corner. ``python3 benches/lock.py --corner C --pull-in`` adds a run of the settling deck from that start with the injection preset (about 2 MHz above 4 GHz) and the pump held for 320 ns, and prints the time after which the timing error stays within 5 ps of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start from the lock point (ps)
+     - pull-in (ns)
+     - reference cycles
+   * - tt
+     - 58.6
+     - 48
+     - 12
+   * - ss_hot
+     - not run
+     - not run
+     - not run
+   * - ff_cold
+     - not run
+     - not run
+     - not run
+
+The hold is 12 reference cycles (48 ns), the largest measured so far. ss_hot, where β is lowest, and ff_cold are still to be measured, and the hold must follow the larger of them.
+
+Records
+-------
+
+Two-run bench
+~~~~~~~~~~~~~
+
+Each record gives the commit of the bench, the run and its figures. CPU time is user plus system time of ngspice, with other jobs sharing the machine (load of about 12 on 8 cores).
+
+**tt, commit fc16a49** (``python3 benches/lock.py --corner tt --pull-in``, plain run with the kit's combined models). The settling injection run locked with the rising crossing on the pulse centre and the hold at 40 cycles, and the deck injection runs were enabled two cycles after injection.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - part
+     - figures
+     - result
+   * - band choice, whole deck
+     - band 4 at 3.9991 GHz, Kvco 146.9 MHz/V, swing 0.869 V
+     -
+   * - β
+     - deck 0.115, settling 0.172 (+49%)
+     - fails the 10% agreement
+   * - behavioural fit at the presets
+     - −0.33 and −0.34 MHz, swing 0.882 V against 0.869, tank to fb_i 7.8 ps against 2.1
+     -
+   * - settling, acquisition (−0.45 ns at the PFD, 700 ns)
+     - spread 11.5 ps, drift 11.5 ps, PFD offset still falling (72 to 16 ps from 220 to 700 ns)
+     - not locked
+   * - settling, injection (51.7 ps from lock, +2.0 MHz, rising crossing)
+     - locked at 60 ns, spread 0.32 ps, drift 0.24 ps, detuning 2.00 to 2.67 MHz
+     - fails, tracking of the wrong sign
+   * - pull-in from the midpoint (58.6 ps), pump held
+     - 48 ns, 12 cycles
+     -
+   * - deck, acquisition (placed 34 ps ahead of the settled offset)
+     - 16 counts in every cycle, up less down +13.5 ps, control +1164 mV/µs after the enable kick
+     - fails, the kick swamps the correction
+   * - deck, injection, rising crossing (+3.67 MHz)
+     - counts 16 to 17, held +208 mV, control +60.7 mV/µs, error −3.0 to −25.5 ps
+     - fails, wrong sign and a slip
+   * - deck, injection, falling crossing (+3.67 MHz)
+     - 16 counts in every cycle, held −206 mV, control −39.0 mV/µs
+     - passes
+   * - CPU (s)
+     - bands 257, free running 183, deck β 197, fit 96, prerolls 79, settling β 81, settling acquisition 1096, settling injection 730, pull-in 546, deck free 57, deck acquisition 241, deck injection 241 and 235, total 4037
+     - over the 30 minutes a corner
+
+**tt, commit badd36b** (``python3 benches/lock.py --corner tt``). Settling injection with the falling crossing, hold 12 cycles, tracking 300 ns, deck runs with the pump on from the operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - part
+     - figures
+     - result
+   * - β
+     - deck 0.115, settling 0.172 (+49%)
+     - fails the 10% agreement
+   * - settling, acquisition (−0.45 ns at the PFD, 700 ns)
+     - spread 9.9 ps, drift 9.7 ps, PFD offset 17.2 ps
+     - not locked
+   * - settling, injection (47.4 ps from lock, +2.0 MHz, falling crossing)
+     - pulled in within 48 ns, spread 2.67 ps, drift 2.53 ps, detuning 2.00 to 1.61 MHz
+     - tracks with the right sign, not locked by the drift rule after 300 ns of tracking
+   * - deck, acquisition, pump on from the start
+     - counts 15 to 16, placed error 1129 ps (a slip during start-up)
+     - fails
+   * - deck, injection, rising crossing (+1.61 MHz)
+     - 16 counts in every cycle, held +133 mV, control +19.9 mV/µs, error −1.1 to −11.4 ps
+     - fails, wrong sign
+   * - deck, injection, falling crossing (+1.61 MHz)
+     - 16 counts in every cycle, held −131 mV, control −54.5 mV/µs, error −1.0 to −9.4 ps
+     - passes
+   * - CPU (s)
+     - bands 264, free running 172, deck β 192, fit 97, prerolls 80, settling β 88, settling acquisition 1176, settling injection 607, deck free 70, deck acquisition 255, deck injection 254 and 218, total 3525
+     - over the 30 minutes a corner
+   * - locked
+     - 0
+     -
+
+The held voltage has opposite signs in the two states, so the chopper does not follow the state and the rising state tracks away from lock (design note on tracking of the wrong sign). After this run the tracking time was raised to 500 ns, the deck acquisition given its twin run and the pump enabled at 14 ns, and β read over 20 cycles. That version has not been run.
+
+**ss_hot, commit ede9d7a** (``python3 benches/lock.py --corner ss_hot --width 1 --fit-only``, stopped after the fit by design). Band 6 is nearest 4 GHz at 3.9720 GHz (27.9 MHz below it), with Kvco 124.7 MHz/V, swing 0.842 V, tank common mode 0.742 V, tank to fb_i 149.6 ps and the pulse centre 625.3 ps after the pad edge. The deck β run from the pulse centre did not settle in 12 cycles: the error moved steadily from −9.8 to −45.7 ps, 3.6 ps a cycle at the end, so the lock point lies more than 50 ps before the pulse centre. A second run on commit 949c7a9, with β over 20 cycles, gave the same band and free-running figures and stopped at the deck β run. The error moved from −9.8 to −62.8 ps at about 3.5 ps a cycle and passed the midpoint into the other state, so no β can be read from that start (the bench stopped there on the quarter-period bound, since widened by 5% for a tank 0.7% slow). Injection at ss_hot does not hold the tank at zero detuning from the pulse centre, and the cause is not known yet. CPU 702 s and 692 s.
+
+**ff_cold, commit ede9d7a** (``python3 benches/lock.py --corner ff_cold --width 1 --fit-only``, stopped after the fit by design). Band 1 is nearest 4 GHz at 4.0057 GHz, with Kvco 134.6 MHz/V, swing 0.939 V, tank common mode 0.607 V, tank to fb_i 149.3 ps and the pulse centre 391.3 ps after the pad edge. The deck β is 0.547 with the lock point 12.6 ps before the pulse centre (12 cycles). CPU 780 s for the bands, free running, deck β and fit.
+
+Whole-deck runs
+~~~~~~~~~~~~~~~
+
+``make lock-deck CORNER=C`` (``python3 benches/lock_whole.py --corner C``) chooses the band, places the reference and measures β and the lock point from its own runs, then runs acquisition (1 µs from 0.45 ns at the PFD) and injection with tracking (55 ps from the lock point with the falling crossing, pump held for the hold, then 600 ns of tracking) side by side. No whole-deck run from a phase error has been made with this script yet.
