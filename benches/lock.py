@@ -41,13 +41,14 @@ BETA_AGREE = 0.1
 RELEASE = 20e-9
 ACQ_DETUNE = 1e6
 ACQ_ERROR = -0.45e-9
-ACQ_STOP = RELEASE + 700e-9
+# run lengths held to the CI budget, the lock rule reads the last 200 ns
+ACQ_STOP = RELEASE + 500e-9
 INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
 HOLD_CYCLES = 12
-INJ_TRACK = 500e-9
+INJ_TRACK = 350e-9
 PULL_IN_STOP = 320e-9
 
 # ten reference cycles on the whole deck
