@@ -54,8 +54,9 @@ signoff: setup netlists
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,tt_rc_high,tt_rc_low,ss_hot_rc_low,ff_cold_rc_high
+CROSSING_BENCHES := osc det pump inj clk
 crossings: setup netlists
-	set -o pipefail; signoff sim benches/crossings.toml osc det pump inj clk --corner $(CROSSINGS) \
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 -j $(or $(JOBS),8) --out build/crossings | tee build/crossings.txt
 
 clean:
