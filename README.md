@@ -18,40 +18,37 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `signoff run signoff/risinj.toml` at the corners of the specification, the run of .ci/run on commit 7b711eb in a fresh clone. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `signoff sim signoff/risinj.toml osc pump det inj --corner tt,ss_hot,ff_cold --samples 0` on commit 3445666, with other runs sharing the machine. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.740 | 3.600 | 3.898 | schematic, oscillator bench |
-| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.294 | 4.120 | 4.457 | schematic, oscillator bench |
-| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 63.4 | 17.8 | 67.0 | schematic, oscillator bench |
-| whole deck locked (lock.locked) | 1 | 1 | 0 | 0 | schematic, lock bench |
+| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.689 | 3.616 | 3.785 | oscillator bench |
+| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.277 | 4.228 | 4.302 | oscillator bench |
+| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 39.3 | 33.2 | 53.8 | oscillator bench |
+| detector and pump offset (det.offset_ps) | within ±3 ps | +1.90 | +0.60 | +0.51 | detector bench |
+| reference spur (inj.spur_dbc) | at most −40 dBc | not placed | not placed | not placed | injection bench |
+| whole loop locked (lock.locked) | 1 | 0 | 0 | 0 | lock bench, two-run method |
+
+The coverage keeps at least 2.9% of margin at both ends at every corner. The spur cannot be placed because the held voltage on the injected tank does not reach the values of a +3 ps and a −3 ps detector offset (see signoff/pending). The lock figures are those of the two-run bench in doc/lock_runs.rst.
 
 Further figures of the same run:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kvco at 4 GHz, oscillator bench (MHz/V, differential) | 157.5 | 128.5 | 140.5 |
-| band holding 4 GHz at zero control | 4 | 6 | 1 |
-| tail current (mA) | 2.48 | 2.53 | 2.45 |
-| tank swing, differential peak (V) | 0.84 | 0.81 | 0.88 |
+| Kvco at 4 GHz, oscillator bench (MHz/V, differential) | 149.7 | 153.1 | 145.6 |
+| band holding 4 GHz at zero control | 5 | 5 | 3 |
+| drift room below and above the search window (MHz) | 80 and 101 | 81 and 71 | 53 and 87 |
+| tail current (mA) | 0.95 | 0.97 | 0.94 |
+| tank swing, differential peak (V) | 0.84 | 0.79 | 0.88 |
+| β, share of a timing error removed by one pulse (inj bench) | 0.50 | 0.36 | 0.58 |
+| held voltage per ps on the injected tank (mV/ps) | −4.7 | −10.9 | −3.6 |
+| detector slope on the detector bench (mV/ps) | −15.4 | +17.5 | −11.4 |
+| PFD current at 250 ps lag, zero control (µA) | 6.40 | 6.54 | 6.58 |
+| PFD current over ±0.84 V, worst deviation | +210% | +254% | +184% |
+| tracking transconductance (nS) | 982 | 854 | 1228 |
+| tracking leakage as a timing offset (ps) | −0.07 | −0.13 | −0.06 |
 
-Lock bench at tt, the same run:
-
-| figure | acquisition | injection with tracking |
-|---|---|---|
-| locked by the rule | 1 | 1 |
-| starting error | -0.45 ns at the PFD | 9.6 ps at the tank |
-| settling time (ns) | 456 | 12 |
-| tank crossing after the reference pad edge, settled (ps) | 16.7 | 87.6 |
-| spread over the last 50 cycles (ps) | 0.17 | 0.55 |
-| mean moved between the two halves (ps) | 0.14 | 0.49 |
-| free-running detuning, start and end (MHz) | | 1.40 to 0.24 |
-| ngspice CPU per simulated ns (s) | 1.28 | 1.38 |
-
-The free-running runs of the whole deck at tt gave 4.0000 GHz at zero control and 147 MHz/V. The acquisition run (1 µs) and the injection run (0.6 µs) together took about 35 CPU minutes at tt, each under 30 minutes, so the whole deck is used directly and the two-run method is not needed. doc/figures/lock_tt.png shows both runs (schematic, tt, the run of .ci/run on commit 7b711eb in a fresh clone), and doc/figures/tuning_tt.png the oscillator bench (schematic, tt, same run).
-
-The other rows of the specification (jitter, spur, tracking bandwidth and margin, detector offset, temperature ramp, handover, power, model agreement, logic and flow) have no bench yet and are listed in signoff/pending.
+The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room. The positive detector slope at ss_hot is a polarity latch that takes the wrong state there.
 
 ngspice is noiseless in transient, so none of these runs says anything about random jitter. The lock bench's timing errors are deterministic phase errors of the loop.
 
@@ -59,10 +56,13 @@ ngspice is noiseless in transient, so none of these runs says anything about ran
 
 | bench | what it runs | figures |
 |---|---|---|
-| osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, tail current, swing |
-| lock | the whole transistor deck: first three 40 ns free-running runs that place the preset control, then acquisition and injection with tracking side by side | locked, settling time, timing error, CPU time per simulated nanosecond |
+| osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, drift room, tail current, swing |
+| pump | bias, pfd, cpump, lpf and vt_window, the control held across the filter | PFD current and its flatness over the control range, PFD gain near zero phase, tracking transconductance and leakage |
+| det | ref_rx, pulse_gen, sampler and cpump at the corner's temperature, the tank a 4 GHz sinusoid from a resistive source, null from three phase points | offset, slope, gain; 30 mismatch samples at tt |
+| inj | the oscillator, pulse_gen, injection switch and sampler on the real tank, the control held | β from reference steps of both signs, held voltage per ps, spur at the held voltages of ±3 ps |
+| lock | the specification's two-run method: settling runs with a behavioural oscillator and divider fitted at that corner to the bench's own whole-deck runs, then ten reference cycles on the whole transistor deck in acquisition and in both injection states | locked, and the figures of each run |
 
-Both runs of the lock bench start from a preset band and a preset differential control voltage with no logic acting. The control for each run comes from three free-running runs of the whole deck. Acquisition is preset 1 MHz above 4 GHz, with the reference source placed from the free-running divider phase so that the divider is about 0.4 ns ahead of the reference at the PFD. Injection with tracking is preset 2 MHz above 4 GHz (1.4 MHz at its start at tt, once the held control has settled) with a fixed reference delay, which at tt gives a timing error of about 10 ps at the first injection, and holds the pump for 40 ns after injection starts. A start 50 ps from the lock point does not lock with that hold (design note "Injection run from a 50 ps error"). A run is locked when, over its last 50 reference cycles, every cycle holds exactly 16 output cycles, the timing error stays within ±5 ps of its mean, and that mean moves by less than 1 ps between the two halves. The injection run must also end with a smaller free-running detuning than it started with, which fails a tracking loop of the wrong sign.
+doc/lock_runs.rst describes the lock bench's runs and records each run made, failures too. The block benches at the crossings of the ranges are recorded in doc/crossings.rst.
 
 ## Use
 
@@ -70,14 +70,14 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 
 | command | what it does |
 |---|---|
-| `make lock` | builds every netlist and runs the closed loop on transistors at the typical corner (acquisition and injection with tracking, side by side), leaving the lock transient in doc/figures/lock_tt.png |
+| `make lock` | builds every netlist and runs the whole transistor deck from a phase error at the typical corner (acquisition and injection with tracking, side by side), leaving the lock transient in doc/figures/lock_tt.png |
 | `make test` | builds every netlist and runs the tests of the project's measurement code |
 
-`make osc` runs the oscillator bench at the typical corner, and `make signoff` runs the whole sign-off.
+`make lock-deck CORNER=ss_hot` runs the same whole-deck runs at another corner, and `make lock-bench CORNER=tt` the sign-off's lock bench at one corner. `make osc` runs the oscillator bench at the typical corner, `make crossings` the block benches at the crossings, and `make signoff` the whole sign-off. The whole-deck runs take about 80 CPU minutes a corner and are kept out of CI.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). It needs that tool. `signoff run signoff/risinj.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built.
+The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). It needs that tool. `signoff run signoff/risinj.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built. The sign-off also plants one circuit fault (tests/faults/strobe_pmos_width.patch, a strobe inverter drawn 0.5 µm narrow in pulse_gen) and requires the detector bench's offset row to fail on it. .ci/run prints its CPU and wall time at the end.
 
 ## Tools
 
@@ -92,5 +92,5 @@ ngspice 45, xschem and the sky130A PDK under $PDK_ROOT, the `signoff` command, P
 | benches | ngspice decks and bench scripts, and the behavioural loop in benches/behav |
 | model | Python measurement code |
 | signoff | the sign-off configuration, its locked limits and the pending list |
-| tests | tests of the measurement code, with inputs in tests/cases |
+| tests | tests of the measurement code, with inputs in tests/cases, and the planted fault in tests/faults |
 | doc | ports of the cells, the design review, design notes and figures |
