@@ -114,32 +114,32 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - The PFD stage behaves as a differential conductance of about 45 µS while it switches, so the PLL is a leaky integrator. At ss_hot the acquisition preset sat at 208 mV and the run still drifted 2.2 ps per half window after 1 µs.
      - high
      - The average PFD current at a fixed phase offset stays within ±10% of its zero-control value over ±0.84 V differential at every corner.
-     - pump.pfd_flat_pct at three corners; lock_corners.
+     - pump.pfd_flat_pct at three corners (built): +210%, +254% and +184% at tt, ss_hot and ff_cold, not fixed (design note on steering gain); lock_corners.
    * - F2
      - β is 0.28, 0.20 and 0.40 at tt, ss_hot and ff_cold, because the inj_g width comes from inverter delays. With the detector slope and Kvco the tracking gain spreads 2.6 to 1.
      - high
      - β held by the pulse itself, and the product of detector slope, Kvco and transconductance over β held within 0.75 to 1.33 of its tt value.
-     - inj.beta at three corners; the product from inj.slope_mv_per_ps, osc.kvco_mhz_per_v, pump.trk_gm and inj.beta; track_bw once the model exists.
+     - inj.beta at three corners (built): 0.50, 0.36 and 0.58 on the 7.5 nH tank, not fixed. The product from inj.slope_mv_per_ps, osc.kvco_mhz_per_v, pump.trk_gm_ns and inj.beta is 2.85 and 0.81 times tt at ss_hot and ff_cold. track_bw once the model exists.
    * - F3
      - The strobe skew follows inverter delay and the sampler's lead does not, so benches/pulse.sp gave +3.4, +6.6 and −1.3 ps of offset at tt, ss_hot and ff_cold. At ff_cold tracking moved the detuning from 1.74 to 2.02 MHz, away from zero.
      - high
      - Sampling instant held on the pulse centre by construction.
-     - offset and offset_mismatch on the det bench.
+     - offset on the det bench (built): +1.90, +0.60 and +0.51 ps. offset_mismatch is not met.
    * - F4
      - Coverage margin was 0.5% at the top at ss_hot (4.120 GHz) and 0.05% at the bottom at ff_cold (3.898 GHz), before the drawn bank adds its capacitance.
      - high
      - At least 1.5% of margin at both ends on the schematic, with less fixed MIM and a larger coil rather than a larger band step alone.
-     - tune_low, tune_high, band_overlap; tune_overlap after extraction.
+     - tune_low, tune_high, band_overlap (met, at least 2.9% of margin at both ends on a 7.5 nH coil); tune_overlap after extraction.
    * - F5
      - The injection run started about 10 ps from its lock point. From about 50 ps with a 40 ns pump hold it did not lock, and no run covered the other lock state.
      - high
      - The injection settling run starts at least 50 ps away with the hold measured from the midpoint between the states, and short runs cover both states.
-     - lock_corners.
+     - lock_corners. The settling injection run starts 55 ps from the lock point with a 12-cycle hold, and the deck runs cover both states (built, not locked yet).
    * - F6
      - The lock bench took its band from a table and its injection reference delay from a tt fit. At ss_hot acquisition started 1.08 ns from lock instead of 0.4 ns, and injection 57.7 ps from lock, where it slipped cycles. At ff_cold acquisition started 1.63 ns away.
      - high
      - The bench chooses the band and places the reference from its own runs at each corner.
-     - lock_corners.
+     - lock_corners. The lock bench chooses the band and places every reference from its own whole-deck runs (built).
    * - F7
      - In the fresh clone one whole-deck run took 3.1 CPU s per simulated ns and .ci/run took 59 minutes on 8 cores with two benches.
      - high
@@ -149,12 +149,12 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - The detector's tracking current of about 50 nA from a 48 to 1 mirror is on the scale of the pump's junction leakage on vtune at 125 °C.
      - medium
      - The det bench runs the pump at the corner's temperature, so the leakage appears in the offset.
-     - offset at ss_hot.
+     - offset at ss_hot (built). The pump bench reads at most 1.8 nA of leakage at 125 °C, about 0.13 ps.
    * - F9
      - With the reference moved 125 ps later the injection run locked in the other state, and tracking drove the detuning from 1.40 to 1.77 MHz until the oscillator slipped into the first state at about 480 ns.
      - high
      - The polarity latch gives the right pol in both states at every corner, with margin for tank_buf's unequal rising and falling delays.
-     - The lock bench's ten-cycle deck runs in both injection states at every corner.
+     - The lock bench's ten-cycle deck runs in both injection states at every corner (built). benches/pulse.sp gives the same sign in both states at every corner, but the det bench's slope has the wrong sign at ss_hot with tank_buf's own ck_n, which is 80 to 88 ps late there. Open.
 
 Findings on the revision
 ------------------------
@@ -187,9 +187,9 @@ Findings on the revision
      - The drift room of 75 MHz assumed a constant Kvco to the tracking limit. The measured coverage implied 56 to 61 MHz against a 64 MHz drift budget.
      - medium
      - Drift room read from f(V) at each corner and end, against the measured drift.
-     - osc.drift_room_low_mhz and osc.drift_room_high_mhz at three corners; the ramp once the model exists.
+     - osc.drift_room_low_mhz and osc.drift_room_high_mhz at three corners (built, at least 53 MHz against a measured drift of 3.5 MHz); the ramp once the model exists.
    * - V5
      - A 1.5% margin through the band step alone needs a 1.57% step, and the search window then overlaps only 6.4% of a step at ss_hot.
      - medium
      - Less fixed MIM and a larger coil, with Kvco, pump current and tracking gain re-budgeted together.
-     - tune_low, tune_high and band_overlap at three corners.
+     - tune_low, tune_high and band_overlap at three corners (met).
