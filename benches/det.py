@@ -14,9 +14,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, analyse, read_sweep  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 F_TANK = 4e9
 REF_PERIOD = 4e-9
@@ -46,19 +45,6 @@ PROBES = ["v(inj_g)", "v(vs_p)", "v(vs_n)"]
 def fail(message):
     print(f"det bench: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def netlist_text(path):
-    text = open(path).read()
-    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
-        name = os.path.join(os.path.dirname(path), name)
-        if os.path.exists(name) and name.endswith((".spice", ".sp", ".cir")):
-            text += open(name).read()
-    return text
-
-
-def defines(text, cell):
-    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
 
 
 def boundaries():

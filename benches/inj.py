@@ -16,9 +16,8 @@ from risinj.detector import DetectorError, pulse_centres  # noqa: E402
 from risinj.injection import InjectionError, between_rates, cycle_errors, spur_at_offsets, beta  # noqa: E402
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 UPPER = ["spice/coil.spice", "spice/osc.spice"]
 
 TARGET = 4.0e9
@@ -60,19 +59,6 @@ LOCK_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)", "v(vs_p)", "v(vs_n)", "v(ou
 
 class BenchError(Exception):
     pass
-
-
-def netlist_text(path):
-    text = open(path).read()
-    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
-        name = os.path.join(os.path.dirname(path), name)
-        if os.path.exists(name) and name.endswith((".spice", ".sp", ".cir")):
-            text += open(name).read()
-    return text
-
-
-def defines(text, cell):
-    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
 
 
 def reference(edges, vdd, stop):

@@ -3,7 +3,6 @@
 
 import csv
 import os
-import re
 import subprocess
 import sys
 import time
@@ -15,32 +14,18 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.tuning import TuningError, summarize  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 
 BANDS = range(8)
 VTUNES = (-0.42, -0.13, 0.0, 0.13, 0.42)
 # one trk period after settling, so the sampler loads the tank at its real rate
 SETTLE = 4e-9
 STOP = 8e-9
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 def fail(message):
     print(f"osc bench: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def netlist_text(path):
-    """The netlist with its includes, to see which cells it defines."""
-    text = open(path).read()
-    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
-        name = os.path.join(os.path.dirname(path), name)
-        if os.path.exists(name) and name.endswith((".spice", ".sp", ".cir")):
-            text += open(name).read()
-    return text
-
-
-def defines(text, cell):
-    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
 
 
 def loads(text):

@@ -2,7 +2,6 @@
 """Pump bench: PFD current over the control range, tracking transconductance and leakage, with the control held."""
 
 import os
-import re
 import subprocess
 import sys
 import time
@@ -12,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.pump import PumpError, cycle_average, flatness, gain_change, offset_ps, transconductance, worst_magnitude  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 
 PERIOD = 4e-9
 START = 1e-9
@@ -24,25 +24,11 @@ LAG = 250e-12
 NEAR_LAG = 100e-12
 CONTROLS = (-0.84, -0.42, 0.0, 0.42, 0.84)
 TRACK_INPUT = 0.02
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 def fail(message):
     print(f"pump bench: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def netlist_text(path):
-    text = open(path).read()
-    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
-        name = os.path.join(os.path.dirname(path), name)
-        if os.path.exists(name) and name.endswith((".spice", ".sp", ".cir")):
-            text += open(name).read()
-    return text
-
-
-def defines(text, cell):
-    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
 
 
 def runs():

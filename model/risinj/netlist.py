@@ -1,0 +1,21 @@
+"""The netlists that signoff hands a command bench."""
+
+import os
+import re
+
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def netlist_text(path):
+    """The netlist with its includes, to see which cells it defines."""
+    text = open(path).read()
+    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
+        name = os.path.join(os.path.dirname(path), name)
+        if os.path.exists(name) and name.endswith((".spice", ".sp", ".cir")):
+            text += open(name).read()
+    return text
+
+
+def defines(text, cell):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
