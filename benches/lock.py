@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lock_decks import REF_PERIOD, DeckError, header, loop_deck, run_all  # noqa: E402
-from risinj.behav import FitError, scaled, shifted_delay, tank_fit  # noqa: E402
+from risinj.behav import COIL, FitError, scaled, shifted_delay, tank_fit  # noqa: E402
 from risinj.lock import LockError, judge  # noqa: E402
 from risinj.placement import (PlacementError, beta_from_decay, counts_per_cycle, edge_delay,  # noqa: E402
                               injection_placement, nearest_band, pfd_placement, pulse_balance, right_sign,
@@ -59,7 +59,7 @@ DECK_ACQ_ERROR = -30e-12
 DECK_DETUNE = 1e6
 
 # behavioural starting point, scaled by the fit
-BEHAV_START = {"cload": 40e-15, "ineg": 1.0e-3, "vlim": 0.05, "swing": 0.878, "tedge": 30e-12}
+BEHAV_START = {"cload": 58e-15, "ineg": 0.33e-3, "vlim": 0.05, "swing": 0.878, "tedge": 30e-12}
 
 FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.ck_p)", "v(xdut.fb_i)",
                "v(xdut.trk)"]
@@ -180,8 +180,8 @@ class Bench:
         return value, self.centre + final
 
     def behav_params(self, target, cload, ineg, tdiv):
-        return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "cload": cload, "vct": self.real["middle"],
-                "ineg": ineg, "vlim": BEHAV_START["vlim"], "tdiv": tdiv, "tedge": BEHAV_START["tedge"]}
+        return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "lcoil": COIL, "cload": cload,
+                "vct": self.real["middle"], "ineg": ineg, "vlim": BEHAV_START["vlim"], "tdiv": tdiv, "tedge": BEHAV_START["tedge"]}
 
     # real beta, and one run of the behavioural tank at three controls to fit it
     def fit(self):

@@ -2,6 +2,7 @@
 * every other block is the transistor cell; needs the leaf cells and spice/coil.spice
 * parameters, set by the run deck from the fit at its corner:
 *   ft0 ft1 ft2  target frequency ft0 + ft1*x + ft2*x^2 of the expression, x = vtune_p - vtune_n
+*   lcoil        differential inductance of the coil model
 *   cload        load capacitance assumed by the expression
 *   vct          coil centre tap, the real tank's common mode
 *   ineg vlim    limiter current, which sets the swing, and its knee
@@ -19,7 +20,7 @@ bneg tank_p tank_n i = -{ineg}*tanh(v(tank_p,tank_n)/{vlim})
 * tuning capacitance for the target frequency; the charge sits on a real capacitor scaled
 * in and out by the same gain, because a ddt() in a b-source feeds energy into the tank
 .param cunit=0.1p
-.func ctot(x) {1/(2.5n*(6.283185307*(ft0+ft1*x+ft2*x*x))**2)}
+.func ctot(x) {1/(lcoil*(6.283185307*(ft0+ft1*x+ft2*x*x))**2)}
 .func kvar(x) {sqrt(max(ctot(x)-cload, 1f)/cunit)}
 bvar_x var_x vss v = kvar(v(vtune_p,vtune_n))*v(tank_p,tank_n)
 vvar var_x var_y 0

@@ -4,7 +4,8 @@ import math
 
 import numpy as np
 
-COIL = 2.5e-9
+# differential inductance of the coil model in spice/coil.spice
+COIL = 7.5e-9
 
 
 class FitError(ValueError):
