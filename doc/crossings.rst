@@ -1,0 +1,150 @@
+Crossings
+=========
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by ``make crossings`` (benches/crossings.toml adds these corners to the sign-off configuration). The run recorded here is ``make crossings JOBS=3`` on commit ddba8ed, from the schematic netlists, with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply (V)
+     - temperature (°C)
+     - res and cap
+   * - ss_cold
+     - ss
+     - 1.71
+     - −40
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.71
+     - 125
+     - typical
+   * - tt_rc_high
+     - tt
+     - 1.80
+     - 27
+     - high
+   * - tt_rc_low
+     - tt
+     - 1.80
+     - 27
+     - low
+   * - ss_hot_rc_low
+     - ss
+     - 1.71
+     - 125
+     - low
+   * - ff_cold_rc_high
+     - ff
+     - 1.89
+     - −40
+     - high
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff_hot_low
+     - tt_rc_high
+     - tt_rc_low
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - osc.cover_low_ghz (at most 3.90)
+     - 3.747
+     - 3.656
+     - 3.566
+     - 3.816
+     - 3.860
+     - 3.530
+   * - osc.cover_high_ghz (at least 4.10)
+     - 4.347
+     - 4.248
+     - 4.179
+     - 4.373
+     - 4.433
+     - 4.110
+   * - osc.overlap_min_pct (at least 10)
+     - 44.5
+     - 47.3
+     - 30.2
+     - 49.0
+     - 52.8
+     - 33.8
+   * - osc.kvco_mhz_per_v
+     - 152.1
+     - 155.8
+     - 151.9
+     - 137.6
+     - 143.2
+     - 161.2
+   * - osc.swing_v
+     - 0.90
+     - 0.71
+     - 0.82
+     - 0.88
+     - 0.85
+     - 0.81
+   * - pump.pfd_ua_0 (µA at 250 ps lag)
+     - 0.05
+     - 7.37
+     - 5.27
+     - 8.21
+     - 10.25
+     - 4.30
+   * - pump.pfd_flat_pct
+     - −52700
+     - +194
+     - +257
+     - +165
+     - +214
+     - +292
+   * - pump.trk_gm_ns
+     - 40
+     - 1051
+     - 833
+     - 1208
+     - 1253
+     - 878
+   * - clk.div_ok and clk.pfd_ok
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
+   * - clk.delay_ps, tank to ck_p
+     - 69.8
+     - 48.8
+     - 54.1
+     - 53.6
+     - 64.0
+     - 44.0
+   * - det.offset_ps
+     - bench stopped
+     - bench stopped
+     - bench stopped
+     - bench stopped
+     - bench stopped
+     - bench stopped
+   * - inj.spur_dbc
+     - bench stopped, no oscillation seen
+     - not placed
+     - not placed
+     - not placed
+     - not placed
+     - not placed
+
+What broke
+----------
+
+The oscillator holds the coverage and the overlap at every crossing, with the least margin at the top at ff_cold_rc_high (4.110 GHz, 0.2%) and at the bottom at ss_hot_rc_low (3.860 GHz, 1.0%). The clock path divides and the PFD resets at every crossing.
+
+The pump fails at ss_cold: at zero control the PFD current at 250 ps lag is 0.05 µA against 5 to 10 µA elsewhere, and the tracking transconductance is 40 nS against 830 to 1250 nS. The stage runs out of headroom with slow devices at −40 °C and 1.71 V. This is listed in signoff/pending and is not mended yet.
+
+The det bench stops at every crossing, because it takes the stand-in tank's swing and common mode from a table of the three sign-off corners. The inj bench reads no oscillation at ss_cold in its first free-running runs, although the oscillator bench oscillates there, and elsewhere it cannot place the spur, as at the sign-off corners. Both benches are listed in signoff/pending.
