@@ -183,7 +183,23 @@ The held voltage has opposite signs in the two states, so the chopper does not f
 
 **ff_cold, commit ede9d7a** (``python3 benches/lock.py --corner ff_cold --width 1 --fit-only``, stopped after the fit by design). Band 1 is nearest 4 GHz at 4.0057 GHz, with Kvco 134.6 MHz/V, swing 0.939 V, tank common mode 0.607 V, tank to fb_i 149.3 ps and the pulse centre 391.3 ps after the pad edge. The deck β is 0.547 with the lock point 12.6 ps before the pulse centre (12 cycles). CPU 780 s for the bands, free running, deck β and fit.
 
+**tt, commit 5c41c6a on the merged blocks** (``signoff sim signoff/risinj.toml lock --corner tt``: the 7.5 nH tank, the sampler with its transmission-gate polarity latch, the pump unchanged). Band 5 at 4.0109 GHz, whole deck 4.0100 GHz, Kvco 152.6 MHz/V, swing 0.895 V, tank common mode 0.536 V. Deck β 0.213 with the lock point 477.7 ps after the pad edge. The behavioural fit missed by −22.3 and −22.1 MHz at the two presets with a swing of 1.83 V, because the settling deck still computed its tuning capacitance for a 2.5 nH coil, and the settling β run then found no step above 0.05 ps and stopped the bench (PlacementError). CPU 1009 s to that point. The inductance is now passed to the settling deck (commit 14f5fe0); that version was started at tt and stopped during its band runs, so it has no record here.
+
 Whole-deck runs
 ~~~~~~~~~~~~~~~
 
-``make lock-deck CORNER=C`` (``python3 benches/lock_whole.py --corner C``) chooses the band, places the reference and measures β and the lock point from its own runs, then runs acquisition (1 µs from 0.45 ns at the PFD) and injection with tracking (55 ps from the lock point with the falling crossing, pump held for the hold, then 600 ns of tracking) side by side. No whole-deck run from a phase error has been made with this script yet.
+``make lock-deck CORNER=C`` (``python3 benches/lock_whole.py --corner C``) chooses the band, places the reference and measures β and the lock point from its own runs, then runs acquisition (1 µs from 0.45 ns at the PFD) and injection with tracking (55 ps from the lock point with the falling crossing, pump held for the hold, then 600 ns of tracking) side by side. The runs below were made on commit a4fc8a6 (merged blocks), the three corners side by side, with the crossings and other benches sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - corner
+     - result
+   * - ss_hot
+     - band 6 at 4.0279 GHz, whole deck 4.0295 GHz, Kvco 157.9 MHz/V, swing 0.858 V, tank to fb_i 156.6 ps. The β run from the pulse centre stopped the script (PlacementError: the steps change sign, so the error does not settle monotonically), so neither acquisition nor injection was run. CPU 761 s.
+   * - ff_cold
+     - band 3 at 3.9761 GHz, whole deck 3.9747 GHz, Kvco 141.0 MHz/V, swing 0.943 V, tank common mode 0.507 V. The preroll at the acquisition preset stopped in ngspice at its first steps (singular matrix at a varactor node of tank_tune, then "out of range for cosh"), so neither run was made. CPU 494 s.
+   * - tt
+     - see below.
+
