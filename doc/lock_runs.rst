@@ -201,5 +201,5 @@ Whole-deck runs
    * - ff_cold
      - band 3 at 3.9761 GHz, whole deck 3.9747 GHz, Kvco 141.0 MHz/V, swing 0.943 V, tank common mode 0.507 V. The preroll at the acquisition preset stopped in ngspice at its first steps (singular matrix at a varactor node of tank_tune, then "out of range for cosh"), so neither run was made. CPU 494 s.
    * - tt
-     - see below.
+     - locked in both runs. Band 5, whole deck 4.0100 GHz, Kvco 152.6 MHz/V, deck β 0.213. Acquisition from −0.454 ns at the PFD: settled in 520 ns, spread 1.59 ps, drift 0.16 ps. Injection with tracking: placed for 55 ps from the lock point but measured 16.1 ps at its start, pulled in within 8 ns, spread 0.03 ps, drift 0.03 ps, detuning 2.25 to 2.20 MHz. CPU 5439 s in all (acquisition 2.68 and injection 2.82 CPU s per simulated ns). doc/figures/lock_tt.png shows both runs.
 
