@@ -15,9 +15,11 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lock_decks import REF_PERIOD, DeckError, header, loop_deck, run_all  # noqa: E402
+from risinj.detector import pulse_centres  # noqa: E402
+from risinj.injection import InjectionError, beta as beta_of_step, cycle_errors  # noqa: E402
 from risinj.behav import COIL, FitError, scaled, shifted_delay, tank_fit  # noqa: E402
 from risinj.lock import LockError, judge  # noqa: E402
-from risinj.placement import (PlacementError, beta_from_decay, counts_per_cycle, edge_delay,  # noqa: E402
+from risinj.placement import (PlacementError, bands_to_try, counts_per_cycle, edge_delay,  # noqa: E402
                               injection_placement, nearest_band, pfd_placement, pulse_balance, right_sign,
                               slope, tank_errors)
 from risinj.tuning import TuningError, control_for, frequency_at  # noqa: E402
@@ -25,24 +27,28 @@ from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
 TARGET = 4.0e9
 OUT_PERIOD = REF_PERIOD / 16
-BANDS = range(8)
+BAND_ROUNDS = 4
+BAND_STOP = 6e-9
+BAND_SKIP = 2e-9
 
 # free-running runs of the whole deck: frequency against control, swing, delays
 FREE_CONTROLS = (-0.4, 0.0, 0.4)
 FREE_STOP = 14e-9
 SKIP = 3e-9
 
-# beta from a pull-in at zero detuning, pump held
+# beta from reference steps of both signs in injection lock at zero detuning, pump held
 BETA_RELEASE = 4e-9
-BETA_CYCLES = 20
+BETA_SETTLE = 12
+BETA_STEP = 20e-12
+BETA_STEP_CYCLES = 5
 BETA_AGREE = 0.1
 
 # settling run
 RELEASE = 20e-9
 ACQ_DETUNE = 1e6
 ACQ_ERROR = -0.45e-9
-# run lengths held to the CI budget, the lock rule reads the last 200 ns
-ACQ_STOP = RELEASE + 500e-9
+# the lock rule reads the last 200 ns, and at tt the error settles within 5 ps by about 450 ns
+ACQ_STOP = RELEASE + 700e-9
 INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
@@ -129,15 +135,21 @@ class Bench:
     def deck(self, title, band, control, stop, probes, **options):
         return loop_deck(title, self.header, self.netlist, self.vdd, band, control, stop, probes, **options)
 
-    # band nearest 4 GHz, real oscillator with every tank load
+    # band nearest 4 GHz, real oscillator with every tank load, searched from the measured band step
     def choose_band(self):
-        jobs = {f"band{band}": self.deck(f"band {band}", band, 0.0, 6e-9, ["v(xdut.tank_p)", "v(xdut.tank_n)"])
-                for band in BANDS}
-        waves = self.run(jobs)
-        found = {band: waves[f"band{band}"].frequency(2e-9) for band in BANDS}
+        found = {}
+        for _ in range(BAND_ROUNDS):
+            queue = bands_to_try(found, TARGET)
+            if not queue:
+                break
+            jobs = {f"band{band}": self.deck(f"band {band}", band, 0.0, BAND_STOP, ["v(xdut.tank_p)", "v(xdut.tank_n)"])
+                    for band in queue}
+            waves = self.run(jobs)
+            found.update({band: waves[f"band{band}"].frequency(BAND_SKIP) for band in queue})
         self.band = nearest_band(found, TARGET)
         self.figures["band"] = self.band
         self.figures["band_free_ghz"] = found[self.band] / 1e9
+        self.figures["band_runs"] = len(found)
 
     # the whole deck free running at three controls
     def free_running(self):
@@ -164,20 +176,36 @@ class Bench:
         self.figures["deck_pulse_centre_ps"] = self.real["centre"] * 1e12
 
     def beta_job(self, name, tank, free_hz, control, behav=None):
-        """Injection from the pulse centre with the reference at 16 free-running periods, pump held."""
+        """Injection from the pulse centre with the reference at 16 free-running periods, pump held,
+        then the reference stepped late and back."""
         period = 16 / free_hz
         delay = injection_placement(tank, BETA_RELEASE, self.centre + self.pad_lag, 0.0, period)
-        stop = BETA_RELEASE + BETA_CYCLES * period
-        return {name: self.deck("beta, pull-in from the pulse centre", self.band, control, stop, FREE_PROBES,
-                                ref_delay=delay, ref_period=period, inj_at=BETA_RELEASE - 1e-9, behav=behav)}
+        # the first edge is the one whose pulse lands on the first crossing after the release
+        lead = self.centre + self.pad_lag
+        first = delay + period * math.ceil((BETA_RELEASE - 10e-12 - lead - delay) / period)
+        cycles = BETA_SETTLE + 2 * BETA_STEP_CYCLES + 1
+        edges = [first + k * period + (BETA_STEP if BETA_SETTLE <= k < BETA_SETTLE + BETA_STEP_CYCLES else 0.0)
+                 for k in range(cycles + 1)]
+        stop = edges[-1] + self.centre + self.pad_lag + OUT_PERIOD
+        return {name: self.deck("beta, reference steps in injection lock", self.band, control, stop,
+                                FREE_PROBES + ["v(xdut.inj_g)"], ref_edges=edges, ref_period=period,
+                                inj_at=BETA_RELEASE - 1e-9, behav=behav)}
 
     def beta(self, wave):
-        """Beta and the lock point (tank crossing after the pad edge) from the pull-in."""
+        """Beta from the decay after each step, and the lock point (tank crossing after the pad edge)
+        from the cycles before the first step."""
         ref = wave.edges("v(ref)")
-        ref = ref[(ref > BETA_RELEASE - self.centre) & (ref < wave.time[-1] - self.centre - OUT_PERIOD)]
-        found = tank_errors(ref, wave.tank(), wave.tank(False), self.centre, OUT_PERIOD)
-        value, final = beta_from_decay(found)
-        return value, self.centre + final
+        half = float(np.median(np.diff(ref))) / 32
+        centres = pulse_centres(wave.time, wave.data["v(xdut.inj_g)"], self.vdd / 2)
+        centres = centres[centres > BETA_RELEASE - 0.5e-9]
+        if len(centres) < BETA_SETTLE + 2 * BETA_STEP_CYCLES:
+            raise BenchError(f"{len(centres)} injection pulses in the beta run")
+        errors = np.unwrap(cycle_errors(wave.time, wave.diff, centres, half), period=half)
+        settled = float(np.mean(errors[BETA_SETTLE - 3:BETA_SETTLE]))
+        up = beta_of_step(errors[BETA_SETTLE:BETA_SETTLE + BETA_STEP_CYCLES], settled)
+        down = beta_of_step(errors[BETA_SETTLE + BETA_STEP_CYCLES:BETA_SETTLE + 2 * BETA_STEP_CYCLES], settled)
+        found = tank_errors(ref[BETA_SETTLE - 3:BETA_SETTLE], wave.tank(), wave.tank(False), self.centre, OUT_PERIOD)
+        return 0.5 * (up + down), self.centre + float(np.mean(found)), (up, down)
 
     def behav_params(self, target, cload, ineg, tdiv):
         return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "lcoil": COIL, "cload": cload,
@@ -193,7 +221,8 @@ class Bench:
         for index, control in enumerate(FREE_CONTROLS):
             jobs[f"fit{index}"] = self.deck("behavioural fit", self.band, control, FREE_STOP, FREE_PROBES, behav=first)
         waves = self.run(jobs)
-        self.beta_real, self.lock_real = self.beta(waves["beta_deck"])
+        self.beta_real, self.lock_real, steps = self.beta(waves["beta_deck"])
+        self.figures["deck_beta_up"], self.figures["deck_beta_down"] = steps
         self.figures["deck_beta_lock_offset_ps"] = self.lock_real * 1e12
         self.figures["deck_beta"] = self.beta_real
 
@@ -217,7 +246,7 @@ class Bench:
         return freq
 
     # prerolls of the settling runs, then behavioural beta, then the settling runs
-    def settle(self, pull_in=False):
+    def settle(self, pull_in=False, beta_only=False):
         self.control = {"acq": control_for(self.points, TARGET + ACQ_DETUNE),
                         "inj": control_for(self.points, TARGET + INJ_DETUNE)}
         jobs = {f"pre_{run}": self.deck(f"{run} preroll", self.band, self.control[run], RELEASE, FREE_PROBES,
@@ -227,11 +256,14 @@ class Bench:
 
         waves = self.run(self.beta_job("beta_settle", pre["pre_inj"].tank(), free_hz["inj"], self.control["inj"],
                                        self.behav))
-        self.beta_behav, self.lock_offset = self.beta(waves["beta_settle"])
+        self.beta_behav, self.lock_offset, steps = self.beta(waves["beta_settle"])
+        self.figures["settle_beta_up"], self.figures["settle_beta_down"] = steps
         self.figures["settle_beta"] = self.beta_behav
         self.figures["settle_beta_error_pct"] = 100 * (self.beta_behav / self.beta_real - 1)
         self.figures["settle_beta_lock_offset_ps"] = self.lock_offset * 1e12
         self.beta_ok = abs(self.beta_behav / self.beta_real - 1) <= BETA_AGREE
+        if beta_only:
+            raise BenchError("stopped after the beta runs, as asked; no lock is judged")
 
         wave = pre["pre_acq"]
         acq_delay, _ = pfd_placement(wave.edges("v(ref)"), wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)"),
@@ -363,6 +395,10 @@ class Bench:
             title = f"ten cycles, injection with tracking, {state} crossing on the pulse"
             jobs[f"deck_inj_{state}"] = self.deck(title, self.band, inj_control, end, PROBES, ref_delay=delay,
                                                   inj_at=DECK_RELEASE - 1e-9, pump_at=0.0, tracking=True)
+        # the control moves by several mV as the oscillator starts, more than tracking moves it in ten
+        # cycles, so a twin with the pump held is taken off
+        jobs["deck_inj_held"] = self.deck("ten cycles, injection, pump held", self.band, inj_control, end, PROBES,
+                                          ref_delay=delay, inj_at=DECK_RELEASE - 1e-9, tracking=True)
         waves = self.run(jobs)
 
         results = {}
@@ -397,6 +433,9 @@ class Bench:
 
         detune = (frequency_at(self.points, inj_control) - TARGET) / 1e6
         self.figures["deck_inj_detune_mhz"] = detune
+        twin = waves["deck_inj_held"]
+        held_slope = slope(twin.time, twin.control(), first, last)
+        self.figures["deck_inj_held_control_mv_per_us"] = held_slope * 1e-3
         held = {}
         for state in ("rising", "falling"):
             wave = waves[f"deck_inj_{state}"]
@@ -405,7 +444,7 @@ class Bench:
             counts = counts_per_cycle(ref, out, first, DECK_CYCLES)
             inside = ref[(ref > DECK_RELEASE) & (ref < wave.time[-1] - self.inj_lock - OUT_PERIOD)]
             errors = tank_errors(inside, wave.tank(), wave.tank(False), self.inj_lock, OUT_PERIOD)
-            movement = slope(wave.time, wave.control(), first, last)
+            movement = slope(wave.time, wave.control(), first, last) - held_slope
             window = (wave.time >= first) & (wave.time <= last)
             held[state] = float(np.mean(wave.data["v(xdut.vs_p)"][window] - wave.data["v(xdut.vs_n)"][window]))
             sign = right_sign(detune, movement)
@@ -451,6 +490,7 @@ def main():
     parser.add_argument("--width", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--pull-in", action="store_true", help="measure the pull-in time from the midpoint, pump held")
     parser.add_argument("--fit-only", action="store_true", help="stop after the behavioural fit; judges nothing")
+    parser.add_argument("--beta-only", action="store_true", help="stop after both beta runs; judges nothing")
     options = parser.parse_args()
 
     if options.corner:
@@ -472,13 +512,13 @@ def main():
         bench.fit()
         if options.fit_only:
             raise BenchError("stopped after the fit, as asked; no lock is judged")
-        waves = bench.settle(options.pull_in)
+        waves = bench.settle(options.pull_in, options.beta_only)
         if options.pull_in:
             bench.measure_pull_in(waves["pull_in"])
         results["settle_beta"] = bench.beta_ok
         results.update(bench.judge_settle(waves))
         results.update(bench.deck_runs())
-    except (DeckError, WaveError, LockError, PlacementError, FitError, TuningError, BenchError, KeyError,
+    except (DeckError, WaveError, LockError, PlacementError, InjectionError, FitError, TuningError, BenchError, KeyError,
             IndexError) as error:
         failed = f"{type(error).__name__}: {error}"
 

@@ -3,9 +3,14 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from risinj.netlist import reference_pwl  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 UPPER = ["spice/coil.spice", "spice/osc.spice", "spice/div16.spice", "spice/risinj.spice"]
@@ -75,7 +80,8 @@ def level(name, value, vdd, at=None, after=None):
 
 
 def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_delay=0.0,
-              ref_period=REF_PERIOD, inj_at=None, pump_at=None, tracking=False, behav=None, step=STEP):
+              ref_period=REF_PERIOD, inj_at=None, pump_at=None, tracking=False, behav=None, step=STEP,
+              ref_edges=None):
     """One run of the loop: the whole deck, or with behav the settling deck of the given fit.
 
     inj_at and pump_at are the times at which inj_en and pump_en rise; None keeps them low, and a
@@ -95,7 +101,8 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
         "vsup vdd_src 0 {vdd}",
         "rsup vdd_src vdd 0.2",
         "csup vdd 0 200p",
-        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 50p 50p {ref_period / 2 - 50e-12:.6g} {ref_period:.6g})",
+        (f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 50p 50p {ref_period / 2 - 50e-12:.6g} {ref_period:.6g})"
+         if ref_edges is None else f"vref ref_src 0 pwl({reference_pwl(ref_edges, ref_period, vdd, stop)})"),
         "rref ref_src ref 50",
         level("en", 1, vdd),
         level("band0", band & 1, vdd), level("band1", band >> 1 & 1, vdd), level("band2", band >> 2 & 1, vdd),

@@ -27,7 +27,8 @@ def whole(bench, runs):
     for run in runs:
         jobs[f"pre_{run}"] = bench.deck(f"{run} preroll", bench.band, control[run], RELEASE, FREE_PROBES)
     waves = bench.run(jobs)
-    bench.figures["deck_beta"], lock_offset = bench.beta(waves["beta_deck"])
+    bench.figures["deck_beta"], lock_offset, steps = bench.beta(waves["beta_deck"])
+    bench.figures["deck_beta_up"], bench.figures["deck_beta_down"] = steps
     bench.figures["deck_lock_offset_ps"] = lock_offset * 1e12
 
     hold = HOLD_CYCLES * REF_PERIOD
@@ -101,7 +102,7 @@ def main():
         bench.free_running()
         bench.centre = bench.real["centre"]
         results = whole(bench, runs)
-    except (DeckError, WaveError, LockError, PlacementError, TuningError, BenchError, KeyError, IndexError) as error:
+    except (DeckError, WaveError, LockError, PlacementError, InjectionError, TuningError, BenchError, KeyError, IndexError) as error:
         failed = f"{type(error).__name__}: {error}"
 
     for name, value in bench.figures.items():

@@ -18,14 +18,14 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - deck
      - what it gives
    * - band choice
-     - whole deck, free running, each of the eight bands at zero control, 6 ns
-     - the band nearest 4 GHz (``band``)
+     - whole deck, free running at zero control, 6 ns, bands 2 and 5 first, then the band that their step points to and its neighbour
+     - the band nearest 4 GHz (``band``), in three or four runs
    * - free running
      - whole deck in that band at −0.4, 0 and +0.4 V of control, 14 ns
      - f against control, tank swing and common mode, ck_p to fb_i and tank to fb_i delays, pulse centre (fall of trk) and the lag of the pad crossing behind the source
    * - deck β
-     - whole deck at zero control, pump held, reference at 16 free-running periods, injection from the pulse centre, 20 cycles
-     - β and the lock point of the real oscillator (``deck_beta``), from the steps of the timing error after the largest, which shrink by 1 − β a pulse
+     - whole deck at zero control, pump held, reference at 16 free-running periods, injection from the pulse centre, 12 cycles to settle, then the reference 20 ps late for 5 cycles and back for 6
+     - β of the real oscillator (``deck_beta``, the mean of ``deck_beta_up`` and ``deck_beta_down``) from the decay after each step, and the lock point from the three cycles before the first step
    * - behavioural fit
      - settling deck at the three controls, from a first guess, 14 ns
      - the tuning expression, limiter current and divider delay that match the whole deck
@@ -48,8 +48,8 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - whole deck at the settled control, pump enabled at 14 ns, divider placed 30 ps ahead of the settled PFD offset, and a twin run placed at the settled offset
      - count per cycle, and the control slope and up less down of the run less those of its twin, over ten cycles
    * - deck, injection, rising and falling states
-     - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns
-     - count per cycle, held voltage and control slope over ten cycles
+     - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns, and a twin in the rising state with the pump held
+     - count per cycle, held voltage, and control slope less the twin's over ten cycles
 
 The behavioural oscillator (benches/behav/settle.spice) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is an XSPICE divide-by-16 clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
 
@@ -62,9 +62,9 @@ Judging
 
 A run locks when, over its last 50 reference cycles, every cycle holds 16 output cycles, the timing error stays within ±5 ps of its mean, and that mean moves by less than 1 ps between the two halves. The settling injection run must also end with a smaller free-running detuning than it started from, which fails a tracking loop of the wrong sign.
 
-A deck run passes when each of its ten cycles after the preroll of two reference cycles holds exactly 16 output cycles, and its correction has the right sign. In acquisition the divider is placed ahead of its settled offset, so the oscillator leads and both the control slope and the PFD's up less down must be negative. In injection the oscillator is placed above 4 GHz, so the control slope must be negative in both states. The held voltage is printed for both states, and ``deck_inj_held_chopped`` is 1 when it has the same sign in both.
+A deck run passes when each of its ten cycles after the preroll of two reference cycles holds exactly 16 output cycles, and its correction has the right sign. In acquisition the divider is placed ahead of its settled offset, so the oscillator leads and both the control slope and the PFD's up less down must be negative. In injection the oscillator is placed above 4 GHz, so the control slope less that of the twin with the pump held must be negative in both states. The control moves by several millivolts in the first 40 ns as the oscillator starts, which is more than tracking moves it in ten cycles, and the twin takes that movement off. The held voltage is printed for both states, and ``deck_inj_held_chopped`` is 1 when it has the same sign in both.
 
-The behavioural tank must answer the transistor injection switch as the real tank does, so the β of the settling deck must lie within 10% of the whole deck's (``settle_beta_error_pct``).
+The behavioural tank must answer the transistor injection switch as the real tank does, so the β of the settling deck must lie within 10% of the whole deck's (``settle_beta_error_pct``). The timing error of the β runs is read as the inj bench reads it, from the tank crossings in the nanosecond before each pulse centre, so the pulse's own disturbance is left out, and β comes from the steps in lock rather than from the pull-in. A pull-in read the real oscillator's slow start-up drift as a β of 0.21 at tt, where the steps give 0.53.
 
 ``locked`` is 1 only when the β check, both settling runs and the three deck runs hold at that corner.
 

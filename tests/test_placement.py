@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.placement import (PlacementError, beta_from_decay, beta_from_lock, counts_per_cycle, edge_delay, nearest_band,  # noqa: E402
+from risinj.placement import (PlacementError, bands_to_try, counts_per_cycle, edge_delay, nearest_band,  # noqa: E402
                               pulse_balance, right_sign, slope)
 
 REF = 4e-9
@@ -42,24 +42,6 @@ def test_edge_delay_longer_than_a_period():
 def test_edge_delay_no_target():
     with pytest.raises(PlacementError):
         edge_delay(1e-9 + OUT * np.arange(8), [0.1e-9, 0.2e-9], OUT)
-
-
-@pytest.mark.parametrize("beta", [0.2, 0.28, 0.4])
-def test_beta_known(beta):
-    error = 2e-12 / beta
-    assert beta_from_lock(REF - 2e-12, 3e-12 + error, REF + 2e-12, 3e-12 - error) == pytest.approx(beta, rel=1e-9)
-
-
-def test_beta_wrong_sign_fails():
-    with pytest.raises(PlacementError):
-        beta_from_lock(REF - 2e-12, -7e-12, REF + 2e-12, 7e-12)
-
-
-@pytest.mark.parametrize("values", [(REF + 2e-12, 7e-12, REF - 2e-12, -7e-12), (REF, float("nan"), REF + 1e-12, 0.0),
-                                    (None, 1e-12, REF, 0.0)])
-def test_beta_garbled(values):
-    with pytest.raises(PlacementError):
-        beta_from_lock(*values)
 
 
 def test_counts_per_cycle():
@@ -102,47 +84,31 @@ def test_right_sign(error, movement, ok):
     assert right_sign(error, movement) is ok
 
 
-def pull_in(beta, final, start, pulses=12):
-    return final + (start - final) * (1 - beta) ** np.arange(pulses)
+def _bands(step=60e6, base=3.78e9):
+    return {band: base + step * band for band in range(8)}
 
 
-@pytest.mark.parametrize("beta, final, start", [(0.2, -33e-12, 0.0), (0.4, -33e-12, 0.0), (0.28, 12e-12, -20e-12)])
-def test_beta_from_decay_known(beta, final, start):
-    found, settled = beta_from_decay(pull_in(beta, final, start))
-    assert found == pytest.approx(beta, rel=1e-6)
-    assert settled == pytest.approx(final, abs=0.01e-12)
+def test_band_search_finds_the_nearest():
+    table = _bands()
+    measured = {}
+    for _ in range(4):
+        queue = bands_to_try(measured)
+        if not queue:
+            break
+        measured.update({band: table[band] for band in queue})
+    assert nearest_band(measured) == nearest_band(table) == 4
+    assert len(measured) <= 4
 
 
-def test_beta_from_decay_growing_error_fails():
+def test_band_search_from_either_end():
+    for base, expected in ((3.60e9, 7), (4.05e9, 0)):
+        table = _bands(base=base)
+        measured = {}
+        while queue := bands_to_try(measured):
+            measured.update({band: table[band] for band in queue})
+        assert nearest_band(measured) == expected
+
+
+def test_band_search_falling_step_fails():
     with pytest.raises(PlacementError):
-        beta_from_decay(-33e-12 + 5e-12 * 1.2 ** np.arange(12))
-
-
-def test_beta_from_decay_overshoot_fails():
-    with pytest.raises(PlacementError):
-        beta_from_decay(pull_in(1.5, 0.0, 20e-12))
-
-
-@pytest.mark.parametrize("errors", [[], [1e-12, 2e-12], np.full(12, 3e-12), [1e-12, float("nan")] * 6, ["a"] * 12])
-def test_beta_from_decay_garbled(errors):
-    with pytest.raises(PlacementError):
-        beta_from_decay(errors)
-
-
-def test_beta_from_a_deck_pull_in():
-    errors = np.loadtxt(Path(__file__).parent / "cases" / "lock_beta_deck_tt.txt")
-    found, settled = beta_from_decay(errors)
-    assert found == pytest.approx(0.115, abs=0.005)
-    assert settled == pytest.approx(-28.5e-12, abs=0.3e-12)
-    # the same pull-in read with the sign of the errors swapped still gives beta, about the mirrored point
-    mirrored, point = beta_from_decay(-errors)
-    assert mirrored == pytest.approx(found, rel=1e-9) and point == pytest.approx(-settled, rel=1e-9)
-
-
-def test_beta_from_a_start_near_the_midpoint():
-    # the pull-in speeds up away from the midpoint before the geometric tail; beta is read from the tail
-    head = np.array([0.0, -1.0, -3.0, -7.0, -14.0]) * 1e-12
-    tail = pull_in(0.2, -40e-12, -14e-12 - 8e-12, 16)
-    found, settled = beta_from_decay(np.concatenate([head, tail]))
-    assert found == pytest.approx(0.2, rel=1e-6)
-    assert settled == pytest.approx(-40e-12, abs=0.01e-12)
+        bands_to_try({2: 4.1e9, 5: 3.9e9})

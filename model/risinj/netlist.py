@@ -19,3 +19,13 @@ def netlist_text(path):
 
 def defines(text, cell):
     return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
+def reference_pwl(edges, period, level, stop, edge=50e-12):
+    """Points of a reference source rising at each of edges, high for half a period, with real edges."""
+    points = [(0.0, 0.0)]
+    for start in edges:
+        points += [(start, 0.0), (start + edge, level), (start + period / 2, level),
+                   (start + period / 2 + edge, 0.0)]
+    points.append((max(stop, points[-1][0] + 1e-12), 0.0))
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)

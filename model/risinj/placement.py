@@ -33,6 +33,21 @@ def nearest_band(frequencies, target=4.0e9):
     return min(frequencies, key=lambda band: (abs(frequencies[band] - target), band))
 
 
+def bands_to_try(frequencies, target=4.0e9, first=(2, 5), bands=8):
+    """Bands still to be run in a search for the one nearest the target: a first pair, then the
+    band that the measured step points to and its neighbour on the far side of the target."""
+    if len(frequencies) < 2:
+        return [band for band in first if band not in frequencies]
+    nearest = nearest_band(frequencies, target)
+    low, high = min(frequencies), max(frequencies)
+    step = (frequencies[high] - frequencies[low]) / (high - low)
+    if step <= 0:
+        raise PlacementError(f"the frequency does not rise with the band code (step {step / 1e6:.1f} MHz)")
+    guess = int(min(max(round(nearest + (target - frequencies[nearest]) / step), 0), bands - 1))
+    side = guess + (1 if frequencies.get(guess, target) < target else -1)
+    return [band for band in (guess, side) if band not in frequencies and 0 <= band < bands]
+
+
 def edge_delay(source, target, period):
     """Delay from each source edge to the next target edge, taken modulo period, median of the last few."""
     source = _edges(source, "source")
@@ -102,56 +117,6 @@ def tank_errors(ref, tank_rising, tank_falling, offset, period):
     if np.any(np.abs(errors) > period / 4 * 1.05):
         raise PlacementError("a reference edge has no tank crossing within a quarter period")
     return errors
-
-
-def beta_from_lock(short_period, short_error, long_period, long_error):
-    """Share of a timing error removed by one pulse, from the locked errors at two reference periods.
-
-    A shorter reference period leaves the tank further behind each pulse, so its locked error is the
-    larger; the other order is a wrong sign and fails.
-    """
-    values = (short_period, short_error, long_period, long_error)
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise PlacementError(f"unreadable locked errors {values!r}")
-    if not long_period > short_period:
-        raise PlacementError("the long period is not longer than the short one")
-    spread = short_error - long_error
-    if spread <= 0:
-        raise PlacementError(f"locked error at the short period {short_error * 1e12:.2f} ps is not above "
-                             f"the long period's {long_error * 1e12:.2f} ps")
-    return (long_period - short_period) / spread
-
-
-def beta_from_decay(errors, skip=2, floor=0.05e-12):
-    """Share of a timing error removed by one pulse, and the error it settles to, from a pull-in.
-
-    errors holds the timing error at each injection pulse, the reference at 16 output periods.
-    The steps between pulses shrink by 1 - beta each; the first skip steps, and every step up to
-    the largest, are left out, and the fit ends where a step falls under floor. Steps that grow or
-    change sign fail.
-    """
-    try:
-        errors = np.asarray(errors, dtype=float)
-    except (TypeError, ValueError):
-        raise PlacementError("errors: not a list of numbers") from None
-    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
-        raise PlacementError("errors: not a list of finite numbers")
-    steps = np.diff(errors)
-    # a start far from the lock point speeds up before it settles, so the fit starts after the largest step
-    if len(steps):
-        skip = max(skip, int(np.argmax(np.abs(steps))) + 1)
-    steps = steps[skip:]
-    end = np.nonzero(np.abs(steps) < floor)[0]
-    steps = steps[: end[0]] if len(end) else steps
-    if len(steps) < 3:
-        raise PlacementError(f"{len(steps)} steps above {floor * 1e12:g} ps, at least 3 needed")
-    if np.any(np.sign(steps) != np.sign(steps[0])):
-        raise PlacementError("the steps change sign, so the error does not settle monotonically")
-    ratio = float(np.exp(np.polyfit(np.arange(len(steps)), np.log(np.abs(steps)), 1)[0]))
-    if not 0 < ratio < 1:
-        raise PlacementError(f"the steps grow by {ratio:.3f} a pulse, so the error does not settle")
-    final = float(errors[skip + len(steps)] + steps[-1] * ratio / (1 - ratio))
-    return 1 - ratio, final
 
 
 def counts_per_cycle(ref, out, first, number, ratio=RATIO):
