@@ -101,6 +101,62 @@ Records
 Two-run bench
 ~~~~~~~~~~~~~
 
+**Commit b9fc3c2, every corner** (``python3 benches/lock.py --corner C``, plain runs with the kit's combined models, one corner at a time with three other workers sharing the machine, load about 5). β from reference steps in lock, the band searched from its step, a pump-held twin for the deck injection runs, and 700 ns of settling acquisition. The blocks are those of commit 0836ab9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - part
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band (runs), whole deck, Kvco
+     - 5 (3), 4.0100 GHz, 152.6 MHz/V
+     - 6 (3), 4.0295 GHz, 157.9 MHz/V
+     - 3 (4), 3.9747 GHz, 141.0 MHz/V
+   * - β deck (up, down)
+     - 0.531 (0.542, 0.520)
+     - 0.429 (0.447, 0.410)
+     - 0.574 (0.577, 0.572)
+   * - β settling, against deck
+     - 0.586, +10.4%, fails
+     - 0.447, +4.2%
+     - 0.631, +9.8%
+   * - settling acquisition from −0.45 ns
+     - locked, settled at 316 ns, spread 0.04 ps
+     - not locked, spread 3.3 ps, drift 2.4 ps, the control still creeping 28 mV/µs at 700 ns
+     - not locked, spread 7.2 ps, drift 6.6 ps, the control still rising from 140 to 184 mV between 180 and 700 ns
+   * - settling injection (+2.0 MHz)
+     - locked, detuning 2.00 to 2.08 MHz, fails (tracks away)
+     - locked, detuning 1.98 to 1.38 MHz
+     - locked, detuning 2.01 to 1.24 MHz
+   * - deck acquisition (placed error, up less down, control)
+     - −32.6 ps, −14.0 ps, −38.2 mV/µs, 16 counts
+     - −34.2 ps, −25.5 ps, −207.7 mV/µs, 16 counts
+     - −20.4 ps, −16.0 ps, −30.2 mV/µs, 16 counts
+   * - deck injection, held voltage rising and falling state
+     - −4.7 and −2.0 mV
+     - +47.2 and −52.2 mV
+     - −127.1 and −123.1 mV
+   * - deck injection, control less twin, rising and falling
+     - +2.5 (fails) and −3.1 mV/µs
+     - +7.5 (fails) and −30.3 mV/µs
+     - −25.6 and −33.6 mV/µs
+   * - CPU (s): settling acquisition, settling injection, total
+     - 445, 246, 1428
+     - 416, 218, 1319
+     - 381, 226, 1327
+   * - locked
+     - 0
+     - 0
+     - 0
+
+At tt the oscillator sits near the detector's null on the injected tank at +2 MHz, so the held voltage is a few millivolts and tracking barely moves (the detector's offset on the injected tank, listed with the spur). At ss_hot the rising state still had the wrong polarity on these blocks (design note on the polarity latch). At ss_hot and ff_cold the acquisition settles with a slow tail, the error and the control still moving at 700 ns with a time constant of roughly 200 ns, which 700 ns does not cover.
+
+Earlier versions
+~~~~~~~~~~~~~~~~
+
 Each record gives the commit of the bench, the run and its figures. CPU time is user plus system time of ngspice, with other jobs sharing the machine (load of about 12 on 8 cores).
 
 **tt, commit fc16a49** (``python3 benches/lock.py --corner tt --pull-in``, plain run with the kit's combined models). The settling injection run locked with the rising crossing on the pulse centre and the hold at 40 cycles, and the deck injection runs were enabled two cycles after injection.

@@ -2,14 +2,29 @@
 
 ## Symptom
 
-At tt the whole deck gives β = 0.115 near its lock point (pull-in from the pulse centre, pump held, reference at 16 free-running periods), and the behavioural tank of the settling run gives 0.172 with the same transistor pulse generator and injection switch, 49% more against the 10% allowed. The two lock points differ by 10 ps (467.4 and 477.1 ps after the pad edge). The limiter knee of the behavioural core was tried as a fitting knob: 0.02, 0.05 and 0.15 V gave a β near 1 (the error settled within two pulses), 0.172 and 0.208, so no knee reaches 0.115.
+With β read from reference steps in lock (note "β of the whole deck read from its start-up drift"), the settling deck's tanh-limited tank gives β = 0.586 at tt against 0.531 for the whole deck, 10.4% above it against the 10% that the lock bench allows. At ss_hot it gives 0.447 against 0.429 (+4.2%). Runs: `python3 benches/lock.py --corner tt --beta-only` and `--corner ss_hot` on commit b9fc3c2 (schematic).
+
+## Attempts
+
+Each attempt below reran the settling β deck of that tt run with one change, pump held, reference at 16 free-running periods, 20 ps steps.
+
+| change to the behavioural tank | β (up, down) | swing (V) |
+|---|---|---|
+| as built: tanh knee 0.05 V | 0.602, 0.570 | 0.897 |
+| knee 0.025 V | 0.590, 0.564 | 0.898 |
+| knee 0.1 V | 0.580, 0.587 | 0.893 |
+| knee 0.3 V, limiter current 0.42 mA | 0.567, 0.601 | 1.132 |
+| 5 Ω in series with the tuning capacitance | 0.591, 0.570 | 0.775 |
+| 12 Ω in series | 0.559, 0.580 | 0.652 |
+| 30 Ω in series | 0.392 (pull-in only) | 0.464 |
+| the transistor core (vco_core) in place of the limiter, pull-in read | 0.597 against the tanh tank's 0.644 | 1.262 |
+
+The limiter's shape moves β by about 2%, and a series loss moves it only by collapsing the swing, so neither matches the real tank. The real core gives the same β as the limiter. A run with the real tuning network (tank_tune) across the tanh-limited core stopped at its first steps in ngspice (cosh out of range at a varactor node), so the network's own share was not measured.
 
 ## Cause
 
-Not known yet. The behavioural core is a tanh current across the tank, and its centre tap is held at the real tank's mean common mode, 0.666 V. The real pair draws its tail current through the centre tap and conducts on both sides while the switch shorts the tank, so it answers the pulse differently. The real β also depends on the side from which the error approaches (0.25 from below against 0.115 from above in the first runs at tt), so only runs from the same start can be compared.
+Not isolated. What is left is the tuning network, whose varactors change their capacitance over the cycle while the behavioural capacitance is linear, so the switch may see a different capacitance near the crossing than the one that sets the frequency.
 
 ## Fix
 
-Not fixed yet. The bench prints both figures (deck_beta, settle_beta) and their difference, and the lock bench fails while they differ by more than 10%. A core built from two square-law devices on a tail current source, fitted to the common mode and swing, is the next thing to try.
-
-At ss_hot the whole deck's pull-in from the pulse centre, pump held and the reference at 16 free-running periods, drifted by about 3.5 ps a cycle from −9.8 ps through the midpoint into the other state within 17 cycles, so no β was read there. Not fixed yet.
+Not fixed. The lock bench keeps its 10% check and fails at tt by 0.4 points.
