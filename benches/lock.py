@@ -217,7 +217,10 @@ class Bench:
         start = np.polyfit([c for c, _ in self.points], [f for _, f in self.points], 2)[::-1]
         ineg = BEHAV_START["ineg"] * self.real["swing"] / BEHAV_START["swing"]
         first = self.behav_params(start, BEHAV_START["cload"], ineg, self.real["ck_to_fb"] + 4 * OUT_PERIOD)
-        jobs = self.beta_job("beta_deck", self.free.tank(), self.points[1][1], 0.0)
+        # both beta runs at the injection preset, so that they compare like with like
+        control = control_for(self.points, TARGET + INJ_DETUNE)
+        free_hz = frequency_at(self.points, control)
+        jobs = self.beta_job("beta_deck", self.free.tank() * self.points[1][1] / free_hz, free_hz, control)
         for index, control in enumerate(FREE_CONTROLS):
             jobs[f"fit{index}"] = self.deck("behavioural fit", self.band, control, FREE_STOP, FREE_PROBES, behav=first)
         waves = self.run(jobs)

@@ -24,7 +24,7 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - whole deck in that band at −0.4, 0 and +0.4 V of control, 14 ns
      - f against control, tank swing and common mode, ck_p to fb_i and tank to fb_i delays, pulse centre (fall of trk) and the lag of the pad crossing behind the source
    * - deck β
-     - whole deck at zero control, pump held, reference at 16 free-running periods, injection from the pulse centre, 12 cycles to settle, then the reference 20 ps late for 5 cycles and back for 6
+     - whole deck at the injection preset, pump held, reference at 16 free-running periods, injection from the pulse centre, 12 cycles to settle, then the reference 20 ps late for 5 cycles and back for 6
      - β of the real oscillator (``deck_beta``, the mean of ``deck_beta_up`` and ``deck_beta_down``) from the decay after each step, and the lock point from the three cycles before the first step
    * - behavioural fit
      - settling deck at the three controls, from a first guess, 14 ns
@@ -115,7 +115,7 @@ Two-run bench
      - 5 (3), 4.0100 GHz, 152.6 MHz/V
      - 6 (3), 4.0295 GHz, 157.9 MHz/V
      - 3 (4), 3.9747 GHz, 141.0 MHz/V
-   * - β deck (up, down)
+   * - β deck at zero control (up, down)
      - 0.531 (0.542, 0.520)
      - 0.429 (0.447, 0.410)
      - 0.574 (0.577, 0.572)

@@ -17,6 +17,7 @@ Each attempt below reran the settling β deck of that tt run with one change, pu
 | 5 Ω in series with the tuning capacitance | 0.591, 0.570 | 0.775 |
 | 12 Ω in series | 0.559, 0.580 | 0.652 |
 | 30 Ω in series | 0.392 (pull-in only) | 0.464 |
+| the whole deck's β run moved from zero control to the injection preset, as the settling deck's (whole deck 0.538, 0.520) | 0.602, 0.570 (+10.8%) | 0.897 |
 | the transistor core (vco_core) in place of the limiter, pull-in read | 0.597 against the tanh tank's 0.644 | 1.262 |
 
 The limiter's shape moves β by about 2%, and a series loss moves it only by collapsing the swing, so neither matches the real tank. The real core gives the same β as the limiter. A run with the real tuning network (tank_tune) across the tanh-limited core stopped at its first steps in ngspice (cosh out of range at a varactor node), so the network's own share was not measured.
