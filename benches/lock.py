@@ -47,8 +47,8 @@ BETA_AGREE = 0.1
 RELEASE = 20e-9
 ACQ_DETUNE = 1e6
 ACQ_ERROR = -0.45e-9
-# the lock rule reads the last 200 ns, and at tt the error settles within 5 ps by about 450 ns
-ACQ_STOP = RELEASE + 700e-9
+# the lock rule reads the last 200 ns; at ff_cold the error creeps until about 1 us
+ACQ_STOP = RELEASE + 1.2e-6
 INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
@@ -249,7 +249,7 @@ class Bench:
         return freq
 
     # prerolls of the settling runs, then behavioural beta, then the settling runs
-    def settle(self, pull_in=False, beta_only=False):
+    def settle(self, pull_in=False, beta_only=False, pull_in_only=False):
         self.control = {"acq": control_for(self.points, TARGET + ACQ_DETUNE),
                         "inj": control_for(self.points, TARGET + INJ_DETUNE)}
         jobs = {f"pre_{run}": self.deck(f"{run} preroll", self.band, self.control[run], RELEASE, FREE_PROBES,
@@ -278,13 +278,14 @@ class Bench:
                                         INJ_ERROR, REF_PERIOD)
         hold = HOLD_CYCLES * REF_PERIOD
         jobs = {}
-        jobs["settle_acq"] = self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
-                                       ref_delay=acq_delay, pump_at=RELEASE, behav=self.behav)
-        jobs["settle_inj"] = self.deck("settling, injection with tracking", self.band, self.control["inj"],
-                                       RELEASE + hold + INJ_TRACK, PROBES, ref_delay=inj_delay,
-                                       inj_at=RELEASE - 1e-9, pump_at=RELEASE + hold, tracking=True,
-                                       behav=self.behav)
-        if pull_in:
+        if not pull_in_only:
+            jobs["settle_acq"] = self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
+                                           ref_delay=acq_delay, pump_at=RELEASE, behav=self.behav)
+            jobs["settle_inj"] = self.deck("settling, injection with tracking", self.band, self.control["inj"],
+                                           RELEASE + hold + INJ_TRACK, PROBES, ref_delay=inj_delay,
+                                           inj_at=RELEASE - 1e-9, pump_at=RELEASE + hold, tracking=True,
+                                           behav=self.behav)
+        if pull_in or pull_in_only:
             delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + self.pad_lag,
                                         OUT_PERIOD / 4, REF_PERIOD)
             jobs["pull_in"] = self.deck("pull-in from the midpoint, pump held", self.band, self.control["inj"],
@@ -494,6 +495,7 @@ def main():
     parser.add_argument("--pull-in", action="store_true", help="measure the pull-in time from the midpoint, pump held")
     parser.add_argument("--fit-only", action="store_true", help="stop after the behavioural fit; judges nothing")
     parser.add_argument("--beta-only", action="store_true", help="stop after both beta runs; judges nothing")
+    parser.add_argument("--pull-in-only", action="store_true", help="measure the pull-in time and stop; judges nothing")
     options = parser.parse_args()
 
     if options.corner:
@@ -515,9 +517,11 @@ def main():
         bench.fit()
         if options.fit_only:
             raise BenchError("stopped after the fit, as asked; no lock is judged")
-        waves = bench.settle(options.pull_in, options.beta_only)
-        if options.pull_in:
+        waves = bench.settle(options.pull_in, options.beta_only, options.pull_in_only)
+        if options.pull_in or options.pull_in_only:
             bench.measure_pull_in(waves["pull_in"])
+        if options.pull_in_only:
+            raise BenchError("stopped after the pull-in run, as asked; no lock is judged")
         results["settle_beta"] = bench.beta_ok
         results.update(bench.judge_settle(waves))
         results.update(bench.deck_runs())

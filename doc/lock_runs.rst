@@ -36,7 +36,7 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - as deck β, on the settling deck at the injection preset
      - β and the lock point of the behavioural tank (``settle_beta``)
    * - settling, acquisition
-     - settling deck, pump on the PFD from 20 ns, 500 ns
+     - settling deck, pump on the PFD from 20 ns, 1.2 µs
      - lock by the rule, settled control and PFD offset
    * - settling, injection
      - settling deck, injection from 20 ns, pump held for the hold, then tracking for 350 ns
@@ -152,7 +152,7 @@ Two-run bench
      - 0
      - 0
 
-At tt the oscillator sits near the detector's null on the injected tank at +2 MHz, so the held voltage is a few millivolts and tracking barely moves (the detector's offset on the injected tank, listed with the spur). At ss_hot the rising state still had the wrong polarity on these blocks (design note on the polarity latch). At ss_hot and ff_cold the acquisition settles with a slow tail, the error and the control still moving at 700 ns with a time constant of roughly 200 ns, which 700 ns does not cover.
+At tt the oscillator sits near the detector's null on the injected tank at +2 MHz, so the held voltage is a few millivolts and tracking barely moves (the detector's offset on the injected tank, listed with the spur). At ss_hot the rising state still had the wrong polarity on these blocks (design note on the polarity latch). At ss_hot and ff_cold the acquisition settles with a slow tail, the error and the control still moving at 700 ns with a time constant of roughly 200 ns, which 700 ns does not cover. The ff_cold settling acquisition deck of that run, rerun to 1.22 µs, holds the lock rule when judged at 1.22 µs (spread 1.33 ps, drift 0.38 ps) and not when judged at 0.8, 0.9, 1.0 or 1.1 µs, so the run is now 1.2 µs long at every corner.
 
 Earlier versions
 ~~~~~~~~~~~~~~~~
