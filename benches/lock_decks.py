@@ -133,6 +133,8 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
         f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
+        # six digits merge the short steps that ngspice takes late in a microsecond run
+        "set numdgt=12",
         f"wrdata wave.txt {' '.join(probes)}",
         "quit",
         ".endc",
