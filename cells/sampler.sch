@@ -83,10 +83,10 @@ C {lab_pin.sym} 920 300 0 0 {name=l44 lab=vdd}
 T {p 2.5x n for equal edges} 930 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxbn_1.sym} 2100 300 0 0 {name=xslave VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2010 290 0 0 {name=l56 lab=pol_m}
-C {lab_pin.sym} 2010 310 0 0 {name=l57 lab=trk}
+C {lab_pin.sym} 2010 310 0 0 {name=l57 lab=trk_d}
 C {lab_pin.sym} 2190 290 0 0 {name=l58 lab=pol_b}
 C {lab_pin.sym} 2190 310 0 0 {name=l59 lab=pol}
-T {pol from q_n, changes only while trk is low} 2130 240 0 0 0.2 0.2 {}
+T {pol from q_n, changes only while trk_d is low} 2130 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCsp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l60 lab=pass_p}
 C {lab_pin.sym} -20 600 0 0 {name=l61 lab=pol_b}
@@ -164,10 +164,10 @@ C {lab_pin.sym} 960 900 0 0 {name=lw9a lab=pol_b}
 C {lab_pin.sym} 960 960 0 0 {name=lw9b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MTn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l100 lab=ck_b}
-C {lab_pin.sym} 1780 1200 0 0 {name=l101 lab=trk}
+C {lab_pin.sym} 1780 1200 0 0 {name=l101 lab=trk_d}
 C {lab_pin.sym} 1820 1230 0 0 {name=l102 lab=pol_s}
 C {lab_pin.sym} 1820 1200 0 0 {name=l103 lab=vss}
-T {samples ck_b, opens as trk falls} 1830 1140 0 0 0.2 0.2 {}
+T {samples ck_b, opens as trk_d falls} 1830 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNk3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=pol_m}
 C {lab_pin.sym} 1180 1200 0 0 {name=l109 lab=pol_s}
@@ -194,17 +194,17 @@ C {lab_pin.sym} 920 1200 0 0 {name=l127 lab=vdd}
 T {weak keeper, restores a passed high to vdd} 930 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MTp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 0 {name=l130 lab=ck_b}
-C {lab_pin.sym} 2080 1200 0 0 {name=l131 lab=trk_t}
+C {lab_pin.sym} 2080 1200 0 0 {name=l131 lab=trk_db}
 C {lab_pin.sym} 2120 1230 0 0 {name=l132 lab=pol_s}
 C {lab_pin.sym} 2120 1200 0 0 {name=l133 lab=vdd}
-T {pmos half of the gate, its own fast trk_t} 2130 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNt1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pmos half of the gate} 2130 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNt1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l134 lab=trk_t}
 C {lab_pin.sym} -20 1500 0 0 {name=l135 lab=trk}
 C {lab_pin.sym} 20 1530 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 20 1500 0 0 {name=l137 lab=vss}
-T {light inverter, the gate opens with trk} 30 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MPt1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {capture delay, about 50 ps at tt so the gate opens mid-way through ck_b's stable half cycle} 30 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MPt1 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 280 1500 0 0 {name=l139 lab=trk}
 C {lab_pin.sym} 320 1530 0 0 {name=l150 lab=trk_t}
@@ -214,3 +214,33 @@ C {devices/capa.sym} 1200 930 0 0 {name=Cw11 m=1 value=1f}
 C {lab_pin.sym} 1200 900 0 0 {name=lw11a lab=trk_t}
 C {lab_pin.sym} 1200 960 0 0 {name=lw11b lab=vss}
 T {estimated wire loads, 1 ff on each inner net} 0 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MNt2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l160 lab=trk_d}
+C {lab_pin.sym} 580 1500 0 0 {name=l161 lab=trk_t}
+C {lab_pin.sym} 620 1530 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 620 1500 0 0 {name=l163 lab=vss}
+T {second capture delay stage} 630 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=MPt2 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 0 {name=l164 lab=vdd}
+C {lab_pin.sym} 880 1500 0 0 {name=l165 lab=trk_t}
+C {lab_pin.sym} 920 1530 0 0 {name=l166 lab=trk_d}
+C {lab_pin.sym} 920 1500 0 0 {name=l167 lab=vdd}
+T {p 2.5x n for equal edges} 930 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MNt3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l170 lab=trk_db}
+C {lab_pin.sym} 1180 1500 0 0 {name=l171 lab=trk_d}
+C {lab_pin.sym} 1220 1530 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1220 1500 0 0 {name=l173 lab=vss}
+T {light, drives only the pmos half} 1230 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MPt3 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 0 {name=l174 lab=vdd}
+C {lab_pin.sym} 1480 1500 0 0 {name=l175 lab=trk_d}
+C {lab_pin.sym} 1520 1530 0 0 {name=l176 lab=trk_db}
+C {lab_pin.sym} 1520 1500 0 0 {name=l177 lab=vdd}
+T {p 2.5x n for equal edges} 1530 1440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1320 930 0 0 {name=Cw12 m=1 value=1f}
+C {lab_pin.sym} 1320 900 0 0 {name=lw12a lab=trk_d}
+C {lab_pin.sym} 1320 960 0 0 {name=lw12b lab=vss}
+C {devices/capa.sym} 1440 930 0 0 {name=Cw13 m=1 value=1f}
+C {lab_pin.sym} 1440 900 0 0 {name=lw13a lab=trk_db}
+C {lab_pin.sym} 1440 960 0 0 {name=lw13b lab=vss}
