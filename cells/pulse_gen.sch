@@ -310,12 +310,12 @@ C {lab_pin.sym} 280 1800 0 0 {name=l198 lab=tap7}
 C {lab_pin.sym} 320 1830 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 320 1800 0 0 {name=l200 lab=vss}
 T {trk falls 20 ps after the inj_g centre} 330 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPh1 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPh1 L=0.15 W=4.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 580 1800 0 0 {name=l202 lab=tap7}
 C {lab_pin.sym} 620 1830 0 0 {name=l203 lab=h1}
 C {lab_pin.sym} 620 1800 0 0 {name=l204 lab=vdd}
-T {p 2.5x n for equal edges} 630 1740 0 0 0.2 0.2 {}
+T {starved, trims the trk fall, 0.1 um moves the offset about 0.8 ps} 630 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MNh2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 0 {name=l205 lab=h2}
 C {lab_pin.sym} 880 1800 0 0 {name=l206 lab=h1}
@@ -334,12 +334,12 @@ C {lab_pin.sym} 1480 1800 0 0 {name=l214 lab=h2}
 C {lab_pin.sym} 1520 1830 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 1520 1800 0 0 {name=l216 lab=vss}
 T {drives the next gate} 1530 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MPh3 L=0.15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MPh3 L=0.15 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 1780 1800 0 0 {name=l218 lab=h2}
 C {lab_pin.sym} 1820 1830 0 0 {name=l219 lab=h}
 C {lab_pin.sym} 1820 1800 0 0 {name=l220 lab=vdd}
-T {p 2.5x n for equal edges} 1830 1740 0 0 0.2 0.2 {}
+T {3x n, sets the fall of trk on the pulse centre} 1830 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1800 0 0 {name=MPt L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 2080 1800 0 0 {name=l222 lab=qg}
