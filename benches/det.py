@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from risinj.detector import DetectorError, analyse, read_sweep  # noqa: E402
+from risinj.detector import DetectorError, analyse, nearest_band, read_sweep, tank_level  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 
@@ -20,11 +20,11 @@ from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 F_TANK = 4e9
 REF_PERIOD = 4e-9
 REF_DELAY = 0.5e-9
-# tank swing (differential peak) and common mode at the band for 4 GHz, schematic. tt is the
-# locked tank of the inj bench; ss_hot and ff_cold take the oscillator bench's free-running swing
-# and the tt common mode until the inj bench has run there.
-SWING = {"tt": 0.87, "ss_hot": 0.81, "ff_cold": 0.88}
-COMMON = {"tt": 0.67, "ss_hot": 0.67, "ff_cold": 0.67}
+# free-running runs of the real oscillator give the stand-in tank its swing and common mode at
+# the band nearest 4 GHz, found by bisection over the band code
+OSC_STOP = 6e-9
+OSC_FROM = 3e-9
+OSC_FIRST_BAND = 4
 TANK_SOURCE = 50
 # tank crossing against the pulse centre at the three points (ps)
 PHASES = (-4.0, 0.0, 4.0)
@@ -45,6 +45,113 @@ PROBES = ["v(inj_g)", "v(vs_p)", "v(vs_n)"]
 def fail(message):
     print(f"det bench: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def osc_deck(header, netlist, text, band):
+    lines = ["* det bench: the free-running oscillator with its loop loads, injection off",
+             f'.include "{header}"',
+             f'.include "{netlist}"']
+    if not defines(text, "sky130_fd_sc_hd__inv_1"):
+        lines.append(f'.include "{STDCELLS}"')
+    lines += [f'.include "{ROOT}/spice/coil.spice"',
+              f'.include "{ROOT}/spice/osc.spice"',
+              ".option method=trap klu",
+              "",
+              "vsup vdd 0 {vdd}",
+              "vgnd vss 0 0",
+              "",
+              f"vref refsrc vss pulse(0 {{vdd}} {REF_DELAY:.4g} 50p 50p {REF_PERIOD / 2 - 50e-12:.4g} {REF_PERIOD:.4g})",
+              "rref refsrc ref 50",
+              "xrx ref refc vdd vss ref_rx",
+              "cw_refc refc vss 20f",
+              "ven ensrc vss {vdd}", "ren ensrc en 1k",
+              "vinjen injsrc vss 0", "rinjen injsrc inj_en 1k",
+              "xbias en vbn vbp vcm vdd vss bias",
+              "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+              "",
+              "* control at the tuning network's centre, band through 1 kohm",
+              "rtp vcm vtune_p 2k", "rtn vcm vtune_n 2k"]
+    for bit in range(3):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        lines += [f"vb{bit} b{bit}src vss {level}", f"rb{bit} b{bit}src band{bit} 1k"]
+    lines += ["xosc tank_p tank_n vtune_p vtune_n band0 band1 band2 inj_g vbp en vdd vss osc",
+              "",
+              "* tank loads of the loop",
+              "xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf",
+              "xckl ck_p vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1",
+              "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+              "cvs_p vs_p vss 20f", "cvs_n vs_n vss 20f", "cpol pol vss 5f"]
+    if defines(text, "cml_buf"):
+        lines += ["xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf",
+                  "cout_p out_p vss 150f", "cout_n out_n vss 150f"]
+    else:
+        lines += ["* cml_buf stand-in: its input pair", "ccml_p tank_p vss 25f", "ccml_n tank_n vss 25f"]
+    lines += ["cw_injg inj_g vss 8f", "cw_trk trk vss 6f", "cw_ckp ck_p vss 6f", "cw_ckn ck_n vss 6f",
+              "cw_vtp vtune_p vss 15f", "cw_vtn vtune_n vss 15f", "cw_vcm vcm vss 20f",
+              "",
+              "* start-up kick",
+              "ikick tank_p tank_n pulse(0 1m 20p 20p 20p 60p 1)",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran {STEP:g} {OSC_STOP:g} 0 {STEP:g}",
+              "wrdata tank.txt v(tank_p) v(tank_n)",
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, deck_name, log_name):
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        fail(f"ngspice did not finish {deck_name} in {TIMEOUT} s")
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, log_name), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        fail(f"ngspice exited {result.returncode}, see {log_name}")
+    # gmin stepping may fail and source stepping still converge, so only hard errors count
+    if re.search(r"^\s*Error\b|no such vector|timestep too small|simulation\(s\) aborted", log, re.M | re.I):
+        fail(f"ngspice reported an error, see {log_name}")
+    return log
+
+
+def tank_runs(header, netlist, text, folder):
+    """Swing and common mode of the free-running tank at the band nearest F_TANK."""
+    runs = {}
+
+    def measure(band):
+        name = f"osc_b{band}.sp"
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(osc_deck(header, netlist, text, band))
+        wave_path = os.path.join(folder, "tank.txt")
+        if os.path.exists(wave_path):
+            os.remove(wave_path)
+        run_ngspice(folder, name, f"osc_b{band}.log")
+        try:
+            runs[band] = tank_level(read_wrdata(wave_path), OSC_FROM)
+        except (DetectorError, WaveError) as error:
+            fail(f"band {band}: {error}")
+        return runs[band]["freq"]
+
+    # the frequency rises with the band code
+    band, step = OSC_FIRST_BAND, 2
+    while True:
+        freq = measure(band)
+        if step == 0:
+            break
+        band = min(7, max(0, band + (step if freq < F_TANK else -step)))
+        step //= 2
+        if band in runs:
+            break
+    chosen = nearest_band(runs, F_TANK)
+    return chosen, runs[chosen]
 
 
 def boundaries():
@@ -220,17 +327,12 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
     except KeyError as missing:
         fail(f"{missing} is not set")
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         fail("SIGNOFF_VDD is not set to a number")
-    if corner not in SWING:
-        fail(f"no tank swing for corner {corner}")
     text = netlist_text(netlist)
 
-    with open(os.path.join(folder, "det.sp"), "w") as handle:
-        handle.write(deck(header, netlist, text, SWING[corner], COMMON[corner]))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     for name in ["points.txt", "sweep.txt"]:
@@ -239,20 +341,11 @@ def main():
             os.remove(name)
 
     start = time.process_time()
-    try:
-        result = subprocess.run(["ngspice", "-b", "det.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice did not finish in {TIMEOUT} s")
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "det.log"), "w") as handle:
-        handle.write(log)
+    band, level = tank_runs(header, netlist, text, folder)
+    with open(os.path.join(folder, "det.sp"), "w") as handle:
+        handle.write(deck(header, netlist, text, level["swing"], level["common"]))
+    log = run_ngspice(folder, "det.sp", "det.log")
     cpu = time.process_time() - start + sum(os.times()[2:4])
-    if result.returncode != 0:
-        fail(f"ngspice exited {result.returncode}, see det.log")
-    # gmin stepping may fail and source stepping still converge, so only hard errors count
-    if re.search(r"^\s*Error\b|no such vector|timestep too small|simulation\(s\) aborted", log, re.M | re.I):
-        fail("ngspice reported an error, see det.log")
 
     try:
         values = parse_log(log)
@@ -272,9 +365,13 @@ def main():
         fail(str(error))
     figures["cpu_s"] = cpu
     figures["held_cm"] = values["held_cm"]
+    figures["tank_band"] = band
+    figures["tank_swing_v"] = level["swing"]
+    figures["tank_common_v"] = level["common"]
 
     for key in ("offset_ps", "slope_mv_per_ps", "gain_na_per_ps", "leak_na", "leak_ps",
-                "sampler_offset_ps", "pump_offset_ps", "gm_us", "settle_ratio", "held_mv_at_centre", "held_cm", "cpu_s"):
+                "sampler_offset_ps", "pump_offset_ps", "gm_us", "settle_ratio", "held_mv_at_centre", "held_cm",
+                "tank_band", "tank_swing_v", "tank_common_v", "cpu_s"):
         print(f"{key} = {figures[key]:.4g}")
 
 

@@ -1,6 +1,6 @@
 pulse generator and sampler, timing and held voltage
 
-.param fref=250e6 ftank=4e9 tedge=50p tz=12.9n ckr=40p ckf=40p state=0
+.param fref=250e6 ftank=4e9 tedge=50p tz=12.9n state=0
 .option method=trap
 
 vsup vdd 0 {vdd}
@@ -24,16 +24,18 @@ xsw swd inj_g swd 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 vsw swcm 0 0.6
 rsw swcm swd 50
 
-* tank stand-in, zero crossing of tank_p - tank_n at tz, rising in state 0 and falling in state 1
-vtp tpsrc 0 sin(0.6 {0.6-1.2*state} {ftank} 0 0 {-360*ftank*tz})
-vtn tnsrc 0 sin(0.6 {-0.6+1.2*state} {ftank} 0 0 {-360*ftank*tz})
+* tank stand-in at the locked tank's swing and common mode (0.87 V differential peak at 0.67 V),
+* zero crossing of tank_p - tank_n at tz, rising in state 0 and falling in state 1
+vtp tpsrc 0 sin(0.67 {0.435-0.87*state} {ftank} 0 0 {-360*ftank*tz})
+vtn tnsrc 0 sin(0.67 {-0.435+0.87*state} {ftank} 0 0 {-360*ftank*tz})
 rtp tpsrc tank_p 50
 rtn tnsrc tank_n 50
 
-* ck_n from tank_buf follows tank_n, so it rises ckr after a falling crossing of
-* tank_p - tank_n and falls ckf after a rising one; it starts a few cycles early
-vck cksrc 0 pulse(0 {vdd} {tz+ckr-10p+125p-125p*state-12n} 20p 20p {125p+ckf-ckr-20p} {1/ftank})
-rck cksrc ck_n 100
+* ck_n from tank_buf itself, whose delay moves with the corner, and the divider's clock pin on ck_p
+xtb tank_p tank_n ck_p ck_n vdd 0 tank_buf
+xckl ck_p 0 0 vdd vdd ckl sky130_fd_sc_hd__inv_1
+cwckp ck_p 0 6f
+cwckn ck_n 0 6f
 
 xsmp tank_p tank_n trk ck_n vs_p vs_n pol vdd 0 sampler
 cvsp vs_p 0 5f

@@ -40,6 +40,39 @@ def pulse_centres(time, inj_g, level):
     return np.array(centres)
 
 
+def tank_level(wave, start):
+    """Swing (differential peak), common mode and frequency of a free-running tank after start.
+
+    The swing is half the peak-to-peak of tank_p - tank_n, and the common mode is the mean of
+    both sides over whole cycles between the first and last rising crossings.
+    """
+    missing = [key for key in ("time", "v(tank_p)", "v(tank_n)") if key not in wave]
+    if missing:
+        raise DetectorError(f"tank run: no {', '.join(missing)}")
+    time = np.asarray(wave["time"], dtype=float)
+    side_p = np.asarray(wave["v(tank_p)"], dtype=float)
+    side_n = np.asarray(wave["v(tank_n)"], dtype=float)
+    if not (len(time) == len(side_p) == len(side_n)) or not np.all(np.isfinite(side_p - side_n)):
+        raise DetectorError("tank run: columns of unequal length or not finite")
+    keep = time >= start
+    time, side_p, side_n = time[keep], side_p[keep], side_n[keep]
+    diff = side_p - side_n
+    edges = crossings(time, diff, 0.0)
+    if len(edges) < 6 or np.ptp(diff) < 0.2:
+        raise DetectorError(f"tank run: no oscillation after {start * 1e9:g} ns ({len(edges)} rising crossings)")
+    whole = (time >= edges[0]) & (time <= edges[-1])
+    span = edges[-1] - edges[0]
+    common = 0.5 * (np.trapezoid(side_p[whole], time[whole]) + np.trapezoid(side_n[whole], time[whole])) / span
+    return {"swing": 0.5 * np.ptp(diff[whole]), "common": common, "freq": (len(edges) - 1) / span}
+
+
+def nearest_band(runs, target):
+    """The band of the run whose frequency is nearest target, from {band: level}."""
+    if not runs:
+        raise DetectorError("no tank runs")
+    return min(runs, key=lambda band: (abs(runs[band]["freq"] - target), band))
+
+
 def wrap(value, period):
     """value folded into [-period/2, period/2)."""
     return (np.asarray(value) + 0.5 * period) % period - 0.5 * period
