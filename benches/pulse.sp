@@ -21,13 +21,13 @@ ren vdd inj_en 1k
 
 * injection switch stand-in, its channel on a quiet node so the tank is not pulled
 xsw swd inj_g swd 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
-vsw swcm 0 0.6
+vsw swcm 0 0.54
 rsw swcm swd 50
 
-* tank stand-in at the locked tank's swing and common mode (0.87 V differential peak at 0.67 V),
-* zero crossing of tank_p - tank_n at tz, rising in state 0 and falling in state 1
-vtp tpsrc 0 sin(0.67 {0.435-0.87*state} {ftank} 0 0 {-360*ftank*tz})
-vtn tnsrc 0 sin(0.67 {-0.435+0.87*state} {ftank} 0 0 {-360*ftank*tz})
+* tank stand-in at the free-running tank's swing and common mode at tt (0.89 V differential peak
+* at 0.54 V), zero crossing of tank_p - tank_n at tz, rising in state 0 and falling in state 1
+vtp tpsrc 0 sin(0.54 {0.445-0.89*state} {ftank} 0 0 {-360*ftank*tz})
+vtn tnsrc 0 sin(0.54 {-0.445+0.89*state} {ftank} 0 0 {-360*ftank*tz})
 rtp tpsrc tank_p 50
 rtn tnsrc tank_n 50
 

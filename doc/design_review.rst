@@ -124,7 +124,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - The strobe skew follows inverter delay and the sampler's lead does not, so benches/pulse.sp gave +3.4, +6.6 and −1.3 ps of offset at tt, ss_hot and ff_cold. At ff_cold tracking moved the detuning from 1.74 to 2.02 MHz, away from zero.
      - high
      - Sampling instant held on the pulse centre by construction.
-     - offset on the det bench (built): +1.90, +0.60 and +0.51 ps. offset_mismatch is not met.
+     - offset on the det bench with the tank from the real oscillator (built): −1.53 and +1.91 ps at tt and ss_hot, about −11 ps at ff_cold, outside the pump sweep. offset_mismatch is not met (−4.89 ps). Open.
    * - F4
      - Coverage margin was 0.5% at the top at ss_hot (4.120 GHz) and 0.05% at the bottom at ff_cold (3.898 GHz), before the drawn bank adds its capacitance.
      - high
@@ -154,7 +154,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - With the reference moved 125 ps later the injection run locked in the other state, and tracking drove the detuning from 1.40 to 1.77 MHz until the oscillator slipped into the first state at about 480 ns.
      - high
      - The polarity latch gives the right pol in both states at every corner, with margin for tank_buf's unequal rising and falling delays.
-     - The lock bench's ten-cycle deck runs in both injection states at every corner (built). benches/pulse.sp gives the same sign in both states at every corner, but the det bench's slope has the wrong sign at ss_hot with tank_buf's own ck_n, which is 80 to 88 ps late there. Open.
+     - The lock bench's ten-cycle deck runs in both injection states at every corner (built). The polarity gate now closes on a delayed copy of trk, and benches/pulse.sp, with tank_buf's own ck_n, gives the right pol in both states at every corner. The det bench's slope has the same sign at every corner.
 
 Findings on the revision
 ------------------------

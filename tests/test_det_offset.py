@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.detector import DetectorError, analyse, pulse_centres, read_sweep, settled  # noqa: E402
+from risinj.detector import (DetectorError, analyse, nearest_band, pulse_centres, read_sweep,  # noqa: E402
+                             settled, tank_level)
 
 CASES = Path(__file__).resolve().parent / "cases"
 REF = 4e-9
@@ -130,3 +131,52 @@ def test_garbled_and_missing_sweep_files_fail():
         read_sweep(CASES / "det_sweep_garbled.txt")
     with pytest.raises(DetectorError):
         read_sweep(CASES / "no_such_sweep.txt")
+
+
+def tank(swing, common, freq, start=0.0, stop=6e-9, step=1e-12):
+    """Free-running tank sides, each a sinusoid of half the differential peak about common."""
+    time = np.arange(start, stop, step)
+    phase = 2 * np.pi * freq * time
+    return {"time": time, "v(tank_p)": common + 0.5 * swing * np.sin(phase),
+            "v(tank_n)": common - 0.5 * swing * np.sin(phase)}
+
+
+def test_tank_level_of_a_known_tank():
+    level = tank_level(tank(0.9, 0.54, 4.02e9), 3e-9)
+    assert level["swing"] == pytest.approx(0.9, rel=0.002)
+    assert level["common"] == pytest.approx(0.54, abs=1e-3)
+    assert level["freq"] == pytest.approx(4.02e9, rel=1e-4)
+
+
+def test_tank_level_reads_after_the_start_only():
+    wave = tank(0.9, 0.54, 4e9)
+    early = wave["time"] < 3e-9
+    wave["v(tank_p)"][early] += 0.3
+    level = tank_level(wave, 3e-9)
+    assert level["common"] == pytest.approx(0.54, abs=1e-3)
+
+
+def test_tank_level_refuses_a_dead_tank_and_missing_sides():
+    with pytest.raises(DetectorError):
+        tank_level(tank(0.05, 0.54, 4e9), 3e-9)
+    wave = tank(0.9, 0.54, 4e9)
+    del wave["v(tank_n)"]
+    with pytest.raises(DetectorError):
+        tank_level(wave, 3e-9)
+    wave = tank(0.9, 0.54, 4e9)
+    wave["v(tank_p)"][100] = np.nan
+    with pytest.raises(DetectorError):
+        tank_level(wave, 3e-9)
+
+
+@pytest.mark.parametrize("order", [(2, 3, 4), (4, 3, 2)])
+def test_nearest_band_in_either_order(order):
+    freqs = {2: 3.90e9, 3: 3.97e9, 4: 4.05e9}
+    runs = {band: {"freq": freqs[band]} for band in order}
+    assert nearest_band(runs, 4.0e9) == 3
+    assert nearest_band(runs, 4.04e9) == 4
+
+
+def test_nearest_band_without_runs_fails():
+    with pytest.raises(DetectorError):
+        nearest_band({}, 4e9)

@@ -25,7 +25,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 | coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.689 | 3.616 | 3.785 | oscillator bench |
 | coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.277 | 4.228 | 4.302 | oscillator bench |
 | band overlap at the search window (osc.overlap_min_pct) | at least 10% | 39.3 | 33.2 | 53.8 | oscillator bench |
-| detector and pump offset (det.offset_ps) | within ±3 ps | +1.90 | +0.60 | +0.51 | detector bench |
+| detector and pump offset (det.offset_ps) | within ±3 ps | −1.53 | +1.91 | not measured, null about −11 | detector bench, commit cb6a1f9 |
 | reference spur (inj.spur_dbc) | at most −40 dBc | not placed | not placed | not placed | injection bench |
 | whole loop locked (lock.locked) | 1 | 0 | 0 | 0 | lock bench, two-run method |
 
@@ -42,13 +42,13 @@ Further figures of the same run:
 | tank swing, differential peak (V) | 0.84 | 0.79 | 0.88 |
 | β, share of a timing error removed by one pulse (inj bench) | 0.50 | 0.36 | 0.58 |
 | held voltage per ps on the injected tank (mV/ps) | −4.7 | −10.9 | −3.6 |
-| detector slope on the detector bench (mV/ps) | −15.4 | +17.5 | −11.4 |
+| detector slope on the detector bench, commit cb6a1f9 (mV/ps) | −12.5 | −17.6 | about −11 |
 | PFD current at 250 ps lag, zero control (µA) | 6.40 | 6.54 | 6.58 |
 | PFD current over ±0.84 V, worst deviation | +210% | +254% | +184% |
 | tracking transconductance (nS) | 982 | 854 | 1228 |
 | tracking leakage as a timing offset (ps) | −0.07 | −0.13 | −0.06 |
 
-The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room. The positive detector slope at ss_hot is a polarity latch that takes the wrong state there.
+The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room. The detector rows come from a later commit than the rest, after the polarity capture was moved and the detector bench began to take its tank from the real oscillator. At ff_cold that tank's common mode (0.506 V) moves the detector's null to about −11 ps, outside the bench's pump sweep (design note on the det bench tank level).
 
 ngspice is noiseless in transient, so none of these runs says anything about random jitter. The lock bench's timing errors are deterministic phase errors of the loop.
 
@@ -58,7 +58,7 @@ ngspice is noiseless in transient, so none of these runs says anything about ran
 |---|---|---|
 | osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, drift room, tail current, swing |
 | pump | bias, pfd, cpump, lpf and vt_window, the control held across the filter | PFD current and its flatness over the control range, PFD gain near zero phase, tracking transconductance and leakage |
-| det | ref_rx, pulse_gen, sampler and cpump at the corner's temperature, the tank a 4 GHz sinusoid from a resistive source, null from three phase points | offset, slope, gain; 30 mismatch samples at tt |
+| det | ref_rx, pulse_gen, sampler and cpump at the corner's temperature, the tank a 4 GHz sinusoid from a resistive source at the swing and common mode of three short free-running runs of the real oscillator, null from three phase points | offset, slope, gain, the tank's band, swing and common mode; 30 mismatch samples at tt |
 | inj | the oscillator, pulse_gen, injection switch and sampler on the real tank, the control held | β from reference steps of both signs, held voltage per ps, spur at the held voltages of ±3 ps |
 | lock | the specification's two-run method: settling runs with a behavioural oscillator and divider fitted at that corner to the bench's own whole-deck runs, then ten reference cycles on the whole transistor deck in acquisition and in both injection states | locked, and the figures of each run |
 

@@ -30,6 +30,28 @@ tank_buf as loaded by the sampler delays ck_n by more than the 25 to 60 ps it wa
 | ss_hot | 0.00 | 0.00, wrong | 80 to 88 |
 | ff_cold | 0.00 | 1.89 | 55 to 73 |
 
-Not fixed at ss_hot, where the second state still gets the first state's pol. The ck_n edge that ends the stable window arrives about 40 ps after the centre there, against a strobe about 27 ps after it and the gate's own lag. A capture placed by a replica of tank_buf's delay, instead of fixed inverters, would follow it.
+The ss_hot case was not fixed by this version: both states got the other state's pol there, which gave the det bench its positive slope. ck_n from tank_buf rises so slowly at ss_hot that ck_b crosses mid-supply within a few picoseconds of the pulse centre, and the gate closed with trk only about 25 ps later, before pol_s had followed.
 
-The figures come from the schematic netlists, in a copy of the benches/pulse.sp set-up with tank_buf on the stand-in tank and the crossing on the pulse centre, each state run for 6.8 ns and pol read 1.2 ns after the strobe. The sign of the chopped held voltage in both states is in the sampler note.
+## Delayed capture
+
+The gate is now clocked by a delayed copy of trk. trk passes through two inverters (nfet 3 µm, pfet 7.5 µm each) to trk_d, which drives the gate's nmos and the output latch's GATE_N, and a light third inverter gives trk_db for the pmos. The gate therefore closes about 50 ps after trk at tt, which puts the capture near the middle of ck_b's stable half cycle. Inverter delay grows toward ss_hot as tank_buf's does, so the capture follows it across the corners. The larger first inverter adds about 10 fF to trk and moved the det bench's offset at tt by +0.09 ps.
+
+Figures from a short deck with the det bench's circuit (tank_buf on the stand-in tank of the table bench, two reference cycles in each state, pol read 1 ns after the third pulse centre), times from the pulse centre:
+
+| corner | state 0: ck_b falls (ps) | state 1: ck_b rises (ps) | trk falls (ps) | trk_d falls (ps) | pol, state 0 | pol, state 1 |
+|---|---|---|---|---|---|---|
+| tt | −36 | −26 | +19 | +71 | low | high |
+| ss_hot | −15 | −1 | +25 | +92 | low | high |
+| ff_cold | −53 | −43 | +17 | +57 | low | high |
+
+ck_b's next edge follows 250 ps after the one shown less its duty-cycle error, about +94 ps at tt, +118 ps at ss_hot and +72 ps at ff_cold, so the capture keeps about 15 to 25 ps to the late edge at ff_cold and more elsewhere. The det bench's slope has the same sign at every corner: −15.4, −17.6 and −11.4 mV/ps at tt, ss_hot and ff_cold on commit 1e9c6b2 (table bench), and −12.5, −17.6 and about −11 mV/ps on commit cb6a1f9 with the measured tank.
+
+benches/pulse.sp now takes ck_n from tank_buf itself on the stand-in tank (0.89 V differential peak at 0.54 V, the free-running tank at tt, at every corner) and runs both lock states. Each figure comes from `ngspice -b pulse_CORNER.sp`, the deck being the corner's header from a det bench run folder, the build/xschem netlists of ref_rx, pulse_gen, sampler and tank_buf, the kit's standard cells and benches/pulse.sp from its second line, on commit cb6a1f9 with the tank level of this note.
+
+| corner | pol, state 0 | pol, state 1 | slope, state 0 and 1 (mV/ps) | offset, state 0 and 1 (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | low | high | −12.7, −12.6 | −0.82, −0.82 | 80 |
+| ss_hot | low | high | −15.9, −15.5 | +3.72, +3.66 | 80 |
+| ff_cold | low | high | −11.9, −11.9 | −5.09, −5.09 | 87 |
+
+The held voltage has the same sign against the crossing in both states at every corner. The offsets differ from the det bench's because the stand-in tank here keeps the tt level at every corner and the held nodes see 5 fF instead of the pump.
