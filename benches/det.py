@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from risinj.detector import DetectorError, analyse, nearest_band, read_sweep, tank_level  # noqa: E402
+from risinj.detector import DetectorError, analyse, read_sweep, search_band, tank_level  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 
@@ -124,7 +124,6 @@ def run_ngspice(folder, deck_name, log_name):
 
 def tank_runs(header, netlist, text, folder):
     """Swing and common mode of the free-running tank at the band nearest F_TANK."""
-    runs = {}
 
     def measure(band):
         name = f"osc_b{band}.sp"
@@ -135,22 +134,11 @@ def tank_runs(header, netlist, text, folder):
             os.remove(wave_path)
         run_ngspice(folder, name, f"osc_b{band}.log")
         try:
-            runs[band] = tank_level(read_wrdata(wave_path), OSC_FROM)
+            return tank_level(read_wrdata(wave_path), OSC_FROM)
         except (DetectorError, WaveError) as error:
             fail(f"band {band}: {error}")
-        return runs[band]["freq"]
 
-    # the frequency rises with the band code
-    band, step = OSC_FIRST_BAND, 2
-    while True:
-        freq = measure(band)
-        if step == 0:
-            break
-        band = min(7, max(0, band + (step if freq < F_TANK else -step)))
-        step //= 2
-        if band in runs:
-            break
-    chosen = nearest_band(runs, F_TANK)
+    chosen, runs = search_band(measure, F_TANK, OSC_FIRST_BAND)
     return chosen, runs[chosen]
 
 

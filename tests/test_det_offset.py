@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from risinj.detector import (DetectorError, analyse, nearest_band, pulse_centres, read_sweep,  # noqa: E402
-                             settled, tank_level)
+                             search_band, settled, tank_level)
 
 CASES = Path(__file__).resolve().parent / "cases"
 REF = 4e-9
@@ -180,3 +180,20 @@ def test_nearest_band_in_either_order(order):
 def test_nearest_band_without_runs_fails():
     with pytest.raises(DetectorError):
         nearest_band({}, 4e9)
+
+
+@pytest.mark.parametrize("nearest", range(8))
+def test_search_band_finds_every_code(nearest):
+    # 50 MHz a code, with 4 GHz 10 MHz above the nearest code
+    freqs = {band: 3.99e9 + 50e6 * (band - nearest) for band in range(8)}
+    calls = []
+
+    def measure(band):
+        calls.append(band)
+        return {"freq": freqs[band]}
+
+    chosen, runs = search_band(measure, 4.0e9)
+    assert chosen == nearest
+    assert len(calls) == len(set(calls)) <= 4
+    assert set(runs) == set(calls)
+
