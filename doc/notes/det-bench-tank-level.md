@@ -43,7 +43,9 @@ At the crossing corners (`signoff sim benches/crossings.toml det --samples 0`, c
 
 ## Cause
 
-Not isolated in full. The fast corners read the large negative offsets, and tt_rc_high at the same common mode as ff_hot_low reads only −0.92 ps, so the process moves the offset as much as the level does. A waveform of the ff_cold run shows the mechanism. When trk falls, the track switch's channel charge pulls both hold nodes down by about 0.2 V, to about 0.13 and 0.29 V. trk_b then turns on the dummies and the isolation switches together, and the hold nodes jump by 0.3 to 0.5 V to the held nodes' common mode (about 0.6 V). Each cycle the held nodes move only about a quarter of the way toward the hold nodes, and the settled value also carries this common-mode step through the unequal junction and channel capacitances of the two sides. A copy of the sampler that turned the isolation switches on only after the delayed capture strobe (a NOR of trk and trk_d) moved the offset further, past the pump sweep at tt as well, so it was not kept.
+The common mode moves the offset, not the swing. At ff_cold, copies of the det deck of commit cb6a1f9 read −3.18 ps with the measured swing at 0.67 V of common mode, and −15.4 ps (outside the pump sweep, so only a rough figure) with the table's swing at the measured 0.506 V.
+
+The mechanism is not isolated in full. The fast corners read the large negative offsets, and tt_rc_high at the same common mode as ff_hot_low reads only −0.92 ps, so the process moves the offset as much as the level does. A waveform of the ff_cold run shows the mechanism. When trk falls, the track switch's channel charge pulls both hold nodes down by about 0.2 V, to about 0.13 and 0.29 V. trk_b then turns on the dummies and the isolation switches together, and the hold nodes jump by 0.3 to 0.5 V to the held nodes' common mode (about 0.6 V). Each cycle the held nodes move only about a quarter of the way toward the hold nodes, and the settled value also carries this common-mode step through the unequal junction and channel capacitances of the two sides. A copy of the sampler that turned the isolation switches on only after the delayed capture strobe (a NOR of trk and trk_d) moved the offset further, past the pump sweep at tt as well, so it was not kept.
 
 ## Fix
 
