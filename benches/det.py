@@ -30,7 +30,7 @@ TANK_SOURCE = 50
 PHASES = (-4.0, 0.0, 4.0)
 CYCLES = 4
 # a first segment at the centre lets the held common mode settle before the points
-WARM_CYCLES = 3
+WARM_CYCLES = 10
 # each segment is read up to the end of the hold phase that the next segment's phase step cuts
 TAIL = 1.85e-9
 # held voltage range of the pump sweep (V), in SWEEP_STEPS steps either side

@@ -310,7 +310,7 @@ C {lab_pin.sym} 280 1800 0 0 {name=l198 lab=tap7}
 C {lab_pin.sym} 320 1830 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 320 1800 0 0 {name=l200 lab=vss}
 T {trk falls 20 ps after the inj_g centre} 330 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPh1 L=0.15 W=4.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPh1 L=0.15 W=4.80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 580 1800 0 0 {name=l202 lab=tap7}
 C {lab_pin.sym} 620 1830 0 0 {name=l203 lab=h1}

@@ -26,7 +26,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l7 lab=trk_b}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 T {p 2.5x n for equal edges} 330 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MSp L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tank_p}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=sin_p}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=trk}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=hold_p}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=pass_p}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
 T {keeps vs off the hold node while tracking} 1530 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSn L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=tank_n}
+C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=sin_n}
 C {lab_pin.sym} 1780 0 0 0 {name=l24 lab=trk}
 C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=hold_n}
 C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vss}
@@ -244,3 +244,68 @@ C {lab_pin.sym} 1320 960 0 0 {name=lw12b lab=vss}
 C {devices/capa.sym} 1440 930 0 0 {name=Cw13 m=1 value=1f}
 C {lab_pin.sym} 1440 900 0 0 {name=lw13a lab=trk_db}
 C {lab_pin.sym} 1440 960 0 0 {name=lw13b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CCp model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l301 lab=sin_p}
+C {lab_pin.sym} 0 1830 0 0 {name=l302 lab=tank_p}
+T {205 ff coupling, m3 plate on the tank} 30 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1800 0 0 {name=CCn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 1770 0 0 {name=l303 lab=sin_n}
+C {lab_pin.sym} 300 1830 0 0 {name=l304 lab=tank_n}
+T {205 ff coupling, m3 plate on the tank} 330 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1800 0 0 {name=RBp W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1770 0 0 {name=l305 lab=ref}
+C {lab_pin.sym} 600 1830 0 0 {name=l306 lab=sin_p}
+C {lab_pin.sym} 580 1800 0 0 {name=l307 lab=vss}
+T {about 40 kohm, 9 ns with the coupling cap} 630 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 1800 0 0 {name=RBn W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1770 0 0 {name=l308 lab=ref}
+C {lab_pin.sym} 900 1830 0 0 {name=l309 lab=sin_n}
+C {lab_pin.sym} 880 1800 0 0 {name=l310 lab=vss}
+T {about 40 kohm, 9 ns with the coupling cap} 930 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=CRf model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l311 lab=ref}
+C {lab_pin.sym} 1200 1830 0 0 {name=l312 lab=vss}
+T {takes the common-mode kick of the switches} 1230 1740 0 0 0.2 0.2 {}
+T {track switches on a fixed common mode (5/8 of vdd), so their turn-off does not follow the tank level} 0 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2100 0 0 {name=RU1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2070 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 0 2130 0 0 {name=l314 lab=r1}
+C {lab_pin.sym} -20 2100 0 0 {name=l315 lab=vss}
+T {equal segments for the ratio} 30 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2100 0 0 {name=RU2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 2070 0 0 {name=l316 lab=r1}
+C {lab_pin.sym} 300 2130 0 0 {name=l317 lab=r2}
+C {lab_pin.sym} 280 2100 0 0 {name=l318 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 2100 0 0 {name=RU3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2070 0 0 {name=l319 lab=r2}
+C {lab_pin.sym} 600 2130 0 0 {name=l320 lab=r3}
+C {lab_pin.sym} 580 2100 0 0 {name=l321 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 2100 0 0 {name=RU4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2070 0 0 {name=l322 lab=r3}
+C {lab_pin.sym} 900 2130 0 0 {name=l323 lab=r4}
+C {lab_pin.sym} 880 2100 0 0 {name=l324 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 2100 0 0 {name=RU5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2070 0 0 {name=l325 lab=r4}
+C {lab_pin.sym} 1200 2130 0 0 {name=l326 lab=ref}
+C {lab_pin.sym} 1180 2100 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 2100 0 0 {name=RD1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2070 0 0 {name=l328 lab=ref}
+C {lab_pin.sym} 1500 2130 0 0 {name=l329 lab=r6}
+C {lab_pin.sym} 1480 2100 0 0 {name=l330 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 2100 0 0 {name=RD2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2070 0 0 {name=l331 lab=r6}
+C {lab_pin.sym} 1800 2130 0 0 {name=l332 lab=r7}
+C {lab_pin.sym} 1780 2100 0 0 {name=l333 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 2100 0 0 {name=RD3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2070 0 0 {name=l334 lab=r7}
+C {lab_pin.sym} 2100 2130 0 0 {name=l335 lab=vss}
+C {lab_pin.sym} 2080 2100 0 0 {name=l336 lab=vss}
+C {devices/capa.sym} 1560 930 0 0 {name=Cw20 m=1 value=2f}
+C {lab_pin.sym} 1560 900 0 0 {name=lw20a lab=sin_p}
+C {lab_pin.sym} 1560 960 0 0 {name=lw20b lab=vss}
+C {devices/capa.sym} 1680 930 0 0 {name=Cw21 m=1 value=2f}
+C {lab_pin.sym} 1680 900 0 0 {name=lw21a lab=sin_n}
+C {lab_pin.sym} 1680 960 0 0 {name=lw21b lab=vss}
+C {devices/capa.sym} 1800 930 0 0 {name=Cw22 m=1 value=2f}
+C {lab_pin.sym} 1800 900 0 0 {name=lw22a lab=ref}
+C {lab_pin.sym} 1800 960 0 0 {name=lw22b lab=vss}
