@@ -266,7 +266,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=CRf model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1200 1770 0 0 {name=l311 lab=ref}
 C {lab_pin.sym} 1200 1830 0 0 {name=l312 lab=vss}
 T {takes the common-mode kick of the switches} 1230 1740 0 0 0.2 0.2 {}
-T {track switches on a fixed common mode (5/8 of vdd), so their turn-off does not follow the tank level} 0 1700 0 0 0.2 0.2 {}
+T {track switches on a fixed common mode (3/8 of vdd), so their turn-off does not follow the tank level} 0 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2100 0 0 {name=RU1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2070 0 0 {name=l313 lab=vdd}
 C {lab_pin.sym} 0 2130 0 0 {name=l314 lab=r1}

@@ -47,8 +47,44 @@ The common mode moves the offset, not the swing. At ff_cold, copies of the det d
 
 The mechanism is not isolated in full. The fast corners read the large negative offsets, and tt_rc_high at the same common mode as ff_hot_low reads only −0.92 ps, so the process moves the offset as much as the level does. A waveform of the ff_cold run shows the mechanism. When trk falls, the track switch's channel charge pulls both hold nodes down by about 0.2 V, to about 0.13 and 0.29 V. trk_b then turns on the dummies and the isolation switches together, and the hold nodes jump by 0.3 to 0.5 V to the held nodes' common mode (about 0.6 V). Each cycle the held nodes move only about a quarter of the way toward the hold nodes, and the settled value also carries this common-mode step through the unequal junction and channel capacitances of the two sides. A copy of the sampler that turned the isolation switches on only after the delayed capture strobe (a NOR of trk and trk_d) moved the offset further, past the pump sweep at tt as well, so it was not kept.
 
-## Fix
+The coupled sampler of the fix below separates the two candidates only in part. With the switch side at a fixed level, the three corners agree within 0.42 ps, so the dependence sat in the sampler's own input level and not in the strobe, the pulse or the pump. Whether the turn-off of the track switch (at trk near the side voltage plus a threshold) or the common-mode step into the held nodes carried the larger share was not measured.
 
-Not fixed. The held nodes need the same common mode as the hold nodes at the sampling instant, or a sampling switch whose charge does not depend on the tank level, before the strobe timing can be centred at every corner.
+## Fix of the offset
 
-The bench costs about 32 CPU s a sample at tt, of which about 6 s are the three oscillator runs (CPU time as the bench prints it, with other work on the machine).
+The track switches no longer see the tank's common mode. Each side reaches its switch through a 205 fF MIM capacitor (10 × 10 µm, the metal3 plate on the tank), and 41 kΩ of high-resistance poly (0.35 × 40 µm) holds the switch side at a fixed level of 3/8 of vdd (0.675 V at tt). A divider of eight equal poly segments across the supply sets the level, and a further 205 fF MIM capacitor holds it against the switches' common-mode kick. The divider draws 5.5 µA at tt (operating point of the sampler alone). The high-pass corner is about 17 MHz, and no DC flows through the bias resistors in steady state, because the held nodes have no DC path.
+
+With the switch side at a fixed level the offset no longer follows the tank. The det bench (`signoff sim signoff/risinj.toml det --corner CORNER --samples 0`, schematic) gave the figures below.
+
+| corner | tank common mode (V) | offset, commit cb6a1f9 (ps) | offset, coupled, MPh1 4.68 µm (ps) | offset, commit 9935e52, MPh1 4.80 µm (ps) | slope (mV/ps) | held common mode (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.536 | −1.53 | +1.03 | +0.02 | −13.4 | 0.760 |
+| ss_hot | 0.580 | +1.91 | +0.79 | −0.39 | −14.8 | 0.727 |
+| ff_cold | 0.509 | about −11 | +0.75 | −0.03 | −12.2 | 0.792 |
+
+The middle column is the coupled sampler before MPh1 was recentred (the working tree on commit 8038ee0 with the new sampler, MPh1 at 4.68 µm). The three corners lie within 0.42 ps of each other in both columns, against 13 ps before.
+
+The lighter load on the tank moves the band nearest 4 GHz from 5 to 6 at ss_hot and from 3 to 4 at ff_cold. An AC run of the sampler alone at 4 GHz and tt, with the tank sides at 0.536 V, gave the input capacitance of each side (imaginary part of the side current over ω, schematic netlists of commits 8038ee0 and 9935e52).
+
+The tank sees the coupling capacitor in series with the switch side, so the load falls while tracking and rises a little while holding.
+
+| trk | old sampler (fF a side) | coupled sampler (fF a side) |
+|---|---|---|
+| high (tracking) | 28.1 | 22.7 |
+| low (holding) | 4.1 | 5.4 |
+
+The kit's MIM model has no plate-to-substrate capacitance, so the metal3 plate's own load on the tank is not in these figures and was not estimated. tank_buf's load is unchanged.
+
+At the crossing corners (`signoff sim benches/crossings.toml det --samples 0`, commit 9935e52 with the notes of this change uncommitted) the coupled sampler gave the offsets below. ff_hot_low stays 6.7 ps off, and most of it is the sampler's (−5.72 ps), so at fast and hot devices on the low supply the strobe still leaves the pulse centre. That corner was not worked on. The oscillator still does not start at ss_cold.
+
+| corner | offset, commit cb6a1f9 (ps) | offset, commit 9935e52 (ps) | slope (mV/ps) | band |
+|---|---|---|---|---|
+| ff_hot_low | −8.21 | −6.67 | −12.7 | 6 |
+| tt_rc_high | −0.92 | +0.09 | −11.2 | 7 |
+| tt_rc_low | −1.73 | −0.06 | −16.2 | 3 |
+| ss_hot_rc_low | +0.57 | +0.63 | −23.0 | 2 |
+| ff_cold_rc_high | −5.83 | +1.04 | −7.5 | 7 |
+| ss_cold | stops, no oscillation | stops, no oscillation | | |
+
+### Warm-up of the held common mode
+
+The held nodes start at the tank's common mode, but the coupled sampler settles them near 0.73 to 0.79 V, and at ff_cold they climb for about ten reference cycles. With three warm-up cycles the bench stopped at ff_cold ("held voltage does not settle", steps 3.69 and 3.46 mV, copy of the cells netlist with the coupled sampler). The bench now warms up for ten cycles at the centre before the three phase points, which adds 28 ns to the main run. The bench costs about 50 to 60 CPU s a sample.

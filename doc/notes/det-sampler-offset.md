@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The det bench gives the static offset of the sampler and pump (det.offset_ps) at each corner with nominal devices, and its spread over 30 fixed-seed mismatch samples at tt. The offset row is met at tt and ss_hot but not at ff_cold once the stand-in tank takes the real oscillator's common mode (see the note "Det bench tank level"). offset_mismatch is not met.
+The det bench gives the static offset of the sampler and pump (det.offset_ps) at each corner with nominal devices, and its spread over 30 fixed-seed mismatch samples at tt. The offset row is met at every corner since the track switches were put on a fixed common mode (see the note "Det bench tank level"). offset_mismatch is not met.
 
 Every figure below comes from the schematic netlists through `signoff sim signoff/risinj.toml det --corner CORNER --samples N`, on the commit named in each row. Runs marked "copy" were made with det.py on a copy of that commit's cells.spice with one device changed. The table bench is the det bench before commit cb6a1f9, whose stand-in tank took 0.67 V of common mode at every corner.
 
@@ -34,8 +34,12 @@ The root sum of squares is 0.74 ps. The strobe chain's first stage dominates bec
 | 1 | pol capture delayed, MPh3 15 to 18 µm, MPh1 4.5 to 4.55 µm | commit 1e9c6b2, table bench | +0.98, +0.09, −0.69 | mean +0.96 ps, σ 0.91 ps (sampler 0.85, pump 0.61), 3.70 ps, missed |
 | 2 | MPh1 4.68 µm, to centre tt | copy of 1e9c6b2, table bench | −0.01, −1.12, −2.24 | not run on this bench |
 | 3 | MPh1 4.68 µm | commit cb6a1f9, tank from the real oscillator | −1.53, +1.91, about −11 (outside the pump sweep) | mean −1.38 ps, σ 1.17 ps (sampler 0.96, pump 0.74), −4.89 ps, missed |
+| 4 | track switches AC-coupled onto a fixed 3/8 vdd level, MPh1 4.68 µm | working tree on commit 8038ee0, tank from the real oscillator | +1.03, +0.79, +0.75 | not run |
+| 5 | as 4, MPh1 4.80 µm to centre tt | commit 9935e52, tank from the real oscillator | +0.02, −0.39, −0.03 | mean −0.14 ps, σ 1.34 ps (sampler 0.86, pump 0.65), −4.15 ps, missed |
 
 On the measured tank the oscillator carries mismatch too, so each sample has its own tank (0.82 to 0.97 V of swing, 0.523 to 0.551 V of common mode in attempt 3), and the slope falls to −12.5 mV/ps, which raises the pump's share in picoseconds.
+
+In attempt 5 the tank no longer moves the offset, so the spread is the mismatch of the strobe chain and the pump alone. The sampler's and the pump's shares are correlated across the 30 samples (correlation coefficient 0.54), so σ of the total (1.34 ps) exceeds their root sum of squares (1.08 ps). Samples 3, 11 and 14 carry the extremes (−4.05, −3.22 and −2.62 ps), and both shares are negative in each of them. The source of the correlation was not found. The pump's offset could reach the held voltage through its input devices on vs, but that was not measured.
 
 Four resizings of the strobe chain were tried on a short timing deck (the det bench's circuit, one reference cycle, trk fall against the inj_g centre at the first pulse), with the share of MPh1, MNh2, MPh3 and MNtc from 10 mV gate offsets. None was kept.
 
@@ -51,8 +55,8 @@ Added capacitance on the tank is unchanged by every attempt, because the track s
 
 ## Cause
 
-The random share (σ about 0.85 ps from the sampler side) comes from a strobe placed by inverter delays. The pump's share (σ 0.61 ps at tt) is the pump's own and sits in another block. The systematic offset also moves with the tank's common mode, so no single size of the strobe chain centres every corner.
+The random share (σ 0.86 ps from the sampler side in attempt 5) comes from a strobe placed by inverter delays. The pump's share (σ 0.65 ps at tt) is the pump's own and sits in another block. The systematic offset no longer moves with the tank's common mode, because the track switches sit on a fixed level (attempt 4).
 
 ## Fix
 
-Not fixed. The remaining route is the one the architecture revision gives: a sampling instant taken from the pulse's own midpoint or from a replica of the track switch, so that the strobe shares its devices with the pulse edges and follows the tank level. Sizing alone was tried as recorded above.
+Not fixed. The nominal offset is centred at every corner, so the row needs σ of the total below 1 ps. That needs the strobe chain's share and the pump's share both reduced, or the correlation between them removed. Sizing of the strobe chain alone was tried as recorded above. A sampling instant taken from the pulse's own midpoint or a replica of the track switch (architecture revision) remains the route for the strobe's share.

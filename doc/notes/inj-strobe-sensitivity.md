@@ -10,4 +10,4 @@ MPh1 is the starved stage that places the strobe. It pulls h1 up while tap7 fall
 
 ## Fix
 
-Not fixed. The strobe chain was recentred with this device (MPh1 4.68 µm, MPh3 18 µm), and the fault patch now draws MPh1 at 4.18 µm. A strobe taken from the pulse's own midpoint or a replica of the track switch (architecture revision, changes 2 and 3) would remove the sensitivity.
+Not fixed. The strobe chain was recentred with this device (MPh1 4.68 µm, MPh3 18 µm, then 4.80 µm once the track switches sat on a fixed common mode), and the fault patch now draws MPh1 at 4.30 µm. With it the det bench reads +4.41 ps at tt against +0.02 ps without it (commit 9935e52 with the patch applied to a copy of the cells netlist, `benches/det.py` run on that copy), so the fault still fails the offset row. A strobe taken from the pulse's own midpoint or a replica of the track switch (architecture revision, changes 2 and 3) would remove the sensitivity.
