@@ -148,3 +148,5 @@ The oscillator holds the coverage and the overlap at every crossing, with the le
 The pump fails at ss_cold: at zero control the PFD current at 250 ps lag is 0.05 µA against 5 to 10 µA elsewhere, and the tracking transconductance is 40 nS against 830 to 1250 nS. The stage runs out of headroom with slow devices at −40 °C and 1.71 V. This is listed in signoff/pending and is not mended yet.
 
 The det bench stops at every crossing, because it takes the stand-in tank's swing and common mode from a table of the three sign-off corners. The inj bench reads no oscillation at ss_cold in its first free-running runs, although the oscillator bench oscillates there, and elsewhere it cannot place the spur, as at the sign-off corners. Both benches are listed in signoff/pending.
+
+The det bench was later given its tank from free-running runs of the real oscillator, and the sampler's track switches a fixed common mode. Run alone (``signoff sim benches/crossings.toml det --samples 0``, commit 9935e52, schematic), it gives det.offset_ps of −6.67 ps at ff_hot_low, +0.09 ps at tt_rc_high, −0.06 ps at tt_rc_low, +0.63 ps at ss_hot_rc_low and +1.04 ps at ff_cold_rc_high. ff_hot_low is outside the ±3 ps of the sign-off corners. At ss_cold the oscillator does not start in the bench's free-running runs, so the bench stops there.

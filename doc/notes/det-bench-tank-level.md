@@ -74,6 +74,14 @@ The tank sees the coupling capacitor in series with the switch side, so the load
 
 The kit's MIM model has no plate-to-substrate capacitance, so the metal3 plate's own load on the tank is not in these figures and was not estimated. tank_buf's load is unchanged.
 
+benches/pulse.sp (run as in the note "Sampler samples ahead of trk", on each corner's header and the netlists of commit 9935e52) gives pol low in the first lock state and high in the second at every corner, with the held voltage's slope of the same sign in both states. Its own offsets are not the row, because its stand-in tank and its four reference edges do not let the coupled sampler's held common mode settle.
+
+| corner | pol, first state (V) | pol, second state (V) | slope, both states (mV/ps) | offset, both states (ps) |
+|---|---|---|---|---|
+| tt | 0.00 | 1.80 | −7.9, −8.0 | −1.57, −1.37 |
+| ss_hot | 0.00 | 1.71 | −20.3, −18.9 | +3.85, +3.75 |
+| ff_cold | 0.00 | 1.89 | −15.4, −14.7 | −4.31, −3.99 |
+
 At the crossing corners (`signoff sim benches/crossings.toml det --samples 0`, commit 9935e52 with the notes of this change uncommitted) the coupled sampler gave the offsets below. ff_hot_low stays 6.7 ps off, and most of it is the sampler's (−5.72 ps), so at fast and hot devices on the low supply the strobe still leaves the pulse centre. That corner was not worked on. The oscillator still does not start at ss_cold.
 
 | corner | offset, commit cb6a1f9 (ps) | offset, commit 9935e52 (ps) | slope (mV/ps) | band |

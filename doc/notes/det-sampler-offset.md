@@ -39,7 +39,7 @@ The root sum of squares is 0.74 ps. The strobe chain's first stage dominates bec
 
 On the measured tank the oscillator carries mismatch too, so each sample has its own tank (0.82 to 0.97 V of swing, 0.523 to 0.551 V of common mode in attempt 3), and the slope falls to −12.5 mV/ps, which raises the pump's share in picoseconds.
 
-In attempt 5 the tank no longer moves the offset, so the spread is the mismatch of the strobe chain and the pump alone. The sampler's and the pump's shares are correlated across the 30 samples (correlation coefficient 0.54), so σ of the total (1.34 ps) exceeds their root sum of squares (1.08 ps). Samples 3, 11 and 14 carry the extremes (−4.05, −3.22 and −2.62 ps), and both shares are negative in each of them. The source of the correlation was not found. The pump's offset could reach the held voltage through its input devices on vs, but that was not measured.
+In attempt 5 the tank no longer moves the offset, so the spread is the mismatch of the strobe chain and the pump alone. The sampler's and the pump's shares are correlated across the 30 samples (correlation coefficient 0.54), so σ of the total (1.34 ps) exceeds their root sum of squares (1.08 ps). Samples 3, 11 and 14 carry the extremes (−4.05, −3.22 and −2.62 ps), and both shares are negative in each of them. The source of the correlation was not found. The pump does not move the held voltage. With the pump's inputs taken off vs and held at 0.76 V in a copy of sample 3's deck (same seed), the held null stayed at −2.51 ps against −2.50 ps, so the sampler's share is the strobe's and the sampler's own.
 
 Four resizings of the strobe chain were tried on a short timing deck (the det bench's circuit, one reference cycle, trk fall against the inj_g centre at the first pulse), with the share of MPh1, MNh2, MPh3 and MNtc from 10 mV gate offsets. None was kept.
 
