@@ -26,7 +26,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l7 lab=trk_b}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 T {p 2.5x n for equal edges} 330 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MSp L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tank_p}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=sin_p}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=trk}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=hold_p}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=pass_p}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
 T {keeps vs off the hold node while tracking} 1530 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSn L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=tank_n}
+C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=sin_n}
 C {lab_pin.sym} 1780 0 0 0 {name=l24 lab=trk}
 C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=hold_n}
 C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vss}
@@ -83,10 +83,10 @@ C {lab_pin.sym} 920 300 0 0 {name=l44 lab=vdd}
 T {p 2.5x n for equal edges} 930 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxbn_1.sym} 2100 300 0 0 {name=xslave VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2010 290 0 0 {name=l56 lab=pol_m}
-C {lab_pin.sym} 2010 310 0 0 {name=l57 lab=trk}
+C {lab_pin.sym} 2010 310 0 0 {name=l57 lab=trk_d}
 C {lab_pin.sym} 2190 290 0 0 {name=l58 lab=pol_b}
 C {lab_pin.sym} 2190 310 0 0 {name=l59 lab=pol}
-T {pol from q_n, changes only while trk is low} 2130 240 0 0 0.2 0.2 {}
+T {pol from q_n, changes only while trk_d is low} 2130 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCsp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l60 lab=pass_p}
 C {lab_pin.sym} -20 600 0 0 {name=l61 lab=pol_b}
@@ -164,10 +164,10 @@ C {lab_pin.sym} 960 900 0 0 {name=lw9a lab=pol_b}
 C {lab_pin.sym} 960 960 0 0 {name=lw9b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MTn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l100 lab=ck_b}
-C {lab_pin.sym} 1780 1200 0 0 {name=l101 lab=trk}
+C {lab_pin.sym} 1780 1200 0 0 {name=l101 lab=trk_d}
 C {lab_pin.sym} 1820 1230 0 0 {name=l102 lab=pol_s}
 C {lab_pin.sym} 1820 1200 0 0 {name=l103 lab=vss}
-T {samples ck_b, opens as trk falls} 1830 1140 0 0 0.2 0.2 {}
+T {samples ck_b, opens as trk_d falls} 1830 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNk3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=pol_m}
 C {lab_pin.sym} 1180 1200 0 0 {name=l109 lab=pol_s}
@@ -194,17 +194,17 @@ C {lab_pin.sym} 920 1200 0 0 {name=l127 lab=vdd}
 T {weak keeper, restores a passed high to vdd} 930 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MTp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 0 {name=l130 lab=ck_b}
-C {lab_pin.sym} 2080 1200 0 0 {name=l131 lab=trk_t}
+C {lab_pin.sym} 2080 1200 0 0 {name=l131 lab=trk_db}
 C {lab_pin.sym} 2120 1230 0 0 {name=l132 lab=pol_s}
 C {lab_pin.sym} 2120 1200 0 0 {name=l133 lab=vdd}
-T {pmos half of the gate, its own fast trk_t} 2130 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNt1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pmos half of the gate} 2130 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNt1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l134 lab=trk_t}
 C {lab_pin.sym} -20 1500 0 0 {name=l135 lab=trk}
 C {lab_pin.sym} 20 1530 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 20 1500 0 0 {name=l137 lab=vss}
-T {light inverter, the gate opens with trk} 30 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MPt1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {capture delay, about 50 ps at tt so the gate opens mid-way through ck_b's stable half cycle} 30 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MPt1 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 280 1500 0 0 {name=l139 lab=trk}
 C {lab_pin.sym} 320 1530 0 0 {name=l150 lab=trk_t}
@@ -214,3 +214,98 @@ C {devices/capa.sym} 1200 930 0 0 {name=Cw11 m=1 value=1f}
 C {lab_pin.sym} 1200 900 0 0 {name=lw11a lab=trk_t}
 C {lab_pin.sym} 1200 960 0 0 {name=lw11b lab=vss}
 T {estimated wire loads, 1 ff on each inner net} 0 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MNt2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l160 lab=trk_d}
+C {lab_pin.sym} 580 1500 0 0 {name=l161 lab=trk_t}
+C {lab_pin.sym} 620 1530 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 620 1500 0 0 {name=l163 lab=vss}
+T {second capture delay stage} 630 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=MPt2 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 0 {name=l164 lab=vdd}
+C {lab_pin.sym} 880 1500 0 0 {name=l165 lab=trk_t}
+C {lab_pin.sym} 920 1530 0 0 {name=l166 lab=trk_d}
+C {lab_pin.sym} 920 1500 0 0 {name=l167 lab=vdd}
+T {p 2.5x n for equal edges} 930 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MNt3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l170 lab=trk_db}
+C {lab_pin.sym} 1180 1500 0 0 {name=l171 lab=trk_d}
+C {lab_pin.sym} 1220 1530 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1220 1500 0 0 {name=l173 lab=vss}
+T {light, drives only the pmos half} 1230 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MPt3 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 0 {name=l174 lab=vdd}
+C {lab_pin.sym} 1480 1500 0 0 {name=l175 lab=trk_d}
+C {lab_pin.sym} 1520 1530 0 0 {name=l176 lab=trk_db}
+C {lab_pin.sym} 1520 1500 0 0 {name=l177 lab=vdd}
+T {p 2.5x n for equal edges} 1530 1440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1320 930 0 0 {name=Cw12 m=1 value=1f}
+C {lab_pin.sym} 1320 900 0 0 {name=lw12a lab=trk_d}
+C {lab_pin.sym} 1320 960 0 0 {name=lw12b lab=vss}
+C {devices/capa.sym} 1440 930 0 0 {name=Cw13 m=1 value=1f}
+C {lab_pin.sym} 1440 900 0 0 {name=lw13a lab=trk_db}
+C {lab_pin.sym} 1440 960 0 0 {name=lw13b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CCp model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l301 lab=sin_p}
+C {lab_pin.sym} 0 1830 0 0 {name=l302 lab=tank_p}
+T {205 ff coupling, m3 plate on the tank} 30 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1800 0 0 {name=CCn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 1770 0 0 {name=l303 lab=sin_n}
+C {lab_pin.sym} 300 1830 0 0 {name=l304 lab=tank_n}
+T {205 ff coupling, m3 plate on the tank} 330 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1800 0 0 {name=RBp W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1770 0 0 {name=l305 lab=ref}
+C {lab_pin.sym} 600 1830 0 0 {name=l306 lab=sin_p}
+C {lab_pin.sym} 580 1800 0 0 {name=l307 lab=vss}
+T {about 40 kohm, 9 ns with the coupling cap} 630 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 1800 0 0 {name=RBn W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1770 0 0 {name=l308 lab=ref}
+C {lab_pin.sym} 900 1830 0 0 {name=l309 lab=sin_n}
+C {lab_pin.sym} 880 1800 0 0 {name=l310 lab=vss}
+T {about 40 kohm, 9 ns with the coupling cap} 930 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=CRf model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l311 lab=ref}
+C {lab_pin.sym} 1200 1830 0 0 {name=l312 lab=vss}
+T {takes the common-mode kick of the switches} 1230 1740 0 0 0.2 0.2 {}
+T {track switches on a fixed common mode (3/8 of vdd), so their turn-off does not follow the tank level} 0 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2100 0 0 {name=RU1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2070 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 0 2130 0 0 {name=l314 lab=r1}
+C {lab_pin.sym} -20 2100 0 0 {name=l315 lab=vss}
+T {equal segments for the ratio} 30 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2100 0 0 {name=RU2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 2070 0 0 {name=l316 lab=r1}
+C {lab_pin.sym} 300 2130 0 0 {name=l317 lab=r2}
+C {lab_pin.sym} 280 2100 0 0 {name=l318 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 2100 0 0 {name=RU3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2070 0 0 {name=l319 lab=r2}
+C {lab_pin.sym} 600 2130 0 0 {name=l320 lab=r3}
+C {lab_pin.sym} 580 2100 0 0 {name=l321 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 2100 0 0 {name=RU4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2070 0 0 {name=l322 lab=r3}
+C {lab_pin.sym} 900 2130 0 0 {name=l323 lab=r4}
+C {lab_pin.sym} 880 2100 0 0 {name=l324 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 2100 0 0 {name=RU5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2070 0 0 {name=l325 lab=r4}
+C {lab_pin.sym} 1200 2130 0 0 {name=l326 lab=ref}
+C {lab_pin.sym} 1180 2100 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 2100 0 0 {name=RD1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2070 0 0 {name=l328 lab=ref}
+C {lab_pin.sym} 1500 2130 0 0 {name=l329 lab=r6}
+C {lab_pin.sym} 1480 2100 0 0 {name=l330 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 2100 0 0 {name=RD2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2070 0 0 {name=l331 lab=r6}
+C {lab_pin.sym} 1800 2130 0 0 {name=l332 lab=r7}
+C {lab_pin.sym} 1780 2100 0 0 {name=l333 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 2100 0 0 {name=RD3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2070 0 0 {name=l334 lab=r7}
+C {lab_pin.sym} 2100 2130 0 0 {name=l335 lab=vss}
+C {lab_pin.sym} 2080 2100 0 0 {name=l336 lab=vss}
+C {devices/capa.sym} 1560 930 0 0 {name=Cw20 m=1 value=2f}
+C {lab_pin.sym} 1560 900 0 0 {name=lw20a lab=sin_p}
+C {lab_pin.sym} 1560 960 0 0 {name=lw20b lab=vss}
+C {devices/capa.sym} 1680 930 0 0 {name=Cw21 m=1 value=2f}
+C {lab_pin.sym} 1680 900 0 0 {name=lw21a lab=sin_n}
+C {lab_pin.sym} 1680 960 0 0 {name=lw21b lab=vss}
+C {devices/capa.sym} 1800 930 0 0 {name=Cw22 m=1 value=2f}
+C {lab_pin.sym} 1800 900 0 0 {name=lw22a lab=ref}
+C {lab_pin.sym} 1800 960 0 0 {name=lw22b lab=vss}
