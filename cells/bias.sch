@@ -55,12 +55,12 @@ C {lab_pin.sym} 380 300 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 420 330 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l29 lab=vss}
 T {kills start-up once vbn is up} 430 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l30 lab=vbp}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M7 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l31 lab=su}
 C {lab_pin.sym} 820 330 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 820 300 0 0 {name=l33 lab=vss}
-T {start-up kick, strong enough to pull the vbp gate load} 830 290 0 0 0.2 0.2 {}
+T {start-up kick from vdd into the vbn diode; from vbp it held vbp = vbn at about 0.6 v at ss, -40 c, 1.71 v} 830 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l34 lab=su}
 C {lab_pin.sym} 1180 300 0 0 {name=l35 lab=enb}
