@@ -145,6 +145,46 @@ What broke
 
 The oscillator holds the coverage and the overlap at every crossing, with the least margin at the top at ff_cold_rc_high (4.110 GHz, 0.2%) and at the bottom at ss_hot_rc_low (3.860 GHz, 1.0%). The clock path divides and the PFD resets at every crossing.
 
-The pump fails at ss_cold: at zero control the PFD current at 250 ps lag is 0.05 µA against 5 to 10 µA elsewhere, and the tracking transconductance is 40 nS against 830 to 1250 nS. The stage runs out of headroom with slow devices at −40 °C and 1.71 V. This is listed in signoff/pending and is not mended yet.
+The pump failed at ss_cold: at zero control the PFD current at 250 ps lag was 0.05 µA against 5 to 10 µA elsewhere, and the tracking transconductance 40 nS against 830 to 1250 nS. The bias cell had not started there (design note on the pump at slow and cold). It is mended, and the pump is recorded again below.
 
 The det bench stops at every crossing, because it takes the stand-in tank's swing and common mode from a table of the three sign-off corners. The inj bench reads no oscillation at ss_cold in its first free-running runs, although the oscillator bench oscillates there, and elsewhere it cannot place the spur, as at the sign-off corners. Both benches are listed in signoff/pending.
+
+Pump after the redesign
+-----------------------
+
+The bias start-up, the PFD stage and the transconductor's tail bias were redrawn after the run above. ``signoff sim benches/crossings.toml pump --corner CROSSING --samples 0`` on commit 5ed67b3 (schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff_hot_low
+     - tt_rc_high
+     - tt_rc_low
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - pump.pfd_ua_0 (µA at 250 ps lag)
+     - 5.17
+     - 7.12
+     - 5.02
+     - 7.94
+     - 9.55
+     - 3.98
+   * - pump.pfd_flat_pct
+     - +11.9
+     - −5.2
+     - +6.9
+     - +4.8
+     - +18.1
+     - +11.4
+   * - pump.trk_gm_ns
+     - 830
+     - 1048
+     - 980
+     - 1002
+     - 635
+     - 1358
+
+The PFD stage holds ±10% at three of the six crossings. It does not at ss_cold, ss_hot_rc_low and ff_cold_rc_high, where the worst point is at −0.84 V. The PFD current still follows the bias, which is referred to res_high_po, from 4.0 to 9.5 µA.
+

@@ -114,12 +114,12 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - The PFD stage behaves as a differential conductance of about 45 µS while it switches, so the PLL is a leaky integrator. At ss_hot the acquisition preset sat at 208 mV and the run still drifted 2.2 ps per half window after 1 µs.
      - high
      - The average PFD current at a fixed phase offset stays within ±10% of its zero-control value over ±0.84 V differential at every corner.
-     - pump.pfd_flat_pct at three corners (built): +210%, +254% and +184% at tt, ss_hot and ff_cold, not fixed (design note on steering gain); lock_corners.
+     - pump.pfd_flat_pct at three corners (built): +5.6%, +4.1% and +5.9% at tt, ss_hot and ff_cold on commit 5ed67b3, each source and sink steered between its output and a buffered dummy (design note on steering gain), met on the pump bench; lock_corners not run with it.
    * - F2
      - β is 0.28, 0.20 and 0.40 at tt, ss_hot and ff_cold, because the inj_g width comes from inverter delays. With the detector slope and Kvco the tracking gain spreads 2.6 to 1.
      - high
      - β held by the pulse itself, and the product of detector slope, Kvco and transconductance over β held within 0.75 to 1.33 of its tt value.
-     - inj.beta at three corners (built): 0.50, 0.36 and 0.58 on the 7.5 nH tank, not fixed. The product from inj.slope_mv_per_ps, osc.kvco_mhz_per_v, pump.trk_gm_ns and inj.beta is 2.85 and 0.81 times tt at ss_hot and ff_cold. track_bw once the model exists.
+     - inj.beta at three corners (built): 0.50, 0.36 and 0.58 on the 7.5 nH tank, not fixed. The transconductor's tails now follow a replica of the injection switch (pump.trk_gm_ns 992, 628 and 1438 nS on commit 8aad815). The product from osc.kvco_mhz_per_v, pump.trk_gm_ns and inj.beta is 1.02 and 0.90 times tt at ss_hot and ff_cold with det.slope_mv_per_ps, and 2.10 and 0.94 with inj.slope_mv_per_ps. track_bw once the model exists.
    * - F3
      - The strobe skew follows inverter delay and the sampler's lead does not, so benches/pulse.sp gave +3.4, +6.6 and −1.3 ps of offset at tt, ss_hot and ff_cold. At ff_cold tracking moved the detuning from 1.74 to 2.02 MHz, away from zero.
      - high

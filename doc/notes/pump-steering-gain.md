@@ -1,4 +1,4 @@
-# cpump: the PFD stage loses gain as the control moves from zero
+# cpump: the PFD stage lost gain as the control moved from zero
 
 ## Symptom
 
@@ -87,6 +87,88 @@ The top cascode that doubles as the enable switch came closest (+8.1% at tt, −
 
 ## Fix
 
-Not fixed yet. The schematic is unchanged. The PLL still locks, as a loop with a leaky integrator, with a static phase error at the PFD that grows with the control voltage. The whole-deck acquisition at tt therefore starts from a control placed near 4 GHz by the free-running measurement.
+The PFD stage no longer steers a sink between the two outputs. Each output has its own 110 µA PMOS source and its own sink (75 µA from nb and a cmfb-controlled trim of about 20 µA). Each is steered between its output and a dummy node, dum_p or dum_n, and only one pulse's worth of current reaches an output. The dummy is held at its output's voltage by a unity-gain buffer, so the steered node sits at the same level in both positions and no charge moves between the outputs. The static conductance of the sources and sinks reaches the outputs only for the share of the cycle that a pulse lasts.
 
-The cascoded steering above is the step to take once its loss of PFD gain and its slow settling are understood and removed. A keep-alive current of 1.5 µA per cascode restored only a little of the gain (4.91 µA at tt) and raised the conductance, so part of the loss has another cause, not found yet. Smaller cascodes cost headroom. After it, the tops set the remaining conductance at ss_hot, and a top cascode needs an enable path that does not move its gate.
+| part | devices | sizing |
+|---|---|---|
+| sources | M80, M101 | pfet W 176, L 4, 5.5 times the pb diode |
+| sinks | M81, M102 with trims M82, M103 | nfet W 60, L 4 from nb, trim W 3.36, L 1 from cmfb (eight times its diode) |
+| source switches | M83, M84, M104, M105 | pfet W 20, L 0.15 |
+| sink switches | M85, M86, M106, M107 | nfet_01v8_lvt W 5, L 0.15 |
+| enables | M87, M89, M108, M110 | pfet W 40 and nfet W 20, L 0.5 |
+| enable copies in the dummy path | M88, M90, M109, M111 | as the enables, gates tied on |
+| dummy buffers | M91 to M100, M112 to M121 | an nfet_01v8_lvt pair and a pfet_01v8_lvt pair in parallel, 120 µA tail each, lvt PMOS load on the NMOS half |
+| dummy capacitors | C5, C6 | 1 pF MIM each |
+
+The buffer has two halves because one input pair cannot cover 0.43 to 1.33 V on a 1.71 V supply. The NMOS half needs an lvt load: with pfet_01v8 W 4, L 1 the load took 1.1 V, its pair went into triode at an input of 1.3 V and the dummy sat 53 mV low. The tail current sets how far the dummy lags its output while it carries the pulse charge (about 6 µA at 250 ps of lag), and that lag, not the static offset, sets the flatness. The copy of each enable in the dummy path keeps the steered node at the same level in both positions, because the enable drops up to 0.4 V at the bottom of the range. The trims close the common-mode loop on the sink current, so that the charge of a source pulse and of a sink pulse are equal on average. A sink pulse carries about 16% more charge than a source pulse of the same current at tt (9.3 against 9.1 µA of average current through the enables with the feedback on time), so the sink is the smaller of the two.
+
+The pump group draws 880 µA at tt with the PFD idle, against 413 µA before (operating point of the pump bench deck on commit 7ea5fd9), mostly in the four buffer tails.
+
+### Figures
+
+`signoff sim signoff/risinj.toml pump --corner CORNER --samples 0` on the schematic, and `signoff sim benches/crossings.toml pump --corner ss_cold --samples 0` for ss, 1.71 V, −40 °C. The commit is that of the schematic.
+
+| commit | corner | current at zero control (µA) | at −0.84 V (µA) | at +0.84 V (µA) | worst deviation | equivalent conductance (µS) | gain at 100 ps against 250 ps | trk_gm (nS) | tracking leakage (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0836ab9 | tt | 6.40 | 19.87 | −6.77 | +210% | 16.0 | +7.5% | 982 | −1.21 |
+| 0836ab9 | ss_hot | 6.54 | 23.14 | −9.64 | +254% | 19.8 | +8.3% | 854 | −1.76 |
+| 0836ab9 | ff_cold | 6.58 | 18.71 | −5.42 | +184% | 14.4 | +8.8% | 1228 | −1.28 |
+| fe747e8 | tt | 5.98 | 6.28 | 5.83 | +7.4% | 1.06 | +1.2% | 982 | +2.04 |
+| fe747e8 | ss_hot | 6.20 | 6.48 | 5.63 | −9.2% | 0.73 | +2.7% | 855 | +4.96 |
+| fe747e8 | ff_cold | 6.13 | 6.53 | 6.09 | +6.6% | 0.93 | +0.6% | 1228 | +1.52 |
+| fe747e8 | ss_cold | 5.02 | 5.81 | 4.22 | −16.0% | 0.96 | +2.5% | 866 | +2.76 |
+| 7ea5fd9 | tt | 6.01 | 6.30 | 6.01 | +4.8% | 0.65 | +1.6% | 982 | +1.81 |
+| 7ea5fd9 | ss_hot | 6.20 | 6.56 | 5.90 | +5.8% | 0.56 | +2.7% | 855 | −3.65 |
+| 7ea5fd9 | ff_cold | 6.13 | 6.49 | 6.16 | +5.9% | 0.67 | +0.0% | 1228 | +1.56 |
+| 7ea5fd9 | ss_cold | 5.01 | 5.66 | 4.44 | +12.9% | 0.77 | +2.4% | 866 | +1.95 |
+| 5ed67b3 | tt | 6.17 | 6.41 | 6.34 | +5.6% | 0.82 | +0.7% | 992 | +1.78 |
+| 5ed67b3 | ss_hot | 6.44 | 6.60 | 6.20 | +4.1% | 0.63 | +2.2% | 628 | −3.55 |
+| 5ed67b3 | ff_cold | 6.30 | 6.66 | 6.50 | +5.9% | 0.88 | −0.9% | 1438 | +1.52 |
+| 5ed67b3 | ss_cold | 5.17 | 5.78 | 4.78 | +11.9% | 0.73 | +1.3% | 830 | +2.25 |
+
+Commit 8aad815 changes only the transconductor's tail bias and gives the same PFD figures as 7ea5fd9 at every corner (design note on the tracking transconductance). Commit 5ed67b3 is the stage as it stands. It is within ±10% at tt, ss_hot and ff_cold, the gain near zero phase error is within 2.2% of the gain at 250 ps, and the PFD gain is 2 to 4% below that of the steering stage it replaces. At the ss_cold crossing, which is outside the sign-off corners, the deviation is +11.9%.
+
+The tracking leakage printed at ss_hot is not a steady leakage. The bench averages two cycles after one cycle of settling, and the buffers' input gates couple their settling into the outputs. On the ss_hot deck of commit fe747e8, with the control held at +0.84 V in tracking, the current into the held control was −4.2, −2.3, −2.1 and −1.9 nA averaged over the cycle ending at 13, 33, 49 and 101 ns, against −1.76 nA for the old stage at 101 ns. With the buffer inputs driven from a copy of the outputs by a controlled source (a test only), the same deck gave −1.75 nA at 13 ns.
+
+### Common mode with the feedback on time
+
+The pump bench holds the differential control and so hides a slow common-mode drift. A plain deck checks it: the pump bench's sources and loads with the control free, the feedback clock on time, and pump_en rising at 60 ns. It gives the differential step and the common-mode extremes over the 40 ns after enable, and the common mode averaged over 380 to 400 ns.
+
+| commit | corner | differential step (mV) | common mode min and max (V) | common mode at 400 ns (V) | vcm (V) |
+|---|---|---|---|---|---|
+| 0836ab9 | tt | +7.9 / −5.2 | 0.13 / 0.95 | 0.891 | 0.898 |
+| 8aad815 | tt | +1.1 / −0.3 | 0.80 / 0.93 | 0.728, still falling | 0.898 |
+| 5ed67b3 | tt | +1.0 / −0.4 | 0.85 / 0.94 | 0.877 | 0.898 |
+| 5ed67b3 | ss_hot | +1.2 / −0.2 | 0.79 / 0.87 | 0.819 | 0.854 |
+| 5ed67b3 | ff_cold | +0.7 / −0.5 | 0.92 / 1.00 | 0.965 | 0.943 |
+
+With the sink at 90 µA and the trim at 10 µA (8aad815) the trim could not take away enough sink current, because it acts only while a sink is steered to its output. With the feedback on time that is one reset pulse in a cycle (about 9% of it). Moving the trim to the outputs with its own 2.5 or 10 µA source (full duty) held the common mode within 78 and 23 mV at tt but raised the worst deviation to +5.1% and +8.4% there. The sink at 75 µA with the trim at eight times its diode keeps the trim on the steered node and centres it. The common mode then sits 21 and 35 mV below vcm at tt and ss_hot and 22 mV above it at ff_cold.
+
+### Variants tried on the way
+
+Each variant was a copy of the pump bench's netlist with the stage changed, run by benches/pump.py on the deck of the corner named (tt unless stated), with the other cells of commit 0836ab9. The first variant had switches W 10 (PMOS) and W 5 (NMOS), enables W 20 and W 10 and 10 µA buffer tails with pfet_01v8 loads.
+
+| variant | worst deviation | result |
+|---|---|---|
+| first variant | −19.2% at tt | the dummies were 118 mV low and 76 mV high at +0.84 V |
+| source switches W 20, enables W 40 and W 20 | −13.4% at tt | |
+| as above, 30 µA tails | −15.0% at tt | the NMOS half's load was in triode at 1.3 V |
+| lvt load W 24 on the NMOS half, pairs W 20 | +7.9% at tt, −12.4% at ss_hot, +6.7% at ff_cold | |
+| as above, 60 µA tails | +7.4%, −9.2%, +6.6% | drawn as fe747e8 |
+| sources L 1 (a quarter of the drain capacitance) | +13.8% at tt | the trim could not balance the sources, common mode at 1.09 V; not kept |
+| switches W 40 and W 10, enables W 80 and W 40 | −14.1% at ss_hot | more capacitance on the steered node |
+| enables L 1 | +26.5% at ss_hot | |
+| lvt pfet switches | no run | pfet_01v8_lvt has no model bin at L 0.15 |
+| series switches at the sources and sinks, off in tracking | −12.9% at ss_hot, 13 nA tracking leakage at tt | not kept |
+| park switches from the enable nodes to the dummy in tracking | −10.0% at ss_hot, 15 to 17 nA tracking leakage | the park switch could not hold the node against the pulse current; not kept |
+| 120 µA tails, pairs W 40 | +6.8% at ss_hot | |
+| lvt sink switches | −8.2% at ss_hot | |
+| both of the above | +4.9%, +5.8%, +5.9% at tt, ss_hot, ff_cold, +12.9% at ss_cold | drawn as 7ea5fd9 |
+| trim (W 0.42) and a 2.5 µA source on each output, enabled in PFD mode, sink 100 µA | +5.1% at tt | common mode 78 mV low with the feedback on time |
+| the same at 10 µA (trim W 1.68) | +8.4% at tt | common mode 23 mV low |
+| 5 µA at the outputs, sink 95 µA, CMFB tail doubled | +15.4% at tt | common mode 114 mV low; not kept |
+| sink 80 µA, trim W 3.36 on the steered node | +6.0% at tt | common mode still falling at 400 ns |
+| sink 65 µA, trim W 3.36 | +6.1% at tt, +3.7% at ss_hot | common mode within 2 mV at tt, PFD current 5.56 µA at tt |
+| source 110 µA, sink 75 µA, trim W 3.36 | +5.6%, +4.1%, +5.9% at tt, ss_hot, ff_cold, +11.9% at ss_cold | drawn as 5ed67b3 |
+
+What limits the flatness now is the buffers' lag at the ends of the range, where only one half of each buffer works, and the gap at each switch crossing, during which the source or sink draws on its own node. Both are of the order of 1 fC in a pulse charge of 25 fC.

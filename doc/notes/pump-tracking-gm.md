@@ -23,16 +23,40 @@ Two other routes were checked on a copy of the netlist (DC, control held at zero
 
 ## Fix
 
-Not fixed yet. Every bias on this chip is referred to res_high_po or to a device's own mobility and temperature, and each moves the transconductance by more than 8% in the same direction (low at ss_hot, high at ff_cold). The route left is the one named in the architecture's revision (change 1): a transconductance that follows β through a replica of the injection switch, so that the product, not each factor, is held.
+The route named in the architecture's revision (change 1) is now drawn: the transconductance follows the injection switch's conductance, so that the product of slope, Kvco and transconductance over β is held rather than each factor.
+
+The tail legs M21, M22 and M24 take their gate (vbp_t) from a constant-gm cell inside cpump instead of vbp. The cell is a 4:1 NMOS pair in weak inversion (M122, M123) with M123's source resistance made of two replicas of the injection switch in series (nfet_01v8_lvt, W 0.42, L 0.15, gate at vdd, M124 and M125), a PMOS mirror (M126, M127, W 5.4, L 1) and its own start-up (M128 to M130). Its current is about n·Vt·ln 4 over the replica's resistance, so the pair's transconductance goes as the replica's conductance and the temperature largely cancels.
+
+The switch and the replica were measured on their own (operating point, 10 mV across, gate at the corner's vdd):
+
+| device | tt (mS) | ss_hot | ff_cold |
+|---|---|---|---|
+| injection switch, W 14, source at 0.67 V | 9.63 | 5.02 (0.52) | 16.63 (1.73) |
+| replica, W 0.42, source at vss | 0.475 | 0.281 (0.59) | 0.703 (1.48) |
+
+The replica's source sits at vss and not at the tank's common mode, so it follows the switch only in part.
+
+`signoff sim signoff/risinj.toml pump --corner CORNER --samples 0` on commit 8aad815 (schematic) gives 991.5, 628.2 and 1438 nS at tt, ss_hot and ff_cold (0.634 and 1.450 of tt), and `signoff sim benches/crossings.toml pump --corner ss_cold --samples 0` gives 830.2 nS. The tracking leakage as a timing offset is +0.11, −0.35 and +0.07 ps (the ss_hot figure includes the settling of the PFD stage's buffers, design note on steering gain).
+
+With the other factors as listed in signoff/pending (Kvco 149.7, 153.1 and 145.6 MHz/V, β 0.50, 0.36 and 0.58), the product against tt becomes:
+
+| slope used | ss_hot before | ss_hot now | ff_cold before | ff_cold now |
+|---|---|---|---|---|
+| det bench (−15.4, +17.5, −11.4 mV/ps, magnitudes) | 1.40 | 1.02 | 0.77 | 0.90 |
+| held voltage on the injected tank (−4.66, −10.89, −3.61 mV/ps) | 2.85 | 2.10 | 0.81 | 0.94 |
+
+With the det bench's slope the product is inside 0.75 to 1.33 at both corners. With the slope read on the injected tank it is not at ss_hot, where the slope itself spreads 2.3 to 1. These products combine figures of different commits and are arithmetic, not a run. The det bench at tt on commit 8aad815 still gives 1.899 ps of offset (−0.016 ps from the pump).
 
 ## Leakage in tracking
 
 With the pump enabled in tracking mode, zero tracking input and the control held at 0 and ±0.84 V, the worst differential current into the control is small against the tracking current. The timing offset is the leakage over gm × 16.5 mV/ps.
 
-| corner | leakage (nA) | timing offset (ps) |
-|---|---|---|
-| tt | −1.21 | −0.07 |
-| ss_hot | −1.76 | −0.13 |
-| ff_cold | −1.28 | −0.06 |
+| corner | leakage, 0836ab9 (nA) | timing offset (ps) | leakage, 8aad815 (nA) | timing offset (ps) |
+|---|---|---|---|---|
+| tt | −1.21 | −0.07 | +1.81 | +0.11 |
+| ss_hot | −1.76 | −0.13 | −3.65 | −0.35 |
+| ff_cold | −1.28 | −0.06 | +1.57 | +0.07 |
+
+The 8aad815 figure at ss_hot is read two cycles after one cycle of settling and includes the settling of the PFD stage's buffers. After 100 ns the same deck gives about −1.9 nA (design note on steering gain).
 
 The kit's models carry no mismatch of junction leakage between the two sides, so only the part that follows the control voltage appears here.
