@@ -126,9 +126,28 @@ The pump group draws 880 µA at tt with the PFD idle, against 413 µA before (op
 | 5ed67b3 | ff_cold | 6.30 | 6.66 | 6.50 | +5.9% | 0.88 | −0.9% | 1438 | +1.52 |
 | 5ed67b3 | ss_cold | 5.17 | 5.78 | 4.78 | +11.9% | 0.73 | +1.3% | 830 | +2.25 |
 
-Commit 8aad815 changes only the transconductor's tail bias and gives the same PFD figures as 7ea5fd9 at every corner (design note on the tracking transconductance). Commit 5ed67b3 is the stage as it stands. It is within ±10% at tt, ss_hot and ff_cold, the gain near zero phase error is within 2.2% of the gain at 250 ps, and the PFD gain is 2 to 4% below that of the steering stage it replaces. At the ss_cold crossing, which is outside the sign-off corners, the deviation is +11.9%.
+Commit 8aad815 changes only the transconductor's tail bias and gives the same PFD figures as 7ea5fd9 at every corner (design note on the tracking transconductance). Commit 5ed67b3 is the stage as it stands. On the pump bench it is within ±10% at tt, ss_hot and ff_cold, the gain near zero phase error is within 2.2% of the gain at 250 ps, and the PFD gain is 2 to 4% below that of the steering stage it replaces. Once its common mode has settled it is not within ±10% at ss_hot (see Settling below). At the ss_cold crossing, which is outside the sign-off corners, the deviation is +11.9%.
 
 The tracking leakage printed at ss_hot is not a steady leakage. The bench averages two cycles after one cycle of settling, and the buffers' input gates couple their settling into the outputs. On the ss_hot deck of commit fe747e8, with the control held at +0.84 V in tracking, the current into the held control was −4.2, −2.3, −2.1 and −1.9 nA averaged over the cycle ending at 13, 33, 49 and 101 ns, against −1.76 nA for the old stage at 101 ns. With the buffer inputs driven from a copy of the outputs by a controlled source (a test only), the same deck gave −1.75 nA at 13 ns.
+
+### Settling
+
+The pump bench reads each PFD point after two cycles of settling, which was enough for the old stage. The new stage's common mode settles over about 400 ns, because its feedback acts only while a sink is steered to its output, and the PFD current moves with it. A deck made from the bench's own deck on commit 5ed67b3 held each control point at 250 ps of lag for up to 800 ns and averaged single cycles:
+
+| corner | control (V) | current after 41 ns (µA) | after 401 ns (µA) | after 797 ns (µA) | common mode after 401 ns (V) | vcm (V) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 6.21 | 6.28 | | 0.915 | 0.898 |
+| tt | −0.84 | 6.48 | 6.70 | | 1.006 | 0.898 |
+| tt | +0.84 | 6.44 | 6.61 | | 0.992 | 0.898 |
+| ss_hot | 0 | 6.47 | 6.51 | 6.52 | 0.863 | 0.854 |
+| ss_hot | −0.84 | 6.67 | 7.20 | 7.30 | 0.974 | 0.854 |
+| ss_hot | +0.42 | | 7.18 | | 0.949 | 0.854 |
+| ss_hot | +0.84 | | 6.16 | | 0.945 | 0.854 |
+| ff_cold | 0 | 6.35 | 6.49 | | 0.973 | 0.943 |
+| ff_cold | −0.84 | 6.75 | 6.99 | | 1.039 | 0.943 |
+| ff_cold | +0.84 | 6.62 | 6.90 | | 1.036 | 0.943 |
+
+Settled, the worst deviation is +6.8% at tt (−0.84 V), +7.7% at ff_cold (−0.84 V) and +11.9% at ss_hot (−0.84 V, 797 ns). At ss_hot the stage is therefore outside ±10% at −0.84 V and at +0.42 V (+10.3% after 401 ns). With the control held at ±0.84 V the common mode rises 90 to 120 mV above vcm, because the trims cannot take away enough sink current within the pulses. A stronger common-mode loop (sink 55 µA, CMFB tail doubled, trim W 3.36) held the common mode at 0.956 V at ss_hot and −0.84 V, but the current there rose to 7.37 against 6.50 µA at zero control (+13.4%), so the common mode is not the whole cause. It was not drawn.
 
 ### Common mode with the feedback on time
 
@@ -167,6 +186,7 @@ Each variant was a copy of the pump bench's netlist with the stage changed, run 
 | trim (W 0.42) and a 2.5 µA source on each output, enabled in PFD mode, sink 100 µA | +5.1% at tt | common mode 78 mV low with the feedback on time |
 | the same at 10 µA (trim W 1.68) | +8.4% at tt | common mode 23 mV low |
 | 5 µA at the outputs, sink 95 µA, CMFB tail doubled | +15.4% at tt | common mode 114 mV low; not kept |
+| sink 80 µA, trim W 3.36 in two fingers | no run | ngspice stops in the BSIM4 parameter check (Dsub negative) for fingers of 1.68 µm at L 1, so the trim is one finger |
 | sink 80 µA, trim W 3.36 on the steered node | +6.0% at tt | common mode still falling at 400 ns |
 | sink 65 µA, trim W 3.36 | +6.1% at tt, +3.7% at ss_hot | common mode within 2 mV at tt, PFD current 5.56 µA at tt |
 | source 110 µA, sink 75 µA, trim W 3.36 | +5.6%, +4.1%, +5.9% at tt, ss_hot, ff_cold, +11.9% at ss_cold | drawn as 5ed67b3 |
