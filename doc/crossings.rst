@@ -186,5 +186,5 @@ The bias start-up, the PFD stage and the transconductor's tail bias were redrawn
      - 635
      - 1358
 
-The PFD stage holds ±10% at three of the six crossings. It does not at ss_cold, ss_hot_rc_low and ff_cold_rc_high, where the worst point is at −0.84 V. The PFD current still follows the bias, which is referred to res_high_po, from 4.0 to 9.5 µA.
+The PFD stage holds ±10% at three of the six crossings. It does not at ss_cold, ss_hot_rc_low and ff_cold_rc_high, where the worst point is at −0.84 V. The PFD current still follows the bias, which is referred to res_high_po, from 4.0 to 9.5 µA. Commit 8f5394c adds a full-duty common-mode trim. At ss_cold it gives 5.21 µA, +13.4% and 830 nS. The other crossings were not run again on it.
 

@@ -114,7 +114,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - The PFD stage behaves as a differential conductance of about 45 µS while it switches, so the PLL is a leaky integrator. At ss_hot the acquisition preset sat at 208 mV and the run still drifted 2.2 ps per half window after 1 µs.
      - high
      - The average PFD current at a fixed phase offset stays within ±10% of its zero-control value over ±0.84 V differential at every corner.
-     - pump.pfd_flat_pct at three corners (built): +5.6%, +4.1% and +5.9% at tt, ss_hot and ff_cold on commit 5ed67b3, each source and sink steered between its output and a buffered dummy (design note on steering gain). The bench reads before the common mode settles. Settled, +6.8%, +11.9% and +7.7%, so not met at ss_hot. lock_corners not run with it.
+     - pump.pfd_flat_pct at three corners (built): +6.2%, −6.4% and +7.5% at tt, ss_hot and ff_cold on commit 8f5394c, each source and sink steered between its output and a buffered dummy (design note on steering gain), and +6.8%, +6.9% and +7.8% once the common mode has settled; met on the pump bench. lock_corners not run with it.
    * - F2
      - β is 0.28, 0.20 and 0.40 at tt, ss_hot and ff_cold, because the inj_g width comes from inverter delays. With the detector slope and Kvco the tracking gain spreads 2.6 to 1.
      - high

@@ -48,7 +48,7 @@ Further figures of the same run:
 | tracking transconductance (nS) | 982 | 854 | 1228 |
 | tracking leakage as a timing offset (ps) | −0.07 | −0.13 | −0.06 |
 
-The bias start-up, the PFD stage and the transconductor's tail bias were redrawn after that run. On commit 5ed67b3 the pump bench gives 6.17, 6.44 and 6.30 µA at 250 ps lag, a worst deviation of +5.6%, +4.1% and +5.9% over ±0.84 V and a tracking transconductance of 992, 628 and 1438 nS at tt, ss_hot and ff_cold. Once the common mode has settled the worst deviation is +6.8%, +11.9% and +7.7% (design note on steering gain).
+The bias start-up, the PFD stage and the transconductor's tail bias were redrawn after that run. On commit 8f5394c the pump bench gives 6.20, 6.47 and 6.35 µA at 250 ps lag, a worst deviation of +6.2%, −6.4% and +7.5% over ±0.84 V and a tracking transconductance of 992, 628 and 1438 nS at tt, ss_hot and ff_cold. Once the common mode has settled the worst deviation is +6.8%, +6.9% and +7.8% (design note on steering gain).
 
 The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room. The positive detector slope at ss_hot is a polarity latch that takes the wrong state there.
 

@@ -12,4 +12,4 @@ The bias cell, not the pump, stops there. In the operating point of that deck th
 
 M7 now injects from vdd into the vbn diode (drain on vdd, W 1, L 1), so it can no longer hold vbp at vbn. The kick raises vbn above M6's threshold, M6 pulls su down and the cell settles in its working state. On the bias-only deck the vbn diode then carries 17.4 µA at ss_cold and 20.9, 21.1 and 21.6 µA at tt, ss_hot and ff_cold, with su at 12 to 19 mV.
 
-With this fix and the PFD stage of the design note on steering gain, the crossing run on commit 5ed67b3 gives 5.17 µA at 250 ps lag and zero control (84% of tt), 2.10 µA at 100 ps, a worst deviation of +11.9% over ±0.84 V and 830 nS of tracking transconductance (84% of tt, with the tails from the switch replica). Before the tails were moved (commit 7ea5fd9) the transconductance there was 866 nS.
+With this fix and the PFD stage of the design note on steering gain, the crossing run on commit 5ed67b3 gives 5.17 µA at 250 ps lag and zero control (84% of tt), 2.10 µA at 100 ps, a worst deviation of +11.9% over ±0.84 V and 830 nS of tracking transconductance (84% of tt, with the tails from the switch replica). Before the tails were moved (commit 7ea5fd9) the transconductance there was 866 nS. On commit 8f5394c, with the full-duty common-mode trim, the crossing gives 5.21 µA (84% of tt), a worst deviation of +13.4% and 830 nS.

@@ -99,10 +99,11 @@ The PFD stage no longer steers a sink between the two outputs. Each output has i
 | enable copies in the dummy path | M88, M90, M109, M111 | as the enables, gates tied on |
 | dummy buffers | M91 to M100, M112 to M121 | an nfet_01v8_lvt pair and a pfet_01v8_lvt pair in parallel, 120 µA tail each, lvt PMOS load on the NMOS half |
 | dummy capacitors | C5, C6 | 1 pF MIM each |
+| full-duty common-mode trim | M131 to M138 | on each output, nfet W 0.84, L 1 from cmfb (5 µA nominal) against a pfet W 8, L 4 from pb, both enabled in PFD mode |
 
-The buffer has two halves because one input pair cannot cover 0.43 to 1.33 V on a 1.71 V supply. The NMOS half needs an lvt load: with pfet_01v8 W 4, L 1 the load took 1.1 V, its pair went into triode at an input of 1.3 V and the dummy sat 53 mV low. The tail current sets how far the dummy lags its output while it carries the pulse charge (about 6 µA at 250 ps of lag), and that lag, not the static offset, sets the flatness. The copy of each enable in the dummy path keeps the steered node at the same level in both positions, because the enable drops up to 0.4 V at the bottom of the range. The trims close the common-mode loop on the sink current, so that the charge of a source pulse and of a sink pulse are equal on average. A sink pulse carries about 16% more charge than a source pulse of the same current at tt (9.3 against 9.1 µA of average current through the enables with the feedback on time), so the sink is the smaller of the two.
+The buffer has two halves because one input pair cannot cover 0.43 to 1.33 V on a 1.71 V supply. The NMOS half needs an lvt load: with pfet_01v8 W 4, L 1 the load took 1.1 V, its pair went into triode at an input of 1.3 V and the dummy sat 53 mV low. The tail current sets how far the dummy lags its output while it carries the pulse charge (about 6 µA at 250 ps of lag), and that lag, not the static offset, sets the flatness. The copy of each enable in the dummy path keeps the steered node at the same level in both positions, because the enable drops up to 0.4 V at the bottom of the range. The steered trims close the common-mode loop on the sink current, so that the charge of a source pulse and of a sink pulse are equal on average. A sink pulse carries about 16% more charge than a source pulse of the same current at tt (9.3 against 9.1 µA of average current through the enables with the feedback on time), so the sink is the smaller of the two. The steered trims act only while a pulse lasts, so a small trim on each output at full duty is added. It holds the common mode within about 60 mV at the ends of the range, and its 5 µA adds little output conductance.
 
-The pump group draws 880 µA at tt with the PFD idle, against 413 µA before (operating point of the pump bench deck on commit 7ea5fd9), mostly in the four buffer tails.
+The pump group draws 880 µA at tt with the PFD idle on commit 5ed67b3, against 413 µA on 0836ab9 (operating point of the pump bench's deck with the clocks held), mostly in the four buffer tails.
 
 ### Figures
 
@@ -125,8 +126,12 @@ The pump group draws 880 µA at tt with the PFD idle, against 413 µA before (op
 | 5ed67b3 | ss_hot | 6.44 | 6.60 | 6.20 | +4.1% | 0.63 | +2.2% | 628 | −3.55 |
 | 5ed67b3 | ff_cold | 6.30 | 6.66 | 6.50 | +5.9% | 0.88 | −0.9% | 1438 | +1.52 |
 | 5ed67b3 | ss_cold | 5.17 | 5.78 | 4.78 | +11.9% | 0.73 | +1.3% | 830 | +2.25 |
+| 8f5394c | tt | 6.20 | 6.57 | 6.22 | +6.2% | 0.91 | +1.0% | 992 | +1.83 |
+| 8f5394c | ss_hot | 6.47 | 6.81 | 6.05 | −6.4% | 0.49 | +2.6% | 628 | −3.61 |
+| 8f5394c | ff_cold | 6.35 | 6.83 | 6.40 | +7.5% | 0.99 | −0.6% | 1438 | +1.55 |
+| 8f5394c | ss_cold | 5.21 | 5.91 | 4.75 | +13.4% | 0.83 | +1.9% | 830 | +2.37 |
 
-Commit 8aad815 changes only the transconductor's tail bias and gives the same PFD figures as 7ea5fd9 at every corner (design note on the tracking transconductance). Commit 5ed67b3 is the stage as it stands. On the pump bench it is within ±10% at tt, ss_hot and ff_cold, the gain near zero phase error is within 2.2% of the gain at 250 ps, and the PFD gain is 2 to 4% below that of the steering stage it replaces. Once its common mode has settled it is not within ±10% at ss_hot (see Settling below). At the ss_cold crossing, which is outside the sign-off corners, the deviation is +11.9%.
+Commit 8aad815 changes only the transconductor's tail bias and gives the same PFD figures as 7ea5fd9 at every corner (design note on the tracking transconductance). Commit 8f5394c is the stage as it stands. It is within ±10% at tt, ss_hot and ff_cold, on the pump bench and once its common mode has settled (see Settling below). The gain near zero phase error is within 2.6% of the gain at 250 ps, and the PFD gain is 2 to 4% below that of the steering stage it replaces. At the ss_cold crossing, which is outside the sign-off corners, the deviation is +13.4%. Commit 5ed67b3 met the limit on the pump bench but not at ss_hot once settled.
 
 The tracking leakage printed at ss_hot is not a steady leakage. The bench averages two cycles after one cycle of settling, and the buffers' input gates couple their settling into the outputs. On the ss_hot deck of commit fe747e8, with the control held at +0.84 V in tracking, the current into the held control was −4.2, −2.3, −2.1 and −1.9 nA averaged over the cycle ending at 13, 33, 49 and 101 ns, against −1.76 nA for the old stage at 101 ns. With the buffer inputs driven from a copy of the outputs by a controlled source (a test only), the same deck gave −1.75 nA at 13 ns.
 
@@ -147,7 +152,15 @@ The pump bench reads each PFD point after two cycles of settling, which was enou
 | ff_cold | −0.84 | 6.75 | 6.99 | | 1.039 | 0.943 |
 | ff_cold | +0.84 | 6.62 | 6.90 | | 1.036 | 0.943 |
 
-Settled, the worst deviation is +6.8% at tt (−0.84 V), +7.7% at ff_cold (−0.84 V) and +11.9% at ss_hot (−0.84 V, 797 ns). At ss_hot the stage is therefore outside ±10% at −0.84 V and at +0.42 V (+10.3% after 401 ns). With the control held at ±0.84 V the common mode rises 90 to 120 mV above vcm, because the trims cannot take away enough sink current within the pulses. A stronger common-mode loop (sink 55 µA, CMFB tail doubled, trim W 3.36) held the common mode at 0.956 V at ss_hot and −0.84 V, but the current there rose to 7.37 against 6.50 µA at zero control (+13.4%), so the common mode is not the whole cause. It was not drawn.
+Settled, the worst deviation of 5ed67b3 is +6.8% at tt (−0.84 V), +7.7% at ff_cold (−0.84 V) and +11.9% at ss_hot (−0.84 V, 797 ns), so at ss_hot it is outside ±10% at −0.84 V and at +0.42 V (+10.3% after 401 ns). With the control held at ±0.84 V the common mode rises 90 to 120 mV above vcm, because the trims cannot take away enough sink current within the pulses. A stronger common-mode loop (sink 55 µA, CMFB tail doubled, trim W 3.36) held the common mode at 0.956 V at ss_hot and −0.84 V, but the current there rose to 7.37 against 6.50 µA at zero control (+13.4%), so the common mode is not the whole cause. It was not drawn.
+
+A trim at full duty on each output, next to the steered trims, holds the common mode there. With 10 µA (trim W 1.68, source W 16) the deviation at ss_hot and −0.84 V settled at +9.1% and the bench read +8.2%, +8.2% and +9.2% at tt, ss_hot and ff_cold. With 5 µA (trim W 0.84, source W 8), drawn as 8f5394c, the same deck on a netlist equal to 8f5394c's gives after 401 ns:
+
+| corner | zero (µA) | −0.84 V | −0.42 V | +0.42 V | +0.84 V | worst | common mode at ±0.84 V (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 6.29 | 6.71 | 6.68 | 6.38 | 6.38 | +6.8% | 0.944 / 0.943 |
+| ss_hot | 6.54 | 6.99 | 6.67 | 6.91 | 6.17 | +6.9% | 0.917 / 0.907 |
+| ff_cold | 6.46 | 6.97 | 6.88 | 6.44 | 6.55 | +7.8% | 0.985 / 0.986 |
 
 ### Common mode with the feedback on time
 
@@ -160,12 +173,13 @@ The pump bench holds the differential control and so hides a slow common-mode dr
 | 5ed67b3 | tt | +1.0 / −0.4 | 0.85 / 0.94 | 0.877 | 0.898 |
 | 5ed67b3 | ss_hot | +1.2 / −0.2 | 0.79 / 0.87 | 0.819 | 0.854 |
 | 5ed67b3 | ff_cold | +0.7 / −0.5 | 0.92 / 1.00 | 0.965 | 0.943 |
+| 8f5394c | tt | +0.9 / −0.5 | 0.86 / 0.96 | 0.901 | 0.898 |
 
 With the sink at 90 µA and the trim at 10 µA (8aad815) the trim could not take away enough sink current, because it acts only while a sink is steered to its output. With the feedback on time that is one reset pulse in a cycle (about 9% of it). Moving the trim to the outputs with its own 2.5 or 10 µA source (full duty) held the common mode within 78 and 23 mV at tt but raised the worst deviation to +5.1% and +8.4% there. The sink at 75 µA with the trim at eight times its diode keeps the trim on the steered node and centres it. The common mode then sits 21 and 35 mV below vcm at tt and ss_hot and 22 mV above it at ff_cold.
 
 ### Variants tried on the way
 
-Each variant was a copy of the pump bench's netlist with the stage changed, run by benches/pump.py on the deck of the corner named (tt unless stated), with the other cells of commit 0836ab9. The first variant had switches W 10 (PMOS) and W 5 (NMOS), enables W 20 and W 10 and 10 µA buffer tails with pfet_01v8 loads.
+Each variant was a copy of the pump bench's netlist with the stage changed, run by benches/pump.py on the deck of the corner named (tt unless stated), with the other cells of commit 0836ab9 (from the ss_cold runs on, with the bias of fe747e8). The first variant had switches W 10 (PMOS) and W 5 (NMOS), enables W 20 and W 10 and 10 µA buffer tails with pfet_01v8 loads.
 
 | variant | worst deviation | result |
 |---|---|---|
@@ -190,5 +204,8 @@ Each variant was a copy of the pump bench's netlist with the stage changed, run 
 | sink 80 µA, trim W 3.36 on the steered node | +6.0% at tt | common mode still falling at 400 ns |
 | sink 65 µA, trim W 3.36 | +6.1% at tt, +3.7% at ss_hot | common mode within 2 mV at tt, PFD current 5.56 µA at tt |
 | source 110 µA, sink 75 µA, trim W 3.36 | +5.6%, +4.1%, +5.9% at tt, ss_hot, ff_cold, +11.9% at ss_cold | drawn as 5ed67b3 |
+| as above, sink 55 µA, CMFB tail doubled | +13.4% at ss_hot, settled | not kept |
+| as 5ed67b3, with a 10 µA trim at full duty on each output | +8.2%, +8.2%, +9.2%, settled +9.1% at ss_hot | not kept |
+| the same at 5 µA | settled +6.8%, +6.9%, +7.8% | drawn as 8f5394c |
 
-What limits the flatness now is the buffers' lag at the ends of the range, where only one half of each buffer works, and the gap at each switch crossing, during which the source or sink draws on its own node. Both are of the order of 1 fC in a pulse charge of 25 fC.
+On the bench's short reading, what limits the flatness is the buffers' lag at the ends of the range, where only one half of each buffer works, and the gap at each switch crossing, during which the source or sink draws on its own node. Both are of the order of 1 fC in a pulse charge of 25 fC. Settled, the common mode's rise at the ends of the range adds to them. The full-duty trim of 8f5394c limits that rise to about 60 mV, at the cost of some output conductance.
