@@ -15,7 +15,7 @@ from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 
 PERIOD = 4e-9
 START = 1e-9
-# the pfd averages are read before the pump's common mode settles (about 400 ns), which moves them by up to 3% at the
+# the pfd averages are read before the pump's common mode settles (about 400 ns), which moves them by up to 4% at the
 # ends of the range, and the tracking runs before its buffers settle (a few nA at 125 C)
 PFD_CYCLES = (2, 6)
 TRACK_CYCLES = (1, 2)

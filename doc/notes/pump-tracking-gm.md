@@ -45,7 +45,7 @@ With the other factors as listed in signoff/pending (Kvco 149.7, 153.1 and 145.6
 | det bench (−15.4, +17.5, −11.4 mV/ps, magnitudes) | 1.40 | 1.02 | 0.77 | 0.90 |
 | held voltage on the injected tank (−4.66, −10.89, −3.61 mV/ps) | 2.85 | 2.10 | 0.81 | 0.94 |
 
-With the det bench's slope the product is inside 0.75 to 1.33 at both corners. With the slope read on the injected tank it is not at ss_hot, where the slope itself spreads 2.3 to 1. These products combine figures of different commits and are arithmetic, not a run. The det bench at tt on commit 8aad815 still gives 1.899 ps of offset (−0.016 ps from the pump).
+With the det bench's slope the product is inside 0.75 to 1.33 at both corners. With the slope read on the injected tank it is not at ss_hot, where the slope itself spreads 2.3 to 1. These products combine figures of different commits and are arithmetic, not a run. The det bench at tt on commit 8aad815 still gives 1.899 ps of offset (−0.016 ps from the pump), and on commit 8f5394c 1.899 ps at tt and 0.606 ps at ss_hot (`signoff sim signoff/risinj.toml det --corner CORNER --samples 0`).
 
 ## Leakage in tracking
 
