@@ -48,6 +48,8 @@ Further figures of the same run:
 | tracking transconductance (nS) | 982 | 854 | 1228 |
 | tracking leakage as a timing offset (ps) | −0.07 | −0.13 | −0.06 |
 
+The bias start-up, the PFD stage and the transconductor's tail bias were redrawn after that run. On commit 8f5394c the pump bench gives 6.20, 6.47 and 6.35 µA at 250 ps lag, a worst deviation of +6.2%, −6.4% and +7.5% over ±0.84 V and a tracking transconductance of 992, 628 and 1438 nS at tt, ss_hot and ff_cold. Once the common mode has settled the worst deviation is +6.8%, +6.9% and +7.8% (design note on steering gain).
+
 The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room. The detector rows come from a later commit than the rest, after the polarity capture was moved and the detector bench began to take its tank from the real oscillator. At ff_cold that tank's common mode (0.506 V) moves the detector's null to about −11 ps, outside the bench's pump sweep (design note on the det bench tank level).
 
 ngspice is noiseless in transient, so none of these runs says anything about random jitter. The lock bench's timing errors are deterministic phase errors of the loop.
