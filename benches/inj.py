@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, pulse_centres  # noqa: E402
-from risinj.injection import InjectionError, between_rates, cycle_errors, spur_at_offsets, beta  # noqa: E402
+from risinj.injection import InjectionError, between_rates, beta, cycle_errors, next_point, spur_at_offsets  # noqa: E402
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
@@ -52,9 +52,11 @@ STEP_CYCLES = 5
 REF_STEP = 20e-12
 OFFSET = 3e-12
 TRACK_LIMIT = 0.42
+EXTEND_STEP = 2e6
+EXTEND_RUNS = 3
 
 FREE_PROBES = ["v(tank_p)", "v(tank_n)", "v(trk)"]
-LOCK_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)", "v(vs_p)", "v(vs_n)", "v(out_p)", "v(out_n)"]
+LOCK_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)", "v(vs_p)", "v(vs_n)", "v(out_p)", "v(out_n)", "v(pol)"]
 
 
 class BenchError(Exception):
@@ -246,6 +248,11 @@ def locked_figures(wave, vdd, steps):
         inside = (time_axis >= begin + 0.1 * REF_PERIOD) & (time_axis <= begin + 0.9 * REF_PERIOD)
         held.append(np.trapezoid(diff[inside], time_axis[inside]) / np.ptp(time_axis[inside]))
 
+    inside = (time_axis >= centres[SETTLE_CYCLES]) & (time_axis <= centres[SETTLE_CYCLES + FFT_CYCLES - 1])
+    high = wave["v(pol)"][inside] > vdd / 2
+    if high.any() and not high.all():
+        raise BenchError("pol changes within the spectrum window")
+
     steady = errors[window]
     if np.ptp(steady) > WINDOW_DRIFT:
         raise BenchError(f"not locked: the timing error moves {np.ptp(steady) * 1e12:.2f} ps over the spectrum window")
@@ -253,7 +260,7 @@ def locked_figures(wave, vdd, steps):
     spectrum = spur(time_axis, wave["v(out_p)"] - wave["v(out_n)"], start, REF_PERIOD, FFT_CYCLES, TARGET)
     figures = {"offset": float(np.mean(steady)), "detune": -float(np.mean(rates[window])) * TARGET,
                "held": float(np.mean(held)), "spur": spectrum["spur_dbc"],
-               "upper": spectrum["upper_dbc"], "lower": spectrum["lower_dbc"]}
+               "upper": spectrum["upper_dbc"], "lower": spectrum["lower_dbc"], "pol": int(high[0])}
     if steps:
         first = SETTLE_CYCLES + FFT_CYCLES
         figures["beta_up"] = beta(errors[first:first + STEP_CYCLES], figures["offset"])
@@ -261,6 +268,17 @@ def locked_figures(wave, vdd, steps):
         figures["step_error"] = errors[first] - figures["offset"]
     figures["drift"] = np.ptp(steady)
     return figures
+
+
+def same_state(points, centre):
+    """The run of points around centre whose pol reads the centre's lock state."""
+    index = next(k for k, point in enumerate(points) if point is centre)
+    low = high = index
+    while low > 0 and points[low - 1]["pol"] == centre["pol"]:
+        low -= 1
+    while high < len(points) - 1 and points[high + 1]["pol"] == centre["pol"]:
+        high += 1
+    return points[low:high + 1]
 
 
 def main():
@@ -364,20 +382,57 @@ def main():
         cpu += run_all(jobs, folder)
 
         points = []
-        for index in range(len(controls)):
-            wave = read(f"lock{index}")
-            figures = locked_figures(wave, vdd, index == 1)
+        for index, detune in enumerate(DETUNE):
+            figures = locked_figures(read(f"lock{index}"), vdd, index == 1)
+            figures["target"] = detune
             points.append(figures)
+        centre = points[1]
 
-        offsets = np.array([point["offset"] for point in points])
-        helds = np.array([point["held"] for point in points])
+        # more points toward a held-voltage target that the four do not reach, until the
+        # oscillator leaves lock or the control its tracking limits
+        stopped = ""
+        for extra in range(EXTEND_RUNS):
+            same = same_state(points, centre)
+            if len(same) < 2:
+                break
+            offsets = np.array([point["offset"] for point in same])
+            helds = np.array([point["held"] for point in same])
+            slope = np.polyfit(offsets, helds, 1)[0]
+            detune = next_point([point["target"] for point in same], helds, slope, OFFSET, EXTEND_STEP)
+            if detune is None:
+                break
+            beyond = [point["target"] for point in points if point["pol"] != centre["pol"]
+                      and min(detune, centre["target"]) <= point["target"] <= max(detune, centre["target"])]
+            if beyond:
+                stopped = f"; pol reads the other lock state at {beyond[0] / 1e6:+.1f} MHz"
+                break
+            control = centre_control + detune / kvco
+            if abs(control) > TRACK_LIMIT:
+                stopped = f"; at {detune / 1e6:+.1f} MHz the control leaves the tracking limits"
+                break
+            name = f"extra{extra}"
+            cpu += run_all([locked(name, control, SETTLE_CYCLES + FFT_CYCLES, False)], folder)
+            try:
+                figures = locked_figures(read(name), vdd, False)
+            except BenchError as error:
+                stopped = f"; at {detune / 1e6:+.1f} MHz {error}"
+                break
+            figures["target"] = detune
+            points = sorted(points + [figures], key=lambda point: point["target"])
+
+        # a point where pol reads the other state has the tracking sign reversed, so the loop
+        # cannot rest there and the point is left out of the slope and the targets
+        same = same_state(points, centre)
+        if len(same) < 2:
+            raise BenchError(f"pol differs from the centre's at {len(points) - len(same)} of {len(points)} points")
+        offsets = np.array([point["offset"] for point in same])
+        helds = np.array([point["held"] for point in same])
         slope = np.polyfit(offsets, helds, 1)[0]
-        pull = np.polyfit(offsets * 1e12, [point["detune"] / 1e6 for point in points], 1)[0]
+        pull = np.polyfit(offsets * 1e12, [point["detune"] / 1e6 for point in same], 1)[0]
     except (BenchError, WaveError, DetectorError, InjectionError, SpectrumError, OSError) as error:
         print(f"inj bench: {error}", file=sys.stderr)
         sys.exit(1)
 
-    centre = points[1]
     report = {
         "beta": 0.5 * (centre["beta_up"] + centre["beta_down"]),
         "beta_up": centre["beta_up"],
@@ -396,19 +451,20 @@ def main():
         report[f"held{index}_mv"] = point["held"] * 1e3
         report[f"spur{index}_dbc"] = point["spur"]
         report[f"drift{index}_ps"] = point["drift"] * 1e12
+        report[f"pol{index}"] = point["pol"]
     report["cpu_s"] = cpu
 
     # every other figure is printed first, so a spur that cannot be placed still leaves them
     try:
-        worst = spur_at_offsets(helds, [point["spur"] for point in points], slope, OFFSET)
+        worst = spur_at_offsets(helds, [point["spur"] for point in same], slope, OFFSET)
     except InjectionError as error:
         worst = None
-        failure = str(error)
+        failure = str(error) + stopped
     if worst is not None:
         report = {"spur_dbc": worst["worst"], "spur_plus3_dbc": worst["plus"],
                   "spur_minus3_dbc": worst["minus"], **report}
     for key, value in report.items():
-        print(f"{key} = {value}" if key in ("band", "probe_runs") else f"{key} = {value:.4g}")
+        print(f"{key} = {value}" if key in ("band", "probe_runs") or key.startswith("pol") else f"{key} = {value:.4g}")
     if worst is None:
         print(f"inj bench: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.injection import InjectionError, beta, between_rates, cycle_errors, spur_at_offsets  # noqa: E402
+from risinj.injection import InjectionError, beta, between_rates, cycle_errors, next_point, spur_at_offsets  # noqa: E402
 
 REF = 4e-9
 F0 = 4e9
@@ -87,3 +87,33 @@ def test_rates_between_pulses(detune):
     tank = np.sin(2 * np.pi * (F0 + detune) * time)
     rates = between_rates(time, tank, centres, 0.5 / F0)
     assert -rates * F0 == pytest.approx(np.full(4, detune), rel=0.01)
+
+
+def test_next_point_none_when_both_targets_are_reached():
+    assert next_point([-1e6, 0.0, 1e6], HELD, SLOPE, 3e-12, 2e6) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_point_toward_the_missing_target(order):
+    # held from -110 to -12 mV; +3 ps wants -45 mV (reached), -3 ps wants +45 mV (beyond the high end)
+    detunings = [-1.5e6, 0.0, 2e6, 4e6]
+    held = np.array([-0.110, -0.074, -0.040, -0.012])[::order]
+    found = next_point(detunings, held, SLOPE, 3e-12, 2e6)
+    assert found == (6e6 if order == 1 else -3.5e6)
+
+
+def test_next_point_below_the_points():
+    held = [0.050, 0.080, 0.120]
+    assert next_point([0.0, 1e6, 2e6], held, SLOPE, 3e-12, 2e6) == -2e6
+    assert next_point([0.0, 1e6, 2e6], held[::-1], SLOPE, 3e-12, 2e6) == 4e6
+
+
+def test_next_point_refuses_garbled_points():
+    with pytest.raises(InjectionError):
+        next_point([0.0, 1e6], [0.01, float("nan")], SLOPE, 3e-12, 2e6)
+    with pytest.raises(InjectionError):
+        next_point([1e6, 0.0], [0.01, 0.02], SLOPE, 3e-12, 2e6)
+    with pytest.raises(InjectionError):
+        next_point([0.0, 1e6], [0.01, 0.02], 0.0, 3e-12, 2e6)
+    with pytest.raises(InjectionError):
+        next_point([0.0], [0.01], SLOPE, 3e-12, 2e6)

@@ -100,3 +100,30 @@ def spur_at_offsets(held, spur_dbc, slope, offset):
         result[name] = 20 * np.log10(max(found))
     result["worst"] = max(result["plus"], result["minus"])
     return result
+
+
+def next_point(detunings, held, slope, offset, step):
+    """Detuning of the next point toward a held-voltage target that the points do not reach yet.
+
+    detunings and held: the points in the order of the control. The target of each sign is
+    sign * offset * slope. A target above every held voltage is sought beyond the end whose held
+    voltage is higher, and one below beyond the lower end. Returns None when both are reached.
+    """
+    detunings = np.asarray(detunings, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if len(held) < 2 or len(held) != len(detunings) or not (np.all(np.isfinite(held)) and np.all(np.isfinite(detunings))):
+        raise InjectionError("need two or more points with a finite detuning and held voltage")
+    if not np.all(np.diff(detunings) > 0):
+        raise InjectionError("the points are not in the order of their detuning")
+    if not np.isfinite(slope) or slope == 0 or not step > 0:
+        raise InjectionError(f"held voltage slope {slope} or step {step} is unusable")
+    for sign in (1, -1):
+        target = sign * offset * slope
+        if crossings_of(held, held, target):
+            continue
+        upward = target > held.max()
+        last_higher = held[-1] > held[0]
+        if upward == last_higher:
+            return float(detunings[-1] + step)
+        return float(detunings[0] - step)
+    return None
