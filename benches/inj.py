@@ -13,7 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, pulse_centres  # noqa: E402
-from risinj.injection import InjectionError, between_rates, beta, cycle_errors, next_point, spur_at_offsets  # noqa: E402
+from risinj.injection import (InjectionError, between_rates, beta, cycle_errors, next_point,  # noqa: E402
+                              spur_at_offsets, tracking_run)
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
@@ -52,7 +53,8 @@ STEP_CYCLES = 5
 REF_STEP = 20e-12
 OFFSET = 3e-12
 TRACK_LIMIT = 0.42
-EXTEND_STEP = 2e6
+EXTEND_SHORTEST = 1e6
+EXTEND_LONGEST = 4e6
 EXTEND_RUNS = 3
 
 FREE_PROBES = ["v(tank_p)", "v(tank_n)", "v(trk)"]
@@ -270,15 +272,11 @@ def locked_figures(wave, vdd, steps):
     return figures
 
 
-def same_state(points, centre):
-    """The run of points around centre whose pol reads the centre's lock state."""
-    index = next(k for k, point in enumerate(points) if point is centre)
-    low = high = index
-    while low > 0 and points[low - 1]["pol"] == centre["pol"]:
-        low -= 1
-    while high < len(points) - 1 and points[high + 1]["pol"] == centre["pol"]:
-        high += 1
-    return points[low:high + 1]
+def usable(points):
+    """The points of the lock state where the tracking loop can rest, see tracking_run."""
+    first, last = tracking_run([point["offset"] for point in points], [point["held"] for point in points],
+                               [point["pol"] for point in points])
+    return points[first:last + 1]
 
 
 def main():
@@ -392,17 +390,16 @@ def main():
         # oscillator leaves lock or the control its tracking limits
         stopped = ""
         for extra in range(EXTEND_RUNS):
-            same = same_state(points, centre)
-            if len(same) < 2:
-                break
+            same = usable(points)
             offsets = np.array([point["offset"] for point in same])
             helds = np.array([point["held"] for point in same])
             slope = np.polyfit(offsets, helds, 1)[0]
-            detune = next_point([point["target"] for point in same], helds, slope, OFFSET, EXTEND_STEP)
+            detune = next_point([point["target"] for point in same], helds, slope, OFFSET,
+                                EXTEND_SHORTEST, EXTEND_LONGEST)
             if detune is None:
                 break
-            beyond = [point["target"] for point in points if point["pol"] != centre["pol"]
-                      and min(detune, centre["target"]) <= point["target"] <= max(detune, centre["target"])]
+            beyond = [point["target"] for point in points if point["pol"] != same[0]["pol"]
+                      and min(detune, same[0]["target"]) <= point["target"] <= max(detune, same[-1]["target"])]
             if beyond:
                 stopped = f"; pol reads the other lock state at {beyond[0] / 1e6:+.1f} MHz"
                 break
@@ -420,11 +417,9 @@ def main():
             figures["target"] = detune
             points = sorted(points + [figures], key=lambda point: point["target"])
 
-        # a point where pol reads the other state has the tracking sign reversed, so the loop
-        # cannot rest there and the point is left out of the slope and the targets
-        same = same_state(points, centre)
-        if len(same) < 2:
-            raise BenchError(f"pol differs from the centre's at {len(points) - len(same)} of {len(points)} points")
+        # only a lock state where the held voltage falls as the crossing moves later has negative
+        # feedback, so the points of the other state are left out of the slope and the targets
+        same = usable(points)
         offsets = np.array([point["offset"] for point in same])
         helds = np.array([point["held"] for point in same])
         slope = np.polyfit(offsets, helds, 1)[0]

@@ -17,13 +17,13 @@ C {iopin.sym} 40 40 0 1 {name=p1 lab=tank_p}
 C {iopin.sym} 40 360 0 1 {name=p2 lab=tank_n}
 C {ipin.sym} 40 200 0 0 {name=p3 lab=inj_g}
 C {iopin.sym} 40 440 0 1 {name=p4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R1 W=5.73 L=0.65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R1 W=5.73 L=2.05 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 180 100 0 0 {name=l1 lab=vss}
-T {about 110 ohm, two thirds of the path with R2, so poly sets most of beta} 230 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 200 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {about 190 ohm, with R2 most of the path, so poly sets beta} 230 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 200 0 0 {name=M1 L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 200 200 0 1 {name=l2 lab=vss}
-T {about 100 ohm on at tt, lvt for the low gate level at ss_hot} 230 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=R2 W=5.73 L=0.65 model=res_high_po spiceprefix=X mult=1}
+T {about 65 ohm on at tt, lvt for the low gate level at ss_hot} 230 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=R2 W=5.73 L=2.05 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 180 300 0 0 {name=l3 lab=vss}
 T {equal to R1, keeps the sides symmetric} 230 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 180 0 0 {name=Cw1 m=1 value=1f}

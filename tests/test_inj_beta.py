@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.injection import InjectionError, beta, between_rates, cycle_errors, next_point, spur_at_offsets  # noqa: E402
+from risinj.injection import InjectionError, beta, between_rates, cycle_errors, next_point, spur_at_offsets, tracking_run  # noqa: E402
 
 REF = 4e-9
 F0 = 4e9
@@ -90,30 +90,67 @@ def test_rates_between_pulses(detune):
 
 
 def test_next_point_none_when_both_targets_are_reached():
-    assert next_point([-1e6, 0.0, 1e6], HELD, SLOPE, 3e-12, 2e6) is None
+    assert next_point([-1e6, 0.0, 1e6], HELD, SLOPE, 3e-12, 1e6, 4e6) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_next_point_toward_the_missing_target(order):
-    # held from -110 to -12 mV; +3 ps wants -45 mV (reached), -3 ps wants +45 mV (beyond the high end)
-    detunings = [-1.5e6, 0.0, 2e6, 4e6]
-    held = np.array([-0.110, -0.074, -0.040, -0.012])[::order]
-    found = next_point(detunings, held, SLOPE, 3e-12, 2e6)
-    assert found == (6e6 if order == 1 else -3.5e6)
+    # held 20 mV per MHz, -100 mV at zero; -3 ps wants +45 mV, reached at 7.25 MHz (or -7.25 reversed)
+    detunings = np.array([-1.5e6, 0.0, 2e6, 4e6])
+    held = order * (0.02 * detunings / 1e6) - 0.1
+    found = next_point(detunings, held, SLOPE, 3e-12, 1e6, 4e6)
+    # reversed, +3 ps (-45 mV) is the first missing target, reached at -2.75 MHz
+    assert found == pytest.approx(7.5e6 if order == 1 else -3.0e6)
+
+
+def test_next_point_steps_at_least_the_shortest():
+    # -45 mV is reached at 2.75 MHz, under the shortest step of 1.5 MHz from the last point
+    held = [-0.100, -0.080, -0.060]
+    assert next_point([0.0, 1e6, 2e6], held, SLOPE, 3e-12, 1.5e6, 4e6) == pytest.approx(3.5e6)
 
 
 def test_next_point_below_the_points():
-    held = [0.050, 0.080, 0.120]
-    assert next_point([0.0, 1e6, 2e6], held, SLOPE, 3e-12, 2e6) == -2e6
-    assert next_point([0.0, 1e6, 2e6], held[::-1], SLOPE, 3e-12, 2e6) == 4e6
+    # -45 mV is reached 3.17 MHz beyond the lower end, either way round
+    held = [0.050, 0.080, 0.110]
+    assert next_point([0.0, 1e6, 2e6], held, SLOPE, 3e-12, 1e6, 4e6) == pytest.approx(-3.4167e6, abs=1e3)
+    assert next_point([0.0, 1e6, 2e6], held[::-1], SLOPE, 3e-12, 1e6, 4e6) == pytest.approx(5.4167e6, abs=1e3)
 
 
 def test_next_point_refuses_garbled_points():
     with pytest.raises(InjectionError):
-        next_point([0.0, 1e6], [0.01, float("nan")], SLOPE, 3e-12, 2e6)
+        next_point([0.0, 1e6], [0.01, float("nan")], SLOPE, 3e-12, 1e6, 4e6)
     with pytest.raises(InjectionError):
-        next_point([1e6, 0.0], [0.01, 0.02], SLOPE, 3e-12, 2e6)
+        next_point([1e6, 0.0], [0.01, 0.02], SLOPE, 3e-12, 1e6, 4e6)
     with pytest.raises(InjectionError):
-        next_point([0.0, 1e6], [0.01, 0.02], 0.0, 3e-12, 2e6)
+        next_point([0.0, 1e6], [0.01, 0.02], 0.0, 3e-12, 1e6, 4e6)
     with pytest.raises(InjectionError):
-        next_point([0.0], [0.01], SLOPE, 3e-12, 2e6)
+        next_point([0.0], [0.01], SLOPE, 3e-12, 1e6, 4e6)
+    with pytest.raises(InjectionError):
+        next_point([0.0, 1e6], [0.01, 0.02], SLOPE, 3e-12, 4e6, 1e6)
+
+
+def test_tracking_run_takes_the_falling_state():
+    # the first two points read the other lock state, where the held voltage rises with the offset
+    offsets = [21e-12, 16e-12, 9e-12, 3e-12, -2e-12]
+    held = [0.233, 0.174, -0.112, -0.053, -0.010]
+    assert tracking_run(offsets, held, [0, 0, 1, 1, 1]) == (2, 4)
+    assert tracking_run(offsets[::-1], held[::-1], [1, 1, 1, 0, 0]) == (0, 2)
+
+
+def test_tracking_run_longest_of_two():
+    offsets = [9e-12, 6e-12, 3e-12, 0.0, -3e-12]
+    held = [-0.09, -0.06, 0.16, 0.13, 0.10]
+    assert tracking_run(offsets, held, [0, 0, 1, 1, 1]) == (0, 1)
+    held = [-0.12, -0.09, -0.06, -0.03, 0.00]
+    assert tracking_run(offsets, held, [0, 0, 1, 1, 1]) == (2, 4)
+
+
+def test_tracking_run_fails_without_feedback():
+    with pytest.raises(InjectionError):
+        tracking_run([9e-12, 3e-12], [-0.1, -0.2], [0, 0])
+    with pytest.raises(InjectionError):
+        tracking_run([9e-12, 3e-12, 0.0], [-0.1, 0.0, 0.1], [0, 1, 0])
+    with pytest.raises(InjectionError):
+        tracking_run([9e-12, 3e-12], [-0.1, float("nan")], [0, 0])
+    with pytest.raises(InjectionError):
+        tracking_run([9e-12, 3e-12], [-0.1, 0.0], [0])

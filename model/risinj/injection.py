@@ -102,12 +102,14 @@ def spur_at_offsets(held, spur_dbc, slope, offset):
     return result
 
 
-def next_point(detunings, held, slope, offset, step):
+def next_point(detunings, held, slope, offset, shortest, longest):
     """Detuning of the next point toward a held-voltage target that the points do not reach yet.
 
     detunings and held: the points in the order of the control. The target of each sign is
     sign * offset * slope. A target above every held voltage is sought beyond the end whose held
-    voltage is higher, and one below beyond the lower end. Returns None when both are reached.
+    voltage is higher, and one below beyond the lower end. The step from that end is where a
+    straight line through the points reaches the target, plus a quarter of shortest, and lies
+    between shortest and longest. Returns None when both targets are reached.
     """
     detunings = np.asarray(detunings, dtype=float)
     held = np.asarray(held, dtype=float)
@@ -115,15 +117,43 @@ def next_point(detunings, held, slope, offset, step):
         raise InjectionError("need two or more points with a finite detuning and held voltage")
     if not np.all(np.diff(detunings) > 0):
         raise InjectionError("the points are not in the order of their detuning")
-    if not np.isfinite(slope) or slope == 0 or not step > 0:
-        raise InjectionError(f"held voltage slope {slope} or step {step} is unusable")
+    if not np.isfinite(slope) or slope == 0 or not 0 < shortest <= longest:
+        raise InjectionError(f"held voltage slope {slope} or steps {shortest}, {longest} are unusable")
+    gain, intercept = np.polyfit(detunings, held, 1)
     for sign in (1, -1):
         target = sign * offset * slope
         if crossings_of(held, held, target):
             continue
         upward = target > held.max()
-        last_higher = held[-1] > held[0]
-        if upward == last_higher:
-            return float(detunings[-1] + step)
-        return float(detunings[0] - step)
+        direction = 1 if upward == (held[-1] > held[0]) else -1
+        end = detunings[-1] if direction > 0 else detunings[0]
+        distance = shortest
+        if gain != 0:
+            distance = ((target - intercept) / gain - end) * direction + 0.25 * shortest
+        return float(end + direction * np.clip(distance, shortest, longest))
     return None
+
+
+def tracking_run(offsets, held, pol):
+    """First and last index of the points where the tracking loop can rest.
+
+    The points, in the order of the control, are split into runs of equal pol. Only a run of two
+    or more points whose held voltage falls as the crossing moves later has negative feedback, and
+    the longest such run is returned.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    held = np.asarray(held, dtype=float)
+    pol = list(pol)
+    if not len(offsets) == len(held) == len(pol) or not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(held))):
+        raise InjectionError("need a finite offset, held voltage and pol at every point")
+    runs, first = [], 0
+    for index in range(1, len(pol) + 1):
+        if index == len(pol) or pol[index] != pol[first]:
+            runs.append((first, index - 1))
+            first = index
+    usable = [(first, last) for first, last in runs if last > first
+              and np.polyfit(offsets[first:last + 1], held[first:last + 1], 1)[0] < 0]
+    if not usable:
+        raise InjectionError(f"no two neighbouring points in one lock state with the held voltage "
+                             f"falling as the crossing moves later (pol {pol})")
+    return max(usable, key=lambda run: run[1] - run[0])

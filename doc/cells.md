@@ -8,7 +8,7 @@ All cells take vdd (1.8 V ±5%) and vss. Logic levels are full swing. The bias c
 |---|---|---|
 | ref_rx | ref refc vdd vss | receives the 250 MHz reference from a 50 Ω source, refc is the full-swing reference for pulse_gen, pfd, lock_smp and ref_div4 |
 | pulse_gen | refc inj_en inj_g trk vdd vss | inj_g is a pulse of 35 to 45 ps from every rising refc while inj_en is high, trk is high for about 100 ps and falls at the centre of inj_g in every mode |
-| inj_switch | tank_p tank_n inj_g vss | one NMOS across the tank with half-size dummies |
+| inj_switch | tank_p tank_n inj_g vss | one nfet_01v8_lvt in series with a res_high_po on each side, across the tank, so the poly sets most of the on-resistance |
 | vco_core | tank_p tank_n tail vbp en vdd vss | cross-coupled nfet_01v8_lvt pair, PMOS tail of 0.95 mA into the coil centre tap (tail), off when en is low |
 | tank_tune | tank_p tank_n vtune_p vtune_n band0 band1 band2 vdd vss | varactors behind MIM coupling capacitors with res_high_po bias, and the 3-bit MIM bank, a higher code removes capacitance |
 | tank_buf | tank_p tank_n ck_p ck_n vdd vss | AC-coupled self-biased inverters, ck_p is the divider clock and ck_n goes to the sampler's polarity latch |
