@@ -49,12 +49,12 @@ C {lab_pin.sym} -20 300 0 0 {name=l23 lab=enb}
 C {lab_pin.sym} 20 270 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l25 lab=vdd}
 T {weak start-up pull-up, about 1 ua} 30 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l26 lab=su}
 C {lab_pin.sym} 380 300 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 420 330 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l29 lab=vss}
-T {kills start-up once vbn is up} 430 290 0 0 0.2 0.2 {}
+T {kills start-up once vbn is up, 8 um so it still wins at ss and -40 C} 430 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 780 300 0 0 {name=l31 lab=su}
