@@ -148,3 +148,5 @@ The oscillator holds the coverage and the overlap at every crossing, with the le
 The pump fails at ss_cold: at zero control the PFD current at 250 ps lag is 0.05 µA against 5 to 10 µA elsewhere, and the tracking transconductance is 40 nS against 830 to 1250 nS. The stage runs out of headroom with slow devices at −40 °C and 1.71 V. This is listed in signoff/pending and is not mended yet.
 
 The det bench stops at every crossing, because it takes the stand-in tank's swing and common mode from a table of the three sign-off corners. The inj bench reads no oscillation at ss_cold in its first free-running runs, although the oscillator bench oscillates there, and elsewhere it cannot place the spur, as at the sign-off corners. Both benches are listed in signoff/pending.
+
+The inj bench saw no oscillation at ss_cold because the bias cell's start-up did not release there, while the oscillator bench feeds its core from a stand-in bias. With M6 of the bias cell widened (commit ddd7270), `signoff sim benches/crossings.toml inj --corner ss_cold --samples 0` runs through and reads inj.spur_dbc −33.33 dBc and inj.beta 0.249. The other crossings were not run again.

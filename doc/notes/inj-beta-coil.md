@@ -2,12 +2,21 @@
 
 ## Symptom
 
-With the tank moved to a 7.5 nH coil, the inj bench reads β of 0.50, 0.36 and 0.58 at tt, ss_hot and ff_cold (up and down steps 0.56 and 0.43 at tt), against 0.2 to 0.3. The figures come from `signoff sim signoff/risinj.toml inj --corner tt,ss_hot,ff_cold --samples 0` on commit 3445666 (schematic).
+With the tank moved to a 7.5 nH coil, the inj bench read β of 0.50, 0.36 and 0.58 at tt, ss_hot and ff_cold (up and down steps 0.56 and 0.43 at tt), against 0.2 to 0.3 and ±10% of tt. The figures come from `signoff sim signoff/risinj.toml inj --corner tt,ss_hot,ff_cold --samples 0` on commit 3445666 (schematic).
 
 ## Cause
 
-The tank capacitance fell from 583 to 690 fF to 195 to 232 fF, while the injection switch and the pulse stayed as they were. One pulse of the same switch removes a larger share of the tank's energy, so β rose by about 1.8 times. The spread between the corners is the one the review of the first lock describes (F2), since the pulse width still comes from inverter delays and the switch's on-resistance follows mobility.
+The tank capacitance fell from 583 to 690 fF to 195 to 232 fF, while the injection switch and the pulse stayed as they were. One pulse of the same switch removes a larger share of the tank's energy, so β rose by about 1.8 times. The spread between the corners is the one of finding F2 in the design review. The pulse is 1.25 times wider at ss_hot and 0.73 times at ff_cold, while the on-resistance of the lvt switch rises about twice as fast at ss_hot (higher threshold, 1.59 V of gate, 125 °C) and falls at ff_cold.
 
 ## Fix
 
-Not fixed yet. The switch is to be scaled down together with the scheme that holds β over the corners, because a smaller switch alone keeps the 1.6 to 1 spread.
+The switch is an nfet_01v8_lvt in series with a res_high_po on each side. The poly carries most of the on-resistance, and it moves with the corner far less than the MOS does (about +18% at ss_hot and −17% at ff_cold, head and body together, temperature included), so the wider pulse at ss_hot and the narrower one at ff_cold are no longer paired with a conductance that moves the same way. Nothing in the cell depends on the corner. The half-size dummies were dropped, since they were driven by inj_g itself and doubled the common-mode kick of the gate instead of cancelling it.
+
+| attempt | commit | β tt | β ss_hot | β ff_cold | ss_hot / tt | ff_cold / tt |
+|---|---|---|---|---|---|---|
+| 14 µm lvt with dummies | 3445666 | 0.50 | 0.36 | 0.58 | 0.72 | 1.16 |
+| 7 µm lvt, no dummies | 0836ab9, netlist edited | 0.29 | not run | not run | | |
+| 20 µm lvt between two res_high_po of 5.73 × 0.65 µm | 7a03516 | 0.318 | 0.268 | 0.340 | 0.84 | 1.07 |
+| 30 µm lvt between two res_high_po of 5.73 × 2.05 µm | 3a2e45d | 0.255 | 0.234 | 0.256 | 0.92 | 1.00 |
+
+Each figure is the mean of the bench's up and down steps (20 ps reference steps on the centre point), from `signoff sim signoff/risinj.toml inj --corner CORNER --samples 0` on the schematic. The up and down steps still differ (0.33 and 0.18 at tt), because the correction is not linear in the timing error at 20 ps. The spread of the tracking gain also needs the detector slope on the injected tank, which is not held yet (see the note on the held voltage).
