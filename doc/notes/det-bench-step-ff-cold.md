@@ -1,0 +1,25 @@
+# Detector bench time step at ff_cold
+
+## Symptom
+
+With the injection switch of commit 3a2e45d, the det bench at ff_cold runs far slower than at the other corners. ngspice keeps a step of about 1 ps over the whole run instead of the 5 ps it takes elsewhere, and the first 6 ns of the bench's sweep cost 140 to 180 CPU s against 8 s with the former switch. At tt and ss_hot the bench takes 38 and 22 CPU s and reads det.offset_ps +2.03 and +0.69 (against +1.90 and +0.60 on commit 3445666), from `signoff sim signoff/risinj.toml det --corner CORNER --samples 0` on commit ddd7270 (schematic).
+
+## Cause
+
+Not found. The det bench hangs the switch on a copy of the stand-in tank, fed through 50 Ω from behavioural sources. Copies of the deck's first 6 ns gave:
+
+| switch in the det deck | CPU s |
+|---|---|
+| 14 µm lvt with half-size dummies (commit 0836ab9) | 8 |
+| the same without the dummies | 149 |
+| 30 µm lvt between two res_high_po (commit 3a2e45d) | 179 |
+| the same with 5 fF on each inner node | 179 |
+| the same with plain 190 Ω resistors | 162 |
+| 30 µm lvt alone, no dummies | 157 |
+| as above, with 10 fF on each inner node or on inj_g | 143 |
+
+The slow runs step finely from the start, not only around the pulses, and neither the poly model nor the inner nodes' capacitance is the cause. Only the dummies' presence made the step long again. They are not kept, because they are driven by inj_g itself and add to the gate's coupling into the tank instead of cancelling it.
+
+## Fix
+
+Not fixed. The whole det run at ff_cold was started on commit ddd7270 to read its offset, and its CPU time is recorded in signoff/pending.
