@@ -33,3 +33,14 @@ C {lab_pin.sym} 400 310 0 0 {name=l5 lab=vss}
 T {estimated wire loads} 430 200 0 0 0.2 0.2 {}
 C {lab_wire.sym} 250 150 0 0 {name=l6 lab=sw_p}
 C {lab_wire.sym} 300 250 0 0 {name=l7 lab=sw_n}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M2 L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l8 lab=tank_p}
+C {lab_pin.sym} 580 100 0 0 {name=l9 lab=inj_g}
+C {lab_pin.sym} 620 130 0 1 {name=l10 lab=tank_p}
+C {lab_pin.sym} 620 100 0 1 {name=l11 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M3 L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l12 lab=tank_n}
+C {lab_pin.sym} 580 300 0 0 {name=l13 lab=inj_g}
+C {lab_pin.sym} 620 330 0 1 {name=l14 lab=tank_n}
+C {lab_pin.sym} 620 300 0 1 {name=l15 lab=vss}
+T {dummies on the tank nodes, 7 um each; without them the det bench steps at 1 ps at ff_cold} 650 180 0 0 0.2 0.2 {}

@@ -18,8 +18,8 @@ Not found. The det bench hangs the switch on a copy of the stand-in tank, fed th
 | 30 µm lvt alone, no dummies | 157 |
 | as above, with 10 fF on each inner node or on inj_g | 143 |
 
-The slow runs step finely from the start, not only around the pulses, and neither the poly model nor the inner nodes' capacitance is the cause. Only the dummies' presence made the step long again. They are not kept, because they are driven by inj_g itself and add to the gate's coupling into the tank instead of cancelling it.
+The slow runs step finely from the start, not only around the pulses, and neither the poly model nor the inner nodes' capacitance is the cause. Only the half-size dummies on the tank nodes (gate on inj_g) made the step long again (8.3 CPU s for the same 6 ns with the switch of commit 3a2e45d).
 
 ## Fix
 
-Not fixed. The whole det run at ff_cold was started on commit ddd7270 to read its offset, and its CPU time is recorded in signoff/pending.
+The dummies (7 µm lvt on each tank node) are back in the switch, beside the series resistors. The full det bench at ff_cold then runs in 35 CPU s and reads det.offset_ps −0.42 and a slope of −11.65 mV/ps. Without them it stopped at its 900 s limit. Why the dummies help was not found.

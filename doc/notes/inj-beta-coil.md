@@ -10,7 +10,7 @@ The tank capacitance fell from 583 to 690 fF to 195 to 232 fF, while the injecti
 
 ## Fix
 
-The switch is an nfet_01v8_lvt in series with a res_high_po on each side. The poly carries most of the on-resistance, and it moves with the corner far less than the MOS does (about +18% at ss_hot and −17% at ff_cold, head and body together, temperature included), so the wider pulse at ss_hot and the narrower one at ff_cold are no longer paired with a conductance that moves the same way. Nothing in the cell depends on the corner. The half-size dummies were dropped, since they were driven by inj_g itself and added to the gate's common-mode coupling into the tank instead of cancelling it.
+The switch is an nfet_01v8_lvt in series with a res_high_po on each side. The poly carries most of the on-resistance, and it moves with the corner far less than the MOS does (about +18% at ss_hot and −17% at ff_cold, head and body together, temperature included), so the wider pulse at ss_hot and the narrower one at ff_cold are no longer paired with a conductance that moves the same way. Nothing in the cell depends on the corner. The half-size dummies on the tank nodes are kept. They are driven by inj_g itself, so they add to the gate's common-mode coupling instead of cancelling it, but without them the det bench keeps a 1 ps step at ff_cold (see the note on its time step).
 
 | attempt | commit | β tt | β ss_hot | β ff_cold | ss_hot / tt | ff_cold / tt |
 |---|---|---|---|---|---|---|
@@ -21,4 +21,4 @@ The switch is an nfet_01v8_lvt in series with a res_high_po on each side. The po
 
 Each figure is the mean of the bench's up and down steps (20 ps reference steps on the centre point), from `signoff sim signoff/risinj.toml inj --corner CORNER --samples 0` on the schematic. The up and down steps still differ (0.33 and 0.18 at tt), because the correction is not linear in the timing error at 20 ps. The spread of the tracking gain also needs the detector slope on the injected tank, which is not held yet (see the note on the held voltage).
 
-The new switch loads the tank slightly more. The osc bench on commit ddd7270 reads a coverage of 3.667 to 4.244, 3.591 to 4.192 and 3.765 to 4.273 GHz and an overlap of 39.9, 31.1 and 54.0% at tt, ss_hot and ff_cold, against 3.689 to 4.277, 3.616 to 4.228 and 3.785 to 4.302 GHz on commit 3445666, so every osc row keeps at least 2.2% of margin. The switch also slows the det bench at ff_cold (see the note on its time step).
+The new switch loads the tank slightly more. The osc bench on commit ddd7270 reads a coverage of 3.667 to 4.244, 3.591 to 4.192 and 3.765 to 4.273 GHz and an overlap of 39.9, 31.1 and 54.0% at tt, ss_hot and ff_cold, against 3.689 to 4.277, 3.616 to 4.228 and 3.785 to 4.302 GHz on commit 3445666, so every osc row keeps at least 2.2% of margin. Those osc runs had no dummies on the switch. The dummies were in the first switch too, so the tank loading of the final switch lies between the two, but osc was not run on it.
