@@ -119,7 +119,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - β is 0.28, 0.20 and 0.40 at tt, ss_hot and ff_cold, because the inj_g width comes from inverter delays. With the detector slope and Kvco the tracking gain spreads 2.6 to 1.
      - high
      - β held by the pulse itself, and the product of detector slope, Kvco and transconductance over β held within 0.75 to 1.33 of its tt value.
-     - inj.beta at three corners (built): 0.50, 0.36 and 0.58 on the 7.5 nH tank, then 0.255, 0.234 and 0.256 with the lvt switch between two res_high_po (commit ddd7270). The product from inj.slope_mv_per_ps, osc.kvco_mhz_per_v, pump.trk_gm_ns and inj.beta is 1.43 and 1.20 times tt at ss_hot and ff_cold, not fixed. track_bw once the model exists.
+     - inj.beta at three corners (built): 0.50, 0.36 and 0.58 on the 7.5 nH tank, then 0.243, 0.233 and 0.233 with the lvt switch between two res_high_po (commit 9cd3f53). The product from inj.slope_mv_per_ps, osc.kvco_mhz_per_v, pump.trk_gm_ns and inj.beta is 1.28 and 1.18 times tt at ss_hot and ff_cold with the Kvco and transconductance of commit 3445666, inside 0.75 to 1.33 on these figures but not yet judged by the model. track_bw once the model exists.
    * - F3
      - The strobe skew follows inverter delay and the sampler's lead does not, so benches/pulse.sp gave +3.4, +6.6 and −1.3 ps of offset at tt, ss_hot and ff_cold. At ff_cold tracking moved the detuning from 1.74 to 2.02 MHz, away from zero.
      - high

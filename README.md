@@ -29,7 +29,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 | reference spur (inj.spur_dbc) | at most −40 dBc | not placed | not placed | not placed | injection bench |
 | whole loop locked (lock.locked) | 1 | 0 | 0 | 0 | lock bench, two-run method |
 
-The coverage keeps at least 2.9% of margin at both ends at every corner. On that commit the spur could not be placed, because the held voltage on the injected tank did not reach the values of a +3 ps and a −3 ps detector offset. Since commit ddd7270 the inj bench follows the held voltage to both values and places the spur at −30.6, −31.9 and −30.2 dBc at tt, ss_hot and ff_cold, with β of 0.255, 0.234 and 0.256 (`signoff sim signoff/risinj.toml inj --corner CORNER --samples 0`, schematic). The row is missed because the sampler's track window delays the tank in every cycle (see signoff/pending). The lock figures are those of the two-run bench in doc/lock_runs.rst.
+The coverage keeps at least 2.9% of margin at both ends at every corner. On that commit the spur could not be placed, because the held voltage on the injected tank did not reach the values of a +3 ps and a −3 ps detector offset. Since commit ddd7270 the inj bench follows the held voltage to both values and places the spur at −29.9, −30.8 and −30.6 dBc at tt, ss_hot and ff_cold, with β of 0.243, 0.233 and 0.233 on commit 9cd3f53 (`signoff sim signoff/risinj.toml inj --corner CORNER --samples 0`, schematic). The row is missed because the sampler's track window delays the tank in every cycle (see signoff/pending). The lock figures are those of the two-run bench in doc/lock_runs.rst.
 
 Further figures of the same run:
 

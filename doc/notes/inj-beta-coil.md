@@ -18,7 +18,8 @@ The switch is an nfet_01v8_lvt in series with a res_high_po on each side. The po
 | 7 µm lvt, no dummies | 0836ab9, netlist edited | 0.29 | not run | not run | | |
 | 20 µm lvt between two res_high_po of 5.73 × 0.65 µm | 7a03516 | 0.318 | 0.268 | 0.340 | 0.84 | 1.07 |
 | 30 µm lvt between two res_high_po of 5.73 × 2.05 µm | 3a2e45d | 0.255 | 0.234 | 0.256 | 0.92 | 1.00 |
+| as above, with 7 µm dummies on the tank nodes | 9cd3f53 | 0.243 | 0.233 | 0.233 | 0.96 | 0.96 |
 
 Each figure is the mean of the bench's up and down steps (20 ps reference steps on the centre point), from `signoff sim signoff/risinj.toml inj --corner CORNER --samples 0` on the schematic. The up and down steps still differ (0.33 and 0.18 at tt), because the correction is not linear in the timing error at 20 ps. The spread of the tracking gain also needs the detector slope on the injected tank, which is not held yet (see the note on the held voltage).
 
-The new switch loads the tank slightly more. The osc bench on commit ddd7270 reads a coverage of 3.667 to 4.244, 3.591 to 4.192 and 3.765 to 4.273 GHz and an overlap of 39.9, 31.1 and 54.0% at tt, ss_hot and ff_cold, against 3.689 to 4.277, 3.616 to 4.228 and 3.785 to 4.302 GHz on commit 3445666, so every osc row keeps at least 2.2% of margin. Those osc runs had no dummies on the switch. The dummies were in the first switch too, so the tank loading of the final switch lies between the two, but osc was not run on it.
+The new switch loads the tank slightly more. The osc bench on commit ddd7270 reads a coverage of 3.667 to 4.244, 3.591 to 4.192 and 3.765 to 4.273 GHz and an overlap of 39.9, 31.1 and 54.0% at tt, ss_hot and ff_cold, against 3.689 to 4.277, 3.616 to 4.228 and 3.785 to 4.302 GHz on commit 3445666, so every osc row keeps at least 2.2% of margin. Those osc runs had no dummies on the switch. With the dummies back (commit 9cd3f53) the osc bench at ss_hot reads 3.560 to 4.143 GHz with band 7 holding 4 GHz and an overlap of 32.9%, so tune_high is met with 1.0% of margin, under the 1.5% that the revision asks for before the drawn bank adds its capacitance. osc was not run again at tt and ff_cold.

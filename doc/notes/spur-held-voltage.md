@@ -35,6 +35,9 @@ Every run is `signoff sim signoff/risinj.toml inj --corner CORNER --samples 0 --
 | as above | ddd7270 | ss_hot | 0.234 | +5.2 | −35.3 / −31.9 |
 | as above | ddd7270 | ff_cold | 0.256 | +6.9 | −31.8 / −30.2 |
 | as above, crossing ss_cold (benches/crossings.toml) | ddd7270 | ss_cold | 0.249 | +3.9 | −38.1 / −33.3 |
+| as above, with 7 µm dummies on the tank nodes | 9cd3f53 | tt | 0.243 | +6.7 | −32.5 / −29.9 |
+| as above | 9cd3f53 | ss_hot | 0.233 | +6.2 | −33.5 / −30.8 |
+| as above | 9cd3f53 | ff_cold | 0.233 | +6.8 | −31.9 / −30.6 |
 
 The four first points at tt repeat those of 3a2e45d to every printed digit, so the bias change does not move them. With the weaker switch the crossing sits 16 ps after the pulse centre at zero drift at tt, where pol reads the other lock state, so the two points nearest zero drift are left out there.
 
