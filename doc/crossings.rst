@@ -190,3 +190,5 @@ The bias start-up, the PFD stage and the transconductor's tail bias were redrawn
 
 The PFD stage holds ±10% at three of the six crossings. It does not at ss_cold, ss_hot_rc_low and ff_cold_rc_high, where the worst point is at −0.84 V. The PFD current still follows the bias, which is referred to res_high_po, from 4.0 to 9.5 µA. Commit 8f5394c adds a full-duty common-mode trim. At ss_cold it gives 5.21 µA, +13.4% and 830 nS. The other crossings were not run again on it.
 
+
+The inj bench saw no oscillation at ss_cold because the bias cell's start-up did not release there, while the oscillator bench feeds its core from a stand-in bias. With M6 of the bias cell widened to 8 µm (commit ddd7270, on the earlier pump), ``signoff sim benches/crossings.toml inj --corner ss_cold --samples 0`` runs through and reads inj.spur_dbc −33.33 dBc and inj.beta 0.249. The merged cells take the pump's start-up fix instead (start-up current from vdd, M6 at 2 µm), and the inj bench has not been run at ss_cold on them.
