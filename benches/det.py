@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, analyse, read_sweep, search_band, tank_level  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head  # noqa: E402
 
 
 F_TANK = 4e9
@@ -48,14 +48,9 @@ def fail(message):
 
 
 def osc_deck(header, netlist, text, band):
-    lines = ["* det bench: the free-running oscillator with its loop loads, injection off",
-             f'.include "{header}"',
-             f'.include "{netlist}"']
-    if not defines(text, "sky130_fd_sc_hd__inv_1"):
-        lines.append(f'.include "{STDCELLS}"')
-    lines += [f'.include "{ROOT}/spice/coil.spice"',
-              f'.include "{ROOT}/spice/osc.spice"',
-              ".option method=trap klu",
+    lines = oscillator_head("* det bench: the free-running oscillator with its loop loads, injection off",
+                            header, netlist, text)
+    lines += [".option method=trap klu",
               "",
               "vsup vdd 0 {vdd}",
               "vgnd vss 0 0",

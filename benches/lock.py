@@ -53,7 +53,7 @@ INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
-HOLD_CYCLES = 12
+HOLD_CYCLES = 30
 INJ_TRACK = 350e-9
 PULL_IN_STOP = 320e-9
 

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.tuning import TuningError, summarize  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
+from risinj.netlist import defines, netlist_text, oscillator_head  # noqa: E402
 
 BANDS = range(8)
 VTUNES = (-0.42, -0.13, 0.0, 0.13, 0.42)
@@ -60,14 +60,8 @@ def loads(text):
 
 
 def deck(header, netlist, text, runs):
-    lines = ["* osc bench",
-             f'.include "{header}"',
-             f'.include "{netlist}"']
-    if not defines(text, "sky130_fd_sc_hd__inv_1"):
-        lines.append(f'.include "{STDCELLS}"')
-    lines += [f'.include "{ROOT}/spice/coil.spice"',
-              f'.include "{ROOT}/spice/osc.spice"',
-              ".param b0=0 b1=0 b2=0 dv=0",
+    lines = oscillator_head("* osc bench", header, netlist, text)
+    lines += [".param b0=0 b1=0 b2=0 dv=0",
               ".option method=trap",
               "",
               "* supplies",

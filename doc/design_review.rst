@@ -134,7 +134,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - The injection run started about 10 ps from its lock point. From about 50 ps with a 40 ns pump hold it did not lock, and no run covered the other lock state.
      - high
      - The injection settling run starts at least 50 ps away with the hold measured from the midpoint between the states, and short runs cover both states.
-     - lock_corners. The settling injection run starts 55 ps from the lock point with a 12-cycle hold, and the deck runs cover both states (built, not locked yet).
+     - lock_corners. The settling injection run starts 55 ps from the lock point with a 30-cycle hold, the pull-in from 54.9 ps at ss_hot on the settling deck (lock runs manual), and the deck runs cover both states (built, not locked yet).
    * - F6
      - The lock bench took its band from a table and its injection reference delay from a tt fit. At ss_hot acquisition started 1.08 ns from lock instead of 0.4 ns, and injection 57.7 ps from lock, where it slipped cycles. At ff_cold acquisition started 1.63 ns away.
      - high

@@ -84,16 +84,16 @@ The pump is held after injection starts for as long as injection takes to pull i
      - 58.6
      - 48
      - 12
-   * - ss_hot
-     - not run
-     - not run
-     - not run
+   * - ss_hot (commit 4a56940, ``--pull-in-only``)
+     - 54.9
+     - 120
+     - 30
    * - ff_cold
      - not run
      - not run
      - not run
 
-The hold is 12 reference cycles (48 ns), the largest measured so far. ss_hot, where β is lowest, and ff_cold are still to be measured, and the hold must follow the larger of them.
+The tt figure is from commit fc16a49, before the injection switch was resized for a β near 0.25. On commit 4a56940, with β of 0.28 on the whole deck and 0.26 on the settling deck at ss_hot, the pull-in from 54.9 ps takes 120 ns, so the hold is 30 reference cycles (120 ns). ff_cold was not measured.
 
 Records
 -------

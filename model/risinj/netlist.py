@@ -21,6 +21,16 @@ def defines(text, cell):
     return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
 
 
+def oscillator_head(title, header, netlist, text):
+    """First lines of a deck on the oscillator: models, cells, the kit's standard cells where the
+    netlist lacks them, the coil and the oscillator."""
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    if not defines(text, "sky130_fd_sc_hd__inv_1"):
+        lines.append(f'.include "{STDCELLS}"')
+    return lines + [f'.include "{root}/spice/coil.spice"', f'.include "{root}/spice/osc.spice"']
+
+
 def reference_pwl(edges, period, level, stop, edge=50e-12):
     """Points of a reference source rising at each of edges, high for half a period, with real edges."""
     points = [(0.0, 0.0)]
