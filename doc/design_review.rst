@@ -124,12 +124,12 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - The strobe skew follows inverter delay and the sampler's lead does not, so benches/pulse.sp gave +3.4, +6.6 and −1.3 ps of offset at tt, ss_hot and ff_cold. At ff_cold tracking moved the detuning from 1.74 to 2.02 MHz, away from zero.
      - high
      - Sampling instant held on the pulse centre by construction.
-     - offset on the det bench with the tank from the real oscillator (built): −1.53 and +1.91 ps at tt and ss_hot, about −11 ps at ff_cold, outside the pump sweep. offset_mismatch is not met (−4.89 ps). Open.
+     - offset on the det bench with the tank from the real oscillator (met): −1.42, −2.69 and −0.92 ps at tt, ss_hot and ff_cold on commit dfa303b, with the track switches coupled through 205 fF onto a fixed level of 3/8 vdd, so that the tank's common mode no longer moves the sampling instant. offset_mismatch is not met (mean −3σ of −4.15 ps on commit 9935e52). On the injected tank the sampler's track window delays the tank by about 4 ps a cycle, which puts the tracking balance 4 to 6 MHz from zero drift (design note on the held voltage on the injected tank). Open.
    * - F4
      - Coverage margin was 0.5% at the top at ss_hot (4.120 GHz) and 0.05% at the bottom at ff_cold (3.898 GHz), before the drawn bank adds its capacitance.
      - high
      - At least 1.5% of margin at both ends on the schematic, with less fixed MIM and a larger coil rather than a larger band step alone.
-     - tune_low, tune_high, band_overlap (met, at least 2.9% of margin at both ends on a 7.5 nH coil); tune_overlap after extraction.
+     - tune_low, tune_high, band_overlap (met, at least 2.8% of margin at both ends on a 7.5 nH coil, commit dfa303b, after the fixed MIM was cut for the larger injection switch and the coupled sampler); tune_overlap after extraction.
    * - F5
      - The injection run started about 10 ps from its lock point. From about 50 ps with a 40 ns pump hold it did not lock, and no run covered the other lock state.
      - high

@@ -154,6 +154,39 @@ Two-run bench
 
 At tt the oscillator sits near the detector's null on the injected tank at +2 MHz, so the held voltage is a few millivolts and tracking barely moves (the detector's offset on the injected tank, listed with the spur). At ss_hot the rising state still had the wrong polarity on these blocks (design note on the polarity latch). At ss_hot and ff_cold the acquisition settles with a slow tail, the error and the control still moving at 700 ns with a time constant of roughly 200 ns, which 700 ns does not cover. The ff_cold settling acquisition deck of that run, rerun to 1.22 µs, holds the lock rule when judged at 1.22 µs (spread 1.33 ps, drift 0.38 ps) and not when judged at 0.8, 0.9, 1.0 or 1.1 µs, so the run is now 1.2 µs long at every corner.
 
+**Commit 2b77001, tt and ss_hot** (``python3 benches/lock.py --corner C``, the bench of commit cbfb320 with 1.2 µs of settling acquisition and a 12-cycle hold, the sampler coupled onto a fixed level and the polarity capture on a delayed trk, the pump and the injection switch not yet changed; both corners side by side with two other workers sharing the machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - part
+     - tt
+     - ss_hot
+   * - band, deck β, settling β against deck
+     - 5, 0.543, +11.4% (fails)
+     - 6, 0.436, +5.8%
+   * - settling acquisition
+     - not locked, spread 17.5 ps, drift 18.2 ps, the control wandering between −51 and +5 mV to the end
+     - locked, spread 0.39 ps, drift 0.05 ps
+   * - settling injection (+2.0 MHz)
+     - detuning 2.00 to 2.38 MHz, fails (tracks away)
+     - detuning 1.98 to 2.77 MHz, fails (tracks away)
+   * - deck acquisition, control
+     - −308.3 mV/µs, passes
+     - −20.9 mV/µs, passes
+   * - deck injection, held voltage rising and falling
+     - +2.9 and +15.4 mV
+     - +92.5 and +100.0 mV
+   * - deck injection, control less twin, rising and falling
+     - +3.4 and +2.2 mV/µs, both fail
+     - +20.2 and +21.7 mV/µs, both fail
+   * - CPU total (s)
+     - 1730
+     - 1634
+
+The held voltage now has the same sign in both lock states at both corners, so the polarity holds at ss_hot. It is positive at +1.4 to +2 MHz of detuning, so tracking drives the oscillator further from 4 GHz. That is the balance point 4 to 6 MHz from zero drift that the inj bench reads on the injected tank, set by the sampler's track window (design note on the held voltage on the injected tank). The acquisition at tt did not settle on the old PFD stage with the loop near zero control.
+
 Earlier versions
 ~~~~~~~~~~~~~~~~
 
