@@ -185,7 +185,7 @@ At tt the oscillator sits near the detector's null on the injected tank at +2 MH
      - 1730
      - 1634
 
-The held voltage now has the same sign in both lock states at both corners, so the polarity holds at ss_hot. It is positive at +1.4 to +2 MHz of detuning, so tracking drives the oscillator further from 4 GHz. That is the balance point 4 to 6 MHz from zero drift that the inj bench reads on the injected tank, set by the sampler's track window (design note on the held voltage on the injected tank). The acquisition at tt did not settle on the old PFD stage with the loop near zero control.
+The held voltage now has the same sign in both lock states at both corners, so the polarity holds at ss_hot. It is positive at +1.4 to +2 MHz of detuning, so tracking drives the oscillator further from 4 GHz. That is the balance point 4 to 6 MHz from zero drift that the inj bench reads on the injected tank, set by the sampler's track window (design note on the held voltage on the injected tank). The acquisition at tt did not settle, with the loop near zero control; the cause was not looked into, and the PFD stage was replaced after this run.
 
 Earlier versions
 ~~~~~~~~~~~~~~~~
