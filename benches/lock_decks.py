@@ -120,8 +120,10 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
     ]
     if behav is None:
         lines.append("clock lock_smp 0 5f")
-    # a small start-up kick, because the coil shorts a large one at dc
-    middle = behav["vct"] if behav else 0.6
+    # a small start-up kick, because the coil shorts a large one at dc; it sits near the tank's
+    # common mode (0.50 to 0.58 V over the corners), since one about 0.6 V failed the operating
+    # point at ff_cold
+    middle = behav["vct"] if behav else 0.55
     lines += [
         f".ic v(xdut.vtune_p)={vdd / 2 + control / 2:.5f} v(xdut.vtune_n)={vdd / 2 - control / 2:.5f}",
         f".ic v(xdut.xlpf.za)={vdd / 2 + control / 2:.5f} v(xdut.xlpf.zb)={vdd / 2 - control / 2:.5f}",
