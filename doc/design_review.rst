@@ -119,7 +119,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - β is 0.28, 0.20 and 0.40 at tt, ss_hot and ff_cold, because the inj_g width comes from inverter delays. With the detector slope and Kvco the tracking gain spreads 2.6 to 1.
      - high
      - β held by the pulse itself, and the product of detector slope, Kvco and transconductance over β held within 0.75 to 1.33 of its tt value.
-     - inj.beta at three corners (built): 0.50, 0.36 and 0.58 on the 7.5 nH tank, then 0.243, 0.233 and 0.233 with the lvt switch between two res_high_po (commit 9cd3f53), within 0.2 to 0.3 and 4% of tt. The transconductor's tails follow a replica of the injection switch (pump.trk_gm_ns 992, 628 and 1438 nS on commit 8aad815). With inj.slope_mv_per_ps and inj.beta of 9cd3f53, osc.kvco_mhz_per_v of 3445666 and the transconductance of 8aad815 the product is 0.93 and 1.36 times tt at ss_hot and ff_cold, figures from three commits and not one run. track_bw once the model exists.
+     - inj.beta at three corners (met): 0.280, 0.253 and 0.265 in .ci/run on commit 45773af, with an lvt switch between two res_high_po. The transconductor's tails follow a replica of the injection switch (pump.trk_gm_ns 992, 628 and 1438 nS on commit 4a56940). With the injected tank's slope, Kvco and β of that CI run, the product is 0.76 and 1.48 times tt at ss_hot and ff_cold, so the transconductance now moves more than β does and ff_cold is outside 0.75 to 1.33. track_bw once the model exists. Open.
    * - F3
      - The strobe skew follows inverter delay and the sampler's lead does not, so benches/pulse.sp gave +3.4, +6.6 and −1.3 ps of offset at tt, ss_hot and ff_cold. At ff_cold tracking moved the detuning from 1.74 to 2.02 MHz, away from zero.
      - high
@@ -144,7 +144,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - In the fresh clone one whole-deck run took 3.1 CPU s per simulated ns and .ci/run took 59 minutes on 8 cores with two benches.
      - high
      - The specification's two-run method at every corner in CI, the whole-deck runs as a recorded make target (make lock-deck), and CI under 150 CPU minutes.
-     - .ci/run prints its CPU time; the closing note of each landing gives it.
+     - .ci/run prints its CPU time: 148.8 CPU minutes and 37.8 minutes wall on commit 45773af, with the ff_cold lock bench stopped after 67 CPU s. With every lock corner running through it would take about 185 CPU minutes, so this stays open.
    * - F8
      - The detector's tracking current of about 50 nA from a 48 to 1 mirror is on the scale of the pump's junction leakage on vtune at 125 °C.
      - medium

@@ -101,6 +101,50 @@ Records
 Two-run bench
 ~~~~~~~~~~~~~
 
+**.ci/run on commits dfa303b and 45773af** (the sign-off's lock bench at every corner, in fresh clones, with every other bench sharing the machine). Both carry the pump with its steered PFD stage, the injection switch for a β near 0.25, the coupled sampler, the 30-cycle hold and 1.2 µs of settling acquisition. 45773af differs only in the start kick of the whole-deck runs (centred at 0.55 V instead of 0.6 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - part
+     - tt, dfa303b
+     - ss_hot, dfa303b
+     - tt, 45773af
+     - ss_hot, 45773af
+   * - band, deck β, settling β against deck
+     - 5, 0.283, −6.8%
+     - 5, 0.268, −5.1%
+     - 5, 0.277, −4.1%
+     - 5, 0.281, −8.7%
+   * - settling acquisition after 1.2 µs
+     - not locked, spread 13.1 ps, drift 14.0 ps
+     - not locked, spread 5.3 ps, drift 3.3 ps
+     - not locked, spread 4.0 ps, drift 1.8 ps
+     - not locked, spread 17.2 ps, drift 15.6 ps
+   * - settling injection from +2.0 MHz
+     - to 2.75 MHz, tracks away
+     - to 2.62 MHz, tracks away
+     - to 2.74 MHz, tracks away
+     - to 2.66 MHz, tracks away
+   * - deck acquisition
+     - passes (−298 mV/µs)
+     - fails (−438 mV/µs)
+     - passes (−317 mV/µs)
+     - fails, a cycle slipped (15 to 16 counts)
+   * - deck injection, held voltage rising and falling
+     - +29, +39 mV, wrong way
+     - +180, +181 mV, wrong way
+     - +49, +58 mV, wrong way
+     - +196, +198 mV, wrong way
+   * - CPU total (s)
+     - 2118
+     - 1936
+     - 2433
+     - 2240
+
+At ff_cold the bench stopped in its first band runs on both commits: band 2 on dfa303b and band 4 on 45773af failed their operating point in ngspice (design note on the start kick). locked is 0 at every corner. The held voltage has the same sign in both lock states, but it is positive at +2 to +3 MHz, so tracking drives the oscillator away from 4 GHz, towards the balance that the inj bench reads 5 to 7 MHz from zero drift.
+
 **Commit b9fc3c2, every corner** (``python3 benches/lock.py --corner C``, plain runs with the kit's combined models, one corner at a time with three other workers sharing the machine, load about 5). β from reference steps in lock, the band searched from its step, a pump-held twin for the deck injection runs, and 700 ns of settling acquisition. The blocks are those of commit 0836ab9.
 
 .. list-table::

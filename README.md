@@ -18,39 +18,44 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `signoff sim signoff/risinj.toml osc pump det inj --corner tt,ss_hot,ff_cold --samples 0` on commit 3445666, with other runs sharing the machine. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `.ci/run` in a fresh clone of commit 45773af, unless the row says otherwise. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.689 | 3.616 | 3.785 | oscillator bench |
-| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.277 | 4.228 | 4.302 | oscillator bench |
-| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 39.3 | 33.2 | 53.8 | oscillator bench |
-| detector and pump offset (det.offset_ps) | within ±3 ps | −1.53 | +1.91 | not measured, null about −11 | detector bench, commit cb6a1f9 |
-| reference spur (inj.spur_dbc) | at most −40 dBc | not placed | not placed | not placed | injection bench |
-| whole loop locked (lock.locked) | 1 | 0 | 0 | 0 | lock bench, two-run method |
+| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.693 | 3.621 | 3.789 | oscillator bench |
+| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.285 | 4.239 | 4.307 | oscillator bench |
+| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 39.5 | 33.2 | 56.1 | oscillator bench |
+| detector and pump offset (det.offset_ps) | within ±3 ps | −1.42 | −2.69 | −0.92 | detector bench |
+| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −5.86 to +3.21 (29 of 30 samples) | | | detector bench |
+| reference spur (inj.spur_dbc) | at most −40 dBc | −32.9 | −32.1 | −36.1 | injection bench |
+| whole loop locked (lock.locked) | 1 | 0 | 0 | stopped in a band run | lock bench, two-run method |
 
-The coverage keeps at least 2.9% of margin at both ends at every corner. On that commit the spur could not be placed, because the held voltage on the injected tank did not reach the values of a +3 ps and a −3 ps detector offset. Since commit ddd7270 the inj bench follows the held voltage to both values and places the spur at −29.9, −30.8 and −30.6 dBc at tt, ss_hot and ff_cold, with β of 0.243, 0.233 and 0.233 on commit 9cd3f53 (`signoff sim signoff/risinj.toml inj --corner CORNER --samples 0`, schematic). The row is missed because the sampler's track window delays the tank in every cycle (see signoff/pending). The lock figures are those of the two-run bench in doc/lock_runs.rst.
+The coverage keeps at least 2.8% of margin at both ends at every corner. One mismatch sample stopped in ngspice at its operating point, and so did the lock bench at ff_cold (design note on the start kick). The spur is read where the held voltage equals that of a +3 ps and a −3 ps detector offset. It misses because the sampler's track window delays the tank by about 4 ps in every reference cycle, which puts the tracking loop's balance 5 to 7 MHz from zero drift (design note on the held voltage on the injected tank). The same balance makes the loop track away from 4 GHz in the lock bench's injection runs. The lock runs are described and recorded in doc/lock_runs.rst.
 
 Further figures of the same run:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kvco at 4 GHz, oscillator bench (MHz/V, differential) | 149.7 | 153.1 | 145.6 |
-| band holding 4 GHz at zero control | 5 | 5 | 3 |
-| drift room below and above the search window (MHz) | 80 and 101 | 81 and 71 | 53 and 87 |
+| Kvco at 4 GHz, oscillator bench (MHz/V, differential) | 147.4 | 157.3 | 149.2 |
+| band holding 4 GHz at zero control | 4 | 5 | 3 |
+| drift room below and above the search window (MHz) | 75 and 97 | 82 and 72 | 53 and 87 |
 | tail current (mA) | 0.95 | 0.97 | 0.94 |
-| tank swing, differential peak (V) | 0.84 | 0.79 | 0.88 |
-| β, share of a timing error removed by one pulse (inj bench) | 0.50 | 0.36 | 0.58 |
-| held voltage per ps on the injected tank (mV/ps) | −4.7 | −10.9 | −3.6 |
-| detector slope on the detector bench, commit cb6a1f9 (mV/ps) | −12.5 | −17.6 | about −11 |
-| PFD current at 250 ps lag, zero control (µA) | 6.40 | 6.54 | 6.58 |
-| PFD current over ±0.84 V, worst deviation | +210% | +254% | +184% |
-| tracking transconductance (nS) | 982 | 854 | 1228 |
-| tracking leakage as a timing offset (ps) | −0.07 | −0.13 | −0.06 |
+| tank swing, differential peak (V) | 0.83 | 0.77 | 0.86 |
+| β, share of a timing error removed by one pulse (inj bench) | 0.280 | 0.253 | 0.265 |
+| held voltage per ps on the injected tank (mV/ps) | −13.0 | −13.2 | −12.4 |
+| detector slope on the detector bench (mV/ps) | −13.5 | −14.6 | −11.7 |
+| tank common mode read by the detector bench (V) | 0.536 | 0.581 | 0.504 |
 
-The bias start-up, the PFD stage and the transconductor's tail bias were redrawn after that run. On commit 8f5394c the pump bench gives 6.20, 6.47 and 6.35 µA at 250 ps lag, a worst deviation of +6.2%, −6.4% and +7.5% over ±0.84 V and a tracking transconductance of 992, 628 and 1438 nS at tt, ss_hot and ff_cold. Once the common mode has settled the worst deviation is +6.8%, +6.9% and +7.8% (design note on steering gain).
+The pump bench is not part of the sign-off run, because no row of the specification reads it. `signoff sim signoff/risinj.toml pump --corner tt,ss_hot,ff_cold --samples 0` on commit 4a56940, whose pump and bias cells are those of 45773af, gives:
 
-The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room. The detector rows come from a later commit than the rest, after the polarity capture was moved and the detector bench began to take its tank from the real oscillator. At ff_cold that tank's common mode (0.506 V) moves the detector's null to about −11 ps, outside the bench's pump sweep (design note on the det bench tank level).
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| PFD current at 250 ps lag, zero control (µA) | 6.20 | 6.47 | 6.35 |
+| PFD current over ±0.84 V, worst deviation | +6.2% | −6.4% | +7.5% |
+| tracking transconductance (nS) | 992 | 628 | 1438 |
+| tracking leakage as a timing offset (ps) | +0.11 | −0.35 | +0.07 |
+
+The tracking gain goes as the detector slope times Kvco times the transconductance over β. From the injected tank's slope, Kvco and β above and this transconductance, it is 0.76 and 1.48 times its tt value at ss_hot and ff_cold, against 0.75 to 1.33 (figures from two runs, not yet judged by the model). The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room.
 
 ngspice is noiseless in transient, so none of these runs says anything about random jitter. The lock bench's timing errors are deterministic phase errors of the loop.
 
