@@ -12,6 +12,6 @@ The decks start the oscillator with `.ic` on the tank nodes, 20 mV either side o
 
 The kick is centred at 0.55 V, within 50 mV of the tank's common mode at every corner. With it, the band and free-running decks of that CI run (tt bands 2, 4 and 5, ss_hot bands 2, 5 and 6, ff_cold bands 2 and 5, and the free-running runs at tt and ss_hot) all run through.
 
-This is not enough. In `.ci/run` on commit 45773af the ff_cold band 4 deck failed in the same way with the kick at 0.55 V. Rerun with the kick centred at 0.50 V it runs through, and with no kick at all it fails as well, so at ff_cold the operating point needs the tank held close to its own level. The kick should take the corner's level from a first operating-point run of the same deck; that is not built yet. The settling deck already centres its kick on the measured common mode.
+This is not enough. In `.ci/run` on commit 45773af the ff_cold band 4 deck failed in the same way with the kick at 0.55 V. Rerun with the kick centred at 0.50 V it runs through, and with no kick at all it fails as well, so at ff_cold the operating point needs the tank held close to its own level. A start that converges in every band at ff_cold is not built yet. The settling deck already centres its kick on the measured common mode.
 
 The det bench's mismatch sample 23 stopped in the same way in its own oscillator run (band 6), where the kick is a current pulse and not an `.ic`. That case was not looked into.
