@@ -17,7 +17,7 @@ from risinj.injection import (InjectionError, between_rates, beta, cycle_errors,
                               spur_at_offsets, tracking_run)
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl  # noqa: E402
 
 UPPER = ["spice/coil.spice", "spice/osc.spice"]
 
@@ -66,14 +66,7 @@ class BenchError(Exception):
 
 
 def reference(edges, vdd, stop):
-    """PWL of the reference source, rising at each of edges, 50 ps edges, half-period high."""
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + REF_PERIOD / 2, vdd),
-                   (edge + REF_PERIOD / 2 + 50e-12, 0.0)]
-    points.append((max(stop, points[-1][0] + 1e-12), 0.0))
-    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return f"vref refsrc vss pwl({body})"
+    return f"vref refsrc vss pwl({reference_pwl(edges, REF_PERIOD, vdd, stop)})"
 
 
 def deck(run, env, band, control, edges, inject, stop, probes):
