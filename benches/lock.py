@@ -125,10 +125,10 @@ class Bench:
     def __init__(self, folder, header_path, netlist, vdd, corner, width):
         self.folder, self.header, self.netlist = folder, header_path, netlist
         self.vdd, self.corner, self.width = vdd, corner, width
-        self.figures, self.cpu, self.traces = {}, {}, {}
+        self.figures, self.cpu, self.traces, self.ways = {}, {}, {}, {}
 
     def run(self, jobs):
-        cpu = run_all(jobs, self.folder, self.width)
+        cpu = run_all(jobs, self.folder, self.width, self.ways)
         self.cpu.update(cpu)
         return {name: Wave(self.folder / name, self.vdd) for name in jobs}
 
@@ -531,6 +531,10 @@ def main():
 
     for name, value in bench.figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # the runs whose operating point needed a later way of starting (lock_decks.STARTS)
+    for name, way in bench.ways.items():
+        if way:
+            print(f"start_way_{name} = {way}")
     total = 0.0
     for name, seconds in bench.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

@@ -120,15 +120,11 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
     ]
     if behav is None:
         lines.append("clock lock_smp 0 5f")
-    # a small start-up kick, because the coil shorts a large one at dc; it sits near the tank's
-    # common mode (0.50 to 0.58 V over the corners), since one about 0.6 V failed the operating
-    # point at ff_cold
-    middle = behav["vct"] if behav else 0.55
     lines += [
         f".ic v(xdut.vtune_p)={vdd / 2 + control / 2:.5f} v(xdut.vtune_n)={vdd / 2 - control / 2:.5f}",
         f".ic v(xdut.xlpf.za)={vdd / 2 + control / 2:.5f} v(xdut.xlpf.zb)={vdd / 2 - control / 2:.5f}",
-        f".ic v(xdut.tank_p)={middle + 0.02:.4f} v(xdut.tank_n)={middle - 0.02:.4f}",
-        ".option method=trap klu",
+    ]
+    head, tail = lines, [
         f".save {' '.join(probes)}",
         ".control",
         "set num_threads=1",
@@ -142,7 +138,32 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    middle = behav["vct"] if behav else None
+    return ["\n".join(head + start_lines(middle, way) + tail) + "\n" for way in range(len(STARTS))]
+
+
+# Ways to start the oscillator, tried in turn when the operating point fails. A small kick is
+# needed because the coil shorts a large one at dc. The whole deck's operating point is fragile
+# (the varactor model's charge overflows when Newton's steps leave its range), and which way
+# converges changes with band and corner, so the next one is tried only after the last failed.
+STARTS = (
+    "tank held near its common mode (0.50 to 0.58 V over the corners), 40 mV apart",
+    "tank guessed at 0.53 V, and a 1 mA current pulse across it",
+    "tank held at 0.50 V, 40 mV apart",
+    "tank guessed at 0.53 V, a 1 mA current pulse across it, and no plain Newton step",
+)
+
+
+def start_lines(middle, way):
+    if way == 0:
+        middle = 0.55 if middle is None else middle
+        return [f".ic v(xdut.tank_p)={middle + 0.02:.4f} v(xdut.tank_n)={middle - 0.02:.4f}", ".option method=trap klu"]
+    if way == 2:
+        return [".ic v(xdut.tank_p)=0.5200 v(xdut.tank_n)=0.4800", ".option method=trap klu"]
+    guess = 0.53 if middle is None else middle
+    return [f".nodeset v(xdut.tank_p)={guess:.4f} v(xdut.tank_n)={guess:.4f}",
+            "ikick xdut.tank_p xdut.tank_n pulse(0 1m 20p 20p 20p 60p 1)",
+            ".option method=trap klu" + (" noopiter" if way == 3 else "")]
 
 
 def start(folder, text):
@@ -156,27 +177,39 @@ def start(folder, text):
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def run_all(jobs, folder, width=2):
-    """Run the decks, at most width at once, one ngspice thread each.
+def op_failed(log):
+    return "Transient op failed" in log or "operating point failed" in log.lower()
 
-    Returns the CPU seconds of each run; a failed run raises DeckError after all have ended.
+
+def run_all(jobs, folder, width=2, ways=None):
+    """Run the decks, at most width at once, one ngspice thread each. Each job is a list of decks,
+    one for each way of starting; the next is run only when the operating point of the last failed.
+
+    Returns the CPU seconds of each job, all its tries together, and records in ways the start
+    that ran; a failed run raises DeckError after all have ended.
     """
-    waiting = list(jobs.items())
+    waiting = [(name, decks, 0) for name, decks in jobs.items()]
     running, cpu, failed = {}, {}, []
     while waiting or running:
         while waiting and len(running) < width:
-            name, text = waiting.pop(0)
-            running[os.fspath(name)] = start(folder / name, text)
+            name, decks, way = waiting.pop(0)
+            running[os.fspath(name)] = (start(folder / name, decks[way]), decks, way)
         pid, status, usage = os.wait4(-1, 0)
-        name = next((key for key, process in running.items() if process.pid == pid), None)
+        name = next((key for key, (process, _, _) in running.items() if process.pid == pid), None)
         if name is None:
             continue
-        process = running.pop(name)
+        process, decks, way = running.pop(name)
         process.returncode = os.waitstatus_to_exitcode(status)
-        cpu[name] = usage.ru_utime + usage.ru_stime
+        cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         log = (folder / name / "ngspice.log").read_text(errors="replace")
+        if op_failed(log) and way + 1 < len(decks):
+            (folder / name / f"ngspice.start{way}.log").write_text(log)
+            waiting.insert(0, (name, decks, way + 1))
+            continue
+        if ways is not None:
+            ways[name] = way
         if (process.returncode != 0 or "simulation(s) aborted" in log or "Timestep too small" in log
-                or not (folder / name / "wave.txt").exists()):
+                or op_failed(log) or not (folder / name / "wave.txt").exists()):
             failed.append(f"{name} (exit {process.returncode}, see {folder / name / 'ngspice.log'})")
     if failed:
         raise DeckError("ngspice failed: " + ", ".join(failed))
