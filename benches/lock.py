@@ -249,13 +249,15 @@ class Bench:
         return freq
 
     # prerolls of the settling runs, then behavioural beta, then the settling runs
-    def settle(self, pull_in=False, beta_only=False, pull_in_only=False):
+    def settle(self, pull_in=False, beta_only=False, pull_in_only=False, acq_only=False):
         self.control = {"acq": control_for(self.points, TARGET + ACQ_DETUNE),
                         "inj": control_for(self.points, TARGET + INJ_DETUNE)}
         jobs = {f"pre_{run}": self.deck(f"{run} preroll", self.band, self.control[run], RELEASE, FREE_PROBES,
                                         behav=self.behav) for run in ("acq", "inj")}
         pre = self.run(jobs)
         free_hz = {run: self.check_fit(pre[f"pre_{run}"], self.control[run], run) for run in ("acq", "inj")}
+        if acq_only:
+            return self.run({"settle_acq": self.acquisition(pre["pre_acq"])})
 
         waves = self.run(self.beta_job("beta_settle", pre["pre_inj"].tank(), free_hz["inj"], self.control["inj"],
                                        self.behav))
@@ -269,9 +271,6 @@ class Bench:
             raise BenchError("stopped after the beta runs, as asked; no lock is judged")
 
         wave = pre["pre_acq"]
-        acq_delay, _ = pfd_placement(wave.edges("v(ref)"), wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)"),
-                                     RELEASE, ACQ_ERROR, REF_PERIOD)
-        acq_delay = float(np.mod(acq_delay - self.pad_lag, REF_PERIOD))
         # the settling run locks with the falling crossing on the pulse centre, the state of the first lock;
         # the deck runs cover both states
         inj_delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + OUT_PERIOD / 2 + self.pad_lag,
@@ -279,8 +278,7 @@ class Bench:
         hold = HOLD_CYCLES * REF_PERIOD
         jobs = {}
         if not pull_in_only:
-            jobs["settle_acq"] = self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
-                                           ref_delay=acq_delay, pump_at=RELEASE, behav=self.behav)
+            jobs["settle_acq"] = self.acquisition(wave)
             jobs["settle_inj"] = self.deck("settling, injection with tracking", self.band, self.control["inj"],
                                            RELEASE + hold + INJ_TRACK, PROBES, ref_delay=inj_delay,
                                            inj_at=RELEASE - 1e-9, pump_at=RELEASE + hold, tracking=True,
@@ -292,6 +290,14 @@ class Bench:
                                         RELEASE + PULL_IN_STOP, FREE_PROBES, ref_delay=delay, inj_at=RELEASE - 1e-9,
                                         tracking=True, behav=self.behav)
         return self.run(jobs)
+
+    def acquisition(self, pre):
+        """The acquisition settling deck, its reference placed from the preroll."""
+        delay, _ = pfd_placement(pre.edges("v(ref)"), pre.edges("v(xdut.refc)"), pre.edges("v(xdut.fb_i)"),
+                                 RELEASE, ACQ_ERROR, REF_PERIOD)
+        delay = float(np.mod(delay - self.pad_lag, REF_PERIOD))
+        return self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
+                         ref_delay=delay, pump_at=RELEASE, behav=self.behav)
 
     def measure_pull_in(self, wave):
         ref = wave.edges("v(ref)")
@@ -305,8 +311,11 @@ class Bench:
         self.figures["pull_in_cycles"] = math.ceil(self.figures["pull_in_ns"] / (REF_PERIOD * 1e9))
 
     def judge_settle(self, waves):
-        results = {}
-        wave = waves["settle_acq"]
+        results = self.judge_acquisition(waves["settle_acq"])
+        results["settle_inj"] = self.judge_injection(waves["settle_inj"])
+        return results
+
+    def judge_acquisition(self, wave):
         ref = wave.edges("v(ref)")
         ref = ref[ref > RELEASE]
         out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
@@ -322,9 +331,9 @@ class Bench:
         self.figures["settle_acq_pfd_offset_ps"] = self.pfd_offset * 1e12
         self.figures["settle_acq_control_mv"] = self.settled["acq"] * 1e3
         self.traces["settling, acquisition"] = (wave.time, control)
-        results["settle_acq"] = lock.locked
+        return {"settle_acq": lock.locked}
 
-        wave = waves["settle_inj"]
+    def judge_injection(self, wave):
         hold = HOLD_CYCLES * REF_PERIOD
         ref = wave.edges("v(ref)")
         ref = ref[ref > RELEASE]
@@ -345,9 +354,8 @@ class Bench:
         self.record("settle_inj", lock, control[wave.time > RELEASE])
         self.figures["settle_inj_pull_in_ns"] = self.pull_in(wave, inside, errors, final)
         self.traces["settling, injection"] = (wave.time, control)
-        results["settle_inj"] = lock.locked and abs(detune[1]) < abs(detune[0])
         self.figures["settle_inj_tracked"] = int(abs(detune[1]) < abs(detune[0]))
-        return results
+        return lock.locked and abs(detune[1]) < abs(detune[0])
 
     @staticmethod
     def pull_in(wave, ref, errors, final):
@@ -496,6 +504,8 @@ def main():
     parser.add_argument("--fit-only", action="store_true", help="stop after the behavioural fit; judges nothing")
     parser.add_argument("--beta-only", action="store_true", help="stop after both beta runs; judges nothing")
     parser.add_argument("--pull-in-only", action="store_true", help="measure the pull-in time and stop; judges nothing")
+    parser.add_argument("--acq-only", action="store_true",
+                        help="run the acquisition settling run alone after the fit; judges no lock")
     options = parser.parse_args()
 
     if options.corner:
@@ -517,7 +527,10 @@ def main():
         bench.fit()
         if options.fit_only:
             raise BenchError("stopped after the fit, as asked; no lock is judged")
-        waves = bench.settle(options.pull_in, options.beta_only, options.pull_in_only)
+        waves = bench.settle(options.pull_in, options.beta_only, options.pull_in_only, options.acq_only)
+        if options.acq_only:
+            results.update(bench.judge_acquisition(waves["settle_acq"]))
+            raise BenchError("stopped after the acquisition settling run, as asked; lock is not judged")
         if options.pull_in or options.pull_in_only:
             bench.measure_pull_in(waves["pull_in"])
         if options.pull_in_only:
