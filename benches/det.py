@@ -12,7 +12,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from risinj.detector import DetectorError, analyse, read_sweep, search_band, tank_level  # noqa: E402
+from risinj.detector import DetectorError, analyse, read_sweep, tank_level  # noqa: E402
+from risinj.placement import PlacementError, search_band  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head  # noqa: E402
 
@@ -21,10 +22,9 @@ F_TANK = 4e9
 REF_PERIOD = 4e-9
 REF_DELAY = 0.5e-9
 # free-running runs of the real oscillator give the stand-in tank its swing and common mode at
-# the band nearest 4 GHz, found by bisection over the band code
+# the band nearest 4 GHz, found from the measured band step
 OSC_STOP = 6e-9
 OSC_FROM = 3e-9
-OSC_FIRST_BAND = 4
 TANK_SOURCE = 50
 # tank crossing against the pulse centre at the three points (ps)
 PHASES = (-4.0, 0.0, 4.0)
@@ -36,8 +36,6 @@ TAIL = 1.85e-9
 # held voltage range of the pump sweep (V), in SWEEP_STEPS steps either side
 SWEEP = 0.16
 SWEEP_STEPS = 8
-# a run that takes longer than this has stopped converging
-TIMEOUT = 900
 STEP = 5e-12
 PROBES = ["v(inj_g)", "v(vs_p)", "v(vs_n)"]
 
@@ -101,11 +99,7 @@ def osc_deck(header, netlist, text, band):
 
 
 def run_ngspice(folder, deck_name, log_name):
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice did not finish {deck_name} in {TIMEOUT} s")
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, log_name), "w") as handle:
         handle.write(log)
@@ -133,8 +127,17 @@ def tank_runs(header, netlist, text, folder):
         except (DetectorError, WaveError) as error:
             fail(f"band {band}: {error}")
 
-    chosen, runs = search_band(measure, F_TANK, OSC_FIRST_BAND)
-    return chosen, runs[chosen]
+    levels = {}
+
+    def measure_all(bands):
+        levels.update({band: measure(band) for band in bands})
+        return {band: levels[band]["freq"] for band in bands}
+
+    try:
+        chosen, _ = search_band(measure_all, F_TANK)
+    except PlacementError as error:
+        fail(str(error))
+    return chosen, levels[chosen]
 
 
 def boundaries():

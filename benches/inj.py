@@ -18,6 +18,7 @@ from risinj.injection import (InjectionError, between_rates, beta, cycle_errors,
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl  # noqa: E402
+from risinj.placement import PlacementError, search_band  # noqa: E402
 
 UPPER = ["spice/coil.spice", "spice/osc.spice"]
 
@@ -33,8 +34,6 @@ REF_START = 3e-9
 FREE_STOP = 10e-9
 FREE_FROM = 5e-9
 KVCO_CONTROL = 0.15
-SEARCH_START = (2, 5)
-SEARCH_RUNS = 6
 
 # probe runs that find the control at the centre of the injected lock range
 PROBE_CYCLES = 16
@@ -293,31 +292,20 @@ def main():
         return read_wrdata(os.path.join(folder, name, "wave.txt"))
 
     try:
-        # band nearest 4 GHz at zero control: two bands, then the one their step points to
-        measured, waves = {}, {}
-        queue = list(SEARCH_START)
-        for _ in range(SEARCH_RUNS):
-            queue = [band for band in queue if band not in measured and 0 <= band <= 7]
-            if not queue:
-                break
-            jobs = [free(band, 0.0) for band in queue[:PARALLEL]]
+        # band nearest 4 GHz at zero control
+        waves = {}
+
+        def measure(bands):
+            nonlocal cpu
+            jobs = [free(band, 0.0) for band in bands]
             cpu += run_all(jobs, folder)
-            for name, _ in jobs:
-                band = int(name.split("_b")[1][0])
+            found = {}
+            for band, (name, _) in zip(bands, jobs):
                 waves[band] = read(name)
-                measured[band] = free_frequency(waves[band], FREE_FROM, FREE_STOP)
-            bands = sorted(measured)
-            if len(bands) >= 2:
-                step = (measured[bands[-1]] - measured[bands[0]]) / (bands[-1] - bands[0])
-                if step <= 0:
-                    raise BenchError("the frequency does not rise with the band code")
-                nearest = min(measured, key=lambda band: abs(measured[band] - TARGET))
-                guess = int(np.clip(round(nearest + (TARGET - measured[nearest]) / step), 0, 7))
-                side = guess + (1 if measured.get(guess, TARGET) < TARGET else -1)
-                queue = [guess, side]
-                if guess in measured and (side in measured or not 0 <= side <= 7):
-                    break
-        band = min(measured, key=lambda band: abs(measured[band] - TARGET))
+                found[band] = free_frequency(waves[band], FREE_FROM, FREE_STOP)
+            return found
+
+        band, measured = search_band(measure, TARGET)
 
         # oscillator gain in that band, and the controls of the three points
         name, text = free(band, KVCO_CONTROL)
@@ -417,7 +405,7 @@ def main():
         helds = np.array([point["held"] for point in same])
         slope = np.polyfit(offsets, helds, 1)[0]
         pull = np.polyfit(offsets * 1e12, [point["detune"] / 1e6 for point in same], 1)[0]
-    except (BenchError, WaveError, DetectorError, InjectionError, SpectrumError, OSError) as error:
+    except (BenchError, WaveError, DetectorError, InjectionError, SpectrumError, PlacementError, OSError) as error:
         print(f"inj bench: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -19,8 +19,8 @@ from risinj.detector import pulse_centres  # noqa: E402
 from risinj.injection import InjectionError, beta as beta_of_step, cycle_errors  # noqa: E402
 from risinj.behav import COIL, FitError, scaled, shifted_delay, tank_fit  # noqa: E402
 from risinj.lock import LockError, judge  # noqa: E402
-from risinj.placement import (PlacementError, bands_to_try, counts_per_cycle, edge_delay,  # noqa: E402
-                              injection_placement, nearest_band, pfd_placement, pulse_balance, right_sign,
+from risinj.placement import (PlacementError, counts_per_cycle, edge_delay,  # noqa: E402
+                              injection_placement, pfd_placement, pulse_balance, right_sign, search_band,
                               slope, tank_errors)
 from risinj.tuning import TuningError, control_for, frequency_at  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
@@ -137,16 +137,13 @@ class Bench:
 
     # band nearest 4 GHz, real oscillator with every tank load, searched from the measured band step
     def choose_band(self):
-        found = {}
-        for _ in range(BAND_ROUNDS):
-            queue = bands_to_try(found, TARGET)
-            if not queue:
-                break
+        def measure(bands):
             jobs = {f"band{band}": self.deck(f"band {band}", band, 0.0, BAND_STOP, ["v(xdut.tank_p)", "v(xdut.tank_n)"])
-                    for band in queue}
+                    for band in bands}
             waves = self.run(jobs)
-            found.update({band: waves[f"band{band}"].frequency(BAND_SKIP) for band in queue})
-        self.band = nearest_band(found, TARGET)
+            return {band: waves[f"band{band}"].frequency(BAND_SKIP) for band in bands}
+
+        self.band, found = search_band(measure, TARGET, BAND_ROUNDS)
         self.figures["band"] = self.band
         self.figures["band_free_ghz"] = found[self.band] / 1e9
         self.figures["band_runs"] = len(found)

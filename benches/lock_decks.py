@@ -1,7 +1,6 @@
 """Decks of the lock benches, and running them side by side."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from risinj.netlist import reference_pwl  # noqa: E402
+from risinj.netlist import defines, netlist_text, reference_pwl  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -58,16 +57,6 @@ def header(corner, folder):
     return folder / "header.spice", folder / "cells.spice", vdd
 
 
-def defines(netlist, cell):
-    """Whether the netlist, or a file it includes, defines the subcircuit."""
-    text = Path(netlist).read_text()
-    for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)', text, re.M | re.I):
-        path = Path(netlist).parent / name
-        if path.exists() and path.suffix in (".spice", ".sp", ".cir") and path.stat().st_size < 2e6:
-            text += path.read_text()
-    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
-
-
 def level(name, value, vdd, at=None, after=None):
     """A control input from a source through 1 kOhm, with a 100 ps edge at time at."""
     start = vdd if value else 0.0
@@ -88,7 +77,7 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
     pump_at of zero holds pump_en high from the operating point on.
     """
     lines = [f"* risinj lock bench, {title}", f".include {header}", f".include {netlist}"]
-    if not defines(netlist, "sky130_fd_sc_hd__dfrtp_1"):
+    if not defines(netlist_text(netlist), "sky130_fd_sc_hd__dfrtp_1"):
         lines.append(f".include {STDCELLS}")
     if behav is None:
         lines += [f".include {ROOT / path}" for path in UPPER]

@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.detector import (DetectorError, analyse, nearest_band, pulse_centres, read_sweep,  # noqa: E402
-                             search_band, settled, tank_level)
+from risinj.detector import (DetectorError, analyse, pulse_centres, read_sweep, settled,  # noqa: E402
+                             tank_level)
 
 CASES = Path(__file__).resolve().parent / "cases"
 REF = 4e-9
@@ -167,33 +167,4 @@ def test_tank_level_refuses_a_dead_tank_and_missing_sides():
     wave["v(tank_p)"][100] = np.nan
     with pytest.raises(DetectorError):
         tank_level(wave, 3e-9)
-
-
-@pytest.mark.parametrize("order", [(2, 3, 4), (4, 3, 2)])
-def test_nearest_band_in_either_order(order):
-    freqs = {2: 3.90e9, 3: 3.97e9, 4: 4.05e9}
-    runs = {band: {"freq": freqs[band]} for band in order}
-    assert nearest_band(runs, 4.0e9) == 3
-    assert nearest_band(runs, 4.04e9) == 4
-
-
-def test_nearest_band_without_runs_fails():
-    with pytest.raises(DetectorError):
-        nearest_band({}, 4e9)
-
-
-@pytest.mark.parametrize("nearest", range(8))
-def test_search_band_finds_every_code(nearest):
-    # 50 MHz a code, with 4 GHz 10 MHz above the nearest code
-    freqs = {band: 3.99e9 + 50e6 * (band - nearest) for band in range(8)}
-    calls = []
-
-    def measure(band):
-        calls.append(band)
-        return {"freq": freqs[band]}
-
-    chosen, runs = search_band(measure, 4.0e9)
-    assert chosen == nearest
-    assert len(calls) == len(set(calls)) <= 4
-    assert set(runs) == set(calls)
 

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.placement import (PlacementError, bands_to_try, counts_per_cycle, edge_delay, nearest_band,  # noqa: E402
+from risinj.placement import (PlacementError, bands_to_try, search_band, counts_per_cycle, edge_delay, nearest_band,  # noqa: E402
                               pulse_balance, right_sign, slope)
 
 REF = 4e-9
@@ -112,3 +112,24 @@ def test_band_search_from_either_end():
 def test_band_search_falling_step_fails():
     with pytest.raises(PlacementError):
         bands_to_try({2: 4.1e9, 5: 3.9e9})
+
+
+@pytest.mark.parametrize("nearest", range(8))
+def test_search_band_finds_every_code(nearest):
+    # 50 MHz a code, with 4 GHz 10 MHz above the nearest code
+    table = {band: 3.99e9 + 50e6 * (band - nearest) for band in range(8)}
+    calls = []
+
+    def measure(bands):
+        calls.extend(bands)
+        return {band: table[band] for band in bands}
+
+    chosen, found = search_band(measure, 4.0e9)
+    assert chosen == nearest
+    assert len(calls) == len(set(calls)) <= 4
+    assert set(found) == set(calls)
+
+
+def test_search_band_with_a_missing_band_fails():
+    with pytest.raises(PlacementError):
+        search_band(lambda bands: {bands[0]: 4.0e9}, 4.0e9)

@@ -66,37 +66,6 @@ def tank_level(wave, start):
     return {"swing": 0.5 * np.ptp(diff[whole]), "common": common, "freq": (len(edges) - 1) / span}
 
 
-def nearest_band(runs, target):
-    """The band of the run whose frequency is nearest target, from {band: level}."""
-    if not runs:
-        raise DetectorError("no tank runs")
-    return min(runs, key=lambda band: (abs(runs[band]["freq"] - target), band))
-
-
-def search_band(measure, target, first=4, count=8):
-    """Band nearest target by bisection, for a frequency that rises with the band code.
-
-    measure(band) runs one band and returns its level (with "freq"). Three runs cover the
-    codes from 1 to 7, and one more checks code 0 when code 1 is still above target.
-    """
-    runs = {}
-    band, step = first, max(1, count // 4)
-    while band not in runs:
-        runs[band] = measure(band)
-        if step == 0:
-            break
-        band = min(count - 1, max(0, band + (step if runs[band]["freq"] < target else -step)))
-        step //= 2
-    chosen = nearest_band(runs, target)
-    for neighbour in (chosen - 1, chosen + 1):
-        if 0 <= neighbour < count and neighbour not in runs:
-            above = runs[chosen]["freq"] > target
-            if (neighbour < chosen) == above:
-                runs[neighbour] = measure(neighbour)
-    chosen = nearest_band(runs, target)
-    return chosen, runs
-
-
 def wrap(value, period):
     """value folded into [-period/2, period/2)."""
     return (np.asarray(value) + 0.5 * period) % period - 0.5 * period

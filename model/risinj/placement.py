@@ -48,6 +48,21 @@ def bands_to_try(frequencies, target=4.0e9, first=(2, 5), bands=8):
     return [band for band in (guess, side) if band not in frequencies and 0 <= band < bands]
 
 
+def search_band(measure, target=4.0e9, rounds=4):
+    """The band nearest the target, where measure(bands) runs a list of bands and returns
+    {band: frequency}. Returns the band and every frequency measured."""
+    found = {}
+    for _ in range(rounds):
+        queue = bands_to_try(found, target)
+        if not queue:
+            break
+        measured = measure(queue)
+        if set(measured) != set(queue):
+            raise PlacementError(f"bands {queue} were asked for and {sorted(measured)} came back")
+        found.update(measured)
+    return nearest_band(found, target), found
+
+
 def edge_delay(source, target, period):
     """Delay from each source edge to the next target edge, taken modulo period, median of the last few."""
     source = _edges(source, "source")
