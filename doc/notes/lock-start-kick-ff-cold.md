@@ -12,6 +12,24 @@ The decks start the oscillator with `.ic` on the tank nodes, 20 mV either side o
 
 The kick is centred at 0.55 V, within 50 mV of the tank's common mode at every corner. With it, the band and free-running decks of that CI run (tt bands 2, 4 and 5, ss_hot bands 2, 5 and 6, ff_cold bands 2 and 5, and the free-running runs at tt and ss_hot) all run through.
 
-This is not enough. In `.ci/run` on commit 45773af the ff_cold band 4 deck failed in the same way with the kick at 0.55 V. Rerun with the kick centred at 0.50 V it runs through, and with no kick at all it fails as well, so at ff_cold the operating point needs the tank held close to its own level. A start that converges in every band at ff_cold is not built yet. The settling deck already centres its kick on the measured common mode.
+This was not enough. In `.ci/run` on commit 45773af the ff_cold band 4 deck failed in the same way with the kick at 0.55 V. Rerun with the kick centred at 0.50 V it runs through, and with no kick at all it fails as well.
 
-The det bench's mismatch sample 23 stopped in the same way in its own oscillator run (band 6), where the kick is a current pulse and not an `.ic`. That case was not looked into.
+## Second fix
+
+Which start converges is close to chance. The failed band 4 deck of that run was tried with eight starts, each one run to its first time point at ff_cold:
+
+| start | band 4 | band 5 |
+|---|---|---|
+| tank held at 0.55 V, 40 mV apart (the deck as it was) | fails | converges |
+| the same, without KLU | converges | fails |
+| the same, without the plain Newton step (noopiter) | fails | converges |
+| tank held at 0.50 V, 40 mV apart | converges | not run |
+| tank guessed (.nodeset) at 0.50, 0.53, 0.55 or 0.57 V, no kick | converges at each | fails at 0.53 |
+| tank guessed at 0.60 V, or no guess and no kick | fails | not run |
+| tank guessed at 0.53 V, a 1 mA current pulse across it, no KLU | converges | converges |
+
+With the guess and the current pulse, tt band 4, ss_hot band 6 and ff_cold bands 2 to 4 started oscillating within 0.5 ns (1.6 to 1.9 V peak to peak). The whole deck's operating point is fragile because the varactor model's charge expression (log cosh) overflows as soon as a Newton step leaves its range, and no single start was found that converges in every band.
+
+The lock decks therefore carry four starts (lock_decks.STARTS): the tank held near its common mode, the tank guessed at 0.53 V with a current pulse across it, the tank held at 0.50 V, and the guess and pulse without the plain Newton step. The next start is run only when the operating point of the last one failed, its log is kept as ngspice.startN.log, and the bench prints start_way_RUN for every run that needed one. A run whose every start fails still fails the bench. With the ladder, `python3 benches/lock.py --corner ff_cold` on commit 701899c got through its band search, free-running runs and fit; band 4, beta_deck and free0 needed the second start.
+
+The det bench's mismatch sample 23 stopped in the same way in its own oscillator run (band 6), where the kick is a current pulse and not an `.ic`. The det, osc and inj benches do not have the ladder yet.
