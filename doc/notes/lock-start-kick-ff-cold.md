@@ -16,7 +16,7 @@ This was not enough. In `.ci/run` on commit 45773af the ff_cold band 4 deck fail
 
 ## Second fix
 
-Which start converges is close to chance. The failed band 4 deck of that run was tried with eight starts, each one run to its first time point at ff_cold:
+Which start converges is close to chance. The failed band 4 deck of that run, and the band 5 deck beside it, were tried with these starts, each one run to its first time point at ff_cold:
 
 | start | band 4 | band 5 |
 |---|---|---|
@@ -24,11 +24,13 @@ Which start converges is close to chance. The failed band 4 deck of that run was
 | the same, without KLU | converges | fails |
 | the same, without the plain Newton step (noopiter) | fails | converges |
 | tank held at 0.50 V, 40 mV apart | converges | not run |
-| tank guessed (.nodeset) at 0.50, 0.53, 0.55 or 0.57 V, no kick | converges at each | fails at 0.53 |
+| tank guessed (.nodeset) at 0.50 or 0.55 V, or at 0.57 and 0.53 V, no kick | converges | not run |
 | tank guessed at 0.60 V, or no guess and no kick | fails | not run |
-| tank guessed at 0.53 V, a 1 mA current pulse across it, no KLU | converges | converges |
+| tank guessed at 0.53 V and a 1 mA current pulse across it | converges | fails |
+| the same, without the plain Newton step | converges | fails |
+| the same, without KLU | converges | converges |
 
-With the guess and the current pulse, tt band 4, ss_hot band 6 and ff_cold bands 2 to 4 started oscillating within 0.5 ns (1.6 to 1.9 V peak to peak). The whole deck's operating point is fragile because the varactor model's charge expression (log cosh) overflows as soon as a Newton step leaves its range, and no single start was found that converges in every band.
+With the guess at 0.53 V and the current pulse (KLU on), tt band 4, ss_hot band 6 and ff_cold bands 2 to 4 started oscillating within 0.5 ns (1.6 to 1.9 V peak to peak). The whole deck's operating point is fragile because the varactor model's charge expression (log cosh) overflows as soon as a Newton step leaves its range, and no single start was found that converges in every band.
 
 The lock decks therefore carry four starts (lock_decks.STARTS): the tank held near its common mode, the tank guessed at 0.53 V with a current pulse across it, the tank held at 0.50 V, and the guess and pulse without the plain Newton step. The next start is run only when the operating point of the last one failed, its log is kept as ngspice.startN.log, and the bench prints start_way_RUN for every run that needed one. A run whose every start fails still fails the bench. With the ladder, `python3 benches/lock.py --corner ff_cold` on commit 701899c got through its band search, free-running runs and fit; band 4, beta_deck and free0 needed the second start.
 
