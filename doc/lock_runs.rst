@@ -145,6 +145,29 @@ Two-run bench
 
 At ff_cold the bench stopped in its first band runs on both commits: band 2 on dfa303b and band 4 on 45773af failed their operating point in ngspice (design note on the start kick). locked is 0 at every corner. The held voltage has the same sign in both lock states, but it is positive at +2 to +3 MHz, so tracking drives the oscillator away from 4 GHz, towards the balance that the inj bench reads 5 to 7 MHz from zero drift.
 
+**Commit 701899c at ff_cold** (``python3 benches/lock.py --corner ff_cold``, a plain run with the kit's combined models, two helpers' runs sharing the machine, load about 1.5). The blocks are those of 45773af; the decks try their next way of starting when an operating point fails (design note on the start kick). Band 4, free0 and beta_deck needed the second start, and every run got through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - part
+     - ff_cold, 701899c
+   * - band, deck β (up, down), settling β against deck
+     - 3, 0.239 (0.207, 0.272), +14.9%, outside ±10%
+   * - settling acquisition after 1.2 µs
+     - locked, settled in 736 ns, spread 0.33 ps, drift 0.08 ps
+   * - settling injection from +2.05 MHz
+     - to 3.16 MHz, tracks away
+   * - deck acquisition
+     - passes (−38 mV/µs, up less down −17.5 ps)
+   * - deck injection at +3.16 MHz, held voltage rising and falling
+     - +104, +110 mV, both states correct (−16 and −19 mV/µs)
+   * - CPU total (s)
+     - 1945 (settle_acq 754, settle_inj 302, five deck runs 476)
+
+locked is 0, from the settling β and the settling injection. The deck injection runs pass because they start at the detuning where the settling run ended, 3.16 MHz, which lies above the balance that the sampler's track window sets.
+
 **Commit b9fc3c2, every corner** (``python3 benches/lock.py --corner C``, plain runs with the kit's combined models, one corner at a time with three other workers sharing the machine, load about 5). β from reference steps in lock, the band searched from its step, a pump-held twin for the deck injection runs, and 700 ns of settling acquisition. The blocks are those of commit 0836ab9.
 
 .. list-table::
