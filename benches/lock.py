@@ -54,11 +54,11 @@ INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
 HOLD_CYCLES = 30
-INJ_TRACK = 350e-9
+INJ_TRACK = 250e-9
 PULL_IN_STOP = 320e-9
 
 # ten reference cycles on the whole deck
-DECK_RELEASE = 14e-9
+DECK_RELEASE = 10e-9
 DECK_PREROLL = 2
 DECK_CYCLES = 10
 DECK_ACQ_ERROR = -30e-12
