@@ -45,10 +45,17 @@ def fail(message):
     sys.exit(1)
 
 
-def osc_deck(header, netlist, text, band):
+# ways of finding the oscillator's operating point, the next tried only when the last one's Newton
+# steps left the varactor model's range (design note on the start kick)
+OSC_STARTS = ([".option method=trap klu"],
+              [".option method=trap klu", ".nodeset v(tank_p)=0.53 v(tank_n)=0.53"],
+              [".option method=trap", ".nodeset v(tank_p)=0.53 v(tank_n)=0.53"])
+
+
+def osc_deck(header, netlist, text, band, way=0):
     lines = oscillator_head("* det bench: the free-running oscillator with its loop loads, injection off",
                             header, netlist, text)
-    lines += [".option method=trap klu",
+    lines += OSC_STARTS[way] + [
               "",
               "vsup vdd 0 {vdd}",
               "vgnd vss 0 0",
@@ -98,13 +105,16 @@ def osc_deck(header, netlist, text, band):
     return "\n".join(lines)
 
 
-def run_ngspice(folder, deck_name, log_name):
+def run_ngspice(folder, deck_name, log_name, retry=False):
+    """The run's log. With retry, a run whose operating point left the model's range returns None."""
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, log_name), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {log_name}")
+    if retry and re.search(r"out of range|Transient op failed", log):
+        return None
     # gmin stepping may fail and source stepping still converge, so only hard errors count
     if re.search(r"^\s*Error\b|no such vector|timestep too small|simulation\(s\) aborted", log, re.M | re.I):
         fail(f"ngspice reported an error, see {log_name}")
@@ -115,13 +125,17 @@ def tank_runs(header, netlist, text, folder):
     """Swing and common mode of the free-running tank at the band nearest F_TANK."""
 
     def measure(band):
-        name = f"osc_b{band}.sp"
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.write(osc_deck(header, netlist, text, band))
         wave_path = os.path.join(folder, "tank.txt")
-        if os.path.exists(wave_path):
-            os.remove(wave_path)
-        run_ngspice(folder, name, f"osc_b{band}.log")
+        for way in range(len(OSC_STARTS)):
+            name = f"osc_b{band}.sp"
+            with open(os.path.join(folder, name), "w") as handle:
+                handle.write(osc_deck(header, netlist, text, band, way))
+            if os.path.exists(wave_path):
+                os.remove(wave_path)
+            log = run_ngspice(folder, name, f"osc_b{band}.log", way + 1 < len(OSC_STARTS))
+            if log is not None:
+                break
+            os.replace(os.path.join(folder, f"osc_b{band}.log"), os.path.join(folder, f"osc_b{band}.start{way}.log"))
         try:
             return tank_level(read_wrdata(wave_path), OSC_FROM)
         except (DetectorError, WaveError) as error:
