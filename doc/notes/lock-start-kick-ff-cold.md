@@ -34,4 +34,4 @@ With the guess at 0.53 V and the current pulse (KLU on), tt band 4, ss_hot band 
 
 The lock decks therefore carry four starts (lock_decks.STARTS): the tank held near its common mode, the tank guessed at 0.53 V with a current pulse across it, the tank held at 0.50 V, and the guess and pulse without the plain Newton step. The next start is run only when the operating point of the last one failed, its log is kept as ngspice.startN.log, and the bench prints start_way_RUN for every run that needed one. A run whose every start fails still fails the bench. With the ladder, `python3 benches/lock.py --corner ff_cold` on commit 701899c got through its band search, free-running runs and fit; band 4, beta_deck and free0 needed the second start.
 
-The det bench's mismatch sample 23 stopped in the same way in its own oscillator run (band 6), where the kick is a current pulse and not an `.ic`. The det bench now tries the same guess (without and then with KLU) when its oscillator run's Newton steps leave the model's range; sample 23's band 6 deck of that run converges with the guess. The osc and inj benches do not have the ladder.
+The det bench's mismatch sample 23 stopped in the same way in its own oscillator run (band 6), where the kick is a current pulse and not an `.ic`. The det bench now tries the same guess at 0.53 V (with KLU, then without) when its oscillator run's Newton steps leave the model's range; sample 23's band 6 deck of that run converges with the guess. The osc and inj benches do not have the ladder.
