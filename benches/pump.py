@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pump bench: PFD current over the control range, tracking transconductance and leakage, with the control held."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -9,7 +10,8 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from risinj.pump import PumpError, cycle_average, flatness, gain_change, offset_ps, transconductance, worst_magnitude  # noqa: E402
+from risinj.pump import (PumpError, cycle_average, flatness, gain_change, offset_ps, small_error_gain,  # noqa: E402
+                         transconductance, worst_magnitude)
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
 
@@ -23,6 +25,10 @@ TRACK_CYCLES = (1, 2)
 LAG = 250e-12
 # a shorter lag at zero control, for the gain near zero phase error
 NEAR_LAG = 100e-12
+# mirrored lags at zero control for the gain near lock, against the mirrored 250 ps pair
+SMALL_LAGS = (5e-12, 20e-12, 50e-12)
+# the full curve with --sweep
+SWEEP_LAGS = (2e-12, 5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
 CONTROLS = (-0.84, -0.42, 0.0, 0.42, 0.84)
 TRACK_INPUT = 0.02
 
@@ -32,10 +38,16 @@ def fail(message):
     sys.exit(1)
 
 
-def runs():
+def lag_name(lag):
+    return f"lag_{'m' if lag < 0 else 'p'}{abs(lag) * 1e12:03.0f}"
+
+
+def runs(small_lags=SMALL_LAGS):
     """Name, held control (V), feedback lag (s), tracking mode, tracking input (V), cycles to settle and to average."""
     table = [(f"pfd_{index}", control, LAG, 0, 0.0, PFD_CYCLES) for index, control in enumerate(CONTROLS)]
     table += [("pfd_near", 0.0, NEAR_LAG, 0, 0.0, PFD_CYCLES)]
+    lags = [-LAG] + [sign * lag for lag in small_lags for sign in (1, -1)]
+    table += [(lag_name(lag), 0.0, lag, 0, 0.0, PFD_CYCLES) for lag in lags]
     table += [("trk_plus", 0.0, 0.0, 1, TRACK_INPUT, TRACK_CYCLES),
               ("trk_minus", 0.0, 0.0, 1, -TRACK_INPUT, TRACK_CYCLES)]
     table += [(f"leak_{name}", control, 0.0, 1, 0.0, TRACK_CYCLES)
@@ -144,6 +156,9 @@ def average(folder, name, cycles):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", action="store_true", help="also print the PFD current at every lag of the sweep")
+    options = parser.parse_args()
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -155,7 +170,7 @@ def main():
         if not defines(text, cell):
             fail(f"the netlist has no {cell}")
 
-    table = runs()
+    table = runs(SWEEP_LAGS if options.sweep else SMALL_LAGS)
     with open(os.path.join(folder, "pump.sp"), "w") as handle:
         handle.write(deck(header, netlist, text, table))
     for name, *_ in table:
@@ -181,6 +196,9 @@ def main():
         leak = worst_magnitude([zero, currents["leak_minus"], currents["leak_plus"]])
         offset = offset_ps(leak, gm)
         near_pct = gain_change(currents["pfd_near"], NEAR_LAG, center, LAG)
+        by_lag = {lag: currents[name] for name, _, lag, *_ in table if name.startswith("lag_")}
+        by_lag[LAG] = center
+        small, small_worst = small_error_gain(by_lag, LAG)
     except PumpError as error:
         fail(str(error))
     plot(pfd, center, os.path.join(folder, "pfd.png"), os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -197,6 +215,13 @@ def main():
     print(f"pfd_near_lag_ps = {NEAR_LAG * 1e12:.0f}")
     print(f"pfd_near_ua = {currents['pfd_near'] * 1e6:.4g}")
     print(f"pfd_near_gain_pct = {near_pct:+.3g}")
+    for lag, change in small.items():
+        print(f"pfd_gain_pct_{lag * 1e12:.0f} = {change:+.3g}")
+    print(f"pfd_small_gain_pct = {small[small_worst]:+.3g}")
+    print(f"pfd_small_lag_ps = {small_worst * 1e12:.0f}")
+    if options.sweep:
+        for lag in sorted(by_lag):
+            print(f"pfd_sweep_ua_{lag_name(lag)[4:]} = {by_lag[lag] * 1e6:+.4g}")
     print(f"trk_gm_ns = {gm * 1e9:.4g}")
     print(f"trk_leak_na = {leak * 1e9:+.3g}")
     print(f"trk_leak_ps = {offset:+.3g}")

@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.pump import PumpError, cycle_average, flatness, gain_change, offset_ps, transconductance, worst_magnitude  # noqa: E402
+from risinj.pump import (PumpError, cycle_average, flatness, gain_change, offset_ps, small_error_gain,  # noqa: E402
+                         transconductance, worst_magnitude)
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -179,3 +180,64 @@ def test_gain_change_keeps_the_sign_of_the_current():
 def test_gain_change_bad_points_fail(arguments):
     with pytest.raises(PumpError):
         gain_change(*arguments)
+
+
+# small-error gain
+
+def lag_currents(gain_per_ps, offset=0.0, lags=(5, 20, 250), far_gain=25e-9):
+    """Currents of a pump with one gain at the small lags and another at 250 ps."""
+    currents = {}
+    for lag in lags:
+        slope = far_gain if lag == 250 else gain_per_ps.get(lag, far_gain)
+        currents[lag * 1e-12] = offset + slope * lag
+        currents[-lag * 1e-12] = offset - slope * lag
+    return currents
+
+
+def test_small_error_gain_known():
+    changes, worst = small_error_gain(lag_currents({5: 12.5e-9, 20: 20e-9}), 250e-12)
+    assert changes[5e-12] == pytest.approx(-50.0)
+    assert changes[20e-12] == pytest.approx(-20.0)
+    assert worst == pytest.approx(5e-12)
+
+
+def test_small_error_gain_ignores_offset():
+    changes, _ = small_error_gain(lag_currents({5: 25e-9, 20: 30e-9}, offset=0.4e-6), 250e-12)
+    assert changes[5e-12] == pytest.approx(0.0, abs=1e-9)
+    assert changes[20e-12] == pytest.approx(20.0)
+
+
+def test_small_error_gain_worst_in_both_orders():
+    first = small_error_gain(lag_currents({5: 20e-9, 20: 35e-9}), 250e-12)
+    second = small_error_gain(lag_currents({5: 35e-9, 20: 20e-9}), 250e-12)
+    assert first[1] == pytest.approx(20e-12)
+    assert second[1] == pytest.approx(5e-12)
+    assert first[0][20e-12] == pytest.approx(40.0)
+    assert second[0][5e-12] == pytest.approx(40.0)
+
+
+def test_small_error_gain_swapped_sign():
+    currents = lag_currents({5: 25e-9, 20: 25e-9})
+    currents[5e-12], currents[-5e-12] = currents[-5e-12], currents[5e-12]
+    changes, worst = small_error_gain(currents, 250e-12)
+    assert changes[5e-12] == pytest.approx(-200.0)
+    assert worst == pytest.approx(5e-12)
+
+
+def test_small_error_gain_missing_mirror_fails():
+    currents = lag_currents({5: 25e-9, 20: 25e-9})
+    del currents[-20e-12]
+    with pytest.raises(PumpError):
+        small_error_gain(currents, 250e-12)
+
+
+@pytest.mark.parametrize("currents, far", [
+    ({5e-12: 0.1e-6, -5e-12: -0.1e-6}, 250e-12),
+    ({250e-12: 6e-6, -250e-12: -6e-6}, 250e-12),
+    ({5e-12: float("nan"), -5e-12: -0.1e-6, 250e-12: 6e-6, -250e-12: -6e-6}, 250e-12),
+    ({5e-12: 0.1e-6, -5e-12: -0.1e-6, 250e-12: 6e-6, -250e-12: 6e-6}, 250e-12),
+    ({5e-12: 0.1e-6, -5e-12: -0.1e-6, 250e-12: 6e-6, -250e-12: -6e-6}, 0.0),
+])
+def test_small_error_gain_bad_points_fail(currents, far):
+    with pytest.raises(PumpError):
+        small_error_gain(currents, far)

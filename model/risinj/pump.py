@@ -101,3 +101,38 @@ def gain_change(near_current, near_lag, far_current, far_lag):
     if far_gain == 0:
         raise PumpError("no current at the far lag")
     return (near_current / near_lag / far_gain - 1) * 100
+
+
+def small_error_gain(currents, far_lag):
+    """PFD gain at each small lag against the gain at far_lag, in percent, and the worst of them.
+
+    currents maps the feedback lag (s, negative when the feedback leads) to the average current.
+    Every lag needs its mirror, so each gain is (I(+lag) - I(-lag)) / (2 lag) and the pump's
+    offset drops out. Returns the changes by lag and the lag of the largest change in magnitude.
+    """
+    points = {}
+    for lag, current in currents.items():
+        lag, current = float(lag), float(current)
+        if not (np.isfinite(lag) and np.isfinite(current)):
+            raise PumpError(f"lag {lag} gives a current that is not finite")
+        points[round(lag * 1e15)] = current
+    far = round(float(far_lag) * 1e15)
+    if far <= 0:
+        raise PumpError("the far lag must be positive")
+    for key in list(points):
+        if key != 0 and -key not in points:
+            raise PumpError(f"lag {key / 1e15:.3g} s has no mirror")
+    if far not in points:
+        raise PumpError("no point at the far lag")
+    far_gain = (points[far] - points[-far]) / (2 * far)
+    if far_gain == 0:
+        raise PumpError("no gain at the far lag")
+    changes = {}
+    for key in sorted(points):
+        if 0 < key < far:
+            gain = (points[key] - points[-key]) / (2 * key)
+            changes[key / 1e15] = (gain / far_gain - 1) * 100
+    if not changes:
+        raise PumpError("no lag shorter than the far lag")
+    worst = max(changes, key=lambda lag: abs(changes[lag]))
+    return changes, worst
