@@ -58,6 +58,8 @@ The last run gives a pull of about ±1.7 MHz. Near its stable phase that is 0.04
 
 In the CI run, the tank frequency less the fitted tuning expression moved by 3.8 MHz as the timing error moved by about 70 ps, at about 0.057 MHz/ps. The PLL's own gain was as designed.
 
+The settling acquisition run at ss_hot of the same CI run shows the same coupling. There the tank frequency less the fitted expression moved between −141.1 and −143.8 MHz as the timing error moved between 53 and 96 ps (about 0.063 MHz/ps). The error swung with a period of about 0.9 µs and had not settled at 1.2 µs (spread 17.2 ps, drift 15.6 ps). The linear picture below predicts a slow real root rather than a swing, so the swing at ss_hot is not explained by the pull alone. It was not looked into further.
+
 The pull adds to the proportional path of the loop, with a stable phase of its own, and does not add to the integral path. With the rates above converted to time error, the proportional coefficient is 1.7·10⁷ /s for the PLL and 1.1·10⁷ /s for the pull, and the integral coefficient is 8.6·10¹³ /s². The loop then has a real root at about 285 ns instead of a pair that decays in 116 ns. The error is first pulled to a point between the two stable phases, and then moves on to the PFD's lock point along that slow root. This is the tail in the CI run (−43 to −10 ps between 550 and 1100 ns). A smaller loss of gain in the pump would not remove it.
 
 An acquisition run on the same deck with track off (pump on the PFD from 20 ns, 820 ns, the control starting as in the CI run, so the start is about 4 MHz further from 4 GHz because the sampler's load is gone) settles in 456 ns. Judged at 700 ns it meets the lock rule (spread 3.3 ps, drift 0.82 ps). Judged at 820 ns it does not (spread 4.1 ps, drift 2.1 ps).
