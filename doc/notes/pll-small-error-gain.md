@@ -8,7 +8,7 @@ The settling acquisition run of the lock bench at tt (behavioural oscillator and
 
 The pump bench drives the real pfd with the feedback clock at a fixed lag and averages the current into the held control over whole reference cycles. It now also runs mirrored lags at zero control and compares the gain (I(+lag) − I(−lag)) / (2·lag) with the same gain at ±250 ps, so the pump's offset drops out. The bench prints the change at 5, 20 and 50 ps (`pfd_gain_pct_5` and so on) and the largest of them as `pfd_small_gain_pct`. With `--sweep` it also runs 2, 10 and 100 ps and prints every average current (`pfd_sweep_ua_*`).
 
-`benches/pump.py --sweep` on commit 548b0a4, with the header and netlist of `signoff sim signoff/risinj.toml pump --corner C --samples 0` (schematic), gives these average currents at zero control in µA (feedback lag positive when the feedback is late):
+`benches/pump.py --sweep` on commit 548b0a4 (the same figures as on the commit that follows it), with the header and netlist of `signoff sim signoff/risinj.toml pump --corner C --samples 0` (schematic), gives these average currents at zero control in µA (feedback lag positive when the feedback is late):
 
 | lag (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
