@@ -8,7 +8,7 @@ The settling acquisition run of the lock bench at tt (behavioural oscillator and
 
 The pump bench drives the real pfd with the feedback clock at a fixed lag and averages the current into the held control over whole reference cycles. It now also runs mirrored lags at zero control and compares the gain (I(+lag) − I(−lag)) / (2·lag) with the same gain at ±250 ps, so the pump's offset drops out. The bench prints the change at 5, 20 and 50 ps (`pfd_gain_pct_5` and so on) and the largest of them as `pfd_small_gain_pct`. With `--sweep` it also runs 2, 10 and 100 ps and prints every average current (`pfd_sweep_ua_*`).
 
-`benches/pump.py --sweep` on commit 548b0a4 (the same figures as on the commit that follows it), with the header and netlist of `signoff sim signoff/risinj.toml pump --corner C --samples 0` (schematic), gives these average currents at zero control in µA (feedback lag positive when the feedback is late):
+`benches/pump.py --sweep` on commit 548b0a4 (at tt, commit fe5cbe7 gives the same currents), with the header and netlist of `signoff sim signoff/risinj.toml pump --corner C --samples 0` (schematic), gives these average currents at zero control in µA (feedback lag positive when the feedback is late):
 
 | lag (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -58,11 +58,24 @@ The last run gives a pull of about ±1.7 MHz. Near its stable phase that is 0.04
 
 In the CI run, the tank frequency less the fitted tuning expression moved by 3.8 MHz as the timing error moved by about 70 ps, at about 0.057 MHz/ps. The PLL's own gain was as designed.
 
-The settling acquisition run at ss_hot of the same CI run shows the same coupling. There the tank frequency less the fitted expression moved between −141.1 and −143.8 MHz as the timing error moved between 53 and 96 ps (about 0.063 MHz/ps). The error swung with a period of about 0.9 µs and had not settled at 1.2 µs (spread 17.2 ps, drift 15.6 ps). The linear picture below predicts a slow real root rather than a swing, so the swing at ss_hot is not explained by the pull alone. It was not looked into further.
+The settling acquisition run at ss_hot of the same CI run shows the same coupling. There the tank frequency less the fitted expression moved between −141.1 and −143.8 MHz as the timing error moved between 53 and 96 ps (about 0.063 MHz/ps). The error swung with a period of about 0.9 µs and had not settled at 1.2 µs (spread 17.2 ps, drift 15.6 ps). The linear picture below predicts a slow real root rather than a swing, so the shape of the swing at ss_hot was not explained, but the track-off run below shows that it comes with the pull.
 
 The pull adds to the proportional path of the loop, with a stable phase of its own, and does not add to the integral path. With the rates above converted to time error, the proportional coefficient is 1.7·10⁷ /s for the PLL and 1.1·10⁷ /s for the pull, and the integral coefficient is 8.6·10¹³ /s². The loop then has a real root at about 285 ns instead of a pair that decays in 116 ns. The error is first pulled to a point between the two stable phases, and then moves on to the PFD's lock point along that slow root. This is the tail in the CI run (−43 to −10 ps between 550 and 1100 ns). A smaller loss of gain in the pump would not remove it.
 
 An acquisition run on the same deck with track off (pump on the PFD from 20 ns, 820 ns, the control starting as in the CI run, so the start is about 4 MHz further from 4 GHz because the sampler's load is gone) settles in 456 ns. Judged at 700 ns it meets the lock rule (spread 3.3 ps, drift 0.82 ps). Judged at 820 ns it does not (spread 4.1 ps, drift 2.1 ps).
+
+The same change on the ss_hot deck of that CI run (1.02 µs) settles in 324 to 336 ns and meets the lock rule when judged at 700 ns (spread 2.1 ps, drift 0.27 ps), 820 ns (0.57 ps, 0.14 ps) and 1020 ns (0.92 ps, 0.66 ps), against a spread of 17.2 ps and a drift of 15.6 ps with the sampler tracking.
+
+| deck | sampler | judged at (ns) | locked | spread (ps) | drift (ps) | settled (ns) |
+|---|---|---|---|---|---|---|
+| tt, CI run | tracking | 1220 | no | 3.99 | 1.82 | 980 |
+| tt | track off | 700 | yes | 3.30 | 0.82 | 456 |
+| tt | track off | 820 | no | 4.13 | 2.10 | 476 |
+| ss_hot, CI run | tracking | 1220 | no | 17.2 | 15.6 | not settled |
+| ss_hot | track off | 820 | yes | 0.57 | 0.14 | 336 |
+| ss_hot | track off | 1020 | yes | 0.92 | 0.66 | 324 |
+
+The lock rule was applied to the tank's output crossings by the project's own lock judge, as the lock bench applies it.
 
 ## Divider quantisation in the settling deck
 
@@ -75,4 +88,4 @@ Not fixed. The PFD and pump gain near lock is within ±10% of the large-error ga
 - the sampler's pull in acquisition must become small against the PLL's proportional path (for instance a smaller exchange of charge at the track edge, or no strobe until handover, if the step in load that this gives at handover can be allowed)
 - the behavioural divider of the settling deck must place its edge by interpolation, or run with a step well below 1 ps near its input crossing, so that it does not add a band of up to 5 ps
 
-`python3 benches/lock.py --corner tt --folder build/run/lock_acq --acq-only` was not run, because no cell changed. The figures come from the schematic netlists, in transient runs, which are noiseless in ngspice. ss_hot and ff_cold were not run on the loop.
+`python3 benches/lock.py --corner tt --folder build/run/lock_acq --acq-only` was not run, because no cell changed. The figures come from the schematic netlists, in transient runs, which are noiseless in ngspice. ff_cold was not run on the loop, because the CI run has no settling deck for it.
