@@ -46,7 +46,7 @@ The PFD and pump have no dead zone and no loss of gain down to 5 ps. Both reset 
 
 The oscillator is pulled toward the reference by the sampler, which tracks the tank for about 100 ps on every reference edge in every mode (Architecture, Modes). The charge that its hold capacitors exchange with the tank at each track depends on where the tank is at the strobe, so the sampler acts as a weak injection with a stable phase of its own. In acquisition it acts together with the PFD, but its stable phase is not the PFD's lock point.
 
-The runs below used the settling acquisition deck of the lock bench from the CI run on commit 45773af at tt (its cells and fitted behavioural oscillator), with the pump held (pump_en low), the filter started at a fixed control, and inj_en low. Each was 400 ns long with a 5 ps step. "Track off" ties the sampler's trk input to ground in a copy of the behavioural deck.
+The runs below used the settling acquisition deck of the lock bench from the CI run on commit 45773af at tt (its cells and fitted behavioural oscillator), with the pump held (pump_en low), the filter started at a fixed control, and inj_en low. Each was 400 ns long with a 5 ps step, run as `ngspice -b run.sp` on a copy of the CI deck. "Track off" ties the sampler's trk input to ground in a copy of benches/behav/settle.spice, so the sampler holds throughout.
 
 | run | control (mV) | sampler | result |
 |---|---|---|---|
@@ -56,11 +56,11 @@ The runs below used the settling acquisition deck of the lock bench from the CI 
 
 The last run gives a pull of about ±1.7 MHz. Near its stable phase that is 0.043 MHz/ps, against about 0.08 MHz/ps for the PLL's proportional path (Icp·R·Kvco per picosecond at the PFD). The tracking sampler also loads the tank, which lowers its frequency by about 4 MHz.
 
-In the CI run, the tank frequency less the fitted tuning expression moved by 3.8 MHz as the timing error moved by about 70 ps, at about 0.057 MHz/ps. The PLL's own gain was as designed.
+In the CI run, the tank frequency less the fitted tuning expression moved by 3.8 MHz as the timing error moved by about 70 ps, at about 0.057 MHz/ps, while the PFD and pump gain was the one measured above.
 
 The settling acquisition run at ss_hot of the same CI run shows the same coupling. There the tank frequency less the fitted expression moved between −141.1 and −143.8 MHz as the timing error moved between 53 and 96 ps (about 0.063 MHz/ps). The error swung with a period of about 0.9 µs and had not settled at 1.2 µs (spread 17.2 ps, drift 15.6 ps). The linear picture below predicts a slow real root rather than a swing, so the shape of the swing at ss_hot was not explained, but the track-off run below shows that it comes with the pull.
 
-The pull adds to the proportional path of the loop, with a stable phase of its own, and does not add to the integral path. With the rates above converted to time error, the proportional coefficient is 1.7·10⁷ /s for the PLL and 1.1·10⁷ /s for the pull, and the integral coefficient is 8.6·10¹³ /s². The loop then has a real root at about 285 ns instead of a pair that decays in 116 ns. The error is first pulled to a point between the two stable phases, and then moves on to the PFD's lock point along that slow root. This is the tail in the CI run (−43 to −10 ps between 550 and 1100 ns). A smaller loss of gain in the pump would not remove it.
+The pull adds to the proportional path of the loop, with a stable phase of its own, and does not add to the integral path. With the rates above converted to time error, the proportional coefficient is 1.7·10⁷ /s for the PLL and 1.1·10⁷ /s for the pull, and the integral coefficient is 8.6·10¹³ /s². The loop then has a real root at about 285 ns instead of a pair that decays in 116 ns. In that model the error is first pulled to a point between the two stable phases, and then moves on to the PFD's lock point along that slow root. This is the tail in the CI run (−43 to −10 ps between 550 and 1100 ns). A smaller loss of gain in the pump would not remove it.
 
 An acquisition run on the same deck with track off (pump on the PFD from 20 ns, 820 ns, the control starting as in the CI run, so the start is about 4 MHz further from 4 GHz because the sampler's load is gone) settles in 456 ns. Judged at 700 ns it meets the lock rule (spread 3.3 ps, drift 0.82 ps). Judged at 820 ns it does not (spread 4.1 ps, drift 2.1 ps).
 
@@ -79,7 +79,7 @@ The lock rule was applied to the tank's output crossings by the project's own lo
 
 ## Divider quantisation in the settling deck
 
-The remaining wander comes from the behavioural divider. It detects ck_p through an adc_bridge, so its output edge falls on the time point where the crossing is seen, and the delay from ck_p to fb_i varies between 208 and 217 ps with a 5 ps maximum step. When the reference and the time steps line up, fb_i keeps the same place for many cycles, while the tank moves. In the CI run fb_i stayed 17.48 ps after refc from 1081 to 1200 ns, while the tank moved by 1.2 ps and the control by 4 mV. In the track-off run fb_i held at 10.9 to 11.0 ps from 700 to 780 ns, while the tank moved from −14.1 to −16.4 ps. The PFD then sees no error over a band of up to 5 ps, so the loop wanders within that band, which is wider than the rule's 1 ps drift. The whole deck divides on transistors and does not have this band.
+The wander left at tt is attributed to the behavioural divider. A run with a finer step was not made to confirm it. It detects ck_p through an adc_bridge, so its output edge falls on the time point where the crossing is seen, and the delay from ck_p to fb_i varies between 208 and 217 ps with a 5 ps maximum step. When the reference and the time steps line up, fb_i keeps the same place for many cycles, while the tank moves. In the CI run fb_i stayed 17.48 ps after refc from 1081 to 1200 ns, while the tank moved by 1.2 ps and the control by 4 mV. In the track-off run fb_i held at 10.9 to 11.0 ps from 700 to 780 ns, while the tank moved from −14.1 to −16.4 ps. The PFD then sees no error over a band of up to 5 ps, so the loop wanders within that band, which is wider than the rule's 1 ps drift. The whole deck divides on transistors and does not have this band.
 
 ## Status
 
