@@ -29,14 +29,38 @@ bvar tank_p tank_n i = kvar(v(vtune_p,vtune_n))*i(vvar)
 
 .ends tank_behav
 
+* one divide-by-two: a master latch open while ck is low and a slave open while ck is high,
+* each a 1 fF node pulled toward its regenerated input with a 20 ps time constant. The latches
+* are continuous in time, because an XSPICE divider fires on the first time point past the
+* clock crossing, which moved fb_i by up to 9 ps with the 5 ps step and hid errors that small
+* from the PFD.
+.subckt half_behav ck q vdd vss
+bm vss m i = 0.05m*(1-tanh((v(ck)-v(vdd)/2)/0.3))/2*(v(vdd)*(1-tanh((v(q)-v(vdd)/2)/0.3))/2-v(m))
+cm m vss 1f
+bs vss q i = 0.05m*(1+tanh((v(ck)-v(vdd)/2)/0.3))/2*(v(vdd)*(1+tanh((v(m)-v(vdd)/2)/0.3))/2-v(q))
+cq q vss 1f
+* held nodes leak over microseconds, and the master starts low so the pair is never balanced
+rm m vss 1g
+rq q vss 1g
+bstart m vss i = time < 20p ? 0.1m : 0
+.ends half_behav
+
 .subckt div16_behav ck fb_i vdd vss
-aclk [ck] [ck_d] adc_ck
-.model adc_ck adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
-adiv ck_d fb_d div16
-.model div16 d_fdiv(div_factor=16 high_cycles=8 i_count=0 rise_delay={tdiv} fall_delay={tdiv})
-aout [fb_d] [fb_s] dac_fb
-.model dac_fb dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise={tedge} t_fall={tedge})
-bfb fb_i vss v = v(fb_s)*v(vdd)/1.8
+x1 ck d2 vdd vss half_behav
+x2 d2 d4 vdd vss half_behav
+x3 d4 d8 vdd vss half_behav
+x4 d8 d16 vdd vss half_behav
+
+* the divider's delay, fitted to the whole deck, on a matched line
+bline lsrc vss v = v(d16)
+rline lsrc lin 50
+tline lin vss lout vss z0=50 td={tdiv}
+rload lout vss 50
+
+* output edge of about tedge into the PFD's input
+bfb fbs vss v = v(vdd)*(1+tanh((2*v(lout)-v(vdd)/2)/0.3))/2
+rfb fbs fb_i {tedge/2.2/20f}
+cfb fb_i vss 12f
 
 * tspc_div2 clock pin
 cck ck vss 6f
