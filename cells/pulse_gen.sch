@@ -280,42 +280,42 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l178 lab=e_b2}
 C {lab_pin.sym} 1220 1530 0 0 {name=l179 lab=e_b}
 C {lab_pin.sym} 1220 1500 0 0 {name=l180 lab=vdd}
 T {p 2.5x n for equal edges} 1230 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MNq1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MNq1 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 0 {name=l181 lab=qg}
 C {lab_pin.sym} 1480 1500 0 0 {name=l182 lab=e_b}
 C {lab_pin.sym} 1520 1530 0 0 {name=l183 lab=q_s}
 C {lab_pin.sym} 1520 1500 0 0 {name=l184 lab=vss}
-T {series pair, e_b ends the window} 1530 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MNq2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {trk pull-up pulse} 1530 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MNq2 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1470 0 0 {name=l185 lab=q_s}
-C {lab_pin.sym} 1780 1500 0 0 {name=l186 lab=s1}
+C {lab_pin.sym} 1780 1500 0 0 {name=l186 lab=tap6}
 C {lab_pin.sym} 1820 1530 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1820 1500 0 0 {name=l188 lab=vss}
-T {series pair, s1 starts the window} 1830 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1500 0 0 {name=MPq1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series pair, twice the width} 1830 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1500 0 0 {name=MPq1 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 2080 1500 0 0 {name=l190 lab=e_b}
 C {lab_pin.sym} 2120 1530 0 0 {name=l191 lab=qg}
 C {lab_pin.sym} 2120 1500 0 0 {name=l192 lab=vdd}
-T {resets qg once e_b falls} 2130 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPq2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {parallel pull-up} 2130 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPq2 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l193 lab=vdd}
-C {lab_pin.sym} -20 1800 0 0 {name=l194 lab=s1}
+C {lab_pin.sym} -20 1800 0 0 {name=l194 lab=tap6}
 C {lab_pin.sym} 20 1830 0 0 {name=l195 lab=qg}
 C {lab_pin.sym} 20 1800 0 0 {name=l196 lab=vdd}
-T {minimum pull-up, e_b resets qg first} 30 1740 0 0 0.2 0.2 {}
+T {parallel pull-up} 30 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=MNh1 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l197 lab=h1}
 C {lab_pin.sym} 280 1800 0 0 {name=l198 lab=tap7}
 C {lab_pin.sym} 320 1830 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 320 1800 0 0 {name=l200 lab=vss}
-T {sets the trk fall after the inj_g centre} 330 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPh1 L=0.15 W=3.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {trk falls 20 ps after the inj_g centre} 330 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPh1 L=0.15 W=4.80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 580 1800 0 0 {name=l202 lab=tap7}
 C {lab_pin.sym} 620 1830 0 0 {name=l203 lab=h1}
 C {lab_pin.sym} 620 1800 0 0 {name=l204 lab=vdd}
-T {starved, trims the trk fall, 0.1 um moves the offset about 1.6 ps} 630 1740 0 0 0.2 0.2 {}
+T {starved, trims the trk fall, 0.1 um moves the offset about 0.8 ps} 630 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MNh2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 0 {name=l205 lab=h2}
 C {lab_pin.sym} 880 1800 0 0 {name=l206 lab=h1}
@@ -340,12 +340,12 @@ C {lab_pin.sym} 1780 1800 0 0 {name=l218 lab=h2}
 C {lab_pin.sym} 1820 1830 0 0 {name=l219 lab=h}
 C {lab_pin.sym} 1820 1800 0 0 {name=l220 lab=vdd}
 T {3x n, sets the fall of trk on the pulse centre} 1830 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1800 0 0 {name=MPt L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1800 0 0 {name=MPt L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 2080 1800 0 0 {name=l222 lab=qg}
 C {lab_pin.sym} 2120 1830 0 0 {name=l223 lab=trk}
 C {lab_pin.sym} 2120 1800 0 0 {name=l224 lab=vdd}
-T {trk rise, sized for the 6 um track switches} 2130 1740 0 0 0.2 0.2 {}
+T {same stage as inj_g, its fall is the sampling edge} 2130 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MNth L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l225 lab=trk}
 C {lab_pin.sym} -20 2100 0 0 {name=l226 lab=qg}
@@ -358,30 +358,6 @@ C {lab_pin.sym} 280 2100 0 0 {name=l230 lab=h}
 C {lab_pin.sym} 320 2130 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 320 2100 0 0 {name=l232 lab=vss}
 T {cut device, outruns the pull-up} 330 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MNs0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2070 0 0 {name=ls1a lab=s0}
-C {lab_pin.sym} 580 2100 0 0 {name=ls1b lab=tap6}
-C {lab_pin.sym} 620 2130 0 0 {name=ls1c lab=vss}
-C {lab_pin.sym} 620 2100 0 0 {name=ls1d lab=vss}
-T {window start, about 45 ps before the inj_g centre} 630 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2100 0 0 {name=MPs0 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2070 0 0 {name=ls2a lab=vdd}
-C {lab_pin.sym} 880 2100 0 0 {name=ls2b lab=tap6}
-C {lab_pin.sym} 920 2130 0 0 {name=ls2c lab=s0}
-C {lab_pin.sym} 920 2100 0 0 {name=ls2d lab=vdd}
-T {p 2.5x n for equal edges} 930 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MNs1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2070 0 0 {name=ls3a lab=s1}
-C {lab_pin.sym} 1180 2100 0 0 {name=ls3b lab=s0}
-C {lab_pin.sym} 1220 2130 0 0 {name=ls3c lab=vss}
-C {lab_pin.sym} 1220 2100 0 0 {name=ls3d lab=vss}
-T {drives the qg gate} 1230 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2100 0 0 {name=MPs1 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2070 0 0 {name=ls4a lab=vdd}
-C {lab_pin.sym} 1480 2100 0 0 {name=ls4b lab=s0}
-C {lab_pin.sym} 1520 2130 0 0 {name=ls4c lab=s1}
-C {lab_pin.sym} 1520 2100 0 0 {name=ls4d lab=vdd}
-T {p 2.5x n for equal edges} 1530 2040 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2430 0 0 {name=Cw1 m=1 value=1f}
 C {lab_pin.sym} 0 2400 0 0 {name=lw1a lab=tap1}
 C {lab_pin.sym} 0 2460 0 0 {name=lw1b lab=vss}
@@ -460,10 +436,4 @@ C {lab_pin.sym} 480 2760 0 0 {name=lw25b lab=vss}
 C {devices/capa.sym} 600 2730 0 0 {name=Cw26 m=1 value=1f}
 C {lab_pin.sym} 600 2700 0 0 {name=lw26a lab=h}
 C {lab_pin.sym} 600 2760 0 0 {name=lw26b lab=vss}
-C {devices/capa.sym} 720 2730 0 0 {name=Cw27 m=1 value=1f}
-C {lab_pin.sym} 720 2700 0 0 {name=lw27a lab=s0}
-C {lab_pin.sym} 720 2760 0 0 {name=lw27b lab=vss}
-C {devices/capa.sym} 840 2730 0 0 {name=Cw28 m=1 value=1f}
-C {lab_pin.sym} 840 2700 0 0 {name=lw28a lab=s1}
-C {lab_pin.sym} 840 2760 0 0 {name=lw28b lab=vss}
 T {estimated wire loads, 1 ff on each inner net} 0 2340 0 0 0.2 0.2 {}

@@ -39,12 +39,23 @@ Every run is `signoff sim signoff/risinj.toml inj --corner CORNER --samples 0 --
 | as above | 9cd3f53 | ss_hot | 0.233 | +6.2 | −33.5 / −30.8 |
 | as above | 9cd3f53 | ff_cold | 0.233 | +6.8 | −31.9 / −30.6 |
 
+The short track window of the note "Sampler track window" was tried next. Its inj run is the same command, and the det offset comes from `signoff sim signoff/risinj.toml det --corner CORNER --samples 0`. Delay is the free-running deck's mean delay a strobe.
+
+| attempt | commit | corner | β | delay (ps) | balance (MHz) | spur at +3 / −3 ps (dBc) | det offset (ps) |
+|---|---|---|---|---|---|---|---|
+| 127 ps window, 16 µm switch (the design before this attempt) | 44fc9db | tt | not run | 3.69 | not run | not run | −1.42 |
+| 55 ps window from a buffered tap6, 6 µm switch, MPh1 3.42 µm | 3a3ea33 | tt | 0.29 | 0.16 | about −0.1, by hand | not placed, about −49 / −55 by hand | −0.51 |
+| as above | 3a3ea33 | ss_hot | not run | 0.51 | not run | not run | about −0.4 by hand, the bench stopped |
+| as above | 3a3ea33 | ff_cold | not run | 0.14 | not run | not run | +4.58 |
+
+At tt the oscillator locked with a falling crossing on the pulse centre and pol read 0 at all four points, which is the wrong state for that crossing. The held voltage therefore rose as the crossing moved later (+77.7, −9.3, −141 and −290 mV at +6.6, +1.5, −6.0 and −16.0 ps), so the bench found no usable pair of points and placed no spur. The balance and the spur in the table come from a linear reading between those points, and the spur at the four points was −43.9, −61.1, −41.3 and −35.4 dBc. The design was returned to 44fc9db because of the polarity fault.
+
 The four first points at tt repeat those of 3a2e45d to every printed digit, so the bias change does not move them. With the weaker switch the crossing sits 16 ps after the pulse centre at zero drift at tt, where pol reads the other lock state, so the two points nearest zero drift are left out there.
 
 The halved track switch moved the balance from about +4 to +1.7 MHz, partly by a smaller delay (3.0 against 3.8 ps a cycle) and partly by sampling later, which would move the det bench's offset by the same amount.
 
 ## Fix
 
-Not fixed. The switch alone cannot move the balance, because the delay does not depend on it and the injection's zero-correction point stays within 2 ps of the pulse centre. The row needs the sampler's delay cut to well under 1 ps a cycle, with the strobe left where the det bench wants it. A track window of about 40 ps and a smaller switch and hold capacitor together give roughly that (0.5 ps by the scaling above). Both are in the sampler and pulse_gen. A trk start moved from tap6 to a or tap8 of pulse_gen was tried in the free-running deck, and trk then never rises, because its cut device (gate h) is already on.
+Not fixed. The switch alone cannot move the balance, because the delay does not depend on it and the injection's zero-correction point stays within 2 ps of the pulse centre. The row needs the sampler's delay cut to well under 1 ps a cycle, with the strobe left where the det bench wants it. A track window of about 40 ps and a smaller switch and hold capacitor together give roughly that (0.5 ps by the scaling above). Both are in the sampler and pulse_gen. A trk start moved from tap6 to a or tap8 of pulse_gen was tried in the free-running deck, and trk then never rises, because its cut device (gate h) is already on. A window of 55 ps with 6 µm switches cut the delay to 0.16 ps a strobe and put the balance within about 0.1 MHz of zero drift at tt, but it broke the polarity latch in the second lock state (see the note "Sampler track window").
 
 The inj bench now adds points toward a target that its four points do not reach (2 MHz steps, at most three), stops at loss of lock or at the tracking limits, and leaves out points where pol reads the other lock state, so the spur is placed wherever the balance lies inside the lock range.
