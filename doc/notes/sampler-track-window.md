@@ -58,6 +58,8 @@ With the short window, pol does not follow the lock state. benches/pulse.sp at t
 
 The polarity gate opens and closes with trk_d, so the short window also shortens the time the gate is open, by about 75 ps at its start. The capture instant moved by only about 4 ps. Why the open time matters was not found, because the deadline came first.
 
+The other route, trk from pulse_gen as in 44fc9db and a short gate for the track switches made inside the sampler, was tried on netlists only (free-running deck at tt, not committed). The switch gate was a NOR of trk_b and trk delayed by three inverters, driving 6 µm switches, with the polarity gate left on trk_d. It gave a window of 58 to 90 ps and a delay of 0.25 ps a strobe, but the gate fell 46 ps after trk, because trk's own fall is slow once it is inverted again. The strobe chain would have to move earlier by that much, which was not tried.
+
 ## Fix
 
 Not fixed. The short window and the small switch meet the delay goal (0.16 ps a strobe at tt) and the offset at tt, but the polarity latch needs its own gate window, as long as before and ending at the same instant, while only the track switch sees the short window. That needs either a second output of pulse_gen or a window shortened inside the sampler from trk. The ff_cold offset of +4.6 ps must also be brought inside ±3 ps.
