@@ -35,14 +35,16 @@ bvar tank_p tank_n i = kvar(v(vtune_p,vtune_n))*i(vvar)
 * clock crossing, which moved fb_i by up to 9 ps with the 5 ps step and hid errors that small
 * from the PFD.
 .subckt half_behav ck q vdd vss
-bm vss m i = 0.05m*(1-tanh((v(ck)-v(vdd)/2)/0.3))/2*(v(vdd)*(1-tanh((v(q)-v(vdd)/2)/0.3))/2-v(m))
+bm vss m i = 0.05m*(1-tanh((v(ck)-v(vdd)/2)/0.1))/2*(v(vdd)*(1-tanh((v(q)-v(vdd)/2)/0.3))/2-v(m))
 cm m vss 1f
-bs vss q i = 0.05m*(1+tanh((v(ck)-v(vdd)/2)/0.3))/2*(v(vdd)*(1+tanh((v(m)-v(vdd)/2)/0.3))/2-v(q))
+bs vss q i = 0.05m*(1+tanh((v(ck)-v(vdd)/2)/0.1))/2*(v(vdd)*(1+tanh((v(m)-v(vdd)/2)/0.3))/2-v(q))
 cq q vss 1f
-* held nodes leak over microseconds, and the master starts low so the pair is never balanced
+* held nodes leak over microseconds; both latches are pushed low just after the operating point,
+* which may leave both latches balanced at half the supply
 rm m vss 1g
 rq q vss 1g
-bstart m vss i = time < 20p ? 0.1m : 0
+bstartm m vss i = (time > 1p && time < 21p) ? 0.05m : 0
+bstartq q vss i = (time > 1p && time < 21p) ? 0.05m : 0
 .ends half_behav
 
 .subckt div16_behav ck fb_i vdd vss

@@ -16,4 +16,6 @@ Not fixed yet. The pump's PFD current over the control range is being reworked, 
 
 The PFD stage was replaced (design note on the steering gain), and the tail stayed: on commit 45773af the tt run still drifted at 1.2 µs (spread 4.0 ps, drift 1.8 ps). The design note on the PLL's small-error gain measured the PFD and pump gain within 8% of its large-error value from 5 to 100 ps at every corner, so the output conductance is not the cause. Two other causes were found there. The sampler pulls the tank toward its own stable phase in every mode (about ±1.7 MHz), which gives the loop a slow real root of about 285 ns. The behavioural divider's adc_bridge fires on the first time point past the clock crossing, so fb_i moved by up to 9 ps with the time grid and stayed put for many cycles while the tank moved, a blind band wider than the rule's 1 ps drift.
 
-The behavioural divider is now four continuous-time master-slave latches (B-source nodes pulled toward their regenerated inputs with a 20 ps time constant, 0.3 V tanh widths) and a matched line for the fitted delay. Driven from a square 3.97 and 4.013 GHz clock with the 5 ps step, its ck to fb_i delay varied by 1.2 to 1.4 ps peak to peak (0.13 to 0.3 ps rms), against 0.02 ps with a 1 ps step, where the XSPICE divider varied by 9 ps. The sampler's pull belongs to the sampler's track window (design note on the held voltage on the injected tank).
+The behavioural divider is now four continuous-time master-slave latches (B-source nodes pulled toward their regenerated inputs with a 20 ps time constant, the clock opening a latch over 0.1 V and the input regenerated over 0.3 V) and a matched line for the fitted delay. Driven from a square 3.97 and 4.013 GHz clock with the 5 ps step, its ck to fb_i delay varied by less than 0.01 ps, where the XSPICE divider varied by 9 ps. The sampler's pull belongs to the sampler's track window (design note on the held voltage on the injected tank).
+
+The first version opened each latch over 0.3 V of the clock. In the settling deck the held node then leaked toward the other latch (a time constant of about 3 ns when the clock sat 0.15 V from the rail), and the last stage, clocked at 500 MHz, settled at half the supply within 12 ns, so the divider divided by 8 and the acquisition run at tt (commit 8b0d3c1's divider) ran the control to the rail. Opening over 0.1 V leaves the held nodes in place, and the settling deck's divider then divides by 16.
