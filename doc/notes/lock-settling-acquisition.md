@@ -18,4 +18,4 @@ The PFD stage was replaced (design note on the steering gain), and the tail stay
 
 The behavioural divider is now four continuous-time master-slave latches (B-source nodes pulled toward their regenerated inputs with a 20 ps time constant, the clock opening a latch over 0.1 V and the input regenerated over 0.3 V) and a matched line for the fitted delay. Driven from a square 3.97 and 4.013 GHz clock with the 5 ps step, its ck to fb_i delay varied by less than 0.01 ps, where the XSPICE divider varied by 9 ps. The sampler's pull belongs to the sampler's track window (design note on the held voltage on the injected tank).
 
-The first version opened each latch over 0.3 V of the clock. In the settling deck the held node then leaked toward the other latch (a time constant of about 3 ns when the clock sat 0.15 V from the rail), and the last stage, clocked at 500 MHz, settled at half the supply within 12 ns, so the divider divided by 8 and the acquisition run at tt (commit 8b0d3c1's divider) ran the control to the rail. Opening over 0.1 V leaves the held nodes in place, and the settling deck's divider then divides by 16.
+The first version opened each latch over 0.3 V of the clock. In the settling deck the held node then leaked toward the other latch (a time constant of about 3 ns when the clock sat 0.15 V from the rail), and the last stage, clocked at 500 MHz, settled at half the supply within 12 ns, so the divider divided by 8 and the acquisition run at tt (the divider of commit 7c493ad) ran the control to the rail. Opening over 0.1 V leaves the held nodes in place, and the settling deck's divider then divides by 16.
