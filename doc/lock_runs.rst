@@ -145,6 +145,8 @@ Two-run bench
 
 At ff_cold the bench stopped in its first band runs on both commits: band 2 on dfa303b and band 4 on 45773af failed their operating point in ngspice (design note on the start kick). locked is 0 at every corner. The held voltage has the same sign in both lock states, but it is positive at +2 to +3 MHz, so tracking drives the oscillator away from 4 GHz, towards the balance that the inj bench reads 5 to 7 MHz from zero drift.
 
+**Acquisition alone at tt** (``python3 benches/lock.py --corner tt --acq-only``, plain runs, load about 2). On commit accdd3f, with the continuous-time behavioural divider (design note on the settling acquisition), the settling acquisition locks: settled in 808 ns, spread 0.88 ps, drift 0.39 ps, PFD offset 0.62 ps, control −107 to −144 mV, 830 CPU s. On commit 7c493ad the first version of that divider divided by 8 and the control ran to the rail; with the XSPICE divider (45773af, CI) the run was not locked at 1.2 µs.
+
 **Commit 701899c at ff_cold** (``python3 benches/lock.py --corner ff_cold``, a plain run with the kit's combined models, two helpers' runs sharing the machine, load about 1.5). The blocks are those of 45773af; the decks try their next way of starting when an operating point fails (design note on the start kick). Band 4, free0 and beta_deck needed the second start, and every run got through.
 
 .. list-table::
