@@ -23,8 +23,10 @@ REF_PERIOD = 4e-9
 REF_DELAY = 0.5e-9
 # free-running runs of the real oscillator give the stand-in tank its swing and common mode at
 # the band nearest 4 GHz, found from the measured band step
-OSC_STOP = 6e-9
-OSC_FROM = 3e-9
+OSC_STOP = 5e-9
+OSC_FROM = 2.5e-9
+# the bands nearest 4 GHz at tt, so that one more run usually settles it; runs go one at a time here
+OSC_FIRST = (4, 5)
 TANK_SOURCE = 50
 # tank crossing against the pulse centre at the three points (ps)
 PHASES = (-4.0, 0.0, 4.0)
@@ -148,7 +150,7 @@ def tank_runs(header, netlist, text, folder):
         return {band: levels[band]["freq"] for band in bands}
 
     try:
-        chosen, _ = search_band(measure_all, F_TANK)
+        chosen, _ = search_band(measure_all, F_TANK, 5, OSC_FIRST)
     except PlacementError as error:
         fail(str(error))
     return chosen, levels[chosen]

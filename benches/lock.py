@@ -33,7 +33,7 @@ BAND_SKIP = 2e-9
 
 # free-running runs of the whole deck: frequency against control, swing, delays
 FREE_CONTROLS = (-0.4, 0.0, 0.4)
-FREE_STOP = 14e-9
+FREE_STOP = 12e-9
 SKIP = 3e-9
 
 # beta from reference steps of both signs in injection lock at zero detuning, pump held
@@ -46,19 +46,19 @@ BETA_AGREE = 0.1
 # settling run
 RELEASE = 20e-9
 ACQ_DETUNE = 1e6
-ACQ_ERROR = -0.45e-9
-# the lock rule reads the last 200 ns; at ff_cold the error creeps until about 1 us
-ACQ_STOP = RELEASE + 1.2e-6
+ACQ_ERROR = -0.42e-9
+# the lock rule reads the last 200 ns, and the runs at tt and ff_cold settle within about 810 ns
+ACQ_STOP = RELEASE + 1.05e-6
 INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
 HOLD_CYCLES = 30
-INJ_TRACK = 250e-9
+INJ_TRACK = 200e-9
 PULL_IN_STOP = 320e-9
 
 # ten reference cycles on the whole deck
-DECK_RELEASE = 10e-9
+DECK_RELEASE = 14e-9
 DECK_PREROLL = 2
 DECK_CYCLES = 10
 DECK_ACQ_ERROR = -30e-12

@@ -21,13 +21,13 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - whole deck, free running at zero control, 6 ns, bands 2 and 5 first, then the band that their step points to and its neighbour
      - the band nearest 4 GHz (``band``), in three or four runs
    * - free running
-     - whole deck in that band at −0.4, 0 and +0.4 V of control, 14 ns
+     - whole deck in that band at −0.4, 0 and +0.4 V of control, 12 ns
      - f against control, tank swing and common mode, ck_p to fb_i and tank to fb_i delays, pulse centre (fall of trk) and the lag of the pad crossing behind the source
    * - deck β
      - whole deck at the injection preset, pump held, reference at 16 free-running periods, injection from the pulse centre, 12 cycles to settle, then the reference 20 ps late for 5 cycles and back for 6
      - β of the real oscillator (``deck_beta``, the mean of ``deck_beta_up`` and ``deck_beta_down``) from the decay after each step, and the lock point from the three cycles before the first step
    * - behavioural fit
-     - settling deck at the three controls, from a first guess, 14 ns
+     - settling deck at the three controls, from a first guess, 12 ns
      - the tuning expression, limiter current and divider delay that match the whole deck
    * - prerolls
      - settling deck free running at the acquisition and injection presets, 20 ns
@@ -36,19 +36,19 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - as deck β, on the settling deck at the injection preset
      - β and the lock point of the behavioural tank (``settle_beta``)
    * - settling, acquisition
-     - settling deck, pump on the PFD from 20 ns, 1.2 µs
+     - settling deck, pump on the PFD from 20 ns, 1.05 µs, from 0.42 ns at the PFD
      - lock by the rule, settled control and PFD offset
    * - settling, injection
-     - settling deck, injection from 20 ns, pump held for the hold, then tracking for 250 ns
+     - settling deck, injection from 20 ns, pump held for the hold, then tracking for 200 ns
      - lock by the rule, detuning at the release and at the end, pull-in time
    * - deck, free running
-     - whole deck at the settled acquisition control, 10 ns
+     - whole deck at the settled acquisition control, 14 ns
      - divider phase, receiver delay and tank crossings at the release
    * - deck, acquisition
-     - whole deck at the settled control, pump enabled at 10 ns, divider placed 30 ps ahead of the settled PFD offset, and a twin run placed at the settled offset
+     - whole deck at the settled control, pump enabled at 14 ns, divider placed 30 ps ahead of the settled PFD offset, and a twin run placed at the settled offset
      - count per cycle, and the control slope and up less down of the run less those of its twin, over ten cycles
    * - deck, injection, rising and falling states
-     - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 9 ns, and a twin in the rising state with the pump held
+     - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns, and a twin in the rising state with the pump held
      - count per cycle, held voltage, and control slope less the twin's over ten cycles
 
 The behavioural oscillator (benches/behav/settle.spice) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is an XSPICE divide-by-16 clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.

@@ -133,3 +133,16 @@ def test_search_band_finds_every_code(nearest):
 def test_search_band_with_a_missing_band_fails():
     with pytest.raises(PlacementError):
         search_band(lambda bands: {bands[0]: 4.0e9}, 4.0e9)
+
+
+def test_search_band_from_a_given_pair():
+    table = {band: 3.78e9 + 60e6 * band for band in range(8)}
+    calls = []
+
+    def measure(bands):
+        calls.extend(bands)
+        return {band: table[band] for band in bands}
+
+    chosen, _ = search_band(measure, 4.0e9, first=(4, 5))
+    assert chosen == 4
+    assert calls[:2] == [4, 5] and len(calls) <= 3

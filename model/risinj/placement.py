@@ -48,12 +48,12 @@ def bands_to_try(frequencies, target=4.0e9, first=(2, 5), bands=8):
     return [band for band in (guess, side) if band not in frequencies and 0 <= band < bands]
 
 
-def search_band(measure, target=4.0e9, rounds=4):
+def search_band(measure, target=4.0e9, rounds=4, first=(2, 5)):
     """The band nearest the target, where measure(bands) runs a list of bands and returns
     {band: frequency}. Returns the band and every frequency measured."""
     found = {}
     for _ in range(rounds):
-        queue = bands_to_try(found, target)
+        queue = bands_to_try(found, target, first)
         if not queue:
             break
         measured = measure(queue)
