@@ -46,15 +46,15 @@ BETA_AGREE = 0.1
 # settling run
 RELEASE = 20e-9
 ACQ_DETUNE = 1e6
-ACQ_ERROR = -0.42e-9
-# the lock rule reads the last 200 ns, and the runs at tt and ff_cold settle within about 810 ns
-ACQ_STOP = RELEASE + 1.05e-6
+ACQ_ERROR = -0.45e-9
+# the lock rule reads the last 200 ns; at tt the run settles after about 800 ns, and 1.05 us left a drift of 2.6 ps
+ACQ_STOP = RELEASE + 1.2e-6
 INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
 HOLD_CYCLES = 30
-INJ_TRACK = 200e-9
+INJ_TRACK = 250e-9
 PULL_IN_STOP = 320e-9
 
 # ten reference cycles on the whole deck

@@ -36,10 +36,10 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - as deck β, on the settling deck at the injection preset
      - β and the lock point of the behavioural tank (``settle_beta``)
    * - settling, acquisition
-     - settling deck, pump on the PFD from 20 ns, 1.05 µs, from 0.42 ns at the PFD
+     - settling deck, pump on the PFD from 20 ns, 1.2 µs, from 0.45 ns at the PFD
      - lock by the rule, settled control and PFD offset
    * - settling, injection
-     - settling deck, injection from 20 ns, pump held for the hold, then tracking for 200 ns
+     - settling deck, injection from 20 ns, pump held for the hold, then tracking for 250 ns
      - lock by the rule, detuning at the release and at the end, pull-in time
    * - deck, free running
      - whole deck at the settled acquisition control, 14 ns

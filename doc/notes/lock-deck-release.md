@@ -10,4 +10,4 @@ To save CPU time the deck runs had been released at 10 ns instead of 14 ns, and 
 
 ## Fix
 
-The release is back at 14 ns. The time was saved elsewhere: the settling acquisition run now starts 0.42 ns from lock at the PFD and lasts 1.05 µs (tt and ff_cold settled within 810 ns in that CI run), the settling injection run tracks for 200 ns, and the free-running and fit runs last 12 ns.
+The release is back at 14 ns. In `.ci/run` on commit b0e23f9 the time was sought elsewhere instead: the settling acquisition from 0.42 ns for 1.05 µs, 200 ns of tracking in the settling injection run, and 12 ns free-running and fit runs. That run took 155.1 CPU minutes, and at tt the settling acquisition then missed the lock rule (settled at 776 ns, drift 2.6 ps over the last 200 ns) and the settling injection run was not locked either, where 1.2 µs and 250 ns had held both. Those two runs are back at 1.2 µs from 0.45 ns and 250 ns, and the 12 ns free-running and fit runs stay.
