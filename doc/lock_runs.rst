@@ -145,6 +145,47 @@ Two-run bench
 
 At ff_cold the bench stopped in its first band runs on both commits: band 2 on dfa303b and band 4 on 45773af failed their operating point in ngspice (design note on the start kick). locked is 0 at every corner. The held voltage has the same sign in both lock states, but it is positive at +2 to +3 MHz, so tracking drives the oscillator away from 4 GHz, towards the balance that the inj bench reads 5 to 7 MHz from zero drift.
 
+**.ci/run on commits 7a9ccec and b0e23f9** (fresh clones, every other bench sharing the machine). Both carry the ladder of starts and the continuous-time behavioural divider. On 7a9ccec every corner stopped after its free-running run at the settled control, because the deck runs had been released at 10 ns and the placement found two pad edges (design note on the deck release), so it has settling figures only. b0e23f9 released the deck runs at 14 ns again and ran the settling acquisition from 0.42 ns for 1.05 µs and the tracking for 200 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - part
+     - tt
+     - ss_hot
+     - ff_cold
+   * - deck β, settling β against deck (7a9ccec)
+     - 0.277, −1.2%
+     - 0.281, −7.6%
+     - 0.239, +12.6%, outside ±10%
+   * - settling acquisition, 1.2 µs from 0.45 ns (7a9ccec)
+     - locked, settled in 808 ns, spread 0.88 ps, drift 0.39 ps
+     - not locked, spread 6.1 ps, drift 3.4 ps
+     - locked, settled in 732 ns, spread 0.18 ps, drift 0.17 ps
+   * - settling acquisition, 1.05 µs from 0.42 ns (b0e23f9)
+     - not locked, settled in 776 ns, spread 2.1 ps, drift 2.6 ps
+     - not locked, spread 2.9 ps, drift 3.4 ps
+     - locked, settled in 644 ns, spread 0.25 ps, drift 0.23 ps
+   * - settling injection from about +2 MHz (7a9ccec, 250 ns of tracking)
+     - locked, to 2.71 MHz, tracks away
+     - not locked, to 2.35 MHz, tracks away
+     - not locked, to 2.94 MHz, tracks away
+   * - deck acquisition (b0e23f9)
+     - passes
+     - fails, a cycle slipped (15 to 16 counts)
+     - passes
+   * - deck injection, held voltage rising and falling (b0e23f9)
+     - +44, +51 mV at +2.58 MHz, wrong way
+     - +173, +170 mV at +2.38 MHz, wrong way
+     - +89, +90 mV at +2.79 MHz, wrong way
+   * - CPU total (s), 7a9ccec without deck runs / b0e23f9
+     - 1405 / 1765
+     - 1367 / 1674
+     - 1543 / 2095
+
+locked is 0 at every corner in both runs. The acquisition now locks at tt and ff_cold when given 1.2 µs. Injection tracks away from 4 GHz at every corner, towards the balance that the sampler's track window sets, and in the deck runs both lock states correct the wrong way. At ff_cold the settling deck's β is 12 to 15% above the whole deck's, whose steps read asymmetric (0.21 up against 0.27 down on 701899c).
+
 **Acquisition alone at tt** (``python3 benches/lock.py --corner tt --acq-only``, plain runs, load about 2). On commit accdd3f, with the continuous-time behavioural divider (design note on the settling acquisition), the settling acquisition locks: settled in 808 ns, spread 0.88 ps, drift 0.39 ps, PFD offset 0.62 ps, control −107 to −144 mV, 830 CPU s. On commit 7c493ad the first version of that divider divided by 8 and the control ran to the rail; with the XSPICE divider (45773af, CI) the run was not locked at 1.2 µs.
 
 **Commit 701899c at ff_cold** (``python3 benches/lock.py --corner ff_cold``, a plain run with the kit's combined models, two helpers' runs sharing the machine, load about 1.5). The blocks are those of 45773af; the decks try their next way of starting when an operating point fails (design note on the start kick). Band 4, free0 and beta_deck needed the second start, and every run got through.
