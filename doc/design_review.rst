@@ -144,7 +144,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - In the fresh clone one whole-deck run took 3.1 CPU s per simulated ns and .ci/run took 59 minutes on 8 cores with two benches.
      - high
      - The specification's two-run method at every corner in CI, the whole-deck runs as a recorded make target (make lock-deck), and CI under 150 CPU minutes.
-     - .ci/run prints its CPU time: 148.8 CPU minutes and 37.8 minutes wall on commit 45773af, with the ff_cold lock bench stopped after 67 CPU s. With every lock corner running through it would take about 185 CPU minutes, so this stays open.
+     - .ci/run prints its CPU time. On commit 45e08f9, with every lock corner running through (the decks try another way of starting when an operating point fails), it took 174.2 CPU minutes and 34.8 minutes wall, the lock bench 105 of them. Open.
    * - F8
      - The detector's tracking current of about 50 nA from a 48 to 1 mirror is on the scale of the pump's junction leakage on vtune at 125 °C.
      - medium

@@ -145,6 +145,43 @@ Two-run bench
 
 At ff_cold the bench stopped in its first band runs on both commits: band 2 on dfa303b and band 4 on 45773af failed their operating point in ngspice (design note on the start kick). locked is 0 at every corner. The held voltage has the same sign in both lock states, but it is positive at +2 to +3 MHz, so tracking drives the oscillator away from 4 GHz, towards the balance that the inj bench reads 5 to 7 MHz from zero drift.
 
+**.ci/run on commit 45e08f9** (a fresh clone, every other bench sharing the machine; 174.2 CPU minutes, 34.8 minutes wall). The settling runs are back at 1.2 µs from 0.45 ns and 250 ns of tracking, with 12 ns free-running and fit runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - part
+     - tt
+     - ss_hot
+     - ff_cold
+   * - deck β, settling β against deck
+     - 0.277, +2.3%
+     - 0.286, −8.2%
+     - 0.256, +12.2%, outside ±10%
+   * - settling acquisition, 1.2 µs from 0.45 ns
+     - locked, settled in 808 ns, spread 0.54 ps, drift 0.08 ps
+     - locked, settled in 816 ns, spread 0.17 ps, drift 0.05 ps
+     - locked, settled in 656 ns, spread 4.2 ps, drift 0.98 ps
+   * - settling injection from about +2 MHz
+     - locked, to 2.65 MHz, tracks away
+     - not locked, to 2.34 MHz, tracks away
+     - not locked, to 2.91 MHz, tracks away
+   * - deck acquisition
+     - passes
+     - fails, a cycle slipped (15 to 16 counts)
+     - passes
+   * - deck injection, held voltage rising and falling
+     - +47, +54 mV at +2.65 MHz, wrong way
+     - +128, +132 mV at +2.34 MHz, wrong way
+     - +24, +34 mV at +2.91 MHz, wrong way
+   * - CPU total (s)
+     - 2056
+     - 2003
+     - 2235
+
+The settling acquisition locks at every corner for the first time. locked is 0 at every corner, from the injection runs (tracking away from 4 GHz), the ss_hot deck acquisition and the ff_cold settling β.
+
 **.ci/run on commits 7a9ccec and b0e23f9** (fresh clones, every other bench sharing the machine). Both carry the ladder of starts and the continuous-time behavioural divider. On 7a9ccec every corner stopped after its free-running run at the settled control, because the deck runs had been released at 10 ns and the placement found two pad edges (design note on the deck release), so it has settling figures only. b0e23f9 released the deck runs at 14 ns again and ran the settling acquisition from 0.42 ns for 1.05 µs and the tracking for 200 ns.
 
 .. list-table::
