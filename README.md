@@ -18,21 +18,21 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `.ci/run` in a fresh clone of commit 45773af, unless the row says otherwise. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `.ci/run` in a fresh clone of commit 45e08f9, unless the row says otherwise. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.693 | 3.621 | 3.789 | oscillator bench |
 | coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.285 | 4.239 | 4.307 | oscillator bench |
 | band overlap at the search window (osc.overlap_min_pct) | at least 10% | 39.5 | 33.2 | 56.1 | oscillator bench |
-| detector and pump offset (det.offset_ps) | within ±3 ps | −1.42 | −2.69 | −0.92 | detector bench |
-| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −5.86 to +3.21 (29 of 30 samples) | | | detector bench |
+| detector and pump offset (det.offset_ps) | within ±3 ps | −1.47 | −2.68 | −0.91 | detector bench |
+| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −5.89 to +3.08 | | | detector bench |
 | reference spur (inj.spur_dbc) | at most −40 dBc | −32.9 | −32.1 | −36.1 | injection bench |
-| whole loop locked (lock.locked) | 1 | 0 | 0 | stopped in a band run | lock bench, two-run method |
+| whole loop locked (lock.locked) | 1 | 0 | 0 | 0 | lock bench, two-run method |
 
-The coverage keeps at least 2.8% of margin at both ends at every corner. One mismatch sample stopped in ngspice at its operating point, and so did the lock bench at ff_cold (design note on the start kick). The spur is read where the held voltage equals that of a +3 ps and a −3 ps detector offset. It misses because the sampler's track window delays the tank by about 4 ps in every reference cycle, which puts the tracking loop's balance 5 to 7 MHz from zero drift (design note on the held voltage on the injected tank). The same balance makes the loop track away from 4 GHz in the lock bench's injection runs. The lock runs are described and recorded in doc/lock_runs.rst.
+The coverage keeps at least 2.8% of margin at both ends at every corner. The settling acquisition of the lock bench locks at every corner, and the lock is lost in the injection runs. The spur is read where the held voltage equals that of a +3 ps and a −3 ps detector offset. It misses because the sampler's track window delays the tank by about 4 ps in every reference cycle, which puts the tracking loop's balance 5 to 7 MHz from zero drift (design note on the held voltage on the injected tank). The same balance makes the loop track away from 4 GHz in the lock bench's injection runs. The lock runs are described and recorded in doc/lock_runs.rst.
 
-Further figures of the same run:
+Further figures, from the CI run on 45773af (the cells are unchanged since):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
