@@ -541,7 +541,7 @@ def main():
 
     for name, value in bench.figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    # the runs whose operating point needed a later way of starting (lock_decks.STARTS)
+    # the runs whose operating point needed a later way of starting (lock_decks.starts)
     for name, way in bench.ways.items():
         if way:
             print(f"start_way_{name} = {way}")

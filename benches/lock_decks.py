@@ -127,32 +127,31 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
         ".endc",
         ".end",
     ]
-    middle = behav["vct"] if behav else None
-    return ["\n".join(head + start_lines(middle, way) + tail) + "\n" for way in range(len(STARTS))]
+    return ["\n".join(head + lines + tail) + "\n" for lines in starts(behav["vct"] if behav else None)]
 
 
-# Ways to start the oscillator, tried in turn when the operating point fails. A small kick is
-# needed because the coil shorts a large one at dc. The whole deck's operating point is fragile
-# (the varactor model's charge overflows when Newton's steps leave its range), and which way
-# converges changes with band and corner, so the next one is tried only after the last failed.
-STARTS = (
-    "tank held near its common mode (0.50 to 0.58 V over the corners), 40 mV apart",
-    "tank guessed at 0.53 V, and a 1 mA current pulse across it",
-    "tank held at 0.50 V, 40 mV apart",
-    "tank guessed at 0.53 V, a 1 mA current pulse across it, and no plain Newton step",
-)
+def starts(middle=None):
+    """Ways to start the oscillator, in the order tried when the operating point fails.
 
-
-def start_lines(middle, way):
-    if way == 0:
-        middle = 0.55 if middle is None else middle
-        return [f".ic v(xdut.tank_p)={middle + 0.02:.4f} v(xdut.tank_n)={middle - 0.02:.4f}", ".option method=trap klu"]
-    if way == 2:
-        return [".ic v(xdut.tank_p)=0.5200 v(xdut.tank_n)=0.4800", ".option method=trap klu"]
+    A small kick is needed because the coil shorts a large one at dc. The whole deck's operating
+    point is fragile (the varactor model's charge overflows when Newton's steps leave its range),
+    and which way converges changes with band and corner, so the next one is tried only after the
+    last failed. middle is the tank's common mode where it is known.
+    """
+    held = 0.55 if middle is None else middle
     guess = 0.53 if middle is None else middle
-    return [f".nodeset v(xdut.tank_p)={guess:.4f} v(xdut.tank_n)={guess:.4f}",
-            "ikick xdut.tank_p xdut.tank_n pulse(0 1m 20p 20p 20p 60p 1)",
-            ".option method=trap klu" + (" noopiter" if way == 3 else "")]
+    pulse = [f".nodeset v(xdut.tank_p)={guess:.4f} v(xdut.tank_n)={guess:.4f}",
+             "ikick xdut.tank_p xdut.tank_n pulse(0 1m 20p 20p 20p 60p 1)"]
+    return [
+        # held near its common mode (0.50 to 0.58 V over the corners), 40 mV apart
+        [f".ic v(xdut.tank_p)={held + 0.02:.4f} v(xdut.tank_n)={held - 0.02:.4f}", ".option method=trap klu"],
+        # guessed, with a current pulse across it
+        pulse + [".option method=trap klu"],
+        # held at 0.50 V, 40 mV apart
+        [".ic v(xdut.tank_p)=0.5200 v(xdut.tank_n)=0.4800", ".option method=trap klu"],
+        # guessed and pulsed, without the plain Newton step
+        pulse + [".option method=trap klu noopiter"],
+    ]
 
 
 def start(folder, text):

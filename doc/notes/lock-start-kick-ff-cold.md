@@ -32,6 +32,6 @@ Which start converges is close to chance. The failed band 4 deck of that run, an
 
 With the guess at 0.53 V and the current pulse (KLU on), tt band 4, ss_hot band 6 and ff_cold bands 2 to 4 started oscillating within 0.5 ns (1.6 to 1.9 V peak to peak). The whole deck's operating point is fragile because the varactor model's charge expression (log cosh) overflows as soon as a Newton step leaves its range, and no single start was found that converges in every band.
 
-The lock decks therefore carry four starts (lock_decks.STARTS): the tank held near its common mode, the tank guessed at 0.53 V with a current pulse across it, the tank held at 0.50 V, and the guess and pulse without the plain Newton step. The next start is run only when the operating point of the last one failed, its log is kept as ngspice.startN.log, and the bench prints start_way_RUN for every run that needed one. A run whose every start fails still fails the bench. With the ladder, `python3 benches/lock.py --corner ff_cold` on commit 701899c got through its band search, free-running runs and fit; band 4, beta_deck and free0 needed the second start.
+The lock decks therefore carry four starts (lock_decks.starts): the tank held near its common mode, the tank guessed at 0.53 V with a current pulse across it, the tank held at 0.50 V, and the guess and pulse without the plain Newton step. The next start is run only when the operating point of the last one failed, its log is kept as ngspice.startN.log, and the bench prints start_way_RUN for every run that needed one. A run whose every start fails still fails the bench. With the ladder, `python3 benches/lock.py --corner ff_cold` on commit 701899c got through its band search, free-running runs and fit; band 4, beta_deck and free0 needed the second start.
 
 The det bench's mismatch sample 23 stopped in the same way in its own oscillator run (band 6), where the kick is a current pulse and not an `.ic`. The det bench now tries the same guess at 0.53 V (with KLU, then without) when its oscillator run's Newton steps leave the model's range; sample 23's band 6 deck of that run converges with the guess. The osc and inj benches do not have the ladder.
