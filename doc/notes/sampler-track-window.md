@@ -63,3 +63,5 @@ The other route, trk from pulse_gen as in 44fc9db and a short gate for the track
 ## Fix
 
 Not fixed. The short window and the small switch meet the delay goal (0.16 ps a strobe at tt) and the offset at tt, but the polarity latch needs its own gate window, as long as before and ending at the same instant, while only the track switch sees the short window. That needs either a second output of pulse_gen or a window shortened inside the sampler from trk. The ff_cold offset of +4.6 ps must also be brought inside ±3 ps.
+
+With the 55 ps window, the det bench's settling check (detector.settled: a step under 0.3 mV a cycle, or a ratio below 0.9) rejected the held voltage at ss_hot, whose last steps were −0.50 and −1.09 mV. On the cells in use it passes at every corner. A looser floor or a longer warm-up (WARM_CYCLES) was not tried, and a short window will need one of them.
