@@ -12,8 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from risinj.detector import DetectorError, analyse, read_sweep, tank_level  # noqa: E402
-from risinj.placement import PlacementError, search_band  # noqa: E402
+from risinj.detector import DetectorError, analyse, read_sweep, tank_level, walk_band  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head  # noqa: E402
 
@@ -22,17 +21,20 @@ F_TANK = 4e9
 REF_PERIOD = 4e-9
 REF_DELAY = 0.5e-9
 # free-running runs of the real oscillator give the stand-in tank its swing and common mode at
-# the band nearest 4 GHz, found from the measured band step
+# the band nearest 4 GHz
 OSC_STOP = 5e-9
 OSC_FROM = 2.5e-9
-# the bands nearest 4 GHz at tt, so that one more run usually settles it; runs go one at a time here
-OSC_FIRST = (4, 5)
+# the band nearest 4 GHz at tt; the search walks from it one band at a time
+OSC_FIRST = 4
 TANK_SOURCE = 50
 # tank crossing against the pulse centre at the three points (ps)
 PHASES = (-4.0, 0.0, 4.0)
 CYCLES = 4
 # a first segment at the centre lets the held common mode settle before the points
 WARM_CYCLES = 10
+# the first pulse has ended by then at every corner; the step is fixed, so its centre is the same
+# as in a longer run
+PULSE_STOP = REF_DELAY + REF_PERIOD / 4
 # each segment is read up to the end of the hold phase that the next segment's phase step cuts
 TAIL = 1.85e-9
 # held voltage range of the pump sweep (V), in SWEEP_STEPS steps either side
@@ -145,13 +147,13 @@ def tank_runs(header, netlist, text, folder):
 
     levels = {}
 
-    def measure_all(bands):
-        levels.update({band: measure(band) for band in bands})
-        return {band: levels[band]["freq"] for band in bands}
+    def frequency(band):
+        levels[band] = measure(band)
+        return levels[band]["freq"]
 
     try:
-        chosen, _ = search_band(measure_all, F_TANK, 5, OSC_FIRST)
-    except PlacementError as error:
+        chosen, _ = walk_band(frequency, F_TANK, OSC_FIRST)
+    except DetectorError as error:
         fail(str(error))
     return chosen, levels[chosen]
 
@@ -166,12 +168,13 @@ def boundaries():
     return edges
 
 
-def phase_source():
+def phase_points(values):
+    """PWL points of the tank phase, values[k] from the k-th segment edge on."""
     edges = boundaries()
-    points = ["0 {ph0}"]
+    points = [f"0 {values[0]}"]
     for index, edge in enumerate(edges[1:-1]):
-        points += [f"{edge:.5e} {{ph{index}}}", f"{edge + 10e-12:.5e} {{ph{index + 1}}}"]
-    return f"vph phase vss pwl({' '.join(points)})"
+        points += [f"{edge:.5e} {values[index]}", f"{edge + 10e-12:.5e} {values[index + 1]}"]
+    return " ".join(points)
 
 
 def deck(header, netlist, text, swing, common):
@@ -182,7 +185,7 @@ def deck(header, netlist, text, swing, common):
     if not defines(text, "sky130_fd_sc_hd__inv_1"):
         lines.append(f'.include "{STDCELLS}"')
     lines += [
-        f".param amp={swing / 2:.4f} vcmt={common:.4f} " + " ".join(f"ph{k}=0" for k in range(len(PHASES) + 1)),
+        f".param amp={swing / 2:.4f} vcmt={common:.4f}",
         ".option method=trap klu",
         "",
         "* supplies",
@@ -219,7 +222,7 @@ def deck(header, netlist, text, swing, common):
         "",
         "* tank: differential sinusoid from a resistive source; its phase (radians) steps between",
         "* the segments in mid-hold, the rising crossing falls at phase / (2 pi f)",
-        phase_source(),
+        f"vph phase vss pwl({phase_points([0] * (len(PHASES) + 1))})",
         f"btp tpsrc vss v = {{vcmt}} + {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"btn tnsrc vss v = {{vcmt}} - {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"rtp tpsrc tank_p {TANK_SOURCE}",
@@ -273,7 +276,7 @@ def deck(header, netlist, text, swing, common):
         "set wr_vecnames",
         "",
         "* pulse centre from the first reference edge",
-        f"tran {STEP:g} {REF_DELAY + REF_PERIOD:.4g} 0 {STEP:g}",
+        f"tran {STEP:g} {PULSE_STOP:.4g} 0 {STEP:g}",
         "let half = v(vdd)[0]/2",
         "meas tran inj_rise when v(inj_g)=$&half rise=1",
         "meas tran inj_fall when v(inj_g)=$&half fall=1",
@@ -285,9 +288,9 @@ def deck(header, netlist, text, swing, common):
     # the segments in one run, each crossing placed at the centre plus its phase
     for index, phase in enumerate((0.0,) + PHASES):
         lines += [f"let phv = {2 * np.pi * F_TANK:.10e} * ($centre + {phase * 1e-12:.4g})",
-                  "set phs = \"$&phv\"",
-                  f"alterparam ph{index} = $phs"]
-    lines += ["reset",
+                  f"set ph{index} = \"$&phv\""]
+    # the phases go straight into the source, because a reset would parse the deck again
+    lines += [f"alter @vph[pwl] = [ {phase_points([f'$ph{k}' for k in range(len(PHASES) + 1)])} ]",
               f"tran {STEP:g} {stop:.4g} 0 {STEP:g}",
               f"wrdata points.txt {' '.join(PROBES)}"]
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from risinj.detector import (DetectorError, analyse, pulse_centres, read_sweep, settled,  # noqa: E402
-                             tank_level)
+                             tank_level, walk_band)
 
 CASES = Path(__file__).resolve().parent / "cases"
 REF = 4e-9
@@ -168,3 +168,49 @@ def test_tank_level_refuses_a_dead_tank_and_missing_sides():
     with pytest.raises(DetectorError):
         tank_level(wave, 3e-9)
 
+
+
+# free-running frequency of each band (GHz), rising by 80 to 90 MHz a band
+BANDS = [3.72, 3.805, 3.89, 3.975, 4.06, 4.14, 4.225, 4.31]
+
+
+def band_table(shift=0.0):
+    runs = []
+
+    def measure(band):
+        runs.append(band)
+        return (BANDS[band] + shift) * 1e9
+
+    return measure, runs
+
+
+def test_walk_down_to_the_nearest_band():
+    measure, runs = band_table()
+    band, found = walk_band(measure, 4.0e9, 4)
+    assert band == 3
+    assert runs == [4, 3]
+    assert found[3] == pytest.approx(3.975e9)
+
+
+def test_walk_up_stops_once_the_target_is_straddled():
+    measure, runs = band_table(-0.2)
+    band, _ = walk_band(measure, 4.0e9, 4)
+    assert band == 6
+    assert runs == [4, 5, 6]
+
+
+def test_walk_ends_at_the_last_band():
+    measure, runs = band_table(-0.4)
+    band, _ = walk_band(measure, 4.0e9, 4)
+    assert band == 7
+    assert runs == [4, 5, 6, 7]
+
+
+def test_walk_refuses_falling_bands_and_bad_frequencies():
+    with pytest.raises(DetectorError):
+        walk_band(lambda band: (5.0 - 0.1 * band) * 1e9, 4.0e9, 4)
+    for bad in (float("nan"), -4e9, 0.0, None, "4e9"):
+        with pytest.raises(DetectorError):
+            walk_band(lambda band: bad, 4.0e9, 4)
+    with pytest.raises(DetectorError):
+        walk_band(band_table()[0], 4.0e9, 8)

@@ -1,5 +1,6 @@
 """Static offset of the sampling detector and tracking pump from a few phase points."""
 
+import math
 import warnings
 
 import numpy as np
@@ -64,6 +65,31 @@ def tank_level(wave, start):
     span = edges[-1] - edges[0]
     common = 0.5 * (np.trapezoid(side_p[whole], time[whole]) + np.trapezoid(side_n[whole], time[whole])) / span
     return {"swing": 0.5 * np.ptp(diff[whole]), "common": common, "freq": (len(edges) - 1) / span}
+
+
+def walk_band(measure, target, first, bands=8):
+    """The band whose frequency lies nearest the target, and every frequency measured.
+
+    measure(band) runs one band and returns its frequency. The walk starts at first and steps one
+    band at a time toward the target, until two adjacent bands lie on either side of it or the
+    range ends, so no band is run that could not be the nearest. The frequency must rise with the
+    band code.
+    """
+    if not 0 <= first < bands:
+        raise DetectorError(f"first band {first} is outside 0 to {bands - 1}")
+    found = {}
+    band = first
+    while 0 <= band < bands and band not in found:
+        freq = measure(band)
+        if not isinstance(freq, (int, float)) or not math.isfinite(freq) or freq <= 0:
+            raise DetectorError(f"band {band} has frequency {freq!r}")
+        found[band] = float(freq)
+        band += 1 if freq < target else -1
+    order = sorted(found)
+    if any(found[low] >= found[high] for low, high in zip(order, order[1:])):
+        raise DetectorError("the frequency does not rise with the band code: "
+                            + ", ".join(f"band {b} {found[b] / 1e9:.4f} GHz" for b in order))
+    return min(found, key=lambda b: (abs(found[b] - target), b)), found
 
 
 def wrap(value, period):
