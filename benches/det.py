@@ -168,13 +168,12 @@ def boundaries():
     return edges
 
 
-def phase_points(values):
-    """PWL points of the tank phase, values[k] from the k-th segment edge on."""
+def phase_source():
     edges = boundaries()
-    points = [f"0 {values[0]}"]
+    points = ["0 {ph0}"]
     for index, edge in enumerate(edges[1:-1]):
-        points += [f"{edge:.5e} {values[index]}", f"{edge + 10e-12:.5e} {values[index + 1]}"]
-    return " ".join(points)
+        points += [f"{edge:.5e} {{ph{index}}}", f"{edge + 10e-12:.5e} {{ph{index + 1}}}"]
+    return f"vph phase vss pwl({' '.join(points)})"
 
 
 def deck(header, netlist, text, swing, common):
@@ -185,7 +184,7 @@ def deck(header, netlist, text, swing, common):
     if not defines(text, "sky130_fd_sc_hd__inv_1"):
         lines.append(f'.include "{STDCELLS}"')
     lines += [
-        f".param amp={swing / 2:.4f} vcmt={common:.4f}",
+        f".param amp={swing / 2:.4f} vcmt={common:.4f} " + " ".join(f"ph{k}=0" for k in range(len(PHASES) + 1)),
         ".option method=trap klu",
         "",
         "* supplies",
@@ -222,7 +221,7 @@ def deck(header, netlist, text, swing, common):
         "",
         "* tank: differential sinusoid from a resistive source; its phase (radians) steps between",
         "* the segments in mid-hold, the rising crossing falls at phase / (2 pi f)",
-        f"vph phase vss pwl({phase_points([0] * (len(PHASES) + 1))})",
+        phase_source(),
         f"btp tpsrc vss v = {{vcmt}} + {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"btn tnsrc vss v = {{vcmt}} - {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"rtp tpsrc tank_p {TANK_SOURCE}",
@@ -288,9 +287,11 @@ def deck(header, netlist, text, swing, common):
     # the segments in one run, each crossing placed at the centre plus its phase
     for index, phase in enumerate((0.0,) + PHASES):
         lines += [f"let phv = {2 * np.pi * F_TANK:.10e} * ($centre + {phase * 1e-12:.4g})",
-                  f"set ph{index} = \"$&phv\""]
-    # the phases go straight into the source, because a reset would parse the deck again
-    lines += [f"alter @vph[pwl] = [ {phase_points([f'$ph{k}' for k in range(len(PHASES) + 1)])} ]",
+                  "set phs = \"$&phv\"",
+                  f"alterparam ph{index} = $phs"]
+    # keep the reset although it parses the deck again, because without it the main run's operating
+    # point starts from the pulse-centre run's solution and the pump sweep can then fail
+    lines += ["reset",
               f"tran {STEP:g} {stop:.4g} 0 {STEP:g}",
               f"wrdata points.txt {' '.join(PROBES)}"]
 
