@@ -17,16 +17,18 @@ sys.path.insert(0, str(ROOT / "benches"))
 from lock_decks import REF_PERIOD, DeckError, header, loop_deck, run_all  # noqa: E402
 from risinj.detector import pulse_centres  # noqa: E402
 from risinj.injection import InjectionError, beta as beta_of_step, cycle_errors  # noqa: E402
-from risinj.behav import COIL, FitError, scaled, shifted_delay, tank_fit  # noqa: E402
+from risinj.behav import (COIL, FitError, phase_crossings, pull_fit, scaled, shifted_delay,  # noqa: E402
+                          strobe_kicks, tank_fit)
 from risinj.lock import LockError, judge  # noqa: E402
 from risinj.placement import (PlacementError, counts_per_cycle, edge_delay,  # noqa: E402
-                              injection_placement, pfd_placement, pulse_balance, right_sign, search_band,
-                              slope, tank_errors)
+                              injection_placement, mean_over, pfd_placement, pulse_balance, right_sign,
+                              search_band, slope, tank_errors)
 from risinj.tuning import TuningError, control_for, frequency_at  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
 TARGET = 4.0e9
 OUT_PERIOD = REF_PERIOD / 16
+FNOM = 16 / REF_PERIOD
 BAND_ROUNDS = 4
 BAND_STOP = 6e-9
 BAND_SKIP = 2e-9
@@ -51,6 +53,18 @@ ACQ_ERROR = -0.45e-9
 ACQ_STOP = RELEASE + 1.2e-6
 INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
+
+# the settling acquisition runs in phase; the sampler's pull for it comes from the settling deck
+# free running with the pump held, a sixteenth of a cycle a strobe above and below 4 GHz, so that
+# the strobes walk once through the tank's phase either way
+SAMPLER_BEAT = FNOM / 256
+SAMPLER_STOP = SKIP + 17 * REF_PERIOD
+SAMPLER_MARGIN = 20e-12
+# the tank's sine reaches the sampler from this long before trk rises until this long after it falls
+SAMPLER_OPEN = 150e-12
+SAMPLER_CLOSE = 100e-12
+# steps of 10 and 50 ps gave the same settling at tt (lock runs manual)
+PHASE_STEP = 50e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
 HOLD_CYCLES = 30
@@ -68,9 +82,10 @@ DECK_DETUNE = 1e6
 BEHAV_START = {"cload": 58e-15, "ineg": 0.33e-3, "vlim": 0.05, "swing": 0.878, "tedge": 30e-12}
 
 FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.ck_p)", "v(xdut.fb_i)",
-               "v(xdut.trk)"]
-PROBES = FREE_PROBES + ["v(out_p)", "v(out_n)", "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.vs_p)",
-                        "v(xdut.vs_n)", "v(xdut.up)", "v(xdut.dn)", "v(pol)"]
+               "v(xdut.trk)", "v(out_p)", "v(out_n)"]
+PROBES = FREE_PROBES + ["v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.vs_p)", "v(xdut.vs_n)", "v(xdut.up)",
+                        "v(xdut.dn)", "v(pol)"]
+PHASE_PROBES = PROBES + ["v(xdut.xosc.phi)"]
 
 
 PARTS = {"settle_beta", "settle_acq", "settle_inj", "deck_acq", "deck_inj_rising", "deck_inj_falling"}
@@ -95,6 +110,9 @@ class Wave:
     def tank(self, rising=True):
         return crossings(self.time, self.diff, 0.0, rising)
 
+    def output(self):
+        return crossings(self.time, self.data["v(out_p)"] - self.data["v(out_n)"], 0.0)
+
     def control(self):
         return self.data["v(xdut.vtune_p)"] - self.data["v(xdut.vtune_n)"]
 
@@ -115,6 +133,12 @@ class Wave:
     def centre(self):
         """The injection pulse centre after the pad edge, from the fall of trk."""
         return edge_delay(self.edges("v(ref)"), self.edges("v(xdut.trk)", rising=False), REF_PERIOD)
+
+
+def cycle_time(edges):
+    """Place of periodic edges in the reference cycle, by their circular mean."""
+    angle = 2 * np.pi * np.asarray(edges) / REF_PERIOD
+    return float(np.mod(np.angle(np.mean(np.exp(1j * angle))) * REF_PERIOD / (2 * np.pi), REF_PERIOD))
 
 
 def wrap(value, period):
@@ -163,6 +187,7 @@ class Bench:
             "middle": zero.middle(SKIP),
             "ck_to_fb": edge_delay(zero.edges("v(xdut.ck_p)"), zero.edges("v(xdut.fb_i)"), period),
             "tank_to_fb": edge_delay(zero.tank(), zero.edges("v(xdut.fb_i)"), period),
+            "tank_to_out": edge_delay(zero.tank(), zero.output(), period),
             "centre": zero.centre(),
         }
         self.figures["deck_free_ghz"] = self.points[1][1] / 1e9
@@ -170,6 +195,7 @@ class Bench:
         self.figures["deck_swing_v"] = self.real["swing"]
         self.figures["deck_tank_middle_v"] = self.real["middle"]
         self.figures["deck_tank_to_fb_ps"] = self.real["tank_to_fb"] * 1e12
+        self.figures["deck_tank_to_out_ps"] = self.real["tank_to_out"] * 1e12
         self.figures["deck_pulse_centre_ps"] = self.real["centre"] * 1e12
 
     def beta_job(self, name, tank, free_hz, control, behav=None):
@@ -251,13 +277,27 @@ class Bench:
                         "inj": control_for(self.points, TARGET + INJ_DETUNE)}
         jobs = {f"pre_{run}": self.deck(f"{run} preroll", self.band, self.control[run], RELEASE, FREE_PROBES,
                                         behav=self.behav) for run in ("acq", "inj")}
+        sampler = {control_for(self.points, TARGET + sign * SAMPLER_BEAT): side
+                   for side, sign in (("below", -1), ("above", 1))}
+        for control, side in sampler.items():
+            jobs[f"sampler_{side}"] = self.deck(f"sampler's pull, free running {side} 4 GHz", self.band, control,
+                                                SAMPLER_STOP, PROBES, behav=self.behav)
         pre = self.run(jobs)
         free_hz = {run: self.check_fit(pre[f"pre_{run}"], self.control[run], run) for run in ("acq", "inj")}
-        if acq_only:
-            return self.run({"settle_acq": self.acquisition(pre["pre_acq"])})
+        self.fit_phase([pre[f"sampler_{side}"] for side in sampler.values()])
+        # the phase block takes the settling deck's divider delay, so that it stands in for that deck
+        self.divider = self.figures["settle_acq_tank_to_fb_ps"] * 1e-12
+        self.phase_delay = self.divider - 0.69 * BEHAV_START["tedge"] / 2.2
 
-        waves = self.run(self.beta_job("beta_settle", pre["pre_inj"].tank(), free_hz["inj"], self.control["inj"],
-                                       self.behav))
+        jobs = {"phase_pre": self.deck("acquisition preroll in phase", self.band, self.control["acq"], RELEASE,
+                                       PHASE_PROBES, behav=self.phase_params(0.0), step=PHASE_STEP, phase=True)}
+        if not acq_only:
+            jobs.update(self.beta_job("beta_settle", pre["pre_inj"].tank(), free_hz["inj"], self.control["inj"],
+                                      self.behav))
+        waves = self.run(jobs)
+        self.check_phase(waves["phase_pre"])
+        if acq_only:
+            return self.run({"settle_acq": self.acquisition(waves["phase_pre"])})
         self.beta_behav, self.lock_offset, steps = self.beta(waves["beta_settle"])
         self.figures["settle_beta_up"], self.figures["settle_beta_down"] = steps
         self.figures["settle_beta"] = self.beta_behav
@@ -267,7 +307,7 @@ class Bench:
         if beta_only:
             raise BenchError("stopped after the beta runs, as asked; no lock is judged")
 
-        wave = pre["pre_acq"]
+        wave = waves["phase_pre"]
         # the settling run locks with the falling crossing on the pulse centre, the state of the first lock;
         # the deck runs cover both states
         inj_delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + OUT_PERIOD / 2 + self.pad_lag,
@@ -289,12 +329,65 @@ class Bench:
         return self.run(jobs)
 
     def acquisition(self, pre):
-        """The acquisition settling deck, its reference placed from the preroll."""
+        """The acquisition settling deck in phase, its reference placed from the preroll."""
         delay, _ = pfd_placement(pre.edges("v(ref)"), pre.edges("v(xdut.refc)"), pre.edges("v(xdut.fb_i)"),
                                  RELEASE, ACQ_ERROR, REF_PERIOD)
         delay = float(np.mod(delay - self.pad_lag, REF_PERIOD))
-        return self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
-                         ref_delay=delay, pump_at=RELEASE, behav=self.behav)
+        return self.deck("settling, acquisition in phase", self.band, self.control["acq"], ACQ_STOP, PHASE_PROBES,
+                         ref_delay=delay, pump_at=RELEASE, behav=self.phase_params(delay), step=PHASE_STEP,
+                         phase=True)
+
+    def fit_phase(self, runs):
+        """The behavioural tank's frequency between the sampler's strobes and the strobe window, from
+        free-running settling runs at two controls, for the acquisition in phase."""
+        phases, kicks, between, rises, falls, swings = [], [], {}, [], [], []
+        for wave in runs:
+            up, down = wave.edges("v(xdut.trk)"), wave.edges("v(xdut.trk)", rising=False)
+            down = down[down > SKIP]
+            high = edge_delay(up, down, REF_PERIOD)
+            tank = wave.tank()
+            at, steps, freq = strobe_kicks(tank[tank > SKIP], down, FNOM, high + SAMPLER_MARGIN, SAMPLER_MARGIN)
+            # the control is not held exactly with the pump off, so its mean over the fit is taken
+            between[mean_over(wave.time, wave.control(), down[0], down[-1])] = freq
+            phases.append(at)
+            kicks.append(steps)
+            rises.append(up[up > SKIP])
+            falls.append(down)
+            swings.append(wave.swing(SKIP))
+
+        # the deck's parabola, moved onto the behavioural tank's frequency between strobes
+        parabola = np.polyfit([c for c, _ in self.points], [f for _, f in self.points], 2)[::-1]
+        lower, upper = sorted(between)
+        moved = [between[x] - np.polyval(parabola[::-1], x) for x in (lower, upper)]
+        slope = (moved[1] - moved[0]) / (upper - lower)
+        self.frequency = parabola + np.array([moved[0] - slope * lower, slope, 0.0])
+        self.amplitude = float(np.mean(swings))
+        start = cycle_time(np.concatenate(rises)) - SAMPLER_OPEN
+        self.window = (start, cycle_time(np.concatenate(falls)) + SAMPLER_CLOSE - start)
+
+        # the pull that the deck in phase must give, as the settling deck shows it
+        mean, a1, b1, a2, b2 = pull_fit(np.concatenate(phases), np.concatenate(kicks))
+        grid = 2 * np.pi * np.linspace(0, 1, 64, endpoint=False)
+        swing = a1 * np.cos(grid) + b1 * np.sin(grid) + a2 * np.cos(2 * grid) + b2 * np.sin(2 * grid)
+        self.figures["settle_sampler_kick_ps"] = mean * OUT_PERIOD * 1e12
+        self.figures["settle_sampler_pull_ps"] = float(np.max(np.abs(swing))) * OUT_PERIOD * 1e12
+        self.figures["settle_sampler_strobes"] = int(sum(len(value) for value in kicks))
+        self.figures["settle_phase_shift_mhz"] = (moved[0] + slope * (self.control["acq"] - lower)) / 1e6
+
+    def phase_params(self, delay):
+        """Parameters of the deck in phase whose reference source is delayed by delay."""
+        return {"fp0": self.frequency[0], "fp1": self.frequency[1], "fp2": self.frequency[2], "fnom": FNOM,
+                "amp": self.amplitude, "cdiff": 1 / (COIL * (2 * math.pi * FNOM) ** 2),
+                "tgate": float(np.mod(self.window[0] + self.window[1] / 2 + delay, REF_PERIOD)),
+                "wgate": self.window[1], "tfb": self.phase_delay,
+                "tedge": BEHAV_START["tedge"], "vct": self.real["middle"]}
+
+    def check_phase(self, wave):
+        """Tank to fb_i delay of the deck in phase, moved onto the settling deck's for the runs after it."""
+        tank = phase_crossings(wave.time, wave.data["v(xdut.xosc.phi)"], FNOM)
+        measured = edge_delay(tank, wave.edges("v(xdut.fb_i)"), OUT_PERIOD)
+        self.figures["settle_phase_preroll_tank_to_fb_ps"] = measured * 1e12
+        self.phase_delay += wrap(self.divider - measured, OUT_PERIOD)
 
     def measure_pull_in(self, wave):
         ref = wave.edges("v(ref)")
@@ -315,7 +408,7 @@ class Bench:
     def judge_acquisition(self, wave):
         ref = wave.edges("v(ref)")
         ref = ref[ref > RELEASE]
-        out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
+        out = phase_crossings(wave.time, wave.data["v(xdut.xosc.phi)"], FNOM) + self.real["tank_to_out"]
         lock = judge(ref, out)
         refc, feedback = wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)")
         first = feedback[feedback > RELEASE][0]
@@ -323,7 +416,8 @@ class Bench:
         self.pfd_offset = float(np.median([wrap(edge - refc[np.argmin(np.abs(refc - edge))], REF_PERIOD)
                                            for edge in feedback[-10:]]))
         control = wave.control()
-        self.settled = {"acq": float(np.mean(control[wave.time > wave.time[-1] - 40e-9]))}
+        # the pump leaves a ripple of about 10 mV each reference cycle, and the deck in phase steps unevenly
+        self.settled = {"acq": mean_over(wave.time, control, wave.time[-1] - 40e-9, wave.time[-1])}
         self.record("settle_acq", lock, control[wave.time > RELEASE])
         self.figures["settle_acq_pfd_offset_ps"] = self.pfd_offset * 1e12
         self.figures["settle_acq_control_mv"] = self.settled["acq"] * 1e3
@@ -334,7 +428,7 @@ class Bench:
         hold = HOLD_CYCLES * REF_PERIOD
         ref = wave.edges("v(ref)")
         ref = ref[ref > RELEASE]
-        out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
+        out = wave.output()
         lock = judge(ref, out)
         inside = ref[ref < wave.time[-1] - self.lock_offset - OUT_PERIOD]
         errors = tank_errors(inside, wave.tank(), wave.tank(False), self.lock_offset, OUT_PERIOD)
@@ -415,7 +509,7 @@ class Bench:
         last = first + DECK_CYCLES * REF_PERIOD
         wave = waves["deck_acq"]
         ref = wave.edges("v(ref)")
-        out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
+        out = wave.output()
         counts = counts_per_cycle(ref, out, first, DECK_CYCLES)
         refc, feedback = wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)")
         edge = feedback[feedback > DECK_RELEASE][0]
@@ -426,7 +520,7 @@ class Bench:
                    - pulse_balance(twin.time, twin.data["v(xdut.up)"], twin.data["v(xdut.dn)"], self.vdd / 2,
                                    first, last))
         twin_counts = counts_per_cycle(twin.edges("v(ref)"),
-                                       crossings(twin.time, twin.data["v(out_p)"] - twin.data["v(out_n)"], 0.0),
+                                       twin.output(),
                                        first, DECK_CYCLES)
         counts = np.concatenate([counts, twin_counts])
         # the divider ahead of its settled offset means the oscillator leads, so the control must fall
@@ -449,7 +543,7 @@ class Bench:
         for state in ("rising", "falling"):
             wave = waves[f"deck_inj_{state}"]
             ref = wave.edges("v(ref)")
-            out = crossings(wave.time, wave.data["v(out_p)"] - wave.data["v(out_n)"], 0.0)
+            out = wave.output()
             counts = counts_per_cycle(ref, out, first, DECK_CYCLES)
             inside = ref[(ref > DECK_RELEASE) & (ref < wave.time[-1] - self.inj_lock - OUT_PERIOD)]
             errors = tank_errors(inside, wave.tank(), wave.tank(False), self.inj_lock, OUT_PERIOD)

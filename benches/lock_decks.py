@@ -70,8 +70,9 @@ def level(name, value, vdd, at=None, after=None):
 
 def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_delay=0.0,
               ref_period=REF_PERIOD, inj_at=None, pump_at=None, tracking=False, behav=None, step=STEP,
-              ref_edges=None):
-    """One run of the loop: the whole deck, or with behav the settling deck of the given fit.
+              ref_edges=None, phase=False):
+    """One run of the loop: the whole deck, or with behav the settling deck of the given fit, with
+    phase its acquisition deck in phase.
 
     inj_at and pump_at are the times at which inj_en and pump_en rise; None keeps them low, and a
     pump_at of zero holds pump_en high from the operating point on.
@@ -85,7 +86,7 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
     else:
         lines += [f".include {ROOT / 'spice/coil.spice'}", f".include {ROOT / SETTLE}"]
         lines += [f".param {name}={value:.9g}" for name, value in behav.items()]
-        top, extra = "risinj_settle", ""
+        top, extra = ("risinj_phase" if phase else "risinj_settle"), ""
     lines += [
         "vsup vdd_src 0 {vdd}",
         "rsup vdd_src vdd 0.2",
@@ -127,6 +128,9 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
         ".endc",
         ".end",
     ]
+    if phase:
+        # no tank to start, and nothing in the deck that the varactor model's range can break
+        return ["\n".join(head + [".option method=trap klu"] + tail) + "\n"]
     return ["\n".join(head + lines + tail) + "\n" for lines in starts(behav["vct"] if behav else None)]
 
 

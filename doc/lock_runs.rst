@@ -31,12 +31,18 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - the tuning expression, limiter current and divider delay that match the whole deck
    * - prerolls
      - settling deck free running at the acquisition and injection presets, 20 ns
-     - the phase of the behavioural tank and divider at the release, and the fit check at both presets
+     - the phase of the behavioural tank at the release, the fit check at both presets, and the settling deck's tank to fb_i delay
+   * - sampler runs
+     - settling deck free running with the pump held, 15.6 MHz below and above 4 GHz, 71 ns
+     - the behavioural tank's frequency between the sampler's strobes at two controls, the strobe window, and the sampler's pull on the 4 GHz tank (``settle_sampler_kick_ps``, ``settle_sampler_pull_ps``)
+   * - preroll in phase
+     - acquisition deck in phase free running at the acquisition preset, 20 ns
+     - the phase of fb_i at the release, and its tank to fb_i delay
    * - settling β
      - as deck β, on the settling deck at the injection preset
      - β and the lock point of the behavioural tank (``settle_beta``)
    * - settling, acquisition
-     - settling deck, pump on the PFD from 20 ns, 1.2 µs, from 0.45 ns at the PFD
+     - acquisition deck in phase, pump on the PFD from 20 ns, 1.2 µs, from 0.45 ns at the PFD
      - lock by the rule, settled control and PFD offset
    * - settling, injection
      - settling deck, injection from 20 ns, pump held for the hold, then tracking for 250 ns
@@ -51,7 +57,7 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns, and a twin in the rising state with the pump held
      - count per cycle, held voltage, and control slope less the twin's over ten cycles
 
-The behavioural oscillator (benches/behav/settle.spice) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is an XSPICE divide-by-16 clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
+The settling acquisition runs on the oscillator and divider in phase (benches/behav/settle.spice, risinj_phase), whose equations are in benches/behav/README.md. The tank at 4 GHz is kept for the runs in which injection acts. The behavioural oscillator (benches/behav/settle.spice, risinj_settle) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is four continuous-time latches clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
 
 In the deck injection runs the pump is enabled from the operating point on. In acquisition that lets the PFD slip during the oscillator's start-up (the second tt run below), and enabling it during the run kicks the control by about 100 mV (the first tt run), ten times what the placed error moves it in ten cycles, so the twin run's movement is taken off. The settling run locks injection with the falling crossing on the pulse centre, the state of the first lock, and the deck runs cover both states.
 

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.placement import (PlacementError, bands_to_try, search_band, counts_per_cycle, edge_delay, nearest_band,  # noqa: E402
+from risinj.placement import (PlacementError, bands_to_try, search_band, counts_per_cycle, edge_delay, mean_over, nearest_band,  # noqa: E402
                               pulse_balance, right_sign, slope)
 
 REF = 4e-9
@@ -146,3 +146,18 @@ def test_search_band_from_a_given_pair():
     chosen, _ = search_band(measure, 4.0e9, first=(4, 5))
     assert chosen == 4
     assert calls[:2] == [4, 5] and len(calls) <= 3
+
+
+def test_mean_over_weighs_time_not_samples():
+    # dense samples on a short high stretch must not pull the mean up
+    time = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(1.1e-9, 4e-9, 4)])
+    value = np.where(time <= 1e-9, 1.0, 0.0)
+    assert mean_over(time, value, 0.0, 4e-9) == pytest.approx(1.05e-9 / 4e-9, rel=1e-3)
+    assert mean_over(time, 2 * value, 0.0, 4e-9) == pytest.approx(2 * 1.05e-9 / 4e-9, rel=1e-3)
+
+
+def test_mean_over_needs_samples():
+    with pytest.raises(PlacementError):
+        mean_over([0.0, 1.0], [1.0, 1.0], 2.0, 3.0)
+    with pytest.raises(PlacementError):
+        mean_over([0.0, 1.0, 2.0], [1.0, 1.0], 0.0, 2.0)

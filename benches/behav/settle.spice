@@ -1,12 +1,19 @@
-* risinj with its oscillator and dividers behavioural, for the settling run of the lock bench
+* risinj with its oscillator and dividers behavioural, for the settling runs of the lock bench
 * every other block is the transistor cell; needs the leaf cells and spice/coil.spice
-* parameters, set by the run deck from the fit at its corner:
+* risinj_settle has the oscillator at 4 GHz; its parameters, set by the run deck from the fit:
 *   ft0 ft1 ft2  target frequency ft0 + ft1*x + ft2*x^2 of the expression, x = vtune_p - vtune_n
 *   lcoil        differential inductance of the coil model
 *   cload        load capacitance assumed by the expression
 *   vct          coil centre tap, the real tank's common mode
 *   ineg vlim    limiter current, which sets the swing, and its knee
 *   tdiv tedge   ck_p to fb_i delay of the divider, and its output edge
+* risinj_phase has the oscillator and divider as one block in phase, for acquisition; its parameters:
+*   fp0 fp1 fp2  frequency between the sampler's strobes, fp0 + fp1*x + fp2*x^2
+*   fnom         frequency the phase is taken against, 16 reference periods
+*   amp cdiff    tank amplitude (differential peak) and differential capacitance
+*   tgate wgate  centre of the window around each strobe in the reference cycle, and its width
+*   tfb tedge    tank crossing to fb_i delay less the edge's own, and the edge
+*   vct          tank common mode
 
 .subckt tank_behav tank_p tank_n vtune_p vtune_n vss
 
@@ -68,30 +75,62 @@ cfb fb_i vss 12f
 cck ck vss 6f
 .ends div16_behav
 
-.subckt risinj_settle vdd vss ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk
-+ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo pol
+* the oscillator and divider in phase. phi is the tank's phase less fnom*time, in cycles, one
+* volt a cycle, so the tank crosses zero rising where fnom*time + phi is whole. The tank nodes
+* carry the tank's sine only in a window around each strobe and sit at the common mode between,
+* so that the time step is set by the reference. The sampler's current less that of a copy held
+* off (its static load is in fp) moves the phase through the tank's impulse sensitivity.
+.subckt osc_phase tank_p tank_n smp_p smp_n vtune_p vtune_n trk fb_i vdd vss
+.func sine(t) {sin(6.283185307*(fnom*t+v(phi)))}
+.func window(t) {(1+tanh((cos(6.283185307*(t-tgate)*fnom/16)-cos(3.141592654*wgate*fnom/16))/0.01))/2}
+
+* tank nodes
+btp tank_p vss v = vct+amp/2*window(time)*sine(time)
+btn tank_n vss v = vct-amp/2*window(time)*sine(time)
+vsmp_p tank_p smp_p 0
+vsmp_n tank_n smp_n 0
+
+* the sampler held off: trk low, its outputs on their wire loads
+vofp tank_p off_p 0
+vofn tank_n off_n 0
+xoff off_p off_n vss vss off_vs_p off_vs_n off_pol vdd vss sampler
+cofp off_vs_p vss 20f
+cofn off_vs_n vss 20f
+cofpol off_pol vss 5f
+
+* phase against fnom; the leak only gives the operating point a path
+.func freq(x) {fp0+fp1*x+fp2*x*x}
+bphi vss phi i = time > 0 ? 1n*(freq(v(vtune_p,vtune_n))-fnom-(i(vsmp_p)-i(vsmp_n)-i(vofp)+i(vofn))
++ *cos(6.283185307*(fnom*time+v(phi)))/(12.56637061*cdiff*amp)) : 0
+cphi phi vss 1n
+rphi phi vss 1e15
+
+* fb_i rises where a sixteenth of the delayed phase is whole
+bfb fbs vss v = v(vdd)*(1+tanh(50*sin(6.283185307*(fnom*(time-tfb)+v(phi))/16)))/2
+rfb fbs fb_i {tedge/2.2/20f}
+cfb fb_i vss 12f
+.ends osc_phase
+
+* every block that stays on transistors, with the wire loads between them
+.subckt loop_rest vdd vss ref out_p out_n clk_ctrl en pump_en mode_trk inj_en gm_sel0 gm_sel1 vt_hi vt_lo
++ trk_hi trk_lo pol tank_p tank_n smp_p smp_n ck_p fb_i refc trk inj_g up dn vs_p vs_n vtune_p vtune_n vcm
 
 * bias and reference
 xbias en vbn vbp vcm vdd vss bias
 xrefrx ref refc vdd vss ref_rx
 xpulse refc inj_en inj_g trk vdd vss pulse_gen
 
-* oscillator behavioural, the injection switch on transistors across it
-xtank tank_p tank_n vtune_p vtune_n vss tank_behav
+* injection switch and buffers on the tank
 xinj tank_p tank_n inj_g vss inj_switch
 cw_tank_p tank_p vss 4f
 cw_tank_n tank_n vss 4f
-
-* buffers on transistors, the divider behavioural
 xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf
-xdiv ck_p fb_i vdd vss div16_behav
 xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf
 
 * acquisition and tracking
 xpfd refc fb_i up upb dn dnb vdd vss pfd
-xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler
+xsampler smp_p smp_n trk ck_n vs_p vs_n pol vdd vss sampler
 xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump
-xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
 
 * status; the clock pins of lock_smp and ref_div4 stand in for those cells, which act on nothing in the loop
 xwindow vtune_p vcm vt_hi vt_lo trk_hi trk_lo vbn vdd vss vt_window
@@ -115,4 +154,26 @@ cw_vsn vs_n vss 3f
 cw_vtp vtune_p vss 15f
 cw_vtn vtune_n vss 15f
 cw_vcm vcm vss 20f
+.ends loop_rest
+
+.subckt risinj_settle vdd vss ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk
++ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo pol
+xtank tank_p tank_n vtune_p vtune_n vss tank_behav
+xdiv ck_p fb_i vdd vss div16_behav
+xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
+xrest vdd vss ref out_p out_n clk_ctrl en pump_en mode_trk inj_en gm_sel0 gm_sel1 vt_hi vt_lo
++ trk_hi trk_lo pol tank_p tank_n tank_p tank_n ck_p fb_i refc trk inj_g up dn vs_p vs_n vtune_p vtune_n vcm
++ loop_rest
 .ends risinj_settle
+
+* acquisition only: injection and tracking need the tank at 4 GHz
+.subckt risinj_phase vdd vss ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk
++ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo pol
+xosc tank_p tank_n smp_p smp_n vtune_p vtune_n trk fb_i vdd vss osc_phase
+* first divider stage's clock pin
+cck ck_p vss 6f
+xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
+xrest vdd vss ref out_p out_n clk_ctrl en pump_en mode_trk inj_en gm_sel0 gm_sel1 vt_hi vt_lo
++ trk_hi trk_lo pol tank_p tank_n smp_p smp_n ck_p fb_i refc trk inj_g up dn vs_p vs_n vtune_p vtune_n vcm
++ loop_rest
+.ends risinj_phase

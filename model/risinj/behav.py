@@ -78,3 +78,86 @@ def shifted_delay(delay, wanted, measured, period):
     moved = delay + step
     return moved + period if moved < 20e-12 else moved
 
+
+
+# phase-domain oscillator and divider of the settling acquisition
+
+def _times(values, name, least):
+    try:
+        times = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name}: not a list of times") from None
+    if times.ndim != 1 or len(times) < least:
+        raise FitError(f"{name}: {times.size} edges, at least {least} needed")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise FitError(f"{name}: edge times do not increase")
+    return times
+
+
+def strobe_kicks(tank, strobes, fnom, before, after):
+    """Phase kicks of a free-running tank at the sampler's strobes.
+
+    tank holds the rising zero crossings, strobes the falls of trk. The tank's phase less
+    fnom*time is taken as one line with a step at every strobe, fitted to the crossings that lie
+    outside (strobe - before, strobe + after). Returns the tank phase at each strobe (cycles, in
+    [0, 1)), each step (cycles, positive when the tank moves ahead) and the frequency between
+    strobes.
+    """
+    tank = _times(tank, "tank crossings", 8)
+    strobes = _times(strobes, "strobes", 3)
+    if not (fnom > 0 and before >= 0 and after >= 0):
+        raise FitError(f"fnom {fnom}, before {before}, after {after}")
+    strobes = strobes[(strobes > tank[0]) & (strobes < tank[-1])]
+    if len(strobes) < 2:
+        raise FitError(f"{len(strobes)} strobes inside the tank's crossings")
+    kept = np.ones(len(tank), dtype=bool)
+    for strobe in strobes:
+        kept &= ~((tank > strobe - before) & (tank < strobe + after))
+    # every interval between strobes needs crossings of its own, so that each step is seen
+    side = np.searchsorted(strobes, tank[kept])
+    if len(np.unique(side)) != len(strobes) + 1:
+        raise FitError("an interval between strobes has no tank crossing outside the windows")
+
+    phase = np.arange(len(tank))[kept] - fnom * tank[kept]
+    columns = [np.ones(len(phase)), tank[kept] - tank[0]]
+    columns += [(tank[kept] > strobe).astype(float) for strobe in strobes]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), phase, rcond=None)
+    offset, slope, steps = solution[0], solution[1], solution[2:]
+    # the phase just before each strobe, from the line and the steps before it
+    reached = offset + slope * (strobes - tank[0]) + np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    at_strobe = np.mod(reached + fnom * strobes, 1.0)
+    return at_strobe, steps, fnom + slope
+
+
+def pull_fit(phases, kicks):
+    """Mean and first two harmonics of the kick against the tank phase at the strobe.
+
+    Returns (mean, a1, b1, a2, b2) with kick = mean + a1 cos 2 pi p + b1 sin 2 pi p + a2 cos 4 pi p + b2 sin 4 pi p.
+    """
+    phases = np.asarray(phases, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if phases.shape != kicks.shape or phases.ndim != 1 or len(phases) < 10:
+        raise FitError(f"{phases.size} phases and {kicks.size} kicks, at least 10 of each needed")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(kicks))):
+        raise FitError("a phase or kick is not finite")
+    ordered = np.sort(np.mod(phases, 1.0))
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + 1.0]]))
+    if gaps.max() > 0.2:
+        raise FitError(f"the strobes leave {gaps.max():.2f} of the cycle unseen")
+    angle = 2 * np.pi * phases
+    basis = np.column_stack([np.ones(len(phases)), np.cos(angle), np.sin(angle), np.cos(2 * angle), np.sin(2 * angle)])
+    solution, *_ = np.linalg.lstsq(basis, kicks, rcond=None)
+    return tuple(float(value) for value in solution)
+
+
+def phase_crossings(time, phase, fnom):
+    """Rising tank crossings of the phase-domain oscillator, where fnom*time + phase is whole."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if time.shape != phase.shape or time.ndim != 1 or len(time) < 2:
+        raise FitError("time and phase differ in shape or hold under two samples")
+    total = fnom * time + phase
+    if not (np.all(np.isfinite(total)) and np.all(np.diff(total) > 0)):
+        raise FitError("the tank phase does not advance")
+    whole = np.arange(np.ceil(total[0]), np.floor(total[-1]) + 1)
+    return np.interp(whole, total, time)

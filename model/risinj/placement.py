@@ -156,6 +156,16 @@ def slope(time, value, start, stop):
     return float(np.polyfit(time[inside] - start, value[inside], 1)[0])
 
 
+def mean_over(time, value, start, stop):
+    """Time average of value between start and stop, so that a run's uneven steps weigh nothing."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or time.shape != value.shape or not stop > start:
+        raise PlacementError(f"fewer than two samples between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def pulse_balance(time, up, down, level, start, stop):
     """Mean of up less down over the window, as a share of the window; positive while up is wider."""
     time = np.asarray(time, dtype=float)

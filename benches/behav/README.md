@@ -14,7 +14,7 @@ Node `ref` is the reference as seen at the injection instant, so its 50% crossin
 | beta.sp | injection without tracking at +2 and −2 MHz | error_fast_ps, error_slow_ps, beta |
 | acquire.sp | PLL acquisition, 1 µs | acquire.txt |
 | track.sp | injection with tracking, 1 µs | track.txt |
-| settle.spice | not a run deck: risinj with the oscillator and divider behavioural and every other block on transistors, included by the settling run of benches/lock.py with the parameters fitted at its corner | |
+| settle.spice | not a run deck: risinj with the oscillator and divider behavioural and every other block on transistors, included by the settling runs of benches/lock.py with the parameters fitted at its corner. risinj_settle has the oscillator at 4 GHz, risinj_phase has the oscillator and divider in phase for the acquisition | |
 
 Each deck is run from its own folder under build/run, which gets a `.spiceinit` with `set num_threads=1`:
 
@@ -59,3 +59,18 @@ In tracking the phase settles within a few reference cycles, and the detuning th
 | ron 200 Ω, detuning (MHz) | 3.05 | 1.60 | 1.28 | 1.02 | 0.81 | 0.64 | 0.59 |
 
 The fitted bandwidth is 84 kHz at ron 75 Ω (β 0.71) and 176 kHz at ron 200 Ω (β 0.26). The rise over the first 10 ns comes from the large held voltage while the initial 50 ps error is pulled in. The tracking gain goes as gm/β, so gm must be set from the β measured on the injection bench.
+
+## The oscillator and divider in phase
+
+In acquisition only fb_i reaches the PFD, so the settling acquisition of the lock bench runs on risinj_phase, where the oscillator and the divider are one block (osc_phase) and every other block is the same transistor cell as in risinj_settle. Its state is the tank's phase φ in cycles, taken against fnom = 16/T_ref = 4 GHz, so that the tank crosses zero rising where fnom·t + φ is whole:
+
+    dφ/dt = f(x) − fnom − (i_p − i_n)·cos 2π(fnom·t + φ) / (4π·C_d·A)
+    fb_i rises where (fnom·(t − t_fb) + φ)/16 is whole
+
+Here x = vtune_p − vtune_n and f(x) is the deck's parabola through its three free-running points, moved by a line in x onto the frequency that the 4 GHz settling deck shows between the sampler's strobes. That frequency is measured in two runs of risinj_settle with the pump held, 15.6 MHz below and above 4 GHz, so that the strobes walk once through the tank's phase in each. The tank's phase is taken as one line with a step at every strobe, fitted to the crossings outside the strobe windows (model/risinj/behav.py, strobe_kicks).
+
+The last term is the sampler's pull. The tank nodes carry the sine vct ± (A/2)·sin 2π(fnom·t + φ) inside a window around every strobe (from 150 ps before trk rises to 100 ps after it falls) and sit at vct between, so the time step is set by the reference. The transistor sampler and a copy of it held off (trk low) hang on those nodes, and the difference of their input currents i_p − i_n is the sampler's switching current with its static load taken off, since that load is already in f(x). The current moves the phase through the tank's impulse sensitivity: a differential charge q at tank phase θ moves the phase by q·cos 2πθ / (2π·2C_d·A) cycles, where C_d = 1/(L·(2π·fnom)²) is the differential capacitance of the 7.5 nH coil at 4 GHz and A is the settling deck's differential peak swing. Because the transistor sampler carries its own held voltages from strobe to strobe, the pull in lock differs from the pull in a beat as it does on the 4 GHz deck.
+
+t_fb is the settling deck's tank to fb_i delay, measured in its acquisition preroll, less the fb_i edge's own delay, which the preroll of the deck in phase measures and takes off. The lock rule is applied to output edges made from φ (the rising tank crossings plus the whole deck's tank to output delay).
+
+The comparison of this deck with the 4 GHz settling acquisition is recorded in the lock runs manual, and the reasoning behind the window and the sampler copy is in the design note on the settling acquisition in phase.

@@ -1,0 +1,47 @@
+# Settling acquisition in phase
+
+## Design
+
+The settling acquisition of the lock bench ran the behavioural tank at 4 GHz for 1.2 µs and cost 800 to 840 CPU s a corner (`python3 benches/lock.py --corner C --acq-only` on commit 367b4f2, plain runs). Only fb_i reaches the PFD in acquisition, so the oscillator and the divider are now one block in phase (benches/behav/settle.spice, osc_phase, with its equations in benches/behav/README.md), and every other block stays the transistor cell. The block's frequency against control is the deck's parabola moved onto the 4 GHz settling deck's frequency between the sampler's strobes, which two free-running settling runs with the pump held give at 15.6 MHz below and above 4 GHz.
+
+## First model: a kick table fitted to the beats
+
+The sampler pulls the tank at every strobe (design note on the PLL's small-error gain). The first model applied that pull as a kick against the tank phase at the strobe, fitted to the two beat runs as a mean and two harmonics. At tt the beats gave a mean kick of −3.34 ps and a second harmonic of about 1.1 ps, the same within 0.3 ps from below and from above 4 GHz. With it the acquisition at tt was not locked after 1.2 µs (spread 4.4 ps, drift 4.9 ps) and settled at −119.4 mV, where the 4 GHz deck settles at −138.9 mV.
+
+The cause is the sampler's memory. Its held voltages are carried from strobe to strobe, so the kick in lock is not the kick at the same tank phase in a beat. The 4 GHz acquisition at tt ends at a tank phase of 0.844 cycle with a kick of −0.96 ps, where the beats give −2.1 ps. A table against phase alone can't hold that.
+
+## The sampler on a windowed tank
+
+The block now drives the real sampler. The tank nodes carry the tank's sine in a window from 150 ps before trk rises to 100 ps after it falls, and sit at the common mode between, so the time step is set by the reference. A copy of the sampler held off hangs on the same nodes, and the difference of the two input currents moves the phase through the tank's impulse sensitivity. The sampler's held voltages then evolve as on the 4 GHz deck.
+
+Run free with the pump held at the controls of the beat runs (tt, plain runs on the fit of the comparison below), the block gave a mean kick of −3.63 and −3.59 ps and a second harmonic of −1.19 and −1.02 ps against −3.33 and −3.33, and −1.02 and −1.13 ps on the 4 GHz deck. Held at −138.9 mV, the 4 GHz deck and the block drifted toward the sampler's stable phase at −0.0050 and −0.0056 cycle a reference cycle. In the acquisition at tt the block ends at a kick of −1.17 ps, as the 4 GHz deck does.
+
+The block takes the settling deck's tank to fb_i delay, measured in its acquisition preroll (25.8 ps at tt, 188.7 ps at ss_hot), so that it stands in for that deck. The whole deck's delay differs from it by 20.6 ps at tt and 37.7 ps at ss_hot, because the behavioural divider is fitted from ck_p and tank_buf delays the behavioural tank differently. With the whole deck's delay the block locked at tt with a PFD offset of 7.7 ps.
+
+The time step was checked at tt with the settling deck's delay. Steps of 10 and 50 ps both locked and settled in 788 and 792 ns, with PFD offsets of 0.58 and 0.35 ps and the control at −130.8 and −131.7 mV, at 438 and 197 CPU s. A run with 20 ps steps settled earlier (632 ns) and missed the rule's drift by 0.15 ps, so the settling tail lies close to the rule's drift limit. The bench uses 50 ps. The fb_i edge then moves by 1.2 ps rms against the block's tank, against 0.5 ps with 20 ps steps.
+
+## Comparison with the 4 GHz acquisition
+
+From the same start (the band, fit, controls and PFD error of the same runs), plain runs of commit 367b4f2's bench for the 4 GHz deck and of this change for the block in phase:
+
+| figure | tt, 4 GHz | tt, in phase | ss_hot, 4 GHz | ss_hot, in phase |
+|---|---|---|---|---|
+| locked by the rule | 1 | 1 | 1 | 1 |
+| settled (ns) | 808 | 792 | 816 | 696 |
+| spread, drift (ps) | 0.54, 0.08 | 2.22, 0.71 | 0.17, 0.05 | 0.77, 0.04 |
+| settled control (mV) | −138.9 | −131.7 | 105.4 | 120.2 |
+| PFD offset (ps) | 0.84 | 0.35 | 15.06 | 18.73 |
+| CPU of the run (s) | 836 | 197 | 802 | 182 |
+
+The lock rule's verdict is the same at both corners, and the settle time agrees within 10% at tt. The settled control misses the wanted 2 mV by 7.2 mV at tt and 14.8 mV at ss_hot, the PFD offset misses the wanted 1 ps at ss_hot by 2.7 ps, and the settle time at ss_hot is 15% short.
+
+## The remaining difference
+
+In lock with the pump on, the 4 GHz deck runs about 1 MHz (tt) and 2.3 MHz (ss_hot) faster at a given control than the block, which matches the 4 GHz deck with the pump held. These were ruled out at tt:
+
+- The window. The block with the sine on the tank nodes all the time (365 CPU s) settled at −131.7 mV as well.
+- The block's time step (above).
+- Trap's pull on the 4 GHz tank, which depends on the step: the steps of the 4 GHz runs in lock and in the beats give −5.02 and −5.04 to −5.07 MHz, the same within 0.06 MHz.
+- The control ripple. With the pump held the control carries a sawtooth of 14 mV each reference cycle, and in lock about 4 mV, but the tank's frequency is linear in the control over that range.
+
+On the 4 GHz deck in lock the extra advance is gathered mostly between 2.4 and 3.0 ns after the reference edge, away from the strobe and the PFD pulses. The block leaves out the currents that tank_buf, cml_buf and the injection switch put into the tank besides their static load, and that is the next place to look. Not traced further. The settled control and the PFD offset feed the deck runs' placement, so the lock runs manual gives those runs' figures from the block.
