@@ -12,13 +12,12 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from risinj.detector import DetectorError, pulse_centres  # noqa: E402
+from risinj.detector import DetectorError, pulse_centres, walk_band  # noqa: E402
 from risinj.injection import (InjectionError, between_rates, beta, cycle_errors, next_point,  # noqa: E402
                               spur_at_offsets, tracking_run)
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl  # noqa: E402
-from risinj.placement import PlacementError, search_band  # noqa: E402
 
 UPPER = ["spice/coil.spice", "spice/osc.spice"]
 
@@ -34,6 +33,16 @@ REF_START = 3e-9
 FREE_STOP = 10e-9
 FREE_FROM = 5e-9
 KVCO_CONTROL = 0.15
+# the band walk starts one band from the nearest at every corner (5, 5 and 3 at tt, ss_hot, ff_cold)
+FIRST_BAND = 4
+
+# a locked run ends half a nanosecond after the reference edge that closes its last cycle. The
+# step run reads nothing after its last pulse, so it ends PULSE_TAIL after that pulse's edge,
+# once the pulse has fallen (0.66 ns after the edge at ss_hot). The probe run keeps the long
+# end, because its figures are read from its last pulses and at ff_cold the pulse after the
+# closing edge falls within the half nanosecond.
+LAST_EDGE_TAIL = 0.5e-9
+PULSE_TAIL = 1e-9
 
 # probe runs that find the control at the centre of the injected lock range
 PROBE_CYCLES = 16
@@ -295,17 +304,14 @@ def main():
         # band nearest 4 GHz at zero control
         waves = {}
 
-        def measure(bands):
+        def frequency(band):
             nonlocal cpu
-            jobs = [free(band, 0.0) for band in bands]
-            cpu += run_all(jobs, folder)
-            found = {}
-            for band, (name, _) in zip(bands, jobs):
-                waves[band] = read(name)
-                found[band] = free_frequency(waves[band], FREE_FROM, FREE_STOP)
-            return found
+            name, text = free(band, 0.0)
+            cpu += run_all([(name, text)], folder)
+            waves[band] = read(name)
+            return free_frequency(waves[band], FREE_FROM, FREE_STOP)
 
-        band, measured = search_band(measure, TARGET)
+        band, measured = walk_band(frequency, TARGET, FIRST_BAND)
 
         # oscillator gain in that band, and the controls of the three points
         name, text = free(band, KVCO_CONTROL)
@@ -325,12 +331,14 @@ def main():
 
         def locked(name, control, cycles, steps):
             shift = phase_zero + (phase_high - phase_zero) * control / KVCO_CONTROL
-            edges = [REF_START + shift + k * REF_PERIOD for k in range(cycles + 1)]
+            count = cycles if steps else cycles + 1
+            edges = [REF_START + shift + k * REF_PERIOD for k in range(count)]
             if steps:
                 first = SETTLE_CYCLES + FFT_CYCLES
                 edges = [edge + (REF_STEP if first <= k < first + STEP_CYCLES else 0.0)
                          for k, edge in enumerate(edges)]
-            return name, deck(name, env, band, control, edges, True, edges[-1] + 0.5e-9, LOCK_PROBES)
+            stop = edges[-1] + (PULSE_TAIL if steps else LAST_EDGE_TAIL)
+            return name, deck(name, env, band, control, edges, True, stop, LOCK_PROBES)
 
         # injection moves the frequency, so the centre of the injected lock range is probed
         control = (TARGET - measured[band]) / kvco
@@ -405,7 +413,7 @@ def main():
         helds = np.array([point["held"] for point in same])
         slope = np.polyfit(offsets, helds, 1)[0]
         pull = np.polyfit(offsets * 1e12, [point["detune"] / 1e6 for point in same], 1)[0]
-    except (BenchError, WaveError, DetectorError, InjectionError, SpectrumError, PlacementError, OSError) as error:
+    except (BenchError, WaveError, DetectorError, InjectionError, SpectrumError, OSError) as error:
         print(f"inj bench: {error}", file=sys.stderr)
         sys.exit(1)
 
