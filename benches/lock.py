@@ -54,7 +54,7 @@ ACQ_STOP = RELEASE + 1.2e-6
 INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 
-# the settling acquisition runs in phase; the sampler's pull for it comes from the settling deck
+# with --acq-phase the settling acquisition runs in phase; its frequency comes from the settling deck
 # free running with the pump held, a sixteenth of a cycle a strobe above and below 4 GHz, so that
 # the strobes walk once through the tank's phase either way
 SAMPLER_BEAT = FNOM / 256
@@ -63,7 +63,7 @@ SAMPLER_MARGIN = 20e-12
 # the tank's sine reaches the sampler from this long before trk rises until this long after it falls
 SAMPLER_OPEN = 150e-12
 SAMPLER_CLOSE = 100e-12
-# steps of 10 and 50 ps gave the same settling at tt (lock runs manual)
+# steps of 10 and 50 ps gave the same settling at tt (design note on the settling acquisition in phase)
 PHASE_STEP = 50e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
 # at the slowest corner, rounded up to whole reference cycles (see the lock runs in the manual)
@@ -82,9 +82,9 @@ DECK_DETUNE = 1e6
 BEHAV_START = {"cload": 58e-15, "ineg": 0.33e-3, "vlim": 0.05, "swing": 0.878, "tedge": 30e-12}
 
 FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.ck_p)", "v(xdut.fb_i)",
-               "v(xdut.trk)", "v(out_p)", "v(out_n)"]
-PROBES = FREE_PROBES + ["v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.vs_p)", "v(xdut.vs_n)", "v(xdut.up)",
-                        "v(xdut.dn)", "v(pol)"]
+               "v(xdut.trk)"]
+PROBES = FREE_PROBES + ["v(out_p)", "v(out_n)", "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.vs_p)",
+                        "v(xdut.vs_n)", "v(xdut.up)", "v(xdut.dn)", "v(pol)"]
 PHASE_PROBES = PROBES + ["v(xdut.xosc.phi)"]
 
 
@@ -146,8 +146,9 @@ def wrap(value, period):
 
 
 class Bench:
-    def __init__(self, folder, header_path, netlist, vdd, corner, width):
+    def __init__(self, folder, header_path, netlist, vdd, corner, width, in_phase=False):
         self.folder, self.header, self.netlist = folder, header_path, netlist
+        self.in_phase = in_phase
         self.vdd, self.corner, self.width = vdd, corner, width
         self.figures, self.cpu, self.traces, self.ways = {}, {}, {}, {}
 
@@ -187,7 +188,6 @@ class Bench:
             "middle": zero.middle(SKIP),
             "ck_to_fb": edge_delay(zero.edges("v(xdut.ck_p)"), zero.edges("v(xdut.fb_i)"), period),
             "tank_to_fb": edge_delay(zero.tank(), zero.edges("v(xdut.fb_i)"), period),
-            "tank_to_out": edge_delay(zero.tank(), zero.output(), period),
             "centre": zero.centre(),
         }
         self.figures["deck_free_ghz"] = self.points[1][1] / 1e9
@@ -195,7 +195,6 @@ class Bench:
         self.figures["deck_swing_v"] = self.real["swing"]
         self.figures["deck_tank_middle_v"] = self.real["middle"]
         self.figures["deck_tank_to_fb_ps"] = self.real["tank_to_fb"] * 1e12
-        self.figures["deck_tank_to_out_ps"] = self.real["tank_to_out"] * 1e12
         self.figures["deck_pulse_centre_ps"] = self.real["centre"] * 1e12
 
     def beta_job(self, name, tank, free_hz, control, behav=None):
@@ -277,27 +276,31 @@ class Bench:
                         "inj": control_for(self.points, TARGET + INJ_DETUNE)}
         jobs = {f"pre_{run}": self.deck(f"{run} preroll", self.band, self.control[run], RELEASE, FREE_PROBES,
                                         behav=self.behav) for run in ("acq", "inj")}
-        sampler = {control_for(self.points, TARGET + sign * SAMPLER_BEAT): side
-                   for side, sign in (("below", -1), ("above", 1))}
-        for control, side in sampler.items():
-            jobs[f"sampler_{side}"] = self.deck(f"sampler's pull, free running {side} 4 GHz", self.band, control,
-                                                SAMPLER_STOP, PROBES, behav=self.behav)
+        if self.in_phase:
+            sampler = {control_for(self.points, TARGET + sign * SAMPLER_BEAT): side
+                       for side, sign in (("below", -1), ("above", 1))}
+            for control, side in sampler.items():
+                jobs[f"sampler_{side}"] = self.deck(f"sampler's pull, free running {side} 4 GHz", self.band, control,
+                                                    SAMPLER_STOP, PROBES, behav=self.behav)
         pre = self.run(jobs)
         free_hz = {run: self.check_fit(pre[f"pre_{run}"], self.control[run], run) for run in ("acq", "inj")}
-        self.fit_phase([pre[f"sampler_{side}"] for side in sampler.values()])
-        # the phase block takes the settling deck's divider delay, so that it stands in for that deck
-        self.divider = self.figures["settle_acq_tank_to_fb_ps"] * 1e-12
-        self.phase_delay = self.divider - 0.69 * BEHAV_START["tedge"] / 2.2
-
-        jobs = {"phase_pre": self.deck("acquisition preroll in phase", self.band, self.control["acq"], RELEASE,
-                                       PHASE_PROBES, behav=self.phase_params(0.0), step=PHASE_STEP, phase=True)}
+        jobs = {}
+        if self.in_phase:
+            self.fit_phase([pre[f"sampler_{side}"] for side in sampler.values()])
+            # the phase block takes the settling deck's divider delay, so that it stands in for that deck
+            self.divider = self.figures["settle_acq_tank_to_fb_ps"] * 1e-12
+            self.phase_delay = self.divider - 0.69 * BEHAV_START["tedge"] / 2.2
+            jobs["phase_pre"] = self.deck("acquisition preroll in phase", self.band, self.control["acq"], RELEASE,
+                                          PHASE_PROBES, behav=self.phase_params(0.0), step=PHASE_STEP, phase=True)
         if not acq_only:
             jobs.update(self.beta_job("beta_settle", pre["pre_inj"].tank(), free_hz["inj"], self.control["inj"],
                                       self.behav))
-        waves = self.run(jobs)
-        self.check_phase(waves["phase_pre"])
+        waves = self.run(jobs) if jobs else {}
+        if self.in_phase:
+            self.check_phase(waves["phase_pre"])
+        acq_pre = waves["phase_pre"] if self.in_phase else pre["pre_acq"]
         if acq_only:
-            return self.run({"settle_acq": self.acquisition(waves["phase_pre"])})
+            return self.run({"settle_acq": self.acquisition(acq_pre)})
         self.beta_behav, self.lock_offset, steps = self.beta(waves["beta_settle"])
         self.figures["settle_beta_up"], self.figures["settle_beta_down"] = steps
         self.figures["settle_beta"] = self.beta_behav
@@ -307,7 +310,7 @@ class Bench:
         if beta_only:
             raise BenchError("stopped after the beta runs, as asked; no lock is judged")
 
-        wave = waves["phase_pre"]
+        wave = acq_pre
         # the settling run locks with the falling crossing on the pulse centre, the state of the first lock;
         # the deck runs cover both states
         inj_delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + OUT_PERIOD / 2 + self.pad_lag,
@@ -329,10 +332,13 @@ class Bench:
         return self.run(jobs)
 
     def acquisition(self, pre):
-        """The acquisition settling deck in phase, its reference placed from the preroll."""
+        """The acquisition settling deck, at 4 GHz or in phase, its reference placed from the preroll."""
         delay, _ = pfd_placement(pre.edges("v(ref)"), pre.edges("v(xdut.refc)"), pre.edges("v(xdut.fb_i)"),
                                  RELEASE, ACQ_ERROR, REF_PERIOD)
         delay = float(np.mod(delay - self.pad_lag, REF_PERIOD))
+        if not self.in_phase:
+            return self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
+                             ref_delay=delay, pump_at=RELEASE, behav=self.behav)
         return self.deck("settling, acquisition in phase", self.band, self.control["acq"], ACQ_STOP, PHASE_PROBES,
                          ref_delay=delay, pump_at=RELEASE, behav=self.phase_params(delay), step=PHASE_STEP,
                          phase=True)
@@ -354,6 +360,7 @@ class Bench:
             rises.append(up[up > SKIP])
             falls.append(down)
             swings.append(wave.swing(SKIP))
+            self.tank_to_out = edge_delay(wave.tank(), wave.output(), 1 / freq)
 
         # the deck's parabola, moved onto the behavioural tank's frequency between strobes
         parabola = np.polyfit([c for c, _ in self.points], [f for _, f in self.points], 2)[::-1]
@@ -372,6 +379,7 @@ class Bench:
         self.figures["settle_sampler_kick_ps"] = mean * OUT_PERIOD * 1e12
         self.figures["settle_sampler_pull_ps"] = float(np.max(np.abs(swing))) * OUT_PERIOD * 1e12
         self.figures["settle_sampler_strobes"] = int(sum(len(value) for value in kicks))
+        self.figures["settle_tank_to_out_ps"] = self.tank_to_out * 1e12
         self.figures["settle_phase_shift_mhz"] = (moved[0] + slope * (self.control["acq"] - lower)) / 1e6
 
     def phase_params(self, delay):
@@ -408,7 +416,10 @@ class Bench:
     def judge_acquisition(self, wave):
         ref = wave.edges("v(ref)")
         ref = ref[ref > RELEASE]
-        out = phase_crossings(wave.time, wave.data["v(xdut.xosc.phi)"], FNOM) + self.real["tank_to_out"]
+        if self.in_phase:
+            out = phase_crossings(wave.time, wave.data["v(xdut.xosc.phi)"], FNOM) + self.tank_to_out
+        else:
+            out = wave.output()
         lock = judge(ref, out)
         refc, feedback = wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)")
         first = feedback[feedback > RELEASE][0]
@@ -416,8 +427,9 @@ class Bench:
         self.pfd_offset = float(np.median([wrap(edge - refc[np.argmin(np.abs(refc - edge))], REF_PERIOD)
                                            for edge in feedback[-10:]]))
         control = wave.control()
-        # the pump leaves a ripple of about 10 mV each reference cycle, and the deck in phase steps unevenly
-        self.settled = {"acq": mean_over(wave.time, control, wave.time[-1] - 40e-9, wave.time[-1])}
+        # the deck in phase steps unevenly, and the control carries a ripple each reference cycle
+        self.settled = {"acq": mean_over(wave.time, control, wave.time[-1] - 40e-9, wave.time[-1]) if self.in_phase
+                        else float(np.mean(control[wave.time > wave.time[-1] - 40e-9]))}
         self.record("settle_acq", lock, control[wave.time > RELEASE])
         self.figures["settle_acq_pfd_offset_ps"] = self.pfd_offset * 1e12
         self.figures["settle_acq_control_mv"] = self.settled["acq"] * 1e3
@@ -595,6 +607,8 @@ def main():
     parser.add_argument("--fit-only", action="store_true", help="stop after the behavioural fit; judges nothing")
     parser.add_argument("--beta-only", action="store_true", help="stop after both beta runs; judges nothing")
     parser.add_argument("--pull-in-only", action="store_true", help="measure the pull-in time and stop; judges nothing")
+    parser.add_argument("--acq-phase", action="store_true",
+                        help="run the settling acquisition on the oscillator and divider in phase")
     parser.add_argument("--acq-only", action="store_true",
                         help="run the acquisition settling run alone after the fit; judges no lock")
     options = parser.parse_args()
@@ -609,7 +623,7 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
         vdd = float(os.environ["SIGNOFF_VDD"])
 
-    bench = Bench(folder, header_path, netlist, vdd, corner, options.width)
+    bench = Bench(folder, header_path, netlist, vdd, corner, options.width, options.acq_phase)
     results = {}
     failed = None
     try:

@@ -32,17 +32,17 @@ The bench makes its runs in the order below, at most two at once. Every run is b
    * - prerolls
      - settling deck free running at the acquisition and injection presets, 20 ns
      - the phase of the behavioural tank at the release, the fit check at both presets, and the settling deck's tank to fb_i delay
-   * - sampler runs
+   * - sampler runs (``--acq-phase`` only)
      - settling deck free running with the pump held, 15.6 MHz below and above 4 GHz, 71 ns
      - the behavioural tank's frequency between the sampler's strobes at two controls, the strobe window, and the sampler's pull on the 4 GHz tank (``settle_sampler_kick_ps``, ``settle_sampler_pull_ps``)
-   * - preroll in phase
+   * - preroll in phase (``--acq-phase`` only)
      - acquisition deck in phase free running at the acquisition preset, 20 ns
      - the phase of fb_i at the release, and its tank to fb_i delay
    * - settling β
      - as deck β, on the settling deck at the injection preset
      - β and the lock point of the behavioural tank (``settle_beta``)
    * - settling, acquisition
-     - acquisition deck in phase, pump on the PFD from 20 ns, 1.2 µs, from 0.45 ns at the PFD
+     - settling deck (with ``--acq-phase`` the acquisition deck in phase), pump on the PFD from 20 ns, 1.2 µs, from 0.45 ns at the PFD
      - lock by the rule, settled control and PFD offset
    * - settling, injection
      - settling deck, injection from 20 ns, pump held for the hold, then tracking for 250 ns
@@ -57,7 +57,7 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns, and a twin in the rising state with the pump held
      - count per cycle, held voltage, and control slope less the twin's over ten cycles
 
-The settling acquisition runs on the oscillator and divider in phase (benches/behav/settle.spice, risinj_phase), whose equations are in benches/behav/README.md. The tank at 4 GHz is kept for the runs in which injection acts. The behavioural oscillator (benches/behav/settle.spice, risinj_settle) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is four continuous-time latches clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
+With ``--acq-phase`` the settling acquisition runs on the oscillator and divider in phase (benches/behav/settle.spice, risinj_phase), whose equations are in benches/behav/README.md. The sign-off does not use it yet, because it changes verdicts of the bench (design note on the settling acquisition in phase). The behavioural oscillator (benches/behav/settle.spice, risinj_settle) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is four continuous-time latches clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
 
 In the deck injection runs the pump is enabled from the operating point on. In acquisition that lets the PFD slip during the oscillator's start-up (the second tt run below), and enabling it during the run kicks the control by about 100 mV (the first tt run), ten times what the placed error moves it in ten cycles, so the twin run's movement is taken off. The settling run locks injection with the falling crossing on the pulse centre, the state of the first lock, and the deck runs cover both states.
 
@@ -150,6 +150,8 @@ Two-run bench
      - 2240
 
 At ff_cold the bench stopped in its first band runs on both commits: band 2 on dfa303b and band 4 on 45773af failed their operating point in ngspice (design note on the start kick). locked is 0 at every corner. The held voltage has the same sign in both lock states, but it is positive at +2 to +3 MHz, so tracking drives the oscillator away from 4 GHz, towards the balance that the inj bench reads 5 to 7 MHz from zero drift.
+
+**Settling acquisition in phase against 4 GHz, tt and ss_hot** (plain runs: ``python3 benches/lock.py --corner C --acq-only`` on commit 367b4f2 for the 4 GHz acquisition, and the whole bench with ``--acq-phase`` for the deck in phase, same band, fit and start). Locked 1 and 0 at tt, 1 and 1 at ss_hot; settled in 808 and 816 ns at tt, 816 and 640 ns at ss_hot; settled control −138.9 and −131.9 mV at tt, 105.4 and 120.5 mV at ss_hot; PFD offset 0.84 and 0.69 ps at tt, 15.06 and 19.79 ps at ss_hot; CPU of the acquisition 836 and 198 s at tt, 802 and 190 s at ss_hot, with 122 and 108 s more for the sampler runs and the preroll in phase. In the bench in phase at ss_hot the deck acquisition and the deck injection in the rising state pass, where they fail with the 4 GHz acquisition. The comparison and what was ruled out are in the design note on the settling acquisition in phase, and the sign-off keeps the 4 GHz acquisition.
 
 **.ci/run on commit 45e08f9** (a fresh clone, every other bench sharing the machine; 174.2 CPU minutes, 34.8 minutes wall). The settling runs are back at 1.2 µs from 0.45 ns and 250 ns of tracking, with 12 ns free-running and fit runs.
 

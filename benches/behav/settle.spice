@@ -111,26 +111,30 @@ rfb fbs fb_i {tedge/2.2/20f}
 cfb fb_i vss 12f
 .ends osc_phase
 
-* every block that stays on transistors, with the wire loads between them
-.subckt loop_rest vdd vss ref out_p out_n clk_ctrl en pump_en mode_trk inj_en gm_sel0 gm_sel1 vt_hi vt_lo
-+ trk_hi trk_lo pol tank_p tank_n smp_p smp_n ck_p fb_i refc trk inj_g up dn vs_p vs_n vtune_p vtune_n vcm
+.subckt risinj_settle vdd vss ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk
++ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo pol
 
 * bias and reference
 xbias en vbn vbp vcm vdd vss bias
 xrefrx ref refc vdd vss ref_rx
 xpulse refc inj_en inj_g trk vdd vss pulse_gen
 
-* injection switch and buffers on the tank
+* oscillator behavioural, the injection switch on transistors across it
+xtank tank_p tank_n vtune_p vtune_n vss tank_behav
 xinj tank_p tank_n inj_g vss inj_switch
 cw_tank_p tank_p vss 4f
 cw_tank_n tank_n vss 4f
+
+* buffers on transistors, the divider behavioural
 xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf
+xdiv ck_p fb_i vdd vss div16_behav
 xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf
 
 * acquisition and tracking
 xpfd refc fb_i up upb dn dnb vdd vss pfd
-xsampler smp_p smp_n trk ck_n vs_p vs_n pol vdd vss sampler
+xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler
 xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump
+xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
 
 * status; the clock pins of lock_smp and ref_div4 stand in for those cells, which act on nothing in the loop
 xwindow vtune_p vcm vt_hi vt_lo trk_hi trk_lo vbn vdd vss vt_window
@@ -154,26 +158,57 @@ cw_vsn vs_n vss 3f
 cw_vtp vtune_p vss 15f
 cw_vtn vtune_n vss 15f
 cw_vcm vcm vss 20f
-.ends loop_rest
-
-.subckt risinj_settle vdd vss ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk
-+ inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo pol
-xtank tank_p tank_n vtune_p vtune_n vss tank_behav
-xdiv ck_p fb_i vdd vss div16_behav
-xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
-xrest vdd vss ref out_p out_n clk_ctrl en pump_en mode_trk inj_en gm_sel0 gm_sel1 vt_hi vt_lo
-+ trk_hi trk_lo pol tank_p tank_n tank_p tank_n ck_p fb_i refc trk inj_g up dn vs_p vs_n vtune_p vtune_n vcm
-+ loop_rest
 .ends risinj_settle
 
-* acquisition only: injection and tracking need the tank at 4 GHz
+* acquisition only: injection and tracking need the tank at 4 GHz. The blocks are those of
+* risinj_settle, written out again rather than shared, because a shared subcircuit reorders the
+* matrix and moved the fitted tank of the 4 GHz runs at tt by 1 MHz
 .subckt risinj_phase vdd vss ref out_p out_n clk_ctrl en band0 band1 band2 lf_preset pump_en mode_trk
 + inj_en gm_sel0 gm_sel1 vt_hi vt_lo trk_hi trk_lo pol
+
+* bias and reference
+xbias en vbn vbp vcm vdd vss bias
+xrefrx ref refc vdd vss ref_rx
+xpulse refc inj_en inj_g trk vdd vss pulse_gen
+
+* oscillator and divider in phase, the injection switch on transistors across the tank nodes
 xosc tank_p tank_n smp_p smp_n vtune_p vtune_n trk fb_i vdd vss osc_phase
+xinj tank_p tank_n inj_g vss inj_switch
+cw_tank_p tank_p vss 4f
+cw_tank_n tank_n vss 4f
+
+* buffers on transistors
+xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf
 * first divider stage's clock pin
 cck ck_p vss 6f
+xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf
+
+* acquisition and tracking
+xpfd refc fb_i up upb dn dnb vdd vss pfd
+xsampler smp_p smp_n trk ck_n vs_p vs_n pol vdd vss sampler
+xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump
 xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
-xrest vdd vss ref out_p out_n clk_ctrl en pump_en mode_trk inj_en gm_sel0 gm_sel1 vt_hi vt_lo
-+ trk_hi trk_lo pol tank_p tank_n smp_p smp_n ck_p fb_i refc trk inj_g up dn vs_p vs_n vtune_p vtune_n vcm
-+ loop_rest
+
+* status; the clock pins of lock_smp and ref_div4 stand in for those cells, which act on nothing in the loop
+xwindow vtune_p vcm vt_hi vt_lo trk_hi trk_lo vbn vdd vss vt_window
+clocksmp refc vss 2f
+cdivclk refc vss 4f
+rclk_ctrl clk_ctrl vss 100k
+
+* estimated wire loads between blocks, as in risinj
+cw_refc refc vss 20f
+cw_injg inj_g vss 8f
+cw_trk trk vss 6f
+cw_ckp ck_p vss 6f
+cw_ckn ck_n vss 6f
+cw_fbi fb_i vss 8f
+cw_up up vss 4f
+cw_upb upb vss 4f
+cw_dn dn vss 4f
+cw_dnb dnb vss 4f
+cw_vsp vs_p vss 3f
+cw_vsn vs_n vss 3f
+cw_vtp vtune_p vss 15f
+cw_vtn vtune_n vss 15f
+cw_vcm vcm vss 20f
 .ends risinj_phase

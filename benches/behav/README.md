@@ -62,7 +62,7 @@ The fitted bandwidth is 84 kHz at ron 75 Ω (β 0.71) and 176 kHz at ron 200 Ω 
 
 ## The oscillator and divider in phase
 
-In acquisition only fb_i reaches the PFD, so the settling acquisition of the lock bench runs on risinj_phase, where the oscillator and the divider are one block (osc_phase) and every other block is the same transistor cell as in risinj_settle. Its state is the tank's phase φ in cycles, taken against fnom = 16/T_ref = 4 GHz, so that the tank crosses zero rising where fnom·t + φ is whole:
+In acquisition only fb_i reaches the PFD, so with `--acq-phase` the settling acquisition of the lock bench runs on risinj_phase, where the oscillator and the divider are one block (osc_phase) and every other block is the same transistor cell as in risinj_settle. Its state is the tank's phase φ in cycles, taken against fnom = 16/T_ref = 4 GHz, so that the tank crosses zero rising where fnom·t + φ is whole:
 
     dφ/dt = f(x) − fnom − (i_p − i_n)·cos 2π(fnom·t + φ) / (4π·C_d·A)
     fb_i rises where (fnom·(t − t_fb) + φ)/16 is whole
@@ -71,6 +71,6 @@ Here x = vtune_p − vtune_n and f(x) is the deck's parabola through its three f
 
 The last term is the sampler's pull. The tank nodes carry the sine vct ± (A/2)·sin 2π(fnom·t + φ) inside a window around every strobe (from 150 ps before trk rises to 100 ps after it falls) and sit at vct between, so the time step is set by the reference. The transistor sampler and a copy of it held off (trk low) hang on those nodes, and the difference of their input currents i_p − i_n is the sampler's switching current with its static load taken off, since that load is already in f(x). The current moves the phase through the tank's impulse sensitivity: a differential charge q at tank phase θ moves the phase by q·cos 2πθ / (2π·2C_d·A) cycles, where C_d = 1/(L·(2π·fnom)²) is the differential capacitance of the 7.5 nH coil at 4 GHz and A is the settling deck's differential peak swing. Because the transistor sampler carries its own held voltages from strobe to strobe, the pull in lock differs from the pull in a beat as it does on the 4 GHz deck.
 
-t_fb is the settling deck's tank to fb_i delay, measured in its acquisition preroll, less the fb_i edge's own delay, which the preroll of the deck in phase measures and takes off. The lock rule is applied to output edges made from φ (the rising tank crossings plus the whole deck's tank to output delay).
+t_fb is the settling deck's tank to fb_i delay, measured in its acquisition preroll, less the fb_i edge's own delay, which the preroll of the deck in phase measures and takes off. The lock rule is applied to output edges made from φ (the rising tank crossings plus the settling deck's tank to output delay, from the sampler runs).
 
 The comparison of this deck with the 4 GHz settling acquisition is recorded in the lock runs manual, and the reasoning behind the window and the sampler copy is in the design note on the settling acquisition in phase.

@@ -2,7 +2,7 @@
 
 ## Design
 
-The settling acquisition of the lock bench ran the behavioural tank at 4 GHz for 1.2 µs and cost 800 to 840 CPU s a corner (`python3 benches/lock.py --corner C --acq-only` on commit 367b4f2, plain runs). Only fb_i reaches the PFD in acquisition, so the oscillator and the divider are now one block in phase (benches/behav/settle.spice, osc_phase, with its equations in benches/behav/README.md), and every other block stays the transistor cell. The block's frequency against control is the deck's parabola moved onto the 4 GHz settling deck's frequency between the sampler's strobes, which two free-running settling runs with the pump held give at 15.6 MHz below and above 4 GHz.
+The settling acquisition of the lock bench runs the behavioural tank at 4 GHz for 1.2 µs and costs 800 to 840 CPU s a corner (`python3 benches/lock.py --corner C --acq-only` on commit 367b4f2, plain runs). Only fb_i reaches the PFD in acquisition, so the oscillator and the divider can be one block in phase (benches/behav/settle.spice, osc_phase, with its equations in benches/behav/README.md), with every other block the same transistor cell. The block's frequency against control is the deck's parabola moved onto the 4 GHz settling deck's frequency between the sampler's strobes, which two free-running settling runs with the pump held give at 15.6 MHz below and above 4 GHz. `python3 benches/lock.py --acq-phase` runs the lock bench with it. The sign-off's lock bench still runs the 4 GHz acquisition, because the block changes verdicts of the bench (below).
 
 ## First model: a kick table fitted to the beats
 
@@ -14,26 +14,28 @@ The cause is the sampler's memory. Its held voltages are carried from strobe to 
 
 The block now drives the real sampler. The tank nodes carry the tank's sine in a window from 150 ps before trk rises to 100 ps after it falls, and sit at the common mode between, so the time step is set by the reference. A copy of the sampler held off hangs on the same nodes, and the difference of the two input currents moves the phase through the tank's impulse sensitivity. The sampler's held voltages then evolve as on the 4 GHz deck.
 
-Run free with the pump held at the controls of the beat runs (tt, plain runs on the fit of the comparison below), the block gave a mean kick of −3.63 and −3.59 ps and a second harmonic of −1.19 and −1.02 ps against −3.33 and −3.33, and −1.02 and −1.13 ps on the 4 GHz deck. Held at −138.9 mV, the 4 GHz deck and the block drifted toward the sampler's stable phase at −0.0050 and −0.0056 cycle a reference cycle. In the acquisition at tt the block ends at a kick of −1.17 ps, as the 4 GHz deck does.
+Run free with the pump held at the controls of the beat runs (tt, plain runs of that first version on the fit of the comparison below), the block gave a mean kick of −3.63 and −3.59 ps and a second harmonic of −1.19 and −1.02 ps against −3.33 and −3.33, and −1.02 and −1.13 ps on the 4 GHz deck. Held at −138.9 mV, the 4 GHz deck and the block drifted toward the sampler's stable phase at −0.0050 and −0.0056 cycle a reference cycle. In the acquisition at tt the block ends at a kick of −1.17 ps, as the 4 GHz deck does.
 
 The block takes the settling deck's tank to fb_i delay, measured in its acquisition preroll (25.8 ps at tt, 188.7 ps at ss_hot), so that it stands in for that deck. The whole deck's delay differs from it by 20.6 ps at tt and 37.7 ps at ss_hot, because the behavioural divider is fitted from ck_p and tank_buf delays the behavioural tank differently. With the whole deck's delay the block locked at tt with a PFD offset of 7.7 ps.
 
-The time step was checked at tt with the settling deck's delay. Steps of 10 and 50 ps both locked and settled in 788 and 792 ns, with PFD offsets of 0.58 and 0.35 ps and the control at −130.8 and −131.7 mV, at 438 and 197 CPU s. A run with 20 ps steps settled earlier (632 ns) and missed the rule's drift by 0.15 ps, so the settling tail lies close to the rule's drift limit. The bench uses 50 ps. The fb_i edge then moves by 1.2 ps rms against the block's tank, against 0.5 ps with 20 ps steps.
+The time step was checked at tt with the settling deck's delay, on a first version of the deck that shared one subcircuit of the transistor blocks with the 4 GHz deck. Steps of 10 and 50 ps both locked and settled in 788 and 792 ns, with PFD offsets of 0.58 and 0.35 ps and the control at −130.8 and −131.7 mV, at 438 and 197 CPU s. A run with 20 ps steps settled earlier (632 ns) and missed the rule's drift by 0.15 ps, so the settling tail lies close to the rule's drift limit. The bench uses 50 ps. The fb_i edge then moves by 1.2 ps rms against the block's tank, against 0.5 ps with 20 ps steps.
 
 ## Comparison with the 4 GHz acquisition
 
-From the same start (the band, fit, controls and PFD error of the same runs), plain runs of commit 367b4f2's bench for the 4 GHz deck and of this change for the block in phase:
+From the same start (the band, fit, controls and PFD error of the same runs), plain runs at tt and ss_hot: `python3 benches/lock.py --corner C --acq-only` on commit 367b4f2 for the 4 GHz deck, and the whole bench in phase with 50 ps steps (`--acq-phase`, the bench of the commit that made it an option) for the block.
 
 | figure | tt, 4 GHz | tt, in phase | ss_hot, 4 GHz | ss_hot, in phase |
 |---|---|---|---|---|
-| locked by the rule | 1 | 1 | 1 | 1 |
-| settled (ns) | 808 | 792 | 816 | 696 |
-| spread, drift (ps) | 0.54, 0.08 | 2.22, 0.71 | 0.17, 0.05 | 0.77, 0.04 |
-| settled control (mV) | −138.9 | −131.7 | 105.4 | 120.2 |
-| PFD offset (ps) | 0.84 | 0.35 | 15.06 | 18.73 |
-| CPU of the run (s) | 836 | 197 | 802 | 182 |
+| locked by the rule | 1 | 0 | 1 | 1 |
+| settled (ns) | 808 | 816 | 816 | 640 |
+| spread, drift (ps) | 0.54, 0.08 | 2.14, 2.32 | 0.17, 0.05 | 1.05, 0.34 |
+| settled control (mV) | −138.9 | −131.9 | 105.4 | 120.5 |
+| PFD offset (ps) | 0.84 | 0.69 | 15.06 | 19.79 |
+| CPU (s): acquisition, and the runs it needs | 836 | 198 + 122 | 802 | 190 + 108 |
 
-The lock rule's verdict is the same at both corners, and the settle time agrees within 10% at tt. The settled control misses the wanted 2 mV by 7.2 mV at tt and 14.8 mV at ss_hot, the PFD offset misses the wanted 1 ps at ss_hot by 2.7 ps, and the settle time at ss_hot is 15% short.
+At tt the settle time and the PFD offset agree within 10% and 1 ps, but the block is not locked at 1.2 µs. Its timing error wanders by about ±3 ps with a period of several hundred nanoseconds, and a run of the same deck taken on to 2 µs met the rule only in its last 200 ns (drift 2.2, 2.1 and 1.4 ps over the windows ending at 1.42, 1.62 and 1.82 µs, then 0.80 ps). At ss_hot the verdict is the same, but the settle time is 22% short and the PFD offset is 4.7 ps off. The settled control misses the wanted 2 mV by 7.0 mV at tt and 15.1 mV at ss_hot. The same block with a shared subcircuit for the transistor blocks (a reordered matrix) locked at tt with the same fit at 50 ps and at 10 ps steps, and missed the drift at 20 ps, so at tt the verdict sits on the rule's drift limit.
+
+The settled control and the PFD offset place the deck runs, so they change those runs too. In the whole bench in phase at ss_hot the deck acquisition no longer slips a cycle and passes, and the deck injection in the rising state corrects the right way (held voltage +117 mV), where both fail with the 4 GHz acquisition (lock runs manual, commit 45e08f9). The other parts kept their verdicts at tt and ss_hot.
 
 ## The remaining difference
 
@@ -44,4 +46,4 @@ In lock with the pump on, the 4 GHz deck runs about 1 MHz (tt) and 2.3 MHz (ss_h
 - Trap's pull on the 4 GHz tank, which depends on the step: the steps of the 4 GHz runs in lock and in the beats give −5.02 and −5.04 to −5.07 MHz, the same within 0.06 MHz.
 - The control ripple. With the pump held the control carries a sawtooth of 14 mV each reference cycle, and in lock about 4 mV, but the tank's frequency is linear in the control over that range.
 
-On the 4 GHz deck in lock the extra advance is gathered mostly between 2.4 and 3.0 ns after the reference edge, away from the strobe and the PFD pulses. The block leaves out the currents that tank_buf, cml_buf and the injection switch put into the tank besides their static load, and that is the next place to look. Not traced further. The settled control and the PFD offset feed the deck runs' placement, so the lock runs manual gives those runs' figures from the block.
+On the 4 GHz deck in lock the extra advance is gathered mostly between 2.4 and 3.0 ns after the reference edge, away from the strobe and the PFD pulses. The block leaves out the currents that tank_buf, cml_buf and the injection switch put into the tank besides their static load, and that is the next place to look. Not traced further. Until the difference is traced and the block keeps every verdict of the bench, the sign-off runs the 4 GHz acquisition. The sampler's track window, which the design note on the held voltage on the injected tank wants shortened, is the source of the pull that the block must reproduce, and a shorter window makes that pull smaller.
