@@ -1,0 +1,68 @@
+# Detector bench CPU time
+
+## Symptom
+
+The det bench takes about 50 CPU s a run at tt, 57 s at ss_hot and 64 s at ff_cold (cpu_s of `signoff sim signoff/risinj.toml det --corner CORNER --samples 0 -j 1` on commit 367b4f2, schematic). CI runs it 36 times (three corners, 30 mismatch samples at tt and three corners under the planted fault), and the goal was about 15 s a run with the same figures.
+
+## Where the time goes
+
+The table gives user CPU at tt, from the pieces of the tt run of commit 367b4f2 run alone in ngspice on a copy of its folder. The machine was shared with other runs, so each figure is good to about 10%.
+
+| piece | CPU s |
+|---|---|
+| one free-running oscillator run of 5 ns (two at tt, three at ss_hot, four at ff_cold) | 3.3 |
+| loading det.sp | 1.5 |
+| pulse-centre run of 4.5 ns | 2.0 |
+| reset after the phases are set | 1.1 |
+| main run of 88.85 ns | 33 |
+| pump DC sweep and the leakage operating point | 3 |
+
+The main run holds 22 reference cycles, 10 of warm-up and 4 at each of the three phase points. Every one of its 18066 time points sits at the 5 ps limit, at 3.6 Newton iterations a point, and device evaluation takes about 70% of it. cpump holds 126 of the deck's 277 transistors.
+
+In the 30-sample run at tt (`signoff sim signoff/risinj.toml det --corner tt --samples 30 -j 3` on commit c8bc11c), sample 19 took 843 CPU s against 41 to 54 s for the others. Its pump sweep fails Newton, gmin stepping and source stepping at −0.14 V, and the transient operating point that then solves the point takes about 800 s. A rerun of that sample's deck took 856 s and gave the same sweep. The deck after the reset is the same as on commit 367b4f2, so the CI runs of the mismatch statistic most likely carry this cost as well, although that sample was not rerun on commit 367b4f2.
+
+## Attempts
+
+Changes to the main run were tried on copies of the tt det.sp of commit 367b4f2, with its tank of 0.8959 V swing and 0.5362 V common mode. Each one moved the figures.
+
+| change | det.sp CPU s | offset_ps | slope_mv_per_ps | settle_ratio |
+|---|---|---|---|---|
+| none | 40 | −1.473 | −13.77 | 0.752 |
+| 4 warm-up cycles instead of 10 | 35 | −0.988 | −14.36 | 0.679 |
+| 3 cycles a point, with the first one read | 36 | −1.523 | −12.51 | 0.706 |
+| 8 cycles a point | 59 | −1.516 | −15.79 | 0.827 |
+| time step limit of 10 ps | 33 | −1.586 | −12.59 | 0.752 |
+| time step limit of 50 ps | 24 | stops, the held voltage does not settle | | |
+
+The held common mode climbs through the whole run, from 0.63 V after the first cycle to 0.776 V at the end of the warm-up and 0.809 V at the end of the run, and far more slowly than the differential (a ratio of about 0.96 a cycle against 0.75). The held voltages extrapolated at each point, and with them the slope and the settle ratio, depend on where the segments fall on that climb. That is why the offset moves by 0.49 ps with a shorter warm-up. With the 10 ps limit the pulse centres fall 1.5 ps later than with 5 ps, and with the 50 ps limit they wander by 3 ps from cycle to cycle.
+
+Solver options were tried on the first 12 ns of the main run. `.option bypass=1` saved about 10% but moved the held differential by up to 1.8 mV. A larger abstol, vntol or reltol cut the Newton iterations by 5% at most.
+
+The pump sweep depends on where it starts. Run alone from a fresh operating point, it reads −0.11 µA on i(vmp) at −0.12 V at tt, against −3.59 µA after the main run, and the pump current at that point differs by 5 nA. The sweep therefore stays after the main run. A sweep that cannot fail, for instance one run outward from zero, would change these points, and with them the offset of every sample whose held voltages reach past −0.10 V. It was not tried.
+
+A first version of this change left out the reset and wrote the phases into the phase source with `alter @vph[pwl]` (commit 0bb82a7). The tt run was the same byte for byte. In the 30-sample run, however, sample 13 stopped with "Transient op failed" in the pump sweep at −0.12 V. Without the reset, the main run's operating point starts from the pulse-centre run's solution, and the held differential of that sample then ran up to 20 mV apart from the run with the reset. The reset is back in commit c8bc11c, and the run of sample 13 is again the same byte for byte as on commit 367b4f2.
+
+## Fix
+
+Two changes, which leave the main run, its time step and the pump sweep as they were (commit c8bc11c):
+
+- The pulse-centre run stops at 1.5 ns, after the first pulse, instead of 4.5 ns. The time step is fixed, so the centre is the same.
+- The band search starts at band 4 and steps one band at a time toward 4 GHz, until two adjacent bands lie on either side of it (detector.walk_band). It runs no band that cannot be the nearest, so ff_cold runs bands 4 and 3 instead of 4, 5, 3 and 2. tt runs 4 and 5 and ss_hot 4, 5 and 6, as before.
+
+Every printed figure is unchanged at the three corners. The runs below are `signoff sim signoff/risinj.toml det --corner CORNER --samples 0 -j 1` (schematic), before and after on commits 367b4f2 and c8bc11c.
+
+| corner | oscillator runs before and after | cpu_s before | cpu_s after |
+|---|---|---|---|
+| tt | 2 and 2 | 49.6 | 49.3 |
+| ss_hot | 3 and 3 | 56.9 | 48.7 |
+| ff_cold | 4 and 2 | 64.0 | 44.9 |
+
+From the pieces above, the change saves about 1.2 s at tt and ss_hot and about 8 s at ff_cold. The rest of the spread in cpu_s is the load of other runs on the machine.
+
+The 30-sample statistic on commit c8bc11c is a mean of −1.404 ps and σ of 1.495 ps, so mean −3σ is −5.888 ps and mean +3σ is +3.080 ps, as in the CI run on commit 45e08f9.
+
+Under the planted fault (`signoff run signoff/risinj.toml --only faults -j 1` on commit c8bc11c, schematic) the offset reads +2.834, +2.772 and +4.102 ps at tt, ss_hot and ff_cold, so the row fails at ff_cold alone. The bench of commit 367b4f2, run by hand on the faulted netlists of that run, gives the same +2.834 ps at tt and +4.102 ps at ff_cold, with every other figure equal.
+
+## Status
+
+Not at the goal. The main run is about 80% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. A shorter bench needs a procedure whose held voltages converge (for example the held common mode brought near its settled value before the points), and new reference figures for the offset row and the mismatch statistic. The pump sweep's failing points in some samples are the largest single cost of the mismatch run, and making the sweep robust would need the same re-baselining.
