@@ -65,7 +65,7 @@ ngspice is noiseless in transient, so none of these runs says anything about ran
 |---|---|---|
 | osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, drift room, tail current, swing |
 | pump | bias, pfd, cpump, lpf and vt_window, the control held across the filter | PFD current and its flatness over the control range, PFD gain near zero phase, tracking transconductance and leakage |
-| det | ref_rx, pulse_gen, sampler and cpump at the corner's temperature, the tank a 4 GHz sinusoid from a resistive source at the swing and common mode of three short free-running runs of the real oscillator, null from three phase points | offset, slope, gain, the tank's band, swing and common mode; 30 mismatch samples at tt |
+| det | ref_rx, pulse_gen, sampler and cpump at the corner's temperature, the tank a 4 GHz sinusoid from a resistive source at the swing and common mode of short free-running runs of the real oscillator (two or three, walking from band 4), null from three phase points | offset, slope, gain, the tank's band, swing and common mode; 30 mismatch samples at tt |
 | inj | the oscillator, pulse_gen, injection switch and sampler on the real tank, the control held | β from reference steps of both signs, held voltage per ps, spur at the held voltages of ±3 ps |
 | lock | the specification's two-run method: settling runs with a behavioural oscillator and divider fitted at that corner to the bench's own whole-deck runs, then ten reference cycles on the whole transistor deck in acquisition and in both injection states | locked, and the figures of each run |
 
