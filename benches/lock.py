@@ -360,7 +360,7 @@ class Bench:
             rises.append(up[up > SKIP])
             falls.append(down)
             swings.append(wave.swing(SKIP))
-            self.tank_to_out = edge_delay(wave.tank(), wave.output(), 1 / freq)
+        self.tank_to_out = edge_delay(tank, wave.output(), 1 / freq)
 
         # the deck's parabola, moved onto the behavioural tank's frequency between strobes
         parabola = np.polyfit([c for c, _ in self.points], [f for _, f in self.points], 2)[::-1]

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from .placement import PlacementError, _edges
+
 # differential inductance of the coil model in spice/coil.spice
 COIL = 7.5e-9
 
@@ -84,14 +86,9 @@ def shifted_delay(delay, wanted, measured, period):
 
 def _times(values, name, least):
     try:
-        times = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise FitError(f"{name}: not a list of times") from None
-    if times.ndim != 1 or len(times) < least:
-        raise FitError(f"{name}: {times.size} edges, at least {least} needed")
-    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-        raise FitError(f"{name}: edge times do not increase")
-    return times
+        return _edges(values, name, least)
+    except PlacementError as error:
+        raise FitError(str(error)) from None
 
 
 def strobe_kicks(tank, strobes, fnom, before, after):
