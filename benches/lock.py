@@ -90,6 +90,7 @@ FREE_PROBES = ["v(ref)", "v(xdut.refc)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(
 PROBES = FREE_PROBES + ["v(out_p)", "v(out_n)", "v(xdut.vtune_p)", "v(xdut.vtune_n)", "v(xdut.vs_p)",
                         "v(xdut.vs_n)", "v(xdut.up)", "v(xdut.dn)", "v(pol)"]
 PHASE_PROBES = PROBES + ["v(xdut.xosc.phi)"]
+ACQ_PROBES = PROBES + ["v(xdut.xlpf.za)", "v(xdut.xlpf.zb)"]
 
 
 PARTS = {"settle_beta", "settle_acq", "settle_inj", "deck_acq", "deck_inj_rising", "deck_inj_falling"}
@@ -506,10 +507,10 @@ class Bench:
         # taken off; with the pump on from the start the PFD slips during the oscillator's start-up
         zero_delay, _ = pfd_placement(pad, refc, feedback, DECK_RELEASE, self.pfd_offset, REF_PERIOD)
         zero_delay = float(np.mod(zero_delay - self.pad_lag, REF_PERIOD))
-        jobs = {"deck_acq": self.deck("ten cycles, acquisition", self.band, acq_control, end, PROBES,
+        jobs = {"deck_acq": self.deck("ten cycles, acquisition", self.band, acq_control, end, ACQ_PROBES,
                                       ref_delay=acq_delay, pump_at=DECK_RELEASE),
                 "deck_acq_zero": self.deck("ten cycles, acquisition at the settled offset", self.band, acq_control,
-                                           end, PROBES, ref_delay=zero_delay, pump_at=DECK_RELEASE)}
+                                           end, ACQ_PROBES, ref_delay=zero_delay, pump_at=DECK_RELEASE)}
         for state, shift in (("rising", 0.0), ("falling", OUT_PERIOD / 2)):
             delay = injection_placement(tank, DECK_RELEASE, self.inj_lock + shift + self.pad_lag, 0.0, REF_PERIOD)
             title = f"ten cycles, injection with tracking, {state} crossing on the pulse"
@@ -616,12 +617,25 @@ class Bench:
 
         # acquisition: the control's change in each cycle, less the twin's
         acq_control, inj_control = self.deck_controls
+        # the model starts from each run's own filter state and divider phase, half a cycle before the
+        # first reference edge after the enable; the twin's divider does not sit exactly at its offset
         step, twin = self.deck_waves["deck_acq"], self.deck_waves["deck_acq_zero"]
         refc = step.edges("v(xdut.refc)")
         refc = refc[refc > DECK_RELEASE][:DECK_PREROLL + DECK_CYCLES]
         at = np.concatenate([[refc[0] - REF_PERIOD / 2], refc + REF_PERIOD / 2])
         deck = np.diff(samples(step.time, step.control(), at) - samples(twin.time, twin.control(), at))
-        model = acquisition_changes(params, self.band, acq_control, self.acq_placed, len(refc), temperature)
+        starts = []
+        for wave in (step, twin):
+            control = float(samples(wave.time, wave.control(), at[:1])[0])
+            held = wave.data["v(xdut.xlpf.za)"] - wave.data["v(xdut.xlpf.zb)"]
+            capacitor = float(samples(wave.time, held, at[:1])[0])
+            refs, feedback = wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)")
+            edge = feedback[np.argmin(np.abs(feedback - refc[0]))]
+            placed = wrap(edge - refs[np.argmin(np.abs(refs - edge))], REF_PERIOD) - self.pfd_offset
+            starts.append((placed, control, capacitor))
+        self.figures["agree_acq_placed_ps"] = starts[0][0] * 1e12
+        self.figures["agree_acq_twin_placed_ps"] = starts[1][0] * 1e12
+        model = acquisition_changes(params, self.band, acq_control, starts, len(refc), temperature)
         worst = {"acq": disagreement(model, deck)}
         self.figures["agree_acq_deck_mv"] = float(np.sum(deck)) * 1e3
         self.figures["agree_acq_model_mv"] = float(np.sum(model)) * 1e3

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from risinj.agreement import (AgreementError, acquisition_changes, deck_corrections, disagreement,  # noqa: E402
                               injection_corrections, lock_lag, sine_curve)
-from risinj.loop import LoopParams  # noqa: E402
+from risinj.loop import Loop, LoopParams  # noqa: E402
 
 HAND = Path(__file__).resolve().parent / "cases" / "loop_hand_tt.toml"
 HALF = 125e-12
@@ -85,9 +85,43 @@ def test_injection_corrections_take_the_pulse_lag_off():
     assert corrections[0] == pytest.approx(2.274e-12, abs=0.01e-12)
 
 
+def from_rest(placed):
+    return [(placed, 0.0, 0.0), (0.0, 0.0, 0.0)]
+
+
 @pytest.mark.parametrize("placed", [-36e-12, 36e-12])
-def test_acquisition_changes_are_the_pfd_charge(placed):
-    # a divided edge 36 ps early gives a 36 ps down pulse a cycle, 99 uA on 10.7 pF: -0.333 mV
+def test_first_acquisition_change_holds_the_proportional_step(placed):
+    # 36 ps of 99 uA is 3.56 fC: 0.333 mV on C1 and C2 together, and 5.09 mV on C2 that has
+    # decayed for about 2 ns with tau 13.1 ns when the control is read; C1 / (C1 + C2) of it shows
     params = hand(strobe_delay=0.0)
-    changes = acquisition_changes(params, 4, 0.0, placed, 4, 27.0)
-    assert changes[1] == pytest.approx(math.copysign(0.333e-3, placed), rel=0.03)
+    changes = acquisition_changes(params, 4, 0.0, from_rest(placed), 4, 27.0)
+    assert changes[0] == pytest.approx(math.copysign(4.42e-3, placed), rel=0.02)
+    assert abs(changes[1]) < abs(changes[0])
+
+
+def test_first_acquisition_change_follows_c2():
+    # doubling C2 halves the step across it and makes tau 24.3 ns
+    params = hand(strobe_delay=0.0, filter_c1=9.3e-12, filter_c2=1.4e-12)
+    changes = acquisition_changes(params, 4, 0.0, from_rest(-36e-12), 4, 27.0)
+    assert changes[0] == pytest.approx(-(0.333e-3 + 9.3 / 10.7 * 2.546e-3 * math.exp(-2 / 24.3)), rel=0.02)
+
+
+def test_acquisition_at_rest_does_not_move():
+    changes = acquisition_changes(hand(strobe_delay=0.0), 4, 0.0, from_rest(0.0), 4, 27.0)
+    assert np.allclose(changes, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_acquisition_from_a_charged_c2_relaxes_with_tau(order):
+    # 5 mV across R decays by exp(-4 / 13.08) in a cycle, and C1 / (C1 + C2) of it shows
+    starts = [(0.0, 0.0, -5e-3), (0.0, 0.0, 0.0)][::order]
+    changes = acquisition_changes(hand(strobe_delay=0.0), 4, 0.0, starts, 2, 27.0)
+    assert changes[0] == pytest.approx(-order * 10 / 10.7 * 5e-3 * (1 - math.exp(-4 / 13.08)), rel=0.03)
+
+
+def test_charge_steps_the_control_by_c2_and_shares_out():
+    loop = Loop(hand())
+    loop.add_charge(1e-15)
+    assert loop.control == pytest.approx(1e-15 / 0.7e-12)
+    assert loop.control_after(1e-6) == pytest.approx(1e-15 / 10.7e-12)
+    assert loop.control_after(-1e-9) > loop.control

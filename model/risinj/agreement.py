@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .loop import F_TARGET, REF_PERIOD, Loop, LoopParams, Pins
+from .loop import F_TARGET, HARMONIC, REF_PERIOD, Loop, LoopParams, Pins
 
 HALF_PERIOD = 0.5 / F_TARGET
 
@@ -51,21 +51,41 @@ def deck_params(run, band, points, beta, lag, blocks, temperature):
                       vcm=blocks["vcm"])
 
 
-def acquisition_changes(params, band, control, placed, cycles, temperature):
-    """Change of the control in each reference cycle after the pump is enabled, with the divided
-    edge placed (s, negative when it leads) from where it rests, less that of a run placed at rest."""
+def acquisition_changes(params, band, control, starts, cycles, temperature):
+    """Change of the control over each reference cycle, read half a cycle after each reference edge
+    as the deck is read, the first run's less the second's.
+
+    Each start holds the divided edge's place from where it rests (s, negative when it leads), the
+    control and C1's voltage (V), all half a cycle before the first reference edge; control is the
+    settled control, where the table's frequency is taken as the rest. The first change holds the
+    pulse of that edge. The divided edge must stay on one side of the reference edge over the run,
+    so that each pulse is over before the control is read.
+    """
     results = []
-    for error in (placed, 0.0):
+    for error, start, capacitor in starts:
         loop = Loop(params, temperature)
-        # the table's frequency at the control is taken as the rest, as the twin run rests there
         loop.detuning_hz = F_TARGET - loop.frequency_at(control, band)
-        loop.place(control)
+        loop.place(start)
+        loop.q = loop.c1 * capacitor + loop.c2 * start
+        loop.u = start - capacitor
         loop.theta = -error * F_TARGET
-        # the control between pulses, once the charge has shared out from C2 into C1
-        controls = [loop.charge_control]
-        for _ in range(cycles):
-            loop.run(Pins(band=band, pump_en=1), 1)
-            controls.append(loop.charge_control)
+        controls = [loop.control]
+        loop.relax(REF_PERIOD / 2)
+        pins = Pins(band=band, pump_en=1)
+        if error <= 0:
+            # a leading divided edge runs its down pulse up to the reference edge, so it is charged
+            # here and each cycle's state is read half a cycle after the edge that ends it
+            loop.add_charge(params.pfd_current * error)
+            loop.up, loop.down, loop.next_edge = False, True, float(HARMONIC)
+            controls.append(loop.control_after(REF_PERIOD / 2))
+            for _ in range(cycles - 1):
+                loop.run(pins, 1)
+                controls.append(loop.control_after(REF_PERIOD / 2))
+        else:
+            # a lagging one runs its up pulse after the reference edge that starts the cycle
+            for _ in range(cycles):
+                loop.run(pins, 1)
+                controls.append(loop.control_after(-REF_PERIOD / 2))
         results.append(np.diff(controls))
     return results[0] - results[1]
 

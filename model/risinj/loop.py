@@ -318,6 +318,20 @@ class Loop:
         """vtune_p - vtune_n once the charge on C1 and C2 has shared out (V)."""
         return self.q / self.ct
 
+    def control_after(self, span):
+        """vtune_p - vtune_n (V) span seconds on with no pump current; a negative span looks back
+        over a stretch that had none."""
+        return (self.q + self.c1 * self.u * math.exp(-span / self.tau)) / self.ct
+
+    def relax(self, span):
+        """The filter alone for span seconds, with no pump current."""
+        self.u *= math.exp(-span / self.tau)
+
+    def add_charge(self, charge):
+        """A charge (C) put onto vtune_p against vtune_n in a time short against tau."""
+        self.q += charge
+        self.u += charge / self.c2
+
     def _advance(self, current, span, band):
         """Advance filter and phase by span seconds at a constant pump current."""
         v0 = self.control
