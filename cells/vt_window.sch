@@ -13,32 +13,32 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=trk_lo}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=111.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=th_trkhi}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {0.48 of the half ladder, about 5 ua} 30 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+T {0.67 of the half ladder, about 5 ua} 30 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=0.35 L=31.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l4 lab=th_trkhi}
 C {lab_pin.sym} 400 30 0 0 {name=l5 lab=th_hi}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vss}
-T {0.29} 430 -10 0 0 0.2 0.2 {}
+T {0.19, trk_hi at vcm + 0.30 v} 430 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R3 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l7 lab=th_hi}
 C {lab_pin.sym} 800 30 0 0 {name=l8 lab=vcm}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=vss}
-T {0.13} 830 -10 0 0 0.2 0.2 {}
+T {0.14, vt_hi at vcm + 0.13 v} 830 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R4 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l10 lab=vcm}
 C {lab_pin.sym} 1200 30 0 0 {name=l11 lab=th_lo}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=vss}
 T {matches r3} 1230 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=31.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l13 lab=th_lo}
 C {lab_pin.sym} 1600 30 0 0 {name=l14 lab=th_trklo}
 C {lab_pin.sym} 1580 0 0 0 {name=l15 lab=vss}
 T {matches r2} 1630 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R6 W=0.35 L=89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R6 W=0.35 L=111.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l16 lab=th_trklo}
 C {lab_pin.sym} 2000 30 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=vss}

@@ -66,7 +66,7 @@ class LoopParams:
     filter_c2: float
     vcm: float
     search_window: float = 0.13
-    track_limit: float = 0.42
+    track_limit: float = 0.30
 
     def __post_init__(self):
         self.check()
