@@ -200,8 +200,9 @@ def tuning(runner, env, centre):
 # The pump's DC sweep runs from zero held voltage out to either side, each point starting from its
 # neighbour, over the held voltages that the three phase points reach. A sweep from one end, as in
 # the detector bench, sent its first point onto ngspice's transient operating point when the
-# tracking mirror was drawn wrong, which takes many minutes.
-DET_SWEEP = 0.12
+# tracking mirror was drawn wrong, which takes many minutes. The third phase point holds about
+# -0.12 V at ss_hot, so the sweep reaches 0.16 V.
+DET_SWEEP = 0.16
 
 
 def detector(runner, env, swing, common):

@@ -260,7 +260,7 @@ T {switches of 4 um fingers, the 3 um bin fails at ff_cold} 2600 440 0 0 0.2 0.2
 T {40 kohm, off nodes held at vdd} 2720 100 0 0 0.2 0.2 {}
 T {switch gate on while the bit is low, switch bias high while it is high} 2460 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 670 0 0 {name=l86 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=Rref1 W=0.35 L=7.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=Rref1 W=0.35 L=5.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 380 700 0 0 {name=l87 sig_type=std_logic lab=vss}
 N 400 730 400 750 {lab=vhi2}
 N 400 750 400 770 {lab=vhi2}
@@ -268,7 +268,7 @@ N 400 750 500 750 {lab=vhi2}
 C {lab_pin.sym} 400 750 0 0 {name=l88 sig_type=std_logic lab=vhi2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 780 0 0 {name=Cref1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 810 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=Rref2 W=0.35 L=30.87 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=Rref2 W=0.35 L=36.01 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 380 800 0 0 {name=l90 sig_type=std_logic lab=vss}
 N 400 830 400 850 {lab=vhi1}
 N 400 850 400 870 {lab=vhi1}
@@ -276,7 +276,7 @@ N 400 850 580 850 {lab=vhi1}
 C {lab_pin.sym} 400 850 0 0 {name=l91 sig_type=std_logic lab=vhi1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 580 880 0 0 {name=Cref2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 580 910 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=Rref3 W=0.35 L=15.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=Rref3 W=0.35 L=10.29 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 380 900 0 0 {name=l93 sig_type=std_logic lab=vss}
 N 400 930 400 950 {lab=vlo1}
 N 400 950 400 970 {lab=vlo1}
@@ -284,7 +284,7 @@ N 400 950 660 950 {lab=vlo1}
 C {lab_pin.sym} 400 950 0 0 {name=l94 sig_type=std_logic lab=vlo1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 980 0 0 {name=Cref3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 660 1010 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=Rref4 W=0.35 L=30.87 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=Rref4 W=0.35 L=36.01 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 380 1000 0 0 {name=l96 sig_type=std_logic lab=vss}
 N 400 1030 400 1050 {lab=vlo2}
 N 400 1050 400 1070 {lab=vlo2}
@@ -292,10 +292,10 @@ N 400 1050 740 1050 {lab=vlo2}
 C {lab_pin.sym} 400 1050 0 0 {name=l97 sig_type=std_logic lab=vlo2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1080 0 0 {name=Cref4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 740 1110 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 1100 0 0 {name=Rref5 W=0.35 L=7.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1100 0 0 {name=Rref5 W=0.35 L=5.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 380 1100 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 1130 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {offset divider, ratios of vdd like vcm, offsets of 0.15 and 0.75 v} 440 620 0 0 0.2 0.2 {}
+T {offset divider, ratios of vdd like vcm, offsets of 0.10 and 0.80 v to flatten the gain toward the tracking limits} 440 620 0 0 0.2 0.2 {}
 T {mim filters supply noise off the varactors} 520 720 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 800 0 0 {name=Cw1 m=1 value=1f}
 C {lab_pin.sym} 1200 770 0 0 {name=l101 sig_type=std_logic lab=ga1_p}
