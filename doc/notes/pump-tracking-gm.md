@@ -47,6 +47,23 @@ With the other factors as listed in signoff/pending (Kvco 149.7, 153.1 and 145.6
 
 With the det bench's slope the product is inside 0.75 to 1.33 at both corners. With the slope read on the injected tank it is not at ss_hot, where the slope itself spreads 2.3 to 1. These products combine figures of different commits and are arithmetic, not a run. The det bench at tt on commit 8aad815 still gives 1.899 ps of offset (−0.016 ps from the pump), and on commit 8f5394c 1.899 ps at tt and 0.606 ps at ss_hot (`signoff sim signoff/risinj.toml det --corner CORNER --samples 0`).
 
+## Second fix: a poly resistor in the cell
+
+With β flat over the corners (0.25 to 0.31 in the model bench), the replica over-corrects. The model bench on commit b7dab42 reads the transconductance at the held common mode as 864, 523 and 1312 nS at tt, ss_hot and ff_cold (0.61 and 1.52 of tt), and the tracking gain G follows it to within 3%. The replica's source sits at vss and its conductance moves by 0.59 and 1.48, while the pair's gm/ID moves the other way by only 0.86 and 1.20.
+
+The two replicas are replaced by one res_high_po resistor (R3, W 0.35, L 4.5, about 4.4 kΩ), so the cell's current goes roughly as n·Vt over the poly resistance. Its spread with the resistor corner (high at ss_hot, low at ff_cold) is the larger part of what is left. The gain comes from the output mirror: M30 and M31 are drawn at W 1.68 (24:1 against M28 and M29, was 48:1). The output sinks then carry up to about 0.56 µA at gm_sel 11, above the fixed common-mode source of 0.34 µA, so M34, M35 and their replica M62 are drawn at W 1.8 (about 0.7 µA) to keep the common-mode loop in range at every code and corner.
+
+Other cells were tried in a DC deck of bias and cpump (held control, ±10 mV at the held common mode, schematic netlists): wider or 8:1 cell pairs, a 2.5 µA cell mirrored up, res_xhigh_po, and the poly resistor in series with one replica. None did better than about 0.93 to 1.15 of tt, and the replica in series widened the spread (0.79 and 1.32), because it moves the same way as the resistor corner.
+
+| figure, gm_sel 01 | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| trk_gm, pump bench (nS) | 2072 | 1935 (0.934) | 2423 (1.169) | `signoff sim signoff/risinj.toml pump --corner tt,ss_hot,ff_cold --samples 0 -j 1` |
+| transconductance at the held common mode (nS) | 1798 | 1629 (0.906) | 2193 (1.220) | model bench, `signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` |
+| tracking leakage as a timing offset (ps) | +0.09 | −0.14 | +0.08 | pump bench |
+| PFD current over ±0.84 V, worst deviation | +6.1% | −6.5% | +7.5% | pump bench |
+
+The gm_sel codes give 0.72, 1, 1.38 and 1.51 of the nominal at tt (model bench). The det bench at tt (`signoff sim signoff/risinj.toml det --corner tt --samples 0 -j 1`) gives an offset of −1.473 ps, of which −0.013 ps comes from the pump. All runs were made on a copy whose netlists equal those of commit c147da0 (schematic). The mismatch run was not repeated. The input pair is unchanged, so its share of the random offset stays as it was, and the wider output sinks and common-mode sources lower their share referred to the input (their current mismatch grows more slowly than the transconductance).
+
 ## Leakage in tracking
 
 With the pump enabled in tracking mode, zero tracking input and the control held at 0 and ±0.84 V, the worst differential current into the control is small against the tracking current. The timing offset is the leakage over gm × 16.5 mV/ps.
