@@ -87,7 +87,7 @@ The last pair misses band_overlap and was dropped. Coverage keeps at least 2.1% 
 | 0.10 and 0.80 V: Kvco at −0.60 V, the balance and +0.60 V (MHz/V) | 129.0, 131.7, 149.5 | 119.2, 137.8, 121.5 | 107.0, 137.6, 119.3 |
 | 0.10 and 0.80 V: oscillator drift, upper half of the control (MHz) | 22.9 to 24.4 | 3.3 to 3.5 | 37.9 to 39.9 |
 
-The pair at 0.05 and 0.75 V raises the oscillator's drift at ff_cold to 38.7 to 40.9 MHz above the window, past its 38.2 MHz of room at ±0.30 V, and lowers the worst crossover at ss_hot to 115.2 kHz, so it was not kept. The pair at 0.10 and 0.80 V puts tt and ff_cold inside the row and leaves ss_hot 1.6 kHz lower. Its drift at ff_cold (37.9 to 39.0 MHz between the window and +0.60 V) stays under the 39.8 MHz of room, by about 1 MHz. It is kept. The det bench at tt gives −1.513 ps on it.
+The pair at 0.05 and 0.75 V raises the oscillator's drift at ff_cold to 38.7 to 40.9 MHz above the window, past its 38.2 MHz of room at ±0.30 V, and lowers the worst crossover at ss_hot to 115.2 kHz, so it was not kept. The pair at 0.10 and 0.80 V puts tt and ff_cold inside the row and leaves ss_hot 1.6 kHz lower. Its drift at ff_cold (37.9 to 39.0 MHz between the window and +0.60 V) stays under the 39.8 MHz of room, by about 1 MHz. It is kept. On it the det bench at tt gives −1.513 ps and the injection bench at tt (`signoff sim signoff/risinj.toml inj --corner tt --samples 0 -j 1`) a spur of −32.88 dBc, as before.
 
 With all three changes (commits c147da0, 7854854 and 3cf1bd3) the model bench (`signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` on a copy equal to 3cf1bd3, schematic) gives:
 
@@ -104,4 +104,4 @@ ramp_slips is 0 at every corner and handover_min_pulse_pct stays above 93%. The 
 
 ## Where the row stands
 
-The row is met at tt and ff_cold and missed at ss_hot, where the worst point is the lower tracking limit. The remaining cause is the spread of G, 0.96 and 1.28 of tt at ss_hot and ff_cold, while the row allows a ratio of 1.86 over every point and corner. Much of it is the cell resistor's process corner (res_high at ss_hot, res_low at ff_cold), which any poly-referenced transconductance inherits, and the pair's gm/ID, which moves with temperature. Scaling G alone cannot help: the ratio of the highest point (ff_cold at the balance) to the lowest (ss_hot at −0.60 V) is 1.97. A transconductance referred to a resistor that does not follow the kit's resistor corner, or a gm_sel setting chosen from a measured corner, would be needed. The planted fault on the tracking mirror (tests/faults/track_mirror_ratio.patch) halves G, which now leaves handover_settle at 3.2 µs at ss_hot (model what-if on the first change's parameters), so it is caught by track_bw at tt and ff_cold and no longer by handover_settle.
+The row is met at tt and ff_cold and missed at ss_hot, where the worst point is the lower tracking limit. The remaining cause is the spread of G, 0.96 and 1.28 of tt at ss_hot and ff_cold, while the row allows a ratio of 1.86 over every point and corner. Much of it is the cell resistor's process corner (res_high at ss_hot, res_low at ff_cold), which any poly-referenced transconductance inherits, and the pair's gm/ID, which moves with temperature. Scaling G alone cannot help: the ratio of the highest point (ff_cold at the balance) to the lowest (ss_hot at −0.60 V) is 1.97. A transconductance referred to a resistor that does not follow the kit's resistor corner, or a gm_sel setting chosen from a measured corner, would be needed. The planted fault on the tracking mirror (tests/faults/track_mirror_ratio.patch) halves G. On a copy of 3cf1bd3 with the patch applied, the model bench at tt gives track_bw 80.1 kHz and handover_settle 0.09 µs, and the bench's model on the first change's parameters with G halved gives 3.2 µs at ss_hot. The fault is therefore caught by track_bw and no longer by handover_settle.
