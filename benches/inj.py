@@ -16,6 +16,7 @@ from risinj.detector import DetectorError, pulse_centres, walk_band  # noqa: E40
 from risinj.injection import (InjectionError, between_rates, beta, cycle_errors, next_point,  # noqa: E402
                               spur_at_offsets, tracking_run)
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
+from risinj.tuning import TRACK_LIMIT  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl  # noqa: E402
 
@@ -60,7 +61,6 @@ FFT_CYCLES = 8
 STEP_CYCLES = 5
 REF_STEP = 20e-12
 OFFSET = 3e-12
-TRACK_LIMIT = 0.42
 EXTEND_SHORTEST = 1e6
 EXTEND_LONGEST = 4e6
 EXTEND_RUNS = 3

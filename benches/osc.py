@@ -12,12 +12,12 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from risinj.tuning import TuningError, summarize  # noqa: E402
+from risinj.tuning import SEARCH_WINDOW, TRACK_LIMIT, TuningError, summarize  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from risinj.netlist import defines, netlist_text, oscillator_head  # noqa: E402
 
 BANDS = range(8)
-VTUNES = (-0.42, -0.13, 0.0, 0.13, 0.42)
+VTUNES = (-TRACK_LIMIT, -SEARCH_WINDOW, 0.0, SEARCH_WINDOW, TRACK_LIMIT)
 # one trk period after settling, so the sampler loads the tank at its real rate
 SETTLE = 4e-9
 STOP = 8e-9

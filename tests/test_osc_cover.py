@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 from risinj.tuning import TuningError, summarize  # noqa: E402
 
-VTUNES = (-0.42, -0.13, 0.0, 0.13, 0.42)
+VTUNES = (-0.30, -0.13, 0.0, 0.13, 0.30)
 
 
 def linear_table(centres, kvco=0.145, order=1):
@@ -25,9 +25,9 @@ CENTRES = [3.80 + 0.058 * band for band in range(8)]
 
 def test_known_table():
     figures = summarize(linear_table(CENTRES))
-    # tracking limit reaches 0.145 * 0.84 = 0.1218 GHz beyond the end centres
-    assert figures["cover_low_ghz"] == pytest.approx(3.80 - 0.1218, abs=1e-9)
-    assert figures["cover_high_ghz"] == pytest.approx(3.80 + 7 * 0.058 + 0.1218, abs=1e-9)
+    # tracking limit reaches 0.145 * 0.60 = 0.087 GHz beyond the end centres
+    assert figures["cover_low_ghz"] == pytest.approx(3.80 - 0.087, abs=1e-9)
+    assert figures["cover_high_ghz"] == pytest.approx(3.80 + 7 * 0.058 + 0.087, abs=1e-9)
     # window half-span 0.145 * 0.26 = 0.0377 GHz each side, so overlap is 2 * 0.0377 - 0.058
     assert figures["overlap_min_pct"] == pytest.approx(100 * (0.0754 - 0.058) / 0.058, abs=1e-6)
     assert figures["kvco_mhz_per_v"] == pytest.approx(145.0, rel=1e-9)
@@ -53,18 +53,18 @@ def test_negative_gain_reads_negative():
 
 def test_gap_breaks_coverage_and_overlap_goes_negative():
     centres = [3.60, 3.70, 3.80, 4.00, 4.07, 4.14]
-    figures = summarize(linear_table(centres, kvco=0.05))
-    # each band reaches 0.042 GHz either side, so 3.80 and 4.00 do not meet
+    figures = summarize(linear_table(centres, kvco=0.07))
+    # each band reaches 0.07 * 0.60 = 0.042 GHz either side, so 3.80 and 4.00 do not meet
     assert figures["cover_low_ghz"] == pytest.approx(3.958)
     assert figures["cover_high_ghz"] == pytest.approx(4.182)
-    # the window reaches only 0.013 GHz either side, short of the 0.07 GHz step
-    assert figures["overlap_min_pct"] == pytest.approx(100 * (0.026 - 0.07) / 0.07)
+    # the window reaches only 0.0182 GHz either side, short of the 0.07 GHz step
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (0.0364 - 0.07) / 0.07)
 
 
 def test_single_band_coverage_is_judged_against_its_neighbours():
     centres = [3.70, 4.00, 4.30]
     figures = summarize(linear_table(centres))
-    assert figures["cover_low_ghz"] == pytest.approx(4.0 - 0.1218)
+    assert figures["cover_low_ghz"] == pytest.approx(4.0 - 0.087)
     assert figures["overlap_min_pct"] < 0
 
 

@@ -7,10 +7,16 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
-from risinj.tuning import TuningError, summarize  # noqa: E402
+from risinj import tuning  # noqa: E402
+from risinj.tuning import TuningError  # noqa: E402
 
 # oscillator bench table of the 2.5 nH tank at tt (schematic)
 CASE = os.path.join(HERE, "cases", "osc_tuning_tt.csv")
+
+
+def summarize(rows):
+    # the table was measured with the tracking limits at vcm +-0.42 V
+    return tuning.summarize(rows, limit=0.42)
 
 
 def measured():

@@ -3,6 +3,11 @@
 import math
 
 
+# vtune_p against vcm, volts: vt_window's trk and vt thresholds
+TRACK_LIMIT = 0.30
+SEARCH_WINDOW = 0.13
+
+
 class TuningError(ValueError):
     pass
 
@@ -38,7 +43,7 @@ def _span(points, band, *vtunes):
     return min(values), max(values)
 
 
-def summarize(rows, target=4.0, limit=0.42, window=0.13):
+def summarize(rows, target=4.0, limit=TRACK_LIMIT, window=SEARCH_WINDOW):
     """Coverage, overlap and gain from (band, vtune, freq) rows.
 
     vtune is vtune_p - vcm in volts, so the differential control is twice it. Frequencies
