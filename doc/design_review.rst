@@ -19,7 +19,7 @@ Findings on the plan
      - With the filter zero at 530 kHz the tracking loop crossed at 218 kHz, and the bandwidth row held only for G·Kvco between −33% and +16% of nominal. β of 0.2 or 0.4 alone moved it to 303 or 136 kHz.
      - high
      - Filter R 20 kΩ, C1 10 pF, C2 0.7 pF (zero at 800 kHz), crossover centred at 190 kHz, G·Kvco held within 0.75 to 1.33 of nominal, β held to 0.2 to 0.3, gm_sel kept as a trim.
-     - track_bw and track_pm at every corner on the model bench, which prints G, Kvco, A and β, and the model test that the crossover follows G·Kvco (tests/test_loop.py). track_bw misses at every corner (design note on the tracking bandwidth).
+     - track_bw and track_pm at every corner on the model bench, which prints G, Kvco, A and β, and the model test that the crossover follows G·Kvco (tests/test_loop.py). On commit 8822d6b track_bw is 156.6, 123.9 and 243.6 kHz at tt, ss_hot and ff_cold, met at tt and ff_cold and missed at the lower tracking limit at ss_hot, after three recorded changes: the transconductor's constant-gm cell on a poly resistor with a 24:1 mirror, the tracking limits at vcm ± 0.30 V, and the varactor offsets at 0.10 and 0.80 V (design note on the tracking bandwidth).
    * - R2
      - A ±0.225 V search window spanned 117 MHz against a 92 MHz band step, only 88 MHz at the lowest Kvco, so some targets had no accepting band. A band accepted at the window edge left 33.5 MHz for a drift of up to 92 MHz.
      - high
@@ -78,7 +78,7 @@ These cases were found by reading the plan. Each was worked through with the pla
    * - S1
      - A band accepted at −40 °C with vtune_p at vcm + 0.13 V has 0.40 V of differential control left before a tracking limit at vcm + 0.33 V. At 145 MHz/V that is 58 MHz, and 52 MHz at the lowest Kvco, against a drift budget of 64 MHz, so trk_hi would set lost_lock during the ramp.
      - high
-     - trk_hi and trk_lo moved to vcm ± 0.42 V, which leaves 75 MHz at the lowest Kvco. The oscillator bench measures the coverage with the control inside ±0.42 V.
+     - trk_hi and trk_lo moved to vcm ± 0.42 V, which left 75 MHz at the lowest Kvco. They now sit at vcm ± 0.30 V for the tracking bandwidth (S3), where the oscillator bench on commit a26b45a gives 43.9 to 49.3 MHz of room below the window and 39.8 to 46.1 MHz above it against an oscillator drift of at most 39.0 MHz (ff_cold, upper half, model bench's table). The oscillator bench measures the coverage with the control inside ±0.30 V.
      - The window thresholds on the pump bench, and the model's ramp started at both window edges, counting a trk flag as a failure (ramp row).
    * - S2
      - With pol or the chopper inverted, a 0.5 MHz starting detuning grows only to 1.6 MHz in 1 µs, still inside the lock range, so a 1 µs injection run reports lock with a tracking loop of the wrong sign.
@@ -119,7 +119,7 @@ The first closure on transistors was read back (netlists, benches, design notes 
      - β is 0.28, 0.20 and 0.40 at tt, ss_hot and ff_cold, because the inj_g width comes from inverter delays. With the detector slope and Kvco the tracking gain spreads 2.6 to 1.
      - high
      - β held by the pulse itself, and the product of detector slope, Kvco and transconductance over β held within 0.75 to 1.33 of its tt value.
-     - inj.beta at three corners (met): 0.280, 0.253 and 0.265 in .ci/run on commit 45773af, with an lvt switch between two res_high_po. The transconductor's tails follow a replica of the injection switch (pump.trk_gm_ns 992, 628 and 1438 nS on commit 4a56940). With the injected tank's slope, Kvco and β of that CI run, the product is 0.76 and 1.48 times tt at ss_hot and ff_cold, so the transconductance now moves more than β does and ff_cold is outside 0.75 to 1.33. track_bw once the model exists. Open.
+     - inj.beta at three corners (met): 0.280, 0.253 and 0.265 in .ci/run on commit 45773af, with an lvt switch between two res_high_po. The transconductor's tails followed a replica of the injection switch (pump.trk_gm_ns 992, 628 and 1438 nS on commit 4a56940), which over-corrected. Its constant-gm cell now uses a res_high_po (commit c147da0), and the model bench on commit 8822d6b gives G of 0.0806, 0.0771 and 0.1035 µA/MHz (0.96 and 1.28 of tt), with G·Kvco at the balance 1.00, 1.00 and 1.34 of tt. track_bw is met at tt and ff_cold and missed at ss_hot. Open.
    * - F3
      - The strobe skew follows inverter delay and the sampler's lead does not, so benches/pulse.sp gave +3.4, +6.6 and −1.3 ps of offset at tt, ss_hot and ff_cold. At ff_cold tracking moved the detuning from 1.74 to 2.02 MHz, away from zero.
      - high

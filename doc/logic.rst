@@ -280,7 +280,7 @@ The cases close the logic around the loop model (model/risinj/loop.py). At every
 Parameter sets
 ~~~~~~~~~~~~~~
 
-tests/cases/logic_tt.toml, logic_ss_hot.toml and logic_ff_cold.toml are the parameter files that the model bench wrote at each corner, run as ``signoff sim signoff/risinj.toml model --corner CORNER --samples 0 -j 1`` in a clone of commit 923a1c8 (schematic netlists), copied unchanged under a line that names that run. The figures below are read from them (Kvco at zero control in band 4).
+tests/cases/logic_tt.toml, logic_ss_hot.toml and logic_ff_cold.toml are the parameter files that the model bench wrote at each corner, run as ``signoff sim signoff/risinj.toml model --corner CORNER --samples 0 -j 1`` on commit 8822d6b (schematic netlists), copied unchanged under a line that names that run. The figures below are read from them (Kvco in band 4 between the controls either side of zero).
 
 .. list-table::
    :header-rows: 1
@@ -296,35 +296,35 @@ tests/cases/logic_tt.toml, logic_ss_hot.toml and logic_ff_cold.toml are the para
      - PFD (µA)
    * - tt
      - 27 °C
-     - 146.1
-     - 0.296
-     - 4.33
-     - −0.98
-     - 863
-     - 98.5
+     - 126.4
+     - 0.310
+     - 4.24
+     - −0.72
+     - 1789
+     - 98.6
    * - ss_hot
      - 125 °C
-     - 153.5
-     - 0.305
-     - 5.99
-     - −1.66
-     - 523
-     - 102.4
+     - 133.0
+     - 0.310
+     - 5.80
+     - −1.53
+     - 1621
+     - 102.5
    * - ff_cold
      - −40 °C
-     - 151.8
-     - 0.245
-     - 3.28
-     - −0.92
-     - 1310
-     - 101.1
+     - 140.7
+     - 0.250
+     - 3.15
+     - −0.67
+     - 2181
+     - 101.2
 
-The model's table holds the frequency between strobes, and every strobe delays the tank, so the mean free-running frequency lies below the table by the strobe delay per reference period (4.33 MHz at tt). The bench places 4 GHz and judges the chosen band on that mean frequency.
+The model's table holds the frequency between strobes, and every strobe delays the tank, so the mean free-running frequency lies below the table by the strobe delay per reference period (4.24 MHz at tt). The bench places 4 GHz and judges the chosen band on that mean frequency.
 
 Cases
 ~~~~~
 
-Every figure below comes from the loop model with the parameter sets above, run by ``signoff sim signoff/risinj.toml logic --corner tt --samples 0 -j 1`` in a fresh clone of commit 5aeb9d6 after ``make netlists``. Every case passed on the RTL and on the netlist, with the same figures on both (``failures`` 0, ``reset_unknowns`` 0, 28.4 CPU s).
+Every figure below comes from the loop model with the parameter sets above, run by ``python3 benches/logic.py`` on commit 8822d6b with those sets in place. Every case passed on the RTL and on the netlist (``failures`` 0, ``reset_unknowns`` 0, 25.8 CPU s).
 
 .. list-table::
    :header-rows: 1
@@ -337,18 +337,18 @@ Every figure below comes from the loop model with the parameter sets above, run 
    * - start_tt, start_ss_hot, start_ff_cold
      - each
      - start 125 cycles; every trial 32 + 188 cycles; track reached in a band whose search window holds 4 GHz; at least 128 cycles in acquire; inj_en only in handover and track; pump held for exactly the 64 handover cycles; the model's pull-in from 0.5 ps off the midpoint between the lock states within the hold; 20 µs in track without a loss
-     - trials 4, 6, 5, 5 / 4, 6, 7, 6 / 4, 6, 5, 4; bands 5, 6 and 4 (windows holding 4 GHz: 4 and 5, 5 and 6, 3 and 4); track 1199 cycles after rst_n rises (19.2 µs); pull-in 18, 25 and 22 reference cycles against 256
+     - trials 4, 6, 5, 5 / 4, 6, 5, 5 / 4, 2, 3, 3; bands 5, 5 and 3 (windows holding 4 GHz: 4 and 5, 5, 3); track 1199 cycles after rst_n rises (19.2 µs); pull-in 18, 28 and 21 reference cycles against 256
    * - band_000
      - tt
-     - 4 GHz on the mean centre of band 0 (+216.5 MHz); locks in band 0
+     - 4 GHz on the mean centre of band 0 (+210.5 MHz); locks in band 0
      - trials 4, 2, 1, 0; band 0
    * - band_111
      - tt
-     - 4 GHz on the mean centre of band 7 (−122.2 MHz); locks in band 7
+     - 4 GHz on the mean centre of band 7 (−130.1 MHz); locks in band 7
      - trials 4, 6, 7, 7; band 7
    * - band_midway
      - tt
-     - 4 GHz midway between the mean centres of bands 4 and 5 (+7.0 MHz); locks in one of them
+     - 4 GHz midway between the mean centres of bands 4 and 5; locks in one of them
      - trials 4, 6, 5, 5; band 5
    * - neighbour_up, neighbour_down
      - tt
@@ -357,7 +357,7 @@ Every figure below comes from the loop model with the parameter sets above, run 
    * - manual_wrong_band
      - ss_hot
      - manual band two codes from every band that holds 4 GHz at 125 °C; the band is never changed, no lock, no injection, two 20 µs time-outs, then fail
-     - band 3 held (bands 5 and 6 hold 4 GHz); acquire 1250 and 1250 cycles; fail
+     - band 3 held (band 5 holds 4 GHz); acquire 1250 and 1250 cycles; fail
    * - cal_fail
      - tt
      - every band 200 MHz above 4 GHz at its lowest; the search ends at 000, verify flags with no neighbour below, fail with injection never on
@@ -369,11 +369,11 @@ Every figure below comes from the loop model with the parameter sets above, run 
    * - lost_lock
      - tt
      - after lock, a detuning step of 1.2 times the largest step that the loop holds in track; lost_lock set, the search starts again, lock is regained with lost_lock still set, and writing 1 clears it
-     - held step 6.97 MHz (injection alone 8.36 MHz), step 8.36 MHz flagged after 9 cycles; track again, STATUS 0x0d after the clear
+     - held step 7.00 MHz (injection alone 8.28 MHz), step 8.40 MHz flagged after 9 cycles; track again, STATUS 0x0d after the clear
    * - track_limit
      - tt
      - auto_relock off; the oscillator drifts down (2 MHz/µs, then 0.25 MHz/µs once the control is past 60% of the tracking limit) until tracking reaches its limit; lost_lock set by trk_hi held 64 cycles with no slip in the model; the sequencer stays in track with locked clear
-     - flagged after 160.9 MHz of drift at +0.841 V, 65 cycles after track_limit was first read, no slip
+     - flagged after −110.0 MHz of drift at +0.602 V, 65 cycles after track_limit was first read, no slip
    * - registers
      - tt
      - reset values; TRIM reaches gm_sel; enable off parks the macro in idle; the manual band reads back and reaches the pins; no_injection locks the PLL alone; a write to STATUS without bit 4 changes nothing
@@ -393,7 +393,7 @@ tb/reset_test.sv drives every input unknown, the clock included, asserts reset, 
 Planted fault
 ~~~~~~~~~~~~~
 
-tests/faults/logic_neighbour_step.patch swaps the direction of the step to the neighbour after a flagged verify trial. Applied to a fresh clone of commit 6d81df7 it fails neighbour_up and neighbour_down on both levels (``failures`` 4). The neighbour tried is then 4 instead of 6 and 6 instead of 4, its trial flags, and no lock is reached. Every other case passes.
+tests/faults/logic_neighbour_step.patch swaps the direction of the step to the neighbour after a flagged verify trial. Applied to a fresh clone of commit 6d81df7 it fails neighbour_up and neighbour_down on both levels (``failures`` 4). The neighbour tried is then 4 instead of 6 and 6 instead of 4, its trial flags, and no lock is reached. Every other case passes. A copy of commit 8822d6b with the parameter sets above and the patch applied gave ``failures`` 4 as well.
 
 Not run
 ~~~~~~~

@@ -34,7 +34,7 @@ S is the detector's slope and e_off its offset, both from the detector bench. In
 
 lf_preset puts both controls at vcm (v = 0), and pump_en low holds them.
 
-**Status.** vt_window's comparators act on vtune_p − vcm = v/2: vt_hi and vt_lo outside ±0.13 V, trk_hi and trk_lo outside ±0.42 V. lock_smp is fb_q taken at the reference edge, which is 1 while the divided phase lies within a quarter of a divided period of the reference edge, as it does in PLL lock.
+**Status.** vt_window's comparators act on vtune_p − vcm = v/2: vt_hi and vt_lo outside ±0.13 V, trk_hi and trk_lo outside ±0.30 V. lock_smp is fb_q taken at the reference edge, which is 1 while the divided phase lies within a quarter of a divided period of the reference edge, as it does in PLL lock.
 
 **Output edges.** In the handover the model keeps, for each reference cycle, the 32 half periods of the output: 125 ps·F/f̄ each, and the one that holds the pulse shortened by the pulse's jump eₙ − e⁺ₙ.
 
@@ -88,7 +88,7 @@ LoopParams holds the parameters of one corner. ``LoopParams.load(path)`` and ``p
      - R, C1, C2 and vcm
      - an AC run of lpf with the bias cell, 10 kHz to 100 MHz, and its operating point
    * - search_window, track_limit
-     - 0.13 V and 0.42 V on vtune_p against vcm
+     - 0.13 V and 0.30 V on vtune_p against vcm
      - vt_window's design values
 
 Python interface
@@ -123,7 +123,7 @@ benches/model.py is a command bench of the sign-off with every block in its cell
    * - figure
      - how the model gives it
    * - track_bw_khz, track_pm_deg
-     - the tracking loop at the band nearest 4 GHz, at the balance (the control where the held voltage rests at zero) and at both tracking limits (v = ±0.84 V), each with Kvco from the table there. track_bw_khz is the one nearest to leaving 140 to 260 kHz by ratio, track_pm_deg the lowest
+     - the tracking loop at the band nearest 4 GHz, at the balance (the control where the held voltage rests at zero) and at both tracking limits (v = ±0.60 V), each with Kvco from the table there. track_bw_khz is the one nearest to leaving 140 to 260 kHz by ratio, track_pm_deg the lowest
    * - ramp_slips
      - two runs in track, with the band fixed and a detuning that puts the balance at a search-window edge (v = ±0.26 V) at −40 °C: 50 µs to settle, then −40 to 125 °C in 10 ms and back. Each half-cycle slip counts, and a run in which trk_hi or trk_lo was ever set counts one more
    * - handover_settle_us, handover_min_pulse_pct
@@ -196,24 +196,24 @@ Results
      - ff_cold
    * - integrated jitter, 10 kHz to 100 MHz (model.jitter_fs, fs)
      - at most 1200 (900 stretch)
-     - 179.5
-     - 205.0
-     - 214.7
+     - 215.5
+     - 192.4
+     - 213.9
    * - tracking crossover, worst of the three points (model.track_bw_khz, kHz)
      - 140 to 260
-     - 66.2
-     - 28.7
-     - 56.5
-   * - the same at the balance, at −0.84 V and at +0.84 V (kHz)
+     - 156.6
+     - 123.9
+     - 243.6
+   * - the same at the balance, at −0.60 V and at +0.60 V (kHz)
      -
-     - 94.5, 66.2, 105.0
-     - 51.6, 34.0, 28.7
-     - 161.4, 56.5, 153.7
+     - 160.0, 156.6, 182.7
+     - 144.4, 123.9, 126.5
+     - 243.6, 187.6, 209.8
    * - tracking phase margin, lowest (model.track_pm_deg, °)
      - at least 60
-     - 94.1
-     - 92.4
-     - 92.5
+     - 99.6
+     - 100.4
+     - 98.1
    * - slips in the ramp, both edges (model.ramp_slips)
      - 0
      - 0
@@ -221,44 +221,44 @@ Results
      - 0
    * - handover settling (model.handover_settle_us, µs)
      - at most 5
-     - 2.05
-     - 4.33
-     - 1.99
+     - 0.09
+     - 1.94
+     - 1.36
    * - shortest output phase in the handover (model.handover_min_pulse_pct, %)
      - at least 80
-     - 93.3
+     - 93.4
      - 93.8
-     - 93.9
+     - 93.7
    * - PLL crossover and phase margin (MHz, °)
      -
-     - 2.91, 59.2
-     - 3.35, 57.1
-     - 2.57, 56.8
+     - 2.48, 59.0
+     - 3.03, 58.1
+     - 2.35, 55.8
    * - G (µA/MHz)
      -
-     - 0.0403
-     - 0.0251
-     - 0.0626
-   * - Kvco at the PLL's control, at −0.84 V and at +0.84 V (MHz/V)
+     - 0.0806
+     - 0.0771
+     - 0.1035
+   * - Kvco at the PLL's control, at −0.60 V and at +0.60 V (MHz/V)
      -
-     - 157.8, 110.9, 174.9
-     - 154.7, 102.3, 86.4
-     - 152.9, 54.0, 145.6
+     - 131.8, 129.0, 149.5
+     - 137.7, 119.2, 121.5
+     - 137.6, 107.0, 119.3
    * - A (mV)
      -
-     - 548
-     - 584
-     - 466
+     - 556
+     - 588
+     - 472
    * - β
      -
-     - 0.295
-     - 0.305
-     - 0.245
+     - 0.310
+     - 0.310
+     - 0.250
    * - detector offset e_off (ps)
      -
-     - −1.47
-     - −2.64
-     - −0.91
+     - −1.51
+     - −2.69
+     - −0.96
    * - band nearest 4 GHz
      -
      - 4
@@ -266,14 +266,14 @@ Results
      - 3
    * - strobe delay δ and switch pull p (ps)
      -
-     - 4.34, −0.99
-     - 6.01, −1.67
-     - 3.22, −0.87
+     - 4.24, −0.72
+     - 5.80, −1.53
+     - 3.15, −0.67
    * - gm at gm_sel 01 (nS), I_cp (µA)
      -
-     - 864, 98.5
-     - 523, 102.4
-     - 1312, 101.1
+     - 1789, 98.6
+     - 1621, 102.5
+     - 2181, 101.2
    * - R (kΩ), C1 and C2 (pF)
      -
      - 20.0, 10.07, 0.70
@@ -281,18 +281,18 @@ Results
      - 16.7, 8.93, 0.62
    * - table corrected by the injection run (table_error_mhz)
      -
-     - 6.06
-     - 5.27
-     - 3.94
+     - 3.83
+     - 4.53
+     - 2.76
    * - bench CPU (cpu_s)
      -
-     - 379
-     - 360
-     - 384
+     - 336
+     - 331
+     - 381
 
-The figures come from ``signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1`` with the model bench of commit b7dab42, run on commits d684a55 (tt) and 850344b (ss_hot, ff_cold), with the bench added to the configuration as a [[bench]] of every block. They are the model's, with its parameters measured on the schematic netlists. The jitter is an estimate from simulated sensitivities and device noise (design note on the jitter budget), because ngspice is noiseless in transient.
+The figures come from ``signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1`` on commit 8822d6b. They are the model's, with its parameters measured on the schematic netlists. The jitter is an estimate from simulated sensitivities and device noise (design note on the jitter budget), because ngspice is noiseless in transient.
 
-The tracking crossover misses its row at every corner (design note on the tracking bandwidth). Every other model row is met at the three corners.
+The tracking crossover is met at tt and ff_cold and missed at ss_hot, where the lower tracking limit gives 123.9 kHz (design note on the tracking bandwidth, which records the three changes that brought it from 66.2, 28.7 and 56.5 kHz). Every other model row is met at the three corners.
 
 The comparison as it stands was run with ``python3 benches/lock.py --corner C --folder build/agree/a3_C --width 4`` (2 at ss_hot and ff_cold), with the lock bench of commit 06105c2 and the schematic netlists of commit 48b294c, outside the sign-off. It gives lock.agree_pct of 18.65 at tt, 34.5 at ss_hot and 12.1 at ff_cold, against the specification's 20, so the row is met at tt and ff_cold and missed at ss_hot. Acquisition sets it at every corner (agree_acq_pct 18.65, 34.5 and 12.1). The injection runs agree within 1.34, 1.87 and 5.68% in the rising state, 1.22, 1.68 and 4.03% in the falling state, and 1.35, 3.47 and 3.96% with the pump held. At ss_hot the twin sits 1.6 ps and at ff_cold 1.2 ps from its offset (8.2 ps at tt). Before this comparison the CI run on commit 99ba318 gave 78.3, 87.8 and 83.0 (design note on the model against the deck in acquisition). Neither the sign-off nor a run on the later cpump and vt_window schematics has been made with it.
 

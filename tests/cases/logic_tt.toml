@@ -1,22 +1,22 @@
-# logic bench parameters at tt: the params.toml of `signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1` in a clone of commit 923a1c8, copied unchanged below
+# logic bench parameters at tt: the params.toml of `signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1` on commit 8822d6b (schematic netlists), copied unchanged below
 # loop model parameters, written by benches/model.py from block simulations
-run = "benches/model.py at tt on commit 923a1c8"
+run = "benches/model.py at tt on commit 8822d6b"
 temperatures = [-40.0, 27.0, 125.0]
 bands = [0, 1, 2, 3, 4, 5, 6, 7]
-controls = [-0.84, -0.26, 0.0, 0.26, 0.84]
-frequency = [[[3698833840.6371, 3763712065.996233, 3798249202.4429274, 3832693649.3490577, 3917922728.837009], [3737068855.3924127, 3804016717.7673264, 3839685931.5288134, 3875280683.655152, 3963448733.8472905], [3780289323.577333, 3849630589.097624, 3886610964.56736, 3923539414.4743886, 4015121442.0202236], [3821175322.9001236, 3892834051.3894024, 3931085998.647209, 3969309322.183924, 4064212514.205787], [3870939662.1830826, 3945490036.7625265, 3985331353.7840314, 4025175153.886047, 4124243669.0774193], [3915309769.4625244, 3992504961.0695987, 4033802626.3987455, 4075133190.513605, 4178032084.632341], [3964805865.9328237, 4045026619.867363, 4087993356.853806, 4131030075.357416, 4238334794.8663235], [4012200709.518022, 4095393979.8264103, 4140003683.354737, 4184722166.672469, 4296380329.780439]], [[3691553080.2427807, 3756042229.590364, 3787640701.640555, 3821924360.9240746, 3906421081.1909275], [3729560428.7428465, 3796098351.0088444, 3828727437.4011445, 3864149449.60636, 3951542688.311145], [3772517904.4107656, 3841424563.9914994, 3875246962.301205, 3911988375.820249, 4002745092.73288], [3813149547.464519, 3884349243.3149357, 3919328581.283003, 3957350542.8917203, 4051378090.3199825], [3862596907.513588, 3936657029.988972, 3973081990.2514005, 4012705890.671779, 4110833972.526999], [3906677473.834239, 3983353147.448164, 4021102290.674219, 4062195358.2309065, 4164092630.453194], [3955842787.677665, 4035509721.9340363, 4074775945.801939, 4117554289.449543, 4223785125.708745], [4002913099.5932403, 4085518005.594527, 4126277045.957926, 4170715867.888567, 4281226796.739266]], [[3687167248.886621, 3751422796.1957693, 3781326829.722477, 3815345567.1454644, 3899397039.5668], [3725037898.2028303, 3791329733.3184347, 3822206213.350779, 3857350577.7621875, 3944272883.5575304], [3767837491.1843266, 3836483307.2989483, 3868485559.432161, 3904934314.3566236, 3995189556.8066673], [3808316464.082979, 3879240707.094949, 3912334225.9105234, 3950048695.4424014, 4043544339.424801], [3857573604.281171, 3931339607.28432, 3965796426.442316, 4005093915.9305215, 4102650944.7348485], [3901480452.8927073, 3977844513.8093257, 4013549857.0806437, 4054298813.176268, 4155588075.9950166], [3950447346.9818473, 4029782171.5735397, 4066917622.467262, 4109331143.9084973, 4214910348.073542], [3997323031.7559633, 4079575192.6040373, 4118117576.7354245, 4162170751.1334033, 4271985790.111938]]]
-beta = 0.2955086239855269
+controls = [-0.84, -0.55, -0.26, 0.0, 0.26, 0.55, 0.84]
+frequency = [[[3709721727.4972324, 3741846100.7614675, 3775531394.746658, 3806670842.6580667, 3834696799.6545844, 3869824331.752149, 3909576794.861771], [3748391594.871142, 3781540112.262165, 3816318880.1744995, 3848487147.8260612, 3877453967.8987527, 3913780902.3548994, 3954917963.597394], [3791942717.5334673, 3826270805.6264234, 3862310260.482975, 3895665858.019668, 3925719497.851483, 3963433271.6211877, 4006173208.739329], [3833306369.546692, 3868780738.772769, 3906046586.5833545, 3940558420.4190364, 3971671435.9367504, 4010738431.0738373, 4055044332.957464], [3883359160.9349537, 3920254860.9191413, 3959043114.7398925, 3994991900.0002794, 4027422873.9851093, 4068175309.202823, 4114434279.172437], [3928217942.5350466, 3966419767.0515165, 4006608709.7528057, 4043881145.0207, 4077527500.763389, 4119836056.008002, 4167900826.9475083], [3978170798.2442403, 4017863473.0931864, 4059653152.276182, 4098440120.25176, 4133478688.272658, 4177571934.9248686, 4227710776.589501], [4026200677.115335, 4067363466.9347787, 4110733630.8449597, 4151017873.2005057, 4187434408.702421, 4233296338.1211514, 4285493798.658433]], [[3700705697.4050937, 3732594399.522562, 3766028214.022693, 3794165739.7837753, 3822938844.106307, 3857741304.6245613, 3897118767.366576], [3739091378.19852, 3771991601.4052944, 3806505172.648004, 3835566800.3359723, 3865299556.56568, 3901282770.3524647, 3942022881.696499], [3782315389.6864104, 3816380322.3086433, 3852138408.4448214, 3882266151.59817, 3913107012.4668517, 3950454990.630974, 3992771953.256008], [3823361369.216329, 3858557814.033775, 3895526198.0875754, 3926691768.307605, 3958612325.528063, 3997291462.9788723, 4041148335.9508185], [3873020542.5778356, 3909619563.2078977, 3948089881.706895, 3980544745.131322, 4013807961.173358, 4054144348.554931, 4099920935.0606422], [3917517880.6356974, 3955405364.659924, 3995257062.1299357, 4028899074.760791, 4063399887.619834, 4105265676.1078954, 4152816386.69911], [3967058485.1815104, 4006416167.91052, 4047845983.957266, 4082845780.670849, 4118763598.501106, 4162382628.6545253, 4211970048.640545], [4014682167.6227827, 4055489093.0812273, 4098476493.76024, 4134818019.3592825, 4172137664.7384787, 4217493371.8350563, 4269101307.6544957]], [[3694463899.2356005, 3726190131.937472, 3759450610.742909, 3785517218.0855064, 3814914859.385719, 3849496652.145944, 3888619618.627899], [3732653668.13331, 3765382757.18153, 3799713579.412911, 3826632735.89419, 3857006453.455222, 3892756408.5141354, 3933227209.717334], [3775652228.3226814, 3809535829.003249, 3845100071.9500136, 3873002564.245345, 3904503059.9026933, 3941602881.976681, 3983632978.353189], [3816479314.40737, 3851484296.3358974, 3888247799.77231, 3917107301.178559, 3949705390.8070984, 3988121490.3514504, 4031673929.2930365], [3865867334.687733, 3902262032.031253, 3940513436.6534734, 3970561512.488161, 4004524113.723981, 4044578457.352447, 4090028131.6188493], [3910115752.130679, 3947786807.242406, 3987406359.275225, 4018548536.704174, 4053768486.156647, 4095334226.52816, 4142536689.1239014], [3959372524.4634094, 3998499628.4721894, 4039681807.2077627, 4072074989.350411, 4108734103.5707, 4152031904.876926, 4201245926.6135316], [4006716624.4898553, 4047278676.1916356, 4090002761.172642, 4123631785.4650307, 4161714178.1398134, 4206727113.3801064, 4257936016.627141]]]
+beta = 0.3101086212012144
 curve_before = [-6.25e-11, -6e-11, -5.75e-11, -5.5000000000000004e-11, -5.25e-11, -5e-11, -4.7500000000000004e-11, -4.5e-11, -4.25e-11, -4.0000000000000004e-11, -3.75e-11, -3.5e-11, -3.2500000000000004e-11, -3e-11, -2.7500000000000002e-11, -2.4999999999999998e-11, -2.25e-11, -2.0000000000000002e-11, -1.7499999999999998e-11, -1.5e-11, -1.2499999999999996e-11, -9.999999999999998e-12, -7.5e-12, -4.999999999999996e-12, -2.5000000000000043e-12, 0.0, 2.5000000000000043e-12, 5.0000000000000086e-12, 7.5e-12, 1.0000000000000004e-11, 1.2500000000000009e-11, 1.5e-11, 1.7500000000000004e-11, 2.000000000000001e-11, 2.25e-11, 2.5000000000000004e-11, 2.750000000000001e-11, 3e-11, 3.2500000000000004e-11, 3.500000000000001e-11, 3.750000000000001e-11, 4.0000000000000004e-11, 4.250000000000001e-11, 4.500000000000001e-11, 4.7500000000000004e-11, 5.000000000000001e-11, 5.250000000000001e-11, 5.5000000000000004e-11, 5.7499999999999995e-11, 6.000000000000001e-11, 6.25e-11]
-curve_after = [-6.331716390637225e-11, -5.979736964913374e-11, -5.6317346902355464e-11, -5.2897309063575406e-11, -4.955470749948981e-11, -4.630377148208202e-11, -4.315522466165854e-11, -4.011618626308753e-11, -3.7190254145308764e-11, -3.437775614066697e-11, -3.1676146352515476e-11, -2.9080514935547306e-11, -2.6584173810731682e-11, -2.417927714044497e-11, -2.1857434419180207e-11, -1.9610275762918154e-11, -1.7429933277357445e-11, -1.5309408961326997e-11, -1.3242808023090144e-11, -1.1225426204373184e-11, -9.253690089370662e-12, -7.324959752260299e-12, -5.437212796962195e-12, -3.58863724093564e-12, -1.777167248129625e-12, 0.0, 1.7468662723152345e-12, 3.4690340046347763e-12, 5.174012223090326e-12, 6.871397075725132e-12, 8.572905340900239e-12, 1.0292248769545137e-11, 1.2044847528044736e-11, 1.3847391679064974e-11, 1.5717269889576354e-11, 1.7671893733472742e-11, 1.9727953470629816e-11, 2.190064654779344e-11, 2.420292292563672e-11, 2.6644791492980844e-11, 2.923272925455239e-11, 3.1969229814590434e-11, 3.485252022919883e-11, 3.787646601308529e-11, 4.103067352441751e-11, 4.430078775872167e-11, 4.766897244326518e-11, 5.111454891918054e-11, 5.461476126686608e-11, 5.814562802352842e-11, 6.168283609362776e-11]
-detector_slope = -13765432467.59424
-detector_offset = -1.4733911188737842e-12
-strobe_delay = 4.332599812011985e-12
-switch_pull = -9.80359021243312e-13
-pfd_current = 9.851662537023568e-05
-track_gm = [6.139552302987235e-07, 8.63400031899951e-07, 1.2326557150609254e-06, 1.393515659585807e-06]
+curve_after = [-6.307114675867468e-11, -5.971619229873813e-11, -5.6415415805604324e-11, -5.318064224749291e-11, -5.00205578041707e-11, -4.694075520130604e-11, -4.3943948192256455e-11, -4.103033278613464e-11, -3.81980641389574e-11, -3.5443811427964093e-11, -3.27633489217126e-11, -3.015214008591046e-11, -2.760587299914727e-11, -2.5120909487926237e-11, -2.26946169498507e-11, -2.0325560387399964e-11, -1.801354216632962e-11, -1.5759487795490215e-11, -1.3565186902099651e-11, -1.1432908845810712e-11, -9.364921412565498e-12, -7.362948172193266e-12, -5.427604906559164e-12, -3.557857699493108e-12, -1.7505446747535804e-12, 0.0, 1.702187155149934e-12, 3.367254145638108e-12, 5.0091721192270776e-12, 6.644375180243765e-12, 8.291318893338771e-12, 9.969886545794633e-12, 1.1700671550630167e-11, 1.3504172693845499e-11, 1.539994507629464e-11, 1.7405753177032166e-11, 1.9536773233344487e-11, 2.180489003054544e-11, 2.421812833835714e-11, 2.6780251908480582e-11, 2.949055360191953e-11, 3.234384941335273e-11, 3.5330677562986097e-11, 3.843769214337228e-11, 4.164822975478584e-11, 4.4943017813979345e-11, 4.8300985372397174e-11, 5.170013180774681e-11, 5.5118405985778326e-11, 5.853454858735597e-11, 6.192885324132533e-11]
+detector_slope = -13969967155.457344
+detector_offset = -1.5128315715438763e-12
+strobe_delay = 4.237558688932454e-12
+switch_pull = -7.198476344298386e-13
+pfd_current = 9.860410638431467e-05
+track_gm = [1.2812667538186833e-06, 1.7886119986914197e-06, 2.460125589751842e-06, 2.699495059460181e-06]
 filter_r = 19996.111009262404
 filter_c1 = 1.0067335894078808e-11
 filter_c2 = 7.013058421868231e-13
 vcm = 0.898357
 search_window = 0.13
-track_limit = 0.42
+track_limit = 0.3
