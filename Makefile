@@ -7,7 +7,7 @@ CONFIG := signoff/risinj.toml
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test lock lock-deck lock-bench osc signoff crossings logic clean
+.PHONY: all setup netlists test lock lock-deck lock-bench osc signoff crossings logic clean layout
 
 CORNER ?= tt
 
@@ -77,3 +77,14 @@ crossings: setup netlists
 
 clean:
 	rm -rf build
+
+# tank_tune drawn in Magic, and its figure from the GDS
+layout: build/layout/tank_tune.gds doc/figures/tank_tune_layout.png
+
+build/layout/tank_tune.gds: layout/tank_tune.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log
+	@grep -q '^magic drc: 0$$' build/layout/magic.log || { grep '^magic drc' build/layout/magic.log; rm -f $@; exit 1; }
+
+doc/figures/tank_tune_layout.png: build/layout/tank_tune.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py $< $@
