@@ -167,10 +167,11 @@ N 2130 200 2180 200 {lab=wb2}
 C {sky130_fd_pr/res_high_po.sym} 2180 230 0 0 {name=Rb2w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2180 260 0 1 {name=l51 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} 2160 230 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 180 0 0 {name=C5 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 180 0 0 {name=C5 model=cap_mim_m3_1 W=2.18 L=2.18 MF=1 spiceprefix=X}
 N 3500 0 3500 150 {lab=tank_p}
 N 3500 210 3500 360 {lab=tank_n}
 T {only fixed mim across the tank, sets the centre} 3520 120 0 0 0.2 0.2 {}
+T {2.18 um square, 11.1 ff: 42.1 ff at 4.4 um less the 30.9 ff of differential wiring the extracted layout adds (2 ff/um2, 0.19 ff/um of edge)} 3520 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 30 0 0 {name=C6 model=cap_mim_m3_1 W=2.4 L=2.46 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 330 2 0 {name=C7 model=cap_mim_m3_1 W=2.4 L=2.46 MF=1 spiceprefix=X}
 N 2600 60 2600 90 {lab=sp0}

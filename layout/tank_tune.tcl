@@ -198,13 +198,21 @@ foreach group {b2 a2 b1 a1} { mim C${group}p tank_p g${group}_p 7 7 }
 mim C10 tank_p sp2 9.6 2.46
 mim C8 tank_p sp1 4.8 2.46
 mim C6 tank_p sp0 2.4 2.46
-mim C5 tank_p tank_n 4.4 4.4
+mim C5 tank_p tank_n 2.18 2.18
 mim C7 tank_n sn0 2.4 2.46
 mim C9 tank_n sn1 4.8 2.46
 mim C11 tank_n sn2 9.6 2.46
 foreach group {a1 b1 a2 b2} { mim C${group}n tank_n g${group}_n 7 7 }
 mim Cref3 vlo1 vss 16 16
 mim Cref4 vlo2 vss 16 16
+
+# centre the MIM row over the device row
+set shift [expr {($lowright - $cursor)/2.0}]
+set pins [lmap pin $pins {
+    lassign $pin net side x y
+    if {$side eq "hi"} { set x [expr {$x + $shift}] }
+    list $net $side $x $y
+}]
 
 # tracks: left-edge packing of net spans
 set spans {}
@@ -236,7 +244,7 @@ set lift [expr {1.0 + [llength $ends]*1.0 + 1.5}]
 foreach name $mims {
     select cell $name
     box values {*}[select bbox]
-    move to [lindex [box values] 0] [expr {[lindex [box values] 1] + [i $lift]}]
+    move to [expr {[lindex [box values] 0] + [i $shift]}] [expr {[lindex [box values] 1] + [i $lift]}]
     select clear
 }
 
