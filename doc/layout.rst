@@ -13,7 +13,7 @@ The figure is drawn from the GDS of ``make layout`` (drawn layout, not extracted
 Floorplan
 ~~~~~~~~~
 
-Two rows face one routing channel. The lower row holds the resistors, varactors, switches and drivers, the upper row the MIMs. Both rows are mirrored about the centre: the tank_p half of every varactor group and every bank bit sits on the left and its tank_n twin on the right at the same distance, and the bank's units come in the same order on both sides (bit 2, bit 1, bit 0 from the outside in, C5 in the middle). The offset ladder (Rref1 to Rref5 and its four 16 µm filter MIMs) takes the two ends.
+Two rows face one routing channel. The lower row holds the resistors, varactors, switches and drivers, the upper row the MIMs. The rows are laid out in mirrored order: the tank_p half of every varactor group and every bank bit sits left of the switches and drivers and its tank_n twin right of them, and the bank's units come in the same order on both sides (bit 2, bit 1, bit 0 from the outside in, C5 in the middle). The offset ladder (Rref1 to Rref5 and its four 16 µm filter MIMs) takes the two ends.
 
 Every net has one met3 track in the channel. Lower-row pins rise to their track on met2, MIM plates drop to it on met4, so a drop only crosses other tracks on another metal. Tracks are packed left-edge first, and nets whose spans do not overlap share a track. The two varactors of a pair share one n-well, because separate wells would sit closer than the 1.27 µm well spacing.
 
