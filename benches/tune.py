@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Tuning network bench: the small-signal resonance of the tank at every band and control point."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from risinj.tuning import SEARCH_WINDOW, TuningError, summarize  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head  # noqa: E402
+from osc import BANDS, VTUNES, loads  # noqa: E402
+
+TANK_CELLS = ("tank_tune", "vco_core", "bias", "inj_switch", "tank_buf", "cml_buf", "sampler")
+START = 3.0e9
+STOP = 5.0e9
+POINTS = 1001
+
+
+class ResonanceError(ValueError):
+    pass
+
+
+def fail(message):
+    print(f"tune bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_sweep(path):
+    """Frequency and the real and imaginary differential impedance from a wrdata file of one ac sweep."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+        body = np.array(rows, dtype=float)
+    except (OSError, ValueError) as error:
+        raise ResonanceError(f"{path}: {error}") from None
+    if header != ["frequency", "zre", "zim"]:
+        raise ResonanceError(f"{path}: header {header}, not frequency zre zim")
+    if body.ndim != 2 or body.shape[0] < 3 or body.shape[1] != 3:
+        raise ResonanceError(f"{path}: rows do not match the header")
+    return body[:, 0], body[:, 1] + 1j * body[:, 2]
+
+
+def resonance(freqs, impedance):
+    """Frequency where the differential impedance turns from inductive to capacitive, by linear
+    interpolation between the sweep's points."""
+    freqs = np.asarray(freqs, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if freqs.shape != impedance.shape or freqs.size < 3:
+        raise ResonanceError("a sweep needs at least three points of frequency and impedance")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(impedance))):
+        raise ResonanceError("a value of the sweep is not finite")
+    if not np.all(np.diff(freqs) > 0):
+        raise ResonanceError("frequency does not increase")
+    reactance = impedance.imag
+    turns = np.nonzero((reactance[:-1] > 0) & (reactance[1:] <= 0))[0]
+    if len(turns) != 1:
+        raise ResonanceError(f"{len(turns)} inductive to capacitive turns in the sweep, not one")
+    index = turns[0]
+    # the pair's negative conductance may exceed the tank's loss, so the real part at the turn
+    # can be of either sign; its size must still peak there
+    resistance = np.abs(impedance.real)
+    peak = int(np.argmax(resistance))
+    if peak in (0, freqs.size - 1) or abs(freqs[peak] - freqs[index]) > 0.05 * freqs[index]:
+        raise ResonanceError(f"the resistance peaks at {freqs[peak]:.4g} Hz, away from the turn at {freqs[index]:.4g} Hz")
+    fraction = reactance[index] / (reactance[index] - reactance[index + 1])
+    return freqs[index] + fraction * (freqs[index + 1] - freqs[index])
+
+
+def worst_pair(rows, window=SEARCH_WINDOW):
+    """The overlap of summarize, and the band step and fine reach of the pair that sets it."""
+    figures = summarize(rows)
+    curves = {}
+    for band, vtune, freq in rows:
+        curves.setdefault(int(band), {})[round(float(vtune), 6)] = float(freq)
+    ranked = sorted(curves, key=lambda band: curves[band][0.0])
+    for below, above in zip(ranked, ranked[1:]):
+        low_side = curves[below]
+        high_side = curves[above]
+        high_below = max(low_side[-window], low_side[window])
+        low_above = min(high_side[-window], high_side[window])
+        step = high_side[0.0] - low_side[0.0]
+        overlap = 100.0 * (high_below - low_above) / step
+        if math.isclose(overlap, figures["overlap_min_pct"], rel_tol=0, abs_tol=1e-9):
+            fine = (high_below - low_side[0.0]) + (high_side[0.0] - low_above)
+            figures.update(pair_low_band=below, pair_high_band=above,
+                           step_mhz=1000.0 * step, fine_mhz=1000.0 * fine)
+            return figures
+    raise TuningError("no adjacent pair gives the smallest overlap")
+
+
+def stdcells(text, path):
+    """The kit's standard cells that the netlists use and do not define, written to path."""
+    library = open(STDCELLS).read()
+    with open(path, "w") as handle:
+        for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", library, re.M | re.S | re.I):
+            if not defines(text, match.group(1)):
+                handle.write(match.group(0) + "\n\n")
+
+
+def deck(header, netlist, text, cells, runs):
+    lines = oscillator_head("* tune bench", header, netlist, text)
+    lines = [line for line in lines if STDCELLS not in line]
+    lines += [f'.include "{cells}"',
+              ".param b0=0 b1=0 b2=0 dv=0",
+              "",
+              "* supplies",
+              "vsup vdd 0 {vdd}",
+              "vgnd vss 0 0",
+              "",
+              "* bias cell as in the macro",
+              "ven en_src vss {vdd}", "ren en_src en 1k",
+              "xbias en vbn_bias vbp vcm vdd vss bias",
+              "",
+              "* controls through their source impedance",
+              "vtp vtp_src vss {vdd/2+dv}", "rtp vtp_src vtune_p 2k",
+              "vtn vtn_src vss {vdd/2-dv}", "rtn vtn_src vtune_n 2k",
+              "vb0 b0_src vss {b0*vdd}", "rb0 b0_src band0 1k",
+              "vb1 b1_src vss {b1*vdd}", "rb1 b1_src band1 1k",
+              "vb2 b2_src vss {b2*vdd}", "rb2 b2_src band2 1k",
+              "vinj inj_src vss 0", "rinj inj_src inj_g 100",
+              "",
+              "xosc tank_p tank_n vtune_p vtune_n band0 band1 band2 inj_g vbp en vdd vss osc",
+              ""]
+    lines += loads(text)
+    lines += ["",
+              "* impedance probe across the tank",
+              "iprobe tank_n tank_p dc 0 ac 1",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    for name, band, vtune in runs:
+        lines += [f"alterparam b{bit}={(band >> bit) & 1}" for bit in range(3)]
+        lines += [f"alterparam dv={vtune}",
+                  "reset",
+                  f"ac lin {POINTS} {START:g} {STOP:g}",
+                  "let zre = real(v(tank_p) - v(tank_n))",
+                  "let zim = imag(v(tank_p) - v(tank_n))",
+                  f"wrdata {name} zre zim",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        fail(f"{missing} is not set")
+    text = netlist_text(netlist) + netlist_text(header)
+    missing = [cell for cell in TANK_CELLS if not defines(text, cell)]
+    if missing:
+        fail(f"no subcircuit for {', '.join(missing)} in the netlist or the header")
+
+    cells = os.path.join(folder, "stdcells.spice")
+    stdcells(text, cells)
+    runs = [(f"ac_b{band}_v{index}.txt", band, vtune)
+            for band in BANDS for index, vtune in enumerate(VTUNES)]
+    with open(os.path.join(folder, "tune.sp"), "w") as handle:
+        handle.write(deck(header, netlist, text, cells, runs))
+    for name, _, _ in runs:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+
+    start = time.process_time()
+    result = subprocess.run(["ngspice", "-b", "tune.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "tune.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    cpu = time.process_time() - start + sum(os.times()[2:4])
+    if result.returncode != 0:
+        fail(f"ngspice exited {result.returncode}, see tune.log")
+
+    rows = []
+    for name, band, vtune in runs:
+        try:
+            freq = resonance(*read_sweep(os.path.join(folder, name)))
+        except ResonanceError as error:
+            fail(f"band {band} at {vtune:+g} V: {error}")
+        rows.append((band, vtune, freq / 1e9))
+    with open(os.path.join(folder, "tuning.csv"), "w") as handle:
+        handle.write("band,vtune,freq\n")
+        for band, vtune, freq in rows:
+            handle.write(f"{band},{vtune:+.2f},{freq:.5f}\n")
+
+    try:
+        figures = worst_pair(rows)
+    except TuningError as error:
+        fail(str(error))
+    figures["cpu_s"] = cpu
+    for key in ("overlap_min_pct", "step_mhz", "fine_mhz", "pair_low_band", "pair_high_band",
+                "cover_low_ghz", "cover_high_ghz", "f_center_ghz", "kvco_mhz_per_v", "cpu_s"):
+        value = figures[key]
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()
