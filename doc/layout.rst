@@ -62,13 +62,13 @@ These figures come from ``signoff run signoff/tank_tune.toml --only drc,lvs,pex`
    * - differential wiring (other nets at AC ground)
      - 30.9 fF
    * - LVS
-     - match
+     - match against the schematic of 1a1b1b9
    * - DRC, KLayout deck
      - clean
    * - DRC, Magic full rules
      - 16 errors (licon.16, one on each varactor)
 
-The differential wiring capacitance is taken out of the fixed MIM C5: 4.4 µm square gave 42.1 fF (2 fF/µm² and 0.19 fF/µm of edge), and 42.1 − 30.9 = 11.2 fF is drawn as 2.18 µm square (11.1 fF). It counts every other net as AC ground, which overstates the share that reaches the tank through the varactor branches, so the extracted tune bench, not this sum, judges the band overlap.
+In the layout the differential wiring capacitance is taken out of the fixed MIM C5: 4.4 µm square gave 42.1 fF (2 fF/µm² and 0.19 fF/µm of edge), and 42.1 − 30.9 = 11.2 fF is drawn as 2.18 µm square (11.1 fF). It counts every other net as AC ground, which overstates the share that reaches the tank through the varactor branches, so the extracted tune bench, not this sum, judges the band overlap. The schematic still holds C5 at 4.4 µm and its 28 estimated wire loads, because the macro's benches run on it and the drawn block does not yet hold their rows (design note on the drawn tuning network in the macro's benches). The layout matched the schematic of commit 1a1b1b9, which had both changes, and does not match today's.
 
 The licon.16 errors are the kit's: Magic's full rules count the varactor's own gate diffusion as a tap that needs a contact, and a cap_var_lvt drawn alone with the generator's defaults gets the same error. They remain a miss.
 
