@@ -82,6 +82,7 @@ ngspice is noiseless in transient, so none of these runs says anything about ran
 | lock | the specification's two-run method: settling runs with a behavioural oscillator and divider fitted at that corner to the bench's own whole-deck runs, then ten reference cycles on the whole transistor deck in acquisition and in both injection states, compared with the loop model started from the same state | locked, agreement with the model, and the figures of each run |
 | model | short runs of the blocks at the corner (the oscillator with the bias cell at −40, 27 and 125 °C, the injected tank, the detector, the pump, the filter), the noise budget from .noise and the oscillator's impulse sensitivity, then the loop model | jitter, tracking crossover and margin, ramp slips, handover settling and shortest pulse, the PLL's crossover and margin, G, Kvco, A and β |
 | pwr | the whole deck in injection lock with tracking at tt, an ammeter on every block, and the logic's synthesised netlist in a run of its own clocked through a ref_div4 | total power and each block's share |
+| tune | tank_tune's extracted layout resonated with the coil model and the rest of the tank (small-signal), every band at the search-window edges and the tracking limits; in signoff/tank_tune.toml | band overlap, the band step and fine range it came from |
 | logic | risinj_ctrl in Icarus, RTL and synthesised netlist, closed around the loop model by cocotb, and the reset test | failures, unknown outputs after reset |
 
 doc/lock_runs.rst describes the lock bench's runs and records each run made, failures too. The block benches at the crossings of the ranges are recorded in doc/crossings.rst.
@@ -100,11 +101,13 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). It needs that tool. `signoff run signoff/risinj.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built. The sign-off also plants three faults and requires a row to fail on each: a strobe inverter drawn 0.5 µm narrow in pulse_gen (tests/faults/strobe_pmos_width.patch, the detector bench's offset row), the tracking transconductor's mirror at half its ratio in cpump (tests/faults/track_mirror_ratio.patch, the model's handover settling), and the band search stepping to the wrong neighbour in risinj_ctrl (tests/faults/logic_neighbour_step.patch, the logic bench). .ci/run prints its CPU and wall time at the end.
+The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). It needs that tool. `signoff run signoff/risinj.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built. The sign-off also plants three faults and requires a row to fail on each: a strobe inverter drawn 0.5 µm narrow in pulse_gen (tests/faults/strobe_pmos_width.patch, the detector bench's offset row), the tracking transconductor's mirror at half its ratio in cpump (tests/faults/track_mirror_ratio.patch, the model's tracking crossover, open while that row misses at ss_hot), and the band search stepping to the wrong neighbour in risinj_ctrl (tests/faults/logic_neighbour_step.patch, the logic bench).
+
+`signoff run signoff/tank_tune.toml` judges the drawn tuning network on its own (doc/layout.rst, doc/tune.rst): DRC, LVS and extraction of build/layout/tank_tune.gds, which `make layout` draws with Magic from layout/tank_tune.tcl, the tune bench's band overlap on the extracted block, and a planted missing via in the bank (tests/faults/bank_via.patch). The macro's benches still simulate tank_tune's schematic, because the drawn block does not yet hold their rows (design note on the drawn tuning network in the macro's benches). .ci/run prints its CPU and wall time at the end.
 
 ## Tools
 
-ngspice 45, xschem and the sky130A PDK under $PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, the `signoff` command, Python 3 with the packages in requirements.txt (installed by the make targets, cocotb among them).
+ngspice 45, xschem and the sky130A PDK under $PDK_ROOT, Magic with the kit's magicrc and the klayout Python module (layout and its figure), Icarus Verilog 13, Yosys with read_slang, the `signoff` command, Python 3 with the packages in requirements.txt (installed by the make targets, cocotb among them).
 
 ## Layout of the repository
 
@@ -114,6 +117,7 @@ ngspice 45, xschem and the sky130A PDK under $PDK_ROOT, Icarus Verilog 13, Yosys
 | spice | hand-written upper levels (osc, div16, risinj) and the coil's pi model |
 | benches | ngspice decks and bench scripts, and the behavioural loop in benches/behav |
 | model | Python measurement code, the loop model and its noise budget |
+| layout | the Magic script that draws tank_tune, and the script that plots it |
 | rtl | risinj_ctrl in SystemVerilog, its synthesis script and the netlist writer |
 | tb | the logic's cocotb bench and reset test |
 | signoff | the sign-off configuration, its locked limits and the pending list |
