@@ -3,9 +3,7 @@
 
 import csv
 import os
-import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -14,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.tuning import SEARCH_WINDOW, TRACK_LIMIT, TuningError, summarize  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
-from risinj.netlist import defines, netlist_text, oscillator_head  # noqa: E402
+from risinj.netlist import DeckError, defines, netlist_text, oscillator_head, run_deck  # noqa: E402
 
 BANDS = range(8)
 VTUNES = (-TRACK_LIMIT, -SEARCH_WINDOW, 0.0, SEARCH_WINDOW, TRACK_LIMIT)
@@ -139,21 +137,10 @@ def main():
 
     runs = [(f"wave_b{band}_v{index}.txt", band, vtune)
             for band in BANDS for index, vtune in enumerate(VTUNES)]
-    with open(os.path.join(folder, "osc.sp"), "w") as handle:
-        handle.write(deck(header, netlist, text, runs))
-    for name, _, _ in runs:
-        if os.path.exists(os.path.join(folder, name)):
-            os.remove(os.path.join(folder, name))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-
-    start = time.process_time()
-    result = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "osc.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    cpu = time.process_time() - start + sum(os.times()[2:4])
-    if result.returncode != 0:
-        fail(f"ngspice exited {result.returncode}, see osc.log")
+    try:
+        cpu = run_deck(folder, "osc", deck(header, netlist, text, runs), [name for name, _, _ in runs])
+    except DeckError as error:
+        fail(str(error))
 
     # frequency of every run, and tail current and swing at the band for 4 GHz
     rows, waves = [], {}

@@ -3,9 +3,7 @@
 
 import argparse
 import os
-import subprocess
 import sys
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -13,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 from risinj.pump import (PumpError, cycle_average, flatness, gain_change, offset_ps, small_error_gain,  # noqa: E402
                          transconductance, worst_magnitude)
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text  # noqa: E402
+from risinj.netlist import STDCELLS, DeckError, defines, netlist_text, run_deck  # noqa: E402
 
 PERIOD = 4e-9
 START = 1e-9
@@ -171,21 +169,10 @@ def main():
             fail(f"the netlist has no {cell}")
 
     table = runs(SWEEP_LAGS if options.sweep else SMALL_LAGS)
-    with open(os.path.join(folder, "pump.sp"), "w") as handle:
-        handle.write(deck(header, netlist, text, table))
-    for name, *_ in table:
-        if os.path.exists(os.path.join(folder, f"{name}.txt")):
-            os.remove(os.path.join(folder, f"{name}.txt"))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-
-    start = time.process_time()
-    result = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "pump.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    cpu = time.process_time() - start + sum(os.times()[2:4])
-    if result.returncode != 0:
-        fail(f"ngspice exited {result.returncode}, see pump.log")
+    try:
+        cpu = run_deck(folder, "pump", deck(header, netlist, text, table), [f"{name}.txt" for name, *_ in table])
+    except DeckError as error:
+        fail(str(error))
 
     currents = {name: average(folder, name, cycles) for name, *_, cycles in table}
     pfd = {control: currents[f"pfd_{index}"] for index, control in enumerate(CONTROLS)}

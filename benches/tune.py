@@ -4,9 +4,7 @@
 import math
 import os
 import re
-import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -15,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from risinj.tuning import SEARCH_WINDOW, TuningError, summarize  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head  # noqa: E402
+from risinj.netlist import STDCELLS, DeckError, defines, netlist_text, oscillator_head, run_deck  # noqa: E402
 from osc import BANDS, VTUNES, loads  # noqa: E402
 
 TANK_CELLS = ("tank_tune", "vco_core", "bias", "inj_switch", "tank_buf", "cml_buf", "sampler")
@@ -168,21 +166,10 @@ def main():
     stdcells(text, cells)
     runs = [(f"ac_b{band}_v{index}.txt", band, vtune)
             for band in BANDS for index, vtune in enumerate(VTUNES)]
-    with open(os.path.join(folder, "tune.sp"), "w") as handle:
-        handle.write(deck(header, netlist, text, cells, runs))
-    for name, _, _ in runs:
-        if os.path.exists(os.path.join(folder, name)):
-            os.remove(os.path.join(folder, name))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-
-    start = time.process_time()
-    result = subprocess.run(["ngspice", "-b", "tune.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "tune.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    cpu = time.process_time() - start + sum(os.times()[2:4])
-    if result.returncode != 0:
-        fail(f"ngspice exited {result.returncode}, see tune.log")
+    try:
+        cpu = run_deck(folder, "tune", deck(header, netlist, text, cells, runs), [name for name, _, _ in runs])
+    except DeckError as error:
+        fail(str(error))
 
     rows = []
     for name, band, vtune in runs:

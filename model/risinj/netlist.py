@@ -2,6 +2,8 @@
 
 import os
 import re
+import subprocess
+import time
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -39,3 +41,28 @@ def reference_pwl(edges, period, level, stop, edge=50e-12):
                    (start + period / 2 + edge, 0.0)]
     points.append((max(stop, points[-1][0] + 1e-12), 0.0))
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def run_deck(folder, name, text, outputs):
+    """Write NAME.sp, clear the outputs of an earlier run and run it in ngspice on one thread.
+    Returns the CPU seconds of this process and every finished child so far."""
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+
+    start = time.process_time()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    cpu = time.process_time() - start + sum(os.times()[2:4])
+    if result.returncode != 0:
+        raise DeckError(f"ngspice exited {result.returncode}, see {name}.log")
+    return cpu
