@@ -57,6 +57,20 @@ def loads(text):
     return lines
 
 
+def controls():
+    """The oscillator and its control inputs, each through a source impedance."""
+    return ["* controls through their source impedance",
+            "ven en_src vss {vdd}", "ren en_src en 1k",
+            "vtp vtp_src vss {vdd/2+dv}", "rtp vtp_src vtune_p 2k",
+            "vtn vtn_src vss {vdd/2-dv}", "rtn vtn_src vtune_n 2k",
+            "vb0 b0_src vss {b0*vdd}", "rb0 b0_src band0 1k",
+            "vb1 b1_src vss {b1*vdd}", "rb1 b1_src band1 1k",
+            "vb2 b2_src vss {b2*vdd}", "rb2 b2_src band2 1k",
+            "vinj inj_src vss 0", "rinj inj_src inj_g 100",
+            "",
+            "xosc tank_p tank_n vtune_p vtune_n band0 band1 band2 inj_g vbp en vdd vss osc"]
+
+
 def deck(header, netlist, text, runs):
     lines = oscillator_head("* osc bench", header, netlist, text)
     lines += [".param b0=0 b1=0 b2=0 dv=0",
@@ -69,18 +83,7 @@ def deck(header, netlist, text, runs):
               "* bias stand-in: 20 uA into a pfet at the bias density",
               "ibp vbp vss 20u",
               "xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1",
-              "",
-              "* controls through their source impedance",
-              "ven en_src vss {vdd}", "ren en_src en 1k",
-              "vtp vtp_src vss {vdd/2+dv}", "rtp vtp_src vtune_p 2k",
-              "vtn vtn_src vss {vdd/2-dv}", "rtn vtn_src vtune_n 2k",
-              "vb0 b0_src vss {b0*vdd}", "rb0 b0_src band0 1k",
-              "vb1 b1_src vss {b1*vdd}", "rb1 b1_src band1 1k",
-              "vb2 b2_src vss {b2*vdd}", "rb2 b2_src band2 1k",
-              "vinj inj_src vss 0", "rinj inj_src inj_g 100",
-              "",
-              "xosc tank_p tank_n vtune_p vtune_n band0 band1 band2 inj_g vbp en vdd vss osc",
-              ""]
+              ""] + controls() + [""]
     lines += loads(text)
     lines += ["",
               "* start-up kick, a short current pulse across the tank",

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from risinj.tuning import SEARCH_WINDOW, TuningError, summarize  # noqa: E402
 from risinj.netlist import STDCELLS, DeckError, defines, netlist_text, oscillator_head, run_deck  # noqa: E402
-from osc import BANDS, VTUNES, loads  # noqa: E402
+from osc import BANDS, VTUNES, controls, loads  # noqa: E402
 
 TANK_CELLS = ("tank_tune", "vco_core", "bias", "inj_switch", "tank_buf", "cml_buf", "sampler")
 START = 3.0e9
@@ -115,19 +115,8 @@ def deck(header, netlist, text, cells, runs):
               "vgnd vss 0 0",
               "",
               "* bias cell as in the macro",
-              "ven en_src vss {vdd}", "ren en_src en 1k",
               "xbias en vbn_bias vbp vcm vdd vss bias",
-              "",
-              "* controls through their source impedance",
-              "vtp vtp_src vss {vdd/2+dv}", "rtp vtp_src vtune_p 2k",
-              "vtn vtn_src vss {vdd/2-dv}", "rtn vtn_src vtune_n 2k",
-              "vb0 b0_src vss {b0*vdd}", "rb0 b0_src band0 1k",
-              "vb1 b1_src vss {b1*vdd}", "rb1 b1_src band1 1k",
-              "vb2 b2_src vss {b2*vdd}", "rb2 b2_src band2 1k",
-              "vinj inj_src vss 0", "rinj inj_src inj_g 100",
-              "",
-              "xosc tank_p tank_n vtune_p vtune_n band0 band1 band2 inj_g vbp en vdd vss osc",
-              ""]
+              ""] + controls() + [""]
     lines += loads(text)
     lines += ["",
               "* impedance probe across the tank",
