@@ -18,25 +18,25 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice 45 by `.ci/run` in a fresh clone of commit 45e08f9, unless the row says otherwise. The CI runs on commits 9d9ca24 and 2b04764 (the second on two cores) gave the same figures for every row and every part of the lock bench, except the 30-sample statistic, which moved by less than 0.0001 ps. The rows of the model, the power, the logic and the agreement come from the CI run on commit 99ba318 (fresh clone, 8 cores, 197.6 CPU minutes and 44.0 minutes wall), which gave the same figures as before for every other row. The CI run on commit 24e8d5b (fresh clone, 8 cores, 182.8 CPU minutes and 41.7 minutes wall) repeated every figure. Rows that are not met yet, and the parts that are not built yet, are listed in signoff/pending with their best figure.
+Every figure in the first table comes from `.ci/run` in a fresh clone of commit 91e5f70 (schematic netlists; tank_tune is drawn but its schematic is simulated, see Sign-off), except the mismatch row, whose last full run was on commit b0e23f9 (on 91e5f70 one of the 30 samples did not finish). Later tables name their own runs.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.693 | 3.621 | 3.789 | oscillator bench |
-| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.285 | 4.239 | 4.307 | oscillator bench |
-| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 39.5 | 33.2 | 56.1 | oscillator bench |
-| detector and pump offset (det.offset_ps) | within ±3 ps | −1.47 | −2.68 | −0.91 | detector bench |
+| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.726 | 3.654 | 3.808 | oscillator bench |
+| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.225 | 4.199 | 4.265 | oscillator bench |
+| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 20.3 | 14.3 | 46.3 | oscillator bench |
+| detector and pump offset (det.offset_ps) | within ±3 ps | −1.51 | −2.74 | −0.95 | detector bench |
 | the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −5.89 to +3.08 | | | detector bench |
-| reference spur (inj.spur_dbc) | at most −40 dBc | −32.9 | −32.1 | −36.1 | injection bench |
+| reference spur (inj.spur_dbc) | at most −40 dBc | −32.9 | −32.0 | −36.0 | injection bench |
 | whole loop locked (lock.locked) | 1 | 0 | 0 | 0 | lock bench, two-run method |
-| integrated jitter, injected, 10 kHz to 100 MHz (model.jitter_fs) | at most 1200 fs | 179.5 | 205.0 | 214.7 | model, estimate from simulated sensitivities and device noise |
-| tracking crossover, worst of the balance and both tracking limits (model.track_bw_khz) | 140 to 260 kHz | 66.2 | 28.7 | 56.5 | model |
-| tracking phase margin, lowest (model.track_pm_deg) | at least 60° | 94.1 | 92.4 | 92.5 | model |
+| integrated jitter, injected, 10 kHz to 100 MHz (model.jitter_fs) | at most 1200 fs | 215.5 | 192.4 | 213.9 | model, estimate from simulated sensitivities and device noise |
+| tracking crossover, worst of the balance and both tracking limits (model.track_bw_khz) | 140 to 260 kHz | 156.6 | 123.9 | 243.6 | model |
+| tracking phase margin, lowest (model.track_pm_deg) | at least 60° | 99.6 | 100.4 | 98.1 | model |
 | slips in the −40 to 125 °C ramp and back, band fixed (model.ramp_slips) | 0 | 0 | 0 | 0 | model |
-| handover settling (model.handover_settle_us) | at most 5 µs | 2.05 | 4.33 | 1.99 | model |
-| shortest output phase in the handover (model.handover_min_pulse_pct) | at least 80% | 93.3 | 93.8 | 93.9 | model |
-| power at typical, buffer and logic included (pwr.total_mw) | at most 20 mW | 13.71 | | | power bench |
-| model against transistors, phase step (lock.agree_pct) | at most 20% | 78.3 | 87.8 | 83.0 | lock bench against the model |
+| handover settling (model.handover_settle_us) | at most 5 µs | 0.09 | 1.94 | 1.36 | model |
+| shortest output phase in the handover (model.handover_min_pulse_pct) | at least 80% | 93.4 | 93.8 | 93.7 | model |
+| power at typical, buffer and logic included (pwr.total_mw) | at most 20 mW | 13.64 | | | power bench |
+| model against transistors, phase step (lock.agree_pct) | at most 20% | 89.3 | 37.6 | 76.6 | lock bench against the model |
 | logic bench failures (logic.failures) | 0 | 0 | | | logic bench, RTL and synthesised netlist |
 | unknown outputs after reset (logic.reset_unknowns) | 0 | 0 | | | reset test, RTL and synthesised netlist |
 
