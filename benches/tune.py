@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Tuning network bench: the small-signal resonance of the tank at every band and control point."""
 
-import math
 import os
 import re
 import sys
@@ -12,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from risinj.tuning import SEARCH_WINDOW, TuningError, summarize  # noqa: E402
+from risinj.tuning import TuningError, summarize  # noqa: E402
 from risinj.netlist import STDCELLS, DeckError, defines, netlist_text, oscillator_head, run_deck  # noqa: E402
 from osc import BANDS, VTUNES, controls, loads  # noqa: E402
 
@@ -71,28 +70,6 @@ def resonance(freqs, impedance):
         raise ResonanceError(f"the resistance peaks at {freqs[peak]:.4g} Hz, away from the turn at {freqs[index]:.4g} Hz")
     fraction = reactance[index] / (reactance[index] - reactance[index + 1])
     return freqs[index] + fraction * (freqs[index + 1] - freqs[index])
-
-
-def worst_pair(rows, window=SEARCH_WINDOW):
-    """The overlap of summarize, and the band step and fine reach of the pair that sets it."""
-    figures = summarize(rows)
-    curves = {}
-    for band, vtune, freq in rows:
-        curves.setdefault(int(band), {})[round(float(vtune), 6)] = float(freq)
-    ranked = sorted(curves, key=lambda band: curves[band][0.0])
-    for below, above in zip(ranked, ranked[1:]):
-        low_side = curves[below]
-        high_side = curves[above]
-        high_below = max(low_side[-window], low_side[window])
-        low_above = min(high_side[-window], high_side[window])
-        step = high_side[0.0] - low_side[0.0]
-        overlap = 100.0 * (high_below - low_above) / step
-        if math.isclose(overlap, figures["overlap_min_pct"], rel_tol=0, abs_tol=1e-9):
-            fine = (high_below - low_side[0.0]) + (high_side[0.0] - low_above)
-            figures.update(pair_low_band=below, pair_high_band=above,
-                           step_mhz=1000.0 * step, fine_mhz=1000.0 * fine)
-            return figures
-    raise TuningError("no adjacent pair gives the smallest overlap")
 
 
 def stdcells(text, path):
@@ -173,7 +150,7 @@ def main():
             handle.write(f"{band},{vtune:+.2f},{freq:.5f}\n")
 
     try:
-        figures = worst_pair(rows)
+        figures = summarize(rows)
     except TuningError as error:
         fail(str(error))
     figures["cpu_s"] = cpu

@@ -8,8 +8,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from tune import ResonanceError, read_sweep, resonance, worst_pair  # noqa: E402
-from risinj.tuning import TuningError  # noqa: E402
+from tune import ResonanceError, read_sweep, resonance  # noqa: E402
+from risinj.tuning import TuningError, summarize  # noqa: E402
 
 VTUNES = (-0.30, -0.13, 0.0, 0.13, 0.30)
 
@@ -62,7 +62,7 @@ def table(centres, spans, order=1):
 def test_known_overlap():
     # steps of 50 MHz and 60 MHz search-window spans: (60 - 50) / 50 = 20%
     centres = [3.85 + 0.05 * band for band in range(8)]
-    figures = worst_pair(table(centres, [0.06] * 8))
+    figures = summarize(table(centres, [0.06] * 8))
     assert figures["overlap_min_pct"] == pytest.approx(20.0, abs=1e-6)
     assert figures["step_mhz"] == pytest.approx(50.0, abs=1e-6)
     assert figures["fine_mhz"] == pytest.approx(60.0, abs=1e-6)
@@ -75,7 +75,7 @@ def test_worst_pair_either_order(order, narrow):
     spans = [0.06] * 8
     spans[narrow] = 0.04
     spans[narrow + 1] = 0.04
-    figures = worst_pair(table(centres, spans, order))
+    figures = summarize(table(centres, spans, order))
     # the pair of two narrow bands reaches 40 MHz over a 50 MHz step
     assert figures["overlap_min_pct"] == pytest.approx(-20.0, abs=1e-6)
     assert (figures["pair_low_band"], figures["pair_high_band"]) == (narrow, narrow + 1)
@@ -85,4 +85,4 @@ def test_missing_point():
     rows = [row for row in table([3.9 + 0.05 * band for band in range(8)], [0.06] * 8)
             if not (row[0] == 3 and row[1] == 0.13)]
     with pytest.raises(TuningError):
-        worst_pair(rows)
+        summarize(rows)

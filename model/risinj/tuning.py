@@ -77,12 +77,15 @@ def summarize(rows, target=4.0, limit=TRACK_LIMIT, window=SEARCH_WINDOW):
         below, above = ranked[index], ranked[index + 1]
         high_below = _span(curves[below], below, -window, window)[1]
         low_above = _span(curves[above], above, -window, window)[0]
-        step = _at(curves[above], above, 0.0) - _at(curves[below], below, 0.0)
+        centre_below, centre_above = _at(curves[below], below, 0.0), _at(curves[above], above, 0.0)
+        step = centre_above - centre_below
         if step <= 0:
             raise TuningError(f"bands {below} and {above} have the same centre")
-        overlaps.append(100.0 * (high_below - low_above) / step)
+        fine = (high_below - centre_below) + (centre_above - low_above)
+        overlaps.append((100.0 * (high_below - low_above) / step, below, above, step, fine))
     if not overlaps:
         raise TuningError("no neighbouring band to judge the overlap")
+    overlap, pair_low, pair_high, pair_step, pair_fine = min(overlaps)
 
     # band nearest the target at zero control, and its gain per differential volt
     nearest = min(ranked, key=lambda band: abs(_at(curves[band], band, 0.0) - target))
@@ -91,7 +94,11 @@ def summarize(rows, target=4.0, limit=TRACK_LIMIT, window=SEARCH_WINDOW):
     return {
         "cover_low_ghz": cover_low,
         "cover_high_ghz": cover_high,
-        "overlap_min_pct": min(overlaps),
+        "overlap_min_pct": overlap,
+        "pair_low_band": pair_low,
+        "pair_high_band": pair_high,
+        "step_mhz": 1000.0 * pair_step,
+        "fine_mhz": 1000.0 * pair_fine,
         "band_4g": nearest,
         "f_center_ghz": _at(curves[nearest], nearest, 0.0),
         "kvco_mhz_per_v": 1000.0 * rise / (4 * window),
