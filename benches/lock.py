@@ -18,10 +18,11 @@ from lock_decks import CORNERS, REF_PERIOD, DeckError, header, loop_deck, run_al
 from risinj.agreement import (AgreementError, acquisition_changes, deck_corrections, deck_params,  # noqa: E402
                               disagreement, injection_corrections, lock_lag, samples)
 from risinj.detector import pulse_centres  # noqa: E402
-from risinj.injection import InjectionError, beta as beta_of_step, between_rates, cycle_errors  # noqa: E402
+from risinj.injection import (InjectionError, beta as beta_of_step, between_rates, cycle_errors,  # noqa: E402
+                              step_beta)
 from risinj.netlist import netlist_text  # noqa: E402
-from risinj.behav import (COIL, FitError, phase_crossings, pull_fit, scaled, shifted_delay,  # noqa: E402
-                          strobe_kicks, tank_fit)
+from risinj.behav import (COIL, FitError, event_kicks, phase_crossings, pull_fit, scaled,  # noqa: E402
+                          shifted_delay, tank_fit)
 from risinj.lock import LockError, judge  # noqa: E402
 from risinj.placement import (PlacementError, counts_per_cycle, edge_delay,  # noqa: E402
                               injection_placement, mean_over, pfd_placement, pulse_balance, right_sign,
@@ -67,6 +68,9 @@ SAMPLER_MARGIN = 20e-12
 # the tank's sine reaches the sampler from this long before trk rises until this long after it falls
 SAMPLER_OPEN = 150e-12
 SAMPLER_CLOSE = 100e-12
+# the supply's kick after the reference's falling edge: centre after refc falls, and width
+KICK_DELAY = 0.65e-9
+KICK_WIDTH = 0.7e-9
 # steps of 10 and 50 ps gave the same settling at tt (design note on the settling acquisition in phase)
 PHASE_STEP = 50e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
@@ -93,11 +97,26 @@ PHASE_PROBES = PROBES + ["v(xdut.xosc.phi)"]
 ACQ_PROBES = PROBES + ["v(xdut.xlpf.za)", "v(xdut.xlpf.zb)"]
 
 
-PARTS = {"settle_beta", "settle_acq", "settle_inj", "deck_acq", "deck_inj_rising", "deck_inj_falling"}
+PARTS = ("settle_beta", "settle_acq", "settle_inj", "deck_acq", "deck_inj_rising", "deck_inj_falling")
 
 
 class BenchError(Exception):
     pass
+
+
+class Waves(dict):
+    """Waves by run name; a run that did not give one says why when it is asked for."""
+
+    def __init__(self, broken=None):
+        super().__init__()
+        self.broken = dict(broken or {})
+
+    def __missing__(self, name):
+        raise BenchError(self.broken.get(name, f"no run {name}"))
+
+
+PART_ERRORS = (DeckError, WaveError, LockError, PlacementError, InjectionError, FitError, TuningError, BenchError,
+               KeyError, IndexError, ValueError)
 
 
 class Wave:
@@ -151,16 +170,43 @@ def wrap(value, period):
 
 
 class Bench:
-    def __init__(self, folder, header_path, netlist, vdd, corner, width, in_phase=False):
+    def __init__(self, folder, header_path, netlist, vdd, corner, width, in_phase=True):
         self.folder, self.header, self.netlist = folder, header_path, netlist
         self.in_phase = in_phase
         self.vdd, self.corner, self.width = vdd, corner, width
         self.figures, self.cpu, self.traces, self.ways = {}, {}, {}, {}
+        self.waves, self.failures, self.results = Waves(), {}, {}
 
     def run(self, jobs):
-        cpu = run_all(jobs, self.folder, self.width, self.ways)
-        self.cpu.update(cpu)
-        return {name: Wave(self.folder / name, self.vdd) for name in jobs}
+        """The decks of jobs, at most width at once. A run that fails is left out of the waves
+        returned and named when its wave is asked for."""
+        failures = {}
+        self.cpu.update(run_all(jobs, self.folder, self.width, self.ways, failures))
+        waves = Waves(failures)
+        for name in jobs:
+            if name in failures:
+                continue
+            try:
+                waves[name] = Wave(self.folder / name, self.vdd)
+            except WaveError as error:
+                waves.broken[name] = f"{name}: {error}"
+        self.waves.broken.update(waves.broken)
+        return waves
+
+    def attempt(self, part, step, *args):
+        """One step of a part. A failure fails that part, is kept with its reason, and the bench
+        goes on with the parts after it."""
+        try:
+            return step(*args)
+        except PART_ERRORS as error:
+            self.failures.setdefault(part, f"{type(error).__name__}: {error}")
+            self.results[part] = False
+            return None
+
+    def judged(self, part, step, *args):
+        """A part's verdict, false when a step of the part failed before or while judging it."""
+        verdict = self.attempt(part, step, *args)
+        self.results[part] = bool(verdict) and part not in self.failures
 
     def deck(self, title, band, control, stop, probes, **options):
         return loop_deck(title, self.header, self.netlist, self.vdd, band, control, stop, probes, **options)
@@ -229,10 +275,19 @@ class Bench:
             raise BenchError(f"{len(centres)} injection pulses in the beta run")
         errors = np.unwrap(cycle_errors(wave.time, wave.diff, centres, half), period=half)
         settled = float(np.mean(errors[BETA_SETTLE - 3:BETA_SETTLE]))
-        up = beta_of_step(errors[BETA_SETTLE:BETA_SETTLE + BETA_STEP_CYCLES], settled)
-        down = beta_of_step(errors[BETA_SETTLE + BETA_STEP_CYCLES:BETA_SETTLE + 2 * BETA_STEP_CYCLES], settled)
+        # each step on its own, printed only
+        sides = []
+        for start in (BETA_SETTLE, BETA_SETTLE + BETA_STEP_CYCLES):
+            try:
+                sides.append(beta_of_step(errors[start:start + BETA_STEP_CYCLES], settled))
+            except InjectionError:
+                sides.append(float("nan"))
+        up, down = sides
+        # the lock point still drifts after the settling cycles, by up to 0.5 ps a cycle on the whole deck,
+        # which the two steps read with opposite signs, so beta comes from one fit that carries the drift
+        found_beta, residual = step_beta(errors, BETA_SETTLE, BETA_STEP_CYCLES, BETA_STEP)
         found = tank_errors(ref[BETA_SETTLE - 3:BETA_SETTLE], wave.tank(), wave.tank(False), self.centre, OUT_PERIOD)
-        return 0.5 * (up + down), self.centre + float(np.mean(found)), (up, down)
+        return found_beta, self.centre + float(np.mean(found)), (up, down, residual)
 
     def behav_params(self, target, cload, ineg, tdiv):
         return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "lcoil": COIL, "cload": cload,
@@ -253,7 +308,8 @@ class Bench:
         waves = self.run(jobs)
         self.beta_wave = waves["beta_deck"]
         self.beta_real, self.lock_real, steps = self.beta(waves["beta_deck"])
-        self.figures["deck_beta_up"], self.figures["deck_beta_down"] = steps
+        self.figures["deck_beta_up"], self.figures["deck_beta_down"], residual = steps
+        self.figures["deck_beta_fit_rms_ps"] = residual * 1e12
         self.figures["deck_beta_lock_offset_ps"] = self.lock_real * 1e12
         self.figures["deck_beta"] = self.beta_real
 
@@ -276,8 +332,8 @@ class Bench:
         self.figures[f"settle_{name}_tank_to_fb_ps"] = edge_delay(wave.tank(), wave.edges("v(xdut.fb_i)"), 1 / freq) * 1e12
         return freq
 
-    # prerolls of the settling runs, then behavioural beta, then the settling runs
-    def settle(self, pull_in=False, beta_only=False, pull_in_only=False, acq_only=False):
+    # prerolls of the settling runs, and with the acquisition in phase the sampler runs and its fit
+    def prerolls(self):
         self.control = {"acq": control_for(self.points, TARGET + ACQ_DETUNE),
                         "inj": control_for(self.points, TARGET + INJ_DETUNE)}
         jobs = {f"pre_{run}": self.deck(f"{run} preroll", self.band, self.control[run], RELEASE, FREE_PROBES,
@@ -288,54 +344,63 @@ class Bench:
             for control, side in sampler.items():
                 jobs[f"sampler_{side}"] = self.deck(f"sampler's pull, free running {side} 4 GHz", self.band, control,
                                                     SAMPLER_STOP, PROBES, behav=self.behav)
-        pre = self.run(jobs)
-        free_hz = {run: self.check_fit(pre[f"pre_{run}"], self.control[run], run) for run in ("acq", "inj")}
-        jobs = {}
+        self.pre = self.run(jobs)
+        self.free_hz = {run: self.check_fit(self.pre[f"pre_{run}"], self.control[run], run) for run in ("acq", "inj")}
         if self.in_phase:
-            self.fit_phase([pre[f"sampler_{side}"] for side in sampler.values()])
+            self.attempt("settle_acq", self.fit_phase, [self.pre[f"sampler_{side}"] for side in sampler.values()])
             # the phase block takes the settling deck's divider delay, so that it stands in for that deck
             self.divider = self.figures["settle_acq_tank_to_fb_ps"] * 1e-12
             self.phase_delay = self.divider - 0.69 * BEHAV_START["tedge"] / 2.2
+
+    # the acquisition preroll in phase beside the settling beta run
+    def settle_beta(self, with_beta=True):
+        jobs = {}
+        if self.in_phase and "settle_acq" not in self.failures:
             jobs["phase_pre"] = self.deck("acquisition preroll in phase", self.band, self.control["acq"], RELEASE,
                                           PHASE_PROBES, behav=self.phase_params(0.0), step=PHASE_STEP, phase=True)
-        if not acq_only:
-            jobs.update(self.beta_job("beta_settle", pre["pre_inj"].tank(), free_hz["inj"], self.control["inj"],
-                                      self.behav))
-        waves = self.run(jobs) if jobs else {}
+        if with_beta:
+            jobs.update(self.beta_job("beta_settle", self.pre["pre_inj"].tank(), self.free_hz["inj"],
+                                      self.control["inj"], self.behav))
+        self.waves.update(self.run(jobs))
         if self.in_phase:
-            self.check_phase(waves["phase_pre"])
-        acq_pre = waves["phase_pre"] if self.in_phase else pre["pre_acq"]
-        if acq_only:
-            return self.run({"settle_acq": self.acquisition(acq_pre)})
-        self.beta_behav, self.lock_offset, steps = self.beta(waves["beta_settle"])
-        self.figures["settle_beta_up"], self.figures["settle_beta_down"] = steps
+            self.attempt("settle_acq", lambda: self.check_phase(self.waves["phase_pre"]))
+        if not with_beta:
+            return None
+        # injection is placed from the whole deck's lock point until the settling deck's own is known
+        self.lock_offset = self.lock_real
+        self.beta_behav, self.lock_offset, steps = self.beta(self.waves["beta_settle"])
+        self.figures["settle_beta_up"], self.figures["settle_beta_down"], residual = steps
+        self.figures["settle_beta_fit_rms_ps"] = residual * 1e12
         self.figures["settle_beta"] = self.beta_behav
         self.figures["settle_beta_error_pct"] = 100 * (self.beta_behav / self.beta_real - 1)
         self.figures["settle_beta_lock_offset_ps"] = self.lock_offset * 1e12
-        self.beta_ok = abs(self.beta_behav / self.beta_real - 1) <= BETA_AGREE
-        if beta_only:
-            raise BenchError("stopped after the beta runs, as asked; no lock is judged")
+        return abs(self.beta_behav / self.beta_real - 1) <= BETA_AGREE
 
-        wave = acq_pre
+    def settle_jobs(self, acquisition=True, injection=True, pull_in=False):
+        """The settling runs, each placed from its own preroll."""
+        jobs = {}
+        if acquisition:
+            self.attempt("settle_acq", lambda: jobs.update(
+                settle_acq=self.acquisition(self.waves["phase_pre"] if self.in_phase else self.pre["pre_acq"])))
         # the settling run locks with the falling crossing on the pulse centre, the state of the first lock;
         # the deck runs cover both states
-        inj_delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + OUT_PERIOD / 2 + self.pad_lag,
-                                        INJ_ERROR, REF_PERIOD)
-        hold = HOLD_CYCLES * REF_PERIOD
-        jobs = {}
-        if not pull_in_only:
-            jobs["settle_acq"] = self.acquisition(wave)
-            jobs["settle_inj"] = self.deck("settling, injection with tracking", self.band, self.control["inj"],
-                                           RELEASE + hold + INJ_TRACK, PROBES, ref_delay=inj_delay,
-                                           inj_at=RELEASE - 1e-9, pump_at=RELEASE + hold, tracking=True,
-                                           behav=self.behav)
-        if pull_in or pull_in_only:
-            delay = injection_placement(pre["pre_inj"].tank(), RELEASE, self.lock_offset + self.pad_lag,
+        if injection:
+            def place():
+                delay = injection_placement(self.pre["pre_inj"].tank(), RELEASE,
+                                            self.lock_offset + OUT_PERIOD / 2 + self.pad_lag, INJ_ERROR, REF_PERIOD)
+                hold = HOLD_CYCLES * REF_PERIOD
+                jobs["settle_inj"] = self.deck("settling, injection with tracking", self.band, self.control["inj"],
+                                               RELEASE + hold + INJ_TRACK, PROBES, ref_delay=delay,
+                                               inj_at=RELEASE - 1e-9, pump_at=RELEASE + hold, tracking=True,
+                                               behav=self.behav)
+            self.attempt("settle_inj", place)
+        if pull_in:
+            delay = injection_placement(self.pre["pre_inj"].tank(), RELEASE, self.lock_offset + self.pad_lag,
                                         OUT_PERIOD / 4, REF_PERIOD)
             jobs["pull_in"] = self.deck("pull-in from the midpoint, pump held", self.band, self.control["inj"],
                                         RELEASE + PULL_IN_STOP, FREE_PROBES, ref_delay=delay, inj_at=RELEASE - 1e-9,
                                         tracking=True, behav=self.behav)
-        return self.run(jobs)
+        self.waves.update(self.run(jobs))
 
     def acquisition(self, pre):
         """The acquisition settling deck, at 4 GHz or in phase, its reference placed from the preroll."""
@@ -353,16 +418,24 @@ class Bench:
         """The behavioural tank's frequency between the sampler's strobes and the strobe window, from
         free-running settling runs at two controls, for the acquisition in phase."""
         phases, kicks, between, rises, falls, swings = [], [], {}, [], [], []
+        supply_phases, supply_kicks, supply = [], [], []
         for wave in runs:
             up, down = wave.edges("v(xdut.trk)"), wave.edges("v(xdut.trk)", rising=False)
             down = down[down > SKIP]
             high = edge_delay(up, down, REF_PERIOD)
+            late = wave.edges("v(xdut.refc)", rising=False) + KICK_DELAY
+            late = late[late > SKIP]
             tank = wave.tank()
-            at, steps, freq = strobe_kicks(tank[tank > SKIP], down, FNOM, high + SAMPLER_MARGIN, SAMPLER_MARGIN)
+            found, freq = event_kicks(tank[tank > SKIP], [(down, high + SAMPLER_MARGIN, SAMPLER_MARGIN),
+                                                          (late, KICK_WIDTH / 2, KICK_WIDTH / 2)], FNOM)
+            (at, steps), (late_at, late_steps) = found
             # the control is not held exactly with the pump off, so its mean over the fit is taken
             between[mean_over(wave.time, wave.control(), down[0], down[-1])] = freq
             phases.append(at)
             kicks.append(steps)
+            supply_phases.append(late_at)
+            supply_kicks.append(late_steps)
+            supply.append(late)
             rises.append(up[up > SKIP])
             falls.append(down)
             swings.append(wave.swing(SKIP))
@@ -385,6 +458,16 @@ class Bench:
         self.figures["settle_sampler_kick_ps"] = mean * OUT_PERIOD * 1e12
         self.figures["settle_sampler_pull_ps"] = float(np.max(np.abs(swing))) * OUT_PERIOD * 1e12
         self.figures["settle_sampler_strobes"] = int(sum(len(value) for value in kicks))
+
+        # the supply's kick after the reference's falling edge, which walks through every tank phase here
+        # but sits at one in lock
+        self.kick = pull_fit(np.concatenate(supply_phases), np.concatenate(supply_kicks))
+        self.kick_centre = cycle_time(np.concatenate(supply))
+        swing = self.kick[1] * np.cos(grid) + self.kick[2] * np.sin(grid) + self.kick[3] * np.cos(2 * grid) \
+            + self.kick[4] * np.sin(2 * grid)
+        self.figures["settle_supply_kick_ps"] = self.kick[0] * OUT_PERIOD * 1e12
+        self.figures["settle_supply_pull_ps"] = float(np.max(np.abs(swing))) * OUT_PERIOD * 1e12
+        self.figures["settle_supply_kick_centre_ns"] = self.kick_centre * 1e9
         self.figures["settle_tank_to_out_ps"] = self.tank_to_out * 1e12
         self.figures["settle_phase_shift_mhz"] = (moved[0] + slope * (self.control["acq"] - lower)) / 1e6
 
@@ -394,6 +477,8 @@ class Bench:
                 "amp": self.amplitude, "cdiff": 1 / (COIL * (2 * math.pi * FNOM) ** 2),
                 "tgate": float(np.mod(self.window[0] + self.window[1] / 2 + delay, REF_PERIOD)),
                 "wgate": self.window[1], "tfb": self.phase_delay,
+                "tkick": float(np.mod(self.kick_centre + delay, REF_PERIOD)), "wkick": KICK_WIDTH,
+                **dict(zip(("km", "kc1", "ks1", "kc2", "ks2"), self.kick)),
                 "tedge": BEHAV_START["tedge"], "vct": self.real["middle"]}
 
     def check_phase(self, wave):
@@ -414,11 +499,6 @@ class Bench:
             raise BenchError("no pull-in from the midpoint within the run")
         self.figures["pull_in_cycles"] = math.ceil(self.figures["pull_in_ns"] / (REF_PERIOD * 1e9))
 
-    def judge_settle(self, waves):
-        results = self.judge_acquisition(waves["settle_acq"])
-        results["settle_inj"] = self.judge_injection(waves["settle_inj"])
-        return results
-
     def judge_acquisition(self, wave):
         ref = wave.edges("v(ref)")
         ref = ref[ref > RELEASE]
@@ -434,13 +514,13 @@ class Bench:
                                            for edge in feedback[-10:]]))
         control = wave.control()
         # the deck in phase steps unevenly, and the control carries a ripple each reference cycle
-        self.settled = {"acq": mean_over(wave.time, control, wave.time[-1] - 40e-9, wave.time[-1]) if self.in_phase
-                        else float(np.mean(control[wave.time > wave.time[-1] - 40e-9]))}
+        self.settled["acq"] = (mean_over(wave.time, control, wave.time[-1] - 40e-9, wave.time[-1]) if self.in_phase
+                               else float(np.mean(control[wave.time > wave.time[-1] - 40e-9])))
         self.record("settle_acq", lock, control[wave.time > RELEASE])
         self.figures["settle_acq_pfd_offset_ps"] = self.pfd_offset * 1e12
         self.figures["settle_acq_control_mv"] = self.settled["acq"] * 1e3
         self.traces["settling, acquisition"] = (wave.time, control)
-        return {"settle_acq": lock.locked}
+        return lock.locked
 
     def judge_injection(self, wave):
         hold = HOLD_CYCLES * REF_PERIOD
@@ -485,11 +565,12 @@ class Bench:
         self.figures[f"{name}_control_end_mv"] = control[-1] * 1e3
 
     # ten reference cycles on the whole deck, started in lock
-    def deck_runs(self):
+    def deck_jobs(self):
         acq_control = self.settled["acq"]
         inj_control = self.settled["inj"]
         if abs(frequency_at(self.points, inj_control) - TARGET) < DECK_DETUNE / 2:
             inj_control = control_for(self.points, TARGET + DECK_DETUNE)
+        self.deck_controls = (acq_control, inj_control)
         free = self.run({"deck_free": self.deck("free running at the settled control", self.band, acq_control,
                                                 DECK_RELEASE, FREE_PROBES)})["deck_free"]
         pad, refc, feedback = free.edges("v(ref)"), free.edges("v(xdut.refc)"), free.edges("v(xdut.fb_i)")
@@ -520,69 +601,66 @@ class Bench:
         # cycles, so a twin with the pump held is taken off
         jobs["deck_inj_held"] = self.deck("ten cycles, injection, pump held", self.band, inj_control, end, PROBES,
                                           ref_delay=delay, inj_at=DECK_RELEASE - 1e-9, tracking=True)
-        waves = self.run(jobs)
-        self.deck_waves, self.deck_controls = waves, (acq_control, inj_control)
+        self.waves.update(self.run(jobs))
 
-        results = {}
+    def judge_deck_acquisition(self):
         first = DECK_RELEASE + DECK_PREROLL * REF_PERIOD
         last = first + DECK_CYCLES * REF_PERIOD
-        wave = waves["deck_acq"]
-        ref = wave.edges("v(ref)")
-        out = wave.output()
-        counts = counts_per_cycle(ref, out, first, DECK_CYCLES)
-        refc, feedback = wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)")
-        edge = feedback[feedback > DECK_RELEASE][0]
-        placed = wrap(edge - refc[np.argmin(np.abs(refc - edge))], REF_PERIOD) - self.pfd_offset
-        self.acq_placed = placed
-        twin = waves["deck_acq_zero"]
+        wave, twin = self.waves["deck_acq"], self.waves["deck_acq_zero"]
+        counts = counts_per_cycle(wave.edges("v(ref)"), wave.output(), first, DECK_CYCLES)
+        twin_counts = counts_per_cycle(twin.edges("v(ref)"), twin.output(), first, DECK_CYCLES)
+        placed = {}
+        for name, run in (("placed", wave), ("twin_placed", twin)):
+            refc, feedback = run.edges("v(xdut.refc)"), run.edges("v(xdut.fb_i)")
+            edge = feedback[feedback > DECK_RELEASE][0]
+            placed[name] = wrap(edge - refc[np.argmin(np.abs(refc - edge))], REF_PERIOD) - self.pfd_offset
         movement = slope(wave.time, wave.control(), first, last) - slope(twin.time, twin.control(), first, last)
         balance = (pulse_balance(wave.time, wave.data["v(xdut.up)"], wave.data["v(xdut.dn)"], self.vdd / 2, first, last)
                    - pulse_balance(twin.time, twin.data["v(xdut.up)"], twin.data["v(xdut.dn)"], self.vdd / 2,
                                    first, last))
-        twin_counts = counts_per_cycle(twin.edges("v(ref)"),
-                                       twin.output(),
-                                       first, DECK_CYCLES)
-        counts = np.concatenate([counts, twin_counts])
         # the divider ahead of its settled offset means the oscillator leads, so the control must fall
-        sign = right_sign(-placed, movement) and right_sign(-placed, balance)
-        self.figures["deck_acq_count_min"] = int(counts.min())
-        self.figures["deck_acq_count_max"] = int(counts.max())
-        self.figures["deck_acq_placed_error_ps"] = placed * 1e12
+        sign = right_sign(-placed["placed"], movement) and right_sign(-placed["placed"], balance)
+        self.figures["deck_acq_count_min"] = int(min(counts.min(), twin_counts.min()))
+        self.figures["deck_acq_count_max"] = int(max(counts.max(), twin_counts.max()))
+        self.figures["deck_acq_twin_count_min"] = int(twin_counts.min())
+        self.figures["deck_acq_twin_count_max"] = int(twin_counts.max())
+        self.figures["deck_acq_placed_error_ps"] = placed["placed"] * 1e12
+        self.figures["deck_acq_twin_placed_error_ps"] = placed["twin_placed"] * 1e12
         self.figures["deck_acq_up_minus_down_ps"] = balance * REF_PERIOD * 1e12
         self.figures["deck_acq_control_mv_per_us"] = movement * 1e-3
         self.figures["deck_acq_sign_ok"] = int(sign)
         self.traces["deck, acquisition"] = (wave.time, wave.control())
-        results["deck_acq"] = bool(np.all(counts == 16) and sign)
+        return bool(np.all(counts == 16) and np.all(twin_counts == 16) and sign)
 
-        detune = (frequency_at(self.points, inj_control) - TARGET) / 1e6
+    def judge_deck_injection(self, state):
+        first = DECK_RELEASE + DECK_PREROLL * REF_PERIOD
+        last = first + DECK_CYCLES * REF_PERIOD
+        detune = (frequency_at(self.points, self.deck_controls[1]) - TARGET) / 1e6
         self.figures["deck_inj_detune_mhz"] = detune
-        twin = waves["deck_inj_held"]
+        twin = self.waves["deck_inj_held"]
         held_slope = slope(twin.time, twin.control(), first, last)
         self.figures["deck_inj_held_control_mv_per_us"] = held_slope * 1e-3
-        held = {}
-        for state in ("rising", "falling"):
-            wave = waves[f"deck_inj_{state}"]
-            ref = wave.edges("v(ref)")
-            out = wave.output()
-            counts = counts_per_cycle(ref, out, first, DECK_CYCLES)
-            inside = ref[(ref > DECK_RELEASE) & (ref < wave.time[-1] - self.inj_lock - OUT_PERIOD)]
-            errors = tank_errors(inside, wave.tank(), wave.tank(False), self.inj_lock, OUT_PERIOD)
-            movement = slope(wave.time, wave.control(), first, last) - held_slope
-            window = (wave.time >= first) & (wave.time <= last)
-            held[state] = float(np.mean(wave.data["v(xdut.vs_p)"][window] - wave.data["v(xdut.vs_n)"][window]))
-            sign = right_sign(detune, movement)
-            name = f"deck_inj_{state}"
-            self.figures[f"{name}_count_min"] = int(counts.min())
-            self.figures[f"{name}_count_max"] = int(counts.max())
-            self.figures[f"{name}_start_error_ps"] = errors[0] * 1e12
-            self.figures[f"{name}_end_error_ps"] = errors[-1] * 1e12
-            self.figures[f"{name}_held_mv"] = held[state] * 1e3
-            self.figures[f"{name}_control_mv_per_us"] = movement * 1e-3
-            self.figures[f"{name}_sign_ok"] = int(sign)
-            self.traces[f"deck, injection, {state} crossing"] = (wave.time, wave.control())
-            results[name] = bool(np.all(counts == 16) and sign)
-        self.figures["deck_inj_held_chopped"] = int(np.sign(held["rising"]) == np.sign(held["falling"]) != 0)
-        return results
+        wave = self.waves[f"deck_inj_{state}"]
+        ref = wave.edges("v(ref)")
+        counts = counts_per_cycle(ref, wave.output(), first, DECK_CYCLES)
+        inside = ref[(ref > DECK_RELEASE) & (ref < wave.time[-1] - self.inj_lock - OUT_PERIOD)]
+        errors = tank_errors(inside, wave.tank(), wave.tank(False), self.inj_lock, OUT_PERIOD)
+        movement = slope(wave.time, wave.control(), first, last) - held_slope
+        window = (wave.time >= first) & (wave.time <= last)
+        self.held[state] = float(np.mean(wave.data["v(xdut.vs_p)"][window] - wave.data["v(xdut.vs_n)"][window]))
+        sign = right_sign(detune, movement)
+        name = f"deck_inj_{state}"
+        self.figures[f"{name}_count_min"] = int(counts.min())
+        self.figures[f"{name}_count_max"] = int(counts.max())
+        self.figures[f"{name}_start_error_ps"] = errors[0] * 1e12
+        self.figures[f"{name}_end_error_ps"] = errors[-1] * 1e12
+        self.figures[f"{name}_held_mv"] = self.held[state] * 1e3
+        self.figures[f"{name}_control_mv_per_us"] = movement * 1e-3
+        self.figures[f"{name}_sign_ok"] = int(sign)
+        self.traces[f"deck, injection, {state} crossing"] = (wave.time, wave.control())
+        if len(self.held) == 2:
+            self.figures["deck_inj_held_chopped"] = int(np.sign(self.held["rising"]) == np.sign(self.held["falling"]) != 0)
+        return bool(np.all(counts == 16) and sign)
 
     # the loop model from the starts of the deck runs
     def agreement(self):
@@ -619,7 +697,7 @@ class Bench:
         acq_control, inj_control = self.deck_controls
         # the model starts from each run's own filter state and divider phase, half a cycle before the
         # first reference edge after the enable; the twin's divider does not sit exactly at its offset
-        step, twin = self.deck_waves["deck_acq"], self.deck_waves["deck_acq_zero"]
+        step, twin = self.waves["deck_acq"], self.waves["deck_acq_zero"]
         refc = step.edges("v(xdut.refc)")
         refc = refc[refc > DECK_RELEASE][:DECK_PREROLL + DECK_CYCLES]
         at = np.concatenate([[refc[0] - REF_PERIOD / 2], refc + REF_PERIOD / 2])
@@ -642,7 +720,7 @@ class Bench:
 
         # injection: the correction of each pulse
         for name, tracking in (("rising", True), ("falling", True), ("held", False)):
-            wave = self.deck_waves[f"deck_inj_{name}"]
+            wave = self.waves[f"deck_inj_{name}"]
             trk = wave.edges("v(xdut.trk)", rising=False)
             centres = trk[(trk > DECK_RELEASE) & (trk < wave.time[-1] - REF_PERIOD / 2)] - strobe_lag
             centres = centres[:DECK_PREROLL + DECK_CYCLES + 1]
@@ -687,6 +765,67 @@ def plot(traces, path, corner):
     figure.savefig(path, dpi=80)
 
 
+def parts(bench, options):
+    """Every part of the bench. A part that fails, by its verdict or by a run that gave nothing to
+    judge, fails alone, and the parts after it still run from the presets where they lack its
+    figures."""
+    bench.choose_band()
+    bench.free_running()
+    bench.fit()
+    if options.fit_only:
+        raise Stopped("stopped after the fit, as asked; no lock is judged")
+    bench.prerolls()
+
+    # figures that later parts take from earlier ones, at their presets until those give them
+    bench.settled = dict(bench.control)
+    bench.pfd_offset = 0.0
+    bench.lock_offset = bench.lock_real
+    if options.acq_only:
+        bench.attempt("settle_acq", bench.settle_beta, False)
+        bench.settle_jobs(injection=False)
+        bench.judged("settle_acq", lambda: bench.judge_acquisition(bench.waves["settle_acq"]))
+        raise Stopped("stopped after the acquisition settling run, as asked; lock is not judged")
+    bench.judged("settle_beta", bench.settle_beta)
+    if options.beta_only:
+        raise Stopped("stopped after the beta runs, as asked; no lock is judged")
+
+    bench.inj_lock = bench.lock_offset
+    pull_in = options.pull_in or options.pull_in_only
+    bench.settle_jobs(acquisition=not options.pull_in_only, injection=not options.pull_in_only, pull_in=pull_in)
+    if pull_in:
+        bench.attempt("pull_in", lambda: bench.measure_pull_in(bench.waves["pull_in"]))
+        if options.pull_in_only:
+            raise Stopped("stopped after the pull-in run, as asked; no lock is judged")
+    bench.judged("settle_acq", lambda: bench.judge_acquisition(bench.waves["settle_acq"]))
+    bench.judged("settle_inj", lambda: bench.judge_injection(bench.waves["settle_inj"]))
+    for part in ("settle_acq", "settle_inj"):
+        if part in bench.failures:
+            bench.figures[f"deck_from_preset_{part}"] = 1
+
+    bench.attempt("deck", bench.deck_jobs)
+    bench.held = {}
+    bench.judged("deck_acq", bench.judge_deck_acquisition)
+    for state in ("rising", "falling"):
+        bench.judged(f"deck_inj_{state}", bench.judge_deck_injection, state)
+
+
+class Stopped(Exception):
+    pass
+
+
+# the ngspice runs of each part; the band, free-running, fit and preroll runs serve every part
+PART_RUNS = {
+    "settle_beta": ("beta_deck", "beta_settle"),
+    "settle_acq": ("sampler_below", "sampler_above", "phase_pre", "settle_acq"),
+    "settle_inj": ("settle_inj",),
+    "deck_acq": ("deck_acq", "deck_acq_zero"),
+    "deck_inj_rising": ("deck_inj_rising",),
+    "deck_inj_falling": ("deck_inj_falling",),
+    "deck_inj_held": ("deck_inj_held",),
+    "agree": ("agree_blocks",),
+}
+
+
 def main():
     parser = argparse.ArgumentParser(description="signoff runs it with no arguments; the options serve design work")
     parser.add_argument("--corner", help="a plain run at this corner, outside signoff")
@@ -696,8 +835,8 @@ def main():
     parser.add_argument("--fit-only", action="store_true", help="stop after the behavioural fit; judges nothing")
     parser.add_argument("--beta-only", action="store_true", help="stop after both beta runs; judges nothing")
     parser.add_argument("--pull-in-only", action="store_true", help="measure the pull-in time and stop; judges nothing")
-    parser.add_argument("--acq-phase", action="store_true",
-                        help="run the settling acquisition on the oscillator and divider in phase")
+    parser.add_argument("--acq-4ghz", action="store_true",
+                        help="run the settling acquisition on the behavioural tank at 4 GHz instead of in phase")
     parser.add_argument("--acq-only", action="store_true",
                         help="run the acquisition settling run alone after the fit; judges no lock")
     options = parser.parse_args()
@@ -712,36 +851,21 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
         vdd = float(os.environ["SIGNOFF_VDD"])
 
-    bench = Bench(folder, header_path, netlist, vdd, corner, options.width, options.acq_phase)
-    results = {}
-    failed = None
+    bench = Bench(folder, header_path, netlist, vdd, corner, options.width, not options.acq_4ghz)
+    failed = stopped = None
     try:
-        bench.choose_band()
-        bench.free_running()
-        bench.fit()
-        if options.fit_only:
-            raise BenchError("stopped after the fit, as asked; no lock is judged")
-        waves = bench.settle(options.pull_in, options.beta_only, options.pull_in_only, options.acq_only)
-        if options.acq_only:
-            results.update(bench.judge_acquisition(waves["settle_acq"]))
-            raise BenchError("stopped after the acquisition settling run, as asked; lock is not judged")
-        if options.pull_in or options.pull_in_only:
-            bench.measure_pull_in(waves["pull_in"])
-        if options.pull_in_only:
-            raise BenchError("stopped after the pull-in run, as asked; no lock is judged")
-        results["settle_beta"] = bench.beta_ok
-        results.update(bench.judge_settle(waves))
-        results.update(bench.deck_runs())
-    except (DeckError, WaveError, LockError, PlacementError, InjectionError, FitError, TuningError, BenchError, KeyError,
-            IndexError) as error:
+        parts(bench, options)
+    except Stopped as stop:
+        stopped = str(stop)
+    except PART_ERRORS as error:
         failed = f"{type(error).__name__}: {error}"
-    # the comparison with the model comes last, so that it changes no other figure or verdict
-    if not failed:
+    # the comparison with the model comes last, so that it changes no other figure or verdict; when it
+    # can't run, lock.agree_pct is not printed and its row fails
+    if not (failed or stopped):
         try:
             bench.agreement()
-        except DeckError as error:
-            failed = f"{type(error).__name__}: {error}"
-        except (AgreementError, InjectionError, PlacementError, FitError, ValueError, IndexError, KeyError) as error:
+        except (AgreementError, InjectionError, PlacementError, FitError, ValueError, IndexError, KeyError,
+                DeckError, BenchError) as error:
             print(f"lock bench: no comparison with the model: {type(error).__name__}: {error}", file=sys.stderr)
 
     for name, value in bench.figures.items():
@@ -754,15 +878,29 @@ def main():
     for name, seconds in bench.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
         total += seconds
+    for part, runs in PART_RUNS.items():
+        if any(run in bench.cpu for run in runs):
+            print(f"cpu_part_{part}_s = {sum(bench.cpu.get(run, 0.0) for run in runs):.1f}")
     print(f"cpu_total_s = {total:.1f}")
     if bench.traces:
         plot(bench.traces, folder / "lock.png", corner)
+    for part, reason in bench.failures.items():
+        print(f"lock bench: {part}: {reason}", file=sys.stderr)
     if failed:
         print(f"lock bench: {failed}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name}_ok = {int(value)}")
-    print(f"locked = {int(all(results.values()) and set(results) == PARTS)}")
+    if stopped:
+        print(f"lock bench: {stopped}", file=sys.stderr)
+        for name, value in bench.results.items():
+            print(f"{name}_ok = {int(value)}")
+        return 1
+    for part in PARTS:
+        print(f"{part}_ok = {int(bench.results.get(part, False))}")
+    passed = [part for part in PARTS if bench.results.get(part)]
+    print(f"parts_passed = {len(passed)}")
+    print(f"lock bench: passed {', '.join(passed) or 'none'}; failed "
+          f"{', '.join(part for part in PARTS if part not in passed) or 'none'}", file=sys.stderr)
+    print(f"locked = {int(len(passed) == len(PARTS))}")
     return 0
 
 

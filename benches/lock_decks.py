@@ -173,12 +173,13 @@ def op_failed(log):
     return "Transient op failed" in log or "operating point failed" in log.lower()
 
 
-def run_all(jobs, folder, width=2, ways=None):
+def run_all(jobs, folder, width=2, ways=None, failures=None):
     """Run the decks, at most width at once, one ngspice thread each. Each job is a list of decks,
     one for each way of starting; the next is run only when the operating point of the last failed.
 
     Returns the CPU seconds of each job, all its tries together, and records in ways the start
-    that ran; a failed run raises DeckError after all have ended.
+    that ran. A failed run raises DeckError after all have ended, or with failures given is
+    entered there by name and the others are returned.
     """
     waiting = [(name, decks, 0) for name, decks in jobs.items()]
     running, cpu, failed = {}, {}, []
@@ -203,6 +204,8 @@ def run_all(jobs, folder, width=2, ways=None):
         if (process.returncode != 0 or "simulation(s) aborted" in log or "Timestep too small" in log
                 or op_failed(log) or not (folder / name / "wave.txt").exists()):
             failed.append(f"{name} (exit {process.returncode}, see {folder / name / 'ngspice.log'})")
-    if failed:
+            if failures is not None:
+                failures[name] = failed[-1]
+    if failed and failures is None:
         raise DeckError("ngspice failed: " + ", ".join(failed))
     return cpu

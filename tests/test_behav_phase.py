@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.behav import FitError, phase_crossings, pull_fit, strobe_kicks  # noqa: E402
+from risinj.behav import FitError, event_kicks, phase_crossings, pull_fit, strobe_kicks  # noqa: E402
 
 FNOM = 4e9
 
@@ -15,13 +15,20 @@ def kick(phase):
     return -0.0148 + 0.004 * np.cos(2 * np.pi * phase) - 0.002 * np.sin(4 * np.pi * phase)
 
 
-def kicked_tank(freq, strobes, law, stop=80e-9, start_phase=0.3):
-    """Rising crossings of a tank at freq whose phase steps by law(phase at the strobe) at each strobe."""
+def supply(phase):
+    return 0.0012 * np.sin(2 * np.pi * phase) + 0.0005 * np.cos(4 * np.pi * phase)
+
+
+def kicked_tank(freq, strobes, law, stop=80e-9, start_phase=0.3, events=()):
+    """Rising crossings of a tank at freq whose phase steps by law(phase at the strobe) at each strobe,
+    and by each other law at its own events."""
     time = np.arange(0.0, stop, 0.5e-12)
     theta = start_phase + freq * time
-    for strobe in strobes:
+    kicks = sorted([(strobe, law) for strobe in strobes] + [(at, rule) for times, rule in events for at in times],
+                   key=lambda pair: pair[0])
+    for strobe, rule in kicks:
         at = np.interp(strobe, time, theta)
-        theta[time >= strobe] += law(np.mod(at, 1.0))
+        theta[time >= strobe] += rule(np.mod(at, 1.0))
     whole = np.arange(np.ceil(theta[0]), np.floor(theta[-1]) + 1)
     return np.interp(whole, theta, time)
 
@@ -86,3 +93,45 @@ def test_phase_crossings_garbled():
         phase_crossings(time, -FNOM * time * 2, FNOM)
     with pytest.raises(FitError):
         phase_crossings(time, np.zeros(5), FNOM)
+
+
+def test_two_kinds_of_kick_told_apart():
+    strobes = 0.6e-9 + 4e-9 * np.arange(19)
+    falls = 2.7e-9 + 4e-9 * np.arange(19)
+    tank = kicked_tank(FNOM - 15.6e6, strobes, kick, events=[(falls, supply)])
+    found, freq = event_kicks(tank, [(strobes, 150e-12, 20e-12), (falls, 350e-12, 350e-12)], FNOM)
+    assert freq == pytest.approx(FNOM - 15.6e6, abs=1e3)
+    (at_strobe, strobe_steps), (at_fall, fall_steps) = found
+    assert len(strobe_steps) == len(fall_steps) == 19
+    assert np.max(np.abs(strobe_steps - kick(at_strobe))) < 1e-6
+    assert np.max(np.abs(fall_steps - supply(at_fall))) < 1e-6
+    # the small kick is not folded into the frequency or the strobe's kick
+    assert pull_fit(at_fall, fall_steps) == pytest.approx((0.0, 0.0, 0.0012, 0.0005, 0.0), abs=1e-7)
+
+
+def test_kick_left_out_goes_into_the_line():
+    strobes = 0.6e-9 + 4e-9 * np.arange(19)
+    falls = 2.7e-9 + 4e-9 * np.arange(19)
+    tank = kicked_tank(FNOM, strobes, lambda p: 0 * p, events=[(falls, lambda p: 0.002 + 0 * p)])
+    _, _, freq = strobe_kicks(tank, strobes, FNOM, 150e-12, 20e-12)
+    # the strobes' steps take some of it, the line the rest
+    assert 0.25e6 < freq - FNOM < 1e6
+    found, freq = event_kicks(tank, [(strobes, 150e-12, 20e-12), (falls, 350e-12, 350e-12)], FNOM)
+    assert freq == pytest.approx(FNOM, abs=1e3)
+    assert found[1][1] == pytest.approx(np.full(19, 0.002), abs=1e-6)
+    assert found[0][1] == pytest.approx(np.zeros(19), abs=1e-6)
+
+
+def test_event_kicks_garbled():
+    strobes = 0.6e-9 + 4e-9 * np.arange(10)
+    falls = 2.7e-9 + 4e-9 * np.arange(10)
+    tank = kicked_tank(FNOM, strobes, kick, stop=42e-9)
+    with pytest.raises(FitError):
+        event_kicks(tank, [], FNOM)
+    with pytest.raises(FitError):
+        event_kicks(tank, [(strobes, 150e-12, 20e-12), (falls[::-1], 350e-12, 350e-12)], FNOM)
+    # windows that leave no crossing between a strobe and the next fall
+    with pytest.raises(FitError):
+        event_kicks(tank, [(strobes, 150e-12, 20e-12), (falls, 2.2e-9, 350e-12)], FNOM)
+    with pytest.raises(FitError):
+        event_kicks(tank, [(strobes, 150e-12, 20e-12), (falls, -1e-12, 350e-12)], FNOM)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.injection import InjectionError, beta, between_rates, cycle_errors, next_point, spur_at_offsets, tracking_run  # noqa: E402
+from risinj.injection import InjectionError, beta, step_beta, between_rates, cycle_errors, next_point, spur_at_offsets, tracking_run  # noqa: E402
 
 REF = 4e-9
 F0 = 4e9
@@ -154,3 +154,54 @@ def test_tracking_run_fails_without_feedback():
         tracking_run([9e-12, 3e-12], [-0.1, float("nan")], [0, 0])
     with pytest.raises(InjectionError):
         tracking_run([9e-12, 3e-12], [-0.1, 0.0], [0])
+
+
+def stepped_run(known, drift=0.0, start=-12e-12, step=20e-12, first=12, cycles=5, count=24, lock=2e-12):
+    """Errors of a lock with ratio 1 - known a cycle, its lock point moving by drift a cycle, the
+    reference stepped late by step at cycle first and back cycles later."""
+    errors, deviation = [], start - lock
+    for cycle in range(count):
+        if cycle == first:
+            deviation -= step
+        if cycle == first + cycles:
+            deviation += step
+        errors.append(lock + drift * (cycle - first) + deviation)
+        deviation *= 1 - known
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("known", [0.2, 0.27, 0.4])
+def test_step_beta_known(known):
+    found, residual = step_beta(stepped_run(known), 12, 5, 20e-12)
+    assert found == pytest.approx(known, abs=1e-4)
+    assert residual < 1e-15
+
+
+@pytest.mark.parametrize("drift", [-0.5e-12, 0.5e-12])
+def test_step_beta_carries_a_drift(drift):
+    errors = stepped_run(0.27, drift=drift)
+    found, _ = step_beta(errors, 12, 5, 20e-12)
+    assert found == pytest.approx(0.27, abs=1e-4)
+    # the two steps read on their own disagree by far more, in the order of the drift's sign
+    settled = float(np.mean(errors[9:12]))
+    up, down = beta(errors[12:17], settled), beta(errors[17:22], settled)
+    assert abs(up - down) > 0.05
+    assert (up < down) == (drift < 0)
+
+
+def test_step_beta_sign_of_the_step():
+    # a run stepped early read as stepped late fits no decay
+    with pytest.raises(InjectionError):
+        step_beta(stepped_run(0.27, step=-20e-12), 12, 5, 20e-12)
+
+
+def test_step_beta_garbled():
+    errors = stepped_run(0.27)
+    with pytest.raises(InjectionError):
+        step_beta(errors[:15], 12, 5, 20e-12)
+    with pytest.raises(InjectionError):
+        step_beta(np.where(np.arange(24) == 14, np.nan, errors), 12, 5, 20e-12)
+    with pytest.raises(InjectionError):
+        step_beta(errors, 12, 5, 0.0)
+    with pytest.raises(InjectionError):
+        step_beta("garbled", 12, 5, 20e-12)

@@ -12,6 +12,8 @@
 *   fnom         frequency the phase is taken against, 16 reference periods
 *   amp cdiff    tank amplitude (differential peak) and differential capacitance
 *   tgate wgate  centre of the window around each strobe in the reference cycle, and its width
+*   tkick wkick  centre and width of the supply's kick after the reference's falling edge
+*   km kc1 ks1 kc2 ks2  that kick in cycles against the tank phase at its centre, a mean and two harmonics
 *   tfb tedge    tank crossing to fb_i delay less the edge's own, and the edge
 *   vct          tank common mode
 
@@ -98,10 +100,16 @@ cofp off_vs_p vss 20f
 cofn off_vs_n vss 20f
 cofpol off_pol vss 5f
 
+* the supply's kick, spread over its window; the tank nodes carry no sine there, so the
+* supply has no path to the phase but this one
+.func kwindow(t) {(1+tanh((cos(6.283185307*(t-tkick)*fnom/16)-cos(3.141592654*wkick*fnom/16))/0.01))/2}
+.func kick(p) {km+kc1*cos(6.283185307*p)+ks1*sin(6.283185307*p)+kc2*cos(12.56637061*p)+ks2*sin(12.56637061*p)}
+
 * phase against fnom; the leak only gives the operating point a path
 .func freq(x) {fp0+fp1*x+fp2*x*x}
 bphi vss phi i = time > 0 ? 1n*(freq(v(vtune_p,vtune_n))-fnom-(i(vsmp_p)-i(vsmp_n)-i(vofp)+i(vofn))
-+ *cos(6.283185307*(fnom*time+v(phi)))/(12.56637061*cdiff*amp)) : 0
++ *cos(6.283185307*(fnom*time+v(phi)))/(12.56637061*cdiff*amp)
++ +kwindow(time)/wkick*kick(fnom*tkick+v(phi))) : 0
 cphi phi vss 1n
 rphi phi vss 1e15
 

@@ -100,30 +100,51 @@ def strobe_kicks(tank, strobes, fnom, before, after):
     [0, 1)), each step (cycles, positive when the tank moves ahead) and the frequency between
     strobes.
     """
+    [(at_strobe, steps)], freq = event_kicks(tank, [(strobes, before, after)], fnom)
+    return at_strobe, steps, freq
+
+
+def event_kicks(tank, groups, fnom):
+    """Phase kicks of a free-running tank at several kinds of event.
+
+    groups holds (times, before, after) for each kind. The tank's phase less fnom*time is one
+    line with a step at every event, fitted to the crossings outside every (time - before,
+    time + after). Returns, for each kind, the tank phase at its events (cycles, in [0, 1)) and
+    their steps (cycles, positive when the tank moves ahead), and the frequency between events.
+    """
     tank = _times(tank, "tank crossings", 8)
-    strobes = _times(strobes, "strobes", 3)
-    if not (fnom > 0 and before >= 0 and after >= 0):
-        raise FitError(f"fnom {fnom}, before {before}, after {after}")
-    strobes = strobes[(strobes > tank[0]) & (strobes < tank[-1])]
-    if len(strobes) < 2:
-        raise FitError(f"{len(strobes)} strobes inside the tank's crossings")
-    kept = np.ones(len(tank), dtype=bool)
-    for strobe in strobes:
-        kept &= ~((tank > strobe - before) & (tank < strobe + after))
-    # every interval between strobes needs crossings of its own, so that each step is seen
-    side = np.searchsorted(strobes, tank[kept])
-    if len(np.unique(side)) != len(strobes) + 1:
-        raise FitError("an interval between strobes has no tank crossing outside the windows")
+    if not (fnom > 0) or not groups:
+        raise FitError(f"fnom {fnom}, {len(groups)} kinds of event")
+    events, kinds, kept = [], [], np.ones(len(tank), dtype=bool)
+    for kind, (times, before, after) in enumerate(groups):
+        times = _times(times, "event times", 3)
+        if not (before >= 0 and after >= 0):
+            raise FitError(f"window before {before}, after {after}")
+        times = times[(times > tank[0]) & (times < tank[-1])]
+        if len(times) < 2:
+            raise FitError(f"{len(times)} events of kind {kind} inside the tank's crossings")
+        for time in times:
+            kept &= ~((tank > time - before) & (tank < time + after))
+        events.append(times)
+        kinds.append(np.full(len(times), kind))
+    events, kinds = np.concatenate(events), np.concatenate(kinds)
+    order = np.argsort(events, kind="stable")
+    events, kinds = events[order], kinds[order]
+    # every interval between events needs crossings of its own, so that each step is seen
+    side = np.searchsorted(events, tank[kept])
+    if len(np.unique(side)) != len(events) + 1:
+        raise FitError("an interval between events has no tank crossing outside the windows")
 
     phase = np.arange(len(tank))[kept] - fnom * tank[kept]
     columns = [np.ones(len(phase)), tank[kept] - tank[0]]
-    columns += [(tank[kept] > strobe).astype(float) for strobe in strobes]
+    columns += [(tank[kept] > event).astype(float) for event in events]
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), phase, rcond=None)
     offset, slope, steps = solution[0], solution[1], solution[2:]
-    # the phase just before each strobe, from the line and the steps before it
-    reached = offset + slope * (strobes - tank[0]) + np.concatenate([[0.0], np.cumsum(steps)[:-1]])
-    at_strobe = np.mod(reached + fnom * strobes, 1.0)
-    return at_strobe, steps, fnom + slope
+    # the phase just before each event, from the line and the steps before it
+    reached = offset + slope * (events - tank[0]) + np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    at_event = np.mod(reached + fnom * events, 1.0)
+    found = [(at_event[kinds == kind], steps[kinds == kind]) for kind in range(len(groups))]
+    return found, fnom + slope
 
 
 def pull_fit(phases, kicks):

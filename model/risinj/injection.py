@@ -64,6 +64,52 @@ def beta(errors, settled, count=5):
     return 1.0 - ratio
 
 
+def step_beta(errors, first_step, step_cycles, step):
+    """Share of a timing error that one injection removes, from a run with the reference stepped
+    late by step at cycle first_step and back step_cycles later.
+
+    The errors are fitted as a line (the lock point's slow drift), the decay of the start from
+    the first cycle and the decays after both steps, all with one ratio 1 - beta a cycle, so that
+    a drift of the lock point does not read as a difference between the two steps. Returns beta
+    and the rms residual of the fit.
+    """
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise InjectionError("errors are not numbers") from None
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise InjectionError("errors are not one row of finite numbers")
+    if not (first_step >= 3 and step_cycles >= 3 and len(errors) >= first_step + step_cycles + 3):
+        raise InjectionError(f"{len(errors)} errors for a step at cycle {first_step} lasting {step_cycles}")
+    if not (np.isfinite(step) and step != 0):
+        raise InjectionError(f"step {step}")
+    cycle = np.arange(len(errors), dtype=float)
+    back = first_step + step_cycles
+
+    def fit(ratio):
+        steps = (np.where(cycle >= first_step, -ratio ** np.clip(cycle - first_step, 0, None), 0.0)
+                 + np.where(cycle >= back, ratio ** np.clip(cycle - back, 0, None), 0.0))
+        basis = np.column_stack([np.ones(len(cycle)), cycle - first_step, ratio ** cycle])
+        target = errors - step * steps
+        solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
+        return float(np.sqrt(np.mean((basis @ solution - target) ** 2)))
+
+    ratios = np.linspace(0.02, 0.98, 97)
+    residuals = [fit(ratio) for ratio in ratios]
+    best = int(np.argmin(residuals))
+    if best in (0, len(ratios) - 1):
+        raise InjectionError(f"the decay after the steps has no ratio inside (0, 1) (best {ratios[best]:.2f})")
+    low, high = ratios[best - 1], ratios[best + 1]
+    for _ in range(40):
+        one, two = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if fit(one) < fit(two):
+            high = two
+        else:
+            low = one
+    ratio = (low + high) / 2
+    return 1.0 - ratio, fit(ratio)
+
+
 def crossings_of(held, values, target):
     """values interpolated wherever the held voltage, taken in the order of the points, passes target."""
     found = []
