@@ -59,7 +59,7 @@ ACQ_STOP = RELEASE + 1.2e-6
 INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 
-# with --acq-phase the settling acquisition runs in phase; its frequency comes from the settling deck
+# the settling acquisition runs in phase; its frequency comes from the settling deck
 # free running with the pump held, a sixteenth of a cycle a strobe above and below 4 GHz, so that
 # the strobes walk once through the tank's phase either way
 SAMPLER_BEAT = FNOM / 256
@@ -68,9 +68,10 @@ SAMPLER_MARGIN = 20e-12
 # the tank's sine reaches the sampler from this long before trk rises until this long after it falls
 SAMPLER_OPEN = 150e-12
 SAMPLER_CLOSE = 100e-12
-# the supply's kick after the reference's falling edge: centre after refc falls, and width
-KICK_DELAY = 0.65e-9
-KICK_WIDTH = 0.7e-9
+# the supply's kick after the reference's falling edge: centre after refc falls, and width. On the 4 GHz
+# settling deck in lock at tt the tank gains about 0.23 ps from refc's fall to 1 ns after it
+KICK_DELAY = 0.5e-9
+KICK_WIDTH = 1.1e-9
 # steps of 10 and 50 ps gave the same settling at tt (design note on the settling acquisition in phase)
 PHASE_STEP = 50e-12
 # pump hold after injection starts, the pull-in time from the midpoint between the lock states
@@ -713,6 +714,8 @@ class Bench:
             starts.append((placed, control, capacitor))
         self.figures["agree_acq_placed_ps"] = starts[0][0] * 1e12
         self.figures["agree_acq_twin_placed_ps"] = starts[1][0] * 1e12
+        # the comparison holds only while the divided edge stays on one side of the reference edge over
+        # these cycles; the check of that precondition belongs here, before the model is run
         model = acquisition_changes(params, self.band, acq_control, starts, len(refc), temperature)
         worst = {"acq": disagreement(model, deck)}
         self.figures["agree_acq_deck_mv"] = float(np.sum(deck)) * 1e3

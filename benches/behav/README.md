@@ -62,14 +62,16 @@ The fitted bandwidth is 84 kHz at ron 75 Ω (β 0.71) and 176 kHz at ron 200 Ω 
 
 ## The oscillator and divider in phase
 
-In acquisition only fb_i reaches the PFD, so with `--acq-phase` the settling acquisition of the lock bench runs on risinj_phase, where the oscillator and the divider are one block (osc_phase) and every other block is the same transistor cell as in risinj_settle. Its state is the tank's phase φ in cycles, taken against fnom = 16/T_ref = 4 GHz, so that the tank crosses zero rising where fnom·t + φ is whole:
+In acquisition only fb_i reaches the PFD, so the settling acquisition of the lock bench runs on risinj_phase (with `--acq-4ghz` on risinj_settle instead), where the oscillator and the divider are one block (osc_phase) and every other block is the same transistor cell as in risinj_settle. Its state is the tank's phase φ in cycles, taken against fnom = 16/T_ref = 4 GHz, so that the tank crosses zero rising where fnom·t + φ is whole:
 
-    dφ/dt = f(x) − fnom − (i_p − i_n)·cos 2π(fnom·t + φ) / (4π·C_d·A)
+    dφ/dt = f(x) − fnom − (i_p − i_n)·cos 2π(fnom·t + φ) / (4π·C_d·A) + w_k(t)·k(fnom·t_k + φ) / W_k
     fb_i rises where (fnom·(t − t_fb) + φ)/16 is whole
 
-Here x = vtune_p − vtune_n and f(x) is the deck's parabola through its three free-running points, moved by a line in x onto the frequency that the 4 GHz settling deck shows between the sampler's strobes. That frequency is measured in two runs of risinj_settle with the pump held, 15.6 MHz below and above 4 GHz, so that the strobes walk once through the tank's phase in each. The tank's phase is taken as one line with a step at every strobe, fitted to the crossings outside the strobe windows (model/risinj/behav.py, strobe_kicks).
+Here x = vtune_p − vtune_n and f(x) is the deck's parabola through its three free-running points, moved by a line in x onto the frequency that the 4 GHz settling deck shows between the sampler's strobes. That frequency, between the strobes and the supply's kicks below, is measured in two runs of risinj_settle with the pump held, 15.6 MHz below and above 4 GHz, so that the strobes walk once through the tank's phase in each. The tank's phase is taken as one line with a step at every strobe, fitted to the crossings outside the strobe windows (model/risinj/behav.py, strobe_kicks).
 
 The last term is the sampler's pull. The tank nodes carry the sine vct ± (A/2)·sin 2π(fnom·t + φ) inside a window around every strobe (from 150 ps before trk rises to 100 ps after it falls) and sit at vct between, so the time step is set by the reference. The transistor sampler and a copy of it held off (trk low) hang on those nodes, and the difference of their input currents i_p − i_n is the sampler's switching current with its static load taken off, since that load is already in f(x). The current moves the phase through the tank's impulse sensitivity: a differential charge q at tank phase θ moves the phase by q·cos 2πθ / (2π·2C_d·A) cycles, where C_d = 1/(L·(2π·fnom)²) is the differential capacitance of the 7.5 nH coil at 4 GHz and A is the settling deck's differential peak swing. Because the transistor sampler carries its own held voltages from strobe to strobe, the pull in lock differs from the pull in a beat as it does on the 4 GHz deck.
+
+The term in w_k is the supply's kick after the reference's falling edge. While that edge runs through ref_rx and pulse_gen, the supply drops and moves the 4 GHz tank through the supply dependence of the loads hung on it. The block's tank nodes carry no sine there, so the kick is applied as a phase step k(θ), a mean and two harmonics in the tank phase θ at the centre t_k of its window, spread evenly over the window w_k of width W_k (from refc's fall to 1.1 ns after it). k is fitted from the same two free-running runs: the tank's phase is then one line with a step at every strobe and another at every window, and the steps in the windows against the tank phase at their centres give k (model/risinj/behav.py, event_kicks). In those runs the window walks through every tank phase and the kick averages out, while in lock it sits at one phase, which is why it must be carried.
 
 t_fb is the settling deck's tank to fb_i delay, measured in its acquisition preroll, less the fb_i edge's own delay, which the preroll of the deck in phase measures and takes off. The lock rule is applied to output edges made from φ (the rising tank crossings plus the settling deck's tank to output delay, from the sampler runs).
 
