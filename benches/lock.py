@@ -347,6 +347,20 @@ class Bench:
                                                     SAMPLER_STOP, PROBES, behav=self.behav)
         self.pre = self.run(jobs)
         self.free_hz = {run: self.check_fit(self.pre[f"pre_{run}"], self.control[run], run) for run in ("acq", "inj")}
+
+        # the fit runs read the divider's delay at the first guess's frequency, 110 to 140 MHz from the deck's,
+        # where the divider's 1.1 ns wraps onto the output period 30 to 40 ps away from where it wraps at
+        # 4 GHz; the prerolls run within about 1 MHz of the deck, so the delay is set from them. The line
+        # of the divider is a pure delay, so the prerolls' fb_i edges move by the same amount.
+        measured = self.figures["settle_acq_tank_to_fb_ps"] * 1e-12
+        self.fb_shift = wrap(self.real["tank_to_fb"] - measured, OUT_PERIOD)
+        if self.behav["tdiv"] + self.fb_shift < 20e-12:
+            self.fb_shift += OUT_PERIOD
+        self.behav["tdiv"] += self.fb_shift
+        self.figures["settle_divider_shift_ps"] = self.fb_shift * 1e12
+        for run in ("acq", "inj"):
+            delay = self.figures[f"settle_{run}_tank_to_fb_ps"] * 1e-12 + self.fb_shift
+            self.figures[f"settle_{run}_tank_to_fb_ps"] = float(np.mod(delay, OUT_PERIOD)) * 1e12
         if self.in_phase:
             self.attempt("settle_acq", self.fit_phase, [self.pre[f"sampler_{side}"] for side in sampler.values()])
             # the phase block takes the settling deck's divider delay, so that it stands in for that deck
@@ -405,8 +419,9 @@ class Bench:
 
     def acquisition(self, pre):
         """The acquisition settling deck, at 4 GHz or in phase, its reference placed from the preroll."""
-        delay, _ = pfd_placement(pre.edges("v(ref)"), pre.edges("v(xdut.refc)"), pre.edges("v(xdut.fb_i)"),
-                                 RELEASE, ACQ_ERROR, REF_PERIOD)
+        feedback = pre.edges("v(xdut.fb_i)") + (0.0 if self.in_phase else self.fb_shift)
+        delay, _ = pfd_placement(pre.edges("v(ref)"), pre.edges("v(xdut.refc)"), feedback, RELEASE, ACQ_ERROR,
+                                 REF_PERIOD)
         delay = float(np.mod(delay - self.pad_lag, REF_PERIOD))
         if not self.in_phase:
             return self.deck("settling, acquisition", self.band, self.control["acq"], ACQ_STOP, PROBES,
