@@ -18,8 +18,7 @@ from lock_decks import CORNERS, REF_PERIOD, DeckError, header, loop_deck, run_al
 from risinj.agreement import (AgreementError, acquisition_changes, deck_corrections, deck_params,  # noqa: E402
                               disagreement, injection_corrections, lock_lag, samples)
 from risinj.detector import pulse_centres  # noqa: E402
-from risinj.injection import (InjectionError, beta as beta_of_step, between_rates, cycle_errors,  # noqa: E402
-                              step_beta)
+from risinj.injection import InjectionError, between_rates, cycle_errors, step_beta  # noqa: E402
 from risinj.netlist import netlist_text  # noqa: E402
 from risinj.behav import (COIL, FitError, event_kicks, phase_crossings, pull_fit, scaled,  # noqa: E402
                           shifted_delay, tank_fit)
@@ -266,8 +265,8 @@ class Bench:
                                 inj_at=BETA_RELEASE - 1e-9, behav=behav)}
 
     def beta(self, wave):
-        """Beta from the decay after each step, and the lock point (tank crossing after the pad edge)
-        from the cycles before the first step."""
+        """Beta from the decay after each step, the mean of the early and the late tank's, and the lock
+        point (tank crossing after the pad edge) from the cycles before the first step."""
         ref = wave.edges("v(ref)")
         half = float(np.median(np.diff(ref))) / 32
         centres = pulse_centres(wave.time, wave.data["v(xdut.inj_g)"], self.vdd / 2)
@@ -275,20 +274,12 @@ class Bench:
         if len(centres) < BETA_SETTLE + 2 * BETA_STEP_CYCLES:
             raise BenchError(f"{len(centres)} injection pulses in the beta run")
         errors = np.unwrap(cycle_errors(wave.time, wave.diff, centres, half), period=half)
-        settled = float(np.mean(errors[BETA_SETTLE - 3:BETA_SETTLE]))
-        # each step on its own, printed only
-        sides = []
-        for start in (BETA_SETTLE, BETA_SETTLE + BETA_STEP_CYCLES):
-            try:
-                sides.append(beta_of_step(errors[start:start + BETA_STEP_CYCLES], settled))
-            except InjectionError:
-                sides.append(float("nan"))
-        up, down = sides
         # the lock point still drifts after the settling cycles, by up to 0.5 ps a cycle on the whole deck,
-        # which the two steps read with opposite signs, so beta comes from one fit that carries the drift
-        found_beta, residual = step_beta(errors, BETA_SETTLE, BETA_STEP_CYCLES, BETA_STEP)
+        # which read alone the two steps take with opposite signs, so one fit carries the drift; each step's
+        # decay keeps its own ratio, since the real tank corrects an early tank more weakly than a late one
+        up, down, residual = step_beta(errors, BETA_SETTLE, BETA_STEP_CYCLES, BETA_STEP)
         found = tank_errors(ref[BETA_SETTLE - 3:BETA_SETTLE], wave.tank(), wave.tank(False), self.centre, OUT_PERIOD)
-        return found_beta, self.centre + float(np.mean(found)), (up, down, residual)
+        return 0.5 * (up + down), self.centre + float(np.mean(found)), (up, down, residual)
 
     def behav_params(self, target, cload, ineg, tdiv):
         return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "lcoil": COIL, "cload": cload,

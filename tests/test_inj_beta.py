@@ -156,32 +156,44 @@ def test_tracking_run_fails_without_feedback():
         tracking_run([9e-12, 3e-12], [-0.1, 0.0], [0])
 
 
-def stepped_run(known, drift=0.0, start=-12e-12, step=20e-12, first=12, cycles=5, count=24, lock=2e-12):
-    """Errors of a lock with ratio 1 - known a cycle, its lock point moving by drift a cycle, the
-    reference stepped late by step at cycle first and back cycles later."""
-    errors, deviation = [], start - lock
+def stepped_run(early, late=None, drift=0.0, start=-12e-12, step=20e-12, first=12, cycles=5, count=24, lock=2e-12,
+                pull_in=0.4):
+    """Errors of a lock whose lock point moves by drift a cycle, with the reference stepped late by step
+    at cycle first and back cycles later; an early tank decays by 1 - early a cycle, a late one by
+    1 - late, and the start by 1 - pull_in."""
+    late = early if late is None else late
+    errors, deviation, ratio = [], start - lock, 1 - pull_in
     for cycle in range(count):
         if cycle == first:
-            deviation -= step
+            deviation, ratio = deviation - step, 1 - early
         if cycle == first + cycles:
-            deviation += step
+            deviation, ratio = deviation + step, 1 - late
         errors.append(lock + drift * (cycle - first) + deviation)
-        deviation *= 1 - known
+        deviation *= ratio
     return np.array(errors)
 
 
 @pytest.mark.parametrize("known", [0.2, 0.27, 0.4])
 def test_step_beta_known(known):
-    found, residual = step_beta(stepped_run(known), 12, 5, 20e-12)
-    assert found == pytest.approx(known, abs=1e-4)
-    assert residual < 1e-15
+    early, late, residual = step_beta(stepped_run(known), 12, 5, 20e-12)
+    assert early == pytest.approx(known, abs=2e-3)
+    assert late == pytest.approx(known, abs=2e-3)
+    assert residual < 0.01e-12
+
+
+def test_step_beta_early_and_late_apart():
+    for early_known, late_known in ((0.2, 0.3), (0.3, 0.2)):
+        early, late, _ = step_beta(stepped_run(early_known, late_known), 12, 5, 20e-12)
+        assert early == pytest.approx(early_known, abs=3e-3)
+        assert late == pytest.approx(late_known, abs=3e-3)
 
 
 @pytest.mark.parametrize("drift", [-0.5e-12, 0.5e-12])
 def test_step_beta_carries_a_drift(drift):
     errors = stepped_run(0.27, drift=drift)
-    found, _ = step_beta(errors, 12, 5, 20e-12)
-    assert found == pytest.approx(0.27, abs=1e-4)
+    early, late, _ = step_beta(errors, 12, 5, 20e-12)
+    assert early == pytest.approx(0.27, abs=3e-3)
+    assert late == pytest.approx(0.27, abs=3e-3)
     # the two steps read on their own disagree by far more, in the order of the drift's sign
     settled = float(np.mean(errors[9:12]))
     up, down = beta(errors[12:17], settled), beta(errors[17:22], settled)

@@ -65,13 +65,14 @@ def beta(errors, settled, count=5):
 
 
 def step_beta(errors, first_step, step_cycles, step):
-    """Share of a timing error that one injection removes, from a run with the reference stepped
+    """Shares of a timing error that one injection removes, from a run with the reference stepped
     late by step at cycle first_step and back step_cycles later.
 
-    The errors are fitted as a line (the lock point's slow drift), the decay of the start from
-    the first cycle and the decays after both steps, all with one ratio 1 - beta a cycle, so that
-    a drift of the lock point does not read as a difference between the two steps. Returns beta
-    and the rms residual of the fit.
+    The errors are fitted as a line (the lock point's slow drift), the decay of the start from the
+    first cycle, the decay after the late step (tank early) and the decay after the step back (tank
+    late), each decay with a ratio of its own a cycle. A drift of the lock point then does not read
+    as a difference between the two steps. Returns beta of the early and of the late tank and the
+    rms residual of the fit.
     """
     try:
         errors = np.asarray(errors, dtype=float)
@@ -85,29 +86,36 @@ def step_beta(errors, first_step, step_cycles, step):
         raise InjectionError(f"step {step}")
     cycle = np.arange(len(errors), dtype=float)
     back = first_step + step_cycles
+    during = (cycle >= first_step) & (cycle < back)
 
-    def fit(ratio):
-        steps = (np.where(cycle >= first_step, -ratio ** np.clip(cycle - first_step, 0, None), 0.0)
-                 + np.where(cycle >= back, ratio ** np.clip(cycle - back, 0, None), 0.0))
-        basis = np.column_stack([np.ones(len(cycle)), cycle - first_step, ratio ** cycle])
+    def fit(ratios):
+        start, early, late = ratios
+        left = -early ** step_cycles + 1.0
+        steps = np.where(during, -early ** np.clip(cycle - first_step, 0, None), 0.0)
+        steps += np.where(cycle >= back, left * late ** np.clip(cycle - back, 0, None), 0.0)
+        basis = np.column_stack([np.ones(len(cycle)), cycle - first_step, start ** cycle])
         target = errors - step * steps
         solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
         return float(np.sqrt(np.mean((basis @ solution - target) ** 2)))
 
-    ratios = np.linspace(0.02, 0.98, 97)
-    residuals = [fit(ratio) for ratio in ratios]
-    best = int(np.argmin(residuals))
-    if best in (0, len(ratios) - 1):
-        raise InjectionError(f"the decay after the steps has no ratio inside (0, 1) (best {ratios[best]:.2f})")
-    low, high = ratios[best - 1], ratios[best + 1]
-    for _ in range(40):
-        one, two = low + (high - low) * 0.382, low + (high - low) * 0.618
-        if fit(one) < fit(two):
-            high = two
-        else:
-            low = one
-    ratio = (low + high) / 2
-    return 1.0 - ratio, fit(ratio)
+    # a coarse grid, then each ratio in turn by golden section
+    grid = np.linspace(0.05, 0.95, 19)
+    ratios = list(min(((a, b, c) for a in grid for b in grid for c in grid), key=fit))
+    for _ in range(8):
+        for index in range(3):
+            low, high = max(ratios[index] - 0.1, 0.01), min(ratios[index] + 0.1, 0.99)
+            for _ in range(30):
+                one, two = low + (high - low) * 0.382, low + (high - low) * 0.618
+                trial_one, trial_two = list(ratios), list(ratios)
+                trial_one[index], trial_two[index] = one, two
+                if fit(trial_one) < fit(trial_two):
+                    high = two
+                else:
+                    low = one
+            ratios[index] = (low + high) / 2
+    if not all(0.02 < ratio < 0.98 for ratio in ratios[1:]):
+        raise InjectionError(f"the decays after the steps have no ratio inside (0, 1) ({ratios[1]:.2f}, {ratios[2]:.2f})")
+    return 1.0 - ratios[1], 1.0 - ratios[2], fit(ratios)
 
 
 def crossings_of(held, values, target):
