@@ -431,7 +431,7 @@ class Bench:
             down = down[down > SKIP]
             high = edge_delay(up, down, REF_PERIOD)
             late = wave.edges("v(xdut.refc)", rising=False) + KICK_DELAY
-            late = late[late > SKIP]
+            late = late[(late > down[0]) & (late < down[-1])]
             tank = wave.tank()
             found, freq = event_kicks(tank[tank > SKIP], [(down, high + SAMPLER_MARGIN, SAMPLER_MARGIN),
                                                           (late, KICK_WIDTH / 2, KICK_WIDTH / 2)], FNOM)
