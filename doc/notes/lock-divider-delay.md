@@ -10,7 +10,7 @@ A plain run of 575794a (`python3 benches/lock.py --corner tt --folder build/run/
 
 Two things changed the run.
 
-The new varactor offsets moved band 5 of the whole deck to 3.978 GHz at zero control, with Kvco 126.9 MHz/V there and 125 MHz/V where the loop now settles (+153 mV). The loop used to settle at −139 mV. The sampler's pull on the tank, which gives the acquisition its slow tail (design note on the PLL's small-error gain), therefore acts at another control and another tank phase.
+The new varactor offsets moved the band nearest 4 GHz (band 4) of the whole deck to 3.978 GHz at zero control, with Kvco 126.9 MHz/V there and 125 MHz/V where the loop now settles (+153 mV). The loop used to settle at −139 mV. The sampler's pull on the tank, which gives the acquisition its slow tail (design note on the PLL's small-error gain), therefore acts at another control and another tank phase.
 
 The behavioural divider's delay was set wrongly, and by an amount that follows the tank. The fit runs measure the divider's ck_p to fb_i delay at the first guess's frequency, which is 110 to 140 MHz below the deck's (3.865 GHz at tt, 3.843 GHz at ss_hot). The divider's delay is about 1.1 ns, four to five output periods, and it is only known modulo one period, so moving that figure onto 4 GHz misses by four to five times the difference of the periods. On the runs above the settling deck's tank to fb_i delay was 29.0 ps at tt and 188.3 ps at ss_hot, against 0.6 ps and 150.4 ps on the whole deck (modulo the output period), 28 and 38 ps off. The delay between tank_buf's input and ck_p matched within 3 ps. The design note on the settling acquisition in phase put that difference down to tank_buf, which it is not. With fb_i 28 ps late against its tank, the settling deck locked its tank 28 ps away from where the whole deck sits against the strobe, so the sampler's pull that shaped its settling was not the whole deck's.
 
