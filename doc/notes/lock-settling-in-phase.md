@@ -61,3 +61,18 @@ Two more plain runs of the tt settling acquisition of the CI run on commit 9d9ca
 Settled times here are the lock rule of model/risinj/lock.py applied to the raw wave, which places the settling a little later than the bench's figure. The supply's drop while the reference's falling edge runs through the blocks moves the tank through the supply dependence of the loads hung on it, and that instant sits at one tank phase in lock, so it acts as a kick every cycle. In a beat the instant walks through every tank phase and the kick averages out, which is why the beats and the held runs agree with the block. The block has no path from the supply to its phase, so it misses this kick. At tt it accounts for 4.2 mV of the 7.0 mV between the 4 GHz deck and the block. The rest, the 15 mV at ss_hot and the wander of the block's timing error at tt were not traced.
 
 A block that follows the 4 GHz deck must therefore carry the supply's kick as a function of tank phase, fitted at the corner like the sampler's pull, or keep the tank at 4 GHz after refc's falling edge as well as around the strobe, which gives up about a third of the saving. Until the block keeps every verdict of the bench, the sign-off runs the 4 GHz acquisition. The sampler's track window, which the design note on the held voltage on the injected tank wants shortened, is the source of the pull that the block must reproduce, and a shorter window makes that pull smaller.
+
+## The supply's kick and the default
+
+The block now carries the supply's kick after refc's fall as a phase step against the tank phase, a mean and two harmonics, spread over a window from refc's fall to 1.1 ns after it (benches/behav/README.md). On the 4 GHz deck in lock at tt (the plain run of 575794a in the design note on the behavioural divider's delay, folded over its last 160 ns) the tank gains about 0.23 ps over that window, beyond its steady rise. The kick is fitted from the two sampler runs, with a step at every strobe and another at every window: at tt the mean is −0.03 ps and the harmonics reach 0.24 ps. The two runs give kicks of different shape (about 0.4 ps peak below 4 GHz and 0.1 ps above), so the fit is no better than about 0.2 ps at tt.
+
+The sign-off's lock bench now runs the acquisition in phase, and `--acq-4ghz` runs the 4 GHz deck. With the divider's delay set from the prerolls, both settling decks put the tank where the whole deck holds it, and at tt both swing with a period of about 1 µs and are not locked at 1.2 µs (design note on the behavioural divider's delay), as the whole deck is not. Every verdict of the bench at tt is that of the CI run on 575794a: β, the deck acquisition and the comparison with the model pass, and the settling acquisition, the settling injection and both deck injection runs fail (`python3 benches/lock.py --corner tt --folder build/run/new2 --width 1` on commit 1303f09).
+
+| run at tt (plain, one at a time, other work sharing the machine) | CPU s |
+|---|---|
+| 4 GHz acquisition (`--acq-4ghz --acq-only`, commit 1303f09) | 856 |
+| in phase: acquisition, sampler runs and preroll in phase | 197 + 108 + 11 |
+| whole bench in phase | 1517 |
+| whole bench with the 4 GHz acquisition (CI run on 575794a) | 2329 |
+
+How much of the block's agreement with the 4 GHz deck comes from the kick was not measured: no run of the block without it was made on these cells.
