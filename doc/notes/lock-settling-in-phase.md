@@ -2,7 +2,7 @@
 
 ## Design
 
-The settling acquisition of the lock bench runs the behavioural tank at 4 GHz for 1.2 µs and costs 800 to 840 CPU s a corner (`python3 benches/lock.py --corner C --acq-only` on commit 367b4f2, plain runs). Only fb_i reaches the PFD in acquisition, so the oscillator and the divider can be one block in phase (benches/behav/settle.spice, osc_phase, with its equations in benches/behav/README.md), with every other block the same transistor cell. The block's frequency against control is the deck's parabola moved onto the 4 GHz settling deck's frequency between the sampler's strobes, which two free-running settling runs with the pump held give at 15.6 MHz below and above 4 GHz. `python3 benches/lock.py --acq-phase` runs the lock bench with it. The sign-off's lock bench still runs the 4 GHz acquisition, because the block changes verdicts of the bench (below).
+The settling acquisition of the lock bench runs the behavioural tank at 4 GHz for 1.2 µs and costs 800 to 840 CPU s a corner (`python3 benches/lock.py --corner C --acq-only` on commit 367b4f2, plain runs). Only fb_i reaches the PFD in acquisition, so the oscillator and the divider can be one block in phase (benches/behav/settle.spice, osc_phase, with its equations in benches/behav/README.md), with every other block the same transistor cell. The block's frequency against control is the deck's parabola moved onto the 4 GHz settling deck's frequency between the sampler's strobes, which two free-running settling runs with the pump held give at 15.6 MHz below and above 4 GHz. The lock bench runs it by default, and `--acq-4ghz` runs the 4 GHz deck instead (last section). The sections between record the block as first made an option (`--acq-phase`), when it changed verdicts of the bench.
 
 ## First model: a kick table fitted to the beats
 
@@ -16,7 +16,7 @@ The block now drives the real sampler. The tank nodes carry the tank's sine in a
 
 Run free with the pump held at the controls of the beat runs (tt, plain runs of that first version on the fit of the comparison below), the block gave a mean kick of −3.63 and −3.59 ps and a second harmonic of −1.19 and −1.02 ps against −3.33 and −3.33, and −1.02 and −1.13 ps on the 4 GHz deck. Held at −138.9 mV, the 4 GHz deck and the block drifted toward the sampler's stable phase at −0.0050 and −0.0056 cycle a reference cycle. In the acquisition at tt the block ends at a kick of −1.17 ps, as the 4 GHz deck does.
 
-The block takes the settling deck's tank to fb_i delay, measured in its acquisition preroll (25.8 ps at tt, 188.7 ps at ss_hot), so that it stands in for that deck. The whole deck's delay differs from it by 20.6 ps at tt and 37.7 ps at ss_hot, because the behavioural divider is fitted from ck_p and tank_buf delays the behavioural tank differently. With the whole deck's delay the block locked at tt with a PFD offset of 7.7 ps.
+The block takes the settling deck's tank to fb_i delay, measured in its acquisition preroll (25.8 ps at tt, 188.7 ps at ss_hot), so that it stands in for that deck. The whole deck's delay differs from it by 20.6 ps at tt and 37.7 ps at ss_hot, because the behavioural divider's delay was read at the fit runs' frequency (design note on the behavioural divider's delay). With the whole deck's delay the block locked at tt with a PFD offset of 7.7 ps.
 
 The time step was checked at tt with the settling deck's delay, on a first version of the deck that shared one subcircuit of the transistor blocks with the 4 GHz deck. Steps of 10 and 50 ps both locked and settled in 788 and 792 ns, with PFD offsets of 0.58 and 0.35 ps and the control at −130.8 and −131.7 mV, at 438 and 197 CPU s. A run with 20 ps steps settled earlier (632 ns) and missed the rule's drift by 0.15 ps, so the settling tail lies close to the rule's drift limit. The bench uses 50 ps. The fb_i edge then moves by 1.2 ps rms against the block's tank, against 0.5 ps with 20 ps steps.
 
