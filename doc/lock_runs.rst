@@ -56,6 +56,18 @@ The bench makes its runs in the order below, at most two at once. Every run is b
    * - deck, injection, rising and falling states
      - whole deck at the settled tracking control (moved to 1 MHz above 4 GHz when it ends within 0.5 MHz of it), the rising or the falling tank crossing placed on the lock point, injection from 13 ns, and a twin in the rising state with the pump held
      - count per cycle, held voltage, and control slope less the twin's over ten cycles
+   * - settling, acquisition, as the sign-off runs it
+     - acquisition deck in phase (the sampler runs and the preroll in phase above are always made); ``--acq-4ghz`` runs the 4 GHz settling deck instead
+     - lock by the rule, settled control and PFD offset
+   * - supply's kick, from the sampler runs
+     - the two sampler runs, fitted with a step at every strobe and another at every window from refc's fall to 1.1 ns after it
+     - the kick after the reference's falling edge against the tank phase, for the deck in phase (``settle_supply_kick_ps``, ``settle_supply_pull_ps``)
+   * - divider delay, from the prerolls
+     - the prerolls at the acquisition and injection presets
+     - the behavioural divider's delay moved onto the whole deck's tank to fb_i delay for every settling run after them (``settle_divider_shift_ps``)
+   * - β, read from both β runs
+     - deck β and settling β runs
+     - one fit of each run with the lock point's drift, the start's own decay and a ratio for each step's decay (``*_beta_up`` for the early tank, ``*_beta_down`` for the late one, ``*_beta_fit_rms_ps``); β is the mean of the two
 
 With ``--acq-phase`` the settling acquisition runs on the oscillator and divider in phase (benches/behav/settle.spice, risinj_phase), whose equations are in benches/behav/README.md. The sign-off does not use it yet, because it changes verdicts of the bench (design note on the settling acquisition in phase). The behavioural oscillator (benches/behav/settle.spice, risinj_settle) is the real coil model with its centre tap held at the tank's measured common mode, a tanh limiter for the core, and a tuning capacitance computed from a parabola in the control, held on a real capacitor. The divider is four continuous-time latches clocked from the transistor tank_buf's ck_p, with its delay fitted to the whole deck. ref_rx, pulse_gen, the injection switch, tank_buf, cml_buf, the sampler, pfd, cpump, lpf, bias and vt_window are the transistor cells. lock_smp and ref_div4 act on nothing in the loop and are left out, with their clock pins as load.
 
