@@ -23,7 +23,7 @@ from risinj.netlist import netlist_text  # noqa: E402
 from risinj.behav import (COIL, FitError, event_kicks, phase_crossings, pull_fit, scaled,  # noqa: E402
                           shifted_delay, tank_fit)
 from risinj.lock import LockError, judge  # noqa: E402
-from risinj.placement import (PlacementError, counts_per_cycle, edge_delay,  # noqa: E402
+from risinj.placement import (PlacementError, centred_counts, edge_delay,  # noqa: E402
                               injection_placement, mean_over, pfd_placement, pulse_balance, right_sign,
                               search_band, slope, tank_errors)
 from risinj.tuning import TuningError, control_for, frequency_at  # noqa: E402
@@ -614,8 +614,9 @@ class Bench:
         first = DECK_RELEASE + DECK_PREROLL * REF_PERIOD
         last = first + DECK_CYCLES * REF_PERIOD
         wave, twin = self.waves["deck_acq"], self.waves["deck_acq_zero"]
-        counts = counts_per_cycle(wave.edges("v(ref)"), wave.output(), first, DECK_CYCLES)
-        twin_counts = counts_per_cycle(twin.edges("v(ref)"), twin.output(), first, DECK_CYCLES)
+        counts, margin = centred_counts(wave.edges("v(ref)"), wave.output(), first, DECK_CYCLES)
+        twin_counts, twin_margin = centred_counts(twin.edges("v(ref)"), twin.output(), first, DECK_CYCLES)
+        self.figures["deck_acq_count_margin_ps"] = min(margin, twin_margin) * 1e12
         placed = {}
         for name, run in (("placed", wave), ("twin_placed", twin)):
             refc, feedback = run.edges("v(xdut.refc)"), run.edges("v(xdut.fb_i)")
@@ -649,7 +650,8 @@ class Bench:
         self.figures["deck_inj_held_control_mv_per_us"] = held_slope * 1e-3
         wave = self.waves[f"deck_inj_{state}"]
         ref = wave.edges("v(ref)")
-        counts = counts_per_cycle(ref, wave.output(), first, DECK_CYCLES)
+        counts, margin = centred_counts(ref, wave.output(), first, DECK_CYCLES)
+        self.figures[f"deck_inj_{state}_count_margin_ps"] = margin * 1e12
         inside = ref[(ref > DECK_RELEASE) & (ref < wave.time[-1] - self.inj_lock - OUT_PERIOD)]
         errors = tank_errors(inside, wave.tank(), wave.tank(False), self.inj_lock, OUT_PERIOD)
         movement = slope(wave.time, wave.control(), first, last) - held_slope

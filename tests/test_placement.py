@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.placement import (PlacementError, bands_to_try, search_band, counts_per_cycle, edge_delay, mean_over, nearest_band,  # noqa: E402
-                              pulse_balance, right_sign, slope)
+from risinj.placement import (PlacementError, bands_to_try, centred_counts, search_band, counts_per_cycle, edge_delay,  # noqa: E402
+                              mean_over, nearest_band, pulse_balance, right_sign, slope)
 
 REF = 4e-9
 OUT = REF / 16
@@ -161,3 +161,39 @@ def test_mean_over_needs_samples():
         mean_over([0.0, 1.0], [1.0, 1.0], 2.0, 3.0)
     with pytest.raises(PlacementError):
         mean_over([0.0, 1.0, 2.0], [1.0, 1.0], 0.0, 2.0)
+
+
+def counted_edges(place, wobble=0.0, out_period=OUT, cycles=14, ref_period=4e-9):
+    """Reference edges and output edges placed place after them, moved by wobble every other cycle."""
+    ref = 1e-9 + ref_period * np.arange(cycles + 1)
+    out = 1e-9 + place + out_period * np.arange(int(cycles * ref_period / out_period) + 2)
+    out = out + wobble * (np.floor((out - 1e-9) / ref_period) % 2)
+    return ref, out
+
+
+def test_centred_counts_edge_on_the_reference():
+    # an output edge 1 ps after the reference edge, moved 2 ps earlier every other cycle
+    ref, out = counted_edges(1e-12, wobble=-2e-12)
+    plain = counts_per_cycle(ref, out, 2e-9, 10)
+    assert set(plain) == {15, 17}
+    counts, margin = centred_counts(ref, out, 2e-9, 10)
+    assert np.all(counts == 16)
+    assert margin == pytest.approx(OUT / 2, abs=3e-12)
+
+
+@pytest.mark.parametrize("ratio, count", [(16.2, 17), (15.8, 15)])
+def test_centred_counts_real_slip(ratio, count):
+    ref, out = counted_edges(100e-12, out_period=4e-9 / ratio)
+    counts, _ = centred_counts(ref, out, 2e-9, 10)
+    assert count in counts
+    assert np.sum(counts) == pytest.approx(10 * ratio, abs=1)
+
+
+def test_centred_counts_garbled():
+    ref, out = counted_edges(100e-12)
+    with pytest.raises(PlacementError):
+        centred_counts(ref, out, 50e-9, 10)
+    with pytest.raises(PlacementError):
+        centred_counts(ref[::-1], out, 2e-9, 10)
+    with pytest.raises(PlacementError):
+        centred_counts(ref, out[:5], 2e-9, 10)

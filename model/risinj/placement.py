@@ -146,6 +146,36 @@ def counts_per_cycle(ref, out, first, number, ratio=RATIO):
     return counts[chosen]
 
 
+def centred_counts(ref, out, first, number, ratio=RATIO):
+    """Output edges in each of number reference cycles starting with the first edge at or after first,
+    each cycle moved to start half an output period away from the outputs' mean place in it.
+
+    Counted from the reference edges themselves, an output edge within a few picoseconds of them
+    reads 15 and 17 for a movement that small. Moved so, a count changes only when the output moves
+    by half an output period against the reference. Returns the counts and the margin, the least
+    distance of an output edge from the moved starts over those cycles.
+    """
+    try:
+        starts, _, raw = cycles(ref, out, ratio)
+    except LockError as error:
+        raise PlacementError(str(error)) from None
+    chosen = np.nonzero(starts >= first)[0][:number]
+    if len(chosen) < number:
+        raise PlacementError(f"{len(chosen)} reference cycles after {first * 1e9:.2f} ns, {number} needed")
+    period = float(np.median(np.diff(np.asarray(ref, dtype=float)))) / ratio
+    angle = 2 * np.pi * raw[chosen] / period
+    place = float(np.mod(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi), period))
+    shift = float(np.mod(place + period / 2, period))
+    moved = np.asarray(ref, dtype=float)[:chosen[-1] + 2] + shift
+    try:
+        moved_starts, counts, moved_raw = cycles(moved, out, ratio)
+    except LockError as error:
+        raise PlacementError(str(error)) from None
+    index = np.searchsorted(moved_starts, starts[chosen] + shift - period * 1e-3)
+    margin = np.minimum(moved_raw[index], period - moved_raw[index])
+    return counts[index], float(margin.min())
+
+
 def slope(time, value, start, stop):
     """Least-squares slope of value between start and stop."""
     time = np.asarray(time, dtype=float)
