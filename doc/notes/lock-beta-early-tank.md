@@ -25,6 +25,8 @@ At tt and ss_hot the lock point does drift on the whole deck: its last four erro
 
 The fit leaves 0.11 to 0.36 ps rms. The whole deck corrects an early tank more weakly than a late one at every corner, by 10% at tt, 29% at ss_hot and 33% at ff_cold, and the behavioural tank follows only part of that (3%, 19% and 13%). An effect of even order in the error makes that difference. The likely source is the conversion of amplitude to phase in the real tank: a 20 ps error puts the switch on the tank about half a radian from the crossing, where it takes out amplitude as the square of the error, and the real varactors turn the amplitude's recovery into phase of one sign whatever the error's sign. The behavioural tank's tuning capacitance is linear, so it has none. That mechanism was not tested by a run.
 
+The settling deck's reading moves with the behavioural divider's delay, although its pump is held in the β runs: the divider and the PFD still switch, and their supply current reaches the tank. With the delay set from the prerolls (design note on the behavioural divider's delay), a run that differs from the ff_cold run above only in that delay, 21 ps shorter, gives 0.263 for the early tank and 0.268 for the late one (rms 0.21 ps), against 0.202 and 0.303 on the whole deck (`python3 benches/lock.py --corner ff_cold --folder build/run/new2 --width 1` on commit 1303f09). Its mean is 5.2% above the whole deck's and passes, but only because its late side now reads 12% low where the early side reads 30% high. The late decay's ratio moved by 0.04 with a change that does not touch the injection, so a single β at ff_cold is good to about that much.
+
 ## Fix
 
-Not mended. β is now the mean of the early and the late decay from the one fit, with both printed (`deck_beta_up`, `deck_beta_down` and the same for the settling deck, with `*_beta_fit_rms_ps`), so that the drift no longer moves the figure. The verdicts are those of the old reading at all three corners, and ff_cold still fails the 10% agreement by 4.7 points. Mending it needs a behavioural tank whose frequency follows its amplitude as the real tank's does, fitted at the corner.
+Not mended. β is now the mean of the early and the late decay from the one fit, with both printed (`deck_beta_up`, `deck_beta_down` and the same for the settling deck, with `*_beta_fit_rms_ps`), so that the drift no longer moves the figure. On the runs of commit 575794a the verdicts are those of the old reading at all three corners, and ff_cold fails the 10% agreement by 4.7 points. On commit 1303f09 ff_cold passes it by the offsetting errors above, so the pass is not a mend. Mending it needs a behavioural tank whose frequency follows its amplitude as the real tank's does, fitted at the corner.
