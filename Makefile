@@ -78,6 +78,18 @@ crossings: setup netlists
 clean:
 	rm -rf build
 
+# phase noise by source at tt, redrawn from the spectra that the model bench writes
+.PHONY: phase-noise phase-noise-figure
+MODEL_RUN ?= build/model_tt
+MODEL_SPECTRA := $(MODEL_RUN)/spec/model/tt/noise_spectra.csv
+
+phase-noise: setup netlists
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(MODEL_RUN)
+	$(PYTHON) benches/noise_figure.py $(MODEL_SPECTRA) doc/figures/phase_noise_tt.png
+
+phase-noise-figure: setup
+	$(PYTHON) benches/noise_figure.py $(MODEL_SPECTRA) doc/figures/phase_noise_tt.png
+
 # tank_tune drawn in Magic, and its figure from the GDS
 layout: build/layout/tank_tune.gds doc/figures/tank_tune_layout.png
 

@@ -563,7 +563,7 @@ def main():
     # without the noise budget the jitter row fails for want of its figure, and the rest stand
     missing, failed = None, None
     try:
-        from noise import budget
+        from noise import budget, write_spectra
     except ImportError as error:
         budget = None
         missing = f"no noise budget, so no jitter_fs: {error}"
@@ -572,6 +572,10 @@ def main():
         os.makedirs(os.path.join(folder, "noise"), exist_ok=True)
         try:
             shares = budget(env["header"], env["netlist"], os.path.join(folder, "noise"), params)
+            run = f"benches/model.py at {corner} on commit {git_commit()}"
+            if options.params:
+                run += f", parameters of {params.run}"
+            write_spectra(os.path.join(folder, "noise_spectra.csv"), shares, run)
         except Exception as error:  # noqa: BLE001 - a failed budget fails the bench
             failed = f"noise budget: {error}"
         else:

@@ -823,13 +823,22 @@ def budget(header, netlist, folder, params):
     return result
 
 
-def write_spectra(path, result):
+def write_spectra(path, result, run):
+    """Each source's output timing density and the total against offset frequency, as CSV under a
+    line that names the run."""
+    names = SOURCES + ("total",)
+    frequency = np.asarray(result["frequency"], dtype=float)
+    columns = [np.asarray(result["spectra"][name], dtype=float) for name in names]
+    if any(column.shape != frequency.shape or not np.all(np.isfinite(column)) for column in columns):
+        raise BenchError("a spectrum is not finite or does not match the frequency grid")
+    if not run or "\n" in run:
+        raise BenchError("the spectra need one line naming their run")
     with open(path, "w", newline="") as handle:
+        handle.write(f"# run: {run}\n")
         writer = csv.writer(handle)
-        writer.writerow(["frequency_hz"] + [f"{name}_s2_per_hz" for name in SOURCES + ("total",)])
-        for index, frequency in enumerate(result["frequency"]):
-            writer.writerow([f"{frequency:.6e}"] + [f"{result['spectra'][name][index]:.6e}"
-                                                    for name in SOURCES + ("total",)])
+        writer.writerow(["frequency_hz"] + [f"{name}_s2_per_hz" for name in names])
+        for index, value in enumerate(frequency):
+            writer.writerow([f"{value:.6e}"] + [f"{column[index]:.6e}" for column in columns])
 
 
 # stand-in parameters for a run of this bench alone, until the model bench measures them
@@ -872,7 +881,8 @@ def main():
     try:
         params = LoopParams.load(args.params) if args.params else stand_in(corner)
         result = budget(header, netlist, folder, params)
-        write_spectra(os.path.join(folder, "noise_spectra.csv"), result)
+        write_spectra(os.path.join(folder, "noise_spectra.csv"), result,
+                      f"benches/noise.py at {corner}, parameters: {params.run}")
     except (BenchError, ParamError, pn.NoiseError, WaveError, OSError) as error:
         print(f"noise bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -73,3 +73,47 @@ def test_handover_settles_faster_with_more_tracking_gain():
     slow = bench.handover(hand(), 4, 27.0, 25e-12)[0]
     fast = bench.handover(hand(track_gm=[4 * g for g in hand().track_gm]), 4, 27.0, 25e-12)[0]
     assert fast < slow
+
+
+def run_with_budget(tmp_path, monkeypatch, result):
+    import noise
+
+    monkeypatch.setattr(noise, "budget", lambda *args: result)
+    monkeypatch.setattr(bench, "model_figures", lambda *args: {})
+    monkeypatch.setattr(bench, "netlist_text", lambda path: "")
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "netlist.spice"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["model.py", "--params", str(HAND)])
+    bench.main()
+
+
+def budget_result(level):
+    import noise
+
+    frequency = np.logspace(4, 8, 5)
+    spectra = {name: np.full_like(frequency, level) for name in noise.SOURCES}
+    spectra["total"] = sum(spectra.values())
+    return {"jitter_fs": 12.0, "frequency": frequency, "spectra": spectra}
+
+
+def test_bench_writes_the_spectra_of_its_budget(tmp_path, monkeypatch, capsys):
+    import noise_figure
+
+    run_with_budget(tmp_path, monkeypatch, budget_result(2e-36))
+    frequency, spectra, run = noise_figure.read_spectra(tmp_path / "noise_spectra.csv")
+    assert run.startswith("benches/model.py at tt on commit ") and "parameters of" in run
+    assert frequency.tolist() == pytest.approx(np.logspace(4, 8, 5).tolist(), rel=1e-6)
+    assert spectra["oscillator"] == pytest.approx([2e-36] * 5, rel=1e-6)
+    assert spectra["total"] == pytest.approx([16e-36] * 5, rel=1e-6)
+    assert "jitter_fs = 12" in capsys.readouterr().out
+
+
+def test_bench_fails_on_spectra_it_cannot_write(tmp_path, monkeypatch):
+    result = budget_result(2e-36)
+    result["spectra"]["pump"] = result["spectra"]["pump"][:3]
+    with pytest.raises(SystemExit) as stop:
+        run_with_budget(tmp_path, monkeypatch, result)
+    assert stop.value.code == 1
+    assert not (tmp_path / "noise_spectra.csv").exists()

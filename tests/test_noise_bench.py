@@ -119,19 +119,96 @@ def test_stand_in_of_an_unknown_corner_fails():
         bench.stand_in("nokit_corner")
 
 
-def test_figure_reads_back_what_the_bench_writes(tmp_path):
-    import noise_figure
-
+def flat_spectra():
     frequency = np.logspace(4, 8, 9)
     spectra = {name: np.full_like(frequency, 1e-36 * (index + 1)) for index, name in enumerate(bench.SOURCES)}
     spectra["total"] = sum(spectra.values())
-    bench.write_spectra(tmp_path / "spectra.csv", {"frequency": frequency, "spectra": spectra})
-    read_frequency, read = noise_figure.read_spectra(tmp_path / "spectra.csv")
+    return frequency, spectra
+
+
+def test_figure_reads_back_what_the_bench_writes(tmp_path):
+    import noise_figure
+
+    frequency, spectra = flat_spectra()
+    bench.write_spectra(tmp_path / "spectra.csv", {"frequency": frequency, "spectra": spectra}, "run at tt")
+    read_frequency, read, run = noise_figure.read_spectra(tmp_path / "spectra.csv")
+    assert run == "run at tt"
     assert read_frequency == pytest.approx(frequency, rel=1e-6)
+    assert list(read) == list(bench.SOURCES) + ["total"]
     assert read["pump"] == pytest.approx(spectra["pump"], rel=1e-6)
-    (tmp_path / "bad.csv").write_text("frequency_hz,total_s2_per_hz\n1e4,1e-36\n1e5,oops\n")
+    assert read["reference"] == pytest.approx(spectra["reference"], rel=1e-6)
+
+
+def test_figure_jitter_of_a_flat_total(tmp_path):
+    import noise_figure
+    from risinj.noise import rms_jitter
+
+    # 36e-36 s^2/Hz from 10 kHz to 100 MHz integrates to sqrt(36e-36 * 99.99e6) = 60 fs
+    frequency, spectra = flat_spectra()
+    bench.write_spectra(tmp_path / "spectra.csv", {"frequency": frequency, "spectra": spectra}, "run")
+    read_frequency, read, _ = noise_figure.read_spectra(tmp_path / "spectra.csv")
+    assert rms_jitter(read_frequency, read["total"]) * 1e15 == pytest.approx(59.997, abs=0.01)
+
+
+def test_figure_is_drawn(tmp_path):
+    import noise_figure
+
+    frequency, spectra = flat_spectra()
+    noise_figure.draw(frequency, spectra, "run at tt", tmp_path / "figure.png")
+    assert (tmp_path / "figure.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+GOOD = "# run: r\nfrequency_hz,a_s2_per_hz,total_s2_per_hz\n1e4,1e-36,1e-36\n1e5,1e-36,1e-36\n"
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("1e5,1e-36,1e-36", "1e5,oops,1e-36"),
+    GOOD.replace("# run: r\n", ""),
+    GOOD.replace("# run: r", "# run: "),
+    GOOD.replace("total_s2_per_hz", "sum_s2_per_hz"),
+    GOOD.replace("1e5,1e-36,1e-36", "1e5,1e-36"),
+    GOOD.replace("1e5,1e-36,1e-36", "1e5,1e-36,2e-36"),
+    GOOD.replace("1e5,1e-36,1e-36", "1e3,1e-36,1e-36"),
+    GOOD.replace("1e5,1e-36,1e-36", "1e5,-1e-36,-1e-36"),
+    GOOD.replace("1e5,1e-36,1e-36\n", ""),
+    "",
+])
+def test_figure_of_a_garbled_file_fails(tmp_path, text):
+    import noise_figure
+
+    (tmp_path / "bad.csv").write_text(text)
     with pytest.raises(NoiseError):
         noise_figure.read_spectra(tmp_path / "bad.csv")
+
+
+def test_figure_of_a_good_small_file(tmp_path):
+    import noise_figure
+
+    (tmp_path / "good.csv").write_text(GOOD)
+    frequency, spectra, run = noise_figure.read_spectra(tmp_path / "good.csv")
+    assert run == "r" and frequency.tolist() == [1e4, 1e5] and spectra["a"].tolist() == [1e-36, 1e-36]
+
+
+def test_figure_of_a_missing_file_fails(tmp_path):
+    import noise_figure
+
+    with pytest.raises(NoiseError):
+        noise_figure.read_spectra(tmp_path / "none.csv")
+
+
+def test_spectra_that_do_not_fit_the_grid_are_not_written(tmp_path):
+    frequency, spectra = flat_spectra()
+    spectra["pump"] = spectra["pump"][:-1]
+    with pytest.raises(bench.BenchError):
+        bench.write_spectra(tmp_path / "spectra.csv", {"frequency": frequency, "spectra": spectra}, "run")
+    frequency, spectra = flat_spectra()
+    spectra["total"][3] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.write_spectra(tmp_path / "spectra.csv", {"frequency": frequency, "spectra": spectra}, "run")
+    frequency, spectra = flat_spectra()
+    with pytest.raises(bench.BenchError):
+        bench.write_spectra(tmp_path / "spectra.csv", {"frequency": frequency, "spectra": spectra}, "")
+    assert not (tmp_path / "spectra.csv").exists()
 
 
 def test_stage_balance(tmp_path):
