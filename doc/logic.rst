@@ -134,6 +134,8 @@ Lock is declared in acquire after 128 consecutive cycles in which the synchronis
 
 In track, one change of lock_smp or of pol between two cycles, or trk_hi or trk_lo set for 64 consecutive cycles, is a loss of lock. It sets lost_lock and clears locked. With auto_relock set the sequencer goes back to band search (without the 2 µs start), and otherwise it stays in track with injection on. In pll_lock only a change of lock_smp counts.
 
+The logic runs on the reference divided by four, so a stopped reference stops it where it is, and STATUS keeps reading locked. The logic has no loss-of-reference input yet (design review, L1 and P1).
+
 Ports
 -----
 
@@ -398,4 +400,4 @@ tests/faults/logic_neighbour_step.patch swaps the direction of the step to the n
 Not run
 ~~~~~~~
 
-The kit's OpenROAD flow and the timing of the netlist at the slow and fast corners are not part of this bench. The netlist is simulated with zero-delay cell models only, not with SDF delays. The parameter sets come from one model-bench run at each corner, and the model's own figures (track_bw is missed at tt, 71.1 kHz) are not judged here.
+The kit's OpenROAD flow and the timing of the netlist at the slow and fast corners are not part of this bench. The netlist is simulated with zero-delay cell models only, not with SDF delays. The parameter sets come from one model-bench run at each corner, and the model's own figures (track_bw is missed at ss_hot, 123.9 kHz, in that run) are not judged here. No case yet depends on lock_smp in pll_lock, where it is the only loss detector (design review, L2).

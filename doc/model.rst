@@ -3,7 +3,7 @@ Loop model
 
 The loop model (model/risinj/loop.py) is a time-step model of the whole macro around its control pins. It steps once per reference cycle, and once per output cycle where output edges matter. Its parameters are measured at each corner on the transistor cells by benches/model.py, which then runs the model for the specification's model rows. The logic's cocotb bench closes its loops around the same model, and the noise budget takes its injection and tracking transfers from it.
 
-Every figure in this manual comes from the model, with parameters measured on the schematic netlists (no layout is drawn yet), unless it says otherwise.
+Every figure in this manual comes from the model, with parameters measured on the schematic netlists, unless it says otherwise. The macro's benches simulate tank_tune's schematic, not its drawn layout.
 
 Equations
 ---------
@@ -24,7 +24,7 @@ f̄ₙ is the mean frequency over the cycle, f(band, v, θ) + detuning_hz, with 
 
    vₙ = A·sin(2πF·(eₙ − e_off)),   A = abs(S) / (2πF)
 
-S is the detector's slope and e_off its offset, both from the detector bench. In track (mode_trk and pump_en high) the pump drives gm(gm_sel)·vₙ into the filter for the whole cycle, with the sign that makes the loop's feedback negative.
+S is the detector's slope and e_off its offset, both from the detector bench. In track (mode_trk and pump_en high) the pump drives gm(gm_sel)·vₙ into the filter for the whole cycle, with the sign that makes the loop's feedback negative. The model takes the magnitudes of S and gm and sets that sign from Kvco alone, so a tracking loop of the wrong sign on the transistors does not show in its rows (design review, M1).
 
 **PFD pump.** In acquisition (mode_trk low, pump_en high) the PFD's UP is set by the reference edge and its DN by the divided edge, where the oscillator's phase passes a multiple of 16 cycles, and both reset when both are set. The pump drives +I_cp while UP is set and −I_cp while DN is set. Within each stretch of constant current the filter is solved exactly, and the phase is integrated with the frequency taken as linear in v about the stretch's start.
 
@@ -77,7 +77,7 @@ LoopParams holds the parameters of one corner. ``LoopParams.load(path)`` and ``p
      - the fit's constant less δ
    * - detector_slope, detector_offset
      - S and e_off
-     - the detector bench's deck (det.deck), at the swing and common mode of the free-running run at zero control, with the pump's DC sweep run from zero out to −0.12 V and to +0.12 V, each point from its neighbour, since only the gain about the three held voltages is read and a sweep from one end can fall onto ngspice's slow transient operating point
+     - the detector bench's deck (det.deck), at the swing and common mode of the free-running run at zero control, with the pump's DC sweep run from zero out to −0.16 V and to +0.16 V, each point from its neighbour, since only the gain about the three held voltages is read and a sweep from one end can fall onto ngspice's slow transient operating point
    * - track_gm
      - gm at gm_sel 0 to 3
      - the detector bench's pump current per held volt at gm_sel 01, and the pump bench's deck at ±20 mV about the held common mode for the ratios of the other codes
@@ -176,7 +176,7 @@ The lock bench (benches/lock.py) prints lock.agree_pct. After its deck runs it m
    * - injection, rising and falling states with tracking, and the twin with the pump held
      - the correction of each pulse, e + d − e′, from the tank's crossings before each pulse and its drift between pulses; the model's tank runs at the deck's drift of each cycle
 
-In acquisition the model reads its control at the same instants as the deck, so the step that each PFD pulse leaves across C2, which decays into C1 with τ, is in both. The shared-out control q/(C1 + C2) leaves out R times the pump's mean current, which is most of what the deck's control does in twelve cycles (design note on the model against the deck in acquisition). Each run of the pair starts the model from its own state half a cycle before the first reference edge after the enable: its control, the voltage on C1 (xlpf.za less xlpf.zb) and its divided edge's place against the settled offset, measured at that edge. The twin is placed from the free run and does not sit exactly at its offset (8.2 ps ahead at tt). A leading divided edge's first down pulse is charged before the first reading, and the divided edge must stay on one side of the reference edge over the run, as it does from some tens of picoseconds.
+In acquisition the model reads its control at the same instants as the deck, so the step that each PFD pulse leaves across C2, which decays into C1 with τ, is in both. The shared-out control q/(C1 + C2) leaves out R times the pump's mean current, which is most of what the deck's control does in twelve cycles (design note on the model against the deck in acquisition). Each run of the pair starts the model from its own state half a cycle before the first reference edge after the enable: its control, the voltage on C1 (xlpf.za less xlpf.zb) and its divided edge's place against the settled offset, measured at that edge. The twin is placed from the free run and does not sit exactly at its offset (8.2 ps ahead at tt). A leading divided edge's first down pulse is charged before the first reading, and the divided edge must stay on one side of the reference edge over the run, as it does from some tens of picoseconds. The bench does not yet check that it does (design review, M3).
 
 Reading the pair after its preroll of two cycles, with the model started from each run's state there, also compares the response to the same starting phase step. Both runs share everything but the reference's placement, the twin takes off what they have in common (the enable's kick and the oscillator's start-up drift), and the phase step at the read is the placed one less what the loop has corrected in two cycles, which is measured in each run rather than assumed. The filter's state then holds the response so far. With the model read as the deck is read, that comparison agrees less well than the one from the enable (design note), so it is not used.
 
@@ -290,16 +290,20 @@ Results
      - 331
      - 381
 
-The figures come from ``signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1`` on commit 8822d6b. They are the model's, with its parameters measured on the schematic netlists. The jitter is an estimate from simulated sensitivities and device noise (design note on the jitter budget), because ngspice is noiseless in transient.
+The figures come from ``signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1`` on commit 8822d6b, and the CI run on commit 91e5f70 (.ci/run in a fresh clone) printed the same for every row. They are the model's, with its parameters measured on the schematic netlists. The jitter is an estimate from simulated sensitivities and device noise (design note on the jitter budget), because ngspice is noiseless in transient.
 
 The tracking crossover is met at tt and ff_cold and missed at ss_hot, where the lower tracking limit gives 123.9 kHz (design note on the tracking bandwidth, which records the three changes that brought it from 66.2, 28.7 and 56.5 kHz). Every other model row is met at the three corners.
 
-The comparison as it stands was run with ``python3 benches/lock.py --corner C --folder build/agree/a3_C --width 4`` (2 at ss_hot and ff_cold), with the lock bench of commit 06105c2 and the schematic netlists of commit 48b294c, outside the sign-off. It gives lock.agree_pct of 18.65 at tt, 34.5 at ss_hot and 12.1 at ff_cold, against the specification's 20, so the row is met at tt and ff_cold and missed at ss_hot. Acquisition sets it at every corner (agree_acq_pct 18.65, 34.5 and 12.1). The injection runs agree within 1.34, 1.87 and 5.68% in the rising state, 1.22, 1.68 and 4.03% in the falling state, and 1.35, 3.47 and 3.96% with the pump held. At ss_hot the twin sits 1.6 ps and at ff_cold 1.2 ps from its offset (8.2 ps at tt). Before this comparison the CI run on commit 99ba318 gave 78.3, 87.8 and 83.0 (design note on the model against the deck in acquisition). Neither the sign-off nor a run on the later cpump and vt_window schematics has been made with it.
+In the CI run on commit 91e5f70 (.ci/run in a fresh clone, schematic netlists) lock.agree_pct is 89.3 at tt, 37.6 at ss_hot and 76.6 at ff_cold, against the specification's 20, so the row is missed at every corner. Acquisition sets it at every corner, and the injection runs agree within 1.5 to 4.3%. At tt the deck's control moves by −18.66 mV over the twelve cycles and the model's by −11.43 mV (the CI run on commit 575794a, which printed the same figures). That difference has not been traced.
+
+An earlier run, of the lock bench of commit 06105c2 on the schematic netlists of commit 48b294c (``python3 benches/lock.py --corner C --folder build/agree/a3_C --width 4``, 2 at ss_hot and ff_cold, outside the sign-off), gave 18.65 at tt, 34.5 at ss_hot and 12.1 at ff_cold, set by acquisition at every corner. Its injection runs agreed within 1.34, 1.87 and 5.68% in the rising state, 1.22, 1.68 and 4.03% in the falling state, and 1.35, 3.47 and 3.96% with the pump held. Those netlists came before the tracking transconductor's constant-gm cell on res_high_po, the tracking limits at vcm ± 0.30 V and the varactor offsets at 0.10 and 0.80 V (design notes on the model against the deck in acquisition and on the tracking bandwidth). The CI run on commit 99ba318, before the model was read at the deck's instants, gave 78.3, 87.8 and 83.0.
 
 Planted fault
 -------------
 
-tests/faults/track_mirror_ratio.patch draws the diode loads of the tracking transconductor's input pair in cpump (M28, M29) with 96 fingers instead of 48, which halves the tracking transconductance (449 against 864 nS at tt). The model bench was run by hand on a copy of the project with the patch applied and ``make -B build/xschem/cpump.spice``, with ``signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1``:
+tests/faults/track_mirror_ratio.patch draws the diode loads of the tracking transconductor's input pair in cpump (M28, M29) with 96 fingers instead of 48, so the output sinks mirror a 48th of the pair's current instead of a 24th. The tracking transconductance halves, and G with it. On a copy of commit 3cf1bd3 with the patch applied and ``make -B build/xschem/cpump.spice``, the model bench at tt (``signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1``) gives track_bw 80.1 kHz against 156.6 kHz without it, and handover_settle 0.09 µs as without it (design note on the tracking bandwidth). The fault is aimed at track_bw, and the sign-off can judge it only once that row is met at ss_hot.
+
+An earlier run, on the cells before the transconductor's constant-gm cell moved to res_high_po (commit c147da0), with the fault then halving the transconductance from 864 to 449 nS at tt, gave:
 
 .. list-table::
    :header-rows: 1
@@ -321,12 +325,12 @@ tests/faults/track_mirror_ratio.patch draws the diode loads of the tracking tran
      - 4.33
      - 7.45
 
-track_bw misses with the fault as it misses without it. handover_settle is met without the fault at every corner and missed with it at ss_hot. ff_cold was not run with the fault.
+ff_cold was not run with the fault.
 
 Not run
 -------
 
-- The whole-deck runs from a phase error against the model.
+- The whole-deck acquisition from a phase error against the model over the settling (in progress, design review, M3).
 - The model bench under mismatch, at the crossings of the ranges, or on an extracted layout.
 - The ramp from 125 °C down and back, and the handover at temperatures other than the corner's.
 - The logic driving the model through a handover; the model bench sets the pins as the logic's sequence does.

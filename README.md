@@ -42,7 +42,7 @@ Every figure in the first table comes from `.ci/run` in a fresh clone of commit 
 
 The coverage keeps at least 2.8% of margin at both ends at every corner. The settling acquisition of the lock bench locks at every corner, and the lock is lost in the injection runs. The spur is read where the held voltage equals that of a +3 ps and a −3 ps detector offset. It misses because the sampler's track window delays the tank by about 4 ps in every reference cycle, which puts the tracking loop's balance 5 to 7 MHz from zero drift (design note on the held voltage on the injected tank). The same balance makes the loop track away from 4 GHz in the lock bench's injection runs. The lock runs are described and recorded in doc/lock_runs.rst.
 
-The model rows come from the loop model (doc/model.rst), whose parameters the model bench measures on the schematic netlists at each corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient (design note on the jitter budget). The tracking crossover misses at every corner, because the tracking gain G is about half its budget at tt and spreads 0.62 to 1.56 of it over the corners (design note on the tracking bandwidth). The model agrees with the transistor deck within 1.4 to 5.7% in injection, but not in acquisition, where the deck's control moves about eight times what its PFD charge predicts (design note on the model against the deck in acquisition). The power bench's shares by block are in the design note on power against the budget. The logic and its bench are described in doc/logic.rst.
+The model rows come from the loop model (doc/model.rst), whose parameters the model bench measures on the schematic netlists at each corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient (design note on the jitter budget). In the CI run on 91e5f70 the tracking crossover misses at ss_hot only (156.6, 123.9 and 243.6 kHz against 140 to 260 kHz), where the lower tracking limit is the worst point, because G spreads 0.96 and 1.28 of its tt value with the resistor corner of the transconductor's constant-gm cell (design note on the tracking bandwidth). In the same run the model agrees with the transistor deck within 1.5 to 4.3% in injection but not in acquisition (lock.agree_pct 89.3, 37.6 and 76.6%), and at tt the deck's control moves by −18.66 mV over the twelve compared cycles against the model's −11.43 mV (the CI run on 575794a, which printed the same figures). That difference has not been traced. An earlier run of the lock bench, of commit 06105c2 on the netlists of 48b294c before the tracking changes, gave 18.65, 34.5 and 12.1% (design note on the model against the deck in acquisition). The phase noise by source at tt is drawn from the model bench's own spectra (loop model manual). The power bench's shares by block are in the design note on power against the budget. The logic and its bench are described in doc/logic.rst.
 
 Further figures, from the CI run on 45773af (the cells are unchanged since):
 
