@@ -135,6 +135,8 @@ benches/model.py is a command bench of the sign-off with every block in its cell
    * - jitter_fs
      - the noise budget of benches/noise.py, ``budget(header, netlist, folder, params)``, called with the measured parameters; each source's share is printed with the prefix ``noise_``
 
+The bench also writes $SIGNOFF_DIR/noise_spectra.csv: a first line ``# run:`` that names the bench, corner and commit, then one row per offset frequency from 10 kHz to 100 MHz (40 a decade) with each source's timing density at the output and the total, in s²/Hz. The bench fails if it cannot write it. benches/noise_figure.py draws the phase-noise figure from that file alone, and fails on a missing file, a missing run line, a row of the wrong length, a value that is not a number, a frequency that does not rise, or a total that is not the sum of the sources.
+
 ``python3 benches/model.py --params FILE``, with the same variables set, skips the block runs and runs the model and the noise budget on a saved parameter file.
 
 The bench prints its CPU time as cpu_s, and its parts as cpu_free_s, cpu_blocks_s, cpu_curve_s, model_cpu_s and noise_cpu_s. Without benches/noise.py's budget it prints every other figure and no jitter_fs, so the jitter row fails. At most two ngspice runs go at once, one thread each.
@@ -159,6 +161,15 @@ The bench prints its CPU time as cpu_s, and its parts as cpu_free_s, cpu_blocks_
      - 379
 
 The bench takes 360 and 384 CPU s at ss_hot and ff_cold.
+
+Phase noise
+-----------
+
+.. figure:: figures/phase_noise_tt.png
+
+   Phase noise of the 4 GHz output by source at tt, with each source's jitter integrated from 10 kHz to 100 MHz. Model with parameters measured on the schematic netlists, from the spectra of ``signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1 --out build/model_tt``, started on commit 65bc025 and naming commit 23c378c, which differs from it in documents only. Redrawn from that run's noise_spectra.csv by ``make phase-noise-figure`` (``make phase-noise`` runs the bench first). It is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient.
+
+The run gives jitter_fs 215.52, as CI does. The oscillator contributes 162.6 fs, nearly all of it the tail current's noise through pushing (157.2 fs at −38.7 MHz/mA), and the reference's floor 133.7 fs. Every other source is under 35 fs (design note on the jitter budget). The bench took 400 CPU s, 114 of them in the noise budget.
 
 Comparison with the transistors
 -------------------------------

@@ -70,7 +70,7 @@ The same bench was run with the loop parameters that the model bench measured an
 
 The worst total of the six runs is 220 fs, against the specification's limit of 1200 fs and the stretch row's 900 fs. The pushing, and with it the oscillator's share, moves with the band and the control: from −22.8 to −31.4 MHz/mA over these runs.
 
-doc/figures/phase_noise_tt.png shows the phase noise by source at tt. It was generated from the noise_spectra.csv that the stand-in tt run above leaves in its run folder, by `python3 benches/noise_figure.py OUT/spec/noise/tt/noise_spectra.csv doc/figures/phase_noise_tt.png --title TITLE`, where OUT is the run's --out folder.
+doc/figures/phase_noise_tt.png shows the phase noise by source at tt. It was first drawn from the stand-in tt run above. It is now redrawn from the noise_spectra.csv that the model bench writes with its measured parameters (`make phase-noise`), and the loop model manual names the run that drew it (Phase noise). `python3 benches/noise.py` writes the same file in its own run folder.
 
 ## Shares over the architecture's allocation
 
