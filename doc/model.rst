@@ -342,6 +342,7 @@ Not run
 -------
 
 - The whole-deck acquisition from a phase error against the model over the settling (in progress, design review, M3).
+- The tracking crossover swept over the whole control range between the simulated trip points, and the ramp's peak control against them (design review, M2 and M5). track_bw reads three points, and the ramp prints its end control.
 - The model bench under mismatch, at the crossings of the ranges, or on an extracted layout.
 - The ramp from 125 °C down and back, and the handover at temperatures other than the corner's.
 - The logic driving the model through a handover; the model bench sets the pins as the logic's sequence does.
