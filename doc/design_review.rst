@@ -212,7 +212,7 @@ The work on the corners was read back (cells, benches, design notes, pending lis
      - With 16 µm track switches and the hold capacitor on for 127 ps, the tank falls 3.69 ps behind at every strobe (free-running deck at tt). Tracking then balances 5.4 to 6.7 MHz from zero drift at tt, the spur is −32.9, −32.1 and −36.1 dBc at tt, ss_hot and ff_cold, the settling injection run tracks away from 4 GHz (2.11 to 2.65 MHz at tt), and lock_typical, met at the first lock, is lost.
      - high
      - The tracking balance in lock, in both lock states, within ±1 MHz at every corner. pulse_gen gives two gates from the taps that set the strobe: a short one of about 40 to 55 ps for small track switches, and one as long as before for the polarity latch, ending at the same instant. The loop model carries the strobe delay and the switch's pull as parameters measured at the corner.
-     - In progress: the short track gate, judged by the injection bench's rows balance_rise and balance_fall at every corner. Today the finding shows in spur, lock_typical and lock_corners (all missed; design notes on the sampler's track window and on the held voltage on the injected tank). The model bench measures the strobe delay and the switch's pull at every corner (built).
+     - In progress. The short track gate will be judged by the injection bench's rows balance_rise and balance_fall at every corner. Today the finding shows in spur, lock_typical and lock_corners (all missed, design notes on the sampler's track window and on the held voltage on the injected tank). The model bench measures the strobe delay and the switch's pull at every corner (built).
    * - C2
      - The sampling instant hangs on starved, small stages. MPh1 moves the offset by 0.8 to 1.6 ps per 0.1 µm, the 30 samples at tt give a mean of −1.40 ps with σ 1.50 ps (mean −3σ at −5.89 ps), and the det bench reads −6.67 ps at ff, 1.71 V, 125 °C.
      - high
@@ -222,7 +222,7 @@ The work on the corners was read back (cells, benches, design notes, pending lis
      - The oscillator bench feeds the core's tail mirror from an ideal 20 µA into a diode, so coverage, Kvco and swing leave out the bias cell's spread with the resistor corner, and the coverage at the crossings was judged without it.
      - medium
      - The bias cell biases the core in the oscillator bench.
-     - Not built yet: the oscillator bench keeps its 20 µA stand-in. tune_low, tune_high and band_overlap at every corner and crossing will judge it. The model bench's free-running runs already take the bias cell.
+     - Not built yet. The oscillator bench keeps its 20 µA stand-in. tune_low, tune_high and band_overlap at every corner and crossing will judge it. The model bench's free-running runs already take the bias cell.
    * - C4
      - At ff, 1.89 V, −40 °C with res and cap high the coverage ends at 4.110 GHz on ddba8ed and 4.127 GHz on 367b4f2 (0.7% of margin), where band 7, the top code, holds 4 GHz. The drawn bank's wiring lowers every band, so 4 GHz may then need a code above the top.
      - medium
@@ -232,7 +232,7 @@ The work on the corners was read back (cells, benches, design notes, pending lis
      - CI took 174.2 CPU minutes on 45e08f9 against 150, with lock, det and inj at 104.9, 42.7 and 17.0. The det bench cost about 78 s a run against a planned 15.
      - medium
      - The budget holds on a run in which every part of every bench goes through, and the det bench is cut first.
-     - In progress: the CPU cuts, judged by the CPU line of .ci/run (pending item bench_cpu). The .ci/run in a fresh clone of 575794a took 248.3 CPU minutes.
+     - In progress. The CPU cuts will be judged by the CPU line of .ci/run (pending item bench_cpu). The .ci/run in a fresh clone of 575794a took 248.3 CPU minutes.
    * - C6
      - The planted strobe fault (MPh1 0.5 µm narrow) is caught only because the strobe is a knife edge. Once C2's fix holds, the same slip moves the offset by at most 1.5 ps and is no longer caught.
      - medium
@@ -257,7 +257,7 @@ The plan with changes 11 to 16 was read once more against the specification and 
      - A limit on the free-running tank delay a strobe judges the wrong phase. In lock one tank phase applies, and the single strobes at ss_hot ranged from −0.45 to +1.56 ps about a mean of 0.51 ps. With lock at the top of that range the drift is 0.253 × 4.8 + 1.56 = 2.77 ps a cycle and the spur −39.1 dBc, while a mean of 0.5 ps passes.
      - high
      - The tracking balance is judged in lock in both lock states (within ±1 MHz), and the free-running delay a strobe is kept as a diagnostic.
-     - In progress: balance_rise and balance_fall on the injection bench at every corner. The model bench prints the free-running delay a strobe and its spread (strobe_delay_ps, strobe_delay_spread_ps).
+     - In progress. balance_rise and balance_fall on the injection bench will judge it at every corner. The model bench prints the free-running delay a strobe and its spread (strobe_delay_ps, strobe_delay_spread_ps).
    * - W2
      - σ of 0.7 ps with 0.8 ps of systematic offset leaves 0.1 ps on the 3σ row, which a 30-sample estimate scatters by about 0.3 ps. Four times the strobe's area halves only the sampler's share: √(0.43² + 0.65² + 2·0.54·0.43·0.65) = 0.95 ps.
      - high
@@ -267,7 +267,7 @@ The plan with changes 11 to 16 was read once more against the specification and 
      - A track gate shortened inside the sampler adds 52, 67 and 40 ps of inverter delay at tt, ss_hot and ff_cold that pulse_gen does not track, about +13 ps of offset at ss_hot. A buffer on the constant-gm bias does not follow the strobe chain (+2.9 and −2.3 ps for a 10 ps buffer). Delaying the strobe through trk moves the polarity capture, which has 15 ps to spare at ff_cold. Complementary switches add 35 fF of static load and take the top of the coverage at ss_hot to about 4.08 GHz.
      - high
      - Both gates come from pulse_gen's strobe taps. A buffer is allowed only with a replica in the strobe path and its input capacitance counted in the tank. Complementary switches are ruled out.
-     - In progress with C1: offset on the det bench at every corner, balance_rise and balance_fall, and the lock bench's ten-cycle deck runs in both injection states for the polarity. tune_high at ss_hot holds the coverage.
+     - In progress with C1. offset on the det bench at every corner, balance_rise and balance_fall, and the lock bench's ten-cycle deck runs in both injection states for the polarity will judge it. tune_high at ss_hot holds the coverage.
    * - W4
      - The planted strobe fault stops being caught once C2's fix holds (C6).
      - medium
@@ -302,47 +302,47 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
      - track_bw reads three points at the corner's temperature. At tt a sweep of the control gives 148.3 kHz at −0.25 V against the printed 156.6 kHz.
      - medium
      - track_bw is the lowest and the highest crossover over the whole control range between the simulated tracking trip points at the corner.
-     - Not built yet; track_bw (pending item risinj:spec:track_bw).
+     - Not built yet. track_bw will judge it (pending item risinj:spec:track_bw).
    * - M3
      - lock.agree_pct compares twelve cycles after the pump's enable, 0.75 rad at the PLL's crossover, and checks no alignment of the two series. CI gives 89.3% at tt, where the totals differ by 39% (−18.66 against −11.43 mV). The injection comparisons use the deck's own β and lag, so their 1.3% is nearly circular.
      - medium
      - The twelve-cycle pair stays as the CI figure, with its precondition (the divided edge stays on one side of the reference edge) checked and a failure where it does not hold. A recorded comparison covers the settling: the whole-deck acquisition of ``make lock-deck`` from a phase step at tt, phase error against time, against the model started from the same state, within 20% over the settling.
-     - In progress: the precondition in the lock bench, judged by agree (pending item risinj:spec:agree), and the comparison over the settling, to be recorded in the lock runs manual.
+     - In progress. The precondition in the lock bench will be judged by agree (pending item risinj:spec:agree), and the comparison over the settling will be recorded in the lock runs manual.
    * - M4
      - The documents disagreed with CI. The loop model manual gave the agreement as 18.65, 34.5 and 12.1% (a lock bench run on older netlists), the results text said that the tracking crossover misses at every corner, and the phase-noise figure came from stand-in parameters that the bench could not regenerate.
      - medium
      - The model bench writes the spectra that it computes, the figure is redrawn from them (``make phase-noise``), and both texts give the CI run's figures and name it, with the older figures named as an earlier run.
-     - The model bench's noise_spectra.csv and its reader (tests/test_noise_bench.py and tests/test_model_bench.py: a known answer, a garbled or missing file fails), and the model bench's run at tt that drew the figure (loop model manual, Phase noise).
+     - The model bench's noise_spectra.csv and its reader (tests/test_noise_bench.py and tests/test_model_bench.py, with a known answer and a garbled or missing file that fails), and the model bench's run at tt that drew the figure (loop model manual, Phase noise).
    * - M5
      - The ramp prints only slips and the end control. At ff_cold the control reaches +0.568 V against the 0.60 V limit, about 4 MHz of room, on table entries that were filled rather than measured.
      - medium
      - The ramp prints its peak control against the simulated trip points.
-     - Not built yet; ramp (model.ramp_slips).
+     - Not built yet. The ramp row (model.ramp_slips) will carry it.
    * - L1
      - A stopped reference freezes the logic in track with STATUS reading locked, while the ADC receives a free-running clock.
      - high
      - A small analog cell detects the stopped reference (a capacitor charged by a current and reset on every reference edge, with a comparator, about 1 µs to trip). Its output drives a ref_lost pin of the macro and asynchronously sets ref_lost and clears locked in the logic, and is released through the reset synchroniser (as corrected by P1).
-     - Not built yet: no cell and no logic bench case. A stopped-reference case of the logic bench will judge it through logic_bench.
+     - Not built yet. There is no cell and no logic bench case, and a stopped-reference case of the logic bench will judge it through logic_bench.
    * - L2
-     - No case of the logic bench depends on lock_smp, the only loss detector in pll_lock: acquire lasts exactly 128 cycles in every start-up case.
+     - No case of the logic bench depends on lock_smp, the only loss detector in pll_lock. Acquire lasts exactly 128 cycles in every start-up case.
      - medium
      - A case in pll_lock with a detuning step beyond the band's reach that expects lost_lock from lock_smp and a new search, and the mutation that removes lock_change recorded as caught.
-     - Not built yet; logic_bench.
+     - Not built yet. The new case will count in logic_bench.
    * - T1
      - The drawing script gives every net one met3 track over all of its pins (22 tracks), so the track packer sets the wiring: 634 fF in all, 17 to 19 fF on each varactor gate node, and 15.8, 20.3 and 22.4 fF on the switch nodes against bit MIMs of 13.7, 26.4 and 51.8 fF. The bank's binary weighting breaks, and the 3→4 step is the worst pair at every corner.
      - high
      - A compact floorplan: each varactor group in one well under its coupling MIMs, each bank switch under its MIM pair, every wire placed by the script with no router and via arrays on every RF connection. The extracted block is held to at most 3 fF from a gate node to every net but its own tank node, switch-node wiring at most a quarter of its bit's MIM, at most 300 fF of wiring and about 5,000 µm². The bank is then sized on the extracted figures.
-     - Not built yet; tune_overlap on the extracted block (pending item tank_tune:spec:tune_overlap) and band_overlap with the extracted block in the macro (pending item layout_tank_tune).
+     - Not built yet. tune_overlap on the extracted block (pending item tank_tune:spec:tune_overlap) and band_overlap with the extracted block in the macro (pending item layout_tank_tune) will judge it.
    * - T2
      - tank_p couples 6.08 fF to vdd and tank_n 0.99 fF, vtune_n carries 30.4 fF and vtune_p 8.8 fF, and the tank ports sit at the two ends of one track.
      - medium
      - Mirrored halves, the tank buses away from vdd, the tank ports side by side at the centre, and tank_p and tank_n within 1 fF of each other to every net.
-     - Not built yet; the extraction of tank_tune's own sign-off (tuning network bench) and tune_overlap.
+     - Not built yet. The extraction of tank_tune's own sign-off and its tune_overlap row (tuning network bench) will show it.
    * - T3
      - The 30.9 fF taken off C5 counted about 24 fF a side of tank-to-gate capacitance, which is in series with the coupling MIMs, as ground capacitance.
      - medium
      - Only the tank nodes' wiring to ground and between them comes out of the fixed MIM.
-     - Not built yet; band_overlap and tune_high with the extracted block (pending item layout_tank_tune).
+     - Not built yet. band_overlap and tune_high with the extracted block will show it (pending item layout_tank_tune).
    * - T4
      - Magic's full rules flag licon.16 on every cap_var_lvt from the kit's generator, in six settings, because the deck counts the varactor's gate region as an uncontacted tap, while the GDS holds one tap polygon enclosing 24 licons. The kit's KLayout deck has no such rule, so its pass is no evidence either way.
      - medium
@@ -352,7 +352,7 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
      - bank_via's ``fails = "lvs"`` holds whether or not the via is there, because LVS already fails on C5 and the wire loads. With a matching schematic LVS reports 38 nets against 37 and splits sp0, which is the right reason.
      - medium
      - LVS against the schematic without wire loads, then the fault judged.
-     - Not built yet; the fault bank_via and the LVS of tank_tune (pending items tank_tune:faults:bank_via and tank_tune:lvs:tank_tune).
+     - Not built yet. The fault bank_via and the LVS of tank_tune hold it (pending items tank_tune:faults:bank_via and tank_tune:lvs:tank_tune).
    * - P1
      - The first text of L1's fix let a synchroniser in clk_ctrl's domain carry the loss of reference, and that clock never ticks again once the reference stops. It also offered a watchdog on the oscillator, which has no clock at power-up without a reference.
      - high
@@ -362,21 +362,21 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
      - The gate-node budget of 5 fF to ground is already met by the first drawing's 4.9 fF to vss, and the schematic with no wiring reads −0.64% of overlap at ss_hot on the tune bench, so no wiring budget alone gives the row's 10%. From 12 to 5 fF gains about 10% of reach, about 54 MHz against the 66 MHz that 10% needs.
      - high
      - At most 3 fF from each gate node to every net but its own tank node, and the varactor share raised first, taken from the fixed MIM, until the reach of a band over its step at ss_hot is at least 1.25. The coverage at the worst crossings and the tracking gain are then checked again.
-     - Not built yet; tune_overlap (pending item tank_tune:spec:tune_overlap), tune_low and tune_high at the crossings (``make crossings``), and track_bw.
+     - Not built yet. tune_overlap (pending item tank_tune:spec:tune_overlap), tune_low and tune_high at the crossings (``make crossings``) and track_bw will judge it.
    * - P3
      - A swept track_bw can only widen today's span of 1.97 (243.6 over 123.9 kHz) against the row's 1.86, and the best centring of the gain gives 136 kHz at the low end. G spreads 0.96 and 1.28 of tt with res_high_po, and no change touched it.
      - high
      - The tracking transconductance is referenced to something that does not follow res_high_po (for example a switched-capacitor resistor on cap_mim_m3_1 clocked by the reference), and the swept highest over lowest crossover is budgeted at 1.7. Otherwise the row is shown out of reach with this analysis.
-     - Not built yet; track_bw (pending item risinj:spec:track_bw, with the three attempts so far in the design note on the tracking bandwidth).
+     - Not built yet. track_bw will judge it (pending item risinj:spec:track_bw, with the three attempts so far in the design note on the tracking bandwidth).
    * - P4
      - Counts on Newton, gmin and source stepping do not bound the transient operating-point fallback that follows them. It took about 800 CPU s in one det sample, and in CI on 575794a sample 27 at tt ran in the pump's DC sweep until the sign-off's 30-minute time-out.
      - medium
      - The fallback is switched off or cut to a few steps in every deck, so that a run that does not converge fails within seconds and says why. The pump sweep of sample 27 is mended at its cause, found from that sample's own run.
-     - In progress: the solver bounds in every deck, judged by the det bench's 30 samples at tt in CI (offset_mismatch) and the CPU line of .ci/run (pending item bench_cpu).
+     - In progress. The solver bounds in every deck will be judged by the det bench's 30 samples at tt in CI (offset_mismatch) and the CPU line of .ci/run (pending item bench_cpu).
    * - P5
      - The 20 Ω bound on a varactor branch was given a Q above 100 as its reason, but the kit's varactor alone has a Q of about 4 to 11 at 4 GHz, so its loss, not the wiring's, is what a larger varactor share costs in start-up margin.
      - low
      - The tank's loss is budgeted as the coil's plus the varactors', the RF paths' resistance is estimated from the drawing and put in the tune and oscillator benches' tank, and start-up is judged on the oscillator bench at ss, 1.71 V, −40 °C with the extracted block.
-     - Not built yet; the oscillator bench at ss_cold (``make crossings``), where the oscillator does not start today in the det bench's free-running runs (pending item crossing_det_bench).
+     - Not built yet. The oscillator bench at ss_cold (``make crossings``) will judge it. The oscillator does not start there today in the det bench's free-running runs (pending item crossing_det_bench).
 
 The same readings found the model's equations sound (each pulse mapped through the measured curve, the filter solved exactly), the reference floor carried correctly through the injection transfer (about 134 fs of the jitter at β 0.31), the logic's clock domain crossings and reset correct, and the logic bench closed around the model rather than replaying values.
