@@ -44,7 +44,7 @@ The coverage keeps at least 2.8% of margin at both ends at every corner. The set
 
 The model rows come from the loop model (doc/model.rst), whose parameters the model bench measures on the schematic netlists at each corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient (design note on the jitter budget). In the CI run on 91e5f70 the tracking crossover misses at ss_hot only (156.6, 123.9 and 243.6 kHz against 140 to 260 kHz), where the lower tracking limit is the worst point, because G spreads 0.96 and 1.28 of its tt value with the resistor corner of the transconductor's constant-gm cell (design note on the tracking bandwidth). In the same run the model agrees with the transistor deck within 1.5 to 4.3% in injection but not in acquisition (lock.agree_pct 89.3, 37.6 and 76.6%), and at tt the deck's control moves by −18.66 mV over the twelve compared cycles against the model's −11.43 mV (the CI run on 575794a, which printed the same figures). That difference has not been traced. An earlier run of the lock bench, of commit 06105c2 on the netlists of 48b294c before the tracking changes, gave 18.65, 34.5 and 12.1% (design note on the model against the deck in acquisition). The phase noise by source at tt is drawn from the model bench's own spectra (loop model manual). The power bench's shares by block are in the design note on power against the budget. The logic and its bench are described in doc/logic.rst.
 
-Further figures, from the CI run on 45773af (the cells are unchanged since):
+Further figures, from the CI run on 45773af. The tracking transconductor, the tracking limits and the varactor offsets have changed since (design note on the tracking bandwidth), and the oscillator bench's figures on the later cells are in that note.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -67,7 +67,7 @@ The pump bench is not part of the sign-off run, because no row of the specificat
 | tracking transconductance (nS) | 992 | 628 | 1438 |
 | tracking leakage as a timing offset (ps) | +0.11 | −0.35 | +0.07 |
 
-The tracking gain goes as the detector slope times Kvco times the transconductance over β. From the injected tank's slope, Kvco and β above and this transconductance, it is 0.76 and 1.48 times its tt value at ss_hot and ff_cold, against 0.75 to 1.33 (figures from two runs, not yet judged by the model). The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room.
+The tracking gain goes as the detector slope times Kvco times the transconductance over β. From the injected tank's slope, Kvco and β above and this transconductance, it is 0.76 and 1.48 times its tt value at ss_hot and ff_cold, against 0.75 to 1.33 (figures from two runs). The transconductor has since moved to a constant-gm cell on a res_high_po, and the model bench on 8822d6b gives G of 0.96 and 1.28 of its tt value at ss_hot and ff_cold. The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room.
 
 ngspice is noiseless in transient, so none of these runs says anything about random jitter. The lock bench's timing errors are deterministic phase errors of the loop.
 
