@@ -71,7 +71,7 @@ def osc_deck(header, netlist, text, band, way=0):
               "ven ensrc vss {vdd}", "ren ensrc en 1k",
               "vinjen injsrc vss 0", "rinjen injsrc inj_en 1k",
               "xbias en vbn vbp vcm vdd vss bias",
-              "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+              "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
               "",
               "* control at the tuning network's centre, band through 1 kohm",
               "rtp vcm vtune_p 2k", "rtn vcm vtune_n 2k"]
@@ -83,7 +83,7 @@ def osc_deck(header, netlist, text, band, way=0):
               "* tank loads of the loop",
               "xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf",
               "xckl ck_p vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1",
-              "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+              "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
               "cvs_p vs_p vss 20f", "cvs_n vs_n vss 20f", "cpol pol vss 5f"]
     if defines(text, "cml_buf"):
         lines += ["xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf",
@@ -217,7 +217,7 @@ def deck(header, netlist, text, swing, common):
         "vsel1 sel1src vss 0", "rsel1 sel1src gm_sel1 1k",
         "",
         "xbias en vbn vbp vcm vdd vss bias",
-        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
         "",
         "* tank: differential sinusoid from a resistive source; its phase (radians) steps between",
         "* the segments in mid-hold, the rising crossing falls at phase / (2 pi f)",
@@ -237,7 +237,7 @@ def deck(header, netlist, text, swing, common):
         "xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf",
         "* divider clock pin, a kit inverter",
         "xckl ck_p vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1",
-        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
         "cpol pol vss 5f",
         "",
         "xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump",

@@ -13,8 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, pulse_centres, walk_band  # noqa: E402
-from risinj.injection import (InjectionError, between_rates, beta, cycle_errors, next_point,  # noqa: E402
-                              spur_at_offsets, tracking_run)
+from risinj.injection import (InjectionError, balance, between_rates, beta, crossing_direction,  # noqa: E402
+                              cycle_errors, next_point, spur_at_offsets, strobe_delays, tracking_run)
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.tuning import TRACK_LIMIT  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
@@ -64,6 +64,15 @@ OFFSET = 3e-12
 EXTEND_SHORTEST = 1e6
 EXTEND_LONGEST = 4e6
 EXTEND_RUNS = 3
+# the other lock state, half a tank period away: two points either side of its balance, each
+# read over a shorter window than the spectrum's, because only its held voltage is needed
+OTHER_DETUNE = (-1.5e6, 2e6)
+OTHER_CYCLES = 4
+
+# free-running strobes: reference edges every cycle from REF_START, inj_en low, and the tank's
+# step read at every strobe after STROBE_FROM
+STROBE_STOP = 19e-9
+STROBE_FROM = 6e-9
 
 FREE_PROBES = ["v(tank_p)", "v(tank_n)", "v(trk)"]
 LOCK_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)", "v(vs_p)", "v(vs_n)", "v(out_p)", "v(out_n)", "v(pol)"]
@@ -107,12 +116,12 @@ def tank_lines(vdd, band, top, bottom):
         "xckl ck_p vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1",
         "xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf",
         "cout_p out_p vss 150f", "cout_n out_n vss 150f",
-        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
         "cpol pol vss 5f",
         *PUMP_INPUT,
         "",
         "* wire loads as in the top level",
-        "cw_refc refc vss 20f", "cw_injg inj_g vss 8f", "cw_trk trk vss 6f",
+        "cw_refc refc vss 20f", "cw_injg inj_g vss 8f", "cw_trk trk vss 6f", "cw_pcap pcap vss 6f",
         "cw_ckp ck_p vss 6f", "cw_ckn ck_n vss 6f", "cw_vsp vs_p vss 3f", "cw_vsn vs_n vss 3f",
         "cw_vtp vtune_p vss 15f", "cw_vtn vtune_n vss 15f", "cw_vcm vcm vss 20f",
     ]
@@ -147,7 +156,7 @@ def deck(run, env, band, control, edges, inject, stop, probes):
         "xrl3 refc vss vss vdd vdd rl3 sky130_fd_sc_hd__inv_1",
         "xrl4 refc vss vss vdd vdd rl4 sky130_fd_sc_hd__inv_1",
         f"vinjen injsrc vss {vdd if inject else 0}", "rinjen injsrc inj_en 1k",
-        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
         "",
     ]
     lines += tank_lines(vdd, band, top, bottom)
@@ -249,24 +258,25 @@ def probe(wave, vdd):
     return -float(np.mean(rates)) * TARGET, bool(np.max(np.abs(changes)) <= LOCKED_DRIFT), errors
 
 
-def locked_figures(wave, vdd, steps):
+def locked_figures(wave, vdd, steps, window_cycles=FFT_CYCLES):
+    """Figures of a locked run over its window. A window shorter than the spectrum's gives no spur."""
     time_axis = wave["time"]
     centres = pulse_centres(time_axis, wave["v(inj_g)"], 0.5 * vdd)
-    expected = SETTLE_CYCLES + FFT_CYCLES + (2 * STEP_CYCLES if steps else 0)
+    expected = SETTLE_CYCLES + window_cycles + (2 * STEP_CYCLES if steps else 0)
     if len(centres) < expected:
         raise BenchError(f"{len(centres)} injection pulses, expected {expected}")
     tank = wave["v(tank_p)"] - wave["v(tank_n)"]
     errors = cycle_errors(time_axis, tank, centres, 0.5 / TARGET)
     rates = between_rates(time_axis, tank, centres, 0.5 / TARGET)
 
-    window = slice(SETTLE_CYCLES, SETTLE_CYCLES + FFT_CYCLES)
+    window = slice(SETTLE_CYCLES, SETTLE_CYCLES + window_cycles)
     diff = wave["v(vs_p)"] - wave["v(vs_n)"]
     held = []
     for begin in centres[window]:
         inside = (time_axis >= begin + 0.1 * REF_PERIOD) & (time_axis <= begin + 0.9 * REF_PERIOD)
         held.append(np.trapezoid(diff[inside], time_axis[inside]) / np.ptp(time_axis[inside]))
 
-    inside = (time_axis >= centres[SETTLE_CYCLES]) & (time_axis <= centres[SETTLE_CYCLES + FFT_CYCLES - 1])
+    inside = (time_axis >= centres[SETTLE_CYCLES]) & (time_axis <= centres[SETTLE_CYCLES + window_cycles - 1])
     high = wave["v(pol)"][inside] > vdd / 2
     if high.any() and not high.all():
         raise BenchError("pol changes within the spectrum window")
@@ -274,11 +284,13 @@ def locked_figures(wave, vdd, steps):
     steady = errors[window]
     if np.ptp(steady) > WINDOW_DRIFT:
         raise BenchError(f"not locked: the timing error moves {np.ptp(steady) * 1e12:.2f} ps over the spectrum window")
-    start = centres[SETTLE_CYCLES] - REF_PERIOD / 2
-    spectrum = spur(time_axis, wave["v(out_p)"] - wave["v(out_n)"], start, REF_PERIOD, FFT_CYCLES, TARGET)
     figures = {"offset": float(np.mean(steady)), "detune": -float(np.mean(rates[window])) * TARGET,
-               "held": float(np.mean(held)), "spur": spectrum["spur_dbc"],
-               "upper": spectrum["upper_dbc"], "lower": spectrum["lower_dbc"], "pol": int(high[0])}
+               "held": float(np.mean(held)), "pol": int(high[0]),
+               "state": crossing_direction(time_axis, tank, centres[window])}
+    if window_cycles == FFT_CYCLES:
+        start = centres[SETTLE_CYCLES] - REF_PERIOD / 2
+        spectrum = spur(time_axis, wave["v(out_p)"] - wave["v(out_n)"], start, REF_PERIOD, FFT_CYCLES, TARGET)
+        figures.update(spur=spectrum["spur_dbc"], upper=spectrum["upper_dbc"], lower=spectrum["lower_dbc"])
     if steps:
         first = SETTLE_CYCLES + FFT_CYCLES
         figures["beta_up"] = beta(errors[first:first + STEP_CYCLES], figures["offset"])
@@ -286,6 +298,17 @@ def locked_figures(wave, vdd, steps):
         figures["step_error"] = errors[first] - figures["offset"]
     figures["drift"] = np.ptp(steady)
     return figures
+
+
+def state_balance(points):
+    """Balance (Hz) and held-voltage slope (V/s) of the points of one lock state. Only negative
+    feedback lets the tracking loop rest at a balance, so a rising held voltage is refused."""
+    offsets = np.array([point["offset"] for point in points])
+    helds = np.array([point["held"] for point in points])
+    slope = np.polyfit(offsets, helds, 1)[0]
+    if slope >= 0:
+        raise InjectionError(f"the held voltage rises by {slope * 1e-9:.2f} mV/ps as the crossing moves later")
+    return balance([point["detune"] for point in points], helds), slope
 
 
 def usable(points):
@@ -328,10 +351,20 @@ def main():
 
         band, measured = walk_band(frequency, TARGET, FIRST_BAND)
 
-        # oscillator gain in that band, and the controls of the three points
+        # oscillator gain in that band, and the controls of the three points, beside a free run
+        # with a strobe in every reference cycle for the tank's delay a strobe
         name, text = free(band, KVCO_CONTROL)
-        cpu += run_all([(name, text)], folder)
+        strobe_edges = list(np.arange(REF_START, STROBE_STOP, REF_PERIOD))
+        strobe_job = ("strobes", deck("strobes", env, band, 0.0, strobe_edges, False, STROBE_STOP, FREE_PROBES))
+        cpu += run_all([(name, text), strobe_job], folder)
         upper = read(name)
+        strobe_wave = read("strobes")
+        strobes = crossings(strobe_wave["time"], strobe_wave["v(trk)"], vdd / 2, rising=False)
+        strobes = strobes[(strobes > STROBE_FROM) & (strobes < STROBE_STOP - 1.5e-9)]
+        if len(strobes) < 2:
+            raise BenchError(f"{len(strobes)} strobes in the free-running strobe run")
+        delays = strobe_delays(strobe_wave["time"], strobe_wave["v(tank_p)"] - strobe_wave["v(tank_n)"],
+                               strobes, 0.5 / TARGET)
         kvco = (free_frequency(upper, FREE_FROM, FREE_STOP) - measured[band]) / KVCO_CONTROL
         if kvco <= 0:
             raise BenchError(f"oscillator gain {kvco / 1e6:.1f} MHz/V in band {band}")
@@ -344,8 +377,8 @@ def main():
         half = 0.5 / TARGET
         phase_high = phase_zero + ((phase_high - phase_zero + 0.5 * half) % half - 0.5 * half)
 
-        def locked(name, control, cycles, steps):
-            shift = phase_zero + (phase_high - phase_zero) * control / KVCO_CONTROL
+        def locked(name, control, cycles, steps, other=False):
+            shift = phase_zero + (phase_high - phase_zero) * control / KVCO_CONTROL + (half if other else 0.0)
             count = cycles if steps else cycles + 1
             edges = [REF_START + shift + k * REF_PERIOD for k in range(count)]
             if steps:
@@ -379,6 +412,9 @@ def main():
         for index, control in enumerate(controls):
             cycles = SETTLE_CYCLES + FFT_CYCLES + (2 * STEP_CYCLES if index == 1 else 0)
             jobs.append(locked(f"lock{index}", control, cycles, index == 1))
+        for index, detune in enumerate(OTHER_DETUNE):
+            jobs.append(locked(f"other{index}", centre_control + detune / kvco, SETTLE_CYCLES + OTHER_CYCLES,
+                               False, other=True))
         # the longest run first, so the two processes end together
         jobs.sort(key=lambda job: -len(job[1]))
         cpu += run_all(jobs, folder)
@@ -389,6 +425,15 @@ def main():
             figures["target"] = detune
             points.append(figures)
         centre = points[1]
+        others = []
+        for index, detune in enumerate(OTHER_DETUNE):
+            figures = locked_figures(read(f"other{index}"), vdd, False, OTHER_CYCLES)
+            figures["target"] = detune
+            others.append(figures)
+        if any(point["state"] != centre["state"] for point in points):
+            raise BenchError("the points do not all lock in one state")
+        if any(point["state"] == centre["state"] for point in others):
+            raise BenchError("a run half a tank period later locks in the same state")
 
         # more points toward a held-voltage target that the four do not reach, until the
         # oscillator leaves lock or the control its tracking limits
@@ -451,7 +496,27 @@ def main():
         report[f"spur{index}_dbc"] = point["spur"]
         report[f"drift{index}_ps"] = point["drift"] * 1e12
         report[f"pol{index}"] = point["pol"]
+    for index, point in enumerate(others):
+        report[f"other_detune{index}_mhz"] = point["detune"] / 1e6
+        report[f"other_offset{index}_ps"] = point["offset"] * 1e12
+        report[f"other_held{index}_mv"] = point["held"] * 1e3
+        report[f"other_pol{index}"] = point["pol"]
+    report["tank_delay_ps"] = float(np.mean(delays)) * 1e12
+    report["tank_delay_min_ps"] = float(np.min(delays)) * 1e12
+    report["tank_delay_max_ps"] = float(np.max(delays)) * 1e12
     report["cpu_s"] = cpu
+
+    # the balance in each lock state, rise where the tank rises through zero on the pulse centre
+    failures = []
+    states = {centre["state"]: same, -centre["state"]: others}
+    for sign, name in ((1, "rise"), (-1, "fall")):
+        try:
+            value, state_slope = state_balance(states[sign])
+        except InjectionError as error:
+            failures.append(f"balance, {name} state: {error}")
+            continue
+        report = {f"balance_mhz_{name}": value / 1e6, **report}
+        report[f"slope_{name}_mv_per_ps"] = state_slope * 1e-9
 
     # every other figure is printed first, so a spur that cannot be placed still leaves them
     try:
@@ -463,9 +528,13 @@ def main():
         report = {"spur_dbc": worst["worst"], "spur_plus3_dbc": worst["plus"],
                   "spur_minus3_dbc": worst["minus"], **report}
     for key, value in report.items():
-        print(f"{key} = {value}" if key in ("band", "probe_runs") or key.startswith("pol") else f"{key} = {value:.4g}")
+        integer = key in ("band", "probe_runs") or key.startswith("pol") or key.startswith("other_pol")
+        print(f"{key} = {value}" if integer else f"{key} = {value:.4g}")
     if worst is None:
+        failures.append(failure)
+    for failure in failures:
         print(f"inj bench: {failure}", file=sys.stderr)
+    if failures:
         sys.exit(1)
 
 

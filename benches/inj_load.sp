@@ -6,13 +6,13 @@ vtrk trk 0 {trkv}
 vp tank_p 0 dc 0.6 ac 1
 vn tank_n 0 dc 0.6
 rck ck_n 0 1k
-xsmp tank_p tank_n trk ck_n vs_p vs_n pol vdd 0 sampler
+xsmp tank_p tank_n trk trk ck_n vs_p vs_n pol vdd 0 sampler
 cvsp vs_p 0 5f
 cvsn vs_n 0 5f
 
 vrc refc 0 dc {refv} ac 1
 ren vdd inj_en 1k
-xpg refc inj_en inj_g trk_pg vdd 0 pulse_gen
+xpg refc inj_en inj_g trk_pg pcap_pg vdd 0 pulse_gen
 
 vref ref 0 dc {refv} ac 1
 xrx ref refc_rx vdd 0 ref_rx

@@ -4,7 +4,7 @@ pulse generator edges and peaks into the switch and the sampler
 vsup vdd 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} 0.5n 30p 30p 1.97n 4n)
 rref refsrc refc 100
-xpg refc inj_en inj_g trk vdd 0 pulse_gen
+xpg refc inj_en inj_g trk pcap vdd 0 pulse_gen
 ren vdd inj_en 1k
 
 * injection switch stand-in on a quiet node
@@ -16,7 +16,7 @@ vcm cm 0 0.6
 rtp cm tank_p 50
 rtn cm tank_n 50
 rck ck_n 0 1k
-xsmp tank_p tank_n trk ck_n vs_p vs_n pol vdd 0 sampler
+xsmp tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd 0 sampler
 cvsp vs_p 0 5f
 cvsn vs_n 0 5f
 

@@ -45,9 +45,10 @@ def loads(text):
                   "xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1"]
     else:
         lines += ["* cml_buf stand-in: its input pair", "ccml_p tank_p vss 25f", "ccml_n tank_n vss 25f"]
-    lines += ["vtrk trk_src vss pulse(0 {vdd} 1n 20p 20p 80p 4n)", "rtrk trk_src trk 200"]
+    lines += ["vtrk trk_src vss pulse(0 {vdd} 1n 20p 20p 30p 4n)", "rtrk trk_src trk 200"]
     if defines(text, "sampler"):
-        lines += ["xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        lines += ["vpcap pcap_src vss pulse(0 {vdd} 0.93n 20p 20p 100p 4n)", "rpcap pcap_src pcap 200",
+                  "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
                   "cvs_p vs_p vss 20f", "cvs_n vs_n vss 20f", "cpol pol vss 5f"]
     else:
         lines += ["* sampler stand-in: 10 fF hold capacitors through their switches",

@@ -16,7 +16,7 @@ xlock refc 0 0 0 vdd vdd lock_q sky130_fd_sc_hd__dfxtp_1
 xdiv refc 0 0 0 vdd vdd div_q sky130_fd_sc_hd__dfxtp_1
 cwref refc 0 20f
 
-xpg refc inj_en inj_g trk vdd 0 pulse_gen
+xpg refc inj_en inj_g trk pcap vdd 0 pulse_gen
 ren vdd inj_en 1k
 
 * injection switch stand-in, its channel on a quiet node so the tank is not pulled
@@ -37,7 +37,7 @@ xckl ck_p 0 0 vdd vdd ckl sky130_fd_sc_hd__inv_1
 cwckp ck_p 0 6f
 cwckn ck_n 0 6f
 
-xsmp tank_p tank_n trk ck_n vs_p vs_n pol vdd 0 sampler
+xsmp tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd 0 sampler
 cvsp vs_p 0 5f
 cvsn vs_n 0 5f
 xpolload pol 0 0 vdd vdd pol_b sky130_fd_sc_hd__inv_1
@@ -58,13 +58,19 @@ meas tran inj_rise when v(inj_g)=$&level rise=4
 meas tran inj_fall when v(inj_g)=$&level fall=4
 meas tran trk_rise when v(trk)=$&half rise=4
 meas tran trk_fall when v(trk)=$&half fall=4
+meas tran pcap_rise when v(pcap)=$&half rise=4
+meas tran pcap_fall when v(pcap)=$&half fall=4
 let centre = (inj_rise + inj_fall)/2
 let inj_width_ps = (inj_fall - inj_rise)*1e12
 let trk_width_ps = (trk_fall - trk_rise)*1e12
+let pcap_width_ps = (pcap_fall - pcap_rise)*1e12
+let pcap_lag_ps = (pcap_fall - trk_fall)*1e12
 let skew_ps = (trk_fall - centre)*1e12
 let delay_ps = (centre - ref_edge)*1e12
 echo "inj_width_ps = $&inj_width_ps"
 echo "trk_width_ps = $&trk_width_ps"
+echo "pcap_width_ps = $&pcap_width_ps"
+echo "pcap_lag_ps = $&pcap_lag_ps"
 echo "skew_ps = $&skew_ps"
 echo "ref_to_inj_ps = $&delay_ps"
 echo "inj_peak_v = $&inj_peak"

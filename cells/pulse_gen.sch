@@ -8,6 +8,7 @@ C {ipin.sym} -300 0 0 0 {name=p1 lab=refc}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=inj_en}
 C {opin.sym} -300 120 0 0 {name=p3 lab=inj_g}
 C {opin.sym} -300 180 0 0 {name=p4 lab=trk}
+C {opin.sym} -300 360 0 0 {name=p7 lab=pcap}
 C {iopin.sym} -300 240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 300 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNch1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -285,7 +286,7 @@ C {lab_pin.sym} 1520 1470 0 0 {name=l181 lab=qg}
 C {lab_pin.sym} 1480 1500 0 0 {name=l182 lab=e_b}
 C {lab_pin.sym} 1520 1530 0 0 {name=l183 lab=q_s}
 C {lab_pin.sym} 1520 1500 0 0 {name=l184 lab=vss}
-T {trk pull-up pulse} 1530 1440 0 0 0.2 0.2 {}
+T {pcap pull-up pulse} 1530 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MNq2 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1470 0 0 {name=l185 lab=q_s}
 C {lab_pin.sym} 1780 1500 0 0 {name=l186 lab=tap6}
@@ -309,7 +310,7 @@ C {lab_pin.sym} 320 1770 0 0 {name=l197 lab=h1}
 C {lab_pin.sym} 280 1800 0 0 {name=l198 lab=tap7}
 C {lab_pin.sym} 320 1830 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 320 1800 0 0 {name=l200 lab=vss}
-T {trk falls 20 ps after the inj_g centre} 330 1740 0 0 0.2 0.2 {}
+T {trk and pcap fall about 30 ps after the inj_g centre} 330 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPh1 L=0.15 W=4.80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 580 1800 0 0 {name=l202 lab=tap7}
@@ -334,30 +335,96 @@ C {lab_pin.sym} 1480 1800 0 0 {name=l214 lab=h2}
 C {lab_pin.sym} 1520 1830 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 1520 1800 0 0 {name=l216 lab=vss}
 T {drives the next gate} 1530 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MPh3 L=0.15 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MPh3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 1780 1800 0 0 {name=l218 lab=h2}
 C {lab_pin.sym} 1820 1830 0 0 {name=l219 lab=h}
 C {lab_pin.sym} 1820 1800 0 0 {name=l220 lab=vdd}
-T {3x n, sets the fall of trk on the pulse centre} 1830 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1800 0 0 {name=MPt L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {slow h rise, places the strobe for the small switch's lead} 1830 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1800 0 0 {name=MPt L=0.15 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 2080 1800 0 0 {name=l222 lab=qg}
-C {lab_pin.sym} 2120 1830 0 0 {name=l223 lab=trk}
+C {lab_pin.sym} 2120 1830 0 0 {name=l223 lab=pcap}
 C {lab_pin.sym} 2120 1800 0 0 {name=l224 lab=vdd}
-T {same stage as inj_g, its fall is the sampling edge} 2130 1740 0 0 0.2 0.2 {}
+T {pcap rise, fights MNtc so pcap ends with trk} 2130 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MNth L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 0 {name=l225 lab=trk}
+C {lab_pin.sym} 20 2070 0 0 {name=l225 lab=pcap}
 C {lab_pin.sym} -20 2100 0 0 {name=l226 lab=qg}
 C {lab_pin.sym} 20 2130 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=l228 lab=vss}
 T {holds the output low between pulses} 30 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2100 0 0 {name=MNtc L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2070 0 0 {name=l229 lab=trk}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2100 0 0 {name=MNtc L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 0 {name=l229 lab=pcap}
 C {lab_pin.sym} 280 2100 0 0 {name=l230 lab=h}
 C {lab_pin.sym} 320 2130 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 320 2100 0 0 {name=l232 lab=vss}
-T {cut device, outruns the pull-up} 330 2040 0 0 0.2 0.2 {}
+T {cut device on h, sized so pcap ends with trk} 330 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MNs0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 0 {name=lMNs0d lab=s0}
+C {lab_pin.sym} 580 2100 0 0 {name=lMNs0g lab=tap6}
+C {lab_pin.sym} 620 2130 0 0 {name=lMNs0s lab=vss}
+C {lab_pin.sym} 620 2100 0 0 {name=lMNs0b lab=vss}
+T {trk start, light on tap6} 630 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2100 0 0 {name=MPs0 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 0 {name=lMPs0d lab=vdd}
+C {lab_pin.sym} 880 2100 0 0 {name=lMPs0g lab=tap6}
+C {lab_pin.sym} 920 2130 0 0 {name=lMPs0s lab=s0}
+C {lab_pin.sym} 920 2100 0 0 {name=lMPs0b lab=vdd}
+T {p 2.5x n for equal edges} 930 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MNs1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=lMNs1d lab=s1}
+C {lab_pin.sym} 1180 2100 0 0 {name=lMNs1g lab=s0}
+C {lab_pin.sym} 1220 2130 0 0 {name=lMNs1s lab=vss}
+C {lab_pin.sym} 1220 2100 0 0 {name=lMNs1b lab=vss}
+T {light, so the trk start comes later} 1230 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2100 0 0 {name=MPs1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 0 {name=lMPs1d lab=vdd}
+C {lab_pin.sym} 1480 2100 0 0 {name=lMPs1g lab=s0}
+C {lab_pin.sym} 1520 2130 0 0 {name=lMPs1s lab=s1}
+C {lab_pin.sym} 1520 2100 0 0 {name=lMPs1b lab=vdd}
+T {p 2.5x n for equal edges} 1530 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=MNr1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2070 0 0 {name=lMNr1d lab=qs}
+C {lab_pin.sym} 1780 2100 0 0 {name=lMNr1g lab=e_b}
+C {lab_pin.sym} 1820 2130 0 0 {name=lMNr1s lab=qs_s}
+C {lab_pin.sym} 1820 2100 0 0 {name=lMNr1b lab=vss}
+T {narrow series pair, delays the trk start} 1830 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2100 0 0 {name=MNr2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2070 0 0 {name=lMNr2d lab=qs_s}
+C {lab_pin.sym} 2080 2100 0 0 {name=lMNr2g lab=s1}
+C {lab_pin.sym} 2120 2130 0 0 {name=lMNr2s lab=vss}
+C {lab_pin.sym} 2120 2100 0 0 {name=lMNr2b lab=vss}
+T {narrow series pair, s1 starts trk} 2130 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2250 0 0 {name=MPr1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2220 0 0 {name=lMPr1d lab=vdd}
+C {lab_pin.sym} -20 2250 0 0 {name=lMPr1g lab=e_b}
+C {lab_pin.sym} 20 2280 0 0 {name=lMPr1s lab=qs}
+C {lab_pin.sym} 20 2250 0 0 {name=lMPr1b lab=vdd}
+T {resets qs once e_b falls} 30 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2250 0 0 {name=MPr2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2220 0 0 {name=lMPr2d lab=vdd}
+C {lab_pin.sym} 280 2250 0 0 {name=lMPr2g lab=s1}
+C {lab_pin.sym} 320 2280 0 0 {name=lMPr2s lab=qs}
+C {lab_pin.sym} 320 2250 0 0 {name=lMPr2b lab=vdd}
+T {minimum pull-up, e_b resets qs first} 330 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2250 0 0 {name=MPs L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2220 0 0 {name=lMPsd lab=vdd}
+C {lab_pin.sym} 580 2250 0 0 {name=lMPsg lab=qs}
+C {lab_pin.sym} 620 2280 0 0 {name=lMPss lab=trk}
+C {lab_pin.sym} 620 2250 0 0 {name=lMPsb lab=vdd}
+T {trk rise, holds trk up against MNsc until the strobe} 630 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2250 0 0 {name=MNsh L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2220 0 0 {name=lMNshd lab=trk}
+C {lab_pin.sym} 880 2250 0 0 {name=lMNshg lab=qs}
+C {lab_pin.sym} 920 2280 0 0 {name=lMNshs lab=vss}
+C {lab_pin.sym} 920 2250 0 0 {name=lMNshb lab=vss}
+T {holds trk low between windows} 930 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2250 0 0 {name=MNsc L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2220 0 0 {name=lMNscd lab=trk}
+C {lab_pin.sym} 1180 2250 0 0 {name=lMNscg lab=h}
+C {lab_pin.sym} 1220 2280 0 0 {name=lMNscs lab=vss}
+C {lab_pin.sym} 1220 2250 0 0 {name=lMNscb lab=vss}
+T {cut device on h, ends trk with pcap} 1230 2190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2430 0 0 {name=Cw1 m=1 value=1f}
 C {lab_pin.sym} 0 2400 0 0 {name=lw1a lab=tap1}
 C {lab_pin.sym} 0 2460 0 0 {name=lw1b lab=vss}
@@ -437,3 +504,15 @@ C {devices/capa.sym} 600 2730 0 0 {name=Cw26 m=1 value=1f}
 C {lab_pin.sym} 600 2700 0 0 {name=lw26a lab=h}
 C {lab_pin.sym} 600 2760 0 0 {name=lw26b lab=vss}
 T {estimated wire loads, 1 ff on each inner net} 0 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 2880 0 0 {name=Cw27 m=1 value=1f}
+C {lab_pin.sym} 720 2850 0 0 {name=lwCw27a lab=s0}
+C {lab_pin.sym} 720 2910 0 0 {name=lwCw27b lab=vss}
+C {devices/capa.sym} 840 2880 0 0 {name=Cw28 m=1 value=1f}
+C {lab_pin.sym} 840 2850 0 0 {name=lwCw28a lab=s1}
+C {lab_pin.sym} 840 2910 0 0 {name=lwCw28b lab=vss}
+C {devices/capa.sym} 960 2880 0 0 {name=Cw29 m=1 value=1f}
+C {lab_pin.sym} 960 2850 0 0 {name=lwCw29a lab=qs}
+C {lab_pin.sym} 960 2910 0 0 {name=lwCw29b lab=vss}
+C {devices/capa.sym} 1080 2880 0 0 {name=Cw30 m=1 value=1f}
+C {lab_pin.sym} 1080 2850 0 0 {name=lwCw30a lab=qs_s}
+C {lab_pin.sym} 1080 2910 0 0 {name=lwCw30b lab=vss}

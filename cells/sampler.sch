@@ -7,36 +7,37 @@ E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=tank_p}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=tank_n}
 C {ipin.sym} -300 120 0 0 {name=p3 lab=trk}
+C {ipin.sym} -300 540 0 0 {name=p10 lab=pcap}
 C {ipin.sym} -300 180 0 0 {name=p4 lab=ck_n}
 C {opin.sym} -300 240 0 0 {name=p5 lab=vs_p}
 C {opin.sym} -300 300 0 0 {name=p6 lab=vs_n}
 C {opin.sym} -300 360 0 0 {name=p7 lab=pol}
 C {iopin.sym} -300 420 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 480 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNb1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNb1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=trk_b}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=trk}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {dummies and vs isolation} 30 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPb1 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dummies and vs isolation, light on trk} 30 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPb1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=trk}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=trk_b}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 T {p 2.5x n for equal edges} 330 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MSp L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MSp L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=sin_p}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=trk}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=hold_p}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {track switch, lvt passes the common mode} 630 -60 0 0 0.2 0.2 {}
+T {small track switch, so the window loads the tank little} 630 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MDp L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=hold_p}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=trk_b}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=hold_p}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {half-size dummy takes back the channel charge} 930 -60 0 0 0.2 0.2 {}
+T {off while tracking, its channel adds to the hold} 930 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CHp model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=hold_p}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
@@ -47,18 +48,18 @@ C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=trk_b}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=pass_p}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
 T {keeps vs off the hold node while tracking} 1530 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSn L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSn L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=sin_n}
 C {lab_pin.sym} 1780 0 0 0 {name=l24 lab=trk}
 C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=hold_n}
 C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vss}
-T {track switch, lvt passes the common mode} 1830 -60 0 0 0.2 0.2 {}
+T {small track switch, so the window loads the tank little} 1830 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MDn L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l27 lab=hold_n}
 C {lab_pin.sym} 2080 0 0 0 {name=l28 lab=trk_b}
 C {lab_pin.sym} 2120 30 0 0 {name=l29 lab=hold_n}
 C {lab_pin.sym} 2120 0 0 0 {name=l30 lab=vss}
-T {half-size dummy takes back the channel charge} 2130 -60 0 0 0.2 0.2 {}
+T {off while tracking, its channel adds to the hold} 2130 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CHn model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l31 lab=hold_n}
 C {lab_pin.sym} 0 330 0 0 {name=l32 lab=vss}
@@ -200,13 +201,13 @@ C {lab_pin.sym} 2120 1200 0 0 {name=l133 lab=vdd}
 T {pmos half of the gate} 2130 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNt1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l134 lab=trk_t}
-C {lab_pin.sym} -20 1500 0 0 {name=l135 lab=trk}
+C {lab_pin.sym} -20 1500 0 0 {name=l135 lab=pcap}
 C {lab_pin.sym} 20 1530 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 20 1500 0 0 {name=l137 lab=vss}
 T {capture delay, about 50 ps at tt so the gate opens mid-way through ck_b's stable half cycle} 30 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MPt1 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l138 lab=vdd}
-C {lab_pin.sym} 280 1500 0 0 {name=l139 lab=trk}
+C {lab_pin.sym} 280 1500 0 0 {name=l139 lab=pcap}
 C {lab_pin.sym} 320 1530 0 0 {name=l150 lab=trk_t}
 C {lab_pin.sym} 320 1500 0 0 {name=l151 lab=vdd}
 T {p 2.5x n for equal edges} 330 1440 0 0 0.2 0.2 {}

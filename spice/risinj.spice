@@ -7,7 +7,7 @@
 * bias and reference
 xbias en vbn vbp vcm vdd vss bias
 xrefrx ref refc vdd vss ref_rx
-xpulse refc inj_en inj_g trk vdd vss pulse_gen
+xpulse refc inj_en inj_g trk pcap vdd vss pulse_gen
 
 * oscillator, buffers and divider
 xosc tank_p tank_n vtune_p vtune_n band0 band1 band2 inj_g vbp en vdd vss osc
@@ -17,7 +17,7 @@ xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf
 
 * acquisition and tracking
 xpfd refc fb_i up upb dn dnb vdd vss pfd
-xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler
+xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler
 xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump
 xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
 

@@ -93,7 +93,7 @@ vsmp_n tank_n smp_n 0
 * the sampler held off: trk low, its outputs on their wire loads
 vofp tank_p off_p 0
 vofn tank_n off_n 0
-xoff off_p off_n vss vss off_vs_p off_vs_n off_pol vdd vss sampler
+xoff off_p off_n vss vss vss off_vs_p off_vs_n off_pol vdd vss sampler
 cofp off_vs_p vss 20f
 cofn off_vs_n vss 20f
 cofpol off_pol vss 5f
@@ -117,7 +117,7 @@ cfb fb_i vss 12f
 * bias and reference
 xbias en vbn vbp vcm vdd vss bias
 xrefrx ref refc vdd vss ref_rx
-xpulse refc inj_en inj_g trk vdd vss pulse_gen
+xpulse refc inj_en inj_g trk pcap vdd vss pulse_gen
 
 * oscillator behavioural, the injection switch on transistors across it
 xtank tank_p tank_n vtune_p vtune_n vss tank_behav
@@ -132,7 +132,7 @@ xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf
 
 * acquisition and tracking
 xpfd refc fb_i up upb dn dnb vdd vss pfd
-xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler
+xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler
 xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump
 xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
 
@@ -169,7 +169,7 @@ cw_vcm vcm vss 20f
 * bias and reference
 xbias en vbn vbp vcm vdd vss bias
 xrefrx ref refc vdd vss ref_rx
-xpulse refc inj_en inj_g trk vdd vss pulse_gen
+xpulse refc inj_en inj_g trk pcap vdd vss pulse_gen
 
 * oscillator and divider in phase, the injection switch on transistors across the tank nodes
 xosc tank_p tank_n smp_p smp_n vtune_p vtune_n trk fb_i vdd vss osc_phase
@@ -185,7 +185,7 @@ xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf
 
 * acquisition and tracking
 xpfd refc fb_i up upb dn dnb vdd vss pfd
-xsampler smp_p smp_n trk ck_n vs_p vs_n pol vdd vss sampler
+xsampler smp_p smp_n trk pcap ck_n vs_p vs_n pol vdd vss sampler
 xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump
 xlpf vtune_p vtune_n vcm lf_preset vdd vss lpf
 

@@ -157,3 +157,75 @@ def tracking_run(offsets, held, pol):
         raise InjectionError(f"no two neighbouring points in one lock state with the held voltage "
                              f"falling as the crossing moves later (pol {pol})")
     return max(usable, key=lambda run: run[1] - run[0])
+
+
+def strobe_delays(time, tank, strobes, half_period, span=1.5e-9, guard=(0.2e-9, 0.1e-9)):
+    """Step of the tank's phase at each strobe, seconds, positive when the tank falls behind.
+
+    The crossings of tank (both directions) from span before to span after each strobe, less
+    guard[0] before and guard[1] after it, are brought onto the nearest half period and fitted
+    by one line with a step at the strobe. The step, scaled from the residual's time base to the
+    tank's own period, is the delay.
+    """
+    times = np.sort(np.concatenate([crossings(time, tank, 0.0, True), crossings(time, tank, 0.0, False)]))
+    delays = []
+    for strobe in strobes:
+        before = times[(times >= strobe - span) & (times <= strobe - guard[0])]
+        after = times[(times >= strobe + guard[1]) & (times <= strobe + span)]
+        if len(before) < 3 or len(after) < 3:
+            raise InjectionError(f"{len(before)} and {len(after)} tank crossings about the strobe at {strobe:.4g} s")
+        inside = np.concatenate([before, after])
+        residual = (inside - strobe + 0.5 * half_period) % half_period - 0.5 * half_period
+        residual = np.unwrap(residual, period=half_period)
+        design = np.column_stack([np.ones_like(inside), inside - strobe, (inside > strobe).astype(float)])
+        solution = np.linalg.lstsq(design, residual, rcond=None)[0]
+        delays.append(solution[2] / (1.0 - solution[1]))
+    return np.array(delays)
+
+
+def crossing_direction(time, tank, centres, window=20e-12):
+    """+1 when the tank rises through zero at the pulse centres, -1 when it falls.
+
+    The slope of tank over window about each centre gives the direction, and every centre must agree.
+    """
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    signs = []
+    for centre in centres:
+        inside = (time >= centre - window) & (time <= centre + window)
+        if np.count_nonzero(inside) < 3:
+            raise InjectionError(f"no samples about the pulse centre at {centre:.4g} s")
+        signs.append(np.sign(np.polyfit(time[inside] - centre, tank[inside], 1)[0]))
+    if not signs or signs.count(signs[0]) != len(signs) or signs[0] == 0:
+        raise InjectionError(f"the tank's direction at the pulse centres changes: {signs}")
+    return int(signs[0])
+
+
+def balance(detunings, held, reach=2e6):
+    """Detuning at which the held voltage crosses zero, from points of one lock state.
+
+    Between points the held voltage is interpolated. Outside them a line through the two end
+    points nearest zero is extended by at most reach, and further out the balance is refused.
+    """
+    detunings = np.asarray(detunings, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if len(held) < 2 or len(held) != len(detunings) or not (np.all(np.isfinite(held)) and np.all(np.isfinite(detunings))):
+        raise InjectionError("need two or more points with a finite detuning and held voltage")
+    order = np.argsort(detunings)
+    detunings, held = detunings[order], held[order]
+    if len(np.unique(detunings)) != len(detunings):
+        raise InjectionError("two points share a detuning")
+    found = crossings_of(held, detunings, 0.0)
+    if len(found) > 1:
+        raise InjectionError(f"the held voltage crosses zero {len(found)} times")
+    if found:
+        return float(found[0])
+    pair = slice(0, 2) if abs(held[0]) < abs(held[-1]) else slice(-2, None)
+    gain = (held[pair][1] - held[pair][0]) / (detunings[pair][1] - detunings[pair][0])
+    if gain == 0:
+        raise InjectionError("the held voltage does not change with the detuning")
+    value = float(detunings[pair][0] - held[pair][0] / gain)
+    if not detunings[0] - reach <= value <= detunings[-1] + reach:
+        raise InjectionError(f"the held voltage crosses zero at {value / 1e6:+.2f} MHz, more than "
+                             f"{reach / 1e6:g} MHz outside the points")
+    return value
