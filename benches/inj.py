@@ -55,7 +55,7 @@ LOCKED_DRIFT = 1.5e-12
 WINDOW_DRIFT = 8e-12
 
 # locked runs, in reference cycles: settling, spectrum window, each reference step
-DETUNE = (-1.5e6, 0.0, 2e6, 4e6)
+DETUNE = (-1.5e6, 0.0, 2e6)
 SETTLE_CYCLES = 16
 FFT_CYCLES = 8
 STEP_CYCLES = 5

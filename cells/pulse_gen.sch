@@ -335,7 +335,7 @@ C {lab_pin.sym} 1480 1800 0 0 {name=l214 lab=h2}
 C {lab_pin.sym} 1520 1830 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 1520 1800 0 0 {name=l216 lab=vss}
 T {drives the next gate} 1530 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MPh3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MPh3 L=0.15 W=7.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 1780 1800 0 0 {name=l218 lab=h2}
 C {lab_pin.sym} 1820 1830 0 0 {name=l219 lab=h}
