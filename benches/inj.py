@@ -13,8 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, pulse_centres, walk_band  # noqa: E402
-from risinj.injection import (InjectionError, balance, between_rates, beta, crossing_direction,  # noqa: E402
-                              cycle_errors, next_point, spur_at_offsets, strobe_delays, tracking_run)
+from risinj.injection import (InjectionError, between_rates, beta, crossing_direction, cycle_errors,  # noqa: E402
+                              next_point, spur_at_offsets, state_balance, strobe_delays, tracking_run)
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.tuning import TRACK_LIMIT  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
@@ -300,17 +300,6 @@ def locked_figures(wave, vdd, steps, window_cycles=FFT_CYCLES):
     return figures
 
 
-def state_balance(points):
-    """Balance (Hz) and held-voltage slope (V/s) of the points of one lock state. Only negative
-    feedback lets the tracking loop rest at a balance, so a rising held voltage is refused."""
-    offsets = np.array([point["offset"] for point in points])
-    helds = np.array([point["held"] for point in points])
-    slope = np.polyfit(offsets, helds, 1)[0]
-    if slope >= 0:
-        raise InjectionError(f"the held voltage rises by {slope * 1e-9:.2f} mV/ps as the crossing moves later")
-    return balance([point["detune"] for point in points], helds), slope
-
-
 def usable(points):
     """The points of the lock state where the tracking loop can rest, see tracking_run."""
     first, last = tracking_run([point["offset"] for point in points], [point["held"] for point in points],
@@ -511,7 +500,9 @@ def main():
     states = {centre["state"]: same, -centre["state"]: others}
     for sign, name in ((1, "rise"), (-1, "fall")):
         try:
-            value, state_slope = state_balance(states[sign])
+            value, state_slope = state_balance([point["offset"] for point in states[sign]],
+                                               [point["held"] for point in states[sign]],
+                                               [point["detune"] for point in states[sign]])
         except InjectionError as error:
             failures.append(f"balance, {name} state: {error}")
             continue

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.injection import InjectionError, balance, crossing_direction, strobe_delays  # noqa: E402
+from risinj.injection import InjectionError, balance, crossing_direction, state_balance, strobe_delays  # noqa: E402
 
 REF = 4e-9
 F0 = 4e9
@@ -78,3 +78,17 @@ def test_balance_refuses_far_garbled_and_double():
         balance([0.0, 1e6, 2e6], [0.01, -0.01, 0.01])
     with pytest.raises(InjectionError):
         balance([0.0, 0.0], [0.01, -0.01])
+
+
+def test_state_balance_needs_negative_feedback():
+    # later crossings at higher detuning, held voltage falling 16 mV/ps
+    offsets = np.array([6.8e-12, 2.0e-12, -4.8e-12])
+    detunings = [-1.5e6, 0.0, 2e6]
+    held = -16e-3 / 1e-12 * (offsets - 1.0e-12)
+    value, slope = state_balance(offsets, held, detunings)
+    assert slope == pytest.approx(-16e-3 / 1e-12)
+    assert value == pytest.approx(2e6 * 1.0 / 6.8, rel=1e-6)
+    with pytest.raises(InjectionError):
+        state_balance(offsets, -held, detunings)
+    with pytest.raises(InjectionError):
+        state_balance(offsets[:1], held[:1], detunings[:1])

@@ -229,3 +229,19 @@ def balance(detunings, held, reach=2e6):
         raise InjectionError(f"the held voltage crosses zero at {value / 1e6:+.2f} MHz, more than "
                              f"{reach / 1e6:g} MHz outside the points")
     return value
+
+
+def state_balance(offsets, held, detunings):
+    """Balance (Hz) and held-voltage slope (V/s) of the points of one lock state.
+
+    Only negative feedback lets the tracking loop rest at a balance, so a held voltage that
+    rises as the crossing moves later is refused.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if len(offsets) < 2 or len(offsets) != len(held) or not np.all(np.isfinite(offsets)):
+        raise InjectionError("need two or more points with a finite offset and held voltage")
+    slope = np.polyfit(offsets, held, 1)[0]
+    if not slope < 0:
+        raise InjectionError(f"the held voltage rises by {slope * 1e-9:.2f} mV/ps as the crossing moves later")
+    return balance(detunings, held), float(slope)
