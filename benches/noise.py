@@ -313,12 +313,12 @@ def reference_path(env, source, tank_common, holds=()):
         "xrl3 refc vss vss vdd vdd rl3 sky130_fd_sc_hd__inv_1",
         "xrl4 refc vss vss vdd vdd rl4 sky130_fd_sc_hd__inv_1",
         f"vinjen injsrc vss {vdd}", "rinjen injsrc inj_en 1k",
-        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
         "* next stages: the injection switch and the sampler on a tank held at its common mode",
         f"vtank tanksrc vss {tank_common:.4f}", "rtp tanksrc tank_p 100", "rtn tanksrc tank_n 100",
         "xinj tank_p tank_n inj_g vss inj_switch",
         "vck cksrc vss 0", "rck cksrc ck_n 1k",
-        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
         "cvsp vs_p vss 20f", "cvsn vs_n vss 20f", "cpol pol vss 5f",
         "cw_refc refc vss 20f", "cw_injg inj_g vss 8f", "cw_trk trk vss 6f", "cw_rl rl1 vss 1f",
     ]
@@ -474,7 +474,7 @@ def oscillator_lines(env, band, control):
         "vref refsrc vss 0", "rref refsrc ref 50",
         "xrx ref refc vdd vss ref_rx",
         "vinjen injsrc vss 0", "rinjen injsrc inj_en 1k",
-        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
         "",
     ]
     lines += tank_lines(vdd, band, top, bottom)
@@ -744,7 +744,7 @@ def sampler_deck(env, tank_common):
         f"vtank tank_p vss dc {tank_common:.4f} ac 1", "rtn tank_p tank_n 1",
         f"vtrk trksrc vss {vdd}", "rtrk trksrc trk 100",
         "vck cksrc vss 0", "rck cksrc ck_n 1k",
-        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "xsampler tank_p tank_n trk trk ck_n vs_p vs_n pol vdd vss sampler",
         "cpol pol vss 5f",
         *PUMP_INPUT,
         "cw_vsp vs_p vss 3f", "cw_vsn vs_n vss 3f",
