@@ -76,7 +76,7 @@ The free-running delay a strobe is still 0.8 to 0.9 ps at tt and ss_hot, against
 
 The planted fault (MPh1 at 4.30 µm, tests/faults/strobe_pmos_width.patch applied to commit cb166d3) moves det.offset_ps to +3.02, +5.58 and +3.60 ps at tt, ss_hot and ff_cold, so the offset row fails at every corner. MPh1 still moves the offset by about 0.7 ps per 0.1 µm at tt.
 
-Under mismatch, `signoff sim signoff/risinj.toml det --corner tt --samples 30 -j 3 --out build/det_mc` on commit eb22bf5 (cells of cb166d3) gave a mean of −0.65 ps and σ 0.86 ps over 29 samples, against a mean of −1.40 ps and σ 1.50 ps before. The sampler's share has σ 0.70 ps and the pump's 0.41 ps, correlated at 0.14. Sample 15 gave no value: the pump's DC sweep stopped with "Transient op failed, timestep too small" at vdf = −0.16, the same part of the bench where sample 27 hung on the old cells.
+Under mismatch, `signoff sim signoff/risinj.toml det --corner tt --samples 30 -j 3 --out build/det_mc` on commit 3a85dda (cells of cb166d3) gave a mean of −0.65 ps and σ 0.86 ps over 29 samples, against a mean of −1.40 ps and σ 1.50 ps before. The sampler's share has σ 0.70 ps and the pump's 0.41 ps, correlated at 0.14. Sample 15 gave no value: the pump's DC sweep stopped with "Transient op failed, timestep too small" at vdf = −0.16, the same part of the bench where sample 27 hung on the old cells.
 
 ## Fix
 
