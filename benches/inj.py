@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Injection bench: beta, held voltage and reference spur of the loaded oscillator under injection."""
+"""Injection bench: beta, held voltage, tracking balance in both lock states and reference spur of the loaded oscillator under injection."""
 
 import os
 import re
