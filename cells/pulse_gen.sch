@@ -219,7 +219,7 @@ N 2220 730 2220 760 {lab=c_b}
 N 2220 760 2220 790 {lab=c_b}
 N 2420 760 2420 790 {lab=c_b}
 N 2220 760 2420 760 {lab=c_b}
-N 2220 700 2310 700 {lab=vdd}
+N 2220 700 2290 700 {lab=vdd}
 N 2220 580 2220 610 {lab=vdd}
 N 2220 820 2220 850 {lab=vss}
 N 2220 850 2220 940 {lab=vss}
@@ -604,9 +604,9 @@ C {lab_pin.sym} 2380 820 0 0 {name=l31 sig_type=std_logic lab=en_b}
 C {lab_wire.sym} 2280 655 0 0 {name=l32 sig_type=std_logic lab=g_m}
 C {devices/capa.sym} 2400 685 0 0 {name=Cw14 m=1 value=1f}
 C {lab_pin.sym} 2400 715 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2310 700 2 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2290 700 2 0 {name=l34 sig_type=std_logic lab=vdd}
 T {series pair, twice the width} 2160 556 0 0 0.2 0.2 {}
-T {series pair, twice the width} 2440 722 0 0 0.2 0.2 {}
+T {series pair, twice the width} 2240 728 0 0 0.2 0.2 {}
 T {inj_en gates the pull-up pulse} 2160 948 0 0 0.2 0.2 {}
 T {parallel pull-down} 2380 948 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1980 760 0 0 {name=l35 sig_type=std_logic lab=c}
