@@ -24,9 +24,9 @@ N 20 60 20 120 {lab=hold_p}
 N 20 120 100 120 {lab=hold_p}
 N 100 120 280 120 {lab=hold_p}
 N 280 120 440 120 {lab=hold_p}
-N 440 120 520 120 {lab=hold_p}
-N 520 120 680 120 {lab=hold_p}
-N 680 120 860 120 {lab=hold_p}
+N 440 120 550 120 {lab=hold_p}
+N 550 120 700 120 {lab=hold_p}
+N 700 120 860 120 {lab=hold_p}
 N 280 150 380 150 {lab=vss}
 N 280 180 440 180 {lab=hold_p}
 N 440 120 440 180 {lab=hold_p}
@@ -58,9 +58,9 @@ N 20 880 20 940 {lab=hold_n}
 N 20 880 100 880 {lab=hold_n}
 N 100 880 280 880 {lab=hold_n}
 N 280 880 440 880 {lab=hold_n}
-N 440 880 520 880 {lab=hold_n}
-N 520 880 680 880 {lab=hold_n}
-N 680 880 860 880 {lab=hold_n}
+N 440 880 550 880 {lab=hold_n}
+N 550 880 700 880 {lab=hold_n}
+N 700 880 860 880 {lab=hold_n}
 N 280 910 380 910 {lab=vss}
 N 280 940 440 940 {lab=hold_n}
 N 440 880 440 940 {lab=hold_n}
@@ -165,10 +165,10 @@ N -260 2000 -160 2000 {lab=ck_b}
 N -160 2000 100 2000 {lab=ck_b}
 N -160 2030 -70 2030 {lab=vss}
 N 100 2030 190 2030 {lab=vdd}
-N -160 2060 -120 2060 {lab=pol_s}
-N -120 2060 20 2060 {lab=pol_s}
-N 20 2060 100 2060 {lab=pol_s}
-N 100 2060 280 2060 {lab=pol_s}
+N -160 2060 100 2060 {lab=pol_s}
+N 100 2060 220 2060 {lab=pol_s}
+N 220 2060 270 2060 {lab=pol_s}
+N 270 2060 280 2060 {lab=pol_s}
 N 340 1940 360 1940 {lab=pol_s}
 N 340 1940 340 2060 {lab=pol_s}
 N 340 2060 340 2180 {lab=pol_s}
@@ -209,27 +209,27 @@ N 1240 1980 1300 1980 {lab=pol_b}
 N 1130 2080 1800 2080 {lab=pol}
 N -700 1880 -480 1880 {lab=vdd}
 N -700 2240 -480 2240 {lab=vss}
-N 1350 1330 1350 1345 {lab=r1}
-N 1350 1345 1350 1360 {lab=r1}
-N 1350 1420 1350 1435 {lab=r2}
-N 1350 1435 1350 1450 {lab=r2}
-N 1350 1510 1350 1525 {lab=r3}
-N 1350 1525 1350 1540 {lab=r3}
-N 1350 1600 1350 1615 {lab=r4}
-N 1350 1615 1350 1630 {lab=r4}
-N 1350 1690 1350 1705 {lab=ref}
-N 1350 1705 1350 1720 {lab=ref}
-N 1350 1780 1350 1795 {lab=r6}
-N 1350 1795 1350 1810 {lab=r6}
-N 1350 1870 1350 1885 {lab=r7}
-N 1350 1885 1350 1900 {lab=r7}
-N 1350 1705 1510 1705 {lab=ref}
-N 1510 1705 1670 1705 {lab=ref}
-N 1670 1705 1730 1705 {lab=ref}
+N 1300 1290 1300 1305 {lab=r1}
+N 1300 1305 1300 1320 {lab=r1}
+N 1300 1380 1300 1395 {lab=r2}
+N 1300 1395 1300 1410 {lab=r2}
+N 1300 1470 1300 1485 {lab=r3}
+N 1300 1485 1300 1500 {lab=r3}
+N 1300 1560 1300 1575 {lab=r4}
+N 1300 1575 1300 1590 {lab=r4}
+N 1300 1650 1300 1665 {lab=ref}
+N 1300 1665 1300 1680 {lab=ref}
+N 1300 1740 1300 1755 {lab=r6}
+N 1300 1755 1300 1770 {lab=r6}
+N 1300 1830 1300 1845 {lab=r7}
+N 1300 1845 1300 1860 {lab=r7}
+N 1300 1665 1520 1665 {lab=ref}
+N 1520 1665 1680 1665 {lab=ref}
+N 1680 1665 1740 1665 {lab=ref}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 1 0 {name=CCp model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_wire.sym} -400 0 0 0 {name=l1 sig_type=std_logic lab=sin_p}
 T {205 ff coupling, m3
-plate on the tank} -600 40 0 0 0.2 0.2 {}
+plate on the tank} -690 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -340 -30 0 0 {name=RBp W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -340 -60 0 0 {name=l2 sig_type=std_logic lab=ref}
 C {lab_pin.sym} -360 -30 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -247,11 +247,11 @@ C {lab_pin.sym} 240 150 0 0 {name=l7 sig_type=std_logic lab=trk_b}
 C {lab_pin.sym} 380 150 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {off while tracking, its
 channel adds to the hold} 190 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 150 0 0 {name=CHp model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 180 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {10 fF hold} 545 195 0 0 0.2 0.2 {}
-C {devices/capa.sym} 680 150 0 0 {name=Cw2 m=1 value=1f}
-C {lab_pin.sym} 680 180 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 150 0 0 {name=CHp model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 550 180 0 0 {name=l9 sig_type=std_logic lab=vss}
+T {10 fF hold} 575 195 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 150 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 700 180 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 150 0 0 {name=MIp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 150 0 0 {name=l11 sig_type=std_logic lab=trk_b}
 C {lab_pin.sym} 960 150 2 0 {name=l12 sig_type=std_logic lab=vss}
@@ -274,13 +274,13 @@ C {lab_pin.sym} 1180 430 0 0 {name=l19 sig_type=std_logic lab=pol}
 C {lab_pin.sym} 1440 430 0 0 {name=l20 sig_type=std_logic lab=pol_b}
 C {lab_pin.sym} 1320 430 2 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 430 2 0 {name=l22 sig_type=std_logic lab=vdd}
-T {chopper, static between slips} 1180 470 0 0 0.2 0.2 {}
-T {complementary, flat at the common mode} 1440 470 0 0 0.2 0.2 {}
+T {chopper, static between slips} 1180 482 0 0 0.2 0.2 {}
+T {complementary, flat at the common mode} 1440 482 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 460 0 1 {name=l23 sig_type=std_logic lab=vs_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 1000 1 0 {name=CCn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_wire.sym} -400 1000 0 0 {name=l24 sig_type=std_logic lab=sin_n}
 T {205 ff coupling, m3
-plate on the tank} -600 948 0 0 0.2 0.2 {}
+plate on the tank} -690 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -340 1030 2 1 {name=RBn W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -340 1060 0 0 {name=l25 sig_type=std_logic lab=ref}
 C {lab_pin.sym} -360 1030 0 0 {name=l26 sig_type=std_logic lab=vss}
@@ -298,11 +298,11 @@ C {lab_pin.sym} 240 910 0 0 {name=l30 sig_type=std_logic lab=trk_b}
 C {lab_pin.sym} 380 910 2 0 {name=l31 sig_type=std_logic lab=vss}
 T {off while tracking, its
 channel adds to the hold} 190 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 910 0 0 {name=CHn model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 940 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {10 fF hold} 545 955 0 0 0.2 0.2 {}
-C {devices/capa.sym} 680 910 0 0 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 680 940 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 910 0 0 {name=CHn model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 550 940 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {10 fF hold} 575 955 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 910 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 700 940 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 850 2 1 {name=MIn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 850 0 0 {name=l34 sig_type=std_logic lab=trk_b}
 C {lab_pin.sym} 960 850 2 0 {name=l35 sig_type=std_logic lab=vss}
@@ -325,8 +325,8 @@ C {lab_pin.sym} 1180 570 0 0 {name=l42 sig_type=std_logic lab=pol}
 C {lab_pin.sym} 1440 570 0 0 {name=l43 sig_type=std_logic lab=pol_b}
 C {lab_pin.sym} 1320 570 2 0 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 570 2 0 {name=l45 sig_type=std_logic lab=vdd}
-T {chopper, static between slips} 1180 514 0 0 0.2 0.2 {}
-T {complementary, flat at the common mode} 1440 514 0 0 0.2 0.2 {}
+T {chopper, static between slips} 1180 502 0 0 0.2 0.2 {}
+T {complementary, flat at the common mode} 1440 502 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 540 0 1 {name=l46 sig_type=std_logic lab=vs_p}
 C {sky130_fd_pr/pfet_01v8.sym} 100 380 0 0 {name=MPb1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 100 620 0 0 {name=MNb1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -380,9 +380,9 @@ C {lab_pin.sym} 190 2030 2 0 {name=l63 sig_type=std_logic lab=vdd}
 T {samples ck_b, opens as trk_d
 falls} -220 1950 0 0 0.2 0.2 {}
 T {pmos half of the gate} 40 1970 0 0 0.2 0.2 {}
-C {lab_wire.sym} -120 2060 0 0 {name=l64 sig_type=std_logic lab=pol_s}
-C {devices/capa.sym} 20 2090 0 0 {name=Cw10 m=1 value=1f}
-C {lab_pin.sym} 20 2120 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 270 2060 0 0 {name=l64 sig_type=std_logic lab=pol_s}
+C {devices/capa.sym} 220 2090 0 0 {name=Cw10 m=1 value=1f}
+C {lab_pin.sym} 220 2120 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 380 1940 0 0 {name=MPk3 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 2180 0 0 {name=MNk3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1940 0 0 {name=MPk4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -409,38 +409,38 @@ T {pol from q_n, changes only while trk_d
 is low} 960 2120 0 0 0.2 0.2 {}
 C {lab_pin.sym} -700 1880 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -700 2240 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1350 1300 0 0 {name=RU1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1330 1300 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1350 1390 0 0 {name=RU2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1330 1390 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1350 1345 0 0 {name=l79 sig_type=std_logic lab=r1}
-C {sky130_fd_pr/res_high_po.sym} 1350 1480 0 0 {name=RU3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1330 1480 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1350 1435 0 0 {name=l81 sig_type=std_logic lab=r2}
-C {sky130_fd_pr/res_high_po.sym} 1350 1570 0 0 {name=RU4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1330 1570 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1350 1525 0 0 {name=l83 sig_type=std_logic lab=r3}
-C {sky130_fd_pr/res_high_po.sym} 1350 1660 0 0 {name=RU5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1330 1660 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1350 1615 0 0 {name=l85 sig_type=std_logic lab=r4}
-C {sky130_fd_pr/res_high_po.sym} 1350 1750 0 0 {name=RD1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1330 1750 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1350 1840 0 0 {name=RD2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1330 1840 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1350 1795 0 0 {name=l88 sig_type=std_logic lab=r6}
-C {sky130_fd_pr/res_high_po.sym} 1350 1930 0 0 {name=RD3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1330 1930 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1350 1885 0 0 {name=l90 sig_type=std_logic lab=r7}
-C {lab_pin.sym} 1350 1270 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1350 1960 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {equal segments for the ratio} 1460 1290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1730 1705 0 1 {name=l93 sig_type=std_logic lab=ref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1510 1735 0 0 {name=CRf model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1510 1765 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1670 1735 0 0 {name=Cw22 m=1 value=2f}
-C {lab_pin.sym} 1670 1765 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 1260 0 0 {name=RU1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1260 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 1350 0 0 {name=RU2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1350 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1300 1305 0 0 {name=l79 sig_type=std_logic lab=r1}
+C {sky130_fd_pr/res_high_po.sym} 1300 1440 0 0 {name=RU3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1440 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1300 1395 0 0 {name=l81 sig_type=std_logic lab=r2}
+C {sky130_fd_pr/res_high_po.sym} 1300 1530 0 0 {name=RU4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1530 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1300 1485 0 0 {name=l83 sig_type=std_logic lab=r3}
+C {sky130_fd_pr/res_high_po.sym} 1300 1620 0 0 {name=RU5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1620 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1300 1575 0 0 {name=l85 sig_type=std_logic lab=r4}
+C {sky130_fd_pr/res_high_po.sym} 1300 1710 0 0 {name=RD1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1710 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 1800 0 0 {name=RD2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1800 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1300 1755 0 0 {name=l88 sig_type=std_logic lab=r6}
+C {sky130_fd_pr/res_high_po.sym} 1300 1890 0 0 {name=RD3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1890 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1300 1845 0 0 {name=l90 sig_type=std_logic lab=r7}
+C {lab_pin.sym} 1300 1230 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 1920 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {equal segments for the ratio} 1410 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1740 1665 0 1 {name=l93 sig_type=std_logic lab=ref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 1695 0 0 {name=CRf model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1725 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1680 1695 0 0 {name=Cw22 m=1 value=2f}
+C {lab_pin.sym} 1680 1725 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {takes the common-mode kick of
-the switches} 1490 1780 0 0 0.2 0.2 {}
+the switches} 1500 1740 0 0 0.2 0.2 {}
 T {track switches on a fixed common mode
 (3/8 of vdd), so their turn-off does not
-follow the tank level} 1490 1815 0 0 0.2 0.2 {}
+follow the tank level} 1500 1775 0 0 0.2 0.2 {}
