@@ -53,6 +53,7 @@ con out_n 0 150f
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 

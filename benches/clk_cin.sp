@@ -28,6 +28,7 @@ con out_n 0 150f
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 tran 2p 6n 0 2p
 
 * fundamental of the node voltage and of the current into it, over 8 cycles

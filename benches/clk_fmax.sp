@@ -21,6 +21,7 @@ xsmp 0 fb_q 0 0 vdd vdd lock sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 let div_max_ghz = 0
 let failed = 0
 

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, analyse, read_sweep, tank_level, walk_band  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head, write_spiceinit  # noqa: E402
 
 
 F_TANK = 4e9
@@ -54,6 +54,7 @@ def fail(message):
 OSC_STARTS = ([".option method=trap klu"],
               [".option method=trap klu", ".nodeset v(tank_p)=0.53 v(tank_n)=0.53"],
               [".option method=trap", ".nodeset v(tank_p)=0.53 v(tank_n)=0.53"])
+START_FAILED = r"out of range|Transient op failed|operating point could not be simulated"
 
 
 def osc_deck(header, netlist, text, band, way=0):
@@ -117,7 +118,7 @@ def run_ngspice(folder, deck_name, log_name, retry=False):
         handle.write(log)
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {log_name}")
-    if retry and re.search(r"out of range|Transient op failed", log):
+    if retry and re.search(START_FAILED, log):
         return None
     # gmin stepping may fail and source stepping still converge, so only hard errors count
     if re.search(r"^\s*Error\b|no such vector|timestep too small|simulation\(s\) aborted", log, re.M | re.I):
@@ -303,8 +304,9 @@ def deck(header, netlist, text, swing, common):
               "alter vcmf dc = $&cmv",
               "alter rfp = 1",
               "alter rfn = 1",
-              # ngspice's dynamic gmin stepping fails on some sweep points, and the transient operating
-              # point it then falls back on can take 800 CPU s and leave a point microamps off the curve
+              # KLU fails Newton, gmin and source stepping on some sweep points (design note on the
+              # detector bench's CPU time), Sparse 1.3 solves them
+              "option sparse",
               "option gminsteps=100",
               f"dc vdf {-SWEEP:g} {SWEEP:g} {SWEEP / SWEEP_STEPS:g}",
               "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
@@ -342,8 +344,7 @@ def main():
         fail("SIGNOFF_VDD is not set to a number")
     text = netlist_text(netlist)
 
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+    write_spiceinit(folder)
     for name in ["points.txt", "sweep.txt"]:
         name = os.path.join(folder, name)
         if os.path.exists(name):

@@ -18,7 +18,7 @@ from risinj.injection import (InjectionError, between_rates, beta, cycle_errors,
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.tuning import TRACK_LIMIT  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl, write_spiceinit  # noqa: E402
 
 UPPER = ["spice/coil.spice", "spice/osc.spice"]
 
@@ -183,8 +183,7 @@ def run_all(jobs, folder):
             name, text = pending.pop(0)
             where = os.path.join(folder, name)
             os.makedirs(where, exist_ok=True)
-            with open(os.path.join(where, ".spiceinit"), "w") as handle:
-                handle.write("set num_threads=1\n")
+            write_spiceinit(where)
             with open(os.path.join(where, "inj.sp"), "w") as handle:
                 handle.write(text)
             if os.path.exists(os.path.join(where, "wave.txt")):

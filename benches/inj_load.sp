@@ -19,6 +19,7 @@ xrx ref refc_rx vdd 0 ref_rx
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 foreach level 0 1
   alterparam trkv = $level*1.8
   alterparam refv = $level*1.8

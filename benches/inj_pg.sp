@@ -22,6 +22,7 @@ cvsn vs_n 0 5f
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 tran 0.5p 1.5n 0 1p
 let half = v(vdd)[0]/2
 let high = v(vdd)[0]*0.8

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from risinj.netlist import defines, netlist_text, reference_pwl  # noqa: E402
+from risinj.netlist import SPICEINIT, defines, netlist_text, reference_pwl  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -160,7 +160,7 @@ def starts(middle=None):
 
 def start(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(text)
     wave = folder / "wave.txt"
     if wave.exists():
@@ -170,7 +170,7 @@ def start(folder, text):
 
 
 def op_failed(log):
-    return "Transient op failed" in log or "operating point failed" in log.lower()
+    return any(text in log.lower() for text in ("op failed", "point failed", "could not be simulated"))
 
 
 def run_all(jobs, folder, width=2, ways=None):

@@ -24,7 +24,7 @@ from risinj.loop import (F_TARGET, REF_PERIOD, STEP_CYCLES, Loop, LoopParams, Pa
                          Pins, Trace, crossover, pll_open_loop, tracking_gain, tracking_open_loop)
 from risinj.loopfit import (FitError, between_strobes, correction_fit, fill_table, filter_fit,  # noqa: E402
                             settle_time, worst_in_band)
-from risinj.netlist import netlist_text  # noqa: E402
+from risinj.netlist import netlist_text, write_spiceinit  # noqa: E402
 from risinj.pump import PumpError, cycle_average, transconductance  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
@@ -96,8 +96,7 @@ class Runner:
                 for stale in os.listdir(where):
                     if stale.endswith(".txt"):
                         os.remove(os.path.join(where, stale))
-                with open(os.path.join(where, ".spiceinit"), "w") as handle:
-                    handle.write("set num_threads=1\n")
+                write_spiceinit(where)
                 with open(os.path.join(where, "deck.sp"), "w") as handle:
                     handle.write(text)
                 log = open(os.path.join(where, "ngspice.log"), "w")
@@ -157,7 +156,7 @@ def free_runs(runner, env, keys):
         for key in todo:
             log = logs[free_name(*key)]
             # the next way of finding the operating point, as in the det bench
-            if re.search(r"out of range|Transient op failed", log) and ways[key] + 1 < len(det.OSC_STARTS):
+            if re.search(det.START_FAILED, log) and ways[key] + 1 < len(det.OSC_STARTS):
                 ways[key] += 1
                 again.append(key)
                 continue

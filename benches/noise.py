@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from risinj import noise as pn  # noqa: E402
 from risinj.loop import REF_PERIOD, F_TARGET, Loop, LoopParams, ParamError, tracking_open_loop  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl, write_spiceinit  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from inj import PUMP_INPUT, tank_lines  # noqa: E402
 
@@ -229,8 +229,7 @@ def _run(pending, running, folder):
             name, text = pending.pop(0)
             where = os.path.join(folder, name)
             os.makedirs(where, exist_ok=True)
-            with open(os.path.join(where, ".spiceinit"), "w") as handle:
-                handle.write("set num_threads=1\n")
+            write_spiceinit(where)
             with open(os.path.join(where, "run.sp"), "w") as handle:
                 handle.write(text)
             for stale in os.listdir(where):

@@ -44,6 +44,7 @@ xpolload pol 0 0 vdd vdd pol_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 
 * the hold and vs nodes start from an arbitrary operating point, so the
 * fourth reference edge is measured, by which time the sample has settled

@@ -85,6 +85,7 @@ xpp pp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 mult=1 m=1
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 
 * everything off
 alterparam en0=0

@@ -12,6 +12,7 @@ risinj behavioural loop, acquisition with the pfd pump
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 tran 2p 1u 0 5p uic

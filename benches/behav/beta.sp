@@ -13,6 +13,7 @@ risinj behavioural injection, beta from the locked timing error at two detunings
 * because the tank can lock with a rising or a falling crossing on the pulse
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 tran 2p 300n 0 5p uic
 meas tran cross when v(vdiff)=0 cross=1 td=288.8875n
 let error = (cross - 288.95n)*1e12

@@ -12,6 +12,7 @@ risinj behavioural oscillator, free-running frequency and kvco
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 tran 2p 200n 0 5p uic
 meas tran t1 when v(vdiff)=0 rise=400
 meas tran t2 when v(vdiff)=0 rise=700

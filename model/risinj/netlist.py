@@ -8,6 +8,16 @@ import time
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
+# ngspice start-up file of every bench run. ngspice reads the run folder's own file before the one
+# that signoff points it at, so the bounds must be here. After Newton, gmin stepping and source
+# stepping have failed, ngspice falls back on a transient operating point of 10 us at 100 ns steps,
+# which has run for many minutes without converging; a step of 0 switches it off, so such a point
+# fails at once with ngspice's own message.
+SPICEINIT = """set num_threads=1
+option itl1=100 itl2=50 itl4=10
+optran 1 1 1 0 1n 0
+"""
+
 
 def netlist_text(path):
     """The netlist with its includes, to see which cells it defines."""
@@ -47,6 +57,11 @@ class DeckError(RuntimeError):
     pass
 
 
+def write_spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+
 def run_deck(folder, name, text, outputs):
     """Write NAME.sp, clear the outputs of an earlier run and run it in ngspice on one thread.
     Returns the CPU seconds of this process and every finished child so far."""
@@ -55,8 +70,7 @@ def run_deck(folder, name, text, outputs):
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+    write_spiceinit(folder)
 
     start = time.process_time()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
