@@ -177,7 +177,7 @@ def phase_source():
     return f"vph phase vss pwl({' '.join(points)})"
 
 
-def deck(header, netlist, text, swing, common):
+def deck(header, netlist, text, swing, common, klu=True):
     stop = boundaries()[-1] + TAIL
     lines = ["* det bench: ref_rx, pulse_gen, sampler and cpump on a sinusoidal tank",
              f'.include "{header}"',
@@ -186,7 +186,7 @@ def deck(header, netlist, text, swing, common):
         lines.append(f'.include "{STDCELLS}"')
     lines += [
         f".param amp={swing / 2:.4f} vcmt={common:.4f} " + " ".join(f"ph{k}=0" for k in range(len(PHASES) + 1)),
-        ".option method=trap klu",
+        ".option method=trap klu" if klu else ".option method=trap",
         "",
         "* supplies",
         "vsup vdd 0 {vdd}",
@@ -352,9 +352,15 @@ def main():
 
     start = time.process_time()
     band, level = tank_runs(header, netlist, text, folder)
-    with open(os.path.join(folder, "det.sp"), "w") as handle:
-        handle.write(deck(header, netlist, text, level["swing"], level["common"]))
-    log = run_ngspice(folder, "det.sp", "det.log")
+    # KLU fails the deck's operating point in some mismatch samples, where Sparse 1.3 solves it
+    # (design note on the pump sweep), so such a sample runs again on Sparse 1.3
+    for klu in (True, False):
+        with open(os.path.join(folder, "det.sp"), "w") as handle:
+            handle.write(deck(header, netlist, text, level["swing"], level["common"], klu))
+        log = run_ngspice(folder, "det.sp", "det.log", klu)
+        if log is not None:
+            break
+        os.replace(os.path.join(folder, "det.log"), os.path.join(folder, "det.klu.log"))
     cpu = time.process_time() - start + sum(os.times()[2:4])
 
     try:

@@ -205,13 +205,17 @@ DET_SWEEP = 0.16
 
 
 def detector(runner, env, swing, common):
-    text = det.deck(env["header"], env["netlist"], env["text"], swing, common)
     step = DET_SWEEP / det.SWEEP_STEPS
-    text = patch(text, f"dc vdf {-det.SWEEP:g} {det.SWEEP:g} {det.SWEEP / det.SWEEP_STEPS:g}\n"
-                 "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
-                 f"dc vdf 0 {DET_SWEEP:g} {step:g}\nwrdata sweep_up.txt v(dsrc) i(vmp) i(vmn)\n"
-                 f"dc vdf 0 {-DET_SWEEP:g} {-step:g}\nwrdata sweep_down.txt v(dsrc) i(vmp) i(vmn)")
-    log = runner.run([("det", text)])["det"]
+    for klu in (True, False):
+        text = det.deck(env["header"], env["netlist"], env["text"], swing, common, klu)
+        text = patch(text, f"dc vdf {-det.SWEEP:g} {det.SWEEP:g} {det.SWEEP / det.SWEEP_STEPS:g}\n"
+                     "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
+                     f"dc vdf 0 {DET_SWEEP:g} {step:g}\nwrdata sweep_up.txt v(dsrc) i(vmp) i(vmn)\n"
+                     f"dc vdf 0 {-DET_SWEEP:g} {-step:g}\nwrdata sweep_down.txt v(dsrc) i(vmp) i(vmn)")
+        log = runner.run([("det", text)])["det"]
+        # as in the det bench, an operating point that KLU fails is solved on Sparse 1.3
+        if not re.search(det.START_FAILED, log):
+            break
     if hard_error(log):
         raise BenchError("det: ngspice reported an error")
     values = det.parse_log(log)

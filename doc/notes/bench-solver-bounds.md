@@ -1,0 +1,22 @@
+# Solver bounds of the bench runs
+
+Every ngspice run that a bench starts reads a start-up file written into its run folder (SPICEINIT in model/risinj/netlist.py). Besides one thread, it sets the iteration limits and the operating-point ladder:
+
+| line | effect |
+|---|---|
+| `option itl1=100 itl2=50 itl4=10` | Newton iterations of an operating point, of a DC sweep point and of a transient time point (ngspice's defaults, written out) |
+| `optran 1 1 1 0 1n 0` | plain Newton, dynamic gmin stepping and source stepping as before, and no transient operating point (a step of 0 switches it off) |
+
+A transient is bounded by its stop time and its maximum step, and ngspice ends it with "timestep too small". An operating point or a DC sweep point that fails Newton, gmin stepping and source stepping now fails at once with "Error: The operating point could not be simulated successfully" and "simulation(s) aborted", which every bench reports as an error. The start retries of the det, model and lock benches match that message, as they matched "Transient op failed" before. The plain decks (benches/*.sp, benches/behav/*.sp) carry the optran line in their .control section, because they are run by hand or by signoff without a start-up file of the project's.
+
+## Why the bounds are in the run folder
+
+ngspice reads the .spiceinit of its working folder in preference to the one in SPICE_USERINIT_DIR, which is where signoff writes its own, [spice] init lines included. Every bench writes a .spiceinit into its run folders, so signoff's file never reaches a bench's own runs, and a line in [spice] init would not either. The bench logs show it: they read "No compatibility mode selected", where signoff's file sets `ngbehavior=hsa` (run folder build/cpu/det_s2 of `signoff sim signoff/risinj.toml det --corner tt --samples 2 -j 2` on commit 575794a). The benches have always run without signoff's `ngbehavior=hsa`, `ng_nomodcheck` and `numdgt=10`, and every recorded figure was made that way. That was left as it is here, because changing it moves every figure.
+
+## Why the fallback is off
+
+After Newton, gmin stepping and source stepping have failed, ngspice falls back by default on a transient of 10 µs at 100 ns steps. On a bench deck that transient runs every source, the 250 MHz reference and the 4 GHz tank included, so it took about 800 CPU s in one det sample and never finished in another (design notes on the detector bench's CPU time and on its pump sweep). Its result is a state of the deck at some instant, not a DC solution.
+
+## Check
+
+tests/test_solver_bounds.py runs a one-node deck without an operating point (a current source that pushes the node away from its threshold on either side) with the start-up file. It fails in about 0.02 s with the message above. With a start-up file holding only `set num_threads=1`, the same deck was still in its transient operating point after 2 minutes, when it was stopped.
