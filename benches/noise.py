@@ -292,9 +292,10 @@ def bias_up(env, path):
 
 
 def control_block(lines):
-    # gmin stepping of 100 steps before ngspice falls back on its transient operating point
+    # gmin stepping of 100 steps, then a transient operating point of ten 10 ns steps: at ss_hot the
+    # forced bias points of the tank deck converge only that way (design note on the solver bounds)
     return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option gminsteps=100"] + lines + ["quit", ".endc", ".end", ""]
+            "option gminsteps=100", "optran 1 1 1 10n 100n 0"] + lines + ["quit", ".endc", ".end", ""]
 
 
 # reference path: ref_rx and pulse_gen with their loads

@@ -9,6 +9,8 @@ Every ngspice run that a bench starts reads a start-up file written into its run
 
 A transient is bounded by its stop time and its maximum step, and ngspice ends it with "timestep too small". An operating point or a DC sweep point that fails Newton, gmin stepping and source stepping now fails at once with "Error: The operating point could not be simulated successfully" and "simulation(s) aborted", which every bench reports as an error. The start retries of the det, model and lock benches match that message, as they matched "Transient op failed" before. The plain decks (benches/*.sp, benches/behav/*.sp) carry the optran line in their .control section, because they are run by hand or by signoff without a start-up file of the project's.
 
+The noise budget's decks are the one exception. At ss_hot the tank deck's operating points at the forced bias points of the cycle fail Newton, 100 gmin steps and source stepping, and converged before only through the transient operating point (`signoff sim signoff/risinj.toml model --corner ss_hot --samples 0 -j 1`, with the fallback off, stopped there: "NOISE operating point failed"). Their .control section therefore sets `optran 1 1 1 10n 100n 0`, ten steps of 10 ns. On a copy of that deck it solves in under 4 CPU s in all, and its noise spectrum at the first bias point differs from the one of the default 10 µs fallback by 1.4e-5 of its value. The deck without an operating point above ends within about 12 s under the same setting, and the noise decks' readers check each operating point (bias_up, the stage's balance, the tank's oscillation), because a transient operating point returns a state even where no DC solution exists.
+
 ## Why the bounds are in the run folder
 
 ngspice reads the .spiceinit of its working folder in preference to the one in SPICE_USERINIT_DIR, which is where signoff writes its own, [spice] init lines included. Every bench writes a .spiceinit into its run folders, so signoff's file never reaches a bench's own runs, and a line in [spice] init would not either. The bench logs show it: they read "No compatibility mode selected", where signoff's file sets `ngbehavior=hsa` (run folder build/cpu/det_s2 of `signoff sim signoff/risinj.toml det --corner tt --samples 2 -j 2` on commit 575794a). The benches have always run without signoff's `ngbehavior=hsa`, `ng_nomodcheck` and `numdgt=10`, and every recorded figure was made that way. That was left as it is here, because changing it moves every figure.
