@@ -13,7 +13,7 @@ The noise budget's decks are the one exception. At ss_hot the tank deck's operat
 
 ## Why the bounds are in the run folder
 
-ngspice reads the .spiceinit of its working folder in preference to the one in SPICE_USERINIT_DIR, which is where signoff writes its own, [spice] init lines included. Every bench writes a .spiceinit into its run folders, so signoff's file never reaches a bench's own runs, and a line in [spice] init would not either. The bench logs show it: they read "No compatibility mode selected", where signoff's file sets `ngbehavior=hsa` (run folder build/cpu/det_s2 of `signoff sim signoff/risinj.toml det --corner tt --samples 2 -j 2` on commit 575794a). The benches have always run without signoff's `ngbehavior=hsa`, `ng_nomodcheck` and `numdgt=10`, and every recorded figure was made that way. That was left as it is here, because changing it moves every figure.
+ngspice reads the .spiceinit of its working folder in preference to the one in SPICE_USERINIT_DIR, which is where signoff writes its own, [spice] init lines included. Every bench writes a .spiceinit into its run folders, so signoff's file never reaches a bench's own runs, and a line in [spice] init would not either. The bench logs show it: they read "No compatibility mode selected", where signoff's file sets `ngbehavior=hsa` (run folder build/cpu/det_s2 of `signoff sim signoff/risinj.toml det --corner tt --samples 2 -j 2` on commit 575794a). The benches have always run without signoff's `ngbehavior=hsa`, `ng_nomodcheck` and `numdgt=10`, and every recorded figure was made that way. That was left as it is here, because changing it moves the figures. The power bench's logic deck (from `signoff sim signoff/risinj.toml pwr --corner tt --samples 0 -j 1` on commit 489afd8), run again with `set ngbehavior=hs` in its start-up file, took 443 CPU s against 593.6 s, but its mean logic current rose from 28.9 to 31.2 µA and clk_ctrl's edges moved, although every device of that deck is a single-finger kit transistor.
 
 ## Why the fallback is off
 

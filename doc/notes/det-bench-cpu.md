@@ -71,6 +71,8 @@ With `option gminsteps=100` before the sweep, ngspice's gmin stepping of 100 ste
 
 The option is in the bench from the commit that adds this section. Its runs, `signoff sim signoff/risinj.toml det --corner tt,ss_hot,ff_cold --samples 0 -j 3` and `--corner tt --samples 30 -j 6` (schematic), give offsets of −1.473, −2.68 and −0.9111 ps at tt, ss_hot and ff_cold, against −1.473, −2.68 and −0.9113 ps in the CI run, and a 30-sample mean −3σ of −5.888437 ps against −5.888444 ps. Every run took 40 to 47 CPU s, with the machine shared with two other ngspice runs.
 
+These fallbacks were later traced to KLU, and the sweep now runs on Sparse 1.3 with the fallback off (design note on the detector bench's pump sweep on KLU).
+
 ## Status
 
 Not at the goal. The main run is about 80% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. A shorter bench needs a procedure whose held voltages converge (for example the held common mode brought near its settled value before the points), and new reference figures for the offset row and the mismatch statistic. The sweep's fallback, once the largest single cost of the mismatch run, is gone without re-baselining (above).

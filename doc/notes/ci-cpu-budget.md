@@ -1,0 +1,37 @@
+# CI CPU time against the budget
+
+## Symptom
+
+`.ci/run` in a fresh clone of commit 575794a took 248.3 CPU minutes and 59.8 minutes wall on 8 cores, against a budget of 150 CPU minutes. Det sample 27 at tt ran into the sign-off's 30-minute time-out, and the other 29 samples took 2063 CPU s, 71 s each on average against about 50 s for a sample that solves every operating point (design note on the detector bench's CPU time).
+
+## Cause
+
+Apart from the lock bench, the largest waste was ngspice's transient operating point. It ran on KLU failures in the det deck (design note on the pump sweep) for up to the full time-out, and its cost lands in whichever sample hits it. The CI's CPU count does not include the timed-out sample, whose ngspice was stopped rather than waited for, so 248.3 minutes understates what the run spent by about 30 minutes.
+
+## Changes
+
+The fallback is off in every bench run except the noise budget's decks, where ten steps of 10 ns remain (design note on the solver bounds), and the det deck runs again on Sparse 1.3 where KLU fails its operating point. No bench's structure, time step or simulated time changed, so every other cost is as before.
+
+## Figures
+
+Each bench's own CPU print (cpu_s), in CPU s. "CI" is the run of 575794a; "before" is `signoff sim signoff/risinj.toml BENCH --corner C --samples 0 -j 1` on an export of 575794a on this machine; "after" is the same command on commit 489afd8, two ngspice runs at a time. The machine was shared with other runs throughout, so single figures scatter by about 10%.
+
+| bench | corner | CI | before | after |
+| --- | --- | --- | --- | --- |
+| osc | tt, ss_hot, ff_cold | 122, 118, 131 | | 119.1, 115.1, 129.3 |
+| det | tt | | 52.35 | 56.31 |
+| det | ss_hot, ff_cold | | | 48.26, 52.73 |
+| det, 30 samples at tt | | 2063 for 29, sample 27 stopped at 30 minutes | | 1591 for 29 (47 to 63 each), sample 18 78 |
+| pump | tt, ss_hot, ff_cold | | | 94.7, 95.3, 95 |
+| inj | tt, ss_hot, ff_cold | 351, 384, 343 | | 301, 347, 283.3 |
+| model | tt | 423 | 461.4 | MODEL_TT |
+| model | ss_hot, ff_cold | 419, 478 | | 379.4, 428.3 |
+| pwr | tt | 946 | | 718.6 (logic run 593.6) |
+
+The "after" runs are `signoff sim signoff/risinj.toml BENCH --corner CORNERS --samples 0` with -j 2 for osc, det and pump and -j 1 for the others, and the 30 samples `--samples 30 -j 2`. Every row figure they print equals the README's to its printed digits: coverage 3.726 to 4.225, 3.654 to 4.199 and 3.808 to 4.265 GHz, overlap 20.33, 14.33 and 46.26%, offset −1.513, −2.735 and −0.9484 ps, spur −32.88, −32.0 and −36.01 dBc, jitter 215.52 (before), 192.41 and 213.88 fs, track_bw 156.55 (before), 123.9 and 243.65 kHz, and power 13.6361 mW. The lock, tune and logic benches were not run here.
+
+No bench was made faster for a run that converges. The samples and corners run as before, and the gain is in runs that no longer wait on the fallback: the stopped sample (1800 s) and, most likely, part of the CI's average of 71 s a sample.
+
+## Estimate of the whole CI
+
+With the lock bench at about 1500 s a corner, the benches above at the figures of this note, the planted faults rerunning det (about 55 s a corner) and model (about 420 s a corner) at every corner, and about 600 s for the pump, tune and logic benches and the builds, CI comes to about 11,600 CPU s, or 194 CPU minutes. That is still 44 minutes over the budget. The model bench is the largest remaining item after the lock bench (about 2500 s with its fault reruns: per corner about 100 s of free-running runs, 85 to 100 s of block runs, whose det deck alone takes about 50 s, 50 to 70 s for the injection curve, 45 to 50 s of Python for the loop model's ramp, and 90 to 140 s for the noise budget), followed by the 30 det samples (about 1670 s).
