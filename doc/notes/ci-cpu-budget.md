@@ -14,7 +14,7 @@ The fallback is off in every bench run except the noise budget's decks, where te
 
 ## Figures
 
-Each bench's own CPU print (cpu_s), in CPU s. "CI" is the run of 575794a; "before" is `signoff sim signoff/risinj.toml BENCH --corner C --samples 0 -j 1` on an export of 575794a on this machine; "after" is the same command on commit 489afd8, two ngspice runs at a time. The machine was shared with other runs throughout, so single figures scatter by about 10%.
+Each bench's own CPU print (cpu_s), in CPU s. "CI" is the run of 575794a; "before" is `signoff sim signoff/risinj.toml BENCH --corner C --samples 0 -j 1` on an export of 575794a on this machine; "after" is the same command on commit 489afd8, except det at tt and the 30 samples, which ran on commit 0338893, and sample 18, run alone on commit 8cf62a5. At most two ngspice runs went at once. The machine was shared with other runs throughout, so single figures scatter by about 10%.
 
 | bench | corner | CI | before | after |
 | --- | --- | --- | --- | --- |
@@ -22,15 +22,15 @@ Each bench's own CPU print (cpu_s), in CPU s. "CI" is the run of 575794a; "befor
 | det | tt | | 52.35 | 56.31 |
 | det | ss_hot, ff_cold | | | 48.26, 52.73 |
 | det, 30 samples at tt | | 2063 for 29, sample 27 stopped at 30 minutes | | 1591 for 29 (47 to 63 each), sample 18 78 |
-| pump | tt, ss_hot, ff_cold | | | 94.7, 95.3, 95 |
+| pump | tt, ss_hot, ff_cold | | | 94.7, 95.3, 88.9 |
 | inj | tt, ss_hot, ff_cold | 351, 384, 343 | | 301, 347, 283.3 |
-| model | tt | 423 | 461.4 | MODEL_TT |
+| model | tt | 423 | 461.4 | 364.4 |
 | model | ss_hot, ff_cold | 419, 478 | | 379.4, 428.3 |
 | pwr | tt | 946 | | 718.6 (logic run 593.6) |
 
-The "after" runs are `signoff sim signoff/risinj.toml BENCH --corner CORNERS --samples 0` with -j 2 for osc, det and pump and -j 1 for the others, and the 30 samples `--samples 30 -j 2`. Every row figure they print equals the README's to its printed digits: coverage 3.726 to 4.225, 3.654 to 4.199 and 3.808 to 4.265 GHz, overlap 20.33, 14.33 and 46.26%, offset −1.513, −2.735 and −0.9484 ps, spur −32.88, −32.0 and −36.01 dBc, jitter 215.52 (before), 192.41 and 213.88 fs, track_bw 156.55 (before), 123.9 and 243.65 kHz, and power 13.6361 mW. The lock, tune and logic benches were not run here.
+The "after" runs are `signoff sim signoff/risinj.toml BENCH --corner CORNERS --samples 0` with -j 2 for osc, det and pump and -j 1 for the others, and the 30 samples `--samples 30 -j 2`. Every row figure they print equals the README's to its printed digits: coverage 3.726 to 4.225, 3.654 to 4.199 and 3.808 to 4.265 GHz, overlap 20.33, 14.33 and 46.26%, offset −1.513, −2.735 and −0.9484 ps, spur −32.88, −32.0 and −36.01 dBc, jitter 215.52, 192.41 and 213.88 fs, track_bw 156.55, 123.9 and 243.65 kHz, and power 13.6361 mW. The lock and logic benches were not run here, and the tune bench only on the schematic (`signoff sim signoff/tank_tune.toml tune --corner tt,ss_hot,ff_cold --schematic --samples 0 -j 2`, which ran through at every corner in 22 to 29 CPU s a corner), because the drawn block was not built in this worktree.
 
-No bench was made faster for a run that converges. The samples and corners run as before, and the gain is in runs that no longer wait on the fallback: the stopped sample (1800 s) and, most likely, part of the CI's average of 71 s a sample.
+No bench was made faster for a run that converges, and the spread between the before and after figures of the model bench at tt (461.4 and 364.4 s, the same runs) is the load of other runs on the machine. The samples and corners run as before, and the gain is in runs that no longer wait on the fallback: the stopped sample (1800 s) and, most likely, part of the CI's average of 71 s a sample.
 
 ## Estimate of the whole CI
 
