@@ -17,7 +17,7 @@ ngspice reads the .spiceinit of its working folder in preference to the one in S
 
 ## Why the fallback is off
 
-After Newton, gmin stepping and source stepping have failed, ngspice falls back by default on a transient of 10 µs at 100 ns steps. On a bench deck that transient runs every source, the 250 MHz reference and the 4 GHz tank included, so it took about 800 CPU s in one det sample and never finished in another (design notes on the detector bench's CPU time and on its pump sweep). Its result is a state of the deck at some instant, not a DC solution.
+After Newton, gmin stepping and source stepping have failed, ngspice falls back by default on a transient of 10 µs at 100 ns steps with the sources held at their starting values. Its step is cut by 8 whenever Newton fails at a step and shrinks with the truncation error, so its length is not bounded by its 100 nominal steps: it took about 800 CPU s in one det sample and never finished in another (design notes on the detector bench's CPU time and on its pump sweep), and on the test deck below it ran for minutes. It returns the state it ends in, and under a shorter setting (10 steps of 100 ns) it reported success on that deck, which has no DC solution.
 
 ## Check
 

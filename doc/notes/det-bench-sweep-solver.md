@@ -6,7 +6,7 @@ In the CI runs on commits 91e5f70 and 575794a, mismatch sample 27 of the det ben
 
 ## Cause
 
-Sample 27 was run alone: the tt header of a mismatch run with its seed set to 27 (signoff numbers sample n with seed n at --seed 0), the cells of the same run folder, and `python3 benches/det.py` with the SIGNOFF_ variables that signoff sets, on commit 575794a with the solver bounds of the design note on the bench runs' solver bounds. It then stopped after 48 CPU s instead of running on. The sweep's first point (−0.16 V) failed plain Newton, gmin stepping of 100 steps and source stepping, which is where ngspice had fallen back on its transient operating point before. In that fallback the whole deck runs, the reference and the 4 GHz tank sources included, for 10 µs at 100 ns steps. The nodes that did not converge were the tracking transconductor's din, op and on in cpump.
+Sample 27 was run alone: the tt header of a mismatch run with its seed set to 27 (signoff numbers sample n with seed n at --seed 0), the cells of the same run folder, and `python3 benches/det.py` with the SIGNOFF_ variables that signoff sets, on commit 575794a with the solver bounds of the design note on the bench runs' solver bounds. It then stopped after 48 CPU s instead of running on. The sweep's first point (−0.16 V) failed plain Newton, gmin stepping of 100 steps and source stepping, which is where ngspice had fallen back on its transient operating point before. That fallback is a transient of 10 µs with the sources held, whose step ngspice cuts by 8 at every failed Newton solve, so with KLU failing it crawls. The nodes that did not converge were the tracking transconductor's din, op and on in cpump.
 
 The sweep's points were then solved one at a time on copies of that deck, without the main run, with the held nodes forced at the run's held common mode (0.7625 V).
 
