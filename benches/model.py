@@ -24,7 +24,7 @@ from risinj.loop import (F_TARGET, REF_PERIOD, STEP_CYCLES, Loop, LoopParams, Pa
                          Pins, Trace, crossover, pll_open_loop, tracking_gain, tracking_open_loop)
 from risinj.loopfit import (FitError, between_strobes, correction_fit, fill_table, filter_fit,  # noqa: E402
                             settle_time, worst_in_band)
-from risinj.netlist import netlist_text  # noqa: E402
+from risinj.netlist import netlist_text, write_spiceinit  # noqa: E402
 from risinj.pump import PumpError, cycle_average, transconductance  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
@@ -96,8 +96,7 @@ class Runner:
                 for stale in os.listdir(where):
                     if stale.endswith(".txt"):
                         os.remove(os.path.join(where, stale))
-                with open(os.path.join(where, ".spiceinit"), "w") as handle:
-                    handle.write("set num_threads=1\n")
+                write_spiceinit(where)
                 with open(os.path.join(where, "deck.sp"), "w") as handle:
                     handle.write(text)
                 log = open(os.path.join(where, "ngspice.log"), "w")
@@ -157,7 +156,7 @@ def free_runs(runner, env, keys):
         for key in todo:
             log = logs[free_name(*key)]
             # the next way of finding the operating point, as in the det bench
-            if re.search(r"out of range|Transient op failed", log) and ways[key] + 1 < len(det.OSC_STARTS):
+            if re.search(det.START_FAILED, log) and ways[key] + 1 < len(det.OSC_STARTS):
                 ways[key] += 1
                 again.append(key)
                 continue
@@ -206,13 +205,17 @@ DET_SWEEP = 0.16
 
 
 def detector(runner, env, swing, common):
-    text = det.deck(env["header"], env["netlist"], env["text"], swing, common)
     step = DET_SWEEP / det.SWEEP_STEPS
-    text = patch(text, f"dc vdf {-det.SWEEP:g} {det.SWEEP:g} {det.SWEEP / det.SWEEP_STEPS:g}\n"
-                 "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
-                 f"dc vdf 0 {DET_SWEEP:g} {step:g}\nwrdata sweep_up.txt v(dsrc) i(vmp) i(vmn)\n"
-                 f"dc vdf 0 {-DET_SWEEP:g} {-step:g}\nwrdata sweep_down.txt v(dsrc) i(vmp) i(vmn)")
-    log = runner.run([("det", text)])["det"]
+    for klu in (True, False):
+        text = det.deck(env["header"], env["netlist"], env["text"], swing, common, klu)
+        text = patch(text, f"dc vdf {-det.SWEEP:g} {det.SWEEP:g} {det.SWEEP / det.SWEEP_STEPS:g}\n"
+                     "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
+                     f"dc vdf 0 {DET_SWEEP:g} {step:g}\nwrdata sweep_up.txt v(dsrc) i(vmp) i(vmn)\n"
+                     f"dc vdf 0 {-DET_SWEEP:g} {-step:g}\nwrdata sweep_down.txt v(dsrc) i(vmp) i(vmn)")
+        log = runner.run([("det", text)])["det"]
+        # as in the det bench, an operating point that KLU fails is solved on Sparse 1.3
+        if not re.search(det.START_FAILED, log):
+            break
     if hard_error(log):
         raise BenchError("det: ngspice reported an error")
     values = det.parse_log(log)

@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from risinj import noise as pn  # noqa: E402
 from risinj.loop import REF_PERIOD, F_TARGET, Loop, LoopParams, ParamError, tracking_open_loop  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl, write_spiceinit  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from inj import PUMP_INPUT, tank_lines  # noqa: E402
 
@@ -229,8 +229,7 @@ def _run(pending, running, folder):
             name, text = pending.pop(0)
             where = os.path.join(folder, name)
             os.makedirs(where, exist_ok=True)
-            with open(os.path.join(where, ".spiceinit"), "w") as handle:
-                handle.write("set num_threads=1\n")
+            write_spiceinit(where)
             with open(os.path.join(where, "run.sp"), "w") as handle:
                 handle.write(text)
             for stale in os.listdir(where):
@@ -293,9 +292,10 @@ def bias_up(env, path):
 
 
 def control_block(lines):
-    # gmin stepping of 100 steps before ngspice falls back on its transient operating point
+    # gmin stepping of 100 steps, then a transient operating point of ten 10 ns steps: at ss_hot the
+    # forced bias points of the tank deck converge only that way (design note on the solver bounds)
     return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option gminsteps=100"] + lines + ["quit", ".endc", ".end", ""]
+            "option gminsteps=100", "optran 1 1 1 10n 100n 0"] + lines + ["quit", ".endc", ".end", ""]
 
 
 # reference path: ref_rx and pulse_gen with their loads
