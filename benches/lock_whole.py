@@ -9,9 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from lock import (ACQ_DETUNE, ACQ_ERROR, HOLD_CYCLES, INJ_DETUNE, INJ_ERROR, OUT_PERIOD, PROBES,  # noqa: E402
+from lock import (ACQ_DETUNE, ACQ_ERROR, ACQ_PROBES, HOLD_CYCLES, INJ_DETUNE, INJ_ERROR, OUT_PERIOD, PROBES,  # noqa: E402
                   FREE_PROBES, TARGET, Bench, BenchError, wrap)
 from lock_decks import REF_PERIOD, DeckError, header  # noqa: E402
+from risinj.injection import InjectionError  # noqa: E402
 from risinj.lock import LockError, judge  # noqa: E402
 from risinj.placement import PlacementError, injection_placement, pfd_placement, tank_errors  # noqa: E402
 from risinj.tuning import TuningError, control_for, frequency_at  # noqa: E402
@@ -37,7 +38,7 @@ def whole(bench, runs):
         wave = waves["pre_acq"]
         delay, _ = pfd_placement(wave.edges("v(ref)"), wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)"),
                                  RELEASE, ACQ_ERROR, REF_PERIOD)
-        jobs["acq"] = bench.deck("whole deck, acquisition", bench.band, control["acq"], STOP["acq"], PROBES,
+        jobs["acq"] = bench.deck("whole deck, acquisition", bench.band, control["acq"], STOP["acq"], ACQ_PROBES,
                                  ref_delay=float(np.mod(delay - bench.pad_lag, REF_PERIOD)), pump_at=RELEASE)
     if "inj" in runs:
         # falling crossing on the pulse centre, the state of the first lock
