@@ -7,6 +7,8 @@ import numpy as np
 from .loop import F_TARGET, HARMONIC, REF_PERIOD, Loop, LoopParams, Pins
 
 HALF_PERIOD = 0.5 / F_TARGET
+# a divided edge this close to the reference edge is on it; rounding moves an edge at rest by less
+ON_EDGE = 1e-15
 
 
 class AgreementError(ValueError):
@@ -51,18 +53,22 @@ def deck_params(run, band, points, beta, lag, blocks, temperature):
                       vcm=blocks["vcm"])
 
 
-def acquisition_changes(params, band, control, starts, cycles, temperature):
+def acquisition_changes(params, band, control, starts, cycles, temperature, deck_places):
     """Change of the control over each reference cycle, read half a cycle after each reference edge
     as the deck is read, the first run's less the second's.
 
     Each start holds the divided edge's place from where it rests (s, negative when it leads), the
     control and C1's voltage (V), all half a cycle before the first reference edge; control is the
     settled control, where the table's frequency is taken as the rest. The first change holds the
-    pulse of that edge. The divided edge must stay on one side of the reference edge over the run,
-    so that each pulse is over before the control is read.
+    pulse of that edge. deck_places holds, for each run, the deck's divided edge less each of the
+    cycles' reference edges (divider_places). The divided edge must stay on one side of the
+    reference edge over the cycles, in the deck and in the model and on the same side in both, so
+    that each pulse is over before the control is read; AgreementError is raised where it does not.
     """
+    if len(deck_places) != len(starts):
+        raise AgreementError(f"{len(deck_places)} runs of divider places for {len(starts)} starts")
     results = []
-    for error, start, capacitor in starts:
+    for run, ((error, start, capacitor), places) in enumerate(zip(starts, deck_places)):
         loop = Loop(params, temperature)
         loop.detuning_hz = F_TARGET - loop.frequency_at(control, band)
         loop.place(start)
@@ -70,6 +76,7 @@ def acquisition_changes(params, band, control, starts, cycles, temperature):
         loop.u = start - capacitor
         loop.theta = -error * F_TARGET
         controls = [loop.control]
+        model = [divided_place(loop.theta)]
         loop.relax(REF_PERIOD / 2)
         pins = Pins(band=band, pump_en=1)
         if error <= 0:
@@ -81,13 +88,66 @@ def acquisition_changes(params, band, control, starts, cycles, temperature):
             for _ in range(cycles - 1):
                 loop.run(pins, 1)
                 controls.append(loop.control_after(REF_PERIOD / 2))
+                model.append(divided_place(loop.theta))
         else:
             # a lagging one runs its up pulse after the reference edge that starts the cycle
             for _ in range(cycles):
                 loop.run(pins, 1)
                 controls.append(loop.control_after(-REF_PERIOD / 2))
+                model.append(divided_place(loop.theta))
+        check_sides(places, model[:cycles], f"run {run + 1}")
         results.append(np.diff(controls))
     return results[0] - results[1]
+
+
+def divided_place(theta):
+    """The divided edge less the reference edge (s) of a model at phase theta (output cycles)."""
+    return -((theta + HARMONIC / 2) % HARMONIC - HARMONIC / 2) / F_TARGET
+
+
+def divider_places(reference, feedback, at):
+    """For the reference edge nearest each time of at, the nearest divided edge less it (s)."""
+    reference, feedback, at = (floats(edges, "edge times") for edges in (reference, feedback, at))
+    if reference.ndim != 1 or feedback.ndim != 1 or at.ndim != 1 or not (len(reference) and len(feedback)
+                                                                         and len(at)):
+        raise AgreementError("no reference or divided edges to place")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback)) and np.all(np.isfinite(at))):
+        raise AgreementError("an edge time is not finite")
+    edges = reference[np.argmin(np.abs(reference[:, None] - at[None, :]), axis=0)]
+    places = feedback[np.argmin(np.abs(feedback[:, None] - edges[None, :]), axis=0)] - edges
+    if np.any(np.abs(edges - at) > REF_PERIOD / 2) or np.any(np.abs(places) > REF_PERIOD / 2):
+        raise AgreementError("a reference or divided edge is missing near a compared cycle")
+    return places
+
+
+def side(places, name):
+    """-1 when the divided edge leads the reference edge in every cycle, +1 when it lags in every
+    cycle, 0 when it sits on it; AgreementError when it crosses."""
+    places = floats(places, f"{name}: divider places")
+    if places.ndim != 1 or not len(places) or not np.all(np.isfinite(places)):
+        raise AgreementError(f"{name}: no finite divider places")
+    ahead, behind = places < -ON_EDGE, places > ON_EDGE
+    if ahead.any() and behind.any():
+        raise AgreementError(f"{name}: the divided edge crosses the reference edge over the compared cycles "
+                             f"({places.min() * 1e12:+.2f} to {places.max() * 1e12:+.2f} ps), so a reading half "
+                             "a cycle after each edge does not hold that edge's pulse")
+    return -1 if ahead.any() else 1 if behind.any() else 0
+
+
+def floats(values, name):
+    try:
+        return np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise AgreementError(f"{name} are not numbers") from None
+
+
+def check_sides(deck, model, name):
+    deck = floats(deck, f"{name}: deck divider places")
+    if deck.shape != (len(model),):
+        raise AgreementError(f"{name}: {deck.size} deck divider places for {len(model)} cycles")
+    if side(deck, f"{name}, deck") * side(model, f"{name}, model") < 0:
+        raise AgreementError(f"{name}: the divided edge leads in one of the deck and the model and lags in the other "
+                             f"(deck {np.mean(deck) * 1e12:+.2f} ps, model {np.mean(model) * 1e12:+.2f} ps)")
 
 
 def injection_corrections(params, band, control, start, drifts, temperature, tracking=True):
