@@ -7,9 +7,10 @@ CONFIG := signoff/risinj.toml
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test lock lock-deck lock-bench osc signoff crossings logic clean layout
+.PHONY: all setup netlists test lock lock-deck lock-figure lock-settling lock-bench osc signoff crossings logic clean layout
 
 CORNER ?= tt
+LOCK_WIDTH ?= 2
 
 all: netlists
 
@@ -48,14 +49,23 @@ logic: setup
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-# closed loop at typical on the whole transistor deck, from a phase error
+# closed loop at typical on the whole transistor deck, from a phase error; the figure stays in build/run
 lock: setup netlists
-	set -o pipefail; $(PYTHON) benches/lock_whole.py --corner tt | tee build/lock_deck_tt.txt
-	cp build/run/lock_deck/tt/lock.png doc/figures/lock_tt.png
+	set -o pipefail; $(PYTHON) benches/lock_whole.py --corner tt --width $(LOCK_WIDTH) | tee build/lock_deck_tt.txt
 
 # the same at any corner, outside CI
 lock-deck: setup netlists
-	set -o pipefail; $(PYTHON) benches/lock_whole.py --corner $(CORNER) | tee build/lock_deck_$(CORNER).txt
+	set -o pipefail; $(PYTHON) benches/lock_whole.py --corner $(CORNER) --width $(LOCK_WIDTH) \
+	  | tee build/lock_deck_$(CORNER).txt
+
+# the last typical run's acquisition against the loop model over the settling
+lock-settling: setup
+	set -o pipefail; $(PYTHON) benches/lock_settling.py --corner tt | tee build/lock_settling_tt.txt
+
+# the committed figures, drawn again from the last typical run and its comparison
+lock-figure: setup
+	$(PYTHON) benches/lock_whole.py --corner tt --redraw doc/figures/lock_tt.png
+	$(PYTHON) benches/lock_settling.py --corner tt --redraw doc/figures/lock_settling_tt.png
 
 # the lock bench of the sign-off (two-run method) at one corner
 lock-bench: setup netlists

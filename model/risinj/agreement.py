@@ -1,4 +1,5 @@
-"""The loop model against the whole transistor deck on the lock bench's ten-cycle runs."""
+"""The loop model against the whole transistor deck: the lock bench's ten-cycle runs, and the whole-deck
+acquisition over its settling."""
 
 import math
 
@@ -9,6 +10,12 @@ from .loop import F_TARGET, HARMONIC, REF_PERIOD, Loop, LoopParams, Pins
 HALF_PERIOD = 0.5 / F_TARGET
 # a divided edge this close to the reference edge is on it; rounding moves an edge at rest by less
 ON_EDGE = 1e-15
+# the settled offset is the mean over the run's last cycles, as the lock rule reads them
+SETTLED_CYCLES = 50
+# a divided edge that moves more than this in a cycle has slipped
+SLIP = REF_PERIOD / 4
+# a start closer to the settled offset than this is no phase step
+LEAST_STEP = 10e-12
 
 
 class AgreementError(ValueError):
@@ -196,3 +203,78 @@ def disagreement(model, deck):
     if scale == 0:
         raise AgreementError("the deck does not respond")
     return 100 * float(np.max(np.abs(model - deck))) / scale
+
+
+def deck_settling(reference, feedback, release, end):
+    """The divided edge less the reference edge at each reference edge of a deck's acquisition, from
+    the edge nearest the first divided edge after release to the last that ends half a cycle before
+    end: the edges' times, the places less the settled offset (s), and that offset."""
+    reference, feedback = floats(reference, "reference edges"), floats(feedback, "divided edges")
+    if reference.ndim != 1 or feedback.ndim != 1 or not np.all(np.isfinite(reference)) \
+            or not np.all(np.isfinite(feedback)):
+        raise AgreementError("garbled edge times")
+    after = feedback[feedback > release]
+    if not len(after) or not len(reference):
+        raise AgreementError("no divided or reference edge after the release")
+    first = reference[np.argmin(np.abs(reference - after[0]))]
+    edges = reference[(reference >= first) & (reference < end - REF_PERIOD / 2)]
+    if len(edges) < 2 * SETTLED_CYCLES:
+        raise AgreementError(f"{len(edges)} reference edges in the settling, {2 * SETTLED_CYCLES} needed")
+    places = divider_places(reference, feedback, edges)
+    jumps = np.abs(np.diff(places))
+    if np.any(jumps > SLIP):
+        raise AgreementError(f"the divided edge jumps {jumps.max() * 1e12:.0f} ps in a cycle at "
+                             f"{edges[np.argmax(jumps) + 1] * 1e9:.1f} ns, a slip")
+    offset = float(np.mean(places[-SETTLED_CYCLES:]))
+    return edges, places - offset, offset
+
+
+def model_settling(params, band, rest, start, cycles, temperature):
+    """The divided edge less the reference edge (s) of the model in acquisition at each of cycles
+    reference edges, the first being the deck's first edge.
+
+    start holds that edge's place from the settled offset (s, negative when it leads), the control
+    and C1's voltage (V). A leading start is read half a cycle after the edge, where its down pulse
+    is over, and a lagging one half a cycle before it, where its up pulse has not begun. rest is
+    the control at which the deck settles, where the table's frequency is taken as 4 GHz.
+    """
+    error, control, capacitor = start
+    loop = Loop(params, temperature)
+    loop.detuning_hz = F_TARGET - loop.frequency_at(rest, band)
+    loop.q = loop.c1 * capacitor + loop.c2 * control
+    loop.u = control - capacitor
+    loop.theta = -error * F_TARGET
+    if error <= 0:
+        # back to the edge with the pulse over; its charge is already in the reading
+        loop.u *= math.exp(REF_PERIOD / 2 / loop.tau)
+        loop.up, loop.down, loop.next_edge = False, True, float(HARMONIC)
+    else:
+        loop.relax(REF_PERIOD / 2)
+        loop.up, loop.down, loop.next_edge = False, False, 0.0
+    places = [divided_place(loop.theta)]
+    pins = Pins(band=band, pump_en=1)
+    for _ in range(cycles - 1):
+        loop.run(pins, 1)
+        places.append(divided_place(loop.theta))
+    return np.array(places)
+
+
+def start_read(edge, place):
+    """When the deck's state is read for model_settling: half a cycle after a leading edge's
+    reference edge, half a cycle before a lagging one's."""
+    return edge + REF_PERIOD / 2 if place <= 0 else edge - REF_PERIOD / 2
+
+
+def settling_difference(model, deck):
+    """Largest difference of model and deck over the settling, in percent of the deck's initial
+    error, and the cycle where it lies."""
+    model, deck = floats(model, "model places"), floats(deck, "deck places")
+    if model.shape != deck.shape or model.ndim != 1 or len(model) < 2:
+        raise AgreementError(f"model and deck differ in length ({model.size} and {deck.size})")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(deck))):
+        raise AgreementError("a place is not finite")
+    if abs(deck[0]) < LEAST_STEP:
+        raise AgreementError(f"the deck starts {deck[0] * 1e12:.1f} ps from its settled offset, no phase step")
+    difference = np.abs(model - deck)
+    worst = int(np.argmax(difference))
+    return 100 * float(difference[worst]) / abs(float(deck[0])), worst
