@@ -21,7 +21,7 @@ from risinj.detector import DetectorError, pulse_centres  # noqa: E402
 from risinj.injection import InjectionError  # noqa: E402
 from risinj.loop import ParamError  # noqa: E402
 from risinj.netlist import netlist_text  # noqa: E402
-from risinj.placement import PlacementError  # noqa: E402
+from risinj.placement import PlacementError, pulse_balance  # noqa: E402
 from risinj.wave import WaveError  # noqa: E402
 
 GOAL_PCT = 20.0
@@ -83,6 +83,9 @@ def compare(bench, folder, params, temperature):
     start = (float(deck[0]), float(samples(wave.time, control, at)[0]), float(samples(wave.time, capacitor, at)[0]))
     settled = wave.time >= edges[-1] - 50 * REF_PERIOD
     rest = float(np.mean(control[settled]))
+    # the pump is balanced over the settled cycles when the offset is the PFD's own skew
+    balance = pulse_balance(wave.time, wave.data["v(xdut.up)"], wave.data["v(xdut.dn)"], bench.vdd / 2,
+                            edges[-1] - 50 * REF_PERIOD, edges[-1])
     model = model_settling(params, bench.band, rest, start, len(edges), temperature)
     share, worst = settling_difference(model, deck)
     bench.figures.update({
@@ -91,9 +94,10 @@ def compare(bench, folder, params, temperature):
         "settle_start_c1_mv": start[2] * 1e3,
         "settle_rest_control_mv": rest * 1e3,
         "settle_deck_offset_ps": offset * 1e12,
+        "settle_end_up_minus_down_ps": balance * REF_PERIOD * 1e12,
         "settle_cycles": len(edges),
-        "settle_deck_extreme_ps": float(deck[np.argmax(np.abs(deck[1:])) + 1]) * 1e12,
-        "settle_model_extreme_ps": float(model[np.argmax(np.abs(model[1:])) + 1]) * 1e12,
+        "settle_deck_overshoot_ps": float(np.max(-np.sign(deck[0]) * deck)) * 1e12,
+        "settle_model_overshoot_ps": float(np.max(-np.sign(deck[0]) * model)) * 1e12,
         "settle_largest_difference_ps": abs(float(model[worst] - deck[worst])) * 1e12,
         "settle_largest_difference_at_ns": (edges[worst] - edges[0]) * 1e9,
         "settle_difference_pct": share,

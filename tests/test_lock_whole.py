@@ -129,3 +129,67 @@ def test_curves_missing_or_garbled_fail(tmp_path, text):
         path.write_text(text)
     with pytest.raises(BenchError):
         read_curves(path)
+
+
+def square(time, edges, vdd):
+    """A clock with 20 ps rising edges at the given times, high for 2 ns."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.clip((time - edge + 10e-12) / 20e-12, 0, 1) - np.clip((time - edge - 2e-9 + 10e-12) / 20e-12, 0, 1)
+    return value * vdd
+
+
+def acquisition_folder(tmp_path, places, control):
+    reference = 21e-9 + 4e-9 * np.arange(len(places))
+    feedback = reference + places
+    marks = np.concatenate([reference, feedback, reference + 2e-9, feedback + 2e-9])
+    time = np.unique(np.concatenate([marks + offset for offset in (-10e-12, 0.0, 10e-12)] + [[0.0, 1.03e-6]]))
+    columns = {"time": time, "v(xdut.tank_p)": np.full_like(time, 0.6), "v(xdut.tank_n)": np.full_like(time, 0.5),
+               "v(xdut.refc)": square(time, reference, 1.8), "v(xdut.fb_i)": square(time, feedback, 1.8),
+               "v(xdut.vtune_p)": np.full_like(time, 0.9 + control / 2),
+               "v(xdut.vtune_n)": np.full_like(time, 0.9 - control / 2),
+               "v(xdut.xlpf.za)": np.full_like(time, 0.9 + control / 2),
+               "v(xdut.xlpf.zb)": np.full_like(time, 0.9 - control / 2),
+               "v(xdut.up)": np.zeros_like(time), "v(xdut.dn)": np.zeros_like(time)}
+    (tmp_path / "acq").mkdir()
+    lines = [" ".join(columns)] + [" ".join(f"{columns[name][row]:.12g}" for name in columns)
+                                   for row in range(len(time))]
+    (tmp_path / "acq" / "wave.txt").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("start", [-420e-12, 300e-12])
+def test_compare_of_a_deck_that_follows_the_model_agrees(tmp_path, start):
+    import dataclasses
+    from types import SimpleNamespace
+
+    from lock_settling import compare
+    from risinj.agreement import model_settling
+    from risinj.loop import LoopParams
+
+    params = dataclasses.replace(LoopParams.load(ROOT / "tests/cases/loop_hand_tt.toml"), strobe_delay=0.0)
+    model = model_settling(params, 4, 0.0, (start, 0.0, 0.0), 250, 27.0)
+    folder = acquisition_folder(tmp_path, model - 30e-12, 0.0)
+    bench = SimpleNamespace(vdd=1.8, band=4, figures={})
+    curves = compare(bench, folder, params, 27.0)
+    assert bench.figures["settle_deck_offset_ps"] == pytest.approx(-30.0, abs=0.5)
+    assert bench.figures["settle_start_error_ps"] == pytest.approx(start * 1e12, abs=0.5)
+    assert bench.figures["settle_difference_pct"] < 0.5
+    assert curves.shape == (250, 3)
+
+
+def test_compare_of_a_deck_twice_as_slow_disagrees(tmp_path):
+    import dataclasses
+    from types import SimpleNamespace
+
+    from lock_settling import compare
+    from risinj.agreement import model_settling
+    from risinj.loop import LoopParams
+
+    params = dataclasses.replace(LoopParams.load(ROOT / "tests/cases/loop_hand_tt.toml"), strobe_delay=0.0)
+    model = model_settling(params, 4, 0.0, (-420e-12, 0.0, 0.0), 250, 27.0)
+    slow = np.interp(np.arange(250) / 2, np.arange(250), model)
+    folder = acquisition_folder(tmp_path, slow, 0.0)
+    bench = SimpleNamespace(vdd=1.8, band=4, figures={})
+    compare(bench, folder, params, 27.0)
+    assert bench.figures["settle_difference_pct"] > 30
