@@ -108,15 +108,16 @@ class Whole(Bench):
                 elif name in running:
                     running.discard(name)
                     at = simulated(self.folder / name / "ngspice.log")
-                    reached = f"{at * 1e9:.1f} of {stops[name] * 1e9:.0f} ns" if at else "no time point"
-                    say(f"{self.part}: {name} ended at {reached}, about {seen[name]:.0f} CPU s")
+                    reached = f"its last time point at {at * 1e9:.1f} ns" if at else "no time point"
+                    say(f"{self.part}: {name} ended with {reached} of {stops[name] * 1e9:.0f} ns, "
+                        f"about {seen[name]:.0f} CPU s")
             if running and time.monotonic() - reported >= REPORT_S:
                 reported = time.monotonic()
                 states = []
                 for name in sorted(running):
                     at = simulated(self.folder / name / "ngspice.log")
-                    reached = f"{at * 1e9:.1f}" if at else "0"
-                    states.append(f"{name} {reached} of {stops[name] * 1e9:.0f} ns, {seen[name]:.0f} CPU s")
+                    reached = f"{at * 1e9:.1f} of {stops[name] * 1e9:.0f} ns" if at else "operating point"
+                    states.append(f"{name} {reached}, {seen[name]:.0f} CPU s")
                 say(f"{self.part}: " + "; ".join(states))
         if "error" in outcome:
             say(f"{self.part}: failed")

@@ -72,7 +72,7 @@ def test_whole_reports_each_run_as_it_starts_runs_and_ends(tmp_path, monkeypatch
     assert set(waves) == {"one", "two"}
     out = capsys.readouterr().out
     assert "test part: started one" in out
-    assert "one ended at 3.0 of" in out
+    assert "one ended with its last time point at 3.0 ns of" in out
     assert "test part: done, one" in out
     assert set(bench.cpu) == {"one", "two"}
 
