@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from lock_decks import CORNERS, REF_PERIOD, DeckError, header, loop_deck, run_all  # noqa: E402
 from risinj.agreement import (AgreementError, acquisition_changes, deck_corrections, deck_params,  # noqa: E402
-                              disagreement, divider_places, injection_corrections, lock_lag, samples)
+                              disagreement, injection_corrections, lock_lag, pfd_places, samples)
 from risinj.detector import pulse_centres  # noqa: E402
 from risinj.injection import InjectionError, beta as beta_of_step, between_rates, cycle_errors  # noqa: E402
 from risinj.netlist import netlist_text  # noqa: E402
@@ -635,8 +635,7 @@ class Bench:
             starts.append((placed, control, capacitor))
         self.figures["agree_acq_placed_ps"] = starts[0][0] * 1e12
         self.figures["agree_acq_twin_placed_ps"] = starts[1][0] * 1e12
-        places = [divider_places(wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)"), refc)
-                  for wave in (step, twin)]
+        places = [pfd_places(wave.edges("v(xdut.up)"), wave.edges("v(xdut.dn)"), refc) for wave in (step, twin)]
         model = acquisition_changes(params, self.band, acq_control, starts, len(refc), temperature, places)
         worst = {"acq": disagreement(model, deck)}
         self.figures["agree_acq_deck_mv"] = float(np.sum(deck)) * 1e3

@@ -15,13 +15,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lock import BETA_RELEASE, BETA_SETTLE, CORNERS_TEMP, FREE_CONTROLS, SKIP, Bench, BenchError, Wave  # noqa: E402
 from lock_decks import CORNERS, REF_PERIOD  # noqa: E402
 from lock_whole import RELEASE, commit, read_record, say  # noqa: E402
-from risinj.agreement import (AgreementError, deck_params, deck_settling, lock_lag, model_settling,  # noqa: E402
-                              samples, settling_difference, start_read)
+from risinj.agreement import (SETTLED_CYCLES, AgreementError, deck_params, deck_settling, lock_lag,  # noqa: E402
+                              model_settling, samples, settling_difference, start_read)
 from risinj.detector import DetectorError, pulse_centres  # noqa: E402
 from risinj.injection import InjectionError  # noqa: E402
 from risinj.loop import ParamError  # noqa: E402
 from risinj.netlist import netlist_text  # noqa: E402
-from risinj.placement import PlacementError, pulse_balance  # noqa: E402
+from risinj.placement import PlacementError  # noqa: E402
 from risinj.wave import WaveError  # noqa: E402
 
 GOAL_PCT = 20.0
@@ -75,17 +75,14 @@ def model_params(bench, folder, label, temperature):
 
 def compare(bench, folder, params, temperature):
     wave = Wave(folder / "acq", bench.vdd)
-    edges, deck, offset = deck_settling(wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)"), RELEASE,
-                                        wave.time[-1])
+    edges, deck, skew = deck_settling(wave.edges("v(xdut.refc)"), wave.edges("v(xdut.fb_i)"),
+                                      wave.edges("v(xdut.up)"), wave.edges("v(xdut.dn)"), RELEASE, wave.time[-1])
     control = wave.control()
     capacitor = wave.data["v(xdut.xlpf.za)"] - wave.data["v(xdut.xlpf.zb)"]
     at = [start_read(edges[0], deck[0])]
     start = (float(deck[0]), float(samples(wave.time, control, at)[0]), float(samples(wave.time, capacitor, at)[0]))
-    settled = wave.time >= edges[-1] - 50 * REF_PERIOD
+    settled = wave.time >= edges[-1] - SETTLED_CYCLES * REF_PERIOD
     rest = float(np.mean(control[settled]))
-    # the pump is balanced over the settled cycles when the offset is the PFD's own skew
-    balance = pulse_balance(wave.time, wave.data["v(xdut.up)"], wave.data["v(xdut.dn)"], bench.vdd / 2,
-                            edges[-1] - 50 * REF_PERIOD, edges[-1])
     model = model_settling(params, bench.band, rest, start, len(edges), temperature)
     share, worst = settling_difference(model, deck)
     bench.figures.update({
@@ -93,8 +90,9 @@ def compare(bench, folder, params, temperature):
         "settle_start_control_mv": start[1] * 1e3,
         "settle_start_c1_mv": start[2] * 1e3,
         "settle_rest_control_mv": rest * 1e3,
-        "settle_deck_offset_ps": offset * 1e12,
-        "settle_end_up_minus_down_ps": balance * REF_PERIOD * 1e12,
+        "settle_pin_skew_ps": skew * 1e12,
+        "settle_deck_end_ps": float(np.mean(deck[-SETTLED_CYCLES:])) * 1e12,
+        "settle_deck_end_ps_per_cycle": float(np.mean(np.diff(deck[-SETTLED_CYCLES:]))) * 1e12,
         "settle_cycles": len(edges),
         "settle_deck_overshoot_ps": float(np.max(-np.sign(deck[0]) * deck)) * 1e12,
         "settle_model_overshoot_ps": float(np.max(-np.sign(deck[0]) * model)) * 1e12,
@@ -139,7 +137,7 @@ def plot(curves, notes, path):
     axis.plot(curves[:, 0], curves[:, 2], "--", linewidth=1.0, label="loop model, same start")
     axis.axhline(0.0, color="grey", linewidth=0.5)
     axis.set_xlabel("time from the first reference edge after the enable (ns)")
-    axis.set_ylabel("fb_i less refc, from the settled offset (ps)")
+    axis.set_ylabel("divided less reference edge at the PFD (ps)")
     axis.set_title("\n".join(notes), fontsize=7)
     axis.legend(fontsize=7)
     figure.tight_layout()

@@ -21,7 +21,7 @@ with open("ngspice.log", "w") as log:
     for step in range(1, 4):
         log.write(f" Reference value :  {step}e-09\\r")
         log.flush()
-        time.sleep(0.15)
+        time.sleep(0.3)
     if sys.argv[1] == "fail":
         sys.exit(1)
     log.write("\\nngspice-45 done\\n")
@@ -139,18 +139,30 @@ def square(time, edges, vdd):
     return value * vdd
 
 
+def pulses(time, rises, vdd):
+    """PFD pulses of 360 ps from the given rises."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += np.clip((time - rise + 10e-12) / 20e-12, 0, 1) - np.clip((time - rise - 0.36e-9 + 10e-12) / 20e-12, 0, 1)
+    return value * vdd
+
+
 def acquisition_folder(tmp_path, places, control):
+    """An acquisition's waves whose PFD sees the given places, with fb_i's pins 30 ps ahead of it."""
     reference = 21e-9 + 4e-9 * np.arange(len(places))
-    feedback = reference + places
-    marks = np.concatenate([reference, feedback, reference + 2e-9, feedback + 2e-9])
-    time = np.unique(np.concatenate([marks + offset for offset in (-10e-12, 0.0, 10e-12)] + [[0.0, 1.03e-6]]))
+    up = reference + 0.44e-9
+    down = up + places
+    feedback = down - 0.47e-9
+    marks = np.concatenate([reference, feedback, reference + 2e-9, feedback + 2e-9, up, down, up + 0.36e-9,
+                            down + 0.36e-9])
+    time = np.unique(np.round(np.concatenate([marks + offset for offset in (-10e-12, 0.0, 10e-12)] + [[0.0, 1.03e-6]]), 15))
     columns = {"time": time, "v(xdut.tank_p)": np.full_like(time, 0.6), "v(xdut.tank_n)": np.full_like(time, 0.5),
                "v(xdut.refc)": square(time, reference, 1.8), "v(xdut.fb_i)": square(time, feedback, 1.8),
                "v(xdut.vtune_p)": np.full_like(time, 0.9 + control / 2),
                "v(xdut.vtune_n)": np.full_like(time, 0.9 - control / 2),
                "v(xdut.xlpf.za)": np.full_like(time, 0.9 + control / 2),
                "v(xdut.xlpf.zb)": np.full_like(time, 0.9 - control / 2),
-               "v(xdut.up)": np.zeros_like(time), "v(xdut.dn)": np.zeros_like(time)}
+               "v(xdut.up)": pulses(time, up, 1.8), "v(xdut.dn)": pulses(time, down, 1.8)}
     (tmp_path / "acq").mkdir()
     lines = [" ".join(columns)] + [" ".join(f"{columns[name][row]:.12g}" for name in columns)
                                    for row in range(len(time))]
@@ -169,10 +181,10 @@ def test_compare_of_a_deck_that_follows_the_model_agrees(tmp_path, start):
 
     params = dataclasses.replace(LoopParams.load(ROOT / "tests/cases/loop_hand_tt.toml"), strobe_delay=0.0)
     model = model_settling(params, 4, 0.0, (start, 0.0, 0.0), 250, 27.0)
-    folder = acquisition_folder(tmp_path, model - 30e-12, 0.0)
+    folder = acquisition_folder(tmp_path, model, 0.0)
     bench = SimpleNamespace(vdd=1.8, band=4, figures={})
     curves = compare(bench, folder, params, 27.0)
-    assert bench.figures["settle_deck_offset_ps"] == pytest.approx(-30.0, abs=0.5)
+    assert bench.figures["settle_pin_skew_ps"] == pytest.approx(-30.0, abs=0.1)
     assert bench.figures["settle_start_error_ps"] == pytest.approx(start * 1e12, abs=0.5)
     assert bench.figures["settle_difference_pct"] < 0.5
     assert curves.shape == (250, 3)

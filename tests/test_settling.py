@@ -21,61 +21,73 @@ def hand():
     return dataclasses.replace(LoopParams.load(HAND), strobe_delay=0.0)
 
 
-def decaying(start, offset, count=300, first=21e-9):
+def decaying(start, count=300, first=21e-9, skew=30e-12):
+    """Edges of an acquisition whose error at the PFD decays from start, the divided edge's path
+    into the PFD skew slower than the reference's."""
     reference = first + PERIOD * np.arange(count)
-    places = offset + start * np.exp(-np.arange(count) / 15.0)
-    return reference, reference + places
+    places = start * np.exp(-np.arange(count) / 15.0)
+    up = reference + 0.44e-9
+    down = up + places
+    return reference, down - 0.44e-9 - skew, up, down
 
 
-def test_deck_settling_reads_the_places_from_the_settled_offset():
-    reference, feedback = decaying(-450e-12, 2e-12)
-    edges, places, offset = deck_settling(reference, feedback, 20e-9, reference[-1] + PERIOD)
-    assert offset == pytest.approx(2e-12, abs=0.01e-12)
+def settle(reference, feedback, up, down, release=20e-9):
+    return deck_settling(reference, feedback, up, down, release, reference[-1] + PERIOD)
+
+
+def test_deck_settling_reads_the_pfd_and_the_pins_skew():
+    edges, places, skew = settle(*decaying(-450e-12))
+    assert skew == pytest.approx(-30e-12, abs=0.01e-12)
     assert edges[0] == pytest.approx(21e-9)
-    assert places[0] == pytest.approx(-450e-12, abs=0.02e-12)
-    assert places[15] == pytest.approx(-450e-12 / np.e, abs=0.02e-12)
+    assert places[0] == pytest.approx(-450e-12, abs=0.01e-12)
+    assert places[15] == pytest.approx(-450e-12 / np.e, abs=0.01e-12)
 
 
 def test_deck_settling_starts_at_the_edge_of_the_first_divided_edge_after_the_release():
-    reference, feedback = decaying(-450e-12, 0.0)
-    edges, places, _ = deck_settling(reference, feedback, 25.5e-9, reference[-1] + PERIOD)
-    # the divided edge at 28.55 ns belongs to the reference edge at 29 ns
+    edges, _, _ = settle(*decaying(-450e-12), release=25.5e-9)
+    # the divided edge at 28.52 ns belongs to the reference edge at 29 ns
     assert edges[0] == pytest.approx(29e-9)
 
 
 def test_deck_settling_of_a_lagging_start_is_positive():
-    reference, feedback = decaying(300e-12, -1e-12)
-    _, places, offset = deck_settling(reference, feedback, 20e-9, reference[-1] + PERIOD)
-    assert places[0] == pytest.approx(300e-12, abs=0.02e-12)
-    assert offset == pytest.approx(-1e-12, abs=0.01e-12)
+    _, places, skew = settle(*decaying(300e-12, skew=-10e-12))
+    assert places[0] == pytest.approx(300e-12, abs=0.01e-12)
+    assert skew == pytest.approx(10e-12, abs=0.01e-12)
+
+
+def test_deck_settling_with_up_and_down_swapped_reads_the_other_side():
+    reference, feedback, up, down = decaying(-450e-12)
+    _, places, _ = settle(reference, feedback, down, up)
+    assert places[0] == pytest.approx(450e-12, abs=0.01e-12)
 
 
 def test_deck_settling_with_a_slip_fails():
-    reference, feedback = decaying(-450e-12, 0.0)
-    feedback[100:] += 1.5e-9
+    reference, feedback, up, down = decaying(-450e-12)
+    down[100:] += 1.5e-9
     with pytest.raises(AgreementError, match="slip"):
-        deck_settling(reference, feedback, 20e-9, reference[-1] + PERIOD)
+        settle(reference, feedback, up, down)
 
 
 def test_deck_settling_of_a_short_run_fails():
-    reference, feedback = decaying(-450e-12, 0.0, count=60)
     with pytest.raises(AgreementError, match="needed"):
-        deck_settling(reference, feedback, 20e-9, reference[-1] + PERIOD)
+        settle(*decaying(-450e-12, count=60))
 
 
-@pytest.mark.parametrize("garble", ["nan", "empty", "text", "late"])
+@pytest.mark.parametrize("garble", ["nan", "empty", "text", "late", "no pulses"])
 def test_deck_settling_of_garbled_edges_fails(garble):
-    reference, feedback = decaying(-450e-12, 0.0)
+    reference, feedback, up, down = decaying(-450e-12)
     if garble == "nan":
         feedback[5] = float("nan")
     elif garble == "empty":
         feedback = []
     elif garble == "text":
         feedback = ["x"] * 3
-    else:
+    elif garble == "late":
         feedback = feedback[:2]
+    else:
+        down = down[:3]
     with pytest.raises(AgreementError):
-        deck_settling(reference, feedback, 30e-9, reference[-1] + PERIOD)
+        settle(reference, feedback, up, down, release=30e-9)
 
 
 def test_model_settling_moves_a_fast_start_further_ahead():

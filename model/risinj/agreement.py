@@ -10,7 +10,7 @@ from .loop import F_TARGET, HARMONIC, REF_PERIOD, Loop, LoopParams, Pins
 HALF_PERIOD = 0.5 / F_TARGET
 # a divided edge this close to the reference edge is on it; rounding moves an edge at rest by less
 ON_EDGE = 1e-15
-# the settled offset is the mean over the run's last cycles, as the lock rule reads them
+# the settled cycles, as the lock rule reads them
 SETTLED_CYCLES = 50
 # a divided edge that moves more than this in a cycle has slipped
 SLIP = REF_PERIOD / 4
@@ -68,7 +68,7 @@ def acquisition_changes(params, band, control, starts, cycles, temperature, deck
     control and C1's voltage (V), all half a cycle before the first reference edge; control is the
     settled control, where the table's frequency is taken as the rest. The first change holds the
     pulse of that edge. deck_places holds, for each run, the deck's divided edge less each of the
-    cycles' reference edges (divider_places). The divided edge must stay on one side of the
+    cycles' reference edges as its PFD takes them (pfd_places). The divided edge must stay on one side of the
     reference edge over the cycles, in the deck and in the model and on the same side in both, so
     that each pulse is over before the control is read; AgreementError is raised where it does not.
     """
@@ -124,6 +124,23 @@ def divider_places(reference, feedback, at):
     places = feedback[np.argmin(np.abs(feedback[:, None] - edges[None, :]), axis=0)] - edges
     if np.any(np.abs(edges - at) > REF_PERIOD / 2) or np.any(np.abs(places) > REF_PERIOD / 2):
         raise AgreementError("a reference or divided edge is missing near a compared cycle")
+    return places
+
+
+def pfd_places(up, down, at):
+    """The divided edge less the reference edge as the PFD takes them, for the cycle at each time of
+    at: the rise of DN less the nearest rise of UP (s, negative when the divided edge leads).
+
+    The PFD's inputs can differ from its pins by an edge's slew, so its own pulses are read."""
+    up, down, at = (floats(edges, "pulse times") for edges in (up, down, at))
+    if up.ndim != 1 or down.ndim != 1 or at.ndim != 1 or not (len(up) and len(down) and len(at)):
+        raise AgreementError("no UP or DN pulses to place")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down)) and np.all(np.isfinite(at))):
+        raise AgreementError("a pulse time is not finite")
+    rises = up[np.argmin(np.abs(up[:, None] - at[None, :]), axis=0)]
+    places = down[np.argmin(np.abs(down[:, None] - rises[None, :]), axis=0)] - rises
+    if np.any(np.abs(rises - at) > REF_PERIOD / 2) or np.any(np.abs(places) > REF_PERIOD / 2):
+        raise AgreementError("an UP or DN pulse is missing near a compared cycle")
     return places
 
 
@@ -205,10 +222,11 @@ def disagreement(model, deck):
     return 100 * float(np.max(np.abs(model - deck))) / scale
 
 
-def deck_settling(reference, feedback, release, end):
-    """The divided edge less the reference edge at each reference edge of a deck's acquisition, from
-    the edge nearest the first divided edge after release to the last that ends half a cycle before
-    end: the edges' times, the places less the settled offset (s), and that offset."""
+def deck_settling(reference, feedback, up, down, release, end):
+    """The divided edge less the reference edge as the PFD takes them (pfd_places) at each reference
+    edge of a deck's acquisition, from the edge nearest the first divided edge after release to the
+    last that ends half a cycle before end: the edges' times, the places (s), and the pins' place
+    less the PFD's over the last cycles, the skew that the divided edge's slew adds at the pins."""
     reference, feedback = floats(reference, "reference edges"), floats(feedback, "divided edges")
     if reference.ndim != 1 or feedback.ndim != 1 or not np.all(np.isfinite(reference)) \
             or not np.all(np.isfinite(feedback)):
@@ -220,21 +238,22 @@ def deck_settling(reference, feedback, release, end):
     edges = reference[(reference >= first) & (reference < end - REF_PERIOD / 2)]
     if len(edges) < 2 * SETTLED_CYCLES:
         raise AgreementError(f"{len(edges)} reference edges in the settling, {2 * SETTLED_CYCLES} needed")
-    places = divider_places(reference, feedback, edges)
+    places = pfd_places(up, down, edges)
     jumps = np.abs(np.diff(places))
     if np.any(jumps > SLIP):
         raise AgreementError(f"the divided edge jumps {jumps.max() * 1e12:.0f} ps in a cycle at "
                              f"{edges[np.argmax(jumps) + 1] * 1e9:.1f} ns, a slip")
-    offset = float(np.mean(places[-SETTLED_CYCLES:]))
-    return edges, places - offset, offset
+    pins = divider_places(reference, feedback, edges)
+    skew = float(np.mean(pins[-SETTLED_CYCLES:] - places[-SETTLED_CYCLES:]))
+    return edges, places, skew
 
 
 def model_settling(params, band, rest, start, cycles, temperature):
     """The divided edge less the reference edge (s) of the model in acquisition at each of cycles
     reference edges, the first being the deck's first edge.
 
-    start holds that edge's place from the settled offset (s, negative when it leads), the control
-    and C1's voltage (V). A leading start is read half a cycle after the edge, where its down pulse
+    start holds that edge's place as the PFD takes it (s, negative when it leads), the control and
+    C1's voltage (V). A leading start is read half a cycle after the edge, where its down pulse
     is over, and a lagging one half a cycle before it, where its up pulse has not begun. rest is
     the control at which the deck settles, where the table's frequency is taken as 4 GHz.
     """
