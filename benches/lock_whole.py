@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lock import (ACQ_DETUNE, ACQ_ERROR, ACQ_PROBES, HOLD_CYCLES, INJ_DETUNE, INJ_ERROR, OUT_PERIOD, PROBES,  # noqa: E402
                   FREE_PROBES, ROOT, TARGET, Bench, BenchError, Wave, wrap)
 from lock_decks import CORNERS, REF_PERIOD, DeckError, header  # noqa: E402
+from risinj.agreement import AgreementError, pfd_places  # noqa: E402
 from risinj.injection import InjectionError  # noqa: E402
 from risinj.lock import LockError, judge  # noqa: E402
 from risinj.placement import PlacementError, injection_placement, pfd_placement, tank_errors  # noqa: E402
@@ -234,12 +235,11 @@ def plot(folder, path):
         if run == "acq":
             refc = wave.edges("v(xdut.refc)")
             refc = refc[(refc > RELEASE) & (refc < wave.time[-1] - REF_PERIOD / 2)]
-            feedback = wave.edges("v(xdut.fb_i)")
-            places = [wrap(feedback[np.argmin(np.abs(feedback - edge))] - edge, REF_PERIOD) for edge in refc]
-            axes[1].plot(refc * 1e9, np.array(places) * 1e12, ".", markersize=2, label="fb_i less refc")
+            places = pfd_places(wave.edges("v(xdut.up)"), wave.edges("v(xdut.dn)"), refc)
+            axes[1].plot(refc * 1e9, places * 1e12, ".", markersize=2)
     axes[0].set_ylabel("vtune_p - vtune_n (mV)")
     axes[0].legend(fontsize=7)
-    axes[1].set_ylabel("acquisition, fb_i less refc (ps)")
+    axes[1].set_ylabel("acquisition, DN less UP (ps)")
     axes[1].set_xlabel("time (ns)")
     axes[0].set_title(f"whole transistor deck at {record['corner']} (schematic netlists)\n"
                       f"commit {record['commit']}, {record['command']}", fontsize=8)
@@ -264,7 +264,7 @@ def main():
     if options.redraw:
         try:
             plot(folder, options.redraw)
-        except (BenchError, WaveError, KeyError, ValueError) as error:
+        except (BenchError, WaveError, AgreementError, KeyError, ValueError) as error:
             print(f"lock-deck: {type(error).__name__}: {error}", file=sys.stderr)
             return 1
         say(f"drew {options.redraw} from {folder}")
@@ -300,7 +300,7 @@ def main():
         try:
             plot(folder, folder / "lock.png")
             print(f"figure = {folder / 'lock.png'}")
-        except (BenchError, WaveError, KeyError, ValueError) as error:
+        except (BenchError, WaveError, AgreementError, KeyError, ValueError) as error:
             failed = failed or f"no figure: {type(error).__name__}: {error}"
     if failed:
         print(f"lock-deck: {failed}", file=sys.stderr)
