@@ -101,6 +101,43 @@ The pump is held after injection starts for as long as injection takes to pull i
 
 The tt figure is from commit fc16a49, before the injection switch was resized for a β near 0.25. On commit 4a56940, with β of 0.28 on the whole deck and 0.26 on the settling deck at ss_hot, the pull-in from 54.9 ps takes 120 ns, so the hold is 30 reference cycles (120 ns). ff_cold was not measured.
 
+Whole-deck runs
+---------------
+
+``make lock-deck CORNER=C`` (``python3 benches/lock_whole.py --corner C``) chooses the band, places the reference and measures β and the lock point from its own runs, then runs acquisition (1 µs from 0.45 ns at the PFD) and injection with tracking (55 ps from the lock point with the falling crossing, pump held for the hold, then 600 ns of tracking) side by side. ``make lock`` is the same run at tt. ``LOCK_WIDTH=1`` runs one ngspice at a time instead of two.
+
+The script prints each part (band choice, free running, β and prerolls, acquisition and injection) with the time of day as it starts, with each run's simulated stop time, and as it ends, with each run's CPU seconds. While a part runs, each running ngspice's last reported time point and its CPU seconds are printed every two minutes, read from its log and from /proc, and a run that is still in its operating point is printed as such. Each run keeps its deck, log and waves in build/run/lock_deck/C/RUN, and the folder holds run.txt (commit, command, corner, start) and lock.png: the control of both runs and the acquisition's error at the PFD against time. The committed doc/figures/lock_tt.png is changed only by ``make lock-figure``, which draws it again from the last tt run without simulating.
+
+Comparison with the model
+-------------------------
+
+The lock bench's agreement (loop model manual, the comparison with the deck) reads the acquisition pair's control half a cycle after each reference edge and holds one PFD pulse a cycle only while the divided edge stays on one side of the reference edge over the twelve cycles. The bench checks this for both runs of the pair in the deck and in the model, and the side must also be the same in both. The deck's side is read from the PFD's own pulses (DN's rise less UP's in each cycle), because fb_i's slow edge puts its pin about 30 ps ahead of what the PFD takes at tt (design note on the PFD's skew). When the check fails, the bench prints ``lock bench: no comparison with the model`` with the run, the range of its places and the side that differs, and prints no agree figure, so lock.agree_pct has no value and its row fails.
+
+``make lock-settling`` (``python3 benches/lock_settling.py --corner tt``) compares the whole settling of the last tt run's acquisition with the loop model started from the same state. The model's parameters come from that run's own free-running runs (frequency at three controls), its β run (β and the lag), and the detector, pump and filter measured on the same netlists with the model bench's functions (about 80 CPU s, one ngspice at a time). The deck's phase error at each reference edge is DN's rise less UP's, from the edge nearest the first fb_i edge after the enable to the end of the run. The model starts at that first edge from the deck's error there, its band, and its control and C1 voltage (xlpf.za less xlpf.zb) read half a cycle after the edge for a leading start, whose down pulse is then over, or half a cycle before it for a lagging one. The model's frequency table is taken as 4 GHz at the deck's mean control over its last 50 cycles. The largest difference between the two curves over every cycle is printed as a share of the initial error (``settle_difference_pct``), against the agree row's 20% as the goal, with the curves in build/run/lock_deck/tt/settling/curves.txt and a figure beside them. A slip, fewer than 100 cycles or a start within 10 ps of lock fails the comparison. ``make lock-figure`` draws doc/figures/lock_settling_tt.png again from the curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - figure
+     - meaning
+   * - ``settle_start_error_ps``
+     - the deck's error at the PFD at the first edge, where both curves start
+   * - ``settle_start_control_mv``, ``settle_start_c1_mv``
+     - the control and C1's voltage read for the model's start
+   * - ``settle_rest_control_mv``
+     - the deck's mean control over its last 50 cycles, the model's rest
+   * - ``settle_deck_end_ps``, ``settle_deck_end_ps_per_cycle``
+     - the deck's mean error over its last 50 cycles and its movement a cycle there
+   * - ``settle_pin_skew_ps``
+     - fb_i less refc at their pins, less the error at the PFD, over the last 50 cycles
+   * - ``settle_deck_overshoot_ps``, ``settle_model_overshoot_ps``
+     - the furthest that each curve passes beyond lock
+   * - ``settle_largest_difference_ps``, ``settle_largest_difference_at_ns``
+     - the largest difference and its time from the first edge
+   * - ``settle_difference_pct``
+     - that difference as a share of the initial error
+
 Records
 -------
 
@@ -436,7 +473,9 @@ The held voltage has opposite signs in the two states, so the chopper does not f
 Whole-deck runs
 ~~~~~~~~~~~~~~~
 
-``make lock-deck CORNER=C`` (``python3 benches/lock_whole.py --corner C``) chooses the band, places the reference and measures β and the lock point from its own runs, then runs acquisition (1 µs from 0.45 ns at the PFD) and injection with tracking (55 ps from the lock point with the falling crossing, pump held for the hold, then 600 ns of tracking) side by side. The runs below were made on commit a4fc8a6 (merged blocks), the three corners side by side, with the crossings and other benches sharing the machine.
+RECORDS_HERE
+
+**Commit a4fc8a6, every corner** (``make lock-deck CORNER=C``, merged blocks, the three corners side by side, with the crossings and other benches sharing the machine).
 
 .. list-table::
    :header-rows: 1
@@ -449,5 +488,5 @@ Whole-deck runs
    * - ff_cold
      - band 3 at 3.9761 GHz, whole deck 3.9747 GHz, Kvco 141.0 MHz/V, swing 0.943 V, tank common mode 0.507 V. The preroll at the acquisition preset stopped in ngspice at its first steps (singular matrix at a varactor node of tank_tune, then "out of range for cosh"), so neither run was made. CPU 494 s.
    * - tt
-     - locked in both runs. Band 5, whole deck 4.0100 GHz, Kvco 152.6 MHz/V, deck β 0.213. Acquisition from −0.454 ns at the PFD: settled in 520 ns, spread 1.59 ps, drift 0.16 ps. Injection with tracking: placed for 55 ps from the lock point but measured 16.1 ps at its start, pulled in within 8 ns, spread 0.03 ps, drift 0.03 ps, detuning 2.25 to 2.20 MHz. CPU 5439 s in all (acquisition 2.68 and injection 2.82 CPU s per simulated ns). doc/figures/lock_tt.png shows both runs.
+     - locked in both runs. Band 5, whole deck 4.0100 GHz, Kvco 152.6 MHz/V, deck β 0.213. Acquisition from −0.454 ns at the PFD: settled in 520 ns, spread 1.59 ps, drift 0.16 ps. Injection with tracking: placed for 55 ps from the lock point but measured 16.1 ps at its start, pulled in within 8 ns, spread 0.03 ps, drift 0.03 ps, detuning 2.25 to 2.20 MHz. CPU 5439 s in all (acquisition 2.68 and injection 2.82 CPU s per simulated ns).
 

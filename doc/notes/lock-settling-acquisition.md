@@ -19,3 +19,7 @@ The PFD stage was replaced (design note on the steering gain), and the tail stay
 The behavioural divider is now four continuous-time master-slave latches (B-source nodes pulled toward their regenerated inputs with a 20 ps time constant, the clock opening a latch over 0.1 V and the input regenerated over 0.3 V) and a matched line for the fitted delay. Driven from a square 3.97 and 4.013 GHz clock with the 5 ps step, its ck to fb_i delay varied by less than 0.01 ps, where the XSPICE divider varied by 9 ps. The sampler's pull belongs to the sampler's track window (design note on the held voltage on the injected tank).
 
 The first version opened each latch over 0.3 V of the clock. In the settling deck the held node then leaked toward the other latch (a time constant of about 3 ns when the clock sat 0.15 V from the rail), and the last stage, clocked at 500 MHz, settled at half the supply within 12 ns, so the divider divided by 8 and the acquisition run at tt (the divider of commit 7c493ad) ran the control to the rail. Opening over 0.1 V leaves the held nodes in place, and the settling deck's divider then divides by 16.
+
+## The whole deck at tt
+
+The whole-deck acquisition shows the same tail. `python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1` on commit 995eb4f (schematic netlists of 575794a) is not locked after 1 µs from −0.45 ns: spread 4.03 ps and drift 3.76 ps over the last 200 ns. Read at the PFD, its error passes lock at about 100 ns, overshoots to +99 ps at 180 ns, falls back through zero near 480 ns and is still rising by 0.15 ps a cycle from −0.8 ps at the end. The loop model started from the same state, which has no sampler, settles to within 0.2 ps by 850 ns (`make lock-settling`, lock runs manual). The tail is therefore not the PLL's own response. It fits the slow real root that the sampler's pull gives the loop (design note on the PLL's small-error gain), and it is left to the rework of the sampler's track window.
