@@ -62,7 +62,7 @@ def simulated(log):
 
 
 def children():
-    """CPU seconds of this process's running ngspice children, by working folder."""
+    """CPU seconds of each running child of this process, by its working folder."""
     found = {}
     tick = os.sysconf("SC_CLK_TCK")
     for entry in Path("/proc").iterdir():

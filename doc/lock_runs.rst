@@ -473,7 +473,36 @@ The held voltage has opposite signs in the two states, so the chopper does not f
 Whole-deck runs
 ~~~~~~~~~~~~~~~
 
-RECORDS_HERE
+SIDE_RECORDS
+
+**tt, commit 995eb4f** (``python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1``, the circuits and script of 575794a with C1's nodes saved in the acquisition run, other work sharing the machine; 27.7 minutes wall). Every figure is that of the fresh clone's ``make lock`` below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - part
+     - tt, 995eb4f
+   * - band (runs), whole deck at zero control, Kvco, swing
+     - 4 (3), 3.9780 GHz, 126.9 MHz/V, 0.895 V
+   * - deck β (up, down), lock point after the pad edge
+     - 0.281 (0.247, 0.316), 481.3 ps
+   * - acquisition from −0.451 ns at the pins, 1 µs
+     - not locked: spread 4.03 ps, drift 3.76 ps, control 180.3 to 159.2 mV
+   * - injection with tracking from +2.23 MHz
+     - locked (spread 1.00 ps, drift 0.99 ps), started 39.9 ps from the lock point where 55 ps was placed, pull-in 152 ns, but tracked away to +3.22 MHz
+   * - locked
+     - 0
+   * - CPU (s)
+     - 2785 in all: acquisition 1427 (1.40 a simulated ns), injection 1025 (1.38), β 119, bands 87, free running 63, prerolls 64
+
+doc/figures/lock_tt.png is drawn from this run. The acquisition's tail is in the design note on the settling acquisition, and the injection's tracking away from 4 GHz is the sampler's pull (design note on the held voltage on the injected tank).
+
+**Settling comparison at tt** (``python3 benches/lock_settling.py --corner tt --folder build/deck/tt_r1`` on commit SETTLE_COMMIT, on the acquisition of the run on 995eb4f above).
+
+SETTLE_TABLE
+
+**make lock in a fresh clone of commit 575794a** (before this script printed its progress). It took 23 minutes wall and printed nothing for the first twenty of them, then printed ``locked = 0``: the acquisition drifted 3.76 ps over the last 200 ns of its microsecond, and injection tracked away from +2.23 to +3.22 MHz. It copied its figure over doc/figures/lock_tt.png.
 
 **Commit a4fc8a6, every corner** (``make lock-deck CORNER=C``, merged blocks, the three corners side by side, with the crossings and other benches sharing the machine).
 

@@ -22,4 +22,4 @@ The first version opened each latch over 0.3 V of the clock. In the settling dec
 
 ## The whole deck at tt
 
-The whole-deck acquisition shows the same tail. `python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1` on commit 995eb4f (schematic netlists of 575794a) is not locked after 1 µs from −0.45 ns: spread 4.03 ps and drift 3.76 ps over the last 200 ns. Read at the PFD, its error passes lock at about 100 ns, overshoots to +99 ps at 180 ns, falls back through zero near 480 ns and is still rising by 0.15 ps a cycle from −0.8 ps at the end. The loop model started from the same state, which has no sampler, settles to within 0.2 ps by 850 ns (`make lock-settling`, lock runs manual). The tail is therefore not the PLL's own response. It fits the slow real root that the sampler's pull gives the loop (design note on the PLL's small-error gain), and it is left to the rework of the sampler's track window.
+The whole-deck acquisition shows the same tail. `python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1` on commit 995eb4f (schematic netlists of 575794a) is not locked after 1 µs from −0.45 ns: spread 4.03 ps and drift 3.76 ps over the last 200 ns. Read at the PFD from the first reference edge after the enable, its error passes lock at 100 ns, overshoots to +99 ps at 180 ns, falls back through zero at 480 ns to about −15 ps, and creeps back through zero at 910 ns, still rising by 0.15 ps a cycle at the end. The loop model started from the same state, which has no sampler, stays within 0.2 ps of lock from 800 ns on (`make lock-settling`, lock runs manual). The tail is therefore not the PLL's own response. It fits the slow real root that the sampler's pull gives the loop (design note on the PLL's small-error gain), and it is left to the rework of the sampler's track window.
