@@ -132,7 +132,7 @@ def plot(curves, notes, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    figure, axis = plt.subplots(figsize=(7.0, 3.8))
     axis.plot(curves[:, 0], curves[:, 1], linewidth=1.2, label="whole transistor deck (schematic)")
     axis.plot(curves[:, 0], curves[:, 2], "--", linewidth=1.0, label="loop model, same start")
     axis.axhline(0.0, color="grey", linewidth=0.5)
@@ -177,8 +177,8 @@ def main():
         say(f"model blocks at {options.corner} in {where / 'blocks'}")
         params = model_params(bench, folder, f"benches/lock_settling.py on {folder}", temperature)
         curves = compare(bench, folder, params, temperature)
-        notes = [f"acquisition at {options.corner}: commit {record['commit']}, {record['command']}",
-                 f"model: commit {commit()}, python3 benches/lock_settling.py --corner {options.corner}; "
+        notes = [f"whole deck at {options.corner}: commit {record['commit']}, {record['command']}",
+                 f"model: commit {commit()}, python3 benches/lock_settling.py --corner {options.corner}",
                  f"largest difference {bench.figures['settle_difference_pct']:.1f}% of the initial error"]
         write_curves(where / "curves.txt", curves, notes)
         plot(curves, notes, where / "settling.png")
