@@ -178,7 +178,7 @@ def main():
         params = model_params(bench, folder, f"benches/lock_settling.py on {folder}", temperature)
         curves = compare(bench, folder, params, temperature)
         notes = [f"whole deck at {options.corner}: commit {record['commit']}, {record['command']}",
-                 f"model: commit {commit()}, python3 benches/lock_settling.py --corner {options.corner}",
+                 f"model: commit {commit()}, {' '.join(['python3', 'benches/lock_settling.py'] + sys.argv[1:])}",
                  f"largest difference {bench.figures['settle_difference_pct']:.1f}% of the initial error"]
         write_curves(where / "curves.txt", curves, notes)
         plot(curves, notes, where / "settling.png")
