@@ -473,7 +473,35 @@ The held voltage has opposite signs in the two states, so the chopper does not f
 Whole-deck runs
 ~~~~~~~~~~~~~~~
 
-SIDE_RECORDS
+**ss_hot and ff_cold, commit bda1a9e** (``make lock-deck CORNER=C LOCK_WIDTH=1``, the two corners side by side, one ngspice each, other work sharing the machine; 41.3 and 51.3 minutes wall). The script printed its progress throughout, and both ran through to their verdict. At ff_cold band 5's operating point failed Newton, gmin and source stepping and then took 393 CPU s in ngspice's transient operating point, which converged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - part
+     - ss_hot
+     - ff_cold
+   * - band (runs), whole deck at zero control, Kvco, swing
+     - 5 (3), 3.9751 GHz, 133.2 MHz/V, 0.838 V
+     - 3 (4), 3.9920 GHz, 136.5 MHz/V, 0.926 V
+   * - deck β (up, down), lock point after the pad edge
+     - 0.298 (0.163, 0.434), 601.7 ps
+     - 0.256 (0.200, 0.312), 376.9 ps
+   * - acquisition from −0.45 ns at the pins, 1 µs
+     - not locked: spread 1.60 ps, drift 1.54 ps, control 184.9 to 137.1 mV
+     - locked, settled in 620 ns, spread 0.59 ps, drift 0.41 ps
+   * - injection with tracking from about +2.2 MHz
+     - not locked (spread 132.9 ps, drift 97.6 ps), started 46.4 ps from the lock point, tracked away to +3.63 MHz
+     - not locked (spread 83.3 ps, drift 39.3 ps), started 45.4 ps from the lock point, tracked away to +3.35 MHz
+   * - locked
+     - 0
+     - 0
+   * - CPU (s)
+     - 2436: acquisition 1297, injection 817, β 138
+     - 3040: acquisition 1322, injection 933, β 135, bands 465 (band 5 alone 393)
+
+The pins' skew of fb_i against what the PFD takes is −45.3 ps at ss_hot and −21.7 ps at ff_cold (``make lock-settling`` on these runs, below).
 
 **tt, commit 995eb4f** (``python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1``, the circuits and script of 575794a with C1's nodes saved in the acquisition run, other work sharing the machine; 27.7 minutes wall). Every figure is that of the fresh clone's ``make lock`` below.
 
@@ -498,9 +526,42 @@ SIDE_RECORDS
 
 doc/figures/lock_tt.png is drawn from this run. The acquisition's tail is in the design note on the settling acquisition, and the injection's tracking away from 4 GHz is the sampler's pull (design note on the held voltage on the injected tank).
 
-**Settling comparison at tt** (``python3 benches/lock_settling.py --corner tt --folder build/deck/tt_r1`` on commit SETTLE_COMMIT, on the acquisition of the run on 995eb4f above).
+**Settling comparison at tt** (``python3 benches/lock_settling.py --corner tt --folder build/deck/tt_r1`` on commit ddee022, on the acquisition of the run on 995eb4f above, and ``python3 benches/lock_settling.py --corner C`` on ddee022 on the ss_hot and ff_cold runs of bda1a9e; the loop model against the schematic deck, with about 80 CPU s of block runs each).
 
-SETTLE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt, 995eb4f
+     - ss_hot, bda1a9e
+     - ff_cold, bda1a9e
+   * - initial error at the PFD
+     - −422.9 ps
+     - −408.5 ps
+     - −434.8 ps
+   * - start control, C1's voltage, rest control
+     - 143.5, 181.7, 158.2 mV
+     - 146.4, 190.1, 137.6 mV
+     - 30.7, 67.0, 61.5 mV
+   * - overshoot, deck and model
+     - 99.4 and 58.9 ps
+     - 79.2 and 5.4 ps
+     - 101.7 and 97.8 ps
+   * - deck's mean error and movement over its last 50 cycles
+     - −0.83 ps, +0.15 ps a cycle
+     - +1.28 ps, +0.06 ps a cycle
+     - +1.65 ps, −0.02 ps a cycle
+   * - largest difference (time from the first edge)
+     - 68.3 ps (144 ns)
+     - 87.6 ps (136 ns)
+     - 25.4 ps (40 ns)
+   * - ``settle_difference_pct`` (goal 20)
+     - 16.1
+     - 21.4
+     - 5.8
+
+doc/figures/lock_settling_tt.png shows both curves at tt. The deck reaches lock sooner than the model and overshoots further at tt and ss_hot (design note on the model against the whole deck over the settling).
 
 **make lock in a fresh clone of commit 575794a** (before this script printed its progress). It took 23 minutes wall and printed nothing for the first twenty of them, then printed ``locked = 0``: the acquisition drifted 3.76 ps over the last 200 ns of its microsecond, and injection tracked away from +2.23 to +3.22 MHz. It copied its figure over doc/figures/lock_tt.png.
 

@@ -97,7 +97,7 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make test` | builds every netlist and runs the tests of the project's measurement code |
 | `make logic` | runs the logic's cocotb bench and reset test |
 
-`make lock-deck CORNER=ss_hot` runs the same whole-deck runs at another corner (`LOCK_WIDTH=1` runs one ngspice at a time), `make lock-settling` compares the last typical run's acquisition with the loop model over the whole settling, `make lock-figure` draws doc/figures/lock_tt.png and doc/figures/lock_settling_tt.png again from those two, and `make lock-bench CORNER=tt` runs the sign-off's lock bench at one corner. `make osc` runs the oscillator bench at the typical corner, `make crossings` the block benches at the crossings, and `make signoff` the whole sign-off. The whole-deck runs take about 80 CPU minutes a corner and are kept out of CI.
+`make lock-deck CORNER=ss_hot` runs the same whole-deck runs at another corner (`LOCK_WIDTH=1` runs one ngspice at a time), `make lock-settling` compares the last typical run's acquisition with the loop model over the whole settling, `make lock-figure` draws doc/figures/lock_tt.png and doc/figures/lock_settling_tt.png again from those two, and `make lock-bench CORNER=tt` runs the sign-off's lock bench at one corner. `make osc` runs the oscillator bench at the typical corner, `make crossings` the block benches at the crossings, and `make signoff` the whole sign-off. The whole-deck runs take 41 to 51 CPU minutes a corner and are kept out of CI.
 
 ## Sign-off
 
