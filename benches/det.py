@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, analyse, read_sweep, tank_level, walk_band  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head, write_spiceinit  # noqa: E402
 
 
 F_TANK = 4e9
@@ -54,6 +54,7 @@ def fail(message):
 OSC_STARTS = ([".option method=trap klu"],
               [".option method=trap klu", ".nodeset v(tank_p)=0.53 v(tank_n)=0.53"],
               [".option method=trap", ".nodeset v(tank_p)=0.53 v(tank_n)=0.53"])
+START_FAILED = r"out of range|Transient op failed|operating point could not be simulated"
 
 
 def osc_deck(header, netlist, text, band, way=0):
@@ -71,7 +72,7 @@ def osc_deck(header, netlist, text, band, way=0):
               "ven ensrc vss {vdd}", "ren ensrc en 1k",
               "vinjen injsrc vss 0", "rinjen injsrc inj_en 1k",
               "xbias en vbn vbp vcm vdd vss bias",
-              "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+              "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
               "",
               "* control at the tuning network's centre, band through 1 kohm",
               "rtp vcm vtune_p 2k", "rtn vcm vtune_n 2k"]
@@ -83,7 +84,7 @@ def osc_deck(header, netlist, text, band, way=0):
               "* tank loads of the loop",
               "xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf",
               "xckl ck_p vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1",
-              "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+              "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
               "cvs_p vs_p vss 20f", "cvs_n vs_n vss 20f", "cpol pol vss 5f"]
     if defines(text, "cml_buf"):
         lines += ["xcml tank_p tank_n out_p out_n vbn en vdd vss cml_buf",
@@ -117,7 +118,7 @@ def run_ngspice(folder, deck_name, log_name, retry=False):
         handle.write(log)
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {log_name}")
-    if retry and re.search(r"out of range|Transient op failed", log):
+    if retry and re.search(START_FAILED, log):
         return None
     # gmin stepping may fail and source stepping still converge, so only hard errors count
     if re.search(r"^\s*Error\b|no such vector|timestep too small|simulation\(s\) aborted", log, re.M | re.I):
@@ -176,7 +177,7 @@ def phase_source():
     return f"vph phase vss pwl({' '.join(points)})"
 
 
-def deck(header, netlist, text, swing, common):
+def deck(header, netlist, text, swing, common, klu=True):
     stop = boundaries()[-1] + TAIL
     lines = ["* det bench: ref_rx, pulse_gen, sampler and cpump on a sinusoidal tank",
              f'.include "{header}"',
@@ -185,7 +186,7 @@ def deck(header, netlist, text, swing, common):
         lines.append(f'.include "{STDCELLS}"')
     lines += [
         f".param amp={swing / 2:.4f} vcmt={common:.4f} " + " ".join(f"ph{k}=0" for k in range(len(PHASES) + 1)),
-        ".option method=trap klu",
+        ".option method=trap klu" if klu else ".option method=trap",
         "",
         "* supplies",
         "vsup vdd 0 {vdd}",
@@ -217,7 +218,7 @@ def deck(header, netlist, text, swing, common):
         "vsel1 sel1src vss 0", "rsel1 sel1src gm_sel1 1k",
         "",
         "xbias en vbn vbp vcm vdd vss bias",
-        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
         "",
         "* tank: differential sinusoid from a resistive source; its phase (radians) steps between",
         "* the segments in mid-hold, the rising crossing falls at phase / (2 pi f)",
@@ -237,7 +238,7 @@ def deck(header, netlist, text, swing, common):
         "xtankbuf tank_p tank_n ck_p ck_n vdd vss tank_buf",
         "* divider clock pin, a kit inverter",
         "xckl ck_p vss vss vdd vdd ckl sky130_fd_sc_hd__inv_1",
-        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
         "cpol pol vss 5f",
         "",
         "xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump",
@@ -303,8 +304,9 @@ def deck(header, netlist, text, swing, common):
               "alter vcmf dc = $&cmv",
               "alter rfp = 1",
               "alter rfn = 1",
-              # ngspice's dynamic gmin stepping fails on some sweep points, and the transient operating
-              # point it then falls back on can take 800 CPU s and leave a point microamps off the curve
+              # KLU fails Newton, gmin and source stepping on some sweep points (design note on the
+              # detector bench's CPU time), Sparse 1.3 solves them
+              "option sparse",
               "option gminsteps=100",
               f"dc vdf {-SWEEP:g} {SWEEP:g} {SWEEP / SWEEP_STEPS:g}",
               "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
@@ -342,8 +344,7 @@ def main():
         fail("SIGNOFF_VDD is not set to a number")
     text = netlist_text(netlist)
 
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+    write_spiceinit(folder)
     for name in ["points.txt", "sweep.txt"]:
         name = os.path.join(folder, name)
         if os.path.exists(name):
@@ -351,9 +352,15 @@ def main():
 
     start = time.process_time()
     band, level = tank_runs(header, netlist, text, folder)
-    with open(os.path.join(folder, "det.sp"), "w") as handle:
-        handle.write(deck(header, netlist, text, level["swing"], level["common"]))
-    log = run_ngspice(folder, "det.sp", "det.log")
+    # KLU fails the deck's operating point in some mismatch samples, where Sparse 1.3 solves it
+    # (design note on the pump sweep), so such a sample runs again on Sparse 1.3
+    for klu in (True, False):
+        with open(os.path.join(folder, "det.sp"), "w") as handle:
+            handle.write(deck(header, netlist, text, level["swing"], level["common"], klu))
+        log = run_ngspice(folder, "det.sp", "det.log", klu)
+        if log is not None:
+            break
+        os.replace(os.path.join(folder, "det.log"), os.path.join(folder, "det.klu.log"))
     cpu = time.process_time() - start + sum(os.times()[2:4])
 
     try:

@@ -6,19 +6,20 @@ vtrk trk 0 {trkv}
 vp tank_p 0 dc 0.6 ac 1
 vn tank_n 0 dc 0.6
 rck ck_n 0 1k
-xsmp tank_p tank_n trk ck_n vs_p vs_n pol vdd 0 sampler
+xsmp tank_p tank_n trk trk ck_n vs_p vs_n pol vdd 0 sampler
 cvsp vs_p 0 5f
 cvsn vs_n 0 5f
 
 vrc refc 0 dc {refv} ac 1
 ren vdd inj_en 1k
-xpg refc inj_en inj_g trk_pg vdd 0 pulse_gen
+xpg refc inj_en inj_g trk_pg pcap_pg vdd 0 pulse_gen
 
 vref ref 0 dc {refv} ac 1
 xrx ref refc_rx vdd 0 ref_rx
 
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 foreach level 0 1
   alterparam trkv = $level*1.8
   alterparam refv = $level*1.8

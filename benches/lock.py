@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from lock_decks import CORNERS, REF_PERIOD, DeckError, header, loop_deck, run_all  # noqa: E402
 from risinj.agreement import (AgreementError, acquisition_changes, deck_corrections, deck_params,  # noqa: E402
-                              disagreement, injection_corrections, lock_lag, samples)
+                              disagreement, injection_corrections, lock_lag, pfd_places, samples)
 from risinj.detector import pulse_centres  # noqa: E402
 from risinj.injection import InjectionError, between_rates, cycle_errors, step_beta  # noqa: E402
 from risinj.netlist import netlist_text  # noqa: E402
@@ -176,12 +176,16 @@ class Bench:
         self.vdd, self.corner, self.width = vdd, corner, width
         self.figures, self.cpu, self.traces, self.ways = {}, {}, {}, {}
         self.waves, self.failures, self.results = Waves(), {}, {}
+        # the lock bench goes on past a failed run; other scripts on this class stop at it
+        self.partial = False
 
     def run(self, jobs):
         """The decks of jobs, at most width at once. A run that fails is left out of the waves
         returned and named when its wave is asked for."""
         failures = {}
         self.cpu.update(run_all(jobs, self.folder, self.width, self.ways, failures))
+        if failures and not self.partial:
+            raise DeckError("ngspice failed: " + ", ".join(failures.values()))
         waves = Waves(failures)
         for name in jobs:
             if name in failures:
@@ -279,7 +283,8 @@ class Bench:
         # decay keeps its own ratio, since the real tank corrects an early tank more weakly than a late one
         up, down, residual = step_beta(errors, BETA_SETTLE, BETA_STEP_CYCLES, BETA_STEP)
         found = tank_errors(ref[BETA_SETTLE - 3:BETA_SETTLE], wave.tank(), wave.tank(False), self.centre, OUT_PERIOD)
-        return 0.5 * (up + down), self.centre + float(np.mean(found)), (up, down, residual)
+        self.beta_rms = residual
+        return 0.5 * (up + down), self.centre + float(np.mean(found)), (up, down)
 
     def behav_params(self, target, cload, ineg, tdiv):
         return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "lcoil": COIL, "cload": cload,
@@ -300,8 +305,8 @@ class Bench:
         waves = self.run(jobs)
         self.beta_wave = waves["beta_deck"]
         self.beta_real, self.lock_real, steps = self.beta(waves["beta_deck"])
-        self.figures["deck_beta_up"], self.figures["deck_beta_down"], residual = steps
-        self.figures["deck_beta_fit_rms_ps"] = residual * 1e12
+        self.figures["deck_beta_up"], self.figures["deck_beta_down"] = steps
+        self.figures["deck_beta_fit_rms_ps"] = self.beta_rms * 1e12
         self.figures["deck_beta_lock_offset_ps"] = self.lock_real * 1e12
         self.figures["deck_beta"] = self.beta_real
 
@@ -375,8 +380,8 @@ class Bench:
         # injection is placed from the whole deck's lock point until the settling deck's own is known
         self.lock_offset = self.lock_real
         self.beta_behav, self.lock_offset, steps = self.beta(self.waves["beta_settle"])
-        self.figures["settle_beta_up"], self.figures["settle_beta_down"], residual = steps
-        self.figures["settle_beta_fit_rms_ps"] = residual * 1e12
+        self.figures["settle_beta_up"], self.figures["settle_beta_down"] = steps
+        self.figures["settle_beta_fit_rms_ps"] = self.beta_rms * 1e12
         self.figures["settle_beta"] = self.beta_behav
         self.figures["settle_beta_error_pct"] = 100 * (self.beta_behav / self.beta_real - 1)
         self.figures["settle_beta_lock_offset_ps"] = self.lock_offset * 1e12
@@ -722,9 +727,8 @@ class Bench:
             starts.append((placed, control, capacitor))
         self.figures["agree_acq_placed_ps"] = starts[0][0] * 1e12
         self.figures["agree_acq_twin_placed_ps"] = starts[1][0] * 1e12
-        # the comparison holds only while the divided edge stays on one side of the reference edge over
-        # these cycles; the check of that precondition belongs here, before the model is run
-        model = acquisition_changes(params, self.band, acq_control, starts, len(refc), temperature)
+        places = [pfd_places(wave.edges("v(xdut.up)"), wave.edges("v(xdut.dn)"), refc) for wave in (step, twin)]
+        model = acquisition_changes(params, self.band, acq_control, starts, len(refc), temperature, places)
         worst = {"acq": disagreement(model, deck)}
         self.figures["agree_acq_deck_mv"] = float(np.sum(deck)) * 1e3
         self.figures["agree_acq_model_mv"] = float(np.sum(model)) * 1e3
@@ -863,6 +867,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
 
     bench = Bench(folder, header_path, netlist, vdd, corner, options.width, not options.acq_4ghz)
+    bench.partial = True
     failed = stopped = None
     try:
         parts(bench, options)

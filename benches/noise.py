@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from risinj import noise as pn  # noqa: E402
 from risinj.loop import REF_PERIOD, F_TARGET, Loop, LoopParams, ParamError, tracking_open_loop  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl  # noqa: E402
+from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl, write_spiceinit  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from inj import PUMP_INPUT, tank_lines  # noqa: E402
 
@@ -229,8 +229,7 @@ def _run(pending, running, folder):
             name, text = pending.pop(0)
             where = os.path.join(folder, name)
             os.makedirs(where, exist_ok=True)
-            with open(os.path.join(where, ".spiceinit"), "w") as handle:
-                handle.write("set num_threads=1\n")
+            write_spiceinit(where)
             with open(os.path.join(where, "run.sp"), "w") as handle:
                 handle.write(text)
             for stale in os.listdir(where):
@@ -293,9 +292,10 @@ def bias_up(env, path):
 
 
 def control_block(lines):
-    # gmin stepping of 100 steps before ngspice falls back on its transient operating point
+    # gmin stepping of 100 steps, then a transient operating point of ten 10 ns steps: at ss_hot the
+    # forced bias points of the tank deck converge only that way (design note on the solver bounds)
     return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option gminsteps=100"] + lines + ["quit", ".endc", ".end", ""]
+            "option gminsteps=100", "optran 1 1 1 10n 100n 0"] + lines + ["quit", ".endc", ".end", ""]
 
 
 # reference path: ref_rx and pulse_gen with their loads
@@ -313,12 +313,12 @@ def reference_path(env, source, tank_common, holds=()):
         "xrl3 refc vss vss vdd vdd rl3 sky130_fd_sc_hd__inv_1",
         "xrl4 refc vss vss vdd vdd rl4 sky130_fd_sc_hd__inv_1",
         f"vinjen injsrc vss {vdd}", "rinjen injsrc inj_en 1k",
-        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
         "* next stages: the injection switch and the sampler on a tank held at its common mode",
         f"vtank tanksrc vss {tank_common:.4f}", "rtp tanksrc tank_p 100", "rtn tanksrc tank_n 100",
         "xinj tank_p tank_n inj_g vss inj_switch",
         "vck cksrc vss 0", "rck cksrc ck_n 1k",
-        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
         "cvsp vs_p vss 20f", "cvsn vs_n vss 20f", "cpol pol vss 5f",
         "cw_refc refc vss 20f", "cw_injg inj_g vss 8f", "cw_trk trk vss 6f", "cw_rl rl1 vss 1f",
     ]
@@ -474,7 +474,7 @@ def oscillator_lines(env, band, control):
         "vref refsrc vss 0", "rref refsrc ref 50",
         "xrx ref refc vdd vss ref_rx",
         "vinjen injsrc vss 0", "rinjen injsrc inj_en 1k",
-        "xpg refc inj_en inj_g trk vdd vss pulse_gen",
+        "xpg refc inj_en inj_g trk pcap vdd vss pulse_gen",
         "",
     ]
     lines += tank_lines(vdd, band, top, bottom)
@@ -744,7 +744,7 @@ def sampler_deck(env, tank_common):
         f"vtank tank_p vss dc {tank_common:.4f} ac 1", "rtn tank_p tank_n 1",
         f"vtrk trksrc vss {vdd}", "rtrk trksrc trk 100",
         "vck cksrc vss 0", "rck cksrc ck_n 1k",
-        "xsampler tank_p tank_n trk ck_n vs_p vs_n pol vdd vss sampler",
+        "xsampler tank_p tank_n trk trk ck_n vs_p vs_n pol vdd vss sampler",
         "cpol pol vss 5f",
         *PUMP_INPUT,
         "cw_vsp vs_p vss 3f", "cw_vsn vs_n vss 3f",
@@ -823,13 +823,22 @@ def budget(header, netlist, folder, params):
     return result
 
 
-def write_spectra(path, result):
+def write_spectra(path, result, run):
+    """Each source's output timing density and the total against offset frequency, as CSV under a
+    line that names the run."""
+    names = SOURCES + ("total",)
+    frequency = np.asarray(result["frequency"], dtype=float)
+    columns = [np.asarray(result["spectra"][name], dtype=float) for name in names]
+    if any(column.shape != frequency.shape or not np.all(np.isfinite(column)) for column in columns):
+        raise BenchError("a spectrum is not finite or does not match the frequency grid")
+    if not run or "\n" in run:
+        raise BenchError("the spectra need one line naming their run")
     with open(path, "w", newline="") as handle:
+        handle.write(f"# run: {run}\n")
         writer = csv.writer(handle)
-        writer.writerow(["frequency_hz"] + [f"{name}_s2_per_hz" for name in SOURCES + ("total",)])
-        for index, frequency in enumerate(result["frequency"]):
-            writer.writerow([f"{frequency:.6e}"] + [f"{result['spectra'][name][index]:.6e}"
-                                                    for name in SOURCES + ("total",)])
+        writer.writerow(["frequency_hz"] + [f"{name}_s2_per_hz" for name in names])
+        for index, value in enumerate(frequency):
+            writer.writerow([f"{value:.6e}"] + [f"{column[index]:.6e}" for column in columns])
 
 
 # stand-in parameters for a run of this bench alone, until the model bench measures them
@@ -872,7 +881,8 @@ def main():
     try:
         params = LoopParams.load(args.params) if args.params else stand_in(corner)
         result = budget(header, netlist, folder, params)
-        write_spectra(os.path.join(folder, "noise_spectra.csv"), result)
+        write_spectra(os.path.join(folder, "noise_spectra.csv"), result,
+                      f"benches/noise.py at {corner}, parameters: {params.run}")
     except (BenchError, ParamError, pn.NoiseError, WaveError, OSError) as error:
         print(f"noise bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -113,6 +113,43 @@ The pump is held after injection starts for as long as injection takes to pull i
 
 The tt figure is from commit fc16a49, before the injection switch was resized for a β near 0.25. On commit 4a56940, with β of 0.28 on the whole deck and 0.26 on the settling deck at ss_hot, the pull-in from 54.9 ps takes 120 ns, so the hold is 30 reference cycles (120 ns). ff_cold was not measured.
 
+Whole-deck runs
+---------------
+
+``make lock-deck CORNER=C`` (``python3 benches/lock_whole.py --corner C``) chooses the band, places the reference and measures β and the lock point from its own runs, then runs acquisition (1 µs from 0.45 ns at the PFD) and injection with tracking (55 ps from the lock point with the falling crossing, pump held for the hold, then 600 ns of tracking) side by side. ``make lock`` is the same run at tt. ``LOCK_WIDTH=1`` runs one ngspice at a time instead of two.
+
+The script prints each part (band choice, free running, β and prerolls, acquisition and injection) with the time of day as it starts, with each run's simulated stop time, and as it ends, with each run's CPU seconds. While a part runs, each running ngspice's last reported time point and its CPU seconds are printed every two minutes, read from its log and from /proc, and a run that is still in its operating point is printed as such. Each run keeps its deck, log and waves in build/run/lock_deck/C/RUN, and the folder holds run.txt (commit, command, corner, start) and lock.png: the control of both runs and the acquisition's error at the PFD against time. The committed doc/figures/lock_tt.png is changed only by ``make lock-figure``, which draws it again from the last tt run without simulating.
+
+Comparison with the model
+-------------------------
+
+The lock bench's agreement (loop model manual, the comparison with the deck) reads the acquisition pair's control half a cycle after each reference edge and holds one PFD pulse a cycle only while the divided edge stays on one side of the reference edge over the twelve cycles. The bench checks this for both runs of the pair in the deck and in the model, and the side must also be the same in both. The deck's side is read from the PFD's own pulses (DN's rise less UP's in each cycle), because fb_i's slow edge puts its pin about 30 ps ahead of what the PFD takes at tt (design note on the PFD's skew). When the check fails, the bench prints ``lock bench: no comparison with the model`` with the run, the range of its places and the side that differs, and prints no agree figure, so lock.agree_pct has no value and its row fails.
+
+``make lock-settling`` (``python3 benches/lock_settling.py --corner tt``) compares the whole settling of the last tt run's acquisition with the loop model started from the same state. The model's parameters come from that run's own free-running runs (frequency at three controls), its β run (β and the lag), and the detector, pump and filter measured on the same netlists with the model bench's functions (about 80 CPU s, one ngspice at a time). The deck's phase error at each reference edge is DN's rise less UP's, from the edge nearest the first fb_i edge after the enable to the end of the run. The model starts at that first edge from the deck's error there, its band, and its control and C1 voltage (xlpf.za less xlpf.zb) read half a cycle after the edge for a leading start, whose down pulse is then over, or half a cycle before it for a lagging one. The model's frequency table is taken as 4 GHz at the deck's mean control over its last 50 cycles. The largest difference between the two curves over every cycle is printed as a share of the initial error (``settle_difference_pct``), against the agree row's 20% as the goal, with the curves in build/run/lock_deck/tt/settling/curves.txt and a figure beside them. A slip, fewer than 100 cycles or a start within 10 ps of lock fails the comparison. ``make lock-figure`` draws doc/figures/lock_settling_tt.png again from the curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - figure
+     - meaning
+   * - ``settle_start_error_ps``
+     - the deck's error at the PFD at the first edge, where both curves start
+   * - ``settle_start_control_mv``, ``settle_start_c1_mv``
+     - the control and C1's voltage read for the model's start
+   * - ``settle_rest_control_mv``
+     - the deck's mean control over its last 50 cycles, the model's rest
+   * - ``settle_deck_end_ps``, ``settle_deck_end_ps_per_cycle``
+     - the deck's mean error over its last 50 cycles and its movement a cycle there
+   * - ``settle_pin_skew_ps``
+     - fb_i less refc at their pins, less the error at the PFD, over the last 50 cycles
+   * - ``settle_deck_overshoot_ps``, ``settle_model_overshoot_ps``
+     - the furthest that each curve passes beyond lock
+   * - ``settle_largest_difference_ps``, ``settle_largest_difference_at_ns``
+     - the largest difference and its time from the first edge
+   * - ``settle_difference_pct``
+     - that difference as a share of the initial error
+
 Records
 -------
 
@@ -448,7 +485,99 @@ The held voltage has opposite signs in the two states, so the chopper does not f
 Whole-deck runs
 ~~~~~~~~~~~~~~~
 
-``make lock-deck CORNER=C`` (``python3 benches/lock_whole.py --corner C``) chooses the band, places the reference and measures β and the lock point from its own runs, then runs acquisition (1 µs from 0.45 ns at the PFD) and injection with tracking (55 ps from the lock point with the falling crossing, pump held for the hold, then 600 ns of tracking) side by side. The runs below were made on commit a4fc8a6 (merged blocks), the three corners side by side, with the crossings and other benches sharing the machine.
+**ss_hot and ff_cold, commit bda1a9e** (``make lock-deck CORNER=C LOCK_WIDTH=1``, the two corners side by side, one ngspice each, other work sharing the machine; 41.3 and 51.3 minutes wall). The script printed its progress throughout, and both ran through to their verdict. At ff_cold band 5's operating point failed Newton, gmin and source stepping and then took 393 CPU s in ngspice's transient operating point, which converged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - part
+     - ss_hot
+     - ff_cold
+   * - band (runs), whole deck at zero control, Kvco, swing
+     - 5 (3), 3.9751 GHz, 133.2 MHz/V, 0.838 V
+     - 3 (4), 3.9920 GHz, 136.5 MHz/V, 0.926 V
+   * - deck β (up, down), lock point after the pad edge
+     - 0.298 (0.163, 0.434), 601.7 ps
+     - 0.256 (0.200, 0.312), 376.9 ps
+   * - acquisition from −0.45 ns at the pins, 1 µs
+     - not locked: spread 1.60 ps, drift 1.54 ps, control 184.9 to 137.1 mV
+     - locked, settled in 620 ns, spread 0.59 ps, drift 0.41 ps
+   * - injection with tracking from about +2.2 MHz
+     - not locked (spread 132.9 ps, drift 97.6 ps), started 46.4 ps from the lock point, tracked away to +3.63 MHz
+     - not locked (spread 83.3 ps, drift 39.3 ps), started 45.4 ps from the lock point, tracked away to +3.35 MHz
+   * - locked
+     - 0
+     - 0
+   * - CPU (s)
+     - 2436: acquisition 1297, injection 817, β 138
+     - 3040: acquisition 1322, injection 933, β 135, bands 465 (band 5 alone 393)
+
+The pins' skew of fb_i against what the PFD takes is −45.3 ps at ss_hot and −21.7 ps at ff_cold (``make lock-settling`` on these runs, below).
+
+**tt, commit 995eb4f** (``python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1``, the circuits and script of 575794a with C1's nodes saved in the acquisition run, other work sharing the machine; 27.7 minutes wall). Every figure is that of the fresh clone's ``make lock`` below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - part
+     - tt, 995eb4f
+   * - band (runs), whole deck at zero control, Kvco, swing
+     - 4 (3), 3.9780 GHz, 126.9 MHz/V, 0.895 V
+   * - deck β (up, down), lock point after the pad edge
+     - 0.281 (0.247, 0.316), 481.3 ps
+   * - acquisition from −0.451 ns at the pins, 1 µs
+     - not locked: spread 4.03 ps, drift 3.76 ps, control 180.3 to 159.2 mV
+   * - injection with tracking from +2.23 MHz
+     - locked (spread 1.00 ps, drift 0.99 ps), started 39.9 ps from the lock point where 55 ps was placed, pull-in 152 ns, but tracked away to +3.22 MHz
+   * - locked
+     - 0
+   * - CPU (s)
+     - 2785 in all: acquisition 1427 (1.40 a simulated ns), injection 1025 (1.38), β 119, bands 87, free running 63, prerolls 64
+
+doc/figures/lock_tt.png is drawn from this run. The acquisition's tail is in the design note on the settling acquisition, and the injection's tracking away from 4 GHz is the sampler's pull (design note on the held voltage on the injected tank).
+
+**Settling comparison at tt** (``python3 benches/lock_settling.py --corner tt --folder build/deck/tt_r1`` on commit ddee022, on the acquisition of the run on 995eb4f above, and ``python3 benches/lock_settling.py --corner C`` on ddee022 on the ss_hot and ff_cold runs of bda1a9e; the loop model against the schematic deck, with about 80 CPU s of block runs each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt, 995eb4f
+     - ss_hot, bda1a9e
+     - ff_cold, bda1a9e
+   * - initial error at the PFD
+     - −422.9 ps
+     - −408.5 ps
+     - −434.8 ps
+   * - start control, C1's voltage, rest control
+     - 143.5, 181.7, 158.2 mV
+     - 146.4, 190.1, 137.6 mV
+     - 30.7, 67.0, 61.5 mV
+   * - overshoot, deck and model
+     - 99.4 and 58.9 ps
+     - 79.2 and 5.4 ps
+     - 101.7 and 97.8 ps
+   * - deck's mean error and movement over its last 50 cycles
+     - −0.83 ps, +0.15 ps a cycle
+     - +1.28 ps, +0.06 ps a cycle
+     - +1.65 ps, −0.02 ps a cycle
+   * - largest difference (time from the first edge)
+     - 68.3 ps (144 ns)
+     - 87.6 ps (136 ns)
+     - 25.4 ps (40 ns)
+   * - ``settle_difference_pct`` (goal 20)
+     - 16.1
+     - 21.4
+     - 5.8
+
+doc/figures/lock_settling_tt.png shows both curves at tt. The deck reaches lock sooner than the model and overshoots further at tt and ss_hot (design note on the model against the whole deck over the settling).
+
+**make lock in a fresh clone of commit 575794a** (before this script printed its progress). It took 23 minutes wall and printed nothing for the first twenty of them, then printed ``locked = 0``: the acquisition drifted 3.76 ps over the last 200 ns of its microsecond, and injection tracked away from +2.23 to +3.22 MHz. It copied its figure over doc/figures/lock_tt.png.
+
+**Commit a4fc8a6, every corner** (``make lock-deck CORNER=C``, merged blocks, the three corners side by side, with the crossings and other benches sharing the machine).
 
 .. list-table::
    :header-rows: 1
@@ -461,5 +590,5 @@ Whole-deck runs
    * - ff_cold
      - band 3 at 3.9761 GHz, whole deck 3.9747 GHz, Kvco 141.0 MHz/V, swing 0.943 V, tank common mode 0.507 V. The preroll at the acquisition preset stopped in ngspice at its first steps (singular matrix at a varactor node of tank_tune, then "out of range for cosh"), so neither run was made. CPU 494 s.
    * - tt
-     - locked in both runs. Band 5, whole deck 4.0100 GHz, Kvco 152.6 MHz/V, deck β 0.213. Acquisition from −0.454 ns at the PFD: settled in 520 ns, spread 1.59 ps, drift 0.16 ps. Injection with tracking: placed for 55 ps from the lock point but measured 16.1 ps at its start, pulled in within 8 ns, spread 0.03 ps, drift 0.03 ps, detuning 2.25 to 2.20 MHz. CPU 5439 s in all (acquisition 2.68 and injection 2.82 CPU s per simulated ns). doc/figures/lock_tt.png shows both runs.
+     - locked in both runs. Band 5, whole deck 4.0100 GHz, Kvco 152.6 MHz/V, deck β 0.213. Acquisition from −0.454 ns at the PFD: settled in 520 ns, spread 1.59 ps, drift 0.16 ps. Injection with tracking: placed for 55 ps from the lock point but measured 16.1 ps at its start, pulled in within 8 ns, spread 0.03 ps, drift 0.03 ps, detuning 2.25 to 2.20 MHz. CPU 5439 s in all (acquisition 2.68 and injection 2.82 CPU s per simulated ns).
 

@@ -1,4 +1,5 @@
-"""The loop model against the whole transistor deck on the lock bench's ten-cycle runs."""
+"""The loop model against the whole transistor deck: the lock bench's ten-cycle runs, and the whole-deck
+acquisition over its settling."""
 
 import math
 
@@ -7,6 +8,14 @@ import numpy as np
 from .loop import F_TARGET, HARMONIC, REF_PERIOD, Loop, LoopParams, Pins
 
 HALF_PERIOD = 0.5 / F_TARGET
+# a divided edge this close to the reference edge is on it; rounding moves an edge at rest by less
+ON_EDGE = 1e-15
+# the settled cycles, as the lock rule reads them
+SETTLED_CYCLES = 50
+# a divided edge that moves more than this in a cycle has slipped
+SLIP = REF_PERIOD / 4
+# a start closer to the settled offset than this is no phase step
+LEAST_STEP = 10e-12
 
 
 class AgreementError(ValueError):
@@ -51,18 +60,22 @@ def deck_params(run, band, points, beta, lag, blocks, temperature):
                       vcm=blocks["vcm"])
 
 
-def acquisition_changes(params, band, control, starts, cycles, temperature):
+def acquisition_changes(params, band, control, starts, cycles, temperature, deck_places):
     """Change of the control over each reference cycle, read half a cycle after each reference edge
     as the deck is read, the first run's less the second's.
 
     Each start holds the divided edge's place from where it rests (s, negative when it leads), the
     control and C1's voltage (V), all half a cycle before the first reference edge; control is the
     settled control, where the table's frequency is taken as the rest. The first change holds the
-    pulse of that edge. The divided edge must stay on one side of the reference edge over the run,
-    so that each pulse is over before the control is read.
+    pulse of that edge. deck_places holds, for each run, the deck's divided edge less each of the
+    cycles' reference edges as its PFD takes them (pfd_places). The divided edge must stay on one side of the
+    reference edge over the cycles, in the deck and in the model and on the same side in both, so
+    that each pulse is over before the control is read; AgreementError is raised where it does not.
     """
+    if len(deck_places) != len(starts):
+        raise AgreementError(f"{len(deck_places)} runs of divider places for {len(starts)} starts")
     results = []
-    for error, start, capacitor in starts:
+    for run, ((error, start, capacitor), places) in enumerate(zip(starts, deck_places)):
         loop = Loop(params, temperature)
         loop.detuning_hz = F_TARGET - loop.frequency_at(control, band)
         loop.place(start)
@@ -70,6 +83,7 @@ def acquisition_changes(params, band, control, starts, cycles, temperature):
         loop.u = start - capacitor
         loop.theta = -error * F_TARGET
         controls = [loop.control]
+        model = [divided_place(loop.theta)]
         loop.relax(REF_PERIOD / 2)
         pins = Pins(band=band, pump_en=1)
         if error <= 0:
@@ -81,13 +95,83 @@ def acquisition_changes(params, band, control, starts, cycles, temperature):
             for _ in range(cycles - 1):
                 loop.run(pins, 1)
                 controls.append(loop.control_after(REF_PERIOD / 2))
+                model.append(divided_place(loop.theta))
         else:
             # a lagging one runs its up pulse after the reference edge that starts the cycle
             for _ in range(cycles):
                 loop.run(pins, 1)
                 controls.append(loop.control_after(-REF_PERIOD / 2))
+                model.append(divided_place(loop.theta))
+        check_sides(places, model[:cycles], f"run {run + 1}")
         results.append(np.diff(controls))
     return results[0] - results[1]
+
+
+def divided_place(theta):
+    """The divided edge less the reference edge (s) of a model at phase theta (output cycles)."""
+    return -((theta + HARMONIC / 2) % HARMONIC - HARMONIC / 2) / F_TARGET
+
+
+def divider_places(reference, feedback, at):
+    """For the reference edge nearest each time of at, the nearest divided edge less it (s)."""
+    reference, feedback, at = (floats(edges, "edge times") for edges in (reference, feedback, at))
+    if reference.ndim != 1 or feedback.ndim != 1 or at.ndim != 1 or not (len(reference) and len(feedback)
+                                                                         and len(at)):
+        raise AgreementError("no reference or divided edges to place")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback)) and np.all(np.isfinite(at))):
+        raise AgreementError("an edge time is not finite")
+    edges = reference[np.argmin(np.abs(reference[:, None] - at[None, :]), axis=0)]
+    places = feedback[np.argmin(np.abs(feedback[:, None] - edges[None, :]), axis=0)] - edges
+    if np.any(np.abs(edges - at) > REF_PERIOD / 2) or np.any(np.abs(places) > REF_PERIOD / 2):
+        raise AgreementError("a reference or divided edge is missing near a compared cycle")
+    return places
+
+
+def pfd_places(up, down, at):
+    """The divided edge less the reference edge as the PFD takes them, for the cycle at each time of
+    at: the rise of DN less the nearest rise of UP (s, negative when the divided edge leads).
+
+    The PFD's inputs can differ from its pins by an edge's slew, so its own pulses are read."""
+    up, down, at = (floats(edges, "pulse times") for edges in (up, down, at))
+    if up.ndim != 1 or down.ndim != 1 or at.ndim != 1 or not (len(up) and len(down) and len(at)):
+        raise AgreementError("no UP or DN pulses to place")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down)) and np.all(np.isfinite(at))):
+        raise AgreementError("a pulse time is not finite")
+    rises = up[np.argmin(np.abs(up[:, None] - at[None, :]), axis=0)]
+    places = down[np.argmin(np.abs(down[:, None] - rises[None, :]), axis=0)] - rises
+    if np.any(np.abs(rises - at) > REF_PERIOD / 2) or np.any(np.abs(places) > REF_PERIOD / 2):
+        raise AgreementError("an UP or DN pulse is missing near a compared cycle")
+    return places
+
+
+def side(places, name):
+    """-1 when the divided edge leads the reference edge in every cycle, +1 when it lags in every
+    cycle, 0 when it sits on it; AgreementError when it crosses."""
+    places = floats(places, f"{name}: divider places")
+    if places.ndim != 1 or not len(places) or not np.all(np.isfinite(places)):
+        raise AgreementError(f"{name}: no finite divider places")
+    ahead, behind = places < -ON_EDGE, places > ON_EDGE
+    if ahead.any() and behind.any():
+        raise AgreementError(f"{name}: the divided edge crosses the reference edge over the compared cycles "
+                             f"({places.min() * 1e12:+.2f} to {places.max() * 1e12:+.2f} ps), so a reading half "
+                             "a cycle after each edge does not hold that edge's pulse")
+    return -1 if ahead.any() else 1 if behind.any() else 0
+
+
+def floats(values, name):
+    try:
+        return np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise AgreementError(f"{name} are not numbers") from None
+
+
+def check_sides(deck, model, name):
+    deck = floats(deck, f"{name}: deck divider places")
+    if deck.shape != (len(model),):
+        raise AgreementError(f"{name}: {deck.size} deck divider places for {len(model)} cycles")
+    if side(deck, f"{name}, deck") * side(model, f"{name}, model") < 0:
+        raise AgreementError(f"{name}: the divided edge leads in one of the deck and the model and lags in the other "
+                             f"(deck {np.mean(deck) * 1e12:+.2f} ps, model {np.mean(model) * 1e12:+.2f} ps)")
 
 
 def injection_corrections(params, band, control, start, drifts, temperature, tracking=True):
@@ -136,3 +220,80 @@ def disagreement(model, deck):
     if scale == 0:
         raise AgreementError("the deck does not respond")
     return 100 * float(np.max(np.abs(model - deck))) / scale
+
+
+def deck_settling(reference, feedback, up, down, release, end):
+    """The divided edge less the reference edge as the PFD takes them (pfd_places) at each reference
+    edge of a deck's acquisition, from the edge nearest the first divided edge after release to the
+    last that ends half a cycle before end: the edges' times, the places (s), and the pins' place
+    less the PFD's over the last cycles, the skew that the divided edge's slew adds at the pins."""
+    reference, feedback = floats(reference, "reference edges"), floats(feedback, "divided edges")
+    if reference.ndim != 1 or feedback.ndim != 1 or not np.all(np.isfinite(reference)) \
+            or not np.all(np.isfinite(feedback)):
+        raise AgreementError("garbled edge times")
+    after = feedback[feedback > release]
+    if not len(after) or not len(reference):
+        raise AgreementError("no divided or reference edge after the release")
+    first = reference[np.argmin(np.abs(reference - after[0]))]
+    edges = reference[(reference >= first) & (reference < end - REF_PERIOD / 2)]
+    if len(edges) < 2 * SETTLED_CYCLES:
+        raise AgreementError(f"{len(edges)} reference edges in the settling, {2 * SETTLED_CYCLES} needed")
+    places = pfd_places(up, down, edges)
+    jumps = np.abs(np.diff(places))
+    if np.any(jumps > SLIP):
+        raise AgreementError(f"the divided edge jumps {jumps.max() * 1e12:.0f} ps in a cycle at "
+                             f"{edges[np.argmax(jumps) + 1] * 1e9:.1f} ns, a slip")
+    pins = divider_places(reference, feedback, edges)
+    skew = float(np.mean(pins[-SETTLED_CYCLES:] - places[-SETTLED_CYCLES:]))
+    return edges, places, skew
+
+
+def model_settling(params, band, rest, start, cycles, temperature):
+    """The divided edge less the reference edge (s) of the model in acquisition at each of cycles
+    reference edges, the first being the deck's first edge.
+
+    start holds that edge's place as the PFD takes it (s, negative when it leads), the control and
+    C1's voltage (V). A leading start is read half a cycle after the edge, where its down pulse
+    is over, and a lagging one half a cycle before it, where its up pulse has not begun. rest is
+    the control at which the deck settles, where the table's frequency is taken as 4 GHz.
+    """
+    error, control, capacitor = start
+    loop = Loop(params, temperature)
+    loop.detuning_hz = F_TARGET - loop.frequency_at(rest, band)
+    loop.q = loop.c1 * capacitor + loop.c2 * control
+    loop.u = control - capacitor
+    loop.theta = -error * F_TARGET
+    if error <= 0:
+        # back to the edge with the pulse over; its charge is already in the reading
+        loop.u *= math.exp(REF_PERIOD / 2 / loop.tau)
+        loop.up, loop.down, loop.next_edge = False, True, float(HARMONIC)
+    else:
+        loop.relax(REF_PERIOD / 2)
+        loop.up, loop.down, loop.next_edge = False, False, 0.0
+    places = [divided_place(loop.theta)]
+    pins = Pins(band=band, pump_en=1)
+    for _ in range(cycles - 1):
+        loop.run(pins, 1)
+        places.append(divided_place(loop.theta))
+    return np.array(places)
+
+
+def start_read(edge, place):
+    """When the deck's state is read for model_settling: half a cycle after a leading edge's
+    reference edge, half a cycle before a lagging one's."""
+    return edge + REF_PERIOD / 2 if place <= 0 else edge - REF_PERIOD / 2
+
+
+def settling_difference(model, deck):
+    """Largest difference of model and deck over the settling, in percent of the deck's initial
+    error, and the cycle where it lies."""
+    model, deck = floats(model, "model places"), floats(deck, "deck places")
+    if model.shape != deck.shape or model.ndim != 1 or len(model) < 2:
+        raise AgreementError(f"model and deck differ in length ({model.size} and {deck.size})")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(deck))):
+        raise AgreementError("a place is not finite")
+    if abs(deck[0]) < LEAST_STEP:
+        raise AgreementError(f"the deck starts {deck[0] * 1e12:.1f} ps from its settled offset, no phase step")
+    difference = np.abs(model - deck)
+    worst = int(np.argmax(difference))
+    return 100 * float(difference[worst]) / abs(float(deck[0])), worst
