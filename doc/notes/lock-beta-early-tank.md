@@ -30,3 +30,5 @@ The settling deck's reading moves with the behavioural divider's delay, although
 ## Fix
 
 Not mended. β is now the mean of the early and the late decay from the one fit, with both printed (`deck_beta_up`, `deck_beta_down` and the same for the settling deck, with `*_beta_fit_rms_ps`), so that the drift no longer moves the figure. On the runs of commit 575794a the verdicts are those of the old reading at all three corners, and ff_cold fails the 10% agreement by 4.7 points. On commit 1303f09 ff_cold passes it by the offsetting errors above, so the pass is not a mend. Mending it needs a behavioural tank whose frequency follows its amplitude as the real tank's does, fitted at the corner.
+
+With the sampler's short track gate (commit 10d1720, design note on the lock bench's parts) the whole deck's early and late decays are 0.235 and 0.353 at tt and 0.143 and 0.327 at ss_hot, and the settling deck's 0.263 and 0.335, and 0.212 and 0.310. The β agreement passes at tt (+1.9%) and fails at ss_hot (+11.0%), again on the early tank.

@@ -27,7 +27,7 @@ With the delay set so, the tt acquisition does not settle, on the 4 GHz deck (`p
 | in phase, error (ps) | −52.9 | −90.2 | −132.4 | −162.9 | −148.7 | −100.9 |
 | in phase, control (mV) | 167.6 | 186.3 | 181.1 | 158.0 | 155.7 | 183.1 |
 
-Judged at 1.2 µs the 4 GHz deck has a spread of 35.7 ps and a drift of 38.4 ps. The whole transistor deck on the same circuits does not settle in its microsecond either (lock runs manual, whole-deck run at tt on commit 995eb4f: spread 4.03 ps, drift 3.76 ps, control 180.3 to 159.2 mV), and its control moves as the settling deck's does over 800 to 1000 ns. The failure at tt is therefore the loop's and not the bench's: with the tank where the whole deck holds it, the sampler's pull damps the acquisition too little to settle in 1.2 µs. The earlier settling deck hid that behind the wrong delay. The sampler's pull is being cut in pulse_gen and the sampler, and the tt verdict is to be taken again on those cells.
+Judged at 1.2 µs the 4 GHz deck has a spread of 35.7 ps and a drift of 38.4 ps. The whole transistor deck on the same circuits does not settle in its microsecond either (lock runs manual, whole-deck run at tt on commit 995eb4f: spread 4.03 ps, drift 3.76 ps, control 180.3 to 159.2 mV), and its control moves as the settling deck's does over 800 to 1000 ns. The failure at tt is therefore the loop's and not the bench's: with the tank where the whole deck holds it, the sampler's pull damps the acquisition too little to settle in 1.2 µs. The earlier settling deck hid that behind the wrong delay. With the sampler's short track gate (commit 10d1720, design note on the lock bench's parts) the sampler's mean kick at tt falls from −3.25 to −0.23 ps a strobe, and the settling acquisition in phase at tt locks in 584 ns (spread 0.41 ps, drift 0.12 ps).
 
 At ss_hot the delay moves by −38.0 ps, and the 4 GHz deck then locks (`python3 benches/lock.py --corner ss_hot --folder build/run/acq4 --width 1 --acq-4ghz --acq-only` on commit 1303f09): settled in 556 ns, spread 0.82 ps, drift 0.38 ps, control 152.1 mV, PFD offset 13.6 ps, where the run of 575794a settled in 780 ns at 128.6 mV with a PFD offset of 15.2 ps.
 

@@ -1,0 +1,38 @@
+# Lock bench: every part at every corner, and its CPU
+
+## Design
+
+The lock bench has six parts that `locked` needs: the β agreement (`settle_beta`), the settling acquisition (`settle_acq`), the settling injection (`settle_inj`), the deck acquisition (`deck_acq`) and the deck injection in both lock states (`deck_inj_rising`, `deck_inj_falling`). The band choice, the free-running runs, the behavioural fit and the prerolls serve every part, and a failure there stops the bench with exit 1. After them each part is judged on its own. A part whose run fails in ngspice, or whose figures can't be read, fails with its reason on stderr, and the parts after it still run. Where a later part lacks an earlier part's figure it starts from the preset: the deck runs take the acquisition and injection presets and a PFD offset of zero when the settling runs gave none, and print `deck_from_preset_settle_acq` or `deck_from_preset_settle_inj`. Injection is placed from the whole deck's lock point when the settling β run gave none.
+
+The bench prints `<part>_ok` for all six, `parts_passed`, and `locked`, and on stderr one line naming the parts that passed and failed. Every ngspice run prints `cpu_<run>_s`, and every part `cpu_part_<part>_s` (the runs that serve it alone). The comparison with the model runs last. When its precondition fails (the divided edge crosses the reference edge over the compared cycles) it prints why on stderr, `agree_pct` is not printed, and its row fails.
+
+## Runs after the sampler's change
+
+Plain runs of the lock bench as signoff runs it, one corner at a time with two runs at once, other work sharing the machine: `python3 benches/lock.py --corner C --folder build/run/final` on commit 10d1720 (schematic netlists, the sampler with its short track gate).
+
+| part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, whole deck at zero control | 4, 4.0021 GHz | 5, 4.0035 GHz | FF_BAND |
+| β, whole deck (early, late) | 0.294 (0.235, 0.353) | 0.235 (0.143, 0.327) | FF_BETA_DECK |
+| β, settling deck (early, late), against whole | 0.299 (0.263, 0.335), +1.9%, passes | 0.261 (0.212, 0.310), +11.0%, fails | FF_BETA_SETTLE |
+| settling acquisition in phase | locked, settled in 584 ns, spread 0.41 ps, drift 0.12 ps, −16.8 mV, PFD offset 5.2 ps | locked, settled in 748 ns, spread 0.90 ps, drift 0.81 ps, −23.8 mV, PFD offset 8.5 ps | FF_ACQ |
+| settling injection from +1.9 MHz | detuning to 3.23 MHz, not locked (drift 1.78 ps), fails | detuning to 3.45 MHz, not locked, fails | FF_INJ |
+| deck acquisition | 16 counts (margin 118 ps), −179 mV/µs, passes | 16 counts (margin 107 ps), −230 mV/µs, passes | FF_DECK_ACQ |
+| deck injection, held voltage rising and falling | +166, +163 mV, both the wrong way | +260, +242 mV, both the wrong way | FF_DECK_INJ |
+| comparison with the model | precondition fails (deck +1.07 ps, model −25.64 ps) | precondition fails (deck −4.93 to +20.54 ps) | FF_AGREE |
+| locked | 0 | 0 | 0 |
+
+| CPU s (part) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band choice, free running, fit, prerolls | 169 | 181 | FF_CPU_BASE |
+| β (both β runs) | 167 | 178 | FF_CPU_BETA |
+| settling acquisition (sampler runs, preroll and run in phase) | 283 | 263 | FF_CPU_ACQ |
+| settling injection | 253 | 266 | FF_CPU_INJ |
+| deck acquisition (free run, run and twin) | 246 | 183 | FF_CPU_DECK_ACQ |
+| deck injection (both states and the held twin) | 248 | 217 | FF_CPU_DECK_INJ |
+| the model's block runs | 75 | 76 | FF_CPU_AGREE |
+| total | 1441 | 1363 | FF_CPU_TOTAL |
+
+The CI run on 575794a took 2329, 2197 and 2893 CPU s, with 969, 920 and 951 s in the 4 GHz acquisition and 458 s in one band run at ff_cold that fell back on the transient operating point, which the solver bounds now stop.
+
+The settling injection and both deck injection runs fail at every corner by tracking away from 4 GHz, and the comparison with the model fails its precondition. The β agreement fails at ss_hot on the early tank's decay (design note on β at ff_cold: the real tank corrects an early tank more weakly).
