@@ -12,27 +12,27 @@ Plain runs of the lock bench as signoff runs it, one corner at a time with two r
 
 | part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, whole deck at zero control | 4, 4.0021 GHz | 5, 4.0035 GHz | FF_BAND |
-| β, whole deck (early, late) | 0.294 (0.235, 0.353) | 0.235 (0.143, 0.327) | FF_BETA_DECK |
-| β, settling deck (early, late), against whole | 0.299 (0.263, 0.335), +1.9%, passes | 0.261 (0.212, 0.310), +11.0%, fails | FF_BETA_SETTLE |
-| settling acquisition in phase | locked, settled in 584 ns, spread 0.41 ps, drift 0.12 ps, −16.8 mV, PFD offset 5.2 ps | locked, settled in 748 ns, spread 0.90 ps, drift 0.81 ps, −23.8 mV, PFD offset 8.5 ps | FF_ACQ |
-| settling injection from +1.9 MHz | detuning to 3.23 MHz, not locked (drift 1.78 ps), fails | detuning to 3.45 MHz, not locked, fails | FF_INJ |
-| deck acquisition | 16 counts (margin 118 ps), −179 mV/µs, passes | 16 counts (margin 107 ps), −230 mV/µs, passes | FF_DECK_ACQ |
-| deck injection, held voltage rising and falling | +166, +163 mV, both the wrong way | +260, +242 mV, both the wrong way | FF_DECK_INJ |
-| comparison with the model | precondition fails (deck +1.07 ps, model −25.64 ps) | precondition fails (deck −4.93 to +20.54 ps) | FF_AGREE |
+| band, whole deck at zero control | 4, 4.0021 GHz | 5, 4.0035 GHz | 3, 4.0150 GHz |
+| β, whole deck (early, late) | 0.294 (0.235, 0.353) | 0.235 (0.143, 0.327) | 0.303 (0.280, 0.325) |
+| β, settling deck (early, late), against whole | 0.299 (0.263, 0.335), +1.9%, passes | 0.261 (0.212, 0.310), +11.0%, fails | 0.326 (0.318, 0.335), +7.9%, passes |
+| settling acquisition in phase | locked, settled in 584 ns, spread 0.41 ps, drift 0.12 ps, −16.8 mV, PFD offset 5.2 ps | locked, settled in 748 ns, spread 0.90 ps, drift 0.81 ps, −23.8 mV, PFD offset 8.5 ps | not locked: settled in 780 ns, spread 1.76 ps, drift 1.23 ps, −116.2 mV, PFD offset −0.1 ps |
+| settling injection from +1.9 MHz | detuning to 3.23 MHz, not locked (drift 1.78 ps), fails | detuning to 3.45 MHz, not locked, fails | detuning to 3.41 MHz, not locked (drift 1.49 ps), fails |
+| deck acquisition | 16 counts (margin 118 ps), −179 mV/µs, passes | 16 counts (margin 107 ps), −230 mV/µs, passes | 16 counts (margin 118 ps), −109 mV/µs, passes |
+| deck injection, held voltage rising and falling | +166, +163 mV, both the wrong way | +260, +242 mV, both the wrong way | no verdict: the twin with the pump held failed its operating point in all four ways of starting, so both states fail |
+| comparison with the model | precondition fails (deck +1.07 ps, model −25.64 ps) | precondition fails (deck −4.93 to +20.54 ps) | precondition fails (deck −8.56 to +7.95 ps) |
 | locked | 0 | 0 | 0 |
 
 | CPU s (part) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band choice, free running, fit, prerolls | 169 | 181 | FF_CPU_BASE |
-| β (both β runs) | 167 | 178 | FF_CPU_BETA |
-| settling acquisition (sampler runs, preroll and run in phase) | 283 | 263 | FF_CPU_ACQ |
-| settling injection | 253 | 266 | FF_CPU_INJ |
-| deck acquisition (free run, run and twin) | 246 | 183 | FF_CPU_DECK_ACQ |
-| deck injection (both states and the held twin) | 248 | 217 | FF_CPU_DECK_INJ |
-| the model's block runs | 75 | 76 | FF_CPU_AGREE |
-| total | 1441 | 1363 | FF_CPU_TOTAL |
+| band choice, free running, fit, prerolls | 169 | 181 | 243 |
+| β (both β runs) | 167 | 178 | 222 |
+| settling acquisition (sampler runs, preroll and run in phase) | 283 | 263 | 399 |
+| settling injection | 253 | 266 | 265 |
+| deck acquisition (free run, run and twin) | 246 | 183 | 215 |
+| deck injection (both states and the held twin) | 248 | 217 | 229 |
+| the model's block runs | 75 | 76 | 83 |
+| total | 1441 | 1363 | 1655 |
 
 The CI run on 575794a took 2329, 2197 and 2893 CPU s, with 969, 920 and 951 s in the 4 GHz acquisition and 458 s in one band run at ff_cold that fell back on the transient operating point, which the solver bounds now stop.
 
-The settling injection and both deck injection runs fail at every corner by tracking away from 4 GHz, and the comparison with the model fails its precondition. The β agreement fails at ss_hot on the early tank's decay (design note on β at ff_cold: the real tank corrects an early tank more weakly).
+At ff_cold the twin of the deck injection runs (pump held from the operating point) found no operating point in any of its four ways of starting once the transient operating point was bounded, so the two deck injection parts there failed without a verdict of their own, and the bench went on to the comparison. The acquisition in phase at ff_cold misses the rule's drift by 0.23 ps, as on commit 1303f09 (design note on the settling acquisition in phase). The settling injection and the deck injection runs that ran fail at every corner by tracking away from 4 GHz, and the comparison with the model fails its precondition. The β agreement fails at ss_hot on the early tank's decay (design note on β at ff_cold: the real tank corrects an early tank more weakly).
