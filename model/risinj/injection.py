@@ -64,6 +64,60 @@ def beta(errors, settled, count=5):
     return 1.0 - ratio
 
 
+def step_beta(errors, first_step, step_cycles, step):
+    """Shares of a timing error that one injection removes, from a run with the reference stepped
+    late by step at cycle first_step and back step_cycles later.
+
+    The errors are fitted as a line (the lock point's slow drift), the decay of the start from the
+    first cycle, the decay after the late step (tank early) and the decay after the step back (tank
+    late), each decay with a ratio of its own a cycle. A drift of the lock point then does not read
+    as a difference between the two steps. Returns beta of the early and of the late tank and the
+    rms residual of the fit.
+    """
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise InjectionError("errors are not numbers") from None
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise InjectionError("errors are not one row of finite numbers")
+    if not (first_step >= 3 and step_cycles >= 3 and len(errors) >= first_step + step_cycles + 3):
+        raise InjectionError(f"{len(errors)} errors for a step at cycle {first_step} lasting {step_cycles}")
+    if not (np.isfinite(step) and step != 0):
+        raise InjectionError(f"step {step}")
+    cycle = np.arange(len(errors), dtype=float)
+    back = first_step + step_cycles
+    during = (cycle >= first_step) & (cycle < back)
+
+    def fit(ratios):
+        start, early, late = ratios
+        left = -early ** step_cycles + 1.0
+        steps = np.where(during, -early ** np.clip(cycle - first_step, 0, None), 0.0)
+        steps += np.where(cycle >= back, left * late ** np.clip(cycle - back, 0, None), 0.0)
+        basis = np.column_stack([np.ones(len(cycle)), cycle - first_step, start ** cycle])
+        target = errors - step * steps
+        solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
+        return float(np.sqrt(np.mean((basis @ solution - target) ** 2)))
+
+    # a coarse grid, then each ratio in turn by golden section
+    grid = np.linspace(0.05, 0.95, 19)
+    ratios = list(min(((a, b, c) for a in grid for b in grid for c in grid), key=fit))
+    for _ in range(8):
+        for index in range(3):
+            low, high = max(ratios[index] - 0.1, 0.01), min(ratios[index] + 0.1, 0.99)
+            for _ in range(30):
+                one, two = low + (high - low) * 0.382, low + (high - low) * 0.618
+                trial_one, trial_two = list(ratios), list(ratios)
+                trial_one[index], trial_two[index] = one, two
+                if fit(trial_one) < fit(trial_two):
+                    high = two
+                else:
+                    low = one
+            ratios[index] = (low + high) / 2
+    if not all(0.02 < ratio < 0.98 for ratio in ratios[1:]):
+        raise InjectionError(f"the decays after the steps have no ratio inside (0, 1) ({ratios[1]:.2f}, {ratios[2]:.2f})")
+    return 1.0 - ratios[1], 1.0 - ratios[2], fit(ratios)
+
+
 def crossings_of(held, values, target):
     """values interpolated wherever the held voltage, taken in the order of the points, passes target."""
     found = []
