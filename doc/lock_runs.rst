@@ -501,7 +501,7 @@ Whole-deck runs
      - 2436: acquisition 1297, injection 817, β 138
      - 3040: acquisition 1322, injection 933, β 135, bands 465 (band 5 alone 393)
 
-The pins' skew of fb_i against what the PFD takes is −45.3 ps at ss_hot and −21.7 ps at ff_cold (``make lock-settling`` on these runs, below).
+The pins' skew of fb_i against what the PFD takes is −45.3 ps at ss_hot and −21.7 ps at ff_cold (``make lock-settling`` on these runs, below). The same commands on commit 8c994be, again side by side, gave every printed figure other than CPU as above and ran through in 34.0 and 44.6 minutes wall, with 2035 and 2668 CPU s (band 5 at ff_cold 341 s in its transient operating point).
 
 **tt, commit 995eb4f** (``python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1``, the circuits and script of 575794a with C1's nodes saved in the acquisition run, other work sharing the machine; 27.7 minutes wall). Every figure is that of the fresh clone's ``make lock`` below.
 
