@@ -144,6 +144,8 @@ Records
 Two-run bench
 ~~~~~~~~~~~~~
 
+**tt, commit 8c994be, the precondition of the comparison** (``python3 benches/lock.py --corner tt --folder build/deck/lockbench --width 1``, a plain run on the circuits of 575794a, other work sharing the machine; 32 minutes wall, 1921 CPU s). Band 4, deck β 0.292, settling β −7.8% against it. The settling acquisition is not locked after 1.2 µs (spread 2.07 ps, drift 1.15 ps, PFD offset 8.19 ps at the pins) and the settling injection tracks away from +1.88 to +2.63 MHz, so locked is 0. The three deck runs pass. The comparison with the model stopped on its precondition: ``AgreementError: run 1: the divided edge leads in one of the deck and the model and lags in the other (deck +10.97 ps, model −31.14 ps)``, so no agree figure was printed. The placed run's fb_i lies 29.8 to 12.1 ps ahead of refc at the pins over the twelve cycles, but the PFD takes it 1.1 to 19.5 ps behind, and the twin's 34 to 60 ps behind, because of the 30 ps that fb_i's slow edge adds (design note on the PFD's skew).
+
 **.ci/run on commits dfa303b and 45773af** (the sign-off's lock bench at every corner, in fresh clones, with every other bench sharing the machine). Both carry the pump with its steered PFD stage, the injection switch for a β near 0.25, the coupled sampler, the 30-cycle hold and 1.2 µs of settling acquisition. 45773af differs only in the start kick of the whole-deck runs (centred at 0.55 V instead of 0.6 V).
 
 .. list-table::

@@ -10,7 +10,7 @@ fb_i has a slow edge. Over the last cycles of that run its rise takes 150 ps fro
 
 ## Consequence
 
-The lock bench places its ten-cycle acquisition pair on the whole deck from the settling deck's offset, 30 ps ahead of it and at it. With this skew the placed run sits within a few picoseconds of the whole deck's own balance and its twin about 30 ps behind it. The pair's difference is still the placed 30 ps, but the side of the reference edge on which each run's divided edge lies is not the one that the pins show. This was read from the whole-deck run above, and the lock bench itself was not run here.
+The lock bench places its ten-cycle acquisition pair on the whole deck from the settling deck's offset, 30 ps ahead of it and at it. With this skew the placed run sits within a few picoseconds of the whole deck's own balance and its twin about 30 ps behind it. The pair's difference is still the placed 30 ps, but the side of the reference edge on which each run's divided edge lies is not the one that the pins show. `python3 benches/lock.py --corner tt --folder build/deck/lockbench --width 1` on commit 8c994be shows it: over the twelve cycles the placed run's fb_i is 29.8 to 12.1 ps ahead of refc at the pins and 1.1 to 19.5 ps behind it at the PFD, and the twin's is 1.5 to 26.6 ps behind at the pins and 34 to 60 ps behind at the PFD. The model, placed from the pins less the settling deck's offset of 8.19 ps, starts the placed run 38 ps ahead, so the comparison stops on its precondition and lock.agree_pct has no value.
 
 ## Fix
 
