@@ -528,6 +528,8 @@ The pins' skew of fb_i against what the PFD takes is âˆ’45.3 ps at ss_hot and âˆ
 
 doc/figures/lock_tt.png is drawn from this run. The acquisition's tail is in the design note on the settling acquisition, and the injection's tracking away from 4 GHz is the sampler's pull (design note on the held voltage on the injected tank).
 
+**make lock LOCK_WIDTH=1 on commit 8ffd8e6** (one ngspice, beside the lock bench run at tt; 38.8 minutes wall, 2311 CPU s). It printed 39 lines of progress as it ran, gave every figure of the tt run on 995eb4f above, and left its figure in build/run/lock_deck/tt/lock.png with doc/figures unchanged.
+
 **Settling comparison at tt** (``python3 benches/lock_settling.py --corner tt --folder build/deck/tt_r1`` on commit ddee022, on the acquisition of the run on 995eb4f above, and ``python3 benches/lock_settling.py --corner C`` on ddee022 on the ss_hot and ff_cold runs of bda1a9e; the loop model against the schematic deck, with about 80 CPU s of block runs each).
 
 .. list-table::
