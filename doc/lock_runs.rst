@@ -156,6 +156,8 @@ Records
 Two-run bench
 ~~~~~~~~~~~~~
 
+**tt, commit 8c994be, the precondition of the comparison** (``python3 benches/lock.py --corner tt --folder build/deck/lockbench --width 1``, a plain run on the circuits of 575794a, other work sharing the machine; 32 minutes wall, 1921 CPU s). Band 4, deck β 0.292, settling β −7.8% against it. The settling acquisition is not locked after 1.2 µs (spread 2.07 ps, drift 1.15 ps, PFD offset 8.19 ps at the pins) and the settling injection tracks away from +1.88 to +2.63 MHz, so locked is 0. The three deck runs pass. The comparison with the model stopped on its precondition: ``AgreementError: run 1: the divided edge leads in one of the deck and the model and lags in the other (deck +10.97 ps, model −31.14 ps)``, so no agree figure was printed. The placed run's fb_i lies 29.8 to 12.1 ps ahead of refc at the pins over the twelve cycles, but the PFD takes it 1.1 to 19.5 ps behind, and the twin's 34 to 60 ps behind, because of the 30 ps that fb_i's slow edge adds (design note on the PFD's skew).
+
 **.ci/run on commits dfa303b and 45773af** (the sign-off's lock bench at every corner, in fresh clones, with every other bench sharing the machine). Both carry the pump with its steered PFD stage, the injection switch for a β near 0.25, the coupled sampler, the 30-cycle hold and 1.2 µs of settling acquisition. 45773af differs only in the start kick of the whole-deck runs (centred at 0.55 V instead of 0.6 V).
 
 .. list-table::
@@ -513,7 +515,7 @@ Whole-deck runs
      - 2436: acquisition 1297, injection 817, β 138
      - 3040: acquisition 1322, injection 933, β 135, bands 465 (band 5 alone 393)
 
-The pins' skew of fb_i against what the PFD takes is −45.3 ps at ss_hot and −21.7 ps at ff_cold (``make lock-settling`` on these runs, below).
+The pins' skew of fb_i against what the PFD takes is −45.3 ps at ss_hot and −21.7 ps at ff_cold (``make lock-settling`` on these runs, below). The same commands on commit 8c994be, again side by side, gave every printed figure other than CPU as above and ran through in 34.0 and 44.6 minutes wall, with 2035 and 2668 CPU s (band 5 at ff_cold 341 s in its transient operating point).
 
 **tt, commit 995eb4f** (``python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1``, the circuits and script of 575794a with C1's nodes saved in the acquisition run, other work sharing the machine; 27.7 minutes wall). Every figure is that of the fresh clone's ``make lock`` below.
 
@@ -537,6 +539,8 @@ The pins' skew of fb_i against what the PFD takes is −45.3 ps at ss_hot and �
      - 2785 in all: acquisition 1427 (1.40 a simulated ns), injection 1025 (1.38), β 119, bands 87, free running 63, prerolls 64
 
 doc/figures/lock_tt.png is drawn from this run. The acquisition's tail is in the design note on the settling acquisition, and the injection's tracking away from 4 GHz is the sampler's pull (design note on the held voltage on the injected tank).
+
+**make lock LOCK_WIDTH=1 on commit 8ffd8e6** (one ngspice, beside the lock bench run at tt; 38.8 minutes wall, 2311 CPU s). It printed 39 lines of progress as it ran, gave every figure of the tt run on 995eb4f above, and left its figure in build/run/lock_deck/tt/lock.png with doc/figures unchanged.
 
 **Settling comparison at tt** (``python3 benches/lock_settling.py --corner tt --folder build/deck/tt_r1`` on commit ddee022, on the acquisition of the run on 995eb4f above, and ``python3 benches/lock_settling.py --corner C`` on ddee022 on the ss_hot and ff_cold runs of bda1a9e; the loop model against the schematic deck, with about 80 CPU s of block runs each).
 
