@@ -155,6 +155,8 @@ def starts(middle=None):
         [".ic v(xdut.tank_p)=0.5200 v(xdut.tank_n)=0.4800", ".option method=trap klu"],
         # guessed and pulsed, without the plain Newton step
         pulse + [".option method=trap klu noopiter"],
+        # held as the first, on Sparse 1.3, where KLU finds the varactors' nodes singular
+        [f".ic v(xdut.tank_p)={held + 0.02:.4f} v(xdut.tank_n)={held - 0.02:.4f}", ".option method=trap"],
     ]
 
 
