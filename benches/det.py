@@ -21,15 +21,17 @@ F_TANK = 4e9
 REF_PERIOD = 4e-9
 REF_DELAY = 0.5e-9
 # free-running runs of the real oscillator give the stand-in tank its swing and common mode at
-# the band nearest 4 GHz
-OSC_STOP = 5e-9
+# the band nearest 4 GHz; they end before the second strobe
+OSC_STOP = 4e-9
 OSC_FROM = 2.5e-9
 # the band nearest 4 GHz at tt; the search walks from it one band at a time
 OSC_FIRST = 4
 TANK_SOURCE = 50
 # tank crossing against the pulse centre at the three points (ps)
 PHASES = (-4.0, 0.0, 4.0)
-CYCLES = 4
+# each point reads its three hold phases from the first after its phase step
+CYCLES = 3
+SKIP = 0
 # a first segment at the centre lets the held common mode settle before the points
 WARM_CYCLES = 10
 # the first pulse has ended by then at every corner; the step is fixed, so its centre is the same
@@ -376,7 +378,7 @@ def main():
         pump = -(sweep["i(vmp)"] - sweep["i(vmn)"]) / 2
         figures = analyse(points, tank_times,
                           REF_PERIOD, F_TANK, (sweep["v(dsrc)"], pump),
-                          -(values["leak_p"] - values["leak_n"]) / 2, vdd)
+                          -(values["leak_p"] - values["leak_n"]) / 2, vdd, SKIP)
     except (DetectorError, WaveError, KeyError) as error:
         fail(str(error))
     figures["cpu_s"] = cpu

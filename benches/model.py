@@ -231,7 +231,7 @@ def detector(runner, env, swing, common):
     sweep = {key: np.concatenate([down[key][:0:-1], up[key]]) for key in ("v(dsrc)", "i(vmp)", "i(vmn)")}
     current = -(sweep["i(vmp)"] - sweep["i(vmn)"]) / 2
     figures = analyse(points, tank_times, REF_PERIOD, det.F_TANK, (sweep["v(dsrc)"], current),
-                      -(values["leak_p"] - values["leak_n"]) / 2, env["vdd"])
+                      -(values["leak_p"] - values["leak_n"]) / 2, env["vdd"], det.SKIP)
     figures["held_cm"] = values["held_cm"]
     return figures
 

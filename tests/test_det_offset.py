@@ -33,13 +33,14 @@ def point(held_final, cycles=4, start=0.0, ratio=0.76, step=1e-12):
     return {"time": time, "v(inj_g)": inj_g, "v(vs_p)": 0.75 + held / 2, "v(vs_n)": 0.75 - held / 2}
 
 
-def bench(sampler_offset, pump_offset_v, slope=-16e-3, gm=0.7e-6, phases=(-4e-12, 0.0, 4e-12)):
+def bench(sampler_offset, pump_offset_v, slope=-16e-3, gm=0.7e-6, phases=(-4e-12, 0.0, 4e-12), cycles=4,
+          start=0.0):
     """Three phase points of a detector with a known null and a linear pump."""
     points, tank = [], []
     for phase in phases:
         held = slope * (phase - sampler_offset) * 1e12
-        points.append(point(held))
-        tank.append(CENTRE + 3 * REF + phase)
+        points.append(point(held, cycles, start))
+        tank.append(CENTRE + (cycles - 1) * REF + phase)
     sweep_v = np.linspace(-0.2, 0.2, 41)
     sweep_i = gm * (sweep_v - pump_offset_v)
     return points, tank, (sweep_v, sweep_i)
@@ -76,6 +77,29 @@ def test_offset_of_the_sampler_alone(offset):
     assert figures["sampler_offset_ps"] == pytest.approx(offset * 1e12, abs=0.05)
     assert figures["slope_mv_per_ps"] == pytest.approx(-16.0, rel=0.01)
     assert figures["gain_na_per_ps"] == pytest.approx(-16e-3 * 0.7e-6 * 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [1.5e-12, -2.0e-12])
+def test_three_cycle_points_read_from_their_first_hold(offset):
+    points, tank, sweep = bench(offset, 0.0, cycles=3, start=0.03)
+    figures = analyse(points, tank, REF, F_TANK, sweep, 0.0, VDD, skip=0)
+    assert figures["offset_ps"] == pytest.approx(offset * 1e12, abs=0.05)
+    assert figures["slope_mv_per_ps"] == pytest.approx(-16.0, rel=0.01)
+    assert figures["settle_ratio"] == pytest.approx(0.76, abs=0.01)
+
+
+def test_three_cycle_points_with_the_first_hold_left_out_fail():
+    points, tank, sweep = bench(1e-12, 0.0, cycles=3, start=0.03)
+    with pytest.raises(DetectorError):
+        analyse(points, tank, REF, F_TANK, sweep, 0.0, VDD, skip=1)
+
+
+def test_skipping_a_geometric_hold_leaves_the_offset():
+    points, tank, sweep = bench(-1.2e-12, 5e-3, start=-0.02)
+    first = analyse(points, tank, REF, F_TANK, sweep, 0.0, VDD, skip=0)
+    second = analyse(points, tank, REF, F_TANK, sweep, 0.0, VDD, skip=1)
+    assert first["offset_ps"] == pytest.approx(second["offset_ps"], abs=0.01)
+    assert first["offset_ps"] == pytest.approx(-1.2 - 5e-3 / 16e-3, abs=0.05)
 
 
 def test_pump_offset_adds_with_its_sign():

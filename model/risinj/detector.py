@@ -138,12 +138,13 @@ def null(x, y, what):
     return -intercept / slope, slope
 
 
-def analyse(points, tank_times, period, f_tank, sweep, leak, vdd):
+def analyse(points, tank_times, period, f_tank, sweep, leak, vdd, skip=1):
     """Offset, slope and gain from the phase points and the pump's DC sweep.
 
     points: dicts with time, v(inj_g), v(vs_p) and v(vs_n), one for each phase point.
     tank_times: rising tank crossing of each point. sweep: (held voltage, pump current) of the
     pump's DC sweep with the held nodes forced. leak: pump current with the pump held (A).
+    skip: hold phases left out at the start of each point.
     """
     if len(points) != len(tank_times) or len(points) < 3:
         raise DetectorError("need three or more points, each with its tank crossing")
@@ -155,16 +156,16 @@ def analyse(points, tank_times, period, f_tank, sweep, leak, vdd):
             raise DetectorError(f"point {index}: no {', '.join(missing)}")
         time = wave["time"]
         centres = pulse_centres(time, wave["v(inj_g)"], 0.5 * vdd)
-        if len(centres) < 4:
+        if len(centres) < skip + 3:
             raise DetectorError(f"point {index}: only {len(centres)} injection pulses")
         if np.any(np.abs(np.diff(centres) - period) > 0.02 * period):
             raise DetectorError(f"point {index}: pulses are not one reference period apart")
         phases.append(wrap(tank_time - centres[-1], tank_period))
 
-        # held voltage over each hold phase, the first cycle left out
+        # held voltage over each hold phase after the skipped ones
         diff = wave["v(vs_p)"] - wave["v(vs_n)"]
         values = []
-        for begin, end in zip(centres[1:], np.append(centres[2:], centres[-1] + period)):
+        for begin, end in zip(centres[skip:], np.append(centres[skip + 1:], centres[-1] + period)):
             inside = (time >= begin + 0.1 * period) & (time <= end - 0.1 * period)
             if np.count_nonzero(inside) < 5:
                 raise DetectorError(f"point {index}: the last hold phase is not in the waveform")
