@@ -48,7 +48,7 @@ EDGE_STOP = 2.5e-9
 EDGE_STEP = 1e-12
 
 # oscillator: kicks of KICK_CHARGE, triangles 2 KICK_HALF wide, KICK_SPACING apart after the start
-KICKS = 24
+KICKS = 12
 KICK_START = 8e-9
 KICK_SPACING = 5.618 / F_TARGET
 KICK_HALF = 5e-12
