@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
+from risinj import loop as loop_module  # noqa: E402
 from risinj.loop import (F_TARGET, HARMONIC, Loop, LoopParams, Pins, Status, crossover,  # noqa: E402
                          pll_open_loop, tracking_gain, tracking_open_loop)
 
@@ -221,6 +222,51 @@ def test_fast_track_counts_cycles_past_the_tracking_limit():
     loop = Loop(hand())
     loop.place(0.9, 0.0)
     assert loop.track(10, 4) == 10
+
+
+def _both_tracks(monkeypatch, setup, cycles, **options):
+    compiled, python = Loop(hand()), Loop(hand())
+    for loop in (compiled, python):
+        setup(loop)
+    assert loop_module._compiled_track() is not None, "no C compiler built track.c"
+    flagged = [compiled.track(cycles, 4, **options)]
+    monkeypatch.setattr(loop_module, "_compiled_track", lambda: None)
+    flagged.append(python.track(cycles, 4, **options))
+    return compiled, python, flagged
+
+
+@pytest.mark.parametrize("detuning", [1.5e6, -12e6])
+def test_compiled_track_gives_the_same_doubles(monkeypatch, detuning):
+    def setup(loop):
+        loop.detuning_hz = detuning
+        loop.place(0.1, 20e-12)
+
+    compiled, python, flagged = _both_tracks(monkeypatch, setup, 3000)
+    assert (compiled.theta, compiled.q, compiled.u, compiled.held) == (python.theta, python.q, python.u, python.held)
+    assert (compiled.state, compiled.slips, compiled.cycles) == (python.state, python.slips, python.cycles)
+    assert flagged[0] == flagged[1]
+
+
+def test_compiled_track_slips_and_flags_as_the_python_loop(monkeypatch):
+    def setup(loop):
+        loop.detuning_hz = 60e6
+        loop.place(0.9, 0.0)
+
+    compiled, python, flagged = _both_tracks(monkeypatch, setup, 2000)
+    assert python.slips > 0 and flagged[1] > 0
+    assert (compiled.slips, compiled.state, flagged[0]) == (python.slips, python.state, flagged[1])
+    assert compiled.theta == python.theta
+
+
+def test_compiled_track_follows_the_temperature(monkeypatch):
+    def setup(loop):
+        loop.place(-0.2, 5e-12)
+
+    compiled, python, flagged = _both_tracks(monkeypatch, setup, 1234, temperature=lambda index: -40 + index * 0.1,
+                                             refresh=100)
+    assert compiled.temperature == python.temperature == pytest.approx(-40 + 1200 * 0.1)
+    assert (compiled.theta, compiled.q, compiled.u) == (python.theta, python.q, python.u)
+    assert flagged[0] == flagged[1]
 
 
 def test_curve_that_folds_back_fails():

@@ -1,7 +1,12 @@
 """Time-step model of the risinj loop: oscillator, injection, PFD and tracking pump on the floating filter."""
 
 import bisect
+import ctypes
 import math
+import os
+import shutil
+import subprocess
+import tempfile
 import tomllib
 from dataclasses import asdict, dataclass, field, fields
 
@@ -525,6 +530,9 @@ class Loop:
         detuning = self.detuning_hz
         coefficients, low, high = self._tuning(band)
         a0, a1, a2, a3 = (tuple(coefficients) + (0.0, 0.0, 0.0))[:4]
+        compiled = _compiled_track()
+        if compiled is not None:
+            return self._track_compiled(compiled, cycles, band, gm_sel, temperature, refresh)
         for index in range(cycles):
             if temperature is not None and index % refresh == 0:
                 self.temperature = temperature(index)
@@ -570,6 +578,34 @@ class Loop:
         self.cycles += cycles
         return flagged
 
+    def _track_compiled(self, compiled, cycles, band, gm_sel, temperature, refresh):
+        """track() in the compiled cycle, refreshed as track() does; the same doubles come out."""
+        params = self.params
+        before = np.ascontiguousarray(params.curve_before, dtype=np.float64)
+        after = np.ascontiguousarray(params.curve_after, dtype=np.float64)
+        decay = math.exp(-REF_PERIOD / self.tau)
+        state = np.array([self.theta, self.q, self.u, self.held], dtype=np.float64)
+        counts = np.array([self.state, self.slips, 0], dtype=np.int64)
+        chunk = refresh if temperature is not None else max(cycles, 1)
+        for start in range(0, cycles, chunk):
+            if temperature is not None:
+                self.temperature = temperature(start)
+            gm = self._sense_gm(band, gm_sel)
+            coefficients, low, high = self._tuning(band)
+            a0, a1, a2, a3 = (tuple(coefficients) + (0.0, 0.0, 0.0))[:4]
+            values = np.array([
+                gm, self._amplitude, self._omega, params.detector_offset,
+                (params.strobe_delay + params.switch_pull) * F_TARGET, self.c1, self.ct, decay,
+                2 * params.track_limit, self.r * self.c1 / self.ct, self.tau * (1 - decay),
+                REF_PERIOD * REF_PERIOD / 2, self.detuning_hz, a0, a1, a2, a3, low, high, F_TARGET,
+                REF_PERIOD, float(HARMONIC)], dtype=np.float64)
+            compiled(min(chunk, cycles - start), values, before, after, len(before), state, counts)
+        self.theta, self.q, self.u = (float(value) for value in state[:3])
+        self.held = float(state[3])
+        self.state, self.slips = int(counts[0]), int(counts[1])
+        self.cycles += cycles
+        return int(counts[2])
+
     def _sense_gm(self, band, gm_sel):
         self._tuning(band)
         return self._sense * self.params.track_gm[int(gm_sel)]
@@ -601,6 +637,39 @@ def filter_impedance(params, frequency):
 def _hold(frequency):
     x = 2j * math.pi * frequency * REF_PERIOD
     return (1 - np.exp(-x)) / x
+
+
+_TRACK = {}
+
+
+def _compiled_track():
+    """The cycle of Loop.track compiled from track.c, or None where no C compiler builds it, in which
+    case track() runs its own loop with the same arithmetic."""
+    if "function" in _TRACK:
+        return _TRACK["function"]
+    _TRACK["function"] = None
+    if os.environ.get("RISINJ_PYTHON_TRACK"):
+        return None
+    source = os.path.join(os.path.dirname(os.path.abspath(__file__)), "track.c")
+    folder = tempfile.mkdtemp(prefix="risinj_track_")
+    library = os.path.join(folder, "track.so")
+    try:
+        subprocess.run(["cc", "-O2", "-ffp-contract=off", "-fPIC", "-shared", "-o", library, source, "-lm"],
+                       check=True, capture_output=True)
+        handle = ctypes.CDLL(library)
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    doubles = np.ctypeslib.ndpointer(np.float64, flags="C_CONTIGUOUS")
+    longs = np.ctypeslib.ndpointer(np.int64, flags="C_CONTIGUOUS")
+    handle.track_params.restype = ctypes.c_int
+    handle.track_cycles.restype = None
+    handle.track_cycles.argtypes = [ctypes.c_long, doubles, doubles, doubles, ctypes.c_long, doubles, longs]
+    if handle.track_params() != 22:
+        return None
+    _TRACK["function"] = handle.track_cycles
+    return handle.track_cycles
 
 
 def tracking_gain(params, gm_sel=1):
