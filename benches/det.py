@@ -161,26 +161,26 @@ def tank_runs(header, netlist, text, folder):
     return chosen, levels[chosen]
 
 
-def boundaries():
+def boundaries(cycles_a_point=CYCLES):
     """Segment edges: the warm-up segment, then one for each phase point, in mid-hold."""
     edges = [0.0]
     cycles = 0
-    for count in [WARM_CYCLES] + [CYCLES] * len(PHASES):
+    for count in [WARM_CYCLES] + [cycles_a_point] * len(PHASES):
         cycles += count
         edges.append(REF_DELAY + 2.5e-9 + (cycles - 1) * REF_PERIOD)
     return edges
 
 
-def phase_source():
-    edges = boundaries()
+def phase_source(cycles_a_point):
+    edges = boundaries(cycles_a_point)
     points = ["0 {ph0}"]
     for index, edge in enumerate(edges[1:-1]):
         points += [f"{edge:.5e} {{ph{index}}}", f"{edge + 10e-12:.5e} {{ph{index + 1}}}"]
     return f"vph phase vss pwl({' '.join(points)})"
 
 
-def deck(header, netlist, text, swing, common, klu=True):
-    stop = boundaries()[-1] + TAIL
+def deck(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLES):
+    stop = boundaries(cycles_a_point)[-1] + TAIL
     lines = ["* det bench: ref_rx, pulse_gen, sampler and cpump on a sinusoidal tank",
              f'.include "{header}"',
              f'.include "{netlist}"']
@@ -224,7 +224,7 @@ def deck(header, netlist, text, swing, common, klu=True):
         "",
         "* tank: differential sinusoid from a resistive source; its phase (radians) steps between",
         "* the segments in mid-hold, the rising crossing falls at phase / (2 pi f)",
-        phase_source(),
+        phase_source(cycles_a_point),
         f"btp tpsrc vss v = {{vcmt}} + {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"btn tnsrc vss v = {{vcmt}} - {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"rtp tpsrc tank_p {TANK_SOURCE}",

@@ -202,12 +202,16 @@ def tuning(runner, env, centre):
 # tracking mirror was drawn wrong, which takes many minutes. The third phase point holds about
 # -0.12 V at ss_hot, so the sweep reaches 0.16 V.
 DET_SWEEP = 0.16
+# the detector deck keeps four cycles a phase point with the first hold left out: the det bench's
+# three, read from the first hold, give a slope 8% lower, which moves the tracking bandwidth
+DET_CYCLES = 4
+DET_SKIP = 1
 
 
 def detector(runner, env, swing, common):
     step = DET_SWEEP / det.SWEEP_STEPS
     for klu in (True, False):
-        text = det.deck(env["header"], env["netlist"], env["text"], swing, common, klu)
+        text = det.deck(env["header"], env["netlist"], env["text"], swing, common, klu, DET_CYCLES)
         text = patch(text, f"dc vdf {-det.SWEEP:g} {det.SWEEP:g} {det.SWEEP / det.SWEEP_STEPS:g}\n"
                      "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
                      f"dc vdf 0 {DET_SWEEP:g} {step:g}\nwrdata sweep_up.txt v(dsrc) i(vmp) i(vmn)\n"
@@ -220,7 +224,7 @@ def detector(runner, env, swing, common):
         raise BenchError("det: ngspice reported an error")
     values = det.parse_log(log)
     wave = runner.wave("det", "points.txt")
-    edges = det.boundaries()
+    edges = det.boundaries(DET_CYCLES)
     points = []
     for begin, end in zip(edges[1:-1], edges[2:]):
         keep = (wave["time"] >= begin) & (wave["time"] <= end + det.TAIL)
@@ -231,7 +235,7 @@ def detector(runner, env, swing, common):
     sweep = {key: np.concatenate([down[key][:0:-1], up[key]]) for key in ("v(dsrc)", "i(vmp)", "i(vmn)")}
     current = -(sweep["i(vmp)"] - sweep["i(vmn)"]) / 2
     figures = analyse(points, tank_times, REF_PERIOD, det.F_TANK, (sweep["v(dsrc)"], current),
-                      -(values["leak_p"] - values["leak_n"]) / 2, env["vdd"], det.SKIP)
+                      -(values["leak_p"] - values["leak_n"]) / 2, env["vdd"], DET_SKIP)
     figures["held_cm"] = values["held_cm"]
     return figures
 
