@@ -73,6 +73,29 @@ The option is in the bench from the commit that adds this section. Its runs, `si
 
 These fallbacks were later traced to KLU, and the sweep now runs on Sparse 1.3 with the fallback off (design note on the detector bench's pump sweep on KLU).
 
+## Three cycles a point
+
+On the cells with the short track gate (design note on the short track gate), the det bench took 48.6, 45.5 and 53.8 CPU s at tt, ss_hot and ff_cold, and the main run still held most of it, about 1.5 to 2 CPU s a reference cycle. The bench now runs three cycles at each phase point instead of four and reads all three hold phases of a point, the first one after the phase step included (the analysis's skip of 0 hold phases). The warm-up keeps its ten cycles, so the main run holds 19 cycles instead of 22. The free-running runs that set the stand-in tank end at 4 ns instead of 5 ns, before the second strobe, which moves the tank's common mode by at most 1.7 mV and leaves its swing and the chosen band as they were.
+
+The shorter run still measures the same null. The held voltage after a phase step approaches its new value geometrically from the first hold on, so the three holds of a point give the same extrapolation as the last three of four, apart from the slow drift of the held common mode described above. That drift lowers the slope by 8 to 10% and moves the offset by 0.04 to 0.19 ps, against at least 2 ps between every offset and its ±3 ps limit.
+
+| corner | offset_ps before | offset_ps after | slope_mv_per_ps before, after | settle_ratio before, after | cpu_s before | cpu_s after |
+|---|---|---|---|---|---|---|
+| tt | −0.5599 | −0.4953 | −16.91, −15.52 | 0.809, 0.780 | 48.6 | 37.4 |
+| ss_hot | +0.9962 | +0.8067 | −15.02, −13.72 | 0.796, 0.860 | 45.5 | 34.4 |
+| ff_cold | +0.5135 | +0.5586 | −18.11, −16.27 | 0.818, 0.773 | 53.8 | 44.7 |
+
+"Before" is `signoff sim signoff/risinj.toml det --corner tt,ss_hot,ff_cold --samples 0 -j 3` on commit 9575fe8, "after" the same command with -j 1 on commit b47dfec (schematic). The machine was shared with other runs, so cpu_s scatters by about 10%.
+
+A shorter warm-up was tried with a copy of the bench whose constants were changed, run on the netlists and headers of the "before" runs. It is not kept, because the held voltage at ss_hot does not settle within a point and the offset moves by up to 0.63 ps elsewhere:
+
+| change | tt offset_ps | ss_hot | ff_cold | cpu_s at tt |
+|---|---|---|---|---|
+| 4 warm-up cycles, four cycles a point | +0.071 | stops: held voltage does not settle, steps 7.46 and 7.25 mV | +0.696 | 36.7 |
+| 6 warm-up cycles, three cycles a point | −0.049 | stops: steps 8.95 and 8.22 mV | +0.561 | 33.1 |
+
+The model bench builds its detector deck from this bench, but keeps four cycles a point with the first hold left out. With the det bench's three cycles its detector slope fell by 8 to 9%, which moved the model's tracking bandwidth from 265.6 to 246.3 kHz at tt, across the row's 260 kHz limit, and from 227.3 to 175.1 kHz at ss_hot (`signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` on commit 96e6e3c at tt and on the tree of commit 838ba62 at ss_hot, against 9575fe8).
+
 ## Status
 
-Not at the goal. The main run is about 80% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. A shorter bench needs a procedure whose held voltages converge (for example the held common mode brought near its settled value before the points), and new reference figures for the offset row and the mismatch statistic. The sweep's fallback, once the largest single cost of the mismatch run, is gone without re-baselining (above).
+Not at the goal of about 25 CPU s a run. The main run is about 80% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. Three cycles a point, above, bring a run to 34 to 45 CPU s. A shorter bench needs a procedure whose held voltages converge (for example the held common mode brought near its settled value before the points), and new reference figures for the offset row and the mismatch statistic. The sweep's fallback, once the largest single cost of the mismatch run, is gone without re-baselining (above).
