@@ -648,8 +648,6 @@ def _compiled_track():
     if "function" in _TRACK:
         return _TRACK["function"]
     _TRACK["function"] = None
-    if os.environ.get("RISINJ_PYTHON_TRACK"):
-        return None
     source = os.path.join(os.path.dirname(os.path.abspath(__file__)), "track.c")
     folder = tempfile.mkdtemp(prefix="risinj_track_")
     library = os.path.join(folder, "track.so")
