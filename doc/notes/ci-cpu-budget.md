@@ -35,3 +35,18 @@ No bench was made faster for a run that converges, and the spread between the be
 ## Estimate of the whole CI
 
 With the lock bench at about 1500 s a corner, the benches above at the figures of this note, the planted faults rerunning det (about 55 s a corner) and model (about 420 s a corner) at every corner, and about 600 s for the pump, tune and logic benches and the builds, CI comes to about 11,600 CPU s, or 194 CPU minutes. That is still 44 minutes over the budget. The model bench is the largest remaining item after the lock bench (about 2500 s with its fault reruns: per corner about 100 s of free-running runs, 85 to 100 s of block runs, whose det deck alone takes about 50 s, 50 to 70 s for the injection curve, 45 to 50 s of Python for the loop model's ramp, and 90 to 140 s for the noise budget), followed by the 30 det samples (about 1670 s).
+
+## After the bench cuts on the short-gate cells
+
+The det bench now runs three cycles a phase point, and the model bench runs the loop model's tracking cycle in C and reads the oscillator's impulse sensitivity from 12 kicks (design notes on the detector bench's and the model bench's CPU time). The power bench was not changed (design note on the power bench's CPU time), nor were the osc, inj, pump, tune and logic benches. Each bench's own cpu_s, in CPU s, from the runs named in those notes:
+
+| bench | runs in CI | before (9575fe8) | after (b47dfec) |
+| --- | --- | --- | --- |
+| det, tt, ss_hot, ff_cold | 3 | 48.6, 45.5, 53.8 | 37.4, 34.4, 44.7 |
+| det, 30 samples at tt | 30 | 1400 in all | 1241 in all |
+| det under strobe_pmos_width | 3 | the patch did not apply | 43.2, 36.2, 46.1 |
+| model, tt, ss_hot | 2, and 2 under track_mirror_ratio | 345.0, 364.3 | 325.8, 301.8 |
+| model, ff_cold | 1, and 1 under track_mirror_ratio | stops in its correction-curve fit, not printed | the same |
+| pwr, tt | 1 | 677.5 | unchanged |
+
+With the lock bench at 1200 CPU s a corner (3600 s), osc at 360 s, inj at 947 s (design note on the short track gate), pump, tune, logic, the builds and the tests at about 600 s, the failing model run at ff_cold taken at about 215 s (its free-running, block and curve parts at the other corners), and the figures above, CI comes to about 9,730 CPU s before and 9,350 CPU s after these changes, that is 162 and 156 CPU minutes. The det runs under the fault are counted at the det bench's corner figures in the "before" sum. That is still over the 150-minute budget. The largest items left are the lock bench, the 30 det samples and the model bench's measurement runs, and the inj bench was not cut.

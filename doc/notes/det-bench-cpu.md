@@ -77,7 +77,7 @@ These fallbacks were later traced to KLU, and the sweep now runs on Sparse 1.3 w
 
 On the cells with the short track gate (design note on the short track gate), the det bench took 48.6, 45.5 and 53.8 CPU s at tt, ss_hot and ff_cold, and the main run still held most of it, about 1.5 to 2 CPU s a reference cycle. The bench now runs three cycles at each phase point instead of four and reads all three hold phases of a point, the first one after the phase step included (the analysis's skip of 0 hold phases). The warm-up keeps its ten cycles, so the main run holds 19 cycles instead of 22. The free-running runs that set the stand-in tank end at 4 ns instead of 5 ns, before the second strobe, which moves the tank's common mode by at most 1.7 mV and leaves its swing and the chosen band as they were.
 
-The shorter run still measures the same null. The held voltage after a phase step approaches its new value geometrically from the first hold on, so the three holds of a point give the same extrapolation as the last three of four, apart from the slow drift of the held common mode described above. That drift lowers the slope by 8 to 10% and moves the offset by 0.04 to 0.19 ps, against at least 2 ps between every offset and its ±3 ps limit.
+The shorter run still measures the same null. The held voltage after a phase step approaches its new value geometrically, and Aitken's extrapolation of three holds takes out the ratio whether they are the last three of four or all three of three. The holds read now lie one cycle nearer the phase step, where the slow drift of the held common mode described above weighs more. That lowers the slope by 8 to 10% and moves the offset by 0.04 to 0.19 ps, against at least 2 ps between every offset and its ±3 ps limit.
 
 | corner | offset_ps before | offset_ps after | slope_mv_per_ps before, after | settle_ratio before, after | cpu_s before | cpu_s after |
 |---|---|---|---|---|---|---|
@@ -86,6 +86,10 @@ The shorter run still measures the same null. The held voltage after a phase ste
 | ff_cold | +0.5135 | +0.5586 | −18.11, −16.27 | 0.818, 0.773 | 53.8 | 44.7 |
 
 "Before" is `signoff sim signoff/risinj.toml det --corner tt,ss_hot,ff_cold --samples 0 -j 3` on commit 9575fe8, "after" the same command with -j 1 on commit b47dfec (schematic). The machine was shared with other runs, so cpu_s scatters by about 10%.
+
+The 30 mismatch samples at tt (`signoff sim signoff/risinj.toml det --corner tt --samples 30 -j 2` on commit b47dfec) all gave an offset, sample 15 included (−0.826 ps in 40.4 CPU s), whose pump sweep once failed with "Transient op failed, timestep too small" on these cells before the solver bounds. Their mean is −0.325 ps and σ 0.645 ps, so mean −3σ is −2.260 ps and mean +3σ is +1.610 ps, inside ±3 ps. The samples took 1241 CPU s, 37.2 to 48.4 s each. The same 30 samples on commit 9575fe8 (the same command with -j 1 on an export of that commit) gave a mean of −0.393 ps and σ of 0.609 ps, so mean −3σ of −2.221 ps and mean +3σ of +1.436 ps, and took 1400 CPU s. Sample by sample the offset moved by +0.068 ps on average and by at most 0.180 ps, against a σ of 0.61 to 0.65 ps, and the row is met in both runs.
+
+Under the planted fault tests/faults/strobe_pmos_width.patch (MPh1 of pulse_gen at 4.30 µm instead of 4.80 µm) the offset reads +3.448, +5.873 and +4.067 ps at tt, ss_hot and ff_cold, so the offset row fails at all three corners (`signoff sim signoff/risinj.toml det --corner tt,ss_hot,ff_cold --samples 0 -j 1` on a copy of commit b47dfec with the patch applied and pulse_gen's netlist rebuilt). The patch's context had been the schematic before pulse_gen was redrawn, and `patch -p1` rejected it on commit 9575fe8; it now makes the same change on the redrawn schematic.
 
 A shorter warm-up was tried with a copy of the bench whose constants were changed, run on the netlists and headers of the "before" runs. It is not kept, because the held voltage at ss_hot does not settle within a point and the offset moves by up to 0.63 ps elsewhere:
 
