@@ -89,7 +89,7 @@ The shorter run still measures the same null. The held voltage after a phase ste
 
 The 30 mismatch samples at tt (`signoff sim signoff/risinj.toml det --corner tt --samples 30 -j 2` on commit b47dfec) all gave an offset, sample 15 included (−0.826 ps in 40.4 CPU s), whose pump sweep once failed with "Transient op failed, timestep too small" on these cells before the solver bounds. Their mean is −0.325 ps and σ 0.645 ps, so mean −3σ is −2.260 ps and mean +3σ is +1.610 ps, inside ±3 ps. The samples took 1241 CPU s, 37.2 to 48.4 s each. The same 30 samples on commit 9575fe8 (the same command with -j 1 on an export of that commit) gave a mean of −0.393 ps and σ of 0.609 ps, so mean −3σ of −2.221 ps and mean +3σ of +1.436 ps, and took 1400 CPU s. Sample by sample the offset moved by +0.068 ps on average and by at most 0.180 ps, against a σ of 0.61 to 0.65 ps, and the row is met in both runs.
 
-Under the planted fault tests/faults/strobe_pmos_width.patch (MPh1 of pulse_gen at 4.30 µm instead of 4.80 µm) the offset reads +3.448, +5.873 and +4.067 ps at tt, ss_hot and ff_cold, so the offset row fails at all three corners (`signoff sim signoff/risinj.toml det --corner tt,ss_hot,ff_cold --samples 0 -j 1` on a copy of commit b47dfec with the patch applied and pulse_gen's netlist rebuilt). The patch's context had been the schematic before pulse_gen was redrawn, and `patch -p1` rejected it on commit 9575fe8; it now makes the same change on the redrawn schematic.
+Under the planted fault tests/faults/strobe_pmos_width.patch (MPh1 of pulse_gen at 4.30 µm instead of 4.80 µm) the offset reads +3.448, +5.873 and +4.067 ps at tt, ss_hot and ff_cold, so the offset row fails at all three corners (`signoff sim signoff/risinj.toml det --corner tt,ss_hot,ff_cold --samples 0 -j 1` on a copy of commit b47dfec with the patch of commit 7518362 applied and pulse_gen's netlist rebuilt). The patch's context had been the schematic before pulse_gen was redrawn, and `patch -p1` rejected it on commit 9575fe8; it now makes the same change on the redrawn schematic.
 
 A shorter warm-up was tried with a copy of the bench whose constants were changed, run on the netlists and headers of the "before" runs. It is not kept, because the held voltage at ss_hot does not settle within a point and the offset moves by up to 0.63 ps elsewhere:
 

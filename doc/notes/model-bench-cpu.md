@@ -14,7 +14,7 @@ The model bench costs 345 to 364 CPU s a corner on the cells with the short trac
 
 The loop model's fast tracking cycle (Loop.track) runs in C. Each ramp is 2.5 million reference cycles each way, and the Python loop took about 21 CPU s for each of the two search-window edges. model/risinj/track.c holds the same operations in the same order and is built at first use with `cc -O2 -ffp-contract=off`, so no multiply-add is fused and every double comes out as in the Python loop. Python still takes up the temperature every 250 cycles as before. tests/test_loop.py compares the state, slips and flags of both loops, bit for bit, over locked, slipping and temperature-ramped runs. Where no C compiler builds the file, Loop.track runs its Python loop. The model part now takes about 6 CPU s, and every model figure is unchanged to its printed digits.
 
-The noise budget reads the oscillator's impulse sensitivity from 12 kicks instead of 24. The kicks are 5.618 tank cycles apart, so 12 of them still spread over the whole cycle, and the third-order fit has 7 coefficients. Fitted to the first 12 kicks of the 24-kick run at tt, the ISF's rms moved from 148.72 to 148.72 s/C, its values at the 8 bias points by at most 3.2 s/C, and its mean from −2.60 to −3.84 s/C, which only weights the pair's flicker noise (1.2 fs of the total). The kick run ends 16.9 ns earlier, at 31.35 ns instead of 48.21 ns, and takes about 20 CPU s less. The jitter moves by about 1 fs against the 900 fs stretch goal.
+The noise budget reads the oscillator's impulse sensitivity from 12 kicks instead of 24. The kicks are 5.618 tank cycles apart, so 12 of them still spread over the whole cycle, and the third-order fit has 7 coefficients. Fitted to the first 12 kicks of the 24-kick run at tt, the ISF's rms stayed at 148.72 s/C, its values at the 8 bias points by at most 3.2 s/C, and its mean from −2.60 to −3.84 s/C, which only weights the pair's flicker noise (1.2 fs of the total). The kick run ends 16.9 ns earlier, at 31.35 ns instead of 48.21 ns, and takes about 20 CPU s less. The jitter moved by 1.3 fs at tt and 5.9 fs at ss_hot (below).
 
 The detector deck is not changed. The det bench's shorter procedure gave an 8% lower slope, which moved the tracking bandwidth across its limit at tt (design note on the detector bench's CPU time), so the model's deck keeps four cycles a point with the first hold left out and is the same text as before.
 
