@@ -21,15 +21,17 @@ F_TANK = 4e9
 REF_PERIOD = 4e-9
 REF_DELAY = 0.5e-9
 # free-running runs of the real oscillator give the stand-in tank its swing and common mode at
-# the band nearest 4 GHz
-OSC_STOP = 5e-9
+# the band nearest 4 GHz; they end before the second strobe
+OSC_STOP = 4e-9
 OSC_FROM = 2.5e-9
 # the band nearest 4 GHz at tt; the search walks from it one band at a time
 OSC_FIRST = 4
 TANK_SOURCE = 50
 # tank crossing against the pulse centre at the three points (ps)
 PHASES = (-4.0, 0.0, 4.0)
-CYCLES = 4
+# each point reads its three hold phases from the first after its phase step
+CYCLES = 3
+SKIP = 0
 # a first segment at the centre lets the held common mode settle before the points
 WARM_CYCLES = 10
 # the first pulse has ended by then at every corner; the step is fixed, so its centre is the same
@@ -159,26 +161,26 @@ def tank_runs(header, netlist, text, folder):
     return chosen, levels[chosen]
 
 
-def boundaries():
+def boundaries(cycles_a_point=CYCLES):
     """Segment edges: the warm-up segment, then one for each phase point, in mid-hold."""
     edges = [0.0]
     cycles = 0
-    for count in [WARM_CYCLES] + [CYCLES] * len(PHASES):
+    for count in [WARM_CYCLES] + [cycles_a_point] * len(PHASES):
         cycles += count
         edges.append(REF_DELAY + 2.5e-9 + (cycles - 1) * REF_PERIOD)
     return edges
 
 
-def phase_source():
-    edges = boundaries()
+def phase_source(cycles_a_point):
+    edges = boundaries(cycles_a_point)
     points = ["0 {ph0}"]
     for index, edge in enumerate(edges[1:-1]):
         points += [f"{edge:.5e} {{ph{index}}}", f"{edge + 10e-12:.5e} {{ph{index + 1}}}"]
     return f"vph phase vss pwl({' '.join(points)})"
 
 
-def deck(header, netlist, text, swing, common, klu=True):
-    stop = boundaries()[-1] + TAIL
+def deck(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLES):
+    stop = boundaries(cycles_a_point)[-1] + TAIL
     lines = ["* det bench: ref_rx, pulse_gen, sampler and cpump on a sinusoidal tank",
              f'.include "{header}"',
              f'.include "{netlist}"']
@@ -222,7 +224,7 @@ def deck(header, netlist, text, swing, common, klu=True):
         "",
         "* tank: differential sinusoid from a resistive source; its phase (radians) steps between",
         "* the segments in mid-hold, the rising crossing falls at phase / (2 pi f)",
-        phase_source(),
+        phase_source(cycles_a_point),
         f"btp tpsrc vss v = {{vcmt}} + {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"btn tnsrc vss v = {{vcmt}} - {{amp}}*sin({2 * np.pi * F_TANK:.10e}*time - v(phase))",
         f"rtp tpsrc tank_p {TANK_SOURCE}",
@@ -376,7 +378,7 @@ def main():
         pump = -(sweep["i(vmp)"] - sweep["i(vmn)"]) / 2
         figures = analyse(points, tank_times,
                           REF_PERIOD, F_TANK, (sweep["v(dsrc)"], pump),
-                          -(values["leak_p"] - values["leak_n"]) / 2, vdd)
+                          -(values["leak_p"] - values["leak_n"]) / 2, vdd, SKIP)
     except (DetectorError, WaveError, KeyError) as error:
         fail(str(error))
     figures["cpu_s"] = cpu
