@@ -262,16 +262,16 @@ C {devices/capa.sym} 1000 270 0 0 {name=Cw3 m=1 value=1f}
 C {lab_pin.sym} 1000 300 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 270 0 0 {name=MCsp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 270 2 1 {name=MPsp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 270 0 0 {name=l15 sig_type=std_logic lab=pol_b}
-C {lab_pin.sym} 1440 270 0 0 {name=l16 sig_type=std_logic lab=pol}
+C {lab_pin.sym} 1180 270 0 0 {name=l15 sig_type=std_logic lab=pol}
+C {lab_pin.sym} 1440 270 0 0 {name=l16 sig_type=std_logic lab=pol_b}
 C {lab_pin.sym} 1320 270 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 270 2 0 {name=l18 sig_type=std_logic lab=vdd}
 T {chopper, static between slips} 1180 310 0 0 0.2 0.2 {}
 T {complementary, flat at the common mode} 1440 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 430 0 0 {name=MCxp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 430 2 1 {name=MPxp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 430 0 0 {name=l19 sig_type=std_logic lab=pol}
-C {lab_pin.sym} 1440 430 0 0 {name=l20 sig_type=std_logic lab=pol_b}
+C {lab_pin.sym} 1180 430 0 0 {name=l19 sig_type=std_logic lab=pol_b}
+C {lab_pin.sym} 1440 430 0 0 {name=l20 sig_type=std_logic lab=pol}
 C {lab_pin.sym} 1320 430 2 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 430 2 0 {name=l22 sig_type=std_logic lab=vdd}
 T {chopper, static between slips} 1180 482 0 0 0.2 0.2 {}
@@ -313,16 +313,16 @@ C {devices/capa.sym} 1000 890 0 0 {name=Cw5 m=1 value=1f}
 C {lab_pin.sym} 1000 920 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 830 2 1 {name=MCsn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 830 0 0 {name=MPsn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 830 0 0 {name=l38 sig_type=std_logic lab=pol_b}
-C {lab_pin.sym} 1440 830 0 0 {name=l39 sig_type=std_logic lab=pol}
+C {lab_pin.sym} 1180 830 0 0 {name=l38 sig_type=std_logic lab=pol}
+C {lab_pin.sym} 1440 830 0 0 {name=l39 sig_type=std_logic lab=pol_b}
 C {lab_pin.sym} 1320 830 2 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 830 2 0 {name=l41 sig_type=std_logic lab=vdd}
 T {chopper, static between slips} 1180 774 0 0 0.2 0.2 {}
 T {complementary, flat at the common mode} 1440 774 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 670 2 1 {name=MCxn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 670 0 0 {name=MPxn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 670 0 0 {name=l42 sig_type=std_logic lab=pol}
-C {lab_pin.sym} 1440 670 0 0 {name=l43 sig_type=std_logic lab=pol_b}
+C {lab_pin.sym} 1180 670 0 0 {name=l42 sig_type=std_logic lab=pol_b}
+C {lab_pin.sym} 1440 670 0 0 {name=l43 sig_type=std_logic lab=pol}
 C {lab_pin.sym} 1320 670 2 0 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 670 2 0 {name=l45 sig_type=std_logic lab=vdd}
 T {chopper, static between slips} 1180 602 0 0 0.2 0.2 {}
