@@ -11,10 +11,14 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import pump  # noqa: E402
 
 from risinj.detector import DetectorError, pulse_centres, walk_band  # noqa: E402
 from risinj.injection import (InjectionError, between_rates, beta, crossing_direction, cycle_errors,  # noqa: E402
-                              next_point, spur_at_offsets, state_balance, strobe_delays, tracking_run)
+                              loop_sense, next_point, spur_at_offsets, state_balance, strobe_delays, tracking_run)
+from risinj.pump import PumpError, cycle_average, transconductance  # noqa: E402
 from risinj.spectrum import SpectrumError, spur  # noqa: E402
 from risinj.tuning import TRACK_LIMIT  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
@@ -270,10 +274,12 @@ def locked_figures(wave, vdd, steps, window_cycles=FFT_CYCLES):
 
     window = slice(SETTLE_CYCLES, SETTLE_CYCLES + window_cycles)
     diff = wave["v(vs_p)"] - wave["v(vs_n)"]
-    held = []
+    common = (wave["v(vs_p)"] + wave["v(vs_n)"]) / 2
+    held, level = [], []
     for begin in centres[window]:
         inside = (time_axis >= begin + 0.1 * REF_PERIOD) & (time_axis <= begin + 0.9 * REF_PERIOD)
         held.append(np.trapezoid(diff[inside], time_axis[inside]) / np.ptp(time_axis[inside]))
+        level.append(np.trapezoid(common[inside], time_axis[inside]) / np.ptp(time_axis[inside]))
 
     inside = (time_axis >= centres[SETTLE_CYCLES]) & (time_axis <= centres[SETTLE_CYCLES + window_cycles - 1])
     high = wave["v(pol)"][inside] > vdd / 2
@@ -284,7 +290,7 @@ def locked_figures(wave, vdd, steps, window_cycles=FFT_CYCLES):
     if np.ptp(steady) > WINDOW_DRIFT:
         raise BenchError(f"not locked: the timing error moves {np.ptp(steady) * 1e12:.2f} ps over the spectrum window")
     figures = {"offset": float(np.mean(steady)), "detune": -float(np.mean(rates[window])) * TARGET,
-               "held": float(np.mean(held)), "pol": int(high[0]),
+               "held": float(np.mean(held)), "common": float(np.mean(level)), "pol": int(high[0]),
                "state": crossing_direction(time_axis, tank, centres[window])}
     if window_cycles == FFT_CYCLES:
         start = centres[SETTLE_CYCLES] - REF_PERIOD / 2
@@ -299,11 +305,30 @@ def locked_figures(wave, vdd, steps, window_cycles=FFT_CYCLES):
     return figures
 
 
-def usable(points):
+def usable(points, sense):
     """The points of the lock state where the tracking loop can rest, see tracking_run."""
-    first, last = tracking_run([point["offset"] for point in points], [point["held"] for point in points],
-                               [point["pol"] for point in points])
+    first, last = tracking_run([point["detune"] for point in points], [point["held"] for point in points],
+                               [point["pol"] for point in points], sense)
     return points[first:last + 1]
+
+
+def pump_gain(env, folder, common):
+    """The pump's tracking transconductance with its sign, at the held common mode, from the pump
+    bench's deck: differential current into the control per volt of vs_p - vs_n."""
+    table = [(name, 0.0, 0.0, 1, sign * pump.TRACK_INPUT, pump.TRACK_CYCLES)
+             for name, sign in (("trk_plus", 1), ("trk_minus", -1))]
+    text = pump.deck(env["header"], env["netlist"], env["text"], table)
+    for old, new in (("{0.6+vsd/2}", f"{{{common:.4f}+vsd/2}}"), ("{0.6-vsd/2}", f"{{{common:.4f}-vsd/2}}")):
+        if old not in text:
+            raise BenchError(f"the pump deck has no {old}")
+        text = text.replace(old, new)
+    cpu = run_all([("pump", text)], folder)
+    currents = []
+    for name, *_, (settle, count) in table:
+        wave = read_wrdata(os.path.join(folder, "pump", f"{name}.txt"))
+        currents.append(cycle_average(wave["time"], wave["i(vfl)"], pump.PERIOD, count,
+                                      pump.START + (settle + count) * pump.PERIOD))
+    return transconductance([pump.TRACK_INPUT, -pump.TRACK_INPUT], currents), cpu
 
 
 def main():
@@ -423,11 +448,16 @@ def main():
         if any(point["state"] == centre["state"] for point in others):
             raise BenchError("a run half a tank period later locks in the same state")
 
+        # the loop's sign needs the pump's, read at the held common mode of the centre point
+        gm, pump_cpu = pump_gain(env, folder, centre["common"])
+        cpu += pump_cpu
+        sense = loop_sense(gm, kvco)
+
         # more points toward a held-voltage target that the four do not reach, until the
         # oscillator leaves lock or the control its tracking limits
         stopped = ""
         for extra in range(EXTEND_RUNS):
-            same = usable(points)
+            same = usable(points, sense)
             offsets = np.array([point["offset"] for point in same])
             helds = np.array([point["held"] for point in same])
             slope = np.polyfit(offsets, helds, 1)[0]
@@ -454,14 +484,14 @@ def main():
             figures["target"] = detune
             points = sorted(points + [figures], key=lambda point: point["target"])
 
-        # only a lock state where the held voltage falls as the crossing moves later has negative
-        # feedback, so the points of the other state are left out of the slope and the targets
-        same = usable(points)
+        # only a lock state with negative feedback through the pump and the oscillator can hold
+        # the loop, so the points of the other state are left out of the slope and the targets
+        same = usable(points, sense)
         offsets = np.array([point["offset"] for point in same])
         helds = np.array([point["held"] for point in same])
         slope = np.polyfit(offsets, helds, 1)[0]
         pull = np.polyfit(offsets * 1e12, [point["detune"] / 1e6 for point in same], 1)[0]
-    except (BenchError, WaveError, DetectorError, InjectionError, SpectrumError, OSError) as error:
+    except (BenchError, WaveError, DetectorError, InjectionError, PumpError, SpectrumError, OSError) as error:
         print(f"inj bench: {error}", file=sys.stderr)
         sys.exit(1)
 
@@ -473,6 +503,9 @@ def main():
         "detune_mhz_per_ps": pull,
         "band": band,
         "kvco_mhz_per_v": kvco / 1e6,
+        "trk_gm_ns": gm * 1e9,
+        "held_cm_v": centre["common"],
+        "loop_sense": sense,
         "control_v": centre_control,
         "probe_runs": len(probes),
         "injection_shift_mhz": (TARGET - measured[band]) / 1e6 - kvco * centre_control / 1e6,
@@ -501,7 +534,7 @@ def main():
         try:
             value, state_slope = state_balance([point["offset"] for point in states[sign]],
                                                [point["held"] for point in states[sign]],
-                                               [point["detune"] for point in states[sign]])
+                                               [point["detune"] for point in states[sign]], sense)
         except InjectionError as error:
             failures.append(f"balance, {name} state: {error}")
             continue
@@ -518,7 +551,7 @@ def main():
         report = {"spur_dbc": worst["worst"], "spur_plus3_dbc": worst["plus"],
                   "spur_minus3_dbc": worst["minus"], **report}
     for key, value in report.items():
-        integer = key in ("band", "probe_runs") or key.startswith("pol") or key.startswith("other_pol")
+        integer = key in ("band", "probe_runs", "loop_sense") or key.startswith("pol") or key.startswith("other_pol")
         print(f"{key} = {value}" if integer else f"{key} = {value:.4g}")
     if worst is None:
         failures.append(failure)

@@ -81,14 +81,32 @@ def test_balance_refuses_far_garbled_and_double():
 
 
 def test_state_balance_needs_negative_feedback():
-    # later crossings at higher detuning, held voltage falling 16 mV/ps
+    # crossings earlier at higher detuning, held voltage rising 16 mV/ps as the crossing moves later
     offsets = np.array([6.8e-12, 2.0e-12, -4.8e-12])
     detunings = [-1.5e6, 0.0, 2e6]
-    held = -16e-3 / 1e-12 * (offsets - 1.0e-12)
-    value, slope = state_balance(offsets, held, detunings)
+    held = 16e-3 / 1e-12 * (offsets - 1.0e-12)
+    value, slope = state_balance(offsets, held, detunings, 1)
+    assert slope == pytest.approx(16e-3 / 1e-12)
+    assert value == pytest.approx(2e6 * 1.0 / 6.8, rel=1e-6)
+    value, slope = state_balance(offsets, -held, detunings, -1)
     assert slope == pytest.approx(-16e-3 / 1e-12)
     assert value == pytest.approx(2e6 * 1.0 / 6.8, rel=1e-6)
+
+
+def test_state_balance_refuses_positive_feedback():
+    # the sampler and pump of 3d7f405: held falling with the crossing, pump and oscillator positive
+    offsets = np.array([6.8e-12, 2.0e-12, -4.8e-12])
+    detunings = [-1.5e6, 0.0, 2e6]
+    held = -16.7e-3 / 1e-12 * (offsets - 1.0e-12)
+    with pytest.raises(InjectionError, match="positive feedback"):
+        state_balance(offsets, held, detunings, 1)
+    with pytest.raises(InjectionError, match="positive feedback"):
+        state_balance(offsets, -held, detunings, -1)
     with pytest.raises(InjectionError):
-        state_balance(offsets, -held, detunings)
+        state_balance(offsets[:1], held[:1], detunings[:1], 1)
     with pytest.raises(InjectionError):
-        state_balance(offsets[:1], held[:1], detunings[:1])
+        state_balance(offsets, held, detunings[:2], 1)
+    with pytest.raises(InjectionError):
+        state_balance(offsets, held, [-1.5e6, float("nan"), 2e6], 1)
+    with pytest.raises(InjectionError):
+        state_balance(offsets, -held, detunings, 0)

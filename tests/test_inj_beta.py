@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from risinj.injection import InjectionError, beta, between_rates, cycle_errors, next_point, spur_at_offsets, tracking_run  # noqa: E402
+from risinj.injection import feeds_back, loop_sense  # noqa: E402
 
 REF = 4e-9
 F0 = 4e9
@@ -129,28 +130,52 @@ def test_next_point_refuses_garbled_points():
         next_point([0.0, 1e6], [0.01, 0.02], SLOPE, 3e-12, 4e6, 1e6)
 
 
-def test_tracking_run_takes_the_falling_state():
-    # the first two points read the other lock state, where the held voltage rises with the offset
-    offsets = [21e-12, 16e-12, 9e-12, 3e-12, -2e-12]
-    held = [0.233, 0.174, -0.112, -0.053, -0.010]
-    assert tracking_run(offsets, held, [0, 0, 1, 1, 1]) == (2, 4)
-    assert tracking_run(offsets[::-1], held[::-1], [1, 1, 1, 0, 0]) == (0, 2)
+def test_tracking_run_takes_the_state_that_feeds_back():
+    # the first two points read the other lock state, where the held voltage rises with the
+    # detuning; with a pump and oscillator of positive sign only the falling state feeds back
+    detunings = [-3e6, -1.5e6, 0.0, 2e6, 4e6]
+    held = [-0.233, -0.174, 0.112, 0.053, 0.010]
+    assert tracking_run(detunings, held, [0, 0, 1, 1, 1], 1) == (2, 4)
+    assert tracking_run(detunings[::-1], held[::-1], [1, 1, 1, 0, 0], 1) == (0, 2)
+    assert tracking_run(detunings, held, [0, 0, 1, 1, 1], -1) == (0, 1)
 
 
 def test_tracking_run_longest_of_two():
-    offsets = [9e-12, 6e-12, 3e-12, 0.0, -3e-12]
-    held = [-0.09, -0.06, 0.16, 0.13, 0.10]
-    assert tracking_run(offsets, held, [0, 0, 1, 1, 1]) == (0, 1)
-    held = [-0.12, -0.09, -0.06, -0.03, 0.00]
-    assert tracking_run(offsets, held, [0, 0, 1, 1, 1]) == (2, 4)
+    detunings = [-3e6, -1.5e6, 0.0, 2e6, 4e6]
+    held = [0.09, 0.06, -0.16, -0.13, -0.10]
+    assert tracking_run(detunings, held, [0, 0, 1, 1, 1], 1) == (0, 1)
+    held = [0.12, 0.09, 0.06, 0.03, 0.00]
+    assert tracking_run(detunings, held, [0, 0, 1, 1, 1], 1) == (2, 4)
 
 
 def test_tracking_run_fails_without_feedback():
     with pytest.raises(InjectionError):
-        tracking_run([9e-12, 3e-12], [-0.1, -0.2], [0, 0])
+        tracking_run([-1.5e6, 2e6], [-0.1, 0.2], [0, 0], 1)
     with pytest.raises(InjectionError):
-        tracking_run([9e-12, 3e-12, 0.0], [-0.1, 0.0, 0.1], [0, 1, 0])
+        tracking_run([-1.5e6, 2e6], [0.1, -0.2], [0, 0], -1)
     with pytest.raises(InjectionError):
-        tracking_run([9e-12, 3e-12], [-0.1, float("nan")], [0, 0])
+        tracking_run([-1.5e6, 0.0, 2e6], [0.1, 0.0, -0.1], [0, 1, 0], 1)
     with pytest.raises(InjectionError):
-        tracking_run([9e-12, 3e-12], [-0.1, 0.0], [0])
+        tracking_run([-1.5e6, 2e6], [0.1, float("nan")], [0, 0], 1)
+    with pytest.raises(InjectionError):
+        tracking_run([-1.5e6, 2e6], [0.1, 0.0], [0], 1)
+    with pytest.raises(InjectionError):
+        tracking_run([-1.5e6, 2e6], [0.1, 0.0], [0, 0], 0)
+
+
+def test_loop_sense_from_pump_and_oscillator():
+    assert loop_sense(2.07e-6, 150e6) == 1
+    assert loop_sense(-2.07e-6, 150e6) == -1
+    assert loop_sense(2.07e-6, -150e6) == -1
+    for gm, kvco in ((0.0, 150e6), (2e-6, 0.0), (float("nan"), 150e6), (2e-6, float("inf"))):
+        with pytest.raises(InjectionError):
+            loop_sense(gm, kvco)
+
+
+def test_feeds_back_against_the_detuning():
+    # a held voltage rising 50 mV/MHz through a pump and oscillator of positive sign pushes further
+    assert not feeds_back([-1.5e6, 0.0, 2e6], [-0.075, 0.0, 0.1], 1)
+    assert feeds_back([-1.5e6, 0.0, 2e6], [0.075, 0.0, -0.1], 1)
+    assert feeds_back([-1.5e6, 0.0, 2e6], [-0.075, 0.0, 0.1], -1)
+    with pytest.raises(InjectionError):
+        feeds_back([-1.5e6, 0.0, 2e6], [0.075, 0.0, -0.1], 2)

@@ -134,28 +134,46 @@ def next_point(detunings, held, slope, offset, shortest, longest):
     return None
 
 
-def tracking_run(offsets, held, pol):
+def loop_sense(gm, kvco):
+    """Sign of the tracking loop's gain from the held voltage to the detuning: the pump's
+    transconductance (control current per volt of vs_p - vs_n) times the oscillator's gain."""
+    product = float(gm) * float(kvco)
+    if not np.isfinite(product) or product == 0:
+        raise InjectionError(f"no loop sign from a transconductance of {gm} S and an oscillator gain of {kvco} Hz/V")
+    return 1 if product > 0 else -1
+
+
+def feeds_back(detunings, held, sense):
+    """Whether the held voltage, through the pump and the oscillator (sense, see loop_sense),
+    pulls the detuning back: the loop has negative feedback when the held voltage moves against
+    the detuning once multiplied by sense."""
+    if sense not in (1, -1):
+        raise InjectionError(f"loop sense {sense} is not +1 or -1")
+    return np.polyfit(detunings, held, 1)[0] * sense < 0
+
+
+def tracking_run(detunings, held, pol, sense):
     """First and last index of the points where the tracking loop can rest.
 
     The points, in the order of the control, are split into runs of equal pol. Only a run of two
-    or more points whose held voltage falls as the crossing moves later has negative feedback, and
-    the longest such run is returned.
+    or more points with negative feedback (feeds_back) can hold the loop, and the longest such
+    run is returned.
     """
-    offsets = np.asarray(offsets, dtype=float)
+    detunings = np.asarray(detunings, dtype=float)
     held = np.asarray(held, dtype=float)
     pol = list(pol)
-    if not len(offsets) == len(held) == len(pol) or not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(held))):
-        raise InjectionError("need a finite offset, held voltage and pol at every point")
+    if not len(detunings) == len(held) == len(pol) or not (np.all(np.isfinite(detunings)) and np.all(np.isfinite(held))):
+        raise InjectionError("need a finite detuning, held voltage and pol at every point")
     runs, first = [], 0
     for index in range(1, len(pol) + 1):
         if index == len(pol) or pol[index] != pol[first]:
             runs.append((first, index - 1))
             first = index
     usable = [(first, last) for first, last in runs if last > first
-              and np.polyfit(offsets[first:last + 1], held[first:last + 1], 1)[0] < 0]
+              and feeds_back(detunings[first:last + 1], held[first:last + 1], sense)]
     if not usable:
-        raise InjectionError(f"no two neighbouring points in one lock state with the held voltage "
-                             f"falling as the crossing moves later (pol {pol})")
+        raise InjectionError(f"no two neighbouring points in one lock state where the held voltage pulls the "
+                             f"detuning back through the pump and the oscillator (sense {sense:+d}, pol {pol})")
     return max(usable, key=lambda run: run[1] - run[0])
 
 
@@ -231,17 +249,23 @@ def balance(detunings, held, reach=2e6):
     return value
 
 
-def state_balance(offsets, held, detunings):
-    """Balance (Hz) and held-voltage slope (V/s) of the points of one lock state.
+def state_balance(offsets, held, detunings, sense):
+    """Balance (Hz) and held-voltage slope against the crossing (V/s) of the points of one lock state.
 
-    Only negative feedback lets the tracking loop rest at a balance, so a held voltage that
-    rises as the crossing moves later is refused.
+    Only negative feedback lets the tracking loop rest at a balance, so a state whose held voltage
+    drives the detuning further away through the pump and the oscillator (sense, see loop_sense) is
+    refused.
     """
     offsets = np.asarray(offsets, dtype=float)
     held = np.asarray(held, dtype=float)
-    if len(offsets) < 2 or len(offsets) != len(held) or not np.all(np.isfinite(offsets)):
-        raise InjectionError("need two or more points with a finite offset and held voltage")
+    detunings = np.asarray(detunings, dtype=float)
+    if (len(offsets) < 2 or not len(offsets) == len(held) == len(detunings)
+            or not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(held)) and np.all(np.isfinite(detunings)))):
+        raise InjectionError("need two or more points with a finite offset, held voltage and detuning")
     slope = np.polyfit(offsets, held, 1)[0]
-    if not slope < 0:
-        raise InjectionError(f"the held voltage rises by {slope * 1e-9:.2f} mV/ps as the crossing moves later")
+    if not feeds_back(detunings, held, sense):
+        gain = np.polyfit(detunings, held, 1)[0]
+        raise InjectionError(f"positive feedback: the held voltage moves {gain * 1e9:+.2f} mV/MHz with the detuning "
+                             f"({slope * 1e-9:+.2f} mV/ps with the crossing) and the pump and oscillator have "
+                             f"sign {sense:+d}")
     return balance(detunings, held), float(slope)
