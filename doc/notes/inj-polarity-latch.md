@@ -55,3 +55,5 @@ benches/pulse.sp now takes ck_n from tank_buf itself on the stand-in tank (0.89 
 | ff_cold | low | high | −11.9, −11.9 | −5.09, −5.09 | 87 |
 
 The held voltage has the same sign against the crossing in both states at every corner. The offsets differ from the det bench's because the stand-in tank here keeps the tt level at every corner and the held nodes see 5 fF instead of the pump.
+
+The states were later found swapped in this note: the state that F9 found wrong was the rising one, so this choice of pol left both states with the wrong sign. The chopper is now straight while pol is high (design note on the sign of the tracking loop).

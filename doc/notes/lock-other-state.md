@@ -11,3 +11,5 @@ This is the state in which the polarity bit of the sampler is wrong (the ninth f
 ## Fix
 
 Not fixed yet in the sampler. The settling run now starts with the falling crossing on the pulse centre, the state of the first lock, and the ten-cycle deck runs check the sign of tracking in both states, so the rising state fails the lock bench until the sampler's repair lands.
+
+The polarity latch that followed gave both states the same sign, but the wrong one. The chopper's sense was reversed afterwards (design note on the sign of the tracking loop).
