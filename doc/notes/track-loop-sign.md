@@ -18,7 +18,7 @@ The tracking loop carries the crossing's timing error through the sampler, the c
 | oscillator gain | +131 MHz/V, the frequency rises with the control | inj bench; +129 MHz/V on the lock bench's deck |
 | crossing against detuning | −0.29 MHz/ps, a fast oscillator crosses early | inj bench |
 
-A fast oscillator moves the crossing early, the held voltage then goes positive, the pump raises the control and the oscillator runs faster still. The loop gain is positive in both lock states, so the balance (held voltage zero) is an unstable point that the loop leaves. Neither the held common mode nor the transconductor's input range changes the sign: the pump's transconductance is positive at 0.60, 0.66 and 0.76 V of common mode (table below).
+A fast oscillator moves the crossing early, the held voltage then goes positive, the pump raises the control and the oscillator runs faster still. The loop gain is positive in both lock states, so the balance (held voltage zero) is an unstable point that the loop leaves. Neither the held common mode nor the transconductor's input range changes the sign: the pump's transconductance is positive at 0.60, 0.66 and 0.76 V of common mode (runs below).
 
 The sign is older than the short track gate. It was set when the polarity latch was rebuilt (design note on the polarity latch). Before that latch, on commit badd36b, the falling state tracked the right way and the rising state the wrong way (lock runs manual). The latch's note took the falling state to be the faulty one, and chose pol so that the rising state kept its sign, which made both states wrong. Every later deck run on record tracks away from 4 GHz in both states (2b77001, dfa303b, 45773af, 7a9ccec, b0e23f9, 45e08f9, 9d9ca24), and those records put it down to the balance lying 5 to 7 MHz from zero drift. The whole-deck run of commit 995eb4f (cells of 575794a, `python3 benches/lock_whole.py --corner tt --folder build/deck/tt_r1`) shows the same runaway from its balance, which was the point where the held voltage passed zero about 100 ns into the run. From there to 708 ns the held voltage grows from 0 to +99 mV, the crossing moves from 18.0 to 23.5 ps before trk falls, and the control rises from 197.0 to 204.5 mV. A run that starts below the balance moves its control down and passes the ten-cycle check, which sees only the direction of the control above 4 GHz. The short gate moved the balance from 5 to 7 MHz above zero drift to within 1 MHz, so runs now start above it and run upward.
 
@@ -41,14 +41,20 @@ Ten-cycle deck runs at tt, each the lock bench's deck of the run on 3d7f405 (`py
 | efa04e9 | falling | −155.5 | −100.8 | 40.9, 41.1 |
 | efa04e9 | rising | −158.1 | −104.0 | 41.3, 41.5 |
 
-Bench figures, schematic, `signoff sim signoff/risinj.toml BENCH --corner C --samples 0 -j 1` on commit e5cfcc1 (the cells of efa04e9):
+Bench figures, schematic, `signoff sim signoff/risinj.toml BENCH --corner C --samples 0 -j 1` on commit e5cfcc1 (the cells of efa04e9). The figures of the design note on the short track gate (commits cb166d3 and 60f15cc, before the change) are given for comparison.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| inj.balance_mhz_rise | +0.265 | +0.510 | |
-| inj.balance_mhz_fall | +0.551 | +0.101 | |
-| inj.spur_dbc | −44.7 | −45.8 | |
-| inj.slope_mv_per_ps | +16.8 | +14.9 | |
-| inj.trk_gm_ns at the held common mode | 2054 (0.664 V) | 1937 (0.591 V) | |
-| inj.loop_sense | +1 | +1 | |
-| det.offset_ps | | | |
+| figure | tt | ss_hot | ff_cold | before |
+|---|---|---|---|---|
+| inj.balance_mhz_rise | +0.265 | +0.510 | −0.066 | +0.55, +0.51, −0.07 |
+| inj.balance_mhz_fall | +0.551 | +0.101 | −0.089 | +0.34, +0.10, −0.09 |
+| inj.spur_dbc | −44.7 | −45.8 | −45.9 | −45.8, −45.8, −45.9 |
+| inj.slope_mv_per_ps | +16.8 | +14.9 | +17.4 | |
+| inj.trk_gm_ns, at the held common mode | 2054 (0.664 V) | 1937 (0.591 V) | 2365 (0.748 V) | |
+| inj.loop_sense | +1 | +1 | +1 | |
+| inj CPU (s) | 321 | 294 | 332 | 322, 290, 335 |
+| det.offset_ps | −0.562 | +0.994 | +0.512 | −0.56, +1.00, +0.51 |
+| det slope (mV/ps) | +16.9 | +15.0 | +18.1 | |
+
+At ss_hot and ff_cold every balance equals the earlier figure to the printed digits. At tt the centre points lock in the falling state (pol high), so the falling balance is read from three points and the rising one from the two points half a tank period away. The earlier tt figures match these two with the states exchanged to within 0.08 MHz. The earlier run's states were not read again, and the 0.08 MHz was not traced to the chopper's two paths or to the cells redrawn since cb166d3.
+
+The pump's transconductance against the held common mode at tt, from the inj bench's pump deck (`pump_gain` of benches/inj.py on the bench's netlist of the tt run above): +2072, +2055 and +2023 nS at 0.60, 0.66 and 0.76 V.
