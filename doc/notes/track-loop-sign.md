@@ -28,11 +28,11 @@ The inj bench hid the fault. Its check (commit 3a2e45d) took a held voltage that
 
 The chopper is straight while pol is high. The gates of its eight devices swap pol and pol_b in the sampler, so the held voltage rises as the crossing moves later in both states. pol keeps its levels and timing, so its use as a slip flag does not change. The held voltage's zero crossing does not move, since the chopper only swaps the two held nodes onto vs_p and vs_n.
 
-The inj bench now measures the loop's sign itself. After its locked runs it runs the pump bench's tracking deck (±20 mV at the centre point's held common mode), and the pump's transconductance times the oscillator gain gives the sign of the path from the held voltage to the detuning. A lock state has negative feedback when its held voltage moves against the detuning once multiplied by that sign. A state that does not fails its balance row, and the spur and the extra points use only a state that does. The inj bench therefore runs pfd, cpump and vt_window too.
+The inj bench now measures the loop's sign itself. After its locked runs it runs the pump bench's tracking deck (±20 mV at the centre point's held common mode), and the pump's transconductance times the oscillator gain gives the sign of the path from the held voltage to the detuning. A lock state has negative feedback when its held voltage moves against the detuning once multiplied by that sign. A state that does not fails its balance row, and the spur and the extra points use only a state that does. The inj bench therefore runs pfd, cpump and vt_window too. The model bench still takes the magnitudes of the detector slope and the transconductance, so its figures do not show the loop's sign.
 
 ## Runs
 
-Ten-cycle deck runs at tt, each the lock bench's deck of the run on 3d7f405 (`python3 benches/lock.py`, folder build/run/final/tt of that run) with the sampler netlist named in the row, `ngspice -b run.sp` one at a time. Control slopes over the bench's ten cycles (22 to 62 ns), less that of the twin with the pump held (+39.5 mV/µs, 3d7f405, unchanged by the chopper because the pump is off).
+Ten-cycle deck runs at tt, each a deck of a lock bench run (`python3 benches/lock.py` on commit 15ee81c, whose cells equal those of 3d7f405) with the sampler netlist named in the row, run by `ngspice -b run.sp` two at a time. Control slopes over the bench's ten cycles (22 to 62 ns), less that of the twin with the pump held (+39.5 mV/µs, 3d7f405, unchanged by the chopper because the pump is off).
 
 | sampler | state | held (mV) | control less twin (mV/µs) | crossing before trk falls (ps), first and last cycle |
 |---|---|---|---|---|
@@ -58,3 +58,7 @@ Bench figures, schematic, `signoff sim signoff/risinj.toml BENCH --corner C --sa
 At ss_hot and ff_cold every balance equals the earlier figure to the printed digits. At tt the centre points lock in the falling state (pol high), so the falling balance is read from three points and the rising one from the two points half a tank period away. The earlier tt figures match these two with the states exchanged to within 0.08 MHz. The earlier run's states were not read again, and the 0.08 MHz was not traced to the chopper's two paths or to the cells redrawn since cb166d3.
 
 The pump's transconductance against the held common mode at tt, from the inj bench's pump deck (`pump_gain` of benches/inj.py on the bench's netlist of the tt run above): +2072, +2055 and +2023 nS at 0.60, 0.66 and 0.76 V.
+
+The check was tried on the cells of 3d7f405: commit e5cfcc1 with the sampler schematic of 3d7f405, `signoff sim signoff/risinj.toml inj --corner tt --samples 0 -j 1`. The bench stops after its locked runs with "no two neighbouring points in one lock state where the held voltage pulls the detuning back through the pump and the oscillator (sense +1, pol [1, 1, 1])", and the spur and both balance rows read "gave no value" and fail.
+
+The ten-cycle deck runs were made at tt only. The lock bench and `make lock` were not run on the new cells, at any corner.
