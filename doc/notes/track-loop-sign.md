@@ -61,4 +61,6 @@ The pump's transconductance against the held common mode at tt, from the inj ben
 
 The check was tried on the cells of 3d7f405: commit e5cfcc1 with the sampler schematic of 3d7f405, `signoff sim signoff/risinj.toml inj --corner tt --samples 0 -j 1`. The bench stops after its locked runs with "no two neighbouring points in one lock state where the held voltage pulls the detuning back through the pump and the oscillator (sense +1, pol [1, 1, 1])", and the spur and both balance rows read "gave no value" and fail.
 
-The ten-cycle deck runs were made at tt only. The lock bench and `make lock` were not run on the new cells, at any corner.
+The injection deck of `make lock` on 3d7f405 (its folder build/run/lock_deck/tt/inj, pump held until 140 ns) was run again at tt on the cells of efa04e9, to 380 ns instead of 740 ns (616 CPU s). Once the pump is released the control falls from +5.2 mV at 124 ns to −3.3 mV at 364 ns, the held voltage settles from −160 toward −99 mV, the crossing moves from 38.2 to 34.3 ps before trk falls, and the tank's detuning between pulses falls from +2.35 to +1.20 MHz, so tracking now pulls the oscillator toward its balance. On 3d7f405 the same deck's control rose from +1.3 to +16.8 mV over its tracking.
+
+The ten-cycle deck runs and the shortened injection deck were made at tt only. The lock bench and `make lock` were not run on the new cells, at any corner.
