@@ -39,7 +39,8 @@ SECOND_CONTROL = 0.2
 # injection run
 RELEASE = 8e-9
 RESET_RELEASE = 2e-9
-SETTLE_CYCLES = 4
+# eight cycles, so that the pull-in onto the short gate's lock point (about 0.7 a cycle) has ended before the window
+SETTLE_CYCLES = 8
 # a multiple of four, so that the window holds whole cycles of clk_ctrl too
 CYCLES = 8
 STOP_MARGIN = 50e-12
