@@ -105,7 +105,9 @@ def correction_fit(errors, drifts, harmonics=2, half=HALF_PERIOD, points=51):
     errors: the tank's timing error before each pulse (s, positive when late). drifts: the error
     the tank gains between each pulse and the next from its frequency there (s). Each pulse and
     its strobe move the error by e - (e' - d) = c(e) - k, with c periodic in the half period and
-    zero at zero error. Returns the curve's points (before, after), beta, k (the lag a cycle that
+    zero at zero error. The errors are read modulo the half period, so a jump is brought onto the
+    nearest half period before the fit, which holds while |c(e) - k| stays below half / 2.
+    Returns the curve's points (before, after), beta, k (the lag a cycle that
     pulse and strobe add at zero error, s, positive when the tank falls behind) and the span of
     errors that the run covered.
     """
@@ -113,10 +115,13 @@ def correction_fit(errors, drifts, harmonics=2, half=HALF_PERIOD, points=51):
     drifts = _finite("drifts", drifts, len(errors) - 1)
     if len(drifts) != len(errors) - 1:
         raise FitError(f"{len(errors)} errors need {len(errors) - 1} drifts, got {len(drifts)}")
-    if not 1 <= harmonics and 2 * harmonics + 1 >= len(errors) - 1:
+    if harmonics < 1 or 2 * harmonics + 1 >= len(errors) - 1:
         raise FitError(f"{harmonics} harmonics from {len(errors) - 1} pulses")
     before = errors[:-1]
     jumps = before - (errors[1:] - drifts)
+
+    # an error that passes the lock state's edge comes back a half period away
+    jumps = jumps - half * np.round(jumps / half)
 
     def basis(values):
         angle = 2 * math.pi * np.asarray(values) / half
