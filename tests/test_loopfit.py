@@ -103,6 +103,48 @@ def test_curve_from_a_pull_in(beta, lag):
     assert before[0] == pytest.approx(-62.5e-12) and after[-1] == pytest.approx(62.5e-12)
 
 
+def wrapped(errors, half=125e-12):
+    return (np.asarray(errors) + half / 2) % half - half / 2
+
+
+@pytest.mark.parametrize("start,step,drift", [(60e-12, -70e-12, 3e-12), (-60e-12, 70e-12, -3e-12)])
+def test_curve_across_the_lock_edge(start, step, drift):
+    # the first pulses sit on the edge and drift over it, then a reference step carries the error
+    # over the other edge; the errors come back wrapped to the half period, as the bench reads them
+    beta, lag = 0.25, 0.2e-12
+    first = simulate(beta, lag, start, drift, 12)
+    second = simulate(beta, lag, simulate(beta, lag, first[-1], drift + step, 1)[1], drift, 10)
+    errors = wrapped(np.concatenate([first, second]))
+    drifts = np.full(len(errors) - 1, drift)
+    drifts[12] = drift + step
+    jumps = errors[:-1] - (errors[1:] - drifts)
+    assert np.sum(np.abs(jumps) > 62.5e-12) >= 2
+    before, after, fitted_beta, fitted_lag, _ = correction_fit(errors, drifts)
+    assert fitted_beta == pytest.approx(beta, rel=1e-3)
+    assert fitted_lag == pytest.approx(lag, abs=0.01e-12)
+
+
+def test_curve_that_over_corrects_fails():
+    # small-error beta 0.6, but a slope of 1.3 at a quarter of the half period
+    half, lag = 125e-12, 0.3e-12
+
+    def correction(error):
+        angle = 2 * math.pi * error / half
+        return half / (2 * math.pi) * (1.9 * math.sin(angle) - 0.65 * math.sin(2 * angle))
+
+    errors = wrapped(np.linspace(-60e-12, 60e-12, 25)[np.argsort(np.arange(25) * 7 % 25)])
+    drifts = [errors[i + 1] - errors[i] + correction(errors[i]) - lag for i in range(len(errors) - 1)]
+    with pytest.raises(FitError, match="folds back"):
+        correction_fit(errors, drifts)
+
+
+def test_curve_with_too_few_pulses_fails():
+    with pytest.raises(FitError):
+        correction_fit([10e-12, 8e-12, 6e-12, 5e-12, 4e-12], np.zeros(4))
+    with pytest.raises(FitError):
+        correction_fit(np.linspace(50e-12, 10e-12, 8), np.zeros(7), harmonics=0)
+
+
 def test_curve_that_grows_an_error_fails():
     errors = np.array([2e-12, 3e-12, 4.5e-12, 6.8e-12, 10e-12, 15e-12])
     with pytest.raises(FitError):
