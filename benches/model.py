@@ -41,8 +41,8 @@ FREE_STOP = 7e-9
 FREE_FROM = 2.5e-9
 
 # injection run: the first pulse aimed 38 ps early on the tank, then reference steps 65 ps later and
-# 35 ps earlier. The first pulse lands up to about 10 ps later than aimed, and these keep every
-# start inside its lock state.
+# 35 ps earlier. The first pulse lands 12 to 25 ps earlier than aimed, and a start can pass the lock
+# state's edge (at ff_cold the first pulses sit on it), which the correction fit allows for.
 CURVE_SEGMENTS = ((38e-12, 10), (-65e-12, 10), (35e-12, 6))
 CURVE_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)"]
 
