@@ -10,7 +10,7 @@ The curve run's errors are read by `cycle_errors` against the nearest lock state
 
 The first pulse lands 12 to 25 ps earlier than its aim of −38 ps at the three corners (first errors −57.9 ps at tt, −50.2 ps at ss_hot). At ff_cold it lands on the edge and reads +62.0 ps. The tank stays on the edge for two pulses, where the injection barely pulls, and then slips into the lock state at −61.5 ps. It has only reached −19.9 ps when the reference step moves the pulses 65 ps later, which carries the error past the other edge to a reading of +46.9 ps. Two of the 25 jumps are therefore read 125 ps off:
 
-| pulse | error before (ps) | error after (ps) | drift (ps) | jump read (ps) | jump on the nearest half period (ps) |
+| pulse (from 0) | error before (ps) | error after (ps) | drift (ps) | jump read (ps) | jump on the nearest half period (ps) |
 |---|---|---|---|---|---|
 | 1 | +62.18 | −61.50 | +1.87 | +125.55 | +0.55 |
 | 9 | −19.87 | +46.86 | −62.45 | −129.18 | −4.18 |
