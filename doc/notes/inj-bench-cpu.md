@@ -54,3 +54,53 @@ The probe run keeps its old end. The corner-dependent extra cycle remains in the
 - RELTOL of 2e-3 cut the Newton iterations of a 30 ns locked run by only 3% (22505 to 21864), so the solver tolerances stay at their defaults. KLU is already in use.
 - Saving only the probed vectors (`save`) left the waveforms identical but did not reduce the CPU time.
 - The points of the lock state and the extension runs set the spur and the printed points, so none is dropped or moved.
+
+## Settling of the held voltage
+
+The bench at commit b0f90fa was run on the schematic netlists with `signoff sim signoff/risinj.toml inj --corner tt,ss_hot,ff_cold --samples 0 -j 3 --out build/inj_0`, with PARALLEL set to 1 for that run only, so that no more than three decks ran at once. Every deck is simulated on its own, so PARALLEL does not change the figures. The machine was shared with other runs (load above 8 on 8 cores), so the cpu_s readings are higher than the single-corner readings above.
+
+| corner | band | runs | simulated time (ns) | cpu_s | β | balance_mhz_rise | balance_mhz_fall | spur_dbc |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 11 | 645 | 422.1 | 0.291 | +0.265 | +0.551 | −44.68 |
+| ss_hot | 5 | 11 | 644 | 403.8 | 0.248 | +0.510 | +0.101 | −45.76 |
+| ff_cold | 3 | 12 | 655 | 458.4 | 0.287 | −0.066 | −0.089 | −45.88 |
+
+Each tt deck of that run was then timed in a copy of its folder with `/usr/bin/time ngspice -b`, three at a time on the same shared machine.
+
+| run | simulated time (ns) | CPU (s) |
+|---|---|---|
+| free-running, bands 3 and 4 at zero control and band 4 at 0.15 V | 3 × 10 | 6.5, 7.3, 6.5 |
+| strobes | 19 | 10.4 |
+| probe | 67.5 | 34.7 |
+| lock0, lock2 (−1.5 and +2 MHz) | 2 × 99.5 | 60.7, 65.0 |
+| lock1, centre with both reference steps | 136.0 | 82.3 |
+| other0, other1 (other lock state) | 2 × 83.6 | 47.3, 49.2 |
+| pump | 2 × 13 | 8.6 |
+| sum | 644.5 | 378.4 |
+
+The locked runs take 304 CPU s of the 378, at about 0.6 CPU s per simulated ns on the loaded machine.
+
+No corner needed an extension run, and every corner held lock on its first probe. The five locked runs take 502 ns of the 645 ns at tt, and their 16 settling cycles with the start-up before the first edge take 335 ns of that.
+
+The held voltage has not settled when the window opens. Over the window it still moves at every point, fastest at the points far from the balance, while the timing error moves by less than 0.8 ps.
+
+| corner | lock0 | lock1 | lock2 | other0 | other1 |
+|---|---|---|---|---|---|
+| tt | −1.1 | −2.3 | −5.0 | +0.2 | −4.5 |
+| ss_hot | −3.2 | −5.0 | −8.0 | −1.4 | −6.6 |
+| ff_cold | +0.5 | −0.9 | −4.1 | −0.6 | −6.3 |
+
+The table gives the mean change of the held voltage per reference cycle (mV) across each run's window (cycles 16 to 23, or 16 to 19 for the other lock state).
+
+A shorter settling count was read from the same waves, because a locked run with fewer cycles is identical to the longer one up to its end. The bench's own locked_figures, state_balance and spur_at_offsets were applied to each run with the window moved earlier. The centre point was read from lock1 before its reference steps. At 16 cycles this reading repeats the bench's figures to every printed digit. β cannot be read this way, because its steps would move with the window.
+
+| settling cycles | tt rise / fall (MHz) | tt spur (dBc) | ss_hot rise / fall (MHz) | ss_hot spur (dBc) | ff_cold rise / fall (MHz) | ff_cold spur (dBc) |
+|---|---|---|---|---|---|---|
+| 16 | +0.265 / +0.551 | −44.68 | +0.510 / +0.101 | −45.76 | −0.066 / −0.089 | −45.88 |
+| 15 | +0.306 / +0.604 | −44.42 | +0.613 / +0.174 | −45.35 | −0.011 / −0.074 | −45.96 |
+| 14 | +0.355 / +0.667 | −44.13 | +0.729 / +0.259 | −44.93 | +0.056 / −0.054 | −46.07 |
+| 12 | +0.484 / +0.833 | −43.44 | +1.016 / +0.471 | not placed | +0.235 / +0.002 | −46.35 |
+
+Each settling cycle removed is 4 ns in each of the five locked runs, 9 to 12 CPU s a corner at 0.45 to 0.6 CPU s per ns. It moves the ss_hot rise balance by about 0.1 MHz, which has 0.49 MHz to its limit, and at 12 cycles that balance fails and the −3 ps held voltage (−40.8 mV) falls outside the points at ss_hot (−37.8 to 136.5 mV), so the spur cannot be placed. The settling count therefore stays at 16. By the same trend the balances at 16 cycles are still moving by 0.015 to 0.1 MHz a cycle, all toward lower values. Longer runs were not made, so the settled balances are not known.
+
+Ending the strobe run at its last strobe plus the fit span would save under 2 ns (about 1 CPU s), and was not made. The bench therefore stays well above 200 CPU s a corner, because every deck that costs more than a few seconds sets a figure through its settling, window or end.
