@@ -136,14 +136,19 @@ def tank_errors(ref, tank_rising, tank_falling, offset, period):
 
 def counts_per_cycle(ref, out, first, number, ratio=RATIO):
     """Output edges in each of number reference cycles starting with the first edge at or after first."""
+    _, counts, _, chosen = _chosen_cycles(ref, out, first, number, ratio)
+    return counts[chosen]
+
+
+def _chosen_cycles(ref, out, first, number, ratio):
     try:
-        starts, counts, _ = cycles(ref, out, ratio)
+        starts, counts, raw = cycles(ref, out, ratio)
     except LockError as error:
         raise PlacementError(str(error)) from None
     chosen = np.nonzero(starts >= first)[0][:number]
     if len(chosen) < number:
         raise PlacementError(f"{len(chosen)} reference cycles after {first * 1e9:.2f} ns, {number} needed")
-    return counts[chosen]
+    return starts, counts, raw, chosen
 
 
 def centred_counts(ref, out, first, number, ratio=RATIO):
@@ -155,13 +160,7 @@ def centred_counts(ref, out, first, number, ratio=RATIO):
     by half an output period against the reference. Returns the counts and the margin, the least
     distance of an output edge from the moved starts over those cycles.
     """
-    try:
-        starts, _, raw = cycles(ref, out, ratio)
-    except LockError as error:
-        raise PlacementError(str(error)) from None
-    chosen = np.nonzero(starts >= first)[0][:number]
-    if len(chosen) < number:
-        raise PlacementError(f"{len(chosen)} reference cycles after {first * 1e9:.2f} ns, {number} needed")
+    starts, _, raw, chosen = _chosen_cycles(ref, out, first, number, ratio)
     period = float(np.median(np.diff(np.asarray(ref, dtype=float)))) / ratio
     angle = 2 * np.pi * raw[chosen] / period
     place = float(np.mod(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi), period))
