@@ -156,6 +156,8 @@ Records
 Two-run bench
 ~~~~~~~~~~~~~
 
+**tt, commit b0f90fa, after the short track gate and the chopper's sense** (``signoff sim signoff/risinj.toml lock --corner tt --samples 0 -j 1`` in a clone of that commit, with other runs sharing the machine; 2084 CPU s). Every part passes and locked is 1, so lock_typical is met. Band 4, whole deck 4.0021 GHz, Kvco 130.8 MHz/V, deck β 0.294 with the settling β 2.0% from it. The settling acquisition in phase locks. The settling injection starts 1.89 MHz above 4 GHz and tracks down to 0.64 MHz. The deck acquisition counts 16 in every cycle and corrects the right way, and both deck injection states hold −48.5 and −47.9 mV and correct the right way. The comparison with the model stopped on its precondition, so no agree figure was printed.
+
 **tt, commit 8c994be, the precondition of the comparison** (``python3 benches/lock.py --corner tt --folder build/deck/lockbench --width 1``, a plain run on the circuits of 575794a, other work sharing the machine; 32 minutes wall, 1921 CPU s). Band 4, deck β 0.292, settling β −7.8% against it. The settling acquisition is not locked after 1.2 µs (spread 2.07 ps, drift 1.15 ps, PFD offset 8.19 ps at the pins) and the settling injection tracks away from +1.88 to +2.63 MHz, so locked is 0. The three deck runs pass. The comparison with the model stopped on its precondition: ``AgreementError: run 1: the divided edge leads in one of the deck and the model and lags in the other (deck +10.97 ps, model −31.14 ps)``, so no agree figure was printed. The placed run's fb_i lies 29.8 to 12.1 ps ahead of refc at the pins over the twelve cycles, but the PFD takes it 1.1 to 19.5 ps behind, and the twin's 34 to 60 ps behind, because of the 30 ps that fb_i's slow edge adds (design note on the PFD's skew).
 
 **.ci/run on commits dfa303b and 45773af** (the sign-off's lock bench at every corner, in fresh clones, with every other bench sharing the machine). Both carry the pump with its steered PFD stage, the injection switch for a β near 0.25, the coupled sampler, the 30-cycle hold and 1.2 µs of settling acquisition. 45773af differs only in the start kick of the whole-deck runs (centred at 0.55 V instead of 0.6 V).
@@ -486,6 +488,8 @@ The held voltage has opposite signs in the two states, so the chopper does not f
 
 Whole-deck runs
 ~~~~~~~~~~~~~~~
+
+**make lock on commit b356382** (a clone of that commit, two ngspice at once, with CI's sign-off run sharing the machine; 25 minutes wall, 2313 CPU s). Both runs lock, so ``locked = 1``. Band 4, whole deck 4.0021 GHz at zero control, deck β 0.294. The acquisition from −0.454 ns at the pins settles in 608 ns (spread 0.16 ps, drift 0.08 ps, control −4.9 to −18.0 mV, 1.15 CPU s a simulated ns). Injection starts 39.0 ps from its lock point and 2.26 MHz above 4 GHz, pulls in within 128 ns, and tracking brings the detuning between pulses down to 0.61 MHz (control +2.4 to −10.9 mV; spread 0.44 ps, drift 0.43 ps). ``make lock-settling`` on the same run compares the acquisition with the loop model: from −424.2 ps at the PFD the largest difference is 34.6 ps at 48 ns, 8.2% of the initial error, against 20% (deck overshoot 90.6 ps, model 73.7 ps). doc/figures/lock_tt.png and lock_settling_tt.png were drawn from this run by ``make lock-figure``. The whole-deck runs at ss_hot and ff_cold were not repeated on these cells.
 
 **ss_hot and ff_cold, commit bda1a9e** (``make lock-deck CORNER=C LOCK_WIDTH=1``, the two corners side by side, one ngspice each, other work sharing the machine; 41.3 and 51.3 minutes wall). The script printed its progress throughout, and both ran through to their verdict. At ff_cold band 5's operating point failed Newton, gmin and source stepping and then took 393 CPU s in ngspice's transient operating point, which converged.
 

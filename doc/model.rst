@@ -187,7 +187,7 @@ The lock bench (benches/lock.py) prints lock.agree_pct. After its deck runs it m
    * - injection, rising and falling states with tracking, and the twin with the pump held
      - the correction of each pulse, e + d − e′, from the tank's crossings before each pulse and its drift between pulses; the model's tank runs at the deck's drift of each cycle
 
-In acquisition the model reads its control at the same instants as the deck, so the step that each PFD pulse leaves across C2, which decays into C1 with τ, is in both. The shared-out control q/(C1 + C2) leaves out R times the pump's mean current, which is most of what the deck's control does in twelve cycles (design note on the model against the deck in acquisition). Each run of the pair starts the model from its own state half a cycle before the first reference edge after the enable: its control, the voltage on C1 (xlpf.za less xlpf.zb) and its divided edge's place against the settled offset, measured at that edge. The twin is placed from the free run and does not sit exactly at its offset (8.2 ps ahead at tt). A leading divided edge's first down pulse is charged before the first reading, and the divided edge must stay on one side of the reference edge over the run, as it does from some tens of picoseconds. The bench does not yet check that it does (design review, M3).
+In acquisition the model reads its control at the same instants as the deck, so the step that each PFD pulse leaves across C2, which decays into C1 with τ, is in both. The shared-out control q/(C1 + C2) leaves out R times the pump's mean current, which is most of what the deck's control does in twelve cycles (design note on the model against the deck in acquisition). Each run of the pair starts the model from its own state half a cycle before the first reference edge after the enable: its control, the voltage on C1 (xlpf.za less xlpf.zb) and its divided edge's place against the settled offset, measured at that edge. The twin is placed from the free run and does not sit exactly at its offset (8.2 ps ahead at tt). A leading divided edge's first down pulse is charged before the first reading, and the divided edge must stay on one side of the reference edge over the run. The bench checks this in the deck, from the PFD's own UP and DN pulses, and in the model, for both runs of the pair. When the edge crosses, or the deck and the model put it on different sides, the bench prints that it made no comparison and prints no agree_pct, so the row fails (lock runs manual, comparison with the model).
 
 Reading the pair after its preroll of two cycles, with the model started from each run's state there, also compares the response to the same starting phase step. Both runs share everything but the reference's placement, the twin takes off what they have in common (the enable's kick and the oscillator's start-up drift), and the phase step at the read is the placed one less what the loop has corrected in two cycles, which is measured in each run rather than assumed. The filter's state then holds the response so far. With the model read as the deck is read, that comparison agrees less well than the one from the enable (design note), so it is not used.
 

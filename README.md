@@ -78,8 +78,8 @@ ngspice is noiseless in transient, so none of these runs says anything about ran
 | osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, drift room, tail current, swing |
 | pump | bias, pfd, cpump, lpf and vt_window, the control held across the filter | PFD current and its flatness over the control range, PFD gain near zero phase, tracking transconductance and leakage |
 | det | ref_rx, pulse_gen, sampler and cpump at the corner's temperature, the tank a 4 GHz sinusoid from a resistive source at the swing and common mode of short free-running runs of the real oscillator (two or three, walking from band 4), null from three phase points | offset, slope, gain, the tank's band, swing and common mode; 30 mismatch samples at tt |
-| inj | the oscillator, pulse_gen, injection switch and sampler on the real tank, the control held | β from reference steps of both signs, held voltage per ps, spur at the held voltages of ±3 ps |
-| lock | the specification's two-run method: settling runs with a behavioural oscillator and divider fitted at that corner to the bench's own whole-deck runs, then ten reference cycles on the whole transistor deck in acquisition and in both injection states, compared with the loop model started from the same state | locked, agreement with the model, and the figures of each run |
+| inj | the oscillator, pulse_gen, injection switch and sampler on the real tank, the control held, and the pump's tracking transconductor at the held common mode | β from reference steps of both signs, held voltage per ps, the tracking balance in each lock state and the loop's sense, spur at the held voltages of ±3 ps, the free-running tank delay a strobe |
+| lock | the specification's two-run method: settling runs with a behavioural oscillator and divider fitted at that corner to the bench's own whole-deck runs (the acquisition on one block in phase, with the supply's kick after the reference's falling edge fitted at the corner), then ten reference cycles on the whole transistor deck in acquisition and in both injection states, compared with the loop model started from the same state | locked, agreement with the model, and the figures of each run |
 | model | short runs of the blocks at the corner (the oscillator with the bias cell at −40, 27 and 125 °C, the injected tank, the detector, the pump, the filter), the noise budget from .noise and the oscillator's impulse sensitivity, then the loop model | jitter, tracking crossover and margin, ramp slips, handover settling and shortest pulse, the PLL's crossover and margin, G, Kvco, A and β |
 | pwr | the whole deck in injection lock with tracking at tt, an ammeter on every block, and the logic's synthesised netlist in a run of its own clocked through a ref_div4 | total power and each block's share |
 | tune | tank_tune's extracted layout resonated with the coil model and the rest of the tank (small-signal), every band at the search-window edges and the tracking limits; in signoff/tank_tune.toml | band overlap, the band step and fine range it came from |
@@ -101,7 +101,7 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). It needs that tool. `signoff run signoff/risinj.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built. The sign-off also plants three faults and requires a row to fail on each: a strobe inverter drawn 0.5 µm narrow in pulse_gen (tests/faults/strobe_pmos_width.patch, the detector bench's offset row), the tracking transconductor's mirror at half its ratio in cpump (tests/faults/track_mirror_ratio.patch, the model's tracking crossover, open while that row misses at ss_hot), and the band search stepping to the wrong neighbour in risinj_ctrl (tests/faults/logic_neighbour_step.patch, the logic bench).
+The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`). It needs that tool. `signoff run signoff/risinj.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built. The sign-off also plants three faults and requires a row to fail on each: a strobe inverter drawn 0.5 µm narrow in pulse_gen (tests/faults/strobe_pmos_width.patch, the detector bench's offset row), the tracking transconductor's mirror at half its ratio in cpump (tests/faults/track_mirror_ratio.patch, the model's tracking crossover, judged at ss_hot, the one corner where that row is met), and the band search stepping to the wrong neighbour in risinj_ctrl (tests/faults/logic_neighbour_step.patch, the logic bench).
 
 `signoff run signoff/tank_tune.toml` judges the drawn tuning network on its own (doc/layout.rst, doc/tune.rst): DRC, LVS and extraction of build/layout/tank_tune.gds, which `make layout` draws with Magic from layout/tank_tune.tcl, the tune bench's band overlap on the extracted block, and a planted missing via in the bank (tests/faults/bank_via.patch). The macro's benches still simulate tank_tune's schematic, because the drawn block does not yet hold their rows (design note on the drawn tuning network in the macro's benches). .ci/run prints its CPU and wall time at the end.
 
