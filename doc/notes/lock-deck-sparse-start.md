@@ -11,3 +11,7 @@ In all four starts Newton, dynamic and true gmin stepping failed, and source ste
 ## Fix
 
 A fifth start holds the tank as the first does, 40 mV apart about its common mode, and runs on Sparse 1.3 (`.option method=trap`), as the det bench does when KLU fails its operating point. The same deck with that start passed its operating point by source stepping in 14 CPU s and ran to its end (ngspice on a copy of the failed run's deck).
+
+## Band 5 at ff_cold
+
+In the .ci/run on commit 000bb81 the lock bench stopped at ff_cold in its band choice: band 5's deck failed its operating point in all five starts, the Sparse one included (source stepping stopped on a singular matrix at another varactor's inner node), so the corner gave no value. A sixth start repeats the Sparse one with ngspice's transient operating point allowed ten steps of 10 ns (`optran 1 1 1 10n 100n 0`), as the noise budget's decks have. That deck, a copy of the failed band 5 run, passed its operating point through the transient operating point and ran to its end in 31 CPU s. The fallback stays bounded by its count of steps, so a deck that still fails does so in seconds.
