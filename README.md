@@ -18,31 +18,33 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
-Every figure in the first table comes from `.ci/run` in a fresh clone of commit 91e5f70 (schematic netlists; tank_tune is drawn but its schematic is simulated, see Sign-off), except the mismatch row, whose last full run was on commit b0e23f9 (on 91e5f70 one of the 30 samples did not finish). Later tables name their own runs.
+Every figure in the first table comes from `.ci/run` in a fresh clone of commit 000bb81 with an empty HOME (schematic netlists; tank_tune is drawn but its schematic is simulated, see Sign-off). The run ended SIGNOFF FAIL on two planted faults that signoff/pending now lists; every row's figure is as below. Later tables name their own runs.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.726 | 3.654 | 3.808 | oscillator bench |
-| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.225 | 4.199 | 4.265 | oscillator bench |
-| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 20.3 | 14.3 | 46.3 | oscillator bench |
-| detector and pump offset (det.offset_ps) | within ±3 ps | −1.51 | −2.74 | −0.95 | detector bench |
-| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −5.89 to +3.08 | | | detector bench |
-| reference spur (inj.spur_dbc) | at most −40 dBc | −32.9 | −32.0 | −36.0 | injection bench |
-| whole loop locked (lock.locked) | 1 | 0 | 0 | 0 | lock bench, two-run method |
-| integrated jitter, injected, 10 kHz to 100 MHz (model.jitter_fs) | at most 1200 fs | 215.5 | 192.4 | 213.9 | model, estimate from simulated sensitivities and device noise |
-| tracking crossover, worst of the balance and both tracking limits (model.track_bw_khz) | 140 to 260 kHz | 156.6 | 123.9 | 243.6 | model |
-| tracking phase margin, lowest (model.track_pm_deg) | at least 60° | 99.6 | 100.4 | 98.1 | model |
+| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.747 | 3.677 | 3.828 | oscillator bench |
+| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.255 | 4.235 | 4.289 | oscillator bench |
+| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 20.3 | 15.0 | 46.6 | oscillator bench |
+| detector and pump offset (det.offset_ps) | within ±3 ps | −0.50 | +0.98 | +0.56 | detector bench |
+| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −3.03 to +2.40 | | | detector bench |
+| reference spur (inj.spur_dbc) | at most −40 dBc | −44.7 | −45.8 | −45.9 | injection bench |
+| tracking balance, rising state (inj.balance_mhz_rise, project row) | within ±1 MHz | +0.27 | +0.51 | −0.07 | injection bench |
+| tracking balance, falling state (inj.balance_mhz_fall, project row) | within ±1 MHz | +0.55 | +0.10 | −0.09 | injection bench |
+| whole loop locked (lock.locked) | 1 | 1 | 0 | no value | lock bench, two-run method |
+| integrated jitter, injected, 10 kHz to 100 MHz (model.jitter_fs) | at most 1200 fs | 214.9 | 224.7 | 180.6 | model, estimate from simulated sensitivities and device noise |
+| tracking crossover, worst of the balance and both tracking limits (model.track_bw_khz) | 140 to 260 kHz | 265.7 | 227.4 | 374.2 | model |
+| tracking phase margin, lowest (model.track_pm_deg) | at least 60° | 103.4 | 105.5 | 102.3 | model |
 | slips in the −40 to 125 °C ramp and back, band fixed (model.ramp_slips) | 0 | 0 | 0 | 0 | model |
-| handover settling (model.handover_settle_us) | at most 5 µs | 0.09 | 1.94 | 1.36 | model |
-| shortest output phase in the handover (model.handover_min_pulse_pct) | at least 80% | 93.4 | 93.8 | 93.7 | model |
-| power at typical, buffer and logic included (pwr.total_mw) | at most 20 mW | 13.64 | | | power bench |
-| model against transistors, phase step (lock.agree_pct) | at most 20% | 89.3 | 37.6 | 76.6 | lock bench against the model |
+| handover settling (model.handover_settle_us) | at most 5 µs | 1.07 | 2.25 | 1.26 | model |
+| shortest output phase in the handover (model.handover_min_pulse_pct) | at least 80% | 93.7 | 94.3 | 93.5 | model |
+| power at typical, buffer and logic included (pwr.total_mw) | at most 20 mW | 13.92 | | | power bench |
+| model against transistors, phase step (lock.agree_pct) | at most 20% | no value | no value | no value | lock bench against the model |
 | logic bench failures (logic.failures) | 0 | 0 | | | logic bench, RTL and synthesised netlist |
 | unknown outputs after reset (logic.reset_unknowns) | 0 | 0 | | | reset test, RTL and synthesised netlist |
 
-The coverage keeps at least 2.8% of margin at both ends at every corner. The settling acquisition of the lock bench locks at every corner, and the lock is lost in the injection runs. The spur is read where the held voltage equals that of a +3 ps and a −3 ps detector offset. It misses because the sampler's track window delays the tank by about 4 ps in every reference cycle, which puts the tracking loop's balance 5 to 7 MHz from zero drift (design note on the held voltage on the injected tank). The same balance makes the loop track away from 4 GHz in the lock bench's injection runs. The lock runs are described and recorded in doc/lock_runs.rst.
+pulse_gen drives the sampler's 6 µm track switches with a short gate of 47 to 70 ps and its polarity latch with a long one, both cut by the strobe's last node, so the sampler no longer holds the tank back at each strobe and the tracking loop balances within 0.6 MHz of zero drift (design note on the short track gate). The chopper's sense was reversed, because the tracking loop had fed back positively in both lock states (design note on the tracking loop's sign). At tt the two-run lock bench passes every part, and `make lock` on the whole transistor deck locks in both runs (lock runs manual). At ss_hot the behavioural tank's β is 13.2% from the deck's, and the ff_cold run stopped in its band choice, which a later start mends. The agreement's precondition (the divided edge on one side of the reference edge) does not hold at any corner, so it prints no figure. Over the whole settling the model and the whole deck differ by 8.2% of the initial error at tt (make lock-settling on b356382). The lock runs are described and recorded in doc/lock_runs.rst.
 
-The model rows come from the loop model (doc/model.rst), whose parameters the model bench measures on the schematic netlists at each corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient (design note on the jitter budget). In the CI run on 91e5f70 the tracking crossover misses at ss_hot only (156.6, 123.9 and 243.6 kHz against 140 to 260 kHz), where the lower tracking limit is the worst point, because G spreads 0.96 and 1.28 of its tt value with the resistor corner of the transconductor's constant-gm cell (design note on the tracking bandwidth). In the same run the model agrees with the transistor deck within 1.5 to 4.3% in injection but not in acquisition (lock.agree_pct 89.3, 37.6 and 76.6%), and at tt the deck's control moves by −18.66 mV over the twelve compared cycles against the model's −11.43 mV (the CI run on 575794a, which printed the same figures). That difference has not been traced. An earlier run of the lock bench, of commit 06105c2 on the netlists of 48b294c before the tracking changes, gave 18.65, 34.5 and 12.1% (design note on the model against the deck in acquisition). The phase noise by source at tt is drawn from the model bench's own spectra (loop model manual). The power bench's shares by block are in the design note on power against the budget. The logic and its bench are described in doc/logic.rst.
+The model rows come from the loop model (doc/model.rst), whose parameters the model bench measures on the schematic netlists at each corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient (design note on the jitter budget). The tracking crossover now misses at tt and ff_cold, because the short track gate raised the detector slope and the transconductance at the held common mode at every corner (design note on the tracking bandwidth). The phase noise by source at tt is drawn from the model bench's own spectra (loop model manual). The power bench's shares by block are in the design note on power against the budget. The logic and its bench are described in doc/logic.rst.
 
 Further figures, from the CI run on 45773af. The tracking transconductor, the tracking limits and the varactor offsets have changed since (design note on the tracking bandwidth), and the oscillator bench's figures on the later cells are in that note.
 
