@@ -131,11 +131,12 @@ def loop_deck(title, header, netlist, vdd, band, control, stop, probes, ref_dela
     if phase:
         # no tank to start, and nothing in the deck that the varactor model's range can break
         return ["\n".join(head + [".option method=trap klu"] + tail) + "\n"]
-    decks = ["\n".join(head + lines + tail) + "\n" for lines in starts(behav["vct"] if behav else None)]
+    ways = starts(behav["vct"] if behav else None)
     # last resort: the Sparse start with ten 10 ns steps of transient operating point, which band 5 at
     # ff_cold needs; the fallback stays bounded by count
-    bounded = tail[:3] + ["optran 1 1 1 10n 100n 0"] + tail[3:]
-    return decks + ["\n".join(head + starts(behav["vct"] if behav else None)[-1] + bounded) + "\n"]
+    threads = tail.index("set num_threads=1") + 1
+    bounded = tail[:threads] + ["optran 1 1 1 10n 100n 0"] + tail[threads:]
+    return ["\n".join(head + lines + tail) + "\n" for lines in ways] + ["\n".join(head + ways[-1] + bounded) + "\n"]
 
 
 def starts(middle=None):

@@ -112,17 +112,24 @@ def divided_place(theta):
     return -((theta + HARMONIC / 2) % HARMONIC - HARMONIC / 2) / F_TARGET
 
 
+def _nearest_places(first, second, at, what, missing):
+    """For the edge of first nearest each time of at, the nearest edge of second less it (s)."""
+    first, second, at = (floats(edges, f"{what} times") for edges in (first, second, at))
+    if first.ndim != 1 or second.ndim != 1 or at.ndim != 1 or not (len(first) and len(second) and len(at)):
+        raise AgreementError(f"no {missing} to place")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second)) and np.all(np.isfinite(at))):
+        raise AgreementError(f"a {what} time is not finite")
+    edges = first[np.argmin(np.abs(first[:, None] - at[None, :]), axis=0)]
+    places = second[np.argmin(np.abs(second[:, None] - edges[None, :]), axis=0)] - edges
+    if np.any(np.abs(edges - at) > REF_PERIOD / 2) or np.any(np.abs(places) > REF_PERIOD / 2):
+        return None
+    return places
+
+
 def divider_places(reference, feedback, at):
     """For the reference edge nearest each time of at, the nearest divided edge less it (s)."""
-    reference, feedback, at = (floats(edges, "edge times") for edges in (reference, feedback, at))
-    if reference.ndim != 1 or feedback.ndim != 1 or at.ndim != 1 or not (len(reference) and len(feedback)
-                                                                         and len(at)):
-        raise AgreementError("no reference or divided edges to place")
-    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback)) and np.all(np.isfinite(at))):
-        raise AgreementError("an edge time is not finite")
-    edges = reference[np.argmin(np.abs(reference[:, None] - at[None, :]), axis=0)]
-    places = feedback[np.argmin(np.abs(feedback[:, None] - edges[None, :]), axis=0)] - edges
-    if np.any(np.abs(edges - at) > REF_PERIOD / 2) or np.any(np.abs(places) > REF_PERIOD / 2):
+    places = _nearest_places(reference, feedback, at, "edge", "reference or divided edges")
+    if places is None:
         raise AgreementError("a reference or divided edge is missing near a compared cycle")
     return places
 
@@ -132,14 +139,8 @@ def pfd_places(up, down, at):
     at: the rise of DN less the nearest rise of UP (s, negative when the divided edge leads).
 
     The PFD's inputs can differ from its pins by an edge's slew, so its own pulses are read."""
-    up, down, at = (floats(edges, "pulse times") for edges in (up, down, at))
-    if up.ndim != 1 or down.ndim != 1 or at.ndim != 1 or not (len(up) and len(down) and len(at)):
-        raise AgreementError("no UP or DN pulses to place")
-    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down)) and np.all(np.isfinite(at))):
-        raise AgreementError("a pulse time is not finite")
-    rises = up[np.argmin(np.abs(up[:, None] - at[None, :]), axis=0)]
-    places = down[np.argmin(np.abs(down[:, None] - rises[None, :]), axis=0)] - rises
-    if np.any(np.abs(rises - at) > REF_PERIOD / 2) or np.any(np.abs(places) > REF_PERIOD / 2):
+    places = _nearest_places(up, down, at, "pulse", "UP or DN pulses")
+    if places is None:
         raise AgreementError("an UP or DN pulse is missing near a compared cycle")
     return places
 
