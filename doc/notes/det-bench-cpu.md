@@ -100,6 +100,41 @@ A shorter warm-up was tried with a copy of the bench whose constants were change
 
 The model bench builds its detector deck from this bench, but keeps four cycles a point with the first hold left out. With the det bench's three cycles its detector slope fell by 8 to 9%, which moved the model's tracking bandwidth from 265.6 to 246.3 kHz at tt, across the row's 260 kHz limit, and from 227.3 to 175.1 kHz at ss_hot (`signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` on commit 96e6e3c at tt and on the tree of commit 838ba62 at ss_hot, against 9575fe8).
 
+## Profile on commit 73b697a
+
+`signoff sim signoff/risinj.toml det --corner tt --samples 0 -j 1` on commit 73b697a (schematic) printed cpu_s 44.0. Its decks were then run alone, det.sp with `rusage cputime` after each step and the oscillator decks under `time`. The machine was shared, so each figure is good to about 10%.
+
+| part | CPU s |
+|---|---|
+| one free-running oscillator run of 4 ns (bands 4 and 3 at tt) | 3.2 |
+| loading det.sp and the pulse-centre run | 0.8 |
+| reset, which parses the deck again | 1.4 |
+| main run of 76.85 ns, its operating point (0.3 s) included | 32.1 |
+| pump DC sweep of 17 points | 1.1 |
+| leakage operating point | 0.3 |
+
+The main run is 72% of the bench. Its 15630 time points all sit at the 5 ps limit, at 3.7 Newton iterations a point, and it costs 1.7 s a reference cycle. The ten warm-up cycles alone are about 16 s.
+
+## Candidates on commit 73b697a
+
+Each change was made on a copy of the tt det.sp of the run above and read by the bench's own analysis. The CPU is that of det.sp alone, so the oscillator runs (6.4 s) come on top.
+
+| change | warm-up cycles | offset_ps | slope_mv_per_ps | gain_na_per_ps | det.sp CPU s |
+|---|---|---|---|---|---|
+| none | 10 | −0.4967 | 15.52 | 29.01 | 43.0 |
+| longer warm-up | 16 | −0.8599 | 15.10 | 27.93 | 46.2 |
+| tank phase ramped from zero over 0.5 ns, so the tank starts at its common mode | 10 | −0.7790 | 15.07 | 27.98 | 46.4 |
+| the same | 20 | −1.0973 | 14.89 | 27.35 | 53.6 |
+| held nodes started at the sampler's switch-side level | 2 | +0.0721 | 19.67 | 36.35 | 25.0 |
+| both of the above | 2 | −1.1781 | 15.41 | 27.92 | 24.9 |
+| pump sweep of 9 points instead of 17 | 10 | −0.4928 | 15.52 | 28.77 | 41.0 |
+
+The offset moves by about 0.06 ps for each warm-up cycle added, because the held voltage is still settling when the points are read (design note on the detector bench's held-voltage settling). Every change to the warm-up or the start therefore moves the offset by far more than 0.05 ps. A held common mode started near its settled value saves 14 s or more, but it reads the figures at another instant of that transient.
+
+The sweep of 9 points saves about 0.5 s and moves gain_na_per_ps by −0.8% and gm_us from 1.632 to 1.599 µS (−2.0%). It is not kept.
+
+A longer step where nothing samples was not tried. ngspice 45 keeps one maximum step for a whole transient, and breakpoints placed to hold the step short near the pulses cut the step after each breakpoint. The free-running runs were not shortened either. They cost 3.2 s each, and a shorter window changes the swing and common mode that the deck takes.
+
 ## Status
 
-Not at the goal of about 25 CPU s a run. The main run is about 80% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. Three cycles a point, above, bring a run to 34 to 45 CPU s. A shorter bench needs a procedure whose held voltages converge (for example the held common mode brought near its settled value before the points), and new reference figures for the offset row and the mismatch statistic. The sweep's fallback, once the largest single cost of the mismatch run, is gone without re-baselining (above).
+Not at the goal. The main run is about 72% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. On commit 73b697a a run takes 41 to 61 CPU s (tt 44.0, ss_hot 52.3, ff_cold 60.9, samples 1 and 2 44.8 and 51.4). The warm-up is the one part large enough for a third of the run, and its length sets where on the held voltage's slow settling the points are read. A shorter bench needs a settled read, and with it new reference figures for the offset row, the mismatch statistic and the model's detector slope (design note on the detector bench's held-voltage settling). The sweep's fallback, once the largest single cost of the mismatch run, is gone without re-baselining (above).
