@@ -6,7 +6,7 @@ The det bench's offset depends on how long its main run warms up before the phas
 
 ## Cause
 
-The held differential settles in two modes. After a phase step a fast mode (0.4 to 0.7 a reference cycle) has mostly died within five cycles. A slow mode then remains, at 0.87 to 0.92 a cycle over the runs below. Its origin was not isolated. The coupling capacitor and its 41 kΩ bias resistor on each side (about 8 ns) and the charge shared between the hold and held nodes are the likely parts. The bench's three holds after each step carry both modes, and the settle ratio it reports (0.77 to 0.80) is a blend of the two. Aitken's extrapolation of those holds removes the fast mode only.
+The held differential settles in two modes. After a phase step a fast mode (0.4 to 0.7 a reference cycle) has mostly died within five cycles. A slow mode then remains, at 0.87 to 0.92 a cycle over the runs below. Its origin was not isolated in full. On a copy of the tt deck held at one phase, bias resistors of a tenth of their length (0.35 × 4 µm instead of 0.35 × 40 µm) brought the slow ratio from 0.88 to 0.82, so the coupling capacitor and its bias resistor on each side (about 8 ns) carry part of it. The charge shared between the hold and held nodes is the likely rest. The bench's three holds after each step carry both modes, and the settle ratio it reports (0.77 to 0.80) is a blend of the two. Aitken's extrapolation of those holds removes the fast mode only.
 
 The bench's own start adds a second slow transient. The tank source's phase at time zero leaves the coupling capacitors with a differential charge error of 2·amp·sin(ph0), about 0.31 V at tt. It decays with the same 8 ns, and ten warm-up cycles leave about 1% of it. The held nodes start at the tank's common mode (0.535 V at tt), while their settled common mode is about 0.66 V at tt, so the held common mode climbs through the whole run (0.628 V at the end of the warm-up and 0.642 V at the end of the run at tt). At ss_hot the held common mode falls to about 0.58 V, close to the bench's start there.
 
