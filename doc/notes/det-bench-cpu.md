@@ -77,7 +77,7 @@ These fallbacks were later traced to KLU, and the sweep now runs on Sparse 1.3 w
 
 On the cells with the short track gate (design note on the short track gate), the det bench took 48.6, 45.5 and 53.8 CPU s at tt, ss_hot and ff_cold, and the main run still held most of it, about 1.5 to 2 CPU s a reference cycle. The bench now runs three cycles at each phase point instead of four and reads all three hold phases of a point, the first one after the phase step included (the analysis's skip of 0 hold phases). The warm-up keeps its ten cycles, so the main run holds 19 cycles instead of 22. The free-running runs that set the stand-in tank end at 4 ns instead of 5 ns, before the second strobe, which moves the tank's common mode by at most 1.7 mV and leaves its swing and the chosen band as they were.
 
-The shorter run still measures the same null. The held voltage after a phase step approaches its new value geometrically, and Aitken's extrapolation of three holds takes out the ratio whether they are the last three of four or all three of three. The holds read now lie one cycle nearer the phase step, where the slow drift of the held common mode described above weighs more. That lowers the slope by 8 to 10% and moves the offset by 0.04 to 0.19 ps, against at least 2 ps between every offset and its ±3 ps limit.
+The shorter run still measures the same null. The held voltage after a phase step approaches its new value geometrically, and Aitken's extrapolation of three holds takes out the ratio whether they are the last three of four or all three of three. It takes out one ratio only, and the held voltage also has a slower mode that neither read removes (design note on the detector bench's held-voltage settling). The holds read now lie one cycle nearer the phase step, where the slow drift of the held common mode described above weighs more. That lowers the slope by 8 to 10% and moves the offset by 0.04 to 0.19 ps, against at least 2 ps between every offset and its ±3 ps limit.
 
 | corner | offset_ps before | offset_ps after | slope_mv_per_ps before, after | settle_ratio before, after | cpu_s before | cpu_s after |
 |---|---|---|---|---|---|---|
