@@ -137,4 +137,4 @@ A longer step where nothing samples was not tried. ngspice 45 keeps one maximum 
 
 ## Status
 
-Not at the goal. The main run is about 72% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. On commit 73b697a a run takes 41 to 61 CPU s (tt 44.0, ss_hot 52.3, ff_cold 60.9, samples 1 and 2 44.8 and 51.4). The warm-up is the one part large enough for a third of the run, and its length sets where on the held voltage's slow settling the points are read. A shorter bench needs a settled read, and with it new reference figures for the offset row, the mismatch statistic and the model's detector slope (design note on the detector bench's held-voltage settling). The sweep's fallback, once the largest single cost of the mismatch run, is gone without re-baselining (above).
+Not at the goal. The main run is about 72% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. On commit 73b697a a run takes 44 to 61 CPU s (tt 44.0, ss_hot 52.3, ff_cold 60.9, samples 1, 2 and 27 44.8, 51.4 and 46.8). The warm-up is the one part large enough for a third of the run, and its length sets where on the held voltage's slow settling the points are read. A shorter bench needs a settled read, and with it new reference figures for the offset row, the mismatch statistic and the model's detector slope (design note on the detector bench's held-voltage settling). The sweep's fallback, once the largest single cost of the mismatch run, is gone without re-baselining (above).
