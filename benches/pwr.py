@@ -2,11 +2,12 @@
 """Power bench: the whole transistor deck in injection lock with tracking, with the logic's synthesised netlist."""
 
 # The logic runs in a deck of its own, clocked by a ref_div4 of its own from the received reference
-# that the whole deck's run recorded, with the status outputs of that run on its inputs. ngspice
-# takes minutes to expand the logic's kit cells, and the whole deck does not start with them in it
-# (design note on the logic in the power bench). The logic's outputs are left open on 5 fF each,
-# and the deck's control pins are driven by the bench for the lock state, as in the lock bench,
-# because the logic's own sequence needs microseconds to reach tracking.
+# that the whole deck's run recorded, with the status outputs of that run on its inputs, because the
+# whole deck does not start with the logic in it (design note on the logic in the power bench). Its
+# kit cells run on per-size transistor models, because ngspice takes minutes to expand the kit's own
+# transistor subcircuits for every transistor of the logic. The logic's outputs are left open on
+# 5 fF each, and the deck's control pins are driven by the bench for the lock state, as in the lock
+# bench, because the logic's own sequence needs microseconds to reach tracking.
 
 import argparse
 import os
@@ -26,6 +27,7 @@ from lock_decks import REF_PERIOD, STDCELLS, DeckError, header, level, loop_deck
 from risinj.detector import DetectorError, walk_band  # noqa: E402
 from risinj.netlist import defines, netlist_text  # noqa: E402
 from risinj.placement import PlacementError, counts_per_cycle, injection_placement, tank_errors  # noqa: E402
+from risinj.sized_models import ModelError, SizedModels, sized_cells  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 
 TOP = ROOT / "spice/risinj.spice"
@@ -70,6 +72,8 @@ LOGIC_STEP = 20e-12
 # cycle more; the lead puts its start 1 ns after a falling reference edge, so refc is flat there
 LOGIC_CYCLES = 4
 LOGIC_LEAD = 17e-9
+# the logic's copies of the kit cells, on per-size transistor models
+SIZED = "__sized"
 
 
 class PowerError(Exception):
@@ -218,10 +222,6 @@ def kit_pins(text):
     return {line.split()[1]: line.split()[2:] for line in joined(text) if line.lower().startswith(".subckt")}
 
 
-def subckt_names(text):
-    return {line.split()[1].lower() for line in joined(text) if line.lower().startswith(".subckt")}
-
-
 def logic_ports(text, pins, name="risinj_ctrl"):
     """Role of each port of the logic's subcircuit: supply, ground, clock, reset_low, reset_high,
     status, output or input, and the kit cells it places."""
@@ -309,22 +309,15 @@ def logic_lines(roles, vdd, name="risinj_ctrl"):
     return lines + [line for text in sources for line in text.strip().splitlines()], taken
 
 
-def kit_extract(library, cells):
-    """The definitions of cells from the kit's library text."""
-    found, keep = {}, None
-    for line in library.splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt" and words[1] in cells:
-            keep = words[1]
-            found[keep] = []
-        if keep:
-            found[keep].append(line)
-            if words[:1] and words[0].lower() == ".ends":
-                keep = None
-    missing = sorted(set(cells) - set(found))
-    if missing:
-        raise PowerError(f"the kit defines no {', '.join(missing)}")
-    return "\n".join(line for cell in sorted(found) for line in found[cell]) + "\n"
+def renamed(text, cells, suffix):
+    """The logic's netlist with each kit cell it places renamed to name + suffix."""
+    lines = []
+    for line in joined(text):
+        tokens = line.split()
+        if tokens[0][0] in "xX" and tokens[-1] in cells:
+            tokens[-1] += suffix
+        lines.append(" ".join(tokens))
+    return "\n".join(lines) + "\n"
 
 
 def with_logic(total, shares, logic_run):
@@ -423,18 +416,23 @@ class Bench:
         library = Path(STDCELLS).read_text()
         roles, cells = logic_ports(text, kit_pins(library))
         lines, taken = logic_lines(roles, self.vdd)
-        known = netlist_text(self.netlist)
         head = ["* risinj power bench, logic", f".include {self.header}", f".include {self.netlist}"]
-        if not defines(known, "sky130_fd_sc_hd__dfrtp_1"):
+        if not defines(netlist_text(self.netlist), "sky130_fd_sc_hd__dfrtp_1"):
             head.append(f".include {STDCELLS}")
-            known += library
-        missing = sorted(cell for cell in cells if cell.lower() not in subckt_names(known + text))
-        if missing:
-            kit = self.folder / "logic_kit.spice"
-            kit.write_text(kit_extract(library, missing))
-            head.append(f".include {kit}")
-        head.append(f".include {LOGIC}")
+
+        # the logic's cells on transistors of one model card per size, under names of their own
+        try:
+            models = SizedModels(self.header)
+            sized = sized_cells(library, cells, models, SIZED)
+        except ModelError as error:
+            raise PowerError(f"sized models: {error}") from None
+        kit = self.folder / "logic_kit.spice"
+        kit.write_text("* the logic's kit cells on per-size transistor models\n" + models.text() + sized)
+        logic = self.folder / "logic.spice"
+        logic.write_text(renamed(text, cells, SIZED))
+        head += [f".include {kit}", f".include {logic}"]
         self.figures["logic_cells"] = sum(1 for line in joined(text) if line[0] in "xX")
+        self.figures["logic_sizes"] = len(models.sizes)
 
         body = ["vsup vdd_src 0 {vdd}", "rsup vdd_src vdd 0.2", "csup vdd 0 200p"]
         keep = data["time"] > start

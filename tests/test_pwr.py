@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import pwr  # noqa: E402
-from pwr import (PowerError, cycle_means, kit_extract, kit_pins, logic_lines, logic_ports, metered_top,  # noqa: E402
+from pwr import (PowerError, cycle_means, kit_pins, logic_lines, logic_ports, metered_top,  # noqa: E402
                  powers, read_wave, settling, window_edges, window_mean)
 
 CASES = ROOT / "tests/cases"
@@ -204,11 +204,13 @@ def test_logic_ports_garbled(old, new, message):
         logic_ports(text.replace(old, new, 1), kit_pins(KIT))
 
 
-def test_kit_extract():
-    text = kit_extract(KIT, ["sky130_fd_sc_hd__inv_1"])
-    assert kit_pins(text) == {"sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]}
-    with pytest.raises(PowerError, match="nor2"):
-        kit_extract(KIT, ["sky130_fd_sc_hd__nor2_1"])
+def test_logic_renamed_onto_its_own_cells():
+    text = pwr.renamed((CASES / "pwr_logic.spice").read_text(), {"sky130_fd_sc_hd__nand2_1"}, "__sized")
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt risinj_ctrl clk ")
+    assert "X6 we n3 VGND VGND VPWR VPWR band[0] sky130_fd_sc_hd__nand2_1__sized" in lines
+    assert "X0 clk vt_hi rst_n VGND VGND VPWR VPWR s0 sky130_fd_sc_hd__dfrtp_1" in lines
+    assert sum(line.endswith("__sized") for line in lines) == 5
 
 
 def test_replay_keeps_the_waveform():
