@@ -10,7 +10,7 @@ The power bench took 677.5 CPU s at tt on the cells with the short track gate (d
 | netlist parsing | 62.6 |
 | transient, 33.05 ns | 258.3 |
 
-The expansion and parsing depend on the logic's size alone (design note on the logic in the power bench), so only the transient can be cut by a shorter run.
+The expansion and parsing depend on the logic's size alone (design note on the logic in the power bench), so only the transient can be cut by a shorter run. Per-size transistor models later took the expansion and parsing down to about 2 s (design note on per-size transistor models for the logic in the power bench).
 
 A maximum step of 40 ps instead of 20 ps was tried on that copy. The run took 4105 time points with none rejected, and its transient 258.3 CPU s, so the step is set by the truncation error at the logic's edges and not by the limit. The bench keeps 20 ps.
 

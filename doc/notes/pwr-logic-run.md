@@ -24,3 +24,5 @@ The logic runs in a deck of its own after the whole deck. A ref_div4 of its own 
 With KLU and a 20 ps maximum step the logic deck stalled at the first edge of the replayed reference ("Timestep too small", in ref_div4's clock buffer, 3.6 ns into the run). It ran through with ngspice's default solver at 20 ps and with KLU at 5 ps. The bench uses the default solver at 20 ps, which took fewer points.
 
 The logic deck still costs its expansion, and its transient is slow for the logic's size (about 260 CPU s for 33 ns), so the bench took 673 CPU s at tt (`signoff sim signoff/risinj.toml pwr --corner tt` on commit adff045, 562 s of it in the logic run) instead of the planned 5 minutes. The logic's outputs are not connected to the deck's control pins, which the bench drives for the injection-locked state as the lock bench does, because the logic's own sequence needs microseconds to reach tracking.
+
+The expansion was later removed by running the logic's kit cells on per-size transistor models (design note on per-size transistor models for the logic in the power bench).
