@@ -260,3 +260,15 @@ def test_deck_on_the_metered_top(tmp_path):
         assert " pol risinj_pwr\n" in text
         assert "i(v.xdut.vi_osc)" in text and "v(lock_smp)" in text
         assert "tran 5e-12 " in text
+
+
+def test_logic_deck_refuses_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "sized_header.spice").read_text().replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"))
+    (tmp_path / "sized_fet.spice").write_text((CASES / "sized_fet.spice").read_text())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    bench = pwr.Bench(tmp_path, header, netlist, VDD, 1, True)
+    with pytest.raises(PowerError, match="mismatch must be off"):
+        bench.logic_deck(None, 0.0, 1e-9)
+    assert not (tmp_path / "logic_kit.spice").exists()
