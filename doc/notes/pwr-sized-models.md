@@ -8,7 +8,7 @@ The logic run of the power bench took 591.8 of the bench's 728.3 CPU s at tt (`s
 
 Every transistor of a kit cell is an instance of the kit's device subcircuit, for example `sky130_fd_pr__nfet_01v8` in the continuous models. That subcircuit holds the device's binned model cards (48 bins each for nfet_01v8 and pfet_01v8_hvt), and their expressions use the instance's parameters: rsh is `{swx_nrds}`, which depends on nf and w, and the element's delvto depends on l and w. ngspice therefore expands the cards inside every instance. In the expanded listing (`listing e`) of a deck with two inv_1, the cards appear once per transistor (`xa.x0:nshort_model.40`, `xb.x0:nshort_model.40`, `xa.x1:phighvt_model.32` and `xb.x1:phighvt_model.32`), and each is parsed and set up on its own. The logic places 3765 such instances at only 9 sizes.
 
-The cost was measured on rings of N dfrtp_1 closed by a nand2, with an inv_1 and a conb_1, in decks of their own on the pwr bench's tt header, with ngspice stopped after loading. The second deck of 48 flip-flops used a copy of the continuous models in which the two device subcircuits keep only the bins that the cells use.
+The cost was measured on rings of dfrtp_1 closed through an inv_1 and a nand2_1 on a conb_1, in decks of their own on the pwr bench's tt header, with ngspice stopped after loading. The second deck of 48 flip-flops used a copy of the continuous models in which the two device subcircuits keep only the bins that the cells use.
 
 | deck | transistors | expansion (s) | parsing (s) |
 |---|---|---|---|
@@ -38,9 +38,9 @@ The generator stops the bench instead of guessing in these cases:
 
 ## Equivalence
 
-The test of the module runs three dfrtp_1 in a ring with an inv_1, a nand2_1 and a conb_1 for 12 ns at tt, once on the kit's subcircuits and once on the per-size models (8 sizes, among them the pfet on the bin edge). The node voltages agreed within 0.12 nV and the supply charge within 4e-11 of itself, against the test's limits of 2 mV and 0.1%. The test takes about 5 CPU s.
+The test of the module runs three dfrtp_1 in a ring with an inv_1, a nand2_1 and a conb_1 for 12 ns at tt, once on the kit's subcircuits and once on the per-size models (8 sizes, among them the pfet on the bin edge). The node voltages agreed within 0.12 nV and the supply charge within a share of 4e-11, against the test's limits of 2 mV and 0.1%. The test takes about 5 CPU s.
 
-In the bench, both runs above (commit 73b697a and the tree of commit dd05e88) gave the same whole-deck run, figure for figure, and hence the same replayed sources for the logic run. The logic figures read as follows.
+The bench was run in the same way on commit 22a6479, with the per-size models. Its whole-deck run gave the same figures as on commit 73b697a, and its logic deck got the same replayed sources. The logic decks of the two runs, and a copy of the second with the divider held, gave these figures.
 
 | figure (mW) | kit subcircuits | per-size models | per-size models, divider as in the kit run |
 |---|---|---|---|
@@ -57,9 +57,9 @@ The bench's logic figure thus depends by about 0.4% on a state that the operatin
 | run | cpu_s | logic run | whole deck | band and tuning runs |
 |---|---|---|---|---|
 | kit subcircuits, commit 73b697a | 728.3 | 591.8 | 97.3 | 38.7 |
-| per-size models, tree of commit dd05e88 | 485.4 | 332.8 | 103.9 | 47.9 |
+| per-size models, commit 22a6479 | 498.2 | 336.1 | 110.9 | 50.6 |
 
-The band and tuning runs did not change, so their rise from 38.7 to 47.9 s shows how much the shared machine slowed the second run. On copies of the two logic decks run alone, `rusage all` gave:
+The band and tuning runs did not change, so their rise from 38.7 to 50.6 s shows how much the shared machine slowed the second run. A run of the same code before it was committed (the tree of commit dd05e88 with other comments) gave the same figures in 485.4 CPU s, 332.8 s of them in the logic run. Copies of the two logic decks, which also saved the logic's 310 internal nets, were run alone, and `rusage all` gave:
 
 | part (CPU s) | kit subcircuits | per-size models |
 |---|---|---|
@@ -68,6 +68,6 @@ The band and tuning runs did not change, so their rise from 38.7 to 47.9 s shows
 | transient, 33.05 ns, 4731 time points | 377.1 | 252.5 |
 | whole run | 687 | 261 |
 
-The per-size deck with the divider held took 347 CPU s (transient 337.4 s) in a third run an hour later, for the same 4731 time points, so the machine's load moves these figures by a third. The transient appears shorter on per-size models, perhaps because ngspice sets up 9 model cards in place of 3765, but that was not separated from the load.
+The per-size deck with the divider held took 347 CPU s (transient 337.4 s) in a later run, over the same 4731 time points, so the machine's load moved these figures by a third. The transient appears shorter on per-size models, perhaps because ngspice sets up 9 model cards in place of 3765, but that was not separated from the load.
 
-The bench's other figures were the same in both runs: total 13.9175 and 13.918 mW (the logic's 0.44% above), whole deck 13.8029 mW, lock spread 1.909 ps. The bench runs at tt only, and only tt was simulated. The generator was also run, without ngspice, on the ss_hot and ff_cold headers, where it wrote the same 9 sizes on the same bins.
+Apart from the logic's 0.44%, the bench's figures were the same in both runs. The total was 13.9175 and 13.918 mW, the whole deck 13.8029 mW and the lock spread 1.909 ps. The bench runs at tt only, and only tt was simulated. The generator was also run, without ngspice, on the ss_hot and ff_cold headers, where it wrote the same 9 sizes on the same bins.
