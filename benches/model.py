@@ -45,6 +45,9 @@ FREE_FROM = 2.5e-9
 # state's edge (at ff_cold the first pulses sit on it), which the correction fit allows for.
 CURVE_SEGMENTS = ((38e-12, 10), (-65e-12, 10), (35e-12, 6))
 CURVE_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)"]
+# the free-running run before the curve is read only up to its first strobe, some 0.55 ns after
+# REF_START at tt, so it ends 1.5 ns after REF_START
+CURVE_FREE_STOP = inj.REF_START + 1.5e-9
 
 # pump runs
 PUMP_LAG = pump.LAG
@@ -144,8 +147,63 @@ def free_name(band, control, temperature):
     return f"free_b{band}_v{control:+.2f}_t{temperature:+.0f}"
 
 
+def shared_free_deck(env, keys, way=0):
+    """One deck that runs every key in turn, each from a fresh load of the circuit.
+
+    ngspice reloads the circuit at each reset, which costs about half a start of ngspice. A second
+    transient without the reset starts from a wrong operating point, so the reset stays. The band
+    is a parameter, while the control is altered after the reset, because a parameter's value can
+    differ from the same number written in the source in the last bit.
+    """
+    band, control, temperature = keys[0]
+    text = free_deck(env, band, control, temperature, way)
+    for bit in range(3):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        text = patch(text, f"vb{bit} b{bit}src vss {level}", f"vb{bit} b{bit}src vss {{vdd*bit{bit}}}")
+    header_line = f'.include "{env["header"]}"'
+    text = patch(text, header_line,
+                 header_line + "\n.param " + " ".join(f"bit{bit}={band >> bit & 1}" for bit in range(3)))
+
+    runs = []
+    for index, (band, control, temperature) in enumerate(keys):
+        if index:
+            runs += [f"alterparam bit{bit}={band >> bit & 1}" for bit in range(3)]
+            runs += ["reset", f"alter vcp dc={control / 2:.5f}", f"alter vcn dc={-control / 2:.5f}"]
+        runs += [f"option temp={temperature:g}",
+                 f"tran {det.STEP:g} {FREE_STOP:g} 0 {det.STEP:g}",
+                 f"wrdata {free_name(band, control, temperature)}.txt v(tank_p) v(tank_n) v(trk)",
+                 "destroy all"]
+    return patch(text, f"tran {det.STEP:g} {FREE_STOP:g} 0 {det.STEP:g}\n"
+                 "wrdata wave.txt v(tank_p) v(tank_n) v(trk)", "\n".join(runs))
+
+
 def free_runs(runner, env, keys):
-    """Frequency between strobes and the strobe's step for each (band, control, temperature)."""
+    """Frequency between strobes and the strobe's step for each (band, control, temperature).
+
+    The keys share PARALLEL decks. A deck in which an operating point failed is run again key by key,
+    each with its own ways of finding the operating point.
+    """
+    groups = [list(keys[start::PARALLEL]) for start in range(PARALLEL) if keys[start::PARALLEL]]
+    names = [f"free_{index}" for index in range(len(groups))]
+    logs = runner.run([(name, shared_free_deck(env, group)) for name, group in zip(names, groups)])
+    results, again = {}, []
+    for name, group in zip(names, groups):
+        if re.search(det.START_FAILED, logs[name]):
+            again += group
+            continue
+        if hard_error(logs[name]):
+            raise BenchError(f"{name}: ngspice reported an error")
+        for key in group:
+            wave = runner.wave(name, f"{free_name(*key)}.txt")
+            if wave["time"][-1] < FREE_STOP - det.STEP:
+                raise BenchError(f"{free_name(*key)} ends at {wave['time'][-1] * 1e9:.3f} ns")
+            results[key] = free_figures(wave, env["vdd"], key)
+    if again:
+        results.update(free_runs_alone(runner, env, again))
+    return results
+
+
+def free_runs_alone(runner, env, keys):
     results = {}
     ways = {key: 0 for key in keys}
     todo = list(keys)
@@ -345,7 +403,7 @@ def curve_deck(env, band, control, edges, inject, stop, probes):
 def curve(runner, env, band, control):
     """Errors before each pulse and the drift between pulses, from one injection run."""
     free_edges = [inj.REF_START + k * REF_PERIOD for k in range(2)]
-    free = curve_deck(env, band, control, free_edges, False, inj.FREE_STOP, inj.FREE_PROBES)
+    free = curve_deck(env, band, control, free_edges, False, CURVE_FREE_STOP, inj.FREE_PROBES)
     runner.run([("curve_free", free)])
     wave = runner.wave("curve_free")
     strobes = crossings(wave["time"], wave["v(trk)"], env["vdd"] / 2, rising=False)

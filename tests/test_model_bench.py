@@ -47,6 +47,56 @@ def test_patch_of_a_missing_line_fails():
         bench.patch("vdd vdd 0 1.8", "vss vss 0 0", "")
 
 
+ENV = {"header": "header.spice", "netlist": "cells.spice", "text": "", "vdd": 1.8}
+KEYS = [(4, 0.0, 27.0), (5, -0.55, 27.0), (4, 0.26, 125.0)]
+
+
+def test_shared_free_deck_reloads_the_circuit_for_each_key():
+    text = bench.shared_free_deck(ENV, KEYS)
+    control = text[text.index(".control"):]
+    assert ".param bit0=0 bit1=0 bit2=1" in text
+    assert "vb0 b0src vss {vdd*bit0}" in text and "vcp cp_src vcm 0.00000" in text
+    assert control.count("reset") == 2 and control.count("tran 5e-12 7e-09 0 5e-12") == 3
+    second = control[control.index("alterparam bit0=1"):control.index("free_b5_v-0.55_t+27.txt")]
+    assert "reset\nalter vcp dc=-0.27500\nalter vcn dc=0.27500\noption temp=27" in second
+    assert "option temp=125\n" in control and "wrdata free_b4_v+0.26_t+125.txt" in control
+
+
+class FreeRunner:
+    def __init__(self, log, stop=7e-9):
+        self.log, self.stop, self.jobs = log, stop, []
+
+    def run(self, jobs):
+        self.jobs += [name for name, _ in jobs]
+        return {name: self.log for name, _ in jobs}
+
+    def wave(self, name, file="wave.txt"):
+        time = np.arange(0, self.stop + 1e-15, 5e-12)
+        tank = 0.4 * np.sin(2 * np.pi * 4e9 * time)
+        return {"time": time, "v(tank_p)": 0.9 + tank, "v(tank_n)": 0.9 - tank,
+                "v(trk)": np.where(np.abs(time - 4.8e-9) < 0.1e-9, 0.0, 1.8)}
+
+
+def test_free_runs_share_two_decks():
+    runner = FreeRunner("ngspice-45 done")
+    results = bench.free_runs(runner, ENV, KEYS)
+    assert runner.jobs == ["free_0", "free_1"]
+    assert sorted(results) == sorted(KEYS)
+    assert results[KEYS[1]]["freq"] == pytest.approx(4e9, rel=1e-4)
+
+
+def test_failed_start_in_a_shared_deck_runs_its_keys_alone(monkeypatch):
+    alone = []
+    monkeypatch.setattr(bench, "free_runs_alone", lambda runner, env, keys: alone.extend(keys) or {})
+    bench.free_runs(FreeRunner("Transient op failed"), ENV, KEYS)
+    assert sorted(alone) == sorted(KEYS)
+
+
+def test_free_run_that_ends_early_fails():
+    with pytest.raises(bench.BenchError, match="ends at"):
+        bench.free_runs(FreeRunner("ngspice-45 done", stop=6e-9), ENV, KEYS)
+
+
 def test_short_ramp_holds_lock_at_both_edges():
     for edge in (-0.26, 0.26):
         slips, flagged, _ = bench.ramp(hand(), 4, edge, milliseconds=0.2)
