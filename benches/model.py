@@ -314,13 +314,33 @@ def pump_runs(runner, env, held_common):
     text = patch(text, ".param vd=0 lag=0 trk=0 vsd=0", ".param vd=0 lag=0 trk=0 vsd=0 sel0=1 sel1=0")
     text = patch(text, "{0.6+vsd/2}", f"{{{held_common:.4f}+vsd/2}}")
     text = patch(text, "{0.6-vsd/2}", f"{{{held_common:.4f}-vsd/2}}")
-    lines = text.split("\n")
-    starts = [index for index, line in enumerate(lines) if line.startswith("alterparam vd=")]
-    if len(starts) != len(table):
-        raise BenchError(f"the pump deck has {len(starts)} runs for {len(table)} rows")
-    for index, (name, *_) in reversed(list(zip(starts, table))):
+    for line in ("vfl fla flb {vd}", "vmode_trk mode_trk_src 0 {trk*vdd}", "rvsp vsp_src vs_p", "rvsn vsn_src vs_n",
+                 f"vfb fb_src 0 pulse(0 {{vdd}} {{{pump.START:g}+lag}} "):
+        if line not in text:
+            raise BenchError(f"deck line {line!r} not found")
+    if text.count("\nreset\n") != len(table):
+        raise BenchError(f"the pump deck has {text.count(chr(10) + 'reset' + chr(10))} runs for {len(table)} rows")
+
+    # The runs follow one another by alter, without the pump deck's reset, which reloads the
+    # circuit at about a second a run. Each run's operating point still comes out as from a fresh
+    # load, to within 1e-7 of the pump currents at tt.
+    vdd, held = env["vdd"], float(f"{held_common:.4f}")
+    runs = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save i(vfl)"]
+    for name, control, lag, trk, vsd, (settle, count) in table:
         code = codes[name]
-        lines[index + 1:index + 1] = [f"alterparam sel0={code & 1}", f"alterparam sel1={code >> 1}"]
+        runs += [f"alter vfl dc={control:g}",
+                 f"alter @vfb[pulse] = [ 0 {vdd:g} {pump.START + lag:g} 50p 50p {pump.PERIOD / 2 - 50e-12:g} "
+                 f"{pump.PERIOD:g} ]",
+                 f"alter vmode_trk dc={trk * vdd:g}",
+                 f"alter vgm_sel0 dc={(code & 1) * vdd:g}",
+                 f"alter vgm_sel1 dc={(code >> 1) * vdd:g}",
+                 f"alter vvsp dc={held + vsd / 2:.6g}",
+                 f"alter vvsn dc={held - vsd / 2:.6g}",
+                 f"tran 5p {pump.START + (settle + count) * pump.PERIOD:g} 0 20p",
+                 f"wrdata {name}.txt i(vfl)",
+                 "destroy all"]
+    lines = text[:text.index(".control\n") + len(".control\n")].split("\n")[:-1]
+    lines += runs + ["quit", ".endc", ".end", ""]
     log = runner.run([("pump", "\n".join(lines))])["pump"]
     if hard_error(log):
         raise BenchError("pump: ngspice reported an error")

@@ -97,6 +97,35 @@ def test_free_run_that_ends_early_fails():
         bench.free_runs(FreeRunner("ngspice-45 done", stop=6e-9), ENV, KEYS)
 
 
+class PumpRunner:
+    CURRENTS = {"pfd_plus": 6.2e-6, "pfd_minus": -6.1e-6}
+    CURRENTS.update({f"trk_{sign}_{code}": (1 if sign == "plus" else -1) * (code + 1) * 20e-9
+                     for code in range(4) for sign in ("plus", "minus")})
+
+    def run(self, jobs):
+        self.text = jobs[0][1]
+        return {"pump": "ngspice-45 done"}
+
+    def wave(self, name, file):
+        time = np.linspace(0, 33e-9 if file.startswith("pfd") else 13e-9, 2001)
+        return {"time": time, "i(vfl)": np.full_like(time, self.CURRENTS[file[:-4]])}
+
+
+def test_pump_runs_follow_one_another_without_a_reset():
+    runner = PumpRunner()
+    pfd, gm = bench.pump_runs(runner, ENV, 0.61922)
+    control = runner.text[runner.text.index(".control"):]
+    assert "reset" not in control and "alterparam" not in control
+    assert control.count("tran 5p") == 10 and control.count("destroy all") == 10
+    trk_2 = control[control.index("wrdata trk_minus_1.txt"):control.index("wrdata trk_plus_2.txt")]
+    assert "alter vgm_sel0 dc=0\nalter vgm_sel1 dc=1.8\nalter vvsp dc=0.6292\nalter vvsn dc=0.6092" in trk_2
+    minus = control[control.index("wrdata pfd_plus.txt"):control.index("wrdata pfd_minus.txt")]
+    assert "alter @vfb[pulse] = [ 0 1.8 7.5e-10 50p 50p 1.95e-09 4e-09 ]" in minus
+    # 6.15 uA in each 4 ns cycle for 250 ps of lag
+    assert pfd == pytest.approx(98.4e-6, rel=1e-6)
+    assert gm == pytest.approx([1e-6, 2e-6, 3e-6, 4e-6], rel=1e-6)
+
+
 def test_short_ramp_holds_lock_at_both_edges():
     for edge in (-0.26, 0.26):
         slips, flagged, _ = bench.ramp(hand(), 4, edge, milliseconds=0.2)
