@@ -44,6 +44,9 @@ REF_EDGE = 1e-9
 CAPACITANCE_AT = 1e9
 # largest current the held node may sink at the stage's balance, against some 100 uA of drive
 BALANCE = 0.5e-6
+# the holds' resistors while their stage is read and while it is not
+HOLD_ON = 1e-3
+HOLD_OFF = 1e12
 EDGE_STOP = 2.5e-9
 EDGE_STEP = 1e-12
 
@@ -339,47 +342,65 @@ def edge_deck(env, names, tank_common):
                                             f"wrdata edges.txt {probes}"]))
 
 
-def hold_deck(env, node, inputs, values, active, tank_common):
-    """Deck that holds node's stage at mid-supply and its inputs where the edge finds them.
+def holds_deck(env, stages, tank_common):
+    """One deck that reads every stage in turn, its node held at mid-supply and its inputs where the
+    edge finds them.
 
-    The active input is swept until the stage sinks no current from the node's hold, then .noise
-    reads the stage's noise current into the hold and an AC run the node's capacitance. The upstream
-    stages fight the input holds, so their noise is absorbed there.
+    stages: (run, node, inputs, values, active) for each stage. The active input is swept until the
+    stage sinks no current from the node's hold, then .noise reads the stage's noise current into the
+    hold and an AC run the node's capacitance. The upstream stages fight the input holds, so their
+    noise is absorbed there. Every stage's holds are in the deck at once, each through a noiseless
+    resistor of 1 mohm while its stage is read and 1 Tohm otherwise, so the circuit is loaded once.
     """
-    holds = ["* the stage's inputs held"]
-    for index, name in enumerate(inputs):
-        extra = " ac 1" if name == active else ""
-        holds.append(f"vh{index} {name} 0 dc {values[name]:.5f}{extra}")
-    holds += ["* the node held at mid-supply, its current read by a noiseless ammeter",
-              f"vnode {node} 0 dc {env.vdd / 2}", "hnode sense 0 vnode 1", "rsense sense 0 1g"]
-    source = f"vref refsrc vss {env.vdd if values.get('ref', env.vdd) > env.vdd / 2 else 0}"
-    lines = reference_path(env, source, tank_common, holds)
-    sweep = f"vh{inputs.index(active)}"
-    return "\n".join(lines + control_block([
-        f"dc {sweep} 0 {env.vdd} 10m",
-        "meas dc coarse when i(vnode)=0",
-        "let low = coarse - 0.012",
-        "let high = coarse + 0.012",
-        f"dc {sweep} $&low $&high 0.2m",
-        "meas dc held when i(vnode)=0",
-        f"alter {sweep} dc=$&held",
-        "op",
-        "print i(vnode) > balance.txt",
-        f"noise v(sense) {sweep} {SWEEP}",
-        "setplot previous",
-        "wrdata current.txt onoise_spectrum",
-        f"alter @{sweep}[acmag]=0",
-        "alter @vnode[acmag]=1",
-        f"ac lin 1 {CAPACITANCE_AT:g} {CAPACITANCE_AT:g}",
-        f"let capacitance = -imag(i(vnode)) / (2 * pi * {CAPACITANCE_AT:g})",
-        "print capacitance > capacitance.txt",
-    ]))
+    holds = ["* the stages' input and node holds, switched by their noiseless resistors"]
+    steps = []
+    for index, (run, node, inputs, values, active) in enumerate(stages):
+        resistance = HOLD_ON if index == 0 else HOLD_OFF
+        switched = []
+        for number, name in enumerate(inputs):
+            holds += [f"vh{index}_{number} h{index}_{number} 0 dc {values[name]:.5f} ac 0",
+                      f"rh{index}_{number} h{index}_{number} {name} {resistance:g} noisy=0"]
+            switched.append(f"rh{index}_{number}")
+        holds += [f"vn{index} n{index} 0 dc {env.vdd / 2} ac 0",
+                  f"rn{index} n{index} {node} {resistance:g} noisy=0",
+                  f"hn{index} sense{index} 0 vn{index} 1", f"rs{index} sense{index} 0 1g"]
+        switched.append(f"rn{index}")
+
+        sweep, hold = f"vh{index}_{inputs.index(active)}", f"vn{index}"
+        if index:
+            steps += ["destroy all"] + [f"alter @{name}[resistance]={HOLD_OFF:g}" for name in previous]
+            steps += [f"alter @{name}[resistance]={HOLD_ON:g}" for name in switched]
+        previous = switched
+        steps += [
+            f"alter vref dc={env.vdd if values.get('ref', env.vdd) > env.vdd / 2 else 0}",
+            f"alter @{sweep}[acmag]=1",
+            f"dc {sweep} 0 {env.vdd} 10m",
+            f"meas dc coarse when i({hold})=0",
+            "let low = coarse - 0.012",
+            "let high = coarse + 0.012",
+            f"dc {sweep} $&low $&high 0.2m",
+            f"meas dc held when i({hold})=0",
+            f"alter {sweep} dc=$&held",
+            "op",
+            f"print i({hold}) > {run}_balance.txt",
+            f"noise v(sense{index}) {sweep} {SWEEP}",
+            "setplot previous",
+            f"wrdata {run}_current.txt onoise_spectrum",
+            f"alter @{sweep}[acmag]=0",
+            f"alter @{hold}[acmag]=1",
+            f"ac lin 1 {CAPACITANCE_AT:g} {CAPACITANCE_AT:g}",
+            f"let capacitance = -imag(i({hold})) / (2 * pi * {CAPACITANCE_AT:g})",
+            f"print capacitance > {run}_capacitance.txt",
+            f"alter @{hold}[acmag]=0",
+        ]
+    lines = reference_path(env, "vref refsrc vss 0", tank_common, holds)
+    return "\n".join(lines + control_block(steps))
 
 
 def read_balance(path):
     """Current (A) that the held node sinks at the stage's mid-supply point, which must be small."""
     try:
-        found = re.search(r"i\(vnode\)\s*=\s*([0-9.eE+-]+)", open(path).read())
+        found = re.search(r"i\(v\w+\)\s*=\s*([0-9.eE+-]+)", open(path).read())
     except OSError as error:
         raise BenchError(f"{path}: {error}") from None
     if not found or not abs(float(found.group(1))) < BALANCE:
@@ -415,7 +436,7 @@ def stage_noise(env, cells, folder, tank_common):
     time = wave["time"]
     grid = pn.grid()
 
-    jobs, entries = [], []
+    holds, entries = [], []
     for cell, instance, stages in cells:
         devices, ports, nodes = maps[cell]
         for node, which, weight in stages:
@@ -434,16 +455,16 @@ def stage_noise(env, cells, folder, tank_common):
             rates = {net: abs(np.interp(instant, time, np.gradient(wave[f"v({net})"], time))) for net in inputs}
             active = max(rates, key=rates.get)
             run = f"{cell}_{node}_{which}"
-            jobs.append((run, hold_deck(env, name, inputs, values, active, tank_common)))
+            holds.append((run, name, inputs, values, active))
             entries.append((cell, node, which, weight, slew, run))
-    cpu += run_decks(jobs, folder)
+    cpu += run_decks([("holds", holds_deck(env, holds, tank_common))], folder)
 
     blocks = {cell: np.zeros_like(grid) for cell, _, _ in cells}
     stages = []
     for cell, node, which, weight, slew, run in entries:
-        frequency, density = pn.read_spectrum(os.path.join(folder, run, "current.txt"))
-        read_balance(os.path.join(folder, run, "balance.txt"))
-        capacitance = read_capacitance(os.path.join(folder, run, "capacitance.txt"))
+        frequency, density = pn.read_spectrum(os.path.join(folder, "holds", f"{run}_current.txt"))
+        read_balance(os.path.join(folder, "holds", f"{run}_balance.txt"))
+        capacitance = read_capacitance(os.path.join(folder, "holds", f"{run}_capacitance.txt"))
         timing = pn.switching_timing(frequency, density ** 2, capacitance, slew, env.vdd, REF_RATE, grid)
         blocks[cell] += weight ** 2 * timing
         stages.append({"cell": cell, "node": node, "edge": which, "slew_v_per_ps": slew * 1e-12,

@@ -219,6 +219,29 @@ def test_stage_balance(tmp_path):
         bench.read_balance(tmp_path / "off.txt")
 
 
+def test_balance_of_a_numbered_hold(tmp_path):
+    (tmp_path / "balance.txt").write_text("i(vn3) = -1.5e-07\n")
+    assert bench.read_balance(tmp_path / "balance.txt") == pytest.approx(-1.5e-7)
+
+
+def test_holds_deck_switches_from_stage_to_stage():
+    env = bench.Env("header.spice", "cells.spice", "folder", 1.8, 27.0, "")
+    stages = [("ref_rx_refb_0", "xrx.refb", ["ref"], {"ref": 0.95}, "ref"),
+              ("pulse_gen_pg_0", "xpg.pg", ["xpg.a", "xpg.c_b"], {"xpg.a": 1.2, "xpg.c_b": 0.3, "ref": 0.1},
+               "xpg.c_b")]
+    text = bench.holds_deck(env, stages, 0.54)
+    netlist, control = text.split(".control")
+    assert "rh0_0 h0_0 ref 0.001 noisy=0" in netlist and "rn0 n0 xrx.refb 0.001 noisy=0" in netlist
+    assert "rh1_1 h1_1 xpg.c_b 1e+12 noisy=0" in netlist and "vn1 n1 0 dc 0.9 ac 0" in netlist
+    first, second = control.split("destroy all")
+    assert "alter vref dc=1.8" in first and "dc vh0_0 0 1.8 10m" in first
+    assert "print i(vn0) > ref_rx_refb_0_balance.txt" in first
+    switch = ["alter @rh0_0[resistance]=1e+12", "alter @rn0[resistance]=1e+12", "alter @rh1_0[resistance]=0.001",
+              "alter @rh1_1[resistance]=0.001", "alter @rn1[resistance]=0.001", "alter vref dc=0"]
+    assert "\n".join(switch) in second
+    assert "noise v(sense1) vh1_1 " in second and "wrdata pulse_gen_pg_0_current.txt onoise_spectrum" in second
+
+
 def test_rawfile_vectors():
     frequency, found = bench.read_raw(CASES / "noise_tail_raw.txt", ["onoise_r.xbias.xr1.rbody"])
     assert frequency.tolist() == [1e4, 1e5]
