@@ -533,10 +533,28 @@ def small_signal(params, band, temperature):
     return figures
 
 
+class RampLoop(Loop):
+    """Loop that keeps the tuning fit of every temperature it has met. The ramp comes back down
+    through the temperatures it went up through, so half of its fits are repeats."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self._fits = {}
+
+    def _tuning(self, band):
+        key = (self.temperature, band)
+        if key not in self._fits:
+            coefficients = super()._tuning(band)
+            self._fits[key] = (coefficients, self._sense)
+        self._coefficients, self._sense = self._fits[key]
+        self._tuning_key = key
+        return self._coefficients
+
+
 def ramp(params, band, edge, milliseconds=RAMP_MS):
     """Slips and trk flags over -40 to 125 C in 10 ms and back, the band fixed, the loop started in
     track with the control at a search-window edge at -40 C."""
-    loop = Loop(params, TEMPERATURES[0])
+    loop = RampLoop(params, TEMPERATURES[0])
     # the band is taken as accepted with the control at the edge: the detuning puts the rest there
     loop.detuning_hz = lag_frequency(resting_lag(params)) - loop.frequency_at(edge, band)
     loop.place(edge, params.detector_offset)

@@ -132,6 +132,23 @@ def test_short_ramp_holds_lock_at_both_edges():
         assert (slips, flagged) == (0, 0)
 
 
+def test_ramp_loop_keeps_its_fits_and_moves_as_the_loop(monkeypatch):
+    params = hand()
+    table = np.asarray(params.frequency)
+    table[2] -= 20e6
+    params = dataclasses.replace(params, frequency=table.tolist())
+    loop = bench.RampLoop(params, -40.0)
+    kept = bench.ramp(params, 4, 0.26, milliseconds=0.2)
+    monkeypatch.setattr(bench, "RampLoop", Loop)
+    assert kept == bench.ramp(params, 4, 0.26, milliseconds=0.2)
+
+    first = loop._tuning(4)
+    loop.temperature = 125.0
+    hot = loop._tuning(4)
+    loop.temperature = -40.0
+    assert loop._tuning(4) is first and hot != first and len(loop._fits) == 2
+
+
 def test_ramp_past_the_tracking_limit_is_flagged():
     # 300 MHz of drift at 125 C takes the control past +0.84 V
     params = hand()
