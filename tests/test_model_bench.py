@@ -102,28 +102,42 @@ class PumpRunner:
     CURRENTS.update({f"trk_{sign}_{code}": (1 if sign == "plus" else -1) * (code + 1) * 20e-9
                      for code in range(4) for sign in ("plus", "minus")})
 
+    def __init__(self, folder, garble=None):
+        self.folder, self.garble = folder, garble
+
     def run(self, jobs):
         self.text = jobs[0][1]
+        (self.folder / "pump").mkdir()
+        for name, current in self.CURRENTS.items():
+            if name.startswith("trk"):
+                text = "garbled\n" if name == self.garble else f"i(vfl) = {current:e}\n"
+                (self.folder / "pump" / f"{name}.txt").write_text(text)
         return {"pump": "ngspice-45 done"}
 
     def wave(self, name, file):
-        time = np.linspace(0, 33e-9 if file.startswith("pfd") else 13e-9, 2001)
+        time = np.linspace(0, 33e-9, 2001)
         return {"time": time, "i(vfl)": np.full_like(time, self.CURRENTS[file[:-4]])}
 
 
-def test_pump_runs_follow_one_another_without_a_reset():
-    runner = PumpRunner()
+def test_pump_runs_follow_one_another_without_a_reset(tmp_path):
+    runner = PumpRunner(tmp_path)
     pfd, gm = bench.pump_runs(runner, ENV, 0.61922)
     control = runner.text[runner.text.index(".control"):]
     assert "reset" not in control and "alterparam" not in control
-    assert control.count("tran 5p") == 10 and control.count("destroy all") == 10
-    trk_2 = control[control.index("wrdata trk_minus_1.txt"):control.index("wrdata trk_plus_2.txt")]
+    assert control.count("tran 5p 3.3e-08 0 20p") == 2 and control.count("\nop\n") == 8
+    assert control.count("destroy all") == 10
+    trk_2 = control[control.index("print i(vfl) > trk_minus_1.txt"):control.index("print i(vfl) > trk_plus_2.txt")]
     assert "alter vgm_sel0 dc=0\nalter vgm_sel1 dc=1.8\nalter vvsp dc=0.6292\nalter vvsn dc=0.6092" in trk_2
     minus = control[control.index("wrdata pfd_plus.txt"):control.index("wrdata pfd_minus.txt")]
     assert "alter @vfb[pulse] = [ 0 1.8 7.5e-10 50p 50p 1.95e-09 4e-09 ]" in minus
     # 6.15 uA in each 4 ns cycle for 250 ps of lag
     assert pfd == pytest.approx(98.4e-6, rel=1e-6)
     assert gm == pytest.approx([1e-6, 2e-6, 3e-6, 4e-6], rel=1e-6)
+
+
+def test_garbled_tracking_current_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="trk_minus_2"):
+        bench.pump_runs(PumpRunner(tmp_path, garble="trk_minus_2"), ENV, 0.61922)
 
 
 def test_short_ramp_holds_lock_at_both_edges():
