@@ -1,24 +1,106 @@
 # Model bench CPU time
 
-The model bench costs 345 to 364 CPU s a corner on the cells with the short track gate, and CI runs it six times (three corners, and three more under the planted tracking-mirror fault). Its parts at tt on commit 9575fe8, from the bench's own prints (`signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1`, schematic):
+The model bench measures the loop model's parameters on transistor decks at the corner and then runs the loop model and its noise budget. CI runs it six times, at the three corners and again at each under the planted tracking-mirror fault. On commit 73b697a it cost 334 to 381 CPU s a corner at tt, depending on the load of other runs on the machine.
 
-| part | CPU s |
-|---|---|
-| 20 free-running runs (cpu_free_s) | 86.5 |
-| detector, pump and filter decks (cpu_blocks_s) | 70.7 |
-| injection run for the correction curve (cpu_curve_s) | 51.8 |
-| loop model in Python, nearly all of it the two temperature ramps (model_cpu_s) | 41.5 |
-| noise budget (noise_cpu_s) | 94.2 |
+## Cost by part
+
+The parts at tt on commit 73b697a, from the bench's own prints (`signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1`, schematic, a lightly loaded machine) and from each deck of that run timed again on its own:
+
+| part | runs | CPU s |
+|---|---|---|
+| free-running oscillator (cpu_free_s) | 20 decks of 7 ns at 5 ps, each about 1.6 s of loading and 3.7 s of transient | 97.7 |
+| detector, pump and filter (cpu_blocks_s) | detector deck about 49, pump deck 37 to 45 (10 runs, each after a reload of about 1 s), filter 0.3 | 86.3 |
+| correction curve (cpu_curve_s) | free-running run of 10 ns (7.1) and injection run of 104 ns (54) | 56.6 |
+| loop model (model_cpu_s) | two temperature ramps, seven handovers | 6.9 |
+| noise budget (noise_cpu_s) | kick run of 31.35 ns at 1.25 ps (50), tank noise (6), edge run (3), 16 stage decks (20, each 1.1 s of loading and 0.3 s of analyses), pump and sampler (1.7) | 85.8 |
+| whole bench (cpu_s) | | 333.8 |
+
+Loading a deck costs 1.1 to 1.6 CPU s, nearly all of it in setting up the kit's devices (the models alone load in 0.25 s), so the 46 ngspice runs of a corner spent about 60 CPU s loading.
+
+## What the rows need
+
+The rows read jitter_fs, track_bw_khz, track_pm_deg, ramp_slips, handover_settle_us and handover_min_pulse_pct. Three of them leave little room in the runs behind them:
+
+- handover_settle_us moves by about 3% for 20 fs of switch pull, which is the curve's lag less the strobe delay, and the strobe delay is the mean strobe step of all 20 free-running runs. Read from the same runs cut at 6.5 ns, the handover settling went from 1.068 to 1.376 µs at tt. The free-running runs therefore keep their count, length and step, and must give the same waves.
+- track_bw_khz follows β from the curve. One pulse fewer at the end of the injection run moved β from 0.2764 to 0.2826 and the tracking bandwidth from 265.69 to 259.26 kHz at tt, so the injection run is not changed.
+- jitter_fs is 57% the tail's current noise through the pushing (at tt, in power), read from a tail step 26.35 ns into the kick run. The varactor bias still drifts then, so the step keeps its time and the run keeps its length.
+
+The pump runs reach no row. The transconductance at gm_sel 1 is the detector's own, the pump runs only scale it to the other codes, and the PFD current sets the PLL bandwidth alone, because the handover holds with the pump off.
 
 ## Changes
+
+The 20 free-running runs go into two decks of ten. Each run after the first sets the band by alterparam, reloads the circuit with reset, sets the control by alter and the temperature by `option temp`, so each transient starts from a fresh load (below, Transient after a transient). The control is altered after the reset and not made a parameter, because a parameter's value differed from the same number written in the source in the last bit and moved four runs by up to 26 Hz. All 20 waves at tt are equal, bit for bit, to those of separate decks. A deck in which an operating point fails is run again key by key with the existing ways of finding it. A reset costs about 0.7 CPU s against 1.6 s for a new ngspice.
+
+The free-running run before the curve ends at 4.5 ns instead of 10 ns. Only its first strobe, at 3.54 ns at tt, and the tank crossings before it are read, and the tank phase found there is the same to the last bit.
+
+The pump runs follow one another by alter, without the pump deck's reset and reload. The PFD runs give the same currents to within 1e-7. The tracking transconductances come from operating points with both clocks low instead of cycle averages of 13 ns transients, and they differ from those by at most 0.15% (at gm_sel 3), so gm_ns_0, gm_ns_2 and gm_ns_3 moved by up to 0.13%.
+
+The temperature ramp keeps the tuning fit of each temperature it meets. The ramp comes back down through the temperatures it went up through, so half of its 20,000 cubic fits a ramp were repeats. Its slips, flags and final control are the same doubles as before.
+
+The noise budget reads all 16 reference-path stages in one deck. Every stage's input and node holds are in the deck at once, each through a noiseless resistor (`noisy=0`) of 1 mΩ while its stage is read and 1 TΩ otherwise, and vref is altered to the level the edge finds. The node capacitances at tt are equal to 0.1 aF and the noise currents to 7.5e-6 of those of the 16 separate decks.
+
+The kick run takes 2.5 ps steps instead of 1.25 ps, that is 100 steps a tank cycle instead of the 200 usually taken for timing. Compared at each corner on the same parameters, the pushing read 0.6%, 0.4% and 1.4% lower and the impulse sensitivity's rms 0.7%, 0.2% and 0.1% higher at tt, ss_hot and ff_cold, and the jitter fell by 0.35%, 0.23% and 0.68%. The run takes about half the CPU. This change is the one that moves a row, and it can be undone alone (commit 3a57b09).
+
+The detector deck and the injection run are not changed.
+
+## Figures
+
+"Before" is commit 73b697a and "after" commit 3e3a79c, both `signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` on the schematic. The before runs at ss_hot and ff_cold and the second before run at tt ran on an export of 73b697a with the same netlists. The loop model's figures are estimates from the model with parameters measured on the schematic, and the jitter is an estimate from simulated sensitivities and device noise.
+
+| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| jitter_fs | 214.94 | 214.18 | 224.71 | 224.20 | 180.60 | 179.37 |
+| track_bw_khz | 265.69 | 265.69 | 227.44 | 227.44 | 374.22 | 374.22 |
+| track_pm_deg | 103.39 | 103.39 | 105.52 | 105.52 | 102.26 | 102.26 |
+| ramp_slips | 0 | 0 | 0 | 0 | 0 | 0 |
+| handover_settle_us | 1.068 | 1.068 | 2.248 | 2.248 | 1.256 | 1.256 |
+| handover_min_pulse_pct | 93.746 | 93.746 | 94.341 | 94.341 | 93.471 | 93.471 |
+| noise_pushing_mhz_per_ma | −36.196 | −35.979 | −34.105 | −33.968 | −25.536 | −25.186 |
+| noise_isf_rms_s_per_c | 148.89 | 149.97 | 160.80 | 161.19 | 143.41 | 143.61 |
+| pfd_ua | 98.604 | 98.604 | 102.5 | 102.5 | 101.2 | 101.2 |
+| gm_ns_3 | 2771.2 | 2774.6 | 2739.2 | 2746.4 | 3226.7 | 3229.3 |
+
+Every other figure that the bench measures before the loop model (the strobe delay, β, the switch pull, the detector and filter figures and the curve's) is the same to its printed digits. Every verdict is as before: the tracking bandwidth misses its 260 kHz limit at tt and ff_cold, and every other row is met.
+
+The bench's own CPU prints, in CPU s, scatter by up to 25% with the load of other runs (load average 5 to 6 on 8 cores for all but the first tt run, at about 0.4):
+
+| part | tt before | tt before, loaded | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|---|
+| cpu_free_s | 97.7 | 120.8 | 94.0 | 119.6 | 104.4 | 96.5 | 102.0 |
+| cpu_blocks_s | 86.3 | 87.9 | 79.3 | 76.9 | 68.7 | 86.0 | 79.1 |
+| cpu_curve_s | 56.6 | 66.9 | 71.9 | 61.9 | 57.2 | 59.2 | 72.0 |
+| model_cpu_s | 6.9 | 7.3 | 6.4 | 6.3 | 5.3 | 6.1 | 6.7 |
+| noise_cpu_s | 85.8 | 97.2 | 54.6 | 85.5 | 51.6 | 116.4 | 97.1 |
+| cpu_s | 333.8 | 380.5 | 306.6 | 350.6 | 287.7 | 364.7 | 357.2 |
+
+The changed parts were therefore also timed in pairs, the old code of 73b697a and the new of 3e3a79c one after the other on the tt parameters and netlists of the first before run, by a script that calls each part's function and reads the process's and children's CPU, twice over:
+
+| part | first pair, before | first pair, after | second pair, before | second pair, after |
+|---|---|---|---|---|
+| free-running runs (tuning) | 106.3 | 95.3 | 132.4 | 105.8 |
+| pump runs (pump_runs) | 45.0 | 18.4 | 37.5 | 16.5 |
+| noise budget (budget) | 96.6 | 59.9 | 98.6 | 61.0 |
+| loop model (model_figures) | 9.2 | 9.2 | 10.5 | 7.5 |
+
+Together with the free-running run before the curve (7.1 against 3.3 CPU s, timed alone) the saving is 78 CPU s in the first pair and 92 in the second, about 85 CPU s a corner at tt. The free-running runs saved 11 and 27 CPU s, against about 12 expected from the reloads alone, so the second pair's share there is mostly load.
+
+## Transient after a transient
+
+### Symptom
+
+A second transient of the free-running deck in the same ngspice, after `destroy all` and with nothing changed, started from another operating point (tank_p at 0.05 V and the tail node at 2.27 V instead of both near 0.69 V) and read the frequency 3 MHz low. An `op` between the two transients and the Sparse 1.3 solver instead of KLU gave the same.
+
+### Cause and fix
+
+The operating point of a later analysis starts from the state the last transient left, and the oscillator's Newton steps from there end elsewhere. It was not traced further. Each run after the first is preceded by a reset, which reloads the circuit. The pump deck runs its transients and operating points one after another without a reset, and its currents agree with those of reloaded runs to within 1e-7. The noise budget's stage deck reads its stages one after another too, within 7.5e-6 of separate decks.
+
+## Earlier round: loop model in C and 12 kicks
 
 The loop model's fast tracking cycle (Loop.track) runs in C. Each ramp is 2.5 million reference cycles each way, and the Python loop took about 21 CPU s for each of the two search-window edges. model/risinj/track.c holds the same operations in the same order and is built at first use with `cc -O2 -ffp-contract=off`, so no multiply-add is fused and every double comes out as in the Python loop. Python still takes up the temperature every 250 cycles as before. tests/test_loop.py compares the state, slips and flags of both loops, bit for bit, over locked, slipping and temperature-ramped runs. Where no C compiler builds the file, Loop.track runs its Python loop. The model part now takes about 6 CPU s, and every model figure is unchanged to its printed digits.
 
 The noise budget reads the oscillator's impulse sensitivity from 12 kicks instead of 24. The kicks are 5.618 tank cycles apart, so 12 of them still spread over the whole cycle, and the third-order fit has 7 coefficients. Fitted to the first 12 kicks of the 24-kick run at tt, the ISF's rms stayed at 148.72 s/C, its values at the 8 bias points by at most 3.2 s/C, and its mean from −2.60 to −3.84 s/C, which only weights the pair's flicker noise (1.2 fs of the total). The kick run ends 16.9 ns earlier, at 31.35 ns instead of 48.21 ns, and takes about 20 CPU s less. The jitter moved by 1.3 fs at tt and 5.9 fs at ss_hot (below).
 
 The detector deck is not changed. The det bench's shorter procedure gave an 8% lower slope, which moved the tracking bandwidth across its limit at tt (design note on the detector bench's CPU time), so the model's deck keeps four cycles a point with the first hold left out and is the same text as before.
-
-## Figures
 
 "Before" is commit 9575fe8 and "after" commit b47dfec, both `signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` on the schematic (the before runs at ss_hot and ff_cold on an export of 9575fe8 with the same netlists). The loop model's figures are estimates from the model with parameters measured on the schematic, and the jitter is an estimate from simulated sensitivities and device noise. The machine was shared with other runs, and the block and free-running parts, which did not change, scattered by up to 25% between runs.
 
@@ -43,14 +125,8 @@ The jitter moved by 1.3 fs at tt and 5.9 fs at ss_hot, against 675 fs or more to
 
 ## Correction curve at ff_cold
 
-### Symptom
-
-At ff_cold the bench gives no value for any of its rows, before and after these changes: "the fitted correction curve folds back, so an error would be over-corrected" (the same commands as above at ff_cold). It stops in the fit of the injection run, before the loop model and the noise budget, so neither change above is reached there.
-
-### Cause and fix
-
-The injection run and the fit are as on commit 9575fe8, so this comes with the short-gate cells. It was not traced further here, and no fix was made.
+On commit 9575fe8 the bench gave no value at ff_cold, because the fitted correction curve folded back. On commit 73b697a it runs through at ff_cold (design note on the correction curve across the lock state's edge).
 
 ## Status
 
-Not at the goal of about 250 CPU s a corner. What remains is transient time on the oscillator and the blocks at the 5 ps step (free-running runs, detector and pump decks, the correction curve) and the 1.25 ps kick run, whose step the jitter estimate needs.
+Not at the goal of about 250 CPU s a corner. What remains is transient time that the rows need as it is: the free-running runs (about 70 CPU s of transient), the injection run (54), the detector deck (about 49, not changed here) and the kick run (about 25).
