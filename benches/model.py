@@ -200,7 +200,8 @@ def free_runs(runner, env, keys):
             results[key] = free_figures(wave, env["vdd"], key)
     if again:
         results.update(free_runs_alone(runner, env, again))
-    return results
+    # in the order of keys, so the mean strobe step sums as before
+    return {key: results[key] for key in keys}
 
 
 def free_runs_alone(runner, env, keys):

@@ -81,15 +81,16 @@ def test_free_runs_share_two_decks():
     runner = FreeRunner("ngspice-45 done")
     results = bench.free_runs(runner, ENV, KEYS)
     assert runner.jobs == ["free_0", "free_1"]
-    assert sorted(results) == sorted(KEYS)
+    assert list(results) == KEYS
     assert results[KEYS[1]]["freq"] == pytest.approx(4e9, rel=1e-4)
 
 
 def test_failed_start_in_a_shared_deck_runs_its_keys_alone(monkeypatch):
     alone = []
-    monkeypatch.setattr(bench, "free_runs_alone", lambda runner, env, keys: alone.extend(keys) or {})
-    bench.free_runs(FreeRunner("Transient op failed"), ENV, KEYS)
-    assert sorted(alone) == sorted(KEYS)
+    monkeypatch.setattr(bench, "free_runs_alone",
+                        lambda runner, env, keys: alone.extend(keys) or dict.fromkeys(keys))
+    results = bench.free_runs(FreeRunner("Transient op failed"), ENV, KEYS)
+    assert sorted(alone) == sorted(KEYS) and list(results) == KEYS
 
 
 def test_free_run_that_ends_early_fails():
