@@ -45,7 +45,7 @@ The detector deck and the injection run are not changed.
 
 ## Figures
 
-"Before" is commit 73b697a and "after" commit 3e3a79c, both `signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` on the schematic. The before runs at ss_hot and ff_cold and the second before run at tt ran on an export of 73b697a with the same netlists. The loop model's figures are estimates from the model with parameters measured on the schematic, and the jitter is an estimate from simulated sensitivities and device noise.
+"Before" is commit 73b697a and "after" commit b8a0551, both `signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` on the schematic. The before runs at ss_hot and ff_cold and the second before run at tt ran on an export of 73b697a with the same netlists. The loop model's figures are estimates from the model with parameters measured on the schematic, and the jitter is an estimate from simulated sensitivities and device noise.
 
 | figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
@@ -60,18 +60,18 @@ The detector deck and the injection run are not changed.
 | pfd_ua | 98.604 | 98.604 | 102.5 | 102.5 | 101.2 | 101.2 |
 | gm_ns_3 | 2771.2 | 2774.6 | 2739.2 | 2746.4 | 3226.7 | 3229.3 |
 
-Every other figure that the bench measures before the loop model (the strobe delay, β, the switch pull, the detector and filter figures and the curve's) is the same to its printed digits. Every verdict is as before: the tracking bandwidth misses its 260 kHz limit at tt and ff_cold, and every other row is met.
+Apart from the transconductances of gm_sel 0, 2 and 3, every figure that the bench measures before the loop model is the same. The parameter files of the before and after runs hold the same doubles at every corner, but for those transconductances and the last bits of the PFD current. Every verdict is as before: the tracking bandwidth misses its 260 kHz limit at tt and ff_cold, and every other row is met.
 
 The bench's own CPU prints, in CPU s, scatter by up to 25% with the load of other runs (load average 5 to 6 on 8 cores for all but the first tt run, at about 0.4):
 
 | part | tt before | tt before, loaded | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|---|
-| cpu_free_s | 97.7 | 120.8 | 94.0 | 119.6 | 104.4 | 96.5 | 102.0 |
-| cpu_blocks_s | 86.3 | 87.9 | 79.3 | 76.9 | 68.7 | 86.0 | 79.1 |
-| cpu_curve_s | 56.6 | 66.9 | 71.9 | 61.9 | 57.2 | 59.2 | 72.0 |
-| model_cpu_s | 6.9 | 7.3 | 6.4 | 6.3 | 5.3 | 6.1 | 6.7 |
-| noise_cpu_s | 85.8 | 97.2 | 54.6 | 85.5 | 51.6 | 116.4 | 97.1 |
-| cpu_s | 333.8 | 380.5 | 306.6 | 350.6 | 287.7 | 364.7 | 357.2 |
+| cpu_free_s | 97.7 | 120.8 | 105.2 | 119.6 | 107.4 | 96.5 | 114.7 |
+| cpu_blocks_s | 86.3 | 87.9 | 73.4 | 76.9 | 78.4 | 86.0 | 65.6 |
+| cpu_curve_s | 56.6 | 66.9 | 63.4 | 61.9 | 73.5 | 59.2 | 70.9 |
+| model_cpu_s | 6.9 | 7.3 | 5.4 | 6.3 | 5.7 | 6.1 | 6.0 |
+| noise_cpu_s | 85.8 | 97.2 | 55.1 | 85.5 | 60.5 | 116.4 | 104.3 |
+| cpu_s | 333.8 | 380.5 | 303.0 | 350.6 | 325.8 | 364.7 | 361.9 |
 
 The changed parts were therefore also timed in pairs, the old code of 73b697a and the new of 3e3a79c one after the other on the tt parameters and netlists of the first before run, by a script that calls each part's function and reads the process's and children's CPU, twice over:
 
@@ -82,13 +82,15 @@ The changed parts were therefore also timed in pairs, the old code of 73b697a an
 | noise budget (budget) | 96.6 | 59.9 | 98.6 | 61.0 |
 | loop model (model_figures) | 9.2 | 9.2 | 10.5 | 7.5 |
 
-Together with the free-running run before the curve (7.1 against 3.3 CPU s, timed alone) the saving is 78 CPU s in the first pair and 92 in the second, about 85 CPU s a corner at tt. The free-running runs saved 11 and 27 CPU s, against about 12 expected from the reloads alone, so the second pair's share there is mostly load.
+Together with the free-running run before the curve (7.1 against 3.3 CPU s, timed alone) the saving is 78 CPU s in the first pair and 92 in the second, about 85 CPU s a corner at tt. The free-running runs saved 11 and 27 CPU s, against about 12 expected from the reloads alone, so the second pair's share there is mostly load. The free-running runs and the injection run, which did the same work before and after, took up to 20% more in the after runs at ss_hot and ff_cold than in the before runs, so those totals fell by less than the saving.
+
+At ff_cold the noise budget costs about 45 CPU s more than at tt. The stage deck's DC sweeps there need gmin stepping at their first points and many Newton steps near the balance, and the one deck took 44.5 CPU s against 61.7 for the 16 separate decks of 73b697a, timed one after the other on the ff_cold netlists. The sweeps were not changed.
 
 ## Transient after a transient
 
 ### Symptom
 
-A second transient of the free-running deck in the same ngspice, after `destroy all` and with nothing changed, started from another operating point (tank_p at 0.05 V and the tail node at 2.27 V instead of both near 0.69 V) and read the frequency 3 MHz low. An `op` between the two transients and the Sparse 1.3 solver instead of KLU gave the same.
+A second transient of the free-running deck in the same ngspice, after `destroy all` and with nothing changed, started from another operating point (tank_p at 0.05 V and tank_n at 1.12 V instead of both at 0.69 V) and read the frequency 3 MHz low. An `op` between the two transients and the Sparse 1.3 solver instead of KLU gave the same.
 
 ### Cause and fix
 
