@@ -45,6 +45,9 @@ FREE_FROM = 2.5e-9
 # state's edge (at ff_cold the first pulses sit on it), which the correction fit allows for.
 CURVE_SEGMENTS = ((38e-12, 10), (-65e-12, 10), (35e-12, 6))
 CURVE_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)"]
+# the free-running run before the curve is read only up to its first strobe, some 0.55 ns after
+# REF_START at tt, so it ends 1.5 ns after REF_START
+CURVE_FREE_STOP = inj.REF_START + 1.5e-9
 
 # pump runs
 PUMP_LAG = pump.LAG
@@ -144,8 +147,64 @@ def free_name(band, control, temperature):
     return f"free_b{band}_v{control:+.2f}_t{temperature:+.0f}"
 
 
+def shared_free_deck(env, keys, way=0):
+    """One deck that runs every key in turn, each from a fresh load of the circuit.
+
+    ngspice reloads the circuit at each reset, which costs about half a start of ngspice. A second
+    transient without the reset starts from a wrong operating point, so the reset stays. The band
+    is a parameter, while the control is altered after the reset, because a parameter's value can
+    differ from the same number written in the source in the last bit.
+    """
+    band, control, temperature = keys[0]
+    text = free_deck(env, band, control, temperature, way)
+    for bit in range(3):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        text = patch(text, f"vb{bit} b{bit}src vss {level}", f"vb{bit} b{bit}src vss {{vdd*bit{bit}}}")
+    header_line = f'.include "{env["header"]}"'
+    text = patch(text, header_line,
+                 header_line + "\n.param " + " ".join(f"bit{bit}={band >> bit & 1}" for bit in range(3)))
+
+    runs = []
+    for index, (band, control, temperature) in enumerate(keys):
+        if index:
+            runs += [f"alterparam bit{bit}={band >> bit & 1}" for bit in range(3)]
+            runs += ["reset", f"alter vcp dc={control / 2:.5f}", f"alter vcn dc={-control / 2:.5f}"]
+        runs += [f"option temp={temperature:g}",
+                 f"tran {det.STEP:g} {FREE_STOP:g} 0 {det.STEP:g}",
+                 f"wrdata {free_name(band, control, temperature)}.txt v(tank_p) v(tank_n) v(trk)",
+                 "destroy all"]
+    return patch(text, f"tran {det.STEP:g} {FREE_STOP:g} 0 {det.STEP:g}\n"
+                 "wrdata wave.txt v(tank_p) v(tank_n) v(trk)", "\n".join(runs))
+
+
 def free_runs(runner, env, keys):
-    """Frequency between strobes and the strobe's step for each (band, control, temperature)."""
+    """Frequency between strobes and the strobe's step for each (band, control, temperature).
+
+    The keys share PARALLEL decks. A deck in which an operating point failed is run again key by key,
+    each with its own ways of finding the operating point.
+    """
+    groups = [list(keys[start::PARALLEL]) for start in range(PARALLEL) if keys[start::PARALLEL]]
+    names = [f"free_{index}" for index in range(len(groups))]
+    logs = runner.run([(name, shared_free_deck(env, group)) for name, group in zip(names, groups)])
+    results, again = {}, []
+    for name, group in zip(names, groups):
+        if re.search(det.START_FAILED, logs[name]):
+            again += group
+            continue
+        if hard_error(logs[name]):
+            raise BenchError(f"{name}: ngspice reported an error")
+        for key in group:
+            wave = runner.wave(name, f"{free_name(*key)}.txt")
+            if wave["time"][-1] < FREE_STOP - det.STEP:
+                raise BenchError(f"{free_name(*key)} ends at {wave['time'][-1] * 1e9:.3f} ns")
+            results[key] = free_figures(wave, env["vdd"], key)
+    if again:
+        results.update(free_runs_alone(runner, env, again))
+    # in the order of keys, so the mean strobe step sums as before
+    return {key: results[key] for key in keys}
+
+
+def free_runs_alone(runner, env, keys):
     results = {}
     ways = {key: 0 for key in keys}
     todo = list(keys)
@@ -256,19 +315,45 @@ def pump_runs(runner, env, held_common):
     text = patch(text, ".param vd=0 lag=0 trk=0 vsd=0", ".param vd=0 lag=0 trk=0 vsd=0 sel0=1 sel1=0")
     text = patch(text, "{0.6+vsd/2}", f"{{{held_common:.4f}+vsd/2}}")
     text = patch(text, "{0.6-vsd/2}", f"{{{held_common:.4f}-vsd/2}}")
-    lines = text.split("\n")
-    starts = [index for index, line in enumerate(lines) if line.startswith("alterparam vd=")]
-    if len(starts) != len(table):
-        raise BenchError(f"the pump deck has {len(starts)} runs for {len(table)} rows")
-    for index, (name, *_) in reversed(list(zip(starts, table))):
+    for line in ("vfl fla flb {vd}", "vmode_trk mode_trk_src 0 {trk*vdd}", "rvsp vsp_src vs_p", "rvsn vsn_src vs_n",
+                 f"vfb fb_src 0 pulse(0 {{vdd}} {{{pump.START:g}+lag}} "):
+        if line not in text:
+            raise BenchError(f"deck line {line!r} not found")
+    if text.count("\nreset\n") != len(table):
+        raise BenchError(f"the pump deck has {text.count(chr(10) + 'reset' + chr(10))} runs for {len(table)} rows")
+
+    # The runs follow one another by alter, without the pump deck's reset, which reloads the
+    # circuit at about a second a run. Each run's operating point still comes out as from a fresh
+    # load, to within 1e-7 of the pump currents at tt. The tracking current is read at the operating
+    # point, with both clocks low, which gave the transconductances of the cycle averages to 0.15%.
+    vdd, held = env["vdd"], float(f"{held_common:.4f}")
+    runs = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save i(vfl)"]
+    for name, control, lag, trk, vsd, (settle, count) in table:
         code = codes[name]
-        lines[index + 1:index + 1] = [f"alterparam sel0={code & 1}", f"alterparam sel1={code >> 1}"]
+        runs += [f"alter vfl dc={control:g}",
+                 f"alter @vfb[pulse] = [ 0 {vdd:g} {pump.START + lag:g} 50p 50p {pump.PERIOD / 2 - 50e-12:g} "
+                 f"{pump.PERIOD:g} ]",
+                 f"alter vmode_trk dc={trk * vdd:g}",
+                 f"alter vgm_sel0 dc={(code & 1) * vdd:g}",
+                 f"alter vgm_sel1 dc={(code >> 1) * vdd:g}",
+                 f"alter vvsp dc={held + vsd / 2:.6g}",
+                 f"alter vvsn dc={held - vsd / 2:.6g}"]
+        if trk:
+            runs += ["op", f"print i(vfl) > {name}.txt"]
+        else:
+            runs += [f"tran 5p {pump.START + (settle + count) * pump.PERIOD:g} 0 20p", f"wrdata {name}.txt i(vfl)"]
+        runs.append("destroy all")
+    lines = text[:text.index(".control\n") + len(".control\n")].split("\n")[:-1]
+    lines += runs + ["quit", ".endc", ".end", ""]
     log = runner.run([("pump", "\n".join(lines))])["pump"]
     if hard_error(log):
         raise BenchError("pump: ngspice reported an error")
 
     currents = {}
-    for name, _, _, _, _, (settle, count) in table:
+    for name, _, _, trk, _, (settle, count) in table:
+        if trk:
+            currents[name] = printed_current(os.path.join(runner.folder, "pump", f"{name}.txt"))
+            continue
         wave = runner.wave("pump", f"{name}.txt")
         currents[name] = cycle_average(wave["time"], wave["i(vfl)"], pump.PERIOD, count,
                                        pump.START + (settle + count) * pump.PERIOD)
@@ -276,6 +361,16 @@ def pump_runs(runner, env, held_common):
     gm = [abs(transconductance([TRACK_INPUT, -TRACK_INPUT],
                                [currents[f"trk_plus_{code}"], currents[f"trk_minus_{code}"]])) for code in range(4)]
     return pfd, gm
+
+
+def printed_current(path):
+    try:
+        found = re.findall(r"^i\(vfl\)\s*=\s*(\S+)\s*$", open(path).read(), re.M)
+        if len(found) != 1:
+            raise ValueError("no single current")
+        return float(found[0])
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
 
 
 # filter and vcm
@@ -345,7 +440,7 @@ def curve_deck(env, band, control, edges, inject, stop, probes):
 def curve(runner, env, band, control):
     """Errors before each pulse and the drift between pulses, from one injection run."""
     free_edges = [inj.REF_START + k * REF_PERIOD for k in range(2)]
-    free = curve_deck(env, band, control, free_edges, False, inj.FREE_STOP, inj.FREE_PROBES)
+    free = curve_deck(env, band, control, free_edges, False, CURVE_FREE_STOP, inj.FREE_PROBES)
     runner.run([("curve_free", free)])
     wave = runner.wave("curve_free")
     strobes = crossings(wave["time"], wave["v(trk)"], env["vdd"] / 2, rising=False)
@@ -455,10 +550,28 @@ def small_signal(params, band, temperature):
     return figures
 
 
+class RampLoop(Loop):
+    """Loop that keeps the tuning fit of every temperature it has met. The ramp comes back down
+    through the temperatures it went up through, so half of its fits are repeats."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self._fits = {}
+
+    def _tuning(self, band):
+        key = (self.temperature, band)
+        if key not in self._fits:
+            coefficients = super()._tuning(band)
+            self._fits[key] = (coefficients, self._sense)
+        self._coefficients, self._sense = self._fits[key]
+        self._tuning_key = key
+        return self._coefficients
+
+
 def ramp(params, band, edge, milliseconds=RAMP_MS):
     """Slips and trk flags over -40 to 125 C in 10 ms and back, the band fixed, the loop started in
     track with the control at a search-window edge at -40 C."""
-    loop = Loop(params, TEMPERATURES[0])
+    loop = RampLoop(params, TEMPERATURES[0])
     # the band is taken as accepted with the control at the edge: the detuning puts the rest there
     loop.detuning_hz = lag_frequency(resting_lag(params)) - loop.frequency_at(edge, band)
     loop.place(edge, params.detector_offset)

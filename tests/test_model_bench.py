@@ -47,10 +47,121 @@ def test_patch_of_a_missing_line_fails():
         bench.patch("vdd vdd 0 1.8", "vss vss 0 0", "")
 
 
+ENV = {"header": "header.spice", "netlist": "cells.spice", "text": "", "vdd": 1.8}
+KEYS = [(4, 0.0, 27.0), (5, -0.55, 27.0), (4, 0.26, 125.0)]
+
+
+def test_shared_free_deck_reloads_the_circuit_for_each_key():
+    text = bench.shared_free_deck(ENV, KEYS)
+    control = text[text.index(".control"):]
+    assert ".param bit0=0 bit1=0 bit2=1" in text
+    assert "vb0 b0src vss {vdd*bit0}" in text and "vcp cp_src vcm 0.00000" in text
+    assert control.count("reset") == 2 and control.count("tran 5e-12 7e-09 0 5e-12") == 3
+    second = control[control.index("alterparam bit0=1"):control.index("free_b5_v-0.55_t+27.txt")]
+    assert "reset\nalter vcp dc=-0.27500\nalter vcn dc=0.27500\noption temp=27" in second
+    assert "option temp=125\n" in control and "wrdata free_b4_v+0.26_t+125.txt" in control
+
+
+class FreeRunner:
+    def __init__(self, log, stop=7e-9):
+        self.log, self.stop, self.jobs = log, stop, []
+
+    def run(self, jobs):
+        self.jobs += [name for name, _ in jobs]
+        return {name: self.log for name, _ in jobs}
+
+    def wave(self, name, file="wave.txt"):
+        time = np.arange(0, self.stop + 1e-15, 5e-12)
+        tank = 0.4 * np.sin(2 * np.pi * 4e9 * time)
+        return {"time": time, "v(tank_p)": 0.9 + tank, "v(tank_n)": 0.9 - tank,
+                "v(trk)": np.where(np.abs(time - 4.8e-9) < 0.1e-9, 0.0, 1.8)}
+
+
+def test_free_runs_share_two_decks():
+    runner = FreeRunner("ngspice-45 done")
+    results = bench.free_runs(runner, ENV, KEYS)
+    assert runner.jobs == ["free_0", "free_1"]
+    assert list(results) == KEYS
+    assert results[KEYS[1]]["freq"] == pytest.approx(4e9, rel=1e-4)
+
+
+def test_failed_start_in_a_shared_deck_runs_its_keys_alone(monkeypatch):
+    alone = []
+    monkeypatch.setattr(bench, "free_runs_alone",
+                        lambda runner, env, keys: alone.extend(keys) or dict.fromkeys(keys))
+    results = bench.free_runs(FreeRunner("Transient op failed"), ENV, KEYS)
+    assert sorted(alone) == sorted(KEYS) and list(results) == KEYS
+
+
+def test_free_run_that_ends_early_fails():
+    with pytest.raises(bench.BenchError, match="ends at"):
+        bench.free_runs(FreeRunner("ngspice-45 done", stop=6e-9), ENV, KEYS)
+
+
+class PumpRunner:
+    CURRENTS = {"pfd_plus": 6.2e-6, "pfd_minus": -6.1e-6}
+    CURRENTS.update({f"trk_{sign}_{code}": (1 if sign == "plus" else -1) * (code + 1) * 20e-9
+                     for code in range(4) for sign in ("plus", "minus")})
+
+    def __init__(self, folder, garble=None):
+        self.folder, self.garble = folder, garble
+
+    def run(self, jobs):
+        self.text = jobs[0][1]
+        (self.folder / "pump").mkdir()
+        for name, current in self.CURRENTS.items():
+            if name.startswith("trk"):
+                text = "garbled\n" if name == self.garble else f"i(vfl) = {current:e}\n"
+                (self.folder / "pump" / f"{name}.txt").write_text(text)
+        return {"pump": "ngspice-45 done"}
+
+    def wave(self, name, file):
+        time = np.linspace(0, 33e-9, 2001)
+        return {"time": time, "i(vfl)": np.full_like(time, self.CURRENTS[file[:-4]])}
+
+
+def test_pump_runs_follow_one_another_without_a_reset(tmp_path):
+    runner = PumpRunner(tmp_path)
+    pfd, gm = bench.pump_runs(runner, ENV, 0.61922)
+    control = runner.text[runner.text.index(".control"):]
+    assert "reset" not in control and "alterparam" not in control
+    assert control.count("tran 5p 3.3e-08 0 20p") == 2 and control.count("\nop\n") == 8
+    assert control.count("destroy all") == 10
+    trk_2 = control[control.index("print i(vfl) > trk_minus_1.txt"):control.index("print i(vfl) > trk_plus_2.txt")]
+    assert "alter vgm_sel0 dc=0\nalter vgm_sel1 dc=1.8\nalter vvsp dc=0.6292\nalter vvsn dc=0.6092" in trk_2
+    minus = control[control.index("wrdata pfd_plus.txt"):control.index("wrdata pfd_minus.txt")]
+    assert "alter @vfb[pulse] = [ 0 1.8 7.5e-10 50p 50p 1.95e-09 4e-09 ]" in minus
+    # 6.15 uA in each 4 ns cycle for 250 ps of lag
+    assert pfd == pytest.approx(98.4e-6, rel=1e-6)
+    assert gm == pytest.approx([1e-6, 2e-6, 3e-6, 4e-6], rel=1e-6)
+
+
+def test_garbled_tracking_current_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="trk_minus_2"):
+        bench.pump_runs(PumpRunner(tmp_path, garble="trk_minus_2"), ENV, 0.61922)
+
+
 def test_short_ramp_holds_lock_at_both_edges():
     for edge in (-0.26, 0.26):
         slips, flagged, _ = bench.ramp(hand(), 4, edge, milliseconds=0.2)
         assert (slips, flagged) == (0, 0)
+
+
+def test_ramp_loop_keeps_its_fits_and_moves_as_the_loop(monkeypatch):
+    params = hand()
+    table = np.asarray(params.frequency)
+    table[2] -= 20e6
+    params = dataclasses.replace(params, frequency=table.tolist())
+    loop = bench.RampLoop(params, -40.0)
+    kept = bench.ramp(params, 4, 0.26, milliseconds=0.2)
+    monkeypatch.setattr(bench, "RampLoop", Loop)
+    assert kept == bench.ramp(params, 4, 0.26, milliseconds=0.2)
+
+    first = loop._tuning(4)
+    loop.temperature = 125.0
+    hot = loop._tuning(4)
+    loop.temperature = -40.0
+    assert loop._tuning(4) is first and hot != first and len(loop._fits) == 2
 
 
 def test_ramp_past_the_tracking_limit_is_flagged():
