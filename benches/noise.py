@@ -56,9 +56,7 @@ KICK_START = 8e-9
 KICK_SPACING = 5.618 / F_TARGET
 KICK_HALF = 5e-12
 KICK_CHARGE = 2e-15
-# 100 steps a tank cycle, half the usual for timing: against 200, the pushing read 0.4 to 1.4% lower
-# and the impulse sensitivity's rms at most 0.7% higher at the three corners, for half the CPU
-KICK_STEP = 2.5e-12
+KICK_STEP = 1.25e-12
 # crossings fitted before a kick, and after it once the tank's amplitude has recovered
 BEFORE = (1.0e-9, 0.02e-9)
 AFTER = (0.45e-9, 0.02e-9)
