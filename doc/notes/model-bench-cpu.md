@@ -39,7 +39,7 @@ The temperature ramp keeps the tuning fit of each temperature it meets. The ramp
 
 The noise budget reads all 16 reference-path stages in one deck. Every stage's input and node holds are in the deck at once, each through a noiseless resistor (`noisy=0`) of 1 mΩ while its stage is read and 1 TΩ otherwise, and vref is altered to the level the edge finds. The node capacitances at tt are equal to 0.1 aF and the noise currents to 7.5e-6 of those of the 16 separate decks.
 
-The kick run takes 2.5 ps steps instead of 1.25 ps, that is 100 steps a tank cycle instead of the 200 usually taken for timing. Compared at each corner on the same parameters, the pushing read 0.6%, 0.4% and 1.4% lower and the impulse sensitivity's rms 0.7%, 0.2% and 0.1% higher at tt, ss_hot and ff_cold, and the jitter fell by 0.35%, 0.23% and 0.68%. The run takes about half the CPU. This change is the one that moves a row, and it can be undone alone (commit 3a57b09).
+A kick run at 2.5 ps steps instead of 1.25 ps was tried (commit 3a57b09), 100 steps a tank cycle instead of the 200 that timing needs. Compared at each corner on the same parameters, the pushing read 0.6%, 0.4% and 1.4% lower and the impulse sensitivity's rms 0.7%, 0.2% and 0.1% higher at tt, ss_hot and ff_cold, and the jitter fell by 0.35%, 0.23% and 0.68%, for about 25 CPU s a corner. It was reverted (commit d5197f4), because it moves the jitter row and breaks the rule of 200 steps a cycle for jitter. The kick run keeps 1.25 ps steps, so the jitter figures of the after columns below are those of the reverted step and the bench at d5197f4 reads the before column's jitter.
 
 The detector deck and the injection run are not changed.
 

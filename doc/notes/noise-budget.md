@@ -10,7 +10,7 @@ ngspice is noiseless in transient, so every figure here is an estimate from simu
 |---|---|---|
 | reference | the specification's floor of −150 dBc/Hz at 250 MHz, −125.9 dBc/Hz at 4 GHz | low-pass |
 | ref_rx, pulse_gen | each stage held at mid-supply with its inputs where the edge finds them: noise current into the node (.noise), node capacitance (AC) and slew at the crossing (transient with a 50 ps edge through 50 Ω, each block loaded by its next stage) | low-pass |
-| oscillator, white | impulse sensitivity from 12 kicks of 2 fC in one transient of the loaded oscillator at 2.5 ps steps, with the noise current into the tank held at 8 points of the cycle (.noise at the carrier) | high-pass and tracking |
+| oscillator, white | impulse sensitivity from 12 kicks of 2 fC in one transient of the loaded oscillator at 1.25 ps steps, with the noise current into the tank held at 8 points of the cycle (.noise at the carrier) | high-pass and tracking |
 | oscillator, pair | slow noise of the cross-coupled pair at the same 8 points, through the mean of the impulse sensitivity | high-pass and tracking |
 | oscillator, tail | slow noise of the tail current (vco_core's mirror and the bias cell), through the frequency's pushing, read from a 50 µA tail step at the end of the same transient | high-pass and tracking |
 | filter | 4kTR of the 20 kΩ in series with C1, onto the control through C2 | Kvco, high-pass and tracking |
@@ -18,7 +18,7 @@ ngspice is noiseless in transient, so every figure here is an estimate from simu
 | sampler | kT/C of the track switch on the hold capacitors (.noise in track), one sample per reference cycle | transconductance, filter impedance, Kvco, high-pass and tracking |
 | buffer | cml_buf's output noise at balance (.noise): slow noise referred to the input pair through the passband gain and timed on the tank's slew, fast noise folded at 4 GHz and timed on the output's slew | none |
 
-The ref_rx and pulse_gen stages are read in turn in one deck. Every stage's holds are in it at once, each through a noiseless resistor of 1 mΩ while its stage is read and 1 TΩ otherwise, which gave the node capacitances and noise currents of separate decks to within 1e-5 (design note on the model bench's CPU time). The kick run's 2.5 ps steps read the pushing 0.4 to 1.4% lower than 1.25 ps steps. The Results below come from runs made before both changes.
+The ref_rx and pulse_gen stages are read in turn in one deck. Every stage's holds are in it at once, each through a noiseless resistor of 1 mΩ while its stage is read and 1 TΩ otherwise, which gave the node capacitances and noise currents of separate decks to within 1e-5 (design note on the model bench's CPU time). The kick run keeps 1.25 ps steps, because 2.5 ps steps read the pushing 0.4 to 1.4% lower (design note on the model bench's CPU time). The Results below come from runs made before the single stage deck.
 
 A switching stage's noise current is integrated over its charging window (half the supply over the slew), so slow noise moves the crossing by the charge over the node capacitance and slew, and fast noise is read once a reference cycle and folds below 125 MHz. The inj_g pulse centre is the injection instant, so a stage on only one of its edges counts half. The tank drives cml_buf's input pair well past its linear range, which is why the buffer's slow noise is timed on the tank. Timed on the output through the small-signal gain instead, as a linear amplifier would be, the buffer's share would be larger by about the passband gain over the gain at 4 GHz (2.6 over 1.5 at tt).
 
