@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from risinj.spectrum import SpectrumError, spur, worst  # noqa: E402
+from risinj.spectrum import HANN, SpectrumError, spur, worst  # noqa: E402
 
 REF = 4e-9
 F0 = 4e9
@@ -53,6 +53,25 @@ def test_carrier_does_not_leak_onto_the_sidebands():
     time = uneven_time(12)
     value = np.tanh(3 * np.sin(2 * np.pi * F0 * time + 0.3))
     assert spur(time, value, 1.37e-9, REF, 8, F0)["spur_dbc"] < -70
+
+
+def test_hann_over_four_cycles():
+    time = uneven_time(12)
+    value = 0.4 * np.cos(2 * np.pi * F0 * time + 0.02 * np.sin(2 * np.pi * FR * time)) + 0.7
+    result = spur(time, value, 2e-9, REF, 4, F0, HANN)
+    assert result["upper_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert result["lower_dbc"] == pytest.approx(-40.0, abs=0.1)
+    clean = np.tanh(3 * np.sin(2 * np.pi * F0 * time + 0.3))
+    assert spur(time, clean, 1.37e-9, REF, 4, F0, HANN)["spur_dbc"] < -70
+
+
+def test_hann_needs_four_cycles_and_sound_weights():
+    time = uneven_time(12)
+    value = np.cos(2 * np.pi * F0 * time)
+    with pytest.raises(SpectrumError):
+        spur(time, value, 2e-9, REF, 3, F0, HANN)
+    with pytest.raises(SpectrumError):
+        spur(time, value, 2e-9, REF, 4, F0, (0.5, 0.25))
 
 
 def test_window_outside_the_waveform_fails():

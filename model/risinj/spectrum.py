@@ -7,23 +7,26 @@ class SpectrumError(Exception):
     pass
 
 
-# four-term Blackman-Harris, sidelobes below -92 dB, main lobe four bins either side
+# cosine-sum windows, whose main lobe spans as many bins either side as they have terms:
+# four-term Blackman-Harris (sidelobes below -92 dB) and Hann (sidelobes falling 18 dB an octave)
 HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
-LOBE = 4
+HANN = (0.5, 0.5)
 POINTS_PER_CYCLE = 32
 
 
-def window(count):
+def window(count, weights=HARRIS):
     phase = 2 * np.pi * np.arange(count) / count
-    return sum(((-1) ** order) * weight * np.cos(order * phase) for order, weight in enumerate(HARRIS))
+    return sum(((-1) ** order) * weight * np.cos(order * phase) for order, weight in enumerate(weights))
 
 
-def spur(time, value, start, ref_period, cycles, carrier):
+def spur(time, value, start, ref_period, cycles, carrier, weights=HARRIS):
     """Carrier and both reference sidebands over a whole number of reference cycles.
 
     The waveform from start to start + cycles * ref_period is resampled uniformly, so the carrier
     (a whole multiple of the reference when locked) and both sidebands fall on exact bins, and
-    the window keeps the carrier off the sidebands. Returns amplitudes and dBc of each sideband.
+    the window (weights of a cosine sum) keeps the carrier off the sidebands. The sidebands lie
+    cycles bins from the carrier, so a window of fewer terms allows fewer cycles. Returns
+    amplitudes and dBc of each sideband.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -33,8 +36,11 @@ def spur(time, value, start, ref_period, cycles, carrier):
         raise SpectrumError("a value is not finite")
     if not np.all(np.diff(time) > 0):
         raise SpectrumError("time does not increase")
-    if cycles < 2 * LOBE:
-        raise SpectrumError(f"{cycles} reference cycles keep the carrier's lobe on the sidebands, need {2 * LOBE}")
+    lobe = len(weights)
+    if lobe < 1 or not np.isclose(sum(weights), 1.0):
+        raise SpectrumError(f"window weights {weights} do not sum to one")
+    if cycles < 2 * lobe:
+        raise SpectrumError(f"{cycles} reference cycles keep the carrier's lobe on the sidebands, need {2 * lobe}")
     stop = start + cycles * ref_period
     if start < time[0] or stop > time[-1]:
         raise SpectrumError(f"window {start:.4g} to {stop:.4g} s is outside the waveform")
@@ -50,11 +56,11 @@ def spur(time, value, start, ref_period, cycles, carrier):
         raise SpectrumError("the waveform is too sparse in the window")
     samples = np.interp(grid, time, value)
     samples = samples - np.mean(samples)
-    amplitude = np.abs(np.fft.rfft(samples * window(count)))
+    amplitude = np.abs(np.fft.rfft(samples * window(count, weights)))
 
     def tone(index):
         # power over the main lobe, so a tone slightly off its bin is still read whole
-        return np.sqrt(np.sum(amplitude[index - LOBE + 1:index + LOBE] ** 2))
+        return np.sqrt(np.sum(amplitude[index - lobe + 1:index + lobe] ** 2))
 
     centre = harmonic * cycles
     main = tone(centre)
