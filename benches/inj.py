@@ -19,7 +19,7 @@ from risinj.detector import DetectorError, pulse_centres, walk_band  # noqa: E40
 from risinj.injection import (InjectionError, between_rates, beta, crossing_direction, cycle_errors,  # noqa: E402
                               loop_sense, next_point, spur_at_offsets, state_balance, strobe_delays, tracking_run)
 from risinj.pump import PumpError, cycle_average, transconductance  # noqa: E402
-from risinj.spectrum import SpectrumError, spur  # noqa: E402
+from risinj.spectrum import HANN, SpectrumError, spur  # noqa: E402
 from risinj.tuning import TRACK_LIMIT  # noqa: E402
 from risinj.wave import WaveError, crossings, read_wrdata  # noqa: E402
 from risinj.netlist import STDCELLS, defines, netlist_text, reference_pwl, write_spiceinit  # noqa: E402
@@ -31,6 +31,9 @@ REF_PERIOD = 4e-9
 HARMONIC = 16
 STEP = 5e-12
 PARALLEL = 2
+# the bench's own decks converge on currents of 1 nA and voltages of 0.1 mV, which takes a tenth
+# of the Newton iterations off and moves the held voltage by about 0.1 mV over 25 ns
+SOLVER = "abstol=1e-9 vntol=1e-4"
 
 # the reference starts early, because the tuning network's bias settles over tens of
 # nanoseconds after start-up and it must settle under injection
@@ -42,15 +45,13 @@ KVCO_CONTROL = 0.15
 FIRST_BAND = 4
 
 # a locked run ends half a nanosecond after the reference edge that closes its last cycle. The
-# step run reads nothing after its last pulse, so it ends PULSE_TAIL after that pulse's edge,
-# once the pulse has fallen (0.66 ns after the edge at ss_hot). The probe run keeps the long
-# end, because its figures are read from its last pulses and at ff_cold the pulse after the
-# closing edge falls within the half nanosecond.
+# step and probe runs read nothing after their last pulse, so they end PULSE_TAIL after that
+# pulse's edge, once the pulse has fallen (0.66 ns after the edge at ss_hot).
 LAST_EDGE_TAIL = 0.5e-9
 PULSE_TAIL = 1e-9
 
 # probe runs that find the control at the centre of the injected lock range
-PROBE_CYCLES = 16
+PROBE_CYCLES = 10
 PROBE_RUNS = 3
 # a run holds lock when its error moves less than LOCKED_DRIFT a cycle over its last cycles. The
 # tuning network's bias still drifts under injection and the error creeps toward its settled
@@ -58,10 +59,13 @@ PROBE_RUNS = 3
 LOCKED_DRIFT = 1.5e-12
 WINDOW_DRIFT = 8e-12
 
-# locked runs, in reference cycles: settling, spectrum window, each reference step
+# locked runs, in reference cycles: settling, spectrum window, each reference step. The held
+# voltage still drifts when the window opens and the balances read its mean over the window, so
+# the window is short and late (cycles 18 to 21). Four cycles need the spectrum's Hann window.
 DETUNE = (-1.5e6, 0.0, 2e6)
-SETTLE_CYCLES = 16
-FFT_CYCLES = 8
+SETTLE_CYCLES = 18
+FFT_CYCLES = 4
+FFT_WINDOW = HANN
 STEP_CYCLES = 5
 REF_STEP = 20e-12
 OFFSET = 3e-12
@@ -69,9 +73,11 @@ EXTEND_SHORTEST = 1e6
 EXTEND_LONGEST = 4e6
 EXTEND_RUNS = 3
 # the other lock state, half a tank period away: two points either side of its balance, each
-# read over a shorter window than the spectrum's, because only its held voltage is needed
+# read over cycles 17 and 18 only, because only its held voltage is needed. Each shares the deck
+# of the point at its control.
 OTHER_DETUNE = (-1.5e6, 2e6)
-OTHER_CYCLES = 4
+OTHER_SETTLE = 17
+OTHER_CYCLES = 2
 
 # free-running strobes: reference edges every cycle from REF_START, inj_en low, and the tank's
 # step read at every strobe after STROBE_FROM
@@ -132,7 +138,10 @@ def tank_lines(vdd, band, top, bottom):
     return lines
 
 
-def deck(run, env, band, control, edges, inject, stop, probes):
+def deck(run, env, band, control, edges, inject, stop, probes, more=(), options=""):
+    """One run's deck, writing wave.txt. more: further runs (name, edges, stop) of the same
+    circuit with their own reference, each writing NAME.txt. options: solver options added to
+    the defaults."""
     vdd = env["vdd"]
     lines = [f"* inj bench, {run}",
              f'.include "{env["header"]}"',
@@ -142,7 +151,7 @@ def deck(run, env, band, control, edges, inject, stop, probes):
     lines += [f'.include "{ROOT}/{path}"' for path in UPPER]
     top, bottom = vdd / 2 + control / 2, vdd / 2 - control / 2
     lines += [
-        ".option method=trap klu",
+        f".option method=trap klu {options}".rstrip(),
         "",
         "* supplies and bias",
         "vsup vdd 0 {vdd}",
@@ -178,6 +187,17 @@ def deck(run, env, band, control, edges, inject, stop, probes):
         "set wr_vecnames",
         f"tran {STEP:g} {stop:.5g} 0 {STEP:g}",
         f"wrdata wave.txt {' '.join(probes)}",
+    ]
+    # reset puts the circuit back to its start, or the next run would begin from the last one's end
+    for name, later, end in more:
+        lines += [
+            "destroy all",
+            "reset",
+            f"alter @vref[pwl] = [ {reference_pwl(later, REF_PERIOD, vdd, end)} ]",
+            f"tran {STEP:g} {end:.5g} 0 {STEP:g}",
+            f"wrdata {name}.txt {' '.join(probes)}",
+        ]
+    lines += [
         "quit",
         ".endc",
         ".end",
@@ -186,8 +206,9 @@ def deck(run, env, band, control, edges, inject, stop, probes):
     return "\n".join(lines)
 
 
-def run_all(jobs, folder):
-    """Run decks, at most PARALLEL at once. jobs: (name, text). Returns CPU seconds."""
+def run_all(jobs, folder, spent=None):
+    """Run decks, at most PARALLEL at once. jobs: (name, text). Returns CPU seconds, and adds
+    each deck's to spent[name] when spent is given."""
     cpu = 0.0
     pending = list(jobs)
     running = []
@@ -210,6 +231,8 @@ def run_all(jobs, folder):
                 running.remove(entry)
                 entry[2].close()
                 cpu += usage.ru_utime + usage.ru_stime
+                if spent is not None:
+                    spent[entry[0]] = usage.ru_utime + usage.ru_stime
                 code = os.waitstatus_to_exitcode(status)
                 if code != 0:
                     raise BenchError(f"{entry[0]}: ngspice exited {code}")
@@ -249,7 +272,7 @@ def probe(wave, vdd):
     """
     time_axis = wave["time"]
     centres = pulse_centres(time_axis, wave["v(inj_g)"], 0.5 * vdd)
-    if len(centres) < PROBE_CYCLES:
+    if len(centres) != PROBE_CYCLES:
         raise BenchError(f"{len(centres)} injection pulses in the probe run, expected {PROBE_CYCLES}")
     half = 0.5 / TARGET
     tank = wave["v(tank_p)"] - wave["v(tank_n)"]
@@ -261,18 +284,18 @@ def probe(wave, vdd):
     return -float(np.mean(rates)) * TARGET, bool(np.max(np.abs(changes)) <= LOCKED_DRIFT), errors
 
 
-def locked_figures(wave, vdd, steps, window_cycles=FFT_CYCLES):
+def locked_figures(wave, vdd, steps, settle=SETTLE_CYCLES, window_cycles=FFT_CYCLES):
     """Figures of a locked run over its window. A window shorter than the spectrum's gives no spur."""
     time_axis = wave["time"]
     centres = pulse_centres(time_axis, wave["v(inj_g)"], 0.5 * vdd)
-    expected = SETTLE_CYCLES + window_cycles + (2 * STEP_CYCLES if steps else 0)
+    expected = settle + window_cycles + (2 * STEP_CYCLES if steps else 0)
     if len(centres) < expected:
         raise BenchError(f"{len(centres)} injection pulses, expected {expected}")
     tank = wave["v(tank_p)"] - wave["v(tank_n)"]
     errors = cycle_errors(time_axis, tank, centres, 0.5 / TARGET)
     rates = between_rates(time_axis, tank, centres, 0.5 / TARGET)
 
-    window = slice(SETTLE_CYCLES, SETTLE_CYCLES + window_cycles)
+    window = slice(settle, settle + window_cycles)
     diff = wave["v(vs_p)"] - wave["v(vs_n)"]
     common = (wave["v(vs_p)"] + wave["v(vs_n)"]) / 2
     held, level = [], []
@@ -281,7 +304,7 @@ def locked_figures(wave, vdd, steps, window_cycles=FFT_CYCLES):
         held.append(np.trapezoid(diff[inside], time_axis[inside]) / np.ptp(time_axis[inside]))
         level.append(np.trapezoid(common[inside], time_axis[inside]) / np.ptp(time_axis[inside]))
 
-    inside = (time_axis >= centres[SETTLE_CYCLES]) & (time_axis <= centres[SETTLE_CYCLES + window_cycles - 1])
+    inside = (time_axis >= centres[settle]) & (time_axis <= centres[settle + window_cycles - 1])
     high = wave["v(pol)"][inside] > vdd / 2
     if high.any() and not high.all():
         raise BenchError("pol changes within the spectrum window")
@@ -293,11 +316,12 @@ def locked_figures(wave, vdd, steps, window_cycles=FFT_CYCLES):
                "held": float(np.mean(held)), "common": float(np.mean(level)), "pol": int(high[0]),
                "state": crossing_direction(time_axis, tank, centres[window])}
     if window_cycles == FFT_CYCLES:
-        start = centres[SETTLE_CYCLES] - REF_PERIOD / 2
-        spectrum = spur(time_axis, wave["v(out_p)"] - wave["v(out_n)"], start, REF_PERIOD, FFT_CYCLES, TARGET)
+        start = centres[settle] - REF_PERIOD / 2
+        spectrum = spur(time_axis, wave["v(out_p)"] - wave["v(out_n)"], start, REF_PERIOD, FFT_CYCLES, TARGET,
+                        FFT_WINDOW)
         figures.update(spur=spectrum["spur_dbc"], upper=spectrum["upper_dbc"], lower=spectrum["lower_dbc"])
     if steps:
-        first = SETTLE_CYCLES + FFT_CYCLES
+        first = settle + FFT_CYCLES
         figures["beta_up"] = beta(errors[first:first + STEP_CYCLES], figures["offset"])
         figures["beta_down"] = beta(errors[first + STEP_CYCLES:first + 2 * STEP_CYCLES], figures["offset"])
         figures["step_error"] = errors[first] - figures["offset"]
@@ -342,13 +366,19 @@ def main():
     env["text"] = netlist_text(env["netlist"])
     vdd = env["vdd"]
     free_edges = [REF_START + k * REF_PERIOD for k in range(2)]
+    strobe_edges = list(np.arange(REF_START, STROBE_STOP, REF_PERIOD))
     cpu = 0.0
+    spent = {}
+    # runs that share a deck, by the deck's folder
+    shared = {}
 
     def free(band, control):
         name = f"free_b{band}_{'p' if control > 0 else 'z'}"
-        return name, deck(name, env, band, control, free_edges, False, FREE_STOP, FREE_PROBES)
+        return name, deck(name, env, band, control, free_edges, False, FREE_STOP, FREE_PROBES, options=SOLVER)
 
     def read(name):
+        if name in shared:
+            return read_wrdata(os.path.join(folder, shared[name], f"{name}.txt"))
         return read_wrdata(os.path.join(folder, name, "wave.txt"))
 
     try:
@@ -358,7 +388,7 @@ def main():
         def frequency(band):
             nonlocal cpu
             name, text = free(band, 0.0)
-            cpu += run_all([(name, text)], folder)
+            cpu += run_all([(name, text)], folder, spent)
             waves[band] = read(name)
             return free_frequency(waves[band], FREE_FROM, FREE_STOP)
 
@@ -367,11 +397,11 @@ def main():
         # oscillator gain in that band, and the controls of the three points, beside a free run
         # with a strobe in every reference cycle for the tank's delay a strobe
         name, text = free(band, KVCO_CONTROL)
-        strobe_edges = list(np.arange(REF_START, STROBE_STOP, REF_PERIOD))
-        strobe_job = ("strobes", deck("strobes", env, band, 0.0, strobe_edges, False, STROBE_STOP, FREE_PROBES))
-        cpu += run_all([(name, text), strobe_job], folder)
+        strobe_job = ("free_strobes", deck("strobes", env, band, 0.0, strobe_edges, False, STROBE_STOP, FREE_PROBES,
+                                           options=SOLVER))
+        cpu += run_all([(name, text), strobe_job], folder, spent)
         upper = read(name)
-        strobe_wave = read("strobes")
+        strobe_wave = read("free_strobes")
         strobes = crossings(strobe_wave["time"], strobe_wave["v(trk)"], vdd / 2, rising=False)
         strobes = strobes[(strobes > STROBE_FROM) & (strobes < STROBE_STOP - 1.5e-9)]
         if len(strobes) < 2:
@@ -390,16 +420,18 @@ def main():
         half = 0.5 / TARGET
         phase_high = phase_zero + ((phase_high - phase_zero + 0.5 * half) % half - 0.5 * half)
 
-        def locked(name, control, cycles, steps, other=False):
+        def reference_edges(control, count, steps=False, other=False):
             shift = phase_zero + (phase_high - phase_zero) * control / KVCO_CONTROL + (half if other else 0.0)
-            count = cycles if steps else cycles + 1
             edges = [REF_START + shift + k * REF_PERIOD for k in range(count)]
             if steps:
                 first = SETTLE_CYCLES + FFT_CYCLES
                 edges = [edge + (REF_STEP if first <= k < first + STEP_CYCLES else 0.0)
                          for k, edge in enumerate(edges)]
-            stop = edges[-1] + (PULSE_TAIL if steps else LAST_EDGE_TAIL)
-            return name, deck(name, env, band, control, edges, True, stop, LOCK_PROBES)
+            return edges
+
+        def locked(name, control, count, tail, steps=False, more=()):
+            edges = reference_edges(control, count, steps)
+            return name, deck(name, env, band, control, edges, True, edges[-1] + tail, LOCK_PROBES, more, SOLVER)
 
         # injection moves the frequency, so the centre of the injected lock range is probed
         control = (TARGET - measured[band]) / kvco
@@ -408,7 +440,7 @@ def main():
             if abs(control) > TRACK_LIMIT:
                 raise BenchError(f"control {control:.3f} V leaves the tracking limits")
             name = f"probe{attempt}"
-            cpu += run_all([locked(name, control, PROBE_CYCLES, False)], folder)
+            cpu += run_all([locked(name, control, PROBE_CYCLES, PULSE_TAIL)], folder, spent)
             detune, is_locked, errors = probe(read(name), vdd)
             probes.append((control, detune / 1e6, is_locked))
             control -= detune / kvco
@@ -421,16 +453,25 @@ def main():
         if max(abs(c) for c in controls) > TRACK_LIMIT:
             raise BenchError(f"controls {controls} leave the tracking limits")
 
+        # each run of the other lock state goes after the point at its control, in one deck
+        later = {}
+        for index, detune in enumerate(OTHER_DETUNE):
+            name = f"other{index}"
+            host = DETUNE.index(detune)
+            edges = reference_edges(controls[host], OTHER_SETTLE + OTHER_CYCLES + 1, other=True)
+            later.setdefault(host, []).append((name, edges, edges[-1] + LAST_EDGE_TAIL))
+            shared[name] = f"lock{host}"
         jobs = []
         for index, control in enumerate(controls):
-            cycles = SETTLE_CYCLES + FFT_CYCLES + (2 * STEP_CYCLES if index == 1 else 0)
-            jobs.append(locked(f"lock{index}", control, cycles, index == 1))
-        for index, detune in enumerate(OTHER_DETUNE):
-            jobs.append(locked(f"other{index}", centre_control + detune / kvco, SETTLE_CYCLES + OTHER_CYCLES,
-                               False, other=True))
-        # the longest run first, so the two processes end together
+            more = later.get(index, ())
+            if index == 1:
+                count = SETTLE_CYCLES + FFT_CYCLES + 2 * STEP_CYCLES
+                jobs.append(locked("lock1", control, count, PULSE_TAIL, steps=True, more=more))
+            else:
+                jobs.append(locked(f"lock{index}", control, SETTLE_CYCLES + FFT_CYCLES + 1, LAST_EDGE_TAIL, more=more))
+        # the longest deck first, so the two processes end together
         jobs.sort(key=lambda job: -len(job[1]))
-        cpu += run_all(jobs, folder)
+        cpu += run_all(jobs, folder, spent)
 
         points = []
         for index, detune in enumerate(DETUNE):
@@ -440,7 +481,7 @@ def main():
         centre = points[1]
         others = []
         for index, detune in enumerate(OTHER_DETUNE):
-            figures = locked_figures(read(f"other{index}"), vdd, False, OTHER_CYCLES)
+            figures = locked_figures(read(f"other{index}"), vdd, False, OTHER_SETTLE, OTHER_CYCLES)
             figures["target"] = detune
             others.append(figures)
         if any(point["state"] != centre["state"] for point in points):
@@ -451,6 +492,7 @@ def main():
         # the loop's sign needs the pump's, read at the held common mode of the centre point
         gm, pump_cpu = pump_gain(env, folder, centre["common"])
         cpu += pump_cpu
+        spent["pump"] = pump_cpu
         sense = loop_sense(gm, kvco)
 
         # more points toward a held-voltage target that the four do not reach, until the
@@ -475,7 +517,7 @@ def main():
                 stopped = f"; at {detune / 1e6:+.1f} MHz the control leaves the tracking limits"
                 break
             name = f"extra{extra}"
-            cpu += run_all([locked(name, control, SETTLE_CYCLES + FFT_CYCLES, False)], folder)
+            cpu += run_all([locked(name, control, SETTLE_CYCLES + FFT_CYCLES + 1, LAST_EDGE_TAIL)], folder, spent)
             try:
                 figures = locked_figures(read(name), vdd, False)
             except BenchError as error:
@@ -526,6 +568,8 @@ def main():
     report["tank_delay_min_ps"] = float(np.min(delays)) * 1e12
     report["tank_delay_max_ps"] = float(np.max(delays)) * 1e12
     report["cpu_s"] = cpu
+    for part in ("free", "probe", "lock", "extra", "pump"):
+        report[f"cpu_{part}_s"] = sum(value for name, value in spent.items() if name.startswith(part))
 
     # the balance in each lock state, rise where the tank rises through zero on the pulse centre
     failures = []
