@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import inj  # noqa: E402
+from risinj.netlist import reference_pwl  # noqa: E402
+
+ENV = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8, "text": ".subckt sky130_fd_sc_hd__inv_1"}
+
+
+def control_lines(text):
+    return text[text.index(".control"):].splitlines()
+
+
+def test_single_run_deck_keeps_its_form():
+    text = inj.deck("free", ENV, 4, 0.0, [3e-9, 7e-9], False, 10e-9, inj.FREE_PROBES)
+    assert ".option method=trap klu" in text.splitlines()
+    lines = control_lines(text)
+    assert [line for line in lines if line.startswith("tran")] == ["tran 5e-12 1e-08 0 5e-12"]
+    assert "reset" not in lines
+    assert lines[-3:] == ["quit", ".endc", ".end"]
+
+
+def test_shared_deck_resets_before_each_later_run():
+    later = [3.125e-9 + 4e-9 * k for k in range(5)]
+    text = inj.deck("lock0", ENV, 4, 0.01, [3e-9 + 4e-9 * k for k in range(5)], True, 19.5e-9, inj.LOCK_PROBES,
+                    [("other0", later, 19.6e-9)], inj.SOLVER)
+    assert f".option method=trap klu {inj.SOLVER}" in text.splitlines()
+    lines = control_lines(text)
+    first = lines.index("wrdata wave.txt " + " ".join(inj.LOCK_PROBES))
+    assert lines[first + 1:first + 6] == [
+        "destroy all", "reset", f"alter @vref[pwl] = [ {reference_pwl(later, inj.REF_PERIOD, 1.8, 19.6e-9)} ]",
+        "tran 5e-12 1.96e-08 0 5e-12", "wrdata other0.txt " + " ".join(inj.LOCK_PROBES)]
+
+
+def probe_wave(detune, pulses):
+    # a tank detuned by detune from 4 GHz and one 40 ps injection pulse every reference cycle
+    time = np.arange(0.0, 3e-9 + pulses * inj.REF_PERIOD + 1e-9, 2e-12)
+    tank = 0.4 * np.sin(2 * np.pi * (inj.TARGET + detune) * time)
+    gate = np.zeros_like(time)
+    for k in range(pulses):
+        start = 3e-9 + k * inj.REF_PERIOD
+        gate += np.clip(np.minimum(time - start, start + 50e-12 - time) / 10e-12, 0.0, 1.0)
+    return {"time": time, "v(tank_p)": 0.6 + tank / 2, "v(tank_n)": 0.6 - tank / 2, "v(inj_g)": 1.8 * gate}
+
+
+@pytest.mark.parametrize("detune", [1e6, -1e6])
+def test_probe_reads_the_detuning_and_its_sign(detune):
+    found, locked, errors = inj.probe(probe_wave(detune, inj.PROBE_CYCLES), 1.8)
+    assert found == pytest.approx(detune, abs=0.02e6)
+    assert locked
+    assert len(errors) == inj.PROBE_CYCLES
+
+
+def test_probe_refuses_a_slip_and_a_wrong_pulse_count():
+    _, locked, _ = inj.probe(probe_wave(2e6, inj.PROBE_CYCLES), 1.8)
+    assert not locked
+    for pulses in (inj.PROBE_CYCLES - 1, inj.PROBE_CYCLES + 1):
+        with pytest.raises(inj.BenchError):
+            inj.probe(probe_wave(1e6, pulses), 1.8)
