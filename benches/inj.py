@@ -55,9 +55,12 @@ PROBE_CYCLES = 10
 PROBE_RUNS = 3
 # a run holds lock when its error moves less than LOCKED_DRIFT a cycle over its last cycles. The
 # tuning network's bias still drifts under injection and the error creeps toward its settled
-# value by about a tenth a cycle at tt, so the spectrum window may see it move by WINDOW_DRIFT.
+# value by about a tenth a cycle at tt, so the error may move by WINDOW_DRIFT over the cycles
+# that end with a locked run's window. They span LOCK_CHECK_WINDOWS windows, because a short
+# window alone would pass a slow slip.
 LOCKED_DRIFT = 1.5e-12
 WINDOW_DRIFT = 8e-12
+LOCK_CHECK_WINDOWS = 2
 
 # locked runs, in reference cycles: settling, spectrum window, each reference step. The held
 # voltage still drifts when the window opens and the balances read its mean over the window, so
@@ -310,8 +313,10 @@ def locked_figures(wave, vdd, steps, settle=SETTLE_CYCLES, window_cycles=FFT_CYC
         raise BenchError("pol changes within the spectrum window")
 
     steady = errors[window]
-    if np.ptp(steady) > WINDOW_DRIFT:
-        raise BenchError(f"not locked: the timing error moves {np.ptp(steady) * 1e12:.2f} ps over the spectrum window")
+    checked = errors[max(settle - (LOCK_CHECK_WINDOWS - 1) * window_cycles, 0):settle + window_cycles]
+    if np.ptp(checked) > WINDOW_DRIFT:
+        raise BenchError(f"not locked: the timing error moves {np.ptp(checked) * 1e12:.2f} ps over the "
+                         f"{len(checked)} cycles to the end of the window")
     figures = {"offset": float(np.mean(steady)), "detune": -float(np.mean(rates[window])) * TARGET,
                "held": float(np.mean(held)), "common": float(np.mean(level)), "pol": int(high[0]),
                "state": crossing_direction(time_axis, tank, centres[window])}
@@ -325,7 +330,7 @@ def locked_figures(wave, vdd, steps, settle=SETTLE_CYCLES, window_cycles=FFT_CYC
         figures["beta_up"] = beta(errors[first:first + STEP_CYCLES], figures["offset"])
         figures["beta_down"] = beta(errors[first + STEP_CYCLES:first + 2 * STEP_CYCLES], figures["offset"])
         figures["step_error"] = errors[first] - figures["offset"]
-    figures["drift"] = np.ptp(steady)
+    figures["drift"] = np.ptp(checked)
     return figures
 
 

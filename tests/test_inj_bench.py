@@ -64,3 +64,22 @@ def test_probe_refuses_a_slip_and_a_wrong_pulse_count():
     for pulses in (inj.PROBE_CYCLES - 1, inj.PROBE_CYCLES + 1):
         with pytest.raises(inj.BenchError):
             inj.probe(probe_wave(1e6, pulses), 1.8)
+
+
+def locked_wave(detune, pulses):
+    wave = probe_wave(detune, pulses)
+    flat = np.full_like(wave["time"], 0.6)
+    wave.update({"v(vs_p)": flat + 0.02, "v(vs_n)": flat, "v(pol)": 0.0 * flat})
+    return wave
+
+
+def test_lock_check_spans_two_windows():
+    # 0.5 MHz moves the error by 0.5 ps a cycle, so 1.5 ps over cycles 15 to 18
+    count = inj.OTHER_SETTLE + inj.OTHER_CYCLES + 1
+    figures = inj.locked_figures(locked_wave(0.5e6, count), 1.8, False, inj.OTHER_SETTLE, inj.OTHER_CYCLES)
+    assert figures["drift"] == pytest.approx(1.5e-12, abs=0.05e-12)
+    assert figures["held"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["detune"] == pytest.approx(0.5e6, abs=0.02e6)
+    # 3 MHz would pass over the two-cycle window alone (3 ps) but not over four cycles (9 ps)
+    with pytest.raises(inj.BenchError):
+        inj.locked_figures(locked_wave(3e6, count), 1.8, False, inj.OTHER_SETTLE, inj.OTHER_CYCLES)
