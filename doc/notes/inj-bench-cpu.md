@@ -157,6 +157,10 @@ The bench's own decks set ABSTOL to 1 nA and VNTOL to 0.1 mV (ngspice's defaults
 | 1e-9, 1e-4, 1e-3 | 16673 | 0.057 | 0.13 |
 | 1e-9, 1e-4, 3e-3 | 16209 | 0.070 | 0.31 |
 
+### Lock check of the locked runs
+
+A short window alone would let a slow slip pass the lock check (3 ps a cycle moves the error by 3 ps over two cycles, against WINDOW_DRIFT of 8 ps). Commit fb5daec therefore checks the error over twice the window, the cycles 14 to 21 for the points and 15 to 18 for the other lock state, and prints that span's drift as drift0_ps to drift2_ps. Its tt run repeats every figure of 579c9d2 except the drifts, which read 0.219, 0.319 and 0.6074 ps. The same spans read from the 579c9d2 waves give at most 1.08 ps at any corner (lock2 at ss_hot).
+
 ### CPU by part
 
 The bench prints the CPU of its free-running runs, probes, locked runs, extension runs and pump run (cpu_free_s, cpu_probe_s, cpu_lock_s, cpu_extra_s, cpu_pump_s) beside cpu_s.
@@ -219,11 +223,11 @@ The bench prints the CPU of its free-running runs, probes, locked runs, extensio
 | cpu_s | 346.5, 385.7 | 300.1 | 370.7 | 305.1 | 424.9 | 352.7 |
 | cpu_free_s, cpu_probe_s, cpu_lock_s, cpu_pump_s | | 38.0, 23.6, 226.8, 11.6 | | 35.6, 20.5, 239.3, 9.7 | | 46.6, 28.1, 266.9, 11.1 |
 
-Every row is met before and after. The spur moves by at most 0.07 dB, the balances by at most 0.023 MHz (ss_hot, rising state) and β by at most 0.3%. The drift over the window falls because the window is shorter. No corner needed an extension run or a second probe.
+The drifts in the table are the window's own on 579c9d2 (see Lock check of the locked runs). Every row is met before and after. The spur moves by at most 0.07 dB, the balances by at most 0.023 MHz (ss_hot, rising state) and β by at most 0.3%. The drift over the window falls because the window is shorter. No corner needed an extension run or a second probe.
 
 ## CPU
 
-The bench's own cpu_s fell by 46 to 86 CPU s at tt (346.5 and 385.7 to 300.1), 66 at ss_hot and 72 at ff_cold, or 17 to 22%. Those readings carry the load of other runs, so the work is also given as Newton iterations. The decks of the tt run on 579c9d2, run again with `rusage all` as in the profile above, took the following.
+The bench's own cpu_s fell by 46 to 86 CPU s at tt (346.5 and 385.7 to 300.1), 66 at ss_hot and 72 at ff_cold, or 17 to 22%. The tt run on fb5daec, with the same decks as 579c9d2, read 317.9 s. Those readings carry the load of other runs, so the work is also given as Newton iterations. The decks of the tt run on 579c9d2, run again with `rusage all` as in the profile above, took the following.
 
 | deck | simulated time (ns) | time points | Newton iterations | CPU (s) |
 |---|---|---|---|---|
