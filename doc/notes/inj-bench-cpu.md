@@ -127,7 +127,7 @@ The five locked runs take 81% of the iterations, and their start and settling be
 
 ### Probe of ten cycles
 
-The probe ends 1 ns after its tenth reference edge and reads exactly ten pulses. Its detuning is read from the drift after pulses 7 to 9 and its lock test from the errors at pulses 7 to 10. The readings of the probe runs at each corner, cut after each count of pulses, are below. The 16-pulse column is from the c380d9e runs, whose probe ended after 16 pulses at tt and ss_hot and 17 at ff_cold.
+The probe ends 1 ns after its tenth reference edge and reads exactly ten pulses. Its detuning is read from the drift after pulses 7 to 9 and its lock test from the errors at pulses 7 to 10. The readings below cut the 579c9d2 probe run of each corner after each count of pulses. The last column is from the c380d9e runs, whose probe ended after 16 pulses at tt and ss_hot and 17 at ff_cold.
 
 | corner | 8 pulses | 9 pulses | 10 pulses | 16 or 17 pulses |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ At eight pulses the ss_hot probe fails the lock test (1.5 ps a cycle) and a seco
 
 ### Windows of the locked runs
 
-The points read their held voltage, offset and detuning over cycles 18 to 21 instead of 16 to 23, and the other lock state over cycles 17 and 18 instead of 16 to 19. Each window keeps the middle of the old one, so the mean of a held voltage that still drifts changes only by the curvature of its decay. The spectrum of four cycles uses a Hann window, whose main lobe reaches two bins from the carrier against four for the Blackman-Harris window of the eight-cycle spectrum. Read from the c380d9e waves at tt, the short windows give a balance of +0.5385 and +0.2626 MHz against +0.5505 and +0.265 MHz and a spur of −44.75 against −44.68 dBc. The spur at each point changes by at most 0.01 dB. The reference steps of the centre run follow the shorter window, from cycle 22 on.
+The points read their held voltage, offset and detuning over cycles 18 to 21 instead of 16 to 23, and the other lock state over cycles 17 and 18 instead of 16 to 19. Each window keeps the middle of the old one, so the mean of a held voltage that still drifts changes only by the curvature of its decay. The spectrum of four cycles uses a Hann window, whose main lobe reaches two bins from the carrier against four for the Blackman-Harris window of the eight-cycle spectrum. Read from the c380d9e waves at tt, the short windows give balance_mhz_fall and balance_mhz_rise of +0.5385 and +0.2626 MHz against +0.5505 and +0.265 MHz and a spur of −44.75 against −44.68 dBc. The spur at each point changes by at most 0.01 dB. The reference steps of the centre run follow the shorter window, from cycle 22 on.
 
 ### Other lock state in the point's deck
 
