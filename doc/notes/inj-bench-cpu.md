@@ -159,7 +159,7 @@ The bench's own decks set ABSTOL to 1 nA and VNTOL to 0.1 mV (ngspice's defaults
 
 ### Lock check of the locked runs
 
-A short window alone would let a slow slip pass the lock check (3 ps a cycle moves the error by 3 ps over two cycles, against WINDOW_DRIFT of 8 ps). Commit fb5daec therefore checks the error over twice the window, the cycles 14 to 21 for the points and 15 to 18 for the other lock state, and prints that span's drift as drift0_ps to drift2_ps. Its tt run repeats every figure of 579c9d2 except the drifts, which read 0.219, 0.319 and 0.6074 ps. The same spans read from the 579c9d2 waves give at most 1.08 ps at any corner (lock2 at ss_hot).
+A short window alone would let a slow slip pass the lock check (3 ps a cycle moves the error by 3 ps over two cycles, against WINDOW_DRIFT of 8 ps). Commit fb5daec therefore checks the error over twice the window, the cycles 14 to 21 for the points and 15 to 18 for the other lock state, and prints that span's drift as drift0_ps to drift2_ps. Its runs repeat every figure of 579c9d2 except the drifts, which read 0.219, 0.319 and 0.6074 ps at tt, 0.4622, 0.6139 and 1.079 ps at ss_hot, and 0.09437, 0.2028 and 0.6561 ps at ff_cold.
 
 ### CPU by part
 
@@ -227,7 +227,7 @@ The drifts in the table are the window's own on 579c9d2 (see Lock check of the l
 
 ## CPU
 
-The bench's own cpu_s fell by 46 to 86 CPU s at tt (346.5 and 385.7 to 300.1), 66 at ss_hot and 72 at ff_cold, or 17 to 22%. The tt run on fb5daec, with the same decks as 579c9d2, read 317.9 s. Those readings carry the load of other runs, so the work is also given as Newton iterations. The decks of the tt run on 579c9d2, run again with `rusage all` as in the profile above, took the following.
+The bench's own cpu_s fell by 46 to 86 CPU s at tt (346.5 and 385.7 to 300.1), 66 at ss_hot and 72 at ff_cold, or 17 to 22%. The runs of the same command on commit dafb23d, whose decks equal those of 579c9d2, read 317.9, 271.3 and 339.3 s at tt, ss_hot and ff_cold (tt on fb5daec, the same bench), with every figure equal to 579c9d2's except the drifts. Those readings carry the load of other runs, so the work is also given as Newton iterations. The decks of the tt run on 579c9d2, run again with `rusage all` as in the profile above, took the following.
 
 | deck | simulated time (ns) | time points | Newton iterations | CPU (s) |
 |---|---|---|---|---|
