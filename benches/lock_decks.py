@@ -185,47 +185,31 @@ def op_failed(log):
     return any(text in log.lower() for text in ("op failed", "point failed", "could not be simulated"))
 
 
-def on_klu(deck):
-    return any(line.startswith(".option") and "klu" in line.split() for line in deck.splitlines())
-
-
-def next_ways(decks, order, log):
-    """The ways left after the first of order failed its operating point. A singular matrix on KLU
-    came back in every KLU way of band 5 at ff_cold, at about 11 CPU s each, so the ways on Sparse
-    go first then; every way is still tried."""
-    left = order[1:]
-    if "singular matrix" in log.lower() and on_klu(decks[order[0]]):
-        left = sorted(left, key=lambda way: on_klu(decks[way]))
-    return left
-
-
 def run_all(jobs, folder, width=2, ways=None, failures=None):
     """Run the decks, at most width at once, one ngspice thread each. Each job is a list of decks,
     one for each way of starting; the next is run only when the operating point of the last failed.
-    After KLU finds the matrix singular, the ways on Sparse 1.3 go before the other KLU ways.
 
     Returns the CPU seconds of each job, all its tries together, and records in ways the start
     that ran. A failed run raises DeckError after all have ended, or with failures given is
     entered there by name and the others are returned.
     """
-    waiting = [(name, decks, list(range(len(decks)))) for name, decks in jobs.items()]
+    waiting = [(name, decks, 0) for name, decks in jobs.items()]
     running, cpu, failed = {}, {}, []
     while waiting or running:
         while waiting and len(running) < width:
-            name, decks, order = waiting.pop(0)
-            running[os.fspath(name)] = (start(folder / name, decks[order[0]]), decks, order)
+            name, decks, way = waiting.pop(0)
+            running[os.fspath(name)] = (start(folder / name, decks[way]), decks, way)
         pid, status, usage = os.wait4(-1, 0)
         name = next((key for key, (process, _, _) in running.items() if process.pid == pid), None)
         if name is None:
             continue
-        process, decks, order = running.pop(name)
-        way = order[0]
+        process, decks, way = running.pop(name)
         process.returncode = os.waitstatus_to_exitcode(status)
         cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         log = (folder / name / "ngspice.log").read_text(errors="replace")
-        if op_failed(log) and len(order) > 1:
+        if op_failed(log) and way + 1 < len(decks):
             (folder / name / f"ngspice.start{way}.log").write_text(log)
-            waiting.insert(0, (name, decks, next_ways(decks, order, log)))
+            waiting.insert(0, (name, decks, way + 1))
             continue
         if ways is not None:
             ways[name] = way
