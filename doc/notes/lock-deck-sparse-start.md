@@ -15,3 +15,5 @@ A fifth start holds the tank as the first does, 40 mV apart about its common mod
 ## Band 5 at ff_cold
 
 In the .ci/run on commit 000bb81 the lock bench stopped at ff_cold in its band choice: band 5's deck failed its operating point in all five starts, the Sparse one included (source stepping stopped on a singular matrix at another varactor's inner node), so the corner gave no value. A sixth start repeats the Sparse one with ngspice's transient operating point allowed ten steps of 10 ns (`optran 1 1 1 10n 100n 0`), as the noise budget's decks have. That deck, a copy of the failed band 5 run, passed its operating point through the transient operating point and ran to its end in 31 CPU s. The fallback stays bounded by its count of steps, so a deck that still fails does so in seconds.
+
+The whole bench at ff_cold now runs through its band choice with it (`python3 benches/lock.py --corner ff_cold --width 2 --folder build/run/before` on commit 73b697a, schematic). Band 5 failed its operating point in its first five starts, each on a singular matrix at xdut.xosc.xtune.xca1p0.p2, and ran on the sixth, which took 107.3 CPU s with the five failed starts. The search went on to band 3 (4.0153 GHz), as before. free0 ran on its third start, and free2 and deck_inj_held on their second, after the same singular matrix on KLU.

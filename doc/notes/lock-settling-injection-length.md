@@ -29,4 +29,8 @@ The run now tracks for 450 ns after the release (`INJ_TRACK`), so that it ends a
 
 This passes at ss_hot by 0.17 ps, and only because the wander happens to subtract at that length. Lengths from 715 to 865 ns fail. A run that passes whatever the wander does must end at about 920 ns or later, which costs about 410 CPU s more a corner at ss_hot than the run as it now is. The balance itself, 1.9 MHz below 4 GHz on the settling deck, lies outside the injection bench's ±1 MHz on the whole deck (+0.51 MHz at ss_hot), which was not traced further.
 
-The run's settled control and lock point place the deck injection runs, so the longer run moves their start as well (lock runs manual).
+## Check at ss_hot
+
+The whole bench at ss_hot with the longer run (`python3 benches/lock.py --corner ss_hot --width 2 --folder build/run/after` on commit 0866138, schematic) locks the settling injection run, with a spread of 0.93 ps and a drift of 0.83 ps. The detuning tracks from +1.87 MHz to +0.004 MHz, where the shorter run ended at +0.48 MHz. The run took 495.5 CPU s against 305.4 s for 390 ns, on a busier machine (design note on the lock bench's CPU time).
+
+The run's settled control and lock point place the deck injection runs. Their detuning stays at the +1 MHz that the bench sets when the settled one lies within 0.5 MHz of 4 GHz, and their lock point moves by 1.5 ps. Both deck injection states still correct the right way, with held voltages of −126.9 and −129.2 mV against −133.5 and −134.9 mV, and control slopes of −108.2 and −107.4 mV/µs against −111.0 and −110.0 mV/µs. The run's figures that are read against its final error move with it, because that error is now taken 200 ns later on the tracking ramp: the pull-in (`settle_inj_pull_in_ns`, the last cycle more than 5 ps from the final error) reads 152 ns against 44 ns, the settling time 148 ns against 48 ns, the start error 53.3 ps against 54.8 ps and the lock offset 609.2 ps against 607.7 ps. The figures of every run before the settling injection are the same as before.
