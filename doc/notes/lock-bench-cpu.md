@@ -35,16 +35,16 @@ CPU s printed by the bench (cpu_*), plain runs with two ngspice runs at once and
 
 | runs | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|
-| band choice | 36.9 | 56.3 | 143.6 | |
-| free running | 63.7 | 75.6 | 153.4 | |
-| fit, prerolls and sampler runs | 203.1 | 227.9 | 229.7 | |
-| β, both runs | 191.1 | 203.4 | 240.3 | |
-| settling acquisition (phase preroll and run) | 206.5 | 232.8 | 372.5 | |
-| settling injection | 305.4 | 495.5 | 369.8 | |
-| deck free, acquisition and injection runs | 495.0 | 519.3 | 636.2 | |
-| the model's block runs | 111.9 | 99.0 | 104.3 | |
-| total | 1613.7 | 1909.6 | 2249.9 | |
+| band choice | 36.9 | 56.3 | 143.6 | 162.3 |
+| free running | 63.7 | 75.6 | 153.4 | 147.2 |
+| fit, prerolls and sampler runs | 203.1 | 227.9 | 229.7 | 256.5 |
+| β, both runs | 191.1 | 203.4 | 240.3 | 272.7 |
+| settling acquisition (phase preroll and run) | 206.5 | 232.8 | 372.5 | 417.0 |
+| settling injection | 305.4 | 495.5 | 369.8 | 563.9 |
+| deck free, acquisition and injection runs | 494.9 | 519.3 | 636.2 | 670.6 |
+| the model's block runs | 111.9 | 99.0 | 104.3 | 99.3 |
+| total | 1613.7 | 1909.6 | 2249.9 | 2589.5 |
 
-The runs whose waves are the same before and after took 924.9 CPU s before and 1014.3 s after at ss_hot, 10% more for the same work, because the machine was busier during the second run (load average about 6 on 8 cores). The saving from reading the decks, about 25 s a corner, is well inside that scatter and can't be seen in the totals. The settling injection's 200 ns cost about 150 CPU s at ss_hot at the load of the first run (305 s for 390 ns), and 190 s under the load of the second.
+The runs whose waves are the same before and after (every run but the settling and deck injection runs) took 924.9 CPU s before and 1014.3 s after at ss_hot, and 1381.3 and 1531.7 s at ff_cold, 10% more for the same work, because the machine was busier during the later runs (load average about 6 on 8 cores). The saving from reading the decks, about 25 s a corner, is well inside that scatter and can't be seen in the totals. The settling injection took 495.5 and 563.9 CPU s at ss_hot and ff_cold against 305.4 and 369.8 s. Its CPU time goes with its length, so at the load of the runs before the 200 ns more cost about 155 s at ss_hot and 190 s at ff_cold.
 
 The cut of 250 s a corner was not reached. Every figure and verdict of the bench that does not follow from the settling injection's length is the same before and after, because the waves are.

@@ -34,3 +34,7 @@ This passes at ss_hot by 0.17 ps, and only because the wander happens to subtrac
 The whole bench at ss_hot with the longer run (`python3 benches/lock.py --corner ss_hot --width 2 --folder build/run/after` on commit 0866138, schematic) locks the settling injection run, with a spread of 0.93 ps and a drift of 0.83 ps. The detuning tracks from +1.87 MHz to +0.004 MHz, where the shorter run ended at +0.48 MHz. The run took 495.5 CPU s against 305.4 s for 390 ns, on a busier machine (design note on the lock bench's CPU time).
 
 The run's settled control and lock point place the deck injection runs. Their detuning stays at the +1 MHz that the bench sets when the settled one lies within 0.5 MHz of 4 GHz, and their lock point moves by 1.5 ps. Both deck injection states still correct the right way, with held voltages of −126.9 and −129.2 mV against −133.5 and −134.9 mV, and control slopes of −108.2 and −107.4 mV/µs against −111.0 and −110.0 mV/µs. The run's figures that are read against its final error move with it, because that error is now taken 200 ns later on the tracking ramp: the pull-in (`settle_inj_pull_in_ns`, the last cycle more than 5 ps from the final error) reads 152 ns against 44 ns, the settling time 148 ns against 48 ns, the start error 53.3 ps against 54.8 ps and the lock offset 609.2 ps against 607.7 ps. The figures of every run before the settling injection are the same as before.
+
+## Check at ff_cold
+
+At ff_cold the longer run does not lock (`python3 benches/lock.py --corner ff_cold --width 2 --folder build/run/after` on commit 0866138, schematic): spread 1.41 ps and drift 1.22 ps, against 1.59 and 1.29 ps for 390 ns. There the control falls at a steady 26 mV/µs from the release to the end of the run (−95.9 mV over 140 to 180 ns, −107.5 mV over 540 to 580 ns), with no sign of slowing, and the error creeps by about 1.1 ps every 100 ns. The detuning passes 4 GHz and ends at −0.22 MHz, so the run still counts as tracked. The window's drift stays between 1.07 and 1.34 ps at every length from 440 to 590 ns, so no length within reach settles the run at ff_cold. The deck injection runs there move onto a lock point 2.0 ps later, and both states still correct the wrong way (held voltages −29.8 and −32.9 mV, control slopes +19.4 and +26.8 mV/µs at +1 MHz), as they did with the shorter run.
