@@ -37,4 +37,4 @@ The run's settled control and lock point place the deck injection runs. Their de
 
 ## Check at ff_cold
 
-At ff_cold the longer run does not lock (`python3 benches/lock.py --corner ff_cold --width 2 --folder build/run/after` on commit 0866138, schematic): spread 1.41 ps and drift 1.22 ps, against 1.59 and 1.29 ps for 390 ns. There the control falls at a steady 26 mV/µs from the release to the end of the run (−95.9 mV over 140 to 180 ns, −107.5 mV over 540 to 580 ns), with no sign of slowing, and the error creeps by about 1.1 ps every 100 ns. The detuning passes 4 GHz and ends at −0.22 MHz, so the run still counts as tracked. The window's drift stays between 1.07 and 1.34 ps at every length from 440 to 590 ns, so no length within reach settles the run at ff_cold. The deck injection runs there move onto a lock point 2.0 ps later, and both states still correct the wrong way (held voltages −29.8 and −32.9 mV, control slopes +19.4 and +26.8 mV/µs at +1 MHz), as they did with the shorter run.
+At ff_cold the longer run does not lock (`python3 benches/lock.py --corner ff_cold --width 2 --folder build/run/after` on commit 0866138, schematic): spread 1.41 ps and drift 1.22 ps, against 1.59 and 1.29 ps for 390 ns. There the control falls at a steady 26 mV/µs from 220 ns to the end of the run (−99.3 mV over 220 to 260 ns, −107.5 mV over 540 to 580 ns), with no sign of slowing, and the error creeps by about 1.1 ps every 100 ns. The detuning passes 4 GHz and ends at −0.22 MHz, so the run still counts as tracked. The window's drift stays between 1.07 and 1.34 ps at every length from 440 to 590 ns, so no length within reach settles the run at ff_cold. The deck injection runs there move onto a lock point 2.0 ps later, and both states still correct the wrong way (held voltages −29.8 and −32.9 mV, control slopes +19.4 and +26.8 mV/µs at +1 MHz), as they did with the shorter run.
