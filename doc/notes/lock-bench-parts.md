@@ -39,27 +39,27 @@ At ff_cold the twin of the deck injection runs (pump held from the operating poi
 
 ## Runs with the longer settling injection
 
-Plain runs of the lock bench, one corner at a time with two runs at once, other work sharing the machine: `python3 benches/lock.py --corner C --width 2 --folder build/run/after` on commit 0866138 (schematic netlists). The settling injection tracks for 450 ns (design note on the settling injection's length). Every figure before the settling injection equals that of the same command on commit 73b697a.
+Plain runs of the lock bench, one corner at a time with two runs at once, other work sharing the machine: `python3 benches/lock.py --corner C --width 2 --folder build/run/after` on commit 0866138 (schematic netlists). There the settling injection tracked for 450 ns, which the bench has since gone back from (design note on the settling injection's length). Every figure before the settling injection equals that of the same command on commit 73b697a at ss_hot and ff_cold, and that of the CI run on 000bb81 at tt, whose settling injection tracks for 250 ns as the bench now does. With 250 ns every part at tt passes and locked is 1 (CI run on 000bb81). The settling injection at ss_hot is not locked (spread 2.12 ps, drift 1.59 ps), nor at ff_cold (spread 1.59 ps, drift 1.29 ps, tracking to +0.47 MHz), and the deck injection parts at both corners keep the verdicts of the table.
 
-| part | ss_hot | ff_cold |
-|---|---|---|
-| band, whole deck at zero control | 5, 4.0029 GHz | 3, 4.0153 GHz (band 5 ran on its sixth start) |
-| β, whole deck (early, late) | 0.229 (0.130, 0.328) | 0.298 (0.257, 0.339) |
-| β, settling deck (early, late), against whole | 0.260 (0.217, 0.302), +13.2%, fails | 0.306 (0.265, 0.346), +2.5%, passes |
-| settling acquisition in phase | locked, settled in 748 ns, spread 0.92 ps, drift 0.68 ps, −23.7 mV, PFD offset 8.5 ps, passes | not locked: settled in 492 ns, spread 1.67 ps, drift 1.46 ps, −108.4 mV, PFD offset −0.7 ps, fails |
-| settling injection from +1.9 MHz | to +0.004 MHz, locked (spread 0.93 ps, drift 0.83 ps), passes | to −0.22 MHz, not locked (spread 1.41 ps, drift 1.22 ps), fails |
-| deck acquisition | 16 counts (margin 107 ps), −230 mV/µs, passes | 16 counts (margin 120 ps), −113 mV/µs, passes |
-| deck injection at +1 MHz, rising and falling | held −126.9 and −129.2 mV, −108.2 and −107.4 mV/µs, both pass | held −29.8 and −32.9 mV, +19.4 and +26.8 mV/µs, both the wrong way |
-| comparison with the model | precondition fails (deck −4.99 to +20.62 ps) | precondition fails (deck +14.65 ps, model −5.87 ps) |
-| parts passed, locked | 5, 0 | 2, 0 |
+| part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, whole deck at zero control | 4, 4.0020 GHz | 5, 4.0029 GHz | 3, 4.0153 GHz (band 5 ran on its sixth start) |
+| β, whole deck (early, late) | 0.294 (0.235, 0.353) | 0.229 (0.130, 0.328) | 0.298 (0.257, 0.339) |
+| β, settling deck (early, late), against whole | 0.300 (0.264, 0.336), +2.0%, passes | 0.260 (0.217, 0.302), +13.2%, fails | 0.306 (0.265, 0.346), +2.5%, passes |
+| settling acquisition in phase | locked, settled in 596 ns, spread 0.18 ps, drift 0.01 ps, −16.1 mV, PFD offset 5.2 ps, passes | locked, settled in 748 ns, spread 0.92 ps, drift 0.68 ps, −23.7 mV, PFD offset 8.5 ps, passes | not locked: settled in 492 ns, spread 1.67 ps, drift 1.46 ps, −108.4 mV, PFD offset −0.7 ps, fails |
+| settling injection from +1.9 MHz | to +0.11 MHz, locked (spread 1.42 ps, drift 0.83 ps), passes | to +0.004 MHz, locked (spread 0.93 ps, drift 0.83 ps), passes | to −0.22 MHz, not locked (spread 1.41 ps, drift 1.22 ps), fails |
+| deck acquisition | 16 counts (margin 118 ps), −180 mV/µs, passes | 16 counts (margin 107 ps), −230 mV/µs, passes | 16 counts (margin 120 ps), −113 mV/µs, passes |
+| deck injection at +1 MHz, rising and falling | held −49.2 and −50.8 mV, −0.7 and +4.9 mV/µs, rising passes, falling the wrong way | held −126.9 and −129.2 mV, −108.2 and −107.4 mV/µs, both pass | held −29.8 and −32.9 mV, +19.4 and +26.8 mV/µs, both the wrong way |
+| comparison with the model | precondition fails (deck −0.09 to +3.13 ps) | precondition fails (deck −4.99 to +20.62 ps) | precondition fails (deck +14.65 ps, model −5.87 ps) |
+| parts passed, locked | 5, 0 | 5, 0 | 2, 0 |
 
-| CPU s (cpu_part_*, and the runs that serve every part) | ss_hot | ff_cold |
-|---|---|---|
-| band choice, free running, fit, prerolls, deck free run | 245.9 | 467.7 |
-| β (both β runs) | 203.4 | 272.6 |
-| settling acquisition (sampler runs, preroll and run in phase) | 374.4 | 548.4 |
-| settling injection | 495.5 | 563.9 |
-| deck acquisition (run and twin) | 190.5 | 242.9 |
-| deck injection (both states and the held twin) | 301.0 | 394.6 |
-| the model's block runs | 99.0 | 99.3 |
-| total | 1909.6 | 2589.5 |
+| CPU s (cpu_part_*, and the runs that serve every part) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band choice, free running, fit, prerolls, deck free run | 256.5 | 245.9 | 467.7 |
+| β (both β runs) | 223.4 | 203.4 | 272.6 |
+| settling acquisition (sampler runs, preroll and run in phase) | 360.4 | 374.4 | 548.4 |
+| settling injection | 498.4 | 495.5 | 563.9 |
+| deck acquisition (run and twin) | 208.8 | 190.5 | 242.9 |
+| deck injection (both states and the held twin) | 318.9 | 301.0 | 394.6 |
+| the model's block runs | 98.9 | 99.0 | 99.3 |
+| total | 1965.2 | 1909.6 | 2589.5 |

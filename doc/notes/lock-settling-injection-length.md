@@ -23,11 +23,11 @@ After the release the control falls quickly by about 5 mV and then approaches �
 
 The tracking loop was therefore far from settled when the run ended. The run's 250 ns of tracking are about a quarter of its time constant at ss_hot.
 
-## Fix
+## A longer run
 
-The run now tracks for 450 ns after the release (`INJ_TRACK`), so that it ends at 590 ns, where the slow term's share of the drift has fallen to the rule's limit. The rule and the rest of the run are unchanged. At ss_hot the run's first 590 ns are those of the long run, which gives a drift of 0.83 ps and a spread of 0.93 ps there.
+On commit 412b9ed the run tracked for 450 ns after the release (`INJ_TRACK`), so that it ended at 590 ns, where the slow term's share of the drift has fallen to the rule's limit. The rule and the rest of the run were unchanged. At ss_hot the run's first 590 ns are those of the long run, which gives a drift of 0.83 ps and a spread of 0.93 ps there.
 
-This passes at ss_hot by 0.17 ps, and only because the wander happens to subtract at that length. Lengths from 715 to 865 ns fail. A run that passes whatever the wander does must end at about 920 ns or later, which costs about 410 CPU s more a corner at ss_hot than the run as it now is. The balance itself, 1.9 MHz below 4 GHz on the settling deck, lies outside the injection bench's ±1 MHz on the whole deck (+0.51 MHz at ss_hot), which was not traced further.
+This passes at ss_hot by 0.17 ps, and only because the wander happens to subtract at that length. Lengths from 715 to 865 ns fail. A run that passes whatever the wander does must end at about 920 ns or later, which costs about 410 CPU s more a corner at ss_hot than the run of 590 ns. The balance itself, 1.9 MHz below 4 GHz on the settling deck, lies outside the injection bench's ±1 MHz on the whole deck (+0.51 MHz at ss_hot), which was not traced further.
 
 ## Check at ss_hot
 
@@ -38,3 +38,9 @@ The run's settled control and lock point place the deck injection runs. Their de
 ## Check at ff_cold
 
 At ff_cold the longer run does not lock (`python3 benches/lock.py --corner ff_cold --width 2 --folder build/run/after` on commit 0866138, schematic): spread 1.41 ps and drift 1.22 ps, against 1.59 and 1.29 ps for 390 ns. There the control falls at a steady 26 mV/µs from 220 ns to the end of the run (−99.3 mV over 220 to 260 ns, −107.5 mV over 540 to 580 ns), with no sign of slowing, and the error creeps by about 1.1 ps every 100 ns. The detuning passes 4 GHz and ends at −0.22 MHz, so the run still counts as tracked. The window's drift stays between 1.07 and 1.34 ps at every length from 440 to 590 ns, so no length within reach settles the run at ff_cold. The deck injection runs there move onto a lock point 2.0 ps later, and both states still correct the wrong way (held voltages −29.8 and −32.9 mV, control slopes +19.4 and +26.8 mV/µs at +1 MHz), as they did with the shorter run.
+
+## Check at tt, and the run kept at 250 ns
+
+At tt the longer run locks as well (same command, spread 1.42 ps, drift 0.83 ps) and tracks from +1.89 to +0.11 MHz, where the shorter run of the CI on 000bb81 ended at +0.64 MHz. The deck injection runs take the settled detuning when it lies 0.5 MHz or more from 4 GHz, and +1 MHz otherwise, so they moved from +0.64 MHz to +1 MHz. Their twin with the pump held then fell at 19.7 mV/µs where it had risen at 38.0 mV/µs, and the two states, read against it, moved the control by −0.7 and +4.9 mV/µs where they had moved it by −55.1 and −50.0 mV/µs. The falling state failed its sign, so the bench at tt passed five parts and locked was 0, where every part had passed.
+
+The two states' own slopes changed much less than the twin's (about −20 and −15 mV/µs against −17 and −12 mV/µs), so the deck injection's verdict at tt rests on a twin whose slope over ten cycles moves by some 60 mV/µs for a 0.4 MHz step of its control. Until that reading is made robust, a longer settling injection fails lock at tt, while at ss_hot the bench fails on the β agreement whatever the settling injection gives. The run is therefore kept at 250 ns. The longer run is commit 412b9ed.
