@@ -31,7 +31,7 @@ The lock decks now set `skywaterpdk` in their .spiceinit. A whole deck stopped a
 
 ## Figures
 
-CPU s printed by the bench (cpu_*), plain runs with two ngspice runs at once and other work sharing the machine. "Before" is `python3 benches/lock.py --corner C --width 2 --folder build/run/before` on commit 73b697a, "after" the same command with `--folder build/run/after` on commit 0866138, which also runs the settling injection for 200 ns more (design note on the settling injection's length).
+CPU s printed by the bench (cpu_*), plain runs with two ngspice runs at once and other work sharing the machine. "Before" is `python3 benches/lock.py --corner C --width 2 --folder build/run/before` on commit 73b697a, "after" the same command with `--folder build/run/after` on commit 0866138, which also ran the settling injection for 200 ns more (design note on the settling injection's length). The bench has since gone back to the shorter run, so it now differs from 73b697a only in reading the decks, and its waves at every corner are those of the runs before.
 
 | runs | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|
@@ -47,4 +47,4 @@ CPU s printed by the bench (cpu_*), plain runs with two ngspice runs at once and
 
 The runs whose waves are the same before and after (every run but the settling and deck injection runs) took 924.9 CPU s before and 1014.3 s after at ss_hot, and 1381.3 and 1531.7 s at ff_cold, 10% more for the same work, because the machine was busier during the later runs (load average about 6 on 8 cores). The saving from reading the decks, about 25 s a corner, is well inside that scatter and can't be seen in the totals. The settling injection took 495.5 and 563.9 CPU s at ss_hot and ff_cold against 305.4 and 369.8 s. Its CPU time goes with its length, so at the load of the runs before the 200 ns more cost about 155 s at ss_hot and 190 s at ff_cold.
 
-The cut of 250 s a corner was not reached. Every figure and verdict of the bench that does not follow from the settling injection's length is the same before and after, because the waves are.
+The cut of 250 s a corner was not reached. Every figure and verdict of the bench that does not follow from the settling injection's length is the same before and after, because the waves are. The kit's model cards are read the same way in every bench's decks, so `skywaterpdk` in the project's common .spiceinit would give the same saving a deck to the other benches.
