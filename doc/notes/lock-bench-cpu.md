@@ -6,7 +6,7 @@ Two decks of the plain run `python3 benches/lock.py --corner ss_hot --width 2 --
 
 | | whole deck, free run at zero control (12 ns) | settling deck, sampler run above 4 GHz (71 ns) |
 |---|---|---|
-| reading the deck (loading, subcircuit and parameter expansion, parsing) | 6.7 | 4.2 |
+| reading the deck (loading, subcircuit and parameter expansion, parsing) | 6.7 | 4.0 |
 | operating point | 1.4 | 1.6 |
 | transient | 12.8 | 46.6 |
 | of which device evaluation | 9.0 | 33.7 |
