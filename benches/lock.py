@@ -20,8 +20,8 @@ from risinj.agreement import (AgreementError, acquisition_changes, deck_correcti
 from risinj.detector import pulse_centres  # noqa: E402
 from risinj.injection import InjectionError, between_rates, cycle_errors, step_beta  # noqa: E402
 from risinj.netlist import netlist_text  # noqa: E402
-from risinj.behav import (COIL, FitError, event_kicks, phase_crossings, pull_fit, scaled,  # noqa: E402
-                          shifted_delay, tank_fit)
+from risinj.behav import (COIL, FitError, amplitude_pull, event_kicks, phase_crossings, pull_fit,  # noqa: E402
+                          scaled, shifted_delay, tank_fit)
 from risinj.lock import LockError, judge  # noqa: E402
 from risinj.placement import (PlacementError, centred_counts, edge_delay,  # noqa: E402
                               injection_placement, mean_over, pfd_placement, pulse_balance, right_sign,
@@ -48,6 +48,13 @@ BETA_SETTLE = 12
 BETA_STEP = 20e-12
 BETA_STEP_CYCLES = 5
 BETA_AGREE = 0.1
+
+# the frequency's pull by the amplitude: the free-running run at zero control again, with one injection
+# pulse on its second reference edge, moved so that the strobe falls this long after a tank crossing.
+# That puts the pulse's centre about 20 ps after the crossing, where the early tank of the beta runs
+# puts it. The free-running run is the twin of that run.
+PULL_STROBE = 60e-12
+PULL_WINDOW = 2.4e-9
 
 # settling run
 RELEASE = 20e-9
@@ -286,9 +293,36 @@ class Bench:
         self.beta_rms = residual
         return 0.5 * (up + down), self.centre + float(np.mean(found)), (up, down)
 
-    def behav_params(self, target, cload, ineg, tdiv):
+    def pull_job(self, name, twin, behav=None):
+        """The twin's deck at zero control with injection on for its second reference edge, that edge
+        moved by under a quarter period so that the strobe falls PULL_STROBE after a tank crossing. The
+        first edge is at 1 fs rather than at zero as in the twin, because the source's times must rise."""
+        lead = self.pad_lag + self.centre
+        crossings = np.sort(np.concatenate([twin.tank(), twin.tank(False)]))
+        wanted = REF_PERIOD + lead - PULL_STROBE
+        edge = crossings[np.argmin(np.abs(crossings - wanted))] + PULL_STROBE - lead
+        stop = edge + lead + PULL_WINDOW + 0.2e-9
+        return {name: self.deck("one injection pulse on the free-running tank", self.band, 0.0, stop,
+                                FREE_PROBES + ["v(xdut.inj_g)"], ref_edges=[1e-15, edge], ref_period=REF_PERIOD,
+                                inj_at=edge - 1e-9, behav=behav)}
+
+    def pull(self, wave, twin, name):
+        """The frequency's pull by the amplitude and the amplitude's recovery after the pulse."""
+        centres = pulse_centres(wave.time, wave.data["v(xdut.inj_g)"], self.vdd / 2)
+        if len(centres) != 1:
+            raise BenchError(f"{len(centres)} injection pulses in the run for the amplitude's pull")
+        found = amplitude_pull((wave.time, wave.diff), (twin.time, twin.diff), centres[0], PULL_WINDOW)
+        scales = {"pull": ("mhz_per_v", 1e-6), "step": ("step_ps", 1e12), "rms": ("rms_ps", 1e12),
+                  "dip": ("dip_mv", 1e3), "recovery": ("recovery_ns", 1e9), "place": ("place_ps", 1e12)}
+        for key, (unit, scale) in scales.items():
+            self.figures[f"{name}_pull_{unit}"] = found[key] * scale
+        return found
+
+    def behav_params(self, target, cload, ineg, tdiv, pull=0.0, restore=0.0, fenv=TARGET):
         return {"ft0": target[0], "ft1": target[1], "ft2": target[2], "lcoil": COIL, "cload": cload,
-                "vct": self.real["middle"], "ineg": ineg, "vlim": BEHAV_START["vlim"], "tdiv": tdiv, "tedge": BEHAV_START["tedge"]}
+                "vct": self.real["middle"], "ineg": ineg, "vlim": BEHAV_START["vlim"], "tdiv": tdiv,
+                "tedge": BEHAV_START["tedge"], "kam": pull, "restore": restore, "fenv": fenv,
+                "tstart": SKIP}
 
     # real beta, and one run of the behavioural tank at three controls to fit it
     def fit(self):
@@ -302,6 +336,7 @@ class Bench:
         jobs = self.beta_job("beta_deck", self.free.tank() * self.points[1][1] / free_hz, free_hz, control)
         for index, control in enumerate(FREE_CONTROLS):
             jobs[f"fit{index}"] = self.deck("behavioural fit", self.band, control, FREE_STOP, FREE_PROBES, behav=first)
+        jobs.update(self.pull_job("pull_deck", self.free))
         waves = self.run(jobs)
         self.beta_wave = waves["beta_deck"]
         self.beta_real, self.lock_real, steps = self.beta(waves["beta_deck"])
@@ -316,9 +351,23 @@ class Bench:
         zero = waves["fit1"]
         period = 1 / measured[0.0]
         ck_to_fb = edge_delay(zero.edges("v(xdut.ck_p)"), zero.edges("v(xdut.fb_i)"), period)
+
+        # the real tank's frequency follows its amplitude, and the phase this gives is the integral of the
+        # amplitude lost, so the behavioural tank gets the deck's pull and also its amplitude's recovery
+        # time; the limiter's added drive shortens the recovery by 1 + restore * swing
+        real = self.pull(waves["pull_deck"], self.free, "deck")
+        behav = self.pull(self.run(self.pull_job("pull_settle", zero, first))["pull_settle"], zero, "settle_first")
+        restore = (behav["recovery"] / real["recovery"] - 1) / self.real["swing"]
+        if not restore * self.real["swing"] > -0.5:
+            raise FitError(f"the behavioural tank's amplitude recovers in {behav['recovery'] * 1e9:.3f} ns against "
+                           f"the deck's {real['recovery'] * 1e9:.3f} ns, too fast to slow by its drive")
+        pull = real["pull"] * target[1] / start[1]
+        self.figures["settle_pull_mhz_per_v"] = pull * 1e-6
+        self.figures["settle_restore_per_v"] = restore
         self.behav = self.behav_params(target, BEHAV_START["cload"],
                                        scaled(ineg, self.real["swing"], zero.swing(SKIP)),
-                                       shifted_delay(first["tdiv"], self.real["ck_to_fb"], ck_to_fb, period))
+                                       shifted_delay(first["tdiv"], self.real["ck_to_fb"], ck_to_fb, period),
+                                       pull, restore, free_hz)
 
 
     def check_fit(self, wave, control, name):
@@ -830,7 +879,7 @@ class Stopped(Exception):
 
 # the ngspice runs of each part; the band, free-running, fit and preroll runs serve every part
 PART_RUNS = {
-    "settle_beta": ("beta_deck", "beta_settle"),
+    "settle_beta": ("beta_deck", "beta_settle", "pull_deck", "pull_settle"),
     "settle_acq": ("sampler_below", "sampler_above", "phase_pre", "settle_acq"),
     "settle_inj": ("settle_inj",),
     "deck_acq": ("deck_acq", "deck_acq_zero"),

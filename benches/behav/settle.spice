@@ -7,6 +7,9 @@
 *   vct          coil centre tap, the real tank's common mode
 *   ineg vlim    limiter current, which sets the swing, and its knee
 *   tdiv tedge   ck_p to fb_i delay of the divider, and its output edge
+*   kam restore  pull of the frequency by the amplitude (Hz/V), and the limiter's added drive a volt of
+*                amplitude lost (1/V), both on the departure from the amplitude's 100 ns mean
+*   fenv tstart  frequency the amplitude is read at, and the end of the start-up
 * risinj_phase has the oscillator and divider as one block in phase, for acquisition; its parameters:
 *   fp0 fp1 fp2  frequency between the sampler's strobes, fp0 + fp1*x + fp2*x^2
 *   fnom         frequency the phase is taken against, 16 reference periods
@@ -20,21 +23,36 @@
 .subckt tank_behav tank_p tank_n vtune_p vtune_n vss
 
 * the real coil, its centre tap held at the real tank's common mode
-xcoil tank_p tank_n ct vss coil
+vcoil tank_p coil_p 0
+xcoil coil_p tank_n ct vss coil
 vct ct vss {vct}
 
-* negative resistance of the core, a tanh limiter
-bneg tank_p tank_n i = -{ineg}*tanh(v(tank_p,tank_n)/{vlim})
+* negative resistance of the core, a tanh limiter whose drive rises by restore a volt of lost amplitude
+bneg tank_p tank_n i = -{ineg}*tanh(v(tank_p,tank_n)/{vlim})*(1-restore*v(env,envs))
 
 * tuning capacitance for the target frequency; the charge sits on a real capacitor scaled
 * in and out by the same gain, because a ddt() in a b-source feeds energy into the tank
 .param cunit=0.1p
-.func ctot(x) {1/(lcoil*(6.283185307*(ft0+ft1*x+ft2*x*x))**2)}
-.func kvar(x) {sqrt(max(ctot(x)-cload, 1f)/cunit)}
-bvar_x var_x vss v = kvar(v(vtune_p,vtune_n))*v(tank_p,tank_n)
+.func target(x) {ft0+ft1*x+ft2*x*x}
+.func ctot(x, a) {1/(lcoil*(6.283185307*(target(x)+kam*a))**2)}
+.func kvar(x, a) {sqrt(max(ctot(x, a)-cload, 1f)/cunit)}
+bvar_x var_x vss v = kvar(v(vtune_p,vtune_n), v(env,envs))*v(tank_p,tank_n)
 vvar var_x var_y 0
 cvar var_y vss {cunit}
-bvar tank_p tank_n i = kvar(v(vtune_p,vtune_n))*i(vvar)
+bvar tank_p tank_n i = kvar(v(vtune_p,vtune_n), v(env,envs))*i(vvar)
+
+* the frequency follows the amplitude by kam, as the real tank's does. The amplitude is
+* read from the voltage and the coil's inductive current at fenv, so that it holds while the switch
+* shorts the tank; the coil model's own 13 fF across and 45 fF to the substrate at each end are
+* taken off the coil current, because their share leaves an 8% ripple. Pull and drive act on the
+* departure from a 100 ns mean, so that they leave a free-running tank alone, and the mean follows
+* at once until the tank has started.
+.param ccoil=35.5f
+benv vss env i = 1m*(sqrt(v(tank_p,tank_n)**2+(6.283185307*fenv*lcoil*(i(vcoil)
++ -ccoil*i(vvar)/(cunit*kvar(v(vtune_p,vtune_n), v(env,envs)))))**2)-v(env))
+cenv env vss 50f
+benvs vss envs i = (time < tstart ? 1m : 0.5u)*(v(env)-v(envs))
+cenvs envs vss 50f
 
 .ends tank_behav
 

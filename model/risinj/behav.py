@@ -8,6 +8,9 @@ from .placement import PlacementError, _edges
 
 # differential inductance of the coil model in spice/coil.spice
 COIL = 7.5e-9
+# two runs alike differ by less than this before a pulse, and a pulse takes out at least this much amplitude
+ALIKE = 0.1e-12
+LEAST_DIP = 5e-3
 
 
 class FitError(ValueError):
@@ -179,3 +182,81 @@ def phase_crossings(time, phase, fnom):
         raise FitError("the tank phase does not advance")
     whole = np.arange(np.ceil(total[0]), np.floor(total[-1]) + 1)
     return np.interp(whole, total, time)
+
+
+# the tank's amplitude after one injection pulse, and the frequency's pull by it
+
+def half_cycle_peaks(time, tank):
+    """Amplitude of the tank in each half cycle: the largest |tank| between two zero crossings, its
+    sample refined by a parabola. Returns the time midway between the crossings and the amplitude."""
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    if time.shape != tank.shape or time.ndim != 1 or not np.all(np.isfinite(tank)):
+        raise FitError("time and tank differ in shape or hold a value that is not finite")
+    sign = np.signbit(tank)
+    edges = np.nonzero(sign[1:] != sign[:-1])[0]
+    if len(edges) < 8:
+        raise FitError(f"{len(edges)} tank crossings, at least 8 needed")
+    # the crossing between samples k and k+1, by linear interpolation
+    crossing = time[edges] - tank[edges] * (time[edges + 1] - time[edges]) / (tank[edges + 1] - tank[edges])
+    middles, peaks = [], []
+    for first, last, start, stop in zip(edges[:-1], edges[1:], crossing[:-1], crossing[1:]):
+        span = np.abs(tank[first + 1:last + 1])
+        if len(span) < 3:
+            raise FitError(f"under three samples in the half cycle at {start:.4g} s")
+        index = int(np.clip(np.argmax(span), 1, len(span) - 2))
+        low, top, high = span[index - 1:index + 2]
+        curve = low - 2 * top + high
+        peaks.append(top - 0.125 * (high - low) ** 2 / curve if curve < 0 else top)
+        middles.append(0.5 * (start + stop))
+    return crossing, np.array(middles), np.array(peaks)
+
+
+def amplitude_pull(pulse, twin, centre, window, guard=150e-12):
+    """Pull of the frequency by the amplitude, from one injection pulse on a free-running tank.
+
+    pulse and twin are (time, differential tank voltage) of two runs alike but for the pulse, whose
+    centre is given. After centre + guard the pulse run's crossings less the twin's are fitted over
+    window as a step plus -pull/f0 times the integral of the amplitude difference, so a pulse off
+    the crossing leaves its first-order phase step in the step alone. Returns the pull (Hz per volt
+    of differential peak amplitude), the step (s, positive when the pulse run falls behind), the
+    fit's rms (s), the deepest amplitude difference (V), the recovery time (the integral over the
+    deepest difference, s), the pulse's place after the twin's nearest crossing (s) and the twin's
+    frequency. The twins must agree within ALIKE from 1.5 to 0.8 ns before the pulse.
+    """
+    runs = []
+    for time, tank in (pulse, twin):
+        crossing, middles, peaks = half_cycle_peaks(time, tank)
+        runs.append((crossing, middles, peaks))
+    (crossing, middles, peaks), (twin_crossing, twin_middles, twin_peaks) = runs
+    if not (window > guard >= 0 and np.isfinite(centre)):
+        raise FitError(f"window {window}, guard {guard}, centre {centre}")
+    if not (twin_crossing[0] < centre - 1.5e-9 and centre + window < min(crossing[-1], twin_crossing[-1])):
+        raise FitError(f"the runs do not cover 1.5 ns before the pulse at {centre:.4g} s and {window:.3g} s after it")
+    before = twin_crossing[(twin_crossing > centre - 1.5e-9) & (twin_crossing < centre - 0.8e-9)]
+    frequency = 0.5 * (len(before) - 1) / (before[-1] - before[0])
+
+    # the runs' crossings pair up by count, and they must agree before the pulse's reference edge
+    count = min(len(crossing), len(twin_crossing))
+    difference = crossing[:count] - twin_crossing[:count]
+    alike = (twin_crossing[:count] > centre - 1.5e-9) & (twin_crossing[:count] < centre - 0.8e-9)
+    if np.max(np.abs(difference[alike])) > ALIKE:
+        raise FitError(f"the runs differ by {np.max(np.abs(difference[alike])) * 1e12:.3g} ps before the pulse, "
+                       f"more than {ALIKE * 1e12:g} ps")
+
+    start = centre + guard
+    grid = np.linspace(start, centre + window, 2000)
+    lost = np.interp(grid, middles, peaks) - np.interp(grid, twin_middles, twin_peaks)
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (lost[1:] + lost[:-1]) * np.diff(grid))])
+    inside = (twin_crossing[:count] > start) & (twin_crossing[:count] < centre + window)
+    if np.count_nonzero(inside) < 8:
+        raise FitError("under 8 crossings in the window after the pulse")
+    basis = np.column_stack([np.ones(np.count_nonzero(inside)), np.interp(crossing[:count][inside], grid, integral)])
+    (step, slope), *_ = np.linalg.lstsq(basis, difference[inside], rcond=None)
+    rms = float(np.sqrt(np.mean((basis @ np.array([step, slope]) - difference[inside]) ** 2)))
+    nearest = twin_crossing[np.argmin(np.abs(twin_crossing - centre))]
+    if not lost.min() < -LEAST_DIP:
+        raise FitError(f"the pulse took out {-lost.min() * 1e3:.3g} mV of amplitude, under {LEAST_DIP * 1e3:g} mV")
+    return {"pull": float(-slope * frequency), "step": float(step), "rms": rms, "dip": float(lost.min()),
+            "recovery": float(integral[-1] / lost.min()), "place": float(centre - nearest),
+            "frequency": float(frequency)}
