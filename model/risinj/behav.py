@@ -8,8 +8,10 @@ from .placement import PlacementError, _edges
 
 # differential inductance of the coil model in spice/coil.spice
 COIL = 7.5e-9
-# two runs alike differ by less than this before a pulse, and a pulse takes out at least this much amplitude
-ALIKE = 0.1e-12
+# two runs alike differ by less than this before a pulse, and a pulse takes out at least this much amplitude.
+# The behavioural deck's twins wander apart by up to 0.13 ps (ff_cold) with the same start; runs that
+# start another way differ by many ps.
+ALIKE = 0.5e-12
 LEAST_DIP = 5e-3
 
 
