@@ -41,12 +41,12 @@ vvar var_x var_y 0
 cvar var_y vss {cunit}
 bvar tank_p tank_n i = kvar(v(vtune_p,vtune_n), v(env,envs))*i(vvar)
 
-* the frequency follows the amplitude by kam, as the real tank's does. The amplitude is
-* read from the voltage and the coil's inductive current at fenv, so that it holds while the switch
-* shorts the tank; the coil model's own 13 fF across and 45 fF to the substrate at each end are
-* taken off the coil current, because their share leaves an 8% ripple. Pull and drive act on the
-* departure from a 100 ns mean, so that they leave a free-running tank alone, and the mean follows
-* at once until the tank has started.
+* amplitude from the voltage and the coil's inductive current, so that it holds while the switch
+* shorts the tank. The coil model's own capacitance (13 fF across, 45 fF to the substrate at each
+* end) is taken off the coil current and the reading is at the tank's frequency fenv, because the
+* ripple left without both moved the free-running frequency by 2.8 MHz through the added drive.
+* Pull and drive act on the departure from a 100 ns mean, which leaves a free-running tank alone,
+* and the mean follows at once until the tank has started.
 .param ccoil=35.5f
 benv vss env i = 1m*(sqrt(v(tank_p,tank_n)**2+(6.283185307*fenv*lcoil*(i(vcoil)
 + -ccoil*i(vvar)/(cunit*kvar(v(vtune_p,vtune_n), v(env,envs)))))**2)-v(env))

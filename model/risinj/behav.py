@@ -189,8 +189,9 @@ def phase_crossings(time, phase, fnom):
 # the tank's amplitude after one injection pulse, and the frequency's pull by it
 
 def half_cycle_peaks(time, tank):
-    """Amplitude of the tank in each half cycle: the largest |tank| between two zero crossings, its
-    sample refined by a parabola. Returns the time midway between the crossings and the amplitude."""
+    """Amplitude of the tank in each half cycle: the largest |tank| between two zero crossings, refined
+    by a parabola through that sample and its neighbours. Returns the crossings, the times midway
+    between them and the amplitudes."""
     time = np.asarray(time, dtype=float)
     tank = np.asarray(tank, dtype=float)
     if time.shape != tank.shape or time.ndim != 1 or not np.all(np.isfinite(tank)):
@@ -206,10 +207,11 @@ def half_cycle_peaks(time, tank):
         span = np.abs(tank[first + 1:last + 1])
         if len(span) < 3:
             raise FitError(f"under three samples in the half cycle at {start:.4g} s")
-        index = int(np.clip(np.argmax(span), 1, len(span) - 2))
-        low, top, high = span[index - 1:index + 2]
-        curve = low - 2 * top + high
-        peaks.append(top - 0.125 * (high - low) ** 2 / curve if curve < 0 else top)
+        index = first + 1 + int(np.clip(np.argmax(span), 1, len(span) - 2))
+        # ngspice's time points are not evenly spaced, so the parabola is fitted on their times
+        near = slice(index - 1, index + 2)
+        curve, slope, level = np.polyfit(time[near] - time[index], np.abs(tank[near]), 2)
+        peaks.append(level - slope ** 2 / (4 * curve) if curve < 0 else np.abs(tank[index]))
         middles.append(0.5 * (start + stop))
     return crossing, np.array(middles), np.array(peaks)
 
