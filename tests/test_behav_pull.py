@@ -33,6 +33,14 @@ def test_peaks_known():
     assert np.max(np.abs(peaks - SWING)) < 0.2e-3
 
 
+def test_peaks_uneven_steps():
+    # steps of 2 to 5 ps, as ngspice takes them
+    steps = np.resize([2e-12, 5e-12, 3e-12, 4.5e-12], 2000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    _, _, peaks = half_cycle_peaks(time, SWING * np.sin(2 * np.pi * FREQ * time))
+    assert np.max(np.abs(peaks - SWING)) < 0.2e-3
+
+
 def test_peaks_too_few():
     time, wave = tank(stop=0.5e-9)
     with pytest.raises(FitError):
