@@ -51,7 +51,7 @@ BETA_AGREE = 0.1
 
 # the frequency's pull by the amplitude: the free-running run at zero control again, with one injection
 # pulse on its second reference edge, moved so that the strobe falls this long after a tank crossing.
-# That puts the pulse's centre about 20 ps after the crossing, where the early tank of the beta runs
+# That puts the pulse's centre 20 to 35 ps after the crossing, near where the early tank of the beta runs
 # puts it. The free-running run is the twin of that run.
 PULL_STROBE = 60e-12
 PULL_WINDOW = 2.4e-9

@@ -59,7 +59,7 @@ The behavioural tank has little pull of its own (−3 to +8 MHz/V in the bench r
 
 The behavioural tank reads its amplitude from the tank voltage and the coil's inductive current, so that the reading holds while the switch shorts the tank. Its target frequency moves by a pull times the amplitude's departure from its 100 ns mean, and the limiter's drive is scaled by (1 − restore × that departure). A free-running tank has no departure, so the fits of frequency, swing and divider delay are as before. The lock bench measures both coefficients in its fit with two runs:
 
-- pull_deck repeats the whole deck's free-running run at zero control with injection on for its second reference edge, that edge moved so that the pulse's centre falls about 20 ps after a crossing. The free-running run is its twin.
+- pull_deck repeats the whole deck's free-running run at zero control with injection on for its second reference edge, that edge moved so that the pulse's centre falls 20 to 35 ps after a crossing. The free-running run is its twin.
 - pull_settle does the same on the settling deck's first guess, with the fit run at zero control as its twin.
 
 The pull in the expression is the whole deck's pull times the ratio of the expression's linear term to the whole deck's. restore is the first guess's recovery time over the whole deck's, less one, over the swing, because the added drive shortens the recovery by 1 + restore × swing. The bench prints `deck_pull_*`, `settle_first_pull_*`, `settle_pull_mhz_per_v` and `settle_restore_per_v`. The change is in commits d291dad to 41ac053.
