@@ -109,5 +109,5 @@ The first plain run at ff_cold on d291dad stopped in the fit with "FitError: the
 
 The real tank's frequency does follow its amplitude, with the sign that weakens the early tank's correction, and a behavioural tank given the whole deck's pull and recovery meets the 10% agreement at all three corners (−5.9%, +9.5% and +2.1%). The miss is narrowed at ss_hot but not explained: the early decay there is still 0.055 above the whole deck's, the early decay at tt now falls below the whole deck's, both decays at ff_cold moved away from the whole deck's, and the pass at ss_hot is smaller than the 2 points by which an inert change moved the reading.
 
-A whole plain run at tt (`python3 benches/lock.py --corner tt --folder build/run/full` on commit 41ac053) passes all six parts and locks. Its settling injection run, which uses the same behavioural tank, locks and tracks the detuning from 1.89 to 0.59 MHz. Its comparison with the model is not printed, because the divided edge leads on the deck and lags in the model, as before the change. The bench took 1886 CPU s. The whole bench was not run at ss_hot or ff_cold with the change, nor was `signoff sim`.
+A whole plain run at tt (`python3 benches/lock.py --corner tt --folder build/run/full` on commit 41ac053) passes all six parts and locks. Its settling injection run, which uses the same behavioural tank, locks and tracks the detuning from 1.89 to 0.59 MHz. Its comparison with the model is not printed, because the divided edge leads on the deck and lags in the model, as in the CI run on 000bb81. The bench took 1886 CPU s. The whole bench was not run at ss_hot or ff_cold with the change, nor was `signoff sim`.
 
