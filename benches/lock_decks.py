@@ -18,11 +18,6 @@ SETTLE = "benches/behav/settle.spice"
 REF_PERIOD = 4e-9
 STEP = 5e-12
 
-# skywaterpdk reads the kit's model cards about 1 s faster a whole deck and leaves every solution
-# bit for bit the same. ng_nomodcheck is left out on purpose: it skips the BSIM4 check that clamps
-# A2 to 1 in several of the kit's bins, and so changes the waves.
-FAST_READ = "set skywaterpdk\n"
-
 CORNERS = {
     "tt": ("tt", 1.80, 27, "nom", "nom"),
     "ss_hot": ("ss", 1.71, 125, "high", "high"),
@@ -172,7 +167,7 @@ def starts(middle=None):
 
 def start(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT + FAST_READ)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(text)
     wave = folder / "wave.txt"
     if wave.exists():

@@ -12,10 +12,14 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 # that signoff points it at, so the bounds must be here. After Newton, gmin stepping and source
 # stepping have failed, ngspice falls back on a transient operating point of 10 us at 100 ns steps,
 # which has run for many minutes without converging; a step of 0 switches it off, so such a point
-# fails at once with ngspice's own message.
+# fails at once with ngspice's own message. skywaterpdk reads the kit's model cards about 1 s faster
+# a whole deck and leaves every solution bit for bit the same; ng_nomodcheck is left out on purpose,
+# because it skips the BSIM4 check that clamps A2 to 1 in several of the kit's bins and so changes
+# the waves.
 SPICEINIT = """set num_threads=1
 option itl1=100 itl2=50 itl4=10
 optran 1 1 1 0 1n 0
+set skywaterpdk
 """
 
 
