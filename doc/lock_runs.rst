@@ -29,6 +29,9 @@ The bench makes its runs in the order below, at most two at once. Every run is b
    * - behavioural fit
      - settling deck at the three controls, from a first guess, 12 ns
      - the tuning expression, limiter current and divider delay that match the whole deck
+   * - amplitude's pull
+     - whole deck free running at zero control with one injection pulse on the second reference edge, its centre 20 to 35 ps after a tank crossing, 12 ns, with the free-running run as its twin; the same on the settling deck's first guess, with the fit run at zero control as its twin
+     - how the real tank's frequency follows its amplitude after a pulse and how fast the amplitude recovers (``deck_pull_*``, ``settle_first_pull_*``), and from them the behavioural tank's pull and recovery (``settle_pull_mhz_per_v``, ``settle_restore_per_v``; design note on β of the early tank, attempt 3)
    * - prerolls
      - settling deck free running at the acquisition and injection presets, 20 ns
      - the phase of the behavioural tank at the release, the fit check at both presets, and the settling deck's tank to fb_i delay
