@@ -68,6 +68,9 @@ OUTPUT_LOAD = "5f"
 REFC_SOURCE = 100
 STATUS_SOURCE = 1e3
 LOGIC_STEP = 20e-12
+# KLU runs the logic deck in half the CPU of Sparse 1.3. It once stalled at the first reference edge
+# (timestep too small in ref_div4's clock buffer), so Sparse 1.3 is run when it fails
+LOGIC_SOLVERS = (".option method=trap klu", ".option method=trap")
 # the logic run repeats the last clk_ctrl cycle of the deck's window, after its reset and about one
 # cycle more; the lead puts its start 1 ns after a falling reference edge, so refc is flat there
 LOGIC_CYCLES = 4
@@ -447,12 +450,25 @@ class Bench:
             body += replay(net, time, recorded(f"v({net})"), STATUS_SOURCE)
         body += lines
         probes = ["v(vdd)", "i(vsup)", "i(vi_ref_div4)", "i(vi_logic)", "v(clk_ctrl)"]
-        # KLU stalled at the first reference edge of this deck (timestep too small in ref_div4's
-        # clock buffer), the default solver does not
-        tail = [f".save {' '.join(probes)}", ".option method=trap", ".control", "set num_threads=1",
+        tail = [".control", "set num_threads=1",
                 f"tran {LOGIC_STEP:.3g} {stop - start:.6g} 0 {LOGIC_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
                 "set numdgt=12", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end"]
-        return "\n".join(head + body + tail) + "\n", probes
+        texts = ["\n".join(head + body + [f".save {' '.join(probes)}", option] + tail) + "\n"
+                 for option in LOGIC_SOLVERS]
+        return texts, probes
+
+    def logic_run(self, texts):
+        """The logic deck on each solver in turn until one finishes; the CPU of every try."""
+        cpu, failures = 0.0, {}
+        for way, text in enumerate(texts):
+            failures.clear()
+            cpu += run_all({"logic": [text]}, self.folder, self.width, failures=failures).get("logic", 0.0)
+            if not failures:
+                self.figures["logic_solver"] = way
+                return cpu
+            log = self.folder / "logic" / "ngspice.log"
+            log.rename(log.with_name(f"ngspice.solver{way}.log"))
+        raise DeckError(failures["logic"])
 
     def measure(self):
         top_text, ammeters = metered_top(TOP.read_text())
@@ -487,8 +503,8 @@ class Bench:
             start = edges[-LOGIC_CYCLES - 1] - LOGIC_LEAD
             if start < 0:
                 raise PowerError(f"the deck's window starts {edges[0] * 1e9:.2f} ns in, too early for the logic run")
-            text, probes = self.logic_deck(data, start, edges[-1] + STOP_MARGIN)
-            self.cpu.update(run_all({"logic": [text]}, self.folder, self.width))
+            texts, probes = self.logic_deck(data, start, edges[-1] + STOP_MARGIN)
+            self.cpu["logic"] = self.logic_run(texts)
             logic = read_wave(self.folder / "logic/wave.txt", ["time"] + probes)
             window = edges[-LOGIC_CYCLES - 1:] - start
             clock = crossings(logic["time"], logic["v(clk_ctrl)"], self.vdd / 2)
