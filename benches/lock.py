@@ -66,10 +66,10 @@ INJ_DETUNE = 2e6
 INJ_ERROR = 55e-12
 
 # the settling acquisition runs in phase; its frequency comes from the settling deck
-# free running with the pump held, a sixteenth of a cycle a strobe above and below 4 GHz, so that
+# free running with the pump held, an eighth of a cycle a strobe above and below 4 GHz, so that
 # the strobes walk once through the tank's phase either way
-SAMPLER_BEAT = FNOM / 256
-SAMPLER_STOP = SKIP + 17 * REF_PERIOD
+SAMPLER_BEAT = FNOM / 128
+SAMPLER_STOP = SKIP + 9 * REF_PERIOD
 SAMPLER_MARGIN = 20e-12
 # the tank's sine reaches the sampler from this long before trk rises until this long after it falls
 SAMPLER_OPEN = 150e-12
