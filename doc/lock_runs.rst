@@ -36,7 +36,7 @@ The bench makes its runs in the order below, at most two at once. Every run is b
      - settling deck free running at the acquisition and injection presets, 20 ns
      - the phase of the behavioural tank at the release, the fit check at both presets, and the settling deck's tank to fb_i delay
    * - sampler runs (``--acq-phase`` only)
-     - settling deck free running with the pump held, 15.6 MHz below and above 4 GHz, 71 ns
+     - settling deck free running with the pump held, 31.25 MHz below and above 4 GHz, 39 ns, so that the strobes walk once through the tank's phase in eight strobes
      - the behavioural tank's frequency between the sampler's strobes at two controls, the strobe window, and the sampler's pull on the 4 GHz tank (``settle_sampler_kick_ps``, ``settle_sampler_pull_ps``)
    * - preroll in phase (``--acq-phase`` only)
      - acquisition deck in phase free running at the acquisition preset, 20 ns

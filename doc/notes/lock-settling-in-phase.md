@@ -78,3 +78,8 @@ The sign-off's lock bench now runs the acquisition in phase, and `--acq-4ghz` ru
 At ss_hot and ff_cold the block changes the acquisition's verdict. At ss_hot the 4 GHz deck locks with the divider's delay from the prerolls (design note on the behavioural divider's delay), while the block swings by about ±20 ps with a period of about 800 ns and is not locked at 1.2 µs (spread 7.9 ps, drift 6.0 ps), its control ending at 170.8 mV against 152.1 mV and its PFD offset at 26.6 ps against 13.6 ps. In lock the block therefore runs about 2.5 MHz slower at a given control than the 4 GHz deck, as on commit 367b4f2 (15 mV at ss_hot), and the supply's kick as fitted there (mean −0.34 ps, harmonics 0.21 ps) does not make that up. At ff_cold the block settles in 456 ns and then creeps by about 2.5 ps over its last 300 ns, 1.19 ps of drift against the rule's 1 ps, so it fails where the CI run's 4 GHz deck of 575794a locked. The 4 GHz deck with the divider's delay from the prerolls was not run at ff_cold. Runs: `python3 benches/lock.py --corner C --folder build/run/new2 --width 1` on commit 1303f09. Both changes fail the bench where the 4 GHz deck passes, never the other way round, and the cause of the remaining difference at ss_hot is not found.
 
 How much of the block's agreement with the 4 GHz deck comes from the kick was not measured: no run of the block without it was made on these cells.
+
+## Shorter beat runs
+
+The two beat runs now walk once through the tank's phase in eight strobes, 31.25 MHz below and above 4 GHz and 39 ns long, where they took sixteen strobes at 15.6 MHz in 71 ns. That halves their CPU (83.6 and 82.4 CPU s at tt in the .ci/run of commit f619767, 35.4 and 36.4 s in `signoff sim signoff/risinj.toml lock --corner tt --samples 0 -j 1` on commit bc9e92b). Every part kept its verdict at tt and ff_cold in those runs. The settling acquisition at tt settled after 620 ns against 604, with a spread of 0.126 ps against 0.118, a drift of 0.019 ps against 0.033, a control of −20.35 mV against −19.49 and a PFD offset of 4.39 ps against 4.73. At ff_cold it still missed the drift rule (spread 1.55 ps against 1.78, drift 1.14 ps against 2.04). ss_hot was not run.
+
