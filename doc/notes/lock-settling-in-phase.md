@@ -81,5 +81,5 @@ How much of the block's agreement with the 4 GHz deck comes from the kick was no
 
 ## Shorter beat runs
 
-The two beat runs now walk once through the tank's phase in eight strobes, 31.25 MHz below and above 4 GHz and 39 ns long, where they took sixteen strobes at 15.6 MHz in 71 ns. That halves their CPU (83.6 and 82.4 CPU s at tt in the .ci/run of commit f619767, 35.4 and 36.4 s in `signoff sim signoff/risinj.toml lock --corner tt --samples 0 -j 1` on commit bc9e92b). Every part kept its verdict at tt and ff_cold in those runs. The settling acquisition at tt settled after 620 ns against 604, with a spread of 0.126 ps against 0.118, a drift of 0.019 ps against 0.033, a control of −20.35 mV against −19.49 and a PFD offset of 4.39 ps against 4.73. At ff_cold it still missed the drift rule (spread 1.55 ps against 1.78, drift 1.14 ps against 2.04). ss_hot was not run.
+The two beat runs now walk once through the tank's phase in eight strobes, 31.25 MHz below and above 4 GHz and 39 ns long, where they took sixteen strobes at 15.6 MHz in 71 ns. That halves their CPU (83.6 and 82.4 CPU s at tt in the .ci/run of commit f619767, 35.4 and 36.4 s in `signoff sim signoff/risinj.toml lock --corner tt --samples 0 -j 1` on commit bc9e92b). Every part kept its verdict at tt and ff_cold in those runs. The settling acquisition at tt settled after 620 ns against 604, with a spread of 0.126 ps against 0.118, a drift of 0.019 ps against 0.033, a settled control of −20.33 mV against −19.46 and a PFD offset of 4.39 ps against 4.73. At ff_cold it still missed the drift rule (spread 1.55 ps against 1.78, drift 1.14 ps against 2.04). ss_hot was not run.
 
