@@ -84,3 +84,90 @@ def run_deck(folder, name, text, outputs):
     if result.returncode != 0:
         raise DeckError(f"ngspice exited {result.returncode}, see {name}.log")
     return cpu
+
+
+def subckt(text, cell):
+    """Definition line, pins and element lines of the first definition of cell, with continuation
+    lines joined and comments left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
+    if start is None:
+        raise DeckError(f"{cell} is not defined")
+    pins = []
+    for token in lines[start].split()[2:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        pins.append(token)
+    body = []
+    for line in lines[start + 1:]:
+        if re.match(r"\.ends\b", line, re.I):
+            return lines[start], pins, body
+        if line and not line.startswith("*"):
+            body.append(line)
+    raise DeckError(f"{cell} has no .ends")
+
+
+def _terminals(line):
+    """Channel nodes and gate node of one element line. A kit transistor's gate is its second
+    node; every other element, a subcircuit of any other kind included, joins all of its nodes."""
+    tokens = line.split()
+    kind = tokens[0][0].lower()
+    if kind == "x":
+        count = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        model, nodes = tokens[count - 1], tokens[1:count - 1]
+        if "fet" in model and len(nodes) == 4:
+            return {nodes[0], nodes[2], nodes[3]}, nodes[1]
+        return set(nodes), None
+    if kind == "m":
+        return {tokens[1], tokens[3], tokens[4]}, tokens[2]
+    if kind in "eg":
+        return set(tokens[1:5]), None
+    if kind == ".":
+        return set(), None
+    return set(tokens[1:3]), None
+
+
+def input_stage(text, cell, inputs, name):
+    """A copy of cell, renamed, that keeps only the elements that set the load on its inputs.
+
+    It keeps the stage gated by the inputs with everything joined to it through channels, the
+    elements gated by that stage's nodes with their own channels, and, over and over, whatever
+    drives a gate among them. Pins end every channel. Dot lines such as .param stay."""
+    head, pins, body = subckt(text, cell)
+    stops = set(pins) | {"0"}
+    channels, gates = zip(*(_terminals(line) for line in body)) if body else ((), ())
+    joined = {}
+    for index, nodes in enumerate(channels):
+        for node in nodes - stops:
+            joined.setdefault(node, set()).add(index)
+
+    def group(seed):
+        found = set(seed)
+        todo = list(found)
+        while todo:
+            for node in channels[todo.pop()] - stops:
+                for other in joined[node] - found:
+                    found.add(other)
+                    todo.append(other)
+        return found
+
+    stage = group(index for index, gate in enumerate(gates) if gate in inputs)
+    if not stage:
+        raise DeckError(f"no device of {cell} is gated by {', '.join(inputs)}")
+    stage_nodes = set().union(*(channels[index] for index in stage)) - stops
+    keep = stage | group(index for index, gate in enumerate(gates) if gate in stage_nodes)
+    while True:
+        driven = {gates[index] for index in keep} - stops - {None}
+        more = group(set().union(*(joined[node] for node in driven & joined.keys()))) - keep
+        if not more:
+            break
+        keep |= more
+    keep |= {index for index, line in enumerate(body) if line.startswith(".")}
+    head = re.sub(rf"^(\.subckt\s+){re.escape(cell)}", rf"\g<1>{name}", head, flags=re.I)
+    return "\n".join([head] + [body[index] for index in sorted(keep)] + [".ends"])
