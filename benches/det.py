@@ -14,7 +14,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from risinj.detector import DetectorError, analyse, read_sweep, tank_level, walk_band  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
-from risinj.netlist import STDCELLS, defines, netlist_text, oscillator_head, write_spiceinit  # noqa: E402
+from risinj.netlist import (STDCELLS, DeckError, defines, input_stage, netlist_text, oscillator_head,  # noqa: E402
+                            write_spiceinit)
 
 
 F_TANK = 4e9
@@ -179,9 +180,9 @@ def phase_source(cycles_a_point):
     return f"vph phase vss pwl({' '.join(points)})"
 
 
-def deck(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLES):
-    stop = boundaries(cycles_a_point)[-1] + TAIL
-    lines = ["* det bench: ref_rx, pulse_gen, sampler and cpump on a sinusoidal tank",
+def circuit(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLES, pump="cpump",
+            title="* det bench: ref_rx, pulse_gen, sampler and cpump on a sinusoidal tank"):
+    lines = [title,
              f'.include "{header}"',
              f'.include "{netlist}"']
     if not defines(text, "sky130_fd_sc_hd__inv_1"):
@@ -243,7 +244,7 @@ def deck(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLES):
         "xsampler tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss sampler",
         "cpol pol vss 5f",
         "",
-        "xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss cpump",
+        f"xpump up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss {pump}",
         "",
         "* control nodes held at vcm, the ammeters read the pump's output current",
         "ehp hp vss vcm vss 1",
@@ -271,12 +272,18 @@ def deck(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLES):
         "* where .ic does not hold them, so a current pulls them there until the first step is taken",
         "bicp vs_p vss i = (time < 20p) ? (v(vs_p) - {vcmt})*1m : 0",
         "bicn vs_n vss i = (time < 20p) ? (v(vs_n) - {vcmt})*1m : 0",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "",
+        ""]
+    return lines
+
+
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
+END = ["quit", ".endc", ".end", ""]
+
+
+def transient_lines(cycles_a_point=CYCLES):
+    """Control lines of the pulse-centre run and the main run, up to the held common mode."""
+    stop = boundaries(cycles_a_point)[-1] + TAIL
+    lines = [
         "* pulse centre from the first reference edge",
         f"tran {STEP:g} {PULSE_STOP:.4g} 0 {STEP:g}",
         "let half = v(vdd)[0]/2",
@@ -296,28 +303,35 @@ def deck(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLES):
     # point starts from the pulse-centre run's solution and the pump sweep can then fail
     lines += ["reset",
               f"tran {STEP:g} {stop:.4g} 0 {STEP:g}",
-              f"wrdata points.txt {' '.join(PROBES)}"]
-
-    # pump alone: held nodes forced about their mean common mode, then the pump held
-    lines += ["meas tran cm_p avg v(vs_p)",
+              f"wrdata points.txt {' '.join(PROBES)}",
+              "meas tran cm_p avg v(vs_p)",
               "meas tran cm_n avg v(vs_n)",
               "let cmv = (cm_p + cm_n)/2",
-              "echo \"held_cm = $&cmv\"",
-              "alter vcmf dc = $&cmv",
-              "alter rfp = 1",
-              "alter rfn = 1",
-              # KLU fails Newton, gmin and source stepping on some sweep points (design note on the
-              # detector bench's CPU time), Sparse 1.3 solves them
-              "option sparse",
-              "option gminsteps=100",
-              f"dc vdf {-SWEEP:g} {SWEEP:g} {SWEEP / SWEEP_STEPS:g}",
-              "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
-              "alter vpen dc = 0",
-              "op",
-              "echo \"leak_p = $&i(vmp)\"",
-              "echo \"leak_n = $&i(vmn)\""]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+              "echo \"held_cm = $&cmv\""]
+    return lines
+
+
+def sweep_lines(level="$&cmv"):
+    """Control lines of the pump alone: held nodes forced about level, then the pump held."""
+    return [f"alter vcmf dc = {level}",
+            "alter rfp = 1",
+            "alter rfn = 1",
+            # KLU fails Newton, gmin and source stepping on some sweep points (design note on the
+            # detector bench's CPU time), Sparse 1.3 solves them
+            "option sparse",
+            "option gminsteps=100",
+            f"dc vdf {-SWEEP:g} {SWEEP:g} {SWEEP / SWEEP_STEPS:g}",
+            "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
+            "alter vpen dc = 0",
+            "op",
+            "echo \"leak_p = $&i(vmp)\"",
+            "echo \"leak_n = $&i(vmn)\""]
+
+
+def deck(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLES):
+    """The whole bench in one deck: the main run, then the pump's sweep on the same circuit."""
+    return "\n".join(circuit(header, netlist, text, swing, common, klu, cycles_a_point)
+                     + CONTROL + transient_lines(cycles_a_point) + sweep_lines() + END)
 
 
 def parse_log(log):
@@ -354,15 +368,34 @@ def main():
 
     start = time.process_time()
     band, level = tank_runs(header, netlist, text, folder)
+    try:
+        stage = input_stage(text, "cpump", ("vs_p", "vs_n"), "cpump_input")
+    except DeckError as error:
+        fail(str(error))
+
+    # the main run takes the pump's input stage alone, because nothing else in cpump reaches the held
+    # nodes while the pump's outputs are held. The sweep runs on the whole deck, where the pump keeps
+    # its own mismatch draws.
     # KLU fails the deck's operating point in some mismatch samples, where Sparse 1.3 solves it
     # (design note on the pump sweep), so such a sample runs again on Sparse 1.3
+    swing, common = level["swing"], level["common"]
     for klu in (True, False):
         with open(os.path.join(folder, "det.sp"), "w") as handle:
-            handle.write(deck(header, netlist, text, level["swing"], level["common"], klu))
+            handle.write("\n".join(circuit(header, netlist, text, swing, common, klu, pump="cpump_input")
+                                   + [stage, ""] + CONTROL + transient_lines() + END))
         log = run_ngspice(folder, "det.sp", "det.log", klu)
         if log is not None:
             break
         os.replace(os.path.join(folder, "det.log"), os.path.join(folder, "det.klu.log"))
+    # the level as printed, which is what $&cmv gave the sweep in one deck
+    held = re.findall(r"^held_cm = (\S+)\s*$", log, re.M)
+    if len(held) != 1:
+        fail("held_cm is not in det.log once")
+    with open(os.path.join(folder, "pump.sp"), "w") as handle:
+        handle.write("\n".join(circuit(header, netlist, text, swing, common, klu,
+                                       title="* det bench: the pump's DC sweep with the held nodes forced")
+                               + CONTROL + sweep_lines(held[0]) + END))
+    log += run_ngspice(folder, "pump.sp", "pump.log")
     cpu = time.process_time() - start + sum(os.times()[2:4])
 
     try:

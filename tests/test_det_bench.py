@@ -5,7 +5,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import det  # noqa: E402
 from risinj.netlist import DeckError, input_stage, subckt  # noqa: E402
 
 # an input pair with its tail and loads, a mirror it drives, and an output stage it cannot see
@@ -55,3 +57,19 @@ def test_input_stage_needs_a_gated_device():
         input_stage(AMP, "amp", ("out_p",), "amp_input")
     with pytest.raises(DeckError):
         subckt(AMP, "pump")
+
+
+def test_one_deck_holds_main_run_and_sweep():
+    lines = det.deck("header.spice", "cells.spice", ".subckt sky130_fd_sc_hd__inv_1", 0.9, 0.53).splitlines()
+    control = lines[lines.index(".control"):]
+    held = control.index('echo "held_cm = $&cmv"')
+    assert control[held + 1] == "alter vcmf dc = $&cmv"
+    assert [line for line in control if line.startswith(("reset", "dc "))] == ["reset", "dc vdf -0.16 0.16 0.02"]
+    assert lines[-3:] == ["quit", ".endc", ".end"]
+
+
+def test_main_run_takes_the_named_pump():
+    lines = det.circuit("header.spice", "cells.spice", "", 0.9, 0.53, pump="cpump_input")
+    assert [line.split()[-1] for line in lines if line.startswith("xpump ")] == ["cpump_input"]
+    assert ".option method=trap klu" in lines
+    assert "dc vdf" not in "\n".join(lines)
