@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 from risinj.detector import DetectorError, analyse, read_sweep, tank_level, walk_band  # noqa: E402
 from risinj.wave import WaveError, read_wrdata  # noqa: E402
 from risinj.netlist import (STDCELLS, DeckError, defines, input_stage, netlist_text, oscillator_head,  # noqa: E402
-                            write_spiceinit)
+                            subckt, write_spiceinit)
 
 
 F_TANK = 4e9
@@ -276,6 +276,12 @@ def circuit(header, netlist, text, swing, common, klu=True, cycles_a_point=CYCLE
     return lines
 
 
+# the operating point can leave the polarity latch either way, and a first hold chopped the wrong way
+# dies out only over many cycles, so the latch starts low, its state in the first lock state
+LATCH_START = ["* polarity latch started low",
+               "bpol xsampler.pol_s vss i = (time < 20p) ? v(xsampler.pol_s)*1m : 0",
+               ""]
+
 CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
 END = ["quit", ".endc", ".end", ""]
 
@@ -370,8 +376,11 @@ def main():
     band, level = tank_runs(header, netlist, text, folder)
     try:
         stage = input_stage(text, "cpump", ("vs_p", "vs_n"), "cpump_input")
+        _, _, sampler = subckt(text, "sampler")
     except DeckError as error:
         fail(str(error))
+    if not any("pol_s" in line.split()[1:] for line in sampler):
+        fail("the sampler has no node pol_s to start its polarity latch from")
 
     # the main run takes the pump's input stage alone, because nothing else in cpump reaches the held
     # nodes while the pump's outputs are held. The sweep runs on the whole deck, where the pump keeps
@@ -382,7 +391,7 @@ def main():
     for klu in (True, False):
         with open(os.path.join(folder, "det.sp"), "w") as handle:
             handle.write("\n".join(circuit(header, netlist, text, swing, common, klu, pump="cpump_input")
-                                   + [stage, ""] + CONTROL + transient_lines() + END))
+                                   + LATCH_START + [stage, ""] + CONTROL + transient_lines() + END))
         log = run_ngspice(folder, "det.sp", "det.log", klu)
         if log is not None:
             break
