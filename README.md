@@ -79,7 +79,7 @@ ngspice is noiseless in transient, so none of these runs says anything about ran
 |---|---|---|
 | osc | the oscillator with every load on its tank (tank_buf, cml_buf into 150 fF per side, the sampler tracking on a stand-in strobe), all eight bands over the control range | coverage, band overlap at the search window, Kvco, drift room, tail current, swing |
 | pump | bias, pfd, cpump, lpf and vt_window, the control held across the filter | PFD current and its flatness over the control range, PFD gain near zero phase, tracking transconductance and leakage |
-| det | ref_rx, pulse_gen, sampler and cpump at the corner's temperature, the tank a 4 GHz sinusoid from a resistive source at the swing and common mode of short free-running runs of the real oscillator (two or three, walking from band 4), null from three phase points | offset, slope, gain, the tank's band, swing and common mode; 30 mismatch samples at tt |
+| det | ref_rx, pulse_gen, sampler and cpump at the corner's temperature, the tank a 4 GHz sinusoid from a resistive source at the swing and common mode of short free-running runs of the real oscillator (two or three, walking from band 4), null from three phase points. The main run holds cpump's input stage alone and starts the polarity latch low, and the pump's DC sweep runs on the whole deck | offset, slope, gain, the tank's band, swing and common mode; 30 mismatch samples at tt |
 | inj | the oscillator, pulse_gen, injection switch and sampler on the real tank, the control held, and the pump's tracking transconductor at the held common mode | β from reference steps of both signs, held voltage per ps, the tracking balance in each lock state and the loop's sense, spur at the held voltages of ±3 ps, the free-running tank delay a strobe |
 | lock | the specification's two-run method: settling runs with a behavioural oscillator and divider fitted at that corner to the bench's own whole-deck runs (the acquisition on one block in phase, with the supply's kick after the reference's falling edge fitted at the corner), then ten reference cycles on the whole transistor deck in acquisition and in both injection states, compared with the loop model started from the same state | locked, agreement with the model, and the figures of each run |
 | model | short runs of the blocks at the corner (the oscillator with the bias cell at −40, 27 and 125 °C, the injected tank, the detector, the pump, the filter), the noise budget from .noise and the oscillator's impulse sensitivity, then the loop model | jitter, tracking crossover and margin, ramp slips, handover settling and shortest pulse, the PLL's crossover and margin, G, Kvco, A and β |

@@ -50,3 +50,15 @@ The det bench now runs three cycles a phase point, and the model bench runs the 
 | pwr, tt | 1 | 677.5 | unchanged |
 
 With the lock bench at 1200 CPU s a corner (3600 s), osc at 360 s, inj at 947 s (design note on the short track gate), pump, tune, logic, the builds and the tests at about 600 s, the failing model run at ff_cold taken at about 215 s (its free-running, block and curve parts at the other corners), and the figures above, CI comes to about 9,730 CPU s before and 9,350 CPU s after these changes, that is 162 and 156 CPU minutes. The det runs under the fault are counted at the det bench's corner figures in the "before" sum. That is still over the 150-minute budget. The largest items left are the lock bench, the 30 det samples and the model bench's measurement runs, and the inj bench was not cut.
+
+## Det bench on the pump's input stage
+
+The det bench's main run now carries cpump's input stage alone, and the pump's sweep runs on the whole deck in a run of its own. The polarity latch now starts low, which moves det.offset_ps at ss_hot from +0.9779 to +0.8043 ps and three of the 30 samples at tt by +0.07 to +0.13 ps. Every other offset is as before within 0.01 ps, and every verdict is unchanged (design notes on the detector bench's CPU time and on the polarity latch at the start, with the commands and commits of the runs).
+
+| det runs in CI | CI of f619767 | after, 683c69b |
+|---|---|---|
+| tt, ss_hot, ff_cold | 45.88, 42.67, 54.13 | 30.19 to 40.15, 26.67 to 29.13, 33.27 to 36.30 |
+| 30 samples at tt, in all | 1376.8 | 1065.6 |
+| strobe_pmos_width at tt and ff_cold | 52.23, 54.56 | 34.22, 42.89 |
+
+The "after" runs shared the machine with other work. Runs of the old and new bench made one after the other took 0.80, 0.64 and 0.78 of the old CPU at tt, ss_hot and ff_cold. At those ratios the det bench's 36 runs in CI come to about 1,320 CPU s against about 1,670 (the fault run at ss_hot, which stops on its settling check and prints no CPU, taken at 45 s), which saves about 6 CPU minutes. A run still takes about 30 CPU s at tt, against 15 s in the plan.

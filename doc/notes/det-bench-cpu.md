@@ -138,3 +138,37 @@ A longer step where nothing samples was not tried. ngspice 45 keeps one maximum 
 ## Status
 
 Not at the goal. The main run is about 72% of a run, and neither fewer cycles nor a longer time step keeps the offset within 0.1 ps of the reference figures. On commit 73b697a a run takes 44 to 61 CPU s (tt 44.0, ss_hot 52.3, ff_cold 60.9, samples 1, 2 and 27 44.8, 51.4 and 46.8). The warm-up is the one part large enough for a third of the run, and its length sets where on the held voltage's slow settling the points are read. A shorter bench needs a settled read, and with it new reference figures for the offset row, the mismatch statistic and the model's detector slope (design note on the detector bench's held-voltage settling). The sweep's fallback, once the largest single cost of the mismatch run, is gone without re-baselining (above).
+
+## Main run on the pump's input stage
+
+The held nodes see only cpump's input pair, and vtune_p and vtune_n are held by ideal sources, so the rest of the pump cannot move them during the main run. The main run (det.sp) therefore carries a copy of cpump with only the elements that set the load on vs_p and vs_n (risinj.netlist.input_stage): the input pair with its tail and diode loads, the mirror devices that those loads drive with their cascodes and switches, and the bias chains of every gate among them. That is 26 of the pump's 104 transistors, 3 of its 5 kit cells and 19 of its 69 capacitors and resistors, and 198 transistors in the deck against 286. The pump's DC sweep and the leakage point need the whole pump, so they run on the whole deck in a second ngspice run (pump.sp), at the held common mode that the main run printed (the same six-digit value that `$&cmv` gave the sweep when both ran in one deck).
+
+The decks differ only in the pump, which comes last in the deck, so every other cell keeps its mismatch draws in a sample. The input stage's own devices are drawn after fewer devices than in the whole pump, so in a sample their mismatch differs from the whole deck's. The sweep runs on the whole deck, so the pump's own offset keeps its draws.
+
+At tt the held voltages of the main run with the input stage agree with those of the whole deck within 7 nV, and the sweep files are equal byte for byte (the bench of 18a91f9 against that of f619767). The polarity latch's start then moved ss_hot and three samples (design note on the polarity latch at the start), and with the latch started low in both decks the two agree again. Every figure below is from `signoff sim signoff/risinj.toml det --corner C --samples 0 -j 1` (schematic), on an export of f619767 ("before") and on 683c69b ("after"), run in turns on the shared machine. The 30 samples, the fault runs, the comparison at tt with 18a91f9 and one "after" run at each corner (31.97, 29.13 and 36.30 CPU s) ran on the working tree before the commit named, whose code differed from it only in comments.
+
+| corner | offset_ps before, after | slope_mv_per_ps | settle_ratio | held_cm | sampler_offset_ps | pump_offset_ps |
+|---|---|---|---|---|---|---|
+| tt | −0.4967, −0.4967 | 15.52, 15.52 | 0.7804, 0.7804 | 0.6151, 0.6151 | −0.5602, −0.5602 | 0.06344, 0.06344 |
+| ss_hot | +0.9779, +0.8043 | 13.71, 13.72 | 0.795, 0.8596 | 0.578, 0.5788 | +0.9697, +0.7954 | 0.008147, 0.008991 |
+| ff_cold | +0.5565, +0.5580 | 16.27, 16.27 | 0.7725, 0.7725 | 0.6555, 0.6555 | +0.5011, +0.5029 | 0.0554, 0.05511 |
+
+The ss_hot change is the latch's start, which the whole deck gives as well. held_mv_at_centre follows the sampler offset (−13.29 to −10.91 mV at ss_hot, −8.155 to −8.184 mV at ff_cold). gm, the leakage and the tank's band, swing and common mode are unchanged at every corner to their printed digits, and so is gain_na_per_ps but for one digit at ss_hot and ff_cold (25.75 to 25.74, 35.6 to 35.61).
+
+The 30 samples at tt (`--corner tt --samples 30 -j 1` on 683c69b) agree with the CI run of f619767 within 0.009 ps in 27 samples. Samples 1, 10, 20 and 27 moved by 0, 0, +0.0022 and +0.0030 ps, and samples 5, 13 and 16, whose whole deck started the latch high, by +0.111, +0.070 and +0.130 ps. Mean −3σ goes from −3.0279 to −3.0155 ps, so offset_mismatch stays missed.
+
+Under the planted fault strobe_pmos_width (the same command on a copy of the tree of 683c69b with tests/faults/strobe_pmos_width.patch applied and pulse_gen's netlist rebuilt, as signoff applies it) the offset reads +3.446 ps at tt and +4.067 ps at ff_cold, against +3.446 and +4.066 ps in the CI run of f619767, and the run at ss_hot stops on the settling check with the same steps (−0.178 and −0.686 mV).
+
+CPU, in CPU s from each run's cpu_s, in the order of the runs. The machine was shared with other runs throughout, and the same deck scattered by up to a third (tt after: 30.19 and 40.15 in two runs a few minutes apart). The last three tt pairs and the last pair of each other corner ran one after the other.
+
+| runs | CI of f619767 | before | after |
+|---|---|---|---|
+| tt | 45.88 | 42.04, 44.35, 38.37, 37.68 | 31.97, 40.15, 30.19, 30.46 |
+| ss_hot | 42.67 | 39.34, 41.74 | 29.13, 26.67 |
+| ff_cold | 54.13 | 49.04, 42.47 | 36.30, 33.27 |
+| 30 samples at tt, in all | 1376.8 | | 1065.6 |
+| strobe_pmos_width at tt and ff_cold | 52.23, 54.56 | | 34.22, 42.89 |
+
+Profile of the "after" tt run, its decks run alone under `time`: the two free-running runs 3.0 s each, det.sp 25.3 s (its main run 23.0 s, 15,630 points at 3.5 Newton iterations, 72% device load), pump.sp 3.1 s. The tt det.sp of f619767, run alone in the same way earlier, took 37.0 s (main run 31.8 s).
+
+The goal of 20 CPU s a run is not reached. Each ngspice deck costs 1 to 2 s to read (det.sp twice, because of the reset, and pump.sp and each free-running run once), and the main run still holds 19 reference cycles at the 5 ps step. A shorter warm-up moves the offset, because the points are read on the held voltage's slow settling (design note on the detector bench's held-voltage settling). With four warm-up cycles on 683c69b (a copy of the bench with WARM_CYCLES changed, on the headers of the runs above) tt reads +0.285 ps in 23.5 CPU s, and ss_hot and ff_cold stop on the settling check (steps −7.43 and −7.47 mV, and −0.764 and −1.14 mV). A bench at 20 s needs a settled read, and with it new reference figures.
