@@ -10,11 +10,11 @@ The operating point left the sampler's polarity latch in opposite states in the 
 
 pol is low in the first lock state (design note on the polarity latch), and the first strobe sets it low in both decks. Before that, a latch started high chops the first hold the other way, so the held nodes start from a held voltage of the wrong sign. The held differential settles at about 0.9 a cycle (design note on the detector bench's held-voltage settling), so the ten warm-up cycles leave part of that start in the three points.
 
-An operating point of the whole deck with the phases of each run (`op` on a copy of its pump.sp with the phases set) leaves the latch high at ss_hot and in samples 5, 13 and 16, and low at tt, ff_cold and samples 1 and 8. The runs that moved are exactly those whose whole deck started high.
+An operating point of the whole deck with the phases of each run (`op` on a copy of its pump.sp with the phases set) leaves the latch high at ss_hot and in samples 5, 13 and 16, and low at tt, ff_cold and samples 1 and 8. Every run that moved is one whose whole deck started the latch high.
 
 ## Fix
 
-A current pulls pol_s to ground until 20 ps, as the held nodes are pulled to the tank's common mode, so the latch starts in the state that it holds in the first lock state (from the commit that adds this note). The bench stops when the sampler has no node pol_s. Only the main run carries the pull, because the pump's sweep forces the held nodes and reads the same currents with either latch state (within 2e-8 of each current at ss_hot).
+A current pulls pol_s to ground until 20 ps, as the held nodes are pulled to the tank's common mode, so the latch starts in the state that it holds in the first lock state (from the commit that adds this note). The bench stops when the sampler has no node pol_s. Only the main run carries the pull, because the pump's sweep forces the held nodes and reads the same currents with either latch state (within 2e-8 of each current's value at ss_hot).
 
 With the latch started low, the whole deck and the deck with the input stage agree again. The table gives det.offset_ps.
 
