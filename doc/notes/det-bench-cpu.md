@@ -145,7 +145,7 @@ The held nodes see only cpump's input pair, and vtune_p and vtune_n are held by 
 
 The decks differ only in the pump, which comes last in the deck, so every other cell keeps its mismatch draws in a sample. The input stage's own devices are drawn after fewer devices than in the whole pump, so in a sample their mismatch differs from the whole deck's. The sweep runs on the whole deck, so the pump's own offset keeps its draws.
 
-At tt the held voltages of the main run with the input stage agree with those of the whole deck within 7 nV, and the sweep files are equal byte for byte (the bench of 18a91f9 against that of f619767). The polarity latch's start then moved ss_hot and three samples (design note on the polarity latch at the start), and with the latch started low in both decks the two agree again. Every figure below is from `signoff sim signoff/risinj.toml det --corner C --samples 0 -j 1` (schematic), on an export of f619767 ("before") and on 683c69b ("after"), run in turns on the shared machine. The 30 samples, the fault runs, the comparison at tt with 18a91f9 and one "after" run at each corner (31.97, 29.13 and 36.30 CPU s) ran on the working tree before the commit named, whose code differed from it only in comments.
+At tt the held voltages of the main run with the input stage agree with those of the whole deck within 7 nV, and the sweep files are equal byte for byte (the bench of 18a91f9 against that of f619767). The settling check and settle_ratio therefore read the same holds as before. The polarity latch's start then moved ss_hot and three samples (design note on the polarity latch at the start), and with the latch started low in both decks the two agree again. Every figure below is from `signoff sim signoff/risinj.toml det --corner C --samples 0 -j 1` (schematic), on an export of f619767 ("before") and on 683c69b ("after"), run in turns on the shared machine. The 30 samples, the fault runs, the comparison at tt with 18a91f9 and one "after" run at each corner (31.97, 29.13 and 36.30 CPU s) ran on the working tree before the commit named, whose code differed from it only in comments.
 
 | corner | offset_ps before, after | slope_mv_per_ps | settle_ratio | held_cm | sampler_offset_ps | pump_offset_ps |
 |---|---|---|---|---|---|---|
