@@ -49,9 +49,18 @@ CURVE_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)"]
 # REF_START at tt, so it ends 1.5 ns after REF_START
 CURVE_FREE_STOP = inj.REF_START + 1.5e-9
 
-# pump runs
+# pump runs. The PFD current is averaged over two cycles after one, against six after two in the
+# pump bench: at zero control it reads 0.3 to 0.5% lower, and only the PLL's bandwidth takes it.
 PUMP_LAG = pump.LAG
 TRACK_INPUT = pump.TRACK_INPUT
+PFD_CYCLES = (1, 2)
+
+# The transient decks converge on currents of 1 nA and voltages of 0.1 mV, as the injection bench's
+# do, which takes 7 to 12% of the Newton iterations off. Over all 20 free-running runs, the
+# detector deck and the injection run, the strobe delay, the detector offset and the curve's lag
+# moved by a few femtoseconds at most (design note on the model bench's CPU time). The kick run
+# keeps the defaults, because the tail step's frequency change moved by 3% under them.
+SOLVER = inj.SOLVER
 
 # filter
 AC_POINTS = (1e4, 1e8, 2)
@@ -131,8 +140,16 @@ def hard_error(log):
 
 # free-running oscillator
 
+def with_solver(text):
+    """The deck with SOLVER added to its integration method's line."""
+    found = re.search(r"^\.option method=trap( klu)?$", text, re.M)
+    if not found:
+        raise BenchError("the deck sets no integration method")
+    return text[:found.end()] + f" {SOLVER}" + text[found.end():]
+
+
 def free_deck(env, band, control, temperature, way=0):
-    text = det.osc_deck(env["header"], env["netlist"], env["text"], band, way)
+    text = with_solver(det.osc_deck(env["header"], env["netlist"], env["text"], band, way))
     header_line = f'.include "{env["header"]}"'
     text = patch(text, header_line, f"{header_line}\n.temp {temperature:g}")
     text = patch(text, "rtp vcm vtune_p 2k", f"vcp cp_src vcm {control / 2:.5f}\nrtp cp_src vtune_p 2k")
@@ -270,7 +287,7 @@ DET_SKIP = 1
 def detector(runner, env, swing, common):
     step = DET_SWEEP / det.SWEEP_STEPS
     for klu in (True, False):
-        text = det.deck(env["header"], env["netlist"], env["text"], swing, common, klu, DET_CYCLES)
+        text = with_solver(det.deck(env["header"], env["netlist"], env["text"], swing, common, klu, DET_CYCLES))
         text = patch(text, f"dc vdf {-det.SWEEP:g} {det.SWEEP:g} {det.SWEEP / det.SWEEP_STEPS:g}\n"
                      "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
                      f"dc vdf 0 {DET_SWEEP:g} {step:g}\nwrdata sweep_up.txt v(dsrc) i(vmp) i(vmn)\n"
@@ -301,8 +318,8 @@ def detector(runner, env, swing, common):
 
 def pump_runs(runner, env, held_common):
     """PFD current at the bench's lag, both signs, and the tracking transconductance at every gm_sel."""
-    table = [("pfd_plus", 0.0, PUMP_LAG, 0, 0.0, pump.PFD_CYCLES),
-             ("pfd_minus", 0.0, -PUMP_LAG, 0, 0.0, pump.PFD_CYCLES)]
+    table = [("pfd_plus", 0.0, PUMP_LAG, 0, 0.0, PFD_CYCLES),
+             ("pfd_minus", 0.0, -PUMP_LAG, 0, 0.0, PFD_CYCLES)]
     codes = {"pfd_plus": 1, "pfd_minus": 1}
     for code in range(4):
         for sign, label in ((1, "plus"), (-1, "minus")):
@@ -431,7 +448,7 @@ def loop_filter(runner, env):
 
 def curve_deck(env, band, control, edges, inject, stop, probes):
     """The injection bench's deck, with the control centred on vcm as the pump centres it."""
-    text = inj.deck("curve", env, band, control, edges, inject, stop, probes)
+    text = inj.deck("curve", env, band, control, edges, inject, stop, probes, options=SOLVER)
     vdd = env["vdd"]
     text = patch(text, f"vtp vtpsrc vss {vdd / 2 + control / 2:.5f}", f"vtp vtpsrc vcm {control / 2:.5f}")
     return patch(text, f"vtn vtnsrc vss {vdd / 2 - control / 2:.5f}", f"vtn vtnsrc vcm {-control / 2:.5f}")

@@ -62,6 +62,16 @@ def test_shared_free_deck_reloads_the_circuit_for_each_key():
     assert "option temp=125\n" in control and "wrdata free_b4_v+0.26_t+125.txt" in control
 
 
+def test_transient_decks_converge_on_the_solver_bounds():
+    solver = ".option method=trap klu abstol=1e-9 vntol=1e-4\n"
+    assert bench.shared_free_deck(ENV, KEYS).count(solver) == 1
+    assert bench.free_deck(ENV, 4, 0.0, 27.0, way=2).count(".option method=trap abstol=1e-9 vntol=1e-4\n") == 1
+    curve = bench.curve_deck(ENV, 4, -0.05, [3e-9, 7e-9], True, 8e-9, ["v(tank_p)"])
+    assert curve.count(solver) == 1
+    with pytest.raises(bench.BenchError, match="integration method"):
+        bench.with_solver("* deck\n.option klu\n.end\n")
+
+
 class FreeRunner:
     def __init__(self, log, stop=7e-9):
         self.log, self.stop, self.jobs = log, stop, []
@@ -125,7 +135,7 @@ def test_pump_runs_follow_one_another_without_a_reset(tmp_path):
     pfd, gm = bench.pump_runs(runner, ENV, 0.61922)
     control = runner.text[runner.text.index(".control"):]
     assert "reset" not in control and "alterparam" not in control
-    assert control.count("tran 5p 3.3e-08 0 20p") == 2 and control.count("\nop\n") == 8
+    assert control.count("tran 5p 1.3e-08 0 20p") == 2 and control.count("\nop\n") == 8
     assert control.count("destroy all") == 10
     trk_2 = control[control.index("print i(vfl) > trk_minus_1.txt"):control.index("print i(vfl) > trk_plus_2.txt")]
     assert "alter vgm_sel0 dc=0\nalter vgm_sel1 dc=1.8\nalter vvsp dc=0.6292\nalter vvsn dc=0.6092" in trk_2
