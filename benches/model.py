@@ -55,11 +55,10 @@ PUMP_LAG = pump.LAG
 TRACK_INPUT = pump.TRACK_INPUT
 PFD_CYCLES = (1, 2)
 
-# The transient decks converge on currents of 1 nA and voltages of 0.1 mV, as the injection bench's
-# do, which takes 7 to 12% of the Newton iterations off. Over all 20 free-running runs, the
-# detector deck and the injection run, the strobe delay, the detector offset and the curve's lag
-# moved by a few femtoseconds at most (design note on the model bench's CPU time). The kick run
-# keeps the defaults, because the tail step's frequency change moved by 3% under them.
+# The detector deck and the curve runs converge on currents of 1 nA and voltages of 0.1 mV, as the
+# injection bench's decks do, which takes 7 to 12% of their Newton iterations off. The free-running
+# runs and the kick run keep the defaults: under these bounds the strobe delay moved by 28 fs at
+# ff_cold and the tail step's frequency change by 3% at tt (design note on the model bench's CPU time).
 SOLVER = inj.SOLVER
 
 # filter
@@ -149,7 +148,7 @@ def with_solver(text):
 
 
 def free_deck(env, band, control, temperature, way=0):
-    text = with_solver(det.osc_deck(env["header"], env["netlist"], env["text"], band, way))
+    text = det.osc_deck(env["header"], env["netlist"], env["text"], band, way)
     header_line = f'.include "{env["header"]}"'
     text = patch(text, header_line, f"{header_line}\n.temp {temperature:g}")
     text = patch(text, "rtp vcm vtune_p 2k", f"vcp cp_src vcm {control / 2:.5f}\nrtp cp_src vtune_p 2k")

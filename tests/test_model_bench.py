@@ -62,10 +62,11 @@ def test_shared_free_deck_reloads_the_circuit_for_each_key():
     assert "option temp=125\n" in control and "wrdata free_b4_v+0.26_t+125.txt" in control
 
 
-def test_transient_decks_converge_on_the_solver_bounds():
+def test_detector_and_curve_decks_converge_on_the_solver_bounds():
     solver = ".option method=trap klu abstol=1e-9 vntol=1e-4\n"
-    assert bench.shared_free_deck(ENV, KEYS).count(solver) == 1
-    assert bench.free_deck(ENV, 4, 0.0, 27.0, way=2).count(".option method=trap abstol=1e-9 vntol=1e-4\n") == 1
+    assert "abstol" not in bench.shared_free_deck(ENV, KEYS)
+    assert bench.with_solver("* deck\n.option method=trap\n.end\n").count(
+        ".option method=trap abstol=1e-9 vntol=1e-4\n") == 1
     curve = bench.curve_deck(ENV, 4, -0.05, [3e-9, 7e-9], True, 8e-9, ["v(tank_p)"])
     assert curve.count(solver) == 1
     with pytest.raises(bench.BenchError, match="integration method"):
