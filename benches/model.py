@@ -137,8 +137,6 @@ def hard_error(log):
     return re.search(r"^\s*Error\b|no such vector|timestep too small|simulation\(s\) aborted", log, re.M | re.I)
 
 
-# free-running oscillator
-
 def with_solver(text):
     """The deck with SOLVER added to its integration method's line."""
     found = re.search(r"^\.option method=trap( klu)?$", text, re.M)
@@ -146,6 +144,8 @@ def with_solver(text):
         raise BenchError("the deck sets no integration method")
     return text[:found.end()] + f" {SOLVER}" + text[found.end():]
 
+
+# free-running oscillator
 
 def free_deck(env, band, control, temperature, way=0):
     text = det.osc_deck(env["header"], env["netlist"], env["text"], band, way)

@@ -83,7 +83,7 @@ LoopParams holds the parameters of one corner. ``LoopParams.load(path)`` and ``p
      - the detector bench's pump current per held volt at gm_sel 01, and the pump bench's deck at ±20 mV about the held common mode for the ratios of the other codes
    * - pfd_current
      - I_cp
-     - the pump bench's deck at ±250 ps of feedback lag, zero control
+     - the pump bench's deck at ±250 ps of feedback lag, zero control, averaged over two reference cycles after one (the pump bench averages six after two, which reads 0.3 to 0.5% higher)
    * - filter_r, filter_c1, filter_c2, vcm
      - R, C1, C2 and vcm
      - an AC run of lpf with the bias cell, 10 kHz to 100 MHz, and its operating point
@@ -139,7 +139,7 @@ The bench also writes $SIGNOFF_DIR/noise_spectra.csv: a first line ``# run:`` th
 
 ``python3 benches/model.py --params FILE``, with the same variables set, skips the block runs and runs the model and the noise budget on a saved parameter file.
 
-The bench prints its CPU time as cpu_s, and its parts as cpu_free_s, cpu_blocks_s, cpu_curve_s, model_cpu_s and noise_cpu_s. Without benches/noise.py's budget it prints every other figure and no jitter_fs, so the jitter row fails. At most two ngspice runs go at once, one thread each.
+The bench prints its CPU time as cpu_s, and its parts as cpu_free_s, cpu_blocks_s, cpu_curve_s, model_cpu_s and noise_cpu_s. Without benches/noise.py's budget it prints every other figure and no jitter_fs, so the jitter row fails. At most two ngspice runs go at once, one thread each. The detector deck and the two runs of the correction curve converge on currents of 1 nA and voltages of 0.1 mV, as the injection bench's decks do. The free-running runs and the noise budget's kick run keep ngspice's defaults, because the strobe delay and the tail step's frequency change move under those bounds (design note on the model bench's CPU time).
 
 .. list-table:: CPU of the bench at tt (``signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1``, model bench of commit b7dab42)
    :header-rows: 1

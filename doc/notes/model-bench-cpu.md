@@ -129,6 +129,46 @@ The jitter moved by 1.3 fs at tt and 5.9 fs at ss_hot, against 675 fs or more to
 
 On commit 9575fe8 the bench gave no value at ff_cold, because the fitted correction curve folded back. On commit 73b697a it runs through at ff_cold (design note on the correction curve across the lock state's edge).
 
+## Deck by deck on commit f619767
+
+CI ran the bench at 299, 287 and 340 CPU s at tt, ss_hot and ff_cold on commit f619767, six times in all with the tracking-mirror fault. Each deck of a tt run on this machine (`signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1`) was run again alone with ngspice's `rusage all`:
+
+| deck | timepoints | Newton iterations | CPU s |
+| --- | --- | --- | --- |
+| one free-running run of 7 ns (of 20) | 1444 | 5248 | 4.4 (1.3 loading) |
+| detector deck, 88.85 ns, pump sweeps, leakage | 18,066 | 68,063 | 38.7 |
+| pump deck, two PFD runs of 33 ns and eight operating points | 3678 | 19,805 | 12.2 |
+| free-running run before the curve, 4.5 ns | 926 | 3420 | 3.3 |
+| injection run of the curve, 104 ns | 21,116 | 78,350 | 51.0 |
+| kick run, 31.35 ns at 1.25 ps | 25,222 | 75,782 | 45.8 |
+| tank .noise deck, edge run, stage deck, pump and sampler .noise | | | 4.7, 2.3, 6.1, 0.9, 0.5 |
+
+At ff_cold the stage deck takes 35 to 44 CPU s. Its DC sweeps there need about 15 Newton iterations a point, and every operating point (five a stage: the first point of each sweep, the balance, .noise and the AC run) falls back to gmin stepping at about 620 iterations.
+
+The transient decks spend about 2 ms a timepoint, three quarters of it loading the kit's devices at 3.3 to 3.8 iterations a point. A device bypass (`.option bypass=1`) took 21% off the free-running run's transient but moved its strobe step by 385 fs, and saving only the probed vectors gave no measurable gain.
+
+## What the rows pin
+
+handover_settle_us is a threshold figure (design note on the handover's settling as a threshold figure). At tt a change of 15 fs in the switch pull, that is in the strobe delay or the curve's lag, moves it by 2%, at ff_cold 20 fs and at ss_hot 50 fs, and the detector offset has about 40 fs. The free-running runs, the injection run and the detector deck therefore keep what they simulate. The kick run keeps its length and step too, because the tail step at 26.35 ns sets 57% of the jitter at tt and its reading moves with the varactor bias's drift. Runs that were tried and not kept, at tt unless named:
+
+| change | effect |
+| --- | --- |
+| strobe delay from the home band's 13 runs, the other bands found by a walk | strobe delay −15, +34 and −39 fs at tt, ss_hot and ff_cold; handover_settle_us about −4% at ff_cold |
+| free-running runs converging on 1 nA and 0.1 mV | 9.5% fewer iterations; strobe delay −0.4 fs at tt and −28 fs at ff_cold, handover_settle_us −3.5% there (commit 6da610c, reverted in 0a23c10) |
+| detector deck with 5 warm-up cycles instead of 10 | 12% less CPU; offset −0.56 to −0.10 ps, slope +7% |
+| detector deck with 3 warm-up cycles, or 3 cycles a point | the bench stops (held voltage does not settle; too few pulses) |
+| kick run converging on 1 nA and 0.1 mV | 4.8% fewer iterations; pushing −3.0%, jitter −1.7% |
+| stage deck searching its balance at 50 mV, 2 mV and 0.2 mV | the same figures; no gain at tt, 21% more CPU at ff_cold, because each sweep's first point is a fresh operating point |
+| stage deck with 1 ohm holds instead of 1 mohm | no gain |
+
+## Solver bounds and the PFD average
+
+The detector deck and both runs of the correction curve now converge on currents of 1 nA and voltages of 0.1 mV (`abstol=1e-9 vntol=1e-4`), as the injection bench's decks do. That takes 7.5% of the detector deck's Newton iterations off (68,063 to 62,983) and 12% of the injection run's (78,350 to 68,911). The free-running runs and the kick run keep ngspice's defaults.
+
+The PFD current is averaged over two reference cycles after one, instead of six after two. The pump deck then takes 11,866 iterations and 1458 timepoints instead of 19,805 and 3678. The current reads 0.29%, 0.26% and 0.50% lower at tt, ss_hot and ff_cold, and only the PLL's bandwidth and phase margin take it. The tracking transconductances are operating points and did not move.
+
+RESULTS_TABLE
+
 ## Status
 
 Not at the goal of about 250 CPU s a corner. What remains is transient time that the rows need as it is: the free-running runs (about 70 CPU s of transient), the injection run (54), the detector deck (about 49, not changed here) and the kick run (about 25).
