@@ -49,9 +49,17 @@ CURVE_PROBES = ["v(tank_p)", "v(tank_n)", "v(inj_g)"]
 # REF_START at tt, so it ends 1.5 ns after REF_START
 CURVE_FREE_STOP = inj.REF_START + 1.5e-9
 
-# pump runs
+# pump runs. The PFD current is averaged over two cycles after one, against six after two in the
+# pump bench: at zero control it reads 0.3 to 0.5% lower, and only the PLL's bandwidth takes it.
 PUMP_LAG = pump.LAG
 TRACK_INPUT = pump.TRACK_INPUT
+PFD_CYCLES = (1, 2)
+
+# The detector deck and the curve runs converge on currents of 1 nA and voltages of 0.1 mV, as the
+# injection bench's decks do, which takes 7 to 12% of their Newton iterations off. The free-running
+# runs and the kick run keep the defaults: under these bounds the strobe delay moved by 28 fs at
+# ff_cold and the tail step's frequency change by 3% at tt (design note on the model bench's CPU time).
+SOLVER = inj.SOLVER
 
 # filter
 AC_POINTS = (1e4, 1e8, 2)
@@ -127,6 +135,14 @@ class Runner:
 
 def hard_error(log):
     return re.search(r"^\s*Error\b|no such vector|timestep too small|simulation\(s\) aborted", log, re.M | re.I)
+
+
+def with_solver(text):
+    """The deck with SOLVER added to its integration method's line."""
+    found = re.search(r"^\.option method=trap( klu)?$", text, re.M)
+    if not found:
+        raise BenchError("the deck sets no integration method")
+    return text[:found.end()] + f" {SOLVER}" + text[found.end():]
 
 
 # free-running oscillator
@@ -270,7 +286,7 @@ DET_SKIP = 1
 def detector(runner, env, swing, common):
     step = DET_SWEEP / det.SWEEP_STEPS
     for klu in (True, False):
-        text = det.deck(env["header"], env["netlist"], env["text"], swing, common, klu, DET_CYCLES)
+        text = with_solver(det.deck(env["header"], env["netlist"], env["text"], swing, common, klu, DET_CYCLES))
         text = patch(text, f"dc vdf {-det.SWEEP:g} {det.SWEEP:g} {det.SWEEP / det.SWEEP_STEPS:g}\n"
                      "wrdata sweep.txt v(dsrc) i(vmp) i(vmn)",
                      f"dc vdf 0 {DET_SWEEP:g} {step:g}\nwrdata sweep_up.txt v(dsrc) i(vmp) i(vmn)\n"
@@ -301,8 +317,8 @@ def detector(runner, env, swing, common):
 
 def pump_runs(runner, env, held_common):
     """PFD current at the bench's lag, both signs, and the tracking transconductance at every gm_sel."""
-    table = [("pfd_plus", 0.0, PUMP_LAG, 0, 0.0, pump.PFD_CYCLES),
-             ("pfd_minus", 0.0, -PUMP_LAG, 0, 0.0, pump.PFD_CYCLES)]
+    table = [("pfd_plus", 0.0, PUMP_LAG, 0, 0.0, PFD_CYCLES),
+             ("pfd_minus", 0.0, -PUMP_LAG, 0, 0.0, PFD_CYCLES)]
     codes = {"pfd_plus": 1, "pfd_minus": 1}
     for code in range(4):
         for sign, label in ((1, "plus"), (-1, "minus")):
@@ -431,7 +447,7 @@ def loop_filter(runner, env):
 
 def curve_deck(env, band, control, edges, inject, stop, probes):
     """The injection bench's deck, with the control centred on vcm as the pump centres it."""
-    text = inj.deck("curve", env, band, control, edges, inject, stop, probes)
+    text = inj.deck("curve", env, band, control, edges, inject, stop, probes, options=SOLVER)
     vdd = env["vdd"]
     text = patch(text, f"vtp vtpsrc vss {vdd / 2 + control / 2:.5f}", f"vtp vtpsrc vcm {control / 2:.5f}")
     return patch(text, f"vtn vtnsrc vss {vdd / 2 - control / 2:.5f}", f"vtn vtnsrc vcm {-control / 2:.5f}")
