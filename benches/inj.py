@@ -50,9 +50,12 @@ FIRST_BAND = 4
 LAST_EDGE_TAIL = 0.5e-9
 PULSE_TAIL = 1e-9
 
-# probe runs that find the control at the centre of the injected lock range
+# probe runs that find the control at the centre of the injected lock range, each read over its
+# first PROBE_CYCLES pulses. The first probe runs as long as a point and serves as the lowest point
+# when it holds lock at a detuning inside FIRST_POINT, so that point is not simulated twice.
 PROBE_CYCLES = 10
 PROBE_RUNS = 3
+FIRST_POINT = (-3e6, -1e6)
 # a run holds lock when its error moves less than LOCKED_DRIFT a cycle over its last cycles. The
 # tuning network's bias still drifts under injection and the error creeps toward its settled
 # value by about a tenth a cycle at tt, so the error may move by WINDOW_DRIFT over the cycles
@@ -270,13 +273,14 @@ def tank_phase(wave, at):
 def probe(wave, vdd):
     """Detuning that the injection must hold in a probe run (Hz), and whether it holds lock.
 
-    The detuning is read from the tank's drift between pulses over the last cycles, which
+    The detuning is read from the tank's drift between pulses over the last probed cycles, which
     stays meaningful when the run slips, where the slip rate itself does not.
     """
     time_axis = wave["time"]
     centres = pulse_centres(time_axis, wave["v(inj_g)"], 0.5 * vdd)
-    if len(centres) != PROBE_CYCLES:
+    if len(centres) < PROBE_CYCLES:
         raise BenchError(f"{len(centres)} injection pulses in the probe run, expected {PROBE_CYCLES}")
+    centres = centres[:PROBE_CYCLES]
     half = 0.5 / TARGET
     tank = wave["v(tank_p)"] - wave["v(tank_n)"]
     errors = np.unwrap(cycle_errors(time_axis, tank, centres, half), period=half)
@@ -285,6 +289,20 @@ def probe(wave, vdd):
         raise BenchError("no tank crossings between the last pulses of the probe run")
     changes = np.diff(errors[-4:])
     return -float(np.mean(rates)) * TARGET, bool(np.max(np.abs(changes)) <= LOCKED_DRIFT), errors
+
+
+def probe_point(probes):
+    """Control and detuning (Hz) of the first probe where it can stand for the lowest point: it held
+    lock on the first attempt, at a detuning inside FIRST_POINT. Otherwise None.
+
+    probes: (control, detuning in MHz, whether it held lock) of each probe run, in order.
+    """
+    if len(probes) != 1:
+        return None
+    control, detune, is_locked = probes[0]
+    if not is_locked or not FIRST_POINT[0] <= detune * 1e6 <= FIRST_POINT[1]:
+        return None
+    return control, detune * 1e6
 
 
 def locked_figures(wave, vdd, steps, settle=SETTLE_CYCLES, window_cycles=FFT_CYCLES):
@@ -374,17 +392,15 @@ def main():
     strobe_edges = list(np.arange(REF_START, STROBE_STOP, REF_PERIOD))
     cpu = 0.0
     spent = {}
-    # runs that share a deck, by the deck's folder
-    shared = {}
+    # wave file of each run that is not its own deck's wave.txt
+    files = {}
 
     def free(band, control):
         name = f"free_b{band}_{'p' if control > 0 else 'z'}"
         return name, deck(name, env, band, control, free_edges, False, FREE_STOP, FREE_PROBES, options=SOLVER)
 
     def read(name):
-        if name in shared:
-            return read_wrdata(os.path.join(folder, shared[name], f"{name}.txt"))
-        return read_wrdata(os.path.join(folder, name, "wave.txt"))
+        return read_wrdata(os.path.join(folder, files.get(name, os.path.join(name, "wave.txt"))))
 
     try:
         # band nearest 4 GHz at zero control
@@ -445,7 +461,11 @@ def main():
             if abs(control) > TRACK_LIMIT:
                 raise BenchError(f"control {control:.3f} V leaves the tracking limits")
             name = f"probe{attempt}"
-            cpu += run_all([locked(name, control, PROBE_CYCLES, PULSE_TAIL)], folder, spent)
+            if attempt == 0:
+                job = locked(name, control, SETTLE_CYCLES + FFT_CYCLES + 1, LAST_EDGE_TAIL)
+            else:
+                job = locked(name, control, PROBE_CYCLES, PULSE_TAIL)
+            cpu += run_all([job], folder, spent)
             detune, is_locked, errors = probe(read(name), vdd)
             probes.append((control, detune / 1e6, is_locked))
             control -= detune / kvco
@@ -455,20 +475,33 @@ def main():
             raise BenchError(f"no probe run locked: {probes}")
         centre_control = control
         controls = [centre_control + detune / kvco for detune in DETUNE]
+        targets = list(DETUNE)
+        reused = probe_point(probes)
+        if reused:
+            controls[0], targets[0] = reused
+            files["lock0"] = os.path.join("probe0", "wave.txt")
         if max(abs(c) for c in controls) > TRACK_LIMIT:
             raise BenchError(f"controls {controls} leave the tracking limits")
 
-        # each run of the other lock state goes after the point at its control, in one deck
+        # each run of the other lock state goes after the point at its control, in one deck, or
+        # in a deck of its own where that point is the probe
         later = {}
+        jobs = []
         for index, detune in enumerate(OTHER_DETUNE):
             name = f"other{index}"
             host = DETUNE.index(detune)
-            edges = reference_edges(controls[host], OTHER_SETTLE + OTHER_CYCLES + 1, other=True)
+            control = centre_control + detune / kvco
+            edges = reference_edges(control, OTHER_SETTLE + OTHER_CYCLES + 1, other=True)
+            if reused and host == 0:
+                jobs.append((name, deck(name, env, band, control, edges, True, edges[-1] + LAST_EDGE_TAIL,
+                                        LOCK_PROBES, (), SOLVER)))
+                continue
             later.setdefault(host, []).append((name, edges, edges[-1] + LAST_EDGE_TAIL))
-            shared[name] = f"lock{host}"
-        jobs = []
+            files[name] = os.path.join(f"lock{host}", f"{name}.txt")
         for index, control in enumerate(controls):
             more = later.get(index, ())
+            if index == 0 and reused:
+                continue
             if index == 1:
                 count = SETTLE_CYCLES + FFT_CYCLES + 2 * STEP_CYCLES
                 jobs.append(locked("lock1", control, count, PULSE_TAIL, steps=True, more=more))
@@ -479,9 +512,9 @@ def main():
         cpu += run_all(jobs, folder, spent)
 
         points = []
-        for index, detune in enumerate(DETUNE):
+        for index, target in enumerate(targets):
             figures = locked_figures(read(f"lock{index}"), vdd, index == 1)
-            figures["target"] = detune
+            figures["target"] = target
             points.append(figures)
         centre = points[1]
         others = []
@@ -573,8 +606,10 @@ def main():
     report["tank_delay_min_ps"] = float(np.min(delays)) * 1e12
     report["tank_delay_max_ps"] = float(np.max(delays)) * 1e12
     report["cpu_s"] = cpu
-    for part in ("free", "probe", "lock", "extra", "pump"):
-        report[f"cpu_{part}_s"] = sum(value for name, value in spent.items() if name.startswith(part))
+    # the other lock state's runs count with the locked runs, in whose decks they mostly run
+    for part, prefixes in (("free", ("free",)), ("probe", ("probe",)), ("lock", ("lock", "other")),
+                           ("extra", ("extra",)), ("pump", ("pump",))):
+        report[f"cpu_{part}_s"] = sum(value for name, value in spent.items() if name.startswith(prefixes))
 
     # the balance in each lock state, rise where the tank rises through zero on the pulse centre
     failures = []

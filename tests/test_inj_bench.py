@@ -58,12 +58,29 @@ def test_probe_reads_the_detuning_and_its_sign(detune):
     assert len(errors) == inj.PROBE_CYCLES
 
 
-def test_probe_refuses_a_slip_and_a_wrong_pulse_count():
+def test_probe_refuses_a_slip_and_too_few_pulses():
     _, locked, _ = inj.probe(probe_wave(2e6, inj.PROBE_CYCLES), 1.8)
     assert not locked
-    for pulses in (inj.PROBE_CYCLES - 1, inj.PROBE_CYCLES + 1):
-        with pytest.raises(inj.BenchError):
-            inj.probe(probe_wave(1e6, pulses), 1.8)
+    with pytest.raises(inj.BenchError):
+        inj.probe(probe_wave(1e6, inj.PROBE_CYCLES - 1), 1.8)
+
+
+def test_probe_as_long_as_a_point_reads_its_first_pulses():
+    short = inj.probe(probe_wave(-1.3e6, inj.PROBE_CYCLES), 1.8)
+    long = inj.probe(probe_wave(-1.3e6, inj.SETTLE_CYCLES + inj.FFT_CYCLES + 1), 1.8)
+    assert long[0] == pytest.approx(short[0], abs=1.0)
+    assert long[1] == short[1]
+    assert np.allclose(long[2], short[2], rtol=0, atol=1e-15)
+
+
+def test_probe_serves_as_the_lowest_point_only_inside_its_range():
+    assert inj.probe_point([(0.01, -1.3, True)]) == (0.01, pytest.approx(-1.3e6))
+    assert inj.probe_point([(0.01, -2.9, True)]) == (0.01, pytest.approx(-2.9e6))
+    assert inj.probe_point([(0.01, -0.6, True)]) is None
+    assert inj.probe_point([(0.01, -3.4, True)]) is None
+    assert inj.probe_point([(0.01, -1.3, False)]) is None
+    # a second probe sits near the centre, and the first did not hold lock
+    assert inj.probe_point([(0.01, -6.0, False), (0.05, -1.3, True)]) is None
 
 
 def locked_wave(detune, pulses):
