@@ -50,3 +50,15 @@ The det bench now runs three cycles a phase point, and the model bench runs the 
 | pwr, tt | 1 | 677.5 | unchanged |
 
 With the lock bench at 1200 CPU s a corner (3600 s), osc at 360 s, inj at 947 s (design note on the short track gate), pump, tune, logic, the builds and the tests at about 600 s, the failing model run at ff_cold taken at about 215 s (its free-running, block and curve parts at the other corners), and the figures above, CI comes to about 9,730 CPU s before and 9,350 CPU s after these changes, that is 162 and 156 CPU minutes. The det runs under the fault are counted at the det bench's corner figures in the "before" sum. That is still over the 150-minute budget. The largest items left are the lock bench, the 30 det samples and the model bench's measurement runs, and the inj bench was not cut.
+
+## Injection bench on f619767
+
+The inj bench took 286, 275 and 314 CPU s at tt, ss_hot and ff_cold in the CI run of f619767, and the locked runs take about 80% of it. From commit f0d6106 the first probe runs as long as a point and serves as the lowest point, which takes 40 ns of the 645 ns simulated at each corner (design note on the injection bench's CPU time). `signoff sim signoff/risinj.toml inj --corner C --samples 0 -j 1` on commits f619767 and f0d6106, back to back at each corner on this machine, gives:
+
+| corner | before (CPU s) | after (CPU s) | time points before | time points after |
+|---|---|---|---|---|
+| tt | 275.8 | 245.6 | 115,000 | 106,874 |
+| ss_hot | 244.7 | 237.0 | 114,986 | 106,863 |
+| ff_cold | 280.2 | 261.9 | 117,176 | 109,028 |
+
+The balances repeat the CI run's to 0.0012 MHz, the spur to 0.16 dB, and β to every printed digit. The goal of 180 CPU s a corner was not reached. Each locked run reads a held voltage that still settles, and the balances move by 0.05 to 0.1 MHz for each settling cycle removed, while 180 CPU s needs about ten fewer in each of the five locked runs (design note on the injection bench's held-voltage settling). The other benches and the whole CI were not run on f0d6106.

@@ -101,7 +101,7 @@ A shorter settling count was read from the same waves, because a locked run with
 | 14 | +0.355 / +0.667 | −44.13 | +0.729 / +0.259 | −44.93 | +0.056 / −0.054 | −46.07 |
 | 12 | +0.484 / +0.833 | −43.44 | +1.016 / +0.471 | not placed | +0.235 / +0.002 | −46.35 |
 
-Each settling cycle removed is 4 ns in each of the five locked runs, 9 to 12 CPU s a corner at 0.45 to 0.6 CPU s per ns. It moves the ss_hot rise balance by about 0.1 MHz, which has 0.49 MHz to its limit, and at 12 cycles that balance fails and the −3 ps held voltage (−40.8 mV) falls outside the points at ss_hot (−37.8 to 136.5 mV), so the spur cannot be placed. The settling count therefore stays at 16. By the same trend the balances at 16 cycles are still moving by 0.015 to 0.1 MHz a cycle, all toward lower values. Longer runs were not made, so the settled balances are not known.
+Each settling cycle removed is 4 ns in each of the five locked runs, 9 to 12 CPU s a corner at 0.45 to 0.6 CPU s per ns. It moves the ss_hot rise balance by about 0.1 MHz, which has 0.49 MHz to its limit, and at 12 cycles that balance fails and the −3 ps held voltage (−40.8 mV) falls outside the points at ss_hot (−37.8 to 136.5 mV), so the spur cannot be placed. The settling count therefore stays at 16. By the same trend the balances at 16 cycles are still moving by 0.015 to 0.1 MHz a cycle, all toward lower values. Longer runs were not made then. Runs of 60 cycles at tt were made later (design note on the injection bench's held-voltage settling).
 
 Ending the strobe run at its last strobe plus the fit span would save under 2 ns (about 1 CPU s), and was not made. The bench therefore stays well above 200 CPU s a corner, because every deck that costs more than a few seconds sets a figure through its settling, window or end.
 
@@ -264,3 +264,50 @@ A second `tran` in one ngspice process does not begin from the operating point. 
 ### Fix
 
 `reset` before the `alter` of the reference puts the circuit back to its start. The second run then matches a deck of its own in every sample.
+
+## Where the time goes on f619767
+
+The tt run of `signoff sim signoff/risinj.toml inj --corner tt --samples 0 -j 1` on commit f619767 (schematic) took 277.6 CPU s on this machine: 25.7 s of free-running runs, 19.4 s of probe, 225.0 s of locked runs with the other lock state, and 7.5 s of pump. The locked runs are 470 of the 645 ns simulated. A copy of the centre point's deck lengthened to 60 cycles, run with `rusage all`, shows why the CPU follows the simulated time so closely.
+
+| quantity | value |
+|---|---|
+| time points (all at the 5 ps limit, none rejected) | 48,626 |
+| Newton iterations a point | 3.28 |
+| analysis time | 104.4 s |
+| device load, factorisation, solve | 74.6, 10.9 and 3.4 s |
+| equations | 1356 |
+| transistors | 216 (pulse_gen 69, sampler 52, oscillator 27, cml_buf 15, bias 14, tank_buf 10, lpf 10) |
+
+Every locked run reads a held voltage that is still settling, so its length sets the figures (design note on the injection bench's held-voltage settling).
+
+## The probe as the lowest point
+
+The first probe lands 1.31 to 2.25 MHz below the injected centre at the three corners (injection_shift_mhz), next to the lowest point at −1.5 MHz, and the bench ran that point again from the start. From commit f0d6106 the first probe runs for the point's 23 reference cycles and reads its first ten pulses, so its own reading is unchanged. When it holds lock at a detuning between −3 and −1 MHz, it serves as the lowest point, with its measured detuning as that point's target. The other lock state's run at −1.5 MHz keeps its control and gets a deck of its own. A second probe, or a first one outside that range, leaves the lowest point to a run of its own as before.
+
+The runs of a corner go from 645 to 605 ns of simulated time, and from 115,000 to 106,874 time points at tt, about 7% fewer at each corner.
+
+"Before" is `signoff sim signoff/risinj.toml inj --corner C --samples 0 -j 1` on commit f619767 and "after" the same command on commit f0d6106, run back to back at each corner on this machine, schematic netlists. The before runs repeat the CI run of f619767 to every printed digit except the CPU. Only the figures below moved. β and its two steps, balance_mhz_rise, balance_mhz_fall at tt and ss_hot, every figure of the other lock state, the centre and +2 MHz points, control_v, kvco, trk_gm, held_cm, loop_sense, pol and the tank delay repeat to every printed digit.
+
+| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| spur_dbc | −44.74 | −44.71 | −45.83 | −45.91 | −45.83 | −45.99 |
+| spur_plus3_dbc | −53.15 | −53.15 | −55.67 | −56.05 | −45.83 | −45.99 |
+| spur_minus3_dbc | −44.74 | −44.71 | −45.83 | −45.91 | −48.96 | −48.91 |
+| balance_mhz_fall | 0.5403 | 0.5403 | 0.09386 | 0.09386 | −0.09733 | −0.09615 |
+| slope_mv_per_ps | 16.83 | 16.93 | 14.9 | 14.55 | 17.45 | 17.58 |
+| detune_mhz_per_ps | −0.2941 | −0.2936 | −0.2467 | −0.2473 | −0.2876 | −0.2862 |
+| detune0_mhz | −1.486 | −1.311 | −1.577 | −2.293 | −1.498 | −1.301 |
+| offset0_ps | 6.897 | 6.314 | 8.54 | 11.41 | 5.778 | 5.141 |
+| held0_mv | 110.6 | 101.9 | 123.3 | 160.7 | 73.77 | 64.16 |
+| spur0_dbc | −43.62 | −44.64 | −42.9 | −39.82 | −43.64 | −44.77 |
+| drift0_ps | 0.219 | 0.2375 | 0.4622 | 0.3788 | 0.09437 | 0.1131 |
+| cpu_s | 275.8 | 245.6 | 244.7 | 237.0 | 280.2 | 261.9 |
+| cpu_probe_s plus cpu_lock_s | 238.9 | 211.2 | 212.8 | 203.0 | 241.3 | 217.9 |
+
+slope_rise_mv_per_ps at ss_hot and slope_fall_mv_per_ps at tt and ff_cold follow slope_mv_per_ps, because the points lock in that state. The lowest point's own figures follow its new detuning, and the rows move by at most 0.16 dB (spur at ff_cold) and 0.0012 MHz (balance_mhz_fall at ff_cold). The free-running and pump parts scatter by 2 to 5 CPU s between runs of the same decks, so cpu_s carries that scatter on top of the saving.
+
+## Candidates not taken on f619767
+
+- `.option bypass=1` on the bench's decks. It took 17% off the analysis of 20 ns of the centre deck, but the tt bench read held0_mv 60.44 against 110.6 and balance_mhz_fall 0.1099 against 0.5403.
+- Fewer settling cycles, a start from settled node voltages, and the other lock state as the continuation of a point's run (design note on the injection bench's held-voltage settling).
+- The strobe run as the continuation of the chosen band's free run, through ngspice's snsave and snload. On a small RC deck the continued run did not fall on the uninterrupted run's time points, and the saving would be about 10 ns and one deck load, some 6 CPU s a corner.
