@@ -62,3 +62,15 @@ The det bench's main run now carries cpump's input stage alone, and the pump's s
 | strobe_pmos_width at tt and ff_cold | 52.23, 54.56 | 34.22, 42.89 |
 
 The "after" runs shared the machine with other work. Runs of the old and new bench made one after the other took 0.80, 0.64 and 0.78 of the old CPU at tt, ss_hot and ff_cold. At those ratios the det bench's 36 runs in CI come to about 1,320 CPU s against about 1,670 (the fault run at ss_hot, which stops on its settling check and prints no CPU, taken at 45 s), which saves about 6 CPU minutes. A run still takes about 30 CPU s at tt, against 15 s in the plan.
+
+## Injection bench on f619767
+
+The inj bench took 286, 275 and 314 CPU s at tt, ss_hot and ff_cold in the CI run of f619767, and the locked runs take about 80% of it. From commit f0d6106 the first probe runs as long as a point and serves as the lowest point, which takes 40 ns of the 645 ns simulated at each corner (design note on the injection bench's CPU time). `signoff sim signoff/risinj.toml inj --corner C --samples 0 -j 1` on commits f619767 and f0d6106, back to back at each corner on this machine, gives:
+
+| corner | before (CPU s) | after (CPU s) | time points before | time points after |
+|---|---|---|---|---|
+| tt | 275.8 | 245.6 | 115,000 | 106,874 |
+| ss_hot | 244.7 | 237.0 | 114,986 | 106,863 |
+| ff_cold | 280.2 | 261.9 | 117,176 | 109,028 |
+
+The balances repeat the CI run's to 0.0012 MHz, the spur to 0.16 dB, and β to every printed digit. The goal of 180 CPU s a corner was not reached. Each locked run reads a held voltage that still settles, and the balances move by 0.05 to 0.1 MHz for each settling cycle removed, while 180 CPU s needs about ten fewer in each of the five locked runs (design note on the injection bench's held-voltage settling). The other benches and the whole CI were not run on f0d6106.
