@@ -50,3 +50,17 @@ The det bench now runs three cycles a phase point, and the model bench runs the 
 | pwr, tt | 1 | 677.5 | unchanged |
 
 With the lock bench at 1200 CPU s a corner (3600 s), osc at 360 s, inj at 947 s (design note on the short track gate), pump, tune, logic, the builds and the tests at about 600 s, the failing model run at ff_cold taken at about 215 s (its free-running, block and curve parts at the other corners), and the figures above, CI comes to about 9,730 CPU s before and 9,350 CPU s after these changes, that is 162 and 156 CPU minutes. The det runs under the fault are counted at the det bench's corner figures in the "before" sum. That is still over the 150-minute budget. The largest items left are the lock bench, the 30 det samples and the model bench's measurement runs, and the inj bench was not cut.
+
+## Model bench on commit f619767
+
+CI ran the model bench at 299, 287 and 340 CPU s at tt, ss_hot and ff_cold, and again at each under the planted tracking-mirror fault, about 1850 CPU s in all. Since commit 0a23c10 its detector deck and correction-curve runs converge on 1 nA and 0.1 mV, and its PFD current is averaged over two cycles after one (design note on the model bench's CPU time). Each corner, run before (an export of f619767) and after (dc1b906) one after the other with `signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1`:
+
+| corner | CI cpu_s | before | after | changed parts before | changed parts after |
+| --- | --- | --- | --- | --- | --- |
+| tt | 299.4 | 258.9 | 246.2 | 105.4 | 95.0 |
+| ss_hot | 286.6 | 255.2 | 244.2 | 99.7 | 92.4 |
+| ff_cold | 340.2 | 300.6 | 293.4 | 119.5 | 103.5 |
+
+The changed parts are cpu_blocks_s and cpu_curve_s. Every figure that a row judges stayed within 0.64% of f619767's (handover_settle_us at ff_cold), and every verdict is as before. Under the fault (the patch applied to exports of f619767 and 0a23c10, `make netlists`, the same command) track_bw read 112.66, 94.907 and 147.67 kHz before and 112.86, 95.061 and 147.60 kHz after, so the row still fails at tt and ss_hot.
+
+The saving is about 12 CPU s a run, some 70 CPU s of CI, well short of the 150 CPU s a corner aimed at. handover_settle_us moves by 2% for 15 fs of the switch pull at tt, which holds the free-running runs, the injection run and the detector deck to what they simulate today (design note on the handover's settling as a threshold figure). `.ci/run` was not run.

@@ -167,8 +167,42 @@ The detector deck and both runs of the correction curve now converge on currents
 
 The PFD current is averaged over two reference cycles after one, instead of six after two. The pump deck then takes 11,866 iterations and 1458 timepoints instead of 19,805 and 3678. The current reads 0.29%, 0.26% and 0.50% lower at tt, ss_hot and ff_cold, and only the PLL's bandwidth and phase margin take it. The tracking transconductances are operating points and did not move.
 
-RESULTS_TABLE
+"Before" is commit f619767 and "after" commit 0a23c10, both `signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1` on the schematic (the before runs on an export of f619767, which printed the CI run's figures to the last digit). Commit dc1b906, which only moves a function, printed the same figures as 0a23c10.
+
+| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| jitter_fs | 214.94 | 215.00 | 224.71 | 224.67 | 180.60 | 180.59 |
+| track_bw_khz | 265.69 | 266.04 | 227.44 | 227.46 | 374.22 | 374.03 |
+| track_bw_khz at the balance, lower and upper limit | 223.23, 226.64, 265.69 | 223.52, 226.93, 266.04 | 227.44, 191.87, 197.67 | 227.46, 191.89, 197.69 | 374.22, 288.63, 327.75 | 374.03, 288.50, 327.60 |
+| track_pm_deg | 103.39 | 103.41 | 105.52 | 105.52 | 102.26 | 102.25 |
+| pll_bw_mhz | 2.4469 | 2.4406 | 3.0925 | 3.0855 | 2.3546 | 2.3448 |
+| pll_pm_deg | 58.936 | 58.926 | 57.959 | 57.980 | 55.823 | 55.773 |
+| ramp_slips | 0 | 0 | 0 | 0 | 0 | 0 |
+| handover_settle_us | 1.068 | 1.064 | 2.248 | 2.252 | 1.256 | 1.264 |
+| handover_min_pulse_pct | 93.746 | 93.744 | 94.341 | 94.338 | 93.471 | 93.485 |
+| beta | 0.27637 | 0.27616 | 0.24495 | 0.24506 | 0.24908 | 0.24909 |
+| kvco_mhz_per_v | 129.54 | 129.54 | 140.89 | 140.89 | 137.67 | 137.67 |
+| g_ua_per_mhz | 0.11228 | 0.11242 | 0.11424 | 0.11425 | 0.15399 | 0.15393 |
+| a_mv | 672.76 | 673.05 | 597.42 | 597.78 | 708.62 | 707.20 |
+| det_offset_ps | −0.56235 | −0.56385 | 1.0946 | 1.1001 | 0.50358 | 0.50551 |
+| curve_lag_ps | 0.41783 | 0.42008 | 0.36993 | 0.36878 | 0.18498 | 0.17978 |
+| pfd_ua | 98.604 | 98.319 | 102.5 | 102.24 | 101.2 | 100.7 |
+
+The free-running runs did not change, and the strobe delay is the same double as before. The largest change of a row's figure is 0.64% (handover_settle_us at ff_cold), and of any judged figure 0.42% (pll_bw_mhz at ff_cold). Every verdict is as before.
+
+Each corner's before and after ran one after the other on the same netlists, with the machine shared by other runs (load average 1 to 9 on 8 cores):
+
+| part (CPU s) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| cpu_free_s (not changed) | 71.3 | 79.9 | 75.1 | 76.5 | 86.1 | 85.9 |
+| cpu_blocks_s | 52.5 | 45.5 | 49.7 | 44.9 | 59.1 | 51.6 |
+| cpu_curve_s | 52.9 | 49.5 | 50.0 | 47.5 | 60.4 | 51.8 |
+| model_cpu_s (not changed) | 6.3 | 5.3 | 5.1 | 6.5 | 4.7 | 5.3 |
+| noise_cpu_s (not changed) | 75.5 | 65.6 | 74.9 | 68.4 | 89.9 | 98.4 |
+| cpu_s | 258.9 | 246.2 | 255.2 | 244.2 | 300.6 | 293.4 |
+
+The changed parts save 10 to 16 CPU s a corner, about 5%. The parts that did not change moved by up to 12% with the load, as much as the saving.
 
 ## Status
 
-Not at the goal of about 250 CPU s a corner. What remains is transient time that the rows need as it is: the free-running runs (about 70 CPU s of transient), the injection run (54), the detector deck (about 49, not changed here) and the kick run (about 25).
+Not at the goal of 150 CPU s a corner, and not reachable with every row's figure within 2% of f619767's. The free-running runs, the injection run, the detector deck and the kick run, about 200 CPU s at tt with their loading, keep what they simulate (above), and the noise budget's other decks, the pump and filter runs, the other loadings and the model take about 50 CPU s more. A bench near 150 CPU s needs a handover figure that follows its parameters smoothly (design note on the handover's settling as a threshold figure) and shorter detector and injection runs, which move other rows too: half the detector deck's warm-up moved the slope by 7%, and one pulse fewer in the injection run moved β by 2.2% and track_bw by 2.4% (earlier round, above).
