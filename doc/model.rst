@@ -141,26 +141,26 @@ The bench also writes $SIGNOFF_DIR/noise_spectra.csv: a first line ``# run:`` th
 
 The bench prints its CPU time as cpu_s, and its parts as cpu_free_s, cpu_blocks_s, cpu_curve_s, model_cpu_s and noise_cpu_s. Without benches/noise.py's budget it prints every other figure and no jitter_fs, so the jitter row fails. At most two ngspice runs go at once, one thread each. The detector deck and the two runs of the correction curve converge on currents of 1 nA and voltages of 0.1 mV, as the injection bench's decks do. The free-running runs and the noise budget's kick run keep ngspice's defaults, because the strobe delay and the tail step's frequency change move under those bounds (design note on the model bench's CPU time).
 
-.. list-table:: CPU of the bench at tt (``signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1``, model bench of commit b7dab42)
+.. list-table:: CPU of the bench at tt (``signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1``, model bench of commit dc1b906)
    :header-rows: 1
    :widths: 60 20
 
    * - part
      - CPU (s)
-   * - 20 free-running runs of 7 ns
-     - 84
-   * - detector deck, pump deck (ten runs), filter AC run
-     - 70
-   * - injection run (a 10 ns free run to place the reference, then 26 cycles)
+   * - 20 free-running runs of 7 ns (cpu_free_s)
+     - 80
+   * - detector deck, pump deck (two PFD runs and eight operating points), filter AC run (cpu_blocks_s)
+     - 46
+   * - injection run (a 4.5 ns free run to place the reference, then 26 cycles) (cpu_curve_s)
      - 49
-   * - the model: small-signal loops, two ramps of 5 million cycles, seven handovers
-     - 52
-   * - noise budget (benches/noise.py)
-     - 123
+   * - the model: small-signal loops, two ramps of 5 million cycles, seven handovers (model_cpu_s)
+     - 5
+   * - noise budget (benches/noise.py) (noise_cpu_s)
+     - 66
    * - whole bench (cpu_s)
-     - 379
+     - 246
 
-The bench takes 360 and 384 CPU s at ss_hot and ff_cold.
+The bench takes 244 and 293 CPU s at ss_hot and ff_cold. The figures scatter by about 10% with the load of other runs on the machine (design note on the model bench's CPU time).
 
 Phase noise
 -----------
