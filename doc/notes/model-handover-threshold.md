@@ -18,13 +18,13 @@ At tt the gap lies 0.29 ps above the tolerance, and p reaches it multiplied by a
 
 ## Consequence
 
-Every run that feeds p or the offset must keep its waves: the 20 free-running runs, the injection run of the correction curve and the detector deck. Runs that were tried and that moved the figure by more than 2% (design note on the model bench's CPU time):
+Every run that feeds p or the offset must keep its waves: the 20 free-running runs, the injection run of the correction curve and the detector deck. Changes that were tried on the runs of f619767 (design note on the model bench's CPU time), with the figure from the model on the changed parameters:
 
 | change | moved | handover_settle_us |
 | --- | --- | --- |
-| strobe delay from the home band's 13 runs only | strobe delay −15, +34 and −39 fs at tt, ss_hot and ff_cold | about −1%, +1.5% and −4% |
+| strobe delay from the home band's 13 runs only | strobe delay −15, +34 and −39 fs at tt, ss_hot and ff_cold | about −1%, +1.5% and −4%, from the shifts above |
 | free-running runs converging on 1 nA and 0.1 mV | strobe delay −0.4 fs at tt, −28 fs at ff_cold | −3.5% at ff_cold |
-| detector deck with 5 warm-up cycles instead of 10 | offset +0.47 ps, slope +7% at tt | not run, far outside |
+| detector deck with 5 warm-up cycles instead of 10 | offset +0.47 ps, slope +7% at tt | not computed; the offset alone moved ten times its room |
 
 ## Fix
 
