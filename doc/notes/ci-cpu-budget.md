@@ -74,3 +74,17 @@ The inj bench took 286, 275 and 314 CPU s at tt, ss_hot and ff_cold in the CI ru
 | ff_cold | 280.2 | 261.9 | 117,176 | 109,028 |
 
 The balances repeat the CI run's to 0.0012 MHz, the spur to 0.16 dB, and β to every printed digit. The goal of 180 CPU s a corner was not reached. Each locked run reads a held voltage that still settles, and the balances move by 0.05 to 0.1 MHz for each settling cycle removed, while 180 CPU s needs about ten fewer in each of the five locked runs (design note on the injection bench's held-voltage settling). The other benches and the whole CI were not run on f0d6106.
+
+## Model bench on commit f619767
+
+CI ran the model bench at 299, 287 and 340 CPU s at tt, ss_hot and ff_cold, and again at each under the planted tracking-mirror fault, about 1850 CPU s in all. Since commit 0a23c10 its detector deck and correction-curve runs converge on 1 nA and 0.1 mV, and its PFD current is averaged over two cycles after one (design note on the model bench's CPU time). Each corner, run before (an export of f619767) and after (dc1b906) one after the other with `signoff sim signoff/risinj.toml model --corner C --samples 0 -j 1`:
+
+| corner | CI cpu_s | before | after | changed parts before | changed parts after |
+| --- | --- | --- | --- | --- | --- |
+| tt | 299.4 | 258.9 | 246.2 | 105.4 | 95.0 |
+| ss_hot | 286.6 | 255.2 | 244.2 | 99.7 | 92.4 |
+| ff_cold | 340.2 | 300.6 | 293.4 | 119.5 | 103.5 |
+
+The changed parts are cpu_blocks_s and cpu_curve_s. Every figure that a row judges stayed within 0.64% of f619767's (handover_settle_us at ff_cold), and every verdict is as before. Under the fault (the patch applied to exports of f619767 and 0a23c10, `make netlists`, the same command) track_bw read 112.66, 94.907 and 147.67 kHz before and 112.86, 95.061 and 147.60 kHz after, so the row still fails at tt and ss_hot.
+
+The saving is about 12 CPU s a run, some 70 CPU s of CI, well short of the 150 CPU s a corner aimed at. handover_settle_us moves by 2% for 15 fs of the switch pull at tt, which holds the free-running runs, the injection run and the detector deck to what they simulate today (design note on the handover's settling as a threshold figure). `.ci/run` was not run.
