@@ -212,7 +212,7 @@ The work on the corners was read back (cells, benches, design notes, pending lis
      - With 16 µm track switches and the hold capacitor on for 127 ps, the tank falls 3.69 ps behind at every strobe (free-running deck at tt). Tracking then balances 5.4 to 6.7 MHz from zero drift at tt, the spur is −32.9, −32.1 and −36.1 dBc at tt, ss_hot and ff_cold, the settling injection run tracks away from 4 GHz (2.11 to 2.65 MHz at tt), and lock_typical, met at the first lock, is lost.
      - high
      - The tracking balance in lock, in both lock states, within ±1 MHz at every corner. pulse_gen gives two gates from the taps that set the strobe: a short one of about 40 to 55 ps for small track switches, and one as long as before for the polarity latch, ending at the same instant. The loop model carries the strobe delay and the switch's pull as parameters measured at the corner.
-     - In progress. The short track gate will be judged by the injection bench's rows balance_rise and balance_fall at every corner. Today the finding shows in spur, lock_typical and lock_corners (all missed, design notes on the sampler's track window and on the held voltage on the injected tank). The model bench measures the strobe delay and the switch's pull at every corner (built).
+     - balance_rise and balance_fall on the injection bench, met at every corner in the .ci/run of 40e9976 (+0.27 and +0.54 MHz at tt, +0.49 and +0.09 at ss_hot, −0.07 and −0.10 at ff_cold), with spur (−44.7, −45.9 and −46.0 dBc) and lock_typical met. lock_corners is still missed at ss_hot and ff_cold (pending item risinj:spec:lock_corners). The model bench measures the strobe delay and the switch's pull at every corner.
    * - C2
      - The sampling instant hangs on starved, small stages. MPh1 moves the offset by 0.8 to 1.6 ps per 0.1 µm, the 30 samples at tt give a mean of −1.40 ps with σ 1.50 ps (mean −3σ at −5.89 ps), and the det bench reads −6.67 ps at ff, 1.71 V, 125 °C.
      - high
@@ -232,7 +232,7 @@ The work on the corners was read back (cells, benches, design notes, pending lis
      - CI took 174.2 CPU minutes on 45e08f9 against 150, with lock, det and inj at 104.9, 42.7 and 17.0. The det bench cost about 78 s a run against a planned 15.
      - medium
      - The budget holds on a run in which every part of every bench goes through, and the det bench is cut first.
-     - In progress. The CPU cuts will be judged by the CPU line of .ci/run (pending item bench_cpu). The .ci/run in a fresh clone of 575794a took 248.3 CPU minutes.
+     - The CPU line of .ci/run, still over the budget: 155.4 CPU minutes on 40e9976 with every part of every bench run, against 198.5 on f619767 and 248.3 on 575794a (pending item bench_cpu, design note on CI CPU time against the budget).
    * - C6
      - The planted strobe fault (MPh1 0.5 µm narrow) is caught only because the strobe is a knife edge. Once C2's fix holds, the same slip moves the offset by at most 1.5 ps and is no longer caught.
      - medium
@@ -257,7 +257,7 @@ The plan with changes 11 to 16 was read once more against the specification and 
      - A limit on the free-running tank delay a strobe judges the wrong phase. In lock one tank phase applies, and the single strobes at ss_hot ranged from −0.45 to +1.56 ps about a mean of 0.51 ps. With lock at the top of that range the drift is 0.253 × 4.8 + 1.56 = 2.77 ps a cycle and the spur −39.1 dBc, while a mean of 0.5 ps passes.
      - high
      - The tracking balance is judged in lock in both lock states (within ±1 MHz), and the free-running delay a strobe is kept as a diagnostic.
-     - In progress. balance_rise and balance_fall on the injection bench will judge it at every corner. The model bench prints the free-running delay a strobe and its spread (strobe_delay_ps, strobe_delay_spread_ps).
+     - balance_rise and balance_fall on the injection bench, met at every corner (as C1). The injection bench prints the free-running delay a strobe as a diagnostic (0.93, 0.82 and 0.04 ps), and the model bench its spread (strobe_delay_spread_ps).
    * - W2
      - σ of 0.7 ps with 0.8 ps of systematic offset leaves 0.1 ps on the 3σ row, which a 30-sample estimate scatters by about 0.3 ps. Four times the strobe's area halves only the sampler's share: √(0.43² + 0.65² + 2·0.54·0.43·0.65) = 0.95 ps.
      - high
@@ -267,7 +267,7 @@ The plan with changes 11 to 16 was read once more against the specification and 
      - A track gate shortened inside the sampler adds 52, 67 and 40 ps of inverter delay at tt, ss_hot and ff_cold that pulse_gen does not track, about +13 ps of offset at ss_hot. A buffer on the constant-gm bias does not follow the strobe chain (+2.9 and −2.3 ps for a 10 ps buffer). Delaying the strobe through trk moves the polarity capture, which has 15 ps to spare at ff_cold. Complementary switches add 35 fF of static load and take the top of the coverage at ss_hot to about 4.08 GHz.
      - high
      - Both gates come from pulse_gen's strobe taps. A buffer is allowed only with a replica in the strobe path and its input capacitance counted in the tank. Complementary switches are ruled out.
-     - In progress with C1. offset on the det bench at every corner, balance_rise and balance_fall, and the lock bench's ten-cycle deck runs in both injection states for the polarity will judge it. tune_high at ss_hot holds the coverage.
+     - offset on the det bench (−0.50, +0.80 and +0.56 ps), balance_rise and balance_fall, and tune_high at ss_hot are met in the .ci/run of 40e9976. The lock bench's ten-cycle deck runs in both injection states correct the right way at tt and ss_hot and the wrong way at ff_cold (pending item risinj:spec:lock_corners).
    * - W4
      - The planted strobe fault stops being caught once C2's fix holds (C6).
      - medium
@@ -277,7 +277,7 @@ The plan with changes 11 to 16 was read once more against the specification and 
      - Stopping a failing lock corner at its first failed part would meet the CPU budget only while the bench fails, and would print the other lock state's polarity check as not run at every corner, which is the known weakness of the short-window route.
      - medium
      - Every part of the lock bench runs at every corner, and the budget is met on a run in which every part goes through.
-     - The lock bench makes every run at every corner, whatever an earlier run gave (lock runs manual). The budget on such a run is in progress with C5.
+     - The lock bench makes every run at every corner, whatever an earlier run gave (lock runs manual). Such a run took 155.4 CPU minutes on 40e9976 (as C5).
 
 Findings on the model and the drawn tank
 ----------------------------------------
@@ -307,7 +307,7 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
      - lock.agree_pct compares twelve cycles after the pump's enable, 0.75 rad at the PLL's crossover, and checks no alignment of the two series. CI gives 89.3% at tt, where the totals differ by 39% (−18.66 against −11.43 mV). The injection comparisons use the deck's own β and lag, so their 1.3% is nearly circular.
      - medium
      - The twelve-cycle pair stays as the CI figure, with its precondition (the divided edge stays on one side of the reference edge) checked and a failure where it does not hold. A recorded comparison covers the settling: the whole-deck acquisition of ``make lock-deck`` from a phase step at tt, phase error against time, against the model started from the same state, within 20% over the settling.
-     - In progress. The precondition in the lock bench will be judged by agree (pending item risinj:spec:agree), and the comparison over the settling will be recorded in the lock runs manual.
+     - agree, which prints no figure at any corner because the precondition does not hold (pending item risinj:spec:agree). The comparison over the settling is recorded in the lock runs manual (8.2% at tt, make lock-settling on b356382).
    * - M4
      - The documents disagreed with CI. The loop model manual gave the agreement as 18.65, 34.5 and 12.1% (a lock bench run on older netlists), the results text said that the tracking crossover misses at every corner, and the phase-noise figure came from stand-in parameters that the bench could not regenerate.
      - medium
@@ -372,7 +372,7 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
      - Counts on Newton, gmin and source stepping do not bound the transient operating-point fallback that follows them. It took about 800 CPU s in one det sample, and in CI on 575794a sample 27 at tt ran in the pump's DC sweep until the sign-off's 30-minute time-out.
      - medium
      - The fallback is switched off or cut to a few steps in every deck, so that a run that does not converge fails within seconds and says why. The pump sweep of sample 27 is mended at its cause, found from that sample's own run.
-     - In progress. The solver bounds in every deck will be judged by the det bench's 30 samples at tt in CI (offset_mismatch) and the CPU line of .ci/run (pending item bench_cpu).
+     - Every ngspice run of a bench is bounded by counts. The det bench's 30 samples at tt all ran through in the .ci/run of 40e9976 (offset_mismatch, missed at −3.02 ps, pending item risinj:spec:offset_mismatch), and the CPU line is as C5.
    * - P5
      - The 20 Ω bound on a varactor branch was given a Q above 100 as its reason, but the kit's varactor alone has a Q of about 4 to 11 at 4 GHz, so its loss, not the wiring's, is what a larger varactor share costs in start-up margin.
      - low

@@ -18,31 +18,31 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
-Every figure in the first table comes from `.ci/run` in a fresh clone of commit 000bb81 with an empty HOME (schematic netlists; tank_tune is drawn but its schematic is simulated, see Sign-off). The run ended SIGNOFF FAIL on two planted faults that signoff/pending now lists; every row's figure is as below. Later tables name their own runs.
+Every figure in the first table comes from `.ci/run` in a fresh clone of commit 40e9976 with an empty HOME (schematic netlists; tank_tune is drawn but its schematic is simulated, see Sign-off). The run ended SIGNOFF OPEN after 155.4 CPU minutes and 36.9 minutes wall on 8 cores, against the budget of 150 (pending item bench_cpu). Later tables name their own runs.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.747 | 3.677 | 3.828 | oscillator bench |
 | coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.255 | 4.235 | 4.289 | oscillator bench |
 | band overlap at the search window (osc.overlap_min_pct) | at least 10% | 20.3 | 15.0 | 46.6 | oscillator bench |
-| detector and pump offset (det.offset_ps) | within ±3 ps | −0.50 | +0.98 | +0.56 | detector bench |
-| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −3.03 to +2.40 | | | detector bench |
-| reference spur (inj.spur_dbc) | at most −40 dBc | −44.7 | −45.8 | −45.9 | injection bench |
-| tracking balance, rising state (inj.balance_mhz_rise, project row) | within ±1 MHz | +0.27 | +0.51 | −0.07 | injection bench |
-| tracking balance, falling state (inj.balance_mhz_fall, project row) | within ±1 MHz | +0.55 | +0.10 | −0.09 | injection bench |
-| whole loop locked (lock.locked) | 1 | 1 | 0 | no value | lock bench, two-run method |
-| integrated jitter, injected, 10 kHz to 100 MHz (model.jitter_fs) | at most 1200 fs | 214.9 | 224.7 | 180.6 | model, estimate from simulated sensitivities and device noise |
-| tracking crossover, worst of the balance and both tracking limits (model.track_bw_khz) | 140 to 260 kHz | 265.7 | 227.4 | 374.2 | model |
+| detector and pump offset (det.offset_ps) | within ±3 ps | −0.50 | +0.80 | +0.56 | detector bench |
+| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −3.02 to +2.41 | | | detector bench |
+| reference spur (inj.spur_dbc) | at most −40 dBc | −44.7 | −45.9 | −46.0 | injection bench |
+| tracking balance, rising state (inj.balance_mhz_rise, project row) | within ±1 MHz | +0.27 | +0.49 | −0.07 | injection bench |
+| tracking balance, falling state (inj.balance_mhz_fall, project row) | within ±1 MHz | +0.54 | +0.09 | −0.10 | injection bench |
+| whole loop locked (lock.locked) | 1 | 1 | 0 | 0 | lock bench, two-run method |
+| integrated jitter, injected, 10 kHz to 100 MHz (model.jitter_fs) | at most 1200 fs | 215.0 | 224.7 | 180.6 | model, estimate from simulated sensitivities and device noise |
+| tracking crossover, worst of the balance and both tracking limits (model.track_bw_khz) | 140 to 260 kHz | 266.0 | 227.5 | 374.0 | model |
 | tracking phase margin, lowest (model.track_pm_deg) | at least 60° | 103.4 | 105.5 | 102.3 | model |
 | slips in the −40 to 125 °C ramp and back, band fixed (model.ramp_slips) | 0 | 0 | 0 | 0 | model |
-| handover settling (model.handover_settle_us) | at most 5 µs | 1.07 | 2.25 | 1.26 | model |
+| handover settling (model.handover_settle_us) | at most 5 µs | 1.06 | 2.25 | 1.26 | model |
 | shortest output phase in the handover (model.handover_min_pulse_pct) | at least 80% | 93.7 | 94.3 | 93.5 | model |
-| power at typical, buffer and logic included (pwr.total_mw) | at most 20 mW | 13.92 | | | power bench |
+| power at typical, buffer and logic included (pwr.total_mw) | at most 20 mW | 13.90 | | | power bench |
 | model against transistors, phase step (lock.agree_pct) | at most 20% | no value | no value | no value | lock bench against the model |
 | logic bench failures (logic.failures) | 0 | 0 | | | logic bench, RTL and synthesised netlist |
 | unknown outputs after reset (logic.reset_unknowns) | 0 | 0 | | | reset test, RTL and synthesised netlist |
 
-pulse_gen drives the sampler's 6 µm track switches with a short gate of 47 to 70 ps and its polarity latch with a long one, both cut by the strobe's last node, so the sampler no longer holds the tank back at each strobe and the tracking loop balances within 0.6 MHz of zero drift (design note on the short track gate). The chopper's sense was reversed, because the tracking loop had fed back positively in both lock states (design note on the tracking loop's sign). At tt the two-run lock bench passes every part, and `make lock` on the whole transistor deck locks in both runs (lock runs manual). At ss_hot the behavioural tank's β is 13.2% from the deck's, and the ff_cold run stopped in its band choice, which a later start mends. The agreement's precondition (the divided edge on one side of the reference edge) does not hold at any corner, so it prints no figure. Over the whole settling the model and the whole deck differ by 8.2% of the initial error at tt (make lock-settling on b356382). The lock runs are described and recorded in doc/lock_runs.rst.
+pulse_gen drives the sampler's 6 µm track switches with a short gate of 47 to 70 ps and its polarity latch with a long one, both cut by the strobe's last node, so the sampler no longer holds the tank back at each strobe and the tracking loop balances within 0.6 MHz of zero drift in both lock states at every corner (design note on the short track gate). The chopper's sense was reversed, because the tracking loop had fed back positively in both lock states (design note on the tracking loop's sign). At tt the two-run lock bench passes every part, and `make lock` on the whole transistor deck locks in both runs (lock runs manual). At ss_hot every part passes but the settling injection, whose tracking leaves a drift of 1.77 ps over the last 50 reference cycles against the lock rule's 1 ps. At ff_cold the settling acquisition and injection miss the same rule (drift 1.13 and 1.20 ps), and both ten-cycle injection runs correct the wrong way, with the control rising at 9.7 and 13.9 mV/µs while the held voltage is −57 and −56 mV. The agreement's precondition (the divided edge on one side of the reference edge) does not hold at any corner, so it prints no figure. Over the whole settling the model and the whole deck differ by 8.2% of the initial error at tt (make lock-settling on b356382). The lock runs are described and recorded in doc/lock_runs.rst.
 
 The model rows come from the loop model (doc/model.rst), whose parameters the model bench measures on the schematic netlists at each corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient (design note on the jitter budget). The tracking crossover now misses at tt and ff_cold, because the short track gate raised the detector slope and the transconductance at the held common mode at every corner (design note on the tracking bandwidth). The phase noise by source at tt is drawn from the model bench's own spectra (loop model manual). The power bench's shares by block are in the design note on power against the budget. The logic and its bench are described in doc/logic.rst.
 

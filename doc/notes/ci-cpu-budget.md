@@ -88,3 +88,28 @@ CI ran the model bench at 299, 287 and 340 CPU s at tt, ss_hot and ff_cold, and 
 The changed parts are cpu_blocks_s and cpu_curve_s. Every figure that a row judges stayed within 0.64% of f619767's (handover_settle_us at ff_cold), and every verdict is as before. Under the fault (the patch applied to exports of f619767 and 0a23c10, `make netlists`, the same command) track_bw read 112.66, 94.907 and 147.67 kHz before and 112.86, 95.061 and 147.60 kHz after, so the row still fails at tt and ss_hot.
 
 The saving is about 12 CPU s a run, some 70 CPU s of CI, well short of the 150 CPU s a corner aimed at. handover_settle_us moves by 2% for 15 fs of the switch pull at tt, which holds the free-running runs, the injection run and the detector deck to what they simulate today (design note on the handover's settling as a threshold figure). `.ci/run` was not run.
+
+## CI on 40e9976
+
+Two more cuts went in with the bench cuts above. The power bench's logic deck runs on KLU, which ran it in 153.6 CPU s against 325.5 on Sparse 1.3 (`signoff sim signoff/risinj.toml pwr --corner tt --samples 0 -j 1` on 6966aad against the CI run of f619767). Sparse 1.3 is run when KLU fails, because KLU once stalled at the deck's first reference edge. The two solvers start ref_div4 in different phases, so the logic's window holds 0.0888 mW instead of 0.1046 and total_mw reads 13.902 instead of 13.918 mW. The lock bench's beat runs walk once through the tank's phase in eight strobes instead of sixteen (design note on the settling acquisition in phase).
+
+`.ci/run` in a fresh clone of 40e9976 with an empty HOME took 155.4 CPU minutes and 36.9 minutes wall on 8 cores, every part of every bench run. Each bench's own CPU print, in CPU s:
+
+| bench | f619767 (CI) | 40e9976 (CI) |
+| --- | --- | --- |
+| lock, tt, ss_hot, ff_cold | 1907, 1862, 2500 | 1446, 1348, 1736 |
+| det, tt, ss_hot, ff_cold | 45.9, 42.7, 54.1 | 38.0, 34.1, 39.7 |
+| det, 30 samples at tt | 1377 | 1017 |
+| model, tt, ss_hot, ff_cold | 299, 287, 340 | 282, 274, 323 |
+| inj, tt, ss_hot, ff_cold | 286, 275, 314 | 276, 264, 274 |
+| osc, tt, ss_hot, ff_cold | 131, 127, 143 | 138, 127, 142 |
+| pwr, tt | 506 | 297 |
+| logic | 34 | 29 |
+| model under track_mirror_ratio, three corners | not read | 851 |
+| det under strobe_pmos_width, tt and ff_cold | not read | 83 |
+
+Part of the fall from f619767 is the machine's load. That run shared the machine with other work in its last ten minutes, and the same decks scatter by 10 to 25% with load. The lock bench at ff_cold also found its operating points on the first start in three runs that needed the sixth on f619767, because its settled control moved by 1.6 mV.
+
+Every verdict stayed as it was. The lock bench passes every part at tt, misses the settling injection at ss_hot, and misses both settling runs and both ten-cycle injection runs at ff_cold, as on f619767. The figures that moved are det.offset_ps at ss_hot (+0.98 to +0.80 ps, the latch's start), the spur at ss_hot and ff_cold (−45.83 to −45.91 and −45.99 dBc), and the 30 samples' mean −3σ (−3.028 to −3.016 ps).
+
+The budget is still missed by 5.4 CPU minutes. The runs left read held voltages and thresholds that still settle, so a shorter run moves a met row (design notes on the injection bench's held settling, on the det bench's CPU time and on the handover's settling as a threshold figure). Two cuts with no such effect were tried and not kept: a relative tolerance of 2e-3 in a ten-cycle deck injection run cut its Newton iterations by 3% only, and maximum steps of 100 and 200 ps in the settling acquisition in phase moved its PFD offset by 1.3 ps.
