@@ -159,6 +159,10 @@ Records
 Two-run bench
 ~~~~~~~~~~~~~
 
+**.ci/run on commit 40e9976** (the sign-off's lock bench at every corner, in a fresh clone with an empty HOME, every other bench sharing the machine; 155.4 CPU minutes, 36.9 minutes wall). The bench carries the amplitude's pull in the behavioural tank and beat runs of eight strobes. At tt every part passes and locked is 1 (band 4, settling β −5.9% from the deck's, the settling acquisition settled after 620 ns, the settling injection tracks from 1.89 to 0.59 MHz). At ss_hot (band 5) every part passes but the settling injection, which tracks from 1.86 to 0.42 MHz but leaves a drift of 1.77 ps over the last 50 cycles against the rule's 1 ps; settling β is +9.5% from the deck's. At ff_cold (band 3) the settling acquisition (drift 1.13 ps) and the settling injection (drift 1.20 ps) miss the same rule, and both deck injection states hold −57 and −56 mV while the control rises at 9.7 and 13.9 mV/µs, the wrong way; settling β is +2.1% from the deck's. The comparison with the model stopped on its precondition at tt and ss_hot and on the pump's block run at ff_cold, so no agree figure was printed. The bench took 1446, 1348 and 1736 CPU s.
+
+**.ci/run on commit f619767** (as above, with other work on the machine in its last ten minutes; 198.5 CPU minutes, 44.9 minutes wall). The bench differs only in its beat runs of sixteen strobes. Every part passed or failed as on 40e9976, and the bench took 1907, 1862 and 2500 CPU s; at ff_cold three whole-deck runs found their operating point only on the sixth start, and both deck injection states held +176 and +154 mV with the control rising at 118 and 137 mV/µs.
+
 **tt, commit b0f90fa, after the short track gate and the chopper's sense** (``signoff sim signoff/risinj.toml lock --corner tt --samples 0 -j 1`` in a clone of that commit, with other runs sharing the machine; 2084 CPU s). Every part passes and locked is 1, so lock_typical is met. Band 4, whole deck 4.0021 GHz, Kvco 130.8 MHz/V, deck β 0.294 with the settling β 2.0% from it. The settling acquisition in phase locks. The settling injection starts 1.89 MHz above 4 GHz and tracks down to 0.64 MHz. The deck acquisition counts 16 in every cycle and corrects the right way, and both deck injection states hold −48.5 and −47.9 mV and correct the right way. The comparison with the model stopped on its precondition, so no agree figure was printed.
 
 **tt, commit 8c994be, the precondition of the comparison** (``python3 benches/lock.py --corner tt --folder build/deck/lockbench --width 1``, a plain run on the circuits of 575794a, other work sharing the machine; 32 minutes wall, 1921 CPU s). Band 4, deck β 0.292, settling β −7.8% against it. The settling acquisition is not locked after 1.2 µs (spread 2.07 ps, drift 1.15 ps, PFD offset 8.19 ps at the pins) and the settling injection tracks away from +1.88 to +2.63 MHz, so locked is 0. The three deck runs pass. The comparison with the model stopped on its precondition: ``AgreementError: run 1: the divided edge leads in one of the deck and the model and lags in the other (deck +10.97 ps, model −31.14 ps)``, so no agree figure was printed. The placed run's fb_i lies 29.8 to 12.1 ps ahead of refc at the pins over the twelve cycles, but the PFD takes it 1.1 to 19.5 ps behind, and the twin's 34 to 60 ps behind, because of the 30 ps that fb_i's slow edge adds (design note on the PFD's skew).

@@ -99,7 +99,7 @@ Two more cuts went in with the bench cuts above. The power bench's logic deck ru
 | --- | --- | --- |
 | lock, tt, ss_hot, ff_cold | 1907, 1862, 2500 | 1446, 1348, 1736 |
 | det, tt, ss_hot, ff_cold | 45.9, 42.7, 54.1 | 38.0, 34.1, 39.7 |
-| det, 30 samples at tt | 1377 | 1017 |
+| det, 30 samples at tt | 1377 | 991 |
 | model, tt, ss_hot, ff_cold | 299, 287, 340 | 282, 274, 323 |
 | inj, tt, ss_hot, ff_cold | 286, 275, 314 | 276, 264, 274 |
 | osc, tt, ss_hot, ff_cold | 131, 127, 143 | 138, 127, 142 |
