@@ -5,6 +5,8 @@ import re
 import subprocess
 import time
 
+from risinj.sized_models import ModelError, logical_lines
+
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
@@ -87,14 +89,11 @@ def run_deck(folder, name, text, outputs):
 
 
 def subckt(text, cell):
-    """Definition line, pins and element lines of the first definition of cell, with continuation
-    lines joined and comments left out."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
+    """Definition line, pins and element lines of the first definition of cell, as logical lines."""
+    try:
+        lines = logical_lines(text)
+    except ModelError as error:
+        raise DeckError(str(error)) from None
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
     if start is None:
@@ -108,8 +107,7 @@ def subckt(text, cell):
     for line in lines[start + 1:]:
         if re.match(r"\.ends\b", line, re.I):
             return lines[start], pins, body
-        if line and not line.startswith("*"):
-            body.append(line)
+        body.append(line)
     raise DeckError(f"{cell} has no .ends")
 
 
