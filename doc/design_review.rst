@@ -187,7 +187,7 @@ Findings on the revision
      - The drift room of 75 MHz assumed a constant Kvco to the tracking limit. The measured coverage implied 56 to 61 MHz against a 64 MHz drift budget.
      - medium
      - Drift room read from f(V) at each corner and end, against the measured drift.
-     - osc.drift_room_low_mhz and osc.drift_room_high_mhz at three corners (built, at least 53 MHz against a measured drift of 3.5 MHz); the ramp once the model exists.
+     - osc.drift_room_low_mhz and osc.drift_room_high_mhz at three corners (built), and the model's ramp row, whose oscillator runs on the bias cell. The 3.5 MHz drift at tt was measured with the oscillator bench's ideal 20 µA bias and leaves out the bias cell's own drift.
    * - V5
      - A 1.5% margin through the band step alone needs a 1.57% step, and the search window then overlaps only 6.4% of a step at ss_hot.
      - medium

@@ -25,7 +25,7 @@ Every figure in the first table comes from `.ci/run` in a fresh clone of commit 
 | coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.747 | 3.677 | 3.828 | oscillator bench |
 | coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.255 | 4.235 | 4.289 | oscillator bench |
 | band overlap at the search window (osc.overlap_min_pct) | at least 10% | 20.3 | 15.0 | 46.6 | oscillator bench |
-| detector and pump offset (det.offset_ps) | within ±3 ps | −0.50 | +0.80 | +0.56 | detector bench |
+| detector and pump offset, the null of the pump against the centre of inj_g at vdd/2, on a sinusoidal tank without injection (det.offset_ps) | within ±3 ps | −0.50 | +0.80 | +0.56 | detector bench |
 | the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −3.02 to +2.41 | | | detector bench |
 | reference spur (inj.spur_dbc) | at most −40 dBc | −44.7 | −45.9 | −46.0 | injection bench |
 | tracking balance, rising state (inj.balance_mhz_rise, project row) | within ±1 MHz | +0.27 | +0.49 | −0.07 | injection bench |
@@ -69,7 +69,7 @@ The pump bench is not part of the sign-off run, because no row of the specificat
 | tracking transconductance (nS) | 992 | 628 | 1438 |
 | tracking leakage as a timing offset (ps) | +0.11 | −0.35 | +0.07 |
 
-The tracking gain goes as the detector slope times Kvco times the transconductance over β. From the injected tank's slope, Kvco and β above and this transconductance, it is 0.76 and 1.48 times its tt value at ss_hot and ff_cold, against 0.75 to 1.33 (figures from two runs). The transconductor has since moved to a constant-gm cell on a res_high_po, and the model bench on 8822d6b gives G of 0.96 and 1.28 of its tt value at ss_hot and ff_cold. The oscillator drifts 3.5 MHz from −40 to 125 °C at tt with the band and control fixed (design note on drift room), well inside the drift room.
+The tracking gain goes as the detector slope times Kvco times the transconductance over β. From the injected tank's slope, Kvco and β above and this transconductance, it is 0.76 and 1.48 times its tt value at ss_hot and ff_cold, against 0.75 to 1.33 (figures from two runs). The transconductor has since moved to a constant-gm cell on a res_high_po, and the model bench on 8822d6b gives G of 0.96 and 1.28 of its tt value at ss_hot and ff_cold. With the oscillator bench's ideal 20 µA bias, and the band and control fixed, the frequency moves by 3.5 MHz from −40 to 125 °C at tt (design note on drift room). The bias cell's own drift is not included.
 
 ngspice is noiseless in transient, so none of these runs says anything about random jitter. The lock bench's timing errors are deterministic phase errors of the loop.
 

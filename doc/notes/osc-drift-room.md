@@ -15,4 +15,4 @@ The oscillator's own drift was measured once in a plain deck of the bench (every
 |---|---|---|---|---|---|---|
 | frequency (GHz) | 4.0211 | 4.0185 | 4.0177 | 4.0176 | 4.0183 | 4.0196 |
 
-The frequency moves by 3.5 MHz over the range, against at least 53.8 MHz of room. The kit's cap_mim_m3_1 model has no temperature coefficient, and the coil model is fixed, so this drift holds only the transistors and the varactors. The drift was not measured at the ss or ff process.
+With the oscillator bench's ideal 20 µA bias the frequency moves by 3.5 MHz over the range. The bias cell's own drift is not included. The model bench's frequency table, whose oscillator runs on the bias cell, gives the drift with it (design note on the tracking bandwidth). The kit's cap_mim_m3_1 model has no temperature coefficient, and the coil model is fixed, so this drift holds only the transistors and the varactors. The drift was not measured at the ss or ff process.
