@@ -297,88 +297,3 @@ C {lab_pin.sym} 380 1100 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 1130 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {offset divider, ratios of vdd like vcm, offsets of 0.10 and 0.80 v to flatten the gain toward the tracking limits} 440 620 0 0 0.2 0.2 {}
 T {mim filters supply noise off the varactors} 520 720 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 800 0 0 {name=Cw1 m=1 value=1f}
-C {lab_pin.sym} 1200 770 0 0 {name=l101 sig_type=std_logic lab=ga1_p}
-C {lab_pin.sym} 1200 830 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1320 800 0 0 {name=Cw2 m=1 value=1f}
-C {lab_pin.sym} 1320 770 0 0 {name=l103 sig_type=std_logic lab=wa1}
-C {lab_pin.sym} 1320 830 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1440 800 0 0 {name=Cw3 m=1 value=1f}
-C {lab_pin.sym} 1440 770 0 0 {name=l105 sig_type=std_logic lab=ga1_n}
-C {lab_pin.sym} 1440 830 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1560 800 0 0 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 1560 770 0 0 {name=l107 sig_type=std_logic lab=vlo1}
-C {lab_pin.sym} 1560 830 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1680 800 0 0 {name=Cw5 m=1 value=1f}
-C {lab_pin.sym} 1680 770 0 0 {name=l109 sig_type=std_logic lab=gb1_p}
-C {lab_pin.sym} 1680 830 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 800 0 0 {name=Cw6 m=1 value=1f}
-C {lab_pin.sym} 1800 770 0 0 {name=l111 sig_type=std_logic lab=wb1}
-C {lab_pin.sym} 1800 830 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1920 800 0 0 {name=Cw7 m=1 value=1f}
-C {lab_pin.sym} 1920 770 0 0 {name=l113 sig_type=std_logic lab=vhi1}
-C {lab_pin.sym} 1920 830 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2040 800 0 0 {name=Cw8 m=1 value=1f}
-C {lab_pin.sym} 2040 770 0 0 {name=l115 sig_type=std_logic lab=gb1_n}
-C {lab_pin.sym} 2040 830 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2160 800 0 0 {name=Cw9 m=1 value=1f}
-C {lab_pin.sym} 2160 770 0 0 {name=l117 sig_type=std_logic lab=ga2_p}
-C {lab_pin.sym} 2160 830 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2280 800 0 0 {name=Cw10 m=1 value=1f}
-C {lab_pin.sym} 2280 770 0 0 {name=l119 sig_type=std_logic lab=wa2}
-C {lab_pin.sym} 2280 830 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2400 800 0 0 {name=Cw11 m=1 value=1f}
-C {lab_pin.sym} 2400 770 0 0 {name=l121 sig_type=std_logic lab=ga2_n}
-C {lab_pin.sym} 2400 830 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2520 800 0 0 {name=Cw12 m=1 value=1f}
-C {lab_pin.sym} 2520 770 0 0 {name=l123 sig_type=std_logic lab=vlo2}
-C {lab_pin.sym} 2520 830 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2640 800 0 0 {name=Cw13 m=1 value=1f}
-C {lab_pin.sym} 2640 770 0 0 {name=l125 sig_type=std_logic lab=gb2_p}
-C {lab_pin.sym} 2640 830 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2760 800 0 0 {name=Cw14 m=1 value=1f}
-C {lab_pin.sym} 2760 770 0 0 {name=l127 sig_type=std_logic lab=wb2}
-C {lab_pin.sym} 2760 830 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 950 0 0 {name=Cw15 m=1 value=1f}
-C {lab_pin.sym} 1200 920 0 0 {name=l129 sig_type=std_logic lab=vhi2}
-C {lab_pin.sym} 1200 980 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1320 950 0 0 {name=Cw16 m=1 value=1f}
-C {lab_pin.sym} 1320 920 0 0 {name=l131 sig_type=std_logic lab=gb2_n}
-C {lab_pin.sym} 1320 980 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1440 950 0 0 {name=Cw17 m=1 value=1f}
-C {lab_pin.sym} 1440 920 0 0 {name=l133 sig_type=std_logic lab=sp0}
-C {lab_pin.sym} 1440 980 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1560 950 0 0 {name=Cw18 m=1 value=1f}
-C {lab_pin.sym} 1560 920 0 0 {name=l135 sig_type=std_logic lab=sn0}
-C {lab_pin.sym} 1560 980 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1680 950 0 0 {name=Cw19 m=1 value=1f}
-C {lab_pin.sym} 1680 920 0 0 {name=l137 sig_type=std_logic lab=on0}
-C {lab_pin.sym} 1680 980 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 950 0 0 {name=Cw20 m=1 value=1f}
-C {lab_pin.sym} 1800 920 0 0 {name=l139 sig_type=std_logic lab=off0}
-C {lab_pin.sym} 1800 980 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1920 950 0 0 {name=Cw21 m=1 value=1f}
-C {lab_pin.sym} 1920 920 0 0 {name=l141 sig_type=std_logic lab=sp1}
-C {lab_pin.sym} 1920 980 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2040 950 0 0 {name=Cw22 m=1 value=1f}
-C {lab_pin.sym} 2040 920 0 0 {name=l143 sig_type=std_logic lab=sn1}
-C {lab_pin.sym} 2040 980 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2160 950 0 0 {name=Cw23 m=1 value=1f}
-C {lab_pin.sym} 2160 920 0 0 {name=l145 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 2160 980 0 0 {name=l146 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2280 950 0 0 {name=Cw24 m=1 value=1f}
-C {lab_pin.sym} 2280 920 0 0 {name=l147 sig_type=std_logic lab=off1}
-C {lab_pin.sym} 2280 980 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2400 950 0 0 {name=Cw25 m=1 value=1f}
-C {lab_pin.sym} 2400 920 0 0 {name=l149 sig_type=std_logic lab=sp2}
-C {lab_pin.sym} 2400 980 0 0 {name=l150 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2520 950 0 0 {name=Cw26 m=1 value=1f}
-C {lab_pin.sym} 2520 920 0 0 {name=l151 sig_type=std_logic lab=sn2}
-C {lab_pin.sym} 2520 980 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2640 950 0 0 {name=Cw27 m=1 value=1f}
-C {lab_pin.sym} 2640 920 0 0 {name=l153 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 2640 980 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2760 950 0 0 {name=Cw28 m=1 value=1f}
-C {lab_pin.sym} 2760 920 0 0 {name=l155 sig_type=std_logic lab=off2}
-C {lab_pin.sym} 2760 980 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {estimated wire loads, 1 ff on each inner net} 1200 700 0 0 0.2 0.2 {}
