@@ -1,6 +1,7 @@
 """Decks of the lock benches, and running them side by side."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -180,9 +181,22 @@ def op_failed(log):
     return any(text in log.lower() for text in ("op failed", "point failed", "could not be simulated"))
 
 
+# a transient that gives up inside its first picosecond never left the start
+START_SPAN = 1e-12
+
+
+def start_failed(log):
+    """The operating point failed, or the transient stopped before START_SPAN. The varactor model's
+    charge can overflow on the first step from a held tank, which the next way of starting avoids."""
+    if op_failed(log):
+        return True
+    stops = re.findall(r"timestep too small; time = ([^,\s]+)", log, re.IGNORECASE)
+    return any(float(time) < START_SPAN for time in stops)
+
+
 def run_all(jobs, folder, width=2, ways=None, failures=None):
     """Run the decks, at most width at once, one ngspice thread each. Each job is a list of decks,
-    one for each way of starting; the next is run only when the operating point of the last failed.
+    one for each way of starting; the next is run only when the last failed at its start.
 
     Returns the CPU seconds of each job, all its tries together, and records in ways the start
     that ran. A failed run raises DeckError after all have ended, or with failures given is
@@ -202,7 +216,7 @@ def run_all(jobs, folder, width=2, ways=None, failures=None):
         process.returncode = os.waitstatus_to_exitcode(status)
         cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         log = (folder / name / "ngspice.log").read_text(errors="replace")
-        if op_failed(log) and way + 1 < len(decks):
+        if start_failed(log) and way + 1 < len(decks):
             (folder / name / f"ngspice.start{way}.log").write_text(log)
             waiting.insert(0, (name, decks, way + 1))
             continue

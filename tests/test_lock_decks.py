@@ -28,3 +28,27 @@ def test_start_reads_the_kit_fast_and_keeps_its_model_checks(tmp_path, monkeypat
     assert not (tmp_path / "one" / "wave.txt").exists()
     assert process.args == ["ngspice", "-b", "run.sp"]
 
+
+
+def test_start_failed_at_the_first_step_only():
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 2e-17, timestep = 6.25e-24: trouble with node"
+    late = "doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1e-20: trouble with node"
+    assert lock_decks.start_failed(stopped)
+    assert not lock_decks.start_failed(late)
+    assert lock_decks.start_failed("Transient op failed\n")
+    assert not lock_decks.start_failed("No. of Data Rows : 1488\nngspice-45 done\n")
+
+
+def test_start_failed_reads_either_order_of_stops():
+    early = "Timestep too small; time = 4e-13, timestep = 1e-21"
+    late = "Timestep too small; time = 2e-09, timestep = 1e-21"
+    assert lock_decks.start_failed(early + "\n" + late)
+    assert lock_decks.start_failed(late + "\n" + early)
+
+
+def test_start_failed_needs_a_number():
+    try:
+        lock_decks.start_failed("Timestep too small; time = nan-ish, timestep = 1e-21")
+    except ValueError:
+        return
+    raise AssertionError("a garbled time was read")
