@@ -1,289 +1,700 @@
-# tank_tune: tuning network on a single routing channel
-# devices below the channel, MIMs above; met2 and met4 drops, met3 tracks
+# tank_tune: the tank's tuning network, drawn as two mirrored halves about x = 0
+# (p half at x < 0, n half at x > 0) with every device sized from the schematic netlist
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-set stdcells $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-addpath $stdcells
+set gdsdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set netlist [expr {[info exists env(LAYOUT_NETLIST)] ? $env(LAYOUT_NETLIST) : "build/xschem/tank_tune.spice"}]
+addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 drc off
 load tank_tune -force
 snap internal
 
+# netlist
+
+proc read_netlist {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set devices {}
+    foreach line $lines {
+        if {![regexp -nocase {^x} $line]} { continue }
+        regsub -all {'[^']*'} $line {0} line
+        set words [regexp -all -inline {\S+} $line]
+        set nodes {}
+        set params {}
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        regsub {^sky130_fd_pr__} $model {} model
+        dict set devices [string range [lindex $words 0] 1 end] [list $model $nodes $params]
+    }
+    return $devices
+}
+
+set devices [read_netlist $netlist]
+
+proc devs {model} {
+    set found {}
+    dict for {name device} $::devices {
+        if {[lindex $device 0] eq $model} { lappend found $name }
+    }
+    return $found
+}
+proc nodes {name} { lindex [dict get $::devices $name] 1 }
+proc param {name key} { dict get [lindex [dict get $::devices $name] 2] $key }
+proc resistors_on {net} {
+    set found {}
+    foreach name [devs res_high_po] {
+        if {$net in [lrange [nodes $name] 0 1]} { lappend found $name }
+    }
+    return $found
+}
+proc other_end {name net} {
+    lassign [nodes $name] a b
+    expr {$a eq $net ? $b : $a}
+}
+
+# varactor groups: coupling MIM, varactors and bias resistor per side, well resistor per group
+set groups {}
+foreach name [devs cap_mim_m3_1] {
+    lassign [nodes $name] top bottom
+    if {![regexp {^g(.+)_([pn])$} $bottom -> group side]} { continue }
+    set varactors {}
+    foreach var [devs cap_var_lvt] {
+        if {[lindex [nodes $var] 0] eq $bottom} { lappend varactors $var }
+    }
+    set well [lindex [nodes [lindex $varactors 0]] 1]
+    set bias [lindex [resistors_on $bottom] 0]
+    if {$group ni [dict keys $groups]} { dict set groups $group well $well }
+    dict set groups $group $side [dict create mim $name gate $bottom varactors $varactors \
+        bias $bias bias_net [other_end $bias $bottom]]
+}
+dict for {group info} $groups {
+    set well [dict get $info well]
+    set rw [lindex [resistors_on $well] 0]
+    dict set groups $group well_res $rw
+    dict set groups $group well_net [other_end $rw $well]
+}
+
+# bank bits, in the order of their switch node names
+set bits {}
+foreach name [devs nfet_01v8] {
+    lassign [nodes $name] drain gate source
+    set bit [dict create switch $name gate $gate]
+    foreach node [list $drain $source] {
+        foreach mim [devs cap_mim_m3_1] {
+            lassign [nodes $mim] top bottom
+            if {$bottom ne $node} { continue }
+            set side [expr {$top eq "tank_p" ? "p" : "n"}]
+            set res [lindex [resistors_on $node] 0]
+            dict set bit $side [dict create mim $mim node $node res $res]
+            dict set bit off [other_end $res $node]
+        }
+    }
+    lappend bits [list [dict get $bit p node] $bit]
+}
+set bits [lmap item [lsort -dictionary -index 0 $bits] {lindex $item 1}]
+
+set fixed ""
+foreach name [devs cap_mim_m3_1] {
+    if {[lsort [nodes $name]] eq {tank_n tank_p}} { set fixed $name }
+}
+
+# offset ladder from vdd down to vss, and its filter MIMs
+set ladder {}
+set net vdd
+while {$net ne "vss"} {
+    set next ""
+    foreach name [resistors_on $net] {
+        if {[string match Rref* $name] && $name ni $ladder} { set next $name; break }
+    }
+    if {$next eq ""} { error "offset ladder broken at $net" }
+    lappend ladder $next
+    set net [other_end $next $net]
+}
+set filters {}
+foreach name [devs cap_mim_m3_1] {
+    if {[lindex [nodes $name] 1] eq "vss"} { lappend filters $name }
+}
+
+# drawing primitives, in um
+
 proc i {x} { return [expr {int(round($x * 200.0))}] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    box values [i [expr {min($x0,$x1)}]] [i [expr {min($y0,$y1)}]] \
+               [i [expr {max($x0,$x1)}]] [i [expr {max($y0,$y1)}]]
     paint $layer
 }
 
+# u is the distance from the centre line; side -1 draws the p half, 1 the n half
+proc srect {side layer u0 y0 u1 y1} {
+    rect $layer [expr {$side*$u0}] $y0 [expr {$side*$u1}] $y1
+}
+
+# metals from level lo to hi over the area, and cut arrays between them
+set metals {locali metal1 metal2 metal3 metal4}
+set cuts {mcon via1 via2 via3}
+proc stack {side lo hi u0 y0 u1 y1 {inset 0.06}} {
+    for {set k $lo} {$k <= $hi} {incr k} {
+        srect $side [lindex $::metals $k] $u0 $y0 $u1 $y1
+    }
+    for {set k $lo} {$k < $hi} {incr k} {
+        srect $side [lindex $::cuts $k] [expr {min($u0,$u1)+$inset}] [expr {$y0+$inset}] \
+            [expr {max($u0,$u1)-$inset}] [expr {$y1-$inset}]
+    }
+}
+
 proc via1 {x y} {
-    rect metal1 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
-    rect metal2 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
+    rect metal1 [expr {$x-0.16}] [expr {$y-0.2}] [expr {$x+0.16}] [expr {$y+0.2}]
+    rect metal2 [expr {$x-0.16}] [expr {$y-0.2}] [expr {$x+0.16}] [expr {$y+0.2}]
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
 
-proc mcon {x y} {
+proc via2 {x y} {
+    rect metal2 [expr {$x-0.16}] [expr {$y-0.2}] [expr {$x+0.16}] [expr {$y+0.2}]
+    rect metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+proc generate {device name params} {
+    set defaults [sky130::sky130_fd_pr__${device}_defaults]
+    foreach {key value} $params { dict set defaults $key $value }
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$defaults
+}
+
+proc bbox {name} {
+    select cell $name
+    set corners [lmap v [select bbox] {expr {$v/200.0}}]
+    select clear
+    return $corners
+}
+
+proc size {name} {
+    lassign [bbox $name] x0 y0 x1 y1
+    list [expr {$x1-$x0}] [expr {$y1-$y0}]
+}
+
+proc moveto {name x y} {
+    select cell $name
+    box values {*}[select bbox]
+    move to [i $x] [i $y]
+    select clear
+}
+
+proc centre {name x y} {
+    lassign [size $name] w h
+    moveto $name [expr {$x - $w/2.0}] [expr {$y - $h/2.0}]
+}
+
+proc transform {name args} {
+    select cell $name
+    foreach op $args { eval $op }
+    select clear
+}
+
+# MIM with its capacitor's inner edge at u, top edge at y; the bottom plate's via strip faces outward
+proc mim {name side u top} {
+    set w [param $name w]
+    set l [param $name l]
+    generate cap_mim_m3_1 $name [list w $w l $l]
+    lassign [size $name] bw bh
+    if {$side < 0} {
+        transform $name sideways
+        moveto $name [expr {-$u + 0.2 - $bw}] [expr {$top + 0.2 - $bh}]
+    } else {
+        moveto $name [expr {$u - 0.2}] [expr {$top + 0.2 - $bh}]
+    }
+    list $w $l
+}
+
+proc resistor_model {name} {
+    set w [format %.2f [param $name w]]
+    return res_high_po_[string map {. p} [format %.2f $w]]
+}
+
+# horizontal resistor from u to u + its length, centred on y; returns the length
+proc hresistor {name side u y} {
+    generate [resistor_model $name] $name [list l [param $name l] guard 0]
+    transform $name {rotate 90}
+    lassign [size $name] length
+    centre $name [expr {$side*($u + $length/2.0)}] $y
+    return $length
+}
+
+set u0 1.0
+set gap 1.45
+
+# bus width: clear of the bottom plate's via strip on the narrowest MIM
+set narrowest 30.0
+dict for {group info} $groups {
+    foreach side {p n} { set narrowest [expr {min($narrowest, [param [dict get $info $side mim] w])}] }
+}
+foreach bit $bits {
+    foreach side {p n} { set narrowest [expr {min($narrowest, [param [dict get $bit $side mim] w])}] }
+}
+set bus [expr {min(3.0, $narrowest + 0.86)}]
+
+set rails {p {} n {}}
+set taps {}
+proc tap {side net u y} {
+    lappend ::taps [list $side $net $u $y]
+    if {$net ni [dict get $::rails $side]} { dict lappend ::rails $side $net }
+}
+
+set y -1.0
+
+# fixed MIM across the tank, in the p column with its plate strip bridged to tank_n
+if {$fixed ne ""} {
+    lassign [mim $fixed 1 [expr {-$u0 - [param $fixed w]}] $y] w l
+    if {[lindex [nodes $fixed] 0] ne "tank_p"} { error "$fixed expected with its top plate on tank_p" }
+    rect metal4 [expr {-$u0 + 1.16}] [expr {$y - $l - 0.14}] [expr {$u0 + 0.3}] [expr {$y + 0.14}]
+    set y [expr {$y - $l - 0.2 - $gap - 0.2}]
+}
+
+# varactor groups
+
+set sides {p -1 n 1}
+set index 0
+dict for {group info} $groups {
+    set wellside [expr {$index % 2 ? "n" : "p"}]
+    incr index
+
+    # row height from the taller of the two MIMs and the varactors
+    set half 0.0
+    foreach side {p n} {
+        set mim [dict get $info $side mim]
+        set half [expr {max($half, [param $mim l]/2.0 + 0.2)}]
+    }
+    set var [lindex [dict get $info p varactors] 0]
+    generate cap_var_lvt probe_$group [list w [param $var w] l [param $var l] guard 0]
+    lassign [size probe_$group] vw vh
+    select cell probe_$group
+    delete
+    set hx [expr {$vw/2.0}]
+    set hy [expr {$vh/2.0}]
+    set half [expr {max($half, $hy + 0.2)}]
+    set yc [expr {$y - $half}]
+    set gy [expr {$yc + $hy - 0.295}]
+    set extent 0.0
+
+    foreach {side s} $sides {
+        set mim [dict get $info $side mim]
+        lassign [mim $mim $s $u0 [expr {$yc + [param $mim l]/2.0}]] w l
+        set vars [dict get $info $side varactors]
+
+        # varactors under the MIM, wells bridged on metal1
+        set k 0
+        set ulast 0
+        foreach var $vars {
+            generate cap_var_lvt $var [list w [param $var w] l [param $var l] guard 0]
+            set ulast [expr {$u0 + 0.3 + $hx + $k*2.0*$hx}]
+            centre $var [expr {$s*$ulast}] $yc
+            if {$k > 0} {
+                srect $s metal1 [expr {$ulast - 2.0*$hx}] [expr {$yc-0.5}] $ulast [expr {$yc+0.5}]
+            }
+            incr k
+        }
+        set ufirst [expr {$u0 + 0.3 + $hx}]
+        set extent [expr {max($extent, $ulast + $hx)}]
+
+        # gate strip to a via stack just outside the capacitor
+        set us [expr {max($u0 + $w + 0.32, $ulast + $hx + 0.1)}]
+        srect $s metal1 [expr {$ufirst - 0.23}] $gy [expr {$us + 0.5}] [expr {$gy + 0.4}]
+        stack $s 1 3 $us [expr {$gy - 1.2}] [expr {$us + 1.0}] [expr {$gy + 0.4}]
+        srect $s metal3 [expr {$u0 + $w + 0.2}] [expr {min($gy - 1.2, $yc - $l/2.0 - 0.2)}] \
+            [expr {$us + 1.0}] [expr {max($gy + 0.4, $yc + $l/2.0 + 0.2)}]
+
+        # gate bias resistor along the top of the row
+        set bias [dict get $info $side bias]
+        set ur [expr {$us + 1.3}]
+        set yr [expr {$gy - 0.2}]
+        set length [hresistor $bias $s $ur $yr]
+        srect $s metal1 [expr {$us + 0.8}] [expr {$yr - 0.15}] [expr {$ur + 0.6}] [expr {$yr + 0.15}]
+        tap $side [dict get $info $side bias_net] [expr {$ur + $length - 1.0}] $yr
+
+        # well resistor on one side only, below the bias resistor
+        if {$side eq $wellside} {
+            set rw [dict get $info well_res]
+            set uw [expr {max($us, $ulast + $hx + 0.5)}]
+            set yw [expr {$yc + 0.6}]
+            set wlength [hresistor $rw $s $uw $yw]
+            srect $s metal1 [expr {$ulast + $hx - 0.3}] [expr {$yw - 0.15}] [expr {$uw + 0.6}] [expr {$yw + 0.15}]
+            tap $side [dict get $info well_net] [expr {$uw + $wlength - 1.0}] $yw
+        }
+    }
+
+    # one well for the whole group, strapped across the centre; the well is drawn past the
+    # generator's own, which stops 15 nm beyond the gate poly (varac.5 asks for 150 nm)
+    rect nwell [expr {-$extent}] [expr {$yc - $hy - 0.2}] $extent [expr {$yc + $hy + 0.2}]
+    rect metal1 [expr {-$u0 - 0.7}] [expr {$yc - 0.5}] [expr {$u0 + 0.7}] [expr {$yc + 0.5}]
+
+    set y [expr {$yc - $half - $gap - 0.2}]
+    dict set groups $group bottom $y
+}
+
+# bank bits: MIM pair, switch turned on its side below the pair, bias resistors below the switch
+
+set head 0.35
+set widest 0.0
+foreach bit $bits {
+    set name [dict get $bit switch]
+    set widest [expr {max($widest, [param $name w]/[param $name nf])}]
+}
+set drivers [expr {[llength $bits]*(0.46 + 2*1.38) + 0.46}]
+set drivehalf [expr {$drivers/2.0}]
+set uon [expr {max($head + 2.13 + 0.5, $widest/2.0 + 0.92, $drivehalf + 0.5)}]
+
+set offtaps {}
+set onlines {}
+set bankouter 0.0
+set index 0
+foreach bit $bits {
+    set top [expr {$y - 0.2}]
+    set lmax 0.0
+    foreach {side s} $sides {
+        set mim [dict get $bit $side mim]
+        lassign [mim $mim $s $u0 $top] w l
+        set lmax [expr {max($lmax, $l)}]
+        set bankouter [expr {max($bankouter, $u0 + $w + 1.66)}]
+    }
+    set yext [expr {$top - $lmax - 1.36}]
+
+    # switch fingers run along x; drain and source strips alternate up the device
+    set name [dict get $bit switch]
+    set nf [param $name nf]
+    set wf [expr {[param $name w]/$nf}]
+    generate nfet_01v8 $name [list w $wf l [param $name l] nf $nf guard 1]
+    transform $name {rotate 90}
+    if {$nf == 1} {
+        set offsets {-0.22 0.22}
+    } else {
+        set offsets {}
+        for {set k 0} {$k <= $nf} {incr k} { lappend offsets [expr {($k - $nf/2.0)*0.48}] }
+    }
+    set ymax [lindex $offsets end]
+    set ysw [expr {$yext - 0.3 - $ymax}]
+    centre $name 0 $ysw
+
+    set k 0
+    foreach offset $offsets {
+        set s [expr {$k % 2 ? 1 : -1}]
+        set ys [expr {$ysw + $offset}]
+        srect $s metal1 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
+        srect $s metal2 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
+        srect $s via1 0.33 [expr {$ys-0.13}] [expr {$wf/2.0-0.14}] [expr {$ys+0.13}]
+        srect $s via2 0.33 [expr {$ys-0.14}] [expr {$wf/2.0-0.14}] [expr {$ys+0.14}]
+        incr k
+    }
+
+    # gate contacts at both ends, joined by a bar under the device
+    set ybar [expr {$ysw - $ymax - 0.45}]
+    foreach s {-1 1} {
+        srect $s metal1 [expr {$wf/2.0+0.16}] [expr {$ybar-0.15}] [expr {$wf/2.0+0.42}] [expr {$ysw+$ymax}]
+    }
+    set uline [expr {$uon + 0.7*$index}]
+    rect metal1 [expr {-$uline-0.15}] [expr {$ybar-0.15}] [expr {$wf/2.0+0.42}] [expr {$ybar+0.15}]
+    via1 [expr {-$uline}] $ybar
+    lappend onlines [list [dict get $bit gate] $uline $ybar]
+
+    # bias resistors: the inner end joins the switch node, the outer end the driver's line
+    set yr [expr {$ysw - $ymax - 1.4}]
+    foreach {side s} $sides {
+        set length [hresistor [dict get $bit $side res] $s $head $yr]
+        srect $s metal1 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$head+2.06}] [expr {$yr+0.15}]
+        srect $s metal2 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$head+2.06}] [expr {$yr+0.15}]
+        srect $s via1 [expr {$head+0.15}] [expr {$yr-0.13}] [expr {$head+2.0}] [expr {$yr+0.13}]
+        srect $s via2 [expr {$head+0.15}] [expr {$yr-0.14}] [expr {$head+2.0}] [expr {$yr+0.14}]
+        set l [param [dict get $bit $side mim] l]
+        set reach [expr {max($wf/2.0 - 0.01, $head + 2.2)}]
+        srect $s metal3 0.15 [expr {$yr-0.35}] $reach $yext
+        srect $s metal3 [expr {$u0-0.2}] [expr {$yext-0.01}] [expr {$u0+0.8}] [expr {$top - $l - 0.1}]
+        lappend offtaps [list $s $index [expr {$head + $length - 1.0}] $yr]
+        set bankouter [expr {max($bankouter, $head + $length)}]
+    }
+    dict set bit bottom [expr {$top - $l}]
+    set y [expr {$yr - 0.35 - $gap}]
+    set busbottom [expr {$top - $lmax}]
+    incr index
+}
+
+# tank buses over the MIM columns
+foreach s {-1 1} {
+    srect $s metal4 $u0 $busbottom [expr {$u0 + $bus}] 0
+}
+
+# control channel: one metal3 track per driver output
+set tracks {}
+set ytrack [expr {$y - 0.2}]
+foreach bit $bits {
+    foreach net [list [dict get $bit gate] [dict get $bit off]] {
+        dict set tracks $net $ytrack
+        set ytrack [expr {$ytrack - 0.7}]
+    }
+}
+set uoff [expr {$bankouter + 0.6}]
+set spans {}
+proc span {net x} {
+    if {[dict exists $::spans $net]} {
+        lassign [dict get $::spans $net] lo hi
+        dict set ::spans $net [list [expr {min($lo,$x)}] [expr {max($hi,$x)}]]
+    } else {
+        dict set ::spans $net [list $x $x]
+    }
+}
+proc to_track {net x y} {
+    set t [dict get $::tracks $net]
+    rect metal2 [expr {$x-0.15}] [expr {min($y,$t)-0.15}] [expr {$x+0.15}] [expr {max($y,$t)+0.15}]
+    via2 $x $t
+    span $net $x
+}
+foreach line $onlines {
+    lassign $line net u ybar
+    to_track $net [expr {-$u}] $ybar
+}
+foreach tap $offtaps {
+    lassign $tap s index u yr
+    set net [dict get [lindex $bits $index] off]
+    set ur [expr {$uoff + 0.7*$index}]
+    srect $s metal1 $u [expr {$yr-0.15}] [expr {$ur+0.15}] [expr {$yr+0.15}]
+    via1 [expr {$s*$ur}] $yr
+    to_track $net [expr {$s*$ur}] $yr
+}
+set uoffend [expr {$uoff + 0.7*([llength $bits]-1)}]
+
+# drivers: a tap, then each bit's pair of inverters, then a closing tap
+set ydrive [expr {$ytrack - 0.5 - 2.96}]
+set x [expr {-$drivehalf}]
+proc cell {name x y} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    getcell $name child 0 0
+}
+proc pin {x y} {
     rect metal1 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
     rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    rect metal2 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
-
-# pins: lower ones rise on met2, upper ones fall on met4
-set pins {}
-proc lopin {net x y} { lappend ::pins [list $net lo $x $y] }
-proc hipin {net x y} { lappend ::pins [list $net hi $x $y] }
-
-# place a generated device with its lower left corner at (x, y); returns its center and size
-proc place {device name x y args} {
-    set params [sky130::sky130_fd_pr__${device}_defaults]
-    foreach {key value} $args { dict set params $key $value }
-    box values [i $x] [i $y] [i $x] [i $y]
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
-    select cell $name
-    lassign [select bbox] x0 y0 x1 y1
-    select clear
-    return [list [expr {($x0+$x1)/400.0}] [expr {($y0+$y1)/400.0}] \
-                [expr {($x1-$x0)/200.0}] [expr {($y1-$y0)/200.0}]]
-}
-
-# lower row, top edge at y = -1
-set cursor 0.0
-set gap 0.8
-proc lowplace {device name args} {
-    global cursor gap
-    set size [place $device $name 0 -100 {*}$args]
-    lassign $size cx cy width height
-    select cell $name
-    box values {*}[select bbox]
-    move to [i $cursor] [i [expr {-1.0 - $height}]]
-    select clear
-    set center [list [expr {$cursor + $width/2.0}] [expr {-1.0 - $height/2.0}]]
-    set cursor [expr {$cursor + $width + $gap}]
-    return $center
-}
-
-proc varactor {name gate well} {
-    lassign [lowplace cap_var_lvt $name w 4.2 l 0.5 guard 0] x y
-    rect nwell [expr {$x-0.915}] [expr {$y-2.75}] [expr {$x+0.915}] [expr {$y+2.75}]
-    # the two varactors of a pair share one well, closer than the well spacing
-    if {[info exists ::lastwell] && [lindex $::lastwell 0] eq $well && $x - [lindex $::lastwell 1] < 4.0} {
-        rect nwell [lindex $::lastwell 1] [expr {$y-2.75}] $x [expr {$y+2.75}]
+set inputs {}
+foreach bit $bits {
+    cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $ydrive
+    set x [expr {$x + 0.46}]
+    set on [dict get $bit gate]
+    set band ""
+    foreach inverter [devs sky130_fd_sc_hd__inv_1] {
+        lassign [nodes $inverter] a - - - - out
+        if {$out eq $on} { set band $a }
     }
-    set ::lastwell [list $well $x]
-    rect metal1 [expr {$x-0.15}] [expr {$y+2.25}] [expr {$x+0.15}] [expr {$y+2.65}]
-    via1 $x [expr {$y+2.45}]
-    lopin $gate $x [expr {$y+2.45}]
-    via1 [expr {$x+0.5}] $y
-    lopin $well [expr {$x+0.5}] $y
-}
-
-proc resistor {name top bottom length} {
-    lassign [lowplace res_high_po_0p35 $name l $length] x y
-    set end [expr {$length/2.0 + 1.0}]
-    via1 $x [expr {$y+$end}]
-    lopin $top $x [expr {$y+$end}]
-    via1 $x [expr {$y-$end}]
-    rect metal2 [expr {$x-0.15}] [expr {$y-$end-0.2}] [expr {$x+0.8}] [expr {$y-$end+0.2}]
-    lopin $bottom [expr {$x+0.7}] [expr {$y-$end}]
-}
-
-proc transistor {name a gate b fingers} {
-    global gap
-    set ::cursor [expr {$::cursor + 0.6}]
-    lassign [lowplace nfet_01v8 $name w 4 l 0.15 nf $fingers] x y
-    set half [expr {$fingers*0.24}]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set xs [expr {$x + ($k - $fingers/2.0)*0.48}]
-        set ys [expr {$y + (($k % 2) ? -0.6 : 0.6)}]
-        via1 $xs $ys
-        lopin [expr {($k % 2) ? $b : $a}] $xs $ys
-    }
-    rect metal1 [expr {$x-$half-0.9}] [expr {$y+2.16}] [expr {$x+$half-0.095}] [expr {$y+2.39}]
-    rect metal1 [expr {$x-$half-0.9}] [expr {$y-2.39}] [expr {$x+$half-0.095}] [expr {$y-2.16}]
-    rect metal1 [expr {$x-$half-0.5}] [expr {$y-2.39}] [expr {$x-$half-0.3}] [expr {$y+2.39}]
-    rect metal1 [expr {$x-$half-0.9}] [expr {$y+2.1}] [expr {$x-$half-0.3}] [expr {$y+2.5}]
-    via1 [expr {$x-$half-0.75}] [expr {$y+2.3}]
-    lopin $gate [expr {$x-$half-0.75}] [expr {$y+2.3}]
-}
-
-# inverter pair with a tap on its left, rails at y = -4.5 and -1.78
-proc drivers {band on off} {
-    global cursor
-    set y -4.5
-    box values [i $cursor] [i $y] [i $cursor] [i $y]
-    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0
-    set tap [expr {$cursor + 0.23}]
-    set cursor [expr {$cursor + 0.46}]
-    foreach {in out} [list $band $on $on $off] {
-        set x $cursor
-        box values [i $x] [i $y] [i $x] [i $y]
-        getcell sky130_fd_sc_hd__inv_1 child 0 0
-        mcon [expr {$x+0.485}] [expr {$y+1.19}]
-        via1 [expr {$x+0.485}] [expr {$y+1.19}]
-        lopin $in [expr {$x+0.485}] [expr {$y+1.19}]
-        mcon [expr {$x+0.935}] [expr {$y+1.19}]
-        via1 [expr {$x+0.935}] [expr {$y+1.19}]
-        lopin $out [expr {$x+0.935}] [expr {$y+1.19}]
-        set cursor [expr {$cursor + 1.38}]
-    }
-    return $tap
-}
-
-# offset ladder and varactor groups, p side
-resistor Rref1 vhi2 vdd 5.14
-resistor Rref2 vhi1 vhi2 36.01
-foreach {group bias} {b2 vhi2 a2 vtune_n b1 vhi1 a1 vtune_n} {
-    set wbias [dict get {b2 vtune_p a2 vlo2 b1 vtune_p a1 vlo1} $group]
-    resistor R${group}w $wbias w$group 2.8
-    resistor R${group}p $bias g${group}_p 6
-    varactor C${group}p0 g${group}_p w$group
-    varactor C${group}p1 g${group}_p w$group
-}
-
-# bank switches and their bias, p side
-resistor R8 off2 sp2 12
-resistor R6 off1 sp1 12
-resistor R4 off0 sp0 12
-set cursor [expr {$cursor + 1.0}]
-transistor M3 sp2 on2 sn2 4
-transistor M2 sp1 on1 sn1 2
-transistor M1 sp0 on0 sn0 1
-set cursor [expr {$cursor + 2.0}]
-
-# drivers, then one closing tap
-set taps {}
-lappend taps [drivers band0 on0 off0]
-lappend taps [drivers band1 on1 off1]
-lappend taps [drivers band2 on2 off2]
-box values [i $cursor] [i -4.5] [i $cursor] [i -4.5]
-getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0
-set cursor [expr {$cursor + 0.46 + 2.0}]
-via1 [lindex $taps 0] -4.5
-lopin vss [lindex $taps 0] -4.5
-via1 [lindex $taps 1] -1.78
-lopin vdd [lindex $taps 1] -1.78
-
-# n side, mirrored
-resistor R5 off0 sn0 12
-resistor R7 off1 sn1 12
-resistor R9 off2 sn2 12
-foreach {group bias} {a1 vtune_n b1 vhi1 a2 vtune_n b2 vhi2} {
-    varactor C${group}n1 g${group}_n w$group
-    varactor C${group}n0 g${group}_n w$group
-    resistor R${group}n $bias g${group}_n 6
-}
-resistor Rref3 vlo1 vhi1 10.29
-resistor Rref4 vlo2 vlo1 36.01
-resistor Rref5 vss vlo2 5.14
-set lowright $cursor
-
-# MIM row, bottom edge at y = 0 for now
-set mims {}
-set cursor 0.0
-proc mim {name top bottom width length} {
-    global cursor mims
-    lassign [place cap_mim_m3_1 $name 0 100 w $width l $length] x y w h
-    select cell $name
-    box values {*}[select bbox]
-    move to [i $cursor] 0
-    select clear
-    set x [expr {$cursor + $w/2.0}]
-    set y [expr {$h/2.0}]
-    hipin $top [expr {$x-0.73}] $y
-    hipin $bottom [expr {$x+$width/2.0+0.68}] $y
-    lappend mims $name
-    set cursor [expr {$cursor + $w + 1.5}]
-}
-mim Cref1 vhi2 vss 16 16
-mim Cref2 vhi1 vss 16 16
-foreach group {b2 a2 b1 a1} { mim C${group}p tank_p g${group}_p 7 7 }
-mim C10 tank_p sp2 9.6 2.46
-mim C8 tank_p sp1 4.8 2.46
-mim C6 tank_p sp0 2.4 2.46
-mim C5 tank_p tank_n 2.18 2.18
-mim C7 tank_n sn0 2.4 2.46
-mim C9 tank_n sn1 4.8 2.46
-mim C11 tank_n sn2 9.6 2.46
-foreach group {a1 b1 a2 b2} { mim C${group}n tank_n g${group}_n 7 7 }
-mim Cref3 vlo1 vss 16 16
-mim Cref4 vlo2 vss 16 16
-
-# centre the MIM row over the device row
-set shift [expr {($lowright - $cursor)/2.0}]
-set pins [lmap pin $pins {
-    lassign $pin net side x y
-    if {$side eq "hi"} { set x [expr {$x + $shift}] }
-    list $net $side $x $y
-}]
-
-# tracks: left-edge packing of net spans
-set spans {}
-foreach pin $pins {
-    lassign $pin net side x y
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] lo hi
-        dict set spans $net [list [expr {min($lo,$x)}] [expr {max($hi,$x)}]]
-    } else {
-        dict set spans $net [list $x $x]
+    foreach {in out} [list $band $on $on [dict get $bit off]] {
+        cell sky130_fd_sc_hd__inv_1 $x $ydrive
+        set py [expr {$ydrive + 1.19}]
+        pin [expr {$x + 0.485}] $py
+        pin [expr {$x + 0.935}] $py
+        if {$in eq $band} {
+            lappend inputs $band [expr {$x + 0.485}] $py
+        } else {
+            to_track $in [expr {$x + 0.485}] $py
+        }
+        to_track $out [expr {$x + 0.935}] $py
+        set x [expr {$x + 1.38}]
     }
 }
-set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-set ends {}
-set track {}
-foreach item $order {
-    set net [lindex $item 0]
-    lassign [dict get $spans $net] lo hi
-    set slot -1
-    for {set k 0} {$k < [llength $ends]} {incr k} {
-        if {[lindex $ends $k] < $lo - 1.2} { set slot $k; break }
-    }
-    if {$slot < 0} { set slot [llength $ends]; lappend ends 0 }
-    lset ends $slot $hi
-    dict set track $net [expr {1.0 + $slot*1.0}]
-}
-set lift [expr {1.0 + [llength $ends]*1.0 + 1.5}]
-
-foreach name $mims {
-    select cell $name
-    box values {*}[select bbox]
-    move to [expr {[lindex [box values] 0] + [i $shift]}] [expr {[lindex [box values] 1] + [i $lift]}]
-    select clear
-}
-
+cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $ydrive
 dict for {net span} $spans {
     lassign $span lo hi
-    set y [dict get $track $net]
-    rect metal3 [expr {$lo-0.3}] [expr {$y-0.25}] [expr {$hi+0.3}] [expr {$y+0.25}]
+    set t [dict get $tracks $net]
+    rect metal3 [expr {$lo-0.15}] [expr {$t-0.15}] [expr {$hi+0.15}] [expr {$t+0.15}]
 }
-foreach pin $pins {
-    lassign $pin net side x y
-    set t [dict get $track $net]
-    if {$side eq "lo"} {
-        rect metal2 [expr {$x-0.1}] $y [expr {$x+0.1}] $t
-        rect metal2 [expr {$x-0.2}] [expr {$t-0.25}] [expr {$x+0.2}] [expr {$t+0.25}]
-        rect metal3 [expr {$x-0.25}] [expr {$t-0.25}] [expr {$x+0.25}] [expr {$t+0.25}]
-        rect via2 [expr {$x-0.14}] [expr {$t-0.14}] [expr {$x+0.14}] [expr {$t+0.14}]
-    } else {
-        set top [expr {$y + $lift}]
-        rect metal4 [expr {$x-0.2}] $t [expr {$x+0.2}] $top
-        rect metal4 [expr {$x-0.25}] [expr {$t-0.25}] [expr {$x+0.25}] [expr {$t+0.25}]
-        rect metal3 [expr {$x-0.25}] [expr {$t-0.25}] [expr {$x+0.25}] [expr {$t+0.25}]
-        rect via3 [expr {$x-0.16}] [expr {$t-0.16}] [expr {$x+0.16}] [expr {$t+0.16}]
+
+# supply taps on the driver rails
+set xvdd [expr {$drivehalf + 0.55}]
+set yvdd [expr {$ydrive + 2.72}]
+rect metal1 [expr {$drivehalf - 0.3}] [expr {$yvdd-0.24}] [expr {$xvdd+0.25}] [expr {$yvdd+0.24}]
+rect metal2 [expr {$xvdd-0.15}] [expr {$yvdd-0.2}] [expr {$xvdd+0.15}] [expr {$yvdd+0.2}]
+via1 $xvdd $yvdd
+
+# filter MIMs in a 2 x 2 block on one shared vss plate; upper top plates reach lines above the
+# block, lower ones lines below it, and the ladder resistors lie under the block
+
+set corners {}
+set cw 0.0
+set cl 0.0
+foreach name [lsort -dictionary $filters] {
+    set cw [expr {max($cw, [param $name w])}]
+    set cl [expr {max($cl, [param $name l])}]
+}
+set corner 0
+set uplines {}
+set downlines {}
+foreach name [lsort -dictionary $filters] {
+    set net [lindex [nodes $name] 0]
+    lappend corners [list $name $net [expr {$corner % 2 ? 1 : -1}] [expr {$corner < 2}]]
+    if {$corner < 2} { lappend uplines $net } else { lappend downlines $net }
+    incr corner
+}
+foreach resistor $ladder {
+    foreach net [lrange [nodes $resistor] 0 1] {
+        if {$net ni {vdd vss} && $net ni $uplines && $net ni $downlines} { lappend downlines $net }
+    }
+}
+foreach side {p n} {
+    foreach net [dict get $rails $side] {
+        if {$net ni $uplines && $net ni $downlines} { lappend downlines $net }
     }
 }
 
-# port labels on the tracks
-foreach net {tank_p tank_n vtune_p vtune_n band0 band1 band2 vdd vss} {
-    set x [lindex [dict get $spans $net] 0]
-    set y [dict get $track $net]
-    box values [i [expr {$x-0.2}]] [i [expr {$y-0.2}]] [i [expr {$x+0.2}]] [i [expr {$y+0.2}]]
-    label $net c metal3
+set ctop [expr {$ydrive - 0.54 - 0.2 - 0.8*([llength $uplines]-1) - 1.6}]
+set cmid [expr {$ctop - $cl - 0.42}]
+set cbottom [expr {$ctop - 2*$cl - 0.84}]
+set sheet [expr {0.42 + $cw + 1.66}]
+set lines {}
+set k 0
+foreach net $uplines { dict set lines $net [expr {$ctop + 1.6 + 0.8*$k}]; incr k }
+set k 0
+foreach net $downlines { dict set lines $net [expr {$cbottom - 1.6 - 0.8*$k}]; incr k }
+
+foreach item $corners {
+    lassign $item name net s upper
+    set top [expr {$upper ? $ctop : $ctop - $cl - 0.84}]
+    lassign [mim $name $s 0.42 $top] w l
+    set uc [expr {0.42 + $w/2.0}]
+    set yl [dict get $lines $net]
+    if {$upper} {
+        srect $s metal4 [expr {$uc-1.0}] [expr {$top-0.6}] [expr {$uc+1.0}] [expr {$yl+0.2}]
+    } else {
+        srect $s metal4 [expr {$uc-1.0}] [expr {$yl-0.2}] [expr {$uc+1.0}] [expr {$top-$l+0.6}]
+    }
+    srect $s via3 [expr {$uc-0.94}] [expr {$yl-0.17}] [expr {$uc+0.94}] [expr {$yl+0.17}]
+}
+rect metal3 [expr {-$sheet}] [expr {$cbottom-0.2}] $sheet [expr {$ctop+0.2}]
+
+# vss from the drivers' ground rail into the plate between the upper MIMs
+rect metal1 -0.15 [expr {$ydrive-0.2}] 0.15 [expr {$ydrive+0.2}]
+rect metal2 -0.15 [expr {$ctop-1.05}] 0.15 [expr {$ydrive+0.2}]
+via1 0 $ydrive
+rect via2 -0.14 [expr {$ctop-1.0}] 0.14 [expr {$ctop-0.72}]
+
+# ladder: vdd end under the supply drop, vss end in the gap between the MIM rows
+set uplevel [expr {$ctop - 1.2}]
+set lowlevel [expr {$cmid - 0.42 - 1.2}]
+set jogs {}
+set shift -1.0
+set ladderhalf 0.0
+foreach resistor $ladder {
+    lassign [nodes $resistor] a b
+    if {$b in {vdd vss}} { lassign [list $b $a] a b }
+    if {$a eq "vdd"} {
+        set yr $uplevel
+        set uplevel [expr {$uplevel - 1.2}]
+        set left [expr {$xvdd - 1.0}]
+    } elseif {$a eq "vss"} {
+        set yr $cmid
+        set left -1.08
+    } elseif {$a in $uplines || $b in $uplines} {
+        set yr $uplevel
+        set uplevel [expr {$uplevel - 1.2}]
+        set left ""
+    } else {
+        set yr $lowlevel
+        set lowlevel [expr {$lowlevel - 1.2}]
+        set left ""
+    }
+    generate [resistor_model $resistor] $resistor [list l [param $resistor l] guard 0]
+    transform $resistor {rotate 90}
+    lassign [size $resistor] length
+    if {$left eq ""} {
+        set left [expr {$shift - $length/2.0}]
+        set shift [expr {$shift + 0.5}]
+    }
+    centre $resistor [expr {$left + $length/2.0}] $yr
+    set right [expr {$left + $length}]
+    set ladderhalf [expr {max($ladderhalf, abs($left), abs($right))}]
+    foreach {net x} [list $a [expr {$left + 1.81}] $b [expr {$right - 1.81}]] {
+        set x0 [expr {$x < $left + 2.2 ? $left + 0.1 : $right - 2.06}]
+        rect metal1 $x0 [expr {$yr-0.15}] [expr {$x0+1.96}] [expr {$yr+0.15}]
+        if {$net eq "vdd"} {
+            rect metal2 [expr {$xvdd-0.15}] [expr {$yr-0.15}] [expr {$xvdd+0.15}] $yvdd
+            via1 $xvdd $yr
+        } elseif {$net eq "vss"} {
+            rect metal2 $x0 [expr {$yr-0.15}] [expr {$x0+1.96}] [expr {$yr+0.15}]
+            rect via1 [expr {$x0+0.05}] [expr {$yr-0.13}] [expr {$x0+1.91}] [expr {$yr+0.13}]
+            rect via2 [expr {$x0+0.05}] [expr {$yr-0.14}] [expr {$x0+1.91}] [expr {$yr+0.14}]
+        } else {
+            set yl [dict get $lines $net]
+            rect metal2 [expr {$x-0.15}] [expr {min($yr,$yl)-0.15}] [expr {$x+0.15}] [expr {max($yr,$yl)+0.15}]
+            via1 $x $yr
+            via2 $x $yl
+        }
+    }
+}
+
+# bias rails down both outer edges, joined by the lines around the filter block
+set urail [expr {max($uoffend + 0.3, $sheet, $ladderhalf) + 0.6}]
+set extent 0.0
+foreach tap $taps { set extent [expr {max($extent, [lindex $tap 2] + 1.0)}] }
+set urail [expr {max($urail, $extent + 0.6)}]
+set router [expr {$urail + 0.7*max([llength [dict get $rails p]], [llength [dict get $rails n]])}]
+
+foreach {side s} $sides {
+    set j 0
+    foreach net [dict get $rails $side] {
+        set ur [expr {$urail + 0.7*$j}]
+        set ytop -1e9
+        foreach tap $taps {
+            lassign $tap tside tnet u yt
+            if {$tside ne $side || $tnet ne $net} { continue }
+            set ytop [expr {max($ytop, $yt)}]
+            srect $s metal1 $u [expr {$yt-0.15}] [expr {$ur+0.15}] [expr {$yt+0.15}]
+            via1 [expr {$s*$ur}] $yt
+        }
+        set yl [dict get $lines $net]
+        srect $s metal2 [expr {$ur-0.15}] [expr {$yl-0.2}] [expr {$ur+0.15}] [expr {$ytop+0.15}]
+        via2 [expr {$s*$ur}] $yl
+        incr j
+    }
+}
+dict for {net yl} $lines {
+    rect metal3 [expr {-$router}] [expr {$yl-0.2}] $router [expr {$yl+0.2}]
+}
+
+# ports, labelled on metal in the top cell
+proc terminal {net layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $net c $layer
     port make
 }
+terminal tank_p metal4 [expr {-$u0-$bus}] -0.5 [expr {-$u0}] 0
+terminal tank_n metal4 $u0 -0.5 [expr {$u0+$bus}] 0
+foreach net {vtune_p vtune_n} {
+    set yl [dict get $lines $net]
+    terminal $net metal3 [expr {-$router}] [expr {$yl-0.2}] [expr {-$router+0.6}] [expr {$yl+0.2}]
+}
+foreach {net x py} $inputs {
+    terminal $net metal2 [expr {$x-0.15}] [expr {$py-0.2}] [expr {$x+0.15}] [expr {$py+0.2}]
+}
+terminal vdd metal2 [expr {$xvdd-0.15}] [expr {$ydrive+1.0}] [expr {$xvdd+0.15}] [expr {$ydrive+1.6}]
+terminal vss metal3 [expr {-$sheet}] [expr {$cbottom-0.2}] [expr {-$sheet+1.0}] [expr {$cbottom+0.8}]
 
 select top cell
 drc on
 drc check
 drc catchup
 puts "magic drc: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why [llength $boxes] [lrange $boxes 0 1]" }
-gds write $out/tank_tune.gds
+foreach {why boxes} [drc listall why] { puts "DRC: $why [llength $boxes] [lrange $boxes 0 5]" }
+gds write $gdsdir/tank_tune.gds
 quit -noprompt
