@@ -250,120 +250,89 @@ foreach bit $bits {
 }
 set bus [expr {min(3.0, $narrowest + 0.86)}]
 
-set rails {p {} n {}}
-set taps {}
-proc tap {side net u y} {
-    lappend ::taps [list $side $net $u $y]
-    if {$net ni [dict get $::rails $side]} { dict lappend ::rails $side $net }
-}
-
-set y -1.0
-
-# fixed MIM across the tank, in the p column with its plate strip bridged to tank_n
-if {$fixed ne ""} {
-    lassign [mim $fixed 1 [expr {-$u0 - [param $fixed w]}] $y] w l
-    if {[lindex [nodes $fixed] 0] ne "tank_p"} { error "$fixed expected with its top plate on tank_p" }
-    rect metal4 [expr {-$u0 + 1.16}] [expr {$y - $l - 0.14}] [expr {$u0 + 0.3}] [expr {$y + 0.14}]
-    set y [expr {$y - $l - 0.2 - $gap - 0.2}]
-}
-
-# varactor groups
-
 set sides {p -1 n 1}
-set index 0
-dict for {group info} $groups {
-    set wellside [expr {$index % 2 ? "n" : "p"}]
-    incr index
-
-    # row height from the taller of the two MIMs and the varactors
-    set half 0.0
-    foreach side {p n} {
-        set mim [dict get $info $side mim]
-        set half [expr {max($half, [param $mim l]/2.0 + 0.2)}]
-    }
-    set var [lindex [dict get $info p varactors] 0]
-    generate cap_var_lvt probe_$group [list w [param $var w] l [param $var l] guard 0]
-    lassign [size probe_$group] vw vh
-    select cell probe_$group
-    delete
-    set hx [expr {$vw/2.0}]
-    set hy [expr {$vh/2.0}]
-    set half [expr {max($half, $hy + 0.2)}]
-    set yc [expr {$y - $half}]
-    set gy [expr {$yc + $hy - 0.295}]
-    set extent 0.0
-
-    foreach {side s} $sides {
-        set mim [dict get $info $side mim]
-        lassign [mim $mim $s $u0 [expr {$yc + [param $mim l]/2.0}]] w l
-        set vars [dict get $info $side varactors]
-
-        # varactors under the MIM, wells bridged on metal1
-        set k 0
-        set ulast 0
-        foreach var $vars {
-            generate cap_var_lvt $var [list w [param $var w] l [param $var l] guard 0]
-            set ulast [expr {$u0 + 0.3 + $hx + $k*2.0*$hx}]
-            centre $var [expr {$s*$ulast}] $yc
-            if {$k > 0} {
-                srect $s metal1 [expr {$ulast - 2.0*$hx}] [expr {$yc-0.5}] $ulast [expr {$yc+0.5}]
-            }
-            incr k
-        }
-        set ufirst [expr {$u0 + 0.3 + $hx}]
-        set extent [expr {max($extent, $ulast + $hx)}]
-
-        # gate strip to a via stack just outside the capacitor
-        set us [expr {max($u0 + $w + 0.32, $ulast + $hx + 0.1)}]
-        srect $s metal1 [expr {$ufirst - 0.23}] $gy [expr {$us + 0.5}] [expr {$gy + 0.4}]
-        stack $s 1 3 $us [expr {$gy - 1.2}] [expr {$us + 1.0}] [expr {$gy + 0.4}]
-        srect $s metal3 [expr {$u0 + $w + 0.2}] [expr {min($gy - 1.2, $yc - $l/2.0 - 0.2)}] \
-            [expr {$us + 1.0}] [expr {max($gy + 0.4, $yc + $l/2.0 + 0.2)}]
-
-        # gate bias resistor along the top of the row
-        set bias [dict get $info $side bias]
-        set ur [expr {$us + 1.3}]
-        set yr [expr {$gy - 0.2}]
-        set length [hresistor $bias $s $ur $yr]
-        srect $s metal1 [expr {$us + 0.8}] [expr {$yr - 0.15}] [expr {$ur + 0.6}] [expr {$yr + 0.15}]
-        tap $side [dict get $info $side bias_net] [expr {$ur + $length - 1.0}] $yr
-
-        # well resistor on one side only, below the bias resistor
-        if {$side eq $wellside} {
-            set rw [dict get $info well_res]
-            set uw [expr {max($us, $ulast + $hx + 0.5)}]
-            set yw [expr {$yc + 0.6}]
-            set wlength [hresistor $rw $s $uw $yw]
-            srect $s metal1 [expr {$ulast + $hx - 0.3}] [expr {$yw - 0.15}] [expr {$uw + 0.6}] [expr {$yw + 0.15}]
-            tap $side [dict get $info well_net] [expr {$uw + $wlength - 1.0}] $yw
-        }
-    }
-
-    # one well for the whole group, strapped across the centre; the well is drawn past the
-    # generator's own, which stops 15 nm beyond the gate poly (varac.5 asks for 150 nm)
-    rect nwell [expr {-$extent}] [expr {$yc - $hy - 0.2}] $extent [expr {$yc + $hy + 0.2}]
-    rect metal1 [expr {-$u0 - 0.7}] [expr {$yc - 0.5}] [expr {$u0 + 0.7}] [expr {$yc + 0.5}]
-
-    set y [expr {$yc - $half - $gap - 0.2}]
-    dict set groups $group bottom $y
-}
-
-# bank bits: MIM pair, switch turned on its side below the pair, bias resistors below the switch
-
 set head 0.35
 set widest 0.0
 foreach bit $bits {
     set name [dict get $bit switch]
     set widest [expr {max($widest, [param $name w]/[param $name nf])}]
 }
-set drivers [expr {[llength $bits]*(0.46 + 2*1.38) + 0.46}]
-set drivehalf [expr {$drivers/2.0}]
+set drivehalf [expr {([llength $bits]*(0.46 + 2*1.38) + 0.46)/2.0}]
 set uon [expr {max($head + 2.13 + 0.5, $widest/2.0 + 0.92, $drivehalf + 0.5)}]
 
+# drivers along the top edge (vdd rail outermost): a tap, each bit's two inverters, a closing tap
+
+set ydrive -2.96
+set tracks {}
+set ytrack [expr {$ydrive - 0.24 - 0.6}]
+foreach bit $bits {
+    foreach net [list [dict get $bit gate] [dict get $bit off]] {
+        dict set tracks $net $ytrack
+        set ytrack [expr {$ytrack - 0.7}]
+    }
+}
+set spans {}
+proc span {net x} {
+    if {[dict exists $::spans $net]} {
+        lassign [dict get $::spans $net] lo hi
+        dict set ::spans $net [list [expr {min($lo,$x)}] [expr {max($hi,$x)}]]
+    } else {
+        dict set ::spans $net [list $x $x]
+    }
+}
+proc to_track {net x y} {
+    set t [dict get $::tracks $net]
+    rect metal2 [expr {$x-0.15}] [expr {min($y,$t)-0.15}] [expr {$x+0.15}] [expr {max($y,$t)+0.15}]
+    via2 $x $t
+    span $net $x
+}
+proc place_cell {name x y} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    getcell $name child 0 0
+}
+proc pin {x y} {
+    rect metal1 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
+    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    rect metal2 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+set x [expr {-$drivehalf}]
+set inputs {}
+foreach bit $bits {
+    place_cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $ydrive
+    set x [expr {$x + 0.46}]
+    set on [dict get $bit gate]
+    set band ""
+    foreach inverter [devs sky130_fd_sc_hd__inv_1] {
+        lassign [nodes $inverter] a - - - - output
+        if {$output eq $on} { set band $a }
+    }
+    foreach {input output} [list $band $on $on [dict get $bit off]] {
+        place_cell sky130_fd_sc_hd__inv_1 $x $ydrive
+        set py [expr {$ydrive + 1.19}]
+        pin [expr {$x + 0.485}] $py
+        pin [expr {$x + 0.935}] $py
+        if {$input eq $band} {
+            lappend inputs $band [expr {$x + 0.485}] $py
+        } else {
+            to_track $input [expr {$x + 0.485}] $py
+        }
+        to_track $output [expr {$x + 0.935}] $py
+        set x [expr {$x + 1.38}]
+    }
+}
+place_cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $ydrive
+set yvdd [expr {$ydrive + 2.72}]
+
+# bank bits: MIM pair, switch turned on its side below the pair, bias resistors below the switch
+
+set y [expr {$ytrack + 0.7 - 0.15 - 1.5}]
 set offtaps {}
 set onlines {}
 set bankouter 0.0
 set index 0
+set bustop [expr {$y - 0.2}]
 foreach bit $bits {
     set top [expr {$y - 0.2}]
     set lmax 0.0
@@ -375,7 +344,7 @@ foreach bit $bits {
     }
     set yext [expr {$top - $lmax - 1.36}]
 
-    # switch fingers run along x; drain and source strips alternate up the device
+    # fingers run along x; drain and source strips alternate up the device
     set name [dict get $bit switch]
     set nf [param $name nf]
     set wf [expr {[param $name w]/$nf}]
@@ -422,47 +391,17 @@ foreach bit $bits {
         srect $s via2 [expr {$head+0.15}] [expr {$yr-0.14}] [expr {$head+2.0}] [expr {$yr+0.14}]
         set l [param [dict get $bit $side mim] l]
         set reach [expr {max($wf/2.0 - 0.01, $head + 2.2)}]
-        srect $s metal3 0.15 [expr {$yr-0.35}] $reach $yext
+        srect $s metal3 0.25 [expr {$yr-0.35}] $reach $yext
         srect $s metal3 [expr {$u0-0.2}] [expr {$yext-0.01}] [expr {$u0+0.8}] [expr {$top - $l - 0.1}]
         lappend offtaps [list $s $index [expr {$head + $length - 1.0}] $yr]
         set bankouter [expr {max($bankouter, $head + $length)}]
     }
-    dict set bit bottom [expr {$top - $l}]
     set y [expr {$yr - 0.35 - $gap}]
-    set busbottom [expr {$top - $lmax}]
     incr index
 }
 
-# tank buses over the MIM columns
-foreach s {-1 1} {
-    srect $s metal4 $u0 $busbottom [expr {$u0 + $bus}] 0
-}
-
-# control channel: one metal3 track per driver output
-set tracks {}
-set ytrack [expr {$y - 0.2}]
-foreach bit $bits {
-    foreach net [list [dict get $bit gate] [dict get $bit off]] {
-        dict set tracks $net $ytrack
-        set ytrack [expr {$ytrack - 0.7}]
-    }
-}
+# control lines up to the channel
 set uoff [expr {$bankouter + 0.6}]
-set spans {}
-proc span {net x} {
-    if {[dict exists $::spans $net]} {
-        lassign [dict get $::spans $net] lo hi
-        dict set ::spans $net [list [expr {min($lo,$x)}] [expr {max($hi,$x)}]]
-    } else {
-        dict set ::spans $net [list $x $x]
-    }
-}
-proc to_track {net x y} {
-    set t [dict get $::tracks $net]
-    rect metal2 [expr {$x-0.15}] [expr {min($y,$t)-0.15}] [expr {$x+0.15}] [expr {max($y,$t)+0.15}]
-    via2 $x $t
-    span $net $x
-}
 foreach line $onlines {
     lassign $line net u ybar
     to_track $net [expr {-$u}] $ybar
@@ -476,184 +415,151 @@ foreach tap $offtaps {
     to_track $net [expr {$s*$ur}] $yr
 }
 set uoffend [expr {$uoff + 0.7*([llength $bits]-1)}]
-
-# drivers: a tap, then each bit's pair of inverters, then a closing tap
-set ydrive [expr {$ytrack - 0.5 - 2.96}]
-set x [expr {-$drivehalf}]
-proc cell {name x y} {
-    box values [i $x] [i $y] [i $x] [i $y]
-    getcell $name child 0 0
-}
-proc pin {x y} {
-    rect metal1 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
-    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    rect metal2 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-set inputs {}
-foreach bit $bits {
-    cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $ydrive
-    set x [expr {$x + 0.46}]
-    set on [dict get $bit gate]
-    set band ""
-    foreach inverter [devs sky130_fd_sc_hd__inv_1] {
-        lassign [nodes $inverter] a - - - - out
-        if {$out eq $on} { set band $a }
-    }
-    foreach {in out} [list $band $on $on [dict get $bit off]] {
-        cell sky130_fd_sc_hd__inv_1 $x $ydrive
-        set py [expr {$ydrive + 1.19}]
-        pin [expr {$x + 0.485}] $py
-        pin [expr {$x + 0.935}] $py
-        if {$in eq $band} {
-            lappend inputs $band [expr {$x + 0.485}] $py
-        } else {
-            to_track $in [expr {$x + 0.485}] $py
-        }
-        to_track $out [expr {$x + 0.935}] $py
-        set x [expr {$x + 1.38}]
-    }
-}
-cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $ydrive
 dict for {net span} $spans {
     lassign $span lo hi
     set t [dict get $tracks $net]
     rect metal3 [expr {$lo-0.15}] [expr {$t-0.15}] [expr {$hi+0.15}] [expr {$t+0.15}]
 }
 
-# supply taps on the driver rails
-set xvdd [expr {$drivehalf + 0.55}]
-set yvdd [expr {$ydrive + 2.72}]
-rect metal1 [expr {$drivehalf - 0.3}] [expr {$yvdd-0.24}] [expr {$xvdd+0.25}] [expr {$yvdd+0.24}]
-rect metal2 [expr {$xvdd-0.15}] [expr {$yvdd-0.2}] [expr {$xvdd+0.15}] [expr {$yvdd+0.2}]
-via1 $xvdd $yvdd
+# the tank ports meet the coil here, between the bank and the varactors
+set yport [expr {$y + $gap/2.0}]
 
-# filter MIMs in a 2 x 2 block on one shared vss plate; upper top plates reach lines above the
-# block, lower ones lines below it, and the ladder resistors lie under the block
+# fixed MIM across the tank, in the p column with its plate strip bridged to tank_n
+if {$fixed ne ""} {
+    if {[lindex [nodes $fixed] 0] ne "tank_p"} { error "$fixed expected with its top plate on tank_p" }
+    set top [expr {$y - 0.2}]
+    lassign [mim $fixed 1 [expr {-$u0 - [param $fixed w]}] $top] w l
+    rect metal4 [expr {-$u0 + 1.16}] [expr {$top - $l - 0.14}] [expr {$u0 + 0.3}] [expr {$top + 0.14}]
+    set y [expr {$top - $l - 0.2 - $gap}]
+}
 
-set corners {}
-set cw 0.0
-set cl 0.0
-foreach name [lsort -dictionary $filters] {
-    set cw [expr {max($cw, [param $name w])}]
-    set cl [expr {max($cl, [param $name l])}]
+# varactor groups
+
+set rails {p {} n {}}
+set taps {}
+proc tap {side net u y} {
+    lappend ::taps [list $side $net $u $y]
+    if {$net ni [dict get $::rails $side]} { dict lappend ::rails $side $net }
 }
-set corner 0
-set uplines {}
-set downlines {}
-foreach name [lsort -dictionary $filters] {
-    set net [lindex [nodes $name] 0]
-    lappend corners [list $name $net [expr {$corner % 2 ? 1 : -1}] [expr {$corner < 2}]]
-    if {$corner < 2} { lappend uplines $net } else { lappend downlines $net }
-    incr corner
+
+set index 0
+dict for {group info} $groups {
+    set wellside [expr {$index % 2 ? "n" : "p"}]
+    incr index
+
+    # row height from the taller of the two MIMs and the varactors
+    set half 0.0
+    foreach side {p n} {
+        set mim [dict get $info $side mim]
+        set half [expr {max($half, [param $mim l]/2.0 + 0.2)}]
+    }
+    set var [lindex [dict get $info p varactors] 0]
+    generate cap_var_lvt probe_$group [list w [param $var w] l [param $var l] guard 0]
+    lassign [size probe_$group] vw vh
+    select cell probe_$group
+    delete
+    set hx [expr {$vw/2.0}]
+    set hy [expr {$vh/2.0}]
+    set half [expr {max($half, $hy + 0.2)}]
+    set yc [expr {$y - 0.2 - $half}]
+    set gy [expr {$yc + $hy - 0.295}]
+    set inner 1e9
+
+    foreach {side s} $sides {
+        set mim [dict get $info $side mim]
+        lassign [mim $mim $s $u0 [expr {$yc + [param $mim l]/2.0}]] w l
+        set vars [dict get $info $side varactors]
+
+        # varactors under the outer part of the MIM, close to the plate's via stack
+        set nv [llength $vars]
+        set ufirst [expr {max($hx, $u0 + $w + 0.2 - (2*$nv - 1)*$hx)}]
+        set ulast [expr {$ufirst + ($nv - 1)*2.0*$hx}]
+        set k 0
+        foreach var $vars {
+            generate cap_var_lvt $var [list w [param $var w] l [param $var l] guard 0]
+            centre $var [expr {$s*($ufirst + $k*2.0*$hx)}] $yc
+            incr k
+        }
+        if {$nv > 1} {
+            srect $s metal1 $ufirst [expr {$yc-0.5}] $ulast [expr {$yc+0.5}]
+        }
+        # the generator's well stops 15 nm past the gate poly; varac.5 asks for 150 nm
+        srect $s nwell [expr {$ufirst - $hx}] [expr {$yc - $hy - 0.2}] [expr {$ulast + $hx}] [expr {$yc + $hy + 0.2}]
+        set inner [expr {min($inner, $ufirst - $hx)}]
+
+        # gate strip to a via stack just outside the capacitor
+        set us [expr {max($u0 + $w + 0.32, $ulast + $hx + 0.1)}]
+        srect $s metal1 [expr {$ufirst - 0.23}] $gy [expr {$us + 0.4}] [expr {$gy + 0.4}]
+        stack $s 1 3 $us [expr {$gy - 0.6}] [expr {$us + 0.8}] [expr {$gy + 0.4}]
+        srect $s metal3 [expr {$u0 + $w + 0.2}] [expr {min($gy - 0.6, $yc - $l/2.0 - 0.2)}] \
+            [expr {$us + 0.8}] [expr {max($gy + 0.4, $yc + $l/2.0 + 0.2)}]
+
+        # gate bias resistor along the top of the row
+        set bias [dict get $info $side bias]
+        set ur [expr {$us + 1.1}]
+        set yr [expr {$gy - 0.2}]
+        set length [hresistor $bias $s $ur $yr]
+        srect $s metal1 [expr {$us + 0.6}] [expr {$yr - 0.15}] [expr {$ur + 0.6}] [expr {$yr + 0.15}]
+        tap $side [dict get $info $side bias_net] [expr {$ur + $length - 1.0}] $yr
+
+        # well resistor on one side only, below the bias resistor
+        if {$side eq $wellside} {
+            set rw [dict get $info well_res]
+            set uw [expr {max($us, $ulast + $hx + 0.5)}]
+            set yw [expr {$yc + 0.6}]
+            set wlength [hresistor $rw $s $uw $yw]
+            srect $s metal1 [expr {$ulast + $hx - 0.3}] [expr {$yw - 0.15}] [expr {$uw + 0.6}] [expr {$yw + 0.15}]
+            tap $side [dict get $info well_net] [expr {$uw + $wlength - 1.0}] $yw
+        }
+    }
+
+    # one well per group: a neck of n-well and a metal1 strap join the two halves
+    if {$inner > 0} {
+        rect nwell [expr {-$inner - 0.05}] [expr {$yc - 0.45}] [expr {$inner + 0.05}] [expr {$yc + 0.45}]
+    }
+    rect metal1 [expr {-$inner - 0.4}] [expr {$yc - 0.15}] [expr {$inner + 0.4}] [expr {$yc + 0.15}]
+
+    set busbottom [expr {$yc - $half + 0.2}]
+    set y [expr {$yc - $half - $gap}]
 }
+
+# tank buses over the MIM columns
+foreach s {-1 1} {
+    srect $s metal4 $u0 $busbottom [expr {$u0 + $bus}] $bustop
+}
+
+# bias lines between the varactor rows and the filter MIMs: one per ladder or bias net
+set linenets {}
+set filters [lsort -dictionary $filters]
+foreach name $filters { lappend linenets [lindex [nodes $name] 0] }
 foreach resistor $ladder {
     foreach net [lrange [nodes $resistor] 0 1] {
-        if {$net ni {vdd vss} && $net ni $uplines && $net ni $downlines} { lappend downlines $net }
+        if {$net ni {vdd vss} && $net ni $linenets} { lappend linenets $net }
     }
 }
 foreach side {p n} {
     foreach net [dict get $rails $side] {
-        if {$net ni $uplines && $net ni $downlines} { lappend downlines $net }
+        if {$net ni $linenets} { lappend linenets $net }
     }
 }
-
-set ctop [expr {$ydrive - 0.54 - 0.2 - 0.8*([llength $uplines]-1) - 1.6}]
-set cmid [expr {$ctop - $cl - 0.42}]
-set cbottom [expr {$ctop - 2*$cl - 0.84}]
-set sheet [expr {0.42 + $cw + 1.66}]
 set lines {}
-set k 0
-foreach net $uplines { dict set lines $net [expr {$ctop + 1.6 + 0.8*$k}]; incr k }
-set k 0
-foreach net $downlines { dict set lines $net [expr {$cbottom - 1.6 - 0.8*$k}]; incr k }
-
-foreach item $corners {
-    lassign $item name net s upper
-    set top [expr {$upper ? $ctop : $ctop - $cl - 0.84}]
-    lassign [mim $name $s 0.42 $top] w l
-    set uc [expr {0.42 + $w/2.0}]
-    set yl [dict get $lines $net]
-    if {$upper} {
-        srect $s metal4 [expr {$uc-1.0}] [expr {$top-0.6}] [expr {$uc+1.0}] [expr {$yl+0.2}]
-    } else {
-        srect $s metal4 [expr {$uc-1.0}] [expr {$yl-0.2}] [expr {$uc+1.0}] [expr {$top-$l+0.6}]
-    }
-    srect $s via3 [expr {$uc-0.94}] [expr {$yl-0.17}] [expr {$uc+0.94}] [expr {$yl+0.17}]
+set ylines [expr {$y - 0.3}]
+foreach net $linenets {
+    dict set lines $net $ylines
+    set ylines [expr {$ylines - 0.8}]
 }
-rect metal3 [expr {-$sheet}] [expr {$cbottom-0.2}] $sheet [expr {$ctop+0.2}]
+set spans {}
 
-# vss from the drivers' ground rail into the plate between the upper MIMs
-rect metal1 -0.15 [expr {$ydrive-0.2}] 0.15 [expr {$ydrive+0.2}]
-rect metal2 -0.15 [expr {$ctop-1.05}] 0.15 [expr {$ydrive+0.2}]
-via1 0 $ydrive
-rect via2 -0.14 [expr {$ctop-1.0}] 0.14 [expr {$ctop-0.72}]
-
-# ladder: vdd end under the supply drop, vss end in the gap between the MIM rows
-set uplevel [expr {$ctop - 1.2}]
-set lowlevel [expr {$cmid - 0.42 - 1.2}]
-set jogs {}
-set shift -1.0
-set ladderhalf 0.0
-foreach resistor $ladder {
-    lassign [nodes $resistor] a b
-    if {$b in {vdd vss}} { lassign [list $b $a] a b }
-    if {$a eq "vdd"} {
-        set yr $uplevel
-        set uplevel [expr {$uplevel - 1.2}]
-        set left [expr {$xvdd - 1.0}]
-    } elseif {$a eq "vss"} {
-        set yr $cmid
-        set left -1.08
-    } elseif {$a in $uplines || $b in $uplines} {
-        set yr $uplevel
-        set uplevel [expr {$uplevel - 1.2}]
-        set left ""
-    } else {
-        set yr $lowlevel
-        set lowlevel [expr {$lowlevel - 1.2}]
-        set left ""
-    }
-    generate [resistor_model $resistor] $resistor [list l [param $resistor l] guard 0]
-    transform $resistor {rotate 90}
-    lassign [size $resistor] length
-    if {$left eq ""} {
-        set left [expr {$shift - $length/2.0}]
-        set shift [expr {$shift + 0.5}]
-    }
-    centre $resistor [expr {$left + $length/2.0}] $yr
-    set right [expr {$left + $length}]
-    set ladderhalf [expr {max($ladderhalf, abs($left), abs($right))}]
-    foreach {net x} [list $a [expr {$left + 1.81}] $b [expr {$right - 1.81}]] {
-        set x0 [expr {$x < $left + 2.2 ? $left + 0.1 : $right - 2.06}]
-        rect metal1 $x0 [expr {$yr-0.15}] [expr {$x0+1.96}] [expr {$yr+0.15}]
-        if {$net eq "vdd"} {
-            rect metal2 [expr {$xvdd-0.15}] [expr {$yr-0.15}] [expr {$xvdd+0.15}] $yvdd
-            via1 $xvdd $yr
-        } elseif {$net eq "vss"} {
-            rect metal2 $x0 [expr {$yr-0.15}] [expr {$x0+1.96}] [expr {$yr+0.15}]
-            rect via1 [expr {$x0+0.05}] [expr {$yr-0.13}] [expr {$x0+1.91}] [expr {$yr+0.13}]
-            rect via2 [expr {$x0+0.05}] [expr {$yr-0.14}] [expr {$x0+1.91}] [expr {$yr+0.14}]
-        } else {
-            set yl [dict get $lines $net]
-            rect metal2 [expr {$x-0.15}] [expr {min($yr,$yl)-0.15}] [expr {$x+0.15}] [expr {max($yr,$yl)+0.15}]
-            via1 $x $yr
-            via2 $x $yl
-        }
-    }
-}
-
-# bias rails down both outer edges, joined by the lines around the filter block
-set urail [expr {max($uoffend + 0.3, $sheet, $ladderhalf) + 0.6}]
+# rails from the varactor rows' resistors down to their lines
 set extent 0.0
 foreach tap $taps { set extent [expr {max($extent, [lindex $tap 2] + 1.0)}] }
-set urail [expr {max($urail, $extent + 0.6)}]
-set router [expr {$urail + 0.7*max([llength [dict get $rails p]], [llength [dict get $rails n]])}]
-
+set urail [expr {max($extent, $uoffend + 0.3) + 0.6}]
+set uouter $urail
 foreach {side s} $sides {
     set j 0
     foreach net [dict get $rails $side] {
         set ur [expr {$urail + 0.7*$j}]
+        set uouter [expr {max($uouter, $ur)}]
         set ytop -1e9
         foreach tap $taps {
             lassign $tap tside tnet u yt
@@ -665,12 +571,113 @@ foreach {side s} $sides {
         set yl [dict get $lines $net]
         srect $s metal2 [expr {$ur-0.15}] [expr {$yl-0.2}] [expr {$ur+0.15}] [expr {$ytop+0.15}]
         via2 [expr {$s*$ur}] $yl
+        span $net [expr {$s*$ur}]
         incr j
     }
 }
-dict for {net yl} $lines {
-    rect metal3 [expr {-$router}] [expr {$yl-0.2}] $router [expr {$yl+0.2}]
+
+# filter MIMs, 2 x 2 on one vss plate, the ladder resistors under them; the upper MIMs'
+# top plates rise straight to their lines, the lower ones' through the gap between columns
+set cw 0.0
+set cl 0.0
+foreach name $filters {
+    set cw [expr {max($cw, [param $name w])}]
+    set cl [expr {max($cl, [param $name l])}]
 }
+set uc0 0.8
+set ctop [expr {$ylines + 0.8 - 0.2 - 1.4}]
+set cmid [expr {$ctop - $cl - 0.42}]
+set cbottom [expr {$ctop - 2*$cl - 0.84}]
+set sheet [expr {$uc0 + $cw + 1.66}]
+set corner 0
+foreach name $filters {
+    set net [lindex [nodes $name] 0]
+    set s [expr {$corner % 2 ? 1 : -1}]
+    set upper [expr {$corner < 2}]
+    incr corner
+    set top [expr {$upper ? $ctop : $ctop - $cl - 0.84}]
+    lassign [mim $name $s $uc0 $top] w l
+    set yl [dict get $lines $net]
+    if {$upper} {
+        set uc [expr {$uc0 + $w/2.0}]
+        srect $s metal4 [expr {$uc-1.0}] [expr {$top-0.6}] [expr {$uc+1.0}] [expr {$yl+0.2}]
+        srect $s via3 [expr {$uc-0.94}] [expr {$yl-0.16}] [expr {$uc+0.94}] [expr {$yl+0.16}]
+    } else {
+        set uc 0.35
+        srect $s metal4 0.15 [expr {$top-1.5}] [expr {$uc0+0.3}] [expr {$top-0.5}]
+        srect $s metal4 0.15 [expr {$top-1.5}] 0.55 [expr {$yl+0.2}]
+        srect $s via3 0.19 [expr {$yl-0.16}] 0.51 [expr {$yl+0.16}]
+    }
+    span $net [expr {$s*$uc}]
+}
+rect metal3 [expr {-$sheet}] [expr {$cbottom-0.2}] $sheet [expr {$ctop+0.2}]
+
+# ladder: the vss end in the gap between the MIM rows, the others jog up to their lines
+set usupply [expr {max($uouter, $sheet) + 0.8}]
+set uplevel [expr {$ctop - 1.2}]
+set lowlevel [expr {$cmid - 0.42 - 1.2}]
+set shift -1.0
+foreach resistor $ladder {
+    lassign [nodes $resistor] a b
+    if {$a in {vdd vss}} { lassign [list $b $a] a b }
+    generate [resistor_model $resistor] $resistor [list l [param $resistor l] guard 0]
+    transform $resistor {rotate 90}
+    lassign [size $resistor] length
+    if {$b eq "vdd"} {
+        set yr $uplevel
+        set uplevel [expr {$uplevel - 1.2}]
+        set left [expr {$sheet - 0.5 - $length}]
+    } elseif {$b eq "vss"} {
+        set yr $cmid
+        set left [expr {1.08 - $length}]
+    } elseif {$uplevel - 1.2 > $cmid} {
+        set yr $uplevel
+        set uplevel [expr {$uplevel - 1.2}]
+        set left [expr {$shift - $length/2.0}]
+        set shift [expr {$shift + 0.5}]
+    } else {
+        set yr $lowlevel
+        set lowlevel [expr {$lowlevel - 1.2}]
+        set left [expr {$shift - $length/2.0}]
+        set shift [expr {$shift + 0.5}]
+    }
+    centre $resistor [expr {$left + $length/2.0}] $yr
+    set right [expr {$left + $length}]
+    foreach {net x0} [list $a [expr {$left + 0.1}] $b [expr {$right - 2.06}]] {
+        rect metal1 $x0 [expr {$yr-0.15}] [expr {$x0+1.96}] [expr {$yr+0.15}]
+        if {$net eq "vdd"} {
+            rect metal1 $x0 [expr {$yr-0.15}] $usupply [expr {$yr+0.15}]
+            via1 $usupply $yr
+            rect metal2 [expr {$usupply-0.15}] $yr [expr {$usupply+0.15}] $yvdd
+        } elseif {$net eq "vss"} {
+            rect metal2 $x0 [expr {$yr-0.15}] [expr {$x0+1.96}] [expr {$yr+0.15}]
+            rect via1 [expr {$x0+0.05}] [expr {$yr-0.13}] [expr {$x0+1.91}] [expr {$yr+0.13}]
+            rect via2 [expr {$x0+0.05}] [expr {$yr-0.14}] [expr {$x0+1.91}] [expr {$yr+0.14}]
+        } else {
+            set x [expr {$x0 < $left + 1.0 ? $x0 + 1.7 : $x0 + 0.3}]
+            set yl [dict get $lines $net]
+            rect metal2 [expr {$x-0.15}] [expr {$yr-0.15}] [expr {$x+0.15}] [expr {$yl+0.15}]
+            via1 $x $yr
+            via2 $x $yl
+            span $net $x
+        }
+    }
+}
+dict for {net span} $spans {
+    lassign $span lo hi
+    set yl [dict get $lines $net]
+    rect metal3 [expr {$lo-0.2}] [expr {$yl-0.2}] [expr {$hi+0.2}] [expr {$yl+0.2}]
+}
+
+# supplies up the outer edges to the driver rails
+rect metal1 [expr {$drivehalf - 0.3}] [expr {$yvdd-0.24}] [expr {$usupply+0.2}] [expr {$yvdd+0.24}]
+via1 $usupply $yvdd
+set yvss [expr {$ctop - 2.0}]
+rect metal1 [expr {-$usupply-0.2}] [expr {$ydrive-0.24}] [expr {-$drivehalf + 0.3}] [expr {$ydrive+0.24}]
+via1 [expr {-$usupply}] $ydrive
+rect metal2 [expr {-$usupply-0.15}] $yvss [expr {-$usupply+0.15}] $ydrive
+via2 [expr {-$usupply}] $yvss
+rect metal3 [expr {-$usupply-0.17}] [expr {$yvss-0.2}] [expr {-$sheet+0.1}] [expr {$yvss+0.2}]
 
 # ports, labelled on metal in the top cell
 proc terminal {net layer x0 y0 x1 y1} {
@@ -678,16 +685,17 @@ proc terminal {net layer x0 y0 x1 y1} {
     label $net c $layer
     port make
 }
-terminal tank_p metal4 [expr {-$u0-$bus}] -0.5 [expr {-$u0}] 0
-terminal tank_n metal4 $u0 -0.5 [expr {$u0+$bus}] 0
+terminal tank_p metal4 [expr {-$u0-$bus}] [expr {$yport-0.25}] [expr {-$u0}] [expr {$yport+0.25}]
+terminal tank_n metal4 $u0 [expr {$yport-0.25}] [expr {$u0+$bus}] [expr {$yport+0.25}]
 foreach net {vtune_p vtune_n} {
     set yl [dict get $lines $net]
-    terminal $net metal3 [expr {-$router}] [expr {$yl-0.2}] [expr {-$router+0.6}] [expr {$yl+0.2}]
+    lassign [dict get $spans $net] lo
+    terminal $net metal3 [expr {$lo-0.2}] [expr {$yl-0.2}] [expr {$lo+0.4}] [expr {$yl+0.2}]
 }
 foreach {net x py} $inputs {
     terminal $net metal2 [expr {$x-0.15}] [expr {$py-0.2}] [expr {$x+0.15}] [expr {$py+0.2}]
 }
-terminal vdd metal2 [expr {$xvdd-0.15}] [expr {$ydrive+1.0}] [expr {$xvdd+0.15}] [expr {$ydrive+1.6}]
+terminal vdd metal2 [expr {$usupply-0.15}] [expr {$ydrive-1.0}] [expr {$usupply+0.15}] [expr {$ydrive-0.4}]
 terminal vss metal3 [expr {-$sheet}] [expr {$cbottom-0.2}] [expr {-$sheet+1.0}] [expr {$cbottom+0.8}]
 
 select top cell
