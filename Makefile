@@ -103,7 +103,7 @@ phase-noise-figure: setup
 # tank_tune drawn in Magic, and its figure from the GDS
 layout: build/layout/tank_tune.gds doc/figures/tank_tune_layout.png
 
-build/layout/tank_tune.gds: layout/tank_tune.tcl
+build/layout/tank_tune.gds: layout/tank_tune.tcl build/xschem/tank_tune.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log
 	@grep -q '^magic drc: 0$$' build/layout/magic.log || { grep '^magic drc' build/layout/magic.log; rm -f $@; exit 1; }

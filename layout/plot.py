@@ -34,7 +34,10 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 1600, 700)
+    box = view.active_cellview().cell.dbbox()
+    height = 1100
+    width = max(300, int(height * box.width() / box.height()))
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

@@ -333,6 +333,7 @@ set onlines {}
 set bankouter 0.0
 set index 0
 set bustop [expr {$y - 0.2}]
+set bands {}
 foreach bit $bits {
     set top [expr {$y - 0.2}]
     set lmax 0.0
@@ -360,10 +361,14 @@ foreach bit $bits {
     set ysw [expr {$yext - 0.3 - $ymax}]
     centre $name 0 $ysw
 
+    # each side's strips are joined by a comb on metal3 whose spine drops from the MIM plate
+    set spine [expr {max($wf/2.0 + 0.55, $head + 2.3)}]
+    set fingers {-1 {} 1 {}}
     set k 0
     foreach offset $offsets {
         set s [expr {$k % 2 ? 1 : -1}]
         set ys [expr {$ysw + $offset}]
+        dict lappend fingers $s $ys
         srect $s metal1 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
         srect $s metal2 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
         srect $s via1 0.33 [expr {$ys-0.13}] [expr {$wf/2.0-0.14}] [expr {$ys+0.13}]
@@ -390,13 +395,20 @@ foreach bit $bits {
         srect $s via1 [expr {$head+0.15}] [expr {$yr-0.13}] [expr {$head+2.0}] [expr {$yr+0.13}]
         srect $s via2 [expr {$head+0.15}] [expr {$yr-0.14}] [expr {$head+2.0}] [expr {$yr+0.14}]
         set l [param [dict get $bit $side mim] l]
-        set reach [expr {max($wf/2.0 - 0.01, $head + 2.2)}]
-        srect $s metal3 0.25 [expr {$yr-0.35}] $reach $yext
-        srect $s metal3 [expr {$u0-0.2}] [expr {$yext-0.01}] [expr {$u0+0.8}] [expr {$top - $l - 0.1}]
+        foreach yf [dict get $fingers $s] {
+            srect $s metal3 0.25 [expr {$yf-0.17}] [expr {$spine+0.4}] [expr {$yf+0.17}]
+        }
+        srect $s metal3 0.25 [expr {$yr-0.17}] [expr {$spine+0.4}] [expr {$yr+0.17}]
+        srect $s metal3 $spine [expr {$yr-0.17}] [expr {$spine+0.4}] [expr {$top - $l - 0.1}]
+        if {$spine < $u0 - 0.2 || $spine + 0.4 > $u0 + $w + 1.66} {
+            srect $s metal3 [expr {min($spine, $u0)}] [expr {$top - $l - 0.6}] \
+                [expr {max($spine + 0.4, $u0 + 0.4)}] [expr {$top - $l - 0.1}]
+        }
         lappend offtaps [list $s $index [expr {$head + $length - 1.0}] $yr]
         set bankouter [expr {max($bankouter, $head + $length)}]
     }
     set y [expr {$yr - 0.35 - $gap}]
+    lappend bands [list $top [expr {$top - $lmax}] $spine]
     incr index
 }
 
@@ -422,14 +434,23 @@ dict for {net span} $spans {
 }
 
 # the tank ports meet the coil here, between the bank and the varactors
-set yport [expr {$y + $gap/2.0}]
+set firsttop ""
 
 # fixed MIM across the tank, in the p column with its plate strip bridged to tank_n
 if {$fixed ne ""} {
     if {[lindex [nodes $fixed] 0] ne "tank_p"} { error "$fixed expected with its top plate on tank_p" }
     set top [expr {$y - 0.2}]
     lassign [mim $fixed 1 [expr {-$u0 - [param $fixed w]}] $top] w l
+    set firsttop $top
     rect metal4 [expr {-$u0 + 1.16}] [expr {$top - $l - 0.14}] [expr {$u0 + 0.3}] [expr {$top + 0.14}]
+
+    # C5's bottom plate loads tank_n alone; a tank_p plate under half of it, fed from the bus
+    # across C5's top plate, evens the two tank nodes' load
+    set xl [expr {-$u0 - $w - 1.7}]
+    set yl [expr {$top - $l/2.0}]
+    rect metal4 [expr {$xl - 0.35}] [expr {$top - $l}] [expr {-$u0 - $bus}] $top
+    rect metal2 [expr {$xl - 0.35}] [expr {$top - $l - 0.2}] [expr {-$u0 - $w/2.0}] [expr {$top + 0.2}]
+    stack 1 2 4 [expr {$xl - 0.35}] [expr {$yl - 0.35}] [expr {$xl + 0.35}] [expr {$yl + 0.35}]
     set y [expr {$top - $l - 0.2 - $gap}]
 }
 
@@ -462,6 +483,7 @@ dict for {group info} $groups {
     set hy [expr {$vh/2.0}]
     set half [expr {max($half, $hy + 0.2)}]
     set yc [expr {$y - 0.2 - $half}]
+    if {$firsttop eq ""} { set firsttop [expr {$yc + $half - 0.2}] }
     set gy [expr {$yc + $hy - 0.295}]
     set inner 1e9
 
@@ -524,8 +546,21 @@ dict for {group info} $groups {
 }
 
 # tank buses over the MIM columns
+# tank buses over the MIM columns; between bank rows the bus steps out past the switch's comb,
+# clear of the plates' own metal4 strips
+set ytop [expr {$bustop}]
+foreach band $bands next [concat [lrange $bands 1 end] [list [list $firsttop]]] {
+    lassign $band top bottom spine
+    set ujog [expr {max($spine + 0.7, $u0 + 0.5)}]
+    set below [expr {[lindex $next 0] + 0.6}]
+    foreach s {-1 1} {
+        srect $s metal4 $u0 [expr {$bottom - 1.1}] [expr {$u0 + $bus}] $ytop
+        srect $s metal4 $ujog $below [expr {$ujog + $bus}] [expr {$bottom - 0.6}]
+    }
+    set ytop [expr {$below + 0.5}]
+}
 foreach s {-1 1} {
-    srect $s metal4 $u0 $busbottom [expr {$u0 + $bus}] $bustop
+    srect $s metal4 $u0 $busbottom [expr {$u0 + $bus}] $ytop
 }
 
 # bias lines between the varactor rows and the filter MIMs: one per ladder or bias net
@@ -685,6 +720,7 @@ proc terminal {net layer x0 y0 x1 y1} {
     label $net c $layer
     port make
 }
+set yport [expr {$firsttop - 0.5}]
 terminal tank_p metal4 [expr {-$u0-$bus}] [expr {$yport-0.25}] [expr {-$u0}] [expr {$yport+0.25}]
 terminal tank_n metal4 $u0 [expr {$yport-0.25}] [expr {$u0+$bus}] [expr {$yport+0.25}]
 foreach net {vtune_p vtune_n} {
