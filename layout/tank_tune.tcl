@@ -258,7 +258,7 @@ foreach bit $bits {
     set widest [expr {max($widest, [param $name w]/[param $name nf])}]
 }
 set drivehalf [expr {([llength $bits]*(0.46 + 2*1.38) + 0.46)/2.0}]
-set uon [expr {max($head + 2.13 + 0.5, $widest/2.0 + 0.92, $drivehalf + 0.5)}]
+set uon [expr {max($head + 3.2, $widest/2.0 + 1.45, $drivehalf + 0.5)}]
 
 # drivers along the top edge (vdd rail outermost): a tap, each bit's two inverters, a closing tap
 
@@ -361,7 +361,7 @@ foreach bit $bits {
     set ysw [expr {$yext - 0.3 - $ymax}]
     centre $name 0 $ysw
 
-    # each side's strips are joined by a comb on metal3 whose spine drops from the MIM plate
+    # each side's strips are joined by a comb on metal2 whose spine rises to the MIM plate
     set spine [expr {max($wf/2.0 + 0.55, $head + 2.3)}]
     set fingers {-1 {} 1 {}}
     set k 0
@@ -372,7 +372,6 @@ foreach bit $bits {
         srect $s metal1 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
         srect $s metal2 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
         srect $s via1 0.33 [expr {$ys-0.13}] [expr {$wf/2.0-0.14}] [expr {$ys+0.13}]
-        srect $s via2 0.33 [expr {$ys-0.14}] [expr {$wf/2.0-0.14}] [expr {$ys+0.14}]
         incr k
     }
 
@@ -393,17 +392,20 @@ foreach bit $bits {
         srect $s metal1 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$head+2.06}] [expr {$yr+0.15}]
         srect $s metal2 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$head+2.06}] [expr {$yr+0.15}]
         srect $s via1 [expr {$head+0.15}] [expr {$yr-0.13}] [expr {$head+2.0}] [expr {$yr+0.13}]
-        srect $s via2 [expr {$head+0.15}] [expr {$yr-0.14}] [expr {$head+2.0}] [expr {$yr+0.14}]
+        set w [param [dict get $bit $side mim] w]
         set l [param [dict get $bit $side mim] l]
+        set plate [expr {$top - $l}]
         foreach yf [dict get $fingers $s] {
-            srect $s metal3 0.25 [expr {$yf-0.17}] [expr {$spine+0.4}] [expr {$yf+0.17}]
+            srect $s metal2 0.25 [expr {$yf-0.14}] [expr {$spine+0.4}] [expr {$yf+0.14}]
         }
-        srect $s metal3 0.25 [expr {$yr-0.17}] [expr {$spine+0.4}] [expr {$yr+0.17}]
-        srect $s metal3 $spine [expr {$yr-0.17}] [expr {$spine+0.4}] [expr {$top - $l - 0.1}]
+        srect $s metal2 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$spine+0.4}] [expr {$yr+0.15}]
+        srect $s metal2 $spine [expr {$yr-0.15}] [expr {$spine+0.4}] [expr {$plate-0.4}]
+        srect $s metal3 $spine [expr {$plate-1.0}] [expr {$spine+0.4}] [expr {$plate-0.1}]
         if {$spine < $u0 - 0.2 || $spine + 0.4 > $u0 + $w + 1.66} {
-            srect $s metal3 [expr {min($spine, $u0)}] [expr {$top - $l - 0.6}] \
-                [expr {max($spine + 0.4, $u0 + 0.4)}] [expr {$top - $l - 0.1}]
+            srect $s metal3 [expr {min($spine, $u0)}] [expr {$plate-0.6}] \
+                [expr {max($spine + 0.4, $u0 + 0.4)}] [expr {$plate-0.1}]
         }
+        srect $s via2 [expr {$spine+0.06}] [expr {$plate-0.95}] [expr {$spine+0.34}] [expr {$plate-0.45}]
         lappend offtaps [list $s $index [expr {$head + $length - 1.0}] $yr]
         set bankouter [expr {max($bankouter, $head + $length)}]
     }
