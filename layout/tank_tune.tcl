@@ -465,6 +465,7 @@ proc tap {side net u y} {
     if {$net ni [dict get $::rails $side]} { dict lappend ::rails $side $net }
 }
 
+set urail 0.0
 set index 0
 dict for {group info} $groups {
     set wellside [expr {$index % 2 ? "n" : "p"}]
@@ -523,6 +524,7 @@ dict for {group info} $groups {
         set ur [expr {$us + 1.1}]
         set yr [expr {$gy - 0.2}]
         set length [hresistor $bias $s $ur $yr]
+        set urail [expr {max($urail, $ur + 2.5)}]
         srect $s metal1 [expr {$us + 0.6}] [expr {$yr - 0.15}] [expr {$ur + 0.6}] [expr {$yr + 0.15}]
         tap $side [dict get $info $side bias_net] [expr {$ur + $length - 1.0}] $yr
 
@@ -588,9 +590,9 @@ foreach net $linenets {
 set spans {}
 
 # rails from the varactor rows' resistors down to their lines
+# rails over the bias resistors' bodies, past their inner ends
 set extent 0.0
 foreach tap $taps { set extent [expr {max($extent, [lindex $tap 2] + 1.0)}] }
-set urail [expr {max($extent, $uoffend + 0.3) + 0.6}]
 set uouter $urail
 foreach {side s} $sides {
     set j 0
@@ -650,7 +652,7 @@ foreach name $filters {
 rect metal3 [expr {-$sheet}] [expr {$cbottom-0.2}] $sheet [expr {$ctop+0.2}]
 
 # ladder: the vss end in the gap between the MIM rows, the others jog up to their lines
-set usupply [expr {max($uouter, $sheet) + 0.8}]
+set usupply [expr {max($uouter, $extent, $uoffend, $sheet) + 0.8}]
 set uplevel [expr {$ctop - 1.2}]
 set lowlevel [expr {$cmid - 0.42 - 1.2}]
 set shift -1.0
