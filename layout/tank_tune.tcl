@@ -594,11 +594,13 @@ set spans {}
 set extent 0.0
 foreach tap $taps { set extent [expr {max($extent, [lindex $tap 2] + 1.0)}] }
 set uouter $urail
+set taken {}
 foreach {side s} $sides {
     set j 0
     foreach net [dict get $rails $side] {
         set ur [expr {$urail + 0.7*$j}]
         set uouter [expr {max($uouter, $ur)}]
+        lappend taken [expr {$s*$ur}]
         set ytop -1e9
         foreach tap $taps {
             lassign $tap tside tnet u yt
@@ -693,7 +695,16 @@ foreach resistor $ladder {
             rect via1 [expr {$x0+0.05}] [expr {$yr-0.13}] [expr {$x0+1.91}] [expr {$yr+0.13}]
             rect via2 [expr {$x0+0.05}] [expr {$yr-0.14}] [expr {$x0+1.91}] [expr {$yr+0.14}]
         } else {
+            # a jog keeps clear of the rails and of the other jogs
             set x [expr {$x0 < $left + 1.0 ? $x0 + 1.7 : $x0 + 0.3}]
+            foreach candidate [list $x [expr {$x0+0.3}] [expr {$x0+0.75}] [expr {$x0+1.2}] [expr {$x0+1.7}]] {
+                set clear 1
+                foreach other $taken {
+                    if {abs($candidate - $other) < 0.6} { set clear 0 }
+                }
+                if {$clear} { set x $candidate; break }
+            }
+            lappend taken $x
             set yl [dict get $lines $net]
             rect metal2 [expr {$x-0.15}] [expr {$yr-0.15}] [expr {$x+0.15}] [expr {$yl+0.15}]
             via1 $x $yr
