@@ -400,12 +400,13 @@ foreach bit $bits {
         }
         srect $s metal2 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$spine+0.4}] [expr {$yr+0.15}]
         srect $s metal2 $spine [expr {$yr-0.15}] [expr {$spine+0.4}] [expr {$plate-0.4}]
-        srect $s metal3 $spine [expr {$plate-1.0}] [expr {$spine+0.4}] [expr {$plate-0.1}]
+        srect $s metal2 [expr {$spine-0.3}] [expr {$plate-1.3}] [expr {$spine+0.7}] [expr {$plate-0.4}]
+        srect $s metal3 [expr {$spine-0.3}] [expr {$plate-1.3}] [expr {$spine+0.7}] [expr {$plate-0.1}]
         if {$spine < $u0 - 0.2 || $spine + 0.4 > $u0 + $w + 1.66} {
             srect $s metal3 [expr {min($spine, $u0)}] [expr {$plate-0.6}] \
                 [expr {max($spine + 0.4, $u0 + 0.4)}] [expr {$plate-0.1}]
         }
-        srect $s via2 [expr {$spine+0.06}] [expr {$plate-0.95}] [expr {$spine+0.34}] [expr {$plate-0.45}]
+        srect $s via2 [expr {$spine-0.24}] [expr {$plate-1.25}] [expr {$spine+0.64}] [expr {$plate-0.45}]
         lappend offtaps [list $s $index [expr {$head + $length - 1.0}] $yr]
         set bankouter [expr {max($bankouter, $head + $length)}]
     }
