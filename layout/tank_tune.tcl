@@ -1,5 +1,4 @@
-# tank_tune: the tank's tuning network, drawn as two mirrored halves about x = 0
-# (p half at x < 0, n half at x > 0) with every device sized from the schematic netlist
+# tank_tune in two mirrored halves about x = 0 (p half at x < 0), sized from the schematic netlist
 
 set gdsdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 set netlist [expr {[info exists env(LAYOUT_NETLIST)] ? $env(LAYOUT_NETLIST) : "build/xschem/tank_tune.spice"}]
@@ -29,7 +28,6 @@ proc read_netlist {path} {
         set words [regexp -all -inline {\S+} $line]
         set nodes {}
         set params {}
-        set model ""
         foreach word [lrange $words 1 end] {
             if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
                 dict set params [string tolower $key] $value
@@ -47,7 +45,7 @@ proc read_netlist {path} {
 
 set devices [read_netlist $netlist]
 
-proc devs {model} {
+proc devices_of {model} {
     set found {}
     dict for {name device} $::devices {
         if {[lindex $device 0] eq $model} { lappend found $name }
@@ -58,7 +56,7 @@ proc nodes {name} { lindex [dict get $::devices $name] 1 }
 proc param {name key} { dict get [lindex [dict get $::devices $name] 2] $key }
 proc resistors_on {net} {
     set found {}
-    foreach name [devs res_high_po] {
+    foreach name [devices_of res_high_po] {
         if {$net in [lrange [nodes $name] 0 1]} { lappend found $name }
     }
     return $found
@@ -68,13 +66,13 @@ proc other_end {name net} {
     expr {$a eq $net ? $b : $a}
 }
 
-# varactor groups: coupling MIM, varactors and bias resistor per side, well resistor per group
+# varactor groups
 set groups {}
-foreach name [devs cap_mim_m3_1] {
+foreach name [devices_of cap_mim_m3_1] {
     lassign [nodes $name] top bottom
     if {![regexp {^g(.+)_([pn])$} $bottom -> group side]} { continue }
     set varactors {}
-    foreach var [devs cap_var_lvt] {
+    foreach var [devices_of cap_var_lvt] {
         if {[lindex [nodes $var] 0] eq $bottom} { lappend varactors $var }
     }
     set well [lindex [nodes [lindex $varactors 0]] 1]
@@ -92,11 +90,11 @@ dict for {group info} $groups {
 
 # bank bits, in the order of their switch node names
 set bits {}
-foreach name [devs nfet_01v8] {
+foreach name [devices_of nfet_01v8] {
     lassign [nodes $name] drain gate source
     set bit [dict create switch $name gate $gate]
     foreach node [list $drain $source] {
-        foreach mim [devs cap_mim_m3_1] {
+        foreach mim [devices_of cap_mim_m3_1] {
             lassign [nodes $mim] top bottom
             if {$bottom ne $node} { continue }
             set side [expr {$top eq "tank_p" ? "p" : "n"}]
@@ -110,7 +108,7 @@ foreach name [devs nfet_01v8] {
 set bits [lmap item [lsort -dictionary -index 0 $bits] {lindex $item 1}]
 
 set fixed ""
-foreach name [devs cap_mim_m3_1] {
+foreach name [devices_of cap_mim_m3_1] {
     if {[lsort [nodes $name]] eq {tank_n tank_p}} { set fixed $name }
 }
 
@@ -127,7 +125,7 @@ while {$net ne "vss"} {
     set net [other_end $next $net]
 }
 set filters {}
-foreach name [devs cap_mim_m3_1] {
+foreach name [devices_of cap_mim_m3_1] {
     if {[lindex [nodes $name] 1] eq "vss"} { lappend filters $name }
 }
 
@@ -142,20 +140,20 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # u is the distance from the centre line; side -1 draws the p half, 1 the n half
-proc srect {side layer u0 y0 u1 y1} {
+proc side_rect {side layer u0 y0 u1 y1} {
     rect $layer [expr {$side*$u0}] $y0 [expr {$side*$u1}] $y1
 }
 
 # metals from level lo to hi over the area, and cut arrays between them
 set metals {locali metal1 metal2 metal3 metal4}
 set cuts {mcon via1 via2 via3}
-proc stack {side lo hi u0 y0 u1 y1 {inset 0.06}} {
+proc stack {side lo hi u0 y0 u1 y1} {
     for {set k $lo} {$k <= $hi} {incr k} {
-        srect $side [lindex $::metals $k] $u0 $y0 $u1 $y1
+        side_rect $side [lindex $::metals $k] $u0 $y0 $u1 $y1
     }
     for {set k $lo} {$k < $hi} {incr k} {
-        srect $side [lindex $::cuts $k] [expr {min($u0,$u1)+$inset}] [expr {$y0+$inset}] \
-            [expr {max($u0,$u1)-$inset}] [expr {$y1-$inset}]
+        side_rect $side [lindex $::cuts $k] [expr {min($u0,$u1)+0.06}] [expr {$y0+0.06}] \
+            [expr {max($u0,$u1)-0.06}] [expr {$y1-0.06}]
     }
 }
 
@@ -224,12 +222,11 @@ proc mim {name side u top} {
 }
 
 proc resistor_model {name} {
-    set w [format %.2f [param $name w]]
-    return res_high_po_[string map {. p} [format %.2f $w]]
+    return res_high_po_[string map {. p} [format %.2f [param $name w]]]
 }
 
 # horizontal resistor from u to u + its length, centred on y; returns the length
-proc hresistor {name side u y} {
+proc flat_resistor {name side u y} {
     generate [resistor_model $name] $name [list l [param $name l] guard 0]
     transform $name {rotate 90}
     lassign [size $name] length
@@ -240,7 +237,7 @@ proc hresistor {name side u y} {
 set u0 1.0
 set gap 1.45
 
-# bus width: clear of the bottom plate's via strip on the narrowest MIM
+# bus width, kept clear of the bottom plate's via strip on the narrowest MIM
 set narrowest 30.0
 dict for {group info} $groups {
     foreach side {p n} { set narrowest [expr {min($narrowest, [param [dict get $info $side mim] w])}] }
@@ -260,7 +257,7 @@ foreach bit $bits {
 set drivehalf [expr {([llength $bits]*(0.46 + 2*1.38) + 0.46)/2.0}]
 set uon [expr {max($head + 3.2, $widest/2.0 + 1.45, $drivehalf + 0.5)}]
 
-# drivers along the top edge (vdd rail outermost): a tap, each bit's two inverters, a closing tap
+# drivers along the top edge, vdd rail outermost
 
 set ydrive -2.96
 set tracks {}
@@ -304,7 +301,7 @@ foreach bit $bits {
     set x [expr {$x + 0.46}]
     set on [dict get $bit gate]
     set band ""
-    foreach inverter [devs sky130_fd_sc_hd__inv_1] {
+    foreach inverter [devices_of sky130_fd_sc_hd__inv_1] {
         lassign [nodes $inverter] a - - - - output
         if {$output eq $on} { set band $a }
     }
@@ -325,7 +322,7 @@ foreach bit $bits {
 place_cell sky130_fd_sc_hd__tapvpwrvgnd_1 $x $ydrive
 set yvdd [expr {$ydrive + 2.72}]
 
-# bank bits: MIM pair, switch turned on its side below the pair, bias resistors below the switch
+# bank bits, each a MIM pair above its switch and bias resistors
 
 set y [expr {$ytrack + 0.7 - 0.15 - 1.5}]
 set offtaps {}
@@ -369,44 +366,44 @@ foreach bit $bits {
         set s [expr {$k % 2 ? 1 : -1}]
         set ys [expr {$ysw + $offset}]
         dict lappend fingers $s $ys
-        srect $s metal1 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
-        srect $s metal2 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
-        srect $s via1 0.33 [expr {$ys-0.13}] [expr {$wf/2.0-0.14}] [expr {$ys+0.13}]
+        side_rect $s metal1 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
+        side_rect $s metal2 0.25 [expr {$ys-0.14}] [expr {$wf/2.0-0.06}] [expr {$ys+0.14}]
+        side_rect $s via1 0.33 [expr {$ys-0.13}] [expr {$wf/2.0-0.14}] [expr {$ys+0.13}]
         incr k
     }
 
     # gate contacts at both ends, joined by a bar under the device
     set ybar [expr {$ysw - $ymax - 0.45}]
     foreach s {-1 1} {
-        srect $s metal1 [expr {$wf/2.0+0.16}] [expr {$ybar-0.15}] [expr {$wf/2.0+0.42}] [expr {$ysw+$ymax}]
+        side_rect $s metal1 [expr {$wf/2.0+0.16}] [expr {$ybar-0.15}] [expr {$wf/2.0+0.42}] [expr {$ysw+$ymax}]
     }
     set uline [expr {$uon + 0.7*$index}]
     rect metal1 [expr {-$uline-0.15}] [expr {$ybar-0.15}] [expr {$wf/2.0+0.42}] [expr {$ybar+0.15}]
     via1 [expr {-$uline}] $ybar
     lappend onlines [list [dict get $bit gate] $uline $ybar]
 
-    # bias resistors: the inner end joins the switch node, the outer end the driver's line
+    # bias resistors, inner end on the switch node
     set yr [expr {$ysw - $ymax - 1.4}]
     foreach {side s} $sides {
-        set length [hresistor [dict get $bit $side res] $s $head $yr]
-        srect $s metal1 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$head+2.06}] [expr {$yr+0.15}]
-        srect $s metal2 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$head+2.06}] [expr {$yr+0.15}]
-        srect $s via1 [expr {$head+0.15}] [expr {$yr-0.13}] [expr {$head+2.0}] [expr {$yr+0.13}]
+        set length [flat_resistor [dict get $bit $side res] $s $head $yr]
+        side_rect $s metal1 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$head+2.06}] [expr {$yr+0.15}]
+        side_rect $s metal2 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$head+2.06}] [expr {$yr+0.15}]
+        side_rect $s via1 [expr {$head+0.15}] [expr {$yr-0.13}] [expr {$head+2.0}] [expr {$yr+0.13}]
         set w [param [dict get $bit $side mim] w]
         set l [param [dict get $bit $side mim] l]
         set plate [expr {$top - $l}]
         foreach yf [dict get $fingers $s] {
-            srect $s metal2 0.25 [expr {$yf-0.14}] [expr {$spine+0.4}] [expr {$yf+0.14}]
+            side_rect $s metal2 0.25 [expr {$yf-0.14}] [expr {$spine+0.4}] [expr {$yf+0.14}]
         }
-        srect $s metal2 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$spine+0.4}] [expr {$yr+0.15}]
-        srect $s metal2 $spine [expr {$yr-0.15}] [expr {$spine+0.4}] [expr {$plate-0.4}]
-        srect $s metal2 [expr {$spine-0.3}] [expr {$plate-1.3}] [expr {$spine+0.7}] [expr {$plate-0.4}]
-        srect $s metal3 [expr {$spine-0.3}] [expr {$plate-1.3}] [expr {$spine+0.7}] [expr {$plate-0.1}]
+        side_rect $s metal2 [expr {$head+0.1}] [expr {$yr-0.15}] [expr {$spine+0.4}] [expr {$yr+0.15}]
+        side_rect $s metal2 $spine [expr {$yr-0.15}] [expr {$spine+0.4}] [expr {$plate-0.4}]
+        side_rect $s metal2 [expr {$spine-0.3}] [expr {$plate-1.3}] [expr {$spine+0.7}] [expr {$plate-0.4}]
+        side_rect $s metal3 [expr {$spine-0.3}] [expr {$plate-1.3}] [expr {$spine+0.7}] [expr {$plate-0.1}]
         if {$spine < $u0 - 0.2 || $spine + 0.4 > $u0 + $w + 1.66} {
-            srect $s metal3 [expr {min($spine, $u0)}] [expr {$plate-0.6}] \
+            side_rect $s metal3 [expr {min($spine, $u0)}] [expr {$plate-0.6}] \
                 [expr {max($spine + 0.4, $u0 + 0.4)}] [expr {$plate-0.1}]
         }
-        srect $s via2 [expr {$spine-0.24}] [expr {$plate-1.25}] [expr {$spine+0.64}] [expr {$plate-0.45}]
+        side_rect $s via2 [expr {$spine-0.24}] [expr {$plate-1.25}] [expr {$spine+0.64}] [expr {$plate-0.45}]
         lappend offtaps [list $s $index [expr {$head + $length - 1.0}] $yr]
         set bankouter [expr {max($bankouter, $head + $length)}]
     }
@@ -425,7 +422,7 @@ foreach tap $offtaps {
     lassign $tap s index u yr
     set net [dict get [lindex $bits $index] off]
     set ur [expr {$uoff + 0.7*$index}]
-    srect $s metal1 $u [expr {$yr-0.15}] [expr {$ur+0.15}] [expr {$yr+0.15}]
+    side_rect $s metal1 $u [expr {$yr-0.15}] [expr {$ur+0.15}] [expr {$yr+0.15}]
     via1 [expr {$s*$ur}] $yr
     to_track $net [expr {$s*$ur}] $yr
 }
@@ -436,7 +433,6 @@ dict for {net span} $spans {
     rect metal3 [expr {$lo-0.15}] [expr {$t-0.15}] [expr {$hi+0.15}] [expr {$t+0.15}]
 }
 
-# the tank ports meet the coil here, between the bank and the varactors
 set firsttop ""
 
 # fixed MIM across the tank, in the p column with its plate strip bridged to tank_n
@@ -447,8 +443,8 @@ if {$fixed ne ""} {
     set firsttop $top
     rect metal4 [expr {-$u0 + 1.16}] [expr {$top - $l - 0.14}] [expr {$u0 + 0.3}] [expr {$top + 0.14}]
 
-    # C5's bottom plate loads tank_n alone; a tank_p plate under half of it, fed from the bus
-    # across C5's top plate, evens the two tank nodes' load
+    # The fixed MIM's bottom plate loads tank_n alone. A tank_p plate under half of it, fed from
+    # the bus across its top plate, evens out the load on the two tank nodes.
     set xl [expr {-$u0 - $w - 1.7}]
     set yl [expr {$top - $l/2.0}]
     rect metal4 [expr {$xl - 0.35}] [expr {$top - $l}] [expr {-$u0 - $bus}] $top
@@ -507,36 +503,37 @@ dict for {group info} $groups {
             incr k
         }
         if {$nv > 1} {
-            srect $s metal1 $ufirst [expr {$yc-0.5}] $ulast [expr {$yc+0.5}]
+            side_rect $s metal1 $ufirst [expr {$yc-0.5}] $ulast [expr {$yc+0.5}]
         }
-        # the generator's well stops 15 nm past the gate poly; varac.5 asks for 150 nm
-        srect $s nwell [expr {$ufirst - $hx}] [expr {$yc - $hy - 0.2}] [expr {$ulast + $hx}] [expr {$yc + $hy + 0.2}]
+        # The generator's well ends 15 nm past the gate poly and varac.5 asks for 150 nm, so the
+        # well is drawn 0.2 um larger.
+        side_rect $s nwell [expr {$ufirst - $hx}] [expr {$yc - $hy - 0.2}] [expr {$ulast + $hx}] [expr {$yc + $hy + 0.2}]
         set inner [expr {min($inner, $ufirst - $hx)}]
 
         # gate strip to a via stack just outside the capacitor
         set us [expr {max($u0 + $w + 0.32, $ulast + $hx + 0.1)}]
-        srect $s metal1 [expr {$ufirst - 0.23}] $gy [expr {$us + 0.4}] [expr {$gy + 0.4}]
+        side_rect $s metal1 [expr {$ufirst - 0.23}] $gy [expr {$us + 0.4}] [expr {$gy + 0.4}]
         stack $s 1 3 $us [expr {$gy - 0.6}] [expr {$us + 0.8}] [expr {$gy + 0.4}]
-        srect $s metal3 [expr {$u0 + $w + 0.2}] [expr {min($gy - 0.6, $yc - $l/2.0 - 0.2)}] \
+        side_rect $s metal3 [expr {$u0 + $w + 0.2}] [expr {min($gy - 0.6, $yc - $l/2.0 - 0.2)}] \
             [expr {$us + 0.8}] [expr {max($gy + 0.4, $yc + $l/2.0 + 0.2)}]
 
         # gate bias resistor along the top of the row
         set bias [dict get $info $side bias]
         set ur [expr {$us + 1.1}]
         set yr [expr {$gy - 0.2}]
-        set length [hresistor $bias $s $ur $yr]
+        set length [flat_resistor $bias $s $ur $yr]
         set urail [expr {max($urail, $ur + 2.5)}]
-        srect $s metal1 [expr {$us + 0.6}] [expr {$yr - 0.15}] [expr {$ur + 0.6}] [expr {$yr + 0.15}]
+        side_rect $s metal1 [expr {$us + 0.6}] [expr {$yr - 0.15}] [expr {$ur + 0.6}] [expr {$yr + 0.15}]
         tap $side [dict get $info $side bias_net] [expr {$ur + $length - 1.0}] $yr
 
         # well resistor on one side only, below the bias resistor
         if {$side eq $wellside} {
-            set rw [dict get $info well_res]
+            set resistor [dict get $info well_res]
             set uw [expr {max($us, $ulast + $hx + 0.5)}]
             set yw [expr {$yc + 0.6}]
-            set wlength [hresistor $rw $s $uw $yw]
-            srect $s metal1 [expr {$ulast + $hx - 0.3}] [expr {$yw - 0.15}] [expr {$uw + 0.6}] [expr {$yw + 0.15}]
-            tap $side [dict get $info well_net] [expr {$uw + $wlength - 1.0}] $yw
+            set well_length [flat_resistor $resistor $s $uw $yw]
+            side_rect $s metal1 [expr {$ulast + $hx - 0.3}] [expr {$yw - 0.15}] [expr {$uw + 0.6}] [expr {$yw + 0.15}]
+            tap $side [dict get $info well_net] [expr {$uw + $well_length - 1.0}] $yw
         }
     }
 
@@ -550,22 +547,21 @@ dict for {group info} $groups {
     set y [expr {$yc - $half - $gap}]
 }
 
-# tank buses over the MIM columns
-# tank buses over the MIM columns; between bank rows the bus steps out past the switch's comb,
-# clear of the plates' own metal4 strips
-set ytop [expr {$bustop}]
+# tank buses over the MIM columns. Between bank rows the bus steps out past the switch's comb and
+# keeps clear of the plates' own metal4 strips.
+set ytop $bustop
 foreach band $bands next [concat [lrange $bands 1 end] [list [list $firsttop]]] {
     lassign $band top bottom spine
     set ujog [expr {max($spine + 0.7, $u0 + 0.5)}]
     set below [expr {[lindex $next 0] + 0.6}]
     foreach s {-1 1} {
-        srect $s metal4 $u0 [expr {$bottom - 1.1}] [expr {$u0 + $bus}] $ytop
-        srect $s metal4 $ujog $below [expr {$ujog + $bus}] [expr {$bottom - 0.6}]
+        side_rect $s metal4 $u0 [expr {$bottom - 1.1}] [expr {$u0 + $bus}] $ytop
+        side_rect $s metal4 $ujog $below [expr {$ujog + $bus}] [expr {$bottom - 0.6}]
     }
     set ytop [expr {$below + 0.5}]
 }
 foreach s {-1 1} {
-    srect $s metal4 $u0 $busbottom [expr {$u0 + $bus}] $ytop
+    side_rect $s metal4 $u0 $busbottom [expr {$u0 + $bus}] $ytop
 }
 
 # bias lines between the varactor rows and the filter MIMs: one per ladder or bias net
@@ -590,8 +586,7 @@ foreach net $linenets {
 }
 set spans {}
 
-# rails from the varactor rows' resistors down to their lines
-# rails over the bias resistors' bodies, past their inner ends
+# rails over the bias resistors' bodies, down to their lines
 set extent 0.0
 foreach tap $taps { set extent [expr {max($extent, [lindex $tap 2] + 1.0)}] }
 set uouter $urail
@@ -607,19 +602,19 @@ foreach {side s} $sides {
             lassign $tap tside tnet u yt
             if {$tside ne $side || $tnet ne $net} { continue }
             set ytop [expr {max($ytop, $yt)}]
-            srect $s metal1 $u [expr {$yt-0.15}] [expr {$ur+0.15}] [expr {$yt+0.15}]
+            side_rect $s metal1 $u [expr {$yt-0.15}] [expr {$ur+0.15}] [expr {$yt+0.15}]
             via1 [expr {$s*$ur}] $yt
         }
         set yl [dict get $lines $net]
-        srect $s metal2 [expr {$ur-0.15}] [expr {$yl-0.2}] [expr {$ur+0.15}] [expr {$ytop+0.15}]
+        side_rect $s metal2 [expr {$ur-0.15}] [expr {$yl-0.2}] [expr {$ur+0.15}] [expr {$ytop+0.15}]
         via2 [expr {$s*$ur}] $yl
         span $net [expr {$s*$ur}]
         incr j
     }
 }
 
-# filter MIMs, 2 x 2 on one vss plate, the ladder resistors under them; the upper MIMs'
-# top plates rise straight to their lines, the lower ones' through the gap between columns
+# filter MIMs, 2 x 2 on one vss plate. The upper top plates rise straight to their lines and the
+# lower ones through the gap between the columns.
 set cw 0.0
 set cl 0.0
 foreach name $filters {
@@ -642,19 +637,20 @@ foreach name $filters {
     set yl [dict get $lines $net]
     if {$upper} {
         set uc [expr {$uc0 + $w/2.0}]
-        srect $s metal4 [expr {$uc-1.0}] [expr {$top-0.6}] [expr {$uc+1.0}] [expr {$yl+0.2}]
-        srect $s via3 [expr {$uc-0.94}] [expr {$yl-0.16}] [expr {$uc+0.94}] [expr {$yl+0.16}]
+        side_rect $s metal4 [expr {$uc-1.0}] [expr {$top-0.6}] [expr {$uc+1.0}] [expr {$yl+0.2}]
+        side_rect $s via3 [expr {$uc-0.94}] [expr {$yl-0.16}] [expr {$uc+0.94}] [expr {$yl+0.16}]
     } else {
         set uc 0.35
-        srect $s metal4 0.15 [expr {$top-1.5}] [expr {$uc0+0.3}] [expr {$top-0.5}]
-        srect $s metal4 0.15 [expr {$top-1.5}] 0.55 [expr {$yl+0.2}]
-        srect $s via3 0.19 [expr {$yl-0.16}] 0.51 [expr {$yl+0.16}]
+        side_rect $s metal4 0.15 [expr {$top-1.5}] [expr {$uc0+0.3}] [expr {$top-0.5}]
+        side_rect $s metal4 0.15 [expr {$top-1.5}] 0.55 [expr {$yl+0.2}]
+        side_rect $s via3 0.19 [expr {$yl-0.16}] 0.51 [expr {$yl+0.16}]
     }
     span $net [expr {$s*$uc}]
 }
 rect metal3 [expr {-$sheet}] [expr {$cbottom-0.2}] $sheet [expr {$ctop+0.2}]
 
-# ladder: the vss end in the gap between the MIM rows, the others jog up to their lines
+# ladder under the filter MIMs. Its vss end lies in the gap between the MIM rows because a via2
+# array may not sit under a capacitor.
 set usupply [expr {max($uouter, $extent, $uoffend, $sheet) + 0.8}]
 set uplevel [expr {$ctop - 1.2}]
 set lowlevel [expr {$cmid - 0.42 - 1.2}]
@@ -730,7 +726,7 @@ rect metal2 [expr {-$usupply-0.15}] $yvss [expr {-$usupply+0.15}] $ydrive
 via2 [expr {-$usupply}] $yvss
 rect metal3 [expr {-$usupply-0.17}] [expr {$yvss-0.2}] [expr {-$sheet+0.1}] [expr {$yvss+0.2}]
 
-# ports, labelled on metal in the top cell
+# ports labelled on metal in the top cell, the tank pair side by side between bank and varactors
 proc terminal {net layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $net c $layer
