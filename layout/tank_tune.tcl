@@ -557,6 +557,8 @@ foreach band $bands next [concat [lrange $bands 1 end] [list [list $firsttop]]] 
     foreach s {-1 1} {
         side_rect $s metal4 $u0 [expr {$bottom - 1.1}] [expr {$u0 + $bus}] $ytop
         side_rect $s metal4 $ujog $below [expr {$ujog + $bus}] [expr {$bottom - 0.6}]
+        side_rect $s metal4 $u0 [expr {$bottom - 1.1}] [expr {$ujog + $bus}] [expr {$bottom - 0.6}]
+        side_rect $s metal4 $u0 $below [expr {$ujog + $bus}] [expr {$below + 0.5}]
     }
     set ytop [expr {$below + 0.5}]
 }
