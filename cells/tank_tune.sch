@@ -52,7 +52,7 @@ N 450 200 500 200 {lab=wa1}
 C {sky130_fd_pr/res_high_po.sym} 500 230 0 0 {name=Ra1w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 260 0 1 {name=l12 sig_type=std_logic lab=vlo1}
 C {lab_pin.sym} 480 230 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {couples the varactors, about 5x their cmax, for reach over the search window at ss_hot} 220 -60 0 0 0.2 0.2 {}
+T {couples the varactors, about 6x their cmax, for reach over the search window at ss_hot} 220 -60 0 0 0.2 0.2 {}
 T {narrow fingers, wide ones lose q in the gate poly} 320 -30 0 0 0.2 0.2 {}
 T {20 kohm gate bias, far above the coupling impedance} 620 60 0 0 0.2 0.2 {}
 T {10 kohm well bias, half the gate bias for equal common-mode impedance} 520 420 0 0 0.2 0.2 {}
@@ -167,12 +167,12 @@ N 2130 200 2180 200 {lab=wb2}
 C {sky130_fd_pr/res_high_po.sym} 2180 230 0 0 {name=Rb2w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2180 260 0 1 {name=l51 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} 2160 230 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 180 0 0 {name=C5 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 180 0 0 {name=C5 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 N 3500 0 3500 150 {lab=tank_p}
 N 3500 210 3500 360 {lab=tank_n}
 T {only fixed mim across the tank, sets the centre} 3520 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 30 0 0 {name=C6 model=cap_mim_m3_1 W=2.28 L=2.46 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 330 2 0 {name=C7 model=cap_mim_m3_1 W=2.28 L=2.46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 30 0 0 {name=C6 model=cap_mim_m3_1 W=2.46 L=2.46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 330 2 0 {name=C7 model=cap_mim_m3_1 W=2.46 L=2.46 MF=1 spiceprefix=X}
 N 2600 60 2600 90 {lab=sp0}
 N 2600 90 2600 150 {lab=sp0}
 N 2600 90 2650 90 {lab=sp0}
@@ -199,8 +199,8 @@ C {lab_pin.sym} 2560 560 0 1 {name=l61 sig_type=std_logic lab=on0}
 C {sky130_stdcells/inv_1.sym} 2520 680 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2480 680 0 0 {name=l62 sig_type=std_logic lab=on0}
 C {lab_pin.sym} 2560 680 0 1 {name=l63 sig_type=std_logic lab=off0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 30 0 0 {name=C8 model=cap_mim_m3_1 W=4.56 L=2.46 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 330 2 0 {name=C9 model=cap_mim_m3_1 W=4.56 L=2.46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 30 0 0 {name=C8 model=cap_mim_m3_1 W=4.92 L=2.46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 330 2 0 {name=C9 model=cap_mim_m3_1 W=4.92 L=2.46 MF=1 spiceprefix=X}
 N 2900 60 2900 90 {lab=sp1}
 N 2900 90 2900 150 {lab=sp1}
 N 2900 90 2950 90 {lab=sp1}
@@ -227,8 +227,8 @@ C {lab_pin.sym} 2860 560 0 1 {name=l72 sig_type=std_logic lab=on1}
 C {sky130_stdcells/inv_1.sym} 2820 680 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2780 680 0 0 {name=l73 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 2860 680 0 1 {name=l74 sig_type=std_logic lab=off1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 30 0 0 {name=C10 model=cap_mim_m3_1 W=9.12 L=2.46 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 330 2 0 {name=C11 model=cap_mim_m3_1 W=9.12 L=2.46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 30 0 0 {name=C10 model=cap_mim_m3_1 W=9.85 L=2.46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 330 2 0 {name=C11 model=cap_mim_m3_1 W=9.85 L=2.46 MF=1 spiceprefix=X}
 N 3200 60 3200 90 {lab=sp2}
 N 3200 90 3200 150 {lab=sp2}
 N 3200 90 3250 90 {lab=sp2}
