@@ -167,7 +167,7 @@ N 2130 200 2180 200 {lab=wb2}
 C {sky130_fd_pr/res_high_po.sym} 2180 230 0 0 {name=Rb2w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2180 260 0 1 {name=l51 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} 2160 230 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 180 0 0 {name=C5 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 180 0 0 {name=C5 model=cap_mim_m3_1 W=2.75 L=2.75 MF=1 spiceprefix=X}
 N 3500 0 3500 150 {lab=tank_p}
 N 3500 210 3500 360 {lab=tank_n}
 T {only fixed mim across the tank, sets the centre} 3520 120 0 0 0.2 0.2 {}
