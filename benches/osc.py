@@ -123,7 +123,7 @@ def plot(rows, path, corner):
     axes.axvspan(-0.26, 0.26, color="0.8", alpha=0.4, zorder=0)
     axes.set_xlabel("vtune_p - vtune_n (V)", fontsize=8)
     axes.set_ylabel("frequency (GHz)", fontsize=8)
-    axes.set_title(f"oscillator bench, every tank load, {corner} (schematic)", fontsize=9)
+    axes.set_title(f"oscillator bench, every tank load, {corner} (tank_tune extracted)", fontsize=9)
     axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="upper left")
     axes.tick_params(labelsize=7)
     figure.tight_layout()

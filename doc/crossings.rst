@@ -192,3 +192,56 @@ The PFD stage holds ±10% at three of the six crossings. It does not at ss_cold,
 
 
 The inj bench saw no oscillation at ss_cold because the bias cell's start-up did not release there, while the oscillator bench feeds its core from a stand-in bias. With M6 of the bias cell widened to 8 µm (commit ddd7270, on the earlier pump), ``signoff sim benches/crossings.toml inj --corner ss_cold --samples 0`` runs through and reads inj.spur_dbc −33.33 dBc and inj.beta 0.249. The merged cells take the pump's start-up fix instead (start-up current from vdd, M6 at 2 µm), and the inj bench has not been run at ss_cold on them.
+
+Oscillator on the drawn tuning network
+--------------------------------------
+
+Since the macro's benches run the extracted tank_tune, ``signoff sim benches/crossings.toml osc --corner CROSSING --samples 0 -j 1`` was run at each crossing on the netlists of commit 8827886 (extracted tank_tune, the other cells from their schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - osc.cover_low_ghz
+     - osc.cover_high_ghz
+     - osc.overlap_min_pct
+     - band holding 4 GHz
+     - swing (V)
+   * - ss_cold
+     - 3.796
+     - 4.334
+     - 52.6
+     - 3
+     - 0.856
+   * - ff_hot_low
+     - 3.688
+     - 4.221
+     - 67.1
+     - 5
+     - 0.663
+   * - tt_rc_high
+     - 3.641
+     - 4.200
+     - 38.7
+     - 5
+     - 0.773
+   * - tt_rc_low
+     - 3.824
+     - 4.298
+     - 70.5
+     - 2
+     - 0.823
+   * - ss_hot_rc_low
+     - 3.883
+     - 4.376
+     - 67.5
+     - 1
+     - 0.789
+   * - ff_cold_rc_high
+     - 3.580
+     - 4.122
+     - 48.6
+     - 7
+     - 0.775
+
+Every crossing holds the coverage and the overlap. The least margin is at the top at ff_cold_rc_high (0.5%) and at the bottom at ss_hot_rc_low (0.4%), because the MIM corner moves the whole coverage by about 3% and C5 is set to share that between the two. The oscillator starts at ss_cold from the bench's current kick, on the bench's stand-in bias (20 µA into a pfet) rather than the bias cell. The other benches were not run at the crossings on this netlist.

@@ -13,9 +13,11 @@ The figure is drawn from the GDS of ``make layout`` (drawn layout, not extracted
 Floorplan
 ~~~~~~~~~
 
-Two rows face one routing channel. The lower row holds the resistors, varactors, switches and drivers, the upper row the MIMs. The rows are laid out in mirrored order: the tank_p half of every varactor group and every bank bit sits left of the switches and drivers and its tank_n twin right of them, and the bank's units come in the same order on both sides (bit 2, bit 1, bit 0 from the outside in, C5 in the middle). The offset ladder (Rref1 to Rref5 and its four 16 µm filter MIMs) takes the two ends.
+The block is two mirrored halves about its vertical centre line, tank_p's on the left and tank_n's on the right. From top to bottom it holds the driver row (vdd rail on the outer edge) with a metal3 channel for on_k and off_k below it, the three bank rows, C5, the four varactor rows, the bias lines, and the offset ladder under its four filter MIMs, which sit 2 by 2 on one vss plate.
 
-Every net has one met3 track in the channel. Lower-row pins rise to their track on met2, MIM plates drop to it on met4, so a drop only crosses other tracks on another metal. Tracks are packed left-edge first, and nets whose spans do not overlap share a track. The two varactors of a pair share one n-well, because separate wells would sit closer than the 1.27 µm well spacing.
+Each bank bit's MIM pair sits directly above its switch, which is turned sideways so that its drain and source strips join the two plates through a metal2 comb and a via2 array. Each varactor group has its coupling MIMs side by side with the varactors under the outer part of each MIM, both halves in one n-well joined by a neck and a metal1 strap. The gate strip rises through a via stack just outside the MIM, and the gate bias resistors lie flat beside it.
+
+tank_p and tank_n are 3 µm metal4 buses that merge into the MIM top plates, so the tank needs no vias. Between bank rows each bus steps outward past the switch's comb. The two tank ports sit side by side between the bank and the varactors. C5's bottom plate would load tank_n alone, so a tank_p plate under half of it evens out the two nodes. The script reads every size from the schematic netlist (build/xschem/tank_tune.spice), so the drawing follows the schematic and LVS matches by construction.
 
 Ports
 ~~~~~
@@ -44,7 +46,7 @@ The ports are labelled on their met3 tracks, in the schematic's order:
 Results
 ~~~~~~~
 
-These figures come from ``signoff run signoff/tank_tune.toml --only drc,lvs,pex`` and ``signoff extract signoff/tank_tune.toml tank_tune`` on the committed script.
+These figures come from ``signoff run signoff/tank_tune.toml`` and ``signoff extract signoff/tank_tune.toml tank_tune`` on commit 8827886, the net pairs read from build/extracted/tank_tune.spice.
 
 .. list-table::
    :header-rows: 1
@@ -52,23 +54,31 @@ These figures come from ``signoff run signoff/tank_tune.toml --only drc,lvs,pex`
    * - figure
      - value
    * - area (tank_tune.area_um2)
-     - 18,255 µm² (218.2 µm by 83.7 µm)
+     - 5,969 µm² (47.2 µm by 126.6 µm)
    * - extracted wiring capacitance (tank_tune.wiring_fF)
-     - 634 fF
+     - 453 fF
    * - wiring on tank_p, tank_n (to every other net)
-     - 59.3 fF, 58.7 fF
+     - 56.1 fF, 55.8 fF
+   * - largest difference between the two tank nodes to one net and its mirror
+     - 0.18 fF (on1)
    * - tank_p to tank_n
-     - 1.4 fF
+     - 4.6 fF
    * - differential wiring (other nets at AC ground)
-     - 30.9 fF
+     - 30.3 fF
+   * - each varactor gate node to its own tank node, to every other net
+     - 9.8 to 9.9 fF, 7.4 to 7.7 fF
+   * - switch nodes sp0 and sn0, sp1 and sn1, sp2 and sn2 (against the bit's MIM)
+     - 5.6 and 5.1 fF (14.0), 8.1 and 6.3 fF (27.0), 11.4 and 9.8 fF (53.2)
    * - LVS
-     - match against the schematic of 1a1b1b9
+     - match
    * - DRC, KLayout deck
      - clean
    * - DRC, Magic full rules
      - 16 errors (licon.16, one on each varactor)
 
-In the layout the differential wiring capacitance is taken out of the fixed MIM C5: 4.4 µm square gave 42.1 fF (2 fF/µm² and 0.19 fF/µm of edge), and 42.1 − 30.9 = 11.2 fF is drawn as 2.18 µm square (11.1 fF). It counts every other net as AC ground, which overstates the share that reaches the tank through the varactor branches, so the extracted tune bench, not this sum, judges the band overlap. The schematic still holds C5 at 4.4 µm and its 28 estimated wire loads, because the macro's benches run on it and the drawn block does not yet hold their rows (design note on the drawn tuning network in the macro's benches). The layout matched the schematic of commit 1a1b1b9, which had both changes, and does not match today's.
+Most of the gate nodes' capacitance to other nets lies inside the devices: the MIM's own bottom plate, the two varactors and the resistor end give about 4.4 fF for a 7 µm MIM, extracted one device at a time. The switch nodes of bits 0 and 1 exceed a quarter of their MIM, so each bit's MIM was sized on the extracted block rather than by its area.
+
+The extraction is capacitance only. The series resistance of each RF path, estimated from the drawing (squares times sheet resistance, vias by count), is small against the devices' own: 0.1 to 0.5 Ω from a tank port to the varactor groups' MIMs, 0.2 to 0.6 Ω to the bank MIMs, and 1.4 to 2.3 Ω from a bank MIM's plate to its switch, against the switches' own on-resistance of 48 Ω (bit 2) to 192 Ω (bit 0) at tt, from an operating point of the nfet_01v8 alone at 10 mV. The benches do not include these resistances.
 
 The licon.16 errors are the kit's: Magic's full rules count the varactor's own gate diffusion as a tap that needs a contact, and a cap_var_lvt drawn alone with the generator's defaults gets the same error. They remain a miss.
 
@@ -81,4 +91,4 @@ Checking
    signoff extract signoff/tank_tune.toml tank_tune
    signoff run signoff/tank_tune.toml --only drc,lvs,pex
 
-The planted fault tests/faults/bank_via.patch leaves out the via3 under C6's bottom plate. Applied to a copy, Magic's DRC stays clean and LVS fails on the floating plate.
+The planted fault tests/faults/bank_via.patch leaves out the via2 array under C6's bottom plate. Applied to a copy, Magic's DRC stays clean and LVS fails on the floating plate.

@@ -38,7 +38,7 @@ A run of 40 sweeps takes 22 to 32 CPU seconds a corner. The tests are in tests/t
 Results
 -------
 
-The schematic figures come from ``signoff sim signoff/tank_tune.toml tune --corner C --samples 0 -j 1 --out build/tune/C --schematic`` on the cells of commit 1a1b1b9, the extracted ones from ``signoff run signoff/tank_tune.toml`` on the layout of the same commit.
+The figures come from ``signoff run signoff/tank_tune.toml`` on commit 8827886 (extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -47,34 +47,30 @@ The schematic figures come from ``signoff sim signoff/tank_tune.toml tune --corn
      - tt
      - ss_hot
      - ff_cold
-   * - overlap_min_pct, extracted layout
-     - 15.13
-     - −17.99
-     - 100.6
-   * - step_mhz and fine_mhz, extracted layout
-     - 53.6 and 61.7
-     - 60.0 and 49.2
-     - 47.2 and 94.6
-   * - worst pair, extracted layout
+   * - overlap_min_pct
+     - 54.95
+     - 18.07
+     - 176.0
+   * - step_mhz and fine_mhz
+     - 52.4 and 81.1
+     - 53.1 and 62.7
+     - 46.3 and 127.8
+   * - worst pair
      - 3 and 4
+     - 1 and 2
      - 3 and 4
-     - 3 and 4
-   * - kvco_mhz_per_v, extracted layout
-     - 123.1
-     - 105.1
-     - 188.0
-   * - overlap_min_pct, schematic
-     - 37.55
-     - −0.64
-     - no band reaches 4.0 GHz
-   * - step_mhz and fine_mhz, schematic
-     - 69.7 and 95.9
-     - 67.6 and 67.1
-     -
+   * - kvco_mhz_per_v
+     - 158.6
+     - 137.0
+     - 249.5
+   * - cover_low_ghz to cover_high_ghz
+     - 3.718 to 4.248
+     - 3.705 to 4.298
+     - 3.747 to 4.237
 
-The row misses at ss_hot on the extracted layout (design note on the tuning overlap at ss_hot). The schematic no longer stands for the tank alone, because C5 was reduced by the differential wiring that the extraction adds. That is why every schematic band at ff_cold lies above 4.0 GHz.
+ss_hot is the corner that sets the bank's step, because the varactors' C–V curve moves there and the search window sits off its steepest part. Every pair at ss_hot overlaps by 18.1 to 22.8%, and its steps rise smoothly from 50.3 to 66.6 MHz with frequency.
 
 Against the oscillator bench
 ----------------------------
 
-``signoff sim signoff/risinj.toml osc --corner tt --samples 0 -j 1`` on the same schematic netlists gives overlap_min_pct 28.05 at tt, for the same pair of bands 3 and 4, against 37.55 from this bench. The small-signal band centres lie 0.8 to 1.1% above the transient ones, and the step of the pair is 69.7 against 65.2 MHz, but the fine reach is 95.9 against 83.5 MHz. The large swing (0.84 V differential peak) averages the varactors' capacitance over a wide part of their C–V curve, which flattens the tuning, and the small-signal reading takes the slope at the bias point only. The small-signal overlap therefore reads about 9.5 points high at tt. The osc bench gave 20.33 on the schematic before C5 was reduced, which is not comparable.
+The oscillator bench on the same extracted block reads OSC_OVERLAP. The large swing averages the varactors' capacitance over a wide part of their C–V curve, while this bench takes the slope at the bias point only.

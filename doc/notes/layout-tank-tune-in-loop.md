@@ -2,27 +2,28 @@
 
 ## Symptom
 
-With tank_tune's layout key added to the macro's configuration, so that the oscillator bench simulates the extracted block with C5 cut to 2.18 µm, `signoff sim signoff/risinj.toml osc --corner C --samples 0 -j 1` on a working tree of commit 65a6026 gives:
+With tank_tune's layout key in the macro's configuration, every macro bench simulates the extracted block. On the first drawing (a channel router's layout, 634 fF of wiring, C5 cut to 2.18 µm) and the schematic without its estimated wire loads (commit ba6ffd3), `signoff sim signoff/risinj.toml osc --corner C --samples 0 -j 1` and, at the crossings, `signoff sim benches/crossings.toml osc --corner C --samples 0 -j 1` gave:
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band_overlap (osc.overlap_min_pct, %) | 8.9 | −2.4 | 35.8 |
-| tune_high (osc.cover_high_ghz, GHz) | 4.102 | 4.096 | 4.120 |
-| Kvco at the window (MHz/V) | 114.9 | 117.1 | 119.5 |
-| band holding 4 GHz | 6 | 6 | 5 |
+| corner | band_overlap (%) | coverage (GHz) |
+|---|---|---|
+| tt | 8.9 | 3.748 to 4.130 |
+| ss_hot | −2.4 | 3.699 to 4.128 |
+| ff_cold | 34.5 | 3.804 to 4.148 |
+| ss, 1.71 V, −40 °C (ss_cold) | 7.1 | 3.798 to 4.193 |
+| ff, 1.89 V, −40 °C, res and cap high (ff_cold_rc_high) | 7.7 | 3.609 to 4.023 |
 
-The schematic with its wire-load estimates gives 20.3, 14.3 and 46.3% of overlap and 4.225, 4.199 and 4.265 GHz at the top (the same bench on commit a26b45a), so band_overlap fails at tt and ss_hot and tune_high at ss_hot on the drawn block.
-
-With the extracted block in the macro, under the top level's own loads and bias, three more cases were seen failing in runs whose figures are not recorded:
-
-- At ff, 1.89 V and −40 °C with res and cap high, the top band stays below 4.10 GHz within the tracking limits.
-- At ss, 1.71 V and −40 °C, the search windows of bands 3 and 4 leave a hole, as at ss_hot.
-- At ff_cold, a band 4 accepted at the upper edge of the search window at −40 °C cannot follow the drift to 125 °C inside the tracking limits, so the ramp row fails. The schematic holds it.
+The tune bench on the same block read −17.75% at ss_hot (`signoff sim signoff/tank_tune.toml tune --corner ss_hot`), from a step of 61.0 MHz between bands 3 and 4 against 50.2 MHz of reach. The schematic that the macro had been judged on held every one of these rows.
 
 ## Cause
 
-The extraction gives 634 fF of wiring capacitance in the block against the 28 fF of the schematic's estimated wire loads (28 nets at 1 fF). The varactor gate nodes carry most of it, in series with the coupling MIMs, so less of the varactor's swing reaches the tank and Kvco falls by about 9% at tt. The bank's switch nodes carry the rest, which moves the band step. C5 was cut by the 30.9 fF of differential wiring, which raises every band, so 4 GHz now sits in band 6 at tt and the top of the coverage comes from band 7 alone.
+The wiring was not in the sizing. The track packer ran each net across the block, so each varactor gate node carried 17 to 19 fF in series with its coupling MIM, which took about 9% off Kvco. The switch nodes carried as much as the bit's own MIM (15.8 fF against 13.7 fF on bit 0), so bit 1 removed 2.2 to 2.3 times the capacitance of bit 0 and the 3→4 step, the bank's major carry, outgrew the two bands' reach at the slow corners. At ss_hot the varactors' reach over the search window was only about one band step even on the schematic without wiring (small-signal), so no layout alone could give 10% there.
 
 ## Fix
 
-Not made yet. The macro keeps the schematic with its wire-load estimates and C5 at 4.4 µm, so its rows are judged as before, and the drawn block is not in its benches. The block's own configuration records the mismatch (lvs), the overlap at ss_hot and the planted via fault as open. The varactor share and the bank's bit 2 must be resized for the drawn wiring, with the gate nodes' wiring kept short, before the block goes back in the loop.
+- tank_tune is drawn again in two mirrored halves: each varactor group under its coupling MIMs in one well, each switch under its MIM pair, metal4 tank buses merged into the MIM top plates and the two tank ports side by side (doc/layout.rst). The script takes every size from the schematic netlist, so LVS matches whatever the schematic holds. The extracted wiring is 453 fF, of which 30.3 fF lies across the tank with the other nets at AC ground.
+- The coupling MIMs grow from 7 to 10 µm square, so more of the varactors' swing reaches the tank. The tune bench's reach over the search window at ss_hot rose from 50 to 63 MHz.
+- The bank is sized on the extracted block: every step at ss_hot now follows the same smooth rise with frequency (49.5 to 65.4 MHz on the tune bench), and the bits are 8% larger than the first sizing on the new drawing, for the span that the crossings need.
+- C5 is 2.75 µm square. It centres the coverage between the two worst crossings, whose ends move by about 3% with the MIM corner.
+- Kvco at the balance rose by about 19% at tt in the model bench, so the tracking transconductor's output mirror divides by 30 instead of 24 (cpump, design note on the tracking bandwidth).
+
+The figures after the fix are in the README, doc/tune.rst and doc/crossings.rst.
