@@ -181,13 +181,20 @@ def op_failed(log):
     return any(text in log.lower() for text in ("op failed", "point failed", "could not be simulated"))
 
 
-# a transient that gives up inside its first picosecond never left the start
-START_SPAN = 1e-12
+# a transient that gives up inside its first two steps never left the start
+START_SPAN = 10e-12
+
+
+KLU = re.compile(r"^(\.option\b.*?)\s+klu\b", re.IGNORECASE | re.MULTILINE)
+
+
+def aborted(log):
+    """The operating point or the transient gave up."""
+    return start_failed(log) or "simulation(s) aborted" in log or "timestep too small" in log.lower()
 
 
 def start_failed(log):
-    """The operating point failed, or the transient stopped before START_SPAN. The varactor model's
-    charge can overflow on the first step from a held tank, which the next way of starting avoids."""
+    """The operating point failed, or the transient stopped before START_SPAN."""
     if op_failed(log):
         return True
     stops = re.findall(r"timestep too small; time = ([^,\s]+)", log, re.IGNORECASE)
@@ -196,7 +203,8 @@ def start_failed(log):
 
 def run_all(jobs, folder, width=2, ways=None, failures=None):
     """Run the decks, at most width at once, one ngspice thread each. Each job is a list of decks,
-    one for each way of starting; the next is run only when the last failed at its start.
+    one for each way of starting. A run on KLU that gives up is run again on Sparse from the same start,
+    and the next way is run only when the last failed at its start.
 
     Returns the CPU seconds of each job, all its tries together, and records in ways the start
     that ran. A failed run raises DeckError after all have ended, or with failures given is
@@ -216,6 +224,12 @@ def run_all(jobs, folder, width=2, ways=None, failures=None):
         process.returncode = os.waitstatus_to_exitcode(status)
         cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         log = (folder / name / "ngspice.log").read_text(errors="replace")
+        if aborted(log) and KLU.search(decks[way]):
+            # the same start once more on Sparse, so that a twin's comparison keeps its start
+            (folder / name / f"ngspice.klu{way}.log").write_text(log)
+            decks = decks[:way] + [KLU.sub(r"\1", decks[way])] + decks[way + 1:]
+            waiting.insert(0, (name, decks, way))
+            continue
         if start_failed(log) and way + 1 < len(decks):
             (folder / name / f"ngspice.start{way}.log").write_text(log)
             waiting.insert(0, (name, decks, way + 1))

@@ -52,3 +52,17 @@ def test_start_failed_needs_a_number():
     except ValueError:
         return
     raise AssertionError("a garbled time was read")
+
+
+def test_aborted_reads_a_late_stop_and_a_clean_end():
+    assert lock_decks.aborted("Timestep too small; time = 2.28416e-09, timestep = 6.25e-24\ntran simulation(s) aborted")
+    assert lock_decks.aborted("Transient op failed")
+    assert not lock_decks.aborted("No. of Data Rows : 13612\nngspice-45 done\n")
+
+
+def test_klu_is_taken_off_the_option_line_only():
+    deck = "* klu in a title\n.option method=trap klu noopiter\n.option method=trap klu\nr1 a b 1k\n"
+    plain = lock_decks.KLU.sub(r"\1", deck)
+    assert plain == "* klu in a title\n.option method=trap noopiter\n.option method=trap\nr1 a b 1k\n"
+    assert not lock_decks.KLU.search(plain)
+    assert not lock_decks.KLU.search(".option method=trap\n")
