@@ -312,7 +312,7 @@ An earlier run, of the lock bench of commit 06105c2 on the schematic netlists of
 Planted fault
 -------------
 
-tests/faults/track_mirror_ratio.patch draws the diode loads of the tracking transconductor's input pair in cpump (M28, M29) with 96 fingers instead of 48, so the output sinks mirror a 48th of the pair's current instead of a 24th. The tracking transconductance halves, and G with it. On a copy of commit 3cf1bd3 with the patch applied and ``make -B build/xschem/cpump.spice``, the model bench at tt (``signoff sim signoff/risinj.toml model --corner tt --samples 0 -j 1``) gives track_bw 80.1 kHz against 156.6 kHz without it, and handover_settle 0.09 µs as without it (design note on the tracking bandwidth). The fault is aimed at track_bw, and the sign-off can judge it only once that row is met at ss_hot.
+tests/faults/track_mirror_ratio.patch draws the diode loads of the tracking transconductor's input pair in cpump (M28, M29) with 120 fingers instead of 60, so the output sinks mirror a 60th of the pair's current instead of a 30th. The tracking transconductance halves, and G with it. The fault is aimed at track_bw, and the sign-off can judge it only once that row is met at every corner without it. In the sign-off run on commit 8827886 (extracted tank_tune) track_bw under the fault read 88.71, 71.96 and 119.08 kHz at tt, ss_hot and ff_cold.
 
 An earlier run, on the cells before the transconductor's constant-gm cell moved to res_high_po (commit c147da0), with the fault then halving the transconductance from 864 to 449 nS at tt, gave:
 
