@@ -15,8 +15,8 @@ C {iopin.sym} 40 900 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} 40 940 0 0 {name=p_vss lab=vss}
 N 40 0 3600 0 {lab=tank_p}
 N 40 360 3600 360 {lab=tank_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 30 0 0 {name=Ca1p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 330 2 0 {name=Ca1n model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 30 0 0 {name=Ca1p model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 330 2 0 {name=Ca1n model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 N 200 100 300 100 {lab=ga1_p}
 N 300 100 400 100 {lab=ga1_p}
 N 400 100 450 100 {lab=ga1_p}
@@ -52,12 +52,12 @@ N 450 200 500 200 {lab=wa1}
 C {sky130_fd_pr/res_high_po.sym} 500 230 0 0 {name=Ra1w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 260 0 1 {name=l12 sig_type=std_logic lab=vlo1}
 C {lab_pin.sym} 480 230 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {couples the varactors, about 6x their cmax, for reach over the search window at ss_hot} 220 -60 0 0 0.2 0.2 {}
+T {couples the varactors, about 5x their cmax, for reach over the search window at ss_hot} 220 -60 0 0 0.2 0.2 {}
 T {narrow fingers, wide ones lose q in the gate poly} 320 -30 0 0 0.2 0.2 {}
 T {20 kohm gate bias, far above the coupling impedance} 620 60 0 0 0.2 0.2 {}
 T {10 kohm well bias, half the gate bias for equal common-mode impedance} 520 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 30 0 0 {name=Cb1p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 330 2 0 {name=Cb1n model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 30 0 0 {name=Cb1p model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 330 2 0 {name=Cb1n model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 N 760 100 860 100 {lab=gb1_p}
 N 860 100 960 100 {lab=gb1_p}
 N 960 100 1010 100 {lab=gb1_p}
@@ -93,8 +93,8 @@ N 1010 200 1060 200 {lab=wb1}
 C {sky130_fd_pr/res_high_po.sym} 1060 230 0 0 {name=Rb1w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 260 0 1 {name=l25 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} 1040 230 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 30 0 0 {name=Ca2p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 330 2 0 {name=Ca2n model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 30 0 0 {name=Ca2p model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 330 2 0 {name=Ca2n model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 N 1320 100 1420 100 {lab=ga2_p}
 N 1420 100 1520 100 {lab=ga2_p}
 N 1520 100 1570 100 {lab=ga2_p}
@@ -130,8 +130,8 @@ N 1570 200 1620 200 {lab=wa2}
 C {sky130_fd_pr/res_high_po.sym} 1620 230 0 0 {name=Ra2w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 260 0 1 {name=l38 sig_type=std_logic lab=vlo2}
 C {lab_pin.sym} 1600 230 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 30 0 0 {name=Cb2p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 330 2 0 {name=Cb2n model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 30 0 0 {name=Cb2p model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 330 2 0 {name=Cb2n model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 N 1880 100 1980 100 {lab=gb2_p}
 N 1980 100 2080 100 {lab=gb2_p}
 N 2080 100 2130 100 {lab=gb2_p}
@@ -167,7 +167,7 @@ N 2130 200 2180 200 {lab=wb2}
 C {sky130_fd_pr/res_high_po.sym} 2180 230 0 0 {name=Rb2w W=0.35 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2180 260 0 1 {name=l51 sig_type=std_logic lab=vtune_p}
 C {lab_pin.sym} 2160 230 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 180 0 0 {name=C5 model=cap_mim_m3_1 W=2.75 L=2.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 180 0 0 {name=C5 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 N 3500 0 3500 150 {lab=tank_p}
 N 3500 210 3500 360 {lab=tank_n}
 T {only fixed mim across the tank, sets the centre} 3520 120 0 0 0.2 0.2 {}
