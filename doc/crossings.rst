@@ -196,7 +196,7 @@ The inj bench saw no oscillation at ss_cold because the bias cell's start-up did
 Oscillator on the drawn tuning network
 --------------------------------------
 
-Since the macro's benches run the extracted tank_tune, ``signoff sim benches/crossings.toml osc --corner CROSSING --samples 0 -j 1`` was run at each crossing on the netlists of commit 8827886 (extracted tank_tune, the other cells from their schematics):
+Since the macro's benches run the extracted tank_tune, ``signoff sim benches/crossings.toml osc --corner CROSSING --samples 0 -j 1`` was run at each crossing on the netlists of commit bb9d7d6 (extracted tank_tune, the other cells from their schematics):
 
 .. list-table::
    :header-rows: 1
@@ -208,40 +208,40 @@ Since the macro's benches run the extracted tank_tune, ``signoff sim benches/cro
      - band holding 4 GHz
      - swing (V)
    * - ss_cold
-     - 3.796
-     - 4.334
-     - 52.6
+     - 3.800
+     - 4.336
+     - 48.8
      - 3
-     - 0.856
+     - 0.861
    * - ff_hot_low
-     - 3.688
-     - 4.221
-     - 67.1
+     - 3.694
+     - 4.224
+     - 63.2
      - 5
-     - 0.663
+     - 0.671
    * - tt_rc_high
-     - 3.641
-     - 4.200
-     - 38.7
+     - 3.645
+     - 4.201
+     - 35.9
      - 5
-     - 0.773
+     - 0.779
    * - tt_rc_low
-     - 3.824
-     - 4.298
-     - 70.5
+     - 3.832
+     - 4.303
+     - 66.0
      - 2
-     - 0.823
+     - 0.830
    * - ss_hot_rc_low
-     - 3.883
-     - 4.376
-     - 67.5
+     - 3.888
+     - 4.379
+     - 63.5
      - 1
-     - 0.789
+     - 0.795
    * - ff_cold_rc_high
-     - 3.580
-     - 4.122
-     - 48.6
+     - 3.584
+     - 4.125
+     - 45.7
      - 7
-     - 0.775
+     - 0.779
 
-Every crossing holds the coverage and the overlap. The least margin is at the top at ff_cold_rc_high (0.5%) and at the bottom at ss_hot_rc_low (0.4%), because the MIM corner moves the whole coverage by about 3% and C5 is set to share that between the two. The oscillator starts at ss_cold from the bench's current kick, on the bench's stand-in bias (20 µA into a pfet) rather than the bias cell. The other benches were not run at the crossings on this netlist.
+Every crossing holds the coverage and the overlap. The least margin is at the top at ff_cold_rc_high (0.6%) and at the bottom at ss_hot_rc_low (0.3%), because the MIM corner moves the whole coverage by about 3% and C5 is set to share that between the two. The oscillator starts at ss_cold from the bench's current kick, on the bench's stand-in bias (20 µA into a pfet) rather than the bias cell. The other benches were not run at the crossings on this netlist.

@@ -332,7 +332,7 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
      - The drawing script gives every net one met3 track over all of its pins (22 tracks), so the track packer sets the wiring: 634 fF in all, 17 to 19 fF on each varactor gate node, and 15.8, 20.3 and 22.4 fF on the switch nodes against bit MIMs of 13.7, 26.4 and 51.8 fF. The bank's binary weighting breaks, and the 3→4 step is the worst pair at every corner.
      - high
      - A compact floorplan: each varactor group in one well under its coupling MIMs, each bank switch under its MIM pair, every wire placed by the script with no router and via arrays on every RF connection. The extracted block is held to at most 3 fF from a gate node to every net but its own tank node, switch-node wiring at most a quarter of its bit's MIM, at most 300 fF of wiring and about 5,000 µm². The bank is then sized on the extracted figures.
-     - Drawn again (layout/tank_tune.tcl, doc/layout.rst): 453 fF of wiring and 5,969 µm². Each gate node has 7.4 to 7.7 fF to other nets, and the switch nodes of bits 0 and 1 exceed a quarter of their MIM, so those two budgets are missed. tune_overlap is met at every corner.
+     - Drawn again (layout/tank_tune.tcl, doc/layout.rst): 442 fF of wiring and 5,752 µm². Each gate node has 7.2 to 7.4 fF to other nets, and the switch nodes of bits 0 and 1 exceed a quarter of their MIM, so those two budgets are missed. tune_overlap is met at every corner.
    * - T2
      - tank_p couples 6.08 fF to vdd and tank_n 0.99 fF, vtune_n carries 30.4 fF and vtune_p 8.8 fF, and the tank ports sit at the two ends of one track.
      - medium
@@ -342,7 +342,7 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
      - The 30.9 fF taken off C5 counted about 24 fF a side of tank-to-gate capacitance, which is in series with the coupling MIMs, as ground capacitance.
      - medium
      - Only the tank nodes' wiring to ground and between them comes out of the fixed MIM.
-     - C5 (2.75 µm) is set on the oscillator bench with the extracted block in the macro, at the two worst crossings, not from a wiring sum (design note on the drawn tuning network in the macro's benches).
+     - C5 (2.8 µm) is set on the oscillator bench with the extracted block in the macro, at the two worst crossings, not from a wiring sum (design note on the drawn tuning network in the macro's benches).
    * - T4
      - Magic's full rules flag licon.16 on every cap_var_lvt from the kit's generator, in six settings, because the deck counts the varactor's gate region as an uncontacted tap, while the GDS holds one tap polygon enclosing 24 licons. The kit's KLayout deck has no such rule, so its pass is no evidence either way.
      - medium
@@ -356,7 +356,7 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
    * - T6
      - In the macro, the first drawing missed band_overlap at tt and ss_hot (8.9, −2.4%).
      - high
-     - Redrawn, 10 µm coupling MIMs, bank sized on extraction, C5 2.75 µm, tracking mirror 30:1.
+     - Redrawn, 9.5 µm coupling MIMs, bank sized on extraction, C5 2.8 µm, tracking mirror 30:1.
      - Met at every corner.
    * - P1
      - The first text of L1's fix let a synchroniser in clk_ctrl's domain carry the loss of reference, and that clock never ticks again once the reference stops. It also offered a watchdog on the oscillator, which has no clock at power-up without a reference.
@@ -367,7 +367,7 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
      - The gate-node budget of 5 fF to ground is already met by the first drawing's 4.9 fF to vss, and the schematic with no wiring reads −0.64% of overlap at ss_hot on the tune bench, so no wiring budget alone gives the row's 10%. From 12 to 5 fF gains about 10% of reach, about 54 MHz against the 66 MHz that 10% needs.
      - high
      - At most 3 fF from each gate node to every net but its own tank node, and the varactor share raised first, taken from the fixed MIM, until the reach of a band over its step at ss_hot is at least 1.25. The coverage at the worst crossings and the tracking gain are then checked again.
-     - The coupling MIMs grew from 7 to 10 µm. On the extracted block the reach over the step at ss_hot is 1.18 to 1.23 (tune_overlap 18.07%), short of 1.25, and the gate-node budget is missed (T1). The crossings hold coverage (crossings manual).
+     - The coupling MIMs grew from 7 to 9.5 µm. On the extracted block the reach over the step at ss_hot is 1.15 to 1.20 (tune_overlap 15.47%), short of 1.25, and the gate-node budget is missed (T1). The crossings hold coverage (crossings manual).
    * - P3
      - A swept track_bw can only widen today's span of 1.97 (243.6 over 123.9 kHz) against the row's 1.86, and the best centring of the gain gives 136 kHz at the low end. G spreads 0.96 and 1.28 of tt with res_high_po, and no change touched it.
      - high

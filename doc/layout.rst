@@ -46,7 +46,7 @@ The ports are labelled on their met3 tracks, in the schematic's order:
 Results
 ~~~~~~~
 
-These figures come from ``signoff run signoff/tank_tune.toml`` and ``signoff extract signoff/tank_tune.toml tank_tune`` on commit 8827886, the net pairs read from build/extracted/tank_tune.spice.
+These figures come from ``signoff run signoff/tank_tune.toml`` and ``signoff extract signoff/tank_tune.toml tank_tune`` on commit bb9d7d6, the net pairs read from build/extracted/tank_tune.spice.
 
 .. list-table::
    :header-rows: 1
@@ -54,19 +54,19 @@ These figures come from ``signoff run signoff/tank_tune.toml`` and ``signoff ext
    * - figure
      - value
    * - area (tank_tune.area_um2)
-     - 5,969 µm² (47.2 µm by 126.6 µm)
+     - 5,752 µm² (46.2 µm by 124.6 µm)
    * - extracted wiring capacitance (tank_tune.wiring_fF)
-     - 453 fF
+     - 442 fF
    * - wiring on tank_p, tank_n (to every other net)
-     - 56.1 fF, 55.8 fF
+     - 52.5 fF, 52.2 fF
    * - largest difference between the two tank nodes to one net and its mirror
      - 0.18 fF (on1)
    * - tank_p to tank_n
      - 4.6 fF
    * - differential wiring (other nets at AC ground)
-     - 30.3 fF
+     - 28.5 fF
    * - each varactor gate node to its own tank node, to every other net
-     - 9.8 to 9.9 fF, 7.4 to 7.7 fF
+     - 8.9 to 9.1 fF, 7.2 to 7.4 fF
    * - switch nodes sp0 and sn0, sp1 and sn1, sp2 and sn2 (against the bit's MIM)
      - 5.6 and 5.1 fF (14.0), 8.1 and 6.3 fF (27.0), 11.4 and 9.8 fF (53.2)
    * - LVS

@@ -38,7 +38,7 @@ A run of 40 sweeps takes 22 to 32 CPU seconds a corner. The tests are in tests/t
 Results
 -------
 
-The figures come from ``signoff run signoff/tank_tune.toml`` on commit 8827886 (extracted layout).
+The figures come from ``signoff run signoff/tank_tune.toml`` on commit bb9d7d6 (extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -48,27 +48,27 @@ The figures come from ``signoff run signoff/tank_tune.toml`` on commit 8827886 (
      - ss_hot
      - ff_cold
    * - overlap_min_pct
-     - 54.95
-     - 18.07
-     - 176.0
+     - 52.35
+     - 15.47
+     - 170.3
    * - step_mhz and fine_mhz
-     - 52.4 and 81.1
-     - 53.1 and 62.7
-     - 46.3 and 127.8
+     - 52.6 and 80.1
+     - 53.2 and 61.4
+     - 46.6 and 126.0
    * - worst pair
      - 3 and 4
      - 1 and 2
      - 3 and 4
    * - kvco_mhz_per_v
-     - 158.6
-     - 137.0
-     - 249.5
+     - 156.6
+     - 134.2
+     - 246.0
    * - cover_low_ghz to cover_high_ghz
-     - 3.718 to 4.248
-     - 3.705 to 4.298
-     - 3.747 to 4.237
+     - 3.725 to 4.252
+     - 3.708 to 4.299
+     - 3.758 to 4.246
 
-ss_hot is the corner that sets the bank's step, because the varactors' C–V curve moves there and the search window sits off its steepest part. Every pair at ss_hot overlaps by 18.1 to 22.8%, and its steps rise smoothly from 50.3 to 66.6 MHz with frequency.
+ss_hot is the corner that sets the bank's step, because the varactors' C–V curve moves there and the search window sits off its steepest part. Every pair at ss_hot overlaps by 15.5 to 20.2%, and its steps rise smoothly from 50.3 to 66.7 MHz with frequency.
 
 Against the oscillator bench
 ----------------------------

@@ -20,10 +20,12 @@ The wiring was not in the sizing. The track packer ran each net across the block
 
 ## Fix
 
-- tank_tune is drawn again in two mirrored halves: each varactor group under its coupling MIMs in one well, each switch under its MIM pair, metal4 tank buses merged into the MIM top plates and the two tank ports side by side (doc/layout.rst). The script takes every size from the schematic netlist, so LVS matches whatever the schematic holds. The extracted wiring is 453 fF, of which 30.3 fF lies across the tank with the other nets at AC ground.
-- The coupling MIMs grow from 7 to 10 µm square, so more of the varactors' swing reaches the tank. The tune bench's reach over the search window at ss_hot rose from 50 to 63 MHz.
-- The bank is sized on the extracted block: every step at ss_hot now follows the same smooth rise with frequency (49.5 to 65.4 MHz on the tune bench), and the bits are 8% larger than the first sizing on the new drawing, for the span that the crossings need.
-- C5 is 2.75 µm square. It centres the coverage between the two worst crossings, whose ends move by about 3% with the MIM corner.
-- Kvco at the balance rose by about 19% at tt in the model bench, so the tracking transconductor's output mirror divides by 30 instead of 24 (cpump, design note on the tracking bandwidth).
+- tank_tune is drawn again in two mirrored halves: each varactor group under its coupling MIMs in one well, each switch under its MIM pair, metal4 tank buses merged into the MIM top plates and the two tank ports side by side (doc/layout.rst). The script takes every size from the schematic netlist, so LVS matches whatever the schematic holds. The extracted wiring is 442 fF, of which 28.5 fF lies across the tank with the other nets at AC ground.
+- The coupling MIMs grow from 7 to 9.5 µm square, so more of the varactors' swing reaches the tank.
+- The bank is sized on the extracted block, so that every step at ss_hot follows the same smooth rise with frequency, and large enough for the span that the crossings need.
+- C5 is 2.8 µm square. It centres the coverage between the two worst crossings, ff_cold_rc_high at the top and ss_hot_rc_low at the bottom, whose ends move by about 3% with the MIM corner.
+- Kvco at the tracking balance rose by about a fifth, so the tracking transconductor's output mirror divides by 30 instead of 24 (cpump, design note on the tracking bandwidth).
+
+The coupling MIM's size was chosen between the tune bench's overlap at ss_hot and the lock bench's settling tank. At 10 µm (commit 8827886) tune_overlap read 18.07% at ss_hot, but the behavioural settling tank's β fell 10.4% below the whole deck's at tt (`signoff run signoff/risinj.toml`), outside the lock bench's 10%, so lock_typical failed. At 9 µm the β error was −6.7% with C5 at 2.75 µm and −8.5% with C5 at 2.9 µm, but tune_overlap fell to 12.4%. At 9.5 µm with C5 at 2.8 µm the β error is −1.0% and tune_overlap 15.5% (β runs of the lock bench with `--beta-only` and tune runs, `signoff sim` at tt and ss_hot). The β error moves by several points with C5 alone, so its agreement at tt rests on where 4 GHz falls within the band.
 
 The figures after the fix are in the README, doc/tune.rst and doc/crossings.rst.
