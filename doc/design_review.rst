@@ -356,8 +356,8 @@ A fresh clone of commit 575794a was run through .ci/run with an empty HOME. It e
    * - T6
      - In the macro, the first drawing missed band_overlap at tt and ss_hot (8.9, −2.4%).
      - high
-     - Redrawn, 9.5 µm coupling MIMs, bank sized on extraction, C5 2.8 µm, tracking mirror 30:1.
-     - Met at every corner.
+     - Redrawn, 9.5 µm coupling MIMs, bank sized on extraction, C5 2.8 µm.
+     - band_overlap met at every corner and crossing, tune_overlap at every corner.
    * - P1
      - The first text of L1's fix let a synchroniser in clk_ctrl's domain carry the loss of reference, and that clock never ticks again once the reference stops. It also offered a watchdog on the oscillator, which has no clock at power-up without a reference.
      - high
