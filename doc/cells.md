@@ -18,7 +18,7 @@ All cells take vdd (1.8 V ±5%) and vss. Logic levels are full swing. The bias c
 | lock_smp | refc fb_q lock_smp vdd vss | one kit flip-flop taking fb_q at the rising refc |
 | ref_div4 | refc clk_ctrl vdd vss | two kit flip-flops, clk_ctrl is refc divided by 4 |
 | sampler | tank_p tank_n trk pcap ck_n vs_p vs_n pol vdd vss | tracks the tank through 6 µm switches while trk is high, through 205 fF coupling capacitors onto a fixed level of 3/8 vdd, and holds on about 10 fF per side. The polarity latch takes ck_n about 50 ps after pcap falls, the chopper passes the held voltage straight while pol is high and crossed while it is low, and vs_p and vs_n settle near 0.58 to 0.66 V |
-| cpump | up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss | PFD pump whose 110 µA source and 75 µA sink on each output are steered between the output and a dummy held at its voltage, tracking transconductor with a PMOS input, its tails from a constant-gm cell on a res_high_po and its output sinks mirroring a 24th of the pair's current, common-mode feedback to vcm, holds when pump_en is low |
+| cpump | up upb dn dnb vs_p vs_n mode_trk pump_en gm_sel0 gm_sel1 vbn vbp vcm vtune_p vtune_n vdd vss | PFD pump whose 110 µA source and 75 µA sink on each output are steered between the output and a dummy held at its voltage, tracking transconductor with a PMOS input, its tails from a constant-gm cell on a res_high_po and its output sinks mirroring a 30th of the pair's current, common-mode feedback to vcm, holds when pump_en is low |
 | lpf | vtune_p vtune_n vcm lf_preset vdd vss | R 20 kΩ in series with C1 10 pF, C2 0.7 pF across, both sides switched to vcm while lf_preset is high |
 | vt_window | vtune_p vcm vt_hi vt_lo trk_hi trk_lo vbn vdd vss | four comparators of vtune_p against vcm ± 0.13 V (vt_hi, vt_lo) and vcm ± 0.30 V (trk_hi, trk_lo) |
 | bias | en vbn vbp vcm vdd vss | constant-gm beta multiplier on res_high_po with a start-up kick from vdd, and vcm at half the supply |
