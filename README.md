@@ -18,47 +18,47 @@ risinj is a 4.0 GHz injection-locked clock multiplier for the sampling clock of 
 
 ## Results
 
-Every figure in the first table comes from `signoff run signoff/risinj.toml` on commit 8827886, in a clone beside the shared documents (tank_tune drawn and extracted, every other cell from its schematic), except the lock rows, which come from `signoff sim signoff/risinj.toml lock --corner tt,ss_hot,ff_cold --samples 0 -j 3` on commit 1c11969, whose decks retry on Sparse where KLU gives up. LOCKRUN Later tables name their own runs.
+Every figure in the first table comes from `signoff sim signoff/risinj.toml BENCH --corner C --samples 0 -j 1` at each corner on the netlists of commit bb9d7d6 (tank_tune drawn and extracted, every other cell from its schematic), and the mismatch and lock rows from `signoff run signoff/risinj.toml` on the same netlists. Later tables name their own runs.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.732 | 3.700 | 3.767 | oscillator bench |
-| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.251 | 4.272 | 4.229 | oscillator bench |
-| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 52.0 | 36.1 | 88.2 | oscillator bench |
-| detector and pump offset, the null of the pump against the centre of inj_g at vdd/2, on a sinusoidal tank without injection (det.offset_ps) | within ±3 ps | −0.59 | +0.72 | +0.52 | detector bench |
-| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −3.30 to +2.54 | | | detector bench |
-| reference spur (inj.spur_dbc) | at most −40 dBc | −47.5 | −48.1 | −46.3 | injection bench |
-| tracking balance, rising state (inj.balance_mhz_rise, project row) | within ±1 MHz | +0.21 | −0.13 | −0.12 | injection bench |
-| tracking balance, falling state (inj.balance_mhz_fall, project row) | within ±1 MHz | +0.16 | −0.65 | −0.39 | injection bench |
-| whole loop locked (lock.locked) | 1 | LOCK_TT | LOCK_SS | LOCK_FF | lock bench, two-run method |
-| integrated jitter, injected, 10 kHz to 100 MHz (model.jitter_fs) | at most 1200 fs | 234.8 | 239.5 | 207.2 | model, estimate from simulated sensitivities and device noise |
-| tracking crossover, worst of the balance and both tracking limits (model.track_bw_khz) | 140 to 260 kHz | 209.1 | 145.5 | 281.4 | model |
-| tracking phase margin, lowest (model.track_pm_deg) | at least 60° | 100.8 | 101.9 | 100.3 | model |
+| coverage, low end (osc.cover_low_ghz) | at most 3.90 GHz | 3.737 | 3.702 | 3.775 | oscillator bench |
+| coverage, high end (osc.cover_high_ghz) | at least 4.10 GHz | 4.253 | 4.272 | 4.236 | oscillator bench |
+| band overlap at the search window (osc.overlap_min_pct) | at least 10% | 48.8 | 33.7 | 83.2 | oscillator bench |
+| detector and pump offset, the null of the pump against the centre of inj_g at vdd/2, on a sinusoidal tank without injection (det.offset_ps) | within ±3 ps | −0.58 | +0.74 | +0.53 | detector bench |
+| the same under mismatch, mean ±3σ of 30 samples | within ±3 ps | −3.28 to +2.55 | | | detector bench |
+| reference spur (inj.spur_dbc) | at most −40 dBc | −46.8 | −48.2 | −46.0 | injection bench |
+| tracking balance, rising state (inj.balance_mhz_rise, project row) | within ±1 MHz | +0.32 | −0.00 | −0.17 | injection bench |
+| tracking balance, falling state (inj.balance_mhz_fall, project row) | within ±1 MHz | +0.21 | −0.50 | −0.13 | injection bench |
+| whole loop locked (lock.locked) | 1 | 0 | 0 | 0 | lock bench, two-run method |
+| integrated jitter, injected, 10 kHz to 100 MHz (model.jitter_fs) | at most 1200 fs | 231.4 | 231.7 | 195.4 | model, estimate from simulated sensitivities and device noise |
+| tracking crossover, worst of the balance and both tracking limits (model.track_bw_khz) | 140 to 260 kHz | 173.1 | 142.8 | 287.8 | model |
+| tracking phase margin, lowest (model.track_pm_deg) | at least 60° | 100.6 | 101.8 | 100.4 | model |
 | slips in the −40 to 125 °C ramp and back, band fixed (model.ramp_slips) | 0 | 0 | 0 | 0 | model |
-| handover settling (model.handover_settle_us) | at most 5 µs | 1.51 | 2.49 | 1.05 | model |
-| shortest output phase in the handover (model.handover_min_pulse_pct) | at least 80% | 94.1 | 95.0 | 93.8 | model |
-| power at typical, buffer and logic included (pwr.total_mw) | at most 20 mW | 13.72 | | | power bench |
+| handover settling (model.handover_settle_us) | at most 5 µs | 1.56 | 2.49 | 1.07 | model |
+| shortest output phase in the handover (model.handover_min_pulse_pct) | at least 80% | 94.2 | 95.0 | 93.5 | model |
+| power at typical, buffer and logic included (pwr.total_mw) | at most 20 mW | 13.68 | | | power bench |
 | model against transistors, phase step (lock.agree_pct) | at most 20% | no value | no value | no value | lock bench against the model |
 | logic bench failures (logic.failures) | 0 | 0 | | | logic bench, RTL and synthesised netlist |
 | unknown outputs after reset (logic.reset_unknowns) | 0 | 0 | | | reset test, RTL and synthesised netlist |
 
-pulse_gen drives the sampler's 6 µm track switches with a short gate of 47 to 70 ps and its polarity latch with a long one, both cut by the strobe's last node, so the sampler no longer holds the tank back at each strobe and the tracking loop balances within 0.6 MHz of zero drift in both lock states at every corner (design note on the short track gate). The chopper's sense was reversed, because the tracking loop had fed back positively in both lock states (design note on the tracking loop's sign). At tt the two-run lock bench passes every part, and `make lock` on the whole transistor deck locks in both runs (lock runs manual). At ss_hot every part passes but the settling injection, whose tracking leaves a drift of 1.77 ps over the last 50 reference cycles against the lock rule's 1 ps. At ff_cold the settling acquisition and injection miss the same rule (drift 1.13 and 1.20 ps), and both ten-cycle injection runs correct the wrong way, with the control rising at 9.7 and 13.9 mV/µs while the held voltage is −57 and −56 mV. The agreement's precondition (the divided edge on one side of the reference edge) does not hold at any corner, so it prints no figure. Over the whole settling the model and the whole deck differ by 8.2% of the initial error at tt (make lock-settling on b356382). The lock runs are described and recorded in doc/lock_runs.rst.
+pulse_gen drives the sampler's 6 µm track switches with a short gate of 47 to 70 ps and its polarity latch with a long one, both cut by the strobe's last node, so the sampler no longer holds the tank back at each strobe and the tracking loop balances within 0.5 MHz of zero drift in both lock states at every corner (design note on the short track gate). The chopper's sense was reversed, because the tracking loop had fed back positively in both lock states (design note on the tracking loop's sign). With the drawn tank in the loop the two-run lock bench no longer locks at any corner. At tt every part passes but the settling injection, whose tracking leaves a drift of 1.13 ps over the last 50 reference cycles against the lock rule's 1 ps. At ss_hot every part passes but the settling tank's β, 11.9% above the whole deck's against the bench's 10%. At ff_cold the settling injection (drift 1.09 ps) and both ten-cycle injection runs miss. The agreement's precondition (the divided edge on one side of the reference edge) does not hold at any corner, so it prints no figure. The lock runs are described and recorded in doc/lock_runs.rst, whose whole-deck runs were made on the schematic tank_tune.
 
-The model rows come from the loop model (doc/model.rst), whose parameters the model bench measures on the same netlists at each corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient (design note on the jitter budget). The drawn tank raised Kvco at the tracking balance to 155.2, 147.7 and 157.7 MHz/V at tt, ss_hot and ff_cold, and the tracking transconductor's mirror now divides by 30 instead of 24. That puts the crossover inside 140 to 260 kHz at tt and ss_hot, but G is 1.14 and 1.25 times its tt value at ss_hot and ff_cold, so ff_cold stays above the band (design note on the tracking bandwidth). The phase noise by source at tt is drawn from the model bench's own spectra (loop model manual). The power bench's shares by block are in the design note on power against the budget. The logic and its bench are described in doc/logic.rst.
+The model rows come from the loop model (doc/model.rst), whose parameters the model bench measures on the same netlists at each corner. The jitter is an estimate from simulated sensitivities and device noise, because ngspice is noiseless in transient (design note on the jitter budget). The drawn tank raised Kvco at the tracking balance to 151.1, 146.3 and 154.0 MHz/V at tt, ss_hot and ff_cold, and the tracking transconductor's mirror divides by 30 instead of 24 to bring the crossover back. It lies inside 140 to 260 kHz at tt and ss_hot, but G is 1.13 and 1.32 times its tt value at ss_hot and ff_cold, so ff_cold stays above the band (design note on the tracking bandwidth). The phase noise by source at tt is drawn from the model bench's own spectra (loop model manual). The power bench's shares by block are in the design note on power against the budget. The logic and its bench are described in doc/logic.rst.
 
-Further figures from the same run:
+Further figures from the same runs:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kvco at 4 GHz, oscillator bench (MHz/V, differential) | 149.3 | 151.8 | 163.3 |
+| Kvco at 4 GHz, oscillator bench (MHz/V, differential) | 146.6 | 149.1 | 160.7 |
 | band holding 4 GHz at zero control | 4 | 4 | 4 |
-| drift room below and above the search window (MHz) | 57.2 and 51.5 | 51.9 and 43.2 | 55.9 and 46.9 |
+| drift room below and above the search window (MHz) | 55.8 and 50.1 | 50.9 and 42.9 | 53.4 and 46.6 |
 | tail current (mA) | 0.95 | 0.97 | 0.94 |
-| tank swing, differential peak (V) | 0.80 | 0.75 | 0.84 |
-| β, share of a timing error removed by one pulse (inj bench) | 0.284 | 0.243 | 0.290 |
-| held voltage per ps on the injected tank (mV/ps) | 15.6 | 14.0 | 16.3 |
-| detector slope on the detector bench (mV/ps) | 14.8 | 13.4 | 15.4 |
-| tank common mode read by the detector bench (V) | 0.535 | 0.583 | 0.503 |
+| tank swing, differential peak (V) | 0.81 | 0.75 | 0.85 |
+| β, share of a timing error removed by one pulse (inj bench) | 0.286 | 0.244 | 0.289 |
+| held voltage per ps on the injected tank (mV/ps) | 15.6 | 14.2 | 16.4 |
+| detector slope on the detector bench (mV/ps) | 14.9 | 13.4 | 15.6 |
+| tank common mode read by the detector bench (V) | 0.536 | 0.583 | 0.503 |
 
 The pump bench is not part of the sign-off run, because no row of the specification reads it. `signoff sim signoff/risinj.toml pump --corner tt,ss_hot,ff_cold --samples 0` on commit 4a56940, whose pump and bias cells are those of 45773af, gives:
 

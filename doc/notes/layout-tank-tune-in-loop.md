@@ -24,8 +24,12 @@ The wiring was not in the sizing. The track packer ran each net across the block
 - The coupling MIMs grow from 7 to 9.5 µm square, so more of the varactors' swing reaches the tank.
 - The bank is sized on the extracted block, so that every step at ss_hot follows the same smooth rise with frequency, and large enough for the span that the crossings need.
 - C5 is 2.8 µm square. It centres the coverage between the two worst crossings, ff_cold_rc_high at the top and ss_hot_rc_low at the bottom, whose ends move by about 3% with the MIM corner.
-- Kvco at the tracking balance rose by about a fifth, so the tracking transconductor's output mirror divides by 30 instead of 24 (cpump, design note on the tracking bandwidth).
+- Kvco at the tracking balance rose by about a fifth, so the tracking transconductor's output mirror divides by 30 instead of 24 (cpump, design note on the tracking bandwidth). The crossover is then met at tt and ss_hot and missed at ff_cold (287.8 kHz).
 
 The coupling MIM's size was chosen between the tune bench's overlap at ss_hot and the lock bench's settling tank. At 10 µm (commit 8827886) tune_overlap read 18.07% at ss_hot, but the behavioural settling tank's β fell 10.4% below the whole deck's at tt (`signoff run signoff/risinj.toml`), outside the lock bench's 10%, so lock_typical failed. At 9 µm the β error was −6.7% with C5 at 2.75 µm and −8.5% with C5 at 2.9 µm, but tune_overlap fell to 12.4%. At 9.5 µm with C5 at 2.8 µm the β error is −1.0% and tune_overlap 15.5% (β runs of the lock bench with `--beta-only` and tune runs, `signoff sim` at tt and ss_hot). The β error moves by several points with C5 alone, so its agreement at tt rests on where 4 GHz falls within the band.
+
+## Not fixed
+
+The two-run lock bench no longer locks at tt (`signoff run signoff/risinj.toml` on bb9d7d6): every part passes but the settling injection, whose tracking leaves a drift of 1.128 ps over the last 50 reference cycles against the lock rule's 1 ps. At 10 µm the same bench failed on settle_beta alone, and with the tracking mirror back at 24:1 (b15ee3a) the drift was 1.113 ps and the model bench's pump run at ff_cold found no operating point, so the mirror stays at 30:1. The first drawing, with 10 µm coupling MIMs, C5 at 3.2 µm and a 36:1 mirror, locked at tt in band 5 with a drift of 0.860 ps, but its coverage ended at 4.057 GHz at ff_cold_rc_high. The ramp row at ff_cold, which starts at a search-window edge at −40 °C, gives no slip on the drawn block, and it was not run on the first drawing.
 
 The figures after the fix are in the README, doc/tune.rst and doc/crossings.rst.
